@@ -1,0 +1,499 @@
+"""Lane testbench
+
+Two slices over the long channel on transistors at one corner: calibration
+codes from the replicas, Vref and strobe codes from block measurements, then
+PRBS7 through the whole lane and the comparison of the received words.
+"""
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure, spice  # noqa: E402
+from model.measure import UI  # noqa: E402
+
+ROOT = spice.ROOT
+WORD = 8
+PERIOD200 = 5e-9
+DATA_AFTER_CLOCK = 400e-12
+CLOCK_EDGE = 50e-12
+SOURCE_OHM = 50
+PREAMBLE_WORDS = 2
+PRBS_WORDS = 19
+TAIL_WORDS = 2
+VICTIM_SEED = 0x7F
+AGGRESSOR_SEEDS = (0x15, 0x6A)
+LANE_PORTS = (
+    [f"tx{k}" for k in range(8)] + ["clk800_t", "clk800_c", "clk400_t", "clk400_c", "clk200"]
+    + [f"pu{k}" for k in range(18)] + [f"pd{k}" for k in range(18)]
+    + [f"vref{k}" for k in range(6)] + [f"dqs{k}" for k in range(8)] + ["rx_reset"]
+    + [f"rx{k}" for k in range(8)] + ["rx_clk", "agg1", "agg2", "agg1_far", "agg2_far"]
+)
+SUPPLIES = ["vddq_dq", "vddq_dqs", "vdd_tx", "vdd_stx", "vdd_rx", "vdd_srx", "vdd_zq"]
+ENERGY_PARTS = {
+    "driver": [("a", "vddq_dq")],
+    "termination": [("b", "vddq_dq")],
+    "serializer_predriver": [("a", "vdd_tx")],
+    "receiver": [("b", "vdd_rx")],
+    "strobe_path": [("a", "vddq_dqs"), ("a", "vdd_stx"), ("b", "vddq_dqs"), ("b", "vdd_srx")],
+}
+
+
+@dataclass
+class Setup:
+    header: Path
+    netlist: Path
+    work: Path
+    vdd: float
+    corner: str
+    channel: Path = field(default_factory=lambda: ROOT / "benches" / "channel_long.sp")
+
+    def includes(self, *extra):
+        files = [self.header, self.netlist, *extra]
+        return "\n".join(f".include {path}" for path in files)
+
+
+def say(text):
+    print(text, flush=True)
+
+
+# clocks and tied levels
+def clock_sources(vdd, stop):
+    lines = []
+    for name, period in (("clk800", 1.25e-9), ("clk400", 2.5e-9), ("clk200", 5e-9)):
+        high = period / 2 - CLOCK_EDGE
+        true = f"pulse(0 {vdd} 0 {CLOCK_EDGE} {CLOCK_EDGE} {high} {period})"
+        comp = f"pulse({vdd} 0 0 {CLOCK_EDGE} {CLOCK_EDGE} {high} {period})"
+        if name == "clk200":
+            lines += [f"v{name} {name}_source 0 {true}", f"r{name} {name}_source {name} {SOURCE_OHM}"]
+        else:
+            lines += [f"v{name}_t {name}_t_source 0 {true}",
+                      f"r{name}_t {name}_t_source {name}_t {SOURCE_OHM}",
+                      f"v{name}_c {name}_c_source 0 {comp}",
+                      f"r{name}_c {name}_c_source {name}_c {SOURCE_OHM}"]
+    lines += [f"vlogic logic_source 0 {vdd}", f"rlogic logic_source logic_hi {SOURCE_OHM}"]
+    return lines
+
+
+def word_sources(bits, vdd, prefix="tx"):
+    """Parallel words: word n is presented 400 ps after clk200 edge n."""
+    words = np.asarray(bits).reshape(-1, WORD)
+    lines = []
+    for k in range(WORD):
+        points = [(0.0, vdd * words[0, k])]
+        for n in range(1, len(words)):
+            if words[n, k] != words[n - 1, k]:
+                start = n * PERIOD200 + DATA_AFTER_CLOCK
+                points += [(start, vdd * words[n - 1, k]), (start + CLOCK_EDGE, vdd * words[n, k])]
+        lines += [f"v{prefix}{k} {prefix}{k}_source 0 {spice.pwl(points)}",
+                  f"r{prefix}{k} {prefix}{k}_source {prefix}{k} {SOURCE_OHM}"]
+    return lines
+
+
+def level(bit):
+    return "logic_hi" if bit else "0"
+
+
+def stream():
+    """Preamble, PRBS7 and tail, in the order sent."""
+    preamble = [0, 1] * (PREAMBLE_WORDS * WORD // 2)
+    prbs = list(measure.prbs7(PRBS_WORDS * WORD, VICTIM_SEED))
+    tail = [0] * (TAIL_WORDS * WORD)
+    return np.array(preamble + prbs + tail), PREAMBLE_WORDS * WORD, (PREAMBLE_WORDS + PRBS_WORDS) * WORD
+
+
+# transmit timing at the pad
+def transmit_timing(setup, pu_code, pd_code):
+    bits = np.array([0] * 16 + [0, 1, 0, 1, 1, 0, 0, 1] + [1, 1, 1, 1, 0, 0, 0, 0]
+                    + [0, 0, 1, 1, 0, 1, 1, 0] + [0] * 8)
+    stop = (len(bits) // WORD + 1) * PERIOD200
+    gates = [f"g{k}" for k in range(38)]
+    deck = [
+        "* Transmit timing at the pad",
+        setup.includes(),
+        f"vsupply vdd 0 {setup.vdd}",
+        *clock_sources(setup.vdd, stop),
+        *word_sources(bits, setup.vdd),
+        "xser " + " ".join(f"tx{k}" for k in range(8))
+        + " clk200 clk400_t clk400_c clk800_t clk800_c serial vdd 0 serializer",
+        "xpre serial logic_hi 0 " + " ".join(level(b) for b in spice.thermometer(pu_code))
+        + " " + " ".join(level(b) for b in spice.thermometer(pd_code))
+        + " " + " ".join(gates) + " vdd 0 predriver",
+        "xout pad " + " ".join(gates) + " vdd 0 output_stage",
+        "rline pad vdd 45",
+        "cpad pad 0 200f",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {stop:.4e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata transmit.txt v(pad)",
+        ".endc",
+        ".end",
+    ]
+    path = setup.work / "transmit.sp"
+    path.write_text("\n".join(deck) + "\n")
+    spice.run(path, setup.work / "transmit.log")
+    wave = measure.read_wrdata(setup.work / "transmit.txt")
+    time, pad = wave["time"], wave["v(pad)"]
+    low, high = setup.vdd / 2, setup.vdd
+    middle = (low + high) / 2
+    edges = np.nonzero(np.diff(bits))[0] + 1
+    rising = [m for m in edges if bits[m] == 1]
+    falling = [m for m in edges if bits[m] == 0]
+    up = measure.crossings(time, pad, middle, "rise")
+    down = measure.crossings(time, pad, middle, "fall")
+    if len(up) != len(rising) or len(down) != len(falling):
+        raise spice.SimulationError(
+            f"transmit pad shows {len(up)} rising and {len(down)} falling edges, "
+            f"sent {len(rising)} and {len(falling)}")
+    offsets = np.concatenate([up - np.array(rising) * UI, down - np.array(falling) * UI])
+    twenty = measure.crossings(time, pad, low + 0.2 * (high - low), "rise")
+    eighty = measure.crossings(time, pad, low + 0.8 * (high - low), "rise")
+    edge = float(np.median(eighty - twenty))
+    return float(np.mean(offsets)), float(np.ptp(offsets)), edge
+
+
+# receive levels and Vref code
+def receive_levels(setup, pu_code, pd_code):
+    pull_up = spice.thermometer(pu_code)
+    pull_down = spice.thermometer(pd_code)
+    writer = (["up_gate"] + [("up_gate" if b else "vdd") for b in pull_up]
+              + ["down_gate"] + [("down_gate" if b else "0") for b in pull_down])
+    reader = ["0"] + [("0" if b else "vdd") for b in pull_up] + ["0"] * 19
+    deck = [
+        "* Receive levels",
+        setup.includes(setup.channel),
+        f"vsupply vdd 0 {setup.vdd}",
+        "vup up_gate 0 0",
+        "vdown down_gate 0 0",
+        "xwriter a_dq " + " ".join(writer) + " vdd 0 output_stage",
+        "xreader b_dq " + " ".join(reader) + " vdd 0 output_stage",
+        "xchannel a_dq a_dqs_t a_dqs_c a_agg1 a_agg2 b_dq b_dqs_t b_dqs_c b_agg1 b_agg2 0 channel_long",
+        *[f"r{net} {net} vdd 45" for net in
+          ("a_dqs_t", "a_dqs_c", "a_agg1", "a_agg2", "b_dqs_t", "b_dqs_c", "b_agg1", "b_agg2")],
+        ".control",
+        "set num_threads=1",
+        f"alter vup dc = {setup.vdd}",
+        f"alter vdown dc = {setup.vdd}",
+        "op",
+        "echo \"level_zero = $&v(b_dq)\"",
+        "alter vup dc = 0",
+        "alter vdown dc = 0",
+        "op",
+        "echo \"level_one = $&v(b_dq)\"",
+        ".endc",
+        ".end",
+    ]
+    path = setup.work / "levels.sp"
+    path.write_text("\n".join(deck) + "\n")
+    text = spice.run(path, setup.work / "levels.log")
+    values = figures(text, ["level_zero", "level_one"])
+    return values["level_zero"], values["level_one"]
+
+
+def vref_table(setup):
+    deck = [
+        "* Vref levels",
+        setup.includes(),
+        f"vsupply vdd 0 {setup.vdd}",
+        *[f"vc{k} c{k} 0 0" for k in range(6)],
+        "xdac " + " ".join(f"c{k}" for k in range(6)) + " vref vdd 0 vref_dac",
+        ".control",
+        "set num_threads=1",
+    ]
+    for code in range(64):
+        deck += [f"alter vc{k} dc = {setup.vdd * bit}" for k, bit in enumerate(spice.binary(code, 6))]
+        deck += ["op", f"echo \"vref_code{code} = $&v(vref)\""]
+    deck += [".endc", ".end"]
+    path = setup.work / "vref.sp"
+    path.write_text("\n".join(deck) + "\n")
+    text = spice.run(path, setup.work / "vref.log")
+    values = figures(text, [f"vref_code{code}" for code in range(64)])
+    return np.array([values[f"vref_code{code}"] for code in range(64)])
+
+
+def pick_vref(table, target):
+    return int(np.argmin(np.abs(np.asarray(table) - target)))
+
+
+# strobe path delay against code
+def strobe_table(setup, codes, swing, common, edge=150e-12):
+    period = 2 * UI
+    cycles = 3
+    hold = cycles * period
+    start = 2 * period
+    stop = start + len(codes) * hold
+    half = swing / 2
+    true_points, comp_points = [(0.0, common - half)], [(0.0, common + half)]
+    time = start
+    while time < stop:
+        true_points += [(time, common - half), (time + edge, common + half),
+                        (time + UI, common + half), (time + UI + edge, common - half)]
+        comp_points += [(time, common + half), (time + edge, common - half),
+                        (time + UI, common - half), (time + UI + edge, common + half)]
+        time += period
+    code_lines = []
+    for k in range(8):
+        points = [(0.0, setup.vdd * ((codes[0] >> k) & 1))]
+        for n in range(1, len(codes)):
+            before, after = (codes[n - 1] >> k) & 1, (codes[n] >> k) & 1
+            if before != after:
+                change = start + n * hold - UI / 2
+                points += [(change, setup.vdd * before), (change + CLOCK_EDGE, setup.vdd * after)]
+        code_lines += [f"vcode{k} code{k}_source 0 {spice.pwl(points)}",
+                       f"rcode{k} code{k}_source code{k} {SOURCE_OHM}"]
+    deck = [
+        "* Strobe path delay",
+        setup.includes(),
+        f"vsupply vdd 0 {setup.vdd}",
+        f"vinp inp_source 0 {spice.pwl(true_points)}",
+        "rinp inp_source inp 45",
+        f"vinn inn_source 0 {spice.pwl(comp_points)}",
+        "rinn inn_source inn 45",
+        *code_lines,
+        "xreceiver inp inn strobe vdd 0 strobe_receiver",
+        "xdelay strobe " + " ".join(f"code{k}" for k in range(8)) + " clk_t clk_c vdd 0 strobe_delay",
+        "xeven data vref clk_t even even_n vdd 0 slicer",
+        "xodd data vref clk_c odd odd_n vdd 0 slicer",
+        "xdes even odd clk_t clk_c vdd " + " ".join(f"rx{k}" for k in range(8)) + " rx_clk vdd 0 deserializer",
+        f"vdata data 0 {0.75 * setup.vdd}",
+        f"vvref vref 0 {0.75 * setup.vdd}",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {stop:.4e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata strobe.txt v(inp) v(inn) v(clk_t)",
+        ".endc",
+        ".end",
+    ]
+    path = setup.work / "strobe.sp"
+    path.write_text("\n".join(deck) + "\n")
+    spice.run(path, setup.work / "strobe.log")
+    wave = measure.read_wrdata(setup.work / "strobe.txt")
+    return strobe_delays(wave, codes, start, hold, setup.vdd, period)
+
+
+def strobe_delays(wave, codes, start, hold, vdd, period):
+    """Input crossing to clk_t rising for the last input edge of each code's window."""
+    time = wave["time"]
+    inputs = measure.crossings(time, wave["v(inp)"] - wave["v(inn)"], 0.0, "rise")
+    outputs = measure.crossings(time, wave["v(clk_t)"], vdd / 2, "rise")
+    delays = []
+    for n in range(len(codes)):
+        window_end = start + (n + 1) * hold
+        edges = inputs[(inputs > window_end - hold) & (inputs < window_end - period / 2)]
+        if edges.size == 0:
+            raise ValueError(f"no strobe input edge in the window of code {codes[n]}")
+        launch = edges[-1]
+        after = outputs[outputs > launch]
+        if after.size == 0:
+            raise ValueError(f"no clk_t edge after the input edge of code {codes[n]}")
+        delays.append(after[0] - launch)
+    return unwrap(np.array(delays), period)
+
+
+def unwrap(delays, period):
+    """Make a delay sweep continuous where the output edge slipped by one period."""
+    out = delays.copy()
+    for n in range(1, len(out)):
+        while out[n] < out[n - 1] - period / 2:
+            out[n] += period
+    return out
+
+
+def pick_strobe(codes, delays, ui=UI):
+    """Code whose delay lies nearest to the middle of a bit, (m + 1/2) UI."""
+    delays = np.asarray(delays)
+    error = np.abs((delays - ui / 2) - np.round((delays - ui / 2) / ui) * ui)
+    best = int(np.argmin(error))
+    return codes[best], float(delays[best]), float(error[best])
+
+
+def figures(text, names):
+    values = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            values[parts[0].strip()] = float(parts[1].split()[0])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise spice.SimulationError(f"figures missing from the run: {', '.join(missing[:5])}")
+    return values
+
+
+# the lane itself
+def lane_deck(setup, codes, tx_offset, edge, release):
+    bits, first, last = stream()
+    stop = (len(bits) // WORD + 3) * PERIOD200
+    aggressor_edge = edge / 0.6
+    nodes = {name: name for name in LANE_PORTS}
+    for k, bit in enumerate(spice.thermometer(codes["pu"])):
+        nodes[f"pu{k}"] = level(bit)
+    for k, bit in enumerate(spice.thermometer(codes["pd"])):
+        nodes[f"pd{k}"] = level(bit)
+    for k, bit in enumerate(spice.binary(codes["vref"], 6)):
+        nodes[f"vref{k}"] = level(bit)
+    for k, bit in enumerate(spice.binary(codes["dqs"], 8)):
+        nodes[f"dqs{k}"] = level(bit)
+    supplies = [f"{side}_{name}" for side in "ab" for name in SUPPLIES]
+    lines = [
+        f"* Lane, {setup.corner}",
+        setup.includes(ROOT / "spice" / "dq_slice.sp", ROOT / "spice" / "lane.sp", setup.channel),
+        *[f"v_{net} {net} 0 {setup.vdd}" for net in supplies],
+        *clock_sources(setup.vdd, stop),
+        *word_sources(bits, setup.vdd),
+        f"vreset reset_source 0 pwl(0 {setup.vdd} {release:.4e} {setup.vdd} {release + CLOCK_EDGE:.4e} 0)",
+        f"rreset reset_source rx_reset {SOURCE_OHM}",
+        f"vterm far_rail 0 {setup.vdd}",
+    ]
+    for number, seed in enumerate(AGGRESSOR_SEEDS, start=1):
+        pattern = measure.prbs7(len(bits), seed)
+        points = spice.nrz(pattern, tx_offset - aggressor_edge / 2, UI, aggressor_edge, 0.0, setup.vdd)
+        lines += [f"vagg{number} agg{number}_source 0 {spice.pwl(points)}",
+                  f"ragg{number} agg{number}_source agg{number} 45",
+                  f"rfar{number} agg{number}_far far_rail 45"]
+    lines.append("xlane " + " ".join(nodes[name] for name in LANE_PORTS)
+                 + " " + " ".join(supplies) + " 0 lane")
+    vectors = (["v(xlane.b_dq)", "v(xlane.xb.vref)", "v(xlane.xb.clk_t)", "v(xlane.xb.clk_c)",
+                "v(xlane.a_dq)", "v(agg1)", "v(agg2)", "v(rx_clk)"]
+               + [f"v(rx{k})" for k in range(8)] + [f"i(v_{net})" for net in supplies])
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {stop:.4e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata lane.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def received_words(wave, release, vdd):
+    time = wave["time"]
+    instants = measure.crossings(time, wave["v(rx_clk)"], vdd / 2, "rise")
+    instants = instants[instants > release]
+    if instants.size == 0:
+        raise spice.SimulationError("rx_clk never rose after the reset was released")
+    columns = [measure.sample(time, wave[f"v(rx{k})"], instants) > vdd / 2 for k in range(WORD)]
+    return np.array(columns, dtype=int).T.reshape(-1)
+
+
+def lane_figures(wave, setup, tx_offset, release, vref):
+    bits, first, last = stream()
+    time = wave["time"]
+    received = received_words(wave, release, setup.vdd)
+    alignment = measure.align_words(received, bits, first, last)
+    launch = tx_offset + first * UI
+    compared = bits[first:last]
+    pad = wave["v(xlane.b_dq)"]
+    delays = np.arange(0.0, 4e-9, 5e-12)
+    delay, best_height = measure.best_delay(time, pad, compared, launch, delays)
+    strobes = np.concatenate([
+        measure.crossings(time, wave["v(xlane.xb.clk_t)"], setup.vdd / 2, "rise"),
+        measure.crossings(time, wave["v(xlane.xb.clk_c)"], setup.vdd / 2, "rise")])
+    window = (strobes > launch + delay) & (strobes < launch + delay + len(compared) * UI)
+    height = measure.eye_height_at(time, pad, strobes[window], compared, launch, delay)
+    width = measure.eye_width(time, pad, compared, launch, delay, vref)
+
+    # energy over whole words in the middle of the pattern
+    start = launch + delay + 4 * WORD * UI
+    stop = start + 12 * WORD * UI
+    counted = (stop - start) / UI
+    parts = {}
+    for part, sources in ENERGY_PARTS.items():
+        total = sum(measure.energy(time, wave[f"i(v_{side}_{name})"], setup.vdd, start, stop)
+                    for side, name in sources)
+        parts[part] = total / counted
+    parts["strobe_path"] /= 8
+    return alignment, height, best_height, delay, width, parts
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Cedova lane at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--blocks", default="spice", help="folder of leaf blocks outside signoff")
+    args = parser.parse_args()
+
+    # set-up, from signoff or from the project
+    if os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        from char import corner
+        work = ROOT / "runs" / "lane" / args.corner
+        work.mkdir(parents=True, exist_ok=True)
+        header = work / "corner.spice"
+        header.write_text(corner.header(args.corner))
+        netlist = spice.netlist_from(ROOT / args.blocks, work / "cells.spice")
+    setup = Setup(header, netlist, work, spice.header_vdd(header), args.corner)
+    say(f"lane at {setup.corner}, vdd {setup.vdd} V, runs in {work}")
+
+    # calibration codes by stepping the replicas
+    from model import calibration
+    say("calibration: stepping the transistor replicas with the comparators")
+    result = calibration.calibrate(setup.header, setup.netlist, work / "calibration")
+    codes = {"pu": result.pu_code, "pd": result.pd_code}
+    say(f"pu_code = {codes['pu']}")
+    say(f"pd_code = {codes['pd']}")
+
+    # transmit timing and receive levels
+    tx_offset, spread, edge = transmit_timing(setup, codes["pu"], codes["pd"])
+    say(f"tx_offset_ps = {tx_offset * 1e12:.1f}")
+    say(f"tx_offset_spread_ps = {spread * 1e12:.1f}")
+    say(f"tx_edge_20_80_ps = {edge * 1e12:.1f}")
+    zero, one = receive_levels(setup, codes["pu"], codes["pd"])
+    say(f"rx_level_zero_v = {zero:.4f}")
+    say(f"rx_level_one_v = {one:.4f}")
+    table = vref_table(setup)
+    codes["vref"] = pick_vref(table, (zero + one) / 2)
+    say(f"vref_code = {codes['vref']}")
+    say(f"vref_v = {table[codes['vref']]:.4f}")
+
+    # strobe code from the strobe path table
+    sweep = list(range(0, 256, 4))
+    delays = strobe_table(setup, sweep, swing=0.5 * (one - zero), common=(zero + one) / 2)
+    codes["dqs"], strobe_delay, placement = pick_strobe(sweep, delays)
+    say(f"strobe_path_min_ps = {delays.min() * 1e12:.1f}")
+    say(f"strobe_path_max_ps = {delays.max() * 1e12:.1f}")
+    say(f"dqs_code = {codes['dqs']}")
+    say(f"strobe_placement_error_ps = {placement * 1e12:.1f}")
+    say("note: the codes above are stand-ins found by this testbench until the training logic exists")
+
+    # PRBS7 through the lane
+    release = tx_offset + PREAMBLE_WORDS * WORD * UI + 1e-9
+    text, stop = lane_deck(setup, codes, tx_offset, edge, release)
+    deck = work / "lane.sp"
+    deck.write_text(text)
+    say(f"lane: {stop * 1e9:.0f} ns of transient, reset released at {release * 1e9:.2f} ns")
+    spice.run(deck, work / "lane.log")
+    wave = measure.read_wrdata(work / "lane.txt")
+    alignment, height, best_height, delay, width, parts = lane_figures(
+        wave, setup, tx_offset, release, float(np.mean(wave["v(xlane.xb.vref)"])))
+    say(f"word_offset_bits = {alignment.offset}")
+    say(f"channel_delay_ps = {delay * 1e12:.1f}")
+    say(f"best_eye_height_mv = {best_height * 1e3:.1f}")
+    for part, value in parts.items():
+        say(f"energy_{part}_pj_per_bit = {value * 1e12:.3f}")
+    say(f"errors = {alignment.errors}")
+    say(f"bits = {alignment.bits}")
+    say(f"eye_height_mv = {height * 1e3:.1f}")
+    say(f"eye_width_ui = {width:.3f}")
+    say(f"energy_pj_per_bit = {sum(parts.values()) * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, FileNotFoundError) as failure:
+        print(f"lane failed: {failure}", file=sys.stderr)
+        sys.exit(1)
