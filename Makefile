@@ -1,0 +1,45 @@
+# Cedova
+
+PYTHON := .venv/bin/python
+VENV_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LANE_RUN := build/signoff/cedova.sim.lane/spec/lane/typical
+
+.PHONY: all venv test pytest signoff lane eye channel char
+
+all: test
+
+venv: .venv/installed
+
+.venv/installed: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(VENV_PATH) signoff run $$config || exit 1; \
+	done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest signoff
+
+lane: venv
+	$(VENV_PATH) signoff sim signoff/cedova.toml lane --corner typical
+
+eye: venv
+	$(PYTHON) model/plots.py eye $(LANE_RUN) doc/eye_typical.png
+
+channel: venv
+	$(PYTHON) model/channel.py write
+	$(PYTHON) model/channel.py plot
+
+char: venv
+	$(PYTHON) char/gmid.py
+	$(PYTHON) char/inverter.py
+	$(PYTHON) char/switch.py

@@ -1,0 +1,137 @@
+"""Lane measurements"""
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import UI
+
+
+def nrz_wave(bits, launch, low=0.9, high=1.8, edge=100e-12, step=1e-12):
+    """Piecewise-linear NRZ, bit n from launch + n*UI, edges centred on the boundaries."""
+    time = np.arange(0.0, launch + (len(bits) + 2) * UI, step)
+    levels = np.where(np.asarray(bits) == 1, high, low)
+    index = np.clip(np.floor((time - launch) / UI).astype(int), 0, len(bits) - 1)
+    wave = levels[index].astype(float)
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            boundary = launch + n * UI
+            inside = np.abs(time - boundary) < edge / 2
+            fraction = (time[inside] - boundary + edge / 2) / edge
+            wave[inside] = levels[n - 1] + (levels[n] - levels[n - 1]) * fraction
+    return time, wave
+
+
+# PRBS7
+def test_prbs7_period_and_balance():
+    bits = measure.prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+    assert not np.array_equal(measure.prbs7(127, 0x15), measure.prbs7(127))
+
+
+def test_prbs7_rejects_zero_seed():
+    with pytest.raises(ValueError):
+        measure.prbs7(10, 0)
+
+
+# crossings
+def test_crossings_known_ramp_and_edge():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 1.0, 1.0, 0.0])
+    assert measure.crossings(time, wave, 0.25, "rise") == pytest.approx([0.25])
+    assert measure.crossings(time, wave, 0.25, "fall") == pytest.approx([2.75])
+    with pytest.raises(ValueError):
+        measure.crossings(time, wave, 0.25, "both")
+
+
+# alignment
+def test_align_words_finds_offset_and_counts_errors():
+    sent = measure.prbs7(200)
+    received = sent[13:13 + 160].copy()
+    received[40] ^= 1
+    found = measure.align_words(received, sent, 20, 180)
+    assert found.offset == 13
+    assert found.errors == 1
+    assert found.bits == 160 - 7
+
+
+def test_align_words_needs_enough_overlap():
+    sent = measure.prbs7(200)
+    with pytest.raises(ValueError):
+        measure.align_words(sent[:50], sent, 0, 200)
+    with pytest.raises(ValueError):
+        measure.align_words([], sent, 0, 200)
+
+
+# eye
+def test_eye_height_and_width_of_known_wave():
+    bits = measure.prbs7(127)
+    launch = 1e-9
+    time, wave = nrz_wave(bits, launch)
+    delay, height = measure.best_delay(time, wave, bits, launch, np.arange(-100e-12, 100e-12, 5e-12))
+    assert height == pytest.approx(0.9, abs=1e-6)
+    assert abs(delay) <= 270e-12
+    assert measure.eye_width(time, wave, bits, launch, 0.0, vref=1.35) == pytest.approx(1.0, abs=0.01)
+
+    # a threshold a quarter swing high loses a quarter of each edge on both sides
+    width = measure.eye_width(time, wave, bits, launch, 0.0, vref=1.575)
+    assert width == pytest.approx((UI - 50e-12) / UI, abs=0.01)
+
+
+def test_eye_height_at_instants_sees_late_sampling():
+    bits = measure.prbs7(127)
+    launch = 1e-9
+    time, wave = nrz_wave(bits, launch, edge=200e-12)
+    centre = launch + (np.arange(10, 100) + 0.5) * UI
+    late = centre + 0.5 * UI - 50e-12
+    assert measure.eye_height_at(time, wave, centre, bits, launch, 0.0) == pytest.approx(0.9, abs=1e-6)
+    assert measure.eye_height_at(time, wave, late, bits, launch, 0.0) == pytest.approx(0.45, abs=0.01)
+
+
+def test_eye_width_shrinks_with_offset_vref_and_swapped_bits_close_it():
+    bits = measure.prbs7(127)
+    time, wave = nrz_wave(bits, 1e-9, edge=200e-12)
+    centred = measure.eye_width(time, wave, bits, 1e-9, 0.0, vref=1.35)
+    offset = measure.eye_width(time, wave, bits, 1e-9, 0.0, vref=1.6)
+    assert offset < centred
+    assert measure.eye_width(time, wave, 1 - bits, 1e-9, 0.0, vref=1.35) == 0.0
+
+
+def test_vertical_opening_picks_worst_in_either_order():
+    values = np.array([1.7, 1.8, 1.0, 0.95])
+    assert measure.vertical_opening(values, [1, 1, 0, 0]) == pytest.approx(0.7)
+    assert measure.vertical_opening(values[::-1], [0, 0, 1, 1]) == pytest.approx(0.7)
+    with pytest.raises(ValueError):
+        measure.vertical_opening(values, [1, 1, 1, 1])
+
+
+# energy
+def test_energy_of_constant_current():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full_like(time, -2e-3)
+    assert measure.energy(time, current, 1.8, 2e-9, 7e-9) == pytest.approx(1.8 * 2e-3 * 5e-9)
+    assert measure.energy(time, -current, 1.8, 2e-9, 7e-9) < 0
+    with pytest.raises(ValueError):
+        measure.energy(time, current, 1.8, 7e-9, 2e-9)
+
+
+# wrdata
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a) i(vdd)\n 0 1 2\n 1e-9 1.5 2.5\n")
+    wave = measure.read_wrdata(path)
+    assert wave["v(a)"] == pytest.approx([1, 1.5])
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n 0 1\n", " time v(a)\n 0 1\n 1e-9\n",
+                                  " time v(a)\n 1e-9 1\n 0 2\n", " time v(a)\n 0 x\n 1 2\n"])
+def test_read_wrdata_rejects_garbled(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "absent.txt")
