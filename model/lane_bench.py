@@ -5,6 +5,7 @@ codes from the replicas, Vref and strobe codes from block measurements, then
 PRBS7 through the whole lane and the comparison of the received words.
 """
 import argparse
+import json
 import os
 import sys
 from dataclasses import dataclass, field
@@ -129,6 +130,7 @@ def transmit_timing(setup, pu_code, pd_code):
         "cpad pad 0 200f",
         ".control",
         "set num_threads=1",
+        "save v(pad)",
         f"tran 5p {stop:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -148,6 +150,10 @@ def transmit_timing(setup, pu_code, pd_code):
     falling = [m for m in edges if bits[m] == 0]
     up = measure.crossings(time, pad, middle, "rise")
     down = measure.crossings(time, pad, middle, "fall")
+
+    # The serializer holds no word before its first capture, so drop edges ahead of the first sent one.
+    if up.size:
+        down = down[down > up[0]]
     if len(up) != len(rising) or len(down) != len(falling):
         raise spice.SimulationError(
             f"transmit pad shows {len(up)} rising and {len(down)} falling edges, "
@@ -257,7 +263,7 @@ def strobe_table(setup, codes, swing, common, edge=150e-12):
         f"vinn inn_source 0 {spice.pwl(comp_points)}",
         "rinn inn_source inn 45",
         *code_lines,
-        "xreceiver inp inn strobe vdd 0 strobe_receiver",
+        "xreceiver inp inn vdd strobe vdd 0 strobe_receiver",
         "xdelay strobe " + " ".join(f"code{k}" for k in range(8)) + " clk_t clk_c vdd 0 strobe_delay",
         "xeven data vref clk_t even even_n vdd 0 slicer",
         "xodd data vref clk_c odd odd_n vdd 0 slicer",
@@ -266,6 +272,7 @@ def strobe_table(setup, codes, swing, common, edge=150e-12):
         f"vvref vref 0 {0.75 * setup.vdd}",
         ".control",
         "set num_threads=1",
+        "save v(inp) v(inn) v(clk_t)",
         f"tran 5p {stop:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -364,9 +371,11 @@ def lane_deck(setup, codes, tx_offset, edge, release):
     vectors = (["v(xlane.b_dq)", "v(xlane.xb.vref)", "v(xlane.xb.clk_t)", "v(xlane.xb.clk_c)",
                 "v(xlane.a_dq)", "v(agg1)", "v(agg2)", "v(rx_clk)"]
                + [f"v(rx{k})" for k in range(8)] + [f"i(v_{net})" for net in supplies])
+    # save only what is measured, because every node of two slices costs a third of the run
     lines += [
         ".control",
         "set num_threads=1",
+        "save " + " ".join(vectors),
         f"tran 10p {stop:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -479,6 +488,11 @@ def main():
     wave = measure.read_wrdata(work / "lane.txt")
     alignment, height, best_height, delay, width, parts = lane_figures(
         wave, setup, tx_offset, release, float(np.mean(wave["v(xlane.xb.vref)"])))
+    summary = {"corner": setup.corner, "vdd": setup.vdd, "tx_offset_s": tx_offset,
+               "channel_delay_s": delay, "release_s": release, "codes": codes,
+               "vref_v": float(table[codes["vref"]]), "bits": alignment.bits,
+               "errors": alignment.errors}
+    (work / "lane.json").write_text(json.dumps(summary, indent=1))
     say(f"word_offset_bits = {alignment.offset}")
     say(f"channel_delay_ps = {delay * 1e12:.1f}")
     say(f"best_eye_height_mv = {best_height * 1e3:.1f}")

@@ -5,7 +5,7 @@
 + tx_en odt_en
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 pu9 pu10 pu11 pu12 pu13 pu14 pu15 pu16 pu17
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16 pd17
-+ vref0 vref1 vref2 vref3 vref4 vref5 dqs0 dqs1 dqs2 dqs3 dqs4 dqs5 dqs6 dqs7 rx_reset
++ vref0 vref1 vref2 vref3 vref4 vref5 dqs0 dqs1 dqs2 dqs3 dqs4 dqs5 dqs6 dqs7 rx_en rx_reset
 + zq_en zq_select zq_high zq_low
 + rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx_clk
 + vddq_dq vddq_dqs vdd_tx vdd_stx vdd_rx vdd_srx vdd_zq vss
@@ -35,8 +35,8 @@ xpre_sc ser_sc tx_en odt_en pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 pu9 pu10 pu11 pu
 + vdd_stx vss predriver
 xout_sc dqs_c sc_gpu_f sc_gpu0 sc_gpu1 sc_gpu2 sc_gpu3 sc_gpu4 sc_gpu5 sc_gpu6 sc_gpu7 sc_gpu8 sc_gpu9 sc_gpu10 sc_gpu11 sc_gpu12 sc_gpu13 sc_gpu14 sc_gpu15 sc_gpu16 sc_gpu17 sc_gpd_f sc_gpd0 sc_gpd1 sc_gpd2 sc_gpd3 sc_gpd4 sc_gpd5 sc_gpd6 sc_gpd7 sc_gpd8 sc_gpd9 sc_gpd10 sc_gpd11 sc_gpd12 sc_gpd13 sc_gpd14 sc_gpd15 sc_gpd16 sc_gpd17 vddq_dqs vss output_stage
 
-* strobe path
-xrcv dqs_t dqs_c strobe vdd_srx vss strobe_receiver
+* strobe path, gated off while the slice writes
+xrcv dqs_t dqs_c rx_en strobe vdd_srx vss strobe_receiver
 xdly strobe dqs0 dqs1 dqs2 dqs3 dqs4 dqs5 dqs6 dqs7 clk_t clk_c vdd_srx vss strobe_delay
 
 * data receiver
