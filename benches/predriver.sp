@@ -1,4 +1,4 @@
-* Predriver and output stage, pad edges and overlap at code 18
+* Predriver and output stage, pad edges, overlap and delays at code 18
 
 .include ../spice/predriver.sp
 .include ../spice/output_stage.sp
@@ -9,9 +9,9 @@ vddq vddq 0 {vdd}
 vterm term 0 {vdd}
 
 * Data comes from an inverter of the serializer's output size, driven from 50 ohm
-* with 50 ps edges. Bits 0000 1111 0000 1111 0101 0101 0011 0011 start at 1 ns,
-* 625 ps each, and the source carries their complement.
-vsource source 0 pwl(0n {vdd} 3.475n {vdd} 3.525n 0 5.975n 0 6.025n {vdd} 8.475n {vdd} 8.525n 0 10.975n 0 11.025n {vdd} 11.6n {vdd} 11.65n 0 12.225n 0 12.275n {vdd} 12.85n {vdd} 12.9n 0 13.475n 0 13.525n {vdd} 14.1n {vdd} 14.15n 0 14.725n 0 14.775n {vdd} 15.35n {vdd} 15.4n 0 15.975n 0 16.025n {vdd} 17.225n {vdd} 17.275n 0 18.475n 0 18.525n {vdd} 19.725n {vdd} 19.775n 0)
+* with 50 ps edges. Bits 0000 1111 0000 and then 40 bits of PRBS7 (x^7 + x^6 + 1,
+* seed all ones) start at 1 ns, 625 ps each, and the source carries their complement.
+vsource source 0 pwl(0n {vdd} 3.475n {vdd} 3.525n 0 5.975n 0 6.025n {vdd} 8.475n {vdd} 8.525n 0 12.85n 0 12.9n {vdd} 16.6n {vdd} 16.65n 0 17.225n 0 17.275n {vdd} 20.35n {vdd} 20.4n 0 21.6n 0 21.65n {vdd} 24.1n {vdd} 24.15n 0 24.725n 0 24.775n {vdd} 25.35n {vdd} 25.4n 0 25.975n 0 26.025n {vdd} 27.85n {vdd} 27.9n 0 30.35n 0 30.4n {vdd} 31.6n {vdd} 31.65n 0 32.225n 0 32.275n {vdd})
 rsource source source_r 50
 xsource_n data source_r 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsource_p data source_r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -65,7 +65,7 @@ cpad pad 0 1.3p
 
 .control
 set num_threads=1
-tran 1p 21n 0 1p
+tran 1p 34n 0 1p
 let failures = 0
 let vsupply = mean(v(vdd))
 
@@ -133,7 +133,7 @@ if vecmin(gates) lt 0
 end
 let overlap_rise_ps = (vecmax(gates[2,3]) - vecmin(gates[0,1])) * 1e12
 let overlap_fall_ps = (vecmax(gates[4,5]) - vecmin(gates[6,7])) * 1e12
-let overlap_ps = vecmax(overlap_rise_ps) 
+let overlap_ps = vecmax(overlap_rise_ps)
 if overlap_fall_ps gt overlap_ps
   let overlap_ps = overlap_fall_ps
 end
@@ -141,31 +141,49 @@ if overlap_ps lt 0
   let overlap_ps = 0
 end
 
-* delays from data to the pad crossing its midpoint, rising and falling
+* Delays from data at half the supply to the pad at its midpoint, for each of
+* the 8 rising and 8 falling edges of the pattern. The spread over the pattern
+* shows any delay that depends on the bits before an edge.
 let middle = (low + high) / 2
 let half = vsupply / 2
-let data_edge = -1
-let pad_edge = -1
-meas tran data_edge when v(data)=$&half rise=1 from=3.3n
-meas tran pad_edge when v(pad)=$&middle rise=1 from=3.3n
-if (data_edge lt 0) | (pad_edge lt 0)
-  let failures = failures + 1
+let edges = 8
+let delays_rise = vector(edges)
+let delays_fall = vector(edges)
+let k = 1
+while k le edges
+  let data_at = -1
+  let pad_at = -1
+  meas tran data_at when v(data)=$&half rise=$&k from=2n
+  meas tran pad_at when v(pad)=$&middle rise=$&k from=2n
+  if (data_at lt 0) | (pad_at lt 0) | (pad_at lt data_at)
+    let failures = failures + 1
+  end
+  let delays_rise[k - 1] = (pad_at - data_at) * 1e12
+  let data_at = -1
+  let pad_at = -1
+  meas tran data_at when v(data)=$&half fall=$&k from=2n
+  meas tran pad_at when v(pad)=$&middle fall=$&k from=2n
+  if (data_at lt 0) | (pad_at lt 0) | (pad_at lt data_at)
+    let failures = failures + 1
+  end
+  let delays_fall[k - 1] = (pad_at - data_at) * 1e12
+  let k = k + 1
 end
-let delay_ps = (pad_edge - data_edge) * 1e12
-let data_fall = -1
-let pad_fall = -1
-meas tran data_fall when v(data)=$&half fall=1 from=5.8n
-meas tran pad_fall when v(pad)=$&middle fall=1 from=5.8n
-if (data_fall lt 0) | (pad_fall lt 0)
-  let failures = failures + 1
+let pad_delay_rise_ps = mean(delays_rise)
+let pad_delay_fall_ps = mean(delays_fall)
+let pad_delay_difference_ps = pad_delay_rise_ps - pad_delay_fall_ps
+let spread_rise_ps = vecmax(delays_rise) - vecmin(delays_rise)
+let spread_fall_ps = vecmax(delays_fall) - vecmin(delays_fall)
+let pad_delay_spread_ps = spread_rise_ps
+if spread_fall_ps gt pad_delay_spread_ps
+  let pad_delay_spread_ps = spread_fall_ps
 end
-let delay_fall_ps = (pad_fall - data_fall) * 1e12
 
-* supply currents over the 32 bits, 1 ns to 21 ns
+* supply currents over the 52 bits, 1 ns to 33.5 ns
 let predriver = -1
 let stage = -1
-meas tran predriver avg i(vdd) from=1n to=21n
-meas tran stage avg i(vddq) from=1n to=21n
+meas tran predriver avg i(vdd) from=1n to=33.5n
+meas tran stage avg i(vddq) from=1n to=33.5n
 if (predriver eq -1) | (stage eq -1)
   let failures = failures + 1
 end
@@ -176,6 +194,13 @@ let predriver_energy_pj_per_bit = predriver_current_ma * 1e-3 * vsupply * 625e-1
 if failures gt 0
   echo "error: $&failures measurement groups failed"
 else
+  let k = 0
+  while k lt edges
+    let rise_at = delays_rise[k]
+    let fall_at = delays_fall[k]
+    echo "edge $&k, delay rise $&rise_at ps, fall $&fall_at ps"
+    let k = k + 1
+  end
   echo "pad_low_v = $&low"
   echo "pad_high_v = $&high"
   echo "pad_edge_rise_ps = $&pad_edge_rise_ps"
@@ -183,8 +208,10 @@ else
   echo "overlap_rise_ps = $&overlap_rise_ps"
   echo "overlap_fall_ps = $&overlap_fall_ps"
   echo "overlap_ps = $&overlap_ps"
-  echo "delay_rise_ps = $&delay_ps"
-  echo "delay_fall_ps = $&delay_fall_ps"
+  echo "pad_delay_rise_ps = $&pad_delay_rise_ps"
+  echo "pad_delay_fall_ps = $&pad_delay_fall_ps"
+  echo "pad_delay_difference_ps = $&pad_delay_difference_ps"
+  echo "pad_delay_spread_ps = $&pad_delay_spread_ps"
   echo "predriver_current_ma = $&predriver_current_ma"
   echo "output_stage_current_ma = $&output_stage_current_ma"
   echo "predriver_energy_pj_per_bit = $&predriver_energy_pj_per_bit"
