@@ -124,10 +124,11 @@ These cases were found by reading the plan and the specification, with nothing s
        or one with swapped inputs, passes every row.
      - high
      - Calibration runs on the transistor comparators and ladder at each corner.
-     - The lane testbench finds its codes with the transistor comparators and ladder at its corner, so a
-       swapped comparator stops the pull-up phase and fails the lane. The model's impedance rows with
-       measured trip voltages per corner and mismatch sample are not built yet
-       (``review_zq_trips_in_model``).
+     - The lane testbench finds its codes with the transistor comparators and ladder at its corner and
+       prints every step. No row of the configuration checks the landed impedance yet, so a comparator
+       with swapped inputs (which would land the pull-up at code 0) fails nothing today. The impedance
+       rows, calibrated with the trip voltages measured per corner and mismatch sample, are not built
+       yet (``review_zq_trips_in_model``).
    * - S3
      - After a write the receiver's own strobe has clocked the divider, and between directions the
        terminated DQS lines sit at zero differential, so read data arrives with a divider in any phase.

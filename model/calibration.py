@@ -10,7 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import spice  # noqa: E402
+import numpy as np  # noqa: E402
+
+from model import measure, spice  # noqa: E402
 
 BLOCKS = ["zq_pullup_replica", "zq_pulldown_replica", "zq_reference", "zq_comparator"]
 LOWEST, HIGHEST = 0, 35
@@ -127,18 +129,25 @@ def phase_deck(header, netlist, vdd, phase, codes, pu_code=None):
     lines.append("xhigh zq pd_node select ref_hi zq_en high_p high_n vdd vss zq_comparator")
     lines += ["clow_p low_p 0 5f", "clow_n low_n 0 5f", "chigh_p high_p 0 5f", "chigh_n high_n 0 5f"]
 
-    # read each step just before the next code
+    # stop one step after the lower comparator first trips, since later codes are never judged
     node = "zq" if phase == "pullup" else "pd_node"
     stop = SETTLE + (len(codes) - 1) * STEP
-    lines += ["", ".control", "set num_threads=1", f"tran 0.5n {stop:.6e}"]
-    for index in range(len(codes)):
-        time = SETTLE + index * STEP - READ_BEFORE_END
-        lines.append(f"meas tran node_{index} find v({node}) at={time:.6e}")
-        lines.append(f"meas tran low_{index} find v(low_p) at={time:.6e}")
-        lines.append(f"meas tran lown_{index} find v(low_n) at={time:.6e}")
-        lines.append(f"meas tran high_{index} find v(high_p) at={time:.6e}")
-    lines += ["meas tran ref_lo find v(ref_lo) at={:.6e}".format(stop - READ_BEFORE_END),
-              "meas tran ref_hi find v(ref_hi) at={:.6e}".format(stop - READ_BEFORE_END),
+    watch = SETTLE - STEP
+    lines += ["", ".control", "set num_threads=1",
+              f"save v({node}) v(low_p) v(low_n) v(high_p) v(ref_lo) v(ref_hi)",
+              f"stop when time > {watch:.6e}",
+              f"tran 0.5n {stop:.6e}",
+              "delete all",
+              f"stop when v(low_p) > {vdd / 2:.4f}",
+              "resume",
+              "let trip = time[length(time) - 1]",
+              f"let finish = {SETTLE:.6e} + {STEP:.6e} * (ceil((trip - {SETTLE:.6e}) / {STEP:.6e}) + 1) + 0.1n",
+              "delete all",
+              "stop when time > $&finish",
+              "resume",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {phase}.txt v({node}) v(low_p) v(low_n) v(high_p) v(ref_lo) v(ref_hi)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -152,21 +161,32 @@ def decide(value, vdd, name):
     raise ValueError(f"{name} at {value:.3f} V is neither high nor low")
 
 
+def read_steps(wave, node, codes, vdd):
+    """Comparator decisions just before each code change that the run reached."""
+    time = wave["time"]
+    steps = []
+    for index, code in enumerate(codes):
+        instant = SETTLE + index * STEP - READ_BEFORE_END
+        if instant > time[-1]:
+            break
+        value = {name: float(np.interp(instant, time, wave[name]))
+                 for name in (f"v({node})", "v(low_p)", "v(low_n)", "v(high_p)")}
+        low = decide(value["v(low_p)"], vdd, f"low_p at code {code}")
+        if decide(value["v(low_n)"], vdd, f"low_n at code {code}") == low:
+            raise ValueError(f"lower comparator outputs agree at code {code}")
+        steps.append(Step(code, value[f"v({node})"], low,
+                          decide(value["v(high_p)"], vdd, f"high_p at code {code}")))
+    if not steps:
+        raise ValueError("the run ended before the first code was judged")
+    return steps, float(wave["v(ref_lo)"][-1]), float(wave["v(ref_hi)"][-1])
+
+
 def run_phase(header, netlist, workdir, vdd, phase, codes, pu_code=None):
     deck = Path(workdir) / f"{phase}.sp"
     deck.write_text(phase_deck(header, netlist, vdd, phase, codes, pu_code))
-    text = spice.run(deck, Path(workdir) / f"{phase}.log")
-    names = [f"{kind}_{index}" for index in range(len(codes))
-             for kind in ("node", "low", "lown", "high")]
-    values = parse_measures(text, names + ["ref_lo", "ref_hi"])
-    steps = []
-    for index, code in enumerate(codes):
-        low = decide(values[f"low_{index}"], vdd, f"low_{index}")
-        if decide(values[f"lown_{index}"], vdd, f"lown_{index}") == low:
-            raise ValueError(f"lower comparator outputs agree at step {index}")
-        steps.append(Step(code, values[f"node_{index}"], low,
-                          decide(values[f"high_{index}"], vdd, f"high_{index}")))
-    return steps, values["ref_lo"], values["ref_hi"]
+    spice.run(deck, Path(workdir) / f"{phase}.log")
+    node = "zq" if phase == "pullup" else "pd_node"
+    return read_steps(measure.read_wrdata(Path(workdir) / f"{phase}.txt"), node, codes, vdd)
 
 
 def show(phase, steps, landing):

@@ -25,8 +25,10 @@ DATA_AFTER_CLOCK = 400e-12
 CLOCK_EDGE = 50e-12
 SOURCE_OHM = 50
 PREAMBLE_WORDS = 2
-PRBS_WORDS = 19
+PRBS_WORDS = 18
 TAIL_WORDS = 2
+RAMP = 1e-9
+MAX_STEP = 50e-12
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEEDS = (0x15, 0x6A)
 LANE_PORTS = (
@@ -63,6 +65,17 @@ def say(text):
     print(text, flush=True)
 
 
+def supply(name, node, vdd):
+    return f"{name} {node} 0 pwl(0 0 {RAMP:.3e} {vdd})"
+
+
+def transient(stop):
+    """Start from zero with the supplies ramping, because the operating point of two
+    slices takes longer than the whole transient, and cap the step at 50 ps so that
+    the clocks' flat tops are not crossed in one step."""
+    return f"tran 10p {stop:.4e} 0 {MAX_STEP:.1e} uic"
+
+
 # clocks and tied levels
 def clock_sources(vdd, stop):
     lines = []
@@ -77,7 +90,7 @@ def clock_sources(vdd, stop):
                       f"r{name}_t {name}_t_source {name}_t {SOURCE_OHM}",
                       f"v{name}_c {name}_c_source 0 {comp}",
                       f"r{name}_c {name}_c_source {name}_c {SOURCE_OHM}"]
-    lines += [f"vlogic logic_source 0 {vdd}", f"rlogic logic_source logic_hi {SOURCE_OHM}"]
+    lines += [supply("vlogic", "logic_source", vdd), f"rlogic logic_source logic_hi {SOURCE_OHM}"]
     return lines
 
 
@@ -110,14 +123,13 @@ def stream():
 
 # transmit timing at the pad
 def transmit_timing(setup, pu_code, pd_code):
-    bits = np.array([0] * 16 + [0, 1, 0, 1, 1, 0, 0, 1] + [1, 1, 1, 1, 0, 0, 0, 0]
-                    + [0, 0, 1, 1, 0, 1, 1, 0] + [0] * 8)
+    bits = np.array([0] * 8 + [0, 1, 0, 1, 1, 0, 0, 1] + [1, 1, 1, 0, 0, 1, 1, 0] + [0] * 8)
     stop = (len(bits) // WORD + 1) * PERIOD200
     gates = [f"g{k}" for k in range(38)]
     deck = [
         "* Transmit timing at the pad",
         setup.includes(),
-        f"vsupply vdd 0 {setup.vdd}",
+        supply("vsupply", "vdd", setup.vdd),
         *clock_sources(setup.vdd, stop),
         *word_sources(bits, setup.vdd),
         "xser " + " ".join(f"tx{k}" for k in range(8))
@@ -131,7 +143,7 @@ def transmit_timing(setup, pu_code, pd_code):
         ".control",
         "set num_threads=1",
         "save v(pad)",
-        f"tran 5p {stop:.4e}",
+        transient(stop),
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata transmit.txt v(pad)",
@@ -151,9 +163,9 @@ def transmit_timing(setup, pu_code, pd_code):
     up = measure.crossings(time, pad, middle, "rise")
     down = measure.crossings(time, pad, middle, "fall")
 
-    # The serializer holds no word before its first capture, so drop edges ahead of the first sent one.
-    if up.size:
-        down = down[down > up[0]]
+    # The serializer sends whatever its latches powered up with until its first capture, so only
+    # the last edges, those of the pattern and its quiet tail, are matched to the bits sent.
+    up, down = up[-len(rising):], down[-len(falling):]
     if len(up) != len(rising) or len(down) != len(falling):
         raise spice.SimulationError(
             f"transmit pad shows {len(up)} rising and {len(down)} falling edges, "
@@ -229,98 +241,109 @@ def pick_vref(table, target):
 
 
 # strobe path delay against code
-def strobe_table(setup, codes, swing, common, edge=150e-12):
-    period = 2 * UI
-    cycles = 3
-    hold = cycles * period
-    start = 2 * period
-    stop = start + len(codes) * hold
+STROBE_PERIOD = 8e-9
+STROBE_START = 2e-9
+
+
+def strobe_delay_at(setup, code, swing, common, edge=150e-12):
+    """DQS input crossing to clk_t at one static code, on a strobe slower than the
+    longest delay so that every output edge belongs to the input edge before it."""
     half = swing / 2
     true_points, comp_points = [(0.0, common - half)], [(0.0, common + half)]
-    time = start
-    while time < stop:
+    time = STROBE_START
+    for _ in range(2):
         true_points += [(time, common - half), (time + edge, common + half),
-                        (time + UI, common + half), (time + UI + edge, common - half)]
+                        (time + STROBE_PERIOD / 2, common + half),
+                        (time + STROBE_PERIOD / 2 + edge, common - half)]
         comp_points += [(time, common + half), (time + edge, common - half),
-                        (time + UI, common - half), (time + UI + edge, common + half)]
-        time += period
-    code_lines = []
-    for k in range(8):
-        points = [(0.0, setup.vdd * ((codes[0] >> k) & 1))]
-        for n in range(1, len(codes)):
-            before, after = (codes[n - 1] >> k) & 1, (codes[n] >> k) & 1
-            if before != after:
-                change = start + n * hold - UI / 2
-                points += [(change, setup.vdd * before), (change + CLOCK_EDGE, setup.vdd * after)]
-        code_lines += [f"vcode{k} code{k}_source 0 {spice.pwl(points)}",
-                       f"rcode{k} code{k}_source code{k} {SOURCE_OHM}"]
+                        (time + STROBE_PERIOD / 2, common - half),
+                        (time + STROBE_PERIOD / 2 + edge, common + half)]
+        time += STROBE_PERIOD
+    stop = time
+    codes = " ".join(level(bit) for bit in spice.binary(code, 8))
     deck = [
-        "* Strobe path delay",
+        f"* Strobe path delay, code {code}",
         setup.includes(),
-        f"vsupply vdd 0 {setup.vdd}",
+        supply("vsupply", "vdd", setup.vdd),
+        supply("vlogic", "logic_source", setup.vdd),
+        f"rlogic logic_source logic_hi {SOURCE_OHM}",
         f"vinp inp_source 0 {spice.pwl(true_points)}",
         "rinp inp_source inp 45",
         f"vinn inn_source 0 {spice.pwl(comp_points)}",
         "rinn inn_source inn 45",
-        *code_lines,
-        "xreceiver inp inn vdd strobe vdd 0 strobe_receiver",
-        "xdelay strobe " + " ".join(f"code{k}" for k in range(8)) + " clk_t clk_c vdd 0 strobe_delay",
+        "xreceiver inp inn logic_hi strobe vdd 0 strobe_receiver",
+        f"xdelay strobe {codes} clk_t clk_c vdd 0 strobe_delay",
         "xeven data vref clk_t even even_n vdd 0 slicer",
         "xodd data vref clk_c odd odd_n vdd 0 slicer",
-        "xdes even odd clk_t clk_c vdd " + " ".join(f"rx{k}" for k in range(8)) + " rx_clk vdd 0 deserializer",
+        "xdes even odd clk_t clk_c logic_hi " + " ".join(f"rx{k}" for k in range(8)) + " rx_clk vdd 0 deserializer",
         f"vdata data 0 {0.75 * setup.vdd}",
         f"vvref vref 0 {0.75 * setup.vdd}",
         ".control",
         "set num_threads=1",
         "save v(inp) v(inn) v(clk_t)",
-        f"tran 5p {stop:.4e}",
+        transient(stop),
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata strobe.txt v(inp) v(inn) v(clk_t)",
+        f"wrdata strobe{code}.txt v(inp) v(inn) v(clk_t)",
         ".endc",
         ".end",
     ]
-    path = setup.work / "strobe.sp"
+    path = setup.work / f"strobe{code}.sp"
     path.write_text("\n".join(deck) + "\n")
-    spice.run(path, setup.work / "strobe.log")
-    wave = measure.read_wrdata(setup.work / "strobe.txt")
-    return strobe_delays(wave, codes, start, hold, setup.vdd, period)
+    spice.run(path, setup.work / f"strobe{code}.log")
+    wave = measure.read_wrdata(setup.work / f"strobe{code}.txt")
+    return strobe_delay_of(wave, setup.vdd)
 
 
-def strobe_delays(wave, codes, start, hold, vdd, period):
-    """Input crossing to clk_t rising for the last input edge of each code's window."""
+def strobe_delay_of(wave, vdd):
+    """Delay of the last rising input edge to the clk_t rising edge after it."""
     time = wave["time"]
     inputs = measure.crossings(time, wave["v(inp)"] - wave["v(inn)"], 0.0, "rise")
+    if inputs.size < 2:
+        raise ValueError("fewer than two rising strobe input edges")
+    launch = inputs[-1]
     outputs = measure.crossings(time, wave["v(clk_t)"], vdd / 2, "rise")
-    delays = []
-    for n in range(len(codes)):
-        window_end = start + (n + 1) * hold
-        edges = inputs[(inputs > window_end - hold) & (inputs < window_end - period / 2)]
-        if edges.size == 0:
-            raise ValueError(f"no strobe input edge in the window of code {codes[n]}")
-        launch = edges[-1]
-        after = outputs[outputs > launch]
-        if after.size == 0:
-            raise ValueError(f"no clk_t edge after the input edge of code {codes[n]}")
-        delays.append(after[0] - launch)
-    return unwrap(np.array(delays), period)
+    after = outputs[outputs > launch]
+    if after.size == 0:
+        raise ValueError("no clk_t edge after the last strobe input edge")
+    return after[0] - launch
 
 
-def unwrap(delays, period):
-    """Make a delay sweep continuous where the output edge slipped by one period."""
-    out = delays.copy()
-    for n in range(1, len(out)):
-        while out[n] < out[n - 1] - period / 2:
-            out[n] += period
-    return out
+def pick_strobe(setup, swing, common, ui=UI):
+    """Strobe code whose delay lies nearest the middle of a bit, (m + 1/2) UI.
+
+    The two ends of the line fix a straight-line guess, and one or two more runs
+    refine it; the code with the smallest error among those run is kept."""
+    measured = {}
+
+    def delay(code):
+        if code not in measured:
+            measured[code] = strobe_delay_at(setup, code, swing, common)
+            say(f"  strobe code {code:3d}  delay {measured[code] * 1e12:7.1f} ps")
+        return measured[code]
+
+    low, high = delay(0), delay(255)
+    if high <= low:
+        raise ValueError(f"strobe delay at code 255 ({high * 1e12:.0f} ps) is not above code 0")
+    target = target_delay(low, high, ui)
+    slope = (high - low) / 255
+    code = int(np.clip(round((target - low) / slope), 0, 255))
+    for _ in range(2):
+        step = int(round((target - delay(code)) / slope))
+        if step == 0:
+            break
+        code = int(np.clip(code + step, 0, 255))
+    best = min(measured, key=lambda candidate: abs(measured[candidate] - target))
+    return best, measured[best], measured[best] - target, low, high
 
 
-def pick_strobe(codes, delays, ui=UI):
-    """Code whose delay lies nearest to the middle of a bit, (m + 1/2) UI."""
-    delays = np.asarray(delays)
-    error = np.abs((delays - ui / 2) - np.round((delays - ui / 2) / ui) * ui)
-    best = int(np.argmin(error))
-    return codes[best], float(delays[best]), float(error[best])
+def target_delay(low, high, ui=UI):
+    """The first (m + 1/2) UI at or above the shortest delay of the line."""
+    m = int(np.ceil((low - ui / 2) / ui))
+    target = (max(m, 0) + 0.5) * ui
+    if target > high:
+        raise ValueError(f"no mid-bit delay between {low * 1e12:.0f} and {high * 1e12:.0f} ps")
+    return target
 
 
 def figures(text, names):
@@ -338,7 +361,7 @@ def figures(text, names):
 # the lane itself
 def lane_deck(setup, codes, tx_offset, edge, release):
     bits, first, last = stream()
-    stop = (len(bits) // WORD + 3) * PERIOD200
+    stop = tx_offset + last * UI + 10e-9
     aggressor_edge = edge / 0.6
     nodes = {name: name for name in LANE_PORTS}
     for k, bit in enumerate(spice.thermometer(codes["pu"])):
@@ -353,12 +376,12 @@ def lane_deck(setup, codes, tx_offset, edge, release):
     lines = [
         f"* Lane, {setup.corner}",
         setup.includes(ROOT / "spice" / "dq_slice.sp", ROOT / "spice" / "lane.sp", setup.channel),
-        *[f"v_{net} {net} 0 {setup.vdd}" for net in supplies],
+        *[supply(f"v_{net}", net, setup.vdd) for net in supplies],
         *clock_sources(setup.vdd, stop),
         *word_sources(bits, setup.vdd),
         f"vreset reset_source 0 pwl(0 {setup.vdd} {release:.4e} {setup.vdd} {release + CLOCK_EDGE:.4e} 0)",
         f"rreset reset_source rx_reset {SOURCE_OHM}",
-        f"vterm far_rail 0 {setup.vdd}",
+        supply("vterm", "far_rail", setup.vdd),
     ]
     for number, seed in enumerate(AGGRESSOR_SEEDS, start=1):
         pattern = measure.prbs7(len(bits), seed)
@@ -376,7 +399,7 @@ def lane_deck(setup, codes, tx_offset, edge, release):
         ".control",
         "set num_threads=1",
         "save " + " ".join(vectors),
-        f"tran 10p {stop:.4e}",
+        transient(stop),
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata lane.txt " + " ".join(vectors),
@@ -468,18 +491,18 @@ def main():
     say(f"vref_code = {codes['vref']}")
     say(f"vref_v = {table[codes['vref']]:.4f}")
 
-    # strobe code from the strobe path table
-    sweep = list(range(0, 256, 4))
-    delays = strobe_table(setup, sweep, swing=0.5 * (one - zero), common=(zero + one) / 2)
-    codes["dqs"], strobe_delay, placement = pick_strobe(sweep, delays)
-    say(f"strobe_path_min_ps = {delays.min() * 1e12:.1f}")
-    say(f"strobe_path_max_ps = {delays.max() * 1e12:.1f}")
+    # strobe code from the strobe path delay
+    say("strobe path: delay from the DQS input crossing to clk_t at a few codes")
+    codes["dqs"], strobe_delay, placement, shortest, longest = pick_strobe(
+        setup, swing=0.5 * (one - zero), common=(zero + one) / 2)
+    say(f"strobe_path_min_ps = {shortest * 1e12:.1f}")
+    say(f"strobe_path_max_ps = {longest * 1e12:.1f}")
     say(f"dqs_code = {codes['dqs']}")
     say(f"strobe_placement_error_ps = {placement * 1e12:.1f}")
     say("note: the codes above are stand-ins found by this testbench until the training logic exists")
 
     # PRBS7 through the lane
-    release = tx_offset + PREAMBLE_WORDS * WORD * UI + 1e-9
+    release = tx_offset + WORD * UI + 1e-9
     text, stop = lane_deck(setup, codes, tx_offset, edge, release)
     deck = work / "lane.sp"
     deck.write_text(text)

@@ -10,7 +10,7 @@ LEAF_BLOCKS = [
     "zq_reference", "zq_comparator",
 ]
 FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|no such vector|"
-                      r"could not find|simulation\(s\) aborted|simulation interrupted", re.I | re.M)
+                      r"could not find|simulation\(s\) aborted|simulation interrupted due to error", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

@@ -2,6 +2,7 @@ import os
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import calibration
@@ -134,3 +135,47 @@ def test_typical_calibration_on_transistors(tmp_path):
     assert result.flags == []
     assert abs(pullup_ohm / 180 - 1) < 0.07
     assert abs(pulldown_ohm / 180 - 1) < 0.07
+
+
+# decisions read from a waveform
+def decision_wave(trip_code, codes, vdd=1.8, cut=None):
+    from model.calibration import SETTLE, STEP
+    time = np.arange(0.0, SETTLE + len(codes) * STEP, 0.1e-9)
+    index = np.clip(np.ceil((time - SETTLE) / STEP), 0, len(codes) - 1).astype(int)
+    judged = index >= codes.index(trip_code)
+    wave = {"time": time, "v(zq)": 0.8 + 0.005 * index,
+            "v(low_p)": np.where(judged, vdd, 0.0), "v(low_n)": np.where(judged, 0.0, vdd),
+            "v(high_p)": np.zeros_like(time), "v(ref_lo)": np.full_like(time, 0.891),
+            "v(ref_hi)": np.full_like(time, 0.909)}
+    if cut is not None:
+        keep = time <= cut
+        wave = {name: values[keep] for name, values in wave.items()}
+    return wave
+
+
+def test_read_steps_known_answer_up_and_down():
+    from model.calibration import read_steps
+    up = list(range(0, 36))
+    steps, ref_lo, _ = read_steps(decision_wave(18, up), "zq", up, 1.8)
+    assert land(steps, 0, 1).code == 18
+    assert ref_lo == pytest.approx(0.891)
+    down = list(range(35, -1, -1))
+    steps, _, _ = read_steps(decision_wave(20, down), "zq", down, 1.8)
+    assert land(steps, 35, -1).code == 20
+
+
+def test_read_steps_stops_where_the_run_stopped():
+    from model.calibration import SETTLE, STEP, read_steps
+    up = list(range(0, 36))
+    steps, _, _ = read_steps(decision_wave(5, up, cut=SETTLE + 6 * STEP), "zq", up, 1.8)
+    assert [step.code for step in steps] == list(range(0, 7))
+    assert land(steps, 0, 1).code == 5
+
+
+def test_read_steps_rejects_agreeing_outputs():
+    from model.calibration import read_steps
+    up = list(range(0, 36))
+    wave = decision_wave(5, up)
+    wave["v(low_n)"] = wave["v(low_p)"]
+    with pytest.raises(ValueError):
+        read_steps(wave, "zq", up, 1.8)

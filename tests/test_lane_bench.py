@@ -39,33 +39,36 @@ def test_pick_vref_nearest_either_side():
     assert lane_bench.pick_vref(table[::-1], 0.5) == 63
 
 
-def test_pick_strobe_half_ui_or_one_and_a_half():
-    codes = [0, 4, 8, 12]
-    assert lane_bench.pick_strobe(codes, [200e-12, 300e-12, 320e-12, 400e-12], UI)[0] == 8
-    assert lane_bench.pick_strobe(codes, [700e-12, 800e-12, 930e-12, 1000e-12], UI)[0] == 8
-    assert lane_bench.pick_strobe(codes, [400e-12, 320e-12, 300e-12, 200e-12], UI)[0] == 4
+def test_target_delay_first_mid_bit_above_shortest():
+    assert lane_bench.target_delay(200e-12, 3e-9, UI) == pytest.approx(0.5 * UI)
+    assert lane_bench.target_delay(400e-12, 3e-9, UI) == pytest.approx(1.5 * UI)
+    assert lane_bench.target_delay(1.2e-9, 3e-9, UI) == pytest.approx(2.5 * UI)
+    with pytest.raises(ValueError):
+        lane_bench.target_delay(1.0e-9, 1.1e-9, UI)
 
 
-def test_unwrap_adds_a_period_after_a_slip():
-    period = 2 * UI
-    delays = np.array([1.0e-9, 1.2e-9, 0.2e-9, 0.4e-9])
-    assert lane_bench.unwrap(delays, period) == pytest.approx([1.0e-9, 1.2e-9, 1.45e-9, 1.65e-9])
-
-
-def test_strobe_delays_known_answer():
-    period, hold, start, vdd = 2 * UI, 3 * 2 * UI, 2 * 2 * UI, 1.8
-    time = np.arange(0.0, start + 2 * hold, 1e-12)
-    phase = np.mod(time, period)
-    differential = np.where(phase < UI, 0.2, -0.2)
-    delays = [200e-12, 350e-12]
-    clk = np.zeros_like(time)
-    for n, delay in enumerate(delays):
-        window = (time >= start + n * hold) & (time < start + (n + 1) * hold)
-        shifted = np.mod(time - delay, period) < UI
-        clk[window] = np.where(shifted[window], vdd, 0.0)
+def test_strobe_delay_of_known_answer_and_edge():
+    time = np.arange(0.0, 12e-9, 1e-12)
+    differential = np.where(np.mod(time - 2e-9, 4e-9) < 2e-9, 0.2, -0.2)
+    differential[time < 2e-9] = -0.2
+    delay = 1.3e-9
+    shifted = np.mod(time - 2e-9 - delay, 4e-9) < 2e-9
+    clk = np.where(shifted & (time > 2e-9 + delay), 1.8, 0.0)
     wave = {"time": time, "v(inp)": differential / 2, "v(inn)": -differential / 2, "v(clk_t)": clk}
-    found = lane_bench.strobe_delays(wave, [0, 4], start, hold, vdd, period)
-    assert found == pytest.approx(delays, abs=2e-12)
+    assert lane_bench.strobe_delay_of(wave, 1.8) == pytest.approx(delay, abs=2e-12)
+
+    # a swapped pair turns the rising input edge into the falling one, 2 ns away
+    swapped = {**wave, "v(inp)": wave["v(inn)"], "v(inn)": wave["v(inp)"]}
+    assert lane_bench.strobe_delay_of(swapped, 1.8) != pytest.approx(delay, abs=100e-12)
+
+
+def test_strobe_delay_of_needs_an_output_edge():
+    time = np.arange(0.0, 12e-9, 1e-12)
+    differential = np.where(np.mod(time, 4e-9) < 2e-9, 0.2, -0.2)
+    wave = {"time": time, "v(inp)": differential / 2, "v(inn)": -differential / 2,
+            "v(clk_t)": np.zeros_like(time)}
+    with pytest.raises(ValueError):
+        lane_bench.strobe_delay_of(wave, 1.8)
 
 
 def test_figures_reads_and_rejects_missing():

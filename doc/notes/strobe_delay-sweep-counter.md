@@ -5,3 +5,6 @@ The sweep holds each code for exactly one strobe period. An 8-bit counter in the
 The testbench reads the counter back through a sum of the code pins just before each rising edge of out_t and counts how often it sees each code, so a skipped or repeated code is a measure failure. That rising edge and the falling edge after it are the two edges of the code, and each delay is taken modulo the strobe period and unwrapped against the code before it. The sweep is 256 periods (320 ns) after a 6.1 ns start with the counter in reset.
 
 With 416 MOSFETs the line costs about 1.3 CPU seconds for each simulated nanosecond at typical, about 2.9 ms for each Newton iteration and four to five iterations for each accepted time point, so the sweep takes about 7 CPU minutes a corner against the 3 minutes aimed for.
+
+Run through `signoff` at the fast corner, the sweep ended before the rising edge of code 255, so its
+measure failed and the whole table was void. The run now lasts one strobe period longer.
