@@ -25,7 +25,7 @@ DATA_AFTER_CLOCK = 400e-12
 CLOCK_EDGE = 50e-12
 SOURCE_OHM = 50
 PREAMBLE_WORDS = 2
-PRBS_WORDS = 18
+PRBS_WORDS = 17
 TAIL_WORDS = 2
 RAMP = 1e-9
 MAX_STEP = 50e-12
@@ -359,9 +359,9 @@ def figures(text, names):
 
 
 # the lane itself
-def lane_deck(setup, codes, tx_offset, edge, release):
+def lane_deck(setup, codes, tx_offset, edge, release, vref):
     bits, first, last = stream()
-    stop = tx_offset + last * UI + 10e-9
+    stop = tx_offset + last * UI + 8e-9
     aggressor_edge = edge / 0.6
     nodes = {name: name for name in LANE_PORTS}
     for k, bit in enumerate(spice.thermometer(codes["pu"])):
@@ -391,7 +391,12 @@ def lane_deck(setup, codes, tx_offset, edge, release):
                   f"rfar{number} agg{number}_far far_rail 45"]
     lines.append("xlane " + " ".join(nodes[name] for name in LANE_PORTS)
                  + " " + " ".join(supplies) + " 0 lane")
+
+    # Start both Vref nodes at the DAC level, because the ladder settles its decoupling
+    # capacitor with a time constant near 100 ns, longer than the whole run.
+    lines.append(f".ic v(xlane.xa.vref)={vref:.4f} v(xlane.xb.vref)={vref:.4f}")
     vectors = (["v(xlane.b_dq)", "v(xlane.xb.vref)", "v(xlane.xb.clk_t)", "v(xlane.xb.clk_c)",
+                "v(xlane.b_dqs_t)", "v(xlane.b_dqs_c)",
                 "v(xlane.a_dq)", "v(agg1)", "v(agg2)", "v(rx_clk)"]
                + [f"v(rx{k})" for k in range(8)] + [f"i(v_{net})" for net in supplies])
     # save only what is measured, because every node of two slices costs a third of the run
@@ -468,6 +473,10 @@ def main():
         header.write_text(corner.header(args.corner))
         netlist = spice.netlist_from(ROOT / args.blocks, work / "cells.spice")
     setup = Setup(header, netlist, work, spice.header_vdd(header), args.corner)
+
+    # HSPICE compatibility lets ngspice share the kit's binned models between instances,
+    # which cuts the set-up of two slices from tens of minutes to about ten
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\n")
     say(f"lane at {setup.corner}, vdd {setup.vdd} V, runs in {work}")
 
     # calibration codes by stepping the replicas
@@ -503,7 +512,7 @@ def main():
 
     # PRBS7 through the lane
     release = tx_offset + WORD * UI + 1e-9
-    text, stop = lane_deck(setup, codes, tx_offset, edge, release)
+    text, stop = lane_deck(setup, codes, tx_offset, edge, release, float(table[codes["vref"]]))
     deck = work / "lane.sp"
     deck.write_text(text)
     say(f"lane: {stop * 1e9:.0f} ns of transient, reset released at {release * 1e9:.2f} ns")

@@ -25,7 +25,25 @@ on.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic with estimated wire loads; nothing is extracted yet. The lane figures
+come from `model/lane_bench.py` at the corner named, the block figures from the block testbenches in
+`benches/`. A lane run simulates 136 PRBS7 bits, which proves no low error rate.
+
+| Figure | Typical | Slow | Fast | Run | Limit |
+|---|---|---|---|---|---|
+| PRBS7 errors, long channel | not recorded | not recorded | not run | lane | 0 |
+| bits compared | not recorded | | | lane | at least 127 |
+| eye height at the strobe instants (mV) | not recorded | | | lane | at least 200 |
+| eye width at the chosen Vref (UI) | not recorded | | | lane | |
+| energy per data bit (pJ) | not recorded | | | lane | at most 40 |
+| calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 28 | 10 / 9 | lane, calibration step | |
+| strobe delay range (ps) | 2449 | | 1914 | `benches/strobe_delay.sp` | at least 700 at fast |
+| largest strobe delay step (ps) | 86.6 | | 53.7 | `benches/strobe_delay.sp` | at most 30 at slow (unmet) |
+| output stage impedance at code 18, pull-up / pull-down (ohm) | 44.97 / 45.01 | 53.47 / 54.58 | 37.82 / 36.82 | `benches/output_stage_impedance.sp` | |
+| pad edge 20-80%, rise / fall (ps) | 60.5 / 68.6 | 78.7 / 79.8 | 52.1 / 59.0 | `benches/predriver.sp` | at most 80 at slow |
+| long channel loss at 800 MHz (dB) | 8.05 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
+
+The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Using the project
 
@@ -50,8 +68,15 @@ says so. It steps the transistor replicas with the transistor comparators by the
 (pull-up from code 0, pull-down from code 35, each stopping at the first code that reaches or crosses
 the lower threshold). It sets Vref to the DAC tap nearest the middle of the DC levels at the receiver
 and the strobe code to the delay nearest the middle of a bit, from its own runs of those blocks. It
-releases the divide-by-4 after the preamble and finds the word rotation by comparing the received
-words with those sent. These are stand-ins for the logic's calibration, training and bit slip.
+releases the divide-by-4 one word into the preamble, once the strobe runs, and finds the word rotation
+by comparing the received words with those sent. These are stand-ins for the logic's calibration, training and bit slip.
+
+## Simulation cost
+
+A lane run at one corner takes about 70 CPU minutes and 6 GB of memory. ngspice sets up the kit's
+binned transistor models once for every MOSFET instance, which costs about 10 minutes for the two
+slices, and the transient costs about 25 CPU seconds a nanosecond. `signoff run` runs the three
+corners side by side, so CI needs about 20 GB of memory and a little over an hour.
 
 ## Layout of the repository
 
