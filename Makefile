@@ -5,7 +5,7 @@ VENV_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LANE_RUN := build/signoff/cedova.sim.lane/spec/lane/typical
 
-.PHONY: all venv test pytest signoff lane eye channel char
+.PHONY: all venv build test pytest signoff lane eye channel char
 
 all: test
 
@@ -15,6 +15,11 @@ venv: .venv/installed
 	python3 -m venv .venv
 	.venv/bin/pip install --quiet -r requirements.txt
 	touch $@
+
+# regenerate the channel netlists and fail if they differ from those committed
+build: venv
+	$(PYTHON) model/channel.py write
+	git diff --exit-code benches/channel_long.sp benches/channel_short.sp
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -27,7 +32,7 @@ signoff: venv
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest signoff
+test: build pytest signoff
 
 lane: venv
 	$(VENV_PATH) signoff sim signoff/cedova.toml lane --corner typical

@@ -5,6 +5,11 @@ Writes the PRBS7 data lines of benches/deserializer.sp: the PWL source at the
 pad and the ngspice vector of the bits sent.
 """
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure  # noqa: E402
 
 UI = 625e-12
 EDGE = 80e-12
@@ -13,12 +18,8 @@ HIGH = 1.8
 
 
 def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
+    """PRBS7 from its first new bit on, which skips the seed's own seven bits."""
+    return [int(bit) for bit in measure.prbs7(count + 7, state)[7:]]
 
 
 def pwl(bits, start):

@@ -9,6 +9,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 RUNS = ROOT / "runs" / "channel"
@@ -433,15 +437,8 @@ def crosstalk_ratio(t, victim, aggressor):
 
 
 def prbs7(seed, count):
-    state = seed & 0x7F
-    if state == 0:
-        raise ValueError("PRBS7 seed must be non-zero")
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
+    """PRBS7 from its first new bit on, which skips the seed's own seven bits."""
+    return [int(bit) for bit in measure.prbs7(count + 7, seed & 0x7F)[7:]]
 
 
 def _pwl(bits, edge, unit=UI, high=1.0):
