@@ -54,7 +54,7 @@ option noinit
 let codes = 256
 let period = 1.25e-9
 let release = 6.1e-9
-let stop = release + (codes + 2.5) * period
+let stop = release + (codes + 6.5) * period
 tran 20p $&stop
 
 let half = vdd/2

@@ -7,4 +7,5 @@ The testbench reads the counter back through a sum of the code pins just before 
 With 416 MOSFETs the line costs about 1.3 CPU seconds for each simulated nanosecond at typical, about 2.9 ms for each Newton iteration and four to five iterations for each accepted time point, so the sweep takes about 7 CPU minutes a corner against the 3 minutes aimed for.
 
 Run through `signoff` at the fast corner, the sweep ended before the rising edge of code 255, so its
-measure failed and the whole table was void. The run now lasts one strobe period longer.
+measure failed and the whole table was void. At the slow corner the longest delay is about four
+strobe periods, so the run now lasts six and a half periods past the last code.

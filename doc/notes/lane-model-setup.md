@@ -1,0 +1,12 @@
+# Lane model set-up and memory
+
+The first transistor lanes ran for more than 50 CPU minutes, and two of three were killed by the
+kernel for want of memory, each ngspice holding about 6.8 GB. The kit defines the binned models of
+each MOSFET inside its subcircuit, so ngspice copies the whole set of bins for every instance. A chain
+of inverters took 30 s and 1.0 GB for 1,000 MOSFETs, 92 s and 2.1 GB for 2,000, and 376 s and 4.1 GB
+for 4,000, so the set-up grows with the square of the device count. The two slices hold about 5,900.
+
+The lane deck now runs with `set ngbehavior=hsa` in a `.spiceinit` of its run folder. On the
+2,000-MOSFET chain this cut the time from 92 s to 16 s. On a transmit path it moved no pad edge by
+more than 1 ps. The lane's set-up still takes about 10 minutes and 6 GB, so no more than three lanes
+can run side by side in 24 GB.
