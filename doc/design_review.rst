@@ -50,8 +50,10 @@ Findings of the first review
      - A 700 ps range at fast with a 390 ps window left only cut windows, so the centre was 78 ps off.
      - high
      - The delay line covers at least 1.1 ns at fast with 32 coarse taps and 8 fine settings.
-     - ``benches/strobe_delay.sp`` prints ``range_ps`` and ``max_step_ps`` over every code, run by
-       ``signoff`` at every corner. The training trace plot at fast is not built yet.
+     - ``benches/strobe_delay.sp`` prints ``range_ps`` and ``max_step_ps`` over every code. Run through
+       ``signoff sim`` it gave a range of 2449 ps at typical and 1914 ps at fast, and a largest step of
+       86.6 ps at typical and 53.7 ps at fast, which misses the 15 ps target and the 30 ps row. At slow
+       the line stops toggling after six codes. The training trace plot at fast is not built yet.
    * - R6
      - The divide-by-4 had no reset, so word boundary and even and odd assignment changed with every reset.
      - high
