@@ -486,6 +486,7 @@ def main():
     codes = {"pu": result.pu_code, "pd": result.pd_code}
     say(f"pu_code = {codes['pu']}")
     say(f"pd_code = {codes['pd']}")
+    say(f"calibration flags: {', '.join(result.flags) or 'none'}")
 
     # transmit timing and receive levels
     tx_offset, spread, edge = transmit_timing(setup, codes["pu"], codes["pd"])
