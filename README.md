@@ -31,7 +31,7 @@ come from `model/lane_bench.py` at the corner named, the block figures from the 
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | not recorded | not recorded | not run | lane | 0 |
+| PRBS7 errors, long channel | not recorded | no word compared, the delay line stalls | not completed | lane | 0 |
 | bits compared | not recorded | | | lane | at least 127 |
 | eye height at the strobe instants (mV) | not recorded | | | lane | at least 200 |
 | eye width at the chosen Vref (UI) | not recorded | | | lane | |
