@@ -26,6 +26,7 @@ CLOCK_EDGE = 50e-12
 SOURCE_OHM = 50
 PREAMBLE_WORDS = 2
 PRBS_WORDS = 17
+TRAINING_WORDS = 3
 TAIL_WORDS = 2
 RAMP = 1e-9
 MAX_STEP = 50e-12
@@ -37,7 +38,8 @@ LANE_PORTS = (
     + [f"vref{k}" for k in range(6)] + [f"dqs{k}" for k in range(8)] + ["rx_reset"]
     + [f"rx{k}" for k in range(8)] + ["rx_clk", "agg1", "agg2", "agg1_far", "agg2_far"]
 )
-SUPPLIES = ["vddq_dq", "vddq_dqs", "vdd_tx", "vdd_stx", "vdd_rx", "vdd_srx", "vdd_zq"]
+SUPPLIES = (["a_vddq_dq", "a_vddq_dqs", "a_vdd_tx", "a_vdd_stx"]
+            + ["b_vddq_dq", "b_vddq_dqs", "b_vdd_tx", "b_vdd_stx", "b_vdd_rx", "b_vdd_srx"])
 ENERGY_PARTS = {
     "driver": [("a", "vddq_dq")],
     "termination": [("b", "vddq_dq")],
@@ -113,12 +115,12 @@ def level(bit):
     return "logic_hi" if bit else "0"
 
 
-def stream():
+def stream(prbs_words=PRBS_WORDS):
     """Preamble, PRBS7 and tail, in the order sent."""
     preamble = [0, 1] * (PREAMBLE_WORDS * WORD // 2)
-    prbs = list(measure.prbs7(PRBS_WORDS * WORD, VICTIM_SEED))
+    prbs = list(measure.prbs7(prbs_words * WORD, VICTIM_SEED))
     tail = [0] * (TAIL_WORDS * WORD)
-    return np.array(preamble + prbs + tail), PREAMBLE_WORDS * WORD, (PREAMBLE_WORDS + PRBS_WORDS) * WORD
+    return np.array(preamble + prbs + tail), PREAMBLE_WORDS * WORD, (PREAMBLE_WORDS + prbs_words) * WORD
 
 
 # transmit timing at the pad
@@ -359,9 +361,10 @@ def figures(text, names):
 
 
 # the lane itself
-def lane_deck(setup, codes, tx_offset, edge, release, vref):
-    bits, first, last = stream()
-    stop = tx_offset + last * UI + 8e-9
+def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORDS, name="lane",
+              after=8e-9):
+    bits, first, last = stream(prbs_words)
+    stop = tx_offset + last * UI + after
     aggressor_edge = edge / 0.6
     nodes = {name: name for name in LANE_PORTS}
     for k, bit in enumerate(spice.thermometer(codes["pu"])):
@@ -372,7 +375,7 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref):
         nodes[f"vref{k}"] = level(bit)
     for k, bit in enumerate(spice.binary(codes["dqs"], 8)):
         nodes[f"dqs{k}"] = level(bit)
-    supplies = [f"{side}_{name}" for side in "ab" for name in SUPPLIES]
+    supplies = SUPPLIES
     lines = [
         f"* Lane, {setup.corner}",
         setup.includes(ROOT / "spice" / "dq_slice.sp", ROOT / "spice" / "lane.sp", setup.channel),
@@ -392,22 +395,25 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref):
     lines.append("xlane " + " ".join(nodes[name] for name in LANE_PORTS)
                  + " " + " ".join(supplies) + " 0 lane")
 
-    # Start both Vref nodes at the DAC level, because the ladder settles its decoupling
-    # capacitor with a time constant near 100 ns, longer than the whole run.
-    lines.append(f".ic v(xlane.xa.vref)={vref:.4f} v(xlane.xb.vref)={vref:.4f}")
-    vectors = (["v(xlane.b_dq)", "v(xlane.xb.vref)", "v(xlane.xb.clk_t)", "v(xlane.xb.clk_c)",
+    # Start Vref at the DAC level, because the ladder settles its decoupling capacitor
+    # with a time constant near 100 ns, longer than the whole run.
+    lines.append(f".ic v(xlane.xb_rx.vref)={vref:.4f}")
+    vectors = (["v(xlane.b_dq)", "v(xlane.xb_rx.vref)", "v(xlane.xb_rx.clk_t)", "v(xlane.xb_rx.clk_c)",
                 "v(xlane.b_dqs_t)", "v(xlane.b_dqs_c)",
                 "v(xlane.a_dq)", "v(agg1)", "v(agg2)", "v(rx_clk)"]
                + [f"v(rx{k})" for k in range(8)] + [f"i(v_{net})" for net in supplies])
     # save only what is measured, because every node of two slices costs a third of the run
+    # KLU factors the lane's matrix five times faster than the default sparse solver, which
+    # halves the transient
     lines += [
         ".control",
         "set num_threads=1",
+        "option klu",
         "save " + " ".join(vectors),
         transient(stop),
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata lane.txt " + " ".join(vectors),
+        f"wrdata {name}.txt " + " ".join(vectors),
         ".endc",
         ".end",
     ]
@@ -435,8 +441,8 @@ def lane_figures(wave, setup, tx_offset, release, vref):
     delays = np.arange(0.0, 4e-9, 5e-12)
     delay, best_height = measure.best_delay(time, pad, compared, launch, delays)
     strobes = np.concatenate([
-        measure.crossings(time, wave["v(xlane.xb.clk_t)"], setup.vdd / 2, "rise"),
-        measure.crossings(time, wave["v(xlane.xb.clk_c)"], setup.vdd / 2, "rise")])
+        measure.crossings(time, wave["v(xlane.xb_rx.clk_t)"], setup.vdd / 2, "rise"),
+        measure.crossings(time, wave["v(xlane.xb_rx.clk_c)"], setup.vdd / 2, "rise")])
     window = (strobes > launch + delay) & (strobes < launch + delay + len(compared) * UI)
     height = measure.eye_height_at(time, pad, strobes[window], compared, launch, delay)
     width = measure.eye_width(time, pad, compared, launch, delay, vref)
@@ -452,6 +458,32 @@ def lane_figures(wave, setup, tx_offset, release, vref):
         parts[part] = total / counted
     parts["strobe_path"] /= 8
     return alignment, height, best_height, delay, width, parts
+
+
+def strobe_phase(wave, vdd, tx_offset, prbs_words):
+    """Mean phase of the clk_t and clk_c rising edges against the centre of the data eye
+    at the receiver pad, in seconds, late positive, each wrapped into half a UI."""
+    needed = ["time", "v(xlane.b_dq)", "v(xlane.xb_rx.clk_t)", "v(xlane.xb_rx.clk_c)"]
+    missing = [name for name in needed if name not in wave]
+    if missing:
+        raise ValueError(f"training run lacks {', '.join(missing)}")
+    bits, first, last = stream(prbs_words)
+    time = wave["time"]
+    launch = tx_offset + first * UI
+    compared = bits[first:last]
+    delays = np.arange(0.0, 4e-9, 5e-12)
+    delay, height = measure.best_delay(time, wave["v(xlane.b_dq)"], compared, launch, delays)
+    if height <= 0:
+        raise ValueError("the data eye at the receiver pad is closed, so no strobe phase is defined")
+    phases = {}
+    for output in ("clk_t", "clk_c"):
+        edges = measure.crossings(time, wave[f"v(xlane.xb_rx.{output})"], vdd / 2, "rise")
+        edges = edges[(edges > launch + delay) & (edges < launch + delay + len(compared) * UI)]
+        if edges.size == 0:
+            raise ValueError(f"{output} has no rising edge inside the compared bits")
+        offset = (edges - launch - delay) / UI - 0.5
+        phases[output] = float(np.mean(offset - np.round(offset))) * UI
+    return phases["clk_t"], phases["clk_c"]
 
 
 def main():
@@ -511,16 +543,32 @@ def main():
     say(f"strobe_placement_error_ps = {placement * 1e12:.1f}")
     say("note: the codes above are stand-ins found by this testbench until the training logic exists")
 
-    # PRBS7 through the lane
+    # training run, a short lane that moves the strobe code onto the centre of the eye
     release = tx_offset + WORD * UI + 1e-9
-    text, stop = lane_deck(setup, codes, tx_offset, edge, release, float(table[codes["vref"]]))
+    vref = float(table[codes["vref"]])
+    slope = (longest - shortest) / 255
+    text, stop = lane_deck(setup, codes, tx_offset, edge, release, vref,
+                           prbs_words=TRAINING_WORDS, name="training", after=4e-9)
+    deck = work / "training.sp"
+    deck.write_text(text)
+    say(f"training: {stop * 1e9:.0f} ns of transient at dqs_code {codes['dqs']}")
+    spice.run(deck, work / "training.log")
+    late_t, late_c = strobe_phase(measure.read_wrdata(work / "training.txt"), setup.vdd, tx_offset,
+                                  TRAINING_WORDS)
+    say(f"training_clk_t_late_ps = {late_t * 1e12:.1f}")
+    say(f"training_clk_c_late_ps = {late_c * 1e12:.1f}")
+    codes["dqs"] = int(np.clip(round(codes["dqs"] - (late_t + late_c) / 2 / slope), 0, 255))
+    say(f"trained_dqs_code = {codes['dqs']}")
+
+    # PRBS7 through the lane
+    text, stop = lane_deck(setup, codes, tx_offset, edge, release, vref)
     deck = work / "lane.sp"
     deck.write_text(text)
     say(f"lane: {stop * 1e9:.0f} ns of transient, reset released at {release * 1e9:.2f} ns")
     spice.run(deck, work / "lane.log")
     wave = measure.read_wrdata(work / "lane.txt")
     alignment, height, best_height, delay, width, parts = lane_figures(
-        wave, setup, tx_offset, release, float(np.mean(wave["v(xlane.xb.vref)"])))
+        wave, setup, tx_offset, release, float(np.mean(wave["v(xlane.xb_rx.vref)"])))
     summary = {"corner": setup.corner, "vdd": setup.vdd, "tx_offset_s": tx_offset,
                "channel_delay_s": delay, "release_s": release, "codes": codes,
                "vref_v": float(table[codes["vref"]]), "bits": alignment.bits,

@@ -33,8 +33,8 @@ def eye(run, out):
 
     # sampling instants of both slicers, folded on their bits
     strobes = np.concatenate([
-        measure.crossings(time, wave["v(xlane.xb.clk_t)"], summary["vdd"] / 2, "rise"),
-        measure.crossings(time, wave["v(xlane.xb.clk_c)"], summary["vdd"] / 2, "rise")])
+        measure.crossings(time, wave["v(xlane.xb_rx.clk_t)"], summary["vdd"] / 2, "rise"),
+        measure.crossings(time, wave["v(xlane.xb_rx.clk_c)"], summary["vdd"] / 2, "rise")])
     inside = (strobes > launch + delay + UI) & (strobes < launch + delay + (last - first - 1) * UI)
     phase = strobes[inside] - launch - delay
     offset = phase - (np.floor(phase / UI) + 0.5) * UI

@@ -92,3 +92,47 @@ def test_header_vdd(tmp_path):
     header.write_text("* nokit\n")
     with pytest.raises(ValueError):
         spice.header_vdd(header)
+
+
+def training_wave(late_t, late_c, flight=930e-12, tx_offset=7.4e-9, words=3):
+    """Receiver pad data, NRZ smoothed by a 120 ps Gaussian so the eye peaks at the bit centres,
+    and strobe outputs a known time off those centres."""
+    bits, first, last = lane_bench.stream(words)
+    step = 1e-12
+    time = np.arange(0.0, tx_offset + len(bits) * 625e-12 + 2e-9, step)
+    start = tx_offset + flight
+    index = np.clip(np.floor((time - start) / 625e-12).astype(int), 0, len(bits) - 1)
+    nrz = 1.8 * bits[index]
+    offsets = np.arange(-480e-12, 480e-12 + step / 2, step)
+    kernel = np.exp(-0.5 * (offsets / 120e-12) ** 2)
+    data = np.convolve(nrz, kernel / kernel.sum(), mode="same")
+    period = 1.25e-9
+    clk_t = np.where(np.mod(time - start - 0.5 * 625e-12 - late_t, period) < period / 2, 1.8, 0.0)
+    clk_c = np.where(np.mod(time - start - 1.5 * 625e-12 - late_c, period) < period / 2, 1.8, 0.0)
+    return {"time": time, "v(xlane.b_dq)": data, "v(xlane.xb_rx.clk_t)": clk_t,
+            "v(xlane.xb_rx.clk_c)": clk_c}
+
+
+def test_strobe_phase_known_offsets_in_both_orders():
+    for late_t, late_c in ((90e-12, -60e-12), (-60e-12, 90e-12)):
+        wave = training_wave(late_t, late_c)
+        measured_t, measured_c = lane_bench.strobe_phase(wave, 1.8, 7.4e-9, 3)
+        assert measured_t == pytest.approx(late_t, abs=6e-12)
+        assert measured_c == pytest.approx(late_c, abs=6e-12)
+
+
+def test_strobe_phase_sign_and_scale():
+    early = lane_bench.strobe_phase(training_wave(-150e-12, -150e-12), 1.8, 7.4e-9, 3)
+    late = lane_bench.strobe_phase(training_wave(50e-12, 50e-12), 1.8, 7.4e-9, 3)
+    assert early[0] < 0 < late[0]
+    assert late[0] - early[0] == pytest.approx(200e-12, abs=8e-12)
+
+
+def test_strobe_phase_rejects_missing_and_closed_inputs():
+    wave = training_wave(0.0, 0.0)
+    without = {name: value for name, value in wave.items() if name != "v(xlane.xb_rx.clk_c)"}
+    with pytest.raises(ValueError):
+        lane_bench.strobe_phase(without, 1.8, 7.4e-9, 3)
+    flat = {**wave, "v(xlane.b_dq)": np.full_like(wave["time"], 0.9)}
+    with pytest.raises(ValueError):
+        lane_bench.strobe_phase(flat, 1.8, 7.4e-9, 3)

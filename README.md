@@ -19,9 +19,12 @@ impedance calibration against a 180 ohm resistor on the ZQ pin.
  ZQ -> zq_pullup_replica x2, zq_pulldown_replica, zq_reference, zq_comparator x2 -> zq_high, zq_low
 ```
 
-The transmit and receive halves form one slice (`spice/dq_slice.sp`). The lane (`spice/lane.sp`)
-connects two slices through the long channel. One writes, and the other receives with its termination
-on.
+One slice (`spice/dq_slice.sp`) joins four parts: the serializers, the drivers of the three pads,
+the receive path and the calibration part. The lane (`spice/lane.sp`) connects two slices through the
+long channel. One writes, and the other receives with its termination on. The lane holds only the
+parts that move during the write: the writer's serializers and drivers, and the reader's drivers and
+receive path. The writer's gated receive path, both calibration parts and the reader's idle
+serializers are left out of the transient, and the calibration part runs in its own decks first.
 
 ## Results
 
@@ -67,7 +70,10 @@ Until the training logic exists, the lane testbench finds its own codes at each 
 says so. It steps the transistor replicas with the transistor comparators by the calibration rule
 (pull-up from code 0, pull-down from code 35, each stopping at the first code that reaches or crosses
 the lower threshold). It sets Vref to the DAC tap nearest the middle of the DC levels at the receiver
-and the strobe code to the delay nearest the middle of a bit, from its own runs of those blocks. It
+and the strobe code to the delay nearest the middle of a bit, from its own runs of those blocks. A
+short training run of the lane (24 PRBS7 bits) then measures where clk_t and clk_c rise against the
+centre of the data eye at the receiver pad, and the bench moves the strobe code by that error before
+the full run. It
 releases the divide-by-4 one word into the preamble, once the strobe runs, and finds the word rotation
 by comparing the received words with those sent. These are stand-ins for the logic's calibration, training and bit slip.
 
