@@ -51,9 +51,10 @@ Findings of the first review
      - high
      - The delay line covers at least 1.1 ns at fast with 32 coarse taps and 8 fine settings.
      - ``benches/strobe_delay.sp`` prints ``range_ps`` and ``max_step_ps`` over every code. Run through
-       ``signoff sim`` it gave a range of 2449 ps at typical and 1914 ps at fast, and a largest step of
-       86.6 ps at typical and 53.7 ps at fast, which misses the 15 ps target and the 30 ps row. At slow
-       the line stops toggling after six codes. The training trace plot at fast is not built yet.
+       ``signoff sim`` on the schematic it gave a range of 2827 ps at typical and 2166 ps at fast, and a
+       largest step of 113.6 ps at typical and 65.8 ps at fast, at coarse boundaries, which misses the
+       15 ps target and the 30 ps row. At slow the sweep stops at code 98. The training trace plot at
+       fast is not built yet.
    * - R6
      - The divide-by-4 had no reset, so word boundary and even and odd assignment changed with every reset.
      - high
@@ -72,7 +73,10 @@ Findings of the first review
      - medium
      - One deck measures the code-to-sampling-instant table at each corner.
      - The lane testbench measures the strobe path delay against code at its corner and picks ``dqs_code``
-       from it. The model rows are not built yet.
+       from it. A short training run of the lane then measures where clk_t and clk_c rise against the
+       centre of the data eye at the receiver pad (``training_clk_t_late_ps``, ``training_clk_c_late_ps``)
+       and moves the code by that error on the measured delays. The deck for the model's table and the
+       model rows are not built yet.
    * - R9
      - Crosstalk was counted on one rail and the low supply was left out, so the slow eye came to 160 to
        200 mV.

@@ -311,32 +311,45 @@ def strobe_delay_of(wave, vdd):
     return after[0] - launch
 
 
-def pick_strobe(setup, swing, common, ui=UI):
+class StrobeTable:
+    """Strobe path delays at static codes, each code run once."""
+
+    def __init__(self, measure_code):
+        self.measure_code = measure_code
+        self.measured = {}
+
+    def delay(self, code):
+        if code not in self.measured:
+            self.measured[code] = self.measure_code(code)
+            say(f"  strobe code {code:3d}  delay {self.measured[code] * 1e12:7.1f} ps")
+        return self.measured[code]
+
+    def nearest(self, target, start, slope, tries=2):
+        """Code whose delay lies nearest target, by straight-line steps from start.
+
+        The line's steps are uneven at coarse boundaries, so the code with the smallest
+        error among all those run is kept, not the last one tried."""
+        code = int(np.clip(start, 0, 255))
+        for _ in range(tries + 1):
+            step = int(round((target - self.delay(code)) / slope))
+            if step == 0:
+                break
+            code = int(np.clip(code + step, 0, 255))
+        return min(self.measured, key=lambda candidate: abs(self.measured[candidate] - target))
+
+
+def pick_strobe(table, ui=UI):
     """Strobe code whose delay lies nearest the middle of a bit, (m + 1/2) UI.
 
     The two ends of the line fix a straight-line guess, and one or two more runs
-    refine it; the code with the smallest error among those run is kept."""
-    measured = {}
-
-    def delay(code):
-        if code not in measured:
-            measured[code] = strobe_delay_at(setup, code, swing, common)
-            say(f"  strobe code {code:3d}  delay {measured[code] * 1e12:7.1f} ps")
-        return measured[code]
-
-    low, high = delay(0), delay(255)
+    refine it."""
+    low, high = table.delay(0), table.delay(255)
     if high <= low:
         raise ValueError(f"strobe delay at code 255 ({high * 1e12:.0f} ps) is not above code 0")
     target = target_delay(low, high, ui)
     slope = (high - low) / 255
-    code = int(np.clip(round((target - low) / slope), 0, 255))
-    for _ in range(2):
-        step = int(round((target - delay(code)) / slope))
-        if step == 0:
-            break
-        code = int(np.clip(code + step, 0, 255))
-    best = min(measured, key=lambda candidate: abs(measured[candidate] - target))
-    return best, measured[best], measured[best] - target, low, high
+    best = table.nearest(target, round((target - low) / slope), slope, tries=1)
+    return best, table.measured[best], table.measured[best] - target, low, high
 
 
 def target_delay(low, high, ui=UI):
@@ -535,8 +548,9 @@ def main():
 
     # strobe code from the strobe path delay
     say("strobe path: delay from the DQS input crossing to clk_t at a few codes")
-    codes["dqs"], strobe_delay, placement, shortest, longest = pick_strobe(
-        setup, swing=0.5 * (one - zero), common=(zero + one) / 2)
+    strobe_table = StrobeTable(
+        lambda code: strobe_delay_at(setup, code, 0.5 * (one - zero), (zero + one) / 2))
+    codes["dqs"], strobe_delay, placement, shortest, longest = pick_strobe(strobe_table)
     say(f"strobe_path_min_ps = {shortest * 1e12:.1f}")
     say(f"strobe_path_max_ps = {longest * 1e12:.1f}")
     say(f"dqs_code = {codes['dqs']}")
@@ -557,8 +571,12 @@ def main():
                                   TRAINING_WORDS)
     say(f"training_clk_t_late_ps = {late_t * 1e12:.1f}")
     say(f"training_clk_c_late_ps = {late_c * 1e12:.1f}")
-    codes["dqs"] = int(np.clip(round(codes["dqs"] - (late_t + late_c) / 2 / slope), 0, 255))
+    # The static runs give the line's own uneven steps, so the move is made on their delays.
+    target = strobe_table.delay(codes["dqs"]) - (late_t + late_c) / 2
+    codes["dqs"] = strobe_table.nearest(target, codes["dqs"] - round((late_t + late_c) / 2 / slope),
+                                        slope)
     say(f"trained_dqs_code = {codes['dqs']}")
+    say(f"trained_static_error_ps = {(strobe_table.delay(codes['dqs']) - target) * 1e12:.1f}")
 
     # PRBS7 through the lane
     text, stop = lane_deck(setup, codes, tx_offset, edge, release, vref)

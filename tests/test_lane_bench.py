@@ -136,3 +136,28 @@ def test_strobe_phase_rejects_missing_and_closed_inputs():
     flat = {**wave, "v(xlane.b_dq)": np.full_like(wave["time"], 0.9)}
     with pytest.raises(ValueError):
         lane_bench.strobe_phase(flat, 1.8, 7.4e-9, 3)
+
+
+def uneven_line(code):
+    """10 ps a code with a 60 ps jump at the coarse boundary before code 64."""
+    return 1000e-12 + 10e-12 * code + 60e-12 * (code >= 64)
+
+
+def test_strobe_table_nearest_across_an_uneven_boundary():
+    table = lane_bench.StrobeTable(uneven_line)
+    assert table.nearest(1700e-12, 50 + 20, 10e-12) == 64
+    table = lane_bench.StrobeTable(uneven_line)
+    assert table.nearest(1580e-12, 70 - 10, 10e-12) == 58
+
+
+def test_strobe_table_runs_each_code_once_and_clips():
+    runs = []
+
+    def counted(code):
+        runs.append(code)
+        return uneven_line(code)
+
+    table = lane_bench.StrobeTable(counted)
+    assert table.nearest(5e-9, 250, 10e-12) == 255
+    assert table.nearest(0.0, 3, 10e-12) == 0
+    assert len(runs) == len(set(runs))
