@@ -141,8 +141,11 @@ These cases were found by reading the plan and the specification, with nothing s
      - high
      - The logic holds the divide-by-4 and FIFO write side in reset whenever the far end is not driving
        DQS, and releases them in each receive preamble.
-     - Not built yet (logic). The rule and a read-write-read case stand in ``signoff/pending`` under
-       ``review_turnaround_alignment``.
+     - The strobe receiver has an enable (``rx_en``) that cuts its bias and holds its output low, so a
+       writing slice's own strobe no longer clocks its divider. The disabled output and current are
+       measured by the receiver testbench at each corner (Strobe receiver: enable). The reset rule and
+       the read-write-read case need the logic, which is not built yet, and stand in
+       ``signoff/pending`` under ``review_turnaround_alignment``.
    * - S4
      - A stored bit slip restored after a channel switch can be 2 bits off when the reset release lands
        near a strobe edge.

@@ -29,22 +29,28 @@ serializers are left out of the transient, and the calibration part runs in its 
 ## Results
 
 Figures from the schematic with estimated wire loads; nothing is extracted yet. The lane figures
-come from `model/lane_bench.py` at the corner named, the block figures from the block testbenches in
-`benches/`. A lane run simulates 136 PRBS7 bits, which proves no low error rate.
+come from `model/lane_bench.py` through `signoff run` in `.ci/run` on a clean clone, one run at each
+corner, and the block figures from the block testbenches in `benches/` through `signoff sim`. A lane
+run compares 134 to 136 PRBS7 bits, which proves no low error rate.
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | not recorded | no word compared, the delay line stalls | not completed | lane | 0 |
-| bits compared | not recorded | | | lane | at least 127 |
-| eye height at the strobe instants (mV) | not recorded | | | lane | at least 200 |
-| eye width at the chosen Vref (UI) | not recorded | | | lane | |
-| energy per data bit (pJ) | not recorded | | | lane | at most 40 |
+| PRBS7 errors, long channel | 0 | 1 | 0 | lane | 0 |
+| bits compared | 134 | 134 | 136 | lane | at least 127 |
+| eye height at the strobe instants (mV) | 210.0 | 101.2 | 219.7 | lane | at least 200 |
+| eye height at the best instant (mV) | 223.1 | 210.3 | 234.0 | lane | |
+| eye width at the chosen Vref (UI) | 0.530 | 0.478 | 0.549 | lane | |
+| energy per data bit (pJ) | 18.95 | 18.26 | 19.72 | lane | at most 40 at typical |
 | calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 28 | 10 / 9 | lane, calibration step | |
-| strobe delay range (ps) | 2449 | | 1914 | `benches/strobe_delay.sp` | at least 700 at fast |
-| largest strobe delay step (ps) | 86.6 | | 53.7 | `benches/strobe_delay.sp` | at most 30 at slow (unmet) |
+| strobe code, static pick / after training | 50 / 64 | 19 / 31 | 18 / 39 | lane, strobe runs and training run | |
+| strobe delay range (ps) | 2827 | sweep stops at code 98 | 2166 | `benches/strobe_delay.sp` | at least 700 at fast |
+| largest strobe delay step (ps) | 113.6 | sweep stops at code 98 | 65.8 | `benches/strobe_delay.sp` | at most 30 at slow (unmet) |
 | output stage impedance at code 18, pull-up / pull-down (ohm) | 44.97 / 45.01 | 53.47 / 54.58 | 37.82 / 36.82 | `benches/output_stage_impedance.sp` | |
 | pad edge 20-80%, rise / fall (ps) | 60.5 / 68.6 | 78.7 / 79.8 | 52.1 / 59.0 | `benches/predriver.sp` | at most 80 at slow |
 | long channel loss at 800 MHz (dB) | 8.05 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
+
+The typical eye at the slicer input, with the strobe instants, is in `doc/eye_typical.png`, made by
+`make eye` from the typical lane run above.
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -79,10 +85,12 @@ by comparing the received words with those sent. These are stand-ins for the log
 
 ## Simulation cost
 
-A lane run at one corner takes about 70 CPU minutes and 6 GB of memory. ngspice sets up the kit's
-binned transistor models once for every MOSFET instance, which costs about 10 minutes for the two
-slices, and the transient costs about 25 CPU seconds a nanosecond. `signoff run` runs the three
-corners side by side, so CI needs about 20 GB of memory and a little over an hour.
+A lane run at one corner takes about 45 CPU minutes and 3.8 GB of memory. It covers the calibration
+and block runs, a 36 ns training run and the 110 ns lane. Each lane deck spends about 5 minutes
+expanding the kit's model cards, which the kit defines inside every MOSFET's subcircuit, for its
+4,000 MOSFETs, and the transient costs about 10 CPU seconds a nanosecond with the KLU solver.
+`signoff run` runs the three corners side by side, so CI needs about 12 GB of memory and about an
+hour. The fast lane is the longest.
 
 ## Layout of the repository
 

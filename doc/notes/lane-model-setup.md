@@ -10,3 +10,6 @@ The lane deck now runs with `set ngbehavior=hsa` in a `.spiceinit` of its run fo
 2,000-MOSFET chain this cut the time from 92 s to 16 s. On a transmit path it moved no pad edge by
 more than 1 ps. The lane's set-up still takes about 10 minutes and 6 GB, so no more than three lanes
 can run side by side in 24 GB.
+
+The lane deck now holds only the parts that move during a write, about 4,000 MOSFETs, and its
+expansion takes about 5 minutes and 3.8 GB (Parts of the slices in the lane deck).
