@@ -78,10 +78,10 @@ says so. It steps the transistor replicas with the transistor comparators by the
 the lower threshold). It sets Vref to the DAC tap nearest the middle of the DC levels at the receiver
 and the strobe code to the delay nearest the middle of a bit, from its own runs of those blocks. A
 short training run of the lane (24 PRBS7 bits) then measures where clk_t and clk_c rise against the
-centre of the data eye at the receiver pad, and the bench moves the strobe code by that error before
-the full run. It
-releases the divide-by-4 one word into the preamble, once the strobe runs, and finds the word rotation
-by comparing the received words with those sent. These are stand-ins for the logic's calibration, training and bit slip.
+centre of the data eye at the receiver pad, and the bench moves the strobe code by that error, on
+delays measured at the candidate codes, before the full run. It releases the divide-by-4 one word
+into the preamble, once the strobe runs, and finds the word rotation by comparing the received words
+with those sent. These are stand-ins for the logic's calibration, training and bit slip.
 
 ## Simulation cost
 
