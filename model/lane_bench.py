@@ -379,7 +379,7 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORD
     bits, first, last = stream(prbs_words)
     stop = tx_offset + last * UI + after
     aggressor_edge = edge / 0.6
-    nodes = {name: name for name in LANE_PORTS}
+    nodes = {port: port for port in LANE_PORTS}
     for k, bit in enumerate(spice.thermometer(codes["pu"])):
         nodes[f"pu{k}"] = level(bit)
     for k, bit in enumerate(spice.thermometer(codes["pd"])):
@@ -388,11 +388,10 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORD
         nodes[f"vref{k}"] = level(bit)
     for k, bit in enumerate(spice.binary(codes["dqs"], 8)):
         nodes[f"dqs{k}"] = level(bit)
-    supplies = SUPPLIES
     lines = [
         f"* Lane, {setup.corner}",
         setup.includes(ROOT / "spice" / "dq_slice.sp", ROOT / "spice" / "lane.sp", setup.channel),
-        *[supply(f"v_{net}", net, setup.vdd) for net in supplies],
+        *[supply(f"v_{net}", net, setup.vdd) for net in SUPPLIES],
         *clock_sources(setup.vdd, stop),
         *word_sources(bits, setup.vdd),
         f"vreset reset_source 0 pwl(0 {setup.vdd} {release:.4e} {setup.vdd} {release + CLOCK_EDGE:.4e} 0)",
@@ -406,7 +405,7 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORD
                   f"ragg{number} agg{number}_source agg{number} 45",
                   f"rfar{number} agg{number}_far far_rail 45"]
     lines.append("xlane " + " ".join(nodes[name] for name in LANE_PORTS)
-                 + " " + " ".join(supplies) + " 0 lane")
+                 + " " + " ".join(SUPPLIES) + " 0 lane")
 
     # Start Vref at the DAC level, because the ladder settles its decoupling capacitor
     # with a time constant near 100 ns, longer than the whole run.
@@ -414,7 +413,7 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORD
     vectors = (["v(xlane.b_dq)", "v(xlane.xb_rx.vref)", "v(xlane.xb_rx.clk_t)", "v(xlane.xb_rx.clk_c)",
                 "v(xlane.b_dqs_t)", "v(xlane.b_dqs_c)",
                 "v(xlane.a_dq)", "v(agg1)", "v(agg2)", "v(rx_clk)"]
-               + [f"v(rx{k})" for k in range(8)] + [f"i(v_{net})" for net in supplies])
+               + [f"v(rx{k})" for k in range(8)] + [f"i(v_{net})" for net in SUPPLIES])
     # save only what is measured, because every node of two slices costs a third of the run
     # KLU factors the lane's matrix five times faster than the default sparse solver, which
     # halves the transient
@@ -443,21 +442,33 @@ def received_words(wave, release, vdd):
     return np.array(columns, dtype=int).T.reshape(-1)
 
 
+def eye_centre(wave, tx_offset, prbs_words):
+    """Launch of the first compared bit, the compared bits, and the delay to the start of
+    the bit window whose centre gives the widest opening at the receiver pad."""
+    bits, first, last = stream(prbs_words)
+    launch = tx_offset + first * UI
+    compared = bits[first:last]
+    delays = np.arange(0.0, 4e-9, 5e-12)
+    delay, height = measure.best_delay(wave["time"], wave["v(xlane.b_dq)"], compared, launch, delays)
+    return launch, compared, delay, height
+
+
+def strobe_edges(wave, output, vdd, launch, delay, count):
+    """Rising edges of one sampling clock inside the compared bits."""
+    edges = measure.crossings(wave["time"], wave[f"v(xlane.xb_rx.{output})"], vdd / 2, "rise")
+    return edges[(edges > launch + delay) & (edges < launch + delay + count * UI)]
+
+
 def lane_figures(wave, setup, tx_offset, release, vref):
     bits, first, last = stream()
     time = wave["time"]
     received = received_words(wave, release, setup.vdd)
     alignment = measure.align_words(received, bits, first, last)
-    launch = tx_offset + first * UI
-    compared = bits[first:last]
+    launch, compared, delay, best_height = eye_centre(wave, tx_offset, PRBS_WORDS)
     pad = wave["v(xlane.b_dq)"]
-    delays = np.arange(0.0, 4e-9, 5e-12)
-    delay, best_height = measure.best_delay(time, pad, compared, launch, delays)
-    strobes = np.concatenate([
-        measure.crossings(time, wave["v(xlane.xb_rx.clk_t)"], setup.vdd / 2, "rise"),
-        measure.crossings(time, wave["v(xlane.xb_rx.clk_c)"], setup.vdd / 2, "rise")])
-    window = (strobes > launch + delay) & (strobes < launch + delay + len(compared) * UI)
-    height = measure.eye_height_at(time, pad, strobes[window], compared, launch, delay)
+    strobes = np.concatenate([strobe_edges(wave, output, setup.vdd, launch, delay, len(compared))
+                              for output in ("clk_t", "clk_c")])
+    height = measure.eye_height_at(time, pad, strobes, compared, launch, delay)
     width = measure.eye_width(time, pad, compared, launch, delay, vref)
 
     # energy over whole words in the middle of the pattern
@@ -480,18 +491,12 @@ def strobe_phase(wave, vdd, tx_offset, prbs_words):
     missing = [name for name in needed if name not in wave]
     if missing:
         raise ValueError(f"training run lacks {', '.join(missing)}")
-    bits, first, last = stream(prbs_words)
-    time = wave["time"]
-    launch = tx_offset + first * UI
-    compared = bits[first:last]
-    delays = np.arange(0.0, 4e-9, 5e-12)
-    delay, height = measure.best_delay(time, wave["v(xlane.b_dq)"], compared, launch, delays)
+    launch, compared, delay, height = eye_centre(wave, tx_offset, prbs_words)
     if height <= 0:
         raise ValueError("the data eye at the receiver pad is closed, so no strobe phase is defined")
     phases = {}
     for output in ("clk_t", "clk_c"):
-        edges = measure.crossings(time, wave[f"v(xlane.xb_rx.{output})"], vdd / 2, "rise")
-        edges = edges[(edges > launch + delay) & (edges < launch + delay + len(compared) * UI)]
+        edges = strobe_edges(wave, output, vdd, launch, delay, len(compared))
         if edges.size == 0:
             raise ValueError(f"{output} has no rising edge inside the compared bits")
         offset = (edges - launch - delay) / UI - 0.5
