@@ -1,0 +1,273 @@
+"""Analog side of the slice, behavioural"""
+
+import json
+import math
+
+import numpy as np
+
+UI_PS = 625.0
+CODES = 36
+VREF_CODES = 64
+STROBE_CODES = 256
+
+# Far-end read burst, in bits and strobe cycles
+TOGGLE_PREAMBLE_BITS = 16
+PRBS_BITS = 128
+POSTAMBLE_BITS = 48
+SYNC_EDGES = 2
+DESERIALIZER_LATENCY_PS = 300.0
+
+PRBS_SEED = 0x3F
+
+LIST_KEYS = {
+    "pullup_ohm": CODES,
+    "pulldown_ohm": CODES,
+    "vref_v": VREF_CODES,
+    "strobe_t_ps": STROBE_CODES,
+    "strobe_c_ps": STROBE_CODES,
+    "window_ps": 2,
+}
+NUMBER_KEYS = ["vddq", "ui_ps", "zq_ohm", "lower_threshold_v", "upper_threshold_v",
+               "comparator_decision_ns", "eye_low_v", "eye_high_v", "data_skew_ps"]
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def check_parameters(params):
+    """Reject a corner parameter file that is incomplete or not physical."""
+    if not isinstance(params, dict):
+        raise ParameterError("corner parameters must be a JSON object")
+    if not isinstance(params.get("corner"), str):
+        raise ParameterError("corner name missing")
+
+    for key in NUMBER_KEYS:
+        value = params.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ParameterError(f"{key} missing or not a number")
+        # An open ZQ pin is written as an infinite resistance.
+        if key == "zq_ohm" and value == math.inf:
+            continue
+        if not math.isfinite(value):
+            raise ParameterError(f"{key} is not finite")
+
+    for key, length in LIST_KEYS.items():
+        values = params.get(key)
+        if not isinstance(values, list) or len(values) != length:
+            raise ParameterError(f"{key} must hold {length} numbers")
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ParameterError(f"{key} holds a value that is not a finite number")
+
+    if params["ui_ps"] != UI_PS:
+        raise ParameterError(f"ui_ps must be {UI_PS}")
+    if min(params["pullup_ohm"]) <= 0 or min(params["pulldown_ohm"]) <= 0 or params["zq_ohm"] <= 0:
+        raise ParameterError("resistances must be positive")
+    if not params["lower_threshold_v"] < params["upper_threshold_v"]:
+        raise ParameterError("lower threshold must lie below the upper threshold")
+    if not params["window_ps"][0] <= params["window_ps"][1]:
+        raise ParameterError("window_ps must be [left, right]")
+    if params["comparator_decision_ns"] <= 0:
+        raise ParameterError("comparator_decision_ns must be positive")
+    return params
+
+
+def load_corner(path):
+    with open(path) as handle:
+        try:
+            params = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise ParameterError(f"{path}: {error}") from error
+    return check_parameters(params)
+
+
+def with_spread(params, spread):
+    """Scale every leg resistance by 1 + spread (0.35 for +35%)."""
+    scaled = dict(params)
+    scaled["pullup_ohm"] = [r * (1.0 + spread) for r in params["pullup_ohm"]]
+    scaled["pulldown_ohm"] = [r * (1.0 + spread) for r in params["pulldown_ohm"]]
+    return scaled
+
+
+# Calibration
+
+def zq_node_v(params, pu_code):
+    r_pu = params["pullup_ohm"][pu_code]
+    r_zq = params["zq_ohm"]
+    if r_zq == math.inf:
+        return params["vddq"]
+    return params["vddq"] * r_zq / (r_pu + r_zq)
+
+
+def pulldown_node_v(params, pu_code, pd_code):
+    r_pu = params["pullup_ohm"][pu_code]
+    r_pd = params["pulldown_ohm"][pd_code]
+    return params["vddq"] * r_pd / (r_pu + r_pd)
+
+
+def comparators(params, node_v):
+    """Decisions (zq_high, zq_low): node at or above each threshold."""
+    return node_v >= params["upper_threshold_v"], node_v >= params["lower_threshold_v"]
+
+
+def calibration_phase(node_of_code, codes, params):
+    """Landing code and flags of one phase stepped through codes in order."""
+    for step, code in enumerate(codes):
+        high, low = comparators(params, node_of_code(code))
+        if low:
+            return {"code": code, "fail": bool(high and step == 0), "crossed": bool(high)}
+    return {"code": codes[-1], "fail": True, "crossed": False}
+
+
+def expected_calibration(params):
+    pullup = calibration_phase(lambda code: zq_node_v(params, code), list(range(CODES)), params)
+    pulldown = calibration_phase(lambda code: pulldown_node_v(params, pullup["code"], code),
+                                 list(range(CODES - 1, -1, -1)), params)
+    return pullup, pulldown
+
+
+def legs_to_code(legs, half):
+    """Code from 17 thermometer bits (bit 0 first) and the half leg, None if not a thermometer."""
+    count = 0
+    while count < 17 and (legs >> count) & 1:
+        count += 1
+    if legs >> count:
+        return None
+    return 2 * count + half
+
+
+def code_to_legs(code):
+    return (1 << (code // 2)) - 1, code % 2
+
+
+# Passing runs
+
+def passing_runs(passes):
+    """(first, last) of every run of True, in order."""
+    runs = []
+    start = None
+    for index, passed in enumerate(passes):
+        if passed and start is None:
+            start = index
+        if not passed and start is not None:
+            runs.append((start, index - 1))
+            start = None
+    if start is not None:
+        runs.append((start, len(passes) - 1))
+    return runs
+
+
+def widest_run_centre(passes, whole_only):
+    """Centre of the widest run, the first of equal widths; whole_only drops runs cut by either end."""
+    best = None
+    for first, last in passing_runs(passes):
+        if whole_only and (first == 0 or last == len(passes) - 1):
+            continue
+        if best is None or last - first > best[1] - best[0]:
+            best = (first, last)
+    if best is None:
+        return None
+    return (best[0] + best[1]) // 2
+
+
+# Read data path
+
+def prbs7_bits(count, seed=PRBS_SEED):
+    state = seed
+    bits = []
+    for _ in range(count):
+        bits.append((state >> 6) & 1)
+        state = ((state << 1) & 0x7F) | (((state >> 6) ^ (state >> 5)) & 1)
+    return bits
+
+
+def burst_bits(rotation_bits=0):
+    """Bits on DQ from the first DQS edge: idle ones, PRBS7 from the fixed seed, idle ones."""
+    return ([1] * (TOGGLE_PREAMBLE_BITS + rotation_bits) + prbs7_bits(PRBS_BITS)
+            + [1] * POSTAMBLE_BITS)
+
+
+def burst_strobe_cycles():
+    return (TOGGLE_PREAMBLE_BITS + PRBS_BITS + POSTAMBLE_BITS) // 2
+
+
+class Plant:
+    def __init__(self, params, seed=1, period_scale=1.0):
+        self.params = check_parameters(params)
+        self.rng = np.random.default_rng(seed)
+        self.ui_ps = params["ui_ps"] * period_scale
+
+    def sampling_instant_ps(self, line, cycle, code):
+        """Slicer instant after the first DQS_t crossing of the burst."""
+        if line == "t":
+            return 2 * cycle * self.ui_ps + self.params["strobe_t_ps"][code]
+        return (2 * cycle + 1) * self.ui_ps + self.params["strobe_c_ps"][code]
+
+    def reads_right_in_time(self, instant_ps):
+        offset = instant_ps - self.params["data_skew_ps"]
+        position = offset - math.floor(offset / self.ui_ps) * self.ui_ps
+        left, right = self.params["window_ps"]
+        return left <= position <= right
+
+    def slicer_bit(self, bits, instant_ps, vref_v):
+        offset = instant_ps - self.params["data_skew_ps"]
+        index = math.floor(offset / self.ui_ps)
+        position = offset - index * self.ui_ps
+        left, right = self.params["window_ps"]
+        value = bits[index] if 0 <= index < len(bits) else 1
+
+        # Outside the window the slicer reads either neighbour.
+        if not left <= position <= right:
+            neighbour = index - 1 if position < left else index + 1
+            other = bits[neighbour] if 0 <= neighbour < len(bits) else 1
+            value = value if self.rng.random() < 0.5 else other
+
+        # With Vref outside the eye one level reads wrong half the time.
+        if vref_v <= self.params["eye_low_v"] and value == 0 and self.rng.random() < 0.5:
+            value = 1
+        if vref_v >= self.params["eye_high_v"] and value == 1 and self.rng.random() < 0.5:
+            value = 0
+        return value
+
+    def burst_bytes(self, code_t, code_c, vref_v, release_ps, rotation_bits=0):
+        """Bytes and rx_clk rising instants of one read burst.
+
+        release_ps is the rx_reset release after the first DQS_t crossing (negative while DQS is
+        held static). The divide-by-4 starts SYNC_EDGES clk_t edges after its release.
+        """
+        bits = burst_bits(rotation_bits)
+        cycles = burst_strobe_cycles()
+        first = 0
+        while first < cycles and self.sampling_instant_ps("t", first, code_t) < release_ps:
+            first += 1
+        start = first + SYNC_EDGES
+
+        words = []
+        for byte_start in range(start, cycles - 3, 4):
+            value = 0
+            for cycle in range(byte_start, byte_start + 4):
+                for line, code in (("t", code_t), ("c", code_c)):
+                    instant = self.sampling_instant_ps(line, cycle, code)
+                    value = (value << 1) | self.slicer_bit(bits, instant, vref_v)
+            rise_ps = self.sampling_instant_ps("c", byte_start + 3, code_c) + DESERIALIZER_LATENCY_PS
+            words.append((value, rise_ps))
+        return words
+
+    def vref_v(self, code):
+        return self.params["vref_v"][code]
+
+    def vref_passes(self, vref_v):
+        return self.params["eye_low_v"] < vref_v < self.params["eye_high_v"]
+
+    def joint_passes(self):
+        """Whole-word pass at each joint code, from the window alone."""
+        return [self.code_pair_passes(code, code) for code in range(STROBE_CODES)]
+
+    def code_pair_passes(self, code_t, code_c):
+        instant_t = self.sampling_instant_ps("t", 0, code_t)
+        instant_c = self.sampling_instant_ps("c", 0, code_c)
+        bit_t = math.floor((instant_t - self.params["data_skew_ps"]) / self.ui_ps)
+        bit_c = math.floor((instant_c - self.params["data_skew_ps"]) / self.ui_ps)
+        return (self.reads_right_in_time(instant_t) and self.reads_right_in_time(instant_c)
+                and bit_c == bit_t + 1)

@@ -1,0 +1,399 @@
+// DQ slice logic
+
+module dq_logic (
+  input  logic        clk,
+  input  logic        clk200,
+  input  logic        reset_n,
+
+  // register bus
+  input  logic        reg_write,
+  input  logic [3:0]  reg_address,
+  input  logic [15:0] reg_write_data,
+  output logic [15:0] reg_read_data,
+  output logic        busy,
+
+  // slice
+  output logic [7:0]  tx_data,
+  output logic        tx_en,
+  output logic        odt_en,
+  output logic [17:0] pu_code,
+  output logic [17:0] pd_code,
+  output logic [5:0]  vref_code,
+  output logic [7:0]  dqs_code_t,
+  output logic [7:0]  dqs_code_c,
+  output logic        rx_reset,
+  output logic        zq_en,
+  output logic        zq_select,
+  input  logic        zq_high,
+  input  logic        zq_low,
+  input  logic [7:0]  rx_data,
+  input  logic        rx_clk,
+
+  // far end
+  output logic        read_command
+);
+
+  localparam int WRITE_WORDS = 11;
+  localparam logic [3:0] VREF_SETTLE_CLOCKS = 4'd10;
+
+  typedef enum logic [2:0] {IDLE, ZQ, STROBE_FIRST, VREF, STROBE_SECOND, VERIFY, WRITE} state_t;
+  state_t state;
+
+  // Registers
+  logic        channel_select, channel_switch;
+  logic        train, zq_only, strobe_only, vref_only, read_check, write_burst;
+  logic [15:0] status;
+  logic [5:0]  stored_vref;
+  logic [7:0]  stored_dqs_t, stored_dqs_c;
+  logic [3:0]  stored_slip;
+  logic        slip_moved, verify_fail;
+
+  logic [5:0]  zq_pu, zq_pd;
+  logic [9:0]  zq_cycles;
+  logic        zq_start, zq_busy, zq_done;
+  logic        pu_fail, pd_fail, pu_crossed, pd_crossed;
+
+  logic        strobe_start, strobe_busy, strobe_done, strobe_store;
+  logic        strobe_fail, trim_fail_t, trim_fail_c;
+  logic [7:0]  strobe_t, strobe_c;
+  logic        strobe_check_start, strobe_check_held;
+  logic [1:0]  strobe_check_lines;
+
+  logic        vref_start, vref_busy, vref_done, vref_store, vref_fail;
+  logic [5:0]  vref_trial;
+  logic        vref_check_start;
+
+  logic        fifo_reset;
+  logic [3:0]  vref_quiet;
+  logic [5:0]  vref_previous;
+  logic        check_start, check_busy, check_done, check_pass, code_load;
+  logic [7:0]  check_errors;
+  logic [3:0]  check_slip;
+  logic        verify_start;
+
+  registers register_file (
+    .clk            (clk),
+    .reset_n        (reset_n),
+    .write          (reg_write),
+    .address        (reg_address),
+    .write_data     (reg_write_data),
+    .read_data      (reg_read_data),
+    .channel_select (channel_select),
+    .channel_switch (channel_switch),
+    .train          (train),
+    .zq_only        (zq_only),
+    .strobe_only    (strobe_only),
+    .read_check     (read_check),
+    .write_burst    (write_burst),
+    .vref_only      (vref_only),
+    .status         (status),
+    .pu_code        (zq_pu),
+    .pd_code        (zq_pd),
+    .zq_cycles      (zq_cycles),
+    .store_vref     (vref_store),
+    .new_vref       (vref_trial),
+    .store_strobe   (strobe_store),
+    .new_dqs_t      (strobe_t),
+    .new_dqs_c      (strobe_c),
+    .store_slip     (state == VERIFY && check_done && check_pass),
+    .new_slip       (check_slip),
+    .check_done     (check_done),
+    .check_pass     (check_pass),
+    .check_errors   (check_errors),
+    .vref_code      (stored_vref),
+    .dqs_code_t     (stored_dqs_t),
+    .dqs_code_c     (stored_dqs_c),
+    .bit_slip       (stored_slip)
+  );
+
+  assign status = {5'd0, slip_moved, verify_fail, vref_fail, trim_fail_c, trim_fail_t,
+                   strobe_fail, pd_crossed, pu_crossed, pd_fail, pu_fail, busy};
+
+  // Calibration
+  zq_sequencer calibration (
+    .clk        (clk),
+    .reset_n    (reset_n),
+    .start      (zq_start),
+    .zq_high    (zq_high),
+    .zq_low     (zq_low),
+    .zq_en      (zq_en),
+    .zq_select  (zq_select),
+    .pu_code    (zq_pu),
+    .pd_code    (zq_pd),
+    .busy       (zq_busy),
+    .done       (zq_done),
+    .pu_fail    (pu_fail),
+    .pd_fail    (pd_fail),
+    .pu_crossed (pu_crossed),
+    .pd_crossed (pd_crossed),
+    .cycles     (zq_cycles)
+  );
+
+  // Decode codes to 17 thermometer legs and the half leg
+  function automatic logic [17:0] legs(input logic [5:0] code);
+    logic [17:0] decoded;
+    for (int i = 0; i < 17; i++) decoded[i] = i < (code >> 1);
+    decoded[17] = code[0];
+    return decoded;
+  endfunction
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      pu_code <= legs(6'd0);
+      pd_code <= legs(6'd35);
+    end else begin
+      pu_code <= legs(zq_pu);
+      pd_code <= legs(zq_pd);
+    end
+
+  // Training
+  strobe_training strobe (
+    .clk          (clk),
+    .reset_n      (reset_n),
+    .start        (strobe_start),
+    .previous_t   (stored_dqs_t),
+    .previous_c   (stored_dqs_c),
+    .busy         (strobe_busy),
+    .done         (strobe_done),
+    .store        (strobe_store),
+    .fail         (strobe_fail),
+    .trim_fail_t  (trim_fail_t),
+    .trim_fail_c  (trim_fail_c),
+    .code_t       (strobe_t),
+    .code_c       (strobe_c),
+    .check_start  (strobe_check_start),
+    .check_held   (strobe_check_held),
+    .check_lines  (strobe_check_lines),
+    .check_done   (check_done),
+    .check_pass   (check_pass)
+  );
+
+  vref_training vref (
+    .clk         (clk),
+    .reset_n     (reset_n),
+    .start       (vref_start),
+    .previous    (stored_vref),
+    .busy        (vref_busy),
+    .done        (vref_done),
+    .store       (vref_store),
+    .fail        (vref_fail),
+    .vref_code   (vref_trial),
+    .check_start (vref_check_start),
+    .check_done  (check_done),
+    .check_pass  (check_pass)
+  );
+
+  // Read bursts
+  logic [15:0] raw_word, aligned_word;
+  logic        raw_valid;
+  logic [7:0]  fifo_byte;
+  logic        fifo_valid, fifo_overflow;
+  logic        strobe_phase;
+  logic [15:0] tx_word;
+
+  assign strobe_phase = state == STROBE_FIRST || state == STROBE_SECOND;
+  assign check_start  = strobe_check_start || vref_check_start || verify_start;
+
+  word_alignment alignment (
+    .clk          (clk),
+    .reset_n      (reset_n),
+    .start        (check_start),
+    .held         (strobe_phase && strobe_check_held),
+    .lines        (strobe_phase ? strobe_check_lines : 2'd0),
+    .vref_settled (vref_quiet == VREF_SETTLE_CLOCKS),
+    .busy         (check_busy),
+    .done         (check_done),
+    .pass         (check_pass),
+    .error_count  (check_errors),
+    .bit_slip     (check_slip),
+    .rx_reset     (rx_reset),
+    .fifo_reset   (fifo_reset),
+    .read_command (read_command),
+    .code_load    (code_load),
+    .raw_word     (raw_word),
+    .raw_valid    (raw_valid),
+    .aligned_word (aligned_word),
+    .overflow     (fifo_overflow)
+  );
+
+  rx_fifo fifo (
+    .rx_clk     (rx_clk),
+    .rx_reset   (fifo_reset),
+    .rx_data    (rx_data),
+    .clk200     (clk200),
+    .read_data  (fifo_byte),
+    .read_valid (fifo_valid),
+    .overflow   (fifo_overflow)
+  );
+
+  gearbox words (
+    .clk           (clk),
+    .clk200        (clk200),
+    .reset_n       (reset_n),
+    .tx_word       (tx_word),
+    .tx_data       (tx_data),
+    .rx_reset      (fifo_reset),
+    .rx_byte       (fifo_byte),
+    .rx_byte_valid (fifo_valid),
+    .bit_slip      (check_slip),
+    .raw_word      (raw_word),
+    .raw_valid     (raw_valid),
+    .aligned_word  (aligned_word)
+  );
+
+  // Apply strobe codes only under the divider and FIFO reset
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      dqs_code_t <= '0;
+      dqs_code_c <= '0;
+    end else if (code_load && rx_reset) begin
+      dqs_code_t <= strobe_phase ? strobe_t : stored_dqs_t;
+      dqs_code_c <= strobe_phase ? strobe_c : stored_dqs_c;
+    end
+
+  // Count quiet clocks since the last Vref change
+  // Every burst waits for them, so a Vref move between phases has settled before its data arrive.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                            vref_quiet <= '0;
+    else if (vref_code != vref_previous)     vref_quiet <= '0;
+    else if (vref_quiet != VREF_SETTLE_CLOCKS) vref_quiet <= vref_quiet + 1'b1;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) vref_previous <= 6'd32;
+    else          vref_previous <= vref_code;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                  vref_code <= 6'd32;
+    else if (state == STROBE_FIRST) vref_code <= 6'd32;
+    else if (state == VREF)         vref_code <= vref_trial;
+    else                            vref_code <= stored_vref;
+
+  // Write bursts: idle ones, eight PRBS words, idle ones
+  logic [3:0]  write_count;
+  logic [15:0] write_prbs;
+  logic        write_restart, write_advance;
+
+  prbs transmit_prbs (
+    .clk     (clk),
+    .reset_n (reset_n),
+    .restart (write_restart),
+    .advance (write_advance),
+    .word    (write_prbs)
+  );
+
+  assign write_restart = state != WRITE;
+  assign write_advance = state == WRITE && write_count >= 4'd2 && write_count < 4'd10;
+  assign tx_word       = write_advance ? write_prbs : 16'hFFFF;
+
+  // Sequence
+  logic       full_training;
+  logic [3:0] last_slip;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      state         <= IDLE;
+      busy          <= 1'b0;
+      full_training <= 1'b0;
+      zq_start      <= 1'b0;
+      strobe_start  <= 1'b0;
+      vref_start    <= 1'b0;
+      verify_start  <= 1'b0;
+      verify_fail   <= 1'b0;
+      slip_moved    <= 1'b0;
+      last_slip     <= '0;
+      write_count   <= '0;
+      tx_en         <= 1'b0;
+      odt_en        <= 1'b1;
+    end else begin
+      zq_start     <= 1'b0;
+      strobe_start <= 1'b0;
+      vref_start   <= 1'b0;
+      verify_start <= 1'b0;
+
+      case (state)
+        IDLE:
+          if (train || zq_only) begin
+            state         <= ZQ;
+            full_training <= train;
+            zq_start      <= 1'b1;
+            busy          <= 1'b1;
+          end else if (strobe_only) begin
+            state        <= STROBE_SECOND;
+            strobe_start <= 1'b1;
+            busy         <= 1'b1;
+          end else if (vref_only) begin
+            state         <= VREF;
+            full_training <= 1'b0;
+            vref_start    <= 1'b1;
+            busy          <= 1'b1;
+          end else if (read_check || channel_switch) begin
+            state        <= VERIFY;
+            verify_start <= 1'b1;
+            last_slip    <= stored_slip;
+            busy         <= 1'b1;
+          end else if (write_burst) begin
+            state       <= WRITE;
+            write_count <= '0;
+            busy        <= 1'b1;
+          end
+
+        // Calibration, then strobe at the middle Vref
+        ZQ:
+          if (zq_done) begin
+            if (full_training) begin
+              state        <= STROBE_FIRST;
+              strobe_start <= 1'b1;
+            end else begin
+              state <= IDLE;
+              busy  <= 1'b0;
+            end
+          end
+
+        STROBE_FIRST:
+          if (strobe_done) begin
+            state      <= VREF;
+            vref_start <= 1'b1;
+          end
+
+        VREF:
+          if (vref_done && full_training) begin
+            state        <= STROBE_SECOND;
+            strobe_start <= 1'b1;
+          end else if (vref_done) begin
+            state        <= VERIFY;
+            verify_start <= 1'b1;
+            last_slip    <= stored_slip;
+          end
+
+        // Load the stored codes and find the slip again
+        STROBE_SECOND:
+          if (strobe_done) begin
+            state        <= VERIFY;
+            verify_start <= 1'b1;
+            last_slip    <= stored_slip;
+          end
+
+        VERIFY:
+          if (check_done) begin
+            verify_fail <= !check_pass;
+            slip_moved  <= check_pass && check_slip != last_slip;
+            state       <= IDLE;
+            busy        <= 1'b0;
+          end
+
+        // Drive the pad, termination off while writing
+        WRITE: begin
+          write_count <= write_count + 1'b1;
+          tx_en       <= write_count < 4'(WRITE_WORDS);
+          odt_en      <= write_count >= 4'(WRITE_WORDS);
+          if (write_count == 4'(WRITE_WORDS)) begin
+            state <= IDLE;
+            busy  <= 1'b0;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+
+endmodule

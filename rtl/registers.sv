@@ -1,0 +1,152 @@
+// Registers
+
+module registers (
+  input  logic        clk,
+  input  logic        reset_n,
+
+  // bus
+  input  logic        write,
+  input  logic [3:0]  address,
+  input  logic [15:0] write_data,
+  output logic [15:0] read_data,
+
+  // commands
+  output logic        channel_select,
+  output logic        channel_switch,
+  output logic        train,
+  output logic        zq_only,
+  output logic        strobe_only,
+  output logic        read_check,
+  output logic        write_burst,
+  output logic        vref_only,
+
+  // results
+  input  logic [15:0] status,
+  input  logic [5:0]  pu_code,
+  input  logic [5:0]  pd_code,
+  input  logic [9:0]  zq_cycles,
+  input  logic        store_vref,
+  input  logic [5:0]  new_vref,
+  input  logic        store_strobe,
+  input  logic [7:0]  new_dqs_t,
+  input  logic [7:0]  new_dqs_c,
+  input  logic        store_slip,
+  input  logic [3:0]  new_slip,
+  input  logic        check_done,
+  input  logic        check_pass,
+  input  logic [7:0]  check_errors,
+
+  // selected channel
+  output logic [5:0]  vref_code,
+  output logic [7:0]  dqs_code_t,
+  output logic [7:0]  dqs_code_c,
+  output logic [3:0]  bit_slip
+);
+
+  localparam logic [3:0] CONTROL       = 4'h0;
+  localparam logic [3:0] STATUS        = 4'h1;
+  localparam logic [3:0] ZQ_CODES      = 4'h2;
+  localparam logic [3:0] ZQ_CYCLES     = 4'h3;
+  localparam logic [3:0] ERRORS        = 4'hC;
+  localparam logic [3:0] FAILED_CHECKS = 4'hD;
+
+  localparam logic [5:0] VREF_RESET = 6'd32;
+  localparam logic [7:0] DQS_RESET  = 8'd0;
+
+  logic [5:0]  vref   [2];
+  logic [7:0]  dqs_t  [2];
+  logic [7:0]  dqs_c  [2];
+  logic [3:0]  slip   [2];
+  logic [7:0]  last_errors;
+  logic [15:0] failed_checks;
+
+  // Channel registers sit at 4 + 4 * channel
+  logic       channel_write;
+  logic       channel_index;
+  logic [1:0] field;
+  assign channel_write = write && (address[3:2] == 2'b01 || address[3:2] == 2'b10);
+  assign channel_index = address[3];
+  assign field         = address[1:0];
+
+  assign vref_code  = vref[channel_select];
+  assign dqs_code_t = dqs_t[channel_select];
+  assign dqs_code_c = dqs_c[channel_select];
+  assign bit_slip   = slip[channel_select];
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      channel_select <= 1'b0;
+      channel_switch <= 1'b0;
+      train          <= 1'b0;
+      zq_only        <= 1'b0;
+      strobe_only    <= 1'b0;
+      read_check     <= 1'b0;
+      write_burst    <= 1'b0;
+      vref_only      <= 1'b0;
+      for (int i = 0; i < 2; i++) begin
+        vref[i]  <= VREF_RESET;
+        dqs_t[i] <= DQS_RESET;
+        dqs_c[i] <= DQS_RESET;
+        slip[i]  <= '0;
+      end
+      last_errors   <= '0;
+      failed_checks <= '0;
+    end else begin
+      channel_switch <= 1'b0;
+      train          <= 1'b0;
+      zq_only        <= 1'b0;
+      strobe_only    <= 1'b0;
+      read_check     <= 1'b0;
+      write_burst    <= 1'b0;
+      vref_only      <= 1'b0;
+
+      // Control writes, command bits clear themselves
+      if (write && address == CONTROL) begin
+        channel_select <= write_data[0];
+        channel_switch <= write_data[0] != channel_select;
+        train          <= write_data[1];
+        zq_only        <= write_data[2];
+        strobe_only    <= write_data[3];
+        read_check     <= write_data[4];
+        write_burst    <= write_data[5];
+        vref_only      <= write_data[6];
+      end
+
+      if (channel_write)
+        case (field)
+          2'd0: vref[channel_index]  <= write_data[5:0];
+          2'd1: dqs_t[channel_index] <= write_data[7:0];
+          2'd2: dqs_c[channel_index] <= write_data[7:0];
+          2'd3: slip[channel_index]  <= write_data[3:0];
+        endcase
+
+      // Training results go to the selected channel
+      if (store_vref) vref[channel_select] <= new_vref;
+      if (store_strobe) begin
+        dqs_t[channel_select] <= new_dqs_t;
+        dqs_c[channel_select] <= new_dqs_c;
+      end
+      if (store_slip) slip[channel_select] <= new_slip;
+
+      if (check_done) begin
+        last_errors <= check_errors;
+        if (!check_pass && failed_checks != '1) failed_checks <= failed_checks + 1'b1;
+      end
+    end
+
+  always_comb
+    case (address)
+      CONTROL:       read_data = {15'd0, channel_select};
+      STATUS:        read_data = status;
+      ZQ_CODES:      read_data = {2'd0, pd_code, 2'd0, pu_code};
+      ZQ_CYCLES:     read_data = {6'd0, zq_cycles};
+      ERRORS:        read_data = {8'd0, last_errors};
+      FAILED_CHECKS: read_data = failed_checks;
+      4'h4, 4'h8:    read_data = {10'd0, vref[channel_index]};
+      4'h5, 4'h9:    read_data = {8'd0, dqs_t[channel_index]};
+      4'h6, 4'hA:    read_data = {8'd0, dqs_c[channel_index]};
+      4'h7, 4'hB:    read_data = {12'd0, slip[channel_index]};
+      default:       read_data = '0;
+    endcase
+
+endmodule

@@ -1,0 +1,260 @@
+"""Slice plant around the logic"""
+
+import math
+import os
+import sys
+
+import cocotb
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from model import plant  # noqa: E402
+
+# Register map
+CONTROL, STATUS, ZQ_CODES, ZQ_CYCLES = 0x0, 0x1, 0x2, 0x3
+ERRORS, FAILED_CHECKS = 0xC, 0xD
+TRAIN, ZQ_ONLY, STROBE_ONLY, READ_CHECK, WRITE_BURST, VREF_ONLY = 2, 4, 8, 16, 32, 64
+
+STATUS_BITS = ["busy", "pu_fail", "pd_fail", "pu_crossed", "pd_crossed", "strobe_fail",
+               "trim_fail_t", "trim_fail_c", "vref_fail", "verify_fail", "slip_moved"]
+
+# Far-end burst timing after the read command, in ps
+STATIC_PREAMBLE_PS = 20_000
+FIRST_EDGE_PS = 60_000
+STROBE_PERIOD_PS = 2 * plant.UI_PS
+VREF_SETTLE_PS = 100_000
+
+WORD_CLOCK_PS = 10_000
+
+
+def channel_register(channel, field):
+    return 4 + 4 * channel + {"vref": 0, "dqs_t": 1, "dqs_c": 2, "slip": 3}[field]
+
+
+def now_ps():
+    return get_sim_time("ps")
+
+
+class SliceBench:
+    def __init__(self, dut, params, log, seed=1, period_scale=1.0, phase_ps=0.0,
+                 phase_step_ps=0.0, rotation_bits=0):
+        self.dut = dut
+        self.log = log
+        self.plants = [plant.Plant(params, seed=seed, period_scale=period_scale)]
+        self.rotation = [rotation_bits]
+        self.channel = 0
+        self.period_scale = period_scale
+        self.phase_ps = phase_ps
+        self.phase_step_ps = phase_step_ps
+        self.violations = []
+        self.bursts = 0
+        self.write_errors = []
+        self.vref_gaps_ps = []
+        self.last_vref_change = -math.inf
+        self.previous_vref = 32
+        self.driven_until = -math.inf
+        self.driven_from = math.inf
+
+    def add_channel(self, params, rotation_bits=0, seed=2):
+        self.plants.append(plant.Plant(params, seed=seed, period_scale=self.period_scale))
+        self.rotation.append(rotation_bits)
+
+    @property
+    def plant(self):
+        return self.plants[self.channel]
+
+    def violation(self, text):
+        if len(self.violations) < 20:
+            self.log.error("violation: %s", text)
+        self.violations.append(text)
+
+    # Bring-up
+    async def start(self):
+        self.dut.reset_n.value = 0
+        for _ in range(4):
+            await RisingEdge(self.dut.clk)
+        self.dut.reset_n.value = 1
+        await RisingEdge(self.dut.clk)
+        cocotb.start_soon(self.comparators())
+        cocotb.start_soon(self.far_end())
+        cocotb.start_soon(self.monitors())
+        cocotb.start_soon(self.write_checker())
+
+    # Register access
+    async def write_register(self, address, value):
+        await FallingEdge(self.dut.clk)
+        self.dut.reg_address.value = address
+        self.dut.reg_write_data.value = value
+        self.dut.reg_write.value = 1
+        await FallingEdge(self.dut.clk)
+        self.dut.reg_write.value = 0
+
+    async def read_register(self, address):
+        await FallingEdge(self.dut.clk)
+        self.dut.reg_address.value = address
+        await Timer(1, "ns")
+        return int(self.dut.reg_read_data.value)
+
+    async def status(self):
+        value = await self.read_register(STATUS)
+        return {name: bool(value >> bit & 1) for bit, name in enumerate(STATUS_BITS)}
+
+    async def command(self, bits, limit_clocks=200_000):
+        """Issue a command and wait for busy to fall, bounded in word clocks."""
+        await self.write_register(CONTROL, self.channel | bits)
+        for _ in range(3):
+            await RisingEdge(self.dut.clk)
+        for clock in range(limit_clocks):
+            await RisingEdge(self.dut.clk)
+            if not self.dut.busy.value:
+                return clock
+        raise TimeoutError(f"command {bits} still busy after {limit_clocks} word clocks")
+
+    async def select_channel(self, channel):
+        self.channel = channel
+        return await self.command(0)
+
+    async def codes(self):
+        channel = self.channel
+        return {
+            "vref_code": await self.read_register(channel_register(channel, "vref")),
+            "dqs_code_t": await self.read_register(channel_register(channel, "dqs_t")),
+            "dqs_code_c": await self.read_register(channel_register(channel, "dqs_c")),
+            "bit_slip": await self.read_register(channel_register(channel, "slip")),
+        }
+
+    async def calibration_codes(self):
+        value = await self.read_register(ZQ_CODES)
+        return value & 0x3F, (value >> 8) & 0x3F
+
+    def applied_codes(self):
+        """Codes on the slice pins, decoded from the thermometer outputs."""
+        codes = []
+        for signal in (self.dut.pu_code, self.dut.pd_code):
+            value = int(signal.value)
+            codes.append(plant.legs_to_code(value & 0x1FFFF, value >> 17))
+        return codes
+
+    # Comparators decide comparator_decision_ns after their input moves
+    async def comparators(self):
+        generation = 0
+        self.generation = 0
+        previous = None
+        while True:
+            await FallingEdge(self.dut.clk)
+            params = self.plant.params
+            inputs = (int(self.dut.pu_code.value), int(self.dut.pd_code.value),
+                      int(self.dut.zq_select.value), int(self.dut.zq_en.value))
+            if inputs == previous:
+                continue
+            previous = inputs
+            generation += 1
+            pu_code, pd_code = self.applied_codes()
+            if pu_code is None or pd_code is None:
+                self.violation(f"calibration code not a thermometer: {inputs[0]:05x} {inputs[1]:05x}")
+                continue
+            if not inputs[3]:
+                high, low = False, False
+            elif inputs[2]:
+                high, low = plant.comparators(params, plant.pulldown_node_v(params, pu_code, pd_code))
+            else:
+                high, low = plant.comparators(params, plant.zq_node_v(params, pu_code))
+            changed_at = now_ps() - WORD_CLOCK_PS // 2
+            self.generation = generation
+            cocotb.start_soon(self.decide(generation, changed_at, high, low))
+
+    async def decide(self, generation, changed_at, high, low):
+        decided_at = changed_at + round(self.plant.params["comparator_decision_ns"] * 1000)
+        if decided_at > now_ps():
+            await Timer(decided_at - now_ps(), "ps")
+        if self.generation == generation:
+            self.dut.zq_high.value = int(high)
+            self.dut.zq_low.value = int(low)
+
+    # Far end: static DQS, toggle preamble, PRBS7 burst
+    async def far_end(self):
+        while True:
+            await FallingEdge(self.dut.clk)
+            if not self.dut.read_command.value:
+                continue
+            command_at = now_ps()
+            if command_at < self.driven_until:
+                self.violation("read command during a burst")
+            self.bursts += 1
+            self.vref_gaps_ps.append(command_at - self.last_vref_change)
+            phase = (self.phase_ps + self.phase_step_ps * self.bursts) % STROBE_PERIOD_PS
+            first_edge = command_at + FIRST_EDGE_PS + phase
+            self.driven_from = command_at + STATIC_PREAMBLE_PS
+            self.driven_until = first_edge + plant.burst_strobe_cycles() * STROBE_PERIOD_PS * self.period_scale
+
+            # Wait for the release, then build the burst from the codes it sees
+            if self.dut.rx_reset.value:
+                await First(FallingEdge(self.dut.rx_reset), Timer(FIRST_EDGE_PS + 40_000, "ps"))
+            if self.dut.rx_reset.value:
+                continue
+            release = now_ps() - first_edge
+            settled = now_ps() - self.last_vref_change >= VREF_SETTLE_PS
+            vref_code = int(self.dut.vref_code.value) if settled else self.previous_vref
+            words = self.plant.burst_bytes(int(self.dut.dqs_code_t.value), int(self.dut.dqs_code_c.value),
+                                           self.plant.vref_v(vref_code), release,
+                                           self.rotation[self.channel])
+            await self.drive_bytes(first_edge, words)
+
+    async def drive_bytes(self, first_edge, words):
+        for value, rise in words:
+            data_at = round(first_edge + rise - STROBE_PERIOD_PS * 2)
+            if data_at > now_ps():
+                await Timer(data_at - now_ps(), "ps")
+            self.dut.rx_clk.value = 0
+            self.dut.rx_data.value = value
+            await Timer(max(1, round(first_edge + rise) - now_ps()), "ps")
+
+            # The divider stops as soon as rx_reset is asserted.
+            if self.dut.rx_reset.value:
+                break
+            self.dut.rx_clk.value = 1
+        await Timer(round(STROBE_PERIOD_PS * 2), "ps")
+        self.dut.rx_clk.value = 0
+
+    # Rules the logic must keep on every clock
+    async def monitors(self):
+        codes = (int(self.dut.dqs_code_t.value), int(self.dut.dqs_code_c.value))
+        vref = int(self.dut.vref_code.value)
+        while True:
+            await FallingEdge(self.dut.clk)
+            time = now_ps()
+            new_codes = (int(self.dut.dqs_code_t.value), int(self.dut.dqs_code_c.value))
+            if new_codes != codes and not self.dut.rx_reset.value:
+                self.violation(f"strobe code changed from {codes} to {new_codes} out of reset")
+            codes = new_codes
+            new_vref = int(self.dut.vref_code.value)
+            if new_vref != vref:
+                self.previous_vref = vref
+                self.last_vref_change = time
+                vref = new_vref
+            if not self.dut.rx_reset.value and not self.driven_from <= time <= self.driven_until:
+                self.violation("divider out of reset while the far end does not drive DQS")
+            if not self.dut.odt_en.value and not self.dut.tx_en.value:
+                self.violation("termination off while not writing")
+
+    # Each write burst must carry the fixed-seed PRBS7
+    async def write_checker(self):
+        while True:
+            await RisingEdge(self.dut.tx_en)
+            bits = []
+            while True:
+                await FallingEdge(self.dut.clk200)
+                if not self.dut.tx_en.value:
+                    break
+                value = int(self.dut.tx_data.value)
+                bits.extend((value >> (7 - i)) & 1 for i in range(8))
+            reference = plant.prbs7_bits(plant.PRBS_BITS)
+            errors = plant.PRBS_BITS
+            if 0 in bits:
+                start = bits.index(0)
+                sent = bits[start:start + plant.PRBS_BITS]
+                errors = sum(a != b for a, b in zip(sent, reference)) + plant.PRBS_BITS - len(sent)
+            self.write_errors.append(errors)
+            self.log.info("write burst: %d bits on tx_data, %d errors", len(bits), errors)

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Logic bench"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TB = os.path.join(ROOT, "tb")
+RTL = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
+             if name.endswith(".sv"))
+
+
+def build_dir():
+    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
+    os.makedirs(folder, exist_ok=True)
+    return folder
+
+
+def run_cases(folder, testcase=None, module="test_logic", extra_env=None):
+    """Run cocotb cases on Icarus, return {case: passed}."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    cocotb_build = os.path.join(folder, "cocotb")
+    runner.build(sources=RTL + [os.path.join(TB, "dq_logic_tb.sv")], hdl_toplevel="dq_logic_tb",
+                 build_dir=cocotb_build, timescale=("1ps", "1ps"), always=True)
+    results = os.path.join(folder, f"{module}_results.xml")
+    if os.path.exists(results):
+        os.remove(results)
+    env = dict(extra_env or {})
+    env["PYTHONPATH"] = os.pathsep.join([TB, ROOT, os.environ.get("PYTHONPATH", "")])
+    runner.test(test_module=module, hdl_toplevel="dq_logic_tb", build_dir=cocotb_build,
+                test_dir=TB, results_xml=results, testcase=testcase, seed=1, extra_env=env)
+    return read_results(results)
+
+
+def read_results(path):
+    outcome = {}
+    for case in ElementTree.parse(path).getroot().iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        outcome[case.get("name")] = not failed
+    if not outcome:
+        raise RuntimeError(f"{path} lists no case")
+    return outcome
+
+
+def reset_test(folder):
+    """Icarus reset test, return the count of unknown outputs."""
+    binary = os.path.join(folder, "reset_test.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, *RTL, os.path.join(TB, "reset_test.sv")], check=True)
+    run = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, check=True)
+    print(run.stdout, end="")
+    found = re.findall(r"^unknown_outputs_after_reset = (\d+)$", run.stdout, re.MULTILINE)
+    if len(found) != 1:
+        raise RuntimeError("reset test printed no count")
+    return int(found[0])
+
+
+def main():
+    started = time.process_time()
+    folder = build_dir()
+    testcase = sys.argv[1] if len(sys.argv) > 1 else None
+
+    print("logic bench: reset test", flush=True)
+    unknown = reset_test(folder)
+
+    print("logic bench: cocotb cases on Icarus", flush=True)
+    outcome = run_cases(folder, testcase)
+    failed = [name for name, passed in outcome.items() if not passed]
+    for name, passed in outcome.items():
+        print(f"  {name:32s} {'pass' if passed else 'FAIL'}")
+
+    children = os.times()
+    cpu = time.process_time() - started + children.children_user + children.children_system
+    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"failures = {len(failed)}")
+    print(f"cases = {len(outcome)}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    main()

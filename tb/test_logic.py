@@ -1,0 +1,428 @@
+"""Logic bench cases"""
+
+import copy
+import math
+import os
+
+import cocotb
+
+from harness import (ERRORS, READ_CHECK, STROBE_ONLY, TRAIN, VREF_ONLY, WRITE_BURST, ZQ_CYCLES,
+                     ZQ_ONLY, SliceBench, channel_register, plant)
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases")
+TRIM_CODES = 32
+
+
+def corner(name):
+    return plant.load_corner(os.path.join(CASES, f"corner_{name}.json"))
+
+
+def linear_strobe(params, offset_ps, slope_ps, c_extra_ps=0.0):
+    changed = copy.deepcopy(params)
+    changed["strobe_t_ps"] = [offset_ps + slope_ps * code for code in range(256)]
+    changed["strobe_c_ps"] = [offset_ps + c_extra_ps + slope_ps * code for code in range(256)]
+    return changed
+
+
+def good_codes(params):
+    """Joint centre of the widest whole run, from the plant alone."""
+    centre = plant.widest_run_centre(plant.Plant(params).joint_passes(), whole_only=True)
+    vref = min(range(64), key=lambda code: abs(params["vref_v"][code]
+                                                 - (params["eye_low_v"] + params["eye_high_v"]) / 2))
+    return centre, vref
+
+
+async def load_codes(bench, dqs_t, dqs_c, vref):
+    await bench.write_register(channel_register(bench.channel, "dqs_t"), dqs_t)
+    await bench.write_register(channel_register(bench.channel, "dqs_c"), dqs_c)
+    await bench.write_register(channel_register(bench.channel, "vref"), vref)
+
+
+def check(condition, text, log):
+    if not condition:
+        raise AssertionError(text)
+    log.info("  ok: %s", text)
+
+
+def check_clean(bench, log):
+    check(not bench.violations, f"no rule broken ({len(bench.violations)} violations)", log)
+
+
+def check_strobe_result(bench, codes, log):
+    """Both lines inside the window, on consecutive bits."""
+    instance = bench.plant
+    code_t, code_c = codes["dqs_code_t"], codes["dqs_code_c"]
+    log.info("  trained dqs_code_t = %d, dqs_code_c = %d, bit_slip = %d", code_t, code_c, codes["bit_slip"])
+    check(instance.code_pair_passes(code_t, code_c),
+          "both slicers sample inside the window on consecutive bits", log)
+    for line, code in (("t", code_t), ("c", code_c)):
+        passes = [instance.reads_right_in_time(instance.sampling_instant_ps(line, 0, other))
+                  for other in range(max(0, code - TRIM_CODES), min(255, code + TRIM_CODES) + 1)]
+        runs = [run for run in plant.passing_runs(passes)]
+        offset = max(0, code - TRIM_CODES)
+        inside = [run for run in runs if run[0] + offset <= code <= run[1] + offset]
+        check(len(inside) == 1, f"line {line} code lies in a passing run of its own trim span", log)
+        first, last = inside[0][0] + offset, inside[0][1] + offset
+        check(abs(code - (first + last) / 2) <= 1.0,
+              f"line {line} centred in its run {first}..{last} within one code", log)
+
+
+# Calibration
+
+async def run_calibration(dut, params, name):
+    bench = SliceBench(dut, params, dut._log)
+    await bench.start()
+    clocks = await bench.command(ZQ_ONLY)
+    status = await bench.status()
+    pu_code, pd_code = await bench.calibration_codes()
+    applied = bench.applied_codes()
+    pullup, pulldown = plant.expected_calibration(params)
+    cycles = await bench.read_register(ZQ_CYCLES)
+    dut._log.info("case %s: pull-up %d (expected %d), pull-down %d (expected %d), %d word clocks",
+                  name, pu_code, pullup["code"], pd_code, pulldown["code"], cycles)
+    check(pu_code == pullup["code"] and pd_code == pulldown["code"], "landing codes match the plant", dut._log)
+    check(applied == [pu_code, pd_code], "calibrated codes applied on pu_code and pd_code", dut._log)
+    check(status["pu_fail"] == pullup["fail"] and status["pd_fail"] == pulldown["fail"],
+          f"fail flags {status['pu_fail']}/{status['pd_fail']} as expected", dut._log)
+    check(status["pu_crossed"] == pullup["crossed"] and status["pd_crossed"] == pulldown["crossed"],
+          "band-crossing flags as expected", dut._log)
+    check(clocks < 2 * 48 * 4 + 20, "calibration ends inside both time-outs", dut._log)
+    check_clean(bench, dut._log)
+    return bench, pullup, pulldown, pu_code, pd_code
+
+
+def check_landing_side(params, pu_code, pd_code, log):
+    """Both landings are the first code at or above the lower threshold."""
+    lower = params["lower_threshold_v"]
+    zq_node = plant.zq_node_v(params, pu_code)
+    pd_node = plant.pulldown_node_v(params, pu_code, pd_code)
+    log.info("  ZQ node %.4f V, pull-down node %.4f V, lower threshold %.4f V", zq_node, pd_node, lower)
+    check(zq_node >= lower and plant.zq_node_v(params, pu_code - 1) < lower,
+          "pull-up lands on the lower threshold from below", log)
+    check(pd_node >= lower and plant.pulldown_node_v(params, pu_code, pd_code + 1) < lower,
+          "pull-down lands on the lower threshold from below", log)
+
+
+@cocotb.test()
+async def calibration_typical(dut):
+    """Calibration at typical, landing side (R1)"""
+    params = corner("typical")
+    _, _, _, pu_code, pd_code = await run_calibration(dut, params, "calibration_typical")
+    check_landing_side(params, pu_code, pd_code, dut._log)
+
+
+@cocotb.test()
+async def calibration_slow(dut):
+    """Calibration at slow, landing side (R1)"""
+    params = corner("slow")
+    _, _, _, pu_code, pd_code = await run_calibration(dut, params, "calibration_slow")
+    check_landing_side(params, pu_code, pd_code, dut._log)
+
+
+@cocotb.test()
+async def calibration_fast(dut):
+    """Calibration at fast, landing side (R1)"""
+    params = corner("fast")
+    _, _, _, pu_code, pd_code = await run_calibration(dut, params, "calibration_fast")
+    check_landing_side(params, pu_code, pd_code, dut._log)
+
+
+@cocotb.test()
+async def calibration_no_resistor(dut):
+    """No resistor on ZQ, calibration cannot succeed"""
+    params = dict(corner("typical"), zq_ohm=math.inf)
+    _, pullup, _, pu_code, _ = await run_calibration(dut, params, "calibration_no_resistor")
+    check(pullup["fail"] and pu_code == 0, "pull-up flags and applies code 0", dut._log)
+
+
+@cocotb.test()
+async def calibration_resistor_far_low(dut):
+    """18 ohm on ZQ, far out of range (R2)"""
+    params = dict(corner("typical"), zq_ohm=18.0)
+    _, pullup, _, pu_code, _ = await run_calibration(dut, params, "calibration_resistor_far_low")
+    check(pullup["fail"] and pu_code == 35, "pull-up pins at code 35 and flags", dut._log)
+
+
+@cocotb.test()
+async def calibration_spread_high_slow(dut):
+    """+35% resistors at slow, 1.71 V (V7)"""
+    params = plant.with_spread(corner("slow"), 0.35)
+    _, pullup, _, pu_code, _ = await run_calibration(dut, params, "calibration_spread_high_slow")
+    check(pullup["fail"] and pu_code == 35, "pull-up pinned at 35 is applied and flagged", dut._log)
+
+
+@cocotb.test()
+async def calibration_spread_low_fast(dut):
+    """-35% resistors at fast, 1.89 V (V7)"""
+    params = plant.with_spread(corner("fast"), -0.35)
+    _, _, pulldown, pu_code, pd_code = await run_calibration(dut, params, "calibration_spread_low_fast")
+    check(pd_code == 0, "pull-down ends at code 0 and that code is applied", dut._log)
+    below = plant.pulldown_node_v(params, pu_code, 0) < params["lower_threshold_v"]
+    check(pulldown["fail"] == below, "pull-down flag set exactly when its node stays below", dut._log)
+
+
+# Strobe training
+
+async def run_strobe_training(dut, params, name, preload=None, expect_fail=False):
+    bench = SliceBench(dut, params, dut._log)
+    await bench.start()
+    _, vref = good_codes(params)
+    if preload is None:
+        await bench.write_register(channel_register(0, "vref"), vref)
+    else:
+        await load_codes(bench, preload[0], preload[1], vref)
+    before = await bench.codes()
+    await bench.command(STROBE_ONLY)
+    status = await bench.status()
+    codes = await bench.codes()
+    dut._log.info("case %s: %d read bursts, flags %s", name, bench.bursts,
+                  {key: value for key, value in status.items() if value})
+    if expect_fail:
+        check(status["strobe_fail"], "no passing run raises strobe_fail", dut._log)
+        check((codes["dqs_code_t"], codes["dqs_code_c"]) == (before["dqs_code_t"], before["dqs_code_c"]),
+              "previous strobe codes kept", dut._log)
+    else:
+        check(not status["strobe_fail"] and not status["trim_fail_t"] and not status["trim_fail_c"],
+              "no training flag", dut._log)
+        check(not status["verify_fail"], "read burst at the trained codes passes", dut._log)
+        check_strobe_result(bench, codes, dut._log)
+    check_clean(bench, dut._log)
+    return bench, codes
+
+
+def windows_case(count):
+    """Strobe tables that give exactly count whole passing runs in the sweep."""
+    params = corner("typical")
+    slope, offset = {0: (0.5, 550.0), 1: (3.0, 400.0), 2: (5.5, 450.0), 3: (8.0, 500.0)}[count]
+    changed = linear_strobe(params, offset, slope)
+    passes = plant.Plant(changed).joint_passes()
+    whole = [run for run in plant.passing_runs(passes) if run[0] > 0 and run[1] < 255]
+    if len(whole) != count:
+        raise AssertionError(f"case set-up gives {len(whole)} whole runs, not {count}")
+    return changed, whole
+
+
+async def run_windows(dut, count):
+    params, whole = windows_case(count)
+    dut._log.info("case strobe_windows_%d: whole runs %s", count, whole)
+    bench, codes = await run_strobe_training(dut, params, f"strobe_windows_{count}", expect_fail=count == 0)
+    if count:
+        widest = max(whole, key=lambda run: (run[1] - run[0], -run[0]))
+        check(widest[0] - TRIM_CODES <= codes["dqs_code_t"] <= widest[1] + TRIM_CODES,
+              f"trained code near the widest whole run {widest}", dut._log)
+
+
+@cocotb.test()
+async def strobe_windows_0(dut):
+    """No passing strobe window (R4)"""
+    await run_windows(dut, 0)
+
+
+@cocotb.test()
+async def strobe_windows_1(dut):
+    """One passing strobe window (R4)"""
+    await run_windows(dut, 1)
+
+
+@cocotb.test()
+async def strobe_windows_2(dut):
+    """Two passing strobe windows (R4)"""
+    await run_windows(dut, 2)
+
+
+@cocotb.test()
+async def strobe_windows_3(dut):
+    """Three passing strobe windows (R4)"""
+    await run_windows(dut, 3)
+
+
+@cocotb.test()
+async def strobe_reset_codes_outside(dut):
+    """Reset codes outside the window (V10)"""
+    params = linear_strobe(corner("typical"), 560.0, 8.0)
+    check(not plant.Plant(params).code_pair_passes(0, 0), "code 0 lies outside the window", dut._log)
+    await run_strobe_training(dut, params, "strobe_reset_codes_outside")
+
+
+@cocotb.test()
+async def strobe_lines_one_ui_apart(dut):
+    """Lines start one UI apart, with 40 ps between their tables (V10)"""
+    params = linear_strobe(corner("typical"), 500.0, 8.0, c_extra_ps=40.0)
+    centre, _ = good_codes(params)
+    one_ui = round(params["ui_ps"] / 8.0)
+    await run_strobe_training(dut, params, "strobe_lines_one_ui_apart", preload=(centre, centre + one_ui))
+
+
+# Word alignment
+
+@cocotb.test()
+async def rotations(dut):
+    """Each of the 16 rotations (R6)"""
+    params = corner("typical")
+    centre, vref = good_codes(params)
+    bench = SliceBench(dut, params, dut._log)
+    await bench.start()
+    await load_codes(bench, centre, centre, vref)
+    slips = []
+    for rotation in range(16):
+        bench.rotation[0] = rotation
+        await bench.command(READ_CHECK)
+        status = await bench.status()
+        slip = (await bench.codes())["bit_slip"]
+        errors = await bench.read_register(ERRORS)
+        dut._log.info("case rotations: rotation %2d, slip %2d, %d bit errors", rotation, slip, errors)
+        check(not status["verify_fail"] and errors == 0, f"rotation {rotation} aligns without errors", dut._log)
+        slips.append(slip)
+    check(all((slips[r] - slips[0]) % 16 == r for r in range(16)), "slip follows the rotation", dut._log)
+    check_clean(bench, dut._log)
+
+
+@cocotb.test()
+async def strobe_clock_unrelated(dut):
+    """Strobe domain on its own clock, 150 ppm off, phase moving (R3)"""
+    params = corner("typical")
+    centre, vref = good_codes(params)
+    bench = SliceBench(dut, params, dut._log, period_scale=1.000150, phase_ps=1377.0, phase_step_ps=733.0)
+    await bench.start()
+    await load_codes(bench, centre, centre, vref)
+    for burst in range(12):
+        await bench.command(READ_CHECK)
+        status = await bench.status()
+        errors = await bench.read_register(ERRORS)
+        dut._log.info("case strobe_clock_unrelated: burst %2d, %d bit errors", burst, errors)
+        check(not status["verify_fail"], f"burst {burst} passes through the FIFO", dut._log)
+    check_clean(bench, dut._log)
+
+
+@cocotb.test()
+async def read_write_read(dut):
+    """Read, write, read (S3)"""
+    params = corner("typical")
+    centre, vref = good_codes(params)
+    bench = SliceBench(dut, params, dut._log)
+    await bench.start()
+    await load_codes(bench, centre, centre, vref)
+    for step, bits in enumerate((READ_CHECK, WRITE_BURST, READ_CHECK)):
+        await bench.command(bits)
+        status = await bench.status()
+        dut._log.info("case read_write_read: step %d done", step)
+        if bits == READ_CHECK:
+            check(not status["verify_fail"], f"read at step {step} passes", dut._log)
+    check(bench.write_errors == [0], "write burst carries the PRBS7 from the fixed seed", dut._log)
+    check_clean(bench, dut._log)
+
+
+@cocotb.test()
+async def channel_switch(dut):
+    """Channel switch and back (S4)"""
+    first = corner("typical")
+    second = dict(linear_strobe(first, 470.0, 8.0), data_skew_ps=180.0)
+    bench = SliceBench(dut, first, dut._log)
+    bench.add_channel(second, rotation_bits=5)
+    await bench.start()
+    _, vref = good_codes(first)
+    await bench.write_register(channel_register(0, "vref"), vref)
+    await bench.write_register(channel_register(1, "vref"), vref)
+
+    # Train each channel
+    await bench.command(STROBE_ONLY)
+    codes_first = await bench.codes()
+    await bench.select_channel(1)
+    await bench.command(STROBE_ONLY)
+    codes_second = await bench.codes()
+    dut._log.info("case channel_switch: channel 0 %s, channel 1 %s", codes_first, codes_second)
+    check(codes_first != codes_second, "the channels hold different codes", dut._log)
+
+    # Switch back and forth
+    for channel, expected in ((0, codes_first), (1, codes_second), (0, codes_first)):
+        await bench.select_channel(channel)
+        status = await bench.status()
+        codes = await bench.codes()
+        applied = (int(dut.dqs_code_t.value), int(dut.dqs_code_c.value))
+        dut._log.info("case channel_switch: channel %d applied %s, slip %d", channel, applied, codes["bit_slip"])
+        check(applied == (expected["dqs_code_t"], expected["dqs_code_c"]),
+              f"channel {channel} codes applied after the switch", dut._log)
+        check(not status["verify_fail"] and codes["bit_slip"] == expected["bit_slip"],
+              f"channel {channel} reads with its own slip", dut._log)
+    check_clean(bench, dut._log)
+
+
+@cocotb.test()
+async def code_change_under_reset(dut):
+    """Strobe code change only under the divider reset (R7)"""
+    params = corner("typical")
+    centre, vref = good_codes(params)
+    bench = SliceBench(dut, params, dut._log)
+    await bench.start()
+    await load_codes(bench, centre, centre, vref)
+    await bench.command(READ_CHECK)
+    await load_codes(bench, centre + 3, centre + 2, vref)
+    for _ in range(20):
+        await bench.read_register(0)
+    check((int(dut.dqs_code_t.value), int(dut.dqs_code_c.value)) == (centre, centre),
+          "a register write alone leaves the applied codes", dut._log)
+    await bench.command(READ_CHECK)
+    status = await bench.status()
+    check((int(dut.dqs_code_t.value), int(dut.dqs_code_c.value)) == (centre + 3, centre + 2),
+          "the next burst loads the new codes", dut._log)
+    check(not status["verify_fail"], "the burst after the change passes", dut._log)
+    check_clean(bench, dut._log)
+
+
+@cocotb.test()
+async def vref_wait(dut):
+    """Vref training waits 10 word clocks after each code (V5)"""
+    params = corner("typical")
+    centre, vref = good_codes(params)
+    bench = SliceBench(dut, params, dut._log)
+    await bench.start()
+    await load_codes(bench, centre, centre, 0)
+    await bench.command(VREF_ONLY)
+    status = await bench.status()
+    codes = await bench.codes()
+    gaps = [gap for gap in bench.vref_gaps_ps if gap < 1e6]
+    passing = [code for code in range(64) if bench.plant.vref_passes(params["vref_v"][code])]
+    dut._log.info("case vref_wait: vref_code %d, passing %d..%d, shortest wait %.0f ns over %d bursts",
+                  codes["vref_code"], passing[0], passing[-1], min(gaps) / 1000, len(gaps))
+    check(len(gaps) >= 64 and min(gaps) >= 100_000, "every burst starts 100 ns or more after its code", dut._log)
+    check(not status["vref_fail"] and abs(codes["vref_code"] - (passing[0] + passing[-1]) / 2) <= 1,
+          "vref_code centred in the passing run", dut._log)
+    check_clean(bench, dut._log)
+
+
+# Whole training
+
+async def run_training(dut, name):
+    params = corner(name)
+    bench = SliceBench(dut, params, dut._log)
+    await bench.start()
+    clocks = await bench.command(TRAIN, limit_clocks=400_000)
+    status = await bench.status()
+    codes = await bench.codes()
+    pu_code, pd_code = await bench.calibration_codes()
+    pullup, pulldown = plant.expected_calibration(params)
+    dut._log.info("case training_%s: %d word clocks, %d bursts, pu %d, pd %d, vref %d", name, clocks,
+                  bench.bursts, pu_code, pd_code, codes["vref_code"])
+    check((pu_code, pd_code) == (pullup["code"], pulldown["code"]), "calibration codes match the plant", dut._log)
+    check(bench.plant.vref_passes(params["vref_v"][codes["vref_code"]]), "trained Vref inside the eye", dut._log)
+    check(not any(status[key] for key in ("strobe_fail", "vref_fail", "verify_fail")), "no training flag", dut._log)
+    check_strobe_result(bench, codes, dut._log)
+    check_clean(bench, dut._log)
+
+
+@cocotb.test()
+async def training_typical(dut):
+    """ZQ, strobe, Vref and strobe at typical"""
+    await run_training(dut, "typical")
+
+
+@cocotb.test()
+async def training_slow(dut):
+    """ZQ, strobe, Vref and strobe at slow"""
+    await run_training(dut, "slow")
+
+
+@cocotb.test()
+async def training_fast(dut):
+    """ZQ, strobe, Vref and strobe at fast"""
+    await run_training(dut, "fast")
