@@ -287,6 +287,7 @@ module dq_logic (
 
   // Sequence
   logic       full_training;
+  logic       switching;
   logic [3:0] last_slip;
 
   always_ff @(posedge clk or negedge reset_n)
@@ -294,6 +295,7 @@ module dq_logic (
       state         <= IDLE;
       busy          <= 1'b0;
       full_training <= 1'b0;
+      switching     <= 1'b0;
       zq_start      <= 1'b0;
       strobe_start  <= 1'b0;
       vref_start    <= 1'b0;
@@ -330,6 +332,7 @@ module dq_logic (
             state        <= VERIFY;
             verify_start <= 1'b1;
             last_slip    <= stored_slip;
+            switching    <= channel_switch;
             busy         <= 1'b1;
           end else if (write_burst) begin
             state       <= WRITE;
@@ -376,7 +379,8 @@ module dq_logic (
         VERIFY:
           if (check_done) begin
             verify_fail <= !check_pass;
-            slip_moved  <= check_pass && check_slip != last_slip;
+            slip_moved  <= switching && check_pass && check_slip != last_slip;
+            switching   <= 1'b0;
             state       <= IDLE;
             busy        <= 1'b0;
           end
