@@ -1,0 +1,216 @@
+"""Plant model tests"""
+
+import json
+import math
+import os
+
+import pytest
+
+from model import plant
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def typical():
+    return plant.load_corner(os.path.join(CASES, "corner_typical.json"))
+
+
+# Calibration nodes
+
+def test_zq_node_known_answer():
+    params = dict(typical(), vddq=1.8, zq_ohm=180.0)
+    params["pullup_ohm"] = [180.0] * 36
+    assert plant.zq_node_v(params, 5) == pytest.approx(0.9)
+    params["pullup_ohm"][5] = 360.0
+    assert plant.zq_node_v(params, 5) == pytest.approx(0.6)
+
+
+def test_open_zq_pin_sits_at_vddq():
+    params = dict(typical(), zq_ohm=math.inf)
+    assert plant.zq_node_v(params, 0) == params["vddq"]
+
+
+def test_pulldown_node_rises_with_its_resistance():
+    params = typical()
+    params["pullup_ohm"] = [100.0] * 36
+    params["pulldown_ohm"] = [300.0] * 36
+    assert plant.pulldown_node_v(params, 0, 0) == pytest.approx(1.8 * 300 / 400)
+
+
+def test_comparators_trip_at_their_thresholds():
+    params = typical()
+    lower, upper = params["lower_threshold_v"], params["upper_threshold_v"]
+    assert plant.comparators(params, lower - 1e-4) == (False, False)
+    assert plant.comparators(params, lower) == (False, True)
+    assert plant.comparators(params, upper) == (True, True)
+
+
+def test_stand_in_corners_land_on_the_lane_codes():
+    expected = {"typical": (18, 18), "slow": (27, 28), "fast": (10, 9)}
+    for name, codes in expected.items():
+        params = plant.load_corner(os.path.join(CASES, f"corner_{name}.json"))
+        pullup, pulldown = plant.expected_calibration(params)
+        assert (pullup["code"], pulldown["code"]) == codes
+        assert not pullup["fail"] and not pulldown["fail"]
+
+
+def test_landing_is_first_code_at_or_above_the_lower_threshold():
+    params = typical()
+    pullup, pulldown = plant.expected_calibration(params)
+    lower = params["lower_threshold_v"]
+    assert plant.zq_node_v(params, pullup["code"]) >= lower > plant.zq_node_v(params, pullup["code"] - 1)
+    pd_code = pulldown["code"]
+    assert (plant.pulldown_node_v(params, pullup["code"], pd_code) >= lower
+            > plant.pulldown_node_v(params, pullup["code"], pd_code + 1))
+
+
+def test_pinned_and_open_pin_flag():
+    high = plant.with_spread(plant.load_corner(os.path.join(CASES, "corner_slow.json")), 0.35)
+    pullup, _ = plant.expected_calibration(high)
+    assert pullup == {"code": 35, "fail": True, "crossed": False}
+    pullup, _ = plant.expected_calibration(dict(typical(), zq_ohm=math.inf))
+    assert pullup["code"] == 0 and pullup["fail"] and pullup["crossed"]
+
+
+def test_spread_scales_both_arrays_by_its_sign():
+    params = typical()
+    assert plant.with_spread(params, 0.35)["pullup_ohm"][7] == pytest.approx(1.35 * params["pullup_ohm"][7])
+    assert plant.with_spread(params, -0.35)["pulldown_ohm"][7] == pytest.approx(0.65 * params["pulldown_ohm"][7])
+
+
+def test_thermometer_decode():
+    for code in range(36):
+        legs, half = plant.code_to_legs(code)
+        assert plant.legs_to_code(legs, half) == code
+    assert plant.legs_to_code(0b1111, 1) == 9
+    assert plant.legs_to_code(0b1011, 0) is None
+
+
+# Passing runs
+
+def test_passing_runs_known_answer():
+    passes = [True, False, True, True, False, False, True]
+    assert plant.passing_runs(passes) == [(0, 0), (2, 3), (6, 6)]
+
+
+def test_widest_whole_run_in_both_orders():
+    narrow_then_wide = [False] + [True] * 3 + [False] * 2 + [True] * 7 + [False]
+    wide_then_narrow = [False] + [True] * 7 + [False] * 2 + [True] * 3 + [False]
+    assert plant.widest_run_centre(narrow_then_wide, whole_only=True) == 9
+    assert plant.widest_run_centre(wide_then_narrow, whole_only=True) == 4
+
+
+def test_cut_runs_are_dropped_when_whole_only():
+    passes = [True] * 20 + [False] * 3 + [True] * 4 + [False] * 3 + [True] * 20
+    assert plant.widest_run_centre(passes, whole_only=True) == 24
+    assert plant.widest_run_centre(passes, whole_only=False) == 9
+    assert plant.widest_run_centre([False] * 10, whole_only=True) is None
+
+
+# Read data path
+
+def test_prbs7_period_and_first_bits():
+    bits = plant.prbs7_bits(254)
+    assert bits[:8] == [0, 1, 1, 1, 1, 1, 1, 1]
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+
+
+def bits_of(words):
+    return [(value >> (7 - i)) & 1 for value, _ in words for i in range(8)]
+
+
+def test_centred_burst_carries_the_prbs():
+    instance = plant.Plant(typical())
+    centre = plant.widest_run_centre(instance.joint_passes(), whole_only=True)
+    received = bits_of(instance.burst_bytes(centre, centre, 1.35, release_ps=-20_000.0))
+    start = received.index(0)
+    assert received[start:start + 128] == plant.prbs7_bits(128)
+
+
+def test_rotation_moves_the_marker_by_one_bit_each():
+    instance = plant.Plant(typical())
+    centre = plant.widest_run_centre(instance.joint_passes(), whole_only=True)
+    first = bits_of(instance.burst_bytes(centre, centre, 1.35, -20_000.0, rotation_bits=0)).index(0)
+    later = bits_of(instance.burst_bytes(centre, centre, 1.35, -20_000.0, rotation_bits=3)).index(0)
+    assert later - first == 3
+
+
+def test_late_release_drops_whole_strobe_cycles():
+    instance = plant.Plant(typical())
+    early = bits_of(instance.burst_bytes(54, 54, 1.35, release_ps=-20_000.0)).index(0)
+    late = bits_of(instance.burst_bytes(54, 54, 1.35, release_ps=1_300.0)).index(0)
+    assert early - late == 2
+
+
+def test_swapped_lines_fail_the_pair_check():
+    instance = plant.Plant(typical())
+    centre = plant.widest_run_centre(instance.joint_passes(), whole_only=True)
+    assert instance.code_pair_passes(centre, centre)
+    one_ui = round(625 / 8)
+    assert not instance.code_pair_passes(centre, centre - one_ui)
+    assert not instance.code_pair_passes(centre + one_ui, centre)
+
+
+def test_window_edges_read_right_only_inside():
+    params = typical()
+    instance = plant.Plant(params)
+    left, right = params["window_ps"]
+    skew = params["data_skew_ps"]
+    assert instance.reads_right_in_time(skew + left)
+    assert instance.reads_right_in_time(skew + right)
+    assert not instance.reads_right_in_time(skew + left - 1)
+    assert not instance.reads_right_in_time(skew + right + 1)
+
+
+def test_vref_outside_the_eye_makes_errors():
+    params = typical()
+    instance = plant.Plant(params)
+    assert instance.vref_passes((params["eye_low_v"] + params["eye_high_v"]) / 2)
+    assert not instance.vref_passes(params["eye_low_v"])
+    assert not instance.vref_passes(params["eye_high_v"])
+    good = bits_of(instance.burst_bytes(54, 54, 1.35, -20_000.0))
+    high = bits_of(instance.burst_bytes(54, 54, params["eye_high_v"] + 0.01, -20_000.0))
+    low = bits_of(instance.burst_bytes(54, 54, params["eye_low_v"] - 0.01, -20_000.0))
+    assert sum(a != b for a, b in zip(good, high)) > 10
+    assert sum(a != b for a, b in zip(good, low)) > 10
+    assert sum(high) < sum(good) < sum(low)
+
+
+# Corner files
+
+def write(tmp_path, params):
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(params))
+    return str(path)
+
+
+def test_truncated_file_fails():
+    with pytest.raises(plant.ParameterError):
+        plant.load_corner(os.path.join(CASES, "corner_truncated.json"))
+
+
+def test_missing_file_fails():
+    with pytest.raises(FileNotFoundError):
+        plant.load_corner(os.path.join(CASES, "corner_none.json"))
+
+
+@pytest.mark.parametrize("change", [
+    {"window_ps": None},
+    {"strobe_t_ps": [500.0] * 255},
+    {"vref_v": [0.9] * 63 + [float("nan")]},
+    {"pullup_ohm": [180.0] * 35 + ["180"]},
+    {"lower_threshold_v": 0.95, "upper_threshold_v": 0.85},
+    {"window_ps": [500.0, 100.0]},
+    {"ui_ps": 312.5},
+    {"comparator_decision_ns": float("inf")},
+    {"zq_ohm": -180.0},
+    {"corner": None},
+])
+def test_garbled_parameters_fail(tmp_path, change):
+    params = typical()
+    params.update(change)
+    if change.get("window_ps", 0) is None:
+        del params["window_ps"]
+    with pytest.raises(plant.ParameterError):
+        plant.load_corner(write(tmp_path, params))
