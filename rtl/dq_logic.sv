@@ -40,7 +40,7 @@ module dq_logic (
   state_t state;
 
   // Registers
-  logic        channel_select, channel_switch;
+  logic        channel_switch;
   logic        train, zq_only, strobe_only, vref_only, read_check, write_burst;
   logic [15:0] status;
   logic [5:0]  stored_vref;
@@ -50,23 +50,23 @@ module dq_logic (
 
   logic [5:0]  zq_pu, zq_pd;
   logic [9:0]  zq_cycles;
-  logic        zq_start, zq_busy, zq_done;
+  logic        zq_start, zq_done;
   logic        pu_fail, pd_fail, pu_crossed, pd_crossed;
 
-  logic        strobe_start, strobe_busy, strobe_done, strobe_store;
+  logic        strobe_start, strobe_done, strobe_store;
   logic        strobe_fail, trim_fail_t, trim_fail_c;
   logic [7:0]  strobe_t, strobe_c;
   logic        strobe_check_start, strobe_check_held;
   logic [1:0]  strobe_check_lines;
 
-  logic        vref_start, vref_busy, vref_done, vref_store, vref_fail;
+  logic        vref_start, vref_done, vref_store, vref_fail;
   logic [5:0]  vref_trial;
   logic        vref_check_start;
 
   logic        fifo_reset;
   logic [3:0]  vref_quiet;
   logic [5:0]  vref_previous;
-  logic        check_start, check_busy, check_done, check_pass, code_load;
+  logic        check_start, check_done, check_pass, code_load;
   logic [7:0]  check_errors;
   logic [3:0]  check_slip;
   logic        verify_start;
@@ -78,7 +78,7 @@ module dq_logic (
     .address        (reg_address),
     .write_data     (reg_write_data),
     .read_data      (reg_read_data),
-    .channel_select (channel_select),
+    .channel_select (),
     .channel_switch (channel_switch),
     .train          (train),
     .zq_only        (zq_only),
@@ -120,7 +120,7 @@ module dq_logic (
     .zq_select  (zq_select),
     .pu_code    (zq_pu),
     .pd_code    (zq_pd),
-    .busy       (zq_busy),
+    .busy       (),
     .done       (zq_done),
     .pu_fail    (pu_fail),
     .pd_fail    (pd_fail),
@@ -153,7 +153,7 @@ module dq_logic (
     .start        (strobe_start),
     .previous_t   (stored_dqs_t),
     .previous_c   (stored_dqs_c),
-    .busy         (strobe_busy),
+    .busy         (),
     .done         (strobe_done),
     .store        (strobe_store),
     .fail         (strobe_fail),
@@ -173,7 +173,7 @@ module dq_logic (
     .reset_n     (reset_n),
     .start       (vref_start),
     .previous    (stored_vref),
-    .busy        (vref_busy),
+    .busy        (),
     .done        (vref_done),
     .store       (vref_store),
     .fail        (vref_fail),
@@ -201,7 +201,7 @@ module dq_logic (
     .held         (strobe_phase && strobe_check_held),
     .lines        (strobe_phase ? strobe_check_lines : 2'd0),
     .vref_settled (vref_quiet == VREF_SETTLE_CLOCKS),
-    .busy         (check_busy),
+    .busy         (),
     .done         (check_done),
     .pass         (check_pass),
     .error_count  (check_errors),

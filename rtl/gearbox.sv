@@ -21,7 +21,7 @@ module gearbox (
 
   // Mark each new transmit word
   logic tx_toggle, tx_toggle_seen;
-  logic [15:0] tx_hold;
+  logic [7:0]  tx_hold;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) tx_toggle <= 1'b0;
@@ -31,14 +31,14 @@ module gearbox (
   always_ff @(posedge clk200 or negedge reset_n)
     if (!reset_n) begin
       tx_toggle_seen <= 1'b0;
-      tx_hold        <= 16'hFFFF;
+      tx_hold        <= 8'hFF;
       tx_data        <= 8'hFF;
     end else if (tx_toggle != tx_toggle_seen) begin
       tx_toggle_seen <= tx_toggle;
-      tx_hold        <= tx_word;
+      tx_hold        <= tx_word[7:0];
       tx_data        <= tx_word[15:8];
     end else begin
-      tx_data        <= tx_hold[7:0];
+      tx_data        <= tx_hold;
     end
 
   // Pair receive bytes, first byte high

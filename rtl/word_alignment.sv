@@ -184,7 +184,7 @@ module word_alignment #(
             rx_reset   <= 1'b1;
             fifo_reset <= 1'b1;
           end else if (raw_valid) begin
-            errors   <= errors + word_errors;
+            errors   <= errors + 8'(word_errors);
             compared <= compared + 1'b1;
             if (compared == 4'(COMPARE_WORDS - 1)) begin
               state      <= FINISH;

@@ -24,6 +24,7 @@ def run_cases(folder, testcase=None, module="test_logic", extra_env=None):
     """Run cocotb cases on Icarus, return {case: passed}."""
     from cocotb_tools.runner import get_runner
 
+    folder = os.path.abspath(folder)
     runner = get_runner("icarus")
     cocotb_build = os.path.join(folder, "cocotb")
     runner.build(sources=RTL + [os.path.join(TB, "dq_logic_tb.sv")], hdl_toplevel="dq_logic_tb",
@@ -48,6 +49,11 @@ def read_results(path):
     return outcome
 
 
+def defined_cases(module="test_logic"):
+    with open(os.path.join(TB, f"{module}.py")) as handle:
+        return re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)", handle.read(), re.MULTILINE)
+
+
 def reset_test(folder):
     """Icarus reset test, return the count of unknown outputs."""
     binary = os.path.join(folder, "reset_test.vvp")
@@ -68,8 +74,12 @@ def main():
     print("logic bench: reset test", flush=True)
     unknown = reset_test(folder)
 
-    print("logic bench: cocotb cases on Icarus", flush=True)
+    # A case that did not run counts as failed
+    expected = [testcase] if testcase else defined_cases()
+    print(f"logic bench: {len(expected)} cocotb cases on Icarus", flush=True)
     outcome = run_cases(folder, testcase)
+    for name in expected:
+        outcome.setdefault(name, False)
     failed = [name for name, passed in outcome.items() if not passed]
     for name, passed in outcome.items():
         print(f"  {name:32s} {'pass' if passed else 'FAIL'}")

@@ -128,6 +128,14 @@ async def calibration_fast(dut):
 
 
 @cocotb.test()
+async def calibration_comparator_28ns(dut):
+    """Comparators deciding in 28 ns, read 3 word clocks after each step"""
+    params = dict(corner("slow"), comparator_decision_ns=28.0)
+    _, _, _, pu_code, pd_code = await run_calibration(dut, params, "calibration_comparator_28ns")
+    check_landing_side(params, pu_code, pd_code, dut._log)
+
+
+@cocotb.test()
 async def calibration_no_resistor(dut):
     """No resistor on ZQ, calibration cannot succeed"""
     params = dict(corner("typical"), zq_ohm=math.inf)
@@ -387,6 +395,24 @@ async def vref_wait(dut):
     check(len(gaps) >= 64 and min(gaps) >= 100_000, "every burst starts 100 ns or more after its code", dut._log)
     check(not status["vref_fail"] and abs(codes["vref_code"] - (passing[0] + passing[-1]) / 2) <= 1,
           "vref_code centred in the passing run", dut._log)
+    check_clean(bench, dut._log)
+
+
+@cocotb.test()
+async def vref_no_pass(dut):
+    """Eye above every Vref tap, previous code kept"""
+    params = corner("typical")
+    params = dict(params, eye_low_v=params["vref_v"][63] + 0.01, eye_high_v=params["vref_v"][63] + 0.2)
+    centre, _ = good_codes(corner("typical"))
+    bench = SliceBench(dut, params, dut._log)
+    await bench.start()
+    await load_codes(bench, centre, centre, 27)
+    await bench.command(VREF_ONLY)
+    status = await bench.status()
+    codes = await bench.codes()
+    dut._log.info("case vref_no_pass: vref_code %d after the sweep", codes["vref_code"])
+    check(status["vref_fail"], "no passing code raises vref_fail", dut._log)
+    check(codes["vref_code"] == 27, "previous vref_code kept", dut._log)
     check_clean(bench, dut._log)
 
 
