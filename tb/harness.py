@@ -20,9 +20,9 @@ TRAIN, ZQ_ONLY, STROBE_ONLY, READ_CHECK, WRITE_BURST, VREF_ONLY = 2, 4, 8, 16, 3
 STATUS_BITS = ["busy", "pu_fail", "pd_fail", "pu_crossed", "pd_crossed", "strobe_fail",
                "trim_fail_t", "trim_fail_c", "vref_fail", "verify_fail", "slip_moved"]
 
-# Far-end burst timing after the read command, in ps
-STATIC_PREAMBLE_PS = 20_000
-FIRST_EDGE_PS = 60_000
+# Far-end burst timing after the clock edge that asserts read_command, in ps
+STATIC_PREAMBLE_PS = 25_000
+FIRST_EDGE_PS = 65_000
 STROBE_PERIOD_PS = 2 * plant.UI_PS
 VREF_SETTLE_PS = 100_000
 
@@ -179,7 +179,7 @@ class SliceBench:
             await FallingEdge(self.dut.clk)
             if not self.dut.read_command.value:
                 continue
-            command_at = now_ps()
+            command_at = now_ps() - WORD_CLOCK_PS // 2
             if command_at < self.driven_until:
                 self.violation("read command during a burst")
             self.bursts += 1
@@ -191,7 +191,7 @@ class SliceBench:
 
             # Wait for the release, then build the burst from the codes it sees
             if self.dut.rx_reset.value:
-                await First(FallingEdge(self.dut.rx_reset), Timer(FIRST_EDGE_PS + 40_000, "ps"))
+                await First(FallingEdge(self.dut.rx_reset), Timer(FIRST_EDGE_PS + 35_000, "ps"))
             if self.dut.rx_reset.value:
                 continue
             release = now_ps() - first_edge
@@ -232,7 +232,7 @@ class SliceBench:
             new_vref = int(self.dut.vref_code.value)
             if new_vref != vref:
                 self.previous_vref = vref
-                self.last_vref_change = time
+                self.last_vref_change = time - WORD_CLOCK_PS // 2
                 vref = new_vref
             if not self.dut.rx_reset.value and not self.driven_from <= time <= self.driven_until:
                 self.violation("divider out of reset while the far end does not drive DQS")

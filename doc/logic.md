@@ -1,0 +1,131 @@
+# Slice logic
+
+The slice logic in `rtl/` calibrates the leg arrays, trains Vref and the two strobe delays, aligns receive words and moves words between the controller and the slice. It is synthesisable SystemVerilog, one module a file, with `dq_logic` as its top. It runs on a 100 MHz word clock (`clk`) and a 200 MHz clock (`clk200`) whose rising edges coincide with those of `clk`. The only logic in the strobe domain is the write side of the receive FIFO, clocked by `rx_clk`.
+
+| Module | Function |
+|---|---|
+| zq_sequencer | pull-up and pull-down calibration phases, time-outs and flags |
+| word_alignment | one read burst: reset and preamble, bit slip, fixed-seed PRBS7 compare |
+| strobe_training | joint sweep of both strobe codes, then a trim of each line |
+| vref_training | Vref sweep at the trained strobe |
+| run_tracker | widest passing run of a sweep and its centre, shared by both trainings |
+| prbs | PRBS7 (x^7 + x^6 + 1), 16 bits a word from the seed 0x3F |
+| rx_fifo | 4-entry gray-pointer FIFO from `rx_clk` to `clk200` |
+| gearbox | 16:8 transmit stage, 8:16 receive stage with the bit slip |
+| registers | register file and its bus |
+| dq_logic | top, sequence of the phases and the pins of the slice |
+
+The logic contains no self-synchronising PRBS checker. A checker that loads its state from the data passes at every UI and at every rotation, which hides both faults that the alignment must find.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk, clk200, reset_n | in | word clock, 200 MHz clock, asynchronous reset (low) |
+| reg_write, reg_address[3:0], reg_write_data[15:0] | in | register bus, written on the rising edge of `clk` |
+| reg_read_data[15:0] | out | register at `reg_address`, combinational |
+| busy | out | a command is running |
+| tx_data[7:0], tx_en, odt_en | out | serializer byte at 200 MHz, driver on, termination on |
+| pu_code[17:0], pd_code[17:0] | out | 17 thermometer legs (bit 0 first) and the half leg (bit 17) |
+| vref_code[5:0], dqs_code_t[7:0], dqs_code_c[7:0] | out | Vref tap and strobe delays of the selected channel |
+| rx_reset | out | holds the divide-by-4 and the FIFO write side |
+| zq_en, zq_select | out | reference ladder on, comparator input (0 for the ZQ node, 1 for the pull-down node) |
+| zq_high, zq_low | in | node at or above the upper and the lower threshold |
+| rx_data[7:0], rx_clk | in | deserialised byte and its strobe-domain clock |
+| read_command | out | one-clock request to the far end for a read burst |
+
+## Registers
+
+Command bits in CONTROL clear themselves. A write that changes bit 0 switches the channel. Channel registers sit at 4 + 4 x channel.
+
+| Address | Name | Access | Contents | Reset |
+|---|---|---|---|---|
+| 0x0 | CONTROL | rw | bit 0 channel select; commands: bit 1 full training, bit 2 calibration only, bit 3 strobe training only, bit 4 read check, bit 5 write burst, bit 6 Vref training only | 0 |
+| 0x1 | STATUS | r | flags, below | 0 |
+| 0x2 | ZQ_CODES | r | pull-up code [5:0], pull-down code [13:8] | 0, 35 |
+| 0x3 | ZQ_CYCLES | r | word clocks of the last calibration | 0 |
+| 0x4, 0x8 | VREF | rw | vref_code of channel 0, 1 | 32 |
+| 0x5, 0x9 | DQS_T | rw | dqs_code_t of channel 0, 1 | 0 |
+| 0x6, 0xA | DQS_C | rw | dqs_code_c of channel 0, 1 | 0 |
+| 0x7, 0xB | SLIP | rw | bit slip of channel 0, 1 | 0 |
+| 0xC | ERRORS | r | bit errors of the last read burst | 0 |
+| 0xD | FAILED_CHECKS | r | read bursts that failed, saturating | 0 |
+
+| STATUS bit | Flag | Set when |
+|---|---|---|
+| 0 | busy | a command is running |
+| 1, 2 | pu_fail, pd_fail | the phase pinned at its end code below the band, started above the band, or timed out |
+| 3, 4 | pu_crossed, pd_crossed | the landing code is also at or above the upper threshold |
+| 5 | strobe_fail | the joint sweep found no whole passing run, or the centre failed its check |
+| 6, 7 | trim_fail_t, trim_fail_c | the trim of that line found no passing code |
+| 8 | vref_fail | no Vref code passed |
+| 9 | verify_fail | the read burst that ended the last command failed |
+| 10 | slip_moved | a channel switch found a slip other than the stored one |
+
+## Calibration
+
+Calibration starts the pull-up at code 0 and the pull-down at 35. Each phase steps its code by one half leg every 4 word clocks and reads `zq_low` 3 word clocks after the code reaches the pins. A phase ends at the first code whose node reaches or crosses the lower threshold. A phase that pins at its end code with its node still below the band applies that code and raises its fail flag, and so does a phase whose node is above the band at its start code (an open ZQ pin). The time-out ends a phase 192 word clocks (48 steps) after its start. With 36 codes it fires only if a step is stretched, because a whole phase takes at most 144 word clocks.
+
+## Read bursts
+
+Every training step, read check and channel switch is one read burst, run by `word_alignment`. The far end must answer `read_command` as follows (times from the rising edge of `clk` that asserts `read_command`):
+
+| Time | DQS | DQ |
+|---|---|---|
+| 25 ns to 65 ns | driven static | ones |
+| 65 ns, 8 strobe cycles | toggling | ones |
+| next 64 strobe cycles | toggling | 128 bits of PRBS7 from the seed, first bit 0 |
+| next 24 strobe cycles | toggling | ones |
+
+The logic loads new strobe codes under `rx_reset`, waits until `vref_code` has been steady for 10 word clocks, asserts `read_command`, and releases `rx_reset` 50 ns later, while DQS is static. The divider therefore starts on the first strobe edge, and its phase does not depend on where the release falls against a running strobe. `rx_reset` is asserted again 13 word clocks after its release, before the far end stops DQS. The FIFO read side and the 8:16 stage keep running until the check ends.
+
+The first raw word that is not all ones holds the first PRBS bit, and its count of leading ones is the bit slip. The next 7 aligned words (112 bits) are compared with the fixed-seed PRBS7. A burst passes with zero bit errors, all 7 words received within 40 word clocks of the release, and no FIFO overrun. In a trim the slip and the word of the first PRBS bit are held from the check at the joint centre, and only the bits of the trimmed line are compared.
+
+## Training
+
+A full training runs calibration, strobe training with `vref_code` at 32, Vref training at the trained strobe codes, strobe training again, then a read check that stores the bit slip. Results go to the registers of the selected channel.
+
+Strobe training sweeps `dqs_code_t = dqs_code_c` from 0 to 255 on whole words. It centres the widest passing run whose first and last codes both lie inside the sweep (the first of equal runs). It then trims `dqs_code_t` alone over 32 codes each side of that centre with `dqs_code_c` held, and `dqs_code_c` alone with `dqs_code_t` at its new code, each to the centre of its widest passing run. A sweep with no whole run raises `strobe_fail` and keeps the previous codes.
+
+Vref training waits 10 word clocks after each of the 64 codes, then runs a burst, and centres the widest passing run. With no passing code it raises `vref_fail` and keeps the previous code.
+
+A channel switch loads the new channel's codes under `rx_reset` and repeats the slip search in a read burst, so a stored slip that has moved is replaced. Termination stays on through the switch.
+
+## Running the bench
+
+`python3 tb/logic_bench.py` runs the Icarus reset test and every cocotb case in `tb/test_logic.py`, and ends with the figures `failures`, `cases` and `unknown_outputs`. Give a case name as its argument to run that case alone. The cases close the loops around `model/plant.py` at the corner parameter files in `tests/cases/`. These are hand-written stand-ins (written by `tests/cases/stand_in_corners.py`) until the model bench writes measured files in the same format.
+
+`python3 tb/train.py PARAMS.json CODES.json` runs a full training on one corner parameter file and writes the codes file. It prints its progress and its run time.
+
+## Results
+
+Run: `python3 tb/logic_bench.py`, 24 cases, on the stand-in corner files with the behavioural plant. All cases pass, no rule is broken, no output is unknown after reset, and the run takes about 30 CPU seconds.
+
+| Case | Checks |
+|---|---|
+| calibration_typical, _slow, _fast | codes 18/18, 27/28, 10/9, both landings on the lower threshold from below |
+| calibration_comparator_28ns | landings unchanged with comparators deciding in 28 ns (32 ns lands one code late) |
+| calibration_no_resistor | pull-up applies code 0 and flags |
+| calibration_resistor_far_low | 18 ohm on ZQ, pull-up pins at 35 and flags |
+| calibration_spread_high_slow | +35% at slow pins the pull-up at 35, applied with its flag |
+| calibration_spread_low_fast | -35% at fast puts the pull-up above the band at code 0 and pins the pull-down at 0, both applied with their flags |
+| strobe_windows_0 to _3 | zero to three whole runs, the flag and kept codes for zero |
+| strobe_reset_codes_outside | code 0 outside the window |
+| strobe_lines_one_ui_apart | lines preloaded one UI apart, tables 40 ps apart, end on consecutive bits |
+| rotations | each of the 16 rotations aligns, the slip follows the rotation |
+| strobe_clock_unrelated | 12 bursts on a strobe 150 ppm off, phase moved by 733 ps a burst |
+| read_write_read | read, write (PRBS7 checked on `tx_data`), read |
+| channel_switch | two channels trained, switched back and forth with their own codes and slips |
+| code_change_under_reset | strobe codes reach the pins only under `rx_reset` |
+| vref_wait, vref_no_pass | at least 100 ns from each Vref code to its burst, centring, no-pass flag |
+| training_typical, _slow, _fast | full training, about 21,000 word clocks and 839 bursts each |
+
+Every case also fails on a broken rule, which the plant watches on every clock: a strobe code change outside `rx_reset`, `rx_reset` low while the far end does not drive DQS, termination off while not writing, a read command during a burst, or a calibration code that is not a thermometer.
+
+| Corner file | pu / pd | vref_code | dqs_code_t / dqs_code_c | bit_slip | zq_cycles | train.py time |
+|---|---|---|---|---|---|---|
+| typical | 18 / 18 | 31 | 55 / 54 | 11 | 148 | 5.8 s |
+| slow | 27 / 28 | 33 | 141 / 141 | 9 | 144 | 6.0 s |
+| fast | 10 / 9 | 30 | 190 / 190 | 10 | 152 | 5.5 s |
+
+These codes come from the stand-in corner files and the behavioural plant, not from block simulations.
