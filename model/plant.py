@@ -111,6 +111,26 @@ def comparators(params, node_v):
     return node_v >= params["upper_threshold_v"], node_v >= params["lower_threshold_v"]
 
 
+class Comparators:
+    """Both ZQ comparators, holding their last decision until a new one has settled."""
+
+    def __init__(self, params):
+        self.params = params
+        self.decision = (False, False)
+        self.pending = None
+
+    def input_changed(self, time_ns, node_v, enabled=True):
+        new = comparators(self.params, node_v) if enabled else (False, False)
+        self.pending = (time_ns + self.params["comparator_decision_ns"], new)
+
+    def outputs(self, time_ns):
+        """(zq_high, zq_low) at time_ns."""
+        if self.pending is not None and time_ns >= self.pending[0]:
+            self.decision = self.pending[1]
+            self.pending = None
+        return self.decision
+
+
 def calibration_phase(node_of_code, codes, params):
     """Landing code and flags of one phase stepped through codes in order."""
     for step, code in enumerate(codes):

@@ -72,6 +72,7 @@ class SliceBench:
 
     # Bring-up
     async def start(self):
+        self.zq = plant.Comparators(self.plant.params)
         self.dut.reset_n.value = 0
         for _ in range(4):
             await RisingEdge(self.dut.clk)
@@ -139,8 +140,6 @@ class SliceBench:
 
     # Comparators decide comparator_decision_ns after their input moves
     async def comparators(self):
-        generation = 0
-        self.generation = 0
         previous = None
         while True:
             await FallingEdge(self.dut.clk)
@@ -150,28 +149,26 @@ class SliceBench:
             if inputs == previous:
                 continue
             previous = inputs
-            generation += 1
             pu_code, pd_code = self.applied_codes()
             if pu_code is None or pd_code is None:
                 self.violation(f"calibration code not a thermometer: {inputs[0]:05x} {inputs[1]:05x}")
                 continue
-            if not inputs[3]:
-                high, low = False, False
-            elif inputs[2]:
-                high, low = plant.comparators(params, plant.pulldown_node_v(params, pu_code, pd_code))
+            if inputs[2]:
+                node = plant.pulldown_node_v(params, pu_code, pd_code)
             else:
-                high, low = plant.comparators(params, plant.zq_node_v(params, pu_code))
-            changed_at = now_ps() - WORD_CLOCK_PS // 2
-            self.generation = generation
-            cocotb.start_soon(self.decide(generation, changed_at, high, low))
+                node = plant.zq_node_v(params, pu_code)
 
-    async def decide(self, generation, changed_at, high, low):
-        decided_at = changed_at + round(self.plant.params["comparator_decision_ns"] * 1000)
+            # Inputs move on the rising edge half a clock back
+            changed_at = now_ps() - WORD_CLOCK_PS // 2
+            self.zq.input_changed(changed_at / 1000, node, enabled=bool(inputs[3]))
+            cocotb.start_soon(self.decide(changed_at + round(params["comparator_decision_ns"] * 1000)))
+
+    async def decide(self, decided_at):
         if decided_at > now_ps():
             await Timer(decided_at - now_ps(), "ps")
-        if self.generation == generation:
-            self.dut.zq_high.value = int(high)
-            self.dut.zq_low.value = int(low)
+        high, low = self.zq.outputs(now_ps() / 1000)
+        self.dut.zq_high.value = int(high)
+        self.dut.zq_low.value = int(low)
 
     # Far end: static DQS, toggle preamble, PRBS7 burst
     async def far_end(self):

@@ -45,6 +45,21 @@ def test_comparators_trip_at_their_thresholds():
     assert plant.comparators(params, upper) == (True, True)
 
 
+def test_comparators_hold_until_decided():
+    params = dict(typical(), comparator_decision_ns=9.0)
+    zq = plant.Comparators(params)
+    assert zq.outputs(0.0) == (False, False)
+    zq.input_changed(10.0, params["lower_threshold_v"] + 0.001)
+    assert zq.outputs(18.9) == (False, False)
+    assert zq.outputs(19.0) == (False, True)
+    zq.input_changed(30.0, params["upper_threshold_v"] + 0.001)
+    zq.input_changed(35.0, params["lower_threshold_v"] - 0.001)
+    assert zq.outputs(40.0) == (False, True)
+    assert zq.outputs(44.0) == (False, False)
+    zq.input_changed(50.0, params["upper_threshold_v"] + 0.001, enabled=False)
+    assert zq.outputs(60.0) == (False, False)
+
+
 def test_stand_in_corners_land_on_the_lane_codes():
     expected = {"typical": (18, 18), "slow": (27, 28), "fast": (10, 9)}
     for name, codes in expected.items():
