@@ -28,6 +28,7 @@ def main():
     print(f"train: corner {params['corner']} from {params_path}", flush=True)
     if os.path.exists(codes_path):
         os.remove(codes_path)
+    os.makedirs(os.path.dirname(codes_path), exist_ok=True)
 
     # Run the logic in Icarus on the plant
     folder = tempfile.mkdtemp(prefix="train_", dir=os.path.dirname(codes_path))

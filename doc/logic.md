@@ -99,7 +99,7 @@ A channel switch loads the new channel's codes under `rx_reset` and repeats the 
 
 ## Results
 
-Run: `python3 tb/logic_bench.py`, 24 cases, on the stand-in corner files with the behavioural plant. All cases pass, no rule is broken, no output is unknown after reset, and the run takes about 30 CPU seconds.
+Run: `python3 tb/logic_bench.py`, 24 cases, on the stand-in corner files with the behavioural plant. All cases pass, no rule is broken, no output is unknown after reset, and the run takes about 25 CPU seconds.
 
 | Case | Checks |
 |---|---|
