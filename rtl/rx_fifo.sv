@@ -24,8 +24,8 @@ module rx_fifo (
   endfunction
 
   // Write side, held by rx_reset with the divide-by-4
-  // It has no full flag: a read pointer synchronised back would lag by two cycles and stop
-  // a 4-entry FIFO at the full write rate, so overruns are caught on the read side.
+  // The write side has no full flag, because a read pointer synchronised back lags by two
+  // cycles and would stop a 4-entry FIFO at the full write rate. Overruns are caught on the read side.
   always_ff @(posedge rx_clk or posedge rx_reset)
     if (rx_reset) begin
       write_pointer <= '0;

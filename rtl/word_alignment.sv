@@ -36,7 +36,7 @@ module word_alignment #(
   localparam logic [1:0] LINES_BOTH = 2'd0;
   localparam logic [1:0] LINES_T    = 2'd1;
 
-  typedef enum logic [2:0] {IDLE, LOAD, COMMAND, PREAMBLE, MARKER, COMPARE, FINISH} state_t;
+  typedef enum logic [2:0] {IDLE, LOAD, COMMAND, MARKER, COMPARE, FINISH} state_t;
   state_t state;
 
   logic [5:0] timer;
@@ -127,7 +127,7 @@ module word_alignment #(
       timer        <= timer + 1'b1;
       if (state == MARKER || state == COMPARE) overflow_seen <= overflow_seen | overflow_sync;
 
-      // Stop the divider before the far end releases DQS; the FIFO drains after it.
+      // Stop the divider before the far end releases DQS. The FIFO read side drains after it.
       if ((state == MARKER || state == COMPARE) && timer == 6'(WINDOW_CLOCKS)) rx_reset <= 1'b1;
 
       case (state)
