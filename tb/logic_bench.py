@@ -42,7 +42,7 @@ def run_cases(folder, testcase=None, module="test_logic", extra_env=None):
 def read_results(path):
     outcome = {}
     for case in ElementTree.parse(path).getroot().iter("testcase"):
-        failed = case.find("failure") is not None or case.find("error") is not None
+        failed = any(case.find(tag) is not None for tag in ("failure", "error", "skipped"))
         outcome[case.get("name")] = not failed
     if not outcome:
         raise RuntimeError(f"{path} lists no case")
@@ -60,9 +60,13 @@ def reset_test(folder):
     subprocess.run(["iverilog", "-g2012", "-o", binary, *RTL, os.path.join(TB, "reset_test.sv")], check=True)
     run = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, check=True)
     print(run.stdout, end="")
-    found = re.findall(r"^unknown_outputs_after_reset = (\d+)$", run.stdout, re.MULTILINE)
+    return unknown_count(run.stdout)
+
+
+def unknown_count(text):
+    found = re.findall(r"^unknown_outputs_after_reset = (\d+)$", text, re.MULTILINE)
     if len(found) != 1:
-        raise RuntimeError("reset test printed no count")
+        raise RuntimeError(f"reset test printed {len(found)} counts, not one")
     return int(found[0])
 
 
