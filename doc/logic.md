@@ -77,9 +77,13 @@ Every training step, read check and channel switch is one read burst, run by `wo
 | next 64 strobe cycles | toggling | 128 bits of PRBS7 from the seed, first bit 0 |
 | next 24 strobe cycles | toggling | ones |
 
-The logic loads new strobe codes under `rx_reset`, waits until `vref_code` has been steady for 10 word clocks, asserts `read_command`, and releases `rx_reset` 50 ns later, while DQS is static. The divider therefore starts on the first strobe edge, and its phase does not depend on where the release falls against a running strobe. `rx_reset` is asserted again 13 word clocks after its release, before the far end stops DQS. The FIFO read side and the 8:16 stage keep running until the check ends.
+The logic loads new strobe codes under `rx_reset`, waits until `vref_code` has been steady for 10 word clocks, asserts `read_command`, and releases `rx_reset` 50 ns later, while DQS is static. The divider therefore starts with the toggling, and its phase does not depend on where the release falls against a running strobe. `rx_reset` is asserted again 13 word clocks after its release, before the far end stops DQS. The FIFO read side and the 8:16 stage keep running until the check ends.
 
 The first raw word that is not all ones holds the first PRBS bit, and its count of leading ones is the bit slip. The next 7 aligned words (112 bits) are compared with the fixed-seed PRBS7. A burst passes with zero bit errors, all 7 words received within 40 word clocks of the release, and no FIFO overrun. In a trim the slip and the word of the first PRBS bit are held from the check at the joint centre, and only the bits of the trimmed line are compared.
+
+## Write bursts
+
+A write burst asserts `tx_en` and turns `odt_en` off for 11 words. It sends 2 words of ones, 8 words (128 bits) of PRBS7 from the seed 0x3F, and 1 word of ones, high byte first on `tx_data`. This is the pattern that a receiving slice expects in a read burst, so two slices can train against each other.
 
 ## Training
 
