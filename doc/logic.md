@@ -83,7 +83,7 @@ The first raw word that is not all ones holds the first PRBS bit, and its count 
 
 ## Write bursts
 
-A write burst asserts `tx_en` and turns `odt_en` off for 11 words. It sends 2 words of ones, 8 words (128 bits) of PRBS7 from the seed 0x3F, and 1 word of ones, high byte first on `tx_data`. This is the pattern that a receiving slice expects in a read burst, so two slices can train against each other.
+A write burst asserts `tx_en` and turns `odt_en` off for 11 words. It sends 2 words of ones, 8 words (128 bits) of PRBS7 from the seed 0x3F, and 1 word of ones, high byte first on `tx_data`. The data pattern is the one that a read burst must carry, ones before the first PRBS bit.
 
 ## Training
 
