@@ -161,7 +161,9 @@ class SliceBench:
             # Inputs move on the rising edge half a clock back
             changed_at = now_ps() - WORD_CLOCK_PS // 2
             self.zq.input_changed(changed_at / 1000, node, enabled=bool(inputs[3]))
-            cocotb.start_soon(self.decide(changed_at + round(params["comparator_decision_ns"] * 1000)))
+            # Round the wake-up up to whole picoseconds, because a wake-up rounded down lands
+            # before the decision and the comparator output would never move.
+            cocotb.start_soon(self.decide(changed_at + math.ceil(params["comparator_decision_ns"] * 1000)))
 
     async def decide(self, decided_at):
         if decided_at > now_ps():
