@@ -1,4 +1,5 @@
 """Channel models"""
+import math
 import resource
 import subprocess
 import sys
@@ -7,7 +8,7 @@ from functools import cache
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import nnls
+from scipy.optimize import brentq, nnls
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -17,32 +18,38 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 RUNS = ROOT / "runs" / "channel"
 
-# cross-section, per metre; Z0 is the lossless sqrt(L/C)
+# cross-section, per metre
 Z0 = 45.0
 EPS_EFF = 3.4
 V = 299792458.0 / np.sqrt(EPS_EFF)
-C0 = 1.0 / (Z0 * V)
 L0 = Z0 / V
+C0 = 1.0 / (Z0 * V)
 R_DC = 10.0
-# Skin resistance at 1 GHz. It is several times a bare trace's because the
-# line also carries the connector and via losses of the route.
-R_SKIN = 1163.0
 TAN_DELTA = 0.02
 
-# Coupling to each neighbour. K_L sets 2.0% far-end crosstalk on the long
-# channel (80 ps edge, 45 ohm at every end), found with crosstalk_deck.
-K_L = 0.168
-K_C = 0.5 * K_L
+# Coupling to each neighbour, lumped into the coupled section at the driven end.
+# K_L sets 2.0% far-end crosstalk at the long channel's receiver (80 ps edge,
+# 45 ohm at every end), found with fit_coupling.
+K_L = 0.1161
+CAPACITIVE_SHARE = 0.5
 
 # pads
 C_PAD = 200e-15
 Z_PORT = 45.0
 
 # causal fits of the skin and dielectric terms
-SKIN_CORNERS = (200e6, 1.5e9, 10e9)
+SKIN_CORNERS = (50e6, 300e6, 2e9, 15e9)
 DIELECTRIC_CORNERS = (60e6, 1e9, 15e9)
-SKIN_BAND = (100e6, 20e9)
+SKIN_BAND = (10e6, 20e9)
 DIELECTRIC_BAND = (20e6, 20e9)
+
+# fitted loss network
+LOSS_CORNERS = tuple(np.geomspace(30e6, 30e9, 10))
+LOSS_BAND = (10e6, 8e9)
+SIGNAL_BAND = 2e9
+SIGNAL_WEIGHT = 3.0
+COUPLED_FRACTION = 1 / 14
+SECTION_DELAY = 20e-12
 
 F_NYQUIST = 800e6
 UI = 625e-12
@@ -56,24 +63,35 @@ PORT_ORDER = ("dq", "dqs_t", "dqs_c", "agg1", "agg2")
 class Channel:
     name: str
     length: float
-    sections: int
+    r_skin: float
     target_db: float
+    loss_sections: int
 
     @property
     def delay(self):
         return self.length / V
 
+    @property
+    def coupled_length(self):
+        return self.length * COUPLED_FRACTION
 
-LONG = Channel("channel_long", 0.1000, 20, -8.0)
-SHORT = Channel("channel_short", 0.0364, 8, -3.0)
+    @property
+    def sections(self):
+        return math.ceil(self.coupled_length / V / SECTION_DELAY)
+
+
+# Skin resistance at 1 GHz (ohm/m) sets 8.0 and 3.0 dB at 800 MHz, found with fit_skin.
+# The long route's is higher because it also carries the connector and module vias.
+LONG = Channel("channel_long", 0.7, 99.05, -8.0, 6)
+SHORT = Channel("channel_short", 0.3, 80.02, -3.0, 2)
 CHANNELS = {"long": LONG, "short": SHORT}
 
 
 @cache
-def skin_branches():
+def skin_branches(r_skin):
     """R and L per metre of each parallel R-L branch in the series arm."""
-    f = np.geomspace(*SKIN_BAND, 200)
-    target = R_SKIN * np.sqrt(f / 1e9) * (1 + 1j)
+    f = np.geomspace(*SKIN_BAND, 300)
+    target = r_skin * np.sqrt(f / 1e9) * (1 + 1j)
     columns = []
     for corner in SKIN_CORNERS:
         x = 1j * f / corner
@@ -97,12 +115,13 @@ def dielectric_branches():
     return tau / np.maximum(capacitance, 1e-30), capacitance
 
 
-def rlgc(f):
+def rlgc(f, channel, r_skin=None):
     """Series impedance and shunt admittance per metre."""
+    r_skin = channel.r_skin if r_skin is None else r_skin
     f = np.maximum(np.asarray(f, dtype=float), 1.0)
     s = 2j * np.pi * f
     z = R_DC + s * L0
-    for r, l in zip(*skin_branches()):
+    for r, l in zip(*skin_branches(r_skin)):
         z = z + r * s * l / (r + s * l)
     y = s * C0
     for r, c in zip(*dielectric_branches()):
@@ -110,37 +129,104 @@ def rlgc(f):
     return z, y
 
 
+def characteristic_impedance(f, channel):
+    z, y = rlgc(f, channel)
+    return np.sqrt(z / y)
+
+
 def _s21_from_abcd(a, b, c, d, z_port=Z_PORT):
     return 2 / (a + b / z_port + c * z_port + d)
 
 
-def s21(f, channel, length=None):
+def s21(f, channel, r_skin=None):
     """S21 of the line alone between 45 ohm ports (telegrapher's equations)."""
-    length = channel.length if length is None else length
-    z, y = rlgc(f)
-    gamma = np.sqrt(z * y)
+    z, y = rlgc(f, channel, r_skin)
+    gl = np.sqrt(z * y) * channel.length
     zc = np.sqrt(z / y)
-    gl = gamma * length
     return _s21_from_abcd(np.cosh(gl), zc * np.sinh(gl), np.sinh(gl) / zc, np.cosh(gl))
 
 
-def s21_ladder(f, channel):
-    """S21 of the pi-section ladder that the SPICE writer builds."""
-    shape = np.shape(f)
-    z, y = rlgc(np.atleast_1d(f))
-    step = channel.length / channel.sections
-    zs, ys = z * step, y * step / 2
+def fit_skin(channel):
+    """Skin resistance at 1 GHz that gives the channel's loss at 800 MHz."""
+    return brentq(lambda r: db(s21(F_NYQUIST, channel, r)) - channel.target_db, 1.0, 3000.0)
+
+
+def db(x):
+    return 20 * np.log10(np.abs(x))
+
+
+# loss network
+
+def _loss_basis(f):
+    x = 1j * np.asarray(f)[:, None] / np.array(LOSS_CORNERS)[None, :]
+    return np.hstack([np.ones((len(f), 1)), 2j * np.pi * np.asarray(f)[:, None] * 1e-9, x / (1 + x)])
+
+
+def _bridge(f, coefficients):
+    return _loss_basis(np.atleast_1d(f)) @ coefficients
+
+
+@cache
+def loss_network(channel):
+    """Bridging arm of one constant-resistance bridged-T section.
+
+    Returns the series resistance, the series inductance and the R and L of each
+    parallel R-L branch. `loss_sections` equal sections in cascade give S21 of the
+    line with its delay taken out."""
+    f = np.geomspace(*LOSS_BAND, 400)
+    target = s21(f, channel) * np.exp(2j * np.pi * f * channel.delay)
+    phase = np.unwrap(np.angle(target))
+    share = np.exp((np.log(np.abs(target)) + 1j * phase) / channel.loss_sections)
+    bridge = Z_PORT * (1 / share - 1)
+    weight = np.where(f < SIGNAL_BAND, SIGNAL_WEIGHT, 1.0) / np.abs(Z_PORT + bridge)
+    basis = _loss_basis(f) * weight[:, None]
+    goal = bridge * weight
+    coefficients, _ = nnls(np.vstack([basis.real, basis.imag]), np.concatenate([goal.real, goal.imag]))
+
+    # scale the arm so that the cascade meets the loss at 800 MHz exactly
+    def error(scale):
+        return float(db(network_s21(F_NYQUIST, channel, scale * coefficients))[0] - db(s21(F_NYQUIST, channel)))
+
+    coefficients = coefficients * brentq(error, 0.5, 2.0)
+    resistance = coefficients[0]
+    inductance = coefficients[1] * 1e-9
+    branch_r = coefficients[2:]
+    branch_l = branch_r / (2 * np.pi * np.array(LOSS_CORNERS))
+    keep = branch_r > 1e-3
+    return resistance, inductance, branch_r[keep], branch_l[keep], coefficients
+
+
+def network_s21(f, channel, coefficients=None):
+    """S21 of the cascaded loss sections between 45 ohm ports, delay taken out."""
+    coefficients = loss_network(channel)[4] if coefficients is None else coefficients
+    return (Z_PORT / (Z_PORT + _bridge(f, coefficients))) ** channel.loss_sections
+
+
+def _abcd_ladder(f, channel):
+    f = np.atleast_1d(f)
+    s = 2j * np.pi * f
+    step = channel.coupled_length / channel.sections
+    zs, ys = s * L0 * step, s * C0 * step / 2
     one = np.ones_like(zs)
     section = np.array([[one + zs * ys, zs], [ys * (2 + zs * ys), one + zs * ys]])
     total = np.zeros_like(section)
     total[0, 0] = total[1, 1] = 1
     for _ in range(channel.sections):
         total = np.einsum("ijf,jkf->ikf", total, section)
-    return _s21_from_abcd(total[0, 0], total[0, 1], total[1, 0], total[1, 1]).reshape(shape)
+    return total
 
 
-def db(x):
-    return 20 * np.log10(np.abs(x))
+def s21_netlist(f, channel):
+    """S21 of the generated line: coupled section, T line and loss sections."""
+    shape = np.shape(f)
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    ladder = _abcd_ladder(f, channel)
+    delay = channel.delay - channel.coupled_length / V
+    theta = 2 * np.pi * f * delay
+    line = np.array([[np.cos(theta), 1j * Z0 * np.sin(theta)], [1j * np.sin(theta) / Z0, np.cos(theta)]])
+    total = np.einsum("ijf,jkf->ikf", ladder, line)
+    return (_s21_from_abcd(total[0, 0], total[0, 1], total[1, 0], total[1, 1])
+            * network_s21(f, channel)).reshape(shape)
 
 
 # SPICE writer
@@ -149,65 +235,99 @@ def _value(x):
     return f"{x:.6g}"
 
 
-def _line(prefix, a, b, vss, channel, neighbours):
-    """Elements of one line: series arms between nodes, pi shunt arms at each node."""
-    step = channel.length / channel.sections
-    r_skin, l_skin = skin_branches()
-    r_diel, c_diel = dielectric_branches()
-    nodes = [a] + [f"{prefix}_{k}" for k in range(1, channel.sections)] + [b]
+def _loss_section(prefix, index, start, end, vss, channel):
+    """One constant-resistance bridged-T section: 45 ohm into 45 ohm at every frequency."""
+    resistance, inductance, branch_r, branch_l, _ = loss_network(channel)
+    name = f"{prefix}_{index}"
+    middle = f"{prefix}_m{index}"
+    out = [f"rt_{name}_a {start} {middle} {_value(Z_PORT)}",
+           f"rt_{name}_b {middle} {end} {_value(Z_PORT)}"]
+
+    # bridging arm
+    series = []
+    if resistance > 0:
+        series.append(("rx", f"{_value(resistance)}", None))
+    if inductance > 0:
+        series.append(("lx", f"{_value(inductance)}", None))
+    for r, l in zip(branch_r, branch_l):
+        series.append(("x", _value(r), _value(l)))
+    chain = [start] + [f"{prefix}_x{index}_{k}" for k in range(1, len(series))] + [end]
+    for k, (kind, first, second) in enumerate(series):
+        if second is None:
+            out.append(f"{kind}_{name}_{k} {chain[k]} {chain[k + 1]} {first}")
+        else:
+            out.append(f"rx_{name}_{k} {chain[k]} {chain[k + 1]} {first}")
+            out.append(f"lx_{name}_{k} {chain[k]} {chain[k + 1]} {second}")
+
+    # shunt arm, the dual of the bridging arm
+    square = Z_PORT**2
+    if resistance > 0:
+        out.append(f"ry_{name} {middle} {vss} {_value(square / resistance)}")
+    if inductance > 0:
+        out.append(f"cy_{name} {middle} {vss} {_value(inductance / square)}")
+    for k, (r, l) in enumerate(zip(branch_r, branch_l)):
+        node = f"{prefix}_y{index}_{k}"
+        out.append(f"ry_{name}_{k} {middle} {node} {_value(square / r)}")
+        out.append(f"cy_{name}_{k} {node} {vss} {_value(l / square)}")
+    return out
+
+
+def _line(prefix, a, b, vss, channel, neighbours, k_c=0.0):
+    """Coupled LC section from a, the rest of the delay as a T line, loss sections into b."""
+    step = channel.coupled_length / channel.sections
+    nodes = [a] + [f"{prefix}_{k}" for k in range(1, channel.sections + 1)]
     out = []
     for k in range(1, channel.sections + 1):
-        head = f"{prefix}_{k}"
-        chain = [nodes[k - 1], f"{head}r"] + [f"{head}s{j}" for j in range(len(r_skin) + 1)]
-        chain[-1] = nodes[k]
-        out.append(f"r_{head} {chain[0]} {chain[1]} {_value(R_DC * step)}")
-        out.append(f"l_{head} {chain[1]} {chain[2]} {_value(L0 * step)}")
-        for j, (r, l) in enumerate(zip(r_skin, l_skin)):
-            out.append(f"rs_{head}_{j} {chain[j + 2]} {chain[j + 3]} {_value(r * step)}")
-            out.append(f"ls_{head}_{j} {chain[j + 2]} {chain[j + 3]} {_value(l * step)}")
+        out.append(f"l_{prefix}_{k} {nodes[k - 1]} {nodes[k]} {_value(L0 * step)}")
     for k, node in enumerate(nodes):
         share = step * (0.5 if k in (0, channel.sections) else 1.0)
-        name = f"{prefix}_{k}"
-        out.append(f"c_{name} {node} {vss} {_value(C0 * share * (1 - K_C * len(neighbours)))}")
-        for j, (r, c) in enumerate(zip(r_diel, c_diel)):
-            out.append(f"rd_{name}_{j} {node} {name}d{j} {_value(r / share)}")
-            out.append(f"cd_{name}_{j} {name}d{j} {vss} {_value(c * share)}")
+        out.append(f"c_{prefix}_{k} {node} {vss} {_value(C0 * share * (1 - k_c * len(neighbours)))}")
+
+    # The T line ends its time step at each delayed breakpoint unless rel is raised,
+    # which would set the step of the whole lane.
+    delay = channel.delay - channel.coupled_length / V
+    stages = [f"{prefix}_t{j}" for j in range(channel.loss_sections)] + [b]
+    out.append(f"t_{prefix} {nodes[-1]} {vss} {stages[0]} {vss} z0={_value(Z0)} td={_value(delay)} rel=10")
+    for j in range(channel.loss_sections):
+        out += _loss_section(prefix, j, stages[j], stages[j + 1], vss, channel)
     return nodes, out
 
 
-def _coupled_group(lines, channel, vss):
-    """Lines side by side, each coupled to the next by K_L and K_C."""
+def _coupled_group(lines, channel, vss, k_l=None):
+    """Lines side by side, each coupled to the next over the coupled section."""
+    k_l = K_L if k_l is None else k_l
+    k_c = CAPACITIVE_SHARE * k_l
     out = []
     nodes = {}
     for index, line in enumerate(lines):
         neighbours = [other for other in lines[max(index - 1, 0) : index + 2] if other != line]
-        nodes[line], elements = _line(line, f"a_{line}", f"b_{line}", "vss", channel, neighbours)
+        nodes[line], elements = _line(line, f"a_{line}", f"b_{line}", vss, channel, neighbours, k_c)
         out += [f"* {line}"] + elements
-    step = channel.length / channel.sections
+    step = channel.coupled_length / channel.sections
     for first, second in zip(lines, lines[1:]):
         out.append(f"* coupling {first} to {second}")
         for k in range(1, channel.sections + 1):
-            out.append(f"k_{first}_{second}_{k} l_{first}_{k} l_{second}_{k} {_value(K_L)}")
+            out.append(f"k_{first}_{second}_{k} l_{first}_{k} l_{second}_{k} {_value(k_l)}")
         for k, (node_1, node_2) in enumerate(zip(nodes[first], nodes[second])):
             share = step * (0.5 if k in (0, channel.sections) else 1.0)
-            out.append(f"cm_{first}_{second}_{k} {node_1} {node_2} {_value(K_C * C0 * share)}")
+            out.append(f"cm_{first}_{second}_{k} {node_1} {node_2} {_value(k_c * C0 * share)}")
     return out
 
 
-def spice_text(channel):
+def spice_text(channel, k_l=None):
     ports = " ".join(f"a_{line}" for line in PORT_ORDER) + " " + " ".join(f"b_{line}" for line in PORT_ORDER)
     _, line_only = _line("line", "a", "b", "vss", channel, [])
     text = [
         f"* {channel.name.split('_')[1].capitalize()} channel",
         "* Generated by model/channel.py (python model/channel.py write). Do not edit.",
-        f"* {channel.length * 1e3:.1f} mm, {channel.delay * 1e12:.0f} ps, {channel.sections} sections,"
-        f" {channel.target_db:.1f} dB at 800 MHz between 45 ohm ports",
+        f"* {channel.length * 1e3:.0f} mm, {channel.delay * 1e12:.0f} ps, {channel.target_db:.1f} dB at 800 MHz"
+        f" between 45 ohm ports, {channel.sections} coupled sections, {channel.loss_sections} loss sections",
         "",
         f".subckt {channel.name} {ports} vss",
         "",
     ]
-    text += _coupled_group(DQ_LINES, channel, "vss") + [""]
-    text += _coupled_group(STROBE_LINES, channel, "vss") + [""]
+    text += _coupled_group(DQ_LINES, channel, "vss", k_l) + [""]
+    text += _coupled_group(STROBE_LINES, channel, "vss", k_l) + [""]
     text.append("* pad and ESD capacitance")
     for line in PORT_ORDER:
         for end in "ab":
@@ -333,8 +453,8 @@ def run_ngspice(deck, folder, name="deck"):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def _include(channel):
-    return f".include {BENCHES / (channel.name + '.sp')}"
+def _include(channel, netlist=None):
+    return f".include {netlist or BENCHES / (channel.name + '.sp')}"
 
 
 def ac_deck(channel, start=50e6, stop=10e9, points=200):
@@ -365,7 +485,7 @@ def ngspice_s21(channel, folder):
     return data["frequency"], data["s21_re"] + 1j * data["s21_im"]
 
 
-def pulse_deck(channel, start=100e-12, width=UI, edge=50e-12, stop=8e-9):
+def pulse_deck(channel, start=100e-12, width=UI, edge=50e-12, stop=10e-9):
     return f"""* {channel.name} pulse response
 {_include(channel)}
 vs src 0 pwl(0 0 {start:.6g} 0 {start + edge:.6g} 1 {start + width:.6g} 1 {start + width + edge:.6g} 0)
@@ -404,10 +524,10 @@ def _terminated(channel, driven, sources):
     return "\n".join(out)
 
 
-def crosstalk_deck(channel, aggressor="agg1", edge=80e-12, start=100e-12, stop=6e-9):
+def crosstalk_deck(channel, aggressor="agg1", edge=80e-12, start=100e-12, stop=14e-9, netlist=None):
     source = f"pwl(0 0 {start:.6g} 0 {start + edge:.6g} 1)"
     return f"""* {channel.name} far-end crosstalk from {aggressor}
-{_include(channel)}
+{_include(channel, netlist)}
 {_terminated(channel, [aggressor], {aggressor: source})}
 .control
 set num_threads=1
@@ -452,13 +572,13 @@ def _pwl(bits, edge, unit=UI, high=1.0):
     return "pwl(" + " ".join(points) + ")"
 
 
-def cost_deck(channel, stop=130e-9, edge=50e-12, step=5e-12):
+def cost_deck(channel, stop=10e-9, edge=50e-12, step=5e-12, netlist=None):
     count = int(stop / UI)
     seeds = dict(zip(PORT_ORDER, (0x5A, 0x33, 0x33, 0x0F, 0x71)))
     sources = {line: _pwl(prbs7(seed, count), edge) for line, seed in seeds.items()}
     sources["dqs_c"] = _pwl([1 - bit for bit in prbs7(seeds["dqs_t"], count)], edge)
-    return f"""* {channel.name} CPU time of a lane-length transient
-{_include(channel)}
+    return f"""* {channel.name} CPU time of a transient
+{_include(channel, netlist)}
 {_terminated(channel, PORT_ORDER, sources)}
 .control
 set num_threads=1
@@ -467,6 +587,32 @@ tran {step:.6g} {stop:.6g}
 .endc
 .end
 """
+
+
+# coupling fit
+
+def fit_coupling(target=0.02, steps=6):
+    """K_L for the far-end crosstalk target on the long channel, by the secant rule."""
+    folder = RUNS / "coupling"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def crosstalk(k_l):
+        netlist = folder / f"{LONG.name}.sp"
+        netlist.write_text(spice_text(LONG, k_l))
+        ratio = abs(ngspice_crosstalk(LONG, folder, netlist=netlist))
+        print(f"  K_L {k_l:.4f}: far-end crosstalk {100 * ratio:.3f}%")
+        return ratio
+
+    points = [(k_l, crosstalk(k_l)) for k_l in (0.1, 0.2)]
+    for _ in range(steps):
+        (k_1, x_1), (k_2, x_2) = points[-2:]
+        if abs(x_2 - target) < 1e-5 or x_2 == x_1:
+            break
+        k_l = k_2 + (target - x_2) * (k_2 - k_1) / (x_2 - x_1)
+        points.append((k_l, crosstalk(k_l)))
+    k_l, ratio = points[-1]
+    print(f"K_L = {k_l:.4f} gives {100 * ratio:.3f}%")
+    return k_l
 
 
 # plot and command line
@@ -482,14 +628,14 @@ def plot(path=ROOT / "doc" / "channel_s21.png"):
     for (label, channel), colour in zip(CHANNELS.items(), ("tab:red", "tab:blue")):
         print(f"AC run of {channel.name}_line")
         points, simulated = ngspice_s21(channel, RUNS / f"ac_{label}")
-        axes.plot(f / 1e9, db(s21(f, channel)), color=colour, label=f"{label}, model")
+        axes.plot(f / 1e9, db(s21(f, channel)), color=colour, label=f"{label}, RLGC line")
         axes.plot(points[::4] / 1e9, db(simulated[::4]), "o", color=colour, markersize=3,
-                  fillstyle="none", label=f"{label}, ngspice {channel.sections} sections")
+                  fillstyle="none", label=f"{label}, netlist in ngspice")
     axes.axvline(F_NYQUIST / 1e9, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("|S21| (dB), 45 ohm ports")
     axes.set_xlim(0, 10)
-    axes.set_ylim(-40, 1)
+    axes.set_ylim(-60, 1)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -497,25 +643,43 @@ def plot(path=ROOT / "doc" / "channel_s21.png"):
     print(f"wrote {Path(path).relative_to(ROOT)}")
 
 
+def cost(folder=None):
+    """CPU seconds of a 10 ns transient of all five lines, for the generated netlists or those in folder."""
+    for label, channel in CHANNELS.items():
+        netlist = Path(folder) / f"{channel.name}.sp" if folder else BENCHES / f"{channel.name}.sp"
+        lines = len(netlist.read_text().splitlines())
+        runs = [run_ngspice(cost_deck(channel, netlist=netlist), RUNS / f"cost_{label}", "cost") for _ in range(5)]
+        print(f"{netlist}: {lines} lines, 10 ns transient, five lines, 5 ps step: "
+              f"median {np.median(runs):.3f} CPU s of 5 runs")
+
+
 def report():
     for label, channel in CHANNELS.items():
-        z, y = rlgc(F_NYQUIST)
-        print(f"{label}: {channel.length * 1e3:.1f} mm, {channel.delay * 1e12:.0f} ps, {channel.sections} sections, "
-              f"model {db(s21(F_NYQUIST, channel)):.2f} dB at 800 MHz, Zc(800 MHz) = {complex(np.sqrt(z / y)):.1f} ohm")
-        frequency, simulated = ngspice_s21(channel, RUNS / f"ac_{label}")
-        index = int(np.argmin(np.abs(frequency - F_NYQUIST)))
-        print(f"  ngspice AC {db(simulated[index]):.2f} dB at {frequency[index] / 1e6:.0f} MHz")
+        frequency = np.geomspace(100e6, 1.6e9, 200)
+        impedance = np.abs(characteristic_impedance(frequency, channel))
+        r_skin, inductance = skin_branches(channel.r_skin)
+        print(f"{label}: {channel.length * 1e3:.0f} mm, {channel.delay * 1e12:.0f} ps, "
+              f"skin {channel.r_skin:.2f} ohm/m at 1 GHz (fit {fit_skin(channel):.2f})")
+        print(f"  |Zc| {impedance.min():.1f} to {impedance.max():.1f} ohm from 100 MHz to 1.6 GHz")
+        for f in (100e6, 800e6, 1.6e9):
+            z, _ = rlgc(f, channel)
+            print(f"  internal inductance at {f / 1e6:.0f} MHz: {100 * (z.imag / (2 * np.pi * f) - L0) / L0:.1f}% of L0")
+        print(f"  model {db(s21(F_NYQUIST, channel)):.3f} dB, netlist {db(s21_netlist(F_NYQUIST, channel)):.3f} dB "
+              f"at 800 MHz")
+        points, simulated = ngspice_s21(channel, RUNS / f"ac_{label}")
+        index = int(np.argmin(np.abs(points - F_NYQUIST)))
+        print(f"  ngspice AC {db(simulated[index]):.3f} dB at {points[index] / 1e6:.0f} MHz")
         height, centre = main_cursor(*ngspice_pulse(channel, RUNS / f"pulse_{label}"))
         model_height, model_centre = main_cursor(*model_pulse(channel))
-        print(f"  pulse peak {height:.4f} V (model {model_height:.4f}), cursor {centre * 1e12:.1f} ps "
-              f"(model {model_centre * 1e12:.1f})")
-        print(f"  far-end crosstalk from agg1 {100 * ngspice_crosstalk(channel, RUNS / f'crosstalk_{label}'):.2f}%")
-        cpu = run_ngspice(cost_deck(channel), RUNS / f"cost_{label}", "cost")
-        print(f"  130 ns transient, five lines, 50 ps edges, 5 ps step: {cpu:.1f} CPU s")
+        print(f"  pulse peak {height:.4f} V (FFT of S21 {model_height:.4f}), cursor {centre * 1e12:.1f} ps "
+              f"(FFT of S21 {model_centre * 1e12:.1f})")
+        for aggressor in ("agg1", "agg2"):
+            ratio = ngspice_crosstalk(channel, RUNS / f"crosstalk_{label}_{aggressor}", aggressor)
+            print(f"  far-end crosstalk from {aggressor} {100 * ratio:.2f}%")
 
 
 if __name__ == "__main__":
-    commands = {"write": write, "plot": plot, "report": report}
-    if len(sys.argv) != 2 or sys.argv[1] not in commands:
-        sys.exit(f"usage: {sys.argv[0]} {'|'.join(commands)}")
-    commands[sys.argv[1]]()
+    commands = {"write": write, "plot": plot, "report": report, "coupling": fit_coupling, "cost": cost}
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in commands:
+        sys.exit(f"usage: {sys.argv[0]} {'|'.join(commands)} [netlist folder for cost]")
+    commands[sys.argv[1]](*sys.argv[2:])
