@@ -471,18 +471,34 @@ set wr_singlescale
 ac lin {points} {start:.6g} {stop:.6g}
 let s21_re = real(2*v(b))
 let s21_im = imag(2*v(b))
-wrdata s21.txt s21_re s21_im
+let s11_re = real(2*v(a)-1)
+let s11_im = imag(2*v(a)-1)
+wrdata sparameters.txt s21_re s21_im s11_re s11_im
 .endc
 .end
 """
 
 
+def _fresh(path):
+    """Remove an output left by an earlier run, so that a failed write cannot pass."""
+    Path(path).unlink(missing_ok=True)
+    return path
+
+
+def ngspice_sparameters(channel, folder):
+    """Frequencies, S11 and S21 of the line between 45 ohm ports from an ngspice AC run."""
+    folder = Path(folder)
+    output = _fresh(folder / "sparameters.txt")
+    run_ngspice(ac_deck(channel), folder, "ac")
+    data = read_wrdata(output, ["frequency", "s21_re", "s21_im", "s11_re", "s11_im"])
+    return (data["frequency"], data["s11_re"] + 1j * data["s11_im"],
+            data["s21_re"] + 1j * data["s21_im"])
+
+
 def ngspice_s21(channel, folder):
     """Frequencies and S21 of the line between 45 ohm ports from an ngspice AC run."""
-    folder = Path(folder)
-    run_ngspice(ac_deck(channel), folder, "ac")
-    data = read_wrdata(folder / "s21.txt", ["frequency", "s21_re", "s21_im"])
-    return data["frequency"], data["s21_re"] + 1j * data["s21_im"]
+    frequency, _, transfer = ngspice_sparameters(channel, folder)
+    return frequency, transfer
 
 
 def pulse_deck(channel, start=100e-12, width=UI, edge=50e-12, stop=10e-9):
@@ -505,8 +521,9 @@ wrdata pulse.txt v(b)
 
 def ngspice_pulse(channel, folder, **options):
     folder = Path(folder)
+    output = _fresh(folder / "pulse.txt")
     run_ngspice(pulse_deck(channel, **options), folder, "pulse")
-    data = read_wrdata(folder / "pulse.txt", ["time", "v(b)"])
+    data = read_wrdata(output, ["time", "v(b)"])
     return data["time"], data["v(b)"]
 
 
@@ -543,8 +560,9 @@ wrdata crosstalk.txt v(b_dq) v(b_{aggressor})
 def ngspice_crosstalk(channel, folder, aggressor="agg1", **options):
     """Far-end crosstalk peak on dq over the settled swing at the aggressor's own far end."""
     folder = Path(folder)
+    output = _fresh(folder / "crosstalk.txt")
     run_ngspice(crosstalk_deck(channel, aggressor, **options), folder, "crosstalk")
-    data = read_wrdata(folder / "crosstalk.txt", ["time", "v(b_dq)", f"v(b_{aggressor})"])
+    data = read_wrdata(output, ["time", "v(b_dq)", f"v(b_{aggressor})"])
     return crosstalk_ratio(data["time"], data["v(b_dq)"], data[f"v(b_{aggressor})"])
 
 
@@ -646,7 +664,7 @@ def plot(path=ROOT / "doc" / "channel_s21.png"):
 def cost(folder=None):
     """CPU seconds of a 10 ns transient of all five lines, for the generated netlists or those in folder."""
     for label, channel in CHANNELS.items():
-        netlist = Path(folder) / f"{channel.name}.sp" if folder else BENCHES / f"{channel.name}.sp"
+        netlist = Path(folder).resolve() / f"{channel.name}.sp" if folder else BENCHES / f"{channel.name}.sp"
         lines = len(netlist.read_text().splitlines())
         runs = [run_ngspice(cost_deck(channel, netlist=netlist), RUNS / f"cost_{label}", "cost") for _ in range(5)]
         print(f"{netlist}: {lines} lines, 10 ns transient, five lines, 5 ps step: "
@@ -666,9 +684,10 @@ def report():
             print(f"  internal inductance at {f / 1e6:.0f} MHz: {100 * (z.imag / (2 * np.pi * f) - L0) / L0:.1f}% of L0")
         print(f"  model {db(s21(F_NYQUIST, channel)):.3f} dB, netlist {db(s21_netlist(F_NYQUIST, channel)):.3f} dB "
               f"at 800 MHz")
-        points, simulated = ngspice_s21(channel, RUNS / f"ac_{label}")
+        points, reflection, simulated = ngspice_sparameters(channel, RUNS / f"ac_{label}")
         index = int(np.argmin(np.abs(points - F_NYQUIST)))
-        print(f"  ngspice AC {db(simulated[index]):.3f} dB at {points[index] / 1e6:.0f} MHz")
+        print(f"  ngspice AC {db(simulated[index]):.3f} dB at {points[index] / 1e6:.0f} MHz, "
+              f"S11 at most {db(reflection[points <= 1.6e9]).max():.1f} dB up to 1.6 GHz")
         height, centre = main_cursor(*ngspice_pulse(channel, RUNS / f"pulse_{label}"))
         model_height, model_centre = main_cursor(*model_pulse(channel))
         print(f"  pulse peak {height:.4f} V (FFT of S21 {model_height:.4f}), cursor {centre * 1e12:.1f} ps "

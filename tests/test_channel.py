@@ -15,6 +15,9 @@ PEAK_TOLERANCE = 0.03
 CURSOR_TOLERANCE = 12e-12
 CROSSTALK_TARGET = 0.02
 CROSSTALK_TOLERANCE = 0.003
+IMPEDANCE_TOLERANCE = 0.10
+IMPEDANCE_BAND = (100e6, 1.6e9)
+RETURN_LOSS_DB = -25.0
 
 
 # generated decks
@@ -30,18 +33,68 @@ def test_committed_deck_matches_generator(label):
         assert forbidden not in committed.lower().replace("\n", " ")
 
 
+@pytest.mark.parametrize("label", ["long", "short"])
+def test_route_length_adds_no_sections(label):
+    model = channel.CHANNELS[label]
+    text = channel.spice_text(model)
+    inductors = sum(1 for line in text.splitlines() if line.startswith("l_dq_"))
+    lines = [line for line in text.splitlines() if line.startswith("t_dq ")]
+    print(f"{label}: {inductors} coupled sections, {model.loss_sections} loss sections, {lines}")
+    assert inductors == model.sections <= 16
+    assert len(lines) == 1 and "rel=10" in lines[0]
+    delay = float(lines[0].split("td=")[1].split()[0])
+    assert delay + model.coupled_length / channel.V == pytest.approx(model.delay, rel=1e-5)
+
+
+# characteristic impedance from the committed parameters
+
+@pytest.mark.parametrize("label", ["long", "short"])
+def test_characteristic_impedance_near_45_ohm(label):
+    model = channel.CHANNELS[label]
+    frequency = np.geomspace(*IMPEDANCE_BAND, 100)
+    magnitude = np.abs(channel.characteristic_impedance(frequency, model))
+    print(f"{label}: |Zc| {magnitude.min():.1f} to {magnitude.max():.1f} ohm")
+    assert np.all(np.abs(magnitude / channel.Z0 - 1) < IMPEDANCE_TOLERANCE)
+
+
+def test_characteristic_impedance_known_values():
+    assert abs(channel.characteristic_impedance(1e12, channel.LONG)) == pytest.approx(45.0, rel=0.01)
+    assert channel.Z0 == pytest.approx(np.sqrt(channel.L0 / channel.C0))
+    assert channel.LONG.delay == pytest.approx(0.7 * np.sqrt(3.4) / 299792458.0)
+
+
+def test_characteristic_impedance_catches_heavy_skin_branches():
+    # the skin resistance of the earlier 100 mm line, whose branches made an 87 ohm line
+    heavy = channel.Channel("heavy", 0.1, 1163.0, -8.0, 6)
+    magnitude = np.abs(channel.characteristic_impedance(100e6, heavy))
+    print(f"|Zc| at 100 MHz with 1163 ohm/m skin resistance: {magnitude:.1f} ohm")
+    assert magnitude > channel.Z0 * (1 + IMPEDANCE_TOLERANCE)
+
+
+@pytest.mark.parametrize("label", ["long", "short"])
+def test_internal_inductance_is_a_few_percent(label):
+    model = channel.CHANNELS[label]
+    z, _ = channel.rlgc(channel.F_NYQUIST, model)
+    share = z.imag / (2 * np.pi * channel.F_NYQUIST) / channel.L0 - 1
+    print(f"{label}: internal inductance {100 * share:.1f}% of the external at 800 MHz")
+    assert 0 < share < 0.1
+
+
 # against ngspice
 
 @pytest.mark.parametrize("label", ["long", "short"])
 def test_loss_at_800mhz(label, tmp_path):
     model = channel.CHANNELS[label]
-    frequency, s21 = channel.ngspice_s21(model, tmp_path)
+    frequency, reflection, s21 = channel.ngspice_sparameters(model, tmp_path)
     index = int(np.argmin(np.abs(frequency - channel.F_NYQUIST)))
     assert abs(frequency[index] - channel.F_NYQUIST) < 1e3
     loss = channel.db(s21[index])
-    print(f"{label}: ngspice {loss:.3f} dB, model {channel.db(channel.s21(channel.F_NYQUIST, model)):.3f} dB")
+    worst = channel.db(reflection[frequency <= IMPEDANCE_BAND[1]]).max()
+    print(f"{label}: ngspice {loss:.3f} dB, model {channel.db(channel.s21(channel.F_NYQUIST, model)):.3f} dB, "
+          f"S11 at most {worst:.1f} dB")
     assert abs(loss - model.target_db) < LOSS_TOLERANCE_DB
     assert abs(channel.db(channel.s21(channel.F_NYQUIST, model)) - model.target_db) < 0.05
+    assert worst < RETURN_LOSS_DB
 
 
 @pytest.mark.parametrize("label", ["long", "short"])
@@ -55,9 +108,10 @@ def test_pulse_response_against_model(label, tmp_path):
     assert abs(centre - expected_centre) < CURSOR_TOLERANCE
 
 
-def test_far_end_crosstalk_long(tmp_path):
-    ratio = channel.ngspice_crosstalk(channel.LONG, tmp_path)
-    print(f"far-end crosstalk from agg1: {100 * ratio:.2f}% of its swing")
+@pytest.mark.parametrize("aggressor", ["agg1", "agg2"])
+def test_far_end_crosstalk_long(aggressor, tmp_path):
+    ratio = channel.ngspice_crosstalk(channel.LONG, tmp_path, aggressor)
+    print(f"far-end crosstalk from {aggressor}: {100 * ratio:.2f}% of its swing")
     assert abs(abs(ratio) - CROSSTALK_TARGET) < CROSSTALK_TOLERANCE
 
 
@@ -150,3 +204,14 @@ def test_prbs7_period():
 def test_ngspice_failure_is_reported(tmp_path):
     with pytest.raises(RuntimeError):
         channel.run_ngspice("* broken\nr1 a\n.control\nset num_threads=1\nop\n.endc\n.end\n", tmp_path)
+
+
+@pytest.mark.parametrize("label", ["long", "short"])
+def test_netlist_follows_line(label):
+    model = channel.CHANNELS[label]
+    frequency = np.geomspace(10e6, 4e9, 300)
+    error = np.abs(channel.s21_netlist(frequency, model) - channel.s21(frequency, model))
+    print(f"{label}: largest S21 error of the netlist below 4 GHz {error.max():.4f}")
+    assert error.max() < 0.02
+    late = channel.s21_netlist(frequency, model) * np.exp(-2j * np.pi * frequency * 100e-12)
+    assert np.abs(late - channel.s21(frequency, model)).max() > 0.1
