@@ -27,11 +27,13 @@ C0 = 1.0 / (Z0 * V)
 R_DC = 10.0
 TAN_DELTA = 0.02
 
-# Coupling to each neighbour, lumped into the coupled section at the driven end.
-# K_L sets 2.0% far-end crosstalk at the long channel's receiver (80 ps edge,
-# 45 ohm at every end), found with fit_coupling.
+# Coupling to each neighbour, lumped into an LC section over the first fourteenth
+# of the route. K_L sets 2.0% far-end crosstalk at the long channel's receiver
+# (80 ps edge, 45 ohm at every end), found with fit_coupling.
 K_L = 0.1161
 CAPACITIVE_SHARE = 0.5
+COUPLED_FRACTION = 1 / 14
+SECTION_DELAY = 20e-12
 
 # pads
 C_PAD = 200e-15
@@ -48,8 +50,6 @@ LOSS_CORNERS = tuple(np.geomspace(30e6, 30e9, 10))
 LOSS_BAND = (10e6, 8e9)
 SIGNAL_BAND = 2e9
 SIGNAL_WEIGHT = 3.0
-COUPLED_FRACTION = 1 / 14
-SECTION_DELAY = 20e-12
 
 F_NYQUIST = 800e6
 UI = 625e-12
@@ -82,6 +82,8 @@ class Channel:
 
 # Skin resistance at 1 GHz (ohm/m) sets 8.0 and 3.0 dB at 800 MHz, found with fit_skin.
 # The long route's is higher because it also carries the connector and module vias.
+# Each loss section takes at most about 1.5 dB at 800 MHz, because one bridged-T
+# section cannot follow the line's excess phase once it nears 90 degrees.
 LONG = Channel("channel_long", 0.7, 99.05, -8.0, 6)
 SHORT = Channel("channel_short", 0.3, 80.02, -3.0, 2)
 CHANNELS = {"long": LONG, "short": SHORT}
