@@ -30,7 +30,7 @@ TAN_DELTA = 0.02
 # Coupling to each neighbour, lumped into an LC section over the first fourteenth
 # of the route. K_L sets 2.0% far-end crosstalk at the long channel's receiver
 # (80 ps edge, 45 ohm at every end), found with fit_coupling.
-K_L = 0.1161
+K_L = 0.1180
 CAPACITIVE_SHARE = 0.5
 COUPLED_FRACTION = 1 / 14
 SECTION_DELAY = 20e-12
@@ -148,6 +148,15 @@ def s21(f, channel, r_skin=None):
     return _s21_from_abcd(np.cosh(gl), zc * np.sinh(gl), np.sinh(gl) / zc, np.cosh(gl))
 
 
+def s11(f, channel):
+    """S11 of the line alone between 45 ohm ports."""
+    z, y = rlgc(f, channel)
+    gl = np.sqrt(z * y) * channel.length
+    zc = np.sqrt(z / y)
+    a, b, c = np.cosh(gl), zc * np.sinh(gl), np.sinh(gl) / zc
+    return (b / Z_PORT - c * Z_PORT) / (2 * a + b / Z_PORT + c * Z_PORT)
+
+
 def fit_skin(channel):
     """Skin resistance at 1 GHz that gives the channel's loss at 800 MHz."""
     return brentq(lambda r: db(s21(F_NYQUIST, channel, r)) - channel.target_db, 1.0, 3000.0)
@@ -160,23 +169,26 @@ def db(x):
 # loss network
 
 def _loss_basis(f):
-    x = 1j * np.asarray(f)[:, None] / np.array(LOSS_CORNERS)[None, :]
-    return np.hstack([np.ones((len(f), 1)), 2j * np.pi * np.asarray(f)[:, None] * 1e-9, x / (1 + x)])
+    f = np.atleast_1d(f)
+    x = 1j * f[:, None] / np.array(LOSS_CORNERS)[None, :]
+    return np.hstack([2j * np.pi * f[:, None] * 1e-9, x / (1 + x)])
 
 
-def _bridge(f, coefficients):
-    return _loss_basis(np.atleast_1d(f)) @ coefficients
+def _series_s21(channel):
+    """S21 of the line's DC resistance, placed as a half at each end."""
+    return 2 * Z_PORT / (2 * Z_PORT + R_DC * channel.length)
 
 
 @cache
 def loss_network(channel):
     """Bridging arm of one constant-resistance bridged-T section.
 
-    Returns the series resistance, the series inductance and the R and L of each
-    parallel R-L branch. `loss_sections` equal sections in cascade give S21 of the
-    line with its delay taken out."""
+    Returns the series inductance and the R and L of each parallel R-L branch.
+    `loss_sections` equal sections in cascade, with the DC resistance at the ends,
+    give S21 of the line with its delay taken out. The arm has no series resistor,
+    so the shunt arm has no path to ground at DC."""
     f = np.geomspace(*LOSS_BAND, 400)
-    target = s21(f, channel) * np.exp(2j * np.pi * f * channel.delay)
+    target = s21(f, channel) * np.exp(2j * np.pi * f * channel.delay) / _series_s21(channel)
     phase = np.unwrap(np.angle(target))
     share = np.exp((np.log(np.abs(target)) + 1j * phase) / channel.loss_sections)
     bridge = Z_PORT * (1 / share - 1)
@@ -187,48 +199,63 @@ def loss_network(channel):
 
     # scale the arm so that the cascade meets the loss at 800 MHz exactly
     def error(scale):
-        return float(db(network_s21(F_NYQUIST, channel, scale * coefficients))[0] - db(s21(F_NYQUIST, channel)))
+        fitted = network_s21(F_NYQUIST, channel, scale * coefficients)[0] * _series_s21(channel)
+        return float(db(fitted) - db(s21(F_NYQUIST, channel)))
 
     coefficients = coefficients * brentq(error, 0.5, 2.0)
-    resistance = coefficients[0]
-    inductance = coefficients[1] * 1e-9
-    branch_r = coefficients[2:]
+    inductance = coefficients[0] * 1e-9
+    branch_r = coefficients[1:]
     branch_l = branch_r / (2 * np.pi * np.array(LOSS_CORNERS))
     keep = branch_r > 1e-3
-    return resistance, inductance, branch_r[keep], branch_l[keep], coefficients
+    return inductance, branch_r[keep], branch_l[keep], coefficients
 
 
 def network_s21(f, channel, coefficients=None):
-    """S21 of the cascaded loss sections between 45 ohm ports, delay taken out."""
-    coefficients = loss_network(channel)[4] if coefficients is None else coefficients
-    return (Z_PORT / (Z_PORT + _bridge(f, coefficients))) ** channel.loss_sections
+    """S21 of the cascaded loss sections between 45 ohm ports."""
+    coefficients = loss_network(channel)[3] if coefficients is None else coefficients
+    return (Z_PORT / (Z_PORT + _loss_basis(f) @ coefficients)) ** channel.loss_sections
+
+
+def _cascade(*matrices):
+    total = matrices[0]
+    for matrix in matrices[1:]:
+        total = np.einsum("ijf,jkf->ikf", total, matrix)
+    return total
+
+
+def _abcd_series(f, impedance):
+    one, zero = np.ones(len(f), dtype=complex), np.zeros(len(f), dtype=complex)
+    return np.array([[one, one * impedance], [zero, one]])
 
 
 def _abcd_ladder(f, channel):
-    f = np.atleast_1d(f)
     s = 2j * np.pi * f
     step = channel.coupled_length / channel.sections
     zs, ys = s * L0 * step, s * C0 * step / 2
     one = np.ones_like(zs)
     section = np.array([[one + zs * ys, zs], [ys * (2 + zs * ys), one + zs * ys]])
-    total = np.zeros_like(section)
-    total[0, 0] = total[1, 1] = 1
-    for _ in range(channel.sections):
-        total = np.einsum("ijf,jkf->ikf", total, section)
-    return total
+    return _cascade(*[section] * channel.sections)
+
+
+def _abcd_loss_section(f, channel):
+    bridge = _loss_basis(f) @ loss_network(channel)[3]
+    shunt = Z_PORT**2 / bridge
+    y1, g, y2 = 1 / bridge, 1 / Z_PORT, 1 / shunt
+    y11 = y1 + g - g**2 / (2 * g + y2)
+    y21 = -y1 - g**2 / (2 * g + y2)
+    return np.array([[-y11 / y21, -1 / y21], [-(y11**2 - y21**2) / y21, -y11 / y21]])
 
 
 def s21_netlist(f, channel):
-    """S21 of the generated line: coupled section, T line and loss sections."""
+    """S21 of the generated line: DC resistance, coupled section, T line and loss sections."""
     shape = np.shape(f)
-    f = np.atleast_1d(np.asarray(f, dtype=float))
-    ladder = _abcd_ladder(f, channel)
-    delay = channel.delay - channel.coupled_length / V
-    theta = 2 * np.pi * f * delay
+    f = np.maximum(np.atleast_1d(np.asarray(f, dtype=float)), 1.0)
+    theta = 2 * np.pi * f * (channel.delay - channel.coupled_length / V)
     line = np.array([[np.cos(theta), 1j * Z0 * np.sin(theta)], [1j * np.sin(theta) / Z0, np.cos(theta)]])
-    total = np.einsum("ijf,jkf->ikf", ladder, line)
-    return (_s21_from_abcd(total[0, 0], total[0, 1], total[1, 0], total[1, 1])
-            * network_s21(f, channel)).reshape(shape)
+    half = _abcd_series(f, R_DC * channel.length / 2)
+    total = _cascade(half, _abcd_ladder(f, channel), line,
+                     *[_abcd_loss_section(f, channel)] * channel.loss_sections, half)
+    return _s21_from_abcd(total[0, 0], total[0, 1], total[1, 0], total[1, 1]).reshape(shape)
 
 
 # SPICE writer
@@ -239,34 +266,22 @@ def _value(x):
 
 def _loss_section(prefix, index, start, end, vss, channel):
     """One constant-resistance bridged-T section: 45 ohm into 45 ohm at every frequency."""
-    resistance, inductance, branch_r, branch_l, _ = loss_network(channel)
+    inductance, branch_r, branch_l, _ = loss_network(channel)
     name = f"{prefix}_{index}"
     middle = f"{prefix}_m{index}"
     out = [f"rt_{name}_a {start} {middle} {_value(Z_PORT)}",
            f"rt_{name}_b {middle} {end} {_value(Z_PORT)}"]
 
     # bridging arm
-    series = []
-    if resistance > 0:
-        series.append(("rx", f"{_value(resistance)}", None))
-    if inductance > 0:
-        series.append(("lx", f"{_value(inductance)}", None))
-    for r, l in zip(branch_r, branch_l):
-        series.append(("x", _value(r), _value(l)))
-    chain = [start] + [f"{prefix}_x{index}_{k}" for k in range(1, len(series))] + [end]
-    for k, (kind, first, second) in enumerate(series):
-        if second is None:
-            out.append(f"{kind}_{name}_{k} {chain[k]} {chain[k + 1]} {first}")
-        else:
-            out.append(f"rx_{name}_{k} {chain[k]} {chain[k + 1]} {first}")
-            out.append(f"lx_{name}_{k} {chain[k]} {chain[k + 1]} {second}")
+    chain = [start] + [f"{prefix}_x{index}_{k}" for k in range(len(branch_r))] + [end]
+    out.append(f"lx_{name} {chain[0]} {chain[1]} {_value(inductance)}")
+    for k, (r, l) in enumerate(zip(branch_r, branch_l)):
+        out.append(f"rx_{name}_{k} {chain[k + 1]} {chain[k + 2]} {_value(r)}")
+        out.append(f"lx_{name}_{k} {chain[k + 1]} {chain[k + 2]} {_value(l)}")
 
     # shunt arm, the dual of the bridging arm
     square = Z_PORT**2
-    if resistance > 0:
-        out.append(f"ry_{name} {middle} {vss} {_value(square / resistance)}")
-    if inductance > 0:
-        out.append(f"cy_{name} {middle} {vss} {_value(inductance / square)}")
+    out.append(f"cy_{name} {middle} {vss} {_value(inductance / square)}")
     for k, (r, l) in enumerate(zip(branch_r, branch_l)):
         node = f"{prefix}_y{index}_{k}"
         out.append(f"ry_{name}_{k} {middle} {node} {_value(square / r)}")
@@ -275,10 +290,11 @@ def _loss_section(prefix, index, start, end, vss, channel):
 
 
 def _line(prefix, a, b, vss, channel, neighbours, k_c=0.0):
-    """Coupled LC section from a, the rest of the delay as a T line, loss sections into b."""
+    """Half the DC resistance, coupled LC section, the rest of the delay as a T line,
+    the loss sections and the other half of the DC resistance."""
     step = channel.coupled_length / channel.sections
-    nodes = [a] + [f"{prefix}_{k}" for k in range(1, channel.sections + 1)]
-    out = []
+    nodes = [f"{prefix}_0"] + [f"{prefix}_{k}" for k in range(1, channel.sections + 1)]
+    out = [f"r_{prefix}_a {a} {nodes[0]} {_value(R_DC * channel.length / 2)}"]
     for k in range(1, channel.sections + 1):
         out.append(f"l_{prefix}_{k} {nodes[k - 1]} {nodes[k]} {_value(L0 * step)}")
     for k, node in enumerate(nodes):
@@ -288,10 +304,11 @@ def _line(prefix, a, b, vss, channel, neighbours, k_c=0.0):
     # The T line ends its time step at each delayed breakpoint unless rel is raised,
     # which would set the step of the whole lane.
     delay = channel.delay - channel.coupled_length / V
-    stages = [f"{prefix}_t{j}" for j in range(channel.loss_sections)] + [b]
+    stages = [f"{prefix}_t{j}" for j in range(channel.loss_sections + 1)]
     out.append(f"t_{prefix} {nodes[-1]} {vss} {stages[0]} {vss} z0={_value(Z0)} td={_value(delay)} rel=10")
     for j in range(channel.loss_sections):
         out += _loss_section(prefix, j, stages[j], stages[j + 1], vss, channel)
+    out.append(f"r_{prefix}_b {stages[-1]} {b} {_value(R_DC * channel.length / 2)}")
     return nodes, out
 
 
