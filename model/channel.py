@@ -30,7 +30,7 @@ TAN_DELTA = 0.02
 # Coupling to each neighbour, lumped into an LC section over the first fourteenth
 # of the route. K_L sets 2.0% far-end crosstalk at the long channel's receiver
 # (80 ps edge, 45 ohm at every end), found with fit_coupling.
-K_L = 0.1180
+K_L = 0.1164
 CAPACITIVE_SHARE = 0.5
 COUPLED_FRACTION = 1 / 14
 SECTION_DELAY = 20e-12
@@ -46,7 +46,7 @@ SKIN_BAND = (10e6, 20e9)
 DIELECTRIC_BAND = (20e6, 20e9)
 
 # fitted loss network
-LOSS_CORNERS = tuple(np.geomspace(30e6, 30e9, 10))
+LOSS_CORNERS = tuple(np.geomspace(30e6, 30e9, 7))
 LOSS_BAND = (10e6, 8e9)
 SIGNAL_BAND = 2e9
 SIGNAL_WEIGHT = 3.0
