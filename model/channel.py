@@ -621,6 +621,8 @@ def cost_deck(channel, stop=10e-9, edge=50e-12, step=5e-12, netlist=None):
 set num_threads=1
 save b_dq b_dqs_t b_dqs_c
 tran {step:.6g} {stop:.6g}
+let points = length(time)
+echo "time_points = $&points"
 .endc
 .end
 """
@@ -685,9 +687,13 @@ def cost(folder=None):
     for label, channel in CHANNELS.items():
         netlist = Path(folder).resolve() / f"{channel.name}.sp" if folder else BENCHES / f"{channel.name}.sp"
         lines = len(netlist.read_text().splitlines())
-        runs = [run_ngspice(cost_deck(channel, netlist=netlist), RUNS / f"cost_{label}", "cost") for _ in range(5)]
+        work = RUNS / f"cost_{label}"
+        runs = [run_ngspice(cost_deck(channel, netlist=netlist), work, "cost") for _ in range(5)]
+        points = [line for line in (work / "cost.log").read_text().splitlines() if line.startswith("time_points")]
+        if len(points) != 1:
+            raise RuntimeError(f"{work / 'cost.log'} gives no single time point count")
         print(f"{netlist}: {lines} lines, 10 ns transient, five lines, 5 ps step: "
-              f"median {np.median(runs):.3f} CPU s of 5 runs")
+              f"median {np.median(runs):.3f} CPU s of 5 runs, {points[0].split('=')[1].strip()} time points")
 
 
 def report():
