@@ -301,8 +301,8 @@ def _line(prefix, a, b, vss, channel, neighbours, k_c=0.0):
         share = step * (0.5 if k in (0, channel.sections) else 1.0)
         out.append(f"c_{prefix}_{k} {node} {vss} {_value(C0 * share * (1 - k_c * len(neighbours)))}")
 
-    # The T line ends its time step at each delayed breakpoint unless rel is raised,
-    # which would set the step of the whole lane.
+    # Raise rel on the T line, because at its default it cuts the time step at every
+    # bend of its delayed input, which doubled the time points of a channel deck.
     delay = channel.delay - channel.coupled_length / V
     stages = [f"{prefix}_t{j}" for j in range(channel.loss_sections + 1)]
     out.append(f"t_{prefix} {nodes[-1]} {vss} {stages[0]} {vss} z0={_value(Z0)} td={_value(delay)} rel=10")
