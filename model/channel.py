@@ -247,14 +247,14 @@ def _abcd_loss_section(f, channel):
 
 
 def s21_netlist(f, channel):
-    """S21 of the generated line: DC resistance, coupled section, T line and loss sections."""
+    """S21 of the generated line: DC resistance, T line, loss sections and coupled section."""
     shape = np.shape(f)
     f = np.maximum(np.atleast_1d(np.asarray(f, dtype=float)), 1.0)
     theta = 2 * np.pi * f * (channel.delay - channel.coupled_length / V)
     line = np.array([[np.cos(theta), 1j * Z0 * np.sin(theta)], [1j * np.sin(theta) / Z0, np.cos(theta)]])
     half = _abcd_series(f, R_DC * channel.length / 2)
-    total = _cascade(half, _abcd_ladder(f, channel), line,
-                     *[_abcd_loss_section(f, channel)] * channel.loss_sections, half)
+    total = _cascade(half, line, *[_abcd_loss_section(f, channel)] * channel.loss_sections,
+                     _abcd_ladder(f, channel), half)
     return _s21_from_abcd(total[0, 0], total[0, 1], total[1, 0], total[1, 1]).reshape(shape)
 
 
@@ -290,25 +290,28 @@ def _loss_section(prefix, index, start, end, vss, channel):
 
 
 def _line(prefix, a, b, vss, channel, neighbours, k_c=0.0):
-    """Half the DC resistance, coupled LC section, the rest of the delay as a T line,
-    the loss sections and the other half of the DC resistance."""
+    """Half the DC resistance, the delay as a T line, the loss sections, the coupled
+    LC section and the other half of the DC resistance."""
+    stages = [f"{prefix}_t{j}" for j in range(channel.loss_sections + 1)]
+    out = [f"r_{prefix}_a {a} {prefix}_r {_value(R_DC * channel.length / 2)}"]
+
+    # Raise rel on the T line, because at its default it cuts the time step at every
+    # bend of its delayed input, which doubled the time points of a channel deck.
+    delay = channel.delay - channel.coupled_length / V
+    out.append(f"t_{prefix} {prefix}_r {vss} {stages[0]} {vss} z0={_value(Z0)} td={_value(delay)} rel=10")
+    for j in range(channel.loss_sections):
+        out += _loss_section(prefix, j, stages[j], stages[j + 1], vss, channel)
+
+    # Place the coupled section after the loss, because a lossless LC ladder rings at its
+    # cutoff on the driver's own edges and then sets the time step of the whole deck.
     step = channel.coupled_length / channel.sections
-    nodes = [f"{prefix}_0"] + [f"{prefix}_{k}" for k in range(1, channel.sections + 1)]
-    out = [f"r_{prefix}_a {a} {nodes[0]} {_value(R_DC * channel.length / 2)}"]
+    nodes = [stages[-1]] + [f"{prefix}_{k}" for k in range(1, channel.sections + 1)]
     for k in range(1, channel.sections + 1):
         out.append(f"l_{prefix}_{k} {nodes[k - 1]} {nodes[k]} {_value(L0 * step)}")
     for k, node in enumerate(nodes):
         share = step * (0.5 if k in (0, channel.sections) else 1.0)
         out.append(f"c_{prefix}_{k} {node} {vss} {_value(C0 * share * (1 - k_c * len(neighbours)))}")
-
-    # Raise rel on the T line, because at its default it cuts the time step at every
-    # bend of its delayed input, which doubled the time points of a channel deck.
-    delay = channel.delay - channel.coupled_length / V
-    stages = [f"{prefix}_t{j}" for j in range(channel.loss_sections + 1)]
-    out.append(f"t_{prefix} {nodes[-1]} {vss} {stages[0]} {vss} z0={_value(Z0)} td={_value(delay)} rel=10")
-    for j in range(channel.loss_sections):
-        out += _loss_section(prefix, j, stages[j], stages[j + 1], vss, channel)
-    out.append(f"r_{prefix}_b {stages[-1]} {b} {_value(R_DC * channel.length / 2)}")
+    out.append(f"r_{prefix}_b {nodes[-1]} {b} {_value(R_DC * channel.length / 2)}")
     return nodes, out
 
 
