@@ -216,3 +216,12 @@ def test_netlist_follows_line(label):
     assert error.max() < 0.02
     late = channel.s21_netlist(frequency, model) * np.exp(-2j * np.pi * frequency * 100e-12)
     assert np.abs(late - channel.s21(frequency, model)).max() > 0.1
+
+
+def test_stale_output_is_not_read(tmp_path, monkeypatch):
+    stale = tmp_path / "sparameters.txt"
+    stale.write_text(" frequency s21_re s21_im s11_re s11_im\n 8e8 1 0 0 0\n")
+    monkeypatch.setattr(channel, "BENCHES", tmp_path / "absent")
+    with pytest.raises(RuntimeError):
+        channel.ngspice_sparameters(channel.LONG, tmp_path)
+    assert not stale.exists()

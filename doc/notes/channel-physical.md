@@ -37,9 +37,9 @@ Each line of a generated netlist is a cascade of these parts, from the driven en
 | Part | Long | Short | Purpose |
 |---|---|---|---|
 | half the DC resistance | 3.5 ohm | 1.5 ohm | DC level at both ends |
-| lossless LC sections, coupled to the neighbours | 16 of 19 ps (50 mm) | 7 of 19 ps (21 mm) | crosstalk |
-| T line, `rel=10` | 3997 ps | 1713 ps | the rest of the delay |
+| T line, `rel=10` | 3997 ps | 1713 ps | the route's delay, less the coupled section's |
 | constant-resistance bridged-T loss sections | 6, 5 R-L branches each | 2, 4 R-L branches each | the loss and dispersion of the whole route |
+| lossless LC sections, coupled to the neighbours | 16 of 19 ps (50 mm) | 7 of 19 ps (21 mm) | crosstalk |
 | half the DC resistance | 3.5 ohm | 1.5 ohm | |
 
 Each loss section has a bridging arm of one inductor and several parallel R-L branches, and a shunt
@@ -50,13 +50,19 @@ delay taken out, weighted three times below 2 GHz, and then scaled to meet the l
 The route length changes only the T line's delay and the values in the loss sections, so it adds
 no sections. The strobe pair is coupled in the same way as the data line and its two aggressors.
 
-The coupling is lumped over the first fourteenth of the route, with inductive coupling K_L = 0.1164
+The coupling is lumped over the last fourteenth of the route, with inductive coupling K_L = 0.1164
 and capacitive coupling of half that, fitted with `python model/channel.py coupling` to a 2.00%
 far-end crosstalk peak at the long channel's receiver. The short channel's coupled section is the
-same fraction of its own route. Because the coupling is concentrated near the driven end, the
-near-end crosstalk at the writer's pad is a pulse of 4.0% of the aggressor's near-end swing, 0.61 ns
-wide at half height (the crosstalk deck of the long channel with the victim's near end saved). A
-distributed route would give a lower and longer plateau.
+same fraction of its own route. Every line has the same loss sections, so the far-end crosstalk does
+not depend on where the coupled section sits. It is placed after the loss because a lossless LC
+ladder at the driven end rang on the driver's edges and nearly doubled the time points of the lane
+(see Simulation cost).
+
+Note that the near-end crosstalk at the writer's pad comes back through the whole route's loss. It
+peaks at 1.4% of the aggressor's near-end swing, 9 ns after the aggressor's edge (the crosstalk deck
+of the long channel with the victim's near end saved). A real route couples along its whole length,
+so its near-end crosstalk starts at once and lasts twice the delay. The lane's receiver sees only the
+far-end crosstalk, which is modelled as specified.
 
 ## Results
 
