@@ -89,17 +89,59 @@ model and of the netlists from an ngspice AC run.
 
 `python model/channel.py cost` runs a 10 ns transient of all five lines with PRBS7 on each, 50 ps
 edges and a 5 ps step, five times, and prints the median. `python model/channel.py cost build/old`
-runs the same deck on the netlists of the previous commit, copied to `build/old`. Both ran on a
-shared, loaded host.
+runs the same deck on the netlists of the previous design (commit 98e2af9), copied to `build/old`.
+The time points with the lane's 50 ps maximum step come from the same deck with `tran 10p 10n 0 50p`.
+All ran on a shared, loaded host, so CPU times vary by about 20% between repeats.
 
-| Netlist | Elements | CPU time, 10 ns (median of 5) | Time points |
+| Netlist | Elements | CPU time, 10 ns, 5 ps step | Time points, 50 ps maximum step |
 |---|---|---|---|
-| long, rebuilt | 1189 | 0.25 to 0.27 s | 2099 |
-| long, previous 20-section ladder | 1975 | 0.46 to 0.55 s | 2099 |
-| short, rebuilt | 403 | 0.09 to 0.10 s | 2099 |
-| short, previous 8-section ladder | 823 | 0.18 to 0.26 s | 2099 |
+| long, rebuilt | 1189 | 0.23 to 0.27 s | 422 |
+| long, previous 20-section ladder | 1975 | 0.43 to 0.55 s | 620 |
+| short, rebuilt | 403 | 0.09 to 0.10 s | 428 |
+| short, previous 8-section ladder | 823 | 0.16 to 0.26 s | 599 |
 
-With the lane's 50 ps maximum step instead of a 5 ps step, the same long-channel deck took 1183
-time points against 620 for the previous ladder, because the T line places breakpoints at its
-delayed input edges (2391 points with `rel=1`). In a lane deck the transistors set the step, and
-the cost of the channel itself is small beside 10 to 13 CPU seconds a nanosecond.
+The lane deck was timed the same way. The typical training deck written by the lane testbench was cut
+to a 10 ns transient with `rusage all` and run once with each long channel, with the kit's model
+set-up unchanged (about 450 to 570 CPU seconds of expansion and parsing in each run).
+
+| Long channel in the typical lane deck, 10 ns | Accepted time points | Iterations | Transient CPU time |
+|---|---|---|---|
+| previous 20-section ladder | 599 | 2866 | 73.7 s |
+| rebuilt, coupled section at the driven end (commit cfb024c) | 1133 | 4806 | 128.7 s |
+| rebuilt, coupled section after the loss (committed) | 454 | 2190 | 57.9 s |
+
+With the coupled section at the driven end, its lossless LC ladder rang at its cutoff on the driver's
+edges, and the time step control followed the ringing. Behind the loss sections the ladder sees only
+slow edges. The T line itself adds no time points with `rel=10` (2391 points against 1183 with
+`rel=1` in the channel deck, when the ladder still sat at the driven end).
+
+## Typical lane with the rebuilt channel
+
+`signoff sim signoff/cedova.toml lane --corner typical` was run on the committed netlists. It
+calibrated (codes 18 and 18), measured the receive levels (0.9643 V and 1.8000 V at the reader's pad),
+chose Vref code 35 (1.3839 V) and strobe code 50, and ran the 36 ns training deck. It then stopped
+with "the data eye at the receiver pad is closed", because the lane testbench looks for the eye
+centre only up to 4 ns after launch, and the 0.7 m route puts it at 4.70 ns. No PRBS run was made,
+so the lane printed no errors, bits, eye height, eye width or energy (see the note "Lane eye search
+on the long route").
+
+The pads of the training deck were read against a linear reference: the committed long channel with a
+45 ohm writer switching between 0 and 1.8 V with 60 ps edges at the lane's own bit times, a 45 ohm
+termination to VDDQ, and the lane's aggressor patterns. The reference deck was run in `build/` and is
+not kept in the repository.
+
+| Pad, training deck, typical | Lane | Linear reference |
+|---|---|---|
+| writer's pad a_dq, range after the first bit | 0.759 to 1.935 V | 0.753 to 1.809 V |
+| a_dq in long runs of zeros, of ones | 0.85 V, 1.78 V | 0.85 V, 1.78 V |
+| a_dq above 1.82 V at rising edges | 9 spikes, 13 to 50 ps wide | none |
+| reader's pad b_dq, range after the first bit arrives | 1.009 to 1.797 V | 1.009 to 1.789 V |
+| b_dq difference after 18 ns, rms and largest (reference 18 ps earlier) | 20 mV, 65 mV | |
+| opening at the best instant, 22 bits, eye centre 4.70 ns after launch | 328 mV | |
+
+Both pads stay inside the levels that the resistances set. The writer's pad holds its incident level
+(a 45 ohm driver into a 45 ohm line) with no reflection back from the far end, and it shows neither
+the 0.62 to 2.18 V swing nor the slow creep of the earlier channel. Its spikes at rising edges are
+the driver's own: the lane testbench's transmit deck, with the same driver into 45 ohm and 200 fF and
+no channel, reaches 1.921 V. The reader's pad never exceeds VDDQ and settles along the route's long
+loss tail exactly as the reference does, within 10 mV from 24 ns on.
