@@ -26,4 +26,4 @@ The lane testbench (`model/lane_bench.py`) needs three changes, which are not ma
 | `after` of the training deck | 4 ns | at least 6 ns (the route's delay plus two bits) |
 | `after` of the PRBS deck | 8 ns | 12 ns |
 
-The longer decks add about 6 ns of transient in all, about one CPU minute at typical.
+The longer decks add 6 to 9 ns of transient in all, one to two CPU minutes at typical.

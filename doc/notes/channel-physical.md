@@ -102,7 +102,7 @@ All ran on a shared, loaded host, so CPU times vary by about 20% between repeats
 
 The lane deck was timed the same way. The typical training deck written by the lane testbench was cut
 to a 10 ns transient with `rusage all` and run once with each long channel, with the kit's model
-set-up unchanged (about 450 to 570 CPU seconds of expansion and parsing in each run).
+set-up unchanged (450 to 595 CPU seconds of expansion and parsing in each run).
 
 | Long channel in the typical lane deck, 10 ns | Accepted time points | Iterations | Transient CPU time |
 |---|---|---|---|
@@ -112,8 +112,9 @@ set-up unchanged (about 450 to 570 CPU seconds of expansion and parsing in each 
 
 With the coupled section at the driven end, its lossless LC ladder rang at its cutoff on the driver's
 edges, and the time step control followed the ringing. Behind the loss sections the ladder sees only
-slow edges. The T line itself adds no time points with `rel=10` (2391 points against 1183 with
-`rel=1` in the channel deck, when the ladder still sat at the driven end).
+slow edges. With `rel=10` the T line adds no time points. In the channel deck with the ladder still
+at the driven end, it took 1183 points with the T line, 1196 with the T line replaced by a short and
+2391 with `rel=1`.
 
 ## Typical lane with the rebuilt channel
 
@@ -133,15 +134,17 @@ not kept in the repository.
 | Pad, training deck, typical | Lane | Linear reference |
 |---|---|---|
 | writer's pad a_dq, range after the first bit | 0.759 to 1.935 V | 0.753 to 1.809 V |
-| a_dq in long runs of zeros, of ones | 0.85 V, 1.78 V | 0.85 V, 1.78 V |
+| a_dq in long runs of zeros, of ones | 0.85 to 0.87 V, 1.77 to 1.78 V | 0.84 to 0.87 V, 1.77 to 1.78 V |
 | a_dq above 1.82 V at rising edges | 9 spikes, 13 to 50 ps wide | none |
 | reader's pad b_dq, range after the first bit arrives | 1.009 to 1.797 V | 1.009 to 1.789 V |
-| b_dq difference after 18 ns, rms and largest (reference 18 ps earlier) | 20 mV, 65 mV | |
+| b_dq difference from 18 ns, rms and largest (reference 18 ps earlier) | 20 mV, 65 mV | |
+| b_dq difference from 24 ns, rms and largest | 10 mV, 37 mV | |
 | opening at the best instant, 22 bits, eye centre 4.70 ns after launch | 328 mV | |
 
 Both pads stay inside the levels that the resistances set. The writer's pad holds its incident level
-(a 45 ohm driver into a 45 ohm line) with no reflection back from the far end, and it shows neither
+(a 45 ohm driver into a 45 ohm line) with no visible reflection from the far end, and it shows neither
 the 0.62 to 2.18 V swing nor the slow creep of the earlier channel. Its spikes at rising edges are
 the driver's own: the lane testbench's transmit deck, with the same driver into 45 ohm and 200 fF and
 no channel, reaches 1.921 V. The reader's pad never exceeds VDDQ and settles along the route's long
-loss tail exactly as the reference does, within 10 mV from 24 ns on.
+loss tail as the reference does (10 mV rms from 24 ns on). The early part differs because the
+writer started up with a different history before the first bit.
