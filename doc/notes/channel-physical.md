@@ -47,8 +47,8 @@ arm that is its exact dual for 45 ohm (a capacitor and series R-C branches). Its
 every frequency when it is terminated in 45 ohm, so the sections can be cascaded and split without
 reflections. Their arm is fitted by non-negative least squares to the line's S21 with the route's
 delay taken out, weighted three times below 2 GHz, and then scaled to meet the loss at 800 MHz.
-The route length changes only the T line's delay and the values in the loss sections, so it adds
-no sections. The strobe pair is coupled in the same way as the data line and its two aggressors.
+The loss sets the number of loss sections, and the route's length sets only the T line's delay
+and the length of the coupled section, so the 0.7 m netlist is smaller than the 100 mm ladder was. The strobe pair is coupled in the same way as the data line and its two aggressors.
 
 The coupling is lumped over the last fourteenth of the route, with inductive coupling K_L = 0.1164
 and capacitive coupling of half that, fitted with `python model/channel.py coupling` to a 2.00%
