@@ -22,7 +22,8 @@ STEP = 10e-9
 EDGE = 100e-12
 SOURCE_OHM = 1000.0
 READ_BEFORE_END = 0.2e-9
-MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
+MEASURE = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*(.*?)[ \t]*$", re.M)
+NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
 
 
 @dataclass
@@ -74,7 +75,9 @@ def parse_measures(text, names):
         if name in names:
             if name in found:
                 raise ValueError(f"measure {name} printed twice")
-            found[name] = float(value)
+            if not NUMBER.fullmatch(value):
+                raise ValueError(f"measure {name} reads {value!r}, not a number")
+            found[name] = spice.finite(value, f"measure {name}")
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"measures missing from ngspice output: {', '.join(missing[:5])}")

@@ -19,12 +19,29 @@ def prbs7(count, seed=0x7F):
     return np.array(bits, dtype=int)
 
 
+# ngspice's result of a division by zero in a B source
+OVERFLOW = 1e32
+
+
+def check_values(values, name="signal"):
+    """The values as a float array; raise on NaN, inf and ngspice's 1E+32."""
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds NaN or inf")
+    if np.any(np.abs(values) >= OVERFLOW):
+        raise ValueError(f"{name} holds 1E+32 or more, ngspice's result of a division by zero")
+    return values
+
+
 # ngspice wrdata with wr_singlescale and wr_vecnames
 def read_wrdata(path):
     with open(path) as handle:
-        header = handle.readline().split()
+        header = [name.lower() for name in handle.readline().split()]
         if len(header) < 2:
             raise ValueError(f"{path}: no vector names on the first line")
+        repeated = sorted({name for name in header if header.count(name) > 1})
+        if repeated:
+            raise ValueError(f"{path}: vector {', '.join(repeated)} written twice")
         rows = []
         for number, line in enumerate(handle, start=2):
             fields = line.split()
@@ -35,17 +52,20 @@ def read_wrdata(path):
             rows.append([float(field) for field in fields])
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than two time points")
-    table = np.array(rows)
+    table = check_values(rows, str(path))
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise ValueError(f"{path}: time is not monotonic")
-    return {name.lower(): table[:, column] for column, name in enumerate(header)}
+    return {name: table[:, column] for column, name in enumerate(header)}
 
 
 def crossings(time, signal, level, edge):
     """Interpolated times where the signal crosses level, edge 'rise' or 'fall'."""
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be rise or fall, got {edge!r}")
+    time, signal = check_values(time, "time"), check_values(signal)
+    if time.shape != signal.shape:
+        raise ValueError(f"time has {time.size} points and the signal {signal.size}")
     above = signal > level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -57,7 +77,8 @@ def crossings(time, signal, level, edge):
 
 
 def sample(time, signal, instants):
-    instants = np.asarray(instants)
+    time, signal = check_values(time, "time"), check_values(signal)
+    instants = check_values(instants, "sampling instants")
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise ValueError("sampling instant outside the waveform")
     return np.interp(instants, time, signal)
@@ -102,7 +123,10 @@ def bit_levels(time, signal, bits, start, ui=UI, phase=0.5):
 
 
 def vertical_opening(values, bits):
+    values = check_values(values, "levels")
     bits = np.asarray(bits, dtype=int)
+    if values.shape != bits.shape:
+        raise ValueError(f"{values.size} levels for {bits.size} bits")
     ones, zeros = values[bits == 1], values[bits == 0]
     if ones.size == 0 or zeros.size == 0:
         raise ValueError("an eye needs both ones and zeros")
@@ -131,6 +155,8 @@ def eye_height_at(time, signal, instants, bits, launch, delay, ui=UI):
 def eye_width(time, signal, bits, launch, delay, vref, ui=UI, step=1e-12):
     """Width in UI of the open phases around the bit centre at threshold vref."""
     bits = np.asarray(bits, dtype=int)
+    time, signal = check_values(time, "time"), check_values(signal)
+    vref = float(check_values(vref, "vref"))
     phases = np.arange(-ui / 2, ui / 2 + step / 2, step)
 
     def is_open(phase):
@@ -155,6 +181,10 @@ def energy(time, current, volts, start, stop):
     """Energy a supply delivers between start and stop; current as ngspice reports it."""
     if stop <= start:
         raise ValueError("energy window is empty")
+    time, current = check_values(time, "time"), check_values(current, "current")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"energy window {start:.4e} to {stop:.4e} s lies outside the wave "
+                         f"({time[0]:.4e} to {time[-1]:.4e} s)")
     inside = (time >= start) & (time <= stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     power = -volts * np.interp(grid, time, current)

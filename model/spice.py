@@ -1,5 +1,7 @@
 """ngspice runs and deck pieces"""
+import math
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -12,24 +14,90 @@ LEAF_BLOCKS = [
 FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|no such vector|"
                       r"could not find|simulation\(s\) aborted|simulation interrupted due to error", re.I | re.M)
 
+# ngspice 45 in batch mode exits 0 after each of these, so the log is the only witness
+IGNORED = re.compile(r"^.*\b(ignored|ignoring)\b.*$", re.I | re.M)
+UNKNOWN_COMMAND = re.compile(r"^.*: no such command available in ngspice\s*$", re.M)
+WRITE_FAILED = re.compile(r"^\S.*: (No such file or directory|Permission denied|Is a directory|"
+                          r"Read-only file system|No space left on device)\s*$", re.M)
+MISSING_VECTOR = re.compile(r"^.*is not available or has zero length.*$", re.M)
+OUTPUT_COMMAND = re.compile(r"^\s*(wrdata|write)\s+(\S+)", re.I | re.M)
+
+# ngspice's result of a division by zero in a B source or a let
+OVERFLOW = 1e32
+
+# HSPICE compatibility lets ngspice share the kit's binned models between instances, and
+# skywaterpdk skips checks that the kit's models never need, which halves the lane's set-up.
+# Every deck takes the same init, because the output stage reads differently without hsa.
+SPICEINIT = ("set ngbehavior=hsa", "set skywaterpdk")
+
 
 class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, log):
+def outputs(deck):
+    """Files that the deck's wrdata and write commands name, relative to its folder."""
+    deck = Path(deck)
+    return [deck.parent / name for _, name in OUTPUT_COMMAND.findall(deck.read_text())]
+
+
+def write_spiceinit(folder, lines=SPICEINIT):
+    Path(folder, ".spiceinit").write_text("".join(f"{line}\n" for line in lines))
+
+
+def check_log(text, where="ngspice"):
+    """Raise on any failure that ngspice prints but does not signal by its exit code."""
+    for pattern, what in ((FAILURES, "reported"), (IGNORED, "ignored a line"),
+                          (UNKNOWN_COMMAND, "met an unknown command"), (WRITE_FAILED, "failed a write"),
+                          (MISSING_VECTOR, "met a missing vector")):
+        found = pattern.search(text)
+        if found:
+            raise SimulationError(f"{where} {what}: '{found.group(0).strip()}'")
+
+
+def run(deck, log, spiceinit=SPICEINIT):
     """Run one ngspice deck in batch mode; raise when it fails."""
     deck, log = Path(deck), Path(log)
+
+    # remove what an earlier run left
+    files = outputs(deck)
+    for path in [log, *files]:
+        path.unlink(missing_ok=True)
+    if spiceinit is not None:
+        write_spiceinit(deck.parent, spiceinit)
+
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-    found = FAILURES.search(text)
-    if found:
-        raise SimulationError(f"ngspice reported '{found.group(0).strip()}' on {deck}; see {log}")
+    check_log(text, f"ngspice on {deck.name}")
+    missing = [path.name for path in files if not path.exists()]
+    if missing:
+        raise SimulationError(f"ngspice wrote no {', '.join(missing)} for {deck}; see {log}")
     return text
+
+
+def finite(value, name="value"):
+    """The value as a float; raise on NaN, inf and ngspice's 1E+32."""
+    number = float(value)
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is {value}")
+    if abs(number) >= OVERFLOW:
+        raise ValueError(f"{name} is {value}, ngspice's result of a division by zero")
+    return number
+
+
+def cpu_seconds():
+    """User and system CPU time of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu():
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
 
 
 def header_vdd(header):

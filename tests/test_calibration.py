@@ -112,6 +112,14 @@ def test_parse_measures_missing_and_repeated_raise():
         parse_measures("", NAMES)
 
 
+@pytest.mark.parametrize("value", ["1E+32", "-NAN", "INF", "nan", ""])
+def test_parse_measures_rejects_ngspice_failures(value):
+    text = (CASES / "zq_measures_good.log").read_text()
+    text = text.replace("high_0              =  2.881204e-07", f"high_0 = {value}")
+    with pytest.raises(ValueError):
+        parse_measures(text, NAMES)
+
+
 def test_undecided_level_raises():
     assert calibration.decide(1.75, 1.8, "x") is True
     assert calibration.decide(0.02, 1.8, "x") is False

@@ -1,9 +1,13 @@
 """Lane measurements"""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model import measure
 from model.measure import UI
+
+CASES = Path(__file__).parent / "cases"
 
 
 def nrz_wave(bits, launch, low=0.9, high=1.8, edge=100e-12, step=1e-12):
@@ -135,3 +139,40 @@ def test_read_wrdata_rejects_garbled(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+# values that ngspice writes for a failed computation
+@pytest.mark.parametrize("case", ["wrdata_nan.txt", "wrdata_inf.txt", "wrdata_overflow.txt",
+                                  "wrdata_repeated.txt"])
+def test_read_wrdata_rejects_bad_values_and_repeated_vectors(case):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / case)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -1e32])
+def test_measurements_reject_bad_samples(bad):
+    bits = measure.prbs7(127)
+    time, wave = nrz_wave(bits, 1e-9)
+    wave[len(wave) // 2] = bad
+    with pytest.raises(ValueError):
+        measure.crossings(time, wave, 1.35, "rise")
+    with pytest.raises(ValueError):
+        measure.eye_width(time, wave, bits, 1e-9, 0.0, vref=1.35)
+    with pytest.raises(ValueError):
+        measure.energy(time, wave, 1.8, 2e-9, 7e-9)
+    with pytest.raises(ValueError):
+        measure.vertical_opening(np.array([1.7, bad, 1.0]), [1, 1, 0])
+
+
+def test_energy_window_must_lie_inside_the_wave():
+    time = np.linspace(1e-9, 10e-9, 91)
+    current = np.full_like(time, -2e-3)
+    assert measure.energy(time, current, 1.8, 1e-9, 10e-9) == pytest.approx(1.8 * 2e-3 * 9e-9)
+    with pytest.raises(ValueError):
+        measure.energy(time, current, 1.8, 5e-9, 12e-9)
+    with pytest.raises(ValueError):
+        measure.energy(time, current, 1.8, 0.5e-9, 5e-9)
+
+
+def test_check_values_passes_large_finite_values():
+    assert measure.check_values([1e31, -2.5])[0] == pytest.approx(1e31)
