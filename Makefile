@@ -48,3 +48,10 @@ char: venv
 	$(PYTHON) char/gmid.py
 	$(PYTHON) char/inverter.py
 	$(PYTHON) char/switch.py
+
+.PHONY: lane-timing
+CORNER ?= typical
+
+# time a 10 ns lane at one corner, with the tight reference first
+lane-timing: venv
+	$(PYTHON) model/lane_timing.py --corner $(CORNER) tight lane

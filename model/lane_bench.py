@@ -29,7 +29,7 @@ PRBS_WORDS = 17
 TRAINING_WORDS = 3
 TAIL_WORDS = 2
 RAMP = 1e-9
-MAX_STEP = 50e-12
+MAX_STEP = 10e-12
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEEDS = (0x15, 0x6A)
 LANE_PORTS = (
@@ -71,11 +71,24 @@ def supply(name, node, vdd):
     return f"{name} {node} 0 pwl(0 0 {RAMP:.3e} {vdd})"
 
 
-def transient(stop):
+@dataclass(frozen=True)
+class Settings:
+    """Simulator settings of the lane deck and its block decks."""
+    max_step: float = MAX_STEP
+    print_step: float = 10e-12
+    options: tuple = ("klu", "bypass=1")
+    spiceinit: tuple = spice.SPICEINIT
+    reader_drivers: str = "held"
+    vectors: str = "measured"
+
+
+LANE_SETTINGS = Settings()
+
+
+def transient(stop, settings=LANE_SETTINGS):
     """Start from zero with the supplies ramping, because the operating point of two
-    slices takes longer than the whole transient, and cap the step at 50 ps so that
-    the clocks' flat tops are not crossed in one step."""
-    return f"tran 10p {stop:.4e} 0 {MAX_STEP:.1e} uic"
+    slices takes longer than the whole transient."""
+    return f"tran {settings.print_step:.1e} {stop:.4e} 0 {settings.max_step:.1e} uic"
 
 
 # clocks and tied levels
@@ -362,11 +375,20 @@ def target_delay(low, high, ui=UI):
 
 
 def figures(text, names):
+    """Values of `name = value` lines; raise on a missing, repeated, garbled or non-finite one."""
     values = {}
     for line in text.splitlines():
         parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in names:
-            values[parts[0].strip()] = float(parts[1].split()[0])
+        name = parts[0].strip()
+        if len(parts) != 2 or name not in names:
+            continue
+        if name in values:
+            raise spice.SimulationError(f"figure {name} printed twice")
+        fields = parts[1].split()
+        try:
+            values[name] = spice.finite(fields[0] if fields else "", name)
+        except ValueError as failure:
+            raise spice.SimulationError(f"figure {name}: {failure}") from failure
     missing = [name for name in names if name not in values]
     if missing:
         raise spice.SimulationError(f"figures missing from the run: {', '.join(missing[:5])}")
@@ -374,10 +396,33 @@ def figures(text, names):
 
 
 # the lane itself
+LANE_VECTORS = (["v(xlane.b_dq)", "v(xlane.xb_rx.vref)", "v(xlane.xb_rx.clk_t)", "v(xlane.xb_rx.clk_c)",
+                 "v(xlane.b_dqs_t)", "v(xlane.b_dqs_c)",
+                 "v(xlane.a_dq)", "v(agg1)", "v(agg2)", "v(rx_clk)"]
+                + [f"v(rx{k})" for k in range(8)] + [f"i(v_{net})" for net in SUPPLIES])
+TIMING_VECTORS = ["v(xlane.b_dq)", "v(xlane.xb_rx.clk_t)", "v(xlane.xb_rx.clk_c)"]
+
+
+def lane_netlist(setup, settings):
+    """The lane subcircuit, with the reader's whole drivers swapped back in when asked."""
+    lane = ROOT / "spice" / "lane.sp"
+    if settings.reader_drivers == "held":
+        return lane
+    if settings.reader_drivers != "full":
+        raise ValueError(f"reader drivers must be held or full, got {settings.reader_drivers!r}")
+    text = lane.read_text()
+    if text.count("b_vddq_dq b_vddq_dqs b_vdd_tx b_vdd_stx vss dq_drivers_held") != 1:
+        raise ValueError(f"{lane}: no single reader instance of dq_drivers_held")
+    copy = setup.work / "lane_full_reader.sp"
+    copy.write_text(text.replace("b_vdd_tx b_vdd_stx vss dq_drivers_held", "b_vdd_tx b_vdd_stx vss dq_drivers"))
+    return copy
+
+
 def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORDS, name="lane",
-              after=8e-9):
+              after=8e-9, settings=LANE_SETTINGS, stop=None, checkpoint=None):
     bits, first, last = stream(prbs_words)
-    stop = tx_offset + last * UI + after
+    if stop is None:
+        stop = tx_offset + last * UI + after
     aggressor_edge = edge / 0.6
     nodes = {port: port for port in LANE_PORTS}
     for k, bit in enumerate(spice.thermometer(codes["pu"])):
@@ -390,7 +435,7 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORD
         nodes[f"dqs{k}"] = level(bit)
     lines = [
         f"* Lane, {setup.corner}",
-        setup.includes(ROOT / "spice" / "dq_slice.sp", ROOT / "spice" / "lane.sp", setup.channel),
+        setup.includes(ROOT / "spice" / "dq_slice.sp", lane_netlist(setup, settings), setup.channel),
         *[supply(f"v_{net}", net, setup.vdd) for net in SUPPLIES],
         *clock_sources(setup.vdd, stop),
         *word_sources(bits, setup.vdd),
@@ -410,19 +455,25 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORD
     # Start Vref at the DAC level, because the ladder settles its decoupling capacitor
     # with a time constant near 100 ns, longer than the whole run.
     lines.append(f".ic v(xlane.xb_rx.vref)={vref:.4f}")
-    vectors = (["v(xlane.b_dq)", "v(xlane.xb_rx.vref)", "v(xlane.xb_rx.clk_t)", "v(xlane.xb_rx.clk_c)",
-                "v(xlane.b_dqs_t)", "v(xlane.b_dqs_c)",
-                "v(xlane.a_dq)", "v(agg1)", "v(agg2)", "v(rx_clk)"]
-               + [f"v(rx{k})" for k in range(8)] + [f"i(v_{net})" for net in SUPPLIES])
-    # save only what is measured, because every node of two slices costs a third of the run
-    # KLU factors the lane's matrix five times faster than the default sparse solver, which
-    # halves the transient
+    vectors = TIMING_VECTORS if settings.vectors == "timing" else LANE_VECTORS
+
+    # Save only what is measured, because every node of two slices costs a third of the run.
+    # KLU factors the lane's matrix five times faster than the default sparse solver.
     lines += [
         ".control",
         "set num_threads=1",
-        "option klu",
+        *[f"option {option}" for option in settings.options],
         "save " + " ".join(vectors),
-        transient(stop),
+    ]
+
+    # pause once to read the transient's CPU time so far, which splits a timing run
+    if checkpoint is not None:
+        lines += [f"stop when time > {checkpoint:.4e}", transient(stop, settings),
+                  "rusage trantime traniter", "delete all", "resume"]
+    else:
+        lines.append(transient(stop, settings))
+    lines += [
+        "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt " + " ".join(vectors),
@@ -481,7 +532,29 @@ def lane_figures(wave, setup, tx_offset, release, vref):
                     for side, name in sources)
         parts[part] = total / counted
     parts["strobe_path"] /= 8
-    return alignment, height, best_height, delay, width, parts
+    extremes = pad_extremes(wave, tx_offset + first * UI, launch + delay, len(compared))
+    return alignment, height, best_height, delay, width, parts, extremes
+
+
+def pad_extremes(wave, writer_start, reader_start, count):
+    """Lowest and highest level of each pad over the compared bits, as each pad sees them."""
+    time = wave["time"]
+    found = {}
+    for pad, vector, start in (("writer_pad", "v(xlane.a_dq)", writer_start),
+                               ("reader_pad", "v(xlane.b_dq)", reader_start)):
+        stop = start + count * UI
+        if start < time[0] or stop > time[-1]:
+            raise ValueError(f"{pad}: compared bits {start:.4e} to {stop:.4e} s lie outside the wave")
+        inside = (time >= start) & (time <= stop)
+        levels = measure.check_values(np.concatenate(
+            [measure.sample(time, wave[vector], [start, stop]), wave[vector][inside]]), pad)
+        found[f"{pad}_min_v"] = float(levels.min())
+        found[f"{pad}_max_v"] = float(levels.max())
+    return found
+
+
+def negative_parts(parts):
+    return [part for part, value in parts.items() if value < 0]
 
 
 def strobe_phase(wave, vdd, tx_offset, prbs_words):
@@ -504,35 +577,13 @@ def strobe_phase(wave, vdd, tx_offset, prbs_words):
     return phases["clk_t"], phases["clk_c"]
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Cedova lane at one corner")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
-    parser.add_argument("--blocks", default="spice", help="folder of leaf blocks outside signoff")
-    args = parser.parse_args()
+def find_codes(setup):
+    """Stand-in codes for the lane: calibration, Vref and the trained strobe code.
 
-    # set-up, from signoff or from the project
-    if os.environ.get("SIGNOFF_DIR"):
-        work = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        from char import corner
-        work = ROOT / "runs" / "lane" / args.corner
-        work.mkdir(parents=True, exist_ok=True)
-        header = work / "corner.spice"
-        header.write_text(corner.header(args.corner))
-        netlist = spice.netlist_from(ROOT / args.blocks, work / "cells.spice")
-    setup = Setup(header, netlist, work, spice.header_vdd(header), args.corner)
-
-    # HSPICE compatibility lets ngspice share the kit's binned models between instances,
-    # which cuts the set-up of two slices from tens of minutes to about ten
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    say(f"lane at {setup.corner}, vdd {setup.vdd} V, runs in {work}")
-
-    # calibration codes by stepping the replicas
+    Returns the codes dict that run_lane takes, and the transmit timing that both use."""
     from model import calibration
     say("calibration: stepping the transistor replicas with the comparators")
-    result = calibration.calibrate(setup.header, setup.netlist, work / "calibration")
+    result = calibration.calibrate(setup.header, setup.netlist, setup.work / "calibration")
     codes = {"pu": result.pu_code, "pd": result.pd_code}
     say(f"pu_code = {codes['pu']}")
     say(f"pd_code = {codes['pd']}")
@@ -563,43 +614,54 @@ def main():
     say("note: the codes above are stand-ins found by this testbench until the training logic exists")
 
     # training run, a short lane that moves the strobe code onto the centre of the eye
-    release = tx_offset + WORD * UI + 1e-9
-    vref = float(table[codes["vref"]])
+    timing = {"tx_offset": tx_offset, "edge": edge, "vref_v": float(table[codes["vref"]])}
+    release = release_time(tx_offset)
     slope = (longest - shortest) / 255
-    text, stop = lane_deck(setup, codes, tx_offset, edge, release, vref,
+    text, stop = lane_deck(setup, codes, tx_offset, edge, release, timing["vref_v"],
                            prbs_words=TRAINING_WORDS, name="training", after=4e-9)
-    deck = work / "training.sp"
+    deck = setup.work / "training.sp"
     deck.write_text(text)
     say(f"training: {stop * 1e9:.0f} ns of transient at dqs_code {codes['dqs']}")
-    spice.run(deck, work / "training.log")
-    late_t, late_c = strobe_phase(measure.read_wrdata(work / "training.txt"), setup.vdd, tx_offset,
-                                  TRAINING_WORDS)
+    spice.run(deck, setup.work / "training.log")
+    late_t, late_c = strobe_phase(measure.read_wrdata(setup.work / "training.txt"), setup.vdd,
+                                  tx_offset, TRAINING_WORDS)
     say(f"training_clk_t_late_ps = {late_t * 1e12:.1f}")
     say(f"training_clk_c_late_ps = {late_c * 1e12:.1f}")
+
     # The static runs give the line's own uneven steps, so the move is made on their delays.
     target = strobe_table.delay(codes["dqs"]) - (late_t + late_c) / 2
     codes["dqs"] = strobe_table.nearest(target, codes["dqs"] - round((late_t + late_c) / 2 / slope),
                                         slope)
     say(f"trained_dqs_code = {codes['dqs']}")
     say(f"trained_static_error_ps = {(strobe_table.delay(codes['dqs']) - target) * 1e12:.1f}")
+    return codes, timing
 
-    # PRBS7 through the lane
+
+def release_time(tx_offset):
+    return tx_offset + WORD * UI + 1e-9
+
+
+def run_lane(setup, codes, timing):
+    """PRBS7 through the lane at the given codes; print its figures and return them."""
+    tx_offset, edge, vref = timing["tx_offset"], timing["edge"], timing["vref_v"]
+    release = release_time(tx_offset)
     text, stop = lane_deck(setup, codes, tx_offset, edge, release, vref)
-    deck = work / "lane.sp"
+    deck = setup.work / "lane.sp"
     deck.write_text(text)
     say(f"lane: {stop * 1e9:.0f} ns of transient, reset released at {release * 1e9:.2f} ns")
-    spice.run(deck, work / "lane.log")
-    wave = measure.read_wrdata(work / "lane.txt")
-    alignment, height, best_height, delay, width, parts = lane_figures(
+    spice.run(deck, setup.work / "lane.log")
+    wave = measure.read_wrdata(setup.work / "lane.txt")
+    alignment, height, best_height, delay, width, parts, extremes = lane_figures(
         wave, setup, tx_offset, release, float(np.mean(wave["v(xlane.xb_rx.vref)"])))
     summary = {"corner": setup.corner, "vdd": setup.vdd, "tx_offset_s": tx_offset,
                "channel_delay_s": delay, "release_s": release, "codes": codes,
-               "vref_v": float(table[codes["vref"]]), "bits": alignment.bits,
-               "errors": alignment.errors}
-    (work / "lane.json").write_text(json.dumps(summary, indent=1))
+               "vref_v": vref, "bits": alignment.bits, "errors": alignment.errors}
+    (setup.work / "lane.json").write_text(json.dumps(summary, indent=1))
     say(f"word_offset_bits = {alignment.offset}")
     say(f"channel_delay_ps = {delay * 1e12:.1f}")
     say(f"best_eye_height_mv = {best_height * 1e3:.1f}")
+    for name, value in extremes.items():
+        say(f"{name} = {value:.4f}")
     for part, value in parts.items():
         say(f"energy_{part}_pj_per_bit = {value * 1e12:.3f}")
     say(f"errors = {alignment.errors}")
@@ -607,6 +669,37 @@ def main():
     say(f"eye_height_mv = {height * 1e3:.1f}")
     say(f"eye_width_ui = {width:.3f}")
     say(f"energy_pj_per_bit = {sum(parts.values()) * 1e12:.3f}")
+    return parts
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Cedova lane at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--blocks", default="spice", help="folder of leaf blocks outside signoff")
+    args = parser.parse_args()
+
+    # set-up, from signoff or from the project
+    if os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        from char import corner
+        work = ROOT / "runs" / "lane" / args.corner
+        work.mkdir(parents=True, exist_ok=True)
+        header = work / "corner.spice"
+        header.write_text(corner.header(args.corner))
+        netlist = spice.netlist_from(ROOT / args.blocks, work / "cells.spice")
+    setup = Setup(header, netlist, work, spice.header_vdd(header), args.corner)
+    say(f"lane at {setup.corner}, vdd {setup.vdd} V, runs in {work}")
+    say(f"every deck runs with .spiceinit: {'; '.join(LANE_SETTINGS.spiceinit)}")
+
+    codes, timing = find_codes(setup)
+    parts = run_lane(setup, codes, timing)
+    spice.print_cpu()
+    negative = negative_parts(parts)
+    if negative:
+        raise spice.SimulationError(f"energy part {', '.join(negative)} is negative")
 
 
 if __name__ == "__main__":

@@ -161,3 +161,80 @@ def test_strobe_table_runs_each_code_once_and_clips():
     assert table.nearest(5e-9, 250, 10e-12) == 255
     assert table.nearest(0.0, 3, 10e-12) == 0
     assert len(runs) == len(set(runs))
+
+
+# printed figures
+@pytest.mark.parametrize("text", [
+    "level_zero = 9.1e-01\nlevel_one = 1.8\nlevel_zero = 9.2e-01\n",
+    "level_zero = 1E+32\nlevel_one = 1.8\n",
+    "level_zero = -NAN\nlevel_one = 1.8\n",
+    "level_zero = INF\nlevel_one = 1.8\n",
+    "level_zero = \nlevel_one = 1.8\n",
+    "level_zero = 0.9x\nlevel_one = 1.8\n",
+])
+def test_figures_rejects_repeated_garbled_and_non_finite(text):
+    with pytest.raises(spice.SimulationError):
+        lane_bench.figures(text, ["level_zero", "level_one"])
+
+
+# pad extremes and energy parts
+def pad_wave():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    writer = np.full_like(time, 1.35)
+    reader = np.full_like(time, 1.35)
+    writer[(time > 3e-9) & (time < 3.1e-9)] = 0.62
+    writer[(time > 4e-9) & (time < 4.1e-9)] = 2.18
+    reader[(time > 9e-9) & (time < 9.1e-9)] = 0.95
+    reader[(time > 11e-9) & (time < 11.1e-9)] = 1.79
+    # outside either window
+    writer[time > 15e-9] = 3.0
+    reader[time < 2e-9] = 0.0
+    return {"time": time, "v(xlane.a_dq)": writer, "v(xlane.b_dq)": reader}
+
+
+def test_pad_extremes_known_answer_inside_the_windows():
+    found = lane_bench.pad_extremes(pad_wave(), 2.5e-9, 8e-9, 10)
+    assert found["writer_pad_min_v"] == pytest.approx(0.62)
+    assert found["writer_pad_max_v"] == pytest.approx(2.18)
+    assert found["reader_pad_min_v"] == pytest.approx(0.95)
+    assert found["reader_pad_max_v"] == pytest.approx(1.79)
+
+
+def test_pad_extremes_in_both_orders_and_outside_the_wave():
+    wave = pad_wave()
+    swapped = {**wave, "v(xlane.a_dq)": 2.7 - wave["v(xlane.a_dq)"]}
+    found = lane_bench.pad_extremes(swapped, 2.5e-9, 8e-9, 10)
+    assert found["writer_pad_min_v"] == pytest.approx(0.52)
+    assert found["writer_pad_max_v"] == pytest.approx(2.08)
+    with pytest.raises(ValueError):
+        lane_bench.pad_extremes(wave, 2.5e-9, 18e-9, 10)
+    broken = {**wave, "v(xlane.b_dq)": np.where(wave["time"] > 10e-9, np.nan, wave["v(xlane.b_dq)"])}
+    with pytest.raises(ValueError):
+        lane_bench.pad_extremes(broken, 2.5e-9, 8e-9, 10)
+
+
+def test_negative_energy_parts_are_named():
+    assert lane_bench.negative_parts({"driver": 2e-12, "termination": 5e-12}) == []
+    assert lane_bench.negative_parts({"driver": -0.5e-12, "termination": 5e-12}) == ["driver"]
+    assert lane_bench.negative_parts({"driver": 5e-12, "termination": -1e-15}) == ["termination"]
+
+
+# deck settings
+def test_transient_line_carries_the_maximum_step():
+    line = lane_bench.transient(20e-9)
+    assert line.split()[4] == "1.0e-11"
+    assert line.endswith("uic")
+    slow = lane_bench.Settings(max_step=50e-12)
+    assert lane_bench.transient(20e-9, slow).split()[4] == "5.0e-11"
+
+
+def test_lane_netlist_swaps_the_reader_drivers(tmp_path):
+    setup = lane_bench.Setup(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, "typical")
+    held = lane_bench.lane_netlist(setup, lane_bench.Settings())
+    assert "dq_drivers_held" in held.read_text()
+    full = lane_bench.lane_netlist(setup, lane_bench.Settings(reader_drivers="full"))
+    text = full.read_text()
+    assert "b_vdd_tx b_vdd_stx vss dq_drivers\n" in text
+    assert "vss dq_drivers_held\n" not in text
+    with pytest.raises(ValueError):
+        lane_bench.lane_netlist(setup, lane_bench.Settings(reader_drivers="none"))

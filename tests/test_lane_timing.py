@@ -1,0 +1,48 @@
+"""Lane timing comparison"""
+import numpy as np
+import pytest
+
+from model import lane_timing
+
+
+def edge_set(shift=0.0, extra=None):
+    found = {}
+    for number, signal in enumerate(lane_timing.SIGNALS):
+        for edge in ("rise", "fall"):
+            times = [8e-9 + number * 1e-10, 9.25e-9 + number * 1e-10]
+            found[f"{signal}_{edge}"] = [time + shift for time in times]
+    if extra:
+        found[extra].append(12e-9)
+    return found
+
+
+def test_edge_error_known_answer_in_both_orders():
+    reference = edge_set()
+    late = edge_set()
+    late["clk_c_fall"][1] += 2.5e-12
+    late["reader_pad_rise"][0] -= 4e-12
+    for run, base in ((late, reference), (reference, late)):
+        errors = lane_timing.edge_error(run, base)
+        assert errors["clk_t"] == 0.0
+        assert errors["clk_c"] == pytest.approx(2.5e-12)
+        assert errors["reader_pad"] == pytest.approx(4e-12)
+
+
+def test_edge_error_rejects_a_lost_edge():
+    with pytest.raises(ValueError):
+        lane_timing.edge_error(edge_set(extra="clk_t_rise"), edge_set())
+    with pytest.raises(ValueError):
+        lane_timing.edge_error(edge_set(), edge_set(extra="reader_pad_fall"))
+
+
+def test_edges_after_the_checkpoint_only():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    clock = np.where(np.mod(time, 2.5e-9) < 1.25e-9, 0.0, 1.8)
+    pad = np.where(np.mod(time, 5e-9) < 2.5e-9, 0.9, 1.8)
+    wave = {"time": time, "v(xlane.xb_rx.clk_t)": clock, "v(xlane.xb_rx.clk_c)": 1.8 - clock,
+            "v(xlane.b_dq)": pad}
+    found = lane_timing.edges(wave, 1.8, 1.35, 7.4e-9)
+    assert found["clk_t_rise"] == pytest.approx([8.75e-9, 11.25e-9, 13.75e-9, 16.25e-9, 18.75e-9],
+                                                abs=1e-12)
+    assert found["reader_pad_rise"] == pytest.approx([7.5e-9, 12.5e-9, 17.5e-9], abs=1e-12)
+    assert found["clk_c_fall"] == found["clk_t_rise"]
