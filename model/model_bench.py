@@ -1,0 +1,328 @@
+"""Model testbench"""
+import argparse
+import json
+import os
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import blocks, lane_bench, link, measure, spice  # noqa: E402
+from model.measure import UI  # noqa: E402
+
+ROOT = spice.ROOT
+CHANNELS = {"long": "channel_long", "short": "channel_short"}
+ZQ_OHM = 180.0
+BENCH_LOAD_OHM = 45.0
+CLOCK_BITS = [1, 0] * 64
+say = blocks.say
+
+
+@dataclass
+class Corner:
+    """Everything the model measured and trained at one corner or sample."""
+    parameters: dict
+    eyes: dict
+    pulses: dict
+    training: dict
+    margins: dict
+    instants: dict
+    seconds: dict
+
+
+def spiceinit(work, seed=None):
+    """Share the kit's binned models between instances, as the lane does, and seed mismatch."""
+    lines = ["set ngbehavior=hsa", "set skywaterpdk"]
+    if seed is not None:
+        lines.append(f"set rndseed={int(seed)}")
+    (Path(work) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def clock_pattern(pulses):
+    """Single-ended swing, common level and 20-80% rise time of a 1010 pattern at the receiver pad."""
+    wave = link.prbs_wave(pulses, CLOCK_BITS, [np.zeros(len(CLOCK_BITS))] * len(pulses.aggressors))
+    low, high = float(wave.min()), float(wave.max())
+    samples = int(round(2 * UI / link.STEP))
+    cycle = np.roll(wave, -int(np.argmin(wave[:samples])))[:samples]
+    twenty = link.crossing(cycle, low + 0.2 * (high - low))
+    eighty = link.crossing(cycle, low + 0.8 * (high - low))
+    return high - low, (high + low) / 2, eighty - twenty
+
+
+def trained_view(eye, slicers, skew, training, vref_table):
+    """Sampling instants, thresholds, edges and margins of both slicers at the trained codes."""
+    codes = {"t": training.dqs_code_t, "c": training.dqs_code_c}
+    vref = vref_table[training.vref_code]
+    view = {}
+    for line, slicer in slicers.items():
+        instant = link.instant(slicer, codes[line], skew)
+        threshold = vref + slicer.offset
+        zero, one = eye.bounds(instant)
+        try:
+            left, right = eye.edges(instant, threshold)
+            margin = link.margin_ui(instant, left, right)
+        except ValueError:
+            left = right = instant
+            margin = -1.0
+        view[line] = {"instant": instant, "threshold": threshold, "zero": zero, "one": one,
+                      "left": left, "right": right, "margin": margin}
+    return view
+
+
+def eye_keys(view, slicers):
+    """Vref range and sampling window that read right on both slicers."""
+    low = max(view[line]["zero"] - slicers[line].offset for line in view)
+    high = min(view[line]["one"] - slicers[line].offset for line in view)
+    left = max(view[line]["left"] - UI * np.floor(view[line]["instant"] / UI) for line in view)
+    right = min(view[line]["right"] - UI * np.floor(view[line]["instant"] / UI) for line in view)
+    return {"eye_low_v": low, "eye_high_v": high, "window_ps": [left * 1e12, right * 1e12]}
+
+
+def measure_corner(header, netlist, work, corner, seed=None, path=blocks.SHARED_LINE):
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    spiceinit(work, seed)
+    bench = blocks.Bench(Path(header), Path(netlist), work, spice.header_vdd(header))
+    vdd = bench.vdd
+    seconds = {}
+
+    # replicas, reference and comparators
+    say("replicas: resistance at VDDQ/2 against code")
+    (pullup, pulldown), seconds["replicas"] = blocks.replicas(bench)
+    say("comparators: trips and decision time for 1 mV")
+    trips, seconds["comparators"] = blocks.comparators(bench)
+    pu_code, pd_code, zq_cycles, zq_flags = link.zq_calibration(
+        pullup, pulldown, vdd, trips["lower_trip_v"], trips["upper_trip_v"], ZQ_OHM)
+    say(f"  pu_code {pu_code}, pd_code {pd_code}, {zq_cycles} word clocks, "
+        f"flags {', '.join(k for k, v in zq_flags.items() if v) or 'none'}")
+
+    # driver at the calibrated codes
+    say("driver: serializer, predriver and output stage into 45 ohm and 200 fF")
+    driver, seconds["driver"] = blocks.driver(bench, pu_code, pd_code)
+    pulldown_ohm = BENCH_LOAD_OHM * driver["driver_low_v"] / (vdd - driver["driver_low_v"])
+    source_ohm = (pulldown_ohm + pullup[pu_code] / 4) / 2
+    termination_ohm = pullup[pu_code] / 4
+    edge = (driver["driver_rise_ps"] + driver["driver_fall_ps"]) / 2 * 1e-12 / 0.6
+    say(f"  source {source_ohm:.2f} ohm, termination {termination_ohm:.2f} ohm, edge {edge * 1e12:.1f} ps")
+
+    # slicers and Vref
+    say("slicers: offsets and aperture")
+    slicer, seconds["slicers"] = blocks.slicers(bench)
+    say("vref_dac: levels of 64 codes")
+    vref_table, seconds["vref"] = blocks.vref_levels(bench)
+
+    # channels
+    pulses = {}
+    for name, subcircuit in CHANNELS.items():
+        say(f"channel {name}: step responses of the victim, both aggressors and the strobe pair")
+        pulses[name], seconds[f"channel_{name}"] = link.channel_pulses(
+            bench.run, subcircuit, vdd, source_ohm, termination_ohm, edge, work)
+
+    # strobe lines, driven like the long channel's strobe at the pad
+    swing, common, rise = clock_pattern(pulses["long"])
+    stimulus = blocks.StrobeStimulus(common, swing, rise / 0.6 * 1e12)
+    say(f"strobe: DQS at the pad {swing * 1e3:.0f} mV single-ended about {common:.3f} V, "
+        f"{stimulus.edge_ps:.0f} ps edges")
+    strobe = blocks.strobe_tables(bench, stimulus, path)
+    seconds["strobe"] = strobe["seconds"]
+    slicers = {"t": link.Slicer(strobe["tables"]["t"], slicer["even_offset_v"]),
+               "c": link.Slicer(strobe["tables"]["c"], slicer["odd_offset_v"])}
+
+    # eyes, training and margins on each channel
+    eyes, training, margins, views = {}, {}, {}, {}
+    for name in CHANNELS:
+        eyes[name] = link.channel_eye(pulses[name], slicer["aperture_ps"] * 1e-12)
+        skew = pulses[name].data_skew
+        training[name] = link.train(eyes[name], slicers, skew, vref_table, path.shared_code)
+        views[name] = trained_view(eyes[name], slicers, skew, training[name], vref_table)
+        margins[name] = min(views[name][line]["margin"] for line in blocks.LINES)
+
+    long = training["long"]
+    parameters = {
+        "corner": corner, "vddq": vdd, "ui_ps": UI * 1e12, "zq_ohm": ZQ_OHM,
+        "pullup_ohm": list(map(float, pullup)), "pulldown_ohm": list(map(float, pulldown)),
+        "lower_threshold_v": trips["lower_trip_v"], "upper_threshold_v": trips["upper_trip_v"],
+        "comparator_decision_ns": max(trips["decision_rise_ns"], trips["decision_fall_ns"]),
+        "vref_v": vref_table,
+        **eye_keys(views["long"], slicers),
+        "strobe_t_ps": list(map(float, strobe["tables"]["t"] * 1e12)),
+        "strobe_c_ps": list(map(float, strobe["tables"]["c"] * 1e12)),
+        "data_skew_ps": pulses["long"].data_skew * 1e12,
+        "slicer_offset_v": [slicer["even_offset_v"], slicer["odd_offset_v"]],
+        "slicer_aperture_ps": slicer["aperture_ps"],
+        "driver": driver,
+        "model_codes": {"pu_code": pu_code, "pd_code": pd_code, "vref_code": long.vref_code,
+                        "dqs_code_t": long.dqs_code_t, "dqs_code_c": long.dqs_code_c,
+                        "zq_cycles": zq_cycles, "flags": {**zq_flags, **long.flags}},
+        "short": {**eye_keys(views["short"], slicers), "data_skew_ps": pulses["short"].data_skew * 1e12,
+                  "vref_code": training["short"].vref_code, "dqs_code_t": training["short"].dqs_code_t,
+                  "dqs_code_c": training["short"].dqs_code_c},
+    }
+    extra = {"strobe": strobe, "slicer": slicer, "slicers": slicers, "zq_cycles": zq_cycles, "zq_flags": zq_flags,
+             "trips": trips, "views": views}
+    result = Corner(parameters, eyes, pulses, training, margins, views, seconds)
+    result.extra = extra
+    return result
+
+
+def training_trace(result, channel="long"):
+    """Passing codes at the trained settings, for the training trace plot."""
+    eye = result.eyes[channel]
+    training = result.training[channel]
+    skew = result.pulses[channel].data_skew
+    slicers = result.extra["slicers"]
+    vref_table = result.parameters["vref_v"]
+    vref = vref_table[training.vref_code]
+    codes = {"t": training.dqs_code_t, "c": training.dqs_code_c}
+    strobe = {line: [bool(eye.is_open(link.instant(slicer, code, skew), vref + slicer.offset))
+                     for code in range(len(slicer.table))] for line, slicer in slicers.items()}
+    levels = [bool(all(eye.is_open(link.instant(slicer, codes[line], skew), level + slicer.offset)
+                       for line, slicer in slicers.items())) for level in vref_table]
+    return {"channel": channel, "strobe_pass": strobe, "vref_pass": levels, "vref_code": training.vref_code,
+            "dqs_code_t": training.dqs_code_t, "dqs_code_c": training.dqs_code_c}
+
+
+def write_traces(result, work):
+    """Eye, bathtub inputs and training trace of the long channel, for doc plots."""
+    eye = result.eyes["long"]
+    np.savez(Path(work) / "eye_long.npz", phase=eye.phase, worst_one=eye.worst_one, worst_zero=eye.worst_zero)
+    views = {line: {key: float(value) for key, value in view.items()}
+             for line, view in result.instants["long"].items()}
+    trace = training_trace(result)
+    trace["views"] = views
+    (Path(work) / "training_long.json").write_text(json.dumps(trace))
+
+
+def lane_pattern():
+    """The lane's 127-bit PRBS7 and its two aggressors' patterns."""
+    victim = measure.prbs7(127, lane_bench.VICTIM_SEED)
+    aggressors = [measure.prbs7(127, seed) for seed in lane_bench.AGGRESSOR_SEEDS]
+    return victim, aggressors
+
+
+def prbs_figures(result, channel="long"):
+    """Model eye height (V) at the trained sampling instants and width (UI) at the trained Vref,
+    on the lane's PRBS7 pattern at the receiver pad."""
+    victim, aggressors = lane_pattern()
+    pulses = result.pulses[channel]
+    wave = link.prbs_wave(pulses, victim, aggressors)
+    view = result.instants[channel]
+    vref = result.parameters["vref_v"][result.training[channel].vref_code]
+    return link.prbs_eye(wave, victim, pulses.bit_start, (view["t"]["instant"], view["c"]["instant"]), vref)
+
+
+def model_eye(header, netlist, work, corner):
+    """Eye height and width of the model on the lane's PRBS7, for the lane's comparison."""
+    result = measure_corner(header, netlist, work, corner)
+    height, width = prbs_figures(result)
+    return {"eye_height_mv": height * 1e3, "eye_width_ui": width}
+
+
+def report(result):
+    parameters, extra = result.parameters, result.extra
+    strobe = extra["strobe"]
+    codes = parameters["model_codes"]
+
+    # strobe path
+    for line in blocks.LINES:
+        table = strobe["tables"][line] * 1e12
+        say(f"strobe_{line}: {table[0]:.1f} ps at code 0 to {table[-1]:.1f} ps at code 255, "
+            f"largest step {np.max(np.abs(np.diff(table))):.1f} ps")
+        for code, error in strobe["checks"].items():
+            say(f"  separable table against a direct run at code {code}: {error[line] * 1e12:+.1f} ps")
+    for node, error in strobe["receiver_duty_error"].items():
+        say(f"strobe_receiver_duty_error_ps = {error * 1e12:.1f}")
+    spacing = (strobe["tables"]["c"] - strobe["tables"]["t"]) * 1e12
+    say(f"strobe_delay_duty_error_ps = {spacing[np.argmax(np.abs(spacing))]:.1f}"
+        " (clk_c against clk_t, less one UI, worst code)")
+
+    # Vref
+    levels = np.array(parameters["vref_v"])
+    say(f"vref_dac: {levels[0]:.4f} V to {levels[-1]:.4f} V")
+    say("vref_levels_v: " + " ".join(f"{level:.4f}" for level in levels))
+    say(f"vref_max_step_mv = {np.max(np.diff(levels)) * 1e3:.2f}")
+
+    # comparators, slicers, driver
+    say(f"lower_threshold_v = {parameters['lower_threshold_v']:.5f}")
+    say(f"upper_threshold_v = {parameters['upper_threshold_v']:.5f}")
+    say(f"comparator_decision_ns = {parameters['comparator_decision_ns']:.2f}")
+    say(f"slicer_offset_even_mv = {parameters['slicer_offset_v'][0] * 1e3:.2f}")
+    say(f"slicer_offset_odd_mv = {parameters['slicer_offset_v'][1] * 1e3:.2f}")
+    say(f"slicer_aperture_ps = {parameters['slicer_aperture_ps']:.1f}")
+    for key, value in parameters["driver"].items():
+        say(f"{key} = {value:.4g}")
+    say(f"pu_code = {codes['pu_code']}")
+    say(f"pd_code = {codes['pd_code']}")
+
+    # each channel
+    for name in CHANNELS:
+        training = result.training[name]
+        eye = result.eyes[name]
+        centre = float(eye.phase[np.argmax(eye.worst_one - eye.worst_zero)])
+        say(f"{name} channel: data_skew_ps {result.pulses[name].data_skew * 1e12:.1f}, "
+            f"vref_code {training.vref_code}, dqs_code_t {training.dqs_code_t}, "
+            f"dqs_code_c {training.dqs_code_c}, flags {training.flags or 'none'}")
+        for line, clock in blocks.CLOCKS.items():
+            view = result.instants[name][line]
+            phase = view["instant"] - UI * np.floor(view["instant"] / UI)
+            say(f"  {clock}: sampling instant {phase * 1e12:.1f} ps from the bit start, "
+                f"{(phase - centre) * 1e12:+.1f} ps from the eye centre; window "
+                f"{(view['left'] - view['instant'] + phase) * 1e12:.1f} to "
+                f"{(view['right'] - view['instant'] + phase) * 1e12:.1f} ps at {view['threshold']:.4f} V; "
+                f"eye {view['zero']:.4f} to {view['one']:.4f} V; margin {view['margin']:.3f} UI")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Cedova link model at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    args = parser.parse_args()
+
+    # set-up, from signoff or from the project
+    if os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        seed = os.environ.get("SIGNOFF_SEED")
+        if seed is not None and "MC_MM_SWITCH=1" not in header.read_text():
+            seed = None
+    else:
+        from char import corner
+        work = ROOT / "runs" / "model" / args.corner
+        work.mkdir(parents=True, exist_ok=True)
+        header = work / "corner.spice"
+        header.write_text(corner.header(args.corner))
+        netlist = spice.netlist_from(ROOT / "spice", work / "cells.spice")
+        seed = None
+    say(f"model at {args.corner}" + (f", mismatch seed {seed}" if seed else "") + f", runs in {work}")
+
+    result = measure_corner(header, netlist, work, args.corner, seed)
+    (work / "plant.json").write_text(json.dumps(result.parameters, indent=1))
+    write_traces(result, work)
+    report(result)
+    height, width = prbs_figures(result)
+    say(f"prbs_eye_height_mv = {height * 1e3:.1f} (model, lane pattern, long channel)")
+    say(f"prbs_eye_width_ui = {width:.3f} (model, lane pattern, long channel)")
+
+    # CPU time
+    for deck, seconds in result.seconds.items():
+        say(f"cpu_{deck}_s = {seconds:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"cpu_python_s = {own.ru_utime + own.ru_stime:.1f}")
+    say(f"cpu_total_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+
+    say(f"margin_long_ui = {result.margins['long']:.4f}")
+    say(f"margin_short_ui = {result.margins['short']:.4f}")
+    say(f"zq_cycles = {result.extra['zq_cycles']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, FileNotFoundError, KeyError) as failure:
+        print(f"model failed: {failure}", file=sys.stderr)
+        sys.exit(1)

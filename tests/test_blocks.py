@@ -1,0 +1,170 @@
+# Block measurements for the model
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import blocks, model_bench, link  # noqa: E402
+from model.measure import UI  # noqa: E402
+
+
+# printed figures
+def test_figures_known_answer():
+    values = blocks.figures("a = 1.5\nnoise\nb = -2e-3\n", ["a", "b"])
+    assert values == {"a": 1.5, "b": -2e-3}
+
+
+@pytest.mark.parametrize("text", [
+    "a = 1\na = 2\nb = 0",
+    "a = 1x\nb = 0",
+    "a = 1e+32\nb = 0",
+    "a = nan\nb = 0",
+    "a = 1",
+    "",
+])
+def test_figures_reject_bad_output(text):
+    with pytest.raises(ValueError):
+        blocks.figures(text, ["a", "b"])
+
+
+# driver levels and edges
+def pad_wave(rise, fall, low=0.9, high=1.8):
+    time = np.arange(0, 12e-9, 1e-12)
+    wave = np.full_like(time, low)
+    for start in (2e-9, 6e-9):
+        up = np.clip((time - start) / (rise / 0.6), 0, 1)
+        down = np.clip((time - start - 2e-9) / (fall / 0.6), 0, 1)
+        wave += (high - low) * (up - down)
+    return time, wave
+
+
+def test_driver_edges_known_answer_and_order():
+    time, wave = pad_wave(40e-12, 70e-12)
+    low, high, rise, fall = blocks.driver_edges(time, wave, 1.8)
+    assert low == pytest.approx(0.9)
+    assert high == pytest.approx(1.8)
+    assert rise == pytest.approx(40e-12, abs=1e-12)
+    assert fall == pytest.approx(70e-12, abs=1e-12)
+    time, wave = pad_wave(70e-12, 40e-12)
+    _, _, rise, fall = blocks.driver_edges(time, wave, 1.8)
+    assert rise == pytest.approx(70e-12, abs=1e-12) and fall == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_driver_edges_reject_a_dead_pad():
+    time = np.arange(0, 12e-9, 1e-12)
+    with pytest.raises(ValueError):
+        blocks.driver_edges(time, np.full_like(time, 1.8), 1.8)
+    with pytest.raises(ValueError):
+        blocks.driver_edges(time, np.full_like(time, 0.9), 1.8)
+
+
+# replicas
+def replica_text(pullup, pulldown):
+    return "\n".join([f"pullup_ohm_{k} = {v}" for k, v in enumerate(pullup)]
+                     + [f"pulldown_ohm_{k} = {v}" for k, v in enumerate(pulldown)])
+
+
+def test_replica_table_known_answer():
+    pullup = np.linspace(288, 133, 36)
+    up, down = blocks.replica_table(replica_text(pullup, pullup + 1))
+    assert up[0] == pytest.approx(288) and down[35] == pytest.approx(134)
+
+
+def test_replica_table_rejects_rising_or_missing_codes():
+    pullup = np.linspace(288, 133, 36)
+    with pytest.raises(ValueError):
+        blocks.replica_table(replica_text(pullup[::-1], pullup))
+    with pytest.raises(ValueError):
+        blocks.replica_table(replica_text(pullup[:35], pullup))
+
+
+# strobe tables
+def test_separable_table_known_answer():
+    fine = 1e-9 + np.arange(8) * 10e-12
+    taps = 0.3e-9 + np.arange(32) * 85e-12
+    table = blocks.separable_table(fine, taps)
+    assert table.shape == (256,)
+    assert table[0] == pytest.approx(1e-9)
+    assert table[7] == pytest.approx(1.07e-9)
+    assert table[8] == pytest.approx(1.085e-9)
+    assert table[255] == pytest.approx(1e-9 + 70e-12 + 31 * 85e-12)
+    with pytest.raises(ValueError):
+        blocks.separable_table(fine[:7], taps)
+    with pytest.raises(ValueError):
+        blocks.separable_table(fine, np.full(32, np.nan))
+
+
+def strobe_wave(delay_t, delay_c, rises=blocks.STROBE_RISES, lost=0):
+    time = np.arange(0, 10e-9, 1e-12)
+    stimulus = blocks.StrobeStimulus(1.35, 0.4, 100)
+    true, comp, _ = stimulus.waveforms()
+    inp = np.interp(time, *zip(*true))
+    inn = np.interp(time, *zip(*comp))
+    clocks = {}
+    for name, delay, edge in (("clk_t", delay_t, "rise"), ("clk_c", delay_c, "fall")):
+        crossings = blocks.measure.crossings(time, inp - inn, 0.0, edge)[lost:]
+        level = np.zeros_like(time)
+        for crossing in crossings:
+            level[(time >= crossing + delay) & (time < crossing + delay + 300e-12)] = 1.8
+        clocks[name] = level
+    return {"time": time, "v(inp)": inp, "v(inn)": inn, "v(clk_t)": clocks["clk_t"], "v(clk_c)": clocks["clk_c"]}
+
+
+def test_clock_delays_known_answer_each_line():
+    delays = blocks.clock_delays(strobe_wave(900e-12, 700e-12), 1.8)
+    assert delays["t"] == pytest.approx(900e-12, abs=2e-12)
+    assert delays["c"] == pytest.approx(700e-12, abs=2e-12)
+    delays = blocks.clock_delays(strobe_wave(700e-12, 900e-12), 1.8)
+    assert delays["t"] == pytest.approx(700e-12, abs=2e-12)
+    assert delays["c"] == pytest.approx(900e-12, abs=2e-12)
+
+
+def test_clock_delays_rejects_a_lost_pulse():
+    with pytest.raises(ValueError):
+        blocks.clock_delays(strobe_wave(900e-12, 700e-12, lost=2), 1.8)
+    wave = strobe_wave(900e-12, 700e-12)
+    wave["v(clk_t)"] = np.zeros_like(wave["time"])
+    with pytest.raises(ValueError):
+        blocks.clock_delays(wave, 1.8)
+
+
+def test_shared_line_needs_equal_codes():
+    levels = blocks.code_levels(blocks.SHARED_LINE, {"t": 5, "c": 5}, 1.8)
+    assert levels["t0"] == 1.8 and levels["t1"] == 0 and levels["t2"] == 1.8
+    with pytest.raises(ValueError):
+        blocks.code_levels(blocks.SHARED_LINE, {"t": 5, "c": 6}, 1.8)
+
+
+def test_check_vref():
+    levels = np.linspace(1.04, 1.66, 64)
+    assert blocks.check_vref(levels) == pytest.approx(0.62 / 63)
+    with pytest.raises(ValueError):
+        blocks.check_vref(levels[::-1])
+    with pytest.raises(ValueError):
+        blocks.check_vref(levels[:63])
+
+
+# corner parameter file keys
+def test_eye_keys_take_the_worse_slicer_in_both_orders():
+    slicers = {"t": link.Slicer(np.zeros(256), 0.01), "c": link.Slicer(np.zeros(256), -0.02)}
+    view = {"t": {"zero": 1.0, "one": 1.5, "left": 150e-12, "right": 500e-12, "instant": 300e-12},
+            "c": {"zero": 1.1, "one": 1.4, "left": 100e-12 + UI, "right": 450e-12 + UI,
+                  "instant": 320e-12 + UI}}
+    keys = model_bench.eye_keys(view, slicers)
+    assert keys["eye_low_v"] == pytest.approx(1.12)
+    assert keys["eye_high_v"] == pytest.approx(1.42)
+    assert keys["window_ps"] == pytest.approx([150.0, 450.0])
+    swapped = {"t": view["c"], "c": view["t"]}
+    keys = model_bench.eye_keys(swapped, {"t": slicers["c"], "c": slicers["t"]})
+    assert keys["eye_low_v"] == pytest.approx(1.12)
+    assert keys["window_ps"] == pytest.approx([150.0, 450.0])
+
+
+def test_lane_pattern_matches_the_lane():
+    victim, aggressors = model_bench.lane_pattern()
+    assert len(victim) == 127 and victim.sum() == 64
+    assert not np.array_equal(aggressors[0], aggressors[1])
