@@ -48,3 +48,15 @@ char: venv
 	$(PYTHON) char/gmid.py
 	$(PYTHON) char/inverter.py
 	$(PYTHON) char/switch.py
+
+# link model at the typical corner, and its plots from that run
+MODEL_RUN := build/signoff/cedova.sim.model/spec/model/typical
+
+.PHONY: model model-plots
+
+model: venv
+	$(VENV_PATH) signoff sim signoff/cedova.toml model --corner typical --samples 0
+
+model-plots: venv
+	$(PYTHON) model/model_plots.py bathtub $(MODEL_RUN) doc/bathtub.png
+	$(PYTHON) model/model_plots.py training $(MODEL_RUN) doc/training_trace.png

@@ -212,7 +212,8 @@ def prbs_figures(result, channel="long"):
     wave = link.prbs_wave(pulses, victim, aggressors)
     view = result.instants[channel]
     vref = result.parameters["vref_v"][result.training[channel].vref_code]
-    return link.prbs_eye(wave, victim, pulses.bit_start, (view["t"]["instant"], view["c"]["instant"]), vref)
+    instants = tuple(np.mod(view[line]["instant"], UI) for line in blocks.LINES)
+    return link.prbs_eye(wave, victim, pulses.bit_start, instants, vref)
 
 
 def model_eye(header, netlist, work, corner):
@@ -261,16 +262,15 @@ def report(result):
     # each channel
     for name in CHANNELS:
         training = result.training[name]
-        eye = result.eyes[name]
-        centre = float(eye.phase[np.argmax(eye.worst_one - eye.worst_zero)])
         say(f"{name} channel: data_skew_ps {result.pulses[name].data_skew * 1e12:.1f}, "
             f"vref_code {training.vref_code}, dqs_code_t {training.dqs_code_t}, "
             f"dqs_code_c {training.dqs_code_c}, flags {training.flags or 'none'}")
         for line, clock in blocks.CLOCKS.items():
             view = result.instants[name][line]
             phase = view["instant"] - UI * np.floor(view["instant"] / UI)
+            centre = (view["left"] + view["right"]) / 2 - view["instant"] + phase
             say(f"  {clock}: sampling instant {phase * 1e12:.1f} ps from the bit start, "
-                f"{(phase - centre) * 1e12:+.1f} ps from the eye centre; window "
+                f"{(phase - centre) * 1e12:+.1f} ps from the centre of its window; window "
                 f"{(view['left'] - view['instant'] + phase) * 1e12:.1f} to "
                 f"{(view['right'] - view['instant'] + phase) * 1e12:.1f} ps at {view['threshold']:.4f} V; "
                 f"eye {view['zero']:.4f} to {view['one']:.4f} V; margin {view['margin']:.3f} UI")

@@ -168,3 +168,29 @@ def test_lane_pattern_matches_the_lane():
     victim, aggressors = model_bench.lane_pattern()
     assert len(victim) == 127 and victim.sum() == 64
     assert not np.array_equal(aggressors[0], aggressors[1])
+
+
+def test_clock_pattern_of_ideal_pulses():
+    samples = int(round(UI / link.STEP))
+    victim = np.zeros(40 * samples)
+    victim[3 * samples:4 * samples] = 0.9
+    pulses = link.Pulses(0.9, victim, [np.zeros(40 * samples)] * 2, 3 * UI, 3 * UI, 0.0, 0.9)
+    swing, common, rise = model_bench.clock_pattern(pulses)
+    assert swing == pytest.approx(0.9)
+    assert common == pytest.approx(1.35)
+    assert rise < 2e-12
+
+
+def test_trained_view_margin_and_closed_eye():
+    phase = np.arange(int(round(UI / link.STEP))) * link.STEP
+    inside = (phase >= 100e-12) & (phase <= 500e-12)
+    eye = link.Eye(phase, np.where(inside, 1.5, 1.2), np.where(inside, 0.9, 1.2))
+    table = np.full(256, 300e-12)
+    slicers = {"t": link.Slicer(table, 0.0), "c": link.Slicer(table + 150e-12, 0.0)}
+    training = link.Training(10, 10, 0)
+    view = model_bench.trained_view(eye, slicers, 0.0, training, [1.2])
+    q = 7.034 * 4e-12
+    assert view["t"]["margin"] == pytest.approx(2 * (200e-12 - q) / UI, abs=1e-3)
+    assert view["c"]["margin"] == pytest.approx(2 * (50e-12 - q) / UI, abs=1e-3)
+    view = model_bench.trained_view(eye, slicers, 0.0, training, [1.6])
+    assert view["t"]["margin"] < 0 and view["c"]["margin"] < 0

@@ -1,0 +1,59 @@
+# Model: link model and its bench
+
+The link model (`model/link.py`, `model/blocks.py`, `model/model_bench.py`) takes every parameter from block decks that it runs at the corner on the transistor netlist that signoff supplies. It then builds the pulse responses of driver, channel, pads and termination, computes the peak-distortion eye and the bathtub, trains the strobe and Vref codes by the logic's rules, and prints the timing margin on both channels and the ZQ convergence time. You run it with
+
+```
+PATH=$PWD/.venv/bin:$PATH signoff sim signoff/cedova.toml model --corner typical
+```
+
+or outside signoff with `python3 model/model_bench.py --corner typical`, which works in `runs/model/<corner>/`.
+
+## Block decks
+
+Every deck includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so a mismatch sample changes every instance in it. The run folder gets a `.spiceinit` with `ngbehavior=hsa` (as the lane uses) and `skywaterpdk`, and with the sample's seed as `rndseed`.
+
+| Deck | What it measures | Figures used by the model |
+|---|---|---|
+| replicas | pull-up and pull-down replica at VDDQ/2, codes 0 to 35, one operating point each | `pullup_ohm`, `pulldown_ohm` |
+| comparators | both zq_reference taps, and both zq_comparator trips from a slow ramp up and down (the two crossings are averaged, so the decision lag cancels), then the decision after a step to 1 mV past the lower trip, both ways | `lower_threshold_v`, `upper_threshold_v`, `comparator_decision_ns` |
+| driver | serializer, predriver and output stage at the calibrated codes into 45 ohm to VDDQ and 200 fF | levels, 20-80% rise and fall |
+| slicers | two slicers on one input, offset of each by bisection, 10% and 90% instants of a 20 mV step on the even one | offsets, aperture |
+| vref | vref_dac at 64 codes (the lane's own deck) | `vref_v` |
+| channel_long_steps, channel_short_steps | step responses of the victim, each aggressor and the strobe pair, each on its own copy of the committed channel | pulse responses, bit start, DQS crossing |
+| strobe | strobe_receiver, strobe_delay, both slicers and the deserializer from the DQS pads | `strobe_t_ps`, `strobe_c_ps`, duty figures |
+
+The strobe deck is separable. One transient at code 0 gives every coarse tap's delay from the tap nodes of the chain. Seven transients give the fine settings 1 to 7 at coarse tap 0. A swept data edge (bisection on the instant of a 200 mV step at each slicer's input, seven steps to 1.6 ps) gives each slicer's effective sampling instant against its clock at code 0. The table of a code is then its fine delay plus its tap's delay from tap 0, plus the sampling offset. One more transient at code 255 checks the table against a direct run, and the bench prints that difference. The path is described by one `StrobePath` value in `model/blocks.py` (instances, code pins, tap nodes and tap edges of each line), so the matched two-line path only needs a new value of it.
+
+The strobe transients start from zero with the supplies ramping. The operating point of the delay line's latches needed gmin and source stepping, which failed and then cost more than the transient. After the ramp the line's register and output are in no known state, so its first strobe edge can be lost or doubled. Three strobe edges are sent, only the last clock rise is measured, and a run must show three rises within one.
+
+## Model
+
+The driver is a Thevenin source behind the mean of the measured pull-down resistance (from the driver's low level) and the pull-up replica's resistance over four, with a linear edge whose 20-80% time is the mean of the driver's rise and fall. The far end carries the pull-up termination (the pull-up replica over four at the calibrated code) to VDDQ. Aggressors have a 45 ohm source, the victim's edge and 45 ohm to VDDQ at the far end. The channel netlists carry the pads' 200 fF.
+
+The slicer's aperture enters as a Gaussian sampling function whose 10-90% width is the measured aperture, applied to the victim and crosstalk pulses. The peak-distortion eye then takes every other victim bit and every aggressor bit at its worst, on each rail, against the sampling phase from a bit's start at the receiver pad (the 50% crossing of the step response). A bit's start after the DQS crossing launched with it is `data_skew_ps`.
+
+The bathtub adds 4 ps rms random jitter to the two edges of the eye at the slicer's threshold (trained Vref plus its offset) and counts every bit as a transition, so the BER of 1e-12 is reached 7.03 sigma inside each edge. The timing margin is twice the smaller distance from the trained sampling instant to those two points, for the worse slicer.
+
+## Training on the model
+
+The logic is not built yet, so the bench trains with its rules on the model's eye. Strobe training sweeps both codes together and takes the centre code of the widest passing run whose both edges lie inside the sweep. With two lines it then trims each code alone within 250 ps of that centre on its own slicer. Today both lines share one code, so the trim is skipped. Vref training centres the widest passing run of Vref codes at the trained strobe, where a code passes if both slicers read right with their offsets. The order is strobe at Vref code 32, Vref, then strobe again. A slicer reads right when its sampling instant lies inside the peak-distortion eye at its threshold, with no jitter.
+
+ZQ convergence follows the calibration rule on the replica tables and the measured lower trip: one code every 4 word clocks from reset, pull-up from code 0 and then pull-down from code 35, each ending at the first code whose node reaches the lower threshold. `zq_cycles` counts every code judged in both phases, 4 word clocks each.
+
+## Corner parameter file
+
+The bench writes `plant.json` into its run folder with the shared keys. It adds these keys:
+
+| Key | Contents |
+|---|---|
+| `slicer_offset_v` | even and odd slicer offsets |
+| `slicer_aperture_ps` | 10-90% aperture of the even slicer |
+| `driver` | driver levels and edges |
+| `model_codes` | the codes that the bench trained on the long channel, with their flags |
+| `short` | eye, window, data skew and codes on the short channel |
+
+`eye_low_v` and `eye_high_v` are the Vref range that both slicers read right at their trained instants (each slicer's eye less its offset). `window_ps` is the intersection of both slicers' windows at the trained Vref.
+
+## Lane comparison
+
+`model_bench.model_eye(header, netlist, work, corner)` runs the model at a corner and returns its eye height (mV) and width (UI) on the lane's 127-bit PRBS7 (seed 0x7F, aggressors 0x15 and 0x6A), at the pad, at the trained sampling instants and Vref. `link.error_pct(model, transistors)` gives the magnitude of the difference in percent.
