@@ -372,9 +372,10 @@ SHARED_LINE = StrobePath(
 LINES = ("t", "c")
 CLOCKS = {"t": "clk_t", "c": "clk_c"}
 SLICERS = {"t": "even", "c": "odd"}
-STROBE_RISES = 3
+STROBE_RISES = 4
 SAMPLE_SEARCHES = 7
 CHECK_CODE = 255
+PERIOD_TOLERANCE = 20e-12
 
 
 @dataclass
@@ -517,13 +518,16 @@ def clock_delays(wave, vdd, rises=STROBE_RISES):
     """Each line's last clock rise after the DQS crossing that fired it.
 
     The line starts from the supply ramp with its register and output in no known state,
-    so its first strobe edge can add a rise or merge into one. Only the last rise is
-    measured, and a run must show the strobe's count of rises within one."""
+    so its first strobe edges can be lost or doubled. The last two rises must be one
+    strobe period apart, which shows that the line runs steadily by then."""
     crossings = dqs_crossings(wave)
     delays = {}
     for line in LINES:
         edges = measure.crossings(wave["time"], wave[f"v({CLOCKS[line]})"], vdd / 2, "rise")
-        if not rises - 1 <= edges.size <= rises + 1:
+        if edges.size < 2 or abs(edges[-1] - edges[-2] - STROBE_PERIOD) > PERIOD_TOLERANCE:
+            raise ValueError(f"{CLOCKS[line]} does not rise once a strobe period at the end of the run "
+                             f"(rises at {', '.join(f'{edge * 1e9:.3f}' for edge in edges)} ns)")
+        if edges.size > rises + 1:
             raise ValueError(f"{CLOCKS[line]} rose {edges.size} times for {rises} strobe edges")
         if wave["time"][-1] - edges[-1] < 50e-12:
             raise ValueError(f"{CLOCKS[line]} rose at the very end of the run")

@@ -18,6 +18,7 @@ ROOT = spice.ROOT
 CHANNELS = {"long": "channel_long", "short": "channel_short"}
 ZQ_OHM = 180.0
 BENCH_LOAD_OHM = 45.0
+CHECK_TOLERANCE = 20e-12
 CLOCK_BITS = [1, 0] * 64
 say = blocks.say
 
@@ -307,6 +308,11 @@ def main():
     say(f"prbs_eye_height_mv = {height * 1e3:.1f} (model, lane pattern, long channel)")
     say(f"prbs_eye_width_ui = {width:.3f} (model, lane pattern, long channel)")
 
+    # A table that a direct run contradicts would train on delays the line does not have.
+    checks = result.extra["strobe"]["checks"]
+    worst = max(abs(error) for errors in checks.values() for error in errors.values())
+    say(f"strobe_table_check_ps = {worst * 1e12:.1f}")
+
     # CPU time
     for deck, seconds in result.seconds.items():
         say(f"cpu_{deck}_s = {seconds:.1f}")
@@ -315,6 +321,9 @@ def main():
     say(f"cpu_python_s = {own.ru_utime + own.ru_stime:.1f}")
     say(f"cpu_total_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
 
+    if worst > CHECK_TOLERANCE:
+        raise ValueError(f"the separable strobe table is {worst * 1e12:.0f} ps off a direct run at code "
+                         f"{blocks.CHECK_CODE}, so the line does not delay as its taps and fine settings add up")
     say(f"margin_long_ui = {result.margins['long']:.4f}")
     say(f"margin_short_ui = {result.margins['short']:.4f}")
     say(f"zq_cycles = {result.extra['zq_cycles']}")

@@ -125,7 +125,12 @@ def test_clock_delays_known_answer_each_line():
 
 def test_clock_delays_rejects_a_lost_pulse():
     with pytest.raises(ValueError):
-        blocks.clock_delays(strobe_wave(900e-12, 700e-12, lost=2), 1.8)
+        blocks.clock_delays(strobe_wave(900e-12, 700e-12, lost=blocks.STROBE_RISES - 1), 1.8)
+    wave = strobe_wave(900e-12, 700e-12)
+    keep = wave["time"] < 4.2e-9
+    wave["v(clk_t)"] = np.where(keep | (wave["time"] > 5.2e-9), wave["v(clk_t)"], 0.0)
+    with pytest.raises(ValueError):
+        blocks.clock_delays(wave, 1.8)
     wave = strobe_wave(900e-12, 700e-12)
     wave["v(clk_t)"] = np.zeros_like(wave["time"])
     with pytest.raises(ValueError):
