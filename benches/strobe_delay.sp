@@ -8,6 +8,7 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+ven en vss {vdd}
 
 * strobe pair through the pads' 45 ohm and 200 fF, 200 mV differential peak to peak
 vp sp vss pulse({cm-swing/4} {cm+swing/4} 200p {edge} {edge} {period/2-edge} {period})
@@ -17,30 +18,37 @@ rn sn inn 45
 cpadp inp vss 200f
 cpadn inn vss 200f
 
-xrcv inp inn vdd strobe vdd vss strobe_receiver
-xdly strobe code0 code1 code2 code3 code4 code5 code6 code7 out_t out_c vdd vss strobe_delay
+* both receivers, the c copy with its inputs swapped and loaded by a first tap
+xrcv_t inp inn en strobe_t vdd vss strobe_receiver
+xrcv_c inn inp en strobe_c vdd vss strobe_receiver
+xload_c strobe_c load_c vdd vss strobe_delay_tap
 
-* even slicer clock and deserializer on out_t, odd slicer clock and deserializer on out_c
-cslicer_t out_t vss 25f
-cdeser_t out_t vss 20f
-cslicer_c out_c vss 25f
-cdeser_c out_c vss 20f
+* the t line
+xdly strobe_t code0 code1 code2 code3 code4 code5 code6 code7 reset out vdd vss strobe_delay
 
-* code counter, one step after every rising edge of out_t from the release on
-* Counting on the line's own output keeps each code change half a period clear of the
-* register pulse, which follows the falling edge, so every code holds for one strobe period.
-vrelease hold vss pwl(0 {vdd} {release} {vdd} {release+10p} 0)
+* slicer clock and deserializer on the output
+cslicer out vss 25f
+cdeser out vss 20f
+
+* reset, released once the line runs
+vreset reset vss pwl(0 {vdd} {release} {vdd} {release+40p} 0)
+
+* code counter, one step after every falling edge of out from the release on
+* The register loads on the rising edge, so the counter steps half a period away from it and
+* every code is loaded exactly once whatever the delay.
 vone one vss {vdd}
-aclock [out_t hold one] [clock reset high] to_digital
+aclock [out reset one] [rising hold high] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-abit0 high clock null reset count0 countb0 toggle
-abit1 high countb0 null reset count1 countb1 toggle
-abit2 high countb1 null reset count2 countb2 toggle
-abit3 high countb2 null reset count3 countb3 toggle
-abit4 high countb3 null reset count4 countb4 toggle
-abit5 high countb4 null reset count5 countb5 toggle
-abit6 high countb5 null reset count6 countb6 toggle
-abit7 high countb6 null reset count7 countb7 toggle
+aflip rising clock flip
+.model flip d_inverter(rise_delay=1p fall_delay=1p)
+abit0 high clock null hold count0 countb0 toggle
+abit1 high countb0 null hold count1 countb1 toggle
+abit2 high countb1 null hold count2 countb2 toggle
+abit3 high countb2 null hold count3 countb3 toggle
+abit4 high countb3 null hold count4 countb4 toggle
+abit5 high countb4 null hold count5 countb5 toggle
+abit6 high countb5 null hold count6 countb6 toggle
+abit7 high countb6 null hold count7 countb7 toggle
 .model toggle d_tff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 acode [count0 count1 count2 count3 count4 count5 count6 count7]
 + [code0 code1 code2 code3 code4 code5 code6 code7] to_analog
@@ -51,17 +59,18 @@ bvalue value vss v=u(v(code0)-vdd/2) + 2*u(v(code1)-vdd/2) + 4*u(v(code2)-vdd/2)
 .control
 set num_threads=1
 option noinit
+option klu
 let codes = 256
 let period = 1.25e-9
 let release = 6.1e-9
-let stop = release + (codes + 6.5) * period
+let stop = release + (codes + 5) * period
 tran 20p $&stop
 
 let half = vdd/2
 let vdiff = v(inp) - v(inn)
 let failures = 0
 
-* input crossings, periodic after the first few cycles
+* find the input crossings, periodic after the first cycles
 let in_rise = -1
 let in_fall = -1
 meas tran in_rise when vdiff=0 rise=3
@@ -70,102 +79,122 @@ if in_rise < 0 or in_fall < 0
   let failures = failures + 1
 end
 
-* code 0 before the release: one rising and one falling edge, taken absolutely
-let before = release - period
-let first_rise = -1
-let first_fall = -1
-meas tran first_rise when v(out_t)=half rise=1 td=$&before
-meas tran first_fall when v(out_t)=half fall=1 td=$&before
-if first_rise < 0 or first_fall < 0
+* measure the receiver pair over four cycles
+let pair_skew = 0
+let cycle = 3
+while cycle < 7
+  let rise_t = -1
+  let rise_c = -1
+  meas tran rise_t when v(strobe_t)=half rise=$&cycle
+  meas tran rise_c when v(strobe_c)=half rise=$&cycle
+  if rise_t < 0 or rise_c < 0
+    let failures = failures + 1
+    break
+  end
+  let skew = abs(rise_c - rise_t - period / 2)
+  if skew > pair_skew
+    let pair_skew = skew
+  end
+  let cycle = cycle + 1
+end
+
+* take the code 0 delay absolutely from the first output edge after the start
+let first_in = -1
+let first_out = -1
+meas tran first_in when vdiff=0 rise=1
+meas tran first_out when v(out)=half rise=1
+if first_in < 0 or first_out < 0
   let failures = failures + 1
 end
-let start_rise = first_rise - in_rise - period * floor((first_rise - in_rise) / period)
-let start_fall = first_fall - in_fall - period * floor((first_fall - in_fall) / period)
+let previous = first_out - first_in
 
-* every out_t edge from the release on: the code read just before a rising edge holds
-* for that edge and the next falling edge
+* walk every rising edge of out from the release on
+* The code read 150 ps before one rising edge is loaded by that edge and sets the next one.
 let delay_rise = vector(codes)
 let delay_fall = vector(codes)
 let seen = 0 * vector(codes)
 let high_width = vector(codes)
 let low_width = vector(codes)
-let last_fall = release
-let previous_rise = start_rise
-let previous_fall = start_fall
+* start from the last rising edge before the first step, which loads code 0
+let last_fall = -1
+meas tran last_fall when v(out)=half fall=1 td=$&release
+let before = last_fall - period
+let rise = -1
+meas tran rise when v(out)=half rise=1 td=$&before
+if rise < 0 or last_fall < 0 or last_fall < rise
+  let failures = failures + 1
+end
+let code = -1
 let count = 0
 while count < codes
-  let rise = -1
-  let fall = -1
+  let probe = rise - 150e-12
   let code_now = -1
-  meas tran rise when v(out_t)=half rise=1 td=$&last_fall
-  meas tran fall when v(out_t)=half fall=1 td=$&rise
-  let probe = rise - 100e-12
   meas tran code_now find v(value) at=$&probe
-  if rise < 0 or fall < 0 or code_now < 0
+  let next_rise = -1
+  let next_fall = -1
+  meas tran next_rise when v(out)=half rise=1 td=$&last_fall
+  meas tran next_fall when v(out)=half fall=1 td=$&next_rise
+  if code_now < 0 or next_rise < 0 or next_fall < 0
     let failures = failures + 1
     break
   end
   let code = code_now
   let seen[code] = seen[code] + 1
-  let low_width[count] = rise - last_fall
-  let high_width[count] = fall - rise
+  let low_width[count] = next_rise - last_fall
+  let high_width[count] = next_fall - next_rise
 
-  * delay modulo the period, unwrapped against the previous code
-  let raw_rise = rise - in_rise - period * floor((rise - in_rise) / period)
-  let raw_fall = fall - in_fall - period * floor((fall - in_fall) / period)
-  let raw_rise = raw_rise + period * floor((previous_rise - raw_rise) / period + 0.5)
-  let raw_fall = raw_fall + period * floor((previous_fall - raw_fall) / period + 0.5)
+  * unwrap the rising delay against the code before, and the falling delay against the rising one
+  let raw_rise = next_rise - in_rise - period * floor((next_rise - in_rise) / period)
+  let raw_rise = raw_rise + period * floor((previous - raw_rise) / period + 0.5)
+  let raw_fall = next_fall - in_fall - period * floor((next_fall - in_fall) / period)
+  let raw_fall = raw_fall + period * floor((raw_rise - raw_fall) / period + 0.5)
   let delay_rise[code] = raw_rise
   let delay_fall[code] = raw_fall
-  let previous_rise = raw_rise
-  let previous_fall = raw_fall
-  let last_fall = fall
+  let previous = raw_rise
+  let rise = next_rise
+  let last_fall = next_fall
   let count = count + 1
 end
 
-* every code exactly once
+* count codes not loaded exactly once
+let missing_codes = 0
 let code = 0
 while code < codes
   if seen[code] ne 1
-    let failures = failures + 1
+    let missing_codes = missing_codes + 1
   end
   let code = code + 1
 end
 
-* table, steps, rise and fall
-let delay = (delay_rise + delay_fall) / 2
+* steps of the rising delay
 let max_step = 0
+let min_step = 1
 let monotonic = 1
 let worst_rise_fall = 0
 let code = 0
 while code < codes
-  let value_ps = delay[code] * 1e12
+  let value_ps = delay_rise[code] * 1e12
   echo "delay_ps_code$&code = $&value_ps"
   let difference = abs(delay_rise[code] - delay_fall[code])
   if difference > worst_rise_fall
     let worst_rise_fall = difference
   end
   if code > 0
-    let step_rise = delay_rise[code] - delay_rise[code - 1]
-    let step_fall = delay_fall[code] - delay_fall[code - 1]
-    if step_rise < 0 or step_fall < 0
+    let step = delay_rise[code] - delay_rise[code - 1]
+    if step <= 0
       let monotonic = 0
     end
-    if abs(step_rise) > max_step
-      let max_step = abs(step_rise)
+    if abs(step) > max_step
+      let max_step = abs(step)
     end
-    if abs(step_fall) > max_step
-      let max_step = abs(step_fall)
+    if step < min_step
+      let min_step = step
     end
   end
   let code = code + 1
 end
 
-* pulses around every code change; a runt is under a quarter period
-let min_pulse = vecmin(high_width)
-if vecmin(low_width) < min_pulse
-  let min_pulse = vecmin(low_width)
-end
+* count runts, pulses under a quarter period
 let runts = 0
 let count = 0
 while count < codes
@@ -177,30 +206,32 @@ while count < codes
   end
   let count = count + 1
 end
-
-* out_c against out_t at the last code
-let skew_t = -1
-let skew_c = -1
-let after = stop - period
-meas tran skew_t when v(out_t)=half rise=1 td=$&after
-meas tran skew_c when v(out_c)=half fall=1 td=$&after
-if skew_t < 0 or skew_c < 0
-  let failures = failures + 1
+let min_pulse = vecmin(high_width)
+if vecmin(low_width) < min_pulse
+  let min_pulse = vecmin(low_width)
 end
-let complement_skew_ps = (skew_c - skew_t) * 1e12
 
-let range_ps = (delay[codes - 1] - delay[0]) * 1e12
+let range_ps = (delay_rise[codes - 1] - delay_rise[0]) * 1e12
 let max_step_ps = max_step * 1e12
+let min_step_ps = min_step * 1e12
 let rise_fall_difference_ps = worst_rise_fall * 1e12
 let min_pulse_ps = min_pulse * 1e12
+let high_min_ps = vecmin(high_width) * 1e12
+let high_max_ps = vecmax(high_width) * 1e12
+let receiver_pair_skew_ps = pair_skew * 1e12
 echo "measure_failures = $&failures"
+echo "missing_codes = $&missing_codes"
 echo "range_ps = $&range_ps"
 echo "max_step_ps = $&max_step_ps"
+echo "min_step_ps = $&min_step_ps"
 echo "monotonic = $&monotonic"
 echo "rise_fall_difference_ps = $&rise_fall_difference_ps"
 echo "runt_pulses = $&runts"
 echo "min_pulse_ps = $&min_pulse_ps"
-echo "complement_skew_ps = $&complement_skew_ps"
+echo "high_min_ps = $&high_min_ps"
+echo "high_max_ps = $&high_max_ps"
+echo "receiver_pair_skew_ps = $&receiver_pair_skew_ps"
+rusage everything
 .endc
 
 .end

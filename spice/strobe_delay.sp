@@ -1,87 +1,91 @@
 * Strobe delay line
 
 * inverter
-.subckt strobe_delay_inverter a y vdd vss wn=0.42 wp=0.84
+.subckt strobe_delay_inverter a y vdd vss wn=0.42 wp=1
 xm1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xm2 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends strobe_delay_inverter
 
-* coarse tap, two equal inverters so a rising and a falling edge see the same pair of delays
-* 0.42/1.0, the smallest tap, about 69 ps at typical with the next tap and one select leaf
-* as load, char/tables/inverter_typical.csv; P/N 2.4 for equal rise and fall
+* two-input nand
+.subckt strobe_delay_nand a b y vdd vss
+* series NMOS at twice the minimum to match a 0.42/1 inverter
+xm1 y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm3 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends strobe_delay_nand
+
+* coarse tap
+* Two equal 0.42/1 inverters, the smallest that still hold P/N 2.4 for equal rise and fall, so a
+* tap is about 85 ps at typical with its two gate loads (char/tables/inverter_typical.csv).
+* The dummy inverter on mid is the leaf inverter's twin, and its off pass gates stand in for the
+* first select level, so mid and y carry the same load and every tap the same load at every code.
 .subckt strobe_delay_tap a y vdd vss
-xm1 mid a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3 y mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_mid mid vss 0.3f
+xm1 mid a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 y mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm4 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy mid spare vdd vss strobe_delay_leaf
+xm5 spare vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm6 spare vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire_mid mid vss 0.5f
 cwire_y y vss 0.5f
+cwire_spare spare vss 0.5f
 .ends strobe_delay_tap
 
-* 2:1 transmission-gate select, a while s is low
-* 0.84/2, PMOS 2.4 times the NMOS for equal rising and falling resistance, 782 and 3402 ohm um,
-* char/tables/switch_typical.csv, about 1 kohm a level for the two levels after the group inverters
-.subckt strobe_delay_select a b s sb y vdd vss
+* leaf inverter, one a tap
+* minimum, so it adds one small gate to the tap and hides the select tree behind it
+.subckt strobe_delay_leaf a y vdd vss
+xm1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends strobe_delay_leaf
+
+* 2:1 select of minimum pass gates, a while s is low
+* PMOS 2.4 times the NMOS for equal rising and falling resistance (782 and 3402 ohm um,
+* char/tables/switch_typical.csv), small so that a minimum leaf inverter drives two levels
+.subckt strobe_delay_mux_small a b s sb y vdd vss
+xm1 y sb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2 y s a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3 y s b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm4 y sb b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire_y y vss 0.5f
+.ends strobe_delay_mux_small
+
+* 2:1 select, a while s is low
+* 0.84/2, about 1 kohm a level behind the 0.84/2 restoring inverters
+.subckt strobe_delay_mux a b s sb y vdd vss
 xm1 y sb a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2 y s a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3 y s b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm4 y sb b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwire_y y vss 0.5f
-.ends strobe_delay_select
+cwire_y y vss 1f
+.ends strobe_delay_mux
 
-* small select for the first three levels
-* NMOS at minimum to keep the load on a minimum tap small. The PMOS carries the rising edge,
-* which the NMOS passes weakly, and at 1.4 um (3.3 times the NMOS) the three levels keep an
-* 800 MHz strobe's duty within 1 ps at typical, where equal widths cut 180 ps from its high time.
-.subckt strobe_delay_small a b s sb y vdd vss
-xm1 y sb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2 y s a vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm3 y s b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4 y sb b vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-cwire_y y vss 0.5f
-.ends strobe_delay_small
-
-* 8:1 select, leaves in select-address order, inverted output
-* The inverter splits the five pass-gate levels, whose delay grows as their number squared.
-* 0.84/2 drives the next two levels, char/tables/inverter_typical.csv
-.subckt strobe_delay_select8 i0 i1 i2 i3 i4 i5 i6 i7 s0 s0b s1 s1b s2 s2b yb vdd vss
-x0 i0 i1 s0 s0b n0 vdd vss strobe_delay_small
-x1 i2 i3 s0 s0b n1 vdd vss strobe_delay_small
-x2 i4 i5 s0 s0b n2 vdd vss strobe_delay_small
-x3 i6 i7 s0 s0b n3 vdd vss strobe_delay_small
-x4 n0 n1 s1 s1b m0 vdd vss strobe_delay_small
-x5 n2 n3 s1 s1b m1 vdd vss strobe_delay_small
-x6 m0 m1 s2 s2b y vdd vss strobe_delay_small
-xm1 yb y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2 yb y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends strobe_delay_select8
-
-* latch, transparent while p is high, strong output qb
-* Input gate 0.84/2 and keeper L = 2 um, so a write through the Gray gate completes within the
-* 100 ps pulse at fast, char/tables/switch_fast.csv
-.subckt strobe_delay_latch d p pb qb vdd vss
-xm1 s p d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2 s pb d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3 qb s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm4 qb s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5 s qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm6 s qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* latch, transparent while p is high
+* Input gate 0.84/2 against a keeper of L = 2 um, so a write completes within one gate delay
+* at slow (char/tables/switch_slow.csv). st is the stored node and qb its complement.
+.subckt strobe_delay_latch d p pb st qb vdd vss
+xm1 st p d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2 st pb d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 qb st vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm4 qb st vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 st qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm6 st qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends strobe_delay_latch
 
-* Gray bit, latched, with both polarities for one select level
-* q inverter 1.26/3 drives the 16 leaf gates of one polarity (about 20 fF) in 50 ps at slow,
-* char/tables/inverter_slow.csv
-.subckt strobe_delay_gray a ab b bb p pb q qb vdd vss
-xm1 x ab b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2 x a b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3 x a bb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm4 x ab bb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatch x p pb qb vdd vss strobe_delay_latch
-xm5 q qb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xm6 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-cwire_q q vss 2f
-cwire_qb qb vss 2f
-.ends strobe_delay_gray
+* code flip-flop, q follows d while both enables are high
+.subckt strobe_delay_flop d m mb s sb q qs vdd vss
+xmaster d m mb mst mq vdd vss strobe_delay_latch
+xslave mq s sb qs q vdd vss strobe_delay_latch
+.ends strobe_delay_flop
+
+* exclusive or of pass gates, y = a xor b
+.subckt strobe_delay_xor a ab b bb y vdd vss
+xm1 y ab b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2 y a b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 y a bb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm4 y ab bb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends strobe_delay_xor
 
 * thermometer decoder from the inverted fine bits, t<k> high for fine codes above k
 * minimum gates, each drives the bodies of two load devices
@@ -129,27 +133,21 @@ xm33 p61 c1b p62 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xm34 p62 c2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends strobe_delay_decoder
 
-* always-on pass gate, matched to one inverter delay
-.subckt strobe_delay_pass a y vdd vss
-xm1 y vdd a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2 y vss a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends strobe_delay_pass
-
 * seven fine loads on one node
-* Each load is a PMOS gate whose source and drain follow t<k>. With t<k> high its channel
-* forms over the lower part of the swing and adds the step, with t<k> low it never forms.
-* W*L sets about one eighth of a tap per load, char/tables/inverter_typical.csv
-.subckt strobe_delay_fine node t0 t1 t2 t3 t4 t5 t6 vdd vss
-xm0 t0 node t0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1 t1 node t1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2 t2 node t2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3 t3 node t3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4 t4 node t4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm5 t5 node t5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm6 t6 node t6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each load is a PMOS gate whose source and drain follow t<k>. With t<k> high its channel forms
+* over the lower part of the swing and adds one step, and with t<k> low it never forms. A gate
+* load tracks the taps' own gate loads over corners.
+.subckt strobe_delay_fine node t0 t1 t2 t3 t4 t5 t6 vdd vss length=0.5
+xm0 t0 node t0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1 t1 node t1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2 t2 node t2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3 t3 node t3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm4 t4 node t4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm5 t5 node t5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm6 t6 node t6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends strobe_delay_fine
 
-.subckt strobe_delay in code0 code1 code2 code3 code4 code5 code6 code7 out_t out_c vdd vss
+.subckt strobe_delay in code0 code1 code2 code3 code4 code5 code6 code7 reset out vdd vss
 
 * tap chain
 xtap0 in tap0 vdd vss strobe_delay_tap
@@ -185,50 +183,117 @@ xtap29 tap28 tap29 vdd vss strobe_delay_tap
 xtap30 tap29 tap30 vdd vss strobe_delay_tap
 xtap31 tap30 tap31 vdd vss strobe_delay_tap
 
-* Load the last tap with a first inverter as every other tap is loaded, so its step matches.
-xend tap31 end vdd vss strobe_delay_inverter wn=0.42 wp=1
+* leaf inverters
+xleaf0 tap0 leaf0 vdd vss strobe_delay_leaf
+xleaf1 tap1 leaf1 vdd vss strobe_delay_leaf
+xleaf2 tap2 leaf2 vdd vss strobe_delay_leaf
+xleaf3 tap3 leaf3 vdd vss strobe_delay_leaf
+xleaf4 tap4 leaf4 vdd vss strobe_delay_leaf
+xleaf5 tap5 leaf5 vdd vss strobe_delay_leaf
+xleaf6 tap6 leaf6 vdd vss strobe_delay_leaf
+xleaf7 tap7 leaf7 vdd vss strobe_delay_leaf
+xleaf8 tap8 leaf8 vdd vss strobe_delay_leaf
+xleaf9 tap9 leaf9 vdd vss strobe_delay_leaf
+xleaf10 tap10 leaf10 vdd vss strobe_delay_leaf
+xleaf11 tap11 leaf11 vdd vss strobe_delay_leaf
+xleaf12 tap12 leaf12 vdd vss strobe_delay_leaf
+xleaf13 tap13 leaf13 vdd vss strobe_delay_leaf
+xleaf14 tap14 leaf14 vdd vss strobe_delay_leaf
+xleaf15 tap15 leaf15 vdd vss strobe_delay_leaf
+xleaf16 tap16 leaf16 vdd vss strobe_delay_leaf
+xleaf17 tap17 leaf17 vdd vss strobe_delay_leaf
+xleaf18 tap18 leaf18 vdd vss strobe_delay_leaf
+xleaf19 tap19 leaf19 vdd vss strobe_delay_leaf
+xleaf20 tap20 leaf20 vdd vss strobe_delay_leaf
+xleaf21 tap21 leaf21 vdd vss strobe_delay_leaf
+xleaf22 tap22 leaf22 vdd vss strobe_delay_leaf
+xleaf23 tap23 leaf23 vdd vss strobe_delay_leaf
+xleaf24 tap24 leaf24 vdd vss strobe_delay_leaf
+xleaf25 tap25 leaf25 vdd vss strobe_delay_leaf
+xleaf26 tap26 leaf26 vdd vss strobe_delay_leaf
+xleaf27 tap27 leaf27 vdd vss strobe_delay_leaf
+xleaf28 tap28 leaf28 vdd vss strobe_delay_leaf
+xleaf29 tap29 leaf29 vdd vss strobe_delay_leaf
+xleaf30 tap30 leaf30 vdd vss strobe_delay_leaf
+xleaf31 tap31 leaf31 vdd vss strobe_delay_leaf
 
-* tap select
-* Leaves follow the Gray code of code7..code3, so a step of one changes one select level,
-* between two adjacent taps.
-xsel0 tap0 tap1 tap3 tap2 tap7 tap6 tap4 tap5 g0 g0b g1 g1b g2 g2b group0 vdd vss strobe_delay_select8
-xsel1 tap15 tap14 tap12 tap13 tap8 tap9 tap11 tap10 g0 g0b g1 g1b g2 g2b group1 vdd vss strobe_delay_select8
-xsel2 tap31 tap30 tap28 tap29 tap24 tap25 tap27 tap26 g0 g0b g1 g1b g2 g2b group2 vdd vss strobe_delay_select8
-xsel3 tap16 tap17 tap19 tap18 tap23 tap22 tap20 tap21 g0 g0b g1 g1b g2 g2b group3 vdd vss strobe_delay_select8
-xsel4 group0 group1 g3 g3b half0 vdd vss strobe_delay_select
-xsel5 group2 group3 g3 g3b half1 vdd vss strobe_delay_select
-xsel6 half0 half1 g4 g4b selected vdd vss strobe_delay_select
+* first two levels, leaves in the Gray order of the coarse code
+xl0_0 leaf0 leaf1 g0 g0b l0_0 vdd vss strobe_delay_mux_small
+xl0_1 leaf3 leaf2 g0 g0b l0_1 vdd vss strobe_delay_mux_small
+xl0_2 leaf7 leaf6 g0 g0b l0_2 vdd vss strobe_delay_mux_small
+xl0_3 leaf4 leaf5 g0 g0b l0_3 vdd vss strobe_delay_mux_small
+xl0_4 leaf15 leaf14 g0 g0b l0_4 vdd vss strobe_delay_mux_small
+xl0_5 leaf12 leaf13 g0 g0b l0_5 vdd vss strobe_delay_mux_small
+xl0_6 leaf8 leaf9 g0 g0b l0_6 vdd vss strobe_delay_mux_small
+xl0_7 leaf11 leaf10 g0 g0b l0_7 vdd vss strobe_delay_mux_small
+xl0_8 leaf31 leaf30 g0 g0b l0_8 vdd vss strobe_delay_mux_small
+xl0_9 leaf28 leaf29 g0 g0b l0_9 vdd vss strobe_delay_mux_small
+xl0_10 leaf24 leaf25 g0 g0b l0_10 vdd vss strobe_delay_mux_small
+xl0_11 leaf27 leaf26 g0 g0b l0_11 vdd vss strobe_delay_mux_small
+xl0_12 leaf16 leaf17 g0 g0b l0_12 vdd vss strobe_delay_mux_small
+xl0_13 leaf19 leaf18 g0 g0b l0_13 vdd vss strobe_delay_mux_small
+xl0_14 leaf23 leaf22 g0 g0b l0_14 vdd vss strobe_delay_mux_small
+xl0_15 leaf20 leaf21 g0 g0b l0_15 vdd vss strobe_delay_mux_small
+xl1_0 l0_0 l0_1 g1 g1b l1_0 vdd vss strobe_delay_mux_small
+xl1_1 l0_2 l0_3 g1 g1b l1_1 vdd vss strobe_delay_mux_small
+xl1_2 l0_4 l0_5 g1 g1b l1_2 vdd vss strobe_delay_mux_small
+xl1_3 l0_6 l0_7 g1 g1b l1_3 vdd vss strobe_delay_mux_small
+xl1_4 l0_8 l0_9 g1 g1b l1_4 vdd vss strobe_delay_mux_small
+xl1_5 l0_10 l0_11 g1 g1b l1_5 vdd vss strobe_delay_mux_small
+xl1_6 l0_12 l0_13 g1 g1b l1_6 vdd vss strobe_delay_mux_small
+xl1_7 l0_14 l0_15 g1 g1b l1_7 vdd vss strobe_delay_mux_small
 
-* fine nodes, one falling and one rising for each edge so the loads add equally to rise and fall
-* The select's output is inverted, so fine1 follows in and fine2 is its complement.
-* 0.84/2 drivers set the load sensitivity near 3 ps/fF, char/tables/inverter_typical.csv
+xb1_0 l1_0 b1_0 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xb1_1 l1_1 b1_1 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xb1_2 l1_2 b1_2 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xb1_3 l1_3 b1_3 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xb1_4 l1_4 b1_4 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xb1_5 l1_5 b1_5 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xb1_6 l1_6 b1_6 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xb1_7 l1_7 b1_7 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xl2_0 b1_0 b1_1 g2 g2b l2_0 vdd vss strobe_delay_mux
+xl2_1 b1_2 b1_3 g2 g2b l2_1 vdd vss strobe_delay_mux
+xl2_2 b1_4 b1_5 g2 g2b l2_2 vdd vss strobe_delay_mux
+xl2_3 b1_6 b1_7 g2 g2b l2_3 vdd vss strobe_delay_mux
+xl3_0 l2_0 l2_1 g3 g3b l3_0 vdd vss strobe_delay_mux
+xl3_1 l2_2 l2_3 g3 g3b l3_1 vdd vss strobe_delay_mux
+xb3_0 l3_0 b3_0 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xb3_1 l3_1 b3_1 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xl4 b3_0 b3_1 g4 g4b selected vdd vss strobe_delay_mux
+
+* Load the last tap as every other tap is loaded, so its step matches.
+xend tap31 end vdd vss strobe_delay_inverter wn=0.84 wp=2
+
+* fine stage
+* Loads sit on two nodes of opposite polarity so that both edges move by the same step.
+* 0.84/2 drivers and L = 0.84 um loads give 0.9 of a tap over seven steps (0.96 at L = 0.9 um at
+* every corner in a probe run)
 xfine1 selected fine1 vdd vss strobe_delay_inverter wn=0.84 wp=2
 xfine2 fine1 fine2 vdd vss strobe_delay_inverter wn=0.84 wp=2
-xload1 fine1 t0 t1 t2 t3 t4 t5 t6 vdd vss strobe_delay_fine
-xload2 fine2 t0 t1 t2 t3 t4 t5 t6 vdd vss strobe_delay_fine
+xload1 fine1 t0 t1 t2 t3 t4 t5 t6 vdd vss strobe_delay_fine length=0.84
+xload2 fine2 t0 t1 t2 t3 t4 t5 t6 vdd vss strobe_delay_fine length=0.84
 
-* complementary outputs
-* Three inverters to out_t against a pass gate and two inverters to out_c, so both cross together.
-* 3/7 drivers for 45 fF each, char/tables/inverter_typical.csv, tapered by about 3
-xt1 fine2 true1 vdd vss strobe_delay_inverter wn=0.42 wp=1
-xt2 true1 true2 vdd vss strobe_delay_inverter wn=1 wp=2.4
-xt3 true2 out_t vdd vss strobe_delay_inverter wn=3 wp=7
-xpass fine2 passed vdd vss strobe_delay_pass
-xc1 passed comp1 vdd vss strobe_delay_inverter wn=1 wp=2.4
-xc2 comp1 out_c vdd vss strobe_delay_inverter wn=3 wp=7
+* output driver
+* tapered by about 3 from a minimum stage to 3/7 for the slicer and deserializer (about 50 fF)
+xo1 fine2 o1 vdd vss strobe_delay_inverter
+xo2 o1 o2 vdd vss strobe_delay_inverter wn=1 wp=2.4
+xo3 o2 out vdd vss strobe_delay_inverter wn=3 wp=7
 
-* register pulse
-* The latches open from the fall of fine1 to the rise of out_c, a few stages after each
-* falling edge leaves the select, when the old and the new tap agree.
-* NOR with 2 um series PMOS drives the eight latch gates (about 10 fF) within 40 ps at slow,
-* char/tables/inverter_slow.csv
-xm1 pulse fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2 pulse out_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3 pulse fine1 pulse_pull vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 pulse_pull out_c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpulseb pulse pulseb vdd vss strobe_delay_inverter wn=0.84 wp=2
+* register enables
+* The register takes the selected rising edge as it leaves the fine stage (fine2 falling).
+* m is one gate later than s on the falling clock, so the master never opens before the
+* slave has closed, and under reset both stay open and the register follows the code.
+xresetb reset resetb vdd vss strobe_delay_inverter
+xs fine2 resetb s vdd vss strobe_delay_nand
+xsb s sb vdd vss strobe_delay_inverter wn=1.26 wp=3
+xfine2b fine2 fine2b vdd vss strobe_delay_inverter
+xm fine2b resetb m vdd vss strobe_delay_nand
+xmb m mb vdd vss strobe_delay_inverter wn=0.84 wp=2
 
 * code inputs
+xi0 code0 code0b vdd vss strobe_delay_inverter
+xi1 code1 code1b vdd vss strobe_delay_inverter
+xi2 code2 code2b vdd vss strobe_delay_inverter
 * 0.84/2, as strong as the Gray gates they feed
 xi3 code3 code3b vdd vss strobe_delay_inverter wn=0.84 wp=2
 xi4 code4 code4b vdd vss strobe_delay_inverter wn=0.84 wp=2
@@ -236,27 +301,48 @@ xi5 code5 code5b vdd vss strobe_delay_inverter wn=0.84 wp=2
 xi6 code6 code6b vdd vss strobe_delay_inverter wn=0.84 wp=2
 xi7 code7 code7b vdd vss strobe_delay_inverter wn=0.84 wp=2
 
-* code register, coarse bits in Gray code
-xg0 code4 code4b code3 code3b pulse pulseb g0 g0b vdd vss strobe_delay_gray
-xg1 code5 code5b code4 code4b pulse pulseb g1 g1b vdd vss strobe_delay_gray
-xg2 code6 code6b code5 code5b pulse pulseb g2 g2b vdd vss strobe_delay_gray
-xg3 code7 code7b code6 code6b pulse pulseb g3 g3b vdd vss strobe_delay_gray
-xg4 code7 pulse pulseb g4b vdd vss strobe_delay_latch
-xg4q g4b g4 vdd vss strobe_delay_inverter
+* convert the coarse code to Gray
+xx0 code4 code4b code3 code3b gray0 vdd vss strobe_delay_xor
+xx1 code5 code5b code4 code4b gray1 vdd vss strobe_delay_xor
+xx2 code6 code6b code5 code5b gray2 vdd vss strobe_delay_xor
+xx3 code7 code7b code6 code6b gray3 vdd vss strobe_delay_xor
 
-* code register, fine bits
-xf0 code0 pulse pulseb code0b_reg vdd vss strobe_delay_latch
-xf1 code1 pulse pulseb code1b_reg vdd vss strobe_delay_latch
-xf2 code2 pulse pulseb code2b_reg vdd vss strobe_delay_latch
-xdecode code0b_reg code1b_reg code2b_reg t0 t1 t2 t3 t4 t5 t6 vdd vss strobe_delay_decoder
+* code register
+xr0 gray0 m mb s sb q0 qs0 vdd vss strobe_delay_flop
+xr1 gray1 m mb s sb q1 qs1 vdd vss strobe_delay_flop
+xr2 gray2 m mb s sb q2 qs2 vdd vss strobe_delay_flop
+xr3 gray3 m mb s sb q3 qs3 vdd vss strobe_delay_flop
+xr4 code7 m mb s sb q4 qs4 vdd vss strobe_delay_flop
+xr5 code0b m mb s sb fine0b fines0 vdd vss strobe_delay_flop
+xr6 code1b m mb s sb fine1b fines1 vdd vss strobe_delay_flop
+xr7 code2b m mb s sb fine2b_reg fines2 vdd vss strobe_delay_flop
+
+* select drivers
+* 1.26/3 for the 16 first-level selects (about 30 fF a line), 0.84/2 for the others
+xd0 qs0 g0 vdd vss strobe_delay_inverter wn=1.26 wp=3
+xd0b q0 g0b vdd vss strobe_delay_inverter wn=1.26 wp=3
+xd1 qs1 g1 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd1b q1 g1b vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd2 qs2 g2 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd2b q2 g2b vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd3 qs3 g3 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd3b q3 g3b vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd4 qs4 g4 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd4b q4 g4b vdd vss strobe_delay_inverter wn=0.84 wp=2
+
+* thermometer loads
+xdecode fine0b fine1b fine2b_reg t0 t1 t2 t3 t4 t5 t6 vdd vss strobe_delay_decoder
 
 * wire estimates
-cwire_selected selected vss 2f
+cwire_selected selected vss 1f
 cwire_fine1 fine1 vss 2f
 cwire_fine2 fine2 vss 2f
-cwire_out_t out_t vss 5f
-cwire_out_c out_c vss 5f
-cwire_pulse pulse vss 3f
-cwire_pulseb pulseb vss 3f
+cwire_out out vss 5f
+cwire_g0 g0 vss 5f
+cwire_g0b g0b vss 5f
+cwire_s s vss 3f
+cwire_sb sb vss 3f
+cwire_m m vss 3f
+cwire_mb mb vss 3f
 
 .ends strobe_delay
