@@ -48,3 +48,8 @@ char: venv
 	$(PYTHON) char/gmid.py
 	$(PYTHON) char/inverter.py
 	$(PYTHON) char/switch.py
+
+# block benches at the crossed corners, outside CI (about an hour of CPU time)
+.PHONY: crossed
+crossed: venv
+	$(VENV_PATH) $(PYTHON) char/crossed.py run

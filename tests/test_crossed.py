@@ -1,0 +1,97 @@
+"""Crossed corner figures and budgets"""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "char"))
+
+import crossed  # noqa: E402
+
+
+def test_reads_printed_figures():
+    print("slicer log, figures as printed")
+    figures = crossed.read_figures((CASES / "crossed_slicer.log").read_text())
+    assert figures["resolve_ps_5mv"] == 231.0
+    assert figures["aperture_ps"] == 27.5
+    assert figures["offset_mv"] == -1.25
+    assert len(figures) == 7
+
+
+def test_judges_slicer_budgets():
+    print("slicer within its budgets")
+    figures = crossed.read_figures((CASES / "crossed_slicer.log").read_text())
+    results = {name: met for name, _, _, met in crossed.judge("slicer", figures)}
+    assert results == {"resolve_ps_5mv": True, "aperture_ps": True, "offset_mv": True}
+
+
+def test_magnitude_bound_holds_both_signs():
+    print("offset of 5 mV misses a 4 mV budget with either sign")
+    for offset in (5.0, -5.0):
+        figures = {"resolve_ps_5mv": 231.0, "aperture_ps": 27.5, "offset_mv": offset}
+        results = {name: met for name, _, _, met in crossed.judge("slicer", figures)}
+        assert results["offset_mv"] is False
+    figures = {"resolve_ps_5mv": 231.0, "aperture_ps": 27.5, "offset_mv": -3.9}
+    assert all(met for _, _, _, met in crossed.judge("slicer", figures))
+
+
+def test_lower_and_upper_bounds_not_swapped():
+    print("strobe delay range is a floor, its step a ceiling")
+    good = {"measure_failures": 0, "range_ps": 1200, "max_step_ps": 12, "monotonic": 1}
+    assert all(met for _, _, _, met in crossed.judge("strobe_delay", good))
+    short = dict(good, range_ps=550)
+    coarse = dict(good, max_step_ps=24)
+    assert [met for name, _, _, met in crossed.judge("strobe_delay", short) if name == "range_ps"] == [False]
+    assert [met for name, _, _, met in crossed.judge("strobe_delay", coarse) if name == "max_step_ps"] == [False]
+
+
+def test_impedance_window():
+    print("code 18 impedance inside the calibration reach")
+    figures = {"pullup_ohm": 45.0, "pulldown_ohm": 62.0, "pullup_best_error_pct": 0.5,
+               "pulldown_best_error_pct": 0.5, "pullup_switch_share_pct": 8,
+               "pulldown_switch_share_pct": 12.5}
+    results = {name: met for name, _, _, met in crossed.judge("output_stage", figures)}
+    assert results["pullup_ohm"] and not results["pulldown_ohm"]
+    assert results["pullup_switch_share_pct"] and not results["pulldown_switch_share_pct"]
+
+
+def test_error_line_fails():
+    print("a bench that printed an error gives no figures")
+    with pytest.raises(crossed.CrossedError, match="did not fall"):
+        crossed.read_figures((CASES / "crossed_slicer_failed.log").read_text())
+
+
+def test_garbled_value_fails():
+    print("a garbled number fails")
+    with pytest.raises(crossed.CrossedError, match="aperture_ps"):
+        crossed.read_figures((CASES / "crossed_garbled.log").read_text())
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("offset_mv = 1.0\noffset_mv = 2.0\n", "twice"),
+    ("decision_ns = 1E+32\n", "not finite"),
+    ("decision_ns = nan\n", "not a number"),
+    ("", "no figures"),
+])
+def test_bad_logs_fail(text, reason):
+    print(f"bad log: {reason}")
+    with pytest.raises(crossed.CrossedError, match=reason):
+        crossed.read_figures(text)
+
+
+def test_missing_figure_fails():
+    print("a budget figure that was not printed fails")
+    with pytest.raises(crossed.CrossedError, match="aperture_ps"):
+        crossed.judge("slicer", {"resolve_ps_5mv": 231.0, "offset_mv": 0.1})
+
+
+def test_configuration_has_every_crossing_and_no_lock():
+    print("configuration lists each crossing and includes no locked file")
+    text = crossed.config_text()
+    for name in crossed.CROSSINGS:
+        assert f'name = "{name}"' in text
+    assert "include" not in text
+    assert 'name = "typical"' not in text
+    assert text.count("[[bench]]") == len(crossed.BLOCKS)
