@@ -66,6 +66,7 @@ BUDGETS = {
     "deserializer": [("bit_errors", "max", 0), ("setup_margin_ps", "min", 100)],
 }
 
+SWEEP = re.compile(r"^delay_ps_code(\d+)\s*=\s*(\S+)\s*$", re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 ERROR = re.compile(r"^\s*(error|fatal)\b.*$", re.I | re.M)
@@ -112,7 +113,11 @@ def log_path(block, crossing):
 
 
 def read_figures(text):
-    """Figures printed as 'name = number'; errors, duplicates and non-finite values raise."""
+    """Every value printed as 'name = number', as a list for each name.
+
+    Measures inside a bench's loops print the same name many times, so repeats are kept here
+    and only a budget figure printed twice is rejected, by judge().
+    """
     errors = [match.group(0).strip() for match in ERROR.finditer(text)]
     if errors:
         raise CrossedError("; ".join(errors[:3]))
@@ -127,12 +132,38 @@ def read_figures(text):
         number = float(value)
         if not math.isfinite(number) or abs(number) >= 1e30:
             raise CrossedError(f"figure {name} is not finite: {value}")
-        if name in figures:
-            raise CrossedError(f"figure {name} printed twice")
-        figures[name] = number
+        figures.setdefault(name, []).append(number)
     if not figures:
         raise CrossedError("no figures printed")
     return figures
+
+
+def sweep_reach(text):
+    """Codes that the every-code strobe delay sweep reached, with range, largest step and falls
+    of the printed delay (the mean of the rising and falling edges).
+
+    A code the sweep never reached keeps the index that ngspice's vector() put there, scaled to
+    ps (code 191 reads 1.91e14), so the reach ends at the first delay above 100 ns.
+    """
+    delays = {}
+    for code, value in SWEEP.findall(text):
+        if int(code) in delays:
+            raise CrossedError(f"delay of code {code} printed twice")
+        delays[int(code)] = float(value)
+    if not delays or sorted(delays) != list(range(len(delays))):
+        raise CrossedError("per-code delays missing or out of order")
+    reached = []
+    for code in range(len(delays)):
+        if not math.isfinite(delays[code]) or delays[code] > 1e5:
+            break
+        reached.append(delays[code])
+    if len(reached) < 2:
+        raise CrossedError("the sweep reached fewer than two codes")
+    steps = [later - earlier for earlier, later in zip(reached, reached[1:])]
+    worst = max(range(len(steps)), key=lambda k: abs(steps[k]))
+    return dict(codes=len(reached), of=len(delays), range_ps=reached[-1] - reached[0],
+                max_step_ps=steps[worst], max_step_code=worst + 1,
+                falls=sum(1 for step in steps if step < 0))
 
 
 def judge(block, figures):
@@ -141,7 +172,9 @@ def judge(block, figures):
     for name, test, bound in BUDGETS[block]:
         if name not in figures:
             raise CrossedError(f"{block}: figure {name} missing")
-        value = figures[name]
+        if len(figures[name]) != 1:
+            raise CrossedError(f"{block}: figure {name} printed twice")
+        value = figures[name][0]
         if test == "max":
             met, text = value <= bound, f"<= {bound}"
         elif test == "min":
@@ -184,6 +217,18 @@ def outcome(block, crossing):
         return None, str(error)
 
 
+def partial_sweep(log, crossing):
+    try:
+        reach = sweep_reach(log.read_text(errors="replace"))
+    except CrossedError as error:
+        return [f"| strobe_delay | {crossing} | sweep | | | unreadable: {error} |"]
+    return [f"| strobe_delay | {crossing} | codes reached | {reach['codes']} of {reach['of']} | | |",
+            f"| strobe_delay | {crossing} | range_ps, mean of edges | {reach['range_ps']:.4g} | >= 1100 | |",
+            f"| strobe_delay | {crossing} | max_step_ps, mean of edges | {reach['max_step_ps']:.4g} "
+            f"(code {reach['max_step_code']}) | <= 15 | |",
+            f"| strobe_delay | {crossing} | steps that fall, mean of edges | {reach['falls']} | 0 | |"]
+
+
 def table(blocks):
     lines = ["| Block | Crossing | Figure | Value | Budget | Met |", "|---|---|---|---|---|---|"]
     for block in blocks:
@@ -191,9 +236,13 @@ def table(blocks):
             results, reason = outcome(block, crossing)
             if results is None:
                 lines.append(f"| {block} | {crossing} | | | | failed: {reason} |")
+                if block == "strobe_delay" and reason != "not run":
+                    lines += partial_sweep(log_path(block, crossing), crossing)
                 continue
             for name, value, bound, met in results:
                 lines.append(f"| {block} | {crossing} | {name} | {value:.4g} | {bound} | {'yes' if met else 'NO'} |")
+            if block == "strobe_delay":
+                lines += partial_sweep(log_path(block, crossing), crossing)
     return "\n".join(lines) + "\n"
 
 
