@@ -6,11 +6,13 @@ import resource
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "crossed"
 CONFIG = OUT / "crossed.toml"
+LIMITS = ROOT / "signoff" / "cedova.limits.toml"
 
 CELLS = ["serializer", "predriver", "output_stage", "strobe_receiver", "strobe_delay",
          "vref_dac", "slicer", "deserializer", "zq_pullup_replica", "zq_pulldown_replica",
@@ -66,6 +68,8 @@ BUDGETS = {
     "deserializer": [("bit_errors", "max", 0), ("setup_margin_ps", "min", 100)],
 }
 
+CASE = re.compile(r"^case (\d+): delay rise (\S+) fall (\S+)\s*$", re.M)
+SMALL_SWING_CASES = (1, 2)
 SWEEP = re.compile(r"^delay_ps_code(\d+)\s*=\s*(\S+)\s*$", re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -76,8 +80,17 @@ class CrossedError(RuntimeError):
     pass
 
 
-def crossings_of(block):
-    return UNSKEWED + (SKEWED if BLOCKS[block]["skewed"] else [])
+def named_corners():
+    """The locked corners, read from the limits file for side-by-side runs."""
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return {corner["name"]: dict(process=corner["process"], vdd=corner["vdd"], temp=corner["temp"],
+                                 rc=corner.get("res")) for corner in corners}
+
+
+def crossings_of(block, named=False):
+    names = UNSKEWED + (SKEWED if BLOCKS[block]["skewed"] else [])
+    return (list(named_corners()) + names) if named else names
 
 
 def config_text():
@@ -87,7 +100,7 @@ def config_text():
              'no_liberty = "crossed corners of the block benches, run outside CI"', ""]
 
     # corners
-    for name, crossing in CROSSINGS.items():
+    for name, crossing in {**named_corners(), **CROSSINGS}.items():
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{crossing["process"]}"',
                   f'vdd = {crossing["vdd"]}', f'temp = {crossing["temp"]}']
         if crossing["rc"]:
@@ -166,6 +179,21 @@ def sweep_reach(text):
                 falls=sum(1 for step in steps if step < 0))
 
 
+def small_swing_duty(text):
+    """Worst rise and fall delay difference of the 100 mV cases of the strobe receiver bench, in ps."""
+    delays = {}
+    for case, rise, fall in CASE.findall(text):
+        if not NUMBER.match(rise) or not NUMBER.match(fall):
+            raise CrossedError(f"case {case}: delays not numbers")
+        if int(case) in delays:
+            raise CrossedError(f"case {case} printed twice")
+        delays[int(case)] = (float(rise), float(fall))
+    missing = [case for case in SMALL_SWING_CASES if case not in delays]
+    if missing:
+        raise CrossedError(f"cases {missing} missing")
+    return max(abs(delays[case][0] - delays[case][1]) for case in SMALL_SWING_CASES) * 1e12
+
+
 def judge(block, figures):
     """Each budget as (figure, value, bound text, met); a missing figure raises."""
     results = []
@@ -229,10 +257,18 @@ def partial_sweep(log, crossing):
             f"| strobe_delay | {crossing} | steps that fall, mean of edges | {reach['falls']} | 0 | |"]
 
 
-def table(blocks):
+def small_swing_row(log, crossing):
+    try:
+        duty = small_swing_duty(log.read_text(errors="replace"))
+    except CrossedError as error:
+        return f"| strobe_receiver | {crossing} | duty at 100 mV | | | unreadable: {error} |"
+    return f"| strobe_receiver | {crossing} | duty_error_ps at 100 mV | {duty:.4g} | |x| <= 8 | {'yes' if duty <= 8 else 'NO'} |"
+
+
+def table(blocks, named=False):
     lines = ["| Block | Crossing | Figure | Value | Budget | Met |", "|---|---|---|---|---|---|"]
     for block in blocks:
-        for crossing in crossings_of(block):
+        for crossing in crossings_of(block, named):
             results, reason = outcome(block, crossing)
             if results is None:
                 lines.append(f"| {block} | {crossing} | | | | failed: {reason} |")
@@ -243,6 +279,8 @@ def table(blocks):
                 lines.append(f"| {block} | {crossing} | {name} | {value:.4g} | {bound} | {'yes' if met else 'NO'} |")
             if block == "strobe_delay":
                 lines += partial_sweep(log_path(block, crossing), crossing)
+            if block == "strobe_receiver":
+                lines.append(small_swing_row(log_path(block, crossing), crossing))
     return "\n".join(lines) + "\n"
 
 
@@ -250,7 +288,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="block benches at the crossed corners")
     parser.add_argument("action", choices=["run", "table"])
     parser.add_argument("--block", action="append", choices=list(BLOCKS))
-    parser.add_argument("--crossing", action="append", choices=list(CROSSINGS))
+    parser.add_argument("--crossing", action="append", choices=list(named_corners()) + list(CROSSINGS))
+    parser.add_argument("--named", action="store_true", help="the locked corners too, for comparison")
     parser.add_argument("--keep", action="store_true", help="skip runs that already have a log")
     args = parser.parse_args(argv)
     blocks = args.block or list(BLOCKS)
@@ -263,7 +302,7 @@ def main(argv=None):
     failures = 0
     if args.action == "run":
         for block in blocks:
-            for crossing in crossings_of(block):
+            for crossing in crossings_of(block, args.named):
                 if args.crossing and crossing not in args.crossing:
                     continue
                 if args.keep and log_path(block, crossing).exists():
@@ -280,7 +319,7 @@ def main(argv=None):
                     print(f"{block} at {crossing}: {error}", flush=True)
 
     # collect the figures
-    text = table(blocks)
+    text = table(blocks, args.named)
     (OUT / "table.md").write_text(text)
     print(text)
     missed = text.count("| NO |") + text.count("failed:")

@@ -96,12 +96,13 @@ def test_repeated_budget_figure_fails():
 
 
 def test_configuration_has_every_crossing_and_no_lock():
-    print("configuration lists each crossing and includes no locked file")
+    print("configuration lists each crossing and the locked corners, and includes no locked file")
     text = crossed.config_text()
     for name in crossed.CROSSINGS:
         assert f'name = "{name}"' in text
     assert "include" not in text
-    assert 'name = "typical"' not in text
+    for name in crossed.named_corners():
+        assert f'name = "{name}"' in text
     assert text.count("[[bench]]") == len(crossed.BLOCKS)
 
 
@@ -136,3 +137,25 @@ def test_sweep_reach_rejects_bad_logs():
         crossed.sweep_reach("delay_ps_code0 = 1\ndelay_ps_code0 = 2\n")
     with pytest.raises(crossed.CrossedError, match="fewer than two"):
         crossed.sweep_reach(sweep_text([10.0, 1e12, 2e12]))
+
+
+def test_small_swing_duty_takes_the_100mv_cases():
+    print("duty at 100 mV from cases 1 and 2 only, worst in either order")
+    text = ("case 1: delay rise 2.0E-10 fall 2.1E-10\n"
+            "case 2: delay rise 2.3E-10 fall 2.0E-10\n"
+            "case 3: delay rise 1.0E-10 fall 2.0E-10\n"
+            "case 4: delay rise 1.7E-10 fall 1.7E-10\n")
+    assert crossed.small_swing_duty(text) == pytest.approx(30.0)
+    swapped = text.replace("rise 2.3E-10 fall 2.0E-10", "rise 2.0E-10 fall 2.3E-10")
+    assert crossed.small_swing_duty(swapped) == pytest.approx(30.0)
+    first = text.replace("rise 2.3E-10 fall 2.0E-10", "rise 2.0E-10 fall 2.0E-10")
+    assert crossed.small_swing_duty(first) == pytest.approx(10.0)
+
+
+def test_small_swing_duty_rejects_bad_logs():
+    print("a missing or garbled 100 mV case fails")
+    with pytest.raises(crossed.CrossedError, match="missing"):
+        crossed.small_swing_duty("case 1: delay rise 2.0E-10 fall 2.1E-10\n")
+    with pytest.raises(crossed.CrossedError, match="not numbers"):
+        crossed.small_swing_duty("case 1: delay rise 2.0E-1x fall 2.1E-10\n"
+                                 "case 2: delay rise 2.0E-10 fall 2.1E-10\n")
