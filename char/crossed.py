@@ -208,7 +208,7 @@ def judge(block, figures):
         elif test == "min":
             met, text = value >= bound, f">= {bound}"
         elif test == "abs":
-            met, text = abs(value) <= bound, f"|x| <= {bound}"
+            met, text = abs(value) <= bound, f"-{bound} to {bound}"
         elif test == "range":
             met, text = bound[0] <= value <= bound[1], f"{bound[0]} to {bound[1]}"
         else:
@@ -245,42 +245,66 @@ def outcome(block, crossing):
         return None, str(error)
 
 
-def partial_sweep(log, crossing):
-    try:
-        reach = sweep_reach(log.read_text(errors="replace"))
-    except CrossedError as error:
-        return [f"| strobe_delay | {crossing} | sweep | | | unreadable: {error} |"]
-    return [f"| strobe_delay | {crossing} | codes reached | {reach['codes']} of {reach['of']} | | |",
-            f"| strobe_delay | {crossing} | range_ps, mean of edges | {reach['range_ps']:.4g} | >= 1100 | |",
-            f"| strobe_delay | {crossing} | max_step_ps, mean of edges | {reach['max_step_ps']:.4g} "
-            f"(code {reach['max_step_code']}) | <= 15 | |",
-            f"| strobe_delay | {crossing} | steps that fall, mean of edges | {reach['falls']} | 0 | |"]
+def entries(block, crossing):
+    """Rows of (figure, value text, budget text, met text) for one block at one crossing."""
+    results, reason = outcome(block, crossing)
+    if results is None and reason == "not run":
+        return [("run", "", "", "not run")]
+    rows = []
+    if results is None:
+        rows.append(("run", "", "", f"failed: {reason}"))
+    else:
+        rows += [(name, f"{value:.4g}", bound, "yes" if met else "NO") for name, value, bound, met in results]
+    text = log_path(block, crossing).read_text(errors="replace")
 
+    # per-code delays, also after a sweep that stopped
+    if block == "strobe_delay":
+        try:
+            reach = sweep_reach(text)
+            rows += [("codes reached", f"{reach['codes']} of {reach['of']}", "", ""),
+                     ("range_ps, mean of edges", f"{reach['range_ps']:.4g}", ">= 1100", ""),
+                     ("max_step_ps, mean of edges",
+                      f"{reach['max_step_ps']:.4g} (code {reach['max_step_code']})", "<= 15", ""),
+                     ("steps that fall, mean of edges", str(reach["falls"]), "0", "")]
+        except CrossedError as error:
+            rows.append(("codes reached", "", "", f"unreadable: {error}"))
 
-def small_swing_row(log, crossing):
-    try:
-        duty = small_swing_duty(log.read_text(errors="replace"))
-    except CrossedError as error:
-        return f"| strobe_receiver | {crossing} | duty at 100 mV | | | unreadable: {error} |"
-    return f"| strobe_receiver | {crossing} | duty_error_ps at 100 mV | {duty:.4g} | |x| <= 8 | {'yes' if duty <= 8 else 'NO'} |"
+    # receiver cases at 100 mV
+    if block == "strobe_receiver":
+        try:
+            duty = small_swing_duty(text)
+            rows.append(("duty_error_ps at 100 mV", f"{duty:.4g}", "-8 to 8", "yes" if duty <= 8 else "NO"))
+        except CrossedError as error:
+            rows.append(("duty_error_ps at 100 mV", "", "", f"unreadable: {error}"))
+    return rows
 
 
 def table(blocks, named=False):
     lines = ["| Block | Crossing | Figure | Value | Budget | Met |", "|---|---|---|---|---|---|"]
     for block in blocks:
         for crossing in crossings_of(block, named):
-            results, reason = outcome(block, crossing)
-            if results is None:
-                lines.append(f"| {block} | {crossing} | | | | failed: {reason} |")
-                if block == "strobe_delay" and reason != "not run":
-                    lines += partial_sweep(log_path(block, crossing), crossing)
-                continue
-            for name, value, bound, met in results:
-                lines.append(f"| {block} | {crossing} | {name} | {value:.4g} | {bound} | {'yes' if met else 'NO'} |")
-            if block == "strobe_delay":
-                lines += partial_sweep(log_path(block, crossing), crossing)
-            if block == "strobe_receiver":
-                lines.append(small_swing_row(log_path(block, crossing), crossing))
+            for name, value, bound, met in entries(block, crossing):
+                lines.append(f"| {block} | {crossing} | {name} | {value} | {bound} | {met} |")
+    return "\n".join(lines) + "\n"
+
+
+def matrix(blocks, named=False):
+    """Figures against crossings, a missed budget marked with an asterisk."""
+    columns = list(named_corners()) + list(CROSSINGS) if named else list(CROSSINGS)
+    lines = ["| Block | Figure | Budget | " + " | ".join(columns) + " |",
+             "|---|---|---|" + "---|" * len(columns)]
+    for block in blocks:
+        rows, budgets = {}, {}
+        for crossing in crossings_of(block, named):
+            for name, value, bound, met in entries(block, crossing):
+                cell = value or met.split(":")[0]
+                if met == "NO":
+                    cell += " *"
+                rows.setdefault(name, {})[crossing] = cell
+                budgets.setdefault(name, bound)
+        for name, cells in rows.items():
+            values = " | ".join(cells.get(column, "") for column in columns)
+            lines.append(f"| {block} | {name} | {budgets[name]} | {values} |")
     return "\n".join(lines) + "\n"
 
 
@@ -321,8 +345,9 @@ def main(argv=None):
     # collect the figures
     text = table(blocks, args.named)
     (OUT / "table.md").write_text(text)
+    (OUT / "matrix.md").write_text(matrix(blocks, args.named))
     print(text)
-    missed = text.count("| NO |") + text.count("failed:")
+    missed = text.count("| NO |") + text.count("| failed:")
     print(f"{missed} budget misses or failed runs, table in {(OUT / 'table.md').relative_to(ROOT)}")
     return 1 if failures else 0
 
