@@ -359,15 +359,18 @@ class StrobePath:
     shared_code: bool
 
 
-# Today's path, one receiver and one delay line with complementary outputs
-SHARED_LINE = StrobePath(
-    instances=("xrcv inp inn logic_hi strobe vdd 0 strobe_receiver",
-               "xdly strobe " + " ".join(f"t{k}" for k in range(8)) + " clk_t clk_c vdd 0 strobe_delay"),
-    code_pins={"t": [f"t{k}" for k in range(8)], "c": [f"t{k}" for k in range(8)]},
-    taps={"t": "xdly.tap{}", "c": "xdly.tap{}"},
-    tap_edges={"t": "rise", "c": "fall"},
-    receivers={"t": "strobe", "c": "strobe"},
-    shared_code=True,
+# Two matched lines, each receiver fired by its own DQS crossing and each line with its own code
+# Both delay lines are held in reset, so that each register follows its static code.
+TWO_LINES = StrobePath(
+    instances=("xrcv_t inp inn logic_hi strobe_t vdd 0 strobe_receiver",
+               "xrcv_c inn inp logic_hi strobe_c vdd 0 strobe_receiver",
+               "xdly_t strobe_t " + " ".join(f"t{k}" for k in range(8)) + " logic_hi clk_t vdd 0 strobe_delay",
+               "xdly_c strobe_c " + " ".join(f"c{k}" for k in range(8)) + " logic_hi clk_c vdd 0 strobe_delay"),
+    code_pins={"t": [f"t{k}" for k in range(8)], "c": [f"c{k}" for k in range(8)]},
+    taps={"t": "xdly_t.tap{}", "c": "xdly_c.tap{}"},
+    tap_edges={"t": "rise", "c": "rise"},
+    receivers={"t": "strobe_t", "c": "strobe_c"},
+    shared_code=False,
 )
 LINES = ("t", "c")
 CLOCKS = {"t": "clk_t", "c": "clk_c"}
@@ -411,7 +414,7 @@ def code_levels(path, line_codes, vdd):
     return levels
 
 
-def strobe_deck(bench, stimulus, path=SHARED_LINE, fine_codes=range(1, FINE_SETTINGS),
+def strobe_deck(bench, stimulus, path=TWO_LINES, fine_codes=range(1, FINE_SETTINGS),
                 check_codes=(CHECK_CODE,), tap_span=6e-9, fine_span=2e-9):
     """One deck for both lines: taps at code 0, the swept data edge at code 0, the fine
     settings at coarse tap 0, and the last code, which checks the separable table."""
@@ -549,7 +552,7 @@ def separable_table(fine_delays, tap_delays):
     return fine_delays[code % FINE_SETTINGS] + tap_delays[code // FINE_SETTINGS] - tap_delays[0]
 
 
-def strobe_tables(bench, stimulus, path=SHARED_LINE, work=None):
+def strobe_tables(bench, stimulus, path=TWO_LINES, work=None):
     """Code-to-sampling-instant table of each line, in seconds from the DQS crossing that fires it."""
     lines, outputs = strobe_deck(bench, stimulus, path)
     _, seconds = bench.run("strobe", lines, outputs)

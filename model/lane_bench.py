@@ -35,7 +35,8 @@ AGGRESSOR_SEEDS = (0x15, 0x6A)
 LANE_PORTS = (
     [f"tx{k}" for k in range(8)] + ["clk800_t", "clk800_c", "clk400_t", "clk400_c", "clk200"]
     + [f"pu{k}" for k in range(18)] + [f"pd{k}" for k in range(18)]
-    + [f"vref{k}" for k in range(6)] + [f"dqs{k}" for k in range(8)] + ["rx_reset"]
+    + [f"vref{k}" for k in range(6)] + [f"dqs_code_t{k}" for k in range(8)]
+    + [f"dqs_code_c{k}" for k in range(8)] + ["rx_reset"]
     + [f"rx{k}" for k in range(8)] + ["rx_clk", "agg1", "agg2", "agg1_far", "agg2_far"]
 )
 SUPPLIES = (["a_vddq_dq", "a_vddq_dqs", "a_vdd_tx", "a_vdd_stx"]
@@ -261,8 +262,9 @@ STROBE_START = 2e-9
 
 
 def strobe_delay_at(setup, code, swing, common, edge=150e-12):
-    """DQS input crossing to clk_t at one static code, on a strobe slower than the
-    longest delay so that every output edge belongs to the input edge before it."""
+    """DQS_t input crossing to clk_t at one static code on both lines, on a strobe slower
+    than the longest delay so that every output edge belongs to the input edge before it.
+    Both delay lines are held in reset, so that each register follows its static code."""
     half = swing / 2
     true_points, comp_points = [(0.0, common - half)], [(0.0, common + half)]
     time = STROBE_START
@@ -286,8 +288,10 @@ def strobe_delay_at(setup, code, swing, common, edge=150e-12):
         "rinp inp_source inp 45",
         f"vinn inn_source 0 {spice.pwl(comp_points)}",
         "rinn inn_source inn 45",
-        "xreceiver inp inn logic_hi strobe vdd 0 strobe_receiver",
-        f"xdelay strobe {codes} clk_t clk_c vdd 0 strobe_delay",
+        "xreceiver_t inp inn logic_hi strobe_t vdd 0 strobe_receiver",
+        "xreceiver_c inn inp logic_hi strobe_c vdd 0 strobe_receiver",
+        f"xdelay_t strobe_t {codes} logic_hi clk_t vdd 0 strobe_delay",
+        f"xdelay_c strobe_c {codes} logic_hi clk_c vdd 0 strobe_delay",
         "xeven data vref clk_t even even_n vdd 0 slicer",
         "xodd data vref clk_c odd odd_n vdd 0 slicer",
         "xdes even odd clk_t clk_c logic_hi " + " ".join(f"rx{k}" for k in range(8)) + " rx_clk vdd 0 deserializer",
@@ -431,8 +435,9 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORD
         nodes[f"pd{k}"] = level(bit)
     for k, bit in enumerate(spice.binary(codes["vref"], 6)):
         nodes[f"vref{k}"] = level(bit)
-    for k, bit in enumerate(spice.binary(codes["dqs"], 8)):
-        nodes[f"dqs{k}"] = level(bit)
+    for line in ("t", "c"):
+        for k, bit in enumerate(spice.binary(codes[f"dqs_{line}"], 8)):
+            nodes[f"dqs_code_{line}{k}"] = level(bit)
     lines = [
         f"* Lane, {setup.corner}",
         setup.includes(ROOT / "spice" / "dq_slice.sp", lane_netlist(setup, settings), setup.channel),
@@ -606,10 +611,11 @@ def find_codes(setup):
     say("strobe path: delay from the DQS input crossing to clk_t at a few codes")
     strobe_table = StrobeTable(
         lambda code: strobe_delay_at(setup, code, 0.5 * (one - zero), (zero + one) / 2))
-    codes["dqs"], strobe_delay, placement, shortest, longest = pick_strobe(strobe_table)
+    start, strobe_delay, placement, shortest, longest = pick_strobe(strobe_table)
+    codes["dqs_t"] = codes["dqs_c"] = start
     say(f"strobe_path_min_ps = {shortest * 1e12:.1f}")
     say(f"strobe_path_max_ps = {longest * 1e12:.1f}")
-    say(f"dqs_code = {codes['dqs']}")
+    say(f"dqs_code = {start}")
     say(f"strobe_placement_error_ps = {placement * 1e12:.1f}")
     say("note: the codes above are stand-ins found by this testbench until the training logic exists")
 
@@ -621,19 +627,20 @@ def find_codes(setup):
                            prbs_words=TRAINING_WORDS, name="training", after=4e-9)
     deck = setup.work / "training.sp"
     deck.write_text(text)
-    say(f"training: {stop * 1e9:.0f} ns of transient at dqs_code {codes['dqs']}")
+    say(f"training: {stop * 1e9:.0f} ns of transient at dqs_code {start} on both lines")
     spice.run(deck, setup.work / "training.log")
     late_t, late_c = strobe_phase(measure.read_wrdata(setup.work / "training.txt"), setup.vdd,
                                   tx_offset, TRAINING_WORDS)
     say(f"training_clk_t_late_ps = {late_t * 1e12:.1f}")
     say(f"training_clk_c_late_ps = {late_c * 1e12:.1f}")
 
-    # The static runs give the line's own uneven steps, so the move is made on their delays.
-    target = strobe_table.delay(codes["dqs"]) - (late_t + late_c) / 2
-    codes["dqs"] = strobe_table.nearest(target, codes["dqs"] - round((late_t + late_c) / 2 / slope),
-                                        slope)
-    say(f"trained_dqs_code = {codes['dqs']}")
-    say(f"trained_static_error_ps = {(strobe_table.delay(codes['dqs']) - target) * 1e12:.1f}")
+    # Move each line on its own, on the delays of the static runs, because the steps are uneven
+    # and the two lines are matched.
+    for line, late in (("t", late_t), ("c", late_c)):
+        target = strobe_table.delay(start) - late
+        codes[f"dqs_{line}"] = strobe_table.nearest(target, start - round(late / slope), slope)
+        say(f"trained_dqs_code_{line} = {codes[f'dqs_{line}']}")
+        say(f"trained_static_error_{line}_ps = {(strobe_table.delay(codes[f'dqs_{line}']) - target) * 1e12:.1f}")
     return codes, timing
 
 
@@ -669,7 +676,7 @@ def run_lane(setup, codes, timing):
     say(f"eye_height_mv = {height * 1e3:.1f}")
     say(f"eye_width_ui = {width:.3f}")
     say(f"energy_pj_per_bit = {sum(parts.values()) * 1e12:.3f}")
-    return parts
+    return parts, height, width
 
 
 def main():
@@ -694,8 +701,18 @@ def main():
     say(f"lane at {setup.corner}, vdd {setup.vdd} V, runs in {work}")
     say(f"every deck runs with .spiceinit: {'; '.join(LANE_SETTINGS.spiceinit)}")
 
-    codes, timing = find_codes(setup)
-    parts = run_lane(setup, codes, timing)
+    # codes from the logic's training on the model at this corner
+    from model import lane_training
+    codes, timing, model, trained = lane_training.trained_codes(setup, transmit_timing)
+    parts, height, width = run_lane(setup, codes, timing)
+
+    # The received words are still aligned by this testbench's own search, not by the
+    # logic's bit slip, because the lane releases rx_reset on a running strobe.
+    say(f"note: words aligned by the testbench's own search; the logic's bit_slip {trained['bit_slip']} "
+        "is not applied")
+    height_error, width_error = lane_training.model_errors(model, height, width)
+    say(f"height_error_pct = {height_error:.2f}")
+    say(f"width_error_pct = {width_error:.2f}")
     spice.print_cpu()
     negative = negative_parts(parts)
     if negative:

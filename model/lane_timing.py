@@ -22,9 +22,9 @@ HSA = ("set ngbehavior=hsa",)
 
 # calibration and strobe codes of the full lane runs, which the timing run does not search again
 CODES = {
-    "typical": {"pu": 18, "pd": 18, "dqs": 64},
-    "slow": {"pu": 27, "pd": 28, "dqs": 31},
-    "fast": {"pu": 10, "pd": 9, "dqs": 39},
+    "typical": {"pu": 18, "pd": 18, "dqs_t": 64, "dqs_c": 64},
+    "slow": {"pu": 27, "pd": 28, "dqs_t": 31, "dqs_c": 31},
+    "fast": {"pu": 10, "pd": 9, "dqs_t": 39, "dqs_c": 39},
 }
 
 FIRST = Settings(max_step=50e-12, options=("klu",), spiceinit=HSA, reader_drivers="full")

@@ -83,7 +83,7 @@ def eye_keys(view, slicers):
     return {"eye_low_v": low, "eye_high_v": high, "window_ps": [left * 1e12, right * 1e12]}
 
 
-def measure_corner(header, netlist, work, corner, seed=None, path=blocks.SHARED_LINE):
+def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LINES):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     spiceinit(work, seed)
@@ -237,7 +237,7 @@ def report(result):
         for code, error in strobe["checks"].items():
             say(f"  separable table against a direct run at code {code}: {error[line] * 1e12:+.1f} ps")
     for node, error in strobe["receiver_duty_error"].items():
-        say(f"strobe_receiver_duty_error_ps = {error * 1e12:.1f}")
+        say(f"{node}_receiver_duty_error_ps = {error * 1e12:.1f}")
     spacing = (strobe["tables"]["c"] - strobe["tables"]["t"]) * 1e12
     say(f"strobe_delay_duty_error_ps = {spacing[np.argmax(np.abs(spacing))]:.1f}"
         " (clk_c against clk_t, less one UI, worst code)")

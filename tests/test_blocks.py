@@ -137,11 +137,20 @@ def test_clock_delays_rejects_a_lost_pulse():
         blocks.clock_delays(wave, 1.8)
 
 
+def test_two_lines_take_their_own_codes():
+    levels = blocks.code_levels(blocks.TWO_LINES, {"t": 5, "c": 6}, 1.8)
+    assert [levels[f"t{k}"] for k in range(3)] == [1.8, 0, 1.8]
+    assert [levels[f"c{k}"] for k in range(3)] == [0, 1.8, 1.8]
+
+
 def test_shared_line_needs_equal_codes():
-    levels = blocks.code_levels(blocks.SHARED_LINE, {"t": 5, "c": 5}, 1.8)
+    shared = blocks.StrobePath(instances=(), code_pins={"t": [f"t{k}" for k in range(8)],
+                                                        "c": [f"t{k}" for k in range(8)]},
+                               taps={}, tap_edges={}, receivers={}, shared_code=True)
+    levels = blocks.code_levels(shared, {"t": 5, "c": 5}, 1.8)
     assert levels["t0"] == 1.8 and levels["t1"] == 0 and levels["t2"] == 1.8
     with pytest.raises(ValueError):
-        blocks.code_levels(blocks.SHARED_LINE, {"t": 5, "c": 6}, 1.8)
+        blocks.code_levels(shared, {"t": 5, "c": 6}, 1.8)
 
 
 def test_check_vref():

@@ -22,7 +22,7 @@ Every deck includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so a mismatch samp
 | channel_long_steps, channel_short_steps | step responses of the victim, each aggressor and the strobe pair, each on its own copy of the committed channel | pulse responses, bit start, DQS crossing |
 | strobe | strobe_receiver, strobe_delay, both slicers and the deserializer from the DQS pads | `strobe_t_ps`, `strobe_c_ps`, duty figures |
 
-The strobe deck is separable. One transient at code 0 gives every coarse tap's delay from the tap nodes of the chain. Seven transients give the fine settings 1 to 7 at coarse tap 0. A swept data edge (bisection on the instant of a 200 mV step at each slicer's input, seven steps to 1.6 ps) gives each slicer's effective sampling instant against its clock at code 0. The table of a code is then its fine delay plus its tap's delay from tap 0, plus the sampling offset. One more transient at code 255 checks the table against a direct run, and the bench prints that difference. The path is described by one `StrobePath` value in `model/blocks.py` (instances, code pins, tap nodes and tap edges of each line), so the matched two-line path only needs a new value of it.
+The strobe deck is separable. One transient at code 0 gives every coarse tap's delay from the tap nodes of the chain. Seven transients give the fine settings 1 to 7 at coarse tap 0. A swept data edge (bisection on the instant of a 200 mV step at each slicer's input, seven steps to 1.6 ps) gives each slicer's effective sampling instant against its clock at code 0. The table of a code is then its fine delay plus its tap's delay from tap 0, plus the sampling offset. One more transient at code 255 checks the table against a direct run, and the bench prints that difference. The path is described by one `StrobePath` value in `model/blocks.py` (instances, code pins, tap nodes and tap edges of each line). The deck holds the two matched lines of `dq_receive`: one strobe_receiver with DQS_t on its positive input and one with the inputs swapped, each followed by its own strobe_delay with its own code. Both delay lines are held in reset, so each register follows its static code, and the taps of both lines are read on their rising edges.
 
 The strobe transients start from zero with the supplies ramping. The operating point of the delay line's latches needed gmin and source stepping, which failed and then cost more than the transient. After the ramp the line's register and output are in no known state, so its first strobe edge can be lost or doubled. Three strobe edges are sent, only the last clock rise is measured, and a run must show three rises within one.
 
@@ -36,7 +36,7 @@ The bathtub adds 4 ps rms random jitter to the two edges of the eye at the slice
 
 ## Training on the model
 
-The logic is not built yet, so the bench trains with its rules on the model's eye. Strobe training sweeps both codes together and takes the centre code of the widest passing run whose both edges lie inside the sweep. With two lines it then trims each code alone within 250 ps of that centre on its own slicer. Today both lines share one code, so the trim is skipped. Vref training centres the widest passing run of Vref codes at the trained strobe, where a code passes if both slicers read right with their offsets. The order is strobe at Vref code 32, Vref, then strobe again. A slicer reads right when its sampling instant lies inside the peak-distortion eye at its threshold, with no jitter.
+The logic is not built yet, so the bench trains with its rules on the model's eye. Strobe training sweeps both codes together and takes the centre code of the widest passing run whose both edges lie inside the sweep. It then trims each code alone within 250 ps of that centre on its own slicer. Vref training centres the widest passing run of Vref codes at the trained strobe, where a code passes if both slicers read right with their offsets. The order is strobe at Vref code 32, Vref, then strobe again. A slicer reads right when its sampling instant lies inside the peak-distortion eye at its threshold, with no jitter.
 
 ZQ convergence follows the calibration rule on the replica tables and the measured lower trip: one code every 4 word clocks from reset, pull-up from code 0 and then pull-down from code 35, each ending at the first code whose node reaches the lower threshold. `zq_cycles` counts every code judged in both phases, 4 word clocks each.
 
