@@ -1,4 +1,4 @@
-* Vref DAC levels, steps and slicer kickback
+* Vref DAC levels, steps, settling and slicer kickback
 
 .include ../spice/vref_dac.sp
 .include ../spice/slicer.sp
@@ -6,13 +6,13 @@
 * supply
 vdd vdd 0 {vdd}
 
-* code bits from the register file, 100 ohm drivers
-vcode0 c0s 0 dc 0
-vcode1 c1s 0 dc 0
-vcode2 c2s 0 dc 0
-vcode3 c3s 0 dc 0
-vcode4 c4s 0 dc 0
-vcode5 c5s 0 dc 0
+* code bits from the register file, 100 ohm drivers with 100 ps edges
+vcode0 c0s 0 dc 0 pwl(0 0 1 0)
+vcode1 c1s 0 dc 0 pwl(0 0 1 0)
+vcode2 c2s 0 dc 0 pwl(0 0 1 0)
+vcode3 c3s 0 dc 0 pwl(0 0 1 0)
+vcode4 c4s 0 dc 0 pwl(0 0 1 0)
+vcode5 c5s 0 dc 0 pwl(0 0 1 0)
 rcode0 c0s code0 100
 rcode1 c1s code1 100
 rcode2 c2s code2 100
@@ -85,6 +85,7 @@ alter vcode2 dc = 0
 alter vcode3 dc = 0
 alter vcode4 dc = 0
 alter vcode5 dc = $&vsup
+alter @vcode5[pwl] = [ 0 $&vsup 1 $&vsup ]
 op
 let v_dc = v(vref)
 set dc_value = "$&v_dc"
@@ -119,11 +120,78 @@ if kick_down gt kick_up
   let kickback = kick_down
 end
 
+* one-code steps with both slicers clocked
+* Each run holds code "from" for 80 ns and then steps. Vref must stay within half a step of
+* the new code's dc level, kick of every clock edge included.
+let half_step = min_step/2000
+set half_step = "$&half_step"
+let settle_worst = 0
+let from_codes = vector(3)
+let to_codes = vector(3)
+let from_codes[1] = 31
+let to_codes[0] = 1
+let to_codes[1] = 32
+let from_codes[2] = 32
+let to_codes[2] = 31
+let pair = 0
+while pair lt 3
+  let from_code = from_codes[pair]
+  let to_code = to_codes[pair]
+  let final = level[to_code]/1000
+  set from_code = "$&from_code"
+  set to_code = "$&to_code"
+  set final_value = "$&final"
+  let run = pair + 1
+  echo "settling run $&run: code $from_code to $to_code"
+  foreach b 0 1 2 3 4 5
+    let from_bit = floor($from_code/2^$b) - 2*floor($from_code/2^($b+1))
+    let to_bit = floor($to_code/2^$b) - 2*floor($to_code/2^($b+1))
+    let from_v = from_bit*vsup
+    let to_v = to_bit*vsup
+    set from_v$b = "$&from_v"
+    set to_v$b = "$&to_v"
+  end
+  alter @vcode0[pwl] = [ 0 $from_v0 80n $from_v0 80.1n $to_v0 200n $to_v0 ]
+  alter @vcode1[pwl] = [ 0 $from_v1 80n $from_v1 80.1n $to_v1 200n $to_v1 ]
+  alter @vcode2[pwl] = [ 0 $from_v2 80n $from_v2 80.1n $to_v2 200n $to_v2 ]
+  alter @vcode3[pwl] = [ 0 $from_v3 80n $from_v3 80.1n $to_v3 200n $to_v3 ]
+  alter @vcode4[pwl] = [ 0 $from_v4 80n $from_v4 80.1n $to_v4 200n $to_v4 ]
+  alter @vcode5[pwl] = [ 0 $from_v5 80n $from_v5 80.1n $to_v5 200n $to_v5 ]
+  tran 10p 200n
+  let settled = -1
+  meas tran settled avg v(vref) from=160e-9 to=200e-9
+  set settled_value = "$&settled"
+  let outside = (abs(v(vref) - $final_value) gt $half_step)*(time gt 80e-9)
+  let index = outside*vector(length(time))
+  let last = vecmax(index)
+  let settle_ns = (time[last] - 80e-9)*1e9
+  let residual_mv = 1e3*($settled_value - $final_value)
+  set last_value = "$&last"
+  set settle_value = "$&settle_ns"
+  set residual_value = "$&residual_mv"
+  destroy all
+  if $settled_value lt 0
+    echo "error: level after the step not measured"
+    let ok = 0
+  end
+  if $last_value = 0
+    echo "error: vref never left the half-step band after the step"
+    let ok = 0
+  end
+  echo "settle_ns_run$&run = $settle_value"
+  echo "residual_mv_run$&run = $residual_value"
+  if $settle_value gt settle_worst
+    let settle_worst = $settle_value
+  end
+  let pair = pair + 1
+end
+
 * figures
 if ok = 1
   echo "kickback_mv = $&kickback"
+  echo "settle_ns = $&settle_worst"
 else
-  echo "error: kickback run failed, no figure printed"
+  echo "error: a kickback or settling run failed, no figure printed"
 end
 .endc
 

@@ -39,9 +39,9 @@ dc vzq $start $stop 20u
 meas dc trip_zq when v(outp)=0.9 rise=1
 let offset_mv = 1000*(trip_zq-$ref)
 let low_in = trip_zq-0.02
-let high_in = trip_zq+0.002
+let high_in = trip_zq+0.001
 let low_back = trip_zq+0.02
-let high_back = trip_zq-0.002
+let high_back = trip_zq-0.001
 set low_in = "$&low_in"
 set high_in = "$&high_in"
 set low_back = "$&low_back"
@@ -56,7 +56,7 @@ meas dc trip_pd when v(outp)=0.9 rise=1
 let offset_pd_mv = 1000*(trip_pd-$ref)
 echo "offset_pd_mv = $&offset_pd_mv"
 
-* decision after a 20 mV step the other way, 2 mV overdrive
+* decision after a 20 mV step the other way, 1 mV overdrive
 alter vsel dc=0
 alter @vzq[pwl] = [ 0 $low_in 40n $low_in 40.1n $high_in 80n $high_in 80.1n $low_back 120n $low_back 120.1n $high_back 160n $high_back ]
 tran 0.1n 160n
