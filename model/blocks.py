@@ -522,15 +522,19 @@ def clock_delays(wave, vdd, rises=STROBE_RISES):
 
     The line starts from the supply ramp with its register and output in no known state,
     so its first strobe edges can be lost or doubled. The last two rises must be one
-    strobe period apart, which shows that the line runs steadily by then."""
+    strobe period apart, which shows that the line runs steadily by then. Besides one rise
+    from the supply ramp, a line whose receiver input starts high passes that level on
+    as one more rise."""
     crossings = dqs_crossings(wave)
+    difference = wave["v(inp)"][0] - wave["v(inn)"][0]
+    starts_high = {"t": difference > 0, "c": difference < 0}
     delays = {}
     for line in LINES:
         edges = measure.crossings(wave["time"], wave[f"v({CLOCKS[line]})"], vdd / 2, "rise")
         if edges.size < 2 or abs(edges[-1] - edges[-2] - STROBE_PERIOD) > PERIOD_TOLERANCE:
             raise ValueError(f"{CLOCKS[line]} does not rise once a strobe period at the end of the run "
                              f"(rises at {', '.join(f'{edge * 1e9:.3f}' for edge in edges)} ns)")
-        if edges.size > rises + 1:
+        if edges.size > rises + 1 + int(starts_high[line]):
             raise ValueError(f"{CLOCKS[line]} rose {edges.size} times for {rises} strobe edges")
         if wave["time"][-1] - edges[-1] < 50e-12:
             raise ValueError(f"{CLOCKS[line]} rose at the very end of the run")

@@ -137,6 +137,26 @@ def test_clock_delays_rejects_a_lost_pulse():
         blocks.clock_delays(wave, 1.8)
 
 
+def with_start_rises(wave, name, count):
+    """Rises of one clock during the supply ramp, before any strobe edge."""
+    for k in range(count):
+        start = 0.1e-9 + k * 0.3e-9
+        wave[name] = np.where((wave["time"] >= start) & (wave["time"] < start + 0.1e-9), 1.8, wave[name])
+    return wave
+
+
+def test_clock_delays_allow_the_start_rises():
+    # DQS_c starts high, so clk_c may rise twice before the strobe and clk_t once
+    wave = with_start_rises(with_start_rises(strobe_wave(900e-12, 700e-12), "v(clk_t)", 1), "v(clk_c)", 2)
+    delays = blocks.clock_delays(wave, 1.8)
+    assert delays["t"] == pytest.approx(900e-12, abs=2e-12)
+    assert delays["c"] == pytest.approx(700e-12, abs=2e-12)
+    with pytest.raises(ValueError, match="clk_t rose"):
+        blocks.clock_delays(with_start_rises(strobe_wave(900e-12, 700e-12), "v(clk_t)", 2), 1.8)
+    with pytest.raises(ValueError, match="clk_c rose"):
+        blocks.clock_delays(with_start_rises(strobe_wave(900e-12, 700e-12), "v(clk_c)", 3), 1.8)
+
+
 def test_two_lines_take_their_own_codes():
     levels = blocks.code_levels(blocks.TWO_LINES, {"t": 5, "c": 6}, 1.8)
     assert [levels[f"t{k}"] for k in range(3)] == [1.8, 0, 1.8]
