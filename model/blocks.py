@@ -555,10 +555,16 @@ def strobe_tables(bench, stimulus, path=SHARED_LINE, work=None):
     _, seconds = bench.run("strobe", lines, outputs)
     read = lambda name: measure.read_wrdata(bench.work / name)  # noqa: E731
 
+    def delays_of(name):
+        try:
+            return clock_delays(read(name), bench.vdd)
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
+
     # taps and code 0
     wave = read("strobe_taps.txt")
     crossings = dqs_crossings(wave)
-    at_zero = clock_delays(wave, bench.vdd)
+    at_zero = delays_of("strobe_taps.txt")
     taps = {}
     for line in LINES:
         edges = []
@@ -581,14 +587,14 @@ def strobe_tables(bench, stimulus, path=SHARED_LINE, work=None):
     # fine settings and check codes
     fine = {line: [at_zero[line]] for line in LINES}
     for setting in range(1, FINE_SETTINGS):
-        delays = clock_delays(read(f"strobe_code{setting}.txt"), bench.vdd)
+        delays = delays_of(f"strobe_code{setting}.txt")
         for line in LINES:
             fine[line].append(delays[line])
     tables, checks = {}, {}
     for line in LINES:
         tables[line] = separable_table(fine[line], taps[line]) + offsets[line]
     for code in (CHECK_CODE,):
-        delays = clock_delays(read(f"strobe_code{code}.txt"), bench.vdd)
+        delays = delays_of(f"strobe_code{code}.txt")
         checks[code] = {line: delays[line] + offsets[line] - tables[line][code] for line in LINES}
 
     # receiver duty at code 0, from its second-to-last pulse

@@ -218,8 +218,10 @@ def prbs_figures(result, channel="long"):
 
 
 def model_eye(header, netlist, work, corner):
-    """Eye height and width of the model on the lane's PRBS7, for the lane's comparison."""
-    result = measure_corner(header, netlist, work, corner)
+    """Eye height and width of the model on the lane's PRBS7, for the lane's comparison.
+
+    The model runs in its own subfolder, because it writes its own .spiceinit."""
+    result = measure_corner(header, netlist, Path(work) / "model", corner)
     height, width = prbs_figures(result)
     return {"eye_height_mv": height * 1e3, "eye_width_ui": width}
 
