@@ -35,6 +35,29 @@ class Corner:
     seconds: dict
 
 
+PLANT_LISTS = {"pullup_ohm": 36, "pulldown_ohm": 36, "vref_v": 64, "strobe_t_ps": 256, "strobe_c_ps": 256,
+               "window_ps": 2}
+PLANT_NUMBERS = ("vddq", "ui_ps", "zq_ohm", "lower_threshold_v", "upper_threshold_v", "comparator_decision_ns",
+                 "eye_low_v", "eye_high_v", "data_skew_ps")
+
+
+def check_plant(parameters):
+    """Raise unless the corner parameter file carries every shared key in its shape."""
+    if not isinstance(parameters.get("corner"), str):
+        raise ValueError("corner parameter file lacks its corner name")
+    for key in PLANT_NUMBERS:
+        value = parameters.get(key)
+        if not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ValueError(f"corner parameter file: {key} is {value!r}, not a finite number")
+    for key, length in PLANT_LISTS.items():
+        values = np.asarray(parameters.get(key, []), dtype=float)
+        if values.shape != (length,) or not np.all(np.isfinite(values)):
+            raise ValueError(f"corner parameter file: {key} needs {length} finite numbers")
+    if not parameters["lower_threshold_v"] < parameters["upper_threshold_v"]:
+        raise ValueError("corner parameter file: lower threshold is not below the upper one")
+    return parameters
+
+
 def spiceinit(work, seed=None):
     """Share the kit's binned models between instances, as the lane does, and seed mismatch."""
     lines = ["set ngbehavior=hsa", "set skywaterpdk"]
@@ -303,7 +326,7 @@ def main():
     say(f"model at {args.corner}" + (f", mismatch seed {seed}" if seed else "") + f", runs in {work}")
 
     result = measure_corner(header, netlist, work, args.corner, seed)
-    (work / "plant.json").write_text(json.dumps(result.parameters, indent=1))
+    (work / "plant.json").write_text(json.dumps(check_plant(result.parameters), indent=1))
     write_traces(result, work)
     report(result)
     height, width = prbs_figures(result)

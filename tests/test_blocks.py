@@ -199,3 +199,34 @@ def test_trained_view_margin_and_closed_eye():
     assert view["c"]["margin"] == pytest.approx(2 * (50e-12 - q) / UI, abs=1e-3)
     view = model_bench.trained_view(eye, slicers, 0.0, training, [1.6])
     assert view["t"]["margin"] < 0 and view["c"]["margin"] < 0
+
+
+def plant():
+    return {"corner": "typical", "vddq": 1.8, "ui_ps": 625.0, "zq_ohm": 180.0,
+            "pullup_ohm": list(np.linspace(288, 133, 36)), "pulldown_ohm": list(np.linspace(288, 133, 36)),
+            "lower_threshold_v": 0.891, "upper_threshold_v": 0.909, "comparator_decision_ns": 17.8,
+            "vref_v": list(np.linspace(1.04, 1.66, 64)), "eye_low_v": 1.29, "eye_high_v": 1.42,
+            "strobe_t_ps": list(np.linspace(1000, 3800, 256)), "strobe_c_ps": list(np.linspace(990, 3830, 256)),
+            "data_skew_ps": -17.0, "window_ps": [62.0, 334.0]}
+
+
+def test_check_plant_accepts_a_whole_file():
+    assert model_bench.check_plant(plant())["corner"] == "typical"
+
+
+@pytest.mark.parametrize("key, value", [
+    ("vref_v", list(np.linspace(1.04, 1.66, 63))),
+    ("strobe_c_ps", [float("nan")] * 256),
+    ("eye_low_v", "1.29"),
+    ("corner", None),
+    ("upper_threshold_v", 0.8),
+    ("window_ps", [62.0]),
+])
+def test_check_plant_rejects_missing_or_garbled_keys(key, value):
+    parameters = plant()
+    parameters[key] = value
+    with pytest.raises(ValueError):
+        model_bench.check_plant(parameters)
+    del parameters[key]
+    with pytest.raises(ValueError):
+        model_bench.check_plant(parameters)
