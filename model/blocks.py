@@ -518,12 +518,17 @@ def clock_delays(wave, vdd, rises=STROBE_RISES):
     """Each line's last clock rise after the DQS crossing that fired it.
 
     The line starts from the supply ramp with its register and output in no known state,
-    so its first strobe edges can be lost or doubled. The last two rises must be one
-    strobe period apart, which shows that the line runs steadily by then."""
+    so it can pulse before the strobe starts and lose or double its first strobe edges.
+    Rises before the line's first DQS crossing are left out, and the last two rises must
+    be one strobe period apart, which shows that the line runs steadily by then."""
     crossings = dqs_crossings(wave)
+    difference = wave["v(inp)"] - wave["v(inn)"]
+    first = {"t": measure.crossings(wave["time"], difference, 0.0, "rise")[0],
+             "c": measure.crossings(wave["time"], difference, 0.0, "fall")[0]}
     delays = {}
     for line in LINES:
         edges = measure.crossings(wave["time"], wave[f"v({CLOCKS[line]})"], vdd / 2, "rise")
+        edges = edges[edges > first[line]]
         if edges.size < 2 or abs(edges[-1] - edges[-2] - STROBE_PERIOD) > PERIOD_TOLERANCE:
             raise ValueError(f"{CLOCKS[line]} does not rise once a strobe period at the end of the run "
                              f"(rises at {', '.join(f'{edge * 1e9:.3f}' for edge in edges)} ns)")

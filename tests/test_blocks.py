@@ -123,6 +123,14 @@ def test_clock_delays_known_answer_each_line():
     assert delays["c"] == pytest.approx(900e-12, abs=2e-12)
 
 
+def test_clock_delays_leaves_out_pulses_before_the_strobe():
+    wave = strobe_wave(900e-12, 700e-12)
+    early = (wave["time"] > 0.2e-9) & (wave["time"] < 0.3e-9) | (wave["time"] > 0.5e-9) & (wave["time"] < 0.6e-9)
+    wave["v(clk_c)"] = np.where(early, 1.8, wave["v(clk_c)"])
+    delays = blocks.clock_delays(wave, 1.8)
+    assert delays["c"] == pytest.approx(700e-12, abs=2e-12)
+
+
 def test_clock_delays_rejects_a_lost_pulse():
     with pytest.raises(ValueError):
         blocks.clock_delays(strobe_wave(900e-12, 700e-12, lost=blocks.STROBE_RISES - 1), 1.8)
