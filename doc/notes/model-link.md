@@ -24,7 +24,7 @@ Every deck includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so a mismatch samp
 
 The strobe deck is separable. One transient at code 0 gives every coarse tap's delay from the tap nodes of the chain. Seven transients give the fine settings 1 to 7 at coarse tap 0. A swept data edge (bisection on the instant of a 200 mV step at each slicer's input, seven steps to 1.6 ps) gives each slicer's effective sampling instant against its clock at code 0. The table of a code is then its fine delay plus its tap's delay from tap 0, plus the sampling offset. One more transient at code 255 checks the table against a direct run, and the bench prints that difference. The path is described by one `StrobePath` value in `model/blocks.py` (instances, code pins, tap nodes and tap edges of each line), so the matched two-line path only needs a new value of it.
 
-The strobe transients start from zero with the supplies ramping. The operating point of the delay line's latches needed gmin and source stepping, which failed and then cost more than the transient. After the ramp the line's register and output are in no known state, so its first strobe edge can be lost or doubled. Three strobe edges are sent, only the last clock rise is measured, and a run must show three rises within one.
+The strobe transients start from zero with the supplies ramping. The operating point of the delay line's latches needed gmin and source stepping, which failed and then cost more than the transient. After the ramp the line's register and output are in no known state, so the line can pulse before the strobe starts (two mismatch samples at typical showed such pulses on clk_c) and can lose or double its first strobe edges. Four strobe edges are sent, rises before the line's first DQS crossing are left out, and only the last rise is measured. The last two rises must lie one strobe period apart within 20 ps, and the bench fails when the separable table is more than 20 ps off the direct run at code 255.
 
 ## Model
 
