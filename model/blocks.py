@@ -521,20 +521,23 @@ def clock_delays(wave, vdd, rises=STROBE_RISES):
     """Each line's last clock rise after the DQS crossing that fired it.
 
     The line starts from the supply ramp with its register and output in no known state,
-    so its first strobe edges can be lost or doubled. The last two rises must be one
-    strobe period apart, which shows that the line runs steadily by then. Besides one rise
-    from the supply ramp, a line whose receiver input starts high passes that level on
-    as one more rise."""
+    so it can pulse before the strobe starts and lose or double its first strobe edges.
+    Rises before the line's first DQS crossing are left out, and the last two rises must
+    be one strobe period apart, which shows that the line runs steadily by then. A line whose
+    receiver input starts high passes that level on one line delay later, after the first
+    crossing at long codes, so one rise more than the strobe edges is allowed."""
     crossings = dqs_crossings(wave)
-    difference = wave["v(inp)"][0] - wave["v(inn)"][0]
-    starts_high = {"t": difference > 0, "c": difference < 0}
+    difference = wave["v(inp)"] - wave["v(inn)"]
+    first = {"t": measure.crossings(wave["time"], difference, 0.0, "rise")[0],
+             "c": measure.crossings(wave["time"], difference, 0.0, "fall")[0]}
     delays = {}
     for line in LINES:
         edges = measure.crossings(wave["time"], wave[f"v({CLOCKS[line]})"], vdd / 2, "rise")
+        edges = edges[edges > first[line]]
         if edges.size < 2 or abs(edges[-1] - edges[-2] - STROBE_PERIOD) > PERIOD_TOLERANCE:
             raise ValueError(f"{CLOCKS[line]} does not rise once a strobe period at the end of the run "
                              f"(rises at {', '.join(f'{edge * 1e9:.3f}' for edge in edges)} ns)")
-        if edges.size > rises + 1 + int(starts_high[line]):
+        if edges.size > rises + 1:
             raise ValueError(f"{CLOCKS[line]} rose {edges.size} times for {rises} strobe edges")
         if wave["time"][-1] - edges[-1] < 50e-12:
             raise ValueError(f"{CLOCKS[line]} rose at the very end of the run")
@@ -562,10 +565,16 @@ def strobe_tables(bench, stimulus, path=TWO_LINES, work=None):
     _, seconds = bench.run("strobe", lines, outputs)
     read = lambda name: measure.read_wrdata(bench.work / name)  # noqa: E731
 
+    def delays_of(name):
+        try:
+            return clock_delays(read(name), bench.vdd)
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
+
     # taps and code 0
     wave = read("strobe_taps.txt")
     crossings = dqs_crossings(wave)
-    at_zero = clock_delays(wave, bench.vdd)
+    at_zero = delays_of("strobe_taps.txt")
     taps = {}
     for line in LINES:
         edges = []
@@ -588,14 +597,14 @@ def strobe_tables(bench, stimulus, path=TWO_LINES, work=None):
     # fine settings and check codes
     fine = {line: [at_zero[line]] for line in LINES}
     for setting in range(1, FINE_SETTINGS):
-        delays = clock_delays(read(f"strobe_code{setting}.txt"), bench.vdd)
+        delays = delays_of(f"strobe_code{setting}.txt")
         for line in LINES:
             fine[line].append(delays[line])
     tables, checks = {}, {}
     for line in LINES:
         tables[line] = separable_table(fine[line], taps[line]) + offsets[line]
     for code in (CHECK_CODE,):
-        delays = clock_delays(read(f"strobe_code{code}.txt"), bench.vdd)
+        delays = delays_of(f"strobe_code{code}.txt")
         checks[code] = {line: delays[line] + offsets[line] - tables[line][code] for line in LINES}
 
     # receiver duty at code 0, from its second-to-last pulse

@@ -25,7 +25,7 @@ def model_corner(setup):
     say(f"model: block decks at {setup.corner} in {work}")
     result = model_bench.measure_corner(setup.header, setup.netlist, work, setup.corner)
     parameters = work / "plant.json"
-    parameters.write_text(json.dumps(result.parameters, indent=1))
+    parameters.write_text(json.dumps(model_bench.check_plant(result.parameters), indent=1))
     say(f"model: wrote {parameters}")
     return result, parameters
 

@@ -123,6 +123,14 @@ def test_clock_delays_known_answer_each_line():
     assert delays["c"] == pytest.approx(900e-12, abs=2e-12)
 
 
+def test_clock_delays_leaves_out_pulses_before_the_strobe():
+    wave = strobe_wave(900e-12, 700e-12)
+    early = (wave["time"] > 0.2e-9) & (wave["time"] < 0.3e-9) | (wave["time"] > 0.5e-9) & (wave["time"] < 0.6e-9)
+    wave["v(clk_c)"] = np.where(early, 1.8, wave["v(clk_c)"])
+    delays = blocks.clock_delays(wave, 1.8)
+    assert delays["c"] == pytest.approx(700e-12, abs=2e-12)
+
+
 def test_clock_delays_rejects_a_lost_pulse():
     with pytest.raises(ValueError):
         blocks.clock_delays(strobe_wave(900e-12, 700e-12, lost=blocks.STROBE_RISES - 1), 1.8)
@@ -135,26 +143,6 @@ def test_clock_delays_rejects_a_lost_pulse():
     wave["v(clk_t)"] = np.zeros_like(wave["time"])
     with pytest.raises(ValueError):
         blocks.clock_delays(wave, 1.8)
-
-
-def with_start_rises(wave, name, count):
-    """Rises of one clock during the supply ramp, before any strobe edge."""
-    for k in range(count):
-        start = 0.1e-9 + k * 0.3e-9
-        wave[name] = np.where((wave["time"] >= start) & (wave["time"] < start + 0.1e-9), 1.8, wave[name])
-    return wave
-
-
-def test_clock_delays_allow_the_start_rises():
-    # DQS_c starts high, so clk_c may rise twice before the strobe and clk_t once
-    wave = with_start_rises(with_start_rises(strobe_wave(900e-12, 700e-12), "v(clk_t)", 1), "v(clk_c)", 2)
-    delays = blocks.clock_delays(wave, 1.8)
-    assert delays["t"] == pytest.approx(900e-12, abs=2e-12)
-    assert delays["c"] == pytest.approx(700e-12, abs=2e-12)
-    with pytest.raises(ValueError, match="clk_t rose"):
-        blocks.clock_delays(with_start_rises(strobe_wave(900e-12, 700e-12), "v(clk_t)", 2), 1.8)
-    with pytest.raises(ValueError, match="clk_c rose"):
-        blocks.clock_delays(with_start_rises(strobe_wave(900e-12, 700e-12), "v(clk_c)", 3), 1.8)
 
 
 def test_two_lines_take_their_own_codes():
@@ -228,3 +216,34 @@ def test_trained_view_margin_and_closed_eye():
     assert view["c"]["margin"] == pytest.approx(2 * (50e-12 - q) / UI, abs=1e-3)
     view = model_bench.trained_view(eye, slicers, 0.0, training, [1.6])
     assert view["t"]["margin"] < 0 and view["c"]["margin"] < 0
+
+
+def plant():
+    return {"corner": "typical", "vddq": 1.8, "ui_ps": 625.0, "zq_ohm": 180.0,
+            "pullup_ohm": list(np.linspace(288, 133, 36)), "pulldown_ohm": list(np.linspace(288, 133, 36)),
+            "lower_threshold_v": 0.891, "upper_threshold_v": 0.909, "comparator_decision_ns": 17.8,
+            "vref_v": list(np.linspace(1.04, 1.66, 64)), "eye_low_v": 1.29, "eye_high_v": 1.42,
+            "strobe_t_ps": list(np.linspace(1000, 3800, 256)), "strobe_c_ps": list(np.linspace(990, 3830, 256)),
+            "data_skew_ps": -17.0, "window_ps": [62.0, 334.0]}
+
+
+def test_check_plant_accepts_a_whole_file():
+    assert model_bench.check_plant(plant())["corner"] == "typical"
+
+
+@pytest.mark.parametrize("key, value", [
+    ("vref_v", list(np.linspace(1.04, 1.66, 63))),
+    ("strobe_c_ps", [float("nan")] * 256),
+    ("eye_low_v", "1.29"),
+    ("corner", None),
+    ("upper_threshold_v", 0.8),
+    ("window_ps", [62.0]),
+])
+def test_check_plant_rejects_missing_or_garbled_keys(key, value):
+    parameters = plant()
+    parameters[key] = value
+    with pytest.raises(ValueError):
+        model_bench.check_plant(parameters)
+    del parameters[key]
+    with pytest.raises(ValueError):
+        model_bench.check_plant(parameters)
