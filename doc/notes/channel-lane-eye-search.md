@@ -27,3 +27,7 @@ The lane testbench (`model/lane_bench.py`) needs three changes, which are not ma
 | `after` of the PRBS deck | 8 ns | 12 ns |
 
 The longer decks add 6 to 9 ns of transient in all, one to two CPU minutes at typical.
+
+A typical lane run with these changes applied in memory, outside `signoff`, compared 136 bits with no
+error (the note "Channels from physical parameters" gives its figures). The change to the testbench
+itself is still open.

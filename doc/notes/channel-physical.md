@@ -148,3 +148,33 @@ the driver's own: the lane testbench's transmit deck, with the same driver into 
 no channel, reaches 1.921 V. The reader's pad never exceeds VDDQ and settles along the route's long
 loss tail as the reference does (10 mV rms from 24 ns on). The early part differs because the
 writer started up with a different history before the first bit.
+
+## Typical lane with the eye search stretched
+
+The typical lane was run once more outside `signoff`, as `python3 model/lane_bench.py --corner
+typical` through a script that applied the changes of the note "Lane eye search on the long route" in
+memory (eye search to 8 ns, both decks 5 ns longer) and left `model/lane_bench.py` as committed. The
+script was run in `build/` and is not kept in the repository. The figures below come from that run,
+on the schematic with the committed channel, and are not a sign-off result.
+
+| Figure, typical, 136 PRBS7 bits | Rebuilt channel | 100 mm ladder (README) |
+|---|---|---|
+| errors | 0 | 0 |
+| eye height at the strobe instants | 289.6 mV | 210.0 mV |
+| eye height at the best instant | 309.7 mV | 223.1 mV |
+| eye width at the chosen Vref | 0.608 UI | 0.530 UI |
+| delay from launch to the eye centre's bit window | 4675 ps | |
+| strobe code, static pick and after training | 50, 65 | 50, 64 |
+| energy, driver | 0.535 pJ/bit | |
+| energy, termination | 9.369 pJ/bit | |
+| energy, serializer and predriver | 4.058 pJ/bit | |
+| energy, receiver | 0.507 pJ/bit | |
+| energy, strobe path at one eighth | 4.749 pJ/bit | |
+| energy per data bit | 19.218 pJ | 18.95 pJ |
+
+Every energy part is positive, where the driver read -0.5 pJ/bit on the earlier channel. Read
+against the linear reference over the PRBS deck, the writer's pad stays within 0.759 to 1.954 V, with
+39 spikes above 1.82 V at rising edges, each 12 to 56 ps wide (the driver's own, as above). The
+reader's pad stays within 0.967 to 1.798 V, which reaches the 0.965 V zero level in long runs and never
+exceeds VDDQ, and it follows the reference within 14 mV rms from 24 ns on. The run took 1788 CPU
+seconds and 3.8 GB on the loaded host.
