@@ -14,3 +14,7 @@ to reach the rail between edges (1.52 V).
 The small select's PMOS is now 1.4 um. At code 0 clk_t is high for 620 ps at typical, and 632 ps at
 code 44. The balance moves with the PMOS to NMOS strength, so it is 600 ps at fast and 703 ps at
 slow (same probe deck), which the slow and fast lanes still have to show they tolerate.
+
+## Status
+
+Each sampling clock is now the rising edge of its own receiver and line, so the duty of a line no longer places a slicer. The rebuilt line's high time over the every-code sweep is 561.8 to 643.1 ps at slow and 401.5 to 672.8 ps at fast.

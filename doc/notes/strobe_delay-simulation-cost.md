@@ -1,5 +1,11 @@
 # Strobe delay: simulation cost of the sweep
 
-The delay line with its receiver is about 600 MOSFETs, and SKY130's BSIM4 models cost about 4 us an evaluation here, so a transient runs at about 1.2 CPU seconds for each simulated nanosecond with a 20 ps step limit (2 ps took four times longer). The sweep holds each code for two strobe periods so that the register loads it at a known edge whatever the delay, which makes 640 ns and about 13 CPU minutes a corner, well over the minute that was aimed for.
+The rebuilt line with its two receivers is about 800 MOSFETs. The XSPICE counter of the every-code testbench makes ngspice lower trtol to 1 for the whole run, which keeps the edges accurate and costs more time points.
 
-Holding each code for one period does not work with codes from bench sources, because the register's clock drifts by more than a period across the sweep and one code is skipped where it crosses the code changes. A bench counter clocked by out_t, or fewer devices in the static logic, would be needed to bring the cost down.
+The first runs of the rebuilt line used ngspice's default sparse solver and timed out at all three corners. `signoff` counts its time-out in wall-clock minutes, and on a machine with a load of about 15 on 8 cores each run got about 9 CPU minutes in its 20 minutes. Both strobe benches now select KLU in their control block, which gave the same delays on a short typical run, and their `minutes` is 45.
+
+A short typical run (24 codes) with trtol left at 7 for the XSPICE devices saved a quarter of the CPU time but moved the absolute delays by 4 to 7 ps and single steps by up to 1.5 ps, so it is not used.
+
+| Bench | Typical | Slow | Fast |
+|---|---|---|---|
+CPU

@@ -24,3 +24,7 @@ Gray latches that drive both stored nodes. It toggled through all 256 codes at e
 timing needed a skewed first tap, and clk_t was then high for 557 to 573 ps at typical and 437 to
 472 ps at slow, against 625 ps. That duty error would move one slicer of the pair off the eye centre,
 so it was not taken. A register without the pulse on balanced taps is the next step.
+
+## Status
+
+The rebuilt line (Strobe delay line) runs through all 256 codes at slow in the every-code testbench, with every output pulse at least 561.8 ps wide.

@@ -1,10 +1,8 @@
 # Strobe delay: one code per strobe period
 
-The sweep holds each code for exactly one strobe period. An 8-bit counter in the testbench (XSPICE toggle flip-flops behind an analog-to-digital bridge) steps on every rising edge of out_t, so each code change lands half a period away from the register pulse, which follows the falling edge, whatever the delay. Codes driven by sources at fixed times drift across the register's clock as the delay grows by more than a period over the sweep, and one code is then skipped or caught during its change.
+The sweep holds each code for exactly one strobe period. An 8-bit counter in the testbench (XSPICE toggle flip-flops behind an analog-to-digital bridge) steps on every falling edge of the line's output, so each code change lands half a period away from the register's clock, which is the rising edge, whatever the delay. Codes driven by sources at fixed times drift across the register's clock as the delay grows by more than a period over the sweep, and one code is then skipped or caught during its change.
 
-The testbench reads the counter back through a sum of the code pins just before each rising edge of out_t and counts how often it sees each code, so a skipped or repeated code is a measure failure. That rising edge and the falling edge after it are the two edges of the code, and each delay is taken modulo the strobe period and unwrapped against the code before it. The sweep is 256 periods (320 ns) after a 6.1 ns start with the counter in reset.
-
-With 416 MOSFETs the line costs about 1.3 CPU seconds for each simulated nanosecond at typical, about 2.9 ms for each Newton iteration and four to five iterations for each accepted time point, so the sweep takes about 7 CPU minutes a corner against the 3 minutes aimed for.
+The testbench reads the counter back through a sum of the code pins 150 ps before each rising edge of the output and counts how often it sees each code, so a skipped or repeated code is a measure failure. The code read before one rising edge is loaded by that edge and sets the next rising edge, whose delay is taken modulo the strobe period and unwrapped against the code before it. The sweep is 256 periods (320 ns) after a 6.1 ns start with the counter in reset.
 
 Run through `signoff` at the fast corner, the sweep ended before the rising edge of code 255, so its
 measure failed and the whole table was void. At the slow corner the longest delay is about four
