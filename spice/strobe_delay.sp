@@ -16,8 +16,9 @@ xm4 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 .ends strobe_delay_nand
 
 * coarse tap
-* Two equal 0.42/1 inverters, the smallest that still hold P/N 2.4 for equal rise and fall, so a
-* tap is about 85 ps at typical with its two gate loads (char/tables/inverter_typical.csv).
+* Two equal 0.84/2 inverters, P/N 2.4 for equal rise and fall. Twice the minimum makes the fixed
+* leaf and dummy load a smaller share of each node, which brings a tap to about 95 ps at slow
+* (131 ps with minimum inverters) and keeps a fine step under 15 ps.
 * The dummy inverter on mid is the leaf inverter's twin, and its off pass gates stand in for the
 * first select level, so mid and y carry the same load and every tap the same load at every code.
 .subckt strobe_delay_tap a y vdd vss
@@ -34,7 +35,8 @@ cwire_spare spare vss 0.5f
 .ends strobe_delay_tap
 
 * leaf inverter, one a tap
-* minimum, so it adds one small gate to the tap and hides the select tree behind it
+* Minimum and balanced, so it adds one small gate to the tap. A 0.42 um PMOS delayed the line's
+* falling edges by 244 ps at slow.
 .subckt strobe_delay_leaf a y vdd vss
 xm1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -243,6 +245,8 @@ xl1_5 l0_10 l0_11 g1 g1b l1_5 vdd vss strobe_delay_mux_small
 xl1_6 l0_12 l0_13 g1 g1b l1_6 vdd vss strobe_delay_mux_small
 xl1_7 l0_14 l0_15 g1 g1b l1_7 vdd vss strobe_delay_mux_small
 
+* restoring inverters, third and fourth levels
+* 0.84/2, each drives two levels of 0.84/2 gates
 xb1_0 l1_0 b1_0 vdd vss strobe_delay_inverter wn=0.84 wp=2
 xb1_1 l1_1 b1_1 vdd vss strobe_delay_inverter wn=0.84 wp=2
 xb1_2 l1_2 b1_2 vdd vss strobe_delay_inverter wn=0.84 wp=2
@@ -251,12 +255,15 @@ xb1_4 l1_4 b1_4 vdd vss strobe_delay_inverter wn=0.84 wp=2
 xb1_5 l1_5 b1_5 vdd vss strobe_delay_inverter wn=0.84 wp=2
 xb1_6 l1_6 b1_6 vdd vss strobe_delay_inverter wn=0.84 wp=2
 xb1_7 l1_7 b1_7 vdd vss strobe_delay_inverter wn=0.84 wp=2
+
 xl2_0 b1_0 b1_1 g2 g2b l2_0 vdd vss strobe_delay_mux
 xl2_1 b1_2 b1_3 g2 g2b l2_1 vdd vss strobe_delay_mux
 xl2_2 b1_4 b1_5 g2 g2b l2_2 vdd vss strobe_delay_mux
 xl2_3 b1_6 b1_7 g2 g2b l2_3 vdd vss strobe_delay_mux
 xl3_0 l2_0 l2_1 g3 g3b l3_0 vdd vss strobe_delay_mux
 xl3_1 l2_2 l2_3 g3 g3b l3_1 vdd vss strobe_delay_mux
+
+* restoring inverters, fifth level
 xb3_0 l3_0 b3_0 vdd vss strobe_delay_inverter wn=0.84 wp=2
 xb3_1 l3_1 b3_1 vdd vss strobe_delay_inverter wn=0.84 wp=2
 xl4 b3_0 b3_1 g4 g4b selected vdd vss strobe_delay_mux

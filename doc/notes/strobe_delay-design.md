@@ -37,10 +37,31 @@ Figures from the schematic with estimated wire loads, nothing extracted. Every-c
 
 | Figure | Typical | Slow | Fast | Design target |
 |---|---|---|---|---|
-RESULTS
+| range (ps) | 2279.4 | 3001.6 | 1798.8 | at least 1100 at fast |
+| largest step (ps) | 12.3 | 24.5 | 9.0 | at most 15 at slow |
+| smallest step (ps) | 5.3 | -1.2 | 3.4 | above 0 |
+| monotonic | yes | no | yes | every corner |
+| fine stage share of a tap, over the 31 taps | 0.855 to 0.923 | see below | 0.872 to 0.937 | 0.85 to 0.95 |
+| runts over the every-code sweep | 0 | 0 | 0 | none |
+| high time over the every-code sweep (ps) | 577.2 to 865.2 | 561.8 to 643.1 | 401.5 to 672.8 | |
+| receiver pair, rising edges from half a period (ps) | 0.33 | 0.6 | 0.08 | at most 8 |
+| step testbench, runt / lost / extra pulses | 0 / 0 / 0 | 0 / 1 / 0 | 0 / 0 / 0 | none |
+| step testbench, narrowest high / low pulse (ps) | 577.7 / 451.5 | 516.5 / 532.8 | 597.5 / 467.9 | |
+| step testbench, delay moved from code 7 to 255 (ps) | 2239.5 | 4175.3 | 1783.5 | |
+
+At slow the first code after each coarse boundary whose Gray step moves the first or second select level comes out early, so the boundary step reads 1 to 4 ps (or down to -1.2 ps) and the next step 18 to 25 ps. The step testbench lost one pulse there, and its delay change reads one period high for that reason. The fine share of a tap cannot be read from the slow sweep, and probe runs at fixed codes with the register held open gave about 0.9 at every corner. The cause and what is still needed are in Strobe delay: register writes a period late at slow.
+
+The high time moves with the code at typical and fast because the register also writes while a falling edge is in the select tree. Only rising edges sample, and no pulse comes near a runt (a quarter period), but the deserializer takes clk_t and clk_c as a complementary pair, so its timing has to be checked at the longest high time.
 
 The every-code bench counts on the line's own output. An 8-bit counter in the testbench steps on every falling edge of out, half a period from the register's clock, so every code is loaded exactly once. The step bench changes the code at fixed times 2.3 ns apart, so the changes land at many phases of the strobe and of the register clock. At each of the 31 coarse boundaries it steps up by one code and back down, then moves one coarse step to the next boundary.
 
 ## Simulation cost
 
-COST
+The line is about 690 MOSFETs, and each testbench adds one or two receivers. CPU time of each run, taken from `/usr/bin/time` around `signoff sim` on a shared machine:
+
+| Testbench | Typical | Slow | Fast | `minutes` |
+|---|---|---|---|---|
+| `benches/strobe_delay.sp` | 509 s | 399 s | 621 s | 45 |
+| `benches/strobe_delay_step.sp` | 212 s | 215 s | 269 s | 45 |
+
+`signoff` counts its time-out in wall-clock minutes, so both benches allow 45 (Strobe delay: simulation cost of the sweep).
