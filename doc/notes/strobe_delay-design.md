@@ -27,9 +27,9 @@ Two 0.84/2 inverters after the select carry seven switched loads each, on nodes 
 
 ## Code register
 
-Every code bit has a master-slave flip-flop, written by the line's own selected rising edge just after it leaves the fine stage (fine2 falling). The coarse bits are converted to Gray code ahead of the register, so a one-code step changes exactly one select level. The new select then switches while the selected edge is high on both the old and the new tap: after the new tap has risen and before the old tap falls. The fine loads change while no edge is in the fine stage.
+Every code bit has a master-slave flip-flop, written by the line's own selected rising edge just after it leaves the fine stage (fine2 falling). The coarse bits are converted to Gray code ahead of the register, so a one-code step changes exactly one select level. For a clean step up, the changed level must switch while its two inputs agree, after the edge has passed the new tap and before the next edge leaves the old one. The fine loads must change while no edge is in the fine stage. At typical and fast the testbenches show clean steps, and at slow the write comes too late (see Results).
 
-The master opens one gate after the slave closes on the falling clock, so a code that changes in the low half of the period never passes on the falling edge. While `reset` is high both latches are open and the register follows the code inputs, so you can load any code, including one that would stop the line, and the line restarts from it. Outside reset you must move a code by one step a period at most, and make larger jumps under rx_reset, which also holds the divide-by-4.
+The master opens one gate after the slave closes on the falling clock, so a code that changes in the low half of the period never passes on the falling edge. While `reset` is high both latches are open and the register follows the code inputs, so you can load any code even while the line's output is stopped. Outside reset you must move a code by one step a period at most, and make larger jumps under rx_reset, which also holds the divide-by-4.
 
 ## Results
 
