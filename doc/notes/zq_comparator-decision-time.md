@@ -17,3 +17,5 @@ At 2 mV overdrive the worst crossing (ss, 1.71 V, -40 C, high resistors) took 11
 | crossing | ff, 1.71 V, 125 C, low | 8.9 |
 
 These figures come from the schematic, `benches/zq_comparator.sp` through `signoff sim`. The named corners are those of the locked limits. The crossings need their own corner entries (process against the other resistor and capacitor corner), which a working configuration outside `signoff/` supplied. At the worst crossing the falling decision (the output returning low) is 1.2 ns behind the rising one.
+
+With the kit's mismatch on (30 fixed-seed samples at typical), the offset sigma is 0.88 mV (largest 2.45 mV), within the 1 mV budget, and the decision at 1 mV from each sample's own trip point takes 10.5 to 10.8 ns.
