@@ -506,6 +506,9 @@ def eye_centre(wave, tx_offset, prbs_words):
 
 def strobe_edges(wave, output, vdd, launch, delay, count):
     """Rising edges of one sampling clock inside the compared bits."""
+    if launch + delay + count * UI > wave["time"][-1]:
+        raise ValueError(f"compared bits end at {(launch + delay + count * UI) * 1e9:.2f} ns, "
+                         f"after the wave's end at {wave['time'][-1] * 1e9:.2f} ns")
     edges = measure.crossings(wave["time"], wave[f"v(xlane.xb_rx.{output})"], vdd / 2, "rise")
     return edges[(edges > launch + delay) & (edges < launch + delay + count * UI)]
 

@@ -41,6 +41,8 @@ SETTINGS = {
     "lane": LANE_SETTINGS,
     "lane_step_20ps": dataclasses.replace(LANE_SETTINGS, max_step=20e-12),
     "lane_tight_tol": dataclasses.replace(LANE_SETTINGS, options=("klu", "bypass=1", "reltol=1e-4")),
+    "lane_no_bypass": dataclasses.replace(LANE_SETTINGS, options=("klu",)),
+    "lane_step_7ps": dataclasses.replace(LANE_SETTINGS, max_step=7e-12),
 }
 SIGNALS = {"clk_t": "v(xlane.xb_rx.clk_t)", "clk_c": "v(xlane.xb_rx.clk_c)", "reader_pad": "v(xlane.b_dq)"}
 TRANSIENT_TIME = re.compile(r"^Transient analysis time\s*=\s*(\S+)", re.M)
@@ -161,25 +163,29 @@ def show(result, base):
             + ", ".join(f"{signal} {value * 1e12:.2f} ps" for signal, value in errors.items()))
 
 
+def compared(result, path):
+    """Largest edge difference against the run in path, as table text."""
+    if not path.exists():
+        return "no run"
+    try:
+        errors = edge_error(result["edges"], json.loads(path.read_text())["edges"])
+    except ValueError as failure:
+        return str(failure)
+    return f"{max(errors.values()) * 1e12:.1f}"
+
+
 def table(work):
     """Markdown rows of every timing run found under work."""
-    rows = ["| Setting | Corner | Set-up (s) | Transient (s/ns) | Iterations | Edge error (ps) |",
-            "|---|---|---|---|---|---|"]
+    rows = ["| Setting | Corner | Set-up (s) | Transient (s/ns) | Iterations | Edge error (ps) "
+            "| Against first (ps) |",
+            "|---|---|---|---|---|---|---|"]
     for path in sorted(work.glob("*/*/timing.json")):
         result = json.loads(path.read_text())
-        reference = path.parent.parent / "tight" / "timing.json"
-        error = "reference"
-        if result["setting"] != "tight":
-            if not reference.exists():
-                error = "no reference"
-            else:
-                try:
-                    errors = edge_error(result["edges"], json.loads(reference.read_text())["edges"])
-                    error = f"{max(errors.values()) * 1e12:.1f}"
-                except ValueError as failure:
-                    error = str(failure)
-        rows.append(f"| {result['setting']} | {result['corner']} | {result['setup_s']:.0f} | "
-                    f"{result['transient_s_per_ns']:.2f} | {result['iterations']} | {error} |")
+        setting = result["setting"]
+        error = "reference" if setting == "tight" else compared(result, path.parent.parent / "tight" / "timing.json")
+        change = "" if setting == "first" else compared(result, path.parent.parent / "first" / "timing.json")
+        rows.append(f"| {setting} | {result['corner']} | {result['setup_s']:.0f} | "
+                    f"{result['transient_s_per_ns']:.2f} | {result['iterations']} | {error} | {change} |")
     return "\n".join(rows)
 
 
@@ -188,13 +194,14 @@ def main():
     parser.add_argument("--corner", default="typical", choices=sorted(CODES))
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "lane_timing")
     parser.add_argument("--table", action="store_true", help="print the table of every run so far")
-    parser.add_argument("settings", nargs="*", choices=sorted(SETTINGS), default=[])
+    parser.add_argument("settings", nargs="*", help=f"any of {', '.join(SETTINGS)}")
     args = parser.parse_args()
     if args.table:
         say(table(args.work))
         return
-    if not args.settings:
-        parser.error("name at least one setting")
+    unknown = [name for name in args.settings if name not in SETTINGS]
+    if unknown or not args.settings:
+        parser.error(f"name settings from {', '.join(SETTINGS)}; unknown: {', '.join(unknown) or 'none'}")
     for setting in args.settings:
         run_setting(args.work / args.corner, args.corner, setting)
     spice.print_cpu()

@@ -238,3 +238,12 @@ def test_lane_netlist_swaps_the_reader_drivers(tmp_path):
     assert "vss dq_drivers_held\n" not in text
     with pytest.raises(ValueError):
         lane_bench.lane_netlist(setup, lane_bench.Settings(reader_drivers="none"))
+
+
+def test_strobe_edges_window_must_lie_inside_the_wave():
+    wave = training_wave(0.0, 0.0)
+    end = wave["time"][-1]
+    edges = lane_bench.strobe_edges(wave, "clk_t", 1.8, end - 10e-9, 0.0, 8)
+    assert edges.size == 4
+    with pytest.raises(ValueError):
+        lane_bench.strobe_edges(wave, "clk_t", 1.8, end - 2e-9, 0.0, 8)

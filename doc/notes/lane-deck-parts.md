@@ -15,3 +15,9 @@ reader's receive path, about 4,000 MOSFETs.
 On the first 5 ns of the typical lane the expansion then took 305 s and the run held 3.7 GB.
 The parts left out still load the pads in a real slice. The writer's two slicer gates add a few
 femtofarads to a pad that carries 200 fF, and the calibration parts sit on another pin.
+
+The reader's three predrivers hold still as well during a write, because tx_en is low and odt_en
+high. The lane now instantiates `dq_drivers_held` for the reader, which keeps each predriver's 38
+last-stage inverters at full size with their inputs tied to the levels that the earlier stages
+hold, and drops the rest, about 750 MOSFETs. The pad edges of the typical lane moved by at most
+1.7 ps, and the clock edges by the time-step noise of the 50 ps step (Lane simulation cost).
