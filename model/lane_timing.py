@@ -2,6 +2,7 @@
 import argparse
 import dataclasses
 import json
+import os
 import re
 import resource
 import sys
@@ -45,7 +46,21 @@ SETTINGS = {
     "lane_step_7ps": dataclasses.replace(LANE_SETTINGS, max_step=7e-12),
 }
 SIGNALS = {"clk_t": "v(xlane.xb_rx.clk_t)", "clk_c": "v(xlane.xb_rx.clk_c)", "reader_pad": "v(xlane.b_dq)"}
+# ngspice's own timers read the wall clock, so the CPU split comes from /proc instead
+CPU_TICKS_SCRIPT = """pid=$$
+while [ "$pid" -gt 1 ]; do
+  if [ "$(cat /proc/$pid/comm)" = ngspice ]; then
+    echo "cpu_ticks_$1 = $(awk '{print $14 + $15}' /proc/$pid/stat)"
+    exit 0
+  fi
+  pid=$(awk '{print $4}' /proc/$pid/stat)
+done
+echo "no ngspice above the shell" >&2
+exit 1
+"""
+TICKS = ("setup", "checkpoint", "end")
 TRANSIENT_TIME = re.compile(r"^Transient analysis time\s*=\s*(\S+)", re.M)
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\)\s*=\s*(\S+)", re.M)
 ITERATIONS = re.compile(r"^Transient iterations\s*=\s*(\d+)", re.M)
 
 
@@ -120,6 +135,8 @@ def run_setting(base, name, setting):
     text, stop = lane_bench.lane_deck(setup, codes, found["tx_offset"], found["edge"], release,
                                       found["vref"], name="timing", settings=settings,
                                       stop=checkpoint + ACTIVE, checkpoint=checkpoint)
+    text = with_cpu_ticks(text)
+    (folder / "cpu_ticks.sh").write_text(CPU_TICKS_SCRIPT)
     deck = folder / "timing.sp"
     deck.write_text(text)
 
@@ -137,16 +154,43 @@ def run_setting(base, name, setting):
     if not 0 <= before_checkpoint < transient_s:
         raise spice.SimulationError(f"{folder / 'timing.log'}: transient times {transient} do not grow")
 
+    ticks = lane_bench.figures(log_text, [f"cpu_ticks_{tick}" for tick in TICKS])
+    hertz = os.sysconf("SC_CLK_TCK")
+    setup_s, checkpoint_s, end_s = (ticks[f"cpu_ticks_{tick}"] / hertz for tick in TICKS)
+
     wave = measure.read_wrdata(folder / "timing.txt")
     result = {"setting": setting, "corner": name, "settings": dataclasses.asdict(settings),
-              "user_s": user, "transient_s": transient_s, "setup_s": user - transient_s,
-              "transient_s_per_ns": (transient_s - before_checkpoint) / (ACTIVE * 1e9),
+              "user_s": user, "transient_s": transient_s, "setup_s": setup_s, "split": "measured",
+              "cpu_s": end_s, "transient_s_per_ns": (end_s - checkpoint_s) / (ACTIVE * 1e9),
               "iterations": int(iterations[-1]) - int(iterations[0]),
               "edges": edges(wave, setup.vdd, (found["level_zero"] + found["level_one"]) / 2,
                              checkpoint)}
     (folder / "timing.json").write_text(json.dumps(result, indent=1))
     show(result, base)
     return result
+
+
+def with_cpu_ticks(text):
+    """The deck with the ngspice process's CPU ticks printed after set-up, at the checkpoint and at the end."""
+    marks = (("save ", "setup", "before"), ("rusage trantime traniter", "checkpoint", "after"),
+             ("rusage all", "end", "after"))
+    lines = text.splitlines()
+    for start, tick, where in marks:
+        found = [index for index, line in enumerate(lines) if line.startswith(start)]
+        if len(found) != 1:
+            raise ValueError(f"lane deck has {len(found)} lines starting {start!r}, expected one")
+        lines.insert(found[0] + (where == "after"), f"shell sh cpu_ticks.sh {tick}")
+    return "\n".join(lines) + "\n"
+
+
+def scaled_split(result, log_text):
+    """Set-up and transient CPU of a run made before the /proc ticks, apportioned by the run's
+    CPU share of the wall clock that ngspice's timers read."""
+    transient = [float(value) for value in TRANSIENT_TIME.findall(log_text)]
+    elapsed = [float(value) for value in ELAPSED.findall(log_text)]
+    share = result["user_s"] / elapsed[-1]
+    timed = (transient[-1] - transient[0]) * share
+    return result["user_s"] - transient[-1] * share, timed / (ACTIVE * 1e9)
 
 
 def show(result, base):
@@ -176,16 +220,20 @@ def compared(result, path):
 
 def table(work):
     """Markdown rows of every timing run found under work."""
-    rows = ["| Setting | Corner | Set-up (s) | Transient (s/ns) | Iterations | Edge error (ps) "
-            "| Against first (ps) |",
-            "|---|---|---|---|---|---|---|"]
+    rows = ["| Setting | Corner | Set-up (s) | Transient (s/ns) | CPU split | Iterations "
+            "| Edge error (ps) | Against first (ps) |",
+            "|---|---|---|---|---|---|---|---|"]
     for path in sorted(work.glob("*/*/timing.json")):
         result = json.loads(path.read_text())
+        if result.get("split") != "measured":
+            result["setup_s"], result["transient_s_per_ns"] = scaled_split(
+                result, (path.parent / "timing.log").read_text())
+            result["split"] = "scaled"
         setting = result["setting"]
         error = "reference" if setting == "tight" else compared(result, path.parent.parent / "tight" / "timing.json")
         change = "" if setting == "first" else compared(result, path.parent.parent / "first" / "timing.json")
         rows.append(f"| {setting} | {result['corner']} | {result['setup_s']:.0f} | "
-                    f"{result['transient_s_per_ns']:.2f} | {result['iterations']} | {error} | {change} |")
+                    f"{result['transient_s_per_ns']:.2f} | {result['split']} | {result['iterations']} | {error} | {change} |")
     return "\n".join(rows)
 
 

@@ -46,3 +46,22 @@ def test_edges_after_the_checkpoint_only():
                                                 abs=1e-12)
     assert found["reader_pad_rise"] == pytest.approx([7.5e-9, 12.5e-9, 17.5e-9], abs=1e-12)
     assert found["clk_c_fall"] == found["clk_t_rise"]
+
+
+def test_cpu_ticks_marks_each_phase_once():
+    deck = "* lane\n.control\nsave v(a)\nstop when time > 1n\ntran 1p 2n\nrusage trantime traniter\n" \
+           "delete all\nresume\nrusage all\n.endc\n.end\n"
+    lines = lane_timing.with_cpu_ticks(deck).splitlines()
+    assert lines.index("shell sh cpu_ticks.sh setup") == lines.index("save v(a)") - 1
+    assert lines.index("shell sh cpu_ticks.sh checkpoint") == lines.index("rusage trantime traniter") + 1
+    assert lines.index("shell sh cpu_ticks.sh end") == lines.index("rusage all") + 1
+    with pytest.raises(ValueError):
+        lane_timing.with_cpu_ticks(deck.replace("rusage all\n", ""))
+
+
+def test_scaled_split_known_answer():
+    log = ("Transient analysis time = 50\nTotal elapsed time (seconds) = 300\n"
+           "Transient analysis time = 150\n")
+    setup, per_ns = lane_timing.scaled_split({"user_s": 150.0}, log)
+    assert setup == pytest.approx(75.0)
+    assert per_ns == pytest.approx(5.0)
