@@ -40,9 +40,10 @@ SETTINGS = {
     "fewer_vectors": dataclasses.replace(FIRST, vectors="timing"),
     "print_step_1ps": dataclasses.replace(FIRST, print_step=1e-12),
     "lane": LANE_SETTINGS,
+    "lane_step_10ps": dataclasses.replace(LANE_SETTINGS, max_step=10e-12),
     "lane_step_20ps": dataclasses.replace(LANE_SETTINGS, max_step=20e-12),
     "lane_tight_tol": dataclasses.replace(LANE_SETTINGS, options=("klu", "bypass=1", "reltol=1e-4")),
-    "lane_no_bypass": dataclasses.replace(LANE_SETTINGS, options=("klu",)),
+    "lane_step_10ps_no_bypass": dataclasses.replace(LANE_SETTINGS, max_step=10e-12, options=("klu",)),
     "lane_step_7ps": dataclasses.replace(LANE_SETTINGS, max_step=7e-12),
 }
 SIGNALS = {"clk_t": "v(xlane.xb_rx.clk_t)", "clk_c": "v(xlane.xb_rx.clk_c)", "reader_pad": "v(xlane.b_dq)"}

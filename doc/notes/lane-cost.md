@@ -1,0 +1,137 @@
+# Lane simulation cost
+
+The lane testbench runs two transistor lane decks at each corner (a 36 ns training run and the
+110 ns lane) and about a dozen small block decks. Each lane deck holds about 3,200 MOSFETs once the
+reader's predrivers are cut to their last stages, and spends most of its CPU time in the transient.
+The budget is 20 CPU minutes a corner for the whole testbench.
+
+## Settings of the lane
+
+Every deck of the lane testbench, block decks included, now runs with these settings.
+
+| Setting | Value | Reason |
+|---|---|---|
+| `.spiceinit` | `set ngbehavior=hsa`, `set skywaterpdk` | hsa shares the kit's binned models, skywaterpdk skips model checks and cuts the set-up by 60% with identical edges |
+| solver | `option klu` (lane decks) | five times faster factoring than the default solver (Lane matrix solver) |
+| device bypass | `option bypass=1` (lane decks) | see the table below |
+| maximum step | 7 ps | a 50 ps step leaves the strobe edges 18 ps late, and 10 ps leaves them 3.6 ps late at fast |
+| reader's predrivers | last stages only, inputs held (`dq_drivers_held` in `spice/lane.sp`) | with tx_en low and odt_en high every earlier stage holds still |
+
+The reader's predrivers keep their last-stage inverters at full size, so each leg sees the same
+gate drive and gate load as in the whole slice. Each last-stage input is tied to the level that the
+earlier stages hold during a write. A pull-up input follows its code bit, and a pull-down input
+stays high.
+
+## Measuring a setting
+
+`make lane-timing CORNER=typical` runs `model/lane_timing.py`, which builds the lane deck with the
+testbench's own deck writer at one corner, runs the first 10 ns of data after the supply ramp and
+start-up, and prints the user CPU seconds of the ngspice process split into set-up and transient,
+and the edge times of clk_t, clk_c and the reader pad. The calibration and strobe codes of each
+corner are those of the last full lane runs, and Vref, the transmit offset and the receive levels
+come from the testbench's own block decks. Name any setting of `SETTINGS` on its command line, and
+`--table` prints the table below from every run kept in `build/lane_timing`.
+
+The reference at each corner is a tight run (`reltol=1e-4`, 10 ps step, no bypass, whole reader).
+The edge error is the largest difference of any rising or falling crossing of clk_t, clk_c (at
+VDD/2) and the reader pad (at the middle of its levels) against the reference. The lane must
+stay within 3 ps of it.
+
+The transient is timed over the 10 ns after the first word leaves the writer (7.3 to 7.5 ns), with
+the run paused once at that instant to read ngspice's transient time. The start-up before it costs
+about half as much a nanosecond and is left out, because the full lane spends almost all its time
+with data and strobe running.
+
+## Results
+
+Ten nanosecond runs at each corner, from `model/lane_timing.py` on the schematic with estimated
+wire loads, on a shared machine with 10 to 14 simulations running on 8 cores. Set-up times of the
+same deck varied between 112 s and 257 s from run to run under this load, so compare set-up
+figures within a factor of two only. "Against first" is the largest edge difference against the
+first lane's settings at the same corner. The first runs read their CPU split from ngspice's own
+timers, which turned out to read the wall clock, so their split ("scaled") apportions the process's
+user CPU by its share of the wall clock. Only the total user CPU of a scaled run is exact. Runs
+marked "measured" read the CPU ticks of the ngspice process from `/proc` after the set-up, at the
+start of the timed 10 ns and at the end.
+
+| Setting | Corner | Set-up (s) | Transient (s/ns) | CPU split | Iterations | Edge error (ps) | Against first (ps) |
+|---|---|---|---|---|---|---|---|
+| lane_step_10ps | fast | 82 | 7.21 | scaled | 5623 | 3.6 | no run |
+| lane_step_10ps_no_bypass | fast | 77 | 9.38 | scaled | 5617 | 3.6 | no run |
+| lane_step_7ps | fast | 78 | 9.32 | scaled | 6525 | 1.5 | no run |
+| tight | fast | 257 | 22.76 | scaled | 12351 | reference | no run |
+| lane_step_10ps | slow | 77 | 6.57 | scaled | 4846 | 2.3 | no run |
+| tight | slow | 291 | 18.21 | scaled | 9430 | reference | no run |
+| first | typical | 246 | 8.53 | scaled | 4320 | 18.2 |  |
+| held_reader | typical | 169 | 7.32 | scaled | 4311 | 19.6 | 5.5 |
+| lane_step_10ps | typical | 76 | 6.75 | scaled | 4976 | 2.8 | 16.3 |
+| skywaterpdk | typical | 141 | 8.61 | scaled | 4320 | 18.2 | 0.0 |
+| step_10ps | typical | 289 | 10.21 | scaled | 4989 | 2.5 | 16.1 |
+| tight | typical | 257 | 20.48 | scaled | 10698 | reference | 18.2 |
+
+The settings named in the table are:
+
+| Name | Settings |
+|---|---|
+| first | hsa, KLU, 50 ps step, whole reader (the first lane) |
+| tight | hsa, KLU, `reltol=1e-4`, 10 ps step, whole reader |
+| skywaterpdk, held_reader, step_10ps | first with that one change |
+| lane, lane_step_7ps | hsa and skywaterpdk, KLU, bypass, 7 ps step, held reader (the lane's settings) |
+| lane_step_10ps | the same with a 10 ps step |
+| lane_step_10ps_no_bypass | the same with a 10 ps step and no bypass |
+
+Each change was judged on these runs:
+
+- `set skywaterpdk` left every edge where it was (0.0 ps against first) and cut the set-up. It is kept.
+- Holding the reader's predrivers cut the transient to about 0.86 of first. The reader pad's edges
+  moved by at most 1.7 ps, and the clock edges by up to 5.5 ps in both directions, which is the
+  time-step noise of the 50 ps step rather than a shift. With the lane's fine step the whole set of
+  settings stays within 3 ps of the tight run, so the reduction is kept.
+- A 10 ps step brought the edges within 2.5 ps at typical and 2.3 ps at slow, but left them 3.6 ps
+  late at fast, with and without bypass, because the fast corner's edges are the steepest. A 7 ps
+  step brought the fast edges within 1.5 ps at 1.16 times the iterations of the 10 ps step, so the
+  lane runs with 7 ps.
+- Device bypass moved no edge measurably at fast (3.6 ps against 3.6 ps without it) and cut the
+  transient to about 0.77. It is kept.
+
+Saving fewer vectors and a finer print step (`fewer_vectors`, `print_step_1ps`) were not run here
+for want of time, and neither was a slow or typical run at the 7 ps step beyond what the table shows.
+
+Settings that were measured on the first lane and not run again here: `reltol` of 3e-3 or 1e-2,
+`trtol=20` and `chgtol=1e-13` save 15 to 50% of the transient but move edges by 30 to 80 ps and can
+lose a clock edge. Gear integration costs 1.42 times the iterations, and the default sparse solver
+1.6 times the transient. Saving fewer vectors changes the CPU time by about 5% at most.
+
+## Full lane at typical
+
+The whole typical lane testbench was run once with `signoff sim signoff/cedova.toml lane --corner
+typical`, on the schematic, with every setting above except a 10 ps maximum step (the fast runs
+that asked for 7 ps came later). It calibrated to codes 18 / 18, picked strobe code 55 from the
+static runs and trained it to 67.
+
+| Figure | This run | First lane |
+|---|---|---|
+| PRBS7 errors | 0 | 0 |
+| bits compared | 134 | 134 |
+| eye height at the strobe instants (mV) | 198.0 | 210.0 |
+| eye height at the best instant (mV) | 224.4 | 223.1 |
+| eye width at the chosen Vref (UI) | 0.525 | 0.530 |
+| energy per data bit (pJ) | 18.92 | 18.95 |
+| writer pad, lowest / highest (V) | 0.619 / 2.183 | |
+| reader pad, lowest / highest (V) | 0.936 / 1.815 | |
+| driver energy (pJ/bit) | -0.502 | |
+| CPU time of the testbench (s) | 1375 | about 2700 |
+
+The testbench now fails on the negative driver energy, which is the channel's fault found at the
+review of the first lane (the writer's pad swings to 2.18 V and the pull-up legs return charge to
+VDDQ). It will fail at every corner until the rebuilt channel is in.
+
+The finer step moved the static strobe pick from code 50 to 55 and the trained code from 64 to 67,
+and the height at the strobe instants fell from 210.0 to 198.0 mV while the best-instant height
+rose slightly. The strobes now sit further from the eye centre than training aimed for, below the
+200 mV limit. This stays open until the two strobe lines and their training replace the
+testbench's single code.
+
+At 1375 CPU s (23 minutes) the corner is still above the 20-minute budget. The 36 ns training
+run is a quarter of the simulated time, so the corner would come to about 18 minutes once the
+logic's training replaces it, with the 7 ps step adding about 16% to the transient again.
