@@ -11,7 +11,7 @@ Every deck of the lane testbench, block decks included, now runs with these sett
 
 | Setting | Value | Reason |
 |---|---|---|
-| `.spiceinit` | `set ngbehavior=hsa`, `set skywaterpdk` | hsa shares the kit's binned models, skywaterpdk skips model checks and cuts the set-up by 60% with identical edges |
+| `.spiceinit` | `set ngbehavior=hsa`, `set skywaterpdk` | hsa shares the kit's binned models, skywaterpdk skips model checks and cuts the set-up by about 40% with identical edges |
 | solver | `option klu` (lane decks) | five times faster factoring than the default solver (Lane matrix solver) |
 | device bypass | `option bypass=1` (lane decks) | see the table below |
 | maximum step | 7 ps | a 50 ps step leaves the strobe edges 18 ps late, and 10 ps leaves them 3.6 ps late at fast |
@@ -26,7 +26,7 @@ stays high.
 
 `make lane-timing CORNER=typical` runs `model/lane_timing.py`, which builds the lane deck with the
 testbench's own deck writer at one corner, runs the first 10 ns of data after the supply ramp and
-start-up, and prints the user CPU seconds of the ngspice process split into set-up and transient,
+start-up, and prints the CPU seconds (user and system) of the ngspice process split into set-up and transient,
 and the edge times of clk_t, clk_c and the reader pad. The calibration and strobe codes of each
 corner are those of the last full lane runs, and Vref, the transmit offset and the receive levels
 come from the testbench's own block decks. Name any setting of `SETTINGS` on its command line, and
@@ -38,16 +38,15 @@ VDD/2) and the reader pad (at the middle of its levels) against the reference. T
 stay within 3 ps of it.
 
 The transient is timed over the 10 ns after the first word leaves the writer (7.3 to 7.5 ns), with
-the run paused once at that instant to read ngspice's transient time. The start-up before it costs
+the run paused once at that instant to read its CPU time so far. The start-up before it costs
 about half as much a nanosecond and is left out, because the full lane spends almost all its time
 with data and strobe running.
 
 ## Results
 
 Ten nanosecond runs at each corner, from `model/lane_timing.py` on the schematic with estimated
-wire loads, on a shared machine with 10 to 14 simulations running on 8 cores. Set-up times of the
-same deck varied between 112 s and 257 s from run to run under this load, so compare set-up
-figures within a factor of two only. "Against first" is the largest edge difference against the
+wire loads, on a shared machine with 10 to 14 simulations running on 8 cores, so differences
+below about 10% are within the noise of the load. "Against first" is the largest edge difference against the
 first lane's settings at the same corner. The first runs read their CPU split from ngspice's own
 timers, which turned out to read the wall clock, so their split ("scaled") apportions the process's
 user CPU by its share of the wall clock. Only the total user CPU of a scaled run is exact. Runs

@@ -16,6 +16,6 @@ expansion takes about 5 minutes and 3.8 GB (Parts of the slices in the lane deck
 
 The lane testbench now writes `set ngbehavior=hsa` and `set skywaterpdk` into the `.spiceinit` of
 every deck it runs, the calibration decks included, so that the blocks are measured with the same
-models as the lane. With skywaterpdk the set-up of the first lane's deck at typical fell from 182 s
-to 71 s with identical edges, and the lane deck with held reader predrivers sets up in 16 to 55 s
-(Lane simulation cost).
+models as the lane. With skywaterpdk the set-up of the first lane's deck at typical fell from about
+250 s to about 140 s with identical edges, and the lane deck with held reader predrivers sets up in
+about 80 s (Lane simulation cost).
