@@ -29,6 +29,7 @@ PRBS_WORDS = 17
 TRAINING_WORDS = 3
 TAIL_WORDS = 2
 RAMP = 1e-9
+# A 10 ps cap leaves the fast strobe edges 3.6 ps late against a tight run, 7 ps keeps them within 1.5 ps.
 MAX_STEP = 7e-12
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEEDS = (0x15, 0x6A)
