@@ -195,8 +195,8 @@ def scaled_split(result, log_text):
 
 
 def show(result, base):
-    say(f"  user CPU {result['user_s']:.1f} s: set-up {result['setup_s']:.1f} s, "
-        f"transient {result['transient_s']:.1f} s, {result['transient_s_per_ns']:.2f} s/ns and "
+    say(f"  CPU {result['cpu_s']:.1f} s: set-up {result['setup_s']:.1f} s, "
+        f"transient {result['cpu_s'] - result['setup_s']:.1f} s, {result['transient_s_per_ns']:.2f} s/ns and "
         f"{result['iterations']} iterations over the timed 10 ns")
     for signal in SIGNALS:
         rising = result["edges"][f"{signal}_rise"]
