@@ -60,10 +60,12 @@ start of the timed 10 ns and at the end.
 | lane_step_7ps | fast | 78 | 9.32 | scaled | 6525 | 1.5 | no run |
 | tight | fast | 257 | 22.76 | scaled | 12351 | reference | no run |
 | lane_step_10ps | slow | 77 | 6.57 | scaled | 4846 | 2.3 | no run |
+| lane_step_7ps | slow | 82 | 8.94 | measured | 5943 | 2.0 | no run |
 | tight | slow | 291 | 18.21 | scaled | 9430 | reference | no run |
 | first | typical | 246 | 8.53 | scaled | 4320 | 18.2 |  |
 | held_reader | typical | 169 | 7.32 | scaled | 4311 | 19.6 | 5.5 |
 | lane_step_10ps | typical | 76 | 6.75 | scaled | 4976 | 2.8 | 16.3 |
+| lane_step_7ps | typical | 78 | 8.54 | measured | 6246 | 1.8 | 18.7 |
 | skywaterpdk | typical | 141 | 8.61 | scaled | 4320 | 18.2 | 0.0 |
 | step_10ps | typical | 289 | 10.21 | scaled | 4989 | 2.5 | 16.1 |
 | tight | typical | 257 | 20.48 | scaled | 10698 | reference | 18.2 |
@@ -93,8 +95,11 @@ Each change was judged on these runs:
 - Device bypass moved no edge measurably at fast (3.6 ps against 3.6 ps without it) and cut the
   transient to about 0.77. It is kept.
 
-Saving fewer vectors and a finer print step (`fewer_vectors`, `print_step_1ps`) were not run here
-for want of time, and neither was a slow or typical run at the 7 ps step beyond what the table shows.
+With all of these, the lane's settings stay within 2.0 ps of the tight run at every corner. At
+typical they cost 8.5 CPU s a simulated nanosecond, the same as the first lane's settings, with
+edges 18 ps closer to the tight run, and the set-up takes about a third of the first lane's.
+
+Saving fewer vectors and a finer print step (`fewer_vectors`, `print_step_1ps`) were not run here.
 
 Settings that were measured on the first lane and not run again here: `reltol` of 3e-3 or 1e-2,
 `trtol=20` and `chgtol=1e-13` save 15 to 50% of the transient but move edges by 30 to 80 ps and can
