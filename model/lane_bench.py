@@ -23,7 +23,8 @@ PREAMBLE_WORDS = 2
 PRBS_WORDS = 17
 TAIL_WORDS = 2
 RAMP = 1e-9
-MAX_STEP = 10e-12
+# A 10 ps cap leaves the fast strobe edges 3.6 ps late against a tight run, 7 ps keeps them within 1.5 ps.
+MAX_STEP = 7e-12
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEEDS = (0x15, 0x6A)
 LANE_PORTS = (
@@ -383,6 +384,9 @@ def eye_centre(wave, tx_offset, prbs_words):
 
 def strobe_edges(wave, output, vdd, launch, delay, count):
     """Rising edges of one sampling clock inside the compared bits."""
+    if launch + delay + count * UI > wave["time"][-1]:
+        raise ValueError(f"compared bits end at {(launch + delay + count * UI) * 1e9:.2f} ns, "
+                         f"after the wave's end at {wave['time'][-1] * 1e9:.2f} ns")
     edges = measure.crossings(wave["time"], wave[f"v(xlane.xb_rx.{output})"], vdd / 2, "rise")
     return edges[(edges > launch + delay) & (edges < launch + delay + count * UI)]
 

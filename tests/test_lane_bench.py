@@ -121,7 +121,7 @@ def test_negative_energy_parts_are_named():
 # deck settings
 def test_transient_line_carries_the_maximum_step():
     line = lane_bench.transient(20e-9)
-    assert line.split()[4] == "1.0e-11"
+    assert line.split()[4] == "7.0e-12"
     assert line.endswith("uic")
     slow = lane_bench.Settings(max_step=50e-12)
     assert lane_bench.transient(20e-9, slow).split()[4] == "5.0e-11"
@@ -137,3 +137,12 @@ def test_lane_netlist_swaps_the_reader_drivers(tmp_path):
     assert "vss dq_drivers_held\n" not in text
     with pytest.raises(ValueError):
         lane_bench.lane_netlist(setup, lane_bench.Settings(reader_drivers="none"))
+
+
+def test_strobe_edges_window_must_lie_inside_the_wave():
+    wave = training_wave(0.0, 0.0)
+    end = wave["time"][-1]
+    edges = lane_bench.strobe_edges(wave, "clk_t", 1.8, end - 10e-9, 0.0, 8)
+    assert edges.size == 4
+    with pytest.raises(ValueError):
+        lane_bench.strobe_edges(wave, "clk_t", 1.8, end - 2e-9, 0.0, 8)
