@@ -67,7 +67,7 @@ printed here is the systematic part only, and no sigma budget is judged.
 | strobe_delay | `benches/strobe_delay.sp` | range at least 1.1 ns, every step at most 15 ps, monotonic |
 | vref_dac | `benches/vref_dac.sp` | step at most 10.5 mV, kickback at most 5 mV |
 | slicer | `benches/slicer.sp` | resolves 5 mV within 500 ps, aperture at most 30 ps, systematic offset at most 4 mV |
-| deserializer | `benches/deserializer.sp` | no bit errors, setup margin at least 100 ps |
+| deserializer | `benches/deserializer.sp` | no bit errors, setup margin at least 100 ps, both at the output word (`setup_margin_ps`) and from the slicers to the first flip-flops (`capture_setup_ps`) |
 
 ## Results
 
