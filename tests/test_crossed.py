@@ -159,3 +159,12 @@ def test_small_swing_duty_rejects_bad_logs():
     with pytest.raises(crossed.CrossedError, match="not numbers"):
         crossed.small_swing_duty("case 1: delay rise 2.0E-1x fall 2.1E-10\n"
                                  "case 2: delay rise 2.0E-10 fall 2.1E-10\n")
+
+
+def test_optional_figure_may_be_absent():
+    print("Vref settling is judged where the bench prints it")
+    figures = {"max_step_mv": [9.2], "kickback_mv": [2.5]}
+    assert [name for name, _, _, _ in crossed.judge("vref_dac", figures)] == ["max_step_mv", "kickback_mv"]
+    figures["settle_ns"] = [140.0]
+    results = {name: met for name, _, _, met in crossed.judge("vref_dac", figures)}
+    assert results["settle_ns"] is False
