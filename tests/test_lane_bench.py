@@ -139,6 +139,25 @@ def test_lane_netlist_swaps_the_reader_drivers(tmp_path):
         lane_bench.lane_netlist(setup, lane_bench.Settings(reader_drivers="none"))
 
 
+def training_wave(late_t, late_c, flight=930e-12, tx_offset=7.4e-9, words=3):
+    """Receiver pad data, NRZ smoothed by a 120 ps Gaussian so the eye peaks at the bit centres,
+    and strobe outputs a known time off those centres."""
+    bits, first, last = lane_bench.stream(words)
+    step = 1e-12
+    time = np.arange(0.0, tx_offset + len(bits) * 625e-12 + 2e-9, step)
+    start = tx_offset + flight
+    index = np.clip(np.floor((time - start) / 625e-12).astype(int), 0, len(bits) - 1)
+    nrz = 1.8 * bits[index]
+    offsets = np.arange(-480e-12, 480e-12 + step / 2, step)
+    kernel = np.exp(-0.5 * (offsets / 120e-12) ** 2)
+    data = np.convolve(nrz, kernel / kernel.sum(), mode="same")
+    period = 1.25e-9
+    clk_t = np.where(np.mod(time - start - 0.5 * 625e-12 - late_t, period) < period / 2, 1.8, 0.0)
+    clk_c = np.where(np.mod(time - start - 1.5 * 625e-12 - late_c, period) < period / 2, 1.8, 0.0)
+    return {"time": time, "v(xlane.b_dq)": data, "v(xlane.xb_rx.clk_t)": clk_t,
+            "v(xlane.xb_rx.clk_c)": clk_c}
+
+
 def test_strobe_edges_window_must_lie_inside_the_wave():
     wave = training_wave(0.0, 0.0)
     end = wave["time"][-1]
