@@ -102,3 +102,18 @@ CPU seconds of each deck in the runs above. Two runs shared the machine's cores,
 | whole bench | 357 | | 401 |
 
 The strobe deck takes three quarters of the bench. It holds about 800 MOSFETs, and each of its 17 transients runs 7 to 11 ns from the supply ramp with a 10 ps step limit.
+
+## Mismatch samples and the planted fault
+
+Only samples 1 and 2 of the row's eight were run, each on the clean design and on a copy with `tests/faults/slicer_input_quarter_width.patch` applied, with `signoff sim signoff/cedova.toml model --corner typical --samples 2 -j 1` (out folders `build/signoff/model_mismatch` and `build/signoff/fault_mismatch`). Samples 3 to 8 were not run.
+
+| Run | Even offset (mV) | Odd offset (mV) | margin_long_ui |
+|---|---|---|---|
+| clean, nominal | -0.01 | -0.01 | 0.2392 |
+| clean, sample 1 | -7.06 | 3.84 | 0.2000 |
+| clean, sample 2 | -4.46 | 6.08 | 0.1990 |
+| fault, nominal | 0.01 | 0.01 | 0.2612 |
+| fault, sample 1 | -12.18 | 5.42 | 0.2042 |
+| fault, sample 2 | -12.74 | 15.95 | 0.1953 |
+
+The clean design already misses the mismatch row on sample 2, so the fault cannot turn it from passing to failing, and on the nominal row the fault reads a larger margin than the clean design. The quarter-width pair nearly doubles the offsets, but the margin moves more with where the strobe code lands. Strobe training centres the passing run in codes and the line's steps are uneven, which leaves the sampling instant about 30 ps from the window centre at typical. With one Vref for both slicers, the difference of their offsets moves each slicer's threshold off the eye's centre, where the long channel's peak-distortion window narrows by about 2 ps for each millivolt. Both effects are open. The matched two-line strobe path with per-line trim should remove most of the first, and the slicer offset (about 10 mV sigma against a 4 mV budget) is still open in the slicer notes.
