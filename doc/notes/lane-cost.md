@@ -108,34 +108,33 @@ lose a clock edge. Gear integration costs 1.42 times the iterations, and the def
 
 ## Full lane at typical
 
-The whole typical lane testbench was run once with `signoff sim signoff/cedova.toml lane --corner
-typical`, on the schematic, with every setting above except a 10 ps maximum step (the fast runs
-that asked for 7 ps came later). It calibrated to codes 18 / 18, picked strobe code 55 from the
-static runs and trained it to 67.
+The whole typical lane testbench was run twice with `signoff sim signoff/cedova.toml lane --corner
+typical`, on the schematic, with every setting above, first with a 10 ps maximum step and then with
+the 7 ps step that the fast runs asked for. Both calibrated to codes 18 / 18 and picked strobe code
+55 from the static runs. Training moved it to 67 with the 10 ps step and to 68 with 7 ps.
 
-| Figure | This run | First lane |
-|---|---|---|
-| PRBS7 errors | 0 | 0 |
-| bits compared | 134 | 134 |
-| eye height at the strobe instants (mV) | 198.0 | 210.0 |
-| eye height at the best instant (mV) | 224.4 | 223.1 |
-| eye width at the chosen Vref (UI) | 0.525 | 0.530 |
-| energy per data bit (pJ) | 18.92 | 18.95 |
-| writer pad, lowest / highest (V) | 0.619 / 2.183 | |
-| reader pad, lowest / highest (V) | 0.936 / 1.815 | |
-| driver energy (pJ/bit) | -0.502 | |
-| CPU time of the testbench (s) | 1375 | about 2700 |
+| Figure | 10 ps step | 7 ps step | First lane |
+|---|---|---|---|
+| PRBS7 errors | 0 | 0 | 0 |
+| bits compared | 134 | 134 | 134 |
+| eye height at the strobe instants (mV) | 198.0 | 192.0 | 210.0 |
+| eye height at the best instant (mV) | 224.4 | 224.7 | 223.1 |
+| eye width at the chosen Vref (UI) | 0.525 | 0.526 | 0.530 |
+| energy per data bit (pJ) | 18.92 | 18.92 | 18.95 |
+| writer pad, lowest / highest (V) | 0.619 / 2.183 | 0.619 / 2.188 | |
+| reader pad, lowest / highest (V) | 0.936 / 1.815 | 0.936 / 1.814 | |
+| driver energy (pJ/bit) | -0.502 | -0.503 | |
+| CPU time of the testbench (s) | 1375 | 1640 | about 2700 |
 
 The testbench now fails on the negative driver energy, which is the channel's fault found at the
-review of the first lane (the writer's pad swings to 2.18 V and the pull-up legs return charge to
+review of the first lane (the writer's pad swings to 2.19 V and the pull-up legs return charge to
 VDDQ). It will fail at every corner until the rebuilt channel is in.
 
-The finer step moved the static strobe pick from code 50 to 55 and the trained code from 64 to 67,
-and the height at the strobe instants fell from 210.0 to 198.0 mV while the best-instant height
-rose slightly. The strobes now sit further from the eye centre than training aimed for, below the
-200 mV limit. This stays open until the two strobe lines and their training replace the
-testbench's single code.
+The finer steps moved the trained strobe code and lowered the height at the strobe instants below
+the 200 mV limit, while the best-instant height held (Eye height at the strobe instants with a fine
+step).
 
-At 1375 CPU s (23 minutes) the corner is still above the 20-minute budget. The 36 ns training
-run is a quarter of the simulated time, so the corner would come to about 18 minutes once the
-logic's training replaces it, with the 7 ps step adding about 16% to the transient again.
+At 1640 CPU s (27 minutes) the corner is still above the 20-minute budget. The 36 ns training run
+is a quarter of the simulated time, so the corner would come to about 21 minutes once the logic's
+training replaces it. The rest has to come from a shorter lane run (the PRBS starting at the reset
+release) or a smaller deck.
