@@ -37,6 +37,10 @@ script itself:
 | `.venv/bin/python char/crossed.py run --keep` | skips the runs that already have a log |
 | `.venv/bin/python char/crossed.py run --named` | adds the typical, slow and fast corners, read from the limits file |
 | `.venv/bin/python char/crossed.py table` | reads the logs again and writes `build/crossed/table.md` and `build/crossed/matrix.md` |
+| `.venv/bin/python char/crossed.py run --tree build/crossed/trees/NAME` | runs the `spice/` and `benches/` of that folder, into `build/crossed/tree/NAME` |
+
+To run the blocks of another commit, you unpack them first with
+`git archive COMMIT spice benches | tar -x -C build/crossed/trees/NAME`.
 
 The script writes its own configuration of kind models to `build/crossed/crossed.toml`, with one
 corner for each crossing and a bench for each block. It includes no locked file. Each run is a
@@ -48,11 +52,13 @@ A run gives figures only when its log holds no error line, and every budget figu
 a finite number. Note that a failed `meas` in ngspice prints an error line, so a bench with one failed
 measure gives no figures at all. For the strobe delay, the script also reads the delay printed for
 each code, so a sweep that stops still shows how far it got. For the strobe receiver, it takes the
-two 100 mV cases on their own besides the bench's worst over all four cases.
+two 100 mV cases on their own besides the bench's worst over all four cases. The script exits
+non-zero when a run fails, and a missed budget is only marked in the table.
 
 ## Budgets
 
-Each block is held to its budget from the architecture. The runs carry no mismatch, so an offset
+Each block is held to its budget in the block table of the Cedova architecture (section Blocks). The
+runs carry no mismatch, so an offset
 printed here is the systematic part only, and no sigma budget is judged.
 
 | Block | Bench | Budget figures |
@@ -112,7 +118,15 @@ an error line.
 | slicer | resolve_ps_5mv | <= 500 | 386.2 | 287 | 386.2 | 388.4 | 232.9 | 251.6 | 320.6 | 346.3 | 271.2 | 267.5 |
 | slicer | aperture_ps | <= 30 | 25.63 | 24.66 | 25.63 | 29.3 | 19.53 | 23.19 | 24.54 | 28.69 | 20.51 | 22.46 |
 | slicer | offset_mv | -4 to 4 | 0.0004578 | -0.0004578 | 0.0004578 | -0.0004578 | 0.0004578 | -0.0004578 | 0.0004578 | 0.0004578 | 0.0004578 | 0.0004578 |
-| deserializer | run |  | failed | not run | not run | not run | failed | not run | not run | not run | not run | not run |
+| deserializer | bit_errors | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |  |  |  |
+| deserializer | setup_margin_ps | >= 100 | 3183 | 3114 | 3183 | 3126 | 3133 | 3114 | 3106 |  |  |  |
+| deserializer | capture_setup_ps | >= 100 | 340.2 | 402.1 | 340.2 | 318 | 454.2 | 432.2 | 382.1 |  |  |  |
+| deserializer | run |  |  |  |  |  |  |  |  | not run | not run | not run |
+
+The serializer, the replicas, the reference ladder, the ZQ comparator, the Vref DAC, the slicer and
+the deserializer meet every budget that their benches print at every crossing that was run. The
+strobe delay, the strobe receiver, the output stage's switch share and the predriver's overlap miss
+theirs at some crossings, as described below.
 
 ## Failures and their causes
 
@@ -194,6 +208,18 @@ These figures meet their budgets with little margin:
 - The Vref DAC's step is 10.17 mV at 1.89 V, against 10.5 mV.
 - The ZQ comparator decides in 11.5 ns at slow_cold, against 20 ns, but at 2 mV (see below).
 
+## Blocks of newer commits
+
+TREES
+
+## Keeping the crossings covered
+
+A row with `at` in the project's configuration can reach a crossing that differs from a locked corner
+only in supply and temperature. The slow corner at -40 C is slow_cold, and the fast corner at 1.71 V
+and 125 C is fast_hot_low_supply. The crossings of process against resistors (ss with low resistors,
+ff with high resistors) and the skewed processes need corners of their own, which only the locked
+limits can add, so they stay with `make crossed`.
+
 ## What was not run
 
 - Vref settling is not measured by `benches/vref_dac.sp`, so no crossing judges it. At the locked
@@ -203,4 +229,5 @@ These figures meet their budgets with little margin:
   3 sigma tap error are not judged at the crossings.
 - The deserializer's bench drives its data between fixed levels of 0.9 V and 1.8 V, so at 1.71 V the
   high level is 90 mV above the supply.
+- The deserializer was not run at fs_hot, sf_cold and fs_cold, for lack of time.
 - The lane was not run at any crossing, and the figures are from single block runs.
