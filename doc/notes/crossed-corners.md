@@ -147,7 +147,7 @@ With slow PMOS the output stops during the sweep, and the bench's measures then 
 | slow_low_rc_cold (ss, -40 C) | 193 |
 
 The stall follows the PMOS and the temperature, not the resistors, and it matches the cause in
-Strobe delay: stall at the slow corner (the select's PMOS passes the top of each rising edge, so the
+Strobe delay stalls at the slow corner (the select's PMOS passes the top of each rising edge, so the
 high pulse shrinks with each fine load until it no longer crosses half the supply). The range is
 met wherever the sweep runs through, with 2168 ps at the least (fast_high_rc_cold).
 
@@ -195,7 +195,7 @@ rising pad edge (75.0 ps at slow_low_rc_hot against 80 ps) must be run again wit
 
 The rising pad edge is given a small overlap on purpose, because a gap there hands the pad to the
 termination and slows the edge. At a high supply and a cold die the overlap grows past 20 ps:
-24.4 ps at fast_high_rc_cold and 21.0 ps at sf_cold, against 23.7 ps at the fast corner. Trimming the
+24.4 ps at fast_high_rc_cold and 21.0 ps at sf_cold. Trimming the
 rising side about 5 ps towards a gap would meet the budget, and the rising edge at slow_low_rc_hot
 (75.0 ps) must then be checked against its 80 ps.
 
@@ -206,11 +206,38 @@ These figures meet their budgets with little margin:
 - The slicer's aperture is 29.3 ps at slow_low_rc_hot and 28.7 ps at fs_hot, against 30 ps.
 - The pull-down replica tracks within 0.404% at fast_hot_low_supply, against 0.5%.
 - The Vref DAC's step is 10.17 mV at 1.89 V, against 10.5 mV.
-- The ZQ comparator decides in 11.5 ns at slow_cold, against 20 ns, but at 2 mV (see below).
+- The ZQ comparator of this branch decides 2 mV in 11.5 ns at slow_cold, against 20 ns.
 
 ## Blocks of newer commits
 
-TREES
+The rebuilt strobe delay (commit be9dd49) and the rebuilt Vref DAC, reference ladder and comparator
+bench (commit 0e31d2d) were run at the crossings that time allowed, with `--tree`. Their own benches
+were used, so the strobe delay prints the rising delay of each code, the Vref DAC bench prints its
+settling, and the comparator bench steps to 1 mV beyond the threshold.
+
+STROBE_MATRIX
+
+The rebuilt line runs through all 256 codes at every crossing that was run, with no runt pulse, and its
+range is met. It still misses its 15 ps step and is not monotonic. At slow_cold the step pattern
+repeats every four taps: the tap delays run about 86, 90, 125 and 55 ps, and the code after each
+long tap (24, 56, 88 and so on, every 32 codes) steps by about +50 ps, with the next code 21 to 25 ps
+back. The fine stage covers 0.57 to 0.85 of a tap there. The uneven taps come in the group of four
+that one select level spans, so the likely cause is an unequal load or path in the select tree that
+grows at slow and cold. The internal nodes were not probed in these runs. The line's own design note
+gives 24.5 ps at the slow corner, so slow_cold is the worse of the two.
+
+VREFZQ_MATRIX
+
+The rebuilt reference ladder meets its 1 mV tap error at every crossing (systematic, 0.64 mV at the
+most), and the comparator decides 1 mV within 14.7 ns at slow_cold and 12.4 ns at slow_low_rc_cold,
+against 20 ns. The rebuilt Vref DAC settles a one-code step within 35 ns at fast_hot_low_supply but not
+at slow_cold. From 80 ns to 120 ns after the step from code 0 to code 1, vref averages 7.2 mV short
+of its level, against a half step of 4.6 mV, and it is still outside that band when the run ends
+120 ns after the step. The lowest taps sit about
+1.0 V, where the select PMOS devices have the least gate drive, and a cold slow PMOS has the highest
+threshold, so the pass devices are nearly off. This is the likely cause and was not probed. Giving
+the two select devices of the lower groups an NMOS in parallel, or wells of their own tied to their
+sources, would restore the drive.
 
 ## Keeping the crossings covered
 
@@ -222,9 +249,9 @@ limits can add, so they stay with `make crossed`.
 
 ## What was not run
 
-- Vref settling is not measured by `benches/vref_dac.sp`, so no crossing judges it. At the locked
-  corners a one-code step takes 0.28 us to 0.49 us to settle, against 100 ns.
-- The ZQ comparator's bench steps to 2 mV beyond the threshold, not the 1 mV of its budget.
+- The Vref DAC bench of this branch does not measure settling, and the ZQ comparator bench of this
+  branch steps to 2 mV, not the 1 mV of its budget. Both are measured by the newer benches above,
+  at fewer crossings.
 - No mismatch was run, so the comparator's and slicer's offset sigma and the reference ladder's
   3 sigma tap error are not judged at the crossings.
 - The deserializer's bench drives its data between fixed levels of 0.9 V and 1.8 V, so at 1.71 V the
