@@ -64,7 +64,8 @@ BUDGETS = {
     "zq_comparator": [("offset_mv", "abs", 1), ("offset_pd_mv", "abs", 1), ("decision_ns", "max", 20)],
     "strobe_receiver": [("measure_failures", "max", 0), ("duty_error_ps", "abs", 8)],
     "strobe_delay": [("measure_failures", "max", 0), ("range_ps", "min", 1100),
-                     ("max_step_ps", "max", 15), ("monotonic", "min", 1)],
+                     ("max_step_ps", "max", 15), ("monotonic", "min", 1),
+                     ("receiver_pair_skew_ps", "abs", 8)],
     "vref_dac": [("max_step_mv", "max", 10.5), ("kickback_mv", "max", 5), ("settle_ns", "max", 100)],
     "slicer": [("resolve_ps_5mv", "max", 500), ("aperture_ps", "max", 30), ("offset_mv", "abs", 4)],
     "deserializer": [("bit_errors", "max", 0), ("setup_margin_ps", "min", 100),
@@ -72,7 +73,7 @@ BUDGETS = {
 }
 
 # figures that older benches do not print
-OPTIONAL = {"settle_ns"}
+OPTIONAL = {"settle_ns", "receiver_pair_skew_ps"}
 
 # log patterns
 CASE = re.compile(r"^case (\d+): delay rise (\S+) fall (\S+)\s*$", re.M)
@@ -161,7 +162,7 @@ def read_figures(text):
 
 def sweep_reach(text):
     """Codes that the every-code strobe delay sweep reached, with range, largest step and falls
-    of the printed delay (the mean of the rising and falling edges).
+    of the printed delays (the mean of both edges in older benches, the rising edge in newer ones).
 
     A code the sweep never reached keeps the index that ngspice's vector() put there, scaled to
     ps (code 191 reads 1.91e14), so the reach ends at the first delay above 100 ns.
@@ -272,10 +273,10 @@ def entries(block, crossing):
         try:
             reach = sweep_reach(text)
             rows += [("codes reached", f"{reach['codes']} of {reach['of']}", "", ""),
-                     ("range_ps, mean of edges", f"{reach['range_ps']:.4g}", ">= 1100", ""),
-                     ("max_step_ps, mean of edges",
+                     ("range_ps of printed delays", f"{reach['range_ps']:.4g}", ">= 1100", ""),
+                     ("max_step_ps of printed delays",
                       f"{reach['max_step_ps']:.4g} (code {reach['max_step_code']})", "<= 15", ""),
-                     ("steps that fall, mean of edges", str(reach["falls"]), "0", "")]
+                     ("falling steps of printed delays", str(reach["falls"]), "0", "")]
         except CrossedError as error:
             rows.append(("codes reached", "", "", f"unreadable: {error}"))
 

@@ -51,7 +51,8 @@ corner for each crossing and a bench for each block. It includes no locked file.
 A run gives figures only when its log holds no error line, and every budget figure is printed once as
 a finite number. Note that a failed `meas` in ngspice prints an error line, so a bench with one failed
 measure gives no figures at all. For the strobe delay, the script also reads the delay printed for
-each code, so a sweep that stops still shows how far it got. For the strobe receiver, it takes the
+each code (the mean of both edges in the bench of this branch, the rising edge in the rebuilt one), so
+a sweep that stops still shows how far it got. For the strobe receiver, it takes the
 two 100 mV cases on their own besides the bench's worst over all four cases. The script exits
 non-zero when a run fails, and a missed budget is only marked in the table.
 
@@ -78,8 +79,8 @@ printed here is the systematic part only, and no sigma budget is judged.
 ## Results
 
 Every figure below is from the schematic with its `cwire_*` estimates, made by
-`char/crossed.py run` on this branch, one run for each block and crossing in
-`build/crossed/CROSSING/BENCH`. An asterisk marks a missed budget, and "failed" a run whose log held
+`char/crossed.py run` on the blocks and benches of commit 98e2af9, one run for each block and
+crossing in `build/crossed/CROSSING/BENCH`. An asterisk marks a missed budget, and "failed" a run whose log held
 an error line.
 
 | Block | Figure | Budget | slow_cold | fast_hot_low_supply | slow_low_rc_cold | slow_low_rc_hot | fast_high_rc_cold | fast_high_rc_hot | sf_hot | fs_hot | sf_cold | fs_cold |
@@ -151,10 +152,9 @@ Strobe delay stalls at the slow corner (the select's PMOS passes the top of each
 high pulse shrinks with each fine load until it no longer crosses half the supply). The range is
 met wherever the sweep runs through, with 2168 ps at the least (fast_high_rc_cold).
 
-The rewritten line (balanced taps, each with its own inverter into the select tree, and a register
-written from its own selected edge) answers both faults. Rerun `char/crossed.py run --block
-strobe_delay` once it lands, because the stall depends on the PMOS in the select tree and must be
-checked at fs_hot as well as at the slow crossings.
+The rebuilt line (balanced taps, each with its own inverter into the select tree, and a register
+written from its own selected edge) no longer stalls at the crossings where it was run. Its results
+are under Blocks of newer commits.
 
 ### Strobe receiver
 
@@ -165,12 +165,12 @@ inverter, which holds at one point only. The spread follows no single term of th
 receiver's inner nodes were not probed in these runs, so the share of the second stage (single-ended,
 with a mirror load) and of the output inverter is not known.
 
-In today's slice one receiver clocks both slicers through one delay line, so this error moves clk_c
-against clk_t. The architecture's two receivers with swapped inputs, each used on its rising edge
-only, remove the systematic part, because both copies then see the same rising differential input.
-The receiver's bench should then print the spacing of the two copies' rising edges against half a
-strobe period, which is the budget figure, and the crossings should be run again. Until then this
-stays open.
+In the slice of this branch one receiver clocks both slicers through one delay line, so this error
+moves clk_c against clk_t. The rebuilt strobe path has two receivers with swapped inputs, each used
+on its rising edge only, and both copies then see the same rising differential input. Its bench
+prints the spacing of the two copies' rising edges against half a strobe period, which is the
+receiver's budget figure, at 200 mV (see Blocks of newer commits). At 100 mV, and over the
+crossings, that figure has not been run yet.
 
 ### Output stage switch share
 
