@@ -27,7 +27,7 @@ first six crossings.
 ## Running the crossings
 
 `make crossed` runs every block at its crossings, one bench at a time on one core. It took about
-70 CPU minutes for the runs below. You can run a part of it, or read the logs again, with the
+130 CPU minutes for the runs below. You can run a part of it, or read the logs again, with the
 script itself:
 
 | Command | What it does |
@@ -78,9 +78,9 @@ printed here is the systematic part only, and no sigma budget is judged.
 
 ## Results
 
-Every figure below is from the schematic with its `cwire_*` estimates, made by
-`char/crossed.py run` on the blocks and benches of commit 98e2af9, one run for each block and
-crossing in `build/crossed/CROSSING/BENCH`. An asterisk marks a missed budget, and "failed" a run whose log held
+Every figure below is from the schematic with its `cwire_*` estimates, made by `char/crossed.py run`
+on the blocks and benches of commit 98e2af9, one run for each block and crossing in
+`build/crossed/CROSSING/BENCH`. An asterisk marks a missed budget, and "failed" a run whose log held
 an error line.
 
 | Block | Figure | Budget | slow_cold | fast_hot_low_supply | slow_low_rc_cold | slow_low_rc_hot | fast_high_rc_cold | fast_high_rc_hot | sf_hot | fs_hot | sf_cold | fs_cold |
@@ -107,9 +107,9 @@ an error line.
 | strobe_receiver | duty_error_ps at 100 mV | -8 to 8 | 10.61 * | 11.48 * | 17.19 * | 4.925 | 11.94 * | 34.71 * | 10.92 * | 6.66 | 1.113 | 1.821 |
 | strobe_delay | run |  | failed |  | failed | failed |  |  |  | failed |  |  |
 | strobe_delay | codes reached |  | 191 of 256 | 256 of 256 | 193 of 256 | 98 of 256 | 256 of 256 | 256 of 256 | 256 of 256 | 180 of 256 | 256 of 256 | 256 of 256 |
-| strobe_delay | range_ps, mean of edges | >= 1100 | 2811 | 2577 | 2838 | 1415 | 2168 | 2298 | 2952 | 2424 | 2542 | 2656 |
-| strobe_delay | max_step_ps, mean of edges | <= 15 | 90.35 (code 128) | 57.6 (code 81) | -145.8 (code 169) | 227.8 (code 90) | 54.09 (code 64) | 51.6 (code 218) | 64.87 (code 57) | 144.8 (code 177) | 69.24 (code 64) | 77.14 (code 24) |
-| strobe_delay | steps that fall, mean of edges | 0 | 16 | 18 | 10 | 12 | 9 | 17 | 17 | 23 | 13 | 18 |
+| strobe_delay | range_ps of printed delays | >= 1100 | 2811 | 2577 | 2838 | 1415 | 2168 | 2298 | 2952 | 2424 | 2542 | 2656 |
+| strobe_delay | max_step_ps of printed delays | <= 15 | 90.35 (code 128) | 57.6 (code 81) | -145.8 (code 169) | 227.8 (code 90) | 54.09 (code 64) | 51.6 (code 218) | 64.87 (code 57) | 144.8 (code 177) | 69.24 (code 64) | 77.14 (code 24) |
+| strobe_delay | falling steps of printed delays | 0 | 16 | 18 | 10 | 12 | 9 | 17 | 17 | 23 | 13 | 18 |
 | strobe_delay | measure_failures | <= 0 |  | 0 |  |  | 0 | 0 | 0 |  | 0 | 0 |
 | strobe_delay | range_ps | >= 1100 |  | 2577 |  |  | 2168 | 2298 | 2952 |  | 2542 | 2656 |
 | strobe_delay | max_step_ps | <= 15 |  | 109 * |  |  | 64.1 * | 89 * | 120.9 * |  | 102.4 * | 139.6 * |
@@ -215,29 +215,51 @@ bench (commit 0e31d2d) were run at the crossings that time allowed, with `--tree
 were used, so the strobe delay prints the rising delay of each code, the Vref DAC bench prints its
 settling, and the comparator bench steps to 1 mV beyond the threshold.
 
-STROBE_MATRIX
+| Block | Figure | Budget | slow_cold | slow_low_rc_hot | fast_high_rc_cold | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|---|
+| strobe_delay | measure_failures | <= 0 | 0 | 0 |  | 0 |  |
+| strobe_delay | range_ps | >= 1100 | 2839 | 3000 |  | 2543 |  |
+| strobe_delay | max_step_ps | <= 15 | 54.8 * | 25.2 * |  | 12.5 |  |
+| strobe_delay | monotonic | >= 1 | 0 * | 0 * |  | 1 |  |
+| strobe_delay | receiver_pair_skew_ps | -8 to 8 | 0.358 | 0.501 |  | 0.107 |  |
+| strobe_delay | codes reached |  | 256 of 256 | 256 of 256 | unreadable | 256 of 256 | unreadable |
+| strobe_delay | range_ps of printed delays | >= 1100 | 2839 | 3000 |  | 2543 |  |
+| strobe_delay | max_step_ps of printed delays | <= 15 | 54.8 (code 216) | 25.2 (code 241) |  | 12.5 (code 201) |  |
+| strobe_delay | falling steps of printed delays | 0 | 8 | 3 |  | 0 |  |
+| strobe_delay | run |  |  |  | failed |  | failed |
 
-The rebuilt line runs through all 256 codes at every crossing that was run, with no runt pulse, and its
-range is met. It still misses its 15 ps step and is not monotonic. At slow_cold the step pattern
-repeats every four taps: the tap delays run about 86, 90, 125 and 55 ps, and the code after each
-long tap (24, 56, 88 and so on, every 32 codes) steps by about +50 ps, with the next code 21 to 25 ps
-back. The fine stage covers 0.57 to 0.85 of a tap there. The uneven taps come in the group of four
-that one select level spans, so the likely cause is an unequal load or path in the select tree that
-grows at slow and cold. The internal nodes were not probed in these runs. The line's own design note
-gives 24.5 ps at the slow corner, so slow_cold is the worse of the two.
+The rebuilt line runs through all 256 codes at every crossing that was run, with no runt pulse, and
+its range is met. The two receivers' rising edges lie within 0.5 ps of half a strobe period (200 mV,
+no mismatch). The line meets its step and monotonic budgets at sf_hot (12.5 ps). With slow
+transistors it misses them: 25.2 ps with 3 falling steps at slow_low_rc_hot, close to the 24.5 ps that
+Strobe delay line (Results) gives at the slow corner, and 54.8 ps with 8 falling steps at slow_cold.
 
-VREFZQ_MATRIX
+At slow_cold the step pattern repeats every four taps. The tap delays run about 86, 90, 125 and 55 ps,
+and the step into codes 24, 56, 88 and so on (every 32 codes) is about +50 ps, with the next step 21
+to 25 ps back. The fine stage covers 0.57 to 0.85 of a tap there. The uneven taps come in the group of
+four that one select level spans, so the likely cause is an unequal load or path in the select tree
+that grows at slow and cold. The internal nodes were not probed in these runs.
+
+| Block | Figure | Budget | slow_cold | fast_hot_low_supply | slow_low_rc_cold | slow_low_rc_hot | fast_high_rc_cold | fast_high_rc_hot |
+|---|---|---|---|---|---|---|---|---|
+| zq_reference | tap_error_mv | -1 to 1 | 0.5943 | 0.6055 | 0.6419 | 0.5603 | 0.6096 | 0.5639 |
+| vref_dac | max_step_mv | <= 10.5 | 9.2 | 9.21 | 9.2 |  |  |  |
+| vref_dac | kickback_mv | <= 5 | 2.29 | 2.6 | 2.81 |  |  |  |
+| vref_dac | settle_ns | <= 100 | 120 * | 35.08 | 120 * |  |  |  |
+| zq_comparator | offset_mv | -1 to 1 | 0.0705 |  | 0.0905 |  |  |  |
+| zq_comparator | offset_pd_mv | -1 to 1 | 0.0705 |  | 0.0905 |  |  |  |
+| zq_comparator | decision_ns | <= 20 | 14.68 |  | 12.45 |  |  |  |
 
 The rebuilt reference ladder meets its 1 mV tap error at every crossing (systematic, 0.64 mV at the
 most), and the comparator decides 1 mV within 14.7 ns at slow_cold and 12.4 ns at slow_low_rc_cold,
-against 20 ns. The rebuilt Vref DAC settles a one-code step within 35 ns at fast_hot_low_supply but not
-at slow_cold. From 80 ns to 120 ns after the step from code 0 to code 1, vref averages 7.2 mV short
-of its level, against a half step of 4.6 mV, and it is still outside that band when the run ends
-120 ns after the step. The lowest taps sit about
-1.0 V, where the select PMOS devices have the least gate drive, and a cold slow PMOS has the highest
-threshold, so the pass devices are nearly off. This is the likely cause and was not probed. Giving
-the two select devices of the lower groups an NMOS in parallel, or wells of their own tied to their
-sources, would restore the drive.
+against 20 ns. The rebuilt Vref DAC settles a one-code step within 35 ns at fast_hot_low_supply but
+not at slow_cold or slow_low_rc_cold. At slow_cold, from 80 ns to 120 ns after the step from code 0 to
+code 1, vref averages 7.2 mV short of its level, against a half step of 4.6 mV, and it is still
+outside that band when the run ends 120 ns after the step. The lowest taps sit about 1.0 V, where the
+select PMOS devices have the least gate drive, and a cold slow PMOS has the highest threshold, so the
+pass devices are nearly off. This is the likely cause and was not probed. Giving the two select
+devices of the lower groups an NMOS in parallel, or wells of their own tied to their sources, would
+restore the drive.
 
 ## Keeping the crossings covered
 
@@ -256,5 +278,6 @@ limits can add, so they stay with `make crossed`.
   3 sigma tap error are not judged at the crossings.
 - The deserializer's bench drives its data between fixed levels of 0.9 V and 1.8 V, so at 1.71 V the
   high level is 90 mV above the supply.
-- The deserializer was not run at fs_hot, sf_cold and fs_cold, for lack of time.
+- The deserializer was not run at fs_hot, sf_cold and fs_cold, for lack of time, and the blocks of
+  the newer commits only at the crossings shown in their tables (a blank cell was not run).
 - The lane was not run at any crossing, and the figures are from single block runs.
