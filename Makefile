@@ -49,7 +49,7 @@ char: venv
 	$(PYTHON) char/inverter.py
 	$(PYTHON) char/switch.py
 
-# block benches at the crossed corners, outside CI (about an hour of CPU time)
+# block benches at the crossed corners, outside CI (about 140 CPU minutes)
 .PHONY: crossed
 crossed: venv
 	$(VENV_PATH) $(PYTHON) char/crossed.py run

@@ -19,16 +19,16 @@ made outside CI, and the locked corners are unchanged.
 | sf_cold | sf | 1.89 | -40 | nominal |
 | fs_cold | fs | 1.89 | -40 | nominal |
 
-The skewed processes are run only for the blocks whose duty or balance depends on the ratio of NMOS
-to PMOS strength: the serializer, predriver, output stage, ZQ comparator, strobe receiver, strobe
-delay, slicer and deserializer. The replicas, the reference ladder and the Vref DAC are run at the
-first six crossings.
+The skewed processes are run only for the blocks whose duty or balance depends on the ratio of NMOS to
+PMOS strength: the serializer, predriver, output stage, ZQ comparator, strobe receiver, strobe delay,
+slicer and deserializer. The replicas, the reference ladder and the Vref DAC are run at the first six
+crossings.
 
 ## Running the crossings
 
-`make crossed` runs every block at its crossings, one bench at a time on one core. It took about
-130 CPU minutes for the runs below. You can run a part of it, or read the logs again, with the
-script itself:
+`make crossed` runs every block at its crossings, one bench at a time on one core. A full run takes
+about 140 CPU minutes, most of it in the deserializer (about 7 minutes a crossing) and the strobe
+delay (about 5 minutes). You can run a part of it, or read the logs again, with the script itself:
 
 | Command | What it does |
 |---|---|
@@ -44,23 +44,23 @@ To run the blocks of another commit, you unpack them first with
 
 The script writes its own configuration of kind models to `build/crossed/crossed.toml`, with one
 corner for each crossing and a bench for each block. It includes no locked file. Each run is a
-`signoff sim` of that configuration at one crossing, in its own folder
-`build/crossed/CROSSING/BENCH`, and every bench deck sets `num_threads=1`. The log that is read is
-`spec/BENCH/CROSSING/run.log` inside that folder.
+`signoff sim` of that configuration at one crossing, in its own folder `build/crossed/CROSSING/BENCH`,
+and every bench deck sets `num_threads=1`. The log that is read is `spec/BENCH/CROSSING/run.log`
+inside that folder.
 
 A run gives figures only when its log holds no error line, and every budget figure is printed once as
 a finite number. Note that a failed `meas` in ngspice prints an error line, so a bench with one failed
 measure gives no figures at all. For the strobe delay, the script also reads the delay printed for
 each code (the mean of both edges in the bench of this branch, the rising edge in the rebuilt one), so
-a sweep that stops still shows how far it got. For the strobe receiver, it takes the
-two 100 mV cases on their own besides the bench's worst over all four cases. The script exits
-non-zero when a run fails, and a missed budget is only marked in the table.
+a sweep that stops still shows how far it got. For the strobe receiver, it takes the two 100 mV cases
+on their own besides the bench's worst over all four cases. The script exits non-zero when a run
+fails, and a missed budget is only marked in the table.
 
 ## Budgets
 
 Each block is held to its budget in the block table of the Cedova architecture (section Blocks). The
-runs carry no mismatch, so an offset
-printed here is the systematic part only, and no sigma budget is judged.
+runs carry no mismatch, so an offset printed here is the systematic part only, and no sigma budget is
+judged.
 
 | Block | Bench | Budget figures |
 |---|---|---|
@@ -71,8 +71,8 @@ printed here is the systematic part only, and no sigma budget is judged.
 | zq_reference | `benches/zq_reference.sp` | tap error at most 1 mV |
 | zq_comparator | `benches/zq_comparator.sp` | systematic offset at most 1 mV, decision within 2 word clocks (20 ns) |
 | strobe_receiver | `benches/strobe_receiver.sp` | rise and fall delays within 8 ps |
-| strobe_delay | `benches/strobe_delay.sp` | range at least 1.1 ns, every step at most 15 ps, monotonic |
-| vref_dac | `benches/vref_dac.sp` | step at most 10.5 mV, kickback at most 5 mV |
+| strobe_delay | `benches/strobe_delay.sp` | range at least 1.1 ns, every step at most 15 ps, monotonic, the two receivers' rising edges within 8 ps of half a period where the bench prints it |
+| vref_dac | `benches/vref_dac.sp` | step at most 10.5 mV, kickback at most 5 mV, a one-code step within half a step in 100 ns where the bench prints it |
 | slicer | `benches/slicer.sp` | resolves 5 mV within 500 ps, aperture at most 30 ps, systematic offset at most 4 mV |
 | deserializer | `benches/deserializer.sp` | no bit errors, setup margin at least 100 ps, both at the output word (`setup_margin_ps`) and from the slicers to the first flip-flops (`capture_setup_ps`) |
 
@@ -125,18 +125,18 @@ an error line.
 | deserializer | run |  |  |  |  |  |  |  |  | not run | not run | not run |
 
 The serializer, the replicas, the reference ladder, the ZQ comparator, the Vref DAC, the slicer and
-the deserializer meet every budget that their benches print at every crossing that was run. The
-strobe delay, the strobe receiver, the output stage's switch share and the predriver's overlap miss
-theirs at some crossings, as described below.
+the deserializer meet every budget that their benches print at every crossing that was run. The strobe
+delay, the strobe receiver, the output stage's switch share and the predriver's overlap miss theirs at
+some crossings, as described below.
 
 ## Failures and their causes
 
 ### Strobe delay
 
 The delay line of today misses its step and monotonic budgets at every crossing, as it does at the
-locked corners. The largest step of the printed delay lies between 52 ps and 228 ps, and 9 to 23
-steps fall. The large steps lie at the coarse boundaries (every 8 codes) or one or two codes after
-them, where the fine stage, which covers only part of a tap, hands over to the next tap.
+locked corners. The largest step of the printed delay lies between 52 ps and 228 ps, and 9 to 23 steps
+fall. The large steps lie at the coarse boundaries (every 8 codes) or one or two codes after them,
+where the fine stage, which covers only part of a tap, hands over to the next tap.
 
 With slow PMOS the output stops during the sweep, and the bench's measures then fail:
 
@@ -147,10 +147,10 @@ With slow PMOS the output stops during the sweep, and the bench's measures then 
 | slow_cold (ss, -40 C) | 191 |
 | slow_low_rc_cold (ss, -40 C) | 193 |
 
-The stall follows the PMOS and the temperature, not the resistors, and it matches the cause in
-Strobe delay stalls at the slow corner (the select's PMOS passes the top of each rising edge, so the
-high pulse shrinks with each fine load until it no longer crosses half the supply). The range is
-met wherever the sweep runs through, with 2168 ps at the least (fast_high_rc_cold).
+The stall follows the PMOS and the temperature, not the resistors, and it matches the cause in Strobe
+delay stalls at the slow corner (the select's PMOS passes the top of each rising edge, so the high
+pulse shrinks with each fine load until it no longer crosses half the supply). The range is met
+wherever the sweep runs through, with 2168 ps at the least (fast_high_rc_cold).
 
 The rebuilt line (balanced taps, each with its own inverter into the select tree, and a register
 written from its own selected edge) no longer stalls at the crossings where it was run. Its results
@@ -166,11 +166,11 @@ receiver's inner nodes were not probed in these runs, so the share of the second
 with a mirror load) and of the output inverter is not known.
 
 In the slice of this branch one receiver clocks both slicers through one delay line, so this error
-moves clk_c against clk_t. The rebuilt strobe path has two receivers with swapped inputs, each used
-on its rising edge only, and both copies then see the same rising differential input. Its bench
-prints the spacing of the two copies' rising edges against half a strobe period, which is the
-receiver's budget figure, at 200 mV (see Blocks of newer commits). At 100 mV, and over the
-crossings, that figure has not been run yet.
+moves clk_c against clk_t. The rebuilt strobe path has two receivers with swapped inputs, each used on
+its rising edge only, and both copies then see the same rising differential input. Its bench prints
+the spacing of the two copies' rising edges against half a strobe period, which is the receiver's
+budget figure, at 200 mV (see Blocks of newer commits). At 100 mV, and over the crossings, that figure
+has not been run yet.
 
 ### Output stage switch share
 
@@ -186,18 +186,18 @@ At code 18 the switch takes more than 10% of a leg at four crossings:
 Low resistors shorten the leg while a low supply and a hot die raise the switch's resistance. The
 impedance at code 18 stays inside the reach of the code range at every crossing, the nearest code is
 within 1.0% of 45 ohm, and the replicas still track within 0.41%, so calibration is not at risk. The
-share matters for the leg's linearity over the swing. To meet 10% at the worst crossing, the
-pull-down switch must be about 1.3 times wider (9.4 um to 12.3 um, 2 fingers) and the pull-up switch
-about 1.15 times wider (40 um to 46 um). The predriver's load then grows by the same ratio, so its
-rising pad edge (75.0 ps at slow_low_rc_hot against 80 ps) must be run again with the wider switches.
+share matters for the leg's linearity over the swing. To meet 10% at the worst crossing, the pull-down
+switch must be about 1.3 times wider (9.4 um to 12.3 um, 2 fingers) and the pull-up switch about 1.15
+times wider (40 um to 46 um). The predriver's load then grows by the same ratio, so its rising pad
+edge (75.0 ps at slow_low_rc_hot against 80 ps) must be run again with the wider switches.
 
 ### Predriver overlap
 
 The rising pad edge is given a small overlap on purpose, because a gap there hands the pad to the
-termination and slows the edge. At a high supply and a cold die the overlap grows past 20 ps:
-24.4 ps at fast_high_rc_cold and 21.0 ps at sf_cold. Trimming the
-rising side about 5 ps towards a gap would meet the budget, and the rising edge at slow_low_rc_hot
-(75.0 ps) must then be checked against its 80 ps.
+termination and slows the edge. At a high supply and a cold die the overlap grows past 20 ps: 24.4 ps
+at fast_high_rc_cold and 21.0 ps at sf_cold. Trimming the rising side about 5 ps towards a gap would
+meet the budget, and the rising edge at slow_low_rc_hot (75.0 ps) must then be checked against its 80
+ps.
 
 ### Close to a budget
 
@@ -230,9 +230,9 @@ settling, and the comparator bench steps to 1 mV beyond the threshold.
 
 The rebuilt line runs through all 256 codes at every crossing that was run, with no runt pulse, and
 its range is met. The two receivers' rising edges lie within 0.5 ps of half a strobe period (200 mV,
-no mismatch). The line meets its step and monotonic budgets at sf_hot (12.5 ps). With slow
-transistors it misses them: 25.2 ps with 3 falling steps at slow_low_rc_hot, close to the 24.5 ps that
-Strobe delay line (Results) gives at the slow corner, and 54.8 ps with 8 falling steps at slow_cold.
+no mismatch). The line meets its step and monotonic budgets at sf_hot (12.5 ps). With slow transistors
+it misses them: 25.2 ps with 3 falling steps at slow_low_rc_hot, close to the 24.5 ps that Strobe
+delay line (Results) gives at the slow corner, and 54.8 ps with 8 falling steps at slow_cold.
 
 At slow_cold the step pattern repeats every four taps. The tap delays run about 86, 90, 125 and 55 ps,
 and the step into codes 24, 56, 88 and so on (every 32 codes) is about +50 ps, with the next step 21
