@@ -133,10 +133,10 @@ some crossings, as described below.
 
 ### Strobe delay
 
-The delay line of today misses its step and monotonic budgets at every crossing, as it does at the
-locked corners. The largest step of the printed delay lies between 52 ps and 228 ps, and 9 to 23 steps
-fall. The large steps lie at the coarse boundaries (every 8 codes) or one or two codes after them,
-where the fine stage, which covers only part of a tap, hands over to the next tap.
+The delay line of this branch misses its step and monotonic budgets at every crossing, as it does at
+the locked corners. The largest step of the printed delay lies between 52 ps and 228 ps, and 9 to 23
+steps fall. The large steps lie at the coarse boundaries (every 8 codes) or one or two codes after
+them, where the fine stage, which covers only part of a tap, hands over to the next tap.
 
 With slow PMOS the output stops during the sweep, and the bench's measures then fail:
 
@@ -196,8 +196,8 @@ edge (75.0 ps at slow_low_rc_hot against 80 ps) must be run again with the wider
 The rising pad edge is given a small overlap on purpose, because a gap there hands the pad to the
 termination and slows the edge. At a high supply and a cold die the overlap grows past 20 ps: 24.4 ps
 at fast_high_rc_cold and 21.0 ps at sf_cold. Trimming the rising side about 5 ps towards a gap would
-meet the budget, and the rising edge at slow_low_rc_hot (75.0 ps) must then be checked against its 80
-ps.
+meet the budget, and the rising edge at slow_low_rc_hot (75.0 ps) must then be checked against its
+budget of 80 ps.
 
 ### Close to a budget
 
@@ -217,22 +217,23 @@ settling, and the comparator bench steps to 1 mV beyond the threshold.
 
 | Block | Figure | Budget | slow_cold | slow_low_rc_hot | fast_high_rc_cold | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|
-| strobe_delay | measure_failures | <= 0 | 0 | 0 |  | 0 |  |
-| strobe_delay | range_ps | >= 1100 | 2839 | 3000 |  | 2543 |  |
-| strobe_delay | max_step_ps | <= 15 | 54.8 * | 25.2 * |  | 12.5 |  |
-| strobe_delay | monotonic | >= 1 | 0 * | 0 * |  | 1 |  |
-| strobe_delay | receiver_pair_skew_ps | -8 to 8 | 0.358 | 0.501 |  | 0.107 |  |
-| strobe_delay | codes reached |  | 256 of 256 | 256 of 256 | unreadable | 256 of 256 | unreadable |
-| strobe_delay | range_ps of printed delays | >= 1100 | 2839 | 3000 |  | 2543 |  |
-| strobe_delay | max_step_ps of printed delays | <= 15 | 54.8 (code 216) | 25.2 (code 241) |  | 12.5 (code 201) |  |
-| strobe_delay | falling steps of printed delays | 0 | 8 | 3 |  | 0 |  |
-| strobe_delay | run |  |  |  | failed |  | failed |
+| strobe_delay | measure_failures | <= 0 | 0 | 0 | 0 | 0 |  |
+| strobe_delay | range_ps | >= 1100 | 2839 | 3000 | 1799 | 2543 |  |
+| strobe_delay | max_step_ps | <= 15 | 54.8 * | 25.2 * | 9 | 12.5 |  |
+| strobe_delay | monotonic | >= 1 | 0 * | 0 * | 1 | 1 |  |
+| strobe_delay | receiver_pair_skew_ps | -8 to 8 | 0.358 | 0.501 | 0.028 | 0.107 |  |
+| strobe_delay | codes reached |  | 256 of 256 | 256 of 256 | 256 of 256 | 256 of 256 | unreadable |
+| strobe_delay | range_ps of printed delays | >= 1100 | 2839 | 3000 | 1799 | 2543 |  |
+| strobe_delay | max_step_ps of printed delays | <= 15 | 54.8 (code 216) | 25.2 (code 241) | 9 (code 137) | 12.5 (code 201) |  |
+| strobe_delay | falling steps of printed delays | 0 | 8 | 3 | 0 | 0 |  |
+| strobe_delay | run |  |  |  |  |  | failed |
 
 The rebuilt line runs through all 256 codes at every crossing that was run, with no runt pulse, and
 its range is met. The two receivers' rising edges lie within 0.5 ps of half a strobe period (200 mV,
-no mismatch). The line meets its step and monotonic budgets at sf_hot (12.5 ps). With slow transistors
-it misses them: 25.2 ps with 3 falling steps at slow_low_rc_hot, close to the 24.5 ps that Strobe
-delay line (Results) gives at the slow corner, and 54.8 ps with 8 falling steps at slow_cold.
+no mismatch). The line meets its step and monotonic budgets at sf_hot (12.5 ps) and fast_high_rc_cold
+(9.0 ps, with a range of 1799 ps). With slow transistors it misses them: 25.2 ps with 3 falling steps
+at slow_low_rc_hot, close to the 24.5 ps that Strobe delay line (Results) gives at the slow corner,
+and 54.8 ps with 8 falling steps at slow_cold.
 
 At slow_cold the step pattern repeats every four taps. The tap delays run about 86, 90, 125 and 55 ps,
 and the step into codes 24, 56, 88 and so on (every 32 codes) is about +50 ps, with the next step 21
