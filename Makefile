@@ -68,7 +68,7 @@ model-plots: venv
 	$(PYTHON) model/model_plots.py bathtub $(MODEL_RUN) doc/bathtub.png
 	$(PYTHON) model/model_plots.py training $(MODEL_RUN) doc/training_trace.png
 
-# block benches at the crossed corners, outside CI (about an hour of CPU time)
+# block benches at the crossed corners, outside CI (about 140 CPU minutes)
 .PHONY: crossed
 crossed: venv
 	$(VENV_PATH) $(PYTHON) char/crossed.py run
