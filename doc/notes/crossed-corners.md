@@ -217,23 +217,22 @@ settling, and the comparator bench steps to 1 mV beyond the threshold.
 
 | Block | Figure | Budget | slow_cold | slow_low_rc_hot | fast_high_rc_cold | sf_hot | fs_hot |
 |---|---|---|---|---|---|---|---|
-| strobe_delay | measure_failures | <= 0 | 0 | 0 | 0 | 0 |  |
-| strobe_delay | range_ps | >= 1100 | 2839 | 3000 | 1799 | 2543 |  |
-| strobe_delay | max_step_ps | <= 15 | 54.8 * | 25.2 * | 9 | 12.5 |  |
-| strobe_delay | monotonic | >= 1 | 0 * | 0 * | 1 | 1 |  |
-| strobe_delay | receiver_pair_skew_ps | -8 to 8 | 0.358 | 0.501 | 0.028 | 0.107 |  |
-| strobe_delay | codes reached |  | 256 of 256 | 256 of 256 | 256 of 256 | 256 of 256 | unreadable |
-| strobe_delay | range_ps of printed delays | >= 1100 | 2839 | 3000 | 1799 | 2543 |  |
-| strobe_delay | max_step_ps of printed delays | <= 15 | 54.8 (code 216) | 25.2 (code 241) | 9 (code 137) | 12.5 (code 201) |  |
-| strobe_delay | falling steps of printed delays | 0 | 8 | 3 | 0 | 0 |  |
-| strobe_delay | run |  |  |  |  |  | failed |
+| strobe_delay | measure_failures | <= 0 | 0 | 0 | 0 | 0 | 0 |
+| strobe_delay | range_ps | >= 1100 | 2839 | 3000 | 1799 | 2543 | 2647 |
+| strobe_delay | max_step_ps | <= 15 | 54.8 * | 25.2 * | 9 | 12.5 | 14.7 |
+| strobe_delay | monotonic | >= 1 | 0 * | 0 * | 1 | 1 | 1 |
+| strobe_delay | receiver_pair_skew_ps | -8 to 8 | 0.358 | 0.501 | 0.028 | 0.107 | 0.501 |
+| strobe_delay | codes reached |  | 256 of 256 | 256 of 256 | 256 of 256 | 256 of 256 | 256 of 256 |
+| strobe_delay | range_ps of printed delays | >= 1100 | 2839 | 3000 | 1799 | 2543 | 2647 |
+| strobe_delay | max_step_ps of printed delays | <= 15 | 54.8 (code 216) | 25.2 (code 241) | 9 (code 137) | 12.5 (code 201) | 14.7 (code 226) |
+| strobe_delay | falling steps of printed delays | 0 | 8 | 3 | 0 | 0 | 0 |
 
 The rebuilt line runs through all 256 codes at every crossing that was run, with no runt pulse, and
 its range is met. The two receivers' rising edges lie within 0.5 ps of half a strobe period (200 mV,
-no mismatch). The line meets its step and monotonic budgets at sf_hot (12.5 ps) and fast_high_rc_cold
-(9.0 ps, with a range of 1799 ps). With slow transistors it misses them: 25.2 ps with 3 falling steps
-at slow_low_rc_hot, close to the 24.5 ps that Strobe delay line (Results) gives at the slow corner,
-and 54.8 ps with 8 falling steps at slow_cold.
+no mismatch). The line meets its step and monotonic budgets at sf_hot (12.5 ps), fs_hot (14.7 ps, with
+no margin left) and fast_high_rc_cold (9.0 ps, with a range of 1799 ps). With slow transistors it
+misses them: 25.2 ps with 3 falling steps at slow_low_rc_hot, close to the 24.5 ps that Strobe delay
+line (Results) gives at the slow corner, and 54.8 ps with 8 falling steps at slow_cold.
 
 At slow_cold the step pattern repeats every four taps. The tap delays run about 86, 90, 125 and 55 ps,
 and the step into codes 24, 56, 88 and so on (every 32 codes) is about +50 ps, with the next step 21
