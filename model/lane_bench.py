@@ -296,7 +296,7 @@ def lane_netlist(setup, settings):
 
 
 def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORDS, name="lane",
-              after=8e-9, settings=LANE_SETTINGS, stop=None, checkpoint=None):
+              after=12e-9, settings=LANE_SETTINGS, stop=None, checkpoint=None):
     bits, first, last = stream(prbs_words)
     if stop is None:
         stop = tx_offset + last * UI + after
@@ -377,7 +377,8 @@ def eye_centre(wave, tx_offset, prbs_words):
     bits, first, last = stream(prbs_words)
     launch = tx_offset + first * UI
     compared = bits[first:last]
-    delays = np.arange(0.0, 4e-9, 5e-12)
+    # The 0.7 m route puts the eye centre about 4.7 ns after launch.
+    delays = np.arange(0.0, 8e-9, 5e-12)
     delay, height = measure.best_delay(wave["time"], wave["v(xlane.b_dq)"], compared, launch, delays)
     return launch, compared, delay, height
 
