@@ -502,6 +502,9 @@ def eye_centre(wave, tx_offset, prbs_words):
     compared = bits[first:last]
     # The 0.7 m route puts the eye centre about 4.7 ns after launch.
     delays = np.arange(0.0, 8e-9, 5e-12)
+    delays = delays[launch + delays + len(compared) * UI <= wave["time"][-1]]
+    if delays.size == 0:
+        raise ValueError("the wave ends before the compared bits reach the receiver pad")
     delay, height = measure.best_delay(wave["time"], wave["v(xlane.b_dq)"], compared, launch, delays)
     return launch, compared, delay, height
 
