@@ -247,3 +247,18 @@ def test_strobe_edges_window_must_lie_inside_the_wave():
     assert edges.size == 4
     with pytest.raises(ValueError):
         lane_bench.strobe_edges(wave, "clk_t", 1.8, end - 2e-9, 0.0, 8)
+
+
+# eye search on the long route
+def test_eye_centre_finds_a_late_eye():
+    wave = training_wave(0.0, 0.0, flight=4.7e-9)
+    launch, compared, delay, height = lane_bench.eye_centre(wave, 7.4e-9, 3)
+    assert delay == pytest.approx(4.7e-9, abs=10e-12)
+    assert height > 1.0
+
+
+def test_eye_centre_needs_the_compared_bits_inside_the_wave():
+    wave = training_wave(0.0, 0.0, flight=4.7e-9)
+    short = {name: values[wave["time"] < 9e-9] for name, values in wave.items()}
+    with pytest.raises(ValueError):
+        lane_bench.eye_centre(short, 7.4e-9, 3)
