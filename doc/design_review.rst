@@ -23,60 +23,64 @@ Findings of the first review
      - medium
      - Pull-up starts at code 0 and pull-down at 35, and both stop at the first code that reaches the lower
        threshold, judged by the same comparator.
-     - The lane testbench steps the transistor replicas with the transistor comparators at its corner and
-       prints both landings (``pu_code``, ``pd_code`` and the calibration trace). The impedance rows and the
-       logic bench case per corner are not built yet.
+     - The logic bench (``tb/logic_bench.py``) runs calibration on the plant at each corner's parameters and
+       checks that both phases land on the lower threshold from below. The lane bench calibrates with the
+       logic in Icarus on the replica curves and trip voltages that the model measures at its corner. The
+       impedance rows are not built yet.
    * - R2
      - The dead band is narrower than one step at the low-resistance end, so the loop dithered, and a
        time-out counting code changes never fires on a pinned code.
      - medium
      - A phase ends at the first code that reaches or crosses the lower threshold. The time-out counts word
        clocks. A pinned code with its node outside the band flags at once.
-     - The stepping rule and the pinned-code flag are tested in ``tests/test_calibration.py`` and run on the
-       transistor replicas by the lane testbench. The logic bench cases at -35% and +35% spread, a missing
-       and a far-off resistor are not built yet.
+     - Logic bench cases at +35% spread at slow, -35% at fast, no resistor on ZQ and 18 ohm on ZQ check
+       the applied code and the flag. ``tests/test_calibration.py`` tests the stepping rule of the
+       transistor calibration stand-in.
    * - R3
      - The receive FIFO was written at 200 MHz and read at 100 MHz, so it overflowed.
      - high
      - The FIFO is read at 200 MHz and the 8:16 stage follows it.
-     - Not built yet (logic).
+     - The logic reads its 4-entry FIFO at 200 MHz. The logic bench case with the strobe 150 ppm off the
+       logic clock runs 12 bursts with no error or overrun.
    * - R4
      - The self-synchronising checker passes every UI, so centring from first to last pass put the strobe
        in a failing gap.
      - high
      - Strobe training centres the widest passing run whose both edges lie inside the sweep.
-     - Not built yet (logic).
+     - Logic bench cases with zero, one, two and three passing strobe windows. With none, the flag is
+       raised and the previous codes are kept.
    * - R5
      - A 700 ps range at fast with a 390 ps window left only cut windows, so the centre was 78 ps off.
      - high
      - The delay line covers at least 1.1 ns at fast with 32 coarse taps and 8 fine settings.
-     - ``benches/strobe_delay.sp`` prints ``range_ps`` and ``max_step_ps`` over every code. Run through
-       ``signoff sim`` on the schematic it gave a range of 2827 ps at typical and 2166 ps at fast, and a
-       largest step of 113.6 ps at typical and 65.8 ps at fast, at coarse boundaries, which misses the
-       15 ps target and the 30 ps row. At slow the sweep stops at code 98. The training trace plot at
-       fast is not built yet.
+     - ``benches/strobe_delay.sp`` on the schematic gives a range of 1798.8 ps at fast, 2279.4 ps at
+       typical and 3001.6 ps at slow. The training trace plot (``doc/training_trace.png``) is from the
+       model at typical, not at fast.
    * - R6
      - The divide-by-4 had no reset, so word boundary and even and odd assignment changed with every reset.
      - high
      - The logic holds the divider and FIFO write side in reset through the preamble, then finds a 0 to 15
        bit slip against a fixed-seed PRBS.
-     - The deserializer holds its divider in ``rx_reset``. The lane compares words after one offset search
-       of its own, a stand-in for the bit slip. The logic case with each of the 16 rotations is not built yet.
+     - Logic bench case with each of the 16 rotations, where the slip follows the rotation. The lane still
+       finds the word rotation itself (``lane_bit_slip`` in ``signoff/pending``).
    * - R7
      - A code change on a running strobe can cut a runt pulse out of the tap select.
      - medium
      - The delay line registers its code in the strobe domain.
-     - ``benches/strobe_delay.sp`` changes the code on a running strobe and prints ``runt_pulses`` and
-       ``min_pulse_ps``.
+     - The logic loads strobe codes only under ``rx_reset``, and every logic bench case fails on a change
+       outside it. ``benches/strobe_delay_step.sp`` steps the code up and down at every coarse boundary on a
+       running strobe and counts runt, lost and extra pulses: none at typical and fast, one lost pulse at
+       slow (``strobe_delay_register_window``).
    * - R8
      - The model knew the delay steps but not the absolute delay from the DQS pad to the sampling instant.
      - medium
      - One deck measures the code-to-sampling-instant table at each corner.
-     - The lane testbench measures the strobe path delay against code at its corner and picks ``dqs_code``
-       from it. A short training run of the lane then measures where clk_t and clk_c rise against the
-       centre of the data eye at the receiver pad (``training_clk_t_late_ps``, ``training_clk_c_late_ps``)
-       and moves the code by that error on the measured delays. The deck for the model's table and the
-       model rows are not built yet.
+     - The model bench measures each line's code-to-sampling-instant table from separable strobe runs with
+       a swept data edge, and checks it against a direct run at code 255 (within 0.7 ps at typical). At
+       typical the lane's strobe path agreed with the table within 2.5 ps, but a lane at the codes that
+       the logic trained on the model sampled about 256 ps before the eye centre, because the model's eye
+       sits earlier in the bit than the transistor eye (Lane: strobe codes trained on the model sample
+       early). The lane keeps its own stand-in codes (``trained_codes``).
    * - R9
      - Crosstalk was counted on one rail and the low supply was left out, so the slow eye came to 160 to
        200 mV.
@@ -91,12 +95,14 @@ Findings of the first review
      - medium
      - Design targets of 15 ps per delay step, 8 ps receiver duty error, 8 ps rise and fall difference,
        10 ps serializer even and odd difference.
-     - Block benches print these figures. The timing margin rows are not built yet (model).
+     - The model bench prints the timing margin at every corner, and in its log the strobe receiver and
+       delay duty figures. The margin rows stand in ``signoff/pending`` while they miss.
    * - R11
      - The Vref step was 12.0 mV at fast, exactly its budget.
      - low
      - The ladder spans 0.58 to 0.92 VDDQ, 10.2 mV a step at fast.
-     - ``benches/vref_dac.sp`` prints every level and the largest step. The model bench print is not built yet.
+     - ``benches/vref_dac.sp`` prints every level and the largest step (9.20, 9.68 and 10.17 mV at slow,
+       typical and fast), and the model bench prints the 64 levels it uses at its corner.
    * - R12
      - The planted layout fault moved the impedance by only 3 to 5%, inside the window.
      - medium
@@ -130,26 +136,142 @@ These cases were found by reading the plan and the specification, with nothing s
        or one with swapped inputs, passes every row.
      - high
      - Calibration runs on the transistor comparators and ladder at each corner.
-     - The lane testbench finds its codes with the transistor comparators and ladder at its corner and
-       prints every step. No row of the configuration checks the landed impedance yet, so a comparator
-       with swapped inputs (which would land the pull-up at code 0) fails nothing today. The impedance
-       rows, calibrated with the trip voltages measured per corner and mismatch sample, are not built
-       yet (``review_zq_trips_in_model``).
+     - The model measures the zq_comparator trip voltages, the zq_reference taps and the replica curves at
+       each corner and mismatch sample, and the logic calibrates on them in the lane bench. The impedance
+       rows, which would fail on a comparator with swapped inputs, are not built yet.
    * - S3
      - After a write the receiver's own strobe has clocked the divider, and between directions the
        terminated DQS lines sit at zero differential, so read data arrives with a divider in any phase.
      - high
      - The logic holds the divide-by-4 and FIFO write side in reset whenever the far end is not driving
        DQS, and releases them in each receive preamble.
-     - The strobe receiver has an enable (``rx_en``) that cuts its bias and holds its output low, so a
-       writing slice's own strobe no longer clocks its divider. The disabled output and current are
-       measured by the receiver testbench at each corner (Strobe receiver: enable). The reset rule and
-       the read-write-read case need the logic, which is not built yet, and stand in
-       ``signoff/pending`` under ``review_turnaround_alignment``.
+     - Logic bench case read, write, read, and a check on every clock of every case that ``rx_reset`` is
+       low only while the far end drives DQS. The strobe receiver's enable (``rx_en``) holds a writing
+       slice's own strobe low.
    * - S4
      - A stored bit slip restored after a channel switch can be 2 bits off when the reset release lands
        near a strobe edge.
      - medium
      - ``rx_reset`` is released while the far end holds DQS at a driven static level, or the slip search
        repeats after every channel switch.
-     - Not built yet (logic). Listed under ``review_slip_after_channel_switch``.
+     - The slip search repeats after every channel switch, and the ``slip_moved`` flag reports a change.
+       Logic bench case channel switch and back.
+
+Findings of the review of the first lane
+----------------------------------------
+
+These cases were found by reading the first lane's netlists, benches and waveforms, with short block runs
+at the named and crossed corners. V10 to V12 were found when the changed plan was read once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The channel was not a 45 ohm line. Its skin branches carried about 850 nH/m against 277 nH/m of
+       external inductance, so Zc was 87 ohm at 10 MHz and 58 ohm at 800 MHz, the writer's pad swung from
+       0.62 V to 2.18 V and the driver's energy read negative.
+     - high
+     - Both channels are rebuilt from per-unit-length parameters on 0.7 m and 0.3 m routes, with the loss
+       in constant-resistance sections behind a T line.
+     - ``tests/test_channel.py`` computes Zc from the committed parameters (45.0 to 47.7 ohm on the long
+       channel from 100 MHz to 1.6 GHz). The lane prints both pads' extremes and every energy part, and
+       fails on a negative part. A typical lane at strobe codes 82 and 82, run from Python on the
+       schematic, made 0 errors in 136 bits with 19.61 pJ/bit, and the channel's own training-deck run
+       kept the writer's pad within 0.76 to 1.94 V and the reader's within 1.01 to 1.80 V (Channels from
+       physical parameters).
+   * - V2
+     - The fine loads covered 0.65 to 0.71 of a tap and the selects shared their lines, so coarse
+       boundaries stepped by 20 to 120 ps.
+     - high
+     - Balanced inverter-pair taps with a dummy on the middle node, a leaf inverter into an equal-depth
+       select tree, and a fine stage covering about 0.9 of a tap.
+     - ``benches/strobe_delay.sp`` on the schematic: largest step 12.3, 24.5 and 9.0 ps at typical, slow
+       and fast (the specification's 30 ps is met at slow). The 15 ps design target and monotonic codes
+       are missed at slow (``strobe_delay_register_window``).
+   * - V3
+     - The register opened on the fall of the first fine stage, after the old and new taps stopped
+       agreeing, and its latches had no reset.
+     - high
+     - The register is written from the line's own selected rising edge in Gray order, and is transparent
+       under ``rx_reset``.
+     - ``benches/strobe_delay_step.sp``: no runt, lost or extra pulse at typical and fast. At slow the
+       write reaches the first select levels one strobe period late and one pulse is lost (open).
+   * - V4
+     - At slow the one-line strobe's low pulse collapsed with the code and the delayed strobe's duty grew,
+       so the slow lane made an error.
+     - high
+     - Two matched receiver-and-line paths, one from each DQS crossing, each with its own code, and only
+       rising edges used.
+     - The every-code bench gives the two receivers' rising edges within 0.08 to 0.6 ps of half a strobe
+       period. The typical lane with each line moved by its own training run's phase error made 0 errors
+       in 136 bits with 311.0 mV at the strobe instants (Lane runs with the two strobe lines). The slow
+       and fast lanes are run by CI on the schematic, and their figures are in the README.
+   * - V5
+     - The Vref DAC's output resistance was 80 to 120 kohm, so a one-code step took 0.28 to 0.49 us.
+     - medium
+     - A one-hot tap select in two levels (two 16 um PMOS in series) and ladder units of about 130 ohm.
+       The logic waits 10 word clocks after each Vref code.
+     - ``benches/vref_dac.sp`` prints ``settle_ns``: 55.1, 52.6 and 54.4 ns at slow, typical and fast. The
+       logic bench's Vref wait case gives a shortest wait of 120 ns. At ss, 1.71 V, -40 C the step is
+       still 7.2 mV short at 100 ns (``crossed_vref_settling``).
+   * - V6
+     - The ZQ comparator decided 2 mV in 11.0 ns at the worst crossing and was read 10 ns after a step.
+     - medium
+     - The logic reads the comparators 3 word clocks after each step. The comparator is unchanged.
+     - ``benches/zq_comparator.sp`` prints ``decision_ns`` at 1 mV: 14.7 ns worst over the named corners
+       and the crossings run (Crossed corners). A logic bench case with comparators deciding in 28 ns
+       passes.
+   * - V7
+     - A pinned phase kept the previous codes, which after reset means none.
+     - medium
+     - A pinned phase applies its end code and raises its flag.
+     - Logic bench cases at +35% spread at slow and -35% at fast check the applied code and the flag.
+   * - V8
+     - The readers passed NaN, inf, 1E+32, repeated figures, windows past the wave and stale output files
+       on as figures.
+     - medium
+     - Readers reject them, ``spice.run`` deletes outputs first, and a log with an ignored line, an unknown
+       command, a failed write or a missing vector fails the run.
+     - ``tests/test_spice.py``, ``tests/test_measure.py``, ``tests/test_lane_bench.py`` and
+       ``tests/test_calibration.py``.
+   * - V9
+     - A lane corner cost about 45 CPU minutes and CI about an hour.
+     - high
+     - Training moves to the logic on the model, the reader's predrivers are held at their last stages,
+       and every deck runs with ``skywaterpdk``, device bypass and a 7 ps maximum step, within 2 ps of a
+       tight run at every corner.
+     - The lane and model benches print ``cpu_s``. The figures are in the README and in
+       ``doc/notes/lane-cost.md``. The lane bench now also runs the model's block decks (about 15 CPU
+       minutes), so a corner costs about 40 CPU minutes against 20 (``lane_cpu_time``).
+   * - V10
+     - Per-line strobe training failed when the other line sat at its reset code, and one line swept
+       alone sees windows only every 2 UI.
+     - high
+     - Both codes are swept together on whole words first, then each line is trimmed alone on its own
+       slicer's bits with the slip held.
+     - Logic bench cases with the reset codes outside the window and with the two lines one UI apart.
+   * - V11
+     - A module-length route could not be within 10% of 45 ohm at 8 dB.
+     - medium
+     - The long channel is 0.7 m and the short 0.3 m, each with its own skin resistance, and the coupling is
+       refitted to 2% far-end crosstalk at 0.7 m.
+     - ``tests/test_channel.py``: Zc, loss in an ngspice AC run (8.013 and 3.001 dB), crosstalk from each
+       aggressor (2.00%) and the pulse response against an FFT of S21.
+   * - V12
+     - A register clocked from the line's input writes at a fixed delay, so some boundary always has a live
+       edge at that instant.
+     - medium
+     - The register is written from the selected rising edge, with Gray-order select changes.
+     - ``benches/strobe_delay_step.sp`` at every coarse boundary and corner (see V3).
+
+Smaller budget misses found in the same review: the reference ladder's tap error is mended (3 sigma
+0.72 mV over 30 samples at typical). The predriver overlap (24.4 ps at fast against 20 ps), the slicer
+offset (6.6 mV rms over eight seeds against 4 mV) and the switch share (12.5% of the pull-down leg at
+ss, 1.71 V, 125 C with low resistors against 10%) stay open, with their reasons in their design notes
+and rows in ``signoff/pending``.
