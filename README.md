@@ -12,59 +12,94 @@ impedance calibration against a 180 ohm resistor on the ZQ pin.
  tx_data[7:0] @200 MHz -> serializer -> predriver -> output_stage -> DQ ---------------+
  1010 word            -> serializer -> predriver -> output_stage -> DQS_t, DQS_c -----+ |
                                                                                        | |
-                 channel: 45 ohm RLGC line, two aggressors on DQ, coupled DQS pair <---+-+
+       channel: 45 ohm route, 0.7 m long or 0.3 m short, two aggressors on DQ, coupled DQS pair
                                                                                        | |
- DQS_t, DQS_c -> strobe_receiver -> strobe_delay (dqs_code) -> clk_t, clk_c            | |
+ DQS_t, DQS_c -> strobe_receiver -> strobe_delay (dqs_code_t) -> clk_t                 | |
+ DQS_c, DQS_t -> strobe_receiver -> strobe_delay (dqs_code_c) -> clk_c                 | |
  DQ -> slicer (clk_t), slicer (clk_c) against vref_dac (vref_code) -> deserializer -> rx_data[7:0], rx_clk
  ZQ -> zq_pullup_replica x2, zq_pulldown_replica, zq_reference, zq_comparator x2 -> zq_high, zq_low
 ```
 
 One slice (`spice/dq_slice.sp`) joins four parts: the serializers, the drivers of the three pads,
-the receive path and the calibration part. The lane (`spice/lane.sp`) connects two slices through the
-long channel. One writes, and the other receives with its termination on. The lane holds only the
-parts that move during the write: the writer's serializers and drivers, and the reader's drivers and
-receive path. The writer's gated receive path, both calibration parts and the reader's idle
-serializers are left out of the transient, and the calibration part runs in its own decks first.
+the receive path and the calibration part. The receive path has two matched strobe paths, one from
+each DQS crossing, and each sampling clock is the rising edge of its own line. The lane
+(`spice/lane.sp`) connects two slices through the long channel. One writes, and the other receives
+with its termination on. The lane holds only the parts that move during the write: the writer's
+serializers and drivers, and the reader's drivers and receive path, with the reader's predrivers cut
+to their held last stages. The writer's gated receive path, both calibration parts and the reader's
+idle serializers are left out of the transient, and the calibration part runs in its own decks first.
+
+The logic (`rtl/`, user guide in `doc/logic.md`) runs calibration, strobe and Vref training, word
+alignment and the channel-select registers. The link model (`model/link.py`, `model/model_bench.py`)
+takes its parameters from block decks at each corner and gives the peak-distortion eye, the bathtub
+and the timing margin.
 
 ## Results
 
-Figures from the schematic with estimated wire loads; nothing is extracted yet. The lane figures
-come from `model/lane_bench.py` through `signoff run` in `.ci/run` on a clean clone, one run at each
-corner, and the block figures from the block testbenches in `benches/` through `signoff sim`. A lane
-run compares 134 to 136 PRBS7 bits, which proves no low error rate.
+Every figure comes from the schematic with estimated wire loads, or from the model where the Run
+column says so; nothing is extracted yet. The lane figures come from `model/lane_bench.py` through
+`signoff sim signoff/cedova.toml lane` at each corner (slow and fast on the commit of this table; typical from a run of the same lane at strobe codes 82 and 82 through the lane bench's own functions, outside signoff), with the lane testbench's own
+stand-in codes. The model figures come from `signoff sim signoff/cedova.toml model` at each corner on
+the same commit, and the block figures from the block testbenches in `benches/` through `signoff sim`.
+A lane run compares 135 or 136 PRBS7 bits, which proves no low error rate, and the model's timing
+margin is an estimate at a BER of 1e-12 with 4 ps rms random jitter and the ISI and crosstalk that it
+computes, with no other noise.
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 1 | 0 | lane | 0 |
-| bits compared | 134 | 134 | 136 | lane | at least 127 |
-| eye height at the strobe instants (mV) | 210.0 | 101.2 | 219.7 | lane | at least 200 |
-| eye height at the best instant (mV) | 223.1 | 210.3 | 234.0 | lane | |
-| eye width at the chosen Vref (UI) | 0.530 | 0.478 | 0.549 | lane | |
-| energy per data bit (pJ) | 18.95 | 18.26 | 19.72 | lane | at most 40 at typical |
+| PRBS7 errors, long channel | 0 | 3 | 0 | lane | 0 |
+| bits compared | 136 | 136 | 135 | lane | at least 127 |
+| eye height at the strobe instants (mV) | 311.0 | 267.3 | 315.4 | lane | at least 200 |
+| eye width at the chosen Vref (UI) | 0.438 | 0.149 | 0.542 | lane | |
+| energy per data bit (pJ) | 19.61 | 18.79 | 20.52 | lane | at most 40 at typical |
+| model eye height on the lane's PRBS7 (mV) | 258.9 | 244.6 | 274.1 | model, in the lane bench | within 20% of the lane |
+| model eye width on the lane's PRBS7 (UI) | 0.669 | 0.670 | 0.669 | model, in the lane bench | within 20% of the lane |
 | calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 28 | 10 / 9 | lane, calibration step | |
-| strobe code, static pick / after training | 50 / 64 | 19 / 31 | 18 / 39 | lane, strobe runs and training run | |
-| strobe delay range (ps) | 2827 | sweep stops at code 98 | 2166 | `benches/strobe_delay.sp` | at least 700 at fast |
-| largest strobe delay step (ps) | 113.6 | sweep stops at code 98 | 65.8 | `benches/strobe_delay.sp` | at most 30 at slow (unmet) |
+| strobe codes dqs_code_t / dqs_code_c | 82 / 82 | 35 / 35 | 51 / 52 | lane, static runs and training run | |
+| timing margin at an estimated 1e-12, long channel (UI) | 0.455 | 0.452 | 0.450 | model | at least 0.2 |
+| timing margin, short channel (UI) | 0.838 | 0.813 | 0.840 | model | stretch, at least 0.3 |
+| ZQ convergence (word clocks) | 148 | 140 | 152 | model | stretch, at most 256 |
+| strobe delay range (ps) | 2279.4 | 3001.6 | 1798.8 | `benches/strobe_delay.sp` | at least 700 at fast |
+| largest strobe delay step (ps) | 12.3 | 24.5 | 9.0 | `benches/strobe_delay.sp` | at most 30 at slow, 15 as the design target |
+| monotonic codes | yes | no | yes | `benches/strobe_delay.sp` | |
+| lost / runt pulses over the code steps | 0 / 0 | 1 / 0 | 0 / 0 | `benches/strobe_delay_step.sp` | |
+| Vref one-code settling, worst step (ns) | 52.6 | 55.1 | 54.4 | `benches/vref_dac.sp` | at most 100 at slow (design target) |
+| ZQ comparator decision at 1 mV (ns) | 10.2 | 12.5 | 8.1 | `benches/zq_comparator.sp` | at most 20 (design target) |
 | output stage impedance at code 18, pull-up / pull-down (ohm) | 44.97 / 45.01 | 53.47 / 54.58 | 37.82 / 36.82 | `benches/output_stage_impedance.sp` | |
-| pad edge 20-80%, rise / fall (ps) | 60.5 / 68.6 | 78.7 / 79.8 | 52.1 / 59.0 | `benches/predriver.sp` | at most 80 at slow |
-| long channel loss at 800 MHz (dB) | 8.05 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
+| pad edge 20-80%, rise / fall (ps) | 60.7 / 68.6 | 79.4 / 79.8 | 52.3 / 59.3 | `benches/predriver.sp` | at most 80 at slow |
+| long channel loss at 800 MHz (dB) | 8.01 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
+| long channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 45.0 to 47.7 | | | `tests/test_channel.py` (committed parameters) | within 10% of 45 |
 
-The typical eye at the slicer input, with the strobe instants, is in `doc/eye_typical.png`, made by
-`make eye` from the typical lane run above.
+The logic bench (`signoff sim signoff/cedova.toml logic`, no corners) passes 24 of 24 cases with no
+unknown output after reset, on hand-written stand-in corner files around the plant model in
+`model/plant.py`. The planted logic fault (the pull-down code stepped the wrong way) fails 7 of them.
+
+The typical eye at the slicer input is in `doc/eye_typical.png` (from the first lane, before the
+channel was rebuilt, made by `make eye`), the bathtub in `doc/bathtub.png` and the model's training
+trace in `doc/training_trace.png` (both from the model at typical, `make model-plots`), and the
+channel loss in `doc/channel_s21.png`. The crossed-corner runs of every block are in
+`doc/notes/crossed-corners.md`.
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Using the project
 
-You need these tools on the machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 and
-`signoff`, the project's sign-off command. The Makefile installs the Python packages into `.venv`.
+You need these tools on the machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog,
+Python 3.11 and `signoff`, the project's sign-off command. The Makefile installs the Python packages
+(numpy, scipy, scikit-rf, matplotlib, cocotb, pytest) into `.venv`.
 
 | Command | What it does |
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner and prints its figures |
 | `make test` | runs what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make model` | runs the link model at the typical corner |
+| `make model-plots` | plots `doc/bathtub.png` and `doc/training_trace.png` from the last `make model` run |
+| `python3 tb/logic_bench.py` | runs the Icarus reset test and the cocotb cases of the logic around the plant model, and prints failures, cases and unknown_outputs |
+| `python3 tb/train.py PARAMS.json CODES.json` | trains the logic on one corner parameter file and writes its codes |
 | `make eye` | plots the eye of the last `make lane` run into `doc/eye_typical.png` |
 | `make channel` | regenerates the channel netlists and their S21 plot from `model/channel.py` |
+| `make lane-timing CORNER=typical` | times 10 ns of the lane deck at one corner against a tight reference run |
+| `make crossed` | runs each block testbench at the crossed corners, outside CI |
 | `make char` | reruns the device tables in `char/tables/` |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
@@ -72,34 +107,40 @@ that everything that failed is on the list of open items in `signoff/pending`.
 
 ## Calibration and training codes in the lane
 
-Until the training logic exists, the lane testbench finds its own codes at each corner, and its output
-says so. It steps the transistor replicas with the transistor comparators by the calibration rule
-(pull-up from code 0, pull-down from code 35, each stopping at the first code that reaches or crosses
-the lower threshold). It sets Vref to the DAC tap nearest the middle of the DC levels at the receiver
-and the strobe code to the delay nearest the middle of a bit, from its own runs of those blocks. A
-short training run of the lane (24 PRBS7 bits) then measures where clk_t and clk_c rise against the
-centre of the data eye at the receiver pad, and the bench moves the strobe code by that error, on
-delays measured at the candidate codes, before the full run. It releases the divide-by-4 one word
-into the preamble, once the strobe runs, and finds the word rotation by comparing the received words
-with those sent. These are stand-ins for the logic's calibration, training and bit slip.
+The logic trains on a corner parameter file that the model writes from its block decks
+(`tb/train.py`), but the lane does not use those codes yet. At typical, a lane at the codes that the
+logic trained on the model sampled about 256 ps before the centre of the eye, because the model's
+eye sits earlier in the bit than the transistor eye (doc/notes/lane-model-strobe-placement.md).
+Until the model places the eye within a few tens of picoseconds, the lane testbench finds its own
+codes at each corner, and its output says so. It steps the transistor replicas with the transistor
+comparators by the calibration rule (pull-up from code 0, pull-down from code 35, each stopping at
+the first code that reaches or crosses the lower threshold). It sets Vref to the DAC tap nearest the
+middle of the DC levels at the receiver, and both strobe codes to the delay nearest the middle of a
+bit. A short training run of the lane then measures where clk_t and clk_c rise against the centre of
+the data eye at the receiver pad, and the bench moves each line's code by its own error. The lane
+releases the divide-by-4 one word into the preamble, once the strobe runs, and finds the word
+rotation by comparing the received words with those sent, not by the logic's bit slip.
 
 ## Simulation cost
 
-A lane run at one corner takes about 45 CPU minutes and 3.8 GB of memory. It covers the calibration
-and block runs, a 36 ns training run and the 110 ns lane. Each lane deck spends about 5 minutes
-expanding the kit's model cards, which the kit defines inside every MOSFET's subcircuit, for its
-4,000 MOSFETs, and the transient costs about 10 CPU seconds a nanosecond with the KLU solver.
-`signoff run` runs the three corners side by side, so CI needs about 12 GB of memory and about an
-hour. The fast lane is the longest.
+Every deck of the lane testbench runs with `ngbehavior=hsa` and `skywaterpdk`, and the lane decks
+with KLU, device bypass and a 7 ps maximum step, which keeps the strobe edges within 2 ps of a tight
+run at every corner (doc/notes/lane-cost.md). A lane corner costs about 40 CPU minutes and 3.9 GB of memory: the model's block
+decks for the height and width comparison (about 15 CPU minutes, most of it the two-line strobe
+deck), the calibration and strobe runs, a 39 ns training run and the 114 ns lane, at about 8.5 CPU
+seconds a nanosecond. The model bench costs about 15 CPU minutes a corner and runs eight mismatch
+samples at typical. The lane, model and logic benches print their own CPU time in their logs (`cpu_s`, `cpu_total_s`, `cpu_seconds`); the strobe delay decks do not. `signoff run` runs the benches side by side on every core, and the whole CI took about an hour
+on 8 cores in its last recorded runs, against the 30 minutes that the specification aims at.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf block a file, the slice and the lane; `spice/behavioural/` holds the development views the lane first closed on |
-| `char/` | gm/ID, inverter and switch sweeps, and their tables |
+| `char/` | gm/ID, inverter and switch sweeps and their tables, and the crossed-corner runner |
 | `benches/` | block testbenches and the generated channel netlists |
-| `model/` | the channel generator, the calibration stepping, the lane testbench and its measurements |
+| `model/` | the channel generator, the link model and its bench, the plant model of the logic bench, the calibration stepping, the lane testbench and its measurements |
+| `rtl/`, `tb/` | the slice logic in SystemVerilog, its cocotb bench, reset test and training script |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the open items |
-| `doc/` | design review table, design notes and plots |
-| `tests/` | pytest for the measurement code |
+| `doc/` | logic guide, design review table, design notes and plots |
+| `tests/` | pytest for the measurement code, with `cases/` and the planted faults in `faults/` |
