@@ -38,9 +38,8 @@ and the timing margin.
 
 Every figure comes from the schematic with estimated wire loads, or from the model where the Run
 column says so; nothing is extracted yet. The lane figures come from `model/lane_bench.py` through
-`signoff sim signoff/cedova.toml lane` at each corner (slow and fast on the commit of this table; typical from a run of the same lane at strobe codes 82 and 82 through the lane bench's own functions, outside signoff), with the lane testbench's own
-stand-in codes. The model figures come from `signoff sim signoff/cedova.toml model` at each corner on
-the same commit, and the block figures from the block testbenches in `benches/` through `signoff sim`.
+`signoff run` in a clean-clone `.ci/run` of commit 00c0e5f, one run at each corner, with the lane
+testbench's own stand-in codes. The model figures come from the same run, and the block figures from the block testbenches in `benches/` through `signoff sim`.
 A lane run compares 135 or 136 PRBS7 bits, which proves no low error rate, and the model's timing
 margin is an estimate at a BER of 1e-12 with 4 ps rms random jitter and the ISI and crosstalk that it
 computes, with no other noise.
@@ -49,13 +48,13 @@ computes, with no other noise.
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 3 | 0 | lane | 0 |
 | bits compared | 136 | 136 | 135 | lane | at least 127 |
-| eye height at the strobe instants (mV) | 311.0 | 267.3 | 315.4 | lane | at least 200 |
-| eye width at the chosen Vref (UI) | 0.438 | 0.149 | 0.542 | lane | |
+| eye height at the strobe instants (mV) | 290.3 | 267.3 | 315.4 | lane | at least 200 |
+| eye width at the chosen Vref (UI) | 0.443 | 0.149 | 0.542 | lane | |
 | energy per data bit (pJ) | 19.61 | 18.79 | 20.52 | lane | at most 40 at typical |
 | model eye height on the lane's PRBS7 (mV) | 258.9 | 244.6 | 274.1 | model, in the lane bench | within 20% of the lane |
 | model eye width on the lane's PRBS7 (UI) | 0.669 | 0.670 | 0.669 | model, in the lane bench | within 20% of the lane |
 | calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 28 | 10 / 9 | lane, calibration step | |
-| strobe codes dqs_code_t / dqs_code_c | 82 / 82 | 35 / 35 | 51 / 52 | lane, static runs and training run | |
+| strobe codes dqs_code_t / dqs_code_c | 85 / 85 | 35 / 35 | 51 / 52 | lane, static runs and training run | |
 | timing margin at an estimated 1e-12, long channel (UI) | 0.455 | 0.452 | 0.450 | model | at least 0.2 |
 | timing margin, short channel (UI) | 0.838 | 0.813 | 0.840 | model | stretch, at least 0.3 |
 | ZQ convergence (word clocks) | 148 | 140 | 152 | model | stretch, at most 256 |
