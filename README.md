@@ -124,10 +124,11 @@ rotation by comparing the received words with those sent, not by the logic's bit
 
 Every deck of the lane testbench runs with `ngbehavior=hsa` and `skywaterpdk`, and the lane decks
 with KLU, device bypass and a 7 ps maximum step, which keeps the strobe edges within 2 ps of a tight
-run at every corner (doc/notes/lane-cost.md). A lane corner costs about 40 CPU minutes and 3.9 GB of memory: the model's block
+run at every corner (doc/notes/lane-cost.md). A lane corner printed about 3,700 CPU seconds and took 3.9 GB of memory in the clean-clone run of
+commit 00c0e5f on a loaded machine: the calibration and strobe runs, a 39 ns training run, the
+114 ns lane at about 8.5 CPU seconds a nanosecond on an idle machine, and then the model's block
 decks for the height and width comparison (about 15 CPU minutes, most of it the two-line strobe
-deck), the calibration and strobe runs, a 39 ns training run and the 114 ns lane, at about 8.5 CPU
-seconds a nanosecond. The model bench costs about 15 CPU minutes a corner and runs eight mismatch
+deck). The model bench costs about 15 CPU minutes a corner and runs eight mismatch
 samples at typical. The lane, model and logic benches print their own CPU time in their logs (`cpu_s`, `cpu_total_s`, `cpu_seconds`); the strobe delay decks do not. `signoff run` runs the benches side by side on every core, and the whole CI took about an hour
 on 8 cores in its last recorded runs, against the 30 minutes that the specification aims at.
 
