@@ -248,7 +248,8 @@ at the named and crossed corners. V10 to V12 were found when the changed plan wa
        tight run at every corner.
      - The lane and model benches print ``cpu_s``. The figures are in the README and in
        ``doc/notes/lane-cost.md``. The lane bench now also runs the model's block decks (about 15 CPU
-       minutes), so a corner costs about 40 CPU minutes against 20 (``lane_cpu_time``).
+       minutes), and a corner printed 3768 CPU s at typical in the clean-clone run, against 20 minutes
+       (``lane_cpu_time``).
    * - V10
      - Per-line strobe training failed when the other line sat at its reset code, and one line swept
        alone sees windows only every 2 UI.
