@@ -20,8 +20,7 @@ DATA_AFTER_CLOCK = 400e-12
 CLOCK_EDGE = 50e-12
 SOURCE_OHM = 50
 PREAMBLE_WORDS = 2
-PRBS_WORDS = 17
-TRAINING_WORDS = 3
+PRBS_WORDS = 16
 TAIL_WORDS = 2
 RAMP = 1e-9
 # A 10 ps cap leaves the fast strobe edges 3.6 ps late against a tight run, 7 ps keeps them within 1.5 ps.
@@ -252,128 +251,6 @@ def pick_vref(table, target):
     return int(np.argmin(np.abs(np.asarray(table) - target)))
 
 
-# strobe path delay against code
-STROBE_PERIOD = 8e-9
-STROBE_START = 2e-9
-
-
-def strobe_delay_at(setup, code, swing, common, edge=150e-12):
-    """DQS_t input crossing to clk_t at one static code on both lines, on a strobe slower
-    than the longest delay so that every output edge belongs to the input edge before it.
-    Both delay lines are held in reset, so that each register follows its static code."""
-    half = swing / 2
-    true_points, comp_points = [(0.0, common - half)], [(0.0, common + half)]
-    time = STROBE_START
-    for _ in range(2):
-        true_points += [(time, common - half), (time + edge, common + half),
-                        (time + STROBE_PERIOD / 2, common + half),
-                        (time + STROBE_PERIOD / 2 + edge, common - half)]
-        comp_points += [(time, common + half), (time + edge, common - half),
-                        (time + STROBE_PERIOD / 2, common - half),
-                        (time + STROBE_PERIOD / 2 + edge, common + half)]
-        time += STROBE_PERIOD
-    stop = time
-    codes = " ".join(level(bit) for bit in spice.binary(code, 8))
-    deck = [
-        f"* Strobe path delay, code {code}",
-        setup.includes(),
-        supply("vsupply", "vdd", setup.vdd),
-        supply("vlogic", "logic_source", setup.vdd),
-        f"rlogic logic_source logic_hi {SOURCE_OHM}",
-        f"vinp inp_source 0 {spice.pwl(true_points)}",
-        "rinp inp_source inp 45",
-        f"vinn inn_source 0 {spice.pwl(comp_points)}",
-        "rinn inn_source inn 45",
-        "xreceiver_t inp inn logic_hi strobe_t vdd 0 strobe_receiver",
-        "xreceiver_c inn inp logic_hi strobe_c vdd 0 strobe_receiver",
-        f"xdelay_t strobe_t {codes} logic_hi clk_t vdd 0 strobe_delay",
-        f"xdelay_c strobe_c {codes} logic_hi clk_c vdd 0 strobe_delay",
-        "xeven data vref clk_t even even_n vdd 0 slicer",
-        "xodd data vref clk_c odd odd_n vdd 0 slicer",
-        "xdes even odd clk_t clk_c logic_hi " + " ".join(f"rx{k}" for k in range(8)) + " rx_clk vdd 0 deserializer",
-        f"vdata data 0 {0.75 * setup.vdd}",
-        f"vvref vref 0 {0.75 * setup.vdd}",
-        ".control",
-        "set num_threads=1",
-        "save v(inp) v(inn) v(clk_t)",
-        transient(stop),
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata strobe{code}.txt v(inp) v(inn) v(clk_t)",
-        ".endc",
-        ".end",
-    ]
-    path = setup.work / f"strobe{code}.sp"
-    path.write_text("\n".join(deck) + "\n")
-    spice.run(path, setup.work / f"strobe{code}.log")
-    wave = measure.read_wrdata(setup.work / f"strobe{code}.txt")
-    return strobe_delay_of(wave, setup.vdd)
-
-
-def strobe_delay_of(wave, vdd):
-    """Delay of the last rising input edge to the clk_t rising edge after it."""
-    time = wave["time"]
-    inputs = measure.crossings(time, wave["v(inp)"] - wave["v(inn)"], 0.0, "rise")
-    if inputs.size < 2:
-        raise ValueError("fewer than two rising strobe input edges")
-    launch = inputs[-1]
-    outputs = measure.crossings(time, wave["v(clk_t)"], vdd / 2, "rise")
-    after = outputs[outputs > launch]
-    if after.size == 0:
-        raise ValueError("no clk_t edge after the last strobe input edge")
-    return after[0] - launch
-
-
-class StrobeTable:
-    """Strobe path delays at static codes, each code run once."""
-
-    def __init__(self, measure_code):
-        self.measure_code = measure_code
-        self.measured = {}
-
-    def delay(self, code):
-        if code not in self.measured:
-            self.measured[code] = self.measure_code(code)
-            say(f"  strobe code {code:3d}  delay {self.measured[code] * 1e12:7.1f} ps")
-        return self.measured[code]
-
-    def nearest(self, target, start, slope, tries=2):
-        """Code whose delay lies nearest target, by straight-line steps from start.
-
-        The line's steps are uneven at coarse boundaries, so the code with the smallest
-        error among all those run is kept, not the last one tried."""
-        code = int(np.clip(start, 0, 255))
-        for _ in range(tries + 1):
-            step = int(round((target - self.delay(code)) / slope))
-            if step == 0:
-                break
-            code = int(np.clip(code + step, 0, 255))
-        return min(self.measured, key=lambda candidate: abs(self.measured[candidate] - target))
-
-
-def pick_strobe(table, ui=UI):
-    """Strobe code whose delay lies nearest the middle of a bit, (m + 1/2) UI.
-
-    The two ends of the line fix a straight-line guess, and one or two more runs
-    refine it."""
-    low, high = table.delay(0), table.delay(255)
-    if high <= low:
-        raise ValueError(f"strobe delay at code 255 ({high * 1e12:.0f} ps) is not above code 0")
-    target = target_delay(low, high, ui)
-    slope = (high - low) / 255
-    best = table.nearest(target, round((target - low) / slope), slope, tries=1)
-    return best, table.measured[best], table.measured[best] - target, low, high
-
-
-def target_delay(low, high, ui=UI):
-    """The first (m + 1/2) UI at or above the shortest delay of the line."""
-    m = int(np.ceil((low - ui / 2) / ui))
-    target = (max(m, 0) + 0.5) * ui
-    if target > high:
-        raise ValueError(f"no mid-bit delay between {low * 1e12:.0f} and {high * 1e12:.0f} ps")
-    return target
-
-
 def figures(text, names):
     """Values of `name = value` lines; raise on a missing, repeated, garbled or non-finite one."""
     values = {}
@@ -453,9 +330,14 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORD
     lines.append("xlane " + " ".join(nodes[name] for name in LANE_PORTS)
                  + " " + " ".join(SUPPLIES) + " 0 lane")
 
-    # Start Vref at the DAC level, because the ladder settles its decoupling capacitor
-    # with a time constant near 100 ns, longer than the whole run.
-    lines.append(f".ic v(xlane.xb_rx.vref)={vref:.4f}")
+    # Hold Vref at the DAC level until the reset release, because in operation the DAC has
+    # settled long before a write. The ladder recharges its decoupling capacitor with a time
+    # constant near 100 ns, and during the supply ramp every select conducts.
+    lines += [f".ic v(xlane.xb_rx.vref)={vref:.4f}",
+              f"vvref_hold vref_hold 0 {vref:.4f}",
+              f"vvref_release vref_release 0 pwl(0 1 {release:.4e} 1 {release + CLOCK_EDGE:.4e} 0)",
+              "svref_hold vref_hold xlane.xb_rx.vref vref_release 0 vref_hold_switch",
+              ".model vref_hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
     vectors = TIMING_VECTORS if settings.vectors == "timing" else LANE_VECTORS
 
     # Save only what is measured, because every node of two slices costs a third of the run.
@@ -518,7 +400,19 @@ def strobe_edges(wave, output, vdd, launch, delay, count):
     return edges[(edges > launch + delay) & (edges < launch + delay + count * UI)]
 
 
-def lane_figures(wave, setup, tx_offset, release, vref):
+def reader_vref(wave, start, stop, dac_level):
+    """Mean of the reader's Vref over the compared bits and its largest departure from the DAC level."""
+    time = wave["time"]
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"Vref window {start:.4e} to {stop:.4e} s lies outside the wave")
+    inside = (time >= start) & (time <= stop)
+    levels = measure.check_values(wave["v(xlane.xb_rx.vref)"][inside], "reader Vref")
+    if levels.size < 2:
+        raise ValueError("too few Vref points over the compared bits")
+    return float(np.mean(levels)), float(np.max(np.abs(levels - dac_level)))
+
+
+def lane_figures(wave, setup, tx_offset, release, dac_vref):
     bits, first, last = stream()
     time = wave["time"]
     received = received_words(wave, release, setup.vdd)
@@ -528,6 +422,7 @@ def lane_figures(wave, setup, tx_offset, release, vref):
     strobes = np.concatenate([strobe_edges(wave, output, setup.vdd, launch, delay, len(compared))
                               for output in ("clk_t", "clk_c")])
     height = measure.eye_height_at(time, pad, strobes, compared, launch, delay)
+    vref, vref_error = reader_vref(wave, launch + delay, launch + delay + len(compared) * UI, dac_vref)
     width = measure.eye_width(time, pad, compared, launch, delay, vref)
 
     # energy over whole words in the middle of the pattern
@@ -541,6 +436,7 @@ def lane_figures(wave, setup, tx_offset, release, vref):
         parts[part] = total / counted
     parts["strobe_path"] /= 8
     extremes = pad_extremes(wave, tx_offset + first * UI, launch + delay, len(compared))
+    extremes.update(reader_vref_mean_v=vref, reader_vref_error_v=vref_error)
     return alignment, height, best_height, delay, width, parts, extremes
 
 
@@ -565,88 +461,6 @@ def negative_parts(parts):
     return [part for part, value in parts.items() if value < 0]
 
 
-def strobe_phase(wave, vdd, tx_offset, prbs_words):
-    """Mean phase of the clk_t and clk_c rising edges against the centre of the data eye
-    at the receiver pad, in seconds, late positive, each wrapped into half a UI."""
-    needed = ["time", "v(xlane.b_dq)", "v(xlane.xb_rx.clk_t)", "v(xlane.xb_rx.clk_c)"]
-    missing = [name for name in needed if name not in wave]
-    if missing:
-        raise ValueError(f"training run lacks {', '.join(missing)}")
-    launch, compared, delay, height = eye_centre(wave, tx_offset, prbs_words)
-    if height <= 0:
-        raise ValueError("the data eye at the receiver pad is closed, so no strobe phase is defined")
-    phases = {}
-    for output in ("clk_t", "clk_c"):
-        edges = strobe_edges(wave, output, vdd, launch, delay, len(compared))
-        if edges.size == 0:
-            raise ValueError(f"{output} has no rising edge inside the compared bits")
-        offset = (edges - launch - delay) / UI - 0.5
-        phases[output] = float(np.mean(offset - np.round(offset))) * UI
-    return phases["clk_t"], phases["clk_c"]
-
-
-def find_codes(setup):
-    """Stand-in codes for the lane: calibration, Vref and the trained strobe code.
-
-    Returns the codes dict that run_lane takes, and the transmit timing that both use."""
-    from model import calibration
-    say("calibration: stepping the transistor replicas with the comparators")
-    result = calibration.calibrate(setup.header, setup.netlist, setup.work / "calibration")
-    codes = {"pu": result.pu_code, "pd": result.pd_code}
-    say(f"pu_code = {codes['pu']}")
-    say(f"pd_code = {codes['pd']}")
-    say(f"calibration flags: {', '.join(result.flags) or 'none'}")
-
-    # transmit timing and receive levels
-    tx_offset, spread, edge = transmit_timing(setup, codes["pu"], codes["pd"])
-    say(f"tx_offset_ps = {tx_offset * 1e12:.1f}")
-    say(f"tx_offset_spread_ps = {spread * 1e12:.1f}")
-    say(f"tx_edge_20_80_ps = {edge * 1e12:.1f}")
-    zero, one = receive_levels(setup, codes["pu"], codes["pd"])
-    say(f"rx_level_zero_v = {zero:.4f}")
-    say(f"rx_level_one_v = {one:.4f}")
-    table = vref_table(setup)
-    codes["vref"] = pick_vref(table, (zero + one) / 2)
-    say(f"vref_code = {codes['vref']}")
-    say(f"vref_v = {table[codes['vref']]:.4f}")
-
-    # strobe code from the strobe path delay
-    say("strobe path: delay from the DQS input crossing to clk_t at a few codes")
-    strobe_table = StrobeTable(
-        lambda code: strobe_delay_at(setup, code, 0.5 * (one - zero), (zero + one) / 2))
-    start, strobe_delay, placement, shortest, longest = pick_strobe(strobe_table)
-    codes["dqs_t"] = codes["dqs_c"] = start
-    say(f"strobe_path_min_ps = {shortest * 1e12:.1f}")
-    say(f"strobe_path_max_ps = {longest * 1e12:.1f}")
-    say(f"dqs_code = {start}")
-    say(f"strobe_placement_error_ps = {placement * 1e12:.1f}")
-    say("note: the codes above are stand-ins found by this testbench until the training logic exists")
-
-    # training run, a short lane that moves the strobe code onto the centre of the eye
-    timing = {"tx_offset": tx_offset, "edge": edge, "vref_v": float(table[codes["vref"]])}
-    release = release_time(tx_offset)
-    slope = (longest - shortest) / 255
-    text, stop = lane_deck(setup, codes, tx_offset, edge, release, timing["vref_v"],
-                           prbs_words=TRAINING_WORDS, name="training", after=7e-9)
-    deck = setup.work / "training.sp"
-    deck.write_text(text)
-    say(f"training: {stop * 1e9:.0f} ns of transient at dqs_code {start} on both lines")
-    spice.run(deck, setup.work / "training.log")
-    late_t, late_c = strobe_phase(measure.read_wrdata(setup.work / "training.txt"), setup.vdd,
-                                  tx_offset, TRAINING_WORDS)
-    say(f"training_clk_t_late_ps = {late_t * 1e12:.1f}")
-    say(f"training_clk_c_late_ps = {late_c * 1e12:.1f}")
-
-    # Move each line on its own, on the delays of the static runs, because the steps are uneven
-    # and the two lines are matched.
-    for line, late in (("t", late_t), ("c", late_c)):
-        target = strobe_table.delay(start) - late
-        codes[f"dqs_{line}"] = strobe_table.nearest(target, start - round(late / slope), slope)
-        say(f"trained_dqs_code_{line} = {codes[f'dqs_{line}']}")
-        say(f"trained_static_error_{line}_ps = {(strobe_table.delay(codes[f'dqs_{line}']) - target) * 1e12:.1f}")
-    return codes, timing
-
-
 def release_time(tx_offset):
     return tx_offset + WORD * UI + 1e-9
 
@@ -662,7 +476,7 @@ def run_lane(setup, codes, timing):
     spice.run(deck, setup.work / "lane.log")
     wave = measure.read_wrdata(setup.work / "lane.txt")
     alignment, height, best_height, delay, width, parts, extremes = lane_figures(
-        wave, setup, tx_offset, release, float(np.mean(wave["v(xlane.xb_rx.vref)"])))
+        wave, setup, tx_offset, release, vref)
     summary = {"corner": setup.corner, "vdd": setup.vdd, "tx_offset_s": tx_offset,
                "channel_delay_s": delay, "release_s": release, "codes": codes,
                "vref_v": vref, "bits": alignment.bits, "errors": alignment.errors}
@@ -704,17 +518,18 @@ def main():
     say(f"lane at {setup.corner}, vdd {setup.vdd} V, runs in {work}")
     say(f"every deck runs with .spiceinit: {'; '.join(LANE_SETTINGS.spiceinit)}")
 
-    codes, timing = find_codes(setup)
+    # codes and transmit timing from the logic's training on the model at this corner
+    from model import lane_training
+    codes, timing, model, trained = lane_training.trained_codes(setup, transmit_timing)
     parts, height, width = run_lane(setup, codes, timing)
-    say("note: words aligned by the testbench's own search, not by the logic's bit slip")
 
-    # model eye on the same PRBS7 pattern at this corner
-    from model import link, model_bench
-    model = model_bench.model_eye(header, netlist, work, setup.corner)
-    say(f"model_eye_height_mv = {model['eye_height_mv']:.1f}")
-    say(f"model_eye_width_ui = {model['eye_width_ui']:.3f}")
-    say(f"height_error_pct = {link.error_pct(model['eye_height_mv'] * 1e-3, height):.2f}")
-    say(f"width_error_pct = {link.error_pct(model['eye_width_ui'], width):.2f}")
+    # The received words are still aligned by this testbench's own search, not by the
+    # logic's bit slip, because the lane releases rx_reset on a running strobe.
+    say(f"note: words aligned by the testbench's own search; the logic's bit_slip {trained['bit_slip']} "
+        "is not applied")
+    height_error, width_error = lane_training.model_errors(model, height, width)
+    say(f"height_error_pct = {height_error:.2f}")
+    say(f"width_error_pct = {width_error:.2f}")
     spice.print_cpu()
     negative = negative_parts(parts)
     if negative:

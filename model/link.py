@@ -94,15 +94,48 @@ class Pulses:
         return self.bit_start - self.strobe_crossing
 
 
+def fold(response, period):
+    """Steady-state sum of a response repeated every period samples, over one period."""
+    folded = np.zeros(period)
+    for start in range(0, len(response), period):
+        chunk = response[start:start + period]
+        folded[:len(chunk)] += chunk
+    return folded
+
+
+def toggle_crossing(difference, ui=UI):
+    """Rising crossing of a strobe that toggles every UI, from its differential step response.
+
+    A running strobe crosses earlier than a step from rest, because the lossy line has not
+    settled to either rail between its edges. The crossing nearest the step's own is returned,
+    in the step response's time frame."""
+    if difference[-1] < difference[0]:
+        difference = -difference
+    base, final = difference[0], difference[-1]
+    if final - base <= SETTLED_V:
+        raise ValueError("strobe step response does not move")
+    period = 2 * int(round(ui / STEP))
+    wave = base + fold(to_pulse(difference - base, ui), period)
+    middle = (base + final) / 2
+    rising = np.flatnonzero((wave < middle) & (np.roll(wave, -1) >= middle))
+    if rising.size != 1:
+        raise ValueError(f"running strobe crosses its middle rising {rising.size} times a period")
+    k = int(rising[0])
+    following = wave[(k + 1) % period]
+    phase = (k + (middle - wave[k]) / (following - wave[k])) * STEP
+    step = crossing(difference, middle)
+    cycles = np.round((step - phase) / (period * STEP))
+    return phase + cycles * period * STEP
+
+
 def pulses_from_steps(victim, aggressors, strobe_t, strobe_c):
-    """Pulses, bit start and strobe crossing from step responses resampled on the model grid."""
+    """Pulses, bit start and running strobe crossing from step responses on the model grid."""
     base, final = victim[0], victim[-1]
     swing = final - base
     if swing <= 0:
         raise ValueError("victim step response does not rise")
     bit_start = crossing(victim, base + swing / 2)
-    difference = strobe_t - strobe_c
-    strobe = crossing(difference, 0.0)
+    strobe = toggle_crossing(strobe_t - strobe_c)
     twenty = crossing(victim, base + 0.2 * swing)
     eighty = crossing(victim, base + 0.8 * swing)
     return Pulses(base, to_pulse(victim), [to_pulse(a - a[0]) for a in aggressors], bit_start - LAUNCH,
@@ -356,10 +389,7 @@ def prbs_wave(pulses, victim_bits, aggressor_bits):
     for bits, response in [(victim_bits, pulses.victim)] + list(zip(aggressor_bits, pulses.aggressors)):
         if len(bits) != len(victim_bits):
             raise ValueError("aggressor pattern length differs from the victim's")
-        folded = np.zeros(period)
-        for start in range(0, len(response), period):
-            chunk = response[start:start + period]
-            folded[:len(chunk)] += chunk
+        folded = fold(response, period)
         impulses = np.zeros(period)
         impulses[np.arange(len(bits)) * samples] = np.asarray(bits, float)
         wave += np.real(np.fft.ifft(np.fft.fft(impulses) * np.fft.fft(folded)))

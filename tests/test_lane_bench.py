@@ -39,38 +39,6 @@ def test_pick_vref_nearest_either_side():
     assert lane_bench.pick_vref(table[::-1], 0.5) == 63
 
 
-def test_target_delay_first_mid_bit_above_shortest():
-    assert lane_bench.target_delay(200e-12, 3e-9, UI) == pytest.approx(0.5 * UI)
-    assert lane_bench.target_delay(400e-12, 3e-9, UI) == pytest.approx(1.5 * UI)
-    assert lane_bench.target_delay(1.2e-9, 3e-9, UI) == pytest.approx(2.5 * UI)
-    with pytest.raises(ValueError):
-        lane_bench.target_delay(1.0e-9, 1.1e-9, UI)
-
-
-def test_strobe_delay_of_known_answer_and_edge():
-    time = np.arange(0.0, 12e-9, 1e-12)
-    differential = np.where(np.mod(time - 2e-9, 4e-9) < 2e-9, 0.2, -0.2)
-    differential[time < 2e-9] = -0.2
-    delay = 1.3e-9
-    shifted = np.mod(time - 2e-9 - delay, 4e-9) < 2e-9
-    clk = np.where(shifted & (time > 2e-9 + delay), 1.8, 0.0)
-    wave = {"time": time, "v(inp)": differential / 2, "v(inn)": -differential / 2, "v(clk_t)": clk}
-    assert lane_bench.strobe_delay_of(wave, 1.8) == pytest.approx(delay, abs=2e-12)
-
-    # a swapped pair turns the rising input edge into the falling one, 2 ns away
-    swapped = {**wave, "v(inp)": wave["v(inn)"], "v(inn)": wave["v(inp)"]}
-    assert lane_bench.strobe_delay_of(swapped, 1.8) != pytest.approx(delay, abs=100e-12)
-
-
-def test_strobe_delay_of_needs_an_output_edge():
-    time = np.arange(0.0, 12e-9, 1e-12)
-    differential = np.where(np.mod(time, 4e-9) < 2e-9, 0.2, -0.2)
-    wave = {"time": time, "v(inp)": differential / 2, "v(inn)": -differential / 2,
-            "v(clk_t)": np.zeros_like(time)}
-    with pytest.raises(ValueError):
-        lane_bench.strobe_delay_of(wave, 1.8)
-
-
 def test_figures_reads_and_rejects_missing():
     text = "noise\nlevel_zero = 9.1e-01\nlevel_one = 1.8\n"
     assert lane_bench.figures(text, ["level_zero", "level_one"])["level_zero"] == pytest.approx(0.91)
@@ -92,56 +60,6 @@ def test_header_vdd(tmp_path):
     header.write_text("* nokit\n")
     with pytest.raises(ValueError):
         spice.header_vdd(header)
-
-
-def test_strobe_phase_known_offsets_in_both_orders():
-    for late_t, late_c in ((90e-12, -60e-12), (-60e-12, 90e-12)):
-        wave = training_wave(late_t, late_c)
-        measured_t, measured_c = lane_bench.strobe_phase(wave, 1.8, 7.4e-9, 3)
-        assert measured_t == pytest.approx(late_t, abs=6e-12)
-        assert measured_c == pytest.approx(late_c, abs=6e-12)
-
-
-def test_strobe_phase_sign_and_scale():
-    early = lane_bench.strobe_phase(training_wave(-150e-12, -150e-12), 1.8, 7.4e-9, 3)
-    late = lane_bench.strobe_phase(training_wave(50e-12, 50e-12), 1.8, 7.4e-9, 3)
-    assert early[0] < 0 < late[0]
-    assert late[0] - early[0] == pytest.approx(200e-12, abs=8e-12)
-
-
-def test_strobe_phase_rejects_missing_and_closed_inputs():
-    wave = training_wave(0.0, 0.0)
-    without = {name: value for name, value in wave.items() if name != "v(xlane.xb_rx.clk_c)"}
-    with pytest.raises(ValueError):
-        lane_bench.strobe_phase(without, 1.8, 7.4e-9, 3)
-    flat = {**wave, "v(xlane.b_dq)": np.full_like(wave["time"], 0.9)}
-    with pytest.raises(ValueError):
-        lane_bench.strobe_phase(flat, 1.8, 7.4e-9, 3)
-
-
-def uneven_line(code):
-    """10 ps a code with a 60 ps jump at the coarse boundary before code 64."""
-    return 1000e-12 + 10e-12 * code + 60e-12 * (code >= 64)
-
-
-def test_strobe_table_nearest_across_an_uneven_boundary():
-    table = lane_bench.StrobeTable(uneven_line)
-    assert table.nearest(1700e-12, 50 + 20, 10e-12) == 64
-    table = lane_bench.StrobeTable(uneven_line)
-    assert table.nearest(1580e-12, 70 - 10, 10e-12) == 58
-
-
-def test_strobe_table_runs_each_code_once_and_clips():
-    runs = []
-
-    def counted(code):
-        runs.append(code)
-        return uneven_line(code)
-
-    table = lane_bench.StrobeTable(counted)
-    assert table.nearest(5e-9, 250, 10e-12) == 255
-    assert table.nearest(0.0, 3, 10e-12) == 0
-    assert len(runs) == len(set(runs))
 
 
 # printed figures
@@ -262,3 +180,25 @@ def test_eye_centre_needs_the_compared_bits_inside_the_wave():
     short = {name: values[wave["time"] < 9e-9] for name, values in wave.items()}
     with pytest.raises(ValueError):
         lane_bench.eye_centre(short, 7.4e-9, 3)
+
+
+# reader's Vref over the compared bits
+def vref_wave(dip_at, dip):
+    time = np.arange(0.0, 100e-9, 10e-12)
+    level = np.full_like(time, 1.30)
+    level[(time > dip_at) & (time < dip_at + 1e-9)] += dip
+    return {"time": time, "v(xlane.xb_rx.vref)": level}
+
+
+def test_reader_vref_mean_and_largest_departure_in_both_directions():
+    for dip in (-0.05, 0.03):
+        mean, error = lane_bench.reader_vref(vref_wave(40e-9, dip), 20e-9, 80e-9, 1.30)
+        assert error == pytest.approx(abs(dip), abs=1e-9)
+        assert mean == pytest.approx(1.30 + dip / 60, abs=1e-4)
+
+
+def test_reader_vref_ignores_the_start_and_rejects_a_window_outside():
+    mean, error = lane_bench.reader_vref(vref_wave(5e-9, -0.3), 20e-9, 80e-9, 1.31)
+    assert error == pytest.approx(0.01, abs=1e-9)
+    with pytest.raises(ValueError):
+        lane_bench.reader_vref(vref_wave(5e-9, -0.3), 20e-9, 120e-9, 1.30)

@@ -65,6 +65,33 @@ def test_pulses_from_steps_skew_and_sign():
         link.pulses_from_steps(victim[::-1], [np.zeros(6000)] * 2, strobe_t, strobe_c)
 
 
+def rc_step(tau, launch=1.1e-9, samples=20000):
+    time = np.arange(samples) * STEP
+    return np.where(time > launch, 1 - np.exp(-(time - launch) / tau), 0.0)
+
+
+def test_running_strobe_crosses_before_a_step_through_rc():
+    # A square wave through one pole crosses its middle at tau ln(2 / (1 + exp(-UI / tau)))
+    # after each edge, against tau ln 2 for a step from rest.
+    tau = 300e-12
+    rise = rc_step(tau)
+    running = tau * np.log(2 / (1 + np.exp(-UI / tau)))
+    assert link.toggle_crossing(2 * rise - 1) == pytest.approx(1.1e-9 + running, abs=1e-12)
+    assert link.crossing(2 * rise - 1, 0.0) == pytest.approx(1.1e-9 + tau * np.log(2), abs=1e-12)
+    assert running == pytest.approx(172.8e-12, abs=0.1e-12)
+
+
+def test_running_strobe_skew_sign_and_falling_step():
+    time = np.arange(20000) * STEP
+    victim = 0.9 + 0.9 * np.clip((time - 1.1e-9) / 100e-12, 0, 1)
+    slow = rc_step(300e-12)
+    pulses = link.pulses_from_steps(victim, [np.zeros(20000)] * 2, 0.9 + 0.9 * slow, 1.8 - 0.9 * slow)
+    assert pulses.data_skew == pytest.approx(50e-12 - 172.8e-12, abs=0.5e-12)
+    assert link.toggle_crossing(1 - 2 * slow) == pytest.approx(1.1e-9 + 172.8e-12, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        link.toggle_crossing(np.full(20000, 0.4))
+
+
 def test_settled_rejects_a_moving_tail():
     link.settled(np.ones(5000), "flat")
     with pytest.raises(ValueError):

@@ -1,0 +1,101 @@
+"""Lane codes from the logic on the model"""
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import link, model_bench, spice  # noqa: E402
+
+ROOT = spice.ROOT
+TRAIN = ROOT / "tb" / "train.py"
+CODE_KEYS = ("pu_code", "pd_code", "vref_code", "dqs_code_t", "dqs_code_c", "bit_slip", "zq_cycles", "flags")
+CODE_RANGES = {"pu_code": 36, "pd_code": 36, "vref_code": 64, "dqs_code_t": 256, "dqs_code_c": 256,
+               "bit_slip": 16}
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def model_corner(setup):
+    """Block decks and model at the lane's corner; the corner parameter file is written beside them."""
+    work = setup.work / "model"
+    say(f"model: block decks at {setup.corner} in {work}")
+    result = model_bench.measure_corner(setup.header, setup.netlist, work, setup.corner)
+    parameters = work / "plant.json"
+    parameters.write_text(json.dumps(model_bench.check_plant(result.parameters), indent=1))
+    say(f"model: wrote {parameters}")
+    return result, parameters
+
+
+def read_codes(path):
+    """Codes file of the logic's training; raise on a missing key or a code out of range."""
+    codes = json.loads(Path(path).read_text())
+    missing = [key for key in CODE_KEYS if key not in codes]
+    if missing:
+        raise ValueError(f"{path}: codes file lacks {', '.join(missing)}")
+    for key, count in CODE_RANGES.items():
+        value = codes[key]
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < count:
+            raise ValueError(f"{path}: {key} {value!r} is not a code from 0 to {count - 1}")
+    return codes
+
+
+def train(parameters, codes_path):
+    """Run the logic's training in Icarus on a corner parameter file and read its codes."""
+    codes_path = Path(codes_path)
+    codes_path.unlink(missing_ok=True)
+    say(f"logic: training on {parameters}")
+    result = subprocess.run([sys.executable, str(TRAIN), str(parameters), str(codes_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    for line in (result.stdout + result.stderr).splitlines():
+        say(f"  {line}")
+    if result.returncode != 0:
+        raise spice.SimulationError(f"tb/train.py exited {result.returncode}")
+    if not codes_path.exists():
+        raise spice.SimulationError(f"tb/train.py wrote no {codes_path}")
+    return read_codes(codes_path)
+
+
+def lane_codes(codes):
+    """Codes dict of the lane deck from the logic's codes file."""
+    return {"pu": codes["pu_code"], "pd": codes["pd_code"], "vref": codes["vref_code"],
+            "dqs_t": codes["dqs_code_t"], "dqs_c": codes["dqs_code_c"]}
+
+
+def raised_flags(codes):
+    return sorted(name for name, value in codes["flags"].items() if value)
+
+
+def trained_codes(setup, transmit_timing):
+    """Model, training and transmit timing at the lane's corner.
+
+    Returns the lane's codes, its timing dict, the model result and the logic's codes file."""
+    result, parameters = model_corner(setup)
+    codes = train(parameters, setup.work / "codes.json")
+    flags = raised_flags(codes)
+    if flags:
+        raise ValueError(f"the logic's training raised {', '.join(flags)}")
+    lane = lane_codes(codes)
+    for key in ("pu_code", "pd_code", "vref_code", "dqs_code_t", "dqs_code_c", "bit_slip", "zq_cycles"):
+        say(f"{key} = {codes[key]}")
+
+    # transmit timing at the trained drive codes
+    tx_offset, spread, edge = transmit_timing(setup, lane["pu"], lane["pd"])
+    say(f"tx_offset_ps = {tx_offset * 1e12:.1f}")
+    say(f"tx_offset_spread_ps = {spread * 1e12:.1f}")
+    say(f"tx_edge_20_80_ps = {edge * 1e12:.1f}")
+    vref = float(result.parameters["vref_v"][lane["vref"]])
+    say(f"vref_v = {vref:.4f}")
+    timing = {"tx_offset": tx_offset, "edge": edge, "vref_v": vref}
+    return lane, timing, result, codes
+
+
+def model_errors(result, height, width):
+    """The model's eye on the lane's PRBS7 against the lane's own, in percent."""
+    model_height, model_width = model_bench.prbs_figures(result)
+    say(f"model_eye_height_mv = {model_height * 1e3:.1f}")
+    say(f"model_eye_width_ui = {model_width:.3f}")
+    return link.error_pct(model_height, height), link.error_pct(model_width, width)

@@ -1,0 +1,64 @@
+"""Lane codes from the logic's codes file"""
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import lane_training  # noqa: E402
+
+CODES = {"pu_code": 18, "pd_code": 17, "vref_code": 31, "dqs_code_t": 55, "dqs_code_c": 54,
+         "bit_slip": 11, "zq_cycles": 148, "flags": {"strobe_fail": False, "vref_fail": False}}
+
+
+def write(tmp_path, codes):
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps(codes))
+    return path
+
+
+def test_codes_map_onto_the_lane_pins(tmp_path):
+    codes = lane_training.read_codes(write(tmp_path, CODES))
+    assert lane_training.lane_codes(codes) == {"pu": 18, "pd": 17, "vref": 31, "dqs_t": 55, "dqs_c": 54}
+
+
+def test_lines_keep_their_own_codes(tmp_path):
+    swapped = dict(CODES, dqs_code_t=54, dqs_code_c=55)
+    lane = lane_training.lane_codes(lane_training.read_codes(write(tmp_path, swapped)))
+    assert (lane["dqs_t"], lane["dqs_c"]) == (54, 55)
+
+
+@pytest.mark.parametrize("key", ["pu_code", "dqs_code_c", "bit_slip", "flags"])
+def test_missing_code_fails(tmp_path, key):
+    codes = {name: value for name, value in CODES.items() if name != key}
+    with pytest.raises(ValueError, match=key):
+        lane_training.read_codes(write(tmp_path, codes))
+
+
+@pytest.mark.parametrize("key, value", [("pu_code", 36), ("vref_code", -1), ("dqs_code_t", 256),
+                                        ("bit_slip", 16), ("dqs_code_c", 54.5), ("pd_code", "17"),
+                                        ("vref_code", True)])
+def test_code_out_of_range_fails(tmp_path, key, value):
+    with pytest.raises(ValueError, match=key):
+        lane_training.read_codes(write(tmp_path, dict(CODES, **{key: value})))
+
+
+def test_garbled_codes_file_fails(tmp_path):
+    path = tmp_path / "codes.json"
+    path.write_text('{"pu_code": 18, "pd_code"')
+    with pytest.raises(ValueError):
+        lane_training.read_codes(path)
+
+
+def test_raised_flags_are_listed():
+    assert lane_training.raised_flags(CODES) == []
+    flagged = dict(CODES, flags={"vref_fail": True, "strobe_fail": False, "pullup_fail": True})
+    assert lane_training.raised_flags(flagged) == ["pullup_fail", "vref_fail"]
+
+
+def test_failed_training_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane_training, "TRAIN", tmp_path / "missing_train.py")
+    with pytest.raises(lane_training.spice.SimulationError):
+        lane_training.train(tmp_path / "plant.json", tmp_path / "codes.json")
