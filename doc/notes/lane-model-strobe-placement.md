@@ -1,9 +1,15 @@
 # Lane: strobe codes trained on the model sample early
 
-The typical lane with the codes that the logic trained on the model (pu/pd 18/18, vref_code 35, dqs_code_t and dqs_code_c 53) made 1 error in 128 bits. Read again with the eye search extended to 8 ns, its eye at the receiver pad is 313.7 mV high at the best instant but 86.9 mV at the strobe instants. Both clocks rise 0.089 UI (clk_t) and 0.083 UI (clk_c) into the bit window whose centre has the widest opening, about 256 ps before that centre.
+The typical lane with the codes that the logic trained on the model (pu/pd 18/18, vref_code 35, dqs_code_t and dqs_code_c 53) made 1 error in 128 bits. Its eye at the receiver pad was 313.7 mV high at the best instant but 86.9 mV at the strobe instants, because both clocks rose about 256 ps before the centre of the eye.
 
-The strobe path itself agrees with the model. From a DQS_t crossing at the reader's pad to clk_t the lane shows 1434.9 ps, and the model's table at code 53 less its sampling offset gives 1432.8 ps (1430.9 ps and 1428.5 ps for the c line). DQS_t crosses about 31 ps before the data crossings at the pad, where the model's `data_skew_ps` is +7.7 ps, so the skew accounts for about 38 ps.
+## Cause
 
-The rest is the position of the eye. The model's window at the trained Vref runs from 28 ps to 375 ps after its bit start (the 50% crossing of the step response), with its centre at 201 ps. On transistors, at the DAC level of code 35 (1.384 V), the pad reads right from about 120 ps to 520 ps after the mean data crossing, and the height peaks about 410 ps after it. The transistor eye thus opens and peaks later in the bit than the model's peak-distortion eye. The cause is not found yet. Candidates are the loads at the two pads, which the model carries as 200 fF only, and the driver, which the model takes as a linear edge behind a fixed resistance.
+The model placed the strobe with the crossing of a strobe step from rest, while the lane's DQS and the model's own strobe deck run a strobe that toggles every UI. On the 0.7 m route a running strobe crosses its middle well before a step from rest does, because the line does not settle to either rail between edges. The model's strobe tables count from the running crossing at the pad, so every sampling instant landed early by the difference.
 
-This is open. Until the model places the eye within a few tens of picoseconds, the lane bench on `integrate` keeps its own stand-in codes, and the hand-off to the logic's training is kept on branch `lane-trained`.
+From the channel step responses of the clean-clone run of commit 00c0e5f (model, typical) the two crossings differ by 153 ps. The model's data skew moves from +7.7 ps to +160.5 ps. The running strobe then crosses 29 ps before the mean data crossing of the lane's PRBS7 in the model, against about 31 ps on transistors, and the model's mean data crossing lies 132 ps before its step crossing. The window that the model's peak-distortion eye leaves open at the trained Vref (28 to 375 ps after the step crossing) lies within 40 ps of the window that the transistor pad reads right, once both are counted from the same crossing.
+
+## Fix
+
+`link.toggle_crossing` folds the strobe's differential pulse response into one strobe period and takes the rising middle crossing of that steady waveform. `pulses_from_steps` uses it for the strobe, and pytest cases check it against a square wave through one pole (172.8 ps for a 300 ps time constant, against 207.9 ps for the step).
+
+Retrained on the same corner parameter files with the running crossing, the model picks dqs codes 70/70 at typical, 76/76 at slow and 35/35 at fast (53/53, 63/63 and 101/102 before), with timing margins of 0.453, 0.440 and 0.459 UI on the long channel.
