@@ -3,7 +3,7 @@ import math
 import re
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -347,7 +347,7 @@ def check_vref(table):
 # strobe lines
 @dataclass
 class StrobePath:
-    """Receiver and delay instances of both strobe lines, with their code pins and tap nodes.
+    """Receiver and delay instances of both strobe lines, with their code pins and probed nodes.
 
     Pins t0..t7 carry dqs_code_t and c0..c7 carry dqs_code_c. Where both lines share
     one delay line, both names map onto its code pins and the two codes must be equal."""
@@ -357,10 +357,11 @@ class StrobePath:
     tap_edges: dict
     receivers: dict
     shared_code: bool
+    inner: dict = field(default_factory=dict)
 
 
 # Two matched lines, each receiver fired by its own DQS crossing and each line with its own code
-# Both delay lines are held in reset, so that each register follows its static code.
+# Both delay lines are held in reset, so that each register follows its code pins at once.
 TWO_LINES = StrobePath(
     instances=("xrcv_t inp inn logic_hi strobe_t vdd 0 strobe_receiver",
                "xrcv_c inn inp logic_hi strobe_c vdd 0 strobe_receiver",
@@ -371,14 +372,37 @@ TWO_LINES = StrobePath(
     tap_edges={"t": "rise", "c": "rise"},
     receivers={"t": "strobe_t", "c": "strobe_c"},
     shared_code=False,
+    inner={"t": "xdly_t.{}", "c": "xdly_c.{}"},
 )
 LINES = ("t", "c")
 CLOCKS = {"t": "clk_t", "c": "clk_c"}
 SLICERS = {"t": "even", "c": "odd"}
-STROBE_RISES = 4
-SAMPLE_SEARCHES = 7
 CHECK_CODE = 255
 PERIOD_TOLERANCE = 20e-12
+
+# A rising clock edge leaves each line's select output falling and its fine stage falling.
+SELECT_EDGES = (("selected", "fall"), ("fine2", "fall"))
+THERMOMETER = [f"t{k}" for k in range(FINE_SETTINGS - 1)]
+TOP_SELECT = "g4"
+
+# schedule of the strobe run
+STROBE_START = 1.2e-9
+SETTLED_EDGE = 2
+CODE_DELAY = -450e-12
+CHECK_DELAY = -100e-12
+CODE_EDGE = 50e-12
+CHECK_SPAN = 2.6e-9
+STROBE_OPTIONS = ("klu",)
+CODE_GUARD = 30e-12
+
+# replay of the clock drivers into the slicers
+SAMPLE_SEARCHES = 7
+SAMPLE_SPAN = 100e-12
+REPLAY_START = 1.5e-9
+REPLAY_BEFORE = 300e-12
+REPLAY_AFTER = 500e-12
+REPLAY_TOLERANCE = 1e-12
+REPLAY_FLATNESS = 2e-3
 
 
 @dataclass
@@ -387,20 +411,50 @@ class StrobeStimulus:
     swing_v: float
     edge_ps: float
 
-    def waveforms(self):
-        """DQS_t and DQS_c at the source: rising edges every strobe period, a last fall, then low."""
+    def crossing(self, line, edge):
+        """Nominal DQS crossing that fires the line's strobe edge number edge."""
+        return STROBE_START + edge * STROBE_PERIOD + (UI if line == "c" else 0.0) + self.edge_ps * 0.5e-12
+
+    def waveforms(self, count):
+        """DQS_t and DQS_c at the source: count rising edges one strobe period apart, then low."""
         half = self.swing_v / 2
         edge = self.edge_ps * 1e-12
-        start = 1.2e-9
         true, comp = [(0.0, self.common_v - half)], [(0.0, self.common_v + half)]
-        for k in range(STROBE_RISES):
-            rise = start + k * STROBE_PERIOD
+        for k in range(count):
+            rise = STROBE_START + k * STROBE_PERIOD
             fall = rise + UI
             true += [(rise, self.common_v - half), (rise + edge, self.common_v + half),
                      (fall, self.common_v + half), (fall + edge, self.common_v - half)]
             comp += [(rise, self.common_v + half), (rise + edge, self.common_v - half),
                      (fall, self.common_v - half), (fall + edge, self.common_v + half)]
-        return true, comp, fall + edge
+        return true, comp
+
+
+@dataclass
+class StrobePlan:
+    """Codes in the order they are set, the strobe edge each is measured on, and when each line
+    takes the next code. The check code's edge is the first that meets the new select settled."""
+    codes: tuple
+    edges: tuple
+    changes: dict
+    stop: float
+    count: int
+
+
+def strobe_plan(stimulus, settled=SETTLED_EDGE):
+    """Code 0 on a settled strobe edge, then one fine setting an edge, then the check code.
+
+    Each line takes its next fine setting shortly before the DQS crossing that fires the edge to
+    be measured. The code then reaches the fine loads after the edge before it has left the fine
+    stage and while the measured edge is still in the receiver or the first taps. The check code
+    moves only the top select level, which the last fine edge passes late, so it comes later."""
+    codes = (0, *range(1, FINE_SETTINGS), CHECK_CODE)
+    edges = tuple(settled + k for k in range(FINE_SETTINGS)) + (None,)
+    changes = {line: [stimulus.crossing(line, settled + k) + CODE_DELAY for k in range(1, len(codes) - 1)]
+               + [stimulus.crossing(line, settled + len(codes) - 1) + CHECK_DELAY] for line in LINES}
+    stop = max(times[-1] for times in changes.values()) + CHECK_SPAN
+    count = int(math.ceil((stop - STROBE_START) / STROBE_PERIOD)) + 1
+    return StrobePlan(codes, edges, changes, stop, count)
 
 
 def code_levels(path, line_codes, vdd):
@@ -414,63 +468,284 @@ def code_levels(path, line_codes, vdd):
     return levels
 
 
-def strobe_deck(bench, stimulus, path=TWO_LINES, fine_codes=range(1, FINE_SETTINGS),
-                check_codes=(CHECK_CODE,), tap_span=6e-9, fine_span=2e-9):
-    """One deck for both lines: taps at code 0, the swept data edge at code 0, the fine
-    settings at coarse tap 0, and the last code, which checks the separable table."""
-    true, comp, last_edge = stimulus.waveforms()
-    pins = sorted(set(path.code_pins["t"]) | set(path.code_pins["c"]))
+def code_sources(path, plan, vdd):
+    """PWL source of every code pin, stepping through the plan's codes at each line's own times."""
+    if path.shared_code:
+        raise ValueError("the strobe run sets each line's code at its own time, so the lines need their own pins")
+    steps = [code_levels(path, {line: code for line in LINES}, vdd) for code in plan.codes]
+    sources = []
+    for line in LINES:
+        for pin in path.code_pins[line]:
+            levels = [step[pin] for step in steps]
+            points = [(0.0, levels[0])]
+            for change, old, new in zip(plan.changes[line], levels, levels[1:]):
+                if new != old:
+                    points += [(change, old), (change + CODE_EDGE, new)]
+            sources += [f"v{pin} {pin}_source 0 {spice.pwl(points)}", f"r{pin} {pin}_source {pin} 1k"]
+    return sources
+
+
+def strobe_vectors(path):
+    vectors = ["v(inp)", "v(inn)", "v(clk_t)", "v(clk_c)"]
+    vectors += [f"v({node})" for node in sorted(set(path.receivers.values()))]
+    for line in LINES:
+        vectors += [f"v({path.taps[line].format(k)})" for k in range(COARSE_TAPS)]
+        names = [name for name, _ in SELECT_EDGES] + ["o2", TOP_SELECT] + THERMOMETER
+        vectors += [f"v({path.inner[line].format(name)})" for name in names]
+    return vectors
+
+
+def strobe_deck(bench, stimulus, plan, path=TWO_LINES):
+    """One run of both lines: code 0, the fine settings at coarse tap 0 and the check code."""
+    true, comp = stimulus.waveforms(plan.count)
     vcm = 0.75 * bench.vdd
     lines = [
-        "* Strobe path, DQS pad to the slicers' sampling instants",
+        "* Strobe path, DQS pad to the sampling clocks",
         bench.includes(),
         lane_bench.supply("vsupply", "vdd", bench.vdd),
         lane_bench.supply("vlogic", "logic_source", bench.vdd), "rlogic logic_source logic_hi 50",
         f"vinp inp_source 0 {spice.pwl(true)}", "rinp inp_source inp 45", "cpadp inp 0 200f",
         f"vinn inn_source 0 {spice.pwl(comp)}", "rinn inn_source inn 45", "cpadn inn 0 200f",
-        *[f"v{pin} {pin}_source 0 0" for pin in pins],
-        *[f"r{pin} {pin}_source {pin} 1k" for pin in pins],
+        *code_sources(path, plan, bench.vdd),
         *path.instances,
         f"vvref vref_source 0 {vcm:.4f}", f"rvref vref_source vref {SLICER_SOURCE_OHM}", "cvref vref 0 200f",
     ]
+
+    # slicers as the clock load, data held low
+    for line in LINES:
+        lines += [f"vdata_{line} low_{line} 0 {vcm - DATA_STEP_V:.4f}",
+                  f"rdata_{line} low_{line} data_{line} {SLICER_SOURCE_OHM}", f"cdata_{line} data_{line} 0 200f",
+                  f"x{SLICERS[line]} data_{line} vref {CLOCKS[line]} {SLICERS[line]}_p {SLICERS[line]}_n vdd 0 slicer"]
+    lines.append("xdes even_p odd_p clk_t clk_c logic_hi " + " ".join(f"rx{k}" for k in range(8))
+                 + " rx_clk vdd 0 deserializer")
+
+    # Start from zero with the supplies ramping, because the operating point of the line's
+    # latches needs gmin and source stepping, which cost more than the whole transient.
+    steps = ["set wr_singlescale", "set wr_vecnames", *[f"option {option}" for option in STROBE_OPTIONS],
+             f"tran 2p {plan.stop:.4e} 0 10p uic",
+             "wrdata strobe.txt " + " ".join(strobe_vectors(path))]
+    return lines + control(*steps), ["strobe.txt"]
+
+
+def next_edge(edges, after, limit, name):
+    later = edges[(edges > after) & (edges < after + limit)]
+    if later.size == 0:
+        raise ValueError(f"{name} has no edge within {limit * 1e12:.0f} ps after {after * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def fired_crossing(wave, line, nominal):
+    """The DQS crossing that fires the line near its nominal time."""
+    difference = wave["v(inp)"] - wave["v(inn)"]
+    found = measure.crossings(wave["time"], difference, 0.0, "rise" if line == "t" else "fall")
+    near = found[np.abs(found - nominal) < STROBE_PERIOD / 4]
+    if near.size != 1:
+        raise ValueError(f"line {line}: no single DQS crossing near {nominal * 1e9:.3f} ns")
+    return float(near[0])
+
+
+class LineEdges:
+    """Crossings of one line's nodes in the strobe run, and the way of one strobe edge through them."""
+
+    def __init__(self, wave, line, path, vdd):
+        self.wave, self.line, self.vdd = wave, line, vdd
+        self.time = wave["time"]
+        self.half = vdd / 2
+        self.inner = path.inner[line]
+        self.receiver = self.crossings(path.receivers[line], "rise")
+        self.receiver_falls = self.crossings(path.receivers[line], "fall")
+        self.taps = [self.crossings(path.taps[line].format(k), path.tap_edges[line]) for k in range(COARSE_TAPS)]
+        self.select = [self.crossings(self.inner.format(name), edge) for name, edge in SELECT_EDGES]
+        self.clock = self.crossings(CLOCKS[line], "rise")
+        self.code_lines = {name: np.sort(np.concatenate([self.crossings(self.inner.format(name), edge)
+                                                         for edge in ("rise", "fall")]))
+                           for name in THERMOMETER + [TOP_SELECT]}
+
+    def crossings(self, node, edge):
+        key = f"v({node})"
+        if key not in self.wave:
+            raise ValueError(f"the strobe run holds no {key}")
+        return measure.crossings(self.time, self.wave[key], self.half, edge)
+
+    def level(self, name, instant):
+        return float(np.interp(instant, self.time, self.wave[f"v({self.inner.format(name)})"]))
+
+    def chain(self, crossing, coarse):
+        """Receiver and tap times of the strobe edge fired at crossing, up to tap coarse."""
+        where = f"line {self.line}, DQS crossing at {crossing * 1e9:.3f} ns"
+        times = {"receiver": next_edge(self.receiver, crossing, STROBE_PERIOD, f"{where}: receiver")}
+        previous, taps = times["receiver"], []
+        for k in range(coarse + 1):
+            previous = next_edge(self.taps[k], previous, STROBE_PERIOD / 2, f"{where}: tap {k}")
+            taps.append(previous)
+        times["taps"] = np.array(taps)
+        return times
+
+    def follow(self, crossing, coarse):
+        """Receiver, tap, select and clock times of the strobe edge fired at crossing, through
+        the coarse taps up to coarse."""
+        where = f"line {self.line}, DQS crossing at {crossing * 1e9:.3f} ns"
+        times = self.chain(crossing, coarse)
+        taps = times["taps"]
+        times["entry"] = next_edge(self.select[0], taps[coarse], STROBE_PERIOD, f"{where}: select output")
+        times["exit"] = next_edge(self.select[1], times["entry"], STROBE_PERIOD / 2, f"{where}: fine stage")
+        times["clock"] = next_edge(self.clock, times["exit"], STROBE_PERIOD / 2, f"{where}: {CLOCKS[self.line]}")
+        return times
+
+    def check_code(self, code, times, coarse_start):
+        """The code's select and fine loads stand still and at the code's levels while the edge passes."""
+        for name in THERMOMETER:
+            start, stop = times["entry"] - CODE_GUARD, times["exit"] + CODE_GUARD
+            moving = self.code_lines[name][(self.code_lines[name] > start) & (self.code_lines[name] < stop)]
+            if moving.size:
+                raise ValueError(f"line {self.line}, code {code}: fine line {name} moves while the edge "
+                                 f"passes the fine stage ({moving[0] * 1e9:.3f} ns)")
+            high = self.level(name, times["entry"]) > self.half
+            if high != (code % FINE_SETTINGS > int(name[1:])):
+                raise ValueError(f"line {self.line}, code {code}: fine line {name} is at the wrong level")
+        start = coarse_start - CODE_GUARD
+        moving = self.code_lines[TOP_SELECT][(self.code_lines[TOP_SELECT] > start)
+                                             & (self.code_lines[TOP_SELECT] < times["exit"] + CODE_GUARD)]
+        if moving.size:
+            raise ValueError(f"line {self.line}, code {code}: the top select level moves while the edge "
+                             f"passes the select ({moving[0] * 1e9:.3f} ns)")
+
+
+def strobe_edges(wave, stimulus, plan, vdd, path=TWO_LINES):
+    """Delays of each line from its firing DQS crossing to its clock rise at every code of the
+    plan, the tap delays and the receiver's duty error, all from one settled strobe edge.
+
+    The line starts from the supply ramp with its chain in no known state, and under mismatch
+    the power-up pattern leaves the chain as a train of pulses within one line delay. Every edge
+    is therefore followed from its own DQS crossing through the receiver, the taps and the
+    select, and the taps of the settled edge must repeat those of the edge before it."""
+    result = {"delays": {}, "taps": {}, "duty": {}, "clock": {}, "previous_clock": {}}
+    settled = plan.edges[0]
+    for line in LINES:
+        edges = LineEdges(wave, line, path, vdd)
+
+        # taps of the settled edge and the one before
+        crossing = fired_crossing(wave, line, stimulus.crossing(line, settled))
+        before = fired_crossing(wave, line, stimulus.crossing(line, settled - 1))
+        taps = edges.chain(crossing, COARSE_TAPS - 1)["taps"] - crossing
+        earlier = edges.chain(before, COARSE_TAPS - 1)["taps"] - before
+        drift = np.max(np.abs(taps - earlier))
+        if drift > PERIOD_TOLERANCE:
+            raise ValueError(f"line {line}: tap delays move by {drift * 1e12:.1f} ps from one strobe edge "
+                             "to the next, so the chain has not settled")
+        if np.any(np.diff(taps) <= 0):
+            raise ValueError(f"line {line}: tap delays do not grow along the chain")
+        result["taps"][line] = taps
+
+        # receiver duty of the settled edge
+        rise = next_edge(edges.receiver, crossing, STROBE_PERIOD, f"line {line}: receiver")
+        fall = next_edge(edges.receiver_falls, rise, STROBE_PERIOD, f"line {line}: receiver")
+        result["duty"][path.receivers[line]] = fall - rise - UI
+
+        # code 0 and the fine settings, one edge each
+        delays = {}
+        previous = edges.follow(before, 0)["clock"]
+        for code, edge in zip(plan.codes, plan.edges):
+            if edge is None:
+                continue
+            fired = fired_crossing(wave, line, stimulus.crossing(line, edge))
+            times = edges.follow(fired, code // FINE_SETTINGS)
+            edges.check_code(code, times, times["taps"][-1])
+            delays[code] = times["clock"] - fired
+            if code == 0:
+                result["clock"][line] = times["clock"]
+                result["previous_clock"][line] = previous
+
+        # check code, on the first edge that meets the new top select level settled
+        coarse = CHECK_CODE // FINE_SETTINGS
+        change = plan.changes[line][-1]
+        moved = edges.code_lines[TOP_SELECT][edges.code_lines[TOP_SELECT] > change]
+        if moved.size == 0:
+            raise ValueError(f"line {line}: the top select level never moves to the check code")
+        edge = settled
+        while True:
+            nominal = stimulus.crossing(line, edge)
+            if nominal > plan.stop:
+                raise ValueError(f"line {line}: no strobe edge meets the check code settled within the run")
+            fired = fired_crossing(wave, line, nominal)
+            if edges.chain(fired, coarse)["taps"][-1] - CODE_GUARD > moved[-1]:
+                break
+            edge += 1
+        times = edges.follow(fired, coarse)
+        edges.check_code(CHECK_CODE, times, times["taps"][-1])
+        if (edges.level(TOP_SELECT, times["entry"]) > edges.half) == \
+                (edges.level(TOP_SELECT, result["clock"][line]) > edges.half):
+            raise ValueError(f"line {line}: the top select level is where it was at code 0")
+        delays[CHECK_CODE] = times["clock"] - fired
+        result["delays"][line] = delays
+    return result
+
+
+def simplify(time, value, tolerance):
+    """Indices of the points that keep a waveform within tolerance of its straight segments."""
+    kept, anchor, end = [0], 0, 2
+    while end < time.size:
+        span = slice(anchor + 1, end)
+        chord = value[anchor] + (value[end] - value[anchor]) * (time[span] - time[anchor]) / (time[end] - time[anchor])
+        if np.any(np.abs(value[span] - chord) > tolerance):
+            anchor = end - 1
+            kept.append(anchor)
+        end += 1
+    kept.append(time.size - 1)
+    return np.array(kept)
+
+
+def replay_deck(bench, wave, window, clocks, path=TWO_LINES, searches=SAMPLE_SEARCHES):
+    """Slicers and deserializer on both clocks, each rebuilt by the line's own output stage from
+    its recorded input, with the data edge of each slicer bisected onto its sampling instant.
+
+    The line's delay does not move the sampling instant against the clock, so the offset found
+    here at code 0 holds at every code."""
+    vcm = 0.75 * bench.vdd
+    shift = REPLAY_START - window[0]
+    stop = window[1] + shift
+    lines = [
+        "* Slicer sampling instants on the recorded strobe clocks",
+        bench.includes(),
+        lane_bench.supply("vsupply", "vdd", bench.vdd),
+        lane_bench.supply("vlogic", "logic_source", bench.vdd), "rlogic logic_source logic_hi 50",
+        f"vvref vref_source 0 {vcm:.4f}", f"rvref vref_source vref {SLICER_SOURCE_OHM}", "cvref vref 0 200f",
+    ]
+
+    # clock drivers replayed from the recorded o2 of each line
+    # A behavioural source sets no breakpoint at each point of the record, so the solver steps
+    # the slicer as freely as in the strobe run. A PWL source forced fine steps at every point and
+    # moved the sampling instant 1.5 to 2 ps against the clock at fast.
+    inside = (wave["time"] >= window[0]) & (wave["time"] <= window[1])
+    for line in LINES:
+        time, record = wave["time"][inside], wave[f"v({path.inner[line].format('o2')})"][inside]
+        kept = simplify(time, record, REPLAY_FLATNESS)
+        points = [(0.0, float(record[0]))] + [(float(time[k] + shift), float(record[k])) for k in kept]
+        pairs = ", ".join(f"{instant:.6e}, {value:.6g}" for instant, value in points)
+        lines += [f"bo2_{line} o2_{line}_source 0 v = pwl(time, {pairs})", f"ro2_{line} o2_{line}_source o2_{line} 10",
+                  f"xout_{line} o2_{line} {CLOCKS[line]} vdd 0 strobe_delay_inverter wn=3 wp=7",
+                  f"cwire_{line} {CLOCKS[line]} 0 5f"]
+
+    # data steps and slicers
     for line in LINES:
         lines += [f"vcm_{line} cm_{line} 0 {vcm:.4f}",
-                  f"vstep_{line} step_{line} cm_{line} pulse({-DATA_STEP_V} {DATA_STEP_V} 20n 40p 40p 5n 40n)",
+                  f"vstep_{line} step_{line} cm_{line} pulse({-DATA_STEP_V} {DATA_STEP_V} {stop + 1e-9:.4e} 40p 40p 5n 40n)",
                   f"rdata_{line} step_{line} data_{line} {SLICER_SOURCE_OHM}", f"cdata_{line} data_{line} 0 200f",
                   f"x{SLICERS[line]} data_{line} vref {CLOCKS[line]} {SLICERS[line]}_p {SLICERS[line]}_n vdd 0 slicer"]
     lines.append("xdes even_p odd_p clk_t clk_c logic_hi " + " ".join(f"rx{k}" for k in range(8))
                  + " rx_clk vdd 0 deserializer")
 
-    def set_codes(code_t, code_c):
-        levels = code_levels(path, {"t": code_t, "c": code_c}, bench.vdd)
-        return [f"alter v{pin} dc = {level:g}" for pin, level in sorted(levels.items())]
-
-    base = ["v(inp)", "v(inn)", "v(clk_t)", "v(clk_c)"]
-    # Start from zero with the supplies ramping, because the operating point of the line's
-    # latches needs gmin and source stepping, which cost more than the whole transient.
-    transient = "tran 2p {stop:.4e} 0 10p uic"
+    # bisect each data edge around its clock rise
+    transient = f"tran 2p {stop:.4e} 0 10p uic"
     steps = ["set wr_singlescale", "set wr_vecnames"]
-
-    # taps and receiver at code 0
-    taps = sorted({path.taps[line].format(k) for line in LINES for k in range(COARSE_TAPS)},
-                  key=lambda name: (len(name), name))
-    receivers = sorted(set(path.receivers.values()))
-    steps += set_codes(0, 0)
-    steps += [transient.format(stop=last_edge + tap_span),
-              "wrdata strobe_taps.txt " + " ".join(base + [f"v({node})" for node in receivers + taps])]
-
-    # swept data edge at code 0, both lines at once, bracketed around each clock's last rise
     for line in LINES:
-        steps += [f"meas tran clock_{line} when v({CLOCKS[line]})={bench.vdd / 2:.4f} rise=last",
-                  f"set clock_{line} = \"$&clock_{line}\""]
-    steps.append("destroy all")
-    for line in LINES:
-        steps += [f"let lo_{line} = $clock_{line} - 100p", f"let hi_{line} = $clock_{line} + 100p"]
-    steps += ["let n = 0", f"while n lt {SAMPLE_SEARCHES}"]
+        steps += [f"let lo_{line} = {clocks[line] + shift - SAMPLE_SPAN:.6e}",
+                  f"let hi_{line} = {clocks[line] + shift + SAMPLE_SPAN:.6e}"]
+    steps += ["let n = 0", f"while n lt {searches}"]
     for line in LINES:
         steps += [f"  let mid_{line} = (lo_{line} + hi_{line})/2 - 20p",
                   f"  alter @vstep_{line}[pulse] = [ {-DATA_STEP_V} {DATA_STEP_V} $&mid_{line} 40p 40p 5n 40n ]"]
-    steps.append("  " + transient.format(stop=last_edge + fine_span))
+    steps.append("  " + transient)
     for line in LINES:
         name = SLICERS[line]
         steps += [f"  let d_{line} = v({name}_p)[length(time)-1] - v({name}_n)[length(time)-1]",
@@ -483,24 +758,25 @@ def strobe_deck(bench, stimulus, path=TWO_LINES, fine_codes=range(1, FINE_SETTIN
     for line in LINES:
         steps += [f"let mid_{line} = (lo_{line} + hi_{line})/2 - 20p",
                   f"alter @vstep_{line}[pulse] = [ {-DATA_STEP_V} {DATA_STEP_V} $&mid_{line} 40p 40p 5n 40n ]"]
-    steps += [transient.format(stop=last_edge + fine_span),
-              "wrdata strobe_sample.txt " + " ".join(base + ["v(data_t)", "v(data_c)", "v(vref)"]),
-              "destroy all"]
-    for line in LINES:
-        steps.append(f"alter @vstep_{line}[pulse] = [ {-DATA_STEP_V} {DATA_STEP_V} 20n 40p 40p 5n 40n ]")
+    steps += [transient, "wrdata strobe_sample.txt v(clk_t) v(clk_c) v(o2_t) v(o2_c) v(data_t) v(data_c) v(vref) "
+              + " ".join(f"v({SLICERS[line]}_p) v({SLICERS[line]}_n)" for line in LINES)]
+    return lines + control(*steps), ["strobe_sample.txt"], shift
 
-    # fine settings at coarse tap 0, then the check codes
-    for fine in fine_codes:
-        steps += set_codes(fine, fine)
-        steps += [transient.format(stop=last_edge + fine_span),
-                  f"wrdata strobe_code{fine}.txt " + " ".join(base), "destroy all"]
-    for code in check_codes:
-        steps += set_codes(code, code)
-        steps += [transient.format(stop=last_edge + tap_span),
-                  f"wrdata strobe_code{code}.txt " + " ".join(base), "destroy all"]
-    outputs = (["strobe_taps.txt", "strobe_sample.txt"] + [f"strobe_code{fine}.txt" for fine in fine_codes]
-               + [f"strobe_code{code}.txt" for code in check_codes])
-    return lines + control(*steps), outputs
+
+def sampling_offsets(sample, clocks, shift, vdd):
+    """Each slicer's bisected sampling instant against its replayed clock rise, and how far that
+    rise lies from the recorded one."""
+    offsets, fidelity = {}, {}
+    for line in LINES:
+        rise = next_edge(measure.crossings(sample["time"], sample[f"v({CLOCKS[line]})"], vdd / 2, "rise"),
+                         clocks[line] + shift - STROBE_PERIOD / 4, STROBE_PERIOD / 2, f"replayed {CLOCKS[line]}")
+        fidelity[line] = rise - (clocks[line] + shift)
+        instant = last_crossing(sample["time"], sample[f"v(data_{line})"] - sample["v(vref)"], 0.0, "rise",
+                                f"data_{line}")
+        if abs(instant - rise) > SAMPLE_SPAN:
+            raise ValueError(f"{SLICERS[line]} slicer: bisection ended at the edge of its range")
+        offsets[line] = instant - rise
+    return offsets, fidelity
 
 
 def last_crossing(time, signal, level, edge, name):
@@ -508,43 +784,6 @@ def last_crossing(time, signal, level, edge, name):
     if found.size == 0:
         raise ValueError(f"{name} never crosses {level:.3f} V ({edge})")
     return float(found[-1])
-
-
-def dqs_crossings(wave):
-    """Last DQS_t rising and last DQS_c rising crossing at the receiver pad."""
-    difference = wave["v(inp)"] - wave["v(inn)"]
-    return {"t": last_crossing(wave["time"], difference, 0.0, "rise", "DQS_t - DQS_c"),
-            "c": last_crossing(wave["time"], difference, 0.0, "fall", "DQS_t - DQS_c")}
-
-
-def clock_delays(wave, vdd, rises=STROBE_RISES):
-    """Each line's last clock rise after the DQS crossing that fired it.
-
-    The line starts from the supply ramp with its register and output in no known state,
-    so it can pulse before the strobe starts and lose or double its first strobe edges.
-    Rises before the line's first DQS crossing are left out, and the last two rises must
-    be one strobe period apart, which shows that the line runs steadily by then. A line whose
-    receiver input starts high passes that level on one line delay later, after the first
-    crossing at long codes, so one rise more than the strobe edges is allowed."""
-    crossings = dqs_crossings(wave)
-    difference = wave["v(inp)"] - wave["v(inn)"]
-    first = {"t": measure.crossings(wave["time"], difference, 0.0, "rise")[0],
-             "c": measure.crossings(wave["time"], difference, 0.0, "fall")[0]}
-    delays = {}
-    for line in LINES:
-        edges = measure.crossings(wave["time"], wave[f"v({CLOCKS[line]})"], vdd / 2, "rise")
-        edges = edges[edges > first[line]]
-        if edges.size < 2 or abs(edges[-1] - edges[-2] - STROBE_PERIOD) > PERIOD_TOLERANCE:
-            raise ValueError(f"{CLOCKS[line]} does not rise once a strobe period at the end of the run "
-                             f"(rises at {', '.join(f'{edge * 1e9:.3f}' for edge in edges)} ns)")
-        if edges.size > rises + 1:
-            raise ValueError(f"{CLOCKS[line]} rose {edges.size} times for {rises} strobe edges")
-        if wave["time"][-1] - edges[-1] < 50e-12:
-            raise ValueError(f"{CLOCKS[line]} rose at the very end of the run")
-        delays[line] = float(edges[-1] - crossings[line])
-        if delays[line] <= 0:
-            raise ValueError(f"{CLOCKS[line]} rose before the DQS crossing that fires it")
-    return delays
 
 
 def separable_table(fine_delays, tap_delays):
@@ -561,60 +800,29 @@ def separable_table(fine_delays, tap_delays):
 
 def strobe_tables(bench, stimulus, path=TWO_LINES, work=None):
     """Code-to-sampling-instant table of each line, in seconds from the DQS crossing that fires it."""
-    lines, outputs = strobe_deck(bench, stimulus, path)
+    plan = strobe_plan(stimulus)
+    lines, outputs = strobe_deck(bench, stimulus, plan, path)
     _, seconds = bench.run("strobe", lines, outputs)
-    read = lambda name: measure.read_wrdata(bench.work / name)  # noqa: E731
+    wave = measure.read_wrdata(bench.work / "strobe.txt")
+    edges = strobe_edges(wave, stimulus, plan, bench.vdd, path)
 
-    def delays_of(name):
-        try:
-            return clock_delays(read(name), bench.vdd)
-        except ValueError as error:
-            raise ValueError(f"{name}: {error}") from None
-
-    # taps and code 0
-    wave = read("strobe_taps.txt")
-    crossings = dqs_crossings(wave)
-    at_zero = delays_of("strobe_taps.txt")
-    taps = {}
+    # sampling instant against the clock, on the clocks of the settled edge
+    clocks = edges["clock"]
+    window = (min(edges["previous_clock"].values()) - REPLAY_BEFORE, max(clocks.values()) + REPLAY_AFTER)
+    lines, outputs, shift = replay_deck(bench, wave, window, clocks, path)
+    _, replay_seconds = bench.run("strobe_sample", lines, outputs)
+    sample = measure.read_wrdata(bench.work / "strobe_sample.txt")
+    offsets, fidelity = sampling_offsets(sample, clocks, shift, bench.vdd)
     for line in LINES:
-        edges = []
-        for k in range(COARSE_TAPS):
-            node = f"v({path.taps[line].format(k)})"
-            edges.append(last_crossing(wave["time"], wave[node], bench.vdd / 2, path.tap_edges[line], node))
-        taps[line] = np.array(edges) - crossings[line]
-        if np.any(np.diff(taps[line]) <= 0):
-            raise ValueError(f"line {line}: tap delays do not grow along the chain")
+        if abs(fidelity[line]) > REPLAY_TOLERANCE:
+            raise ValueError(f"the replayed {CLOCKS[line]} rises {fidelity[line] * 1e12:.2f} ps off the recorded one")
 
-    # sampling instant against the clock at code 0
-    sample = read("strobe_sample.txt")
-    sample_crossings = dqs_crossings(sample)
-    offsets = {}
+    # tables and the check code
+    fine, tables, checks = {}, {}, {CHECK_CODE: {}}
     for line in LINES:
-        instant = last_crossing(sample["time"], sample[f"v(data_{line})"] - sample["v(vref)"], 0.0, "rise",
-                                f"data_{line}")
-        offsets[line] = instant - sample_crossings[line] - at_zero[line]
-
-    # fine settings and check codes
-    fine = {line: [at_zero[line]] for line in LINES}
-    for setting in range(1, FINE_SETTINGS):
-        delays = delays_of(f"strobe_code{setting}.txt")
-        for line in LINES:
-            fine[line].append(delays[line])
-    tables, checks = {}, {}
-    for line in LINES:
-        tables[line] = separable_table(fine[line], taps[line]) + offsets[line]
-    for code in (CHECK_CODE,):
-        delays = delays_of(f"strobe_code{code}.txt")
-        checks[code] = {line: delays[line] + offsets[line] - tables[line][code] for line in LINES}
-
-    # receiver duty at code 0, from its second-to-last pulse
-    duty = {}
-    for node in sorted(set(path.receivers.values())):
-        rises = measure.crossings(wave["time"], wave[f"v({node})"], bench.vdd / 2, "rise")
-        falls = measure.crossings(wave["time"], wave[f"v({node})"], bench.vdd / 2, "fall")
-        if rises.size < 2 or falls.size < 2:
-            raise ValueError(f"receiver output {node} shows too few pulses")
-        high = falls[falls > rises[-2]][0] - rises[-2]
-        duty[node] = float(high - UI)
-    return {"tables": tables, "offsets": offsets, "fine": fine, "taps": taps, "checks": checks,
-            "receiver_duty_error": duty, "seconds": seconds}
+        delays = edges["delays"][line]
+        fine[line] = [delays[setting] for setting in range(FINE_SETTINGS)]
+        tables[line] = separable_table(fine[line], edges["taps"][line]) + offsets[line]
+        checks[CHECK_CODE][line] = delays[CHECK_CODE] + offsets[line] - tables[line][CHECK_CODE]
+    return {"tables": tables, "offsets": offsets, "fine": fine, "taps": edges["taps"], "checks": checks,
+            "receiver_duty_error": edges["duty"], "seconds": seconds + replay_seconds}

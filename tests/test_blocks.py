@@ -98,51 +98,152 @@ def test_separable_table_known_answer():
         blocks.separable_table(fine, np.full(32, np.nan))
 
 
-def strobe_wave(delay_t, delay_c, rises=blocks.STROBE_RISES, lost=0):
-    time = np.arange(0, 10e-9, 1e-12)
-    stimulus = blocks.StrobeStimulus(1.35, 0.4, 100)
-    true, comp, _ = stimulus.waveforms()
-    inp = np.interp(time, *zip(*true))
-    inn = np.interp(time, *zip(*comp))
+# strobe run
+STIMULUS = blocks.StrobeStimulus(1.35, 0.4, 100)
+PLAN = blocks.strobe_plan(STIMULUS)
+RECEIVER = 190e-12
+TAP = 75e-12
+CODE_LATENCY = 400e-12
+
+
+def line_delays(zero, step):
+    delays = {code: zero + code * step for code in range(blocks.FINE_SETTINGS)}
+    delays[blocks.CHECK_CODE] = zero + 7 * step + 31 * TAP
+    return delays
+
+
+def pulses(time, starts, width, vdd=1.8):
+    """A node that rises at each start and falls width later, on a 1 ps grid."""
+    level = np.zeros_like(time)
+    for start in starts:
+        level[(time >= start) & (time < start + width)] = vdd
+    return level
+
+
+def strobe_run(delays, latency=CODE_LATENCY, lost=None, duty=0.0):
+    """Waves of a strobe run whose lines delay by the given tables, codes as the plan sets them."""
+    time = np.arange(0, PLAN.stop, 1e-12)
+    true, comp = STIMULUS.waveforms(PLAN.count)
+    wave = {"time": time, "v(inp)": np.interp(time, *zip(*true)), "v(inn)": np.interp(time, *zip(*comp))}
     clocks = {}
-    for name, delay, edge in (("clk_t", delay_t, "rise"), ("clk_c", delay_c, "fall")):
-        crossings = blocks.measure.crossings(time, inp - inn, 0.0, edge)[lost:]
-        level = np.zeros_like(time)
+    for line in blocks.LINES:
+        inner = blocks.TWO_LINES.inner[line]
+        crossings = [STIMULUS.crossing(line, n) for n in range(PLAN.count)]
+        changes = PLAN.changes[line]
+        top_move = changes[-1] + latency
+
+        # receiver and taps
+        wave[f"v({blocks.TWO_LINES.receivers[line]})"] = pulses(time, [c + RECEIVER for c in crossings], UI + duty)
+        for k in range(blocks.COARSE_TAPS):
+            wave[f"v({blocks.TWO_LINES.taps[line].format(k)})"] = pulses(
+                time, [c + RECEIVER + (k + 1) * TAP for c in crossings], UI)
+
+        # clock edges through the select, each at the code its edge meets
+        # An edge leaves through tap 0 while the top level is old and through tap 31 once it
+        # has moved, so one DQS edge can come out twice.
+        rises = []
         for crossing in crossings:
-            level[(time >= crossing + delay) & (time < crossing + delay + 300e-12)] = 1.8
-        clocks[name] = level
-    return {"time": time, "v(inp)": inp, "v(inn)": inn, "v(clk_t)": clocks["clk_t"], "v(clk_c)": clocks["clk_c"]}
+            fine = sum(1 for change in changes[:-1] if change + latency < crossing + 600e-12)
+            if crossing + RECEIVER + TAP < top_move:
+                rises.append((crossing + delays[line][fine], fine))
+            if crossing + RECEIVER + 32 * TAP > top_move:
+                rises.append((crossing + delays[line][blocks.CHECK_CODE], blocks.CHECK_CODE))
+        rises.sort()
+        if lost is not None and lost[0] == line:
+            rises = [item for item in rises if abs(item[0] - lost[1]) > 100e-12]
+        starts = [rise for rise, _ in rises]
+        clocks[line] = starts
+        wave[f"v({blocks.CLOCKS[line]})"] = pulses(time, starts, UI)
+        wave[f"v({inner.format('o2')})"] = 1.8 - wave[f"v({blocks.CLOCKS[line]})"]
+        wave[f"v({inner.format('selected')})"] = 1.8 - pulses(time, [s - 280e-12 for s in starts], UI)
+        wave[f"v({inner.format('fine2')})"] = 1.8 - pulses(time, [s - 150e-12 for s in starts], UI)
+
+        # fine lines and top select level after each change
+        levels = {name: np.zeros_like(time) for name in blocks.THERMOMETER}
+        for code, change in zip(PLAN.codes[1:], changes):
+            for k, name in enumerate(blocks.THERMOMETER):
+                levels[name] = np.where(time >= change + latency, 1.8 if code % 8 > k else 0.0, levels[name])
+        for name in blocks.THERMOMETER:
+            wave[f"v({inner.format(name)})"] = levels[name]
+        wave[f"v({inner.format(blocks.TOP_SELECT)})"] = np.where(time >= top_move, 1.8, 0.0)
+    return wave
 
 
-def test_clock_delays_known_answer_each_line():
-    delays = blocks.clock_delays(strobe_wave(900e-12, 700e-12), 1.8)
-    assert delays["t"] == pytest.approx(900e-12, abs=2e-12)
-    assert delays["c"] == pytest.approx(700e-12, abs=2e-12)
-    delays = blocks.clock_delays(strobe_wave(700e-12, 900e-12), 1.8)
-    assert delays["t"] == pytest.approx(700e-12, abs=2e-12)
-    assert delays["c"] == pytest.approx(900e-12, abs=2e-12)
+def test_strobe_edges_known_answer_each_line():
+    delays = {"t": line_delays(960e-12, 9e-12), "c": line_delays(930e-12, 11e-12)}
+    result = blocks.strobe_edges(strobe_run(delays), STIMULUS, PLAN, 1.8)
+    for line in blocks.LINES:
+        for code in (*range(blocks.FINE_SETTINGS), blocks.CHECK_CODE):
+            assert result["delays"][line][code] == pytest.approx(delays[line][code], abs=2e-12)
+        assert result["taps"][line][0] == pytest.approx(RECEIVER + TAP, abs=2e-12)
+        assert result["taps"][line][31] == pytest.approx(RECEIVER + 32 * TAP, abs=2e-12)
+    assert result["duty"]["strobe_t"] == pytest.approx(0.0, abs=2e-12)
 
 
-def test_clock_delays_leaves_out_pulses_before_the_strobe():
-    wave = strobe_wave(900e-12, 700e-12)
-    early = (wave["time"] > 0.2e-9) & (wave["time"] < 0.3e-9) | (wave["time"] > 0.5e-9) & (wave["time"] < 0.6e-9)
-    wave["v(clk_c)"] = np.where(early, 1.8, wave["v(clk_c)"])
-    delays = blocks.clock_delays(wave, 1.8)
-    assert delays["c"] == pytest.approx(700e-12, abs=2e-12)
+def test_strobe_edges_keep_the_lines_apart():
+    delays = {"t": line_delays(930e-12, 11e-12), "c": line_delays(960e-12, 9e-12)}
+    result = blocks.strobe_edges(strobe_run(delays), STIMULUS, PLAN, 1.8)
+    assert result["delays"]["t"][3] == pytest.approx(963e-12, abs=2e-12)
+    assert result["delays"]["c"][3] == pytest.approx(987e-12, abs=2e-12)
 
 
-def test_clock_delays_rejects_a_lost_pulse():
+def test_strobe_edges_receiver_duty_sign():
+    delays = {"t": line_delays(960e-12, 9e-12), "c": line_delays(960e-12, 9e-12)}
+    result = blocks.strobe_edges(strobe_run(delays, duty=20e-12), STIMULUS, PLAN, 1.8)
+    assert result["duty"]["strobe_c"] == pytest.approx(20e-12, abs=2e-12)
+
+
+def test_strobe_edges_reject_a_lost_clock_pulse():
+    delays = {"t": line_delays(960e-12, 9e-12), "c": line_delays(960e-12, 9e-12)}
+    lost = STIMULUS.crossing("t", PLAN.edges[3]) + delays["t"][3]
     with pytest.raises(ValueError):
-        blocks.clock_delays(strobe_wave(900e-12, 700e-12, lost=blocks.STROBE_RISES - 1), 1.8)
-    wave = strobe_wave(900e-12, 700e-12)
-    keep = wave["time"] < 4.2e-9
-    wave["v(clk_t)"] = np.where(keep | (wave["time"] > 5.2e-9), wave["v(clk_t)"], 0.0)
+        blocks.strobe_edges(strobe_run(delays, lost=("t", lost)), STIMULUS, PLAN, 1.8)
+
+
+def test_strobe_edges_reject_a_code_that_lands_on_the_edge():
+    delays = {"t": line_delays(960e-12, 9e-12), "c": line_delays(960e-12, 9e-12)}
+    with pytest.raises(ValueError, match="moves"):
+        blocks.strobe_edges(strobe_run(delays, latency=1.2e-9), STIMULUS, PLAN, 1.8)
+
+
+def test_strobe_edges_reject_a_missing_node():
+    delays = {"t": line_delays(960e-12, 9e-12), "c": line_delays(960e-12, 9e-12)}
+    wave = strobe_run(delays)
+    del wave["v(xdly_c.tap17)"]
     with pytest.raises(ValueError):
-        blocks.clock_delays(wave, 1.8)
-    wave = strobe_wave(900e-12, 700e-12)
-    wave["v(clk_t)"] = np.zeros_like(wave["time"])
+        blocks.strobe_edges(wave, STIMULUS, PLAN, 1.8)
+
+
+def test_code_sources_step_each_line_at_its_own_time():
+    sources = {line.split()[0]: line for line in blocks.code_sources(blocks.TWO_LINES, PLAN, 1.8)}
+    values = [float(v) for v in sources["vt0"].split("pwl(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels[0] == 0 and levels[-1] == 1.8
+    assert times[1] == pytest.approx(PLAN.changes["t"][0])
+    values = [float(v) for v in sources["vc0"].split("pwl(")[1].rstrip(")").split()]
+    assert values[2] == pytest.approx(PLAN.changes["c"][0])
+    assert PLAN.changes["c"][0] - PLAN.changes["t"][0] == pytest.approx(UI)
+    shared = blocks.StrobePath(instances=(), code_pins={"t": [], "c": []}, taps={}, tap_edges={},
+                               receivers={}, shared_code=True)
     with pytest.raises(ValueError):
-        blocks.clock_delays(wave, 1.8)
+        blocks.code_sources(shared, PLAN, 1.8)
+
+
+def test_sampling_offsets_known_answer_and_sign():
+    time = np.arange(0, 4e-9, 1e-12)
+    clocks = {"t": 2.0e-9, "c": 2.625e-9}
+    shift = 0.5e-9
+    sample = {"time": time, "v(vref)": np.full_like(time, 1.35)}
+    for line, offset in (("t", -20e-12), ("c", 15e-12)):
+        sample[f"v({blocks.CLOCKS[line]})"] = np.where(time >= clocks[line] + shift, 1.8, 0.0)
+        sample[f"v(data_{line})"] = np.where(time >= clocks[line] + shift + offset, 1.45, 1.25)
+    offsets, fidelity = blocks.sampling_offsets(sample, clocks, shift, 1.8)
+    assert offsets["t"] == pytest.approx(-20e-12, abs=2e-12)
+    assert offsets["c"] == pytest.approx(15e-12, abs=2e-12)
+    assert abs(fidelity["t"]) < 2e-12
+    sample["v(data_c)"] = np.full_like(time, 1.25)
+    with pytest.raises(ValueError):
+        blocks.sampling_offsets(sample, clocks, shift, 1.8)
 
 
 def test_two_lines_take_their_own_codes():

@@ -1,0 +1,29 @@
+# Model: extra clock rises in the mismatch samples
+
+In the clean-clone CI run, 7 of the 8 mismatch samples of the model bench at typical stopped in the strobe deck with "strobe_code255.txt: clk_c rose 6 times for 4 strobe edges" (clk_t in samples 3, 6 and 8). The old deck counted the clock rises after each line's first DQS crossing and allowed one more than the strobe edges, for the start level that the c line passes on (Model: extra clk_c rise in the two-line strobe deck).
+
+## What the waveforms show
+
+The waveforms of that run were read for the typical corner and all 8 samples (`strobe_code255.txt` for the clocks, `strobe_taps.txt` for the 32 tap nodes of each line at code 0).
+
+The line itself delays every strobe edge steadily. In every sample, the four rises that the strobe edges fire come out 1.25 ns apart, and their delays at code 255 agree within 1.7 ps from the first edge to the last:
+
+| Run | clk_t, four fired rises (ps) | clk_c, four fired rises (ps) | extra rises before the first fired one, clk_t / clk_c |
+|---|---|---|---|
+| typical | 3233.6, 3232.8, 3232.7, 3233.1 | 3228.4, 3228.5, 3229.0, 3230.1 | 0 / 1 |
+| sample 1 | 3254.8, 3253.9, 3254.0, 3254.1 | 3253.9, 3253.8, 3254.4, 3255.3 | 1 / 2 |
+| sample 3 | 3254.8, 3254.0, 3254.1, 3254.6 | 3233.6, 3233.6, 3233.4, 3234.8 | 2 / 1 |
+| sample 7 | 3237.0, 3236.3, 3236.5, 3236.7 | 3223.5, 3223.5, 3223.9, 3225.1 | 1 / 2 |
+| sample 8 | 3218.2, 3217.4, 3217.3, 3217.8 | 3253.8, 3253.8, 3254.4, 3255.3 | 2 / 1 |
+
+Rises at the power-up instant (about 0.93 ns) are not counted here, and the count of clk_c includes the start level rise at about 4.0 ns. Every extra rise comes 1.8 to 4.1 ns into the run, before the first strobe edge reaches the output (about 4.65 ns for clk_t and 5.3 ns for clk_c), and the pulses are 156 ps to 2.3 ns wide, so they are neither glitches on a running clock nor an edge counted twice.
+
+The tap nodes show where they come from. With matched devices, the chain leaves the supply ramp with taps 5 to 31 high, and the low input level then sweeps down the chain as one falling edge, which is the start level rise of the note above. Under mismatch, each tap's two inverters resolve the ramp on their own, so the chain starts as a pattern of high and low stretches. Every boundary between two stretches travels down the chain as an edge at the speed of a strobe edge. In sample 1, taps 2, 3, 20, 24, 28 and 31 of the t line switch between 0.85 and 1.9 ns before any strobe edge reaches them, and tap 31 of the c line in sample 4 rises at 0.94, 1.25, 1.9 and 2.49 ns before the first fired edge at 3.24 ns. The pattern has left the chain one line delay after the ramp, about 3.3 ns at typical, and every later edge is a strobe edge.
+
+## Cause
+
+The failure is in the measurement, not in the line. A count of rises from the start of the run depends on how many boundaries the power-up pattern of that sample holds, and sample 7 passed only because its pattern held fewer. No sample shows a lost, doubled or moved strobe edge once the pattern has left. In the slice the line is powered long before the strobe starts, so the pattern has left by then. Whether the pulses reach the receive logic at power-up depends on rx_reset at that time, which was not checked here.
+
+## Fix
+
+The strobe measurement no longer counts rises (Model: strobe deck cost). It follows each measured strobe edge from its own DQS crossing through the receiver, every tap and the select to the clock, and it requires the taps of the measured edge to repeat those of the edge before it within 20 ps. A power-up pulse ahead of the measured edge is then never mistaken for it.
