@@ -662,15 +662,12 @@ def strobe_edges(wave, stimulus, plan, vdd, path=TWO_LINES):
         moved = edges.code_lines[TOP_SELECT][edges.code_lines[TOP_SELECT] > change]
         if moved.size == 0:
             raise ValueError(f"line {line}: the top select level never moves to the check code")
-        edge = settled
-        while True:
-            nominal = stimulus.crossing(line, edge)
-            if nominal > plan.stop:
-                raise ValueError(f"line {line}: no strobe edge meets the check code settled within the run")
-            fired = fired_crossing(wave, line, nominal)
+        for edge in range(settled, plan.count):
+            fired = fired_crossing(wave, line, stimulus.crossing(line, edge))
             if edges.chain(fired, coarse)["taps"][-1] - CODE_GUARD > moved[-1]:
                 break
-            edge += 1
+        else:
+            raise ValueError(f"line {line}: no strobe edge meets the check code settled within the run")
         times = edges.follow(fired, coarse)
         edges.check_code(CHECK_CODE, times, times["taps"][-1])
         if (edges.level(TOP_SELECT, times["entry"]) > edges.half) == \

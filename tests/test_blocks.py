@@ -193,6 +193,26 @@ def test_strobe_edges_receiver_duty_sign():
     assert result["duty"]["strobe_c"] == pytest.approx(20e-12, abs=2e-12)
 
 
+def test_strobe_edges_ignore_power_up_pulses():
+    delays = {"t": line_delays(960e-12, 9e-12), "c": line_delays(930e-12, 11e-12)}
+    wave = strobe_run(delays)
+    time = wave["time"]
+    for node in ("v(clk_c)", "v(xdly_c.tap31)", "v(xdly_c.tap20)", "v(strobe_c)"):
+        early = ((time > 1.0e-9) & (time < 1.3e-9)) | ((time > 2.0e-9) & (time < 2.2e-9))
+        wave[node] = np.where(early, 1.8, wave[node])
+    result = blocks.strobe_edges(wave, STIMULUS, PLAN, 1.8)
+    assert result["delays"]["c"][0] == pytest.approx(930e-12, abs=2e-12)
+    assert result["taps"]["c"][31] == pytest.approx(RECEIVER + 32 * TAP, abs=2e-12)
+
+
+def test_strobe_edges_reject_a_run_that_ends_early():
+    delays = {"t": line_delays(960e-12, 9e-12), "c": line_delays(960e-12, 9e-12)}
+    wave = strobe_run(delays)
+    keep = wave["time"] < PLAN.stop - 2e-9
+    with pytest.raises(ValueError):
+        blocks.strobe_edges({name: values[keep] for name, values in wave.items()}, STIMULUS, PLAN, 1.8)
+
+
 def test_strobe_edges_reject_a_lost_clock_pulse():
     delays = {"t": line_delays(960e-12, 9e-12), "c": line_delays(960e-12, 9e-12)}
     lost = STIMULUS.crossing("t", PLAN.edges[3]) + delays["t"][3]

@@ -20,11 +20,12 @@ Every deck includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so a mismatch samp
 | slicers | two slicers on one input, offset of each by bisection, 10% and 90% instants of a 20 mV step on the even one | offsets, aperture |
 | vref | vref_dac at 64 codes (the lane's own deck) | `vref_v` |
 | channel_long_steps, channel_short_steps | step responses of the victim, each aggressor and the strobe pair, each on its own copy of the committed channel | pulse responses, bit start, DQS crossing |
-| strobe | strobe_receiver, strobe_delay, both slicers and the deserializer from the DQS pads | `strobe_t_ps`, `strobe_c_ps`, duty figures |
+| strobe | strobe_receiver, strobe_delay, both slicers and the deserializer from the DQS pads, one run with the codes stepped | `strobe_t_ps`, `strobe_c_ps`, duty figures |
+| strobe_sample | both slicers and the deserializer on clocks rebuilt from the strobe run, bisected data edges | sampling offset of each slicer |
 
-The strobe deck is separable. One transient at code 0 gives every coarse tap's delay from the tap nodes of the chain. Seven transients give the fine settings 1 to 7 at coarse tap 0. A swept data edge (bisection on the instant of a 200 mV step at each slicer's input, seven steps to 1.6 ps) gives each slicer's effective sampling instant against its clock at code 0. The table of a code is then its fine delay plus its tap's delay from tap 0, plus the sampling offset. One more transient at code 255 checks the table against a direct run, and the bench prints that difference. The path is described by one `StrobePath` value in `model/blocks.py` (instances, code pins, tap nodes and tap edges of each line). The deck holds the two matched lines of `dq_receive`: one strobe_receiver with DQS_t on its positive input and one with the inputs swapped, each followed by its own strobe_delay with its own code. Both delay lines are held in reset, so each register follows its static code, and the taps of both lines are read on their rising edges.
+The strobe table is separable. The strobe run gives every coarse tap's delay from the tap nodes of the chain, the fine settings 1 to 7 at coarse tap 0, and code 255, which checks the table. The strobe_sample deck gives each slicer's effective sampling instant against its clock at code 0, by bisection on the instant of a 200 mV step at each slicer's input (seven steps to 1.6 ps). The table of a code is its fine delay plus its tap's delay from tap 0, plus the sampling offset, and the bench prints the difference from the direct run at code 255. The path is described by one `StrobePath` value in `model/blocks.py` (instances, code pins, tap nodes and probed inner nodes of each line). The deck holds the two matched lines of `dq_receive`: one strobe_receiver with DQS_t on its positive input and one with the inputs swapped, each followed by its own strobe_delay with its own code. How the run steps the codes and why each edge is followed from its own DQS crossing is in Model: strobe deck cost.
 
-The strobe transients start from zero with the supplies ramping. The operating point of the delay line's latches needed gmin and source stepping, which failed and then cost more than the transient. After the ramp the line's register and output are in no known state, so the line can pulse before the strobe starts (two mismatch samples at typical showed such pulses on clk_c) and can lose or double its first strobe edges. Four strobe edges are sent, rises before the line's first DQS crossing are left out, and only the last rise is measured. The last two rises must lie one strobe period apart within 20 ps, and the bench fails when the separable table is more than 20 ps off the direct run at code 255.
+The strobe run starts from zero with the supplies ramping. The operating point of the delay line's latches needed gmin and source stepping, which failed and then cost more than the transient. After the ramp the chain holds a power-up pattern that leaves it as a train of pulses within one line delay (Model: extra clock rises in the mismatch samples), so no measurement counts rises. The bench fails when the separable table is more than 20 ps off the direct run at code 255.
 
 ## Model
 

@@ -1,0 +1,43 @@
+# Model: strobe deck cost
+
+The model's strobe table comes from two decks in `model/blocks.py`: one strobe run of both lines, and a small deck for the slicers' sampling instant. Together they take about 105 to 120 CPU s a corner, against 800 to 1135 CPU s for the 17 transients that they replace.
+
+## Strobe run
+
+The run holds both strobe_receiver and strobe_delay pairs, both slicers and the deserializer as the clock load, as the old deck did, and sends a continuous strobe from 1.2 ns. Both delay lines are held in reset, so each code register is transparent and follows its code pins at once. Each line's eight code pins are driven by PWL sources through 1 kohm, and each line steps through its codes at its own times:
+
+| Code | Strobe edge measured | Code set |
+|---|---|---|
+| 0 | 3rd | from the start |
+| 1 to 7 | 4th to 10th, one edge each | 450 ps before the DQS crossing that fires the measured edge |
+| 255 | first edge whose tap 31 rises after the top select level has moved | 100 ps before the 11th DQS crossing |
+
+The chain's load does not depend on the code, so the run reaches every coarse tap while the select sits at tap 0, and a code change only has to settle in the select and the fine stage. A fine setting reaches the fine loads 310 to 650 ps after its pins move (fast to slow). Set 450 ps before the crossing, it arrives after the edge before it has left the fine stage and before the measured edge enters it, at every corner. Set 200 ps before the crossing, it arrived so late that fine setting 7 read 1.4 ps short at typical, and set 100 ps after the crossing it arrived while the edge was in the fine stage at fast.
+
+The line starts from the supply ramp, and its chain leaves the ramp with a pattern of high and low stretches that drains out as a train of pulses within one line delay (Model: extra clock rises in the mismatch samples). No rise is therefore counted. Every measured edge is followed from its own DQS crossing to the receiver's rise, along all 32 taps, to the fall of the select output and of the fine stage, and to the clock rise. The measurement fails unless:
+
+- the tap delays of the measured edge repeat those of the edge before it within 20 ps,
+- the fine lines t0 to t6 stand still from 30 ps before the edge enters the fine stage to 30 ps after it leaves, at the levels of the code being measured,
+- the top select level stands still while the edge passes the select, and sits at the other level for code 255.
+
+The run writes the DQS pads, both receiver outputs, both clocks, all 64 tap nodes, and each line's select output, fine stage output, o2, top select level and fine lines. It ends 2.6 ns after the last code change, at least 0.5 ns after the code-255 clock rise at every corner. It uses KLU, which gave the same delays as the default solver within 0.01 ps on the same run at typical, at 87 CPU s against 132 CPU s.
+
+## Sampling instant
+
+The line's delay does not move the slicer's sampling instant against its clock, so the offset is measured once, at code 0, in a deck of its own. Each clock is rebuilt by a copy of the line's output inverter (3/7 and 5 fF of wire, as in strobe_delay) from the o2 waveform of the strobe run, from 300 ps before the previous clock rise to 500 ps after the measured one. Both slicers and the deserializer sit on the rebuilt clocks, and seven bisection steps place each slicer's data step on its sampling instant, as the old deck did. The rebuilt clock rise must lie within 1 ps of the recorded one, and it lies within 0.7 ps at every corner.
+
+The replay source is a behavioural source with a `pwl(time, ...)` expression, because it sets no breakpoints. A PWL voltage source set a breakpoint at every point of the record, which forced fine steps around each clock edge, and it put the sampling instant 1.8 to 2.0 ps earlier against the clock at fast than the old deck's bisection (16.4 against 18.2 ps). That PWL result did not move with a 2 ps step limit or reltol 1e-4, so it is the converged value of the replay. A run of the old deck at fast with a 2 ps step limit put the clock rise 2.1 ps earlier than the same deck at 10 ps, so every strobe table of the model, old or new, carries an error of about 2 ps from the 10 ps step limit. The behavioural source keeps the replay in the same numerical setting as the strobe run, and the tables stay comparable with those of earlier runs. The behavioural replay reads 17.7 and 17.8 ps at fast.
+
+## Results
+
+Figures from the schematic, from runs of `strobe_tables` on the header and netlist of the clean-clone run (each corner's own), compared with the tables of the old deck in that run's `plant.json`.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| strobe run (CPU s) | 87.4 | 83.4 | 96.9 |
+| sampling deck (CPU s) | 26.7 | 21.4 | 20.9 |
+| largest table difference, clk_t / clk_c (ps) | 1.15 / 1.69 | 1.81 / 0.81 | 2.01 / 2.74 |
+| the same, against the old taps of the second-to-last strobe edge (ps) | 1.15 / 1.48 | 1.75 / 0.66 | 1.78 / 1.96 |
+| separable table against code 255, clk_t / clk_c (ps) | -0.1 / -0.3 | 3.0 / 3.1 | 0.9 / 0.8 |
+
+At fast, clk_c misses the 2 ps target by 0.74 ps at code 211. The old deck measured each tap on the last strobe edge of its run, and on clk_c at fast that edge reads tap 26 and tap 31 about 1 ps later than the two edges before it, which agree within 0.4 ps. With the old taps taken from the second-to-last edge, every table lies within 1.96 ps of the new one. The remaining differences are of the size of the step limit's own error.
