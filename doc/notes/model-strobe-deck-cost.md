@@ -1,6 +1,6 @@
 # Model: strobe deck cost
 
-The model's strobe table comes from two decks in `model/blocks.py`: one strobe run of both lines, and a small deck for the slicers' sampling instant. Together they take about 105 to 120 CPU s a corner, against 800 to 1135 CPU s for the 17 transients that they replace.
+The model's strobe table comes from two decks in `model/blocks.py`: one strobe run of both lines, and a small deck for the slicers' sampling instant. Together they take 82 to 96 CPU s a corner in `signoff sim`, against 800 to 1135 CPU s for the 17 transients that they replace.
 
 ## Strobe run
 
@@ -30,14 +30,20 @@ The replay source is a behavioural source with a `pwl(time, ...)` expression, be
 
 ## Results
 
-Figures from the schematic, from runs of `strobe_tables` on the header and netlist of the clean-clone run (each corner's own), compared with the tables of the old deck in that run's `plant.json`.
+Figures from the schematic. The model figures come from `signoff sim signoff/cedova.toml model --corner CORNER --samples 0` at each corner, and the old deck's figures from the clean-clone CI run, whose `plant.json` tables are the reference.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| strobe run (CPU s) | 87.4 | 83.4 | 96.9 |
-| sampling deck (CPU s) | 26.7 | 21.4 | 20.9 |
-| largest table difference, clk_t / clk_c (ps) | 1.15 / 1.69 | 1.81 / 0.81 | 2.01 / 2.74 |
-| the same, against the old taps of the second-to-last strobe edge (ps) | 1.15 / 1.48 | 1.75 / 0.66 | 1.78 / 1.96 |
-| separable table against code 255, clk_t / clk_c (ps) | -0.1 / -0.3 | 3.0 / 3.1 | 0.9 / 0.8 |
+| strobe run (CPU s) | 81.6 | 67.1 | 75.5 |
+| sampling deck (CPU s) | 14.7 | 14.6 | 14.7 |
+| old strobe deck (CPU s) | 1098.8 | 995.7 | 1135.5 |
+| largest table difference from the old deck, clk_t / clk_c (ps) | 1.15 / 1.69 | 1.81 / 0.81 | 2.01 / 2.74 |
+| the same, with the old taps of the second-to-last strobe edge (ps) | 1.15 / 1.48 | 1.75 / 0.66 | 1.78 / 1.96 |
+| separable table against code 255, worse line (ps) | 0.3 | 3.1 | 0.9 |
+| timing margin, long channel (UI), new / old | 0.4532 / 0.4551 | 0.4501 / 0.4516 | 0.4591 / 0.4496 |
+| timing margin, short channel (UI), new / old | 0.8348 / 0.8384 | 0.8121 / 0.8132 | 0.8320 / 0.8397 |
+| ZQ convergence (word clocks) | 148 | 140 | 152 |
+
+The same decks run by hand on the clean-clone run's headers gave the same tables to 0.01 ps and took 104 to 118 CPU s for both, on a busier machine. The trained codes are those of the old deck, except dqs_code_t at fast (102 against 101), which moves the fast margins.
 
 At fast, clk_c misses the 2 ps target by 0.74 ps at code 211. The old deck measured each tap on the last strobe edge of its run, and on clk_c at fast that edge reads tap 26 and tap 31 about 1 ps later than the two edges before it, which agree within 0.4 ps. With the old taps taken from the second-to-last edge, every table lies within 1.96 ps of the new one. The remaining differences are of the size of the step limit's own error.
