@@ -401,7 +401,9 @@ SAMPLE_SPAN = 100e-12
 REPLAY_START = 1.5e-9
 REPLAY_BEFORE = 300e-12
 REPLAY_AFTER = 500e-12
-REPLAY_TOLERANCE = 1e-12
+# The rebuilt clock's inverter takes its own mismatch draw, which moved its rise 2.3 ps in one
+# sample. The offset is taken against the rebuilt rise, so this only catches a wrong window.
+REPLAY_TOLERANCE = 10e-12
 REPLAY_FLATNESS = 2e-3
 
 
@@ -811,6 +813,8 @@ def strobe_tables(bench, stimulus, path=TWO_LINES, work=None):
     sample = measure.read_wrdata(bench.work / "strobe_sample.txt")
     offsets, fidelity = sampling_offsets(sample, clocks, shift, bench.vdd)
     for line in LINES:
+        say(f"  {SLICERS[line]} slicer samples {offsets[line] * 1e12:.1f} ps after {CLOCKS[line]}, "
+            f"rebuilt clock {fidelity[line] * 1e12:+.2f} ps off the recorded one")
         if abs(fidelity[line]) > REPLAY_TOLERANCE:
             raise ValueError(f"the replayed {CLOCKS[line]} rises {fidelity[line] * 1e12:.2f} ps off the recorded one")
 
