@@ -24,7 +24,7 @@ The run writes the DQS pads, both receiver outputs, both clocks, all 64 tap node
 
 ## Sampling instant
 
-The line's delay does not move the slicer's sampling instant against its clock, so the offset is measured once, at code 0, in a deck of its own. Each clock is rebuilt by a copy of the line's output inverter (3/7 and 5 fF of wire, as in strobe_delay) from the o2 waveform of the strobe run, from 300 ps before the previous clock rise to 500 ps after the measured one. Both slicers and the deserializer sit on the rebuilt clocks, and seven bisection steps place each slicer's data step on its sampling instant, as the old deck did. The rebuilt clock rise must lie within 1 ps of the recorded one, and it lies within 0.7 ps at every corner.
+The line's delay does not move the slicer's sampling instant against its clock, so the offset is measured once, at code 0, in a deck of its own. Each clock is rebuilt by a copy of the line's output inverter (3/7 and 5 fF of wire, as in strobe_delay) from the o2 waveform of the strobe run, from 300 ps before the previous clock rise to 500 ps after the measured one. Both slicers and the deserializer sit on the rebuilt clocks, and seven bisection steps place each slicer's data step on its sampling instant, as the old deck did. The rebuilt clock rise lies within 0.7 ps of the recorded one at every corner. Under mismatch the copied inverter takes its own draw, which moved the rise 2.3 ps in one sample, so the bench fails only beyond 10 ps, which catches a replay of the wrong window. The offset is taken against the rebuilt rise, so such a shift does not enter it.
 
 The replay source is a behavioural source with a `pwl(time, ...)` expression, because it sets no breakpoints. A PWL voltage source set a breakpoint at every point of the record, which forced fine steps around each clock edge, and it put the sampling instant 1.8 to 2.0 ps earlier against the clock at fast than the old deck's bisection (16.4 against 18.2 ps). That PWL result did not move with a 2 ps step limit or reltol 1e-4, so it is the converged value of the replay. A run of the old deck at fast with a 2 ps step limit put the clock rise 2.1 ps earlier than the same deck at 10 ps, so every strobe table of the model, old or new, carries an error of about 2 ps from the 10 ps step limit. The behavioural source keeps the replay in the same numerical setting as the strobe run, and the tables stay comparable with those of earlier runs. The behavioural replay reads 17.7 and 17.8 ps at fast.
 
