@@ -32,10 +32,17 @@ The strobe measurement no longer counts rises (Model: strobe deck cost). It foll
 
 With the rises no longer counted, the mismatch samples reach the bench's check of the separable table against a direct run at code 255, which fails above 20 ps. The table of a code adds its fine delay at tap 0 to its tap's delay from tap 0, so it assumes that every tap reaches the clock through the same leaf inverter and select path delay. Under mismatch each tap has its own minimum leaf inverter and first select levels, and the check reads (table against direct run, clk_t / clk_c, in ps):
 
-| Sample | 1 | 2 | 3 | 4 | 6 | 7 |
-|---|---|---|---|---|---|---|
-| check (ps) | +27.3 / -5.7 | -3.2 / +9.7 | -1.6 / +15.8 | -2.6 / -9.3 | +1.5 / -12.3 | -13.2 / -3.5 |
+| Sample | check, clk_t / clk_c (ps) | timing margin, long / short channel (UI) |
+|---|---|---|
+| 1 | +27.3 / -5.7 | stops at the check |
+| 2 | -3.2 / +9.7 | 0.4465 / 0.7929 |
+| 3 | -1.6 / +15.8 | 0.4621 / 0.7876 |
+| 4 | -2.6 / -9.3 | 0.4629 / 0.8048 |
+| 5 | +19.0 / +19.8 | 0.4487 / 0.7941 |
+| 6 | +1.5 / -12.3 | 0.4531 / 0.7946 |
+| 7 | -13.2 / -3.5 | 0.4594 / 0.7880 |
+| 8 | -8.3 / +20.3 | stops at the check |
 
 In sample 1 the t line's direct delay at code 255 is 3253.4 ps, where fine setting 7 (1020.0 ps) and the taps (264.2 ps at tap 0, 2470.3 ps at tap 31) add up to 3226.1 ps, so the path through tap 31 is 27.3 ps longer than the path through tap 0. The old deck, whose tap, fine and code-255 transients in that sample read the same draws (taps within 0.8 ps, code 7 within 0.6 ps and code 255 within 0.7 ps of the new run), gives 27.2 ps from its own waveforms, so the difference belongs to the line and not to the measurement. The bench stops on it, as it is meant to, because the model would train on delays that the line does not have near code 255.
 
-This is a property of the line under mismatch, and the circuit was not changed here. A table that holds under mismatch needs the delay of every coarse tap through its own leaf and select path (code 8k for k = 0 to 31), which the strobe run does not measure. The figures come from `signoff sim signoff/cedova.toml model --corner typical --samples 8 -j 3`.
+This is a property of the line under mismatch, and the circuit was not changed here. A table that holds under mismatch needs the delay of every coarse tap through its own leaf and select path (code 8k for k = 0 to 31), which the strobe run does not measure. The figures come from `signoff sim signoff/cedova.toml model --corner typical --samples 8 -j 3`, from the schematic and the model. Samples 1 and 8 stop at the check, and the other six print margins of 0.4465 to 0.4629 UI on the long channel.
