@@ -772,7 +772,7 @@ def sampling_offsets(sample, clocks, shift, vdd):
         fidelity[line] = rise - (clocks[line] + shift)
         instant = last_crossing(sample["time"], sample[f"v(data_{line})"] - sample["v(vref)"], 0.0, "rise",
                                 f"data_{line}")
-        if abs(instant - rise) > SAMPLE_SPAN:
+        if abs(instant - rise) > 0.8 * SAMPLE_SPAN:
             raise ValueError(f"{SLICERS[line]} slicer: bisection ended at the edge of its range")
         offsets[line] = instant - rise
     return offsets, fidelity

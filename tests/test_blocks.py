@@ -264,6 +264,9 @@ def test_sampling_offsets_known_answer_and_sign():
     sample["v(data_c)"] = np.full_like(time, 1.25)
     with pytest.raises(ValueError):
         blocks.sampling_offsets(sample, clocks, shift, 1.8)
+    sample["v(data_c)"] = np.where(time >= clocks["c"] + shift - 95e-12, 1.45, 1.25)
+    with pytest.raises(ValueError, match="edge of its range"):
+        blocks.sampling_offsets(sample, clocks, shift, 1.8)
 
 
 def test_two_lines_take_their_own_codes():
