@@ -8,4 +8,4 @@ The cost is still open. The lane bench runs the same decks before its transient,
 
 ## Status
 
-The two-line deck has been replaced by one run with the registers held open and the codes stepped between strobe edges, and a small deck for the sampling instant (Model: strobe deck cost). Together they take 82 to 96 CPU s a corner in `signoff sim`.
+The two-line deck has been replaced by one run with the registers held open and the codes stepped between strobe edges, and a small deck for the sampling instant (Model: strobe deck cost). Together they take 82 to 110 CPU s a corner in `signoff sim`.

@@ -1,6 +1,6 @@
 # Model: strobe deck cost
 
-The model's strobe table comes from two decks in `model/blocks.py`: one strobe run of both lines, and a small deck for the slicers' sampling instant. Together they take 82 to 96 CPU s a corner in `signoff sim`, against 800 to 1135 CPU s for the 17 transients that they replace.
+The model's strobe table comes from two decks in `model/blocks.py`: one strobe run of both lines, and a small deck for the slicers' sampling instant. Together they take 82 to 110 CPU s a corner in `signoff sim`, against 800 to 1135 CPU s for the 17 transients that they replace.
 
 ## Strobe run
 
@@ -34,8 +34,8 @@ Figures from the schematic. The model figures come from `signoff sim signoff/ced
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| strobe run (CPU s) | 81.6 | 67.1 | 75.5 |
-| sampling deck (CPU s) | 14.7 | 14.6 | 14.7 |
+| strobe run (CPU s) | 89.8 | 78.4 | 92.2 |
+| sampling deck (CPU s) | 20.3 | 17.7 | 17.6 |
 | old strobe deck (CPU s) | 1098.8 | 995.7 | 1135.5 |
 | largest table difference from the old deck, clk_t / clk_c (ps) | 1.15 / 1.69 | 1.81 / 0.81 | 2.01 / 2.74 |
 | the same, with the old taps of the second-to-last strobe edge (ps) | 1.15 / 1.48 | 1.75 / 0.66 | 1.78 / 1.96 |
@@ -44,6 +44,6 @@ Figures from the schematic. The model figures come from `signoff sim signoff/ced
 | timing margin, short channel (UI), new / old | 0.8348 / 0.8384 | 0.8121 / 0.8132 | 0.8320 / 0.8397 |
 | ZQ convergence (word clocks) | 148 | 140 | 152 |
 
-The same decks run by hand on the clean-clone run's headers gave the same tables to 0.01 ps and took 104 to 118 CPU s for both, on a busier machine. The trained codes are those of the old deck, except dqs_code_t at fast (102 against 101), which moves the fast margins.
+An earlier `signoff sim` run of the same decks took 96.3, 81.7 and 90.3 CPU s for both, so the CPU time moves by about 15% with the machine's load. The same decks run by hand on the clean-clone run's headers gave the same tables to 0.01 ps. The trained codes are those of the old deck, except dqs_code_t at fast (102 against 101), which moves the fast margins.
 
 At fast, clk_c misses the 2 ps target by 0.74 ps at code 211. The old deck measured each tap on the last strobe edge of its run, and on clk_c at fast that edge reads tap 26 and tap 31 about 1 ps later than the two edges before it, which agree within 0.4 ps. With the old taps taken from the second-to-last edge, every table lies within 1.96 ps of the new one. The remaining differences are of the size of the step limit's own error.
