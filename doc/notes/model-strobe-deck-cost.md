@@ -1,6 +1,6 @@
 # Model: strobe deck cost
 
-The model's strobe table comes from two decks in `model/blocks.py`: one strobe run of both lines, and a small deck for the slicers' sampling instant. Together they take 82 to 110 CPU s a corner in `signoff sim`, against 800 to 1135 CPU s for the 17 transients that they replace.
+The model's strobe table comes from two decks in `model/blocks.py`: one strobe run of both lines, and a small deck for the slicers' sampling instant. Together they take 82 to 110 CPU s a corner in `signoff sim`, against 996 to 1136 CPU s for the 17 transients that they replace in the clean-clone CI run.
 
 ## Strobe run
 
@@ -20,13 +20,13 @@ The line starts from the supply ramp, and its chain leaves the ramp with a patte
 - the fine lines t0 to t6 stand still from 30 ps before the edge enters the fine stage to 30 ps after it leaves, at the levels of the code being measured,
 - the top select level stands still while the edge passes the select, and sits at the other level for code 255.
 
-The run writes the DQS pads, both receiver outputs, both clocks, all 64 tap nodes, and each line's select output, fine stage output, o2, top select level and fine lines. It ends 2.6 ns after the last code change, at least 0.5 ns after the code-255 clock rise at every corner. It uses KLU, which gave the same delays as the default solver within 0.01 ps on the same run at typical, at 87 CPU s against 132 CPU s.
+The run writes the DQS pads, both receiver outputs, both clocks, all 64 tap nodes, and each line's select output, fine stage output, o2, top select level and fine lines. It ends 2.6 ns after the last code change, at least 0.5 ns after the code-255 clock rise at every corner. It uses KLU, which gave the same delays as the default solver within 0.01 ps on the same run at typical, at 87 CPU s against 132 CPU s for runs of about the same length.
 
 ## Sampling instant
 
 The line's delay does not move the slicer's sampling instant against its clock, so the offset is measured once, at code 0, in a deck of its own. Each clock is rebuilt by a copy of the line's output inverter (3/7 and 5 fF of wire, as in strobe_delay) from the o2 waveform of the strobe run, from 300 ps before the previous clock rise to 500 ps after the measured one. Both slicers and the deserializer sit on the rebuilt clocks, and seven bisection steps place each slicer's data step on its sampling instant, as the old deck did. The rebuilt clock rise lies within 0.7 ps of the recorded one at every corner. Under mismatch the copied inverter takes its own draw, which moved the rise 2.3 ps in one sample, so the bench fails only beyond 10 ps, which catches a replay of the wrong window. The offset is taken against the rebuilt rise, so such a shift does not enter it.
 
-The replay source is a behavioural source with a `pwl(time, ...)` expression, because it sets no breakpoints. A PWL voltage source set a breakpoint at every point of the record, which forced fine steps around each clock edge, and it put the sampling instant 1.8 to 2.0 ps earlier against the clock at fast than the old deck's bisection (16.4 against 18.2 ps). That PWL result did not move with a 2 ps step limit or reltol 1e-4, so it is the converged value of the replay. A run of the old deck at fast with a 2 ps step limit put the clock rise 2.1 ps earlier than the same deck at 10 ps, so every strobe table of the model, old or new, carries an error of about 2 ps from the 10 ps step limit. The behavioural source keeps the replay in the same numerical setting as the strobe run, and the tables stay comparable with those of earlier runs. The behavioural replay reads 17.7 and 17.8 ps at fast.
+The replay source is a behavioural source with a `pwl(time, ...)` expression, because it sets no breakpoints. A PWL voltage source set a breakpoint at every point of the record, which forced fine steps around each clock edge, and it put the sampling instant 1.8 to 2.0 ps earlier against the clock at fast than the old deck's bisection (16.4 against 18.2 ps), where the behavioural source reads 17.7 and 17.8 ps. That PWL result did not move with a 2 ps step limit or reltol 1e-4, so it is the converged value of the replay. A run of the old deck at fast with a 2 ps step limit put the clock rise 2.1 ps earlier than the same deck at 10 ps, so every strobe table of the model, old or new, carries an error of about 2 ps from the 10 ps step limit. The behavioural source keeps the replay in the same numerical setting as the strobe run, and the tables stay comparable with those of earlier runs.
 
 ## Results
 
@@ -46,4 +46,4 @@ Figures from the schematic. The model figures come from `signoff sim signoff/ced
 
 An earlier `signoff sim` run of the same decks took 96.3, 81.7 and 90.3 CPU s for both, so the CPU time moves by about 15% with the machine's load. The same decks run by hand on the clean-clone run's headers gave the same tables to 0.01 ps. The trained codes are those of the old deck, except dqs_code_t at fast (102 against 101), which moves the fast margins.
 
-At fast, clk_c misses the 2 ps target by 0.74 ps at code 211. The old deck measured each tap on the last strobe edge of its run, and on clk_c at fast that edge reads tap 26 and tap 31 about 1 ps later than the two edges before it, which agree within 0.4 ps. With the old taps taken from the second-to-last edge, every table lies within 1.96 ps of the new one. The remaining differences are of the size of the step limit's own error.
+At fast, the clk_c table lies 2.74 ps from the old one at code 211. The old deck measured each tap on the last strobe edge of its run, and on clk_c at fast that edge reads tap 26 and tap 31 about 1 ps later than the two edges before it, which agree within 0.4 ps. With the old taps taken from the second-to-last edge, every table lies within 1.96 ps of the new one. The remaining differences are of the size of the step limit's own error.
