@@ -1,28 +1,27 @@
-# Lane runs with the two strobe lines
+# Lane on the codes that the logic trains
 
-The lane receives with two matched strobe paths, one from each DQS crossing, and each line takes its own code (`dqs_code_t`, `dqs_code_c`). Two ways of finding the codes were run at typical on the schematic with estimated wire loads, nothing extracted:
+The lane testbench runs the model's block decks at its corner, writes the corner parameter file, trains the logic in Icarus on it (`tb/train.py`) and simulates the transistor lane at the calibration, Vref and strobe codes that the logic found. It no longer steps the replicas, runs static strobe runs or a training run of the lane, and it takes the model's eye on the lane's PRBS7 from the same block decks.
 
-- **Trained on the model.** The lane bench runs the model's block decks at its corner, writes the corner parameter file, runs `tb/train.py` on it and simulates the lane at the codes that the logic found. This is the bench on branch `lane-trained`.
-- **Stand-in codes.** The lane bench finds its own codes: the replicas stepped by the calibration rule, Vref from the DC levels, a strobe code from static runs, then a short training run of the lane that moves each line onto the centre of the eye. This is the bench on `integrate`.
+The first run of this kind, at typical with the model's strobe taken from a step response, sampled about 256 ps early and made 1 error in 128 bits (Lane: strobe codes trained on the model sample early). With the running strobe's crossing in the model and Vref held at its DAC level until the reset release (Lane: Vref droop at the start of the run), the lane reads every bit at all three corners.
 
-## Results at typical
+## Results
 
-| Figure | Trained on the model | Codes moved by the measured phase |
-|---|---|---|
-| commit | 2c41a45 | 36451e3 |
-| run | `signoff sim signoff/cedova.toml lane --corner typical` | `lane_bench.run_lane` from Python, outside signoff |
-| pu_code / pd_code | 18 / 18 | 18 / 18 |
-| vref_code | 35 | 35 |
-| dqs_code_t / dqs_code_c | 53 / 53 | 82 / 82 |
-| errors | 1 | 0 |
-| bits compared | 128 | 136 |
-| eye height at the strobe instants (mV) | 86.9 | 311.0 |
-| eye height at the best instant (mV) | 313.7 | 312.7 |
-| eye width at the mean Vref (UI) | 0.448 | 0.438 |
-| energy per data bit (pJ) | 20.03 | 19.61 |
-| model eye on the lane's PRBS7, height / width | 258.9 mV / 0.669 UI | not run |
-| CPU s | not printed (the bench stopped before) | 1340.5 (lane deck alone) |
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| pu_code / pd_code | 18 / 18 | 27 / 29 | 10 / 9 |
+| vref_code | 35 | 34 | 35 |
+| dqs_code_t / dqs_code_c | 70 / 70 | 76 / 76 | 35 / 35 |
+| errors / bits | 0 / 128 | 0 / 128 | 0 / 127 |
+| eye height at the strobe instants (mV) | 237.1 | 219.6 | 258.6 |
+| eye height at the best instant (mV) | 312.8 | 297.2 | 326.3 |
+| eye width at the mean Vref (UI) | 0.658 | 0.621 | 0.677 |
+| model eye height / width on the same PRBS7 | 258.2 mV / 0.669 UI | 242.6 mV / 0.670 UI | 273.4 mV / 0.669 UI |
+| height / width error of the model (%) | 8.89 / 1.70 | 10.49 / 7.99 | 5.71 / 1.18 |
+| energy per data bit (pJ) | 19.62 | 18.93 | 20.53 |
+| CPU s of the whole testbench | 2533.5 | 2400.5 | 2660.5 |
 
-The trained run printed an eye height of -583.6 mV and a width of 0 and then stopped, because the eye search covered delays of 0 to 4 ns and the 0.7 m route puts the eye centre 4.68 ns after launch. The figures in the table were read again from its waveform with the search extended to 8 ns, which is now the bench's range. Its failure is described in the note on the strobe placement of the model-trained codes. The second column is the same lane at the same calibration and Vref, with both strobe codes moved by the phase error that the trained run showed (0.411 UI and 0.417 UI late) on the model's delay tables, which agree with the lane's strobe path within 2.5 ps. The model bench alone at typical (`signoff sim signoff/cedova.toml model --corner typical --samples 0`, commit 2c41a45) gave a timing margin of 0.455 UI on the long channel, 148 word clocks of calibration and 918 CPU s, of which the strobe deck took 831 s.
+Figures from `signoff sim signoff/cedova.toml lane --corner CORNER` on commit 3b58b6b, schematic with estimated wire loads, the three corners run side by side with other simulations on 8 cores. Each run compares 127 or 128 PRBS7 bits, which proves no low error rate.
 
-The moved codes put both clocks at the eye's best instant, which shows that the two lines, once placed on the transistor eye, meet the typical rows. Both runs aligned the received words by the testbench's own search, not by the logic's bit slip. The stand-in bench on `integrate` (commit c9260f7) had not finished its typical run when these notes were written, and the slow and fast lanes were not run.
+The trained strobe instants sit between the model's window centre and the transistor eye's best instant, so the height at the strobe instants is 60 to 80 mV below the best-instant height. The model's peak-distortion window centres about 80 ps earlier than the instant of largest opening on transistors, whose eye is not symmetric in time on the 0.7 m route.
+
+The words were still aligned by the testbench's own search in these runs (Lane: words still aligned by the testbench).
