@@ -209,9 +209,10 @@ at the named and crossed corners. V10 to V12 were found when the changed plan wa
      - Two matched receiver-and-line paths, one from each DQS crossing, each with its own code, and only
        rising edges used.
      - The every-code bench gives the two receivers' rising edges within 0.08 to 0.6 ps of half a strobe
-       period. The typical lane with each line moved by its own training run's phase error made 0 errors
-       in 136 bits with 311.0 mV at the strobe instants (Lane runs with the two strobe lines). The slow
-       and fast lanes are run by CI on the schematic, and their figures are in the README.
+       period. The lane at each corner, on the codes that the logic trained on the model, made 0 errors
+       in 128, 128 and 127 bits at typical, slow and fast, with 237.1, 219.6 and 258.6 mV at the strobe
+       instants (``signoff sim`` of the lane on commit 3b58b6b, schematic; Lane on the codes that the
+       logic trains). The clean-clone run's figures are in the README.
    * - V5
      - The Vref DAC's output resistance was 80 to 120 kohm, so a one-code step took 0.28 to 0.49 us.
      - medium
@@ -219,7 +220,10 @@ at the named and crossed corners. V10 to V12 were found when the changed plan wa
        The logic waits 10 word clocks after each Vref code.
      - ``benches/vref_dac.sp`` prints ``settle_ns``: 55.1, 52.6 and 54.4 ns at slow, typical and fast. The
        logic bench's Vref wait case gives a shortest wait of 120 ns. At ss, 1.71 V, -40 C the step is
-       still 7.2 mV short at 100 ns (``crossed_vref_settling``).
+       still 7.2 mV short at 100 ns (``crossed_vref_settling``). The lane holds the reader's Vref at the
+       DAC level until the reset release, because the supply ramp had pulled it 10 to 120 mV low, and
+       prints its largest departure over the compared bits: 4.0, 3.5 and 5.1 mV at typical, slow and
+       fast on commit 3b58b6b (Lane: Vref droop at the start of the run).
    * - V6
      - The ZQ comparator decided 2 mV in 11.0 ns at the worst crossing and was read 10 ns after a step.
      - medium
@@ -243,13 +247,15 @@ at the named and crossed corners. V10 to V12 were found when the changed plan wa
    * - V9
      - A lane corner cost about 45 CPU minutes and CI about an hour.
      - high
-     - Training moves to the logic on the model, the reader's predrivers are held at their last stages,
-       and every deck runs with ``skywaterpdk``, device bypass and a 7 ps maximum step, within 2 ps of a
-       tight run at every corner.
+     - Training moves to the logic on the model, the lane's own code searches and training run are gone,
+       the reader's predrivers are held at their last stages, and every deck runs with ``skywaterpdk``,
+       device bypass and a 7 ps maximum step, within 2 ps of a tight run at every corner. The model's
+       strobe tables come from one run with the codes stepped between strobe edges and a small
+       sampling-instant deck (Model: strobe deck cost).
      - The lane and model benches print ``cpu_s``. The figures are in the README and in
-       ``doc/notes/lane-cost.md``. The lane bench now also runs the model's block decks (about 15 CPU
-       minutes), and a corner printed 3768 CPU s at typical in the clean-clone run, against 20 minutes
-       (``lane_cpu_time``).
+       ``doc/notes/lane-cost.md``. The strobe decks take 82 to 110 CPU s a corner instead of about 1000.
+       The lane deck alone still takes 1250 to 1320 CPU s of analysis on a loaded machine, so a lane
+       corner stays above 20 minutes (``lane_cpu_time``).
    * - V10
      - Per-line strobe training failed when the other line sat at its reset code, and one line swept
        alone sees windows only every 2 UI.
