@@ -383,17 +383,21 @@ PERIOD_TOLERANCE = 20e-12
 # A rising clock edge leaves each line's select output falling and its fine stage falling.
 SELECT_EDGES = (("selected", "fall"), ("fine2", "fall"))
 THERMOMETER = [f"t{k}" for k in range(FINE_SETTINGS - 1)]
-TOP_SELECT = "g4"
+SELECT_LEVELS = [f"g{k}" for k in range(5)]
 
 # schedule of the strobe run
 STROBE_START = 1.2e-9
 SETTLED_EDGE = 2
 CODE_DELAY = -450e-12
-CHECK_DELAY = -100e-12
 CODE_EDGE = 50e-12
 CHECK_SPAN = 2.6e-9
 STROBE_OPTIONS = ("klu",)
 CODE_GUARD = 30e-12
+
+# tap probe
+PROBE_EDGE = 4e-9
+PROBE_SPAN = 4.5e-9
+PROBE_TAP_RANGE = (30e-12, 140e-12)
 
 # replay of the clock drivers into the slicers
 SAMPLE_SEARCHES = 7
@@ -435,7 +439,7 @@ class StrobeStimulus:
 @dataclass
 class StrobePlan:
     """Codes in the order they are set, the strobe edge each is measured on, and when each line
-    takes the next code. The check code's edge is the first that meets the new select settled."""
+    takes the next code."""
     codes: tuple
     edges: tuple
     changes: dict
@@ -443,20 +447,64 @@ class StrobePlan:
     count: int
 
 
-def strobe_plan(stimulus, settled=SETTLED_EDGE):
-    """Code 0 on a settled strobe edge, then one fine setting an edge, then the check code.
+def strobe_codes():
+    """Code 0 and the fine settings at tap 0, the check code, then every coarse tap from the top down."""
+    coarse = tuple(FINE_SETTINGS * k for k in range(COARSE_TAPS - 1, 0, -1))
+    return (0, *range(1, FINE_SETTINGS), CHECK_CODE, *coarse)
 
-    Each line takes its next fine setting shortly before the DQS crossing that fires the edge to
-    be measured. The code then reaches the fine loads after the edge before it has left the fine
-    stage and while the measured edge is still in the receiver or the first taps. The check code
-    moves only the top select level, which the last fine edge passes late, so it comes later."""
-    codes = (0, *range(1, FINE_SETTINGS), CHECK_CODE)
-    edges = tuple(settled + k for k in range(FINE_SETTINGS)) + (None,)
-    changes = {line: [stimulus.crossing(line, settled + k) + CODE_DELAY for k in range(1, len(codes) - 1)]
-               + [stimulus.crossing(line, settled + len(codes) - 1) + CHECK_DELAY] for line in LINES}
+
+def strobe_plan(stimulus, tap_delay, settled=SETTLED_EDGE):
+    """One code a strobe edge, each set a fixed time before its edge reaches the code's tap.
+
+    A code is set CODE_DELAY before its DQS crossing plus one tap delay for each coarse step, so
+    it reaches the select while its two neighbouring taps agree and the fine loads while no edge
+    is in the fine stage. The coarse codes run downwards, so the last edge leaves through tap 1
+    and the run ends one short line delay after it."""
+    if not PROBE_TAP_RANGE[0] <= tap_delay <= PROBE_TAP_RANGE[1]:
+        raise ValueError(f"a tap delay of {tap_delay * 1e12:.1f} ps cannot set the strobe run's schedule")
+    codes = strobe_codes()
+    edges = tuple(settled + k for k in range(len(codes)))
+    changes = {line: [stimulus.crossing(line, edge) + CODE_DELAY + (code // FINE_SETTINGS) * tap_delay
+                      for code, edge in zip(codes[1:], edges[1:])] for line in LINES}
     stop = max(times[-1] for times in changes.values()) + CHECK_SPAN
     count = int(math.ceil((stop - STROBE_START) / STROBE_PERIOD)) + 1
     return StrobePlan(codes, edges, changes, stop, count)
+
+
+def tap_probe_deck(bench):
+    """A bare copy of the line's chain and leaves, with one rising edge."""
+    lines = [
+        "* Strobe delay chain, tap speed",
+        bench.includes(),
+        lane_bench.supply("vsupply", "vdd", bench.vdd),
+        f"vin in_source 0 pwl(0 0 {PROBE_EDGE:.4e} 0 {PROBE_EDGE + CODE_EDGE:.4e} {bench.vdd})",
+        "rin in_source in 1k",
+    ]
+    previous = "in"
+    for k in range(COARSE_TAPS):
+        lines += [f"xtap{k} {previous} tap{k} vdd 0 strobe_delay_tap",
+                  f"xleaf{k} tap{k} leaf{k} vdd 0 strobe_delay_leaf", f"cleaf{k} leaf{k} 0 1f"]
+        previous = f"tap{k}"
+    lines.append("xend tap31 end vdd 0 strobe_delay_inverter wn=0.84 wp=2")
+    steps = ["set wr_singlescale", "set wr_vecnames", *[f"option {option}" for option in STROBE_OPTIONS],
+             f"tran 2p {PROBE_EDGE + PROBE_SPAN:.4e} 0 10p uic",
+             "wrdata strobe_probe.txt " + " ".join(f"v(tap{k})" for k in range(COARSE_TAPS))]
+    return lines + control(*steps), ["strobe_probe.txt"]
+
+
+def probe_tap_delay(wave, vdd):
+    """Mean delay of one tap, from the probe's edge at tap 0 and at tap 31."""
+    rises = []
+    for k in (0, COARSE_TAPS - 1):
+        key = f"v(tap{k})"
+        if key not in wave:
+            raise ValueError(f"the tap probe holds no {key}")
+        found = measure.crossings(wave["time"], wave[key], vdd / 2, "rise")
+        found = found[found > PROBE_EDGE]
+        if found.size != 1:
+            raise ValueError(f"tap probe: tap {k} rises {found.size} times after the probe edge")
+        rises.append(float(found[0]))
+    return (rises[1] - rises[0]) / (COARSE_TAPS - 1)
 
 
 def code_levels(path, line_codes, vdd):
@@ -492,13 +540,14 @@ def strobe_vectors(path):
     vectors += [f"v({node})" for node in sorted(set(path.receivers.values()))]
     for line in LINES:
         vectors += [f"v({path.taps[line].format(k)})" for k in range(COARSE_TAPS)]
-        names = [name for name, _ in SELECT_EDGES] + ["o2", TOP_SELECT] + THERMOMETER
+        names = [name for name, _ in SELECT_EDGES] + ["o2"] + SELECT_LEVELS + THERMOMETER
         vectors += [f"v({path.inner[line].format(name)})" for name in names]
     return vectors
 
 
 def strobe_deck(bench, stimulus, plan, path=TWO_LINES):
-    """One run of both lines: code 0, the fine settings at coarse tap 0 and the check code."""
+    """One run of both lines: code 0, the fine settings at coarse tap 0, the check code and every
+    coarse tap."""
     true, comp = stimulus.waveforms(plan.count)
     vcm = 0.75 * bench.vdd
     lines = [
@@ -561,7 +610,7 @@ class LineEdges:
         self.clock = self.crossings(CLOCKS[line], "rise")
         self.code_lines = {name: np.sort(np.concatenate([self.crossings(self.inner.format(name), edge)
                                                          for edge in ("rise", "fall")]))
-                           for name in THERMOMETER + [TOP_SELECT]}
+                           for name in THERMOMETER + SELECT_LEVELS}
 
     def crossings(self, node, edge):
         key = f"v({node})"
@@ -594,33 +643,43 @@ class LineEdges:
         times["clock"] = next_edge(self.clock, times["exit"], STROBE_PERIOD / 2, f"{where}: {CLOCKS[self.line]}")
         return times
 
-    def check_code(self, code, times, coarse_start):
-        """The code's select and fine loads stand still and at the code's levels while the edge passes."""
+    def quiet(self, name, start, stop):
+        moving = self.code_lines[name][(self.code_lines[name] > start) & (self.code_lines[name] < stop)]
+        return float(moving[0]) if moving.size else None
+
+    def check_code(self, code, times):
+        """The code's select and fine loads stand still and at the code's levels while the edge passes.
+
+        The select must have settled before the edge reaches the tap ahead of the selected one,
+        so a select level never switches while its two inputs disagree."""
         for name in THERMOMETER:
-            start, stop = times["entry"] - CODE_GUARD, times["exit"] + CODE_GUARD
-            moving = self.code_lines[name][(self.code_lines[name] > start) & (self.code_lines[name] < stop)]
-            if moving.size:
+            moving = self.quiet(name, times["entry"] - CODE_GUARD, times["exit"] + CODE_GUARD)
+            if moving is not None:
                 raise ValueError(f"line {self.line}, code {code}: fine line {name} moves while the edge "
-                                 f"passes the fine stage ({moving[0] * 1e9:.3f} ns)")
+                                 f"passes the fine stage ({moving * 1e9:.3f} ns)")
             high = self.level(name, times["entry"]) > self.half
             if high != (code % FINE_SETTINGS > int(name[1:])):
                 raise ValueError(f"line {self.line}, code {code}: fine line {name} is at the wrong level")
-        start = coarse_start - CODE_GUARD
-        moving = self.code_lines[TOP_SELECT][(self.code_lines[TOP_SELECT] > start)
-                                             & (self.code_lines[TOP_SELECT] < times["exit"] + CODE_GUARD)]
-        if moving.size:
-            raise ValueError(f"line {self.line}, code {code}: the top select level moves while the edge "
-                             f"passes the select ({moving[0] * 1e9:.3f} ns)")
+        coarse = code // FINE_SETTINGS
+        gray = coarse ^ (coarse >> 1)
+        start = times["taps"][max(coarse - 1, 0)] - CODE_GUARD
+        for bit, name in enumerate(SELECT_LEVELS):
+            moving = self.quiet(name, start, times["exit"] + CODE_GUARD)
+            if moving is not None:
+                raise ValueError(f"line {self.line}, code {code}: select level {name} moves while the edge "
+                                 f"passes the select ({moving * 1e9:.3f} ns)")
+            if (self.level(name, times["entry"]) > self.half) != bool(gray >> bit & 1):
+                raise ValueError(f"line {self.line}, code {code}: select level {name} is at the wrong level")
 
 
 def strobe_edges(wave, stimulus, plan, vdd, path=TWO_LINES):
     """Delays of each line from its firing DQS crossing to its clock rise at every code of the
-    plan, the tap delays and the receiver's duty error, all from one settled strobe edge.
+    plan, the tap delays and the receiver's duty error.
 
     The line starts from the supply ramp with its chain in no known state, and under mismatch
     the power-up pattern leaves the chain as a train of pulses within one line delay. Every edge
     is therefore followed from its own DQS crossing through the receiver, the taps and the
-    select, and the taps of the settled edge must repeat those of the edge before it."""
+    select, and the taps of every measured edge must repeat those of the settled edge."""
     result = {"delays": {}, "taps": {}, "duty": {}, "clock": {}, "previous_clock": {}}
     settled = plan.edges[0]
     for line in LINES:
@@ -644,38 +703,22 @@ def strobe_edges(wave, stimulus, plan, vdd, path=TWO_LINES):
         fall = next_edge(edges.receiver_falls, rise, STROBE_PERIOD, f"line {line}: receiver")
         result["duty"][path.receivers[line]] = fall - rise - UI
 
-        # code 0 and the fine settings, one edge each
+        # every code on its own edge
         delays = {}
         previous = edges.follow(before, 0)["clock"]
         for code, edge in zip(plan.codes, plan.edges):
-            if edge is None:
-                continue
             fired = fired_crossing(wave, line, stimulus.crossing(line, edge))
-            times = edges.follow(fired, code // FINE_SETTINGS)
-            edges.check_code(code, times, times["taps"][-1])
+            coarse = code // FINE_SETTINGS
+            times = edges.follow(fired, coarse)
+            drift = np.max(np.abs(times["taps"] - fired - taps[:coarse + 1]))
+            if drift > PERIOD_TOLERANCE:
+                raise ValueError(f"line {line}, code {code}: tap delays lie {drift * 1e12:.1f} ps off "
+                                 "those of the settled edge")
+            edges.check_code(code, times)
             delays[code] = times["clock"] - fired
             if code == 0:
                 result["clock"][line] = times["clock"]
                 result["previous_clock"][line] = previous
-
-        # check code, on the first edge that meets the new top select level settled
-        coarse = CHECK_CODE // FINE_SETTINGS
-        change = plan.changes[line][-1]
-        moved = edges.code_lines[TOP_SELECT][edges.code_lines[TOP_SELECT] > change]
-        if moved.size == 0:
-            raise ValueError(f"line {line}: the top select level never moves to the check code")
-        for edge in range(settled, plan.count):
-            fired = fired_crossing(wave, line, stimulus.crossing(line, edge))
-            if edges.chain(fired, coarse)["taps"][-1] - CODE_GUARD > moved[-1]:
-                break
-        else:
-            raise ValueError(f"line {line}: no strobe edge meets the check code settled within the run")
-        times = edges.follow(fired, coarse)
-        edges.check_code(CHECK_CODE, times, times["taps"][-1])
-        if (edges.level(TOP_SELECT, times["entry"]) > edges.half) == \
-                (edges.level(TOP_SELECT, result["clock"][line]) > edges.half):
-            raise ValueError(f"line {line}: the top select level is where it was at code 0")
-        delays[CHECK_CODE] = times["clock"] - fired
         result["delays"][line] = delays
     return result
 
@@ -785,21 +828,28 @@ def last_crossing(time, signal, level, edge, name):
     return float(found[-1])
 
 
-def separable_table(fine_delays, tap_delays):
-    """Delay of every code from its fine setting at tap 0 and its coarse tap's offset."""
+def strobe_table(coarse_delays, fine_delays):
+    """Delay of every code from its coarse tap's own delay at fine setting 0 and the fine step
+    measured at tap 0."""
+    coarse_delays = np.asarray(coarse_delays, dtype=float)
     fine_delays = np.asarray(fine_delays, dtype=float)
-    tap_delays = np.asarray(tap_delays, dtype=float)
-    if fine_delays.shape != (FINE_SETTINGS,) or tap_delays.shape != (COARSE_TAPS,):
-        raise ValueError("a strobe table needs 8 fine and 32 coarse delays")
-    if not (np.all(np.isfinite(fine_delays)) and np.all(np.isfinite(tap_delays))):
+    if coarse_delays.shape != (COARSE_TAPS,) or fine_delays.shape != (FINE_SETTINGS,):
+        raise ValueError("a strobe table needs 32 coarse and 8 fine delays")
+    if not (np.all(np.isfinite(coarse_delays)) and np.all(np.isfinite(fine_delays))):
         raise ValueError("strobe delays must be finite")
+    if coarse_delays[0] != fine_delays[0]:
+        raise ValueError("code 0 must be the same delay in the coarse and the fine list")
     code = np.arange(STROBE_CODES)
-    return fine_delays[code % FINE_SETTINGS] + tap_delays[code // FINE_SETTINGS] - tap_delays[0]
+    return coarse_delays[code // FINE_SETTINGS] + fine_delays[code % FINE_SETTINGS] - fine_delays[0]
 
 
 def strobe_tables(bench, stimulus, path=TWO_LINES, work=None):
     """Code-to-sampling-instant table of each line, in seconds from the DQS crossing that fires it."""
-    plan = strobe_plan(stimulus)
+    lines, outputs = tap_probe_deck(bench)
+    _, probe_seconds = bench.run("strobe_probe", lines, outputs)
+    tap_delay = probe_tap_delay(measure.read_wrdata(bench.work / "strobe_probe.txt"), bench.vdd)
+    say(f"  tap probe: {tap_delay * 1e12:.1f} ps a tap sets the strobe run's schedule")
+    plan = strobe_plan(stimulus, tap_delay)
     lines, outputs = strobe_deck(bench, stimulus, plan, path)
     _, seconds = bench.run("strobe", lines, outputs)
     wave = measure.read_wrdata(bench.work / "strobe.txt")
@@ -819,11 +869,13 @@ def strobe_tables(bench, stimulus, path=TWO_LINES, work=None):
             raise ValueError(f"the replayed {CLOCKS[line]} rises {fidelity[line] * 1e12:.2f} ps off the recorded one")
 
     # tables and the check code
-    fine, tables, checks = {}, {}, {CHECK_CODE: {}}
+    coarse, fine, tables, checks = {}, {}, {}, {CHECK_CODE: {}}
     for line in LINES:
         delays = edges["delays"][line]
+        coarse[line] = [delays[FINE_SETTINGS * k] for k in range(COARSE_TAPS)]
         fine[line] = [delays[setting] for setting in range(FINE_SETTINGS)]
-        tables[line] = separable_table(fine[line], edges["taps"][line]) + offsets[line]
+        tables[line] = strobe_table(coarse[line], fine[line]) + offsets[line]
         checks[CHECK_CODE][line] = delays[CHECK_CODE] + offsets[line] - tables[line][CHECK_CODE]
-    return {"tables": tables, "offsets": offsets, "fine": fine, "taps": edges["taps"], "checks": checks,
-            "receiver_duty_error": edges["duty"], "seconds": seconds + replay_seconds}
+    return {"tables": tables, "offsets": offsets, "coarse": coarse, "fine": fine, "taps": edges["taps"],
+            "checks": checks, "receiver_duty_error": edges["duty"],
+            "seconds": probe_seconds + seconds + replay_seconds}

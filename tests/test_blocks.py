@@ -83,32 +83,91 @@ def test_replica_table_rejects_rising_or_missing_codes():
 
 
 # strobe tables
-def test_separable_table_known_answer():
-    fine = 1e-9 + np.arange(8) * 10e-12
-    taps = 0.3e-9 + np.arange(32) * 85e-12
-    table = blocks.separable_table(fine, taps)
+def coarse_and_fine(zero=1e-9, tap=85e-12, step=10e-12):
+    coarse = zero + np.arange(32) * tap
+    fine = zero + np.arange(8) * step
+    return coarse, fine
+
+
+def test_strobe_table_known_answer():
+    coarse, fine = coarse_and_fine()
+    coarse[31] += 27e-12
+    table = blocks.strobe_table(coarse, fine)
     assert table.shape == (256,)
     assert table[0] == pytest.approx(1e-9)
     assert table[7] == pytest.approx(1.07e-9)
     assert table[8] == pytest.approx(1.085e-9)
-    assert table[255] == pytest.approx(1e-9 + 70e-12 + 31 * 85e-12)
+    assert table[248] == pytest.approx(1e-9 + 31 * 85e-12 + 27e-12)
+    assert table[255] == pytest.approx(1e-9 + 70e-12 + 31 * 85e-12 + 27e-12)
+
+
+def test_strobe_table_follows_a_swapped_pair_of_coarse_codes():
+    coarse, fine = coarse_and_fine()
+    coarse[[12, 13]] = coarse[[13, 12]]
+    table = blocks.strobe_table(coarse, fine)
+    assert table[96] == pytest.approx(1e-9 + 13 * 85e-12)
+    assert table[104 + 3] == pytest.approx(1e-9 + 12 * 85e-12 + 30e-12)
+
+
+def test_strobe_table_rejects_bad_delays():
+    coarse, fine = coarse_and_fine()
     with pytest.raises(ValueError):
-        blocks.separable_table(fine[:7], taps)
+        blocks.strobe_table(coarse[:31], fine)
     with pytest.raises(ValueError):
-        blocks.separable_table(fine, np.full(32, np.nan))
+        blocks.strobe_table(coarse, fine[:7])
+    with pytest.raises(ValueError):
+        blocks.strobe_table(np.full(32, np.nan), fine)
+    with pytest.raises(ValueError, match="code 0"):
+        blocks.strobe_table(coarse + 1e-12, fine)
+
+
+# tap probe
+def test_probe_tap_delay_known_answer_and_missing_edge():
+    time = np.arange(0, 9e-9, 1e-12)
+    wave = {"time": time}
+    for k in range(32):
+        rise = blocks.PROBE_EDGE + 60e-12 + k * 80e-12
+        wave[f"v(tap{k})"] = np.where(time >= rise, 1.8, 0.0)
+    assert blocks.probe_tap_delay(wave, 1.8) == pytest.approx(80e-12, abs=0.1e-12)
+    wave["v(tap31)"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        blocks.probe_tap_delay(wave, 1.8)
+    del wave["v(tap0)"]
+    with pytest.raises(ValueError):
+        blocks.probe_tap_delay(wave, 1.8)
 
 
 # strobe run
 STIMULUS = blocks.StrobeStimulus(1.35, 0.4, 100)
-PLAN = blocks.strobe_plan(STIMULUS)
 RECEIVER = 190e-12
 TAP = 75e-12
+PLAN = blocks.strobe_plan(STIMULUS, TAP)
 CODE_LATENCY = 400e-12
 
 
-def line_delays(zero, step):
-    delays = {code: zero + code * step for code in range(blocks.FINE_SETTINGS)}
-    delays[blocks.CHECK_CODE] = zero + 7 * step + 31 * TAP
+def test_strobe_plan_measures_every_coarse_code_once():
+    coarse = [code for code in PLAN.codes if code % 8 == 0]
+    assert sorted(coarse) == [8 * k for k in range(32)]
+    assert PLAN.codes[:9] == (0, 1, 2, 3, 4, 5, 6, 7, 255)
+    assert len(set(PLAN.edges)) == len(PLAN.codes) == 40
+    with pytest.raises(ValueError):
+        blocks.strobe_plan(STIMULUS, 7.5e-12)
+
+
+def test_strobe_plan_follows_the_edge_down_the_chain():
+    for index, code in enumerate(PLAN.codes[1:]):
+        crossing = STIMULUS.crossing("t", PLAN.edges[index + 1])
+        assert PLAN.changes["t"][index] - crossing == pytest.approx(blocks.CODE_DELAY + code // 8 * TAP)
+    slower = blocks.strobe_plan(STIMULUS, 1.5 * TAP)
+    assert slower.changes["t"][8] - PLAN.changes["t"][8] == pytest.approx(15.5 * TAP)
+
+
+def line_delays(zero, step, own=None):
+    """Delay of every code of the plan, with an own path delay added at each coarse tap."""
+    own = np.zeros(32) if own is None else np.asarray(own)
+    delays = {}
+    for code in PLAN.codes:
+        delays[code] = zero + (code // 8) * TAP + own[code // 8] + (code % 8) * step
     return delays
 
 
@@ -120,17 +179,17 @@ def pulses(time, starts, width, vdd=1.8):
     return level
 
 
-def strobe_run(delays, latency=CODE_LATENCY, lost=None, duty=0.0):
-    """Waves of a strobe run whose lines delay by the given tables, codes as the plan sets them."""
+def strobe_run(delays, latency=CODE_LATENCY, lost=None, duty=0.0, applied=None):
+    """Waves of a strobe run whose lines delay by the given tables, codes as the plan sets them.
+
+    applied lists the codes in the order the run sets them, where that differs from the plan's."""
+    applied = PLAN.codes if applied is None else applied
     time = np.arange(0, PLAN.stop, 1e-12)
     true, comp = STIMULUS.waveforms(PLAN.count)
     wave = {"time": time, "v(inp)": np.interp(time, *zip(*true)), "v(inn)": np.interp(time, *zip(*comp))}
-    clocks = {}
     for line in blocks.LINES:
         inner = blocks.TWO_LINES.inner[line]
         crossings = [STIMULUS.crossing(line, n) for n in range(PLAN.count)]
-        changes = PLAN.changes[line]
-        top_move = changes[-1] + latency
 
         # receiver and taps
         wave[f"v({blocks.TWO_LINES.receivers[line]})"] = pulses(time, [c + RECEIVER for c in crossings], UI + duty)
@@ -138,46 +197,66 @@ def strobe_run(delays, latency=CODE_LATENCY, lost=None, duty=0.0):
             wave[f"v({blocks.TWO_LINES.taps[line].format(k)})"] = pulses(
                 time, [c + RECEIVER + (k + 1) * TAP for c in crossings], UI)
 
-        # clock edges through the select, each at the code its edge meets
-        # An edge leaves through tap 0 while the top level is old and through tap 31 once it
-        # has moved, so one DQS edge can come out twice.
-        rises = []
-        for crossing in crossings:
-            fine = sum(1 for change in changes[:-1] if change + latency < crossing + 600e-12)
-            if crossing + RECEIVER + TAP < top_move:
-                rises.append((crossing + delays[line][fine], fine))
-            if crossing + RECEIVER + 32 * TAP > top_move:
-                rises.append((crossing + delays[line][blocks.CHECK_CODE], blocks.CHECK_CODE))
-        rises.sort()
-        if lost is not None and lost[0] == line:
-            rises = [item for item in rises if abs(item[0] - lost[1]) > 100e-12]
-        starts = [rise for rise, _ in rises]
-        clocks[line] = starts
+        # clock edges, each at the code of its edge
+        starts = []
+        for n, crossing in enumerate(crossings):
+            index = min(max(n - PLAN.edges[0], 0), len(applied) - 1)
+            start = crossing + delays[line][PLAN.codes[index]]
+            if lost is None or lost[0] != line or abs(start - lost[1]) > 100e-12:
+                starts.append(start)
         wave[f"v({blocks.CLOCKS[line]})"] = pulses(time, starts, UI)
         wave[f"v({inner.format('o2')})"] = 1.8 - wave[f"v({blocks.CLOCKS[line]})"]
         wave[f"v({inner.format('selected')})"] = 1.8 - pulses(time, [s - 280e-12 for s in starts], UI)
         wave[f"v({inner.format('fine2')})"] = 1.8 - pulses(time, [s - 150e-12 for s in starts], UI)
 
-        # fine lines and top select level after each change
-        levels = {name: np.zeros_like(time) for name in blocks.THERMOMETER}
-        for code, change in zip(PLAN.codes[1:], changes):
+        # fine lines and select levels after each change
+        levels = {name: np.zeros_like(time) for name in blocks.THERMOMETER + blocks.SELECT_LEVELS}
+        for code, change in zip(applied[1:], PLAN.changes[line]):
+            gray = (code // 8) ^ (code // 16)
             for k, name in enumerate(blocks.THERMOMETER):
                 levels[name] = np.where(time >= change + latency, 1.8 if code % 8 > k else 0.0, levels[name])
-        for name in blocks.THERMOMETER:
-            wave[f"v({inner.format(name)})"] = levels[name]
-        wave[f"v({inner.format(blocks.TOP_SELECT)})"] = np.where(time >= top_move, 1.8, 0.0)
+            for k, name in enumerate(blocks.SELECT_LEVELS):
+                levels[name] = np.where(time >= change + latency, 1.8 if gray >> k & 1 else 0.0, levels[name])
+        for name, level in levels.items():
+            wave[f"v({inner.format(name)})"] = level
     return wave
 
 
 def test_strobe_edges_known_answer_each_line():
-    delays = {"t": line_delays(960e-12, 9e-12), "c": line_delays(930e-12, 11e-12)}
+    own = np.zeros(32)
+    own[31], own[5] = 27e-12, -6e-12
+    delays = {"t": line_delays(960e-12, 9e-12, own), "c": line_delays(930e-12, 11e-12)}
     result = blocks.strobe_edges(strobe_run(delays), STIMULUS, PLAN, 1.8)
     for line in blocks.LINES:
-        for code in (*range(blocks.FINE_SETTINGS), blocks.CHECK_CODE):
+        for code in PLAN.codes:
             assert result["delays"][line][code] == pytest.approx(delays[line][code], abs=2e-12)
         assert result["taps"][line][0] == pytest.approx(RECEIVER + TAP, abs=2e-12)
         assert result["taps"][line][31] == pytest.approx(RECEIVER + 32 * TAP, abs=2e-12)
+    assert result["delays"]["t"][248] == pytest.approx(960e-12 + 31 * TAP + 27e-12, abs=2e-12)
     assert result["duty"]["strobe_t"] == pytest.approx(0.0, abs=2e-12)
+
+
+def test_strobe_edges_keep_a_swapped_pair_of_coarse_codes_apart():
+    own = np.zeros(32)
+    own[12], own[13] = 40e-12, -40e-12
+    delays = {line: line_delays(960e-12, 9e-12, own) for line in blocks.LINES}
+    result = blocks.strobe_edges(strobe_run(delays), STIMULUS, PLAN, 1.8)
+    assert result["delays"]["t"][96] == pytest.approx(960e-12 + 12 * TAP + 40e-12, abs=2e-12)
+    assert result["delays"]["t"][104] == pytest.approx(960e-12 + 13 * TAP - 40e-12, abs=2e-12)
+    own[12], own[13] = -40e-12, 40e-12
+    delays = {line: line_delays(960e-12, 9e-12, own) for line in blocks.LINES}
+    result = blocks.strobe_edges(strobe_run(delays), STIMULUS, PLAN, 1.8)
+    assert result["delays"]["c"][96] == pytest.approx(960e-12 + 12 * TAP - 40e-12, abs=2e-12)
+    assert result["delays"]["c"][104] == pytest.approx(960e-12 + 13 * TAP + 40e-12, abs=2e-12)
+
+
+def test_strobe_edges_reject_coarse_codes_set_in_swapped_order():
+    delays = {line: line_delays(960e-12, 9e-12) for line in blocks.LINES}
+    applied = list(PLAN.codes)
+    first, second = applied.index(96), applied.index(104)
+    applied[first], applied[second] = 104, 96
+    with pytest.raises(ValueError, match="wrong level"):
+        blocks.strobe_edges(strobe_run(delays, applied=tuple(applied)), STIMULUS, PLAN, 1.8)
 
 
 def test_strobe_edges_keep_the_lines_apart():
@@ -213,11 +292,13 @@ def test_strobe_edges_reject_a_run_that_ends_early():
         blocks.strobe_edges({name: values[keep] for name, values in wave.items()}, STIMULUS, PLAN, 1.8)
 
 
-def test_strobe_edges_reject_a_lost_clock_pulse():
+@pytest.mark.parametrize("code", [3, 255, 160, 8])
+def test_strobe_edges_reject_a_lost_clock_pulse(code):
     delays = {"t": line_delays(960e-12, 9e-12), "c": line_delays(960e-12, 9e-12)}
-    lost = STIMULUS.crossing("t", PLAN.edges[3]) + delays["t"][3]
+    edge = PLAN.edges[PLAN.codes.index(code)]
+    lost = STIMULUS.crossing("c", edge) + delays["c"][code]
     with pytest.raises(ValueError):
-        blocks.strobe_edges(strobe_run(delays, lost=("t", lost)), STIMULUS, PLAN, 1.8)
+        blocks.strobe_edges(strobe_run(delays, lost=("c", lost)), STIMULUS, PLAN, 1.8)
 
 
 def test_strobe_edges_reject_a_code_that_lands_on_the_edge():
@@ -226,23 +307,32 @@ def test_strobe_edges_reject_a_code_that_lands_on_the_edge():
         blocks.strobe_edges(strobe_run(delays, latency=1.2e-9), STIMULUS, PLAN, 1.8)
 
 
+def test_strobe_edges_reject_a_select_that_settles_behind_the_tap_ahead():
+    delays = {"t": line_delays(960e-12, 9e-12), "c": line_delays(960e-12, 9e-12)}
+    with pytest.raises(ValueError, match="select level"):
+        blocks.strobe_edges(strobe_run(delays, latency=680e-12), STIMULUS, PLAN, 1.8)
+
+
 def test_strobe_edges_reject_a_missing_node():
     delays = {"t": line_delays(960e-12, 9e-12), "c": line_delays(960e-12, 9e-12)}
-    wave = strobe_run(delays)
-    del wave["v(xdly_c.tap17)"]
-    with pytest.raises(ValueError):
-        blocks.strobe_edges(wave, STIMULUS, PLAN, 1.8)
+    for node in ("v(xdly_c.tap17)", "v(xdly_t.g2)"):
+        wave = strobe_run(delays)
+        del wave[node]
+        with pytest.raises(ValueError):
+            blocks.strobe_edges(wave, STIMULUS, PLAN, 1.8)
 
 
 def test_code_sources_step_each_line_at_its_own_time():
     sources = {line.split()[0]: line for line in blocks.code_sources(blocks.TWO_LINES, PLAN, 1.8)}
     values = [float(v) for v in sources["vt0"].split("pwl(")[1].rstrip(")").split()]
     times, levels = values[0::2], values[1::2]
-    assert levels[0] == 0 and levels[-1] == 1.8
+    assert levels[0] == 0 and levels[-1] == 0
     assert times[1] == pytest.approx(PLAN.changes["t"][0])
     values = [float(v) for v in sources["vc0"].split("pwl(")[1].rstrip(")").split()]
     assert values[2] == pytest.approx(PLAN.changes["c"][0])
     assert PLAN.changes["c"][0] - PLAN.changes["t"][0] == pytest.approx(UI)
+    values = [float(v) for v in sources["vt7"].split("pwl(")[1].rstrip(")").split()]
+    assert values[2] == pytest.approx(PLAN.changes["t"][7]) and values[-1] == 0
     shared = blocks.StrobePath(instances=(), code_pins={"t": [], "c": []}, taps={}, tap_edges={},
                                receivers={}, shared_code=True)
     with pytest.raises(ValueError):
