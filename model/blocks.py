@@ -448,18 +448,19 @@ class StrobePlan:
 
 
 def strobe_codes():
-    """Code 0 and the fine settings at tap 0, the check code, then every coarse tap from the top down."""
-    coarse = tuple(FINE_SETTINGS * k for k in range(COARSE_TAPS - 1, 0, -1))
-    return (0, *range(1, FINE_SETTINGS), CHECK_CODE, *coarse)
+    """Code 0 and the fine settings at tap 0, every coarse tap from the bottom up, then the check code."""
+    coarse = tuple(FINE_SETTINGS * k for k in range(1, COARSE_TAPS))
+    return (0, *range(1, FINE_SETTINGS), *coarse, CHECK_CODE)
 
 
 def strobe_plan(stimulus, tap_delay, settled=SETTLED_EDGE):
     """One code a strobe edge, each set a fixed time before its edge reaches the code's tap.
 
     A code is set CODE_DELAY before its DQS crossing plus one tap delay for each coarse step, so
-    it reaches the select while its two neighbouring taps agree and the fine loads while no edge
-    is in the fine stage. The coarse codes run downwards, so the last edge leaves through tap 1
-    and the run ends one short line delay after it."""
+    it reaches the select while the edge before it has left the fine stage and before its own edge
+    reaches the tap ahead of the selected one, and the fine loads while no edge is in the fine
+    stage. The coarse codes run upwards, so the edge before each one leaves the select one tap
+    earlier than its own edge arrives."""
     if not PROBE_TAP_RANGE[0] <= tap_delay <= PROBE_TAP_RANGE[1]:
         raise ValueError(f"a tap delay of {tap_delay * 1e12:.1f} ps cannot set the strobe run's schedule")
     codes = strobe_codes()

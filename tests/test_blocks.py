@@ -148,7 +148,8 @@ CODE_LATENCY = 400e-12
 def test_strobe_plan_measures_every_coarse_code_once():
     coarse = [code for code in PLAN.codes if code % 8 == 0]
     assert sorted(coarse) == [8 * k for k in range(32)]
-    assert PLAN.codes[:9] == (0, 1, 2, 3, 4, 5, 6, 7, 255)
+    assert PLAN.codes[:9] == (0, 1, 2, 3, 4, 5, 6, 7, 8)
+    assert PLAN.codes[-2:] == (248, 255)
     assert len(set(PLAN.edges)) == len(PLAN.codes) == 40
     with pytest.raises(ValueError):
         blocks.strobe_plan(STIMULUS, 7.5e-12)
@@ -159,7 +160,7 @@ def test_strobe_plan_follows_the_edge_down_the_chain():
         crossing = STIMULUS.crossing("t", PLAN.edges[index + 1])
         assert PLAN.changes["t"][index] - crossing == pytest.approx(blocks.CODE_DELAY + code // 8 * TAP)
     slower = blocks.strobe_plan(STIMULUS, 1.5 * TAP)
-    assert slower.changes["t"][8] - PLAN.changes["t"][8] == pytest.approx(15.5 * TAP)
+    assert slower.changes["t"][-1] - PLAN.changes["t"][-1] == pytest.approx(15.5 * TAP)
 
 
 def line_delays(zero, step, own=None):
@@ -326,13 +327,13 @@ def test_code_sources_step_each_line_at_its_own_time():
     sources = {line.split()[0]: line for line in blocks.code_sources(blocks.TWO_LINES, PLAN, 1.8)}
     values = [float(v) for v in sources["vt0"].split("pwl(")[1].rstrip(")").split()]
     times, levels = values[0::2], values[1::2]
-    assert levels[0] == 0 and levels[-1] == 0
+    assert levels[0] == 0 and levels[-1] == 1.8
     assert times[1] == pytest.approx(PLAN.changes["t"][0])
     values = [float(v) for v in sources["vc0"].split("pwl(")[1].rstrip(")").split()]
     assert values[2] == pytest.approx(PLAN.changes["c"][0])
     assert PLAN.changes["c"][0] - PLAN.changes["t"][0] == pytest.approx(UI)
     values = [float(v) for v in sources["vt7"].split("pwl(")[1].rstrip(")").split()]
-    assert values[2] == pytest.approx(PLAN.changes["t"][7]) and values[-1] == 0
+    assert values[2] == pytest.approx(PLAN.changes["t"][PLAN.codes.index(128) - 1]) and values[-1] == 1.8
     shared = blocks.StrobePath(instances=(), code_pins={"t": [], "c": []}, taps={}, tap_edges={},
                                receivers={}, shared_code=True)
     with pytest.raises(ValueError):
