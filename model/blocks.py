@@ -458,7 +458,7 @@ def strobe_plan(stimulus, tap_delay, settled=SETTLED_EDGE):
 
     A code is set CODE_DELAY before its DQS crossing plus one tap delay for each coarse step, so
     it reaches the select while the edge before it has left the fine stage and before its own edge
-    reaches the tap ahead of the selected one, and the fine loads while no edge is in the fine
+    reaches the tap below the selected one, and the fine loads while no edge is in the fine
     stage. The coarse codes run upwards, so the edge before each one leaves the select one tap
     earlier than its own edge arrives."""
     if not PROBE_TAP_RANGE[0] <= tap_delay <= PROBE_TAP_RANGE[1]:
@@ -481,6 +481,7 @@ def tap_probe_deck(bench):
         f"vin in_source 0 pwl(0 0 {PROBE_EDGE:.4e} 0 {PROBE_EDGE + CODE_EDGE:.4e} {bench.vdd})",
         "rin in_source in 1k",
     ]
+    # Load each leaf with 1 fF in place of the first select level, whose load does not reach the chain.
     previous = "in"
     for k in range(COARSE_TAPS):
         lines += [f"xtap{k} {previous} tap{k} vdd 0 strobe_delay_tap",
@@ -651,7 +652,7 @@ class LineEdges:
     def check_code(self, code, times):
         """The code's select and fine loads stand still and at the code's levels while the edge passes.
 
-        The select must have settled before the edge reaches the tap ahead of the selected one,
+        The select must have settled before the edge reaches the tap below the selected one,
         so a select level never switches while its two inputs disagree."""
         for name in THERMOMETER:
             moving = self.quiet(name, times["entry"] - CODE_GUARD, times["exit"] + CODE_GUARD)
