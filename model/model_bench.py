@@ -260,7 +260,7 @@ def report(result):
         say(f"strobe_{line}: {table[0]:.1f} ps at code 0 to {table[-1]:.1f} ps at code 255, "
             f"largest step {np.max(np.abs(np.diff(table))):.1f} ps")
         for code, error in strobe["checks"].items():
-            say(f"  separable table against a direct run at code {code}: {error[line] * 1e12:+.1f} ps")
+            say(f"  table against a direct run at code {code}: {error[line] * 1e12:+.1f} ps")
     for node, error in strobe["receiver_duty_error"].items():
         say(f"{node}_receiver_duty_error_ps = {error * 1e12:.1f}")
     spacing = (strobe["tables"]["c"] - strobe["tables"]["t"]) * 1e12
@@ -347,8 +347,8 @@ def main():
     say(f"cpu_total_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
 
     if worst > CHECK_TOLERANCE:
-        raise ValueError(f"the separable strobe table is {worst * 1e12:.0f} ps off a direct run at code "
-                         f"{blocks.CHECK_CODE}, so the line does not delay as its taps and fine settings add up")
+        raise ValueError(f"the strobe table is {worst * 1e12:.0f} ps off a direct run at code "
+                         f"{blocks.CHECK_CODE}, so the line does not delay as its coarse taps and fine settings add up")
     say(f"margin_long_ui = {result.margins['long']:.4f}")
     say(f"margin_short_ui = {result.margins['short']:.4f}")
     say(f"zq_cycles = {result.extra['zq_cycles']}")

@@ -45,4 +45,22 @@ With the rises no longer counted, the mismatch samples reach the bench's check o
 
 In sample 1 the t line's direct delay at code 255 is 3253.4 ps, where fine setting 7 (1020.0 ps) and the taps (264.2 ps at tap 0, 2470.3 ps at tap 31) add up to 3226.1 ps, so the path through tap 31 is 27.3 ps longer than the path through tap 0. The old deck, whose tap, fine and code-255 transients in that sample read the same draws (taps within 0.8 ps, code 7 within 0.6 ps and code 255 within 0.7 ps of the new run), gives 27.2 ps from its own waveforms, so the difference belongs to the line and not to the measurement. The bench stops on it, as it is meant to, because the model would train on delays that the line does not have near code 255.
 
-This is a property of the line under mismatch, and the circuit was not changed here. A table that holds under mismatch needs the delay of every coarse tap through its own leaf and select path (code 8k for k = 0 to 31), which the strobe run does not measure. The figures come from `signoff sim signoff/cedova.toml model --corner typical --samples 8 -j 3`, from the schematic and the model. Samples 1 and 8 stop at the check, and the other six print margins of 0.4465 to 0.4629 UI on the long channel.
+This is a property of the line under mismatch, and the circuit was not changed here. The figures above come from `signoff sim signoff/cedova.toml model --corner typical --samples 8 -j 3` with the separable table, from the schematic and the model.
+
+## Table of every coarse tap
+
+The strobe run now measures every coarse tap through its own leaf and select path (code 8k for k = 0 to 31, each on its own strobe edge), and the table adds the fine step at tap 0 to the delay of its own coarse tap (Model: strobe deck cost). Every sample then passes the check at code 255 within 1.8 ps. The same runs show that the check at code 255 saw only part of the separable table's error. Within one sample, a tap's own path differs from the chain's tap delay by up to 48 ps, and the steps of the table run from -36 to +48 ps, so the line is not monotonic under mismatch.
+
+| Sample | check, clk_t / clk_c (ps) | separable table against code 255, clk_t / clk_c (ps) | largest difference from the separable table, clk_t / clk_c (ps) | timing margin, long / short channel (UI) |
+|---|---|---|---|---|
+| typical, no mismatch | -0.8 / -1.3 | -0.7 / -0.9 | 2.1 / 1.8 | 0.4519 / 0.8249 |
+| 1 | +0.2 / -0.6 | +26.8 / -6.2 | 44.0 / 33.3 | 0.4233 / 0.8179 |
+| 2 | -1.8 / -1.0 | -4.3 / +9.0 | 20.0 / 38.2 | 0.4461 / 0.7901 |
+| 3 | -1.1 / -0.6 | -2.6 / +15.0 | 30.1 / 26.9 | 0.3919 / 0.8354 |
+| 4 | -0.6 / -0.6 | -3.2 / -9.5 | 17.9 / 24.8 | 0.4259 / 0.6807 |
+| 5 | -0.6 / -0.0 | +18.4 / +19.8 | 47.6 / 19.8 | 0.3927 / 0.7311 |
+| 6 | -0.7 / -1.1 | +0.9 / -12.6 | 32.2 / 33.7 | 0.4374 / 0.7732 |
+| 7 | -0.6 / -0.5 | -14.1 / -4.0 | 25.9 / 30.8 | 0.4331 / 0.8139 |
+| 8 | -0.9 / -1.1 | -9.0 / +19.2 | 29.0 / 29.6 | 0.4307 / 0.7801 |
+
+The figures come from `signoff sim signoff/cedova.toml model --corner typical --samples 8 -j 2`, from the schematic and the model. The separable table and its differences are computed from the same strobe run, from the fine delays at tap 0 and the chain's tap delays. Every sample now prints a margin, and the lowest is 0.3919 UI on the long channel (sample 3) against at least 0.2 UI. The lower margins against the separable table's 0.4465 to 0.4629 UI come from the table, which now follows the delays that the line has at the trained codes.
