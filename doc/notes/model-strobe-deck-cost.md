@@ -31,7 +31,7 @@ The line starts from the supply ramp, and under mismatch its chain leaves the ra
 - the fine lines t0 to t6 stand still from 30 ps before the edge enters the fine stage to 30 ps after it leaves, at the levels of the code being measured,
 - the select levels g0 to g4 stand still from 30 ps before the edge reaches the tap below the selected one until 30 ps after it leaves the fine stage, at the Gray code of the coarse tap.
 
-The second rule on the select means that a level only switches while its two inputs agree, so a code step never cuts an edge short. The run writes the DQS pads, both receiver outputs, both clocks, all 64 tap nodes, and each line's select output, fine stage output, o2, select levels and fine lines. It ends 2.6 ns after the last code change, about 0.8 ns after the last clock rise at slow. It uses KLU.
+The rule on the select levels means that a level only switches while its two inputs agree, so a code step never cuts an edge short. The run writes the DQS pads, both receiver outputs, both clocks, all 64 tap nodes, and each line's select output, fine stage output, o2, select levels and fine lines. It ends 2.6 ns after the last code change, about 0.8 ns after the last clock rise at slow. It uses KLU.
 
 ### First edge after a coarse step
 
