@@ -106,31 +106,27 @@ that everything that failed is on the list of open items in `signoff/pending`.
 
 ## Calibration and training codes in the lane
 
-The logic trains on a corner parameter file that the model writes from its block decks
-(`tb/train.py`), but the lane does not use those codes yet. At typical, a lane at the codes that the
-logic trained on the model sampled about 256 ps before the centre of the eye, because the model's
-eye sits earlier in the bit than the transistor eye (doc/notes/lane-model-strobe-placement.md).
-Until the model places the eye within a few tens of picoseconds, the lane testbench finds its own
-codes at each corner, and its output says so. It steps the transistor replicas with the transistor
-comparators by the calibration rule (pull-up from code 0, pull-down from code 35, each stopping at
-the first code that reaches or crosses the lower threshold). It sets Vref to the DAC tap nearest the
-middle of the DC levels at the receiver, and both strobe codes to the delay nearest the middle of a
-bit. A short training run of the lane then measures where clk_t and clk_c rise against the centre of
-the data eye at the receiver pad, and the bench moves each line's code by its own error. The lane
-releases the divide-by-4 one word into the preamble, once the strobe runs, and finds the word
-rotation by comparing the received words with those sent, not by the logic's bit slip.
+The lane testbench trains the slice the way the product does. At its corner it runs the model's block
+decks, writes the corner parameter file, and runs the logic in Icarus on the plant model with that
+file (`tb/train.py`). The logic calibrates the pull-up and pull-down codes against the replica curves
+and comparator trip voltages that the block decks measured, sweeps both strobe codes together on whole
+words, trims each line on its own slicer's bits, and trains Vref. The transistor lane then runs on the
+codes that the logic wrote, and the lane prints the model's eye on the same PRBS7 pattern beside its
+own. The model places the strobe with the crossing of a running strobe, not of a step from rest
+(doc/notes/lane-model-strobe-placement.md). The reader's Vref is held at the DAC level of its code until
+the reset release, because in operation the DAC has settled long before a write
+(doc/notes/lane-vref-droop.md).
 
 ## Simulation cost
 
 Every deck of the lane testbench runs with `ngbehavior=hsa` and `skywaterpdk`, and the lane decks
 with KLU, device bypass and a 7 ps maximum step, which keeps the strobe edges within 2 ps of a tight
-run at every corner (doc/notes/lane-cost.md). A lane corner printed about 3,700 CPU seconds and took 3.9 GB of memory in the clean-clone run of
-commit 00c0e5f on a loaded machine: the calibration and strobe runs, a 39 ns training run, the
-114 ns lane at about 8.5 CPU seconds a nanosecond on an idle machine, and then the model's block
-decks for the height and width comparison (about 15 CPU minutes, most of it the two-line strobe
-deck). The model bench costs about 15 CPU minutes a corner and runs eight mismatch
-samples at typical. The lane, model and logic benches print their own CPU time in their logs (`cpu_s`, `cpu_total_s`, `cpu_seconds`); the strobe delay decks do not. `signoff run` runs the benches side by side on every core, and the whole CI took about an hour
-on 8 cores in its last recorded runs, against the 30 minutes that the specification aims at.
+run at every corner (doc/notes/lane-cost.md). The model's strobe tables come from one strobe run that
+measures every coarse tap's own path and the fine steps, and a small sampling-instant deck, about
+240 CPU seconds a corner (doc/notes/model-strobe-deck-cost.md). The lane, model and logic benches print
+their own CPU time in their logs (`cpu_s`, `cpu_total_s`, `cpu_seconds`), and the strobe delay decks
+print ngspice's own timing in their run logs. `signoff run` runs the benches side by side on every
+core.
 
 ## Layout of the repository
 

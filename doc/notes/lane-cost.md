@@ -138,3 +138,14 @@ At 1640 CPU s (27 minutes) the corner is still above the 20-minute budget. The 3
 is a quarter of the simulated time, so the corner would come to about 21 minutes once the logic's
 training replaces it. The rest has to come from a shorter lane run (the PRBS starting at the reset
 release) or a smaller deck.
+
+## The lane on the logic's codes
+
+Once the logic trains the codes on the model, the lane testbench runs no calibration steps, static
+strobe runs or training run of its own, and compares 128 bits instead of 136 (109 ns of transient
+instead of 114 ns). Its typical corner then took 1338 CPU s in all (`signoff sim signoff/cedova.toml
+lane --corner typical` on commit d110a8c, with two other simulations on 8 cores): 1068 CPU s of
+ngspice analysis in the lane deck, about 90 s of strobe decks and the rest in the other block decks,
+the transmit deck and the logic's training (about 9 s). That is still above the 20-minute budget,
+and the strobe run that measures every coarse tap (Model: strobe deck cost) adds about 140 CPU s.
+The remaining cost is the lane deck itself, whose transient is 109 ns at a 7 ps maximum step.
