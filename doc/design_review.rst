@@ -75,12 +75,13 @@ Findings of the first review
      - The model knew the delay steps but not the absolute delay from the DQS pad to the sampling instant.
      - medium
      - One deck measures the code-to-sampling-instant table at each corner.
-     - The model bench measures each line's code-to-sampling-instant table from separable strobe runs with
-       a swept data edge, and checks it against a direct run at code 255 (within 0.7 ps at typical). At
-       typical the lane's strobe path agreed with the table within 2.5 ps, but a lane at the codes that
-       the logic trained on the model sampled about 256 ps before the eye centre, because the model's eye
-       sits earlier in the bit than the transistor eye (Lane: strobe codes trained on the model sample
-       early). The lane keeps its own stand-in codes (``trained_codes``).
+     - The model bench measures each line's code-to-sampling-instant table from one strobe run that
+       measures every coarse tap's own path and the fine steps at tap 0, with a small sampling-instant
+       deck, and checks it against a direct run at code 255 (within 1.3 ps at typical, 1.8 ps over eight
+       mismatch samples and 5.8 ps at slow; Model: strobe deck cost). The model now places the strobe
+       with the crossing of a running strobe, which moved its sampling instants 153 ps later at typical
+       (Lane: strobe codes trained on the model sample early), and the lane runs on the codes that the
+       logic trains on the model.
    * - R9
      - Crosstalk was counted on one rail and the low supply was left out, so the slow eye came to 160 to
        200 mV.
