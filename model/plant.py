@@ -15,6 +15,7 @@ TOGGLE_PREAMBLE_BITS = 16
 PRBS_BITS = 128
 POSTAMBLE_BITS = 48
 SYNC_EDGES = 2
+RX_CLK_CYCLES = 2
 DESERIALIZER_LATENCY_PS = 300.0
 
 PRBS_SEED = 0x3F
@@ -250,28 +251,40 @@ class Plant:
             value = 0
         return value
 
+    def first_capture_cycle(self, code_c, release_ps):
+        """Strobe cycle whose clk_t edge captures the first byte after an rx_reset release.
+
+        The release is retimed by SYNC_EDGES clk_c edges, from the first one at or after it, and
+        the divide-by-4 leaves reset on the next clk_c edge. The capture follows at the next clk_t
+        edge and holds the four strobe cycles before it.
+        """
+        cycles = burst_strobe_cycles()
+        first = 0
+        while first < cycles and self.sampling_instant_ps("c", first, code_c) < release_ps:
+            first += 1
+        return first + SYNC_EDGES + 1
+
     def burst_bytes(self, code_t, code_c, vref_v, release_ps, rotation_bits=0):
         """Bytes and rx_clk rising instants of one read burst.
 
         release_ps is the rx_reset release after the first DQS_t crossing (negative while DQS is
-        held static). The divide-by-4 starts SYNC_EDGES clk_t edges after its release.
+        held static). Cycles before the first crossing read the ones that DQ held before it.
         """
         bits = burst_bits(rotation_bits)
         cycles = burst_strobe_cycles()
-        first = 0
-        while first < cycles and self.sampling_instant_ps("t", first, code_t) < release_ps:
-            first += 1
-        start = first + SYNC_EDGES
+        capture = self.first_capture_cycle(code_c, release_ps)
 
+        # rx_clk rises as the divider enters 00, two clk_c edges after each capture
         words = []
-        for byte_start in range(start, cycles - 3, 4):
+        while capture + RX_CLK_CYCLES < cycles:
             value = 0
-            for cycle in range(byte_start, byte_start + 4):
+            for cycle in range(capture - 4, capture):
                 for line, code in (("t", code_t), ("c", code_c)):
                     instant = self.sampling_instant_ps(line, cycle, code)
                     value = (value << 1) | self.slicer_bit(bits, instant, vref_v)
-            rise_ps = self.sampling_instant_ps("c", byte_start + 3, code_c) + DESERIALIZER_LATENCY_PS
+            rise_ps = self.sampling_instant_ps("c", capture + RX_CLK_CYCLES, code_c) + DESERIALIZER_LATENCY_PS
             words.append((value, rise_ps))
+            capture += 4
         return words
 
     def vref_v(self, code):

@@ -153,9 +153,36 @@ def test_rotation_moves_the_marker_by_one_bit_each():
 
 def test_late_release_drops_whole_strobe_cycles():
     instance = plant.Plant(typical())
+    first_clk_c = instance.sampling_instant_ps("c", 0, 54)
     early = bits_of(instance.burst_bytes(54, 54, 1.35, release_ps=-20_000.0)).index(0)
-    late = bits_of(instance.burst_bytes(54, 54, 1.35, release_ps=1_300.0)).index(0)
+    before = bits_of(instance.burst_bytes(54, 54, 1.35, release_ps=first_clk_c - 1.0)).index(0)
+    late = bits_of(instance.burst_bytes(54, 54, 1.35, release_ps=first_clk_c + 1.0)).index(0)
+    assert early == before
     assert early - late == 2
+
+
+def test_static_release_captures_from_the_cycle_before_the_first_edge():
+    """Known answer of the deserializer's own deck: with rx_reset released on a static strobe,
+    the first capture is at clk_t edge 3 and holds cycles -1 to 2, and rx_clk rises just
+    after clk_c edge 5."""
+    params = typical()
+    instance = plant.Plant(params)
+    assert instance.first_capture_cycle(54, -20_000.0) == 3
+    words = instance.burst_bytes(54, 54, 1.35, -20_000.0)
+    first_rise = words[0][1]
+    assert first_rise == instance.sampling_instant_ps("c", 5, 54) + plant.DESERIALIZER_LATENCY_PS
+    assert words[1][1] - first_rise == 4 * 2 * plant.UI_PS
+    sampled = math.floor((params["strobe_t_ps"][54] - params["data_skew_ps"]) / plant.UI_PS)
+    received = bits_of(words)
+    assert received.index(0) == plant.TOGGLE_PREAMBLE_BITS + 2 - sampled
+
+
+def test_last_byte_needs_its_rx_clk_inside_the_burst():
+    instance = plant.Plant(typical())
+    words = instance.burst_bytes(54, 54, 1.35, -20_000.0)
+    last_capture = 3 + 4 * (len(words) - 1)
+    assert last_capture + plant.RX_CLK_CYCLES < plant.burst_strobe_cycles()
+    assert last_capture + 4 + plant.RX_CLK_CYCLES >= plant.burst_strobe_cycles()
 
 
 def test_swapped_lines_fail_the_pair_check():
