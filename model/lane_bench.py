@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure, spice  # noqa: E402
+from model import measure, plant, spice  # noqa: E402
 from model.measure import UI  # noqa: E402
 
 ROOT = spice.ROOT
@@ -19,16 +19,28 @@ PERIOD200 = 5e-9
 DATA_AFTER_CLOCK = 400e-12
 CLOCK_EDGE = 50e-12
 SOURCE_OHM = 50
-PREAMBLE_WORDS = 2
 PRBS_WORDS = 16
-TAIL_WORDS = 2
 RAMP = 1e-9
+# Start the clocks one 800 MHz period in, after the supply ramp, so that the serializers capture
+# their first word on a clean edge instead of 5 ns later.
+CLOCK_START = 1.25e-9
+
+# The read burst is preceded by strobe cycles under rx_reset, as the last burst's postamble leaves
+# them, because the deserializer's reset is synchronous to clk_c. DQS then holds static, DQ high.
+FLUSH_BITS = 6
+STATIC_BITS = 4
+BURST_START = FLUSH_BITS + STATIC_BITS
+STREAM_WORDS = 20
+SETTLE_MARGIN = 150e-12
+STOP_MARGIN = 500e-12
 # A 10 ps cap leaves the fast strobe edges 3.6 ps late against a tight run, 7 ps keeps them within 1.5 ps.
 MAX_STEP = 7e-12
-VICTIM_SEED = 0x7F
+# the logic's seed, which the model's eye on the lane's pattern uses too
+VICTIM_SEED = plant.PRBS_SEED
 AGGRESSOR_SEEDS = (0x15, 0x6A)
 LANE_PORTS = (
-    [f"tx{k}" for k in range(8)] + ["clk800_t", "clk800_c", "clk400_t", "clk400_c", "clk200"]
+    [f"tx{k}" for k in range(8)] + [f"strobe_t{k}" for k in range(8)] + [f"strobe_c{k}" for k in range(8)]
+    + ["clk800_t", "clk800_c", "clk400_t", "clk400_c", "clk200"]
     + [f"pu{k}" for k in range(18)] + [f"pd{k}" for k in range(18)]
     + [f"vref{k}" for k in range(6)] + [f"dqs_code_t{k}" for k in range(8)]
     + [f"dqs_code_c{k}" for k in range(8)] + ["rx_reset"]
@@ -88,12 +100,12 @@ def transient(stop, settings=LANE_SETTINGS):
 
 
 # clocks and tied levels
-def clock_sources(vdd, stop):
+def clock_sources(vdd, stop, start=0.0):
     lines = []
     for name, period in (("clk800", 1.25e-9), ("clk400", 2.5e-9), ("clk200", 5e-9)):
         high = period / 2 - CLOCK_EDGE
-        true = f"pulse(0 {vdd} 0 {CLOCK_EDGE} {CLOCK_EDGE} {high} {period})"
-        comp = f"pulse({vdd} 0 0 {CLOCK_EDGE} {CLOCK_EDGE} {high} {period})"
+        true = f"pulse(0 {vdd} {start:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {high} {period})"
+        comp = f"pulse({vdd} 0 {start:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {high} {period})"
         if name == "clk200":
             lines += [f"v{name} {name}_source 0 {true}", f"r{name} {name}_source {name} {SOURCE_OHM}"]
         else:
@@ -105,15 +117,19 @@ def clock_sources(vdd, stop):
     return lines
 
 
-def word_sources(bits, vdd, prefix="tx"):
-    """Parallel words: word n is presented 400 ps after clk200 edge n."""
+def word_sources(bits, vdd, prefix="tx", clock_start=None):
+    """Parallel words, each presented 400 ps after the clk200 edge before the one that captures it.
+
+    With clock_start the clk200 edge at that instant captures word 0. Without it the clocks start
+    at 0, their first edge falls in the supply ramp, and the edge at 5 ns captures word 0."""
     words = np.asarray(bits).reshape(-1, WORD)
+    lead = 0.0 if clock_start is None else PERIOD200 - clock_start
     lines = []
     for k in range(WORD):
         points = [(0.0, vdd * words[0, k])]
         for n in range(1, len(words)):
             if words[n, k] != words[n - 1, k]:
-                start = n * PERIOD200 + DATA_AFTER_CLOCK
+                start = n * PERIOD200 + DATA_AFTER_CLOCK - lead
                 points += [(start, vdd * words[n - 1, k]), (start + CLOCK_EDGE, vdd * words[n, k])]
         lines += [f"v{prefix}{k} {prefix}{k}_source 0 {spice.pwl(points)}",
                   f"r{prefix}{k} {prefix}{k}_source {prefix}{k} {SOURCE_OHM}"]
@@ -125,11 +141,25 @@ def level(bit):
 
 
 def stream(prbs_words=PRBS_WORDS):
-    """Preamble, PRBS7 and tail, in the order sent."""
-    preamble = [0, 1] * (PREAMBLE_WORDS * WORD // 2)
-    prbs = list(measure.prbs7(prbs_words * WORD, VICTIM_SEED))
-    tail = [0] * (TAIL_WORDS * WORD)
-    return np.array(preamble + prbs + tail), PREAMBLE_WORDS * WORD, (PREAMBLE_WORDS + prbs_words) * WORD
+    """DQ bits of the read burst in the order sent, and the first and last PRBS bit (exclusive).
+
+    DQ is high through the flush, the static strobe and the toggling preamble, then carries the
+    PRBS7 from the logic's seed, then stays high."""
+    first = BURST_START + plant.TOGGLE_PREAMBLE_BITS
+    last = first + prbs_words * WORD
+    count = max(STREAM_WORDS * WORD, -(-last // WORD) * WORD)
+    bits = np.ones(count, dtype=int)
+    bits[first:last] = plant.prbs7_bits(last - first)
+    return bits, first, last
+
+
+def strobe_stream(count):
+    """DQS_t bits in the order sent: toggling through the flush, low while static, then toggling
+    from the first burst bit, whose rising edge is the burst's first DQS_t crossing."""
+    index = np.arange(count)
+    bits = (index % 2 == 0).astype(int)
+    bits[FLUSH_BITS:BURST_START] = 0
+    return bits
 
 
 # transmit timing at the pad
@@ -141,8 +171,8 @@ def transmit_timing(setup, pu_code, pd_code):
         "* Transmit timing at the pad",
         setup.includes(),
         supply("vsupply", "vdd", setup.vdd),
-        *clock_sources(setup.vdd, stop),
-        *word_sources(bits, setup.vdd),
+        *clock_sources(setup.vdd, stop, CLOCK_START),
+        *word_sources(bits, setup.vdd, clock_start=CLOCK_START),
         "xser " + " ".join(f"tx{k}" for k in range(8))
         + " clk200 clk400_t clk400_c clk800_t clk800_c serial vdd 0 serializer",
         "xpre serial logic_hi 0 " + " ".join(level(b) for b in spice.thermometer(pu_code))
@@ -273,9 +303,11 @@ def figures(text, names):
 
 
 # the lane itself
+DESERIALIZER_VECTORS = ["v(rx_reset)", "v(xlane.xb_rx.xdes.rst)", "v(xlane.xb_rx.xdes.count_a)",
+                        "v(xlane.xb_rx.xdes.gck)"]
 LANE_VECTORS = (["v(xlane.b_dq)", "v(xlane.xb_rx.vref)", "v(xlane.xb_rx.clk_t)", "v(xlane.xb_rx.clk_c)",
                  "v(xlane.b_dqs_t)", "v(xlane.b_dqs_c)",
-                 "v(xlane.a_dq)", "v(agg1)", "v(agg2)", "v(rx_clk)"]
+                 "v(xlane.a_dq)", "v(agg1)", "v(agg2)", "v(rx_clk)"] + DESERIALIZER_VECTORS
                 + [f"v(rx{k})" for k in range(8)] + [f"i(v_{net})" for net in SUPPLIES])
 TIMING_VECTORS = ["v(xlane.b_dq)", "v(xlane.xb_rx.clk_t)", "v(xlane.xb_rx.clk_c)"]
 
@@ -298,6 +330,7 @@ def lane_netlist(setup, settings):
 def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORDS, name="lane",
               after=12e-9, settings=LANE_SETTINGS, stop=None, checkpoint=None):
     bits, first, last = stream(prbs_words)
+    strobe = strobe_stream(len(bits))
     if stop is None:
         stop = tx_offset + last * UI + after
     aggressor_edge = edge / 0.6
@@ -315,8 +348,10 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORD
         f"* Lane, {setup.corner}",
         setup.includes(ROOT / "spice" / "dq_slice.sp", lane_netlist(setup, settings), setup.channel),
         *[supply(f"v_{net}", net, setup.vdd) for net in SUPPLIES],
-        *clock_sources(setup.vdd, stop),
-        *word_sources(bits, setup.vdd),
+        *clock_sources(setup.vdd, stop, CLOCK_START),
+        *word_sources(bits, setup.vdd, clock_start=CLOCK_START),
+        *word_sources(strobe, setup.vdd, "strobe_t", CLOCK_START),
+        *word_sources(1 - strobe, setup.vdd, "strobe_c", CLOCK_START),
         f"vreset reset_source 0 pwl(0 {setup.vdd} {release:.4e} {setup.vdd} {release + CLOCK_EDGE:.4e} 0)",
         f"rreset reset_source rx_reset {SOURCE_OHM}",
         supply("vterm", "far_rail", setup.vdd),
@@ -376,6 +411,53 @@ def received_words(wave, release, vdd):
     return np.array(columns, dtype=int).T.reshape(-1)
 
 
+def cycle_before(edges, first, instant):
+    """Count of the edges from edges[first] that precede instant, less one: the cycle of the last
+    edge before it."""
+    return int(np.count_nonzero(np.asarray(edges[first:]) < instant)) - 1
+
+
+def deserializer_rotation(wave, release, vdd):
+    """Strobe cycles of the deserializer's reset release, first capture and first rx_clk rise.
+
+    Cycle 0 is the burst's first DQS_t crossing at the reader's pad, and the first clk_t and clk_c
+    edges after the static gap. Raise unless DQS and both sampling clocks are static at the release
+    and the deserializer is held in its reset state there."""
+    time = wave["time"]
+    period = 2 * UI
+    pad = measure.crossings(time, wave["v(xlane.b_dqs_t)"] - wave["v(xlane.b_dqs_c)"], 0.0, "rise")
+    first_pad = measure.edge_after_gap(pad, release, period, SETTLE_MARGIN)
+    clocks = {}
+    for line in ("t", "c"):
+        edges = measure.crossings(time, wave[f"v(xlane.xb_rx.clk_{line})"], vdd / 2, "rise")
+        clocks[line] = (edges, measure.edge_after_gap(edges, release, period, SETTLE_MARGIN))
+
+    # reset state: retimed reset high, counter at 00 (rx_clk high)
+    held = {name: float(measure.sample(time, wave[vector], [release])[0]) for name, vector in
+            (("rst", "v(xlane.xb_rx.xdes.rst)"), ("count_a", "v(xlane.xb_rx.xdes.count_a)"),
+             ("rx_clk", "v(rx_clk)"))}
+    if not (held["rst"] > vdd / 2 and held["count_a"] < vdd / 2 and held["rx_clk"] > vdd / 2):
+        raise ValueError("deserializer not in its reset state at the release: "
+                         + ", ".join(f"{name} {value:.2f} V" for name, value in held.items()))
+
+    found = {"release_ps": (release - pad[first_pad]) * 1e12}
+    for name, vector, edge, line in (("sync", "v(xlane.xb_rx.xdes.rst)", "fall", "c"),
+                                     ("capture", "v(xlane.xb_rx.xdes.gck)", "rise", "t"),
+                                     ("rx_clk", "v(rx_clk)", "rise", "c")):
+        instants = measure.crossings(time, wave[vector], vdd / 2, edge)
+        instants = instants[instants > release]
+        if instants.size == 0:
+            raise ValueError(f"{vector} never moves after the release")
+        edges, first = clocks[line]
+
+        # The capture clock is clk_t through a gate, so it is matched to the nearest clk_t edge.
+        if name == "capture":
+            found[name] = cycle_before(edges, first, instants[0] + UI / 2)
+        else:
+            found[name] = cycle_before(edges, first, instants[0])
+    return found
+
+
 def eye_centre(wave, tx_offset, prbs_words):
     """Launch of the first compared bit, the compared bits, and the delay to the start of
     the bit window whose centre gives the widest opening at the receiver pad."""
@@ -412,11 +494,11 @@ def reader_vref(wave, start, stop, dac_level):
     return float(np.mean(levels)), float(np.max(np.abs(levels - dac_level)))
 
 
-def lane_figures(wave, setup, tx_offset, release, dac_vref):
+def lane_figures(wave, setup, tx_offset, release, dac_vref, slip):
     bits, first, last = stream()
     time = wave["time"]
     received = received_words(wave, release, setup.vdd)
-    alignment = measure.align_words(received, bits, first, last)
+    alignment = measure.compare_at_slip(received, bits[first:last], slip)
     launch, compared, delay, best_height = eye_centre(wave, tx_offset, PRBS_WORDS)
     pad = wave["v(xlane.b_dq)"]
     strobes = np.concatenate([strobe_edges(wave, output, setup.vdd, launch, delay, len(compared))
@@ -461,27 +543,75 @@ def negative_parts(parts):
     return [part for part, value in parts.items() if value < 0]
 
 
-def release_time(tx_offset):
-    return tx_offset + WORD * UI + 1e-9
+# release and end of the read burst
+def burst_crossing(tx_offset, flight):
+    """Expected first DQS_t crossing of the burst at the reader's pad."""
+    return tx_offset + BURST_START * UI + flight
+
+
+def release_time(tx_offset, flight, strobe_c_delay):
+    """Middle of the span in which DQS at the reader's pad and the reader's clk_c are both static,
+    from the last clk_c edge of the flush to the burst's first DQS_t crossing."""
+    crossing = burst_crossing(tx_offset, flight)
+    opens = crossing - (STATIC_BITS + 1) * UI + strobe_c_delay
+    if crossing - opens < 2 * SETTLE_MARGIN:
+        raise ValueError(f"a clk_c delay of {strobe_c_delay * 1e12:.0f} ps leaves no static span "
+                         f"for the release in {STATIC_BITS} static strobe bits")
+    return (opens + crossing) / 2
+
+
+def stop_time(tx_offset, flight, strobe_c_delay, prbs_words=PRBS_WORDS):
+    """The rx_clk rise after the capture that holds the last PRBS bit, with a margin.
+
+    The last bit is sampled in cycle 70, 71 or 72 whichever bit the trained codes centre on, and
+    every capture holds the four cycles before its own clk_t edge."""
+    last_cycle = (plant.TOGGLE_PREAMBLE_BITS + prbs_words * WORD) // 2
+    capture = plant.SYNC_EDGES + 1
+    while capture <= last_cycle:
+        capture += 4
+    rise = (2 * (capture + plant.RX_CLK_CYCLES) + 1) * UI + strobe_c_delay
+    return burst_crossing(tx_offset, flight) + rise + plant.DESERIALIZER_LATENCY_PS * 1e-12 + STOP_MARGIN
+
+
+def plant_rotation(parameters, codes, release_ps):
+    """Strobe cycles of the first capture and the first rx_clk rise, by the plant."""
+    capture = plant.Plant(parameters).first_capture_cycle(codes["dqs_c"], release_ps)
+    return {"capture": capture, "rx_clk": capture + plant.RX_CLK_CYCLES}
 
 
 def run_lane(setup, codes, timing):
-    """PRBS7 through the lane at the given codes; print its figures and return them."""
+    """The logic's read burst through the lane at the given codes, compared at the logic's bit
+    slip; print its figures and return them."""
     tx_offset, edge, vref = timing["tx_offset"], timing["edge"], timing["vref_v"]
-    release = release_time(tx_offset)
-    text, stop = lane_deck(setup, codes, tx_offset, edge, release, vref)
+    flight, strobe_c_delay = timing["strobe_flight"], timing["strobe_c_delay"]
+    release = release_time(tx_offset, flight, strobe_c_delay)
+    stop = stop_time(tx_offset, flight, strobe_c_delay)
+    text, stop = lane_deck(setup, codes, tx_offset, edge, release, vref, stop=stop)
     deck = setup.work / "lane.sp"
     deck.write_text(text)
-    say(f"lane: {stop * 1e9:.0f} ns of transient, reset released at {release * 1e9:.2f} ns")
+    say(f"lane: {stop * 1e9:.1f} ns of transient, reset released at {release * 1e9:.2f} ns")
     spice.run(deck, setup.work / "lane.log")
     wave = measure.read_wrdata(setup.work / "lane.txt")
+
+    # rotation of the transistor deserializer against the plant's, edge by edge
+    rotation = deserializer_rotation(wave, release, setup.vdd)
+    expected = plant_rotation(timing["parameters"], codes, rotation["release_ps"])
+    say(f"release_before_first_crossing_ps = {-rotation['release_ps']:.1f}")
+    say(f"sync_cycle = {rotation['sync']}")
+    for name in ("capture", "rx_clk"):
+        say(f"{name}_cycle = {rotation[name]}")
+        say(f"plant_{name}_cycle = {expected[name]}")
     alignment, height, best_height, delay, width, parts, extremes = lane_figures(
-        wave, setup, tx_offset, release, vref)
+        wave, setup, tx_offset, release, vref, codes["bit_slip"])
     summary = {"corner": setup.corner, "vdd": setup.vdd, "tx_offset_s": tx_offset,
                "channel_delay_s": delay, "release_s": release, "codes": codes,
-               "vref_v": vref, "bits": alignment.bits, "errors": alignment.errors}
+               "vref_v": vref, "rotation": rotation, "plant_rotation": expected,
+               "marker_word": alignment.marker_word, "leading_ones": alignment.leading_ones,
+               "bits": alignment.bits, "errors": alignment.errors}
     (setup.work / "lane.json").write_text(json.dumps(summary, indent=1))
-    say(f"word_offset_bits = {alignment.offset}")
+    say(f"bit_slip = {codes['bit_slip']}")
+    say(f"marker_word = {alignment.marker_word}")
+    say(f"marker_leading_ones = {alignment.leading_ones}")
     say(f"channel_delay_ps = {delay * 1e12:.1f}")
     say(f"best_eye_height_mv = {best_height * 1e3:.1f}")
     for name, value in extremes.items():
@@ -522,11 +652,6 @@ def main():
     from model import lane_training
     codes, timing, model, trained = lane_training.trained_codes(setup, transmit_timing)
     parts, height, width = run_lane(setup, codes, timing)
-
-    # The received words are still aligned by this testbench's own search, not by the
-    # logic's bit slip, because the lane releases rx_reset on a running strobe.
-    say(f"note: words aligned by the testbench's own search; the logic's bit_slip {trained['bit_slip']} "
-        "is not applied")
     height_error, width_error = lane_training.model_errors(model, height, width)
     say(f"height_error_pct = {height_error:.2f}")
     say(f"width_error_pct = {width_error:.2f}")

@@ -62,7 +62,7 @@ def train(parameters, codes_path):
 def lane_codes(codes):
     """Codes dict of the lane deck from the logic's codes file."""
     return {"pu": codes["pu_code"], "pd": codes["pd_code"], "vref": codes["vref_code"],
-            "dqs_t": codes["dqs_code_t"], "dqs_c": codes["dqs_code_c"]}
+            "dqs_t": codes["dqs_code_t"], "dqs_c": codes["dqs_code_c"], "bit_slip": codes["bit_slip"]}
 
 
 def raised_flags(codes):
@@ -89,7 +89,13 @@ def trained_codes(setup, transmit_timing):
     say(f"tx_edge_20_80_ps = {edge * 1e12:.1f}")
     vref = float(result.parameters["vref_v"][lane["vref"]])
     say(f"vref_v = {vref:.4f}")
-    timing = {"tx_offset": tx_offset, "edge": edge, "vref_v": vref}
+    # strobe flight and clk_c delay place the reset release inside the static strobe
+    flight = float(result.pulses["long"].strobe_crossing)
+    strobe_c_delay = float(result.parameters["strobe_c_ps"][lane["dqs_c"]]) * 1e-12
+    say(f"strobe_flight_ps = {flight * 1e12:.1f}")
+    say(f"strobe_c_delay_ps = {strobe_c_delay * 1e12:.1f}")
+    timing = {"tx_offset": tx_offset, "edge": edge, "vref_v": vref, "strobe_flight": flight,
+              "strobe_c_delay": strobe_c_delay, "parameters": result.parameters}
     return lane, timing, result, codes
 
 

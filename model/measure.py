@@ -85,35 +85,59 @@ def sample(time, signal, instants):
 
 
 @dataclass
-class Alignment:
-    offset: int
+class SlipComparison:
+    marker_word: int
+    leading_ones: int
     errors: int
     bits: int
 
 
-def align_words(received, sent, first, last, min_bits=127):
-    """Bit offset that maps received bits onto sent[first:last] with the fewest errors.
+def compare_at_slip(received, sent, slip):
+    """Received bits against the sent PRBS at a given bit slip, as the logic aligns them.
 
-    received[i] is compared with sent[i + offset]. Only received bits that land
-    inside [first, last) count. Ties go to the smaller offset.
+    The received bits pair into 16-bit words from the first byte after the reset release. The
+    first word that is not all ones holds the first PRBS bit, slip bits from its start. Raise when
+    no such word arrives or fewer bits than were sent follow it.
     """
     received = np.asarray(received, dtype=int)
     sent = np.asarray(sent, dtype=int)
-    if received.size == 0 or sent.size == 0:
-        raise ValueError("no bits to align")
-    best = None
-    for offset in range(-received.size + 1, sent.size):
-        index = np.arange(received.size) + offset
-        inside = (index >= first) & (index < last)
-        count = int(inside.sum())
-        if count < min_bits:
-            continue
-        errors = int(np.sum(received[inside] != sent[index[inside]]))
-        if best is None or errors < best.errors:
-            best = Alignment(offset, errors, count)
-    if best is None:
-        raise ValueError(f"no offset overlaps {min_bits} bits of the compared region")
-    return best
+    if isinstance(slip, bool) or not isinstance(slip, (int, np.integer)) or not 0 <= slip < 16:
+        raise ValueError(f"bit slip must be an integer from 0 to 15, got {slip!r}")
+    if sent.size == 0:
+        raise ValueError("no sent bits to compare")
+    if received.size % 8 or not np.isin(received, (0, 1)).all():
+        raise ValueError("received bits must be whole bytes of 0 and 1")
+    words = received[:received.size // 16 * 16].reshape(-1, 16)
+    marked = np.flatnonzero((words == 0).any(axis=1))
+    if marked.size == 0:
+        raise ValueError(f"none of {len(words)} received words holds a zero, so no PRBS bit arrived")
+    marker = int(marked[0])
+    start = 16 * marker + int(slip)
+    if start + sent.size > received.size:
+        raise ValueError(f"only {received.size - start} bits follow the first PRBS bit at slip {slip}, "
+                         f"{sent.size} were sent")
+    errors = int(np.sum(received[start:start + sent.size] != sent))
+    leading = int(np.argmin(words[marker]))
+    return SlipComparison(marker, leading, errors, int(sent.size))
+
+
+def edge_after_gap(edges, instant, period, margin):
+    """Index of the first edge after instant, which must end a gap of more than 1.5 periods that
+    holds instant at least margin away from both of its edges."""
+    edges = check_values(edges, "edges")
+    later = np.flatnonzero(edges > instant)
+    if later.size == 0:
+        raise ValueError(f"no edge after {instant:.4e} s")
+    index = int(later[0])
+    if index == 0:
+        raise ValueError(f"no edge before {instant:.4e} s")
+    before, after = edges[index - 1], edges[index]
+    if after - before < 1.5 * period:
+        raise ValueError(f"edges {before:.4e} and {after:.4e} s around {instant:.4e} s are no static gap")
+    if instant - before < margin or after - instant < margin:
+        raise ValueError(f"{instant:.4e} s lies within {margin:.1e} s of the gap's edges "
+                         f"{before:.4e} and {after:.4e} s")
+    return index
 
 
 def bit_levels(time, signal, bits, start, ui=UI, phase=0.5):

@@ -3,12 +3,16 @@
 * Every domain has its own supply port so that a testbench can meter it. On chip
 * vddq_* and vdd_* are one 1.8 V rail.
 
-* serializers, data and the fixed 1010 strobe words
-.subckt dq_serializers tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 clk800_t clk800_c clk400_t clk400_c clk200
-+ ser_dq ser_st ser_sc vdd_tx vdd_stx vss
+* serializers of the data and strobe words
+* A writing slice sends 1010 strobe words. A slice that stands in for the far end of a read
+* sends the read burst's strobe, static before its toggling preamble.
+.subckt dq_serializers tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7
++ strobe_t0 strobe_t1 strobe_t2 strobe_t3 strobe_t4 strobe_t5 strobe_t6 strobe_t7
++ strobe_c0 strobe_c1 strobe_c2 strobe_c3 strobe_c4 strobe_c5 strobe_c6 strobe_c7
++ clk800_t clk800_c clk400_t clk400_c clk200 ser_dq ser_st ser_sc vdd_tx vdd_stx vss
 xser_dq tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 clk200 clk400_t clk400_c clk800_t clk800_c ser_dq vdd_tx vss serializer
-xser_st vdd_stx vss vdd_stx vss vdd_stx vss vdd_stx vss clk200 clk400_t clk400_c clk800_t clk800_c ser_st vdd_stx vss serializer
-xser_sc vss vdd_stx vss vdd_stx vss vdd_stx vss vdd_stx clk200 clk400_t clk400_c clk800_t clk800_c ser_sc vdd_stx vss serializer
+xser_st strobe_t0 strobe_t1 strobe_t2 strobe_t3 strobe_t4 strobe_t5 strobe_t6 strobe_t7 clk200 clk400_t clk400_c clk800_t clk800_c ser_st vdd_stx vss serializer
+xser_sc strobe_c0 strobe_c1 strobe_c2 strobe_c3 strobe_c4 strobe_c5 strobe_c6 strobe_c7 clk200 clk400_t clk400_c clk800_t clk800_c ser_sc vdd_stx vss serializer
 .ends dq_serializers
 
 * drivers and termination of DQ and both strobe pads
@@ -78,8 +82,10 @@ xzq_high zq pd_node zq_select ref_hi zq_en zq_high zq_high_n vdd_zq vss zq_compa
 xzq_low zq pd_node zq_select ref_lo zq_en zq_low_n zq_low vdd_zq vss zq_comparator
 .ends dq_calibration
 
-.subckt dq_slice dq dqs_t dqs_c zq tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 clk800_t clk800_c clk400_t
-+ clk400_c clk200 tx_en odt_en pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 pu9 pu10 pu11 pu12 pu13 pu14 pu15
+.subckt dq_slice dq dqs_t dqs_c zq tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7
++ strobe_t0 strobe_t1 strobe_t2 strobe_t3 strobe_t4 strobe_t5 strobe_t6 strobe_t7
++ strobe_c0 strobe_c1 strobe_c2 strobe_c3 strobe_c4 strobe_c5 strobe_c6 strobe_c7
++ clk800_t clk800_c clk400_t clk400_c clk200 tx_en odt_en pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 pu9 pu10 pu11 pu12 pu13 pu14 pu15
 + pu16 pu17 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16 pd17 vref0
 + vref1 vref2 vref3 vref4 vref5
 + dqs_code_t0 dqs_code_t1 dqs_code_t2 dqs_code_t3 dqs_code_t4 dqs_code_t5 dqs_code_t6 dqs_code_t7
@@ -87,8 +93,10 @@ xzq_low zq pd_node zq_select ref_lo zq_en zq_low_n zq_low vdd_zq vss zq_comparat
 + rx_en rx_reset zq_en
 + zq_select zq_high zq_low rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx_clk vddq_dq vddq_dqs vdd_tx vdd_stx
 + vdd_rx vdd_srx vdd_zq vss
-xser tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 clk800_t clk800_c clk400_t clk400_c clk200 ser_dq ser_st ser_sc
-+ vdd_tx vdd_stx vss dq_serializers
+xser tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7
++ strobe_t0 strobe_t1 strobe_t2 strobe_t3 strobe_t4 strobe_t5 strobe_t6 strobe_t7
++ strobe_c0 strobe_c1 strobe_c2 strobe_c3 strobe_c4 strobe_c5 strobe_c6 strobe_c7
++ clk800_t clk800_c clk400_t clk400_c clk200 ser_dq ser_st ser_sc vdd_tx vdd_stx vss dq_serializers
 xdrv dq dqs_t dqs_c ser_dq ser_st ser_sc tx_en odt_en pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 pu9 pu10
 + pu11 pu12 pu13 pu14 pu15 pu16 pu17 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13
 + pd14 pd15 pd16 pd17 vddq_dq vddq_dqs vdd_tx vdd_stx vss dq_drivers

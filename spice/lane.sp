@@ -89,7 +89,10 @@ xout_sc dqs_c sc_gpu_f sc_gpu0 sc_gpu1 sc_gpu2 sc_gpu3 sc_gpu4 sc_gpu5 sc_gpu6 s
 + sc_gpd13 sc_gpd14 sc_gpd15 sc_gpd16 sc_gpd17 vddq_dqs vss output_stage
 .ends dq_drivers_held
 
-.subckt lane tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 clk800_t clk800_c clk400_t clk400_c clk200
+.subckt lane tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7
++ strobe_t0 strobe_t1 strobe_t2 strobe_t3 strobe_t4 strobe_t5 strobe_t6 strobe_t7
++ strobe_c0 strobe_c1 strobe_c2 strobe_c3 strobe_c4 strobe_c5 strobe_c6 strobe_c7
++ clk800_t clk800_c clk400_t clk400_c clk200
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 pu9 pu10 pu11 pu12 pu13 pu14 pu15 pu16 pu17
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16 pd17
 + vref0 vref1 vref2 vref3 vref4 vref5
@@ -101,9 +104,11 @@ xout_sc dqs_c sc_gpu_f sc_gpu0 sc_gpu1 sc_gpu2 sc_gpu3 sc_gpu4 sc_gpu5 sc_gpu6 s
 + a_vddq_dq a_vddq_dqs a_vdd_tx a_vdd_stx
 + b_vddq_dq b_vddq_dqs b_vdd_tx b_vdd_stx b_vdd_rx b_vdd_srx vss
 
-* writer, drivers on and termination off
-xa_ser tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 clk800_t clk800_c clk400_t clk400_c clk200
-+ a_ser_dq a_ser_st a_ser_sc a_vdd_tx a_vdd_stx vss dq_serializers
+* writer, drivers on and termination off, sending the far end's read burst
+xa_ser tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7
++ strobe_t0 strobe_t1 strobe_t2 strobe_t3 strobe_t4 strobe_t5 strobe_t6 strobe_t7
++ strobe_c0 strobe_c1 strobe_c2 strobe_c3 strobe_c4 strobe_c5 strobe_c6 strobe_c7
++ clk800_t clk800_c clk400_t clk400_c clk200 a_ser_dq a_ser_st a_ser_sc a_vdd_tx a_vdd_stx vss dq_serializers
 xa_drv a_dq a_dqs_t a_dqs_c a_ser_dq a_ser_st a_ser_sc a_vdd_tx vss
 + pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 pu9 pu10 pu11 pu12 pu13 pu14 pu15 pu16 pu17
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16 pd17

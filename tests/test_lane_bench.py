@@ -1,9 +1,14 @@
 """Lane testbench pieces"""
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model import lane_bench, spice
+from model import lane_bench, plant, spice
 from model.measure import UI
+
+CASES = Path(__file__).parent / "cases"
 
 
 # codes
@@ -46,11 +51,61 @@ def test_figures_reads_and_rejects_missing():
         lane_bench.figures(text, ["level_zero", "vref_code0"])
 
 
-def test_stream_layout():
+# read burst
+def test_stream_is_the_logic_read_burst():
     bits, first, last = lane_bench.stream()
-    assert first == lane_bench.PREAMBLE_WORDS * 8
-    assert last - first == lane_bench.PRBS_WORDS * 8 >= 127
-    assert len(bits) % 8 == 0
+    burst = lane_bench.BURST_START
+    assert first == burst + plant.TOGGLE_PREAMBLE_BITS
+    assert last - first == plant.PRBS_BITS >= 128
+    assert list(bits[burst:burst + len(plant.burst_bits())]) == plant.burst_bits()[:len(bits) - burst]
+    assert bits[:first].all() and bits[last:].all()
+    assert list(bits[first:first + 8]) == [0, 1, 1, 1, 1, 1, 1, 1]
+    assert len(bits) == 160
+
+
+def test_strobe_flushes_holds_then_toggles_from_the_burst():
+    strobe = lane_bench.strobe_stream(40)
+    flush, burst = lane_bench.FLUSH_BITS, lane_bench.BURST_START
+    assert list(strobe[:flush]) == [1, 0] * (flush // 2)
+    assert not strobe[flush:burst].any()
+    assert list(strobe[burst:burst + 4]) == [1, 0, 1, 0]
+    assert np.all(np.diff(strobe[burst:]) != 0)
+    bits, _, _ = lane_bench.stream()
+    assert list(lane_bench.strobe_stream(len(bits))[-8:]) == [1, 0] * 4
+
+
+def test_word_sources_first_capture_at_the_clock_start():
+    bits = [1] * 8 + [0] * 8 + [1] * 8
+    old = " ".join(lane_bench.word_sources(bits, 1.8))
+    new = " ".join(lane_bench.word_sources(bits, 1.8, clock_start=1.25e-9))
+    assert "5.400000e-09" in old and "1.040000e-08" in old
+    assert "1.650000e-09" in new and "6.650000e-09" in new and "5.400000e-09" not in new
+    clocks = " ".join(lane_bench.clock_sources(1.8, 20e-9, 1.25e-9))
+    assert clocks.count("1.2500e-09") == 5
+
+
+def test_release_sits_in_the_static_span():
+    tx_offset, flight, delay = 3.65e-9, 4.54e-9, 0.95e-9
+    crossing = tx_offset + lane_bench.BURST_START * UI + flight
+    release = lane_bench.release_time(tx_offset, flight, delay)
+    last_clk_c = crossing - (lane_bench.STATIC_BITS + 1) * UI + delay
+    assert last_clk_c < release < crossing
+    assert release - last_clk_c == pytest.approx(crossing - release)
+    later = lane_bench.release_time(tx_offset, flight, delay + 200e-12)
+    assert later - release == pytest.approx(100e-12)
+    with pytest.raises(ValueError):
+        lane_bench.release_time(tx_offset, flight, (lane_bench.STATIC_BITS + 1) * UI)
+
+
+def test_stop_follows_the_rx_clk_of_the_last_prbs_byte():
+    tx_offset, flight, delay = 3.65e-9, 4.54e-9, 0.95e-9
+    crossing = tx_offset + lane_bench.BURST_START * UI + flight
+    stop = lane_bench.stop_time(tx_offset, flight, delay)
+    # capture at clk_t edge 75 holds cycles 71 to 74, rx_clk follows clk_c edge 77
+    rise = crossing + (2 * 77 + 1) * UI + delay + plant.DESERIALIZER_LATENCY_PS * 1e-12
+    assert stop == pytest.approx(rise + lane_bench.STOP_MARGIN)
+    assert stop < 115e-9
+    assert lane_bench.stop_time(tx_offset, flight, delay, prbs_words=15) == pytest.approx(stop - 4 * 2 * UI)
 
 
 def test_header_vdd(tmp_path):
@@ -202,3 +257,75 @@ def test_reader_vref_ignores_the_start_and_rejects_a_window_outside():
     assert error == pytest.approx(0.01, abs=1e-9)
     with pytest.raises(ValueError):
         lane_bench.reader_vref(vref_wave(5e-9, -0.3), 20e-9, 120e-9, 1.30)
+
+
+# deserializer rotation
+def square(time, rises, width, vdd=1.8):
+    """High for width after each rise."""
+    high = np.zeros_like(time, dtype=bool)
+    for rise in rises:
+        high |= (time >= rise) & (time < rise + width)
+    return np.where(high, vdd, 0.0)
+
+
+def step(time, at, before, after):
+    return np.where(time < at, before, after)
+
+
+def rotation_wave(release=10.0e-9, capture=3, rx_clk=5, sync=1, reset_held=True):
+    """Reader strobe, sampling clocks and deserializer nodes: three flush cycles, a static gap,
+    then the burst from its first DQS_t crossing at 12 ns."""
+    period, delay = 2 * UI, 0.9e-9
+    time = np.arange(0.0, 40e-9, 2e-12)
+    first = 12e-9
+    cycles = [-6, -5, -4] + list(range(0, 20))
+    pad_rises = [first + k * period for k in cycles]
+    dqs_t = square(time, pad_rises, UI)
+    t_rises = [rise + delay for rise in pad_rises]
+    c_rises = [rise + UI + delay for rise in pad_rises]
+    clk_t = square(time, t_rises, UI)
+    clk_c = 1.8 - square(time, [rise - UI for rise in c_rises], UI)
+    c_edge = {k: first + (2 * k + 1) * UI + delay for k in range(20)}
+    t_edge = {k: first + 2 * k * UI + delay for k in range(20)}
+    rst = step(time, c_edge[sync] + 100e-12, 1.8 if reset_held else 0.0, 0.0)
+    count_a = step(time, c_edge[capture - 1] + 100e-12, 0.0, 1.8)
+    gck = square(time, [t_edge[capture + 4 * n] + 60e-12 for n in range(4)], UI)
+    rx = 1.8 - square(time, [c_edge[rx_clk - 2] + 100e-12], 2 * period)
+    rx[time < 2e-9] = 0.0
+    return {"time": time, "v(xlane.b_dqs_t)": dqs_t, "v(xlane.b_dqs_c)": 1.8 - dqs_t,
+            "v(xlane.xb_rx.clk_t)": clk_t, "v(xlane.xb_rx.clk_c)": clk_c,
+            "v(xlane.xb_rx.xdes.rst)": rst, "v(xlane.xb_rx.xdes.count_a)": count_a,
+            "v(xlane.xb_rx.xdes.gck)": gck, "v(rx_clk)": rx}
+
+
+def test_deserializer_rotation_known_answer():
+    found = lane_bench.deserializer_rotation(rotation_wave(), 10.0e-9, 1.8)
+    assert (found["sync"], found["capture"], found["rx_clk"]) == (1, 3, 5)
+    assert found["release_ps"] == pytest.approx(-2000, abs=5)
+
+
+def test_deserializer_rotation_follows_a_later_capture():
+    found = lane_bench.deserializer_rotation(rotation_wave(capture=4, rx_clk=6, sync=2), 10.0e-9, 1.8)
+    assert (found["sync"], found["capture"], found["rx_clk"]) == (2, 4, 6)
+
+
+def test_deserializer_rotation_fails_out_of_reset_or_on_a_running_strobe():
+    with pytest.raises(ValueError, match="reset state"):
+        lane_bench.deserializer_rotation(rotation_wave(reset_held=False), 10.0e-9, 1.8)
+    with pytest.raises(ValueError):
+        lane_bench.deserializer_rotation(rotation_wave(release=14e-9), 14e-9, 1.8)
+    with pytest.raises(ValueError):
+        lane_bench.deserializer_rotation(rotation_wave(), 11.95e-9, 1.8)
+    still = rotation_wave()
+    still["v(xlane.xb_rx.xdes.gck)"] = np.zeros_like(still["time"])
+    with pytest.raises(ValueError, match="never moves"):
+        lane_bench.deserializer_rotation(still, 10.0e-9, 1.8)
+
+
+def test_plant_rotation_for_a_static_and_a_late_release():
+    parameters = json.loads((CASES / "corner_typical.json").read_text())
+    static = lane_bench.plant_rotation(parameters, {"dqs_c": 54}, -2000.0)
+    assert static == {"capture": 3, "rx_clk": 5}
+    first_clk_c = plant.Plant(parameters).sampling_instant_ps("c", 0, 54)
+    late = lane_bench.plant_rotation(parameters, {"dqs_c": 54}, first_clk_c + 1.0)
+    assert late == {"capture": 4, "rx_clk": 6}

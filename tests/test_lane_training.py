@@ -21,7 +21,8 @@ def write(tmp_path, codes):
 
 def test_codes_map_onto_the_lane_pins(tmp_path):
     codes = lane_training.read_codes(write(tmp_path, CODES))
-    assert lane_training.lane_codes(codes) == {"pu": 18, "pd": 17, "vref": 31, "dqs_t": 55, "dqs_c": 54}
+    assert lane_training.lane_codes(codes) == {"pu": 18, "pd": 17, "vref": 31, "dqs_t": 55, "dqs_c": 54,
+                                               "bit_slip": 11}
 
 
 def test_lines_keep_their_own_codes(tmp_path):

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure
+from model import measure, plant
 from model.measure import UI
 
 CASES = Path(__file__).parent / "cases"
@@ -48,23 +48,86 @@ def test_crossings_known_ramp_and_edge():
         measure.crossings(time, wave, 0.25, "both")
 
 
-# alignment
-def test_align_words_finds_offset_and_counts_errors():
-    sent = measure.prbs7(200)
-    received = sent[13:13 + 160].copy()
-    received[40] ^= 1
-    found = measure.align_words(received, sent, 20, 180)
-    assert found.offset == 13
-    assert found.errors == 1
-    assert found.bits == 160 - 7
+# comparison at the bit slip
+def slipped(slip, lead_bytes=2, tail=24):
+    """Received bits: lead_bytes bytes of ones, the sent PRBS slip bits into the next word,
+    then ones up to whole bytes."""
+    sent = np.array(plant.prbs7_bits(128))
+    bits = np.concatenate([np.ones(lead_bytes * 8 + slip, dtype=int), sent, np.ones(tail, dtype=int)])
+    return np.concatenate([bits, np.ones(-len(bits) % 8, dtype=int)]), sent
 
 
-def test_align_words_needs_enough_overlap():
-    sent = measure.prbs7(200)
+@pytest.mark.parametrize("slip", [0, 5, 15])
+def test_compare_at_slip_known_answer(slip):
+    received, sent = slipped(slip, lead_bytes=4)
+    found = measure.compare_at_slip(received, sent, slip)
+    assert (found.marker_word, found.leading_ones, found.errors, found.bits) == (2, slip, 0, 128)
+
+
+def test_compare_at_slip_counts_each_error_once():
+    received, sent = slipped(3)
+    received[16 + 3 + 40] ^= 1
+    received[16 + 3 + 127] ^= 1
+    assert measure.compare_at_slip(received, sent, 3).errors == 2
+
+
+def test_compare_at_slip_does_not_search():
+    received, sent = slipped(6)
+    assert measure.compare_at_slip(received, sent, 6).errors == 0
+    assert measure.compare_at_slip(received, sent, 7).errors > 30
+    assert measure.compare_at_slip(received, sent, 5).errors > 30
+
+
+def test_compare_at_slip_lead_bytes_in_either_order():
+    early, sent = slipped(4, lead_bytes=3)
+    late, _ = slipped(4, lead_bytes=5)
+    assert measure.compare_at_slip(early, sent, 4).leading_ones == 12
+    assert measure.compare_at_slip(early, sent, 12).errors == 0
+    assert measure.compare_at_slip(late, sent, 12).errors == 0
+    assert measure.compare_at_slip(late, sent, 4).errors > 30
+
+
+def test_compare_at_slip_fails_when_the_words_cannot_be_compared():
+    received, sent = slipped(2, tail=0)
     with pytest.raises(ValueError):
-        measure.align_words(sent[:50], sent, 0, 200)
+        measure.compare_at_slip(received[:-8], sent, 2)
     with pytest.raises(ValueError):
-        measure.align_words([], sent, 0, 200)
+        measure.compare_at_slip(np.ones(400, dtype=int), sent, 2)
+    with pytest.raises(ValueError):
+        measure.compare_at_slip(received[:-3], sent, 2)
+    garbled = received.copy()
+    garbled[5] = 2
+    with pytest.raises(ValueError):
+        measure.compare_at_slip(garbled, sent, 2)
+    for slip in (-1, 16, 2.0, True, None):
+        with pytest.raises(ValueError):
+            measure.compare_at_slip(received, sent, slip)
+    with pytest.raises(ValueError):
+        measure.compare_at_slip(received, [], 2)
+
+
+# static gaps
+def test_edge_after_gap_known_answer():
+    period = 1.25e-9
+    edges = [0.0, 1.25e-9, 2.5e-9, 7.5e-9, 8.75e-9]
+    assert measure.edge_after_gap(edges, 5e-9, period, 200e-12) == 3
+
+
+def test_edge_after_gap_rejects_a_running_edge_a_near_edge_and_no_edge():
+    period = 1.25e-9
+    edges = [0.0, 1.25e-9, 2.5e-9, 7.5e-9, 8.75e-9]
+    with pytest.raises(ValueError):
+        measure.edge_after_gap(edges, 1.8e-9, period, 200e-12)
+    with pytest.raises(ValueError):
+        measure.edge_after_gap(edges, 7.4e-9, period, 200e-12)
+    with pytest.raises(ValueError):
+        measure.edge_after_gap(edges, 2.6e-9, period, 200e-12)
+    with pytest.raises(ValueError):
+        measure.edge_after_gap(edges, 9e-9, period, 200e-12)
+    with pytest.raises(ValueError):
+        measure.edge_after_gap(edges, -1e-9, period, 200e-12)
+    with pytest.raises(ValueError):
+        measure.edge_after_gap([0.0, np.nan, 7.5e-9], 5e-9, period, 200e-12)
 
 
 # eye
