@@ -162,9 +162,9 @@ def test_late_release_drops_whole_strobe_cycles():
 
 
 def test_static_release_captures_from_the_cycle_before_the_first_edge():
-    """Known answer of the deserializer's own deck: with rx_reset released on a static strobe,
-    the first capture is at clk_t edge 3 and holds cycles -1 to 2, and rx_clk rises just
-    after clk_c edge 5."""
+    """Known answer of benches/deserializer_rotation.py at every corner: with rx_reset released
+    on a static strobe, the first capture is at clk_t edge 3 and holds cycles -1 to 2, and
+    rx_clk rises just after clk_c edge 5."""
     params = typical()
     instance = plant.Plant(params)
     assert instance.first_capture_cycle(54, -20_000.0) == 3
