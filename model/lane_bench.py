@@ -609,7 +609,6 @@ def run_lane(setup, codes, timing):
                "marker_word": alignment.marker_word, "leading_ones": alignment.leading_ones,
                "bits": alignment.bits, "errors": alignment.errors}
     (setup.work / "lane.json").write_text(json.dumps(summary, indent=1))
-    say(f"bit_slip = {codes['bit_slip']}")
     say(f"marker_word = {alignment.marker_word}")
     say(f"marker_leading_ones = {alignment.leading_ones}")
     say(f"channel_delay_ps = {delay * 1e12:.1f}")

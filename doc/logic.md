@@ -128,8 +128,8 @@ Every case also fails on a broken rule, which the plant watches on every clock: 
 
 | Corner file | pu / pd | vref_code | dqs_code_t / dqs_code_c | bit_slip | zq_cycles | train.py time |
 |---|---|---|---|---|---|---|
-| typical | 18 / 18 | 31 | 55 / 54 | 11 | 148 | 5.8 s |
-| slow | 27 / 28 | 33 | 141 / 141 | 9 | 144 | 6.0 s |
-| fast | 10 / 9 | 30 | 190 / 190 | 10 | 152 | 5.5 s |
+| typical | 18 / 18 | 31 | 55 / 54 | 1 | 148 | 5.0 s |
+| slow | 27 / 28 | 33 | 141 / 141 | 15 | 144 | 4.8 s |
+| fast | 10 / 9 | 30 | 190 / 190 | 0 | 152 | 4.7 s |
 
 These codes come from the stand-in corner files and the behavioural plant, not from block simulations.
