@@ -1,5 +1,6 @@
 """Lane codes from the logic on the model"""
 import json
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -69,6 +70,16 @@ def raised_flags(codes):
     return sorted(name for name, value in codes["flags"].items() if value)
 
 
+def strobe_timing(result, lane):
+    """Strobe flight to the reader's pad and the reader's clk_c delay at the lane's code, in s."""
+    flight = float(result.pulses["long"].strobe_crossing)
+    delay = float(result.parameters["strobe_c_ps"][lane["dqs_c"]]) * 1e-12
+    for name, value in (("strobe flight", flight), ("clk_c delay", delay)):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} of {value!r} s is not a positive time")
+    return flight, delay
+
+
 def trained_codes(setup, transmit_timing):
     """Model, training and transmit timing at the lane's corner.
 
@@ -90,8 +101,7 @@ def trained_codes(setup, transmit_timing):
     vref = float(result.parameters["vref_v"][lane["vref"]])
     say(f"vref_v = {vref:.4f}")
     # strobe flight and clk_c delay place the reset release inside the static strobe
-    flight = float(result.pulses["long"].strobe_crossing)
-    strobe_c_delay = float(result.parameters["strobe_c_ps"][lane["dqs_c"]]) * 1e-12
+    flight, strobe_c_delay = strobe_timing(result, lane)
     say(f"strobe_flight_ps = {flight * 1e12:.1f}")
     say(f"strobe_c_delay_ps = {strobe_c_delay * 1e12:.1f}")
     timing = {"tx_offset": tx_offset, "edge": edge, "vref_v": vref, "strobe_flight": flight,

@@ -2,6 +2,7 @@
 import json
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -63,3 +64,31 @@ def test_failed_training_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(lane_training, "TRAIN", tmp_path / "missing_train.py")
     with pytest.raises(lane_training.spice.SimulationError):
         lane_training.train(tmp_path / "plant.json", tmp_path / "codes.json")
+
+
+def model_result(flight, table_t, table_c):
+    return SimpleNamespace(pulses={"long": SimpleNamespace(strobe_crossing=flight)},
+                           parameters={"strobe_t_ps": table_t, "strobe_c_ps": table_c})
+
+
+def test_strobe_timing_reads_the_clk_c_table_at_the_clk_c_code():
+    table_t = [300.0 + 9.0 * code for code in range(256)]
+    table_c = [310.0 + 9.5 * code for code in range(256)]
+    result = model_result(4.57e-9, table_t, table_c)
+    flight, delay = lane_training.strobe_timing(result, {"dqs_t": 60, "dqs_c": 70})
+    assert flight == pytest.approx(4.57e-9)
+    assert delay == pytest.approx((310.0 + 9.5 * 70) * 1e-12)
+    _, swapped = lane_training.strobe_timing(result, {"dqs_t": 70, "dqs_c": 60})
+    assert swapped == pytest.approx((310.0 + 9.5 * 60) * 1e-12)
+
+
+@pytest.mark.parametrize("flight, delay", [(float("nan"), 900.0), (4.5e-9, -1.0), (0.0, 900.0),
+                                           (4.5e-9, float("inf"))])
+def test_strobe_timing_rejects_a_garbled_time(flight, delay):
+    with pytest.raises(ValueError):
+        lane_training.strobe_timing(model_result(flight, [delay] * 256, [delay] * 256), {"dqs_t": 1, "dqs_c": 1})
+
+
+def test_strobe_timing_needs_the_code_in_the_table():
+    with pytest.raises(IndexError):
+        lane_training.strobe_timing(model_result(4.5e-9, [900.0] * 10, [900.0] * 10), {"dqs_t": 1, "dqs_c": 70})
