@@ -396,6 +396,27 @@ def prbs_wave(pulses, victim_bits, aggressor_bits):
     return wave
 
 
+def burst_wave(pulses, victim_bits, aggressor_bits, settle_bits=64):
+    """Pad waveform of a finite burst on the model grid, bit 0 launched at time 0.
+
+    Each pattern's first bit is held for settle_bits before the burst, so that the line starts
+    settled at that level, as it is after an idle span."""
+    samples = int(round(UI / STEP))
+    count = len(victim_bits)
+    span = (settle_bits + count) * samples + len(pulses.victim)
+    wave = np.full(span, pulses.base)
+    for bits, response in [(victim_bits, pulses.victim)] + list(zip(aggressor_bits, pulses.aggressors)):
+        bits = np.asarray(bits, float)
+        if bits.shape != (count,):
+            raise ValueError("aggressor pattern length differs from the victim's")
+        held = np.concatenate([np.full(settle_bits, bits[0]), bits])
+        impulses = np.zeros((settle_bits + count) * samples)
+        impulses[np.arange(settle_bits + count) * samples] = held
+        superposed = np.convolve(impulses, response)[:span]
+        wave[:len(superposed)] += superposed
+    return wave[settle_bits * samples:]
+
+
 def prbs_eye(wave, bits, bit_start, instants, vref):
     """Eye height at the given instants (even bits, odd bits) and width at vref, in V and UI."""
     samples = int(round(UI / STEP))

@@ -222,22 +222,26 @@ def write_traces(result, work):
 
 
 def lane_pattern():
-    """The lane's 127-bit PRBS7 and its two aggressors' patterns."""
-    victim = measure.prbs7(127, lane_bench.VICTIM_SEED)
-    aggressors = [measure.prbs7(127, seed) for seed in lane_bench.AGGRESSOR_SEEDS]
-    return victim, aggressors
+    """The lane's DQ burst, its first and last compared bit, and both aggressors' patterns."""
+    bits, first, last = lane_bench.stream()
+    aggressors = [measure.prbs7(len(bits), seed) for seed in lane_bench.AGGRESSOR_SEEDS]
+    return bits, first, last, aggressors
 
 
 def prbs_figures(result, channel="long"):
     """Model eye height (V) at the trained sampling instants and width (UI) at the trained Vref,
-    on the lane's PRBS7 pattern at the receiver pad."""
-    victim, aggressors = lane_pattern()
+    over the compared bits of the lane's burst at the receiver pad."""
+    bits, first, last, aggressors = lane_pattern()
     pulses = result.pulses[channel]
-    wave = link.prbs_wave(pulses, victim, aggressors)
+    wave = link.burst_wave(pulses, bits, aggressors)
+    samples = int(round(UI / link.STEP))
+    compared = wave[first * samples:]
+    if len(compared) < (last - first + 16) * samples:
+        raise ValueError("the model's burst wave ends before the compared bits reach the pad")
     view = result.instants[channel]
     vref = result.parameters["vref_v"][result.training[channel].vref_code]
     instants = tuple(np.mod(view[line]["instant"], UI) for line in blocks.LINES)
-    return link.prbs_eye(wave, victim, pulses.bit_start, instants, vref)
+    return link.prbs_eye(compared, bits[first:last], pulses.bit_start, instants, vref)
 
 
 def model_eye(header, netlist, work, corner):

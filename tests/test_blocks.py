@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import blocks, model_bench, link  # noqa: E402
+from model import blocks, lane_bench, link, model_bench  # noqa: E402
 from model.measure import UI  # noqa: E402
 
 
@@ -402,8 +402,11 @@ def test_eye_keys_take_the_worse_slicer_in_both_orders():
 
 
 def test_lane_pattern_matches_the_lane():
-    victim, aggressors = model_bench.lane_pattern()
-    assert len(victim) == 127 and victim.sum() == 64
+    bits, first, last, aggressors = model_bench.lane_pattern()
+    sent, sent_first, sent_last = lane_bench.stream()
+    assert np.array_equal(bits, sent) and (first, last) == (sent_first, sent_last)
+    assert last - first >= 127 and bits[:first].all() and not bits[first:last].all()
+    assert all(len(pattern) == len(bits) for pattern in aggressors)
     assert not np.array_equal(aggressors[0], aggressors[1])
 
 

@@ -276,6 +276,34 @@ def test_prbs_eye_height_and_width():
     assert width == 0.0
 
 
+def test_burst_wave_starts_settled_and_reproduces_the_bits():
+    pulses = ideal_pulses()
+    bits = np.array([1, 1, 0, 1, 0, 0, 1, 1])
+    wave = link.burst_wave(pulses, bits, [np.zeros(len(bits))] * 2)
+    samples = wave[np.arange(len(bits)) * SAMPLES + 3 * SAMPLES + 300]
+    assert np.allclose(samples, 0.9 + 0.9 * bits)
+    assert wave[0] == pytest.approx(1.8)
+    low_start = link.burst_wave(pulses, bits[::-1], [np.zeros(len(bits))] * 2)
+    assert low_start[0] == pytest.approx(1.8) and low_start[3 * SAMPLES + 300] == pytest.approx(1.8)
+    with pytest.raises(ValueError):
+        link.burst_wave(pulses, bits, [np.zeros(3)] * 2)
+
+
+def test_burst_wave_keeps_the_history_of_a_lossy_line():
+    # A one-pole line settled high reads its first zero higher than a periodic pattern does.
+    samples = SAMPLES
+    response = np.exp(-np.arange(20 * samples) * STEP / 400e-12) * (1 - np.exp(-STEP / 400e-12))
+    step = 0.9 * np.cumsum(response)
+    pulses = link.Pulses(0.9, link.to_pulse(step), [np.zeros(len(step))] * 2, 0.0, 0.0, 0.0, 0.9)
+    bits = np.array([1] * 8 + [0, 1] * 8)
+    burst = link.burst_wave(pulses, bits, [np.zeros(len(bits))] * 2)
+    first_zero = burst[9 * samples - 1]
+    assert first_zero == pytest.approx(0.9 + 0.9 * np.exp(-UI / 400e-12), abs=2e-3)
+    assert first_zero > burst[11 * samples - 1] + 0.02
+    alternating = link.prbs_wave(pulses, np.array([0, 1] * 8), [np.zeros(16)] * 2)
+    assert first_zero > alternating[samples - 1] + 0.02
+
+
 def test_error_pct():
     assert link.error_pct(220.0, 200.0) == pytest.approx(10.0)
     assert link.error_pct(180.0, 200.0) == pytest.approx(10.0)
