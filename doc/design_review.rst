@@ -61,8 +61,11 @@ Findings of the first review
      - high
      - The logic holds the divider and FIFO write side in reset through the preamble, then finds a 0 to 15
        bit slip against a fixed-seed PRBS.
-     - Logic bench case with each of the 16 rotations, where the slip follows the rotation. The lane still
-       finds the word rotation itself (``lane_bit_slip`` in ``signoff/pending``).
+     - Logic bench case with each of the 16 rotations, where the slip follows the rotation. The lane
+       compares its words at the slip that the logic trained on the model, with no search of its own, and
+       prints the transistor deserializer's capture and ``rx_clk`` cycles beside the plant's, which agree
+       at every corner. ``benches/deserializer_rotation.py`` runs the deserializer alone after a static
+       release at each corner (Lane: words compared at the logic's bit slip).
    * - R7
      - A code change on a running strobe can cut a runt pulse out of the tap select.
      - medium
@@ -156,7 +159,9 @@ These cases were found by reading the plan and the specification, with nothing s
      - ``rx_reset`` is released while the far end holds DQS at a driven static level, or the slip search
        repeats after every channel switch.
      - The slip search repeats after every channel switch, and the ``slip_moved`` flag reports a change.
-       Logic bench case channel switch and back.
+       Logic bench case channel switch and back. The lane releases ``rx_reset`` while DQS is static at
+       every corner, and fails if a strobe edge lies near the release or the divider is not in its reset
+       state there.
 
 Findings of the review of the first lane
 ----------------------------------------

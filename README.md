@@ -10,7 +10,7 @@ impedance calibration against a 180 ohm resistor on the ZQ pin.
 
 ```
  tx_data[7:0] @200 MHz -> serializer -> predriver -> output_stage -> DQ ---------------+
- 1010 word            -> serializer -> predriver -> output_stage -> DQS_t, DQS_c -----+ |
+ strobe words         -> serializer x2 -> predriver x2 -> output_stage x2 -> DQS_t, DQS_c +|
                                                                                        | |
        channel: 45 ohm route, 0.7 m long or 0.3 m short, two aggressors on DQ, coupled DQS pair
                                                                                        | |
@@ -24,7 +24,9 @@ One slice (`spice/dq_slice.sp`) joins four parts: the serializers, the drivers o
 the receive path and the calibration part. The receive path has two matched strobe paths, one from
 each DQS crossing, and each sampling clock is the rising edge of its own line. The lane
 (`spice/lane.sp`) connects two slices through the long channel. One writes, and the other receives
-with its termination on. The lane holds only the parts that move during the write: the writer's
+with its termination on. The writing slice sends the far end's read burst: DQS static at the reset
+release, eight toggling cycles with DQ high, then 128 bits of PRBS7 from the seed 0x3F, and the
+reader's words are compared at the bit slip that the logic trained. The lane holds only the parts that move during the write: the writer's
 serializers and drivers, and the reader's drivers and receive path, with the reader's predrivers cut
 to their held last stages. The writer's gated receive path, both calibration parts and the reader's
 idle serializers are left out of the transient, and the calibration part runs in its own decks first.
