@@ -10,7 +10,7 @@ impedance calibration against a 180 ohm resistor on the ZQ pin.
 
 ```
  tx_data[7:0] @200 MHz -> serializer -> predriver -> output_stage -> DQ ---------------+
- strobe words         -> serializer x2 -> predriver x2 -> output_stage x2 -> DQS_t, DQS_c +|
+ strobe words x2      -> serializer -> predriver -> output_stage -> DQS_t, DQS_c -----+ |
                                                                                        | |
        channel: 45 ohm route, 0.7 m long or 0.3 m short, two aggressors on DQ, coupled DQS pair
                                                                                        | |
