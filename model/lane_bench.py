@@ -28,7 +28,9 @@ CLOCK_START = 1.25e-9
 # The read burst is preceded by strobe cycles under rx_reset, as the last burst's postamble leaves
 # them, because the deserializer's reset is synchronous to clk_c. DQS then holds static, DQ high.
 FLUSH_BITS = 6
-STATIC_BITS = 4
+# Six static bits leave at least 1 ns between the last flush edge on clk_c and the burst's first
+# DQS crossing even at the longest strobe delay (about 3.3 ns at slow, code 255).
+STATIC_BITS = 6
 BURST_START = FLUSH_BITS + STATIC_BITS
 STREAM_WORDS = 20
 SETTLE_MARGIN = 150e-12
