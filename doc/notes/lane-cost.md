@@ -142,10 +142,14 @@ release) or a smaller deck.
 ## The lane on the logic's codes
 
 Once the logic trains the codes on the model, the lane testbench runs no calibration steps, static
-strobe runs or training run of its own, and compares 128 bits instead of 136 (109 ns of transient
-instead of 114 ns). Its typical corner then took 1338 CPU s in all (`signoff sim signoff/cedova.toml
-lane --corner typical` on commit d110a8c, with two other simulations on 8 cores): 1068 CPU s of
-ngspice analysis in the lane deck, about 90 s of strobe decks and the rest in the other block decks,
-the transmit deck and the logic's training (about 9 s). That is still above the 20-minute budget,
-and the strobe run that measures every coarse tap (Model: strobe deck cost) adds about 140 CPU s.
-The remaining cost is the lane deck itself, whose transient is 109 ns at a 7 ps maximum step.
+strobe runs or training run of its own. Its typical corner then took 1338 CPU s in all (`signoff sim
+signoff/cedova.toml lane --corner typical` on commit d110a8c, with two other simulations on 8 cores):
+1068 CPU s of ngspice analysis in a 109 ns lane deck, about 90 s of strobe decks, and the rest in the
+other block decks, the transmit deck and the logic's training (about 9 s).
+
+The read burst of the logic's protocol (a flush under reset, six static strobe bits for the release,
+the toggling preamble, then 128 PRBS bits) and the strobe run that measures every coarse tap took it
+back up. On commit 82b18d7 the lane decks ran 115.0, 116.4 and 114.3 ns, and the corners printed
+1680, 1700 and 1820 CPU s at typical, slow and fast, with the three lanes and three model runs side
+by side on 8 cores. That is above the 20-minute budget. The remaining cost is the lane deck itself,
+whose transient runs at a 7 ps maximum step.

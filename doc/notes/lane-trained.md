@@ -10,18 +10,17 @@ The first run of this kind, at typical with the model's strobe taken from a step
 |---|---|---|---|
 | pu_code / pd_code | 18 / 18 | 27 / 29 | 10 / 9 |
 | vref_code | 35 | 34 | 35 |
-| dqs_code_t / dqs_code_c | 70 / 70 | 76 / 76 | 35 / 35 |
-| errors / bits | 0 / 128 | 0 / 128 | 0 / 127 |
-| eye height at the strobe instants (mV) | 237.1 | 219.6 | 258.6 |
-| eye height at the best instant (mV) | 312.8 | 297.2 | 326.3 |
-| eye width at the mean Vref (UI) | 0.658 | 0.621 | 0.677 |
-| model eye height / width on the same PRBS7 | 258.2 mV / 0.669 UI | 242.6 mV / 0.670 UI | 273.4 mV / 0.669 UI |
-| height / width error of the model (%) | 8.89 / 1.70 | 10.49 / 7.99 | 5.71 / 1.18 |
-| energy per data bit (pJ) | 19.62 | 18.93 | 20.53 |
-| CPU s of the whole testbench | 2533.5 | 2400.5 | 2660.5 |
+| dqs_code_t / dqs_code_c | 70 / 71 | 129 / 130 | 35 / 35 |
+| bit_slip | 0 | 14 | 1 |
+| errors / bits | 0 / 128 | 0 / 128 | 0 / 128 |
+| eye height at the strobe instants (mV) | 227.2 | 203.4 | 239.7 |
+| eye height at the best instant (mV) | 270.7 | 255.2 | 286.2 |
+| eye width at the mean Vref (UI) | 0.562 | 0.528 | 0.576 |
+| model eye height / width on the same burst | 241.1 mV / 0.586 UI | 223.2 mV / 0.590 UI | 253.3 mV / 0.586 UI |
+| height / width error of the model (%) | 6.12 / 4.27 | 9.74 / 11.82 | 5.67 / 1.67 |
+| energy per data bit (pJ) | 19.80 | 19.13 | 20.70 |
+| CPU s of the whole testbench | 1680.4 | 1699.8 | 1819.7 |
 
-Figures from `signoff sim signoff/cedova.toml lane --corner CORNER` on commit 3b58b6b, schematic with estimated wire loads, the three corners run side by side with other simulations on 8 cores. Each run compares 127 or 128 PRBS7 bits, which proves no low error rate.
+Figures from `signoff sim signoff/cedova.toml lane --corner CORNER` on commit 82b18d7, schematic with estimated wire loads, the three corners run side by side with other simulations on 8 cores. The lane sends the logic's read burst and compares 128 PRBS7 bits at the logic's bit slip, which proves no low error rate. The model's eye comes from the same burst after a settled span of ones, as the lane sends it.
 
-The trained strobe instants sit between the model's window centre and the transistor eye's best instant, so the height at the strobe instants is 60 to 80 mV below the best-instant height. The model's peak-distortion window centres about 80 ps earlier than the instant of largest opening on transistors, whose eye is not symmetric in time on the 0.7 m route.
-
-The words were still aligned by the testbench's own search in these runs (Lane: words still aligned by the testbench).
+The trained strobe instants sit on the middle between the data crossings at the pad, where the model's peak-distortion window centres, while the transistor eye is highest about 90 ps later on the 0.7 m route. The height at the strobe instants is therefore 43 to 52 mV below the best-instant height, and at slow it is 3.4 mV above the 200 mV limit. At slow the joint sweep now centres on the window at codes 129 and 130, one UI later than the window at 76 that an earlier table chose.
