@@ -39,26 +39,29 @@ and the timing margin.
 ## Results
 
 Every figure comes from the schematic with estimated wire loads, or from the model where the Run
-column says so; nothing is extracted yet. The lane figures come from `model/lane_bench.py` through
-`signoff run` in a clean-clone `.ci/run` of commit 00c0e5f, one run at each corner, with the lane
-testbench's own stand-in codes. The model figures come from the same run, and the block figures from the block testbenches in `benches/` through `signoff sim`.
-A lane run compares 135 or 136 PRBS7 bits, which proves no low error rate, and the model's timing
-margin is an estimate at a BER of 1e-12 with 4 ps rms random jitter and the ISI and crosstalk that it
-computes, with no other noise.
+column says so; nothing is extracted yet. The lane and model figures come from `signoff run` in the
+clean-clone `.ci/run` of commit aaf8953, one run at each corner, and the block figures from the block
+testbenches in `benches/` through `signoff sim`. The lane runs on the codes that the logic trained in
+Icarus on the model at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which
+proves no low error rate. The model's timing margin is an estimate at a BER of 1e-12 with 4 ps rms
+random jitter and the ISI and crosstalk that it computes, with no other noise.
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 3 | 0 | lane | 0 |
-| bits compared | 136 | 136 | 135 | lane | at least 127 |
-| eye height at the strobe instants (mV) | 290.3 | 267.3 | 315.4 | lane | at least 200 |
-| eye width at the chosen Vref (UI) | 0.443 | 0.149 | 0.542 | lane | |
-| energy per data bit (pJ) | 19.61 | 18.79 | 20.52 | lane | at most 40 at typical |
-| model eye height on the lane's PRBS7 (mV) | 258.9 | 244.6 | 274.1 | model, in the lane bench | within 20% of the lane |
-| model eye width on the lane's PRBS7 (UI) | 0.669 | 0.670 | 0.669 | model, in the lane bench | within 20% of the lane |
-| calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 28 | 10 / 9 | lane, calibration step | |
-| strobe codes dqs_code_t / dqs_code_c | 85 / 85 | 35 / 35 | 51 / 52 | lane, static runs and training run | |
-| timing margin at an estimated 1e-12, long channel (UI) | 0.455 | 0.452 | 0.450 | model | at least 0.2 |
-| timing margin, short channel (UI) | 0.838 | 0.813 | 0.840 | model | stretch, at least 0.3 |
+| PRBS7 errors, long channel | 0 | 0 | 0 | lane | 0 |
+| bits compared | 128 | 128 | 128 | lane | at least 127 |
+| eye height at the strobe instants (mV) | 227.2 | 203.4 | 239.7 | lane | at least 200 |
+| eye width at the reader's Vref (UI) | 0.562 | 0.528 | 0.576 | lane | |
+| energy per data bit (pJ) | 19.80 | 19.13 | 20.70 | lane | at most 40 at typical |
+| model eye height on the lane's burst (mV) | 241.1 | 223.2 | 253.3 | model, in the lane bench | within 20% of the lane (6.1, 9.7 and 5.7%) |
+| model eye width on the lane's burst (UI) | 0.586 | 0.590 | 0.586 | model, in the lane bench | within 20% of the lane (4.3, 11.8 and 1.7%) |
+| calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 29 | 10 / 9 | logic on the model, in the lane bench | |
+| Vref code | 35 | 34 | 35 | logic on the model, in the lane bench | |
+| strobe codes dqs_code_t / dqs_code_c | 70 / 71 | 129 / 130 | 35 / 35 | logic on the model, in the lane bench | |
+| bit slip | 0 | 14 | 1 | logic on the model, in the lane bench | |
+| timing margin at an estimated 1e-12, long channel (UI) | 0.452 | 0.441 | 0.458 | model | at least 0.2 |
+| timing margin over eight mismatch samples (UI) | 0.392 to 0.446 | | | model | at least 0.2 |
+| timing margin, short channel (UI) | 0.825 | 0.786 | 0.844 | model | stretch, at least 0.3 |
 | ZQ convergence (word clocks) | 148 | 140 | 152 | model | stretch, at most 256 |
 | strobe delay range (ps) | 2279.4 | 3001.6 | 1798.8 | `benches/strobe_delay.sp` | at least 700 at fast |
 | largest strobe delay step (ps) | 12.3 | 24.5 | 9.0 | `benches/strobe_delay.sp` | at most 30 at slow, 15 as the design target |
@@ -73,13 +76,18 @@ computes, with no other noise.
 
 The logic bench (`signoff sim signoff/cedova.toml logic`, no corners) passes 24 of 24 cases with no
 unknown output after reset, on hand-written stand-in corner files around the plant model in
-`model/plant.py`. The planted logic fault (the pull-down code stepped the wrong way) fails 7 of them.
+`model/plant.py`. The planted logic fault (the pull-down code stepped the wrong way) is caught by it.
+The planted slicer fault (the input pair at a quarter of its width) is not caught by the model's
+timing margin, and stands in `signoff/pending`.
 
-The typical eye at the slicer input is in `doc/eye_typical.png` (from the first lane, before the
-channel was rebuilt, made by `make eye`), the bathtub in `doc/bathtub.png` and the model's training
-trace in `doc/training_trace.png` (both from the model at typical, `make model-plots`), and the
-channel loss in `doc/channel_s21.png`. The crossed-corner runs of every block are in
-`doc/notes/crossed-corners.md`.
+The typical eye at the slicer input is in `doc/eye_typical.png` (the trained lane at typical, made by
+`python3 model/plots.py eye` from a `signoff sim` run of the lane), the bathtub in `doc/bathtub.png`
+and the model's training trace in `doc/training_trace.png` (both from the model at typical,
+`make model-plots`), and the channel loss in `doc/channel_s21.png`. The crossed-corner runs of every
+block are in `doc/notes/crossed-corners.md`.
+
+The whole `.ci/run` of commit aaf8953 took 2390 s (40 minutes) on 8 cores with an empty HOME, against the
+30 minutes that the specification aims at.
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -117,7 +125,9 @@ codes that the logic wrote, and the lane prints the model's eye on the same PRBS
 own. The model places the strobe with the crossing of a running strobe, not of a step from rest
 (doc/notes/lane-model-strobe-placement.md). The reader's Vref is held at the DAC level of its code until
 the reset release, because in operation the DAC has settled long before a write
-(doc/notes/lane-vref-droop.md).
+(doc/notes/lane-vref-droop.md). The received words are compared at the bit slip that the logic
+trained, and the lane prints the transistor deserializer's capture cycles beside the plant's
+(doc/notes/lane-bit-slip.md).
 
 ## Simulation cost
 
@@ -128,7 +138,8 @@ measures every coarse tap's own path and the fine steps, and a small sampling-in
 240 CPU seconds a corner (doc/notes/model-strobe-deck-cost.md). The lane, model and logic benches print
 their own CPU time in their logs (`cpu_s`, `cpu_total_s`, `cpu_seconds`), and the strobe delay decks
 print ngspice's own timing in their run logs. `signoff run` runs the benches side by side on every
-core.
+core. In the clean-clone run of commit aaf8953 the lane corners printed 1799, 1792 and 1900 CPU s at
+typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model run 330 to 430 CPU s.
 
 ## Layout of the repository
 
