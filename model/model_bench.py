@@ -244,15 +244,6 @@ def prbs_figures(result, channel="long"):
     return link.prbs_eye(compared, bits[first:last], pulses.bit_start, instants, vref)
 
 
-def model_eye(header, netlist, work, corner):
-    """Eye height and width of the model on the lane's PRBS7, for the lane's comparison.
-
-    The model runs in its own subfolder, because it writes its own .spiceinit."""
-    result = measure_corner(header, netlist, Path(work) / "model", corner)
-    height, width = prbs_figures(result)
-    return {"eye_height_mv": height * 1e3, "eye_width_ui": width}
-
-
 def report(result):
     parameters, extra = result.parameters, result.extra
     strobe = extra["strobe"]
