@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+from model import measure
+
 UI_PS = 625.0
 CODES = 36
 VREF_CODES = 64
@@ -195,12 +197,7 @@ def widest_run_centre(passes, whole_only):
 # Read data path
 
 def prbs7_bits(count, seed=PRBS_SEED):
-    state = seed
-    bits = []
-    for _ in range(count):
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) & 0x7F) | (((state >> 6) ^ (state >> 5)) & 1)
-    return bits
+    return [int(bit) for bit in measure.prbs7(count, seed)]
 
 
 def burst_bits(rotation_bits=0):
