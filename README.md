@@ -78,7 +78,9 @@ The logic bench (`signoff sim signoff/cedova.toml logic`, no corners) passes 24 
 unknown output after reset, on hand-written stand-in corner files around the plant model in
 `model/plant.py`. The planted logic fault (the pull-down code stepped the wrong way) is caught by it.
 The planted slicer fault (the input pair at a quarter of its width) is not caught by the model's
-timing margin, and stands in `signoff/pending`.
+timing margin, and stands in `signoff/pending`. The planted output stage fault (a pull-down leg
+resistor drawn 14.9 um long, which calibration does not see) is caught by the timing margin row at
+slow, where training finds no window (`doc/notes/model-circuit-faults.md`).
 
 The typical eye at the slicer input is in `doc/eye_typical.png` (the trained lane at typical, made by
 `python3 model/plots.py eye` from a `signoff sim` run of the lane), the bathtub in `doc/bathtub.png`
