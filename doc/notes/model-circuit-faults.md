@@ -41,6 +41,12 @@ At slow the whole eye lies above the middle Vref code, so the first strobe sweep
 training fails. The timing margin row catches the fault there. At typical the eye still holds the
 middle code and training recovers.
 
+The model drives its channel from one source whose resistance is the mean of the pull-down and the
+pull-up, which is exact only while the two match, as calibration keeps them. With a lone weak
+pull-down the DC divider puts the low level at about 0.71 of VDDQ (112 ohm against 45 ohm of
+termination), where the model's mean source gives about 0.64, so the eye on transistors would be
+smaller still. The patched lane was not run.
+
 Note that the clean slow eye's lower edge is only 62 mV below the middle Vref code, so a training
 start at the middle code depends on the pull-down's accuracy. The impedance rows, once built, bound
 it.
