@@ -3,6 +3,10 @@
 PYTHON := .venv/bin/python
 VENV_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Keep numpy's BLAS on one thread: its spinning threads stalled the link tests for minutes on a
+# loaded machine, while one thread runs the whole suite in about a minute.
+export OPENBLAS_NUM_THREADS := 1
 LANE_RUN := build/signoff/cedova.sim.lane/spec/lane/typical
 
 .PHONY: all venv build test pytest signoff lane eye channel char
