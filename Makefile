@@ -72,3 +72,9 @@ model-plots: venv
 .PHONY: crossed
 crossed: venv
 	$(VENV_PATH) $(PYTHON) char/crossed.py run
+
+# the logic bench's corner parameter files, from the model bench at typical, slow and fast run at
+# once (6 to 7.5 CPU minutes a corner); commit tb/corners/ with model/corner_files.py
+.PHONY: corners
+corners: venv
+	$(PYTHON) model/corner_files.py run

@@ -9,12 +9,13 @@ import cocotb
 from harness import (ERRORS, READ_CHECK, STROBE_ONLY, TRAIN, VREF_ONLY, WRITE_BURST, ZQ_CYCLES,
                      ZQ_ONLY, SliceBench, channel_register, plant)
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases")
+# Corner parameter files that model/corner_files.py (make corners) writes from the model bench
+CORNERS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "corners")
 TRIM_CODES = 32
 
 
 def corner(name):
-    return plant.load_corner(os.path.join(CASES, f"corner_{name}.json"))
+    return plant.load_corner(os.path.join(CORNERS, f"corner_{name}.json"))
 
 
 def linear_strobe(params, offset_ps, slope_ps, c_extra_ps=0.0):
@@ -198,11 +199,29 @@ async def run_strobe_training(dut, params, name, preload=None, expect_fail=False
     return bench, codes
 
 
+def sweep_strobe(params, first_ps, last_ps):
+    """Linear tables whose sampling instant moves from first_ps to last_ps after the start of a bit
+    at the slicer over the 256 codes, whole UIs from the corner's own delay at code 0."""
+    ui = params["ui_ps"]
+    offset = params["data_skew_ps"] + first_ps
+    offset += ui * round((params["strobe_t_ps"][0] - offset) / ui)
+    return linear_strobe(params, offset, (last_ps - first_ps) / (len(params["strobe_t_ps"]) - 1))
+
+
 def windows_case(count):
     """Strobe tables that give exactly count whole passing runs in the sweep."""
     params = corner("typical")
-    slope, offset = {0: (0.5, 550.0), 1: (3.0, 400.0), 2: (5.5, 450.0), 3: (8.0, 500.0)}[count]
-    changed = linear_strobe(params, offset, slope)
+
+    # Placed on the corner's window: with none, every code stays in the gap between two windows;
+    # otherwise the sweep starts in the middle of a window, which it cuts, and ends in the middle
+    # of the gap after count whole windows.
+    left, right = params["window_ps"]
+    gap = params["ui_ps"] - (right - left)
+    if count == 0:
+        first, last = right + gap / 4, right + 3 * gap / 4
+    else:
+        first, last = (left + right) / 2, count * params["ui_ps"] + right + gap / 2
+    changed = sweep_strobe(params, first, last)
     passes = plant.Plant(changed).joint_passes()
     whole = [run for run in plant.passing_runs(passes) if run[0] > 0 and run[1] < 255]
     if len(whole) != count:
@@ -247,7 +266,12 @@ async def strobe_windows_3(dut):
 @cocotb.test()
 async def strobe_reset_codes_outside(dut):
     """Reset codes outside the window (V10)"""
-    params = linear_strobe(corner("typical"), 560.0, 8.0)
+    params = corner("typical")
+    left, right = params["window_ps"]
+
+    # Code 0 in the middle of the gap between two windows, 8 ps a code
+    first = right + (params["ui_ps"] - (right - left)) / 2
+    params = sweep_strobe(params, first, first + 8.0 * 255)
     check(not plant.Plant(params).code_pair_passes(0, 0), "code 0 lies outside the window", dut._log)
     await run_strobe_training(dut, params, "strobe_reset_codes_outside")
 

@@ -1,8 +1,9 @@
-"""Stand-in corner parameter files"""
+"""Stand-in corner parameter files for unit tests"""
 
 # These files are written by hand from the first lane's results (calibration codes 18/18, 27/28
-# and 10/9, strobe delay near 500 ps + 8 ps a code) and stand in until the model bench writes
-# measured ones in the same format. Run this script to rewrite them.
+# and 10/9, strobe delay near 500 ps + 8 ps a code). They only serve as inputs of the unit tests in
+# tests/; the logic bench runs on the measured files in tb/corners/ that model/corner_files.py
+# writes. Run this script to rewrite them.
 
 import json
 import math
@@ -31,7 +32,7 @@ def corner(name):
     strobe_t = [offset + slope * code for code in range(256)]
     return {
         "corner": name,
-        "note": "hand-written stand-in from tests/cases/stand_in_corners.py, not measured",
+        "note": "hand-written stand-in from tests/cases/stand_in_corners.py, not measured, a unit-test input",
         "vddq": vddq,
         "ui_ps": 625.0,
         "zq_ohm": 180.0,

@@ -97,17 +97,17 @@ A channel switch loads the new channel's codes under `rx_reset` and repeats the 
 
 ## Running the bench
 
-`python3 tb/logic_bench.py` runs the Icarus reset test and every cocotb case in `tb/test_logic.py`, and ends with the figures `failures`, `cases` and `unknown_outputs`. Give a case name as its argument to run that case alone. The cases close the loops around `model/plant.py` at the corner parameter files in `tests/cases/`. These are hand-written stand-ins (written by `tests/cases/stand_in_corners.py`) until the model bench writes measured files in the same format.
+`python3 tb/logic_bench.py` runs the Icarus reset test and every cocotb case in `tb/test_logic.py`, and ends with the figures `failures`, `cases` and `unknown_outputs`. Give a case name as its argument to run that case alone. The cases close the loops around `model/plant.py` at the corner parameter files in `tb/corners/`. Each file is the `plant.json` that the model bench writes at its corner, measured on the schematic block decks, with a note that names the command. `make corners` rewrites all three (`model/corner_files.py`). It runs the model bench at typical, slow and fast at once, 6 to 7.5 CPU minutes a corner, and fails without writing any file if a run fails or leaves a missing or garbled `plant.json`. Run it after a change to a block that the model measures, and commit the three files with the change. The cases that replace the strobe tables place them on each file's own window and data skew, so they keep their number of whole runs when the files change.
 
 `python3 tb/train.py PARAMS.json CODES.json` runs a full training on one corner parameter file and writes the codes file. It prints its progress and its run time.
 
 ## Results
 
-Run: `python3 tb/logic_bench.py`, 24 cases, on the stand-in corner files with the behavioural plant. All cases pass, no rule is broken, no output is unknown after reset, and the run takes about 25 CPU seconds.
+Run: `signoff sim signoff/cedova.toml logic`, 24 cases, on the corner files in `tb/corners/` (model on the schematic block decks, `make corners`) with the behavioural plant. All cases pass, no rule is broken, no output is unknown after reset, and the run takes 38.9 CPU seconds.
 
 | Case | Checks |
 |---|---|
-| calibration_typical, _slow, _fast | codes 18/18, 27/28, 10/9, both landings on the lower threshold from below |
+| calibration_typical, _slow, _fast | codes 18/18, 27/29, 10/9, both landings on the lower threshold from below |
 | calibration_comparator_28ns | landings unchanged with comparators deciding in 28 ns (32 ns lands one code late) |
 | calibration_no_resistor | pull-up applies code 0 and flags |
 | calibration_resistor_far_low | 18 ohm on ZQ, pull-up pins at 35 and flags |
@@ -128,8 +128,8 @@ Every case also fails on a broken rule, which the plant watches on every clock: 
 
 | Corner file | pu / pd | vref_code | dqs_code_t / dqs_code_c | bit_slip | zq_cycles | train.py time |
 |---|---|---|---|---|---|---|
-| typical | 18 / 18 | 31 | 55 / 54 | 1 | 148 | 5.0 s |
-| slow | 27 / 28 | 33 | 141 / 141 | 15 | 144 | 4.8 s |
-| fast | 10 / 9 | 30 | 190 / 190 | 0 | 152 | 4.7 s |
+| typical | 18 / 18 | 35 | 70 / 71 | 0 | 148 | 6.3 s |
+| slow | 27 / 29 | 34 | 129 / 130 | 14 | 140 | 5.5 s |
+| fast | 10 / 9 | 35 | 35 / 35 | 1 | 152 | 5.5 s |
 
-These codes come from the stand-in corner files and the behavioural plant, not from block simulations.
+These codes come from `python3 tb/train.py tb/corners/corner_<corner>.json`, the logic on the behavioural plant at the parameters that the model measured on the schematic block decks.
