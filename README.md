@@ -75,8 +75,9 @@ random jitter and the ISI and crosstalk that it computes, with no other noise.
 | long channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 45.0 to 47.7 | | | `tests/test_channel.py` (committed parameters) | within 10% of 45 |
 
 The logic bench (`signoff sim signoff/cedova.toml logic`, no corners) passes 24 of 24 cases with no
-unknown output after reset, on hand-written stand-in corner files around the plant model in
-`model/plant.py`. The planted logic fault (the pull-down code stepped the wrong way) is caught by it.
+unknown output after reset, around the plant model in `model/plant.py` at the typical, slow and fast
+parameters that the model bench measured on the schematic block decks (`tb/corners/`, written by
+`make corners`). The planted logic fault (the pull-down code stepped the wrong way) is caught by it.
 The planted slicer fault (the input pair at a quarter of its width) is not caught by the model's
 timing margin, and stands in `signoff/pending`. The planted output stage fault (a pull-down leg
 resistor drawn 14.9 um long, which calibration does not see) is caught by the timing margin row at
@@ -104,6 +105,7 @@ Python 3.11 and `signoff`, the project's sign-off command. The Makefile installs
 | `make lane` | runs the transistor lane at the typical corner and prints its figures |
 | `make test` | runs what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make model` | runs the link model at the typical corner |
+| `make corners` | runs the model bench at typical, slow and fast (6 to 7.5 CPU minutes a corner) and writes the logic bench's corner files `tb/corners/corner_<corner>.json`; commit them with any change to a block that the model measures |
 | `make model-plots` | plots `doc/bathtub.png` and `doc/training_trace.png` from the last `make model` run |
 | `python3 tb/logic_bench.py` | runs the Icarus reset test and the cocotb cases of the logic around the plant model, and prints failures, cases and unknown_outputs |
 | `python3 tb/train.py PARAMS.json CODES.json` | trains the logic on one corner parameter file and writes its codes |
