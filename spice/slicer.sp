@@ -3,7 +3,7 @@
 .subckt slicer in vref clk outp outn vdd vss
 
 * input pair
-* W*L = 3 um2 each side gives 2.7 mV sigma of the pair's threshold difference (3.36 mV um).
+* W*L = 3 um2 each side gives 3.9 mV sigma of the pair's threshold difference (3.36 mV um a device, times 1.42 at L 0.15).
 * Minimum length, because L 0.5 (ft 5 GHz at gm/ID 10, char/tables/gmid_nfet_01v8_typical.csv)
 * stretched the aperture to 63 ps against 26 ps here.
 xm1 dp in tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
