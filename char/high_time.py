@@ -22,7 +22,7 @@ BENCHES = ["slicer_duty", "deserializer_duty"]
 PARAMETER = re.compile(r"^\.param high_time=\S+$", re.M)
 TRANSIENT = re.compile(r"^tran 2p 82n$", re.M)
 SAVED = ["clk_t", "clk_c", "even", "xdut.e1", "xdut.e2", "xdut.e3", "xdut.e4", "xdut.count_a", "xdut.count_b",
-         "xdut.gck", "rx_clk", "xdut.xeven2.m", "xdut.xeven2.qb"]
+         "xdut.gck", "rx_clk", "xdut.xeven2.m", "xdut.e2b"]
 
 # budgets of the architecture, the checks of function, and figures only reported
 BUDGETS = {

@@ -1,0 +1,89 @@
+# Deserializer: strobe high times from the delay line
+
+The strobe delay line's high time moves with the code, because its register also writes while a falling edge is in the select tree. The every-code sweep of `benches/strobe_delay.sp` (figures `high_min_ps` and `high_max_ps`, in the clean-clone run of commit 4f18994) gives these ranges for clk_t.
+
+| Corner | Shortest high time (ps) | Longest high time (ps) |
+|---|---|---|
+| typical | 577.2 | 865.2 |
+| slow | 561.8 | 643.1 |
+| fast | 401.5 | 672.8 |
+
+The sweep changes the code on every period, so these are the widths of the periods in which a code is written. Between code changes the line stays near half a period. The runs below hold each width on every period, which bounds the case.
+
+Only rising edges sample. The slicers each use their own line, but the deserializer's even chain, its divide-by-4 and its reset synchroniser clock their flip-flops from clk_c and take clk_t as the complement. With rising edges 625 ps apart and a high time H on both lines, the two clocks are both high for H - 625 ps after each rising edge when H is longer than 625 ps, and both low for 625 - H ps before each rising edge when it is shorter. The odd chain and the word register take their complement from their own clock gates, so they do not see this.
+
+## Figures that depend on the high time
+
+| Block | Figure | How the high time enters |
+|---|---|---|
+| slicer | precharge of xn, xp, dp and dn | the StrongARM resets while its clock is low, for 1250 ps - H |
+| slicer | `resolve_ps_5mv`, aperture, offset | a decision follows an opposite one, so a short reset shows as memory |
+| slicer | decision held | the set-reset latch must be set before the clock falls, H after the edge, and hold until the next edge |
+| deserializer | even chain and divider | their flip-flops see both clocks high or both low, as above |
+| deserializer | capture clock gate | the counter changes just after clk_c rises, and the gate assumes that clk_t is low by then |
+| deserializer | `capture_setup_ps` | slicer decision to the first flip-flops, moved only through the slicer's resolve time |
+| deserializer | `setup_margin_ps` | output word to rx_clk, both from the divider |
+
+## Testbenches
+
+`benches/slicer_duty.sp` and `benches/deserializer_duty.sp` are copies of the slicer and deserializer testbenches with a `.param high_time` (625 ps, the width of the block testbenches) read at half the supply. The rising edges stay where they were, and in the deserializer testbench clk_c is a line of its own with the same high time instead of the complement of clk_t. Both keep every figure of the testbench they copy and add these.
+
+| Figure | Testbench | Meaning |
+|---|---|---|
+| `precharge_shortfall_mv` | slicer | lowest of xn, xp, dp and dn below the supply as the clock starts to rise, after an opposite decision |
+| `precharge_imbalance_mv` | slicer | larger of the dp - dn and xp - xn differences at that instant |
+| `held_decisions` | slicer | of the two resolve runs, those whose outp still holds the decision 35 ps before the next edge |
+| `clk_t_high_ps`, `clk_c_high_ps` | deserializer | high times read at the deserializer's pins |
+| `capture_pulses_half`, `capture_pulses_quarter` | deserializer | capture clock pulses counted at half and at a quarter of the supply, one expected for each word |
+| `stage_errors` | deserializer | even chain stages and divider bits that, 600 ps after a clk_c edge, do not hold what their input held at that edge (`even_chain_errors` and `divider_errors` split it) |
+| `earliest_stage_move_ps` | deserializer | earliest change of e1 to e4, count_a or count_b against the nearest clk_c edge, negative when a flip-flop moved before its clock |
+
+`python3 char/high_time.py run` writes one copy of each testbench for each high time into `build/high_time/`, runs it through `signoff sim` at its corner and prints the table. `--bench`, `--corner` and `--high` pick single runs, `--reference` adds 625 ps, and `--save` writes the deserializer's clock and chain waveforms. Every figure below comes from the schematic with estimated wire loads.
+
+## Results
+
+Each figure comes from `python3 char/high_time.py run --bench BENCH --corner CORNER --high H`, which is `signoff sim build/high_time/high_time.toml BENCH_H --corner CORNER`, on the schematic. The CPU time is that of the whole `signoff sim` run.
+
+| Slicer, corner and high time | typical 577 | typical 865 | slow 562 | slow 643 | fast 401 | fast 673 | budget |
+|---|---|---|---|---|---|---|---|
+| `resolve_ps_5mv` | 296.8 | 296.0 | 388.6 | 388.3 | 233.1 | 232.8 | at most 500 |
+| `aperture_ps` | 23.3 | 25.0 | 29.1 | 29.3 | 19.3 | 19.5 | at most 30 |
+| `offset_mv` | 0.0005 | -0.0005 | 0.0005 | -0.0005 | 0.0005 | 0.0005 | at most 4 |
+| `held_decisions` | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| `precharge_shortfall_mv` | 3.5 | 12.3 | 6.1 | 7.6 | 1.6 | 3.0 | |
+| `precharge_imbalance_mv` | 0.43 | 1.24 | 0.54 | 0.67 | 0.23 | 0.39 | |
+| CPU time (s) | 20 | 18 | 22 | 18 | 17 | 15 | |
+
+At 625 ps (`--reference`) the slicer reads 296.8, 388.4 and 232.8 ps resolve time, 23.4, 29.3 and 19.5 ps aperture, and 4.0, 7.2 and 3.0 mV precharge shortfall at typical, slow and fast (about 17 CPU s each). The offset is that of a mismatch-free schematic, within the bisection's 0.9 uV step.
+
+| Deserializer, corner and high time | typical 577 | typical 865 | slow 562 | slow 643 | fast 401 | fast 673 | budget |
+|---|---|---|---|---|---|---|---|
+| `bit_errors` (of 112) | 0 | 7 | 0 | 0 | 0 | 0 | 0 |
+| `setup_margin_ps` | 3121.7 | 3353.9 | 3098.5 | 3133.9 | 2954.7 | 3160.8 | at least 100 |
+| `capture_setup_ps` | 399.9 | 408.0 | 315.9 | 317.9 | 454.1 | 457.6 | at least 100 |
+| capture pulses for 14 words, half / quarter supply | 14 / 14 | 14 / 14 | 14 / 14 | 14 / 14 | 14 / 14 | 14 / 14 | 14 |
+| `stage_errors` (even chain / divider) | 0 | 7 / 0 | 0 | 0 | 70 (44 / 26), see below | 1, see below | 0 |
+| `earliest_stage_move_ps` | 59.5 | -439.5 | 81.6 | 97.6 | -134.6 | 54.8 | above 0 |
+| CPU time (s) | 472 | 518 | 479 | 510 | 450 | 454 | |
+
+The typical 865 ps and fast 401 ps figures come from second runs with `--save` (the first runs, 485 and 507 CPU s, printed the same bit errors and margins). The fast 673 ps run read its stages from 9 ns on, and its one divider error is most likely the counter still held at 00 by the synchronised reset at the first clk_c edge after 9 ns, where the check expected it to move. The later runs start at the first word clock, and the first typical 865 ps run, which also started at 9 ns, read 8 stage errors against 7 in the second.
+
+The slicers pass at every width. Their reset gets 385 ps at typical 865 ps and leaves xn, xp, dp and dn 12 mV below the supply, but only 1.2 mV apart, and the resolve time, aperture and offset move by less than 2 ps and 1 uV from their values at 625 ps. At fast 401 ps the 5 mV decision is latched 233 ps after the edge and held after the clock falls.
+
+The deserializer passes at slow over the whole range, at typical 577 ps and at fast 673 ps. At typical 865 ps it makes 7 bit errors in 112, all from the even chain. At fast 401 ps it makes no bit error, but flip-flops of the even chain or the divider change up to 135 ps before their clock edge.
+
+## Cause
+
+The deserializer's flip-flop (`deserializer_dff`) is a transmission-gate master-slave pair whose NMOS switches take one clock and whose PMOS switches take the other. The even chain, the divider and the reset synchroniser wire it with ck = clk_c and ckb = clk_t, so each half of every switch is driven by a different delay line.
+
+At typical 865 ps both clocks are high for 240 ps after every rising edge. The master's input switch (NMOS on ckb) and the slave's switch (NMOS on ck) are then on together, so the flip-flop is transparent through its NMOS halves. The earliest move, 439 ps before a clk_c edge, is 186 ps after the clk_t edge, inside that overlap. A bit that runs through a stage early is lost, which gives the 7 even-chain stage errors and the 7 bit errors.
+
+At fast 401 ps both clocks are low for 224 ps before every rising edge. The slave's PMOS switch (on ckb) then opens while the master is still open, and it passes a rising qb but not a falling one. So every falling output of the even chain and of the divider comes 74 to 135 ps before its clk_c edge, and every rising output comes 56 to 97 ps after it, as in the waveforms of `--save` (e1 fell at 21.80 ns for the clk_c edge at 21.94 ns). The next stage's master is still open then, but only through its PMOS input switch, which pulls a falling input down weakly. In that example the master node of e2 fell from 1.88 V to 1.36 V and recovered at the edge, so e2 still took the old bit. The word is right, but the chain works only because that weak pull loses the race by about 0.45 V. The stage check counts each early fall as an error, because it reads the input at the edge after the fall, which is why `stage_errors` reads 70 with no bit error.
+
+The capture clock gate did not glitch at any width (one pulse per word at a quarter and at half the supply), and at fast 401 ps count_a falls 74 ps before the clk_c edge while clk_t is low.
+
+## Status
+
+The slicers work at every high time that the line gives. The deserializer does not work at the longest typical high time, and at the shortest fast one it works only through a race between a weak switch and a strong one. Both come from the even chain, the divider and the synchroniser using clk_t as the complement of clk_c. The fix belongs in the deserializer, for example a complement made from clk_c alone as the odd chain's gate makes one from clk_t, after which the capture gate's enable has to be checked again against a late clk_t fall. No block was changed here.
+
+The widths outside 577 to 673 ps come from periods in which the line's code is written. Whether such a period can reach the deserializer outside the preamble, while word alignment holds the divider in reset, was not run.
