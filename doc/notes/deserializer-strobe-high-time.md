@@ -44,7 +44,7 @@ Only rising edges sample. The slicers each use their own line, but the deseriali
 
 Each figure comes from `python3 char/high_time.py run --bench BENCH --corner CORNER --high H`, which is `signoff sim build/high_time/high_time.toml BENCH_H --corner CORNER`, on the schematic. The CPU time is that of the whole `signoff sim` run.
 
-| Slicer, corner and high time | typical 577 | typical 865 | slow 562 | slow 643 | fast 401 | fast 673 | budget |
+| Slicer, corner and high time | typical 577 | typical 865 | slow 562 | slow 643 | fast 401 | fast 673 | budget or check |
 |---|---|---|---|---|---|---|---|
 | `resolve_ps_5mv` | 296.8 | 296.0 | 388.6 | 388.3 | 233.1 | 232.8 | at most 500 |
 | `aperture_ps` | 23.3 | 25.0 | 29.1 | 29.3 | 19.3 | 19.5 | at most 30 |
@@ -56,7 +56,7 @@ Each figure comes from `python3 char/high_time.py run --bench BENCH --corner COR
 
 At 625 ps (`--reference`) the slicer reads 296.8, 388.4 and 232.8 ps resolve time, 23.4, 29.3 and 19.5 ps aperture, and 4.0, 7.2 and 3.0 mV precharge shortfall at typical, slow and fast (about 17 CPU s each). The offset is that of a mismatch-free schematic, within the bisection's 0.9 uV step.
 
-| Deserializer, corner and high time | typical 577 | typical 865 | slow 562 | slow 643 | fast 401 | fast 673 | budget |
+| Deserializer, corner and high time | typical 577 | typical 865 | slow 562 | slow 643 | fast 401 | fast 673 | budget or check |
 |---|---|---|---|---|---|---|---|
 | `bit_errors` (of 112) | 0 | 7 | 0 | 0 | 0 | 0 | 0 |
 | `setup_margin_ps` | 3121.7 | 3353.9 | 3098.5 | 3133.9 | 2954.7 | 3160.8 | at least 100 |
@@ -70,13 +70,13 @@ The typical 865 ps and fast 401 ps figures come from second runs with `--save` (
 
 The slicers pass at every width. Their reset gets 385 ps at typical 865 ps and leaves xn, xp, dp and dn 12 mV below the supply, but only 1.2 mV apart, and the resolve time, aperture and offset move by less than 2 ps and 1 uV from their values at 625 ps. At fast 401 ps the 5 mV decision is latched 233 ps after the edge and held after the clock falls.
 
-The deserializer passes at slow over the whole range, at typical 577 ps and at fast 673 ps. At typical 865 ps it makes 7 bit errors in 112, all from the even chain. At fast 401 ps it makes no bit error, but flip-flops of the even chain or the divider change up to 135 ps before their clock edge.
+The deserializer passes at slow over the whole range, at typical 577 ps and at fast 673 ps. At typical 865 ps it makes 7 bit errors in 112, all from the second stage of the even chain. At fast 401 ps it makes no bit error, but flip-flops of the even chain or the divider change up to 135 ps before their clock edge.
 
 ## Cause
 
 The deserializer's flip-flop (`deserializer_dff`) is a transmission-gate master-slave pair whose NMOS switches take one clock and whose PMOS switches take the other. The even chain, the divider and the reset synchroniser wire it with ck = clk_c and ckb = clk_t, so each half of every switch is driven by a different delay line.
 
-At typical 865 ps both clocks are high for 240 ps after every rising edge. The master's input switch (NMOS on ckb) and the slave's switch (NMOS on ck) are then on together, so the flip-flop is transparent through its NMOS halves. The earliest move, 439 ps before a clk_c edge, is 186 ps after the clk_t edge, inside that overlap. A bit that runs through a stage early is lost, which gives the 7 even-chain stage errors and the 7 bit errors.
+At typical 865 ps both clocks are high for 240 ps after every rising edge. The master's input switch (NMOS on ckb) and the slave's switch (NMOS on ck) are then on together, so the flip-flop is transparent through its NMOS halves. The `--save` waveforms show how a bit is lost at the clk_c edge at 16.94 ns. e1 is low and e2 should fall, but the slave's NMOS switch lifts e2's qb only to 0.43 V against its own feedback, which clk_t still holds on. e1 then takes its next bit 110 ps after the edge, and e2's master, still open through its NMOS switch until clk_t falls at 17.2 ns, follows it up, so e2 stays high. Every stage error is such a lost fall of e2, which gives the 7 bit errors. The earliest move, 439 ps before a clk_c edge, is the same NMOS path passing a fall of e2 in the overlap that follows the clk_t edge.
 
 At fast 401 ps both clocks are low for 224 ps before every rising edge. The slave's PMOS switch (on ckb) then opens while the master is still open, and it passes a rising qb but not a falling one. So every falling output of the even chain and of the divider comes 74 to 135 ps before its clk_c edge, and every rising output comes 56 to 97 ps after it, as in the waveforms of `--save` (e1 fell at 21.80 ns for the clk_c edge at 21.94 ns). The next stage's master is still open then, but only through its PMOS input switch, which pulls a falling input down weakly. In that example the master node of e2 fell from 1.88 V to 1.36 V and recovered at the edge, so e2 still took the old bit. The word is right, but the chain works only because that weak pull loses the race by about 0.45 V. The stage check counts each early fall as an error, because it reads the input at the edge after the fall, which is why `stage_errors` reads 70 with no bit error.
 
