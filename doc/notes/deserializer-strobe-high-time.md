@@ -86,4 +86,4 @@ The capture clock gate did not glitch at any width (one pulse per word at a quar
 
 The slicers work at every high time that the line gives. The deserializer does not work at the longest typical high time, and at the shortest fast one it works only through a race between a weak switch and a strong one. Both come from the even chain, the divider and the synchroniser using clk_t as the complement of clk_c. The fix belongs in the deserializer, for example a complement made from clk_c alone as the odd chain's gate makes one from clk_t, after which the capture gate's enable has to be checked again against a late clk_t fall. No block was changed here.
 
-The widths outside 577 to 673 ps come from periods in which the line's code is written. Whether such a period can reach the deserializer outside the preamble, while word alignment holds the divider in reset, was not run.
+Strobe delay line puts the spread of the high time down to the register write, so the widths at the ends of the ranges are expected only in periods in which the code changes, which these runs did not show. Whether such a period can reach the deserializer outside the preamble, while word alignment holds the divider in reset, was not run.
