@@ -1,6 +1,7 @@
 """Crossed corners of the block benches"""
 import argparse
 import math
+import os
 import re
 import resource
 import subprocess
@@ -123,6 +124,18 @@ def config_text(tree=None):
         lines += ["[[bench]]", f'name = "{block["bench"]}"', f'deck = "{prefix}benches/{block["bench"]}.sp"',
                   "minutes = 45", ""]
     return "\n".join(lines)
+
+
+def write_whole(path, text):
+    """Write a file that parallel invocations share by a rename, so that a reader sees one whole text.
+
+    Each invocation rewrites crossed.toml, table.md and matrix.md. A plain write truncates the file
+    first, and a signoff sim of another invocation that loads the configuration in that moment reads
+    it empty or cut.
+    """
+    spare = path.with_name(f".{path.name}.{os.getpid()}")
+    spare.write_text(text)
+    os.replace(spare, path)
 
 
 def run_folder(block, crossing):
@@ -343,7 +356,7 @@ def main(argv=None):
 
     # write the configuration
     OUT.mkdir(parents=True, exist_ok=True)
-    CONFIG.write_text(config_text(tree))
+    write_whole(CONFIG, config_text(tree))
 
     # run each bench at each of its crossings
     failures = 0
@@ -367,8 +380,8 @@ def main(argv=None):
 
     # collect the figures
     text = table(blocks, args.named)
-    (OUT / "table.md").write_text(text)
-    (OUT / "matrix.md").write_text(matrix(blocks, args.named))
+    write_whole(OUT / "table.md", text)
+    write_whole(OUT / "matrix.md", matrix(blocks, args.named))
     print(text)
     missed = text.count("| NO |") + text.count("| failed:")
     print(f"{missed} budget misses or failed runs, table in {(OUT / 'table.md').relative_to(ROOT)}")

@@ -168,3 +168,14 @@ def test_optional_figure_may_be_absent():
     figures["settle_ns"] = [140.0]
     results = {name: met for name, _, _, met in crossed.judge("vref_dac", figures)}
     assert results["settle_ns"] is False
+
+
+def test_shared_file_replaced_whole(tmp_path):
+    print("a reader that opened the configuration before a rewrite still reads it whole")
+    config = tmp_path / "crossed.toml"
+    crossed.write_whole(config, "old text\n")
+    with open(config) as reader:
+        crossed.write_whole(config, "new text\n")
+        assert reader.read() == "old text\n"
+    assert config.read_text() == "new text\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["crossed.toml"]
