@@ -26,9 +26,8 @@ crossings.
 
 ## Running the crossings
 
-`make crossed` runs every block at its crossings, one bench at a time on one core. A full run takes
-about 140 CPU minutes, most of it in the deserializer (about 7 minutes a crossing) and the strobe
-delay (about 5 minutes). You can run a part of it, or read the logs again, with the script itself:
+`make crossed` runs every block at its crossings, one bench at a time on one core. You can run a
+part of it, or read the logs again, with the script itself:
 
 | Command | What it does |
 |---|---|
@@ -42,6 +41,12 @@ delay (about 5 minutes). You can run a part of it, or read the logs again, with 
 To run the blocks of another commit, you unpack them first with
 `git archive COMMIT spice benches | tar -x -C build/crossed/trees/NAME`.
 
+Invocations for different blocks or crossings can run at once, each on one core. Every invocation
+rewrites `build/crossed/crossed.toml` and the two tables, and it writes each of them to a spare file
+first and renames it into place, so a `signoff sim` that starts meanwhile never reads a cut
+configuration. Run `char/crossed.py table` once at the end, because each invocation's tables hold
+only what had finished when it ended.
+
 The script writes its own configuration of kind models to `build/crossed/crossed.toml`, with one
 corner for each crossing and a bench for each block. It includes no locked file. Each run is a
 `signoff sim` of that configuration at one crossing, in its own folder `build/crossed/CROSSING/BENCH`,
@@ -50,11 +55,13 @@ inside that folder.
 
 A run gives figures only when its log holds no error line, and every budget figure is printed once as
 a finite number. Note that a failed `meas` in ngspice prints an error line, so a bench with one failed
-measure gives no figures at all. For the strobe delay, the script also reads the delay printed for
-each code (the mean of both edges in the bench of this branch, the rising edge in the rebuilt one), so
-a sweep that stops still shows how far it got. For the strobe receiver, it takes the two 100 mV cases
-on their own besides the bench's worst over all four cases. The script exits non-zero when a run
-fails, and a missed budget is only marked in the table.
+measure gives no figures at all. For the strobe delay, the script also reads the rising delay printed
+for each code, so a sweep that stops still shows how far it got. For the strobe receiver, it takes
+the two 100 mV cases on their own besides the bench's worst over all four cases. The script exits
+non-zero when a run fails, and a missed budget is only marked in the table.
+
+The 98 runs of the whole set took 238 CPU minutes on a shared machine, most of it in the strobe delay
+(9 minutes a crossing), the deserializer (7.5 minutes) and the Vref DAC (5.6 minutes).
 
 ## Budgets
 
@@ -69,19 +76,20 @@ judged.
 | output_stage | `benches/output_stage_impedance.sp` | code 18 within the reach of the code range (29.25 to 60.75 ohm), nearest code within half a step (1.6%), switch share of a leg at most 10% |
 | zq_pullup_replica, zq_pulldown_replica | `benches/zq_replica_tracking.sp` | tracking within 0.5% |
 | zq_reference | `benches/zq_reference.sp` | tap error at most 1 mV |
-| zq_comparator | `benches/zq_comparator.sp` | systematic offset at most 1 mV, decision within 2 word clocks (20 ns) |
-| strobe_receiver | `benches/strobe_receiver.sp` | rise and fall delays within 8 ps |
-| strobe_delay | `benches/strobe_delay.sp` | range at least 1.1 ns, every step at most 15 ps, monotonic, the two receivers' rising edges within 8 ps of half a period where the bench prints it |
-| vref_dac | `benches/vref_dac.sp` | step at most 10.5 mV, kickback at most 5 mV, a one-code step within half a step in 100 ns where the bench prints it |
+| zq_comparator | `benches/zq_comparator.sp` | systematic offset at most 1 mV, decision on a 1 mV step within 2 word clocks (20 ns) |
+| strobe_receiver | `benches/strobe_receiver.sp` | switches at 100 mV; the script also holds one receiver's rise and fall delays within 8 ps, a budget of the earlier single-receiver strobe path (see Strobe receiver below) |
+| strobe_delay | `benches/strobe_delay.sp` | range at least 1.1 ns, every rising-edge step at most 15 ps, monotonic, the two strobe receivers' rising edges within 8 ps of half a period |
+| vref_dac | `benches/vref_dac.sp` | step at most 10.5 mV, kickback at most 5 mV, a one-code step within half a step in 100 ns |
 | slicer | `benches/slicer.sp` | resolves 5 mV within 500 ps, aperture at most 30 ps, systematic offset at most 4 mV |
 | deserializer | `benches/deserializer.sp` | no bit errors, setup margin at least 100 ps, both at the output word (`setup_margin_ps`) and from the slicers to the first flip-flops (`capture_setup_ps`) |
 
 ## Results
 
-Every figure below is from the schematic with its `cwire_*` estimates, made by `char/crossed.py run`
-on the blocks and benches of commit 98e2af9, one run for each block and crossing in
-`build/crossed/CROSSING/BENCH`. An asterisk marks a missed budget, and "failed" a run whose log held
-an error line.
+The figures below come from the schematic with its `cwire_*` estimates and no mismatch. They were
+made on the `spice/` and `benches/` of commit 4f18994, one `signoff sim` for each block and crossing,
+by `.venv/bin/python char/crossed.py run --block BLOCK --crossing CROSSING` with three invocations at
+once and then `.venv/bin/python char/crossed.py table`. An asterisk marks a missed budget, and a blank
+cell a crossing that the block is not meant for.
 
 | Block | Figure | Budget | slow_cold | fast_hot_low_supply | slow_low_rc_cold | slow_low_rc_hot | fast_high_rc_cold | fast_high_rc_hot | sf_hot | fs_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -98,79 +106,133 @@ an error line.
 | output_stage | pulldown_switch_share_pct | <= 10 | 6.778 | 11.79 * | 8.94 | 12.49 * | 4.315 | 8.405 | 9.435 | 10.21 * | 6.043 | 6.498 |
 | zq_replicas | pullup_tracking_pct | -0.5 to 0.5 | 0.007216 | 0.003506 | 0.009771 | 0.00613 | 0.004053 | 0.003114 |  |  |  |  |
 | zq_replicas | pulldown_tracking_pct | -0.5 to 0.5 | 0.09116 | 0.404 | 0.1642 | 0.2467 | 0.04629 | 0.3597 |  |  |  |  |
-| zq_reference | tap_error_mv | -1 to 1 | 0.5731 | 0.5832 | 0.6131 | 0.5446 | 0.586 | 0.5479 |  |  |  |  |
-| zq_comparator | offset_mv | -1 to 1 | 0.0704 | 0.134 | 0.0905 | 0.1505 | 0.0295 | 0.0494 | 0.1217 | 0.1104 | 0.0495 | 0.0495 |
-| zq_comparator | offset_pd_mv | -1 to 1 | 0.0704 | 0.134 | 0.0905 | 0.1505 | 0.0295 | 0.0494 | 0.1217 | 0.1104 | 0.0495 | 0.0495 |
-| zq_comparator | decision_ns | <= 20 | 11.48 | 6.556 | 9.885 | 7.026 | 7.854 | 8.379 | 7.849 | 7.632 | 7.17 | 7.473 |
+| zq_reference | tap_error_mv | -1 to 1 | 0.5943 | 0.6055 | 0.6419 | 0.5603 | 0.6096 | 0.5639 |  |  |  |  |
+| zq_comparator | offset_mv | -1 to 1 | 0.0705 | 0.1349 | 0.0905 | 0.1506 | 0.0296 | 0.0494 | 0.1215 | 0.1104 | 0.0495 | 0.0495 |
+| zq_comparator | offset_pd_mv | -1 to 1 | 0.0705 | 0.1349 | 0.0905 | 0.1506 | 0.0296 | 0.0494 | 0.1215 | 0.1104 | 0.0495 | 0.0495 |
+| zq_comparator | decision_ns | <= 20 | 14.68 | 9.17 | 12.45 | 9.511 | 11.6 | 12.31 | 11.13 | 10.54 | 10.45 | 10.46 |
 | strobe_receiver | measure_failures | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | strobe_receiver | duty_error_ps | -8 to 8 | 22.39 * | 11.48 * | 17.19 * | 4.925 | 11.94 * | 34.7 * | 10.92 * | 6.66 | 4.452 | 9.983 * |
 | strobe_receiver | duty_error_ps at 100 mV | -8 to 8 | 10.61 * | 11.48 * | 17.19 * | 4.925 | 11.94 * | 34.71 * | 10.92 * | 6.66 | 1.113 | 1.821 |
-| strobe_delay | run |  | failed |  | failed | failed |  |  |  | failed |  |  |
-| strobe_delay | codes reached |  | 191 of 256 | 256 of 256 | 193 of 256 | 98 of 256 | 256 of 256 | 256 of 256 | 256 of 256 | 180 of 256 | 256 of 256 | 256 of 256 |
-| strobe_delay | range_ps of printed delays | >= 1100 | 2811 | 2577 | 2838 | 1415 | 2168 | 2298 | 2952 | 2424 | 2542 | 2656 |
-| strobe_delay | max_step_ps of printed delays | <= 15 | 90.35 (code 128) | 57.6 (code 81) | -145.8 (code 169) | 227.8 (code 90) | 54.09 (code 64) | 51.6 (code 218) | 64.87 (code 57) | 144.8 (code 177) | 69.24 (code 64) | 77.14 (code 24) |
-| strobe_delay | falling steps of printed delays | 0 | 16 | 18 | 10 | 12 | 9 | 17 | 17 | 23 | 13 | 18 |
-| strobe_delay | measure_failures | <= 0 |  | 0 |  |  | 0 | 0 | 0 |  | 0 | 0 |
-| strobe_delay | range_ps | >= 1100 |  | 2577 |  |  | 2168 | 2298 | 2952 |  | 2542 | 2656 |
-| strobe_delay | max_step_ps | <= 15 |  | 109 * |  |  | 64.1 * | 89 * | 120.9 * |  | 102.4 * | 139.6 * |
-| strobe_delay | monotonic | >= 1 |  | 0 * |  |  | 0 * | 0 * | 0 * |  | 0 * | 0 * |
-| vref_dac | max_step_mv | <= 10.5 | 9.2 | 9.2 | 9.2 | 9.2 | 10.17 | 10.17 |  |  |  |  |
-| vref_dac | kickback_mv | <= 5 | 2.54 | 2.95 | 3.21 | 2.95 | 3.35 | 2.71 |  |  |  |  |
+| strobe_delay | measure_failures | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| strobe_delay | range_ps | >= 1100 | 2839 | 2252 | 2840 | 3000 | 1799 | 1996 | 2543 | 2647 | 2072 | 2023 |
+| strobe_delay | max_step_ps | <= 15 | 54.8 * | 12 | 55.2 * | 25.2 * | 9 | 10.8 | 12.5 | 14.7 | 11 | 10.3 |
+| strobe_delay | monotonic | >= 1 | 0 * | 0 * | 0 * | 0 * | 1 | 0 * | 1 | 1 | 1 | 1 |
+| strobe_delay | receiver_pair_skew_ps | -8 to 8 | 0.358 | 0.382 | 0.702 | 0.501 | 0.028 | 0.05 | 0.107 | 0.501 | 0.334 | 0.038 |
+| strobe_delay | falling steps of printed delays | 0 | 8 | 1 | 8 | 3 | 0 | 31 | 0 | 0 | 0 | 0 |
+| vref_dac | max_step_mv | <= 10.5 | 9.2 | 9.21 | 9.2 | 9.2 | 10.17 | 10.18 |  |  |  |  |
+| vref_dac | kickback_mv | <= 5 | 2.29 | 2.6 | 2.81 | 2.48 | 3.11 | 2.49 |  |  |  |  |
+| vref_dac | settle_ns | <= 100 | 120 * | 35.08 | 120 * | 37.62 | 72.55 | 52.57 |  |  |  |  |
 | slicer | resolve_ps_5mv | <= 500 | 386.2 | 287 | 386.2 | 388.4 | 232.9 | 251.6 | 320.6 | 346.3 | 271.2 | 267.5 |
 | slicer | aperture_ps | <= 30 | 25.63 | 24.66 | 25.63 | 29.3 | 19.53 | 23.19 | 24.54 | 28.69 | 20.51 | 22.46 |
 | slicer | offset_mv | -4 to 4 | 0.0004578 | -0.0004578 | 0.0004578 | -0.0004578 | 0.0004578 | -0.0004578 | 0.0004578 | 0.0004578 | 0.0004578 | 0.0004578 |
-| deserializer | bit_errors | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |  |  |  |
-| deserializer | setup_margin_ps | >= 100 | 3183 | 3114 | 3183 | 3126 | 3133 | 3114 | 3106 |  |  |  |
-| deserializer | capture_setup_ps | >= 100 | 340.2 | 402.1 | 340.2 | 318 | 454.2 | 432.2 | 382.1 |  |  |  |
-| deserializer | run |  |  |  |  |  |  |  |  | not run | not run | not run |
+| deserializer | bit_errors | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| deserializer | setup_margin_ps | >= 100 | 3183 | 3114 | 3183 | 3132 | 3133 | 3114 | 3106 | 3125 | 3135 | 3152 |
+| deserializer | capture_setup_ps | >= 100 | 340.2 | 402.1 | 340.2 | 317.9 | 454.2 | 432.2 | 382.1 | 346.5 | 426 | 422 |
 
-The serializer, the replicas, the reference ladder, the ZQ comparator, the Vref DAC, the slicer and
-the deserializer meet every budget that their benches print at every crossing that was run. The strobe
-delay, the strobe receiver, the output stage's switch share and the predriver's overlap miss theirs at
-some crossings, as described below.
+Every strobe delay sweep ran through all 256 codes, so the range and steps above are those of the
+whole line. The falling steps row counts the negative steps between adjacent codes. A Vref DAC
+`settle_ns` of 120 means that vref was still outside the band when the run ended, 120 ns after the
+step.
+
+The serializer, the predriver's pad edges, the output stage's impedance and nearest code, the
+replicas, the reference ladder, the ZQ comparator, the slicer and the deserializer meet every budget
+that their benches print at every crossing. The strobe delay's step and monotonic budgets, the Vref
+DAC's settling, the output stage's switch share and the predriver's overlap are missed at some
+crossings, as described below. The strobe receiver rows compare one receiver's rise and fall delays,
+which no sampling edge depends on any more, and the receiver's own budget is met.
+
+Compared with the earlier run of these benches, the strobe delay line no longer stalls at slow
+transistors (it stopped after 98 to 193 codes at ss and at fs_hot), it now meets its step and
+monotonic budgets at five crossings instead of none, and the ZQ comparator is judged on a 1 mV step
+instead of 2 mV. The serializer, predriver, output stage, replicas, strobe receiver and slicer give the
+same figures as before. The deserializer's margins moved by a few ps at most with the rebuilt Vref DAC
+that its bench includes.
 
 ## Failures and their causes
 
 ### Strobe delay
 
-The delay line of this branch misses its step and monotonic budgets at every crossing, as it does at
-the locked corners. The largest step of the printed delay lies between 52 ps and 228 ps, and 9 to 23
-steps fall. The large steps lie at the coarse boundaries (every 8 codes) or one or two codes after
-them, where the fine stage, which covers only part of a tap, hands over to the next tap.
+| Crossing | Largest step (ps) | Falling steps | Smallest step (ps) |
+|---|---|---|---|
+| slow_cold (ss, 1.71 V, -40 C) | 54.8 | 8 | -24.7 |
+| slow_low_rc_cold (ss, 1.71 V, -40 C) | 55.2 | 8 | -25.3 |
+| slow_low_rc_hot (ss, 1.71 V, 125 C) | 25.2 | 3 | -1.9 |
+| fast_hot_low_supply (ff, 1.71 V, 125 C) | 12.0 | 1 | -0.1 |
+| fast_high_rc_hot (ff, 1.89 V, 125 C) | 10.8 | 31 | -3.4 |
 
-With slow PMOS the output stops during the sweep, and the bench's measures then fail:
+Two causes add up here.
 
-| Crossing | Codes reached of 256 |
+With slow transistors the code register reaches the first select level one strobe period late, the
+cause given in Strobe delay: register writes a period late at slow. At both cold ss crossings the
+largest steps come at every fourth coarse boundary (codes 24, 56, 88 and so on), where the first
+select level's g0 falls. The boundary step reads about +50 ps and the next step about -22 ps, so one
+edge comes out about 35 ps late. A probe deck at slow_cold stepped the code from 23 to 24 on a
+running strobe. The register drove g0 low 290 ps after out rose and g0b high 113 ps after that, while
+the next sampling edge (falling at the leaves) passed the first level. That edge needs the new path's
+NMOS, which opens only when g0b rises, so it left the first level about 50 ps late and reached out
+34 ps later than code 24's own delay. With the register held open and the code set directly, the steps over codes 22 to 25 at
+slow_cold are 10.7, 15.9 and 10.3 ps, with no fall. At slow_low_rc_hot the same write timing gives
+the -1.9 ps and 25.2 ps steps, and the static steps at codes 238 to 241 are 12.5, 8.3 and 12.5 ps.
+
+The second cause is the fine stage's share of a tap, which rises with temperature. Taken from the
+sweeps, the seven fine loads cover 0.83 to 0.91 of a tap at sf_cold, 0.87 to 0.93 at
+fast_high_rc_cold, 0.94 to 1.00 at fast_hot_low_supply and 1.00 to 1.06 at fast_high_rc_hot, against
+0.85 to 0.95 in the architecture. With the register held open, the steps over codes 158 to 161 at
+fast_high_rc_hot are 9.4, -1.9 and 9.1 ps, and over codes 222 to 225 at fast_hot_low_supply 9.9, 1.6
+and 9.7 ps. Every coarse boundary at fast_high_rc_hot therefore steps back by 0.2 to 3.4 ps. At
+slow_cold the share is about 0.82, and the boundary step of 15.9 ps misses 15 ps even without the
+register's late write. The loads are PMOS gates whose channel forms over the lower part of the swing,
+and a hot die's lower threshold widens that part. The loads' length scales the share at every
+crossing alike, so it cannot bring a spread of 0.82 to 1.06 inside 0.85 to 0.95.
+
+Neither fix is within reach of a small change. The register must reach the select within about half
+a period of the sampling edge at ss, which needs a faster register and select or an update of each
+level from the edge as it passes. The fine stage needs loads whose share of a tap holds over
+temperature, which means another kind of load, run again at every corner.
+
+The bench's `high_max_ps` reads 1161 ps at fast_high_rc_hot. The waveform shows that this is the last
+pulse of the sweep, where the test counter wraps from code 255 to 0, a jump that the line is never
+given outside reset. Before the wrap the high times lie between 588 and 672 ps and the low times
+between 576 and 661 ps, and the output has one rising edge for each input edge. The 1084 ps at sf_cold
+and 1106 ps at fs_cold are likely the same pulse, but their waveforms were not read.
+
+### Vref DAC settling
+
+At slow_cold and slow_low_rc_cold a step from code 0 to code 1 does not come within half a step
+(4.6 mV) in the run: 80 to 120 ns after the step vref averages 7.2 mV and 6.7 mV short of its level.
+The steps from 31 to 32 and back settle within 17 ns there, and every step settles within 73 ns at
+the other crossings. Three probe runs at slow_cold give the cause:
+
+| Probe at slow_cold | Result |
 |---|---|
-| slow_low_rc_hot (ss, 125 C) | 98 |
-| fs_hot (slow PMOS, 125 C) | 180 |
-| slow_cold (ss, -40 C) | 191 |
-| slow_low_rc_cold (ss, -40 C) | 193 |
+| step from code 0 to 1 with both slicer clocks stopped | 8.7, 8.3 and 7.0 mV short 20, 40 and 100 ns after the step |
+| code 1 held, both slicers clocked for 200 ns | vref 0.2 mV below its dc level |
+| code 1, 1 uA drawn from vref (dc) | vref falls from 1.002 V to 0.429 V |
 
-The stall follows the PMOS and the temperature, not the resistors, and it matches the cause in Strobe
-delay stalls at the slow corner (the select's PMOS passes the top of each rising edge, so the high
-pulse shrinks with each fine load until it no longer crosses half the supply). The range is met
-wherever the sweep runs through, with 2168 ps at the least (fast_high_rc_cold).
-
-The rebuilt line (balanced taps, each with its own inverter into the select tree, and a register
-written from its own selected edge) no longer stalls at the crossings where it was run. Its results
-are under Blocks of newer commits.
+The slicers' kickback is therefore not the cause. At code 1 vref sits at 1.0 V, so the two 16 um
+select PMOS devices have 1.0 V of gate drive with their wells 0.7 V above their sources, and at ss
+and -40 C they barely conduct. A fix is within reach but was not tried here. An NMOS in
+parallel with each select device of the lower groups, or low-threshold PMOS devices there, would
+restore the drive, and the Vref DAC bench, with its kickback, would then have to be run again at every
+corner and crossing. Only the step from code 0 was run at the low end, so how far up the codes the
+slow settling reaches is not known.
 
 ### Strobe receiver
 
-The receiver's rise and fall delays differ by more than 8 ps at 7 of the 10 crossings. At 100 mV the
-worst is 34.7 ps at fast_high_rc_hot (ff, 1.89 V, 125 C, high resistors), and it is 17.2 ps at
-slow_low_rc_cold. The duty is centred at typical by the PMOS to NMOS ratio of the first output
-inverter, which holds at one point only. The spread follows no single term of the crossing, and the
-receiver's inner nodes were not probed in these runs, so the share of the second stage (single-ended,
-with a mirror load) and of the output inverter is not known.
+In the strobe path of this commit each of the two receivers is used on its rising edge only, with
+its inputs swapped, and the receiver's budget is the spacing of the two rising edges. The strobe
+delay bench prints it at 200 mV: 0.03 to 0.70 ps from half a period at every crossing, against 8 ps.
+A deck with the two receivers alone, at 100 mV and common modes of 1.3 V and 1.5 V, each copy loaded
+by a first tap, gave spacings below 0.001 ps at every crossing. Without mismatch the two copies see
+mirror images of one input, so only mismatch and the pads' own duty can move them apart.
 
-In the slice of this branch one receiver clocks both slicers through one delay line, so this error
-moves clk_c against clk_t. The rebuilt strobe path has two receivers with swapped inputs, each used on
-its rising edge only, and both copies then see the same rising differential input. Its bench prints
-the spacing of the two copies' rising edges against half a strobe period, which is the receiver's
-budget figure, at 200 mV (see Blocks of newer commits). At 100 mV, and over the crossings, that figure
-has not been run yet.
+One receiver's rise and fall delays still differ by up to 34.7 ps at 100 mV (fast_high_rc_hot). A
+probe of its inner nodes shows that the second stage, single-ended with a mirror load, sets most of
+it. At fast_high_rc_hot its output swings from 0.31 V to 1.80 V, so its midpoint sits 0.11 V above
+half the supply, and it crosses half the supply 114 ps after a rising input but 150 ps after a falling
+one. At slow_cold it swings almost from rail to rail, and the mirror's PMOS makes its rising edge 23 ps
+slower than its falling edge. This difference now moves only the falling edges, and with them the
+delayed strobe's high time.
 
 ### Output stage switch share
 
@@ -186,80 +248,29 @@ At code 18 the switch takes more than 10% of a leg at four crossings:
 Low resistors shorten the leg while a low supply and a hot die raise the switch's resistance. The
 impedance at code 18 stays inside the reach of the code range at every crossing, the nearest code is
 within 1.0% of 45 ohm, and the replicas still track within 0.41%, so calibration is not at risk. The
-share matters for the leg's linearity over the swing. To meet 10% at the worst crossing, the pull-down
-switch must be about 1.3 times wider (9.4 um to 12.3 um, 2 fingers) and the pull-up switch about 1.15
-times wider (40 um to 46 um). The predriver's load then grows by the same ratio, so its rising pad
-edge (75.0 ps at slow_low_rc_hot against 80 ps) must be run again with the wider switches.
+share matters for the leg's linearity over the swing. The fix, wider switches with the replicas and
+the predriver's groups changed with them, is described in Output stage: switch share at ss, 125 C,
+low resistors.
 
 ### Predriver overlap
 
-The rising pad edge is given a small overlap on purpose, because a gap there hands the pad to the
-termination and slows the edge. At a high supply and a cold die the overlap grows past 20 ps: 24.4 ps
-at fast_high_rc_cold and 21.0 ps at sf_cold. Trimming the rising side about 5 ps towards a gap would
-meet the budget, and the rising edge at slow_low_rc_hot (75.0 ps) must then be checked against its
-budget of 80 ps.
+At a high supply and a cold die the overlap at the rising pad edge grows past 20 ps: 24.4 ps at
+fast_high_rc_cold and 21.0 ps at sf_cold. It is the same miss as at the locked fast corner. Delaying
+the pull-up's on edge would open a gap at slow and push the rising pad edge past 80 ps, so the two
+paths must be made to track over corners (Predriver: break before make and matched pad delays).
 
 ### Close to a budget
 
 These figures meet their budgets with little margin:
 
+- The strobe delay steps 14.7 ps at fs_hot, against 15 ps.
 - The slicer's aperture is 29.3 ps at slow_low_rc_hot and 28.7 ps at fs_hot, against 30 ps.
 - The pull-down replica tracks within 0.404% at fast_hot_low_supply, against 0.5%.
-- The Vref DAC's step is 10.17 mV at 1.89 V, against 10.5 mV.
-- The ZQ comparator of this branch decides 2 mV in 11.5 ns at slow_cold, against 20 ns.
-
-## Blocks of newer commits
-
-The rebuilt strobe delay (commit be9dd49) and the rebuilt Vref DAC, reference ladder and comparator
-bench (commit 0e31d2d) were run at the crossings that time allowed, with `--tree`. Their own benches
-were used, so the strobe delay prints the rising delay of each code, the Vref DAC bench prints its
-settling, and the comparator bench steps to 1 mV beyond the threshold.
-
-| Block | Figure | Budget | slow_cold | slow_low_rc_hot | fast_high_rc_cold | sf_hot | fs_hot |
-|---|---|---|---|---|---|---|---|
-| strobe_delay | measure_failures | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| strobe_delay | range_ps | >= 1100 | 2839 | 3000 | 1799 | 2543 | 2647 |
-| strobe_delay | max_step_ps | <= 15 | 54.8 * | 25.2 * | 9 | 12.5 | 14.7 |
-| strobe_delay | monotonic | >= 1 | 0 * | 0 * | 1 | 1 | 1 |
-| strobe_delay | receiver_pair_skew_ps | -8 to 8 | 0.358 | 0.501 | 0.028 | 0.107 | 0.501 |
-| strobe_delay | codes reached |  | 256 of 256 | 256 of 256 | 256 of 256 | 256 of 256 | 256 of 256 |
-| strobe_delay | range_ps of printed delays | >= 1100 | 2839 | 3000 | 1799 | 2543 | 2647 |
-| strobe_delay | max_step_ps of printed delays | <= 15 | 54.8 (code 216) | 25.2 (code 241) | 9 (code 137) | 12.5 (code 201) | 14.7 (code 226) |
-| strobe_delay | falling steps of printed delays | 0 | 8 | 3 | 0 | 0 | 0 |
-
-The rebuilt line runs through all 256 codes at every crossing that was run, with no runt pulse, and
-its range is met. The two receivers' rising edges lie within 0.5 ps of half a strobe period (200 mV,
-no mismatch). The line meets its step and monotonic budgets at sf_hot (12.5 ps), fs_hot (14.7 ps, with
-no margin left) and fast_high_rc_cold (9.0 ps, with a range of 1799 ps). With slow transistors it
-misses them: 25.2 ps with 3 falling steps at slow_low_rc_hot, close to the 24.5 ps that Strobe delay
-line (Results) gives at the slow corner, and 54.8 ps with 8 falling steps at slow_cold.
-
-At slow_cold the step pattern repeats every four taps. The tap delays run about 86, 90, 125 and 55 ps,
-and the step into codes 24, 56, 88 and so on (every 32 codes) is about +50 ps, with the next step 21
-to 25 ps back. The fine stage covers 0.57 to 0.85 of a tap there. The uneven taps come in the group of
-four that one select level spans, so the likely cause is an unequal load or path in the select tree
-that grows at slow and cold. The internal nodes were not probed in these runs.
-
-| Block | Figure | Budget | slow_cold | fast_hot_low_supply | slow_low_rc_cold | slow_low_rc_hot | fast_high_rc_cold | fast_high_rc_hot |
-|---|---|---|---|---|---|---|---|---|
-| zq_reference | tap_error_mv | -1 to 1 | 0.5943 | 0.6055 | 0.6419 | 0.5603 | 0.6096 | 0.5639 |
-| vref_dac | max_step_mv | <= 10.5 | 9.2 | 9.21 | 9.2 |  |  |  |
-| vref_dac | kickback_mv | <= 5 | 2.29 | 2.6 | 2.81 |  |  |  |
-| vref_dac | settle_ns | <= 100 | 120 * | 35.08 | 120 * |  |  |  |
-| zq_comparator | offset_mv | -1 to 1 | 0.0705 |  | 0.0905 |  |  |  |
-| zq_comparator | offset_pd_mv | -1 to 1 | 0.0705 |  | 0.0905 |  |  |  |
-| zq_comparator | decision_ns | <= 20 | 14.68 |  | 12.45 |  |  |  |
-
-The rebuilt reference ladder meets its 1 mV tap error at every crossing (systematic, 0.64 mV at the
-most), and the comparator decides 1 mV within 14.7 ns at slow_cold and 12.4 ns at slow_low_rc_cold,
-against 20 ns. The rebuilt Vref DAC settles a one-code step within 35 ns at fast_hot_low_supply but
-not at slow_cold or slow_low_rc_cold. At slow_cold, from 80 ns to 120 ns after the step from code 0 to
-code 1, vref averages 7.2 mV short of its level, against a half step of 4.6 mV, and it is still
-outside that band when the run ends 120 ns after the step. The lowest taps sit about 1.0 V, where the
-select PMOS devices have the least gate drive, and a cold slow PMOS has the highest threshold, so the
-pass devices are nearly off. This is the likely cause and was not probed. Giving the two select
-devices of the lower groups an NMOS in parallel, or wells of their own tied to their sources, would
-restore the drive.
+- The Vref DAC's step is 10.18 mV at 1.89 V, against 10.5 mV, and a step from code 0 settles in
+  72.5 ns at fast_high_rc_cold, against 100 ns.
+- The predriver's falling pad edge is 77.9 ps at fast_high_rc_hot and its rising edge 75.0 ps at
+  slow_low_rc_hot, against 80 ps.
+- The ZQ comparator decides 1 mV in 14.7 ns at slow_cold, against 20 ns.
 
 ## Keeping the crossings covered
 
@@ -271,13 +282,16 @@ limits can add, so they stay with `make crossed`.
 
 ## What was not run
 
-- The Vref DAC bench of this branch does not measure settling, and the ZQ comparator bench of this
-  branch steps to 2 mV, not the 1 mV of its budget. Both are measured by the newer benches above,
-  at fewer crossings.
-- No mismatch was run, so the comparator's and slicer's offset sigma and the reference ladder's
-  3 sigma tap error are not judged at the crossings.
-- The deserializer's bench drives its data between fixed levels of 0.9 V and 1.8 V, so at 1.71 V the
-  high level is 90 mV above the supply.
-- The deserializer was not run at fs_hot, sf_cold and fs_cold, for lack of time, and the blocks of
-  the newer commits only at the crossings shown in their tables (a blank cell was not run).
-- The lane was not run at any crossing, and the figures are from single block runs.
+- The lane was not run at any crossing, so every figure here comes from a single block's bench.
+- No mismatch was run, so the comparator's and slicer's offset sigma, the reference ladder's 3 sigma
+  tap error and the spacing of the two strobe receivers under mismatch are not judged at the
+  crossings.
+- The strobe delay's step bench (`benches/strobe_delay_step.sp`), which counts lost and runt pulses
+  over code steps up and down at many phases, was not run at the crossings. The every-code sweep
+  steps up only.
+- The Vref DAC bench steps only from code 0 to 1, 31 to 32 and 32 to 31.
+- The deserializer's bench takes its clocks from ideal pulses with a fixed high time through 100 ohm,
+  not from the strobe delay line, and drives its data between fixed levels of 0.9 V and 1.8 V, so at
+  1.71 V the high level is 90 mV above the supply.
+- The locked corners were not run with the script for this commit. Their figures are in each block's
+  design note.
