@@ -66,8 +66,8 @@ The 98 runs of the whole set took 238 CPU minutes on a shared machine, most of i
 ## Budgets
 
 Each block is held to its budget in the block table of the Cedova architecture (section Blocks). The
-runs carry no mismatch, so an offset printed here is the systematic part only, and no sigma budget is
-judged.
+script's runs carry no mismatch, so an offset in the Results table is the systematic part only. The
+slicer's and comparator's offsets with mismatch are given in their own section.
 
 | Block | Bench | Budget figures |
 |---|---|---|
@@ -272,6 +272,31 @@ These figures meet their budgets with little margin:
   slow_low_rc_hot, against 80 ps.
 - The ZQ comparator decides 1 mV in 14.7 ns at slow_cold, against 20 ns.
 
+## Comparator decision and offsets with mismatch
+
+The ZQ comparator decides a 1 mV step within 20 ns at every corner and crossing. Its slowest decision
+is 14.7 ns at slow_cold (table above), and `char/crossed.py run --block zq_comparator --named` on the
+same commit gives 10.6 ns at typical, 12.6 ns at slow and 8.6 ns at fast. The falling decision is
+the slower one at every corner.
+
+The slicer and comparator benches were also run with the kit's mismatch models, eight fixed seeds
+(samples 1 to 8) at two crossings, by `signoff sim build/crossed/crossed.toml BENCH --corner CROSSING
+--samples 8 -j 1`. Each sample's offset is measured from its own trip point.
+
+| Bench | Crossing | Offset mean (mV) | Offset sigma (mV) | Largest offset (mV) | Budget (sigma) |
+|---|---|---|---|---|---|
+| slicer | slow_cold | -4.18 | 4.14 | -8.85 | 4 mV |
+| slicer | fast_hot_low_supply | -4.73 | 5.91 | -11.50 | 4 mV |
+| zq_comparator | slow_cold | 0.30 | 0.74 | 1.79 | 1 mV |
+| zq_comparator | fast_hot_low_supply | 0.46 | 0.88 | 2.19 | 1 mV |
+
+The slicer misses its sigma budget at both crossings, as it does at typical (Slicer: offset with
+mismatch above budget). Its aperture stays within 24.5 to 25.6 ps and its 5 mV resolve time within
+282 to 393 ps over the samples. The comparator meets its budget, and each sample decides 1 mV from
+its own trip point in 13.9 to 15.4 ns at slow_cold and 9.1 to 9.3 ns at fast_hot_low_supply. Note that
+eight samples fix a sigma only to about a quarter of its value, so the comparator's 0.88 mV does not
+show that 1 mV is held.
+
 ## Keeping the crossings covered
 
 A row with `at` in the project's configuration can reach a crossing that differs from a locked corner
@@ -283,9 +308,9 @@ limits can add, so they stay with `make crossed`.
 ## What was not run
 
 - The lane was not run at any crossing, so every figure here comes from a single block's bench.
-- No mismatch was run, so the comparator's and slicer's offset sigma, the reference ladder's 3 sigma
-  tap error and the spacing of the two strobe receivers under mismatch are not judged at the
-  crossings.
+- Mismatch was run only for the slicer's and comparator's offsets, with eight samples at slow_cold and
+  fast_hot_low_supply. The reference ladder's 3 sigma tap error and the spacing of the two strobe
+  receivers under mismatch are not judged at the crossings.
 - The strobe delay's step bench (`benches/strobe_delay_step.sp`), which counts lost and runt pulses
   over code steps up and down at many phases, was not run at the crossings. The every-code sweep
   steps up only.
@@ -293,5 +318,5 @@ limits can add, so they stay with `make crossed`.
 - The deserializer's bench takes its clocks from ideal pulses with a fixed high time through 100 ohm,
   not from the strobe delay line, and drives its data between fixed levels of 0.9 V and 1.8 V, so at
   1.71 V the high level is 90 mV above the supply.
-- The locked corners were not run with the script for this commit. Their figures are in each block's
-  design note.
+- The locked corners were run with the script for this commit for the ZQ comparator only. The other
+  blocks' figures there are in their design notes.
