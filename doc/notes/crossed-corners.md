@@ -150,6 +150,10 @@ that its bench includes.
 
 ## Failures and their causes
 
+The probe runs named below are short ngspice decks made from each bench's own run at that crossing
+(the same models, cells and stimulus, with internal nodes saved or the code set directly). They are
+not kept in the repository.
+
 ### Strobe delay
 
 | Crossing | Largest step (ps) | Falling steps | Smallest step (ps) |
@@ -166,24 +170,26 @@ With slow transistors the code register reaches the first select level one strob
 cause given in Strobe delay: register writes a period late at slow. At both cold ss crossings the
 largest steps come at every fourth coarse boundary (codes 24, 56, 88 and so on), where the first
 select level's g0 falls. The boundary step reads about +50 ps and the next step about -22 ps, so one
-edge comes out about 35 ps late. A probe deck at slow_cold stepped the code from 23 to 24 on a
-running strobe. The register drove g0 low 290 ps after out rose and g0b high 113 ps after that, while
-the next sampling edge (falling at the leaves) passed the first level. That edge needs the new path's
-NMOS, which opens only when g0b rises, so it left the first level about 50 ps late and reached out
-34 ps later than code 24's own delay. With the register held open and the code set directly, the steps over codes 22 to 25 at
-slow_cold are 10.7, 15.9 and 10.3 ps, with no fall. At slow_low_rc_hot the same write timing gives
-the -1.9 ps and 25.2 ps steps, and the static steps at codes 238 to 241 are 12.5, 8.3 and 12.5 ps.
+edge comes out about 35 ps late. A probe deck at slow_cold stepped the code from 23 to 24 on a running
+strobe. The register drove g0 low 290 ps after out rose and g0b high 113 ps after that, while the next
+sampling edge (falling at the leaves) passed the first level. That edge needs the new path's NMOS,
+which opens only when g0b rises, so it left the first level about 50 ps late and reached out 34 ps
+later than code 24's own delay. With the register held open and the code set directly, the steps over
+codes 22 to 25 at slow_cold are 10.7, 15.9 and 10.3 ps, with no fall. At slow_low_rc_hot the same
+write timing gives the -1.9 ps and 25.2 ps steps, and the static steps at codes 238 to 241 are 12.5,
+8.3 and 12.5 ps.
 
 The second cause is the fine stage's share of a tap, which rises with temperature. Taken from the
 sweeps, the seven fine loads cover 0.83 to 0.91 of a tap at sf_cold, 0.87 to 0.93 at
 fast_high_rc_cold, 0.94 to 1.00 at fast_hot_low_supply and 1.00 to 1.06 at fast_high_rc_hot, against
 0.85 to 0.95 in the architecture. With the register held open, the steps over codes 158 to 161 at
-fast_high_rc_hot are 9.4, -1.9 and 9.1 ps, and over codes 222 to 225 at fast_hot_low_supply 9.9, 1.6
-and 9.7 ps. Every coarse boundary at fast_high_rc_hot therefore steps back by 0.2 to 3.4 ps. At
-slow_cold the share is about 0.82, and the boundary step of 15.9 ps misses 15 ps even without the
+fast_high_rc_hot are 9.4, -1.9 and 9.1 ps, so every coarse boundary there steps back (by 0.2 to 3.4 ps
+in the sweep). Over codes 222 to 225 at fast_hot_low_supply they are 9.9, 1.6 and 9.7 ps, and in the
+sweep the first edge after the write comes about 2 ps early, which takes the boundary step to -0.1 ps.
+At slow_cold the share is about 0.82, and the boundary step of 15.9 ps misses 15 ps even without the
 register's late write. The loads are PMOS gates whose channel forms over the lower part of the swing,
-and a hot die's lower threshold widens that part. The loads' length scales the share at every
-crossing alike, so it cannot bring a spread of 0.82 to 1.06 inside 0.85 to 0.95.
+and a hot die's lower threshold widens that part. The loads' length scales the share at every crossing
+alike, so it cannot bring a spread of 0.82 to 1.06 inside 0.85 to 0.95.
 
 Neither fix is within reach of a small change. The register must reach the select within about half
 a period of the sampling edge at ss, which needs a faster register and select or an update of each
@@ -193,8 +199,8 @@ temperature, which means another kind of load, run again at every corner.
 The bench's `high_max_ps` reads 1161 ps at fast_high_rc_hot. The waveform shows that this is the last
 pulse of the sweep, where the test counter wraps from code 255 to 0, a jump that the line is never
 given outside reset. Before the wrap the high times lie between 588 and 672 ps and the low times
-between 576 and 661 ps, and the output has one rising edge for each input edge. The 1084 ps at sf_cold
-and 1106 ps at fs_cold are likely the same pulse, but their waveforms were not read.
+between 576 and 661 ps. The 1084 ps at sf_cold and 1106 ps at fs_cold are likely the same pulse, but
+their waveforms were not read.
 
 ### Vref DAC settling
 
@@ -292,7 +298,7 @@ The slicer and comparator benches were also run with the kit's mismatch models, 
 
 The slicer misses its sigma budget at both crossings, as it does at typical (Slicer: offset with
 mismatch above budget). Its aperture stays within 24.5 to 25.6 ps and its 5 mV resolve time within
-282 to 393 ps over the samples. The comparator meets its budget, and each sample decides 1 mV from
+282 to 393 ps over the samples. The comparator's sigma is under its budget, and each sample decides 1 mV from
 its own trip point in 13.9 to 15.4 ns at slow_cold and 9.1 to 9.3 ns at fast_hot_low_supply. Note that
 eight samples fix a sigma only to about a quarter of its value, so the comparator's 0.88 mV does not
 show that 1 mV is held.
