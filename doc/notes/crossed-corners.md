@@ -297,11 +297,11 @@ The slicer and comparator benches were also run with the kit's mismatch models, 
 | zq_comparator | fast_hot_low_supply | 0.46 | 0.88 | 2.19 | 1 mV |
 
 The slicer misses its sigma budget at both crossings, as it does at typical (Slicer: offset with
-mismatch above budget). Its aperture stays within 24.5 to 25.6 ps and its 5 mV resolve time within
-282 to 393 ps over the samples. The comparator's sigma is under its budget, and each sample decides 1 mV from
-its own trip point in 13.9 to 15.4 ns at slow_cold and 9.1 to 9.3 ns at fast_hot_low_supply. Note that
-eight samples fix a sigma only to about a quarter of its value, so the comparator's 0.88 mV does not
-show that 1 mV is held.
+mismatch above budget). Its aperture stays within 24.5 to 25.6 ps and its 5 mV resolve time within 282
+to 393 ps over the samples. The comparator's sigma is under its budget, and each sample decides 1 mV
+from its own trip point in 13.9 to 15.4 ns at slow_cold and 9.1 to 9.3 ns at fast_hot_low_supply. Note
+that eight samples fix a sigma only to about a quarter of its value, so the comparator's 0.88 mV does
+not show that 1 mV is held.
 
 ## Keeping the crossings covered
 
