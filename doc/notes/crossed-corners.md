@@ -303,6 +303,30 @@ from its own trip point in 13.9 to 15.4 ns at slow_cold and 9.1 to 9.3 ns at fas
 that eight samples fix a sigma only to about a quarter of its value, so the comparator's 0.88 mV does
 not show that 1 mV is held.
 
+## The lane at two crossings
+
+The whole lane was run at the two crossings that differ from a locked corner only in supply and
+temperature, with `signoff sim signoff/cedova.toml lane --corner slow --at temp=-40` and
+`signoff sim signoff/cedova.toml lane --corner fast --at vdd=1.71 --at temp=125`, on commit
+e7d3c8e, whose blocks are those of 4f18994. Each run measured the model's block decks at the
+crossing, let the logic train on the model in Icarus and then ran the transistor lane (schematic,
+`cwire_*` estimates) at the codes and bit slip that the logic found, with 128 PRBS7 bits.
+
+| Figure | slow_cold | fast_hot_low_supply | Limit |
+|---|---|---|---|
+| codes pu / pd, vref, dqs t / c, bit slip | 23 / 23, 34, 84 / 84, 15 | 13 / 15, 35, 77 / 77, 0 | |
+| bit errors / bits | 0 / 128 | 0 / 128 | 0 errors |
+| eye height at the strobe instants (mV) | 202.7 | 216.8 | at least 200 |
+| eye width (UI) | 0.496 | 0.589 | |
+| energy (pJ/bit) | 17.80 | 18.00 | at most 40 |
+| model height / width error (%) | 15.1 / 19.4 | 6.4 / 0.3 | at most 20 |
+| reader Vref, largest departure from the DAC level (mV) | 2.3 | 3.8 | |
+| lane bench CPU time (s) | 1819.5 | 1803.1 | |
+
+Both lanes read every bit right and meet every row that the lane bench judges. At slow_cold the eye
+height is only 2.7 mV above its limit and the model's width error 0.6 points below its limit, so
+this crossing sets the lane's margins.
+
 ## Keeping the crossings covered
 
 A row with `at` in the project's configuration can reach a crossing that differs from a locked corner
@@ -313,7 +337,8 @@ limits can add, so they stay with `make crossed`.
 
 ## What was not run
 
-- The lane was not run at any crossing, so every figure here comes from a single block's bench.
+- The lane was run only at slow_cold and fast_hot_low_supply. The other figures come from single
+  blocks' benches.
 - Mismatch was run only for the slicer's and comparator's offsets, with eight samples at slow_cold and
   fast_hot_low_supply. The reference ladder's 3 sigma tap error and the spacing of the two strobe
   receivers under mismatch are not judged at the crossings.
