@@ -29,6 +29,12 @@ xm3 p a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 
 xm4 y b p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 .ends deserializer_nor2
 
+* clock inverter
+.subckt deserializer_inv a y vdd vss
+xm1 y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends deserializer_inv
+
 * clock gate, a three-input nand and its inverter
 * The inverter is sized per load: 2 um nmos drives the eight capture flip-flops.
 .subckt deserializer_gate a b c ck ckb vdd vss wn=1 wp=2
@@ -44,22 +50,28 @@ xm8 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.2
 
 .subckt deserializer even odd clk_t clk_c rx_reset d0 d1 d2 d3 d4 d5 d6 d7 rx_clk vdd vss
 
+* complement of clk_c
+* clk_t is no complement, because the delay line's high time moves with the code (401 to 865 ps
+* against 625 ps), and both clocks high together let e2's master take e1's next bit. 2 um nmos, as
+* the capture gate's inverter, drives the eight flip-flops below.
+xclk_cb clk_c clk_cb vdd vss deserializer_inv
+
 * reset synchroniser on the strobe
 * rx_reset comes from the 100 MHz logic, so it is retimed twice before it reaches the divider.
-xsync1 rx_reset sync1 sync1b clk_c clk_t vdd vss deserializer_dff
-xsync2 sync1 rst rstb clk_c clk_t vdd vss deserializer_dff
+xsync1 rx_reset sync1 sync1b clk_c clk_cb vdd vss deserializer_dff
+xsync2 sync1 rst rstb clk_c clk_cb vdd vss deserializer_dff
 
 * divide by four, a two-stage johnson counter on clk_c held at 00 in reset
 xnext_a count_b rst next_a vdd vss deserializer_nor2
 xnext_b count_ab rst next_b vdd vss deserializer_nor2
-xcount_a next_a count_a count_ab clk_c clk_t vdd vss deserializer_dff
-xcount_b next_b count_b count_bb clk_c clk_t vdd vss deserializer_dff
+xcount_a next_a count_a count_ab clk_c clk_cb vdd vss deserializer_dff
+xcount_b next_b count_b count_bb clk_c clk_cb vdd vss deserializer_dff
 
 * even bits, sampled at clk_c, half a strobe period after their own edge
-xeven1 even e1 e1b clk_c clk_t vdd vss deserializer_dff
-xeven2 e1 e2 e2b clk_c clk_t vdd vss deserializer_dff
-xeven3 e2 e3 e3b clk_c clk_t vdd vss deserializer_dff
-xeven4 e3 e4 e4b clk_c clk_t vdd vss deserializer_dff
+xeven1 even e1 e1b clk_c clk_cb vdd vss deserializer_dff
+xeven2 e1 e2 e2b clk_c clk_cb vdd vss deserializer_dff
+xeven3 e2 e3 e3b clk_c clk_cb vdd vss deserializer_dff
+xeven4 e3 e4 e4b clk_c clk_cb vdd vss deserializer_dff
 
 * odd bits, sampled at clk_t through a gate that matches the capture clock's
 * The capture flip-flops read this chain on the same edge, so both clocks pass
@@ -92,5 +104,6 @@ cwire_gck gck vss 6f
 cwire_rx_clk rx_clk vss 5f
 cwire_clk_t clk_t vss 8f
 cwire_clk_c clk_c vss 8f
+cwire_clk_cb clk_cb vss 6f
 
 .ends deserializer
