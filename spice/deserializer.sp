@@ -21,6 +21,21 @@ xm15 qb ck f4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 xm16 f4 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends deserializer_dff
 
+* latch, transparent while ck is low, ckb its complement
+* The master half of the flip-flop with an output inverter.
+.subckt deserializer_latch d q ck ckb vdd vss
+xm1 d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm2 d ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm3 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm4 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm5 m ck f1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm6 f1 mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm7 m ckb f2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm8 f2 mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm9 q mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm10 q mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends deserializer_latch
+
 * two-input nor
 .subckt deserializer_nor2 a b y vdd vss
 xm1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -34,6 +49,12 @@ xm4 y b p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps
 xm1 y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends deserializer_inv
+
+* small clock inverter, for the two capture latches
+.subckt deserializer_inv_small a y vdd vss
+xm1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends deserializer_inv_small
 
 * clock gate, a three-input nand and its inverter
 * The inverter is sized per load: 2 um nmos drives the eight capture flip-flops.
@@ -82,8 +103,12 @@ xodd2 o1 o2 o2b ock ockb vdd vss deserializer_dff
 xodd3 o2 o3 o3b ock ockb vdd vss deserializer_dff
 
 * capture, once per word at the clk_t edge of state 10
-* count_a and count_bb change just after clk_c rises, while clk_t is low, so the gate cannot glitch.
-xcapture_clock clk_t count_a count_bb gck gckb vdd vss deserializer_gate wn=2 wp=4
+* count_a and count_bb change just after clk_c rises, and with the delay line's longest high time
+* clk_t is then still high, so the state passes latches that are open only while clk_t is low.
+xclk_tb clk_t clk_tb vdd vss deserializer_inv_small
+xhold_a count_a held_a clk_t clk_tb vdd vss deserializer_latch
+xhold_bb count_bb held_bb clk_t clk_tb vdd vss deserializer_latch
+xcapture_clock clk_t held_a held_bb gck gckb vdd vss deserializer_gate wn=2 wp=4
 xword0 e4 d0 w0b gck gckb vdd vss deserializer_dff
 xword1 o3 d1 w1b gck gckb vdd vss deserializer_dff
 xword2 e3 d2 w2b gck gckb vdd vss deserializer_dff
