@@ -21,6 +21,21 @@ xm15 qb ck f4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 xm16 f4 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends deserializer_dff
 
+* latch, transparent while ck is low, ckb its complement
+* The master half of the flip-flop with an output inverter.
+.subckt deserializer_latch d q ck ckb vdd vss
+xm1 d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm2 d ck m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm3 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm4 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm5 m ck f1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm6 f1 mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm7 m ckb f2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm8 f2 mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm9 q mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm10 q mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends deserializer_latch
+
 * two-input nor
 .subckt deserializer_nor2 a b y vdd vss
 xm1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -28,6 +43,18 @@ xm2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 xm3 p a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xm4 y b p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 .ends deserializer_nor2
+
+* clock inverter
+.subckt deserializer_inv a y vdd vss
+xm1 y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends deserializer_inv
+
+* small clock inverter, for the two capture latches
+.subckt deserializer_inv_small a y vdd vss
+xm1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends deserializer_inv_small
 
 * clock gate, a three-input nand and its inverter
 * The inverter is sized per load: 2 um nmos drives the eight capture flip-flops.
@@ -44,22 +71,28 @@ xm8 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.2
 
 .subckt deserializer even odd clk_t clk_c rx_reset d0 d1 d2 d3 d4 d5 d6 d7 rx_clk vdd vss
 
+* complement of clk_c
+* clk_t is no complement, because the delay line's high time moves with the code (401 to 865 ps
+* against 625 ps), and both clocks high together let e2's master take e1's next bit. 2 um nmos, as
+* the capture gate's inverter, drives the eight flip-flops below.
+xclk_cb clk_c clk_cb vdd vss deserializer_inv
+
 * reset synchroniser on the strobe
 * rx_reset comes from the 100 MHz logic, so it is retimed twice before it reaches the divider.
-xsync1 rx_reset sync1 sync1b clk_c clk_t vdd vss deserializer_dff
-xsync2 sync1 rst rstb clk_c clk_t vdd vss deserializer_dff
+xsync1 rx_reset sync1 sync1b clk_c clk_cb vdd vss deserializer_dff
+xsync2 sync1 rst rstb clk_c clk_cb vdd vss deserializer_dff
 
 * divide by four, a two-stage johnson counter on clk_c held at 00 in reset
 xnext_a count_b rst next_a vdd vss deserializer_nor2
 xnext_b count_ab rst next_b vdd vss deserializer_nor2
-xcount_a next_a count_a count_ab clk_c clk_t vdd vss deserializer_dff
-xcount_b next_b count_b count_bb clk_c clk_t vdd vss deserializer_dff
+xcount_a next_a count_a count_ab clk_c clk_cb vdd vss deserializer_dff
+xcount_b next_b count_b count_bb clk_c clk_cb vdd vss deserializer_dff
 
 * even bits, sampled at clk_c, half a strobe period after their own edge
-xeven1 even e1 e1b clk_c clk_t vdd vss deserializer_dff
-xeven2 e1 e2 e2b clk_c clk_t vdd vss deserializer_dff
-xeven3 e2 e3 e3b clk_c clk_t vdd vss deserializer_dff
-xeven4 e3 e4 e4b clk_c clk_t vdd vss deserializer_dff
+xeven1 even e1 e1b clk_c clk_cb vdd vss deserializer_dff
+xeven2 e1 e2 e2b clk_c clk_cb vdd vss deserializer_dff
+xeven3 e2 e3 e3b clk_c clk_cb vdd vss deserializer_dff
+xeven4 e3 e4 e4b clk_c clk_cb vdd vss deserializer_dff
 
 * odd bits, sampled at clk_t through a gate that matches the capture clock's
 * The capture flip-flops read this chain on the same edge, so both clocks pass
@@ -70,8 +103,12 @@ xodd2 o1 o2 o2b ock ockb vdd vss deserializer_dff
 xodd3 o2 o3 o3b ock ockb vdd vss deserializer_dff
 
 * capture, once per word at the clk_t edge of state 10
-* count_a and count_bb change just after clk_c rises, while clk_t is low, so the gate cannot glitch.
-xcapture_clock clk_t count_a count_bb gck gckb vdd vss deserializer_gate wn=2 wp=4
+* count_a and count_bb change just after clk_c rises, and with the delay line's longest high time
+* clk_t is then still high, so the state passes latches that are open only while clk_t is low.
+xclk_tb clk_t clk_tb vdd vss deserializer_inv_small
+xhold_a count_a held_a clk_t clk_tb vdd vss deserializer_latch
+xhold_bb count_bb held_bb clk_t clk_tb vdd vss deserializer_latch
+xcapture_clock clk_t held_a held_bb gck gckb vdd vss deserializer_gate wn=2 wp=4
 xword0 e4 d0 w0b gck gckb vdd vss deserializer_dff
 xword1 o3 d1 w1b gck gckb vdd vss deserializer_dff
 xword2 e3 d2 w2b gck gckb vdd vss deserializer_dff
@@ -92,5 +129,6 @@ cwire_gck gck vss 6f
 cwire_rx_clk rx_clk vss 5f
 cwire_clk_t clk_t vss 8f
 cwire_clk_c clk_c vss 8f
+cwire_clk_cb clk_cb vss 6f
 
 .ends deserializer
