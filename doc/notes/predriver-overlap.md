@@ -11,4 +11,84 @@ Two things were found while tuning it:
 
 ## Overlap at the fast corner
 
-At the fast corner the overlap at the rising pad edge is 24.4 ps against the 20 ps budget (`benches/predriver.sp` through `signoff sim`, schematic, code 18), while at slow it is 1.4 ps with the rising edge at 79.4 ps against 80 ps. The gap between the two gate edges grows from slow to fast by about 23 ps. Delaying the pull-up's on edge by the 5 ps needed at fast would open a gap at slow, hand the rising edge to the termination and push it past 80 ps, so the sizes are unchanged and the overlap stays open. A fix needs the two paths to track across corners. The pull-up path's three-high NAND stack against the pull-down path's two-high stack is the likely cause, but it has not been separated by simulation.
+With the blocks as they stand, the overlap at the rising pad edge was 24.4 ps at the fast corner against the 20 ps budget (`benches/predriver.sp` through `signoff sim`, schematic, code 18), and 24.4 ps at ff, 1.89 V, -40 C with high resistors and 21.0 ps at sf, 1.89 V, -40 C (Crossed corners). At slow it was 1.4 ps with the rising edge at 79.4 ps against 80 ps, so the skew could not simply move.
+
+The stage midpoints, measured with extra measures in a copy of the same bench (schematic, blocks before the change), show why. From send to the gate, the pull-up path slows by 1.91 times from fast to slow and the pull-down path by 1.70 times. The three-high nand of the pull-up groups slows by 2.16 times and the pull-down groups' nand PMOS by only 1.35 to 1.45 times. Delay was therefore moved out of the three-high stack (a wider nand NMOS) and the pull-down nand's PMOS was widened, which brings the pull-down array off earlier by a PMOS edge that changes little across corners. The spread of the rising overlap from slow to fast then drops from 23 ps to about 15 ps.
+
+The attempts widened the switches at the same time (Output stage: switch share at ss, 125 C, low resistors), which adds 34% to each pull-down gate and 10% to 15% to each pull-up gate. The wider PMOS switches also add drain capacitance behind each pull-up resistor, which the pad must discharge on its falling edge. At slow and 125 C the pull-up switches still conduct below threshold while their gates settle, so the falling pad edge at slow needs the pull-up array fully off well before the pull-down array turns on.
+
+## Attempts
+
+Each attempt was run as its own copy of `spice/` and `benches/` under `build/crossed/trees/attemptN`, with `.venv/bin/python char/crossed.py run --tree build/crossed/trees/attemptN --block predriver --named --crossing C` (schematic, code 18, no mismatch). The output stage, replicas and predriver groups of each attempt are listed below, with the widths of the leg groups 0 to 16. Group 17 (the half leg, off at code 18) kept its old sizes in the runs.
+
+| Size | Before | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| pull-down switch, half-leg switch (um) | 9.4, 4.7 | 12.6, 6.3 | 12.6, 6.3 | 12.6, 6.3 |
+| pull-up switch, half-leg switch (um) | 40, 20 | 46, 23 | 44, 22 | 44, 22 |
+| leg resistor length (um) | 4.9 | 5.0 | 5.0 | 4.9 |
+| send, N / P | 13 / 34 | 15 / 39 | 15 / 39 | 15 / 39 |
+| hold, N / P | 11 / 18 | 14.7 / 24 | 14.7 / 24 | 18 / 20 |
+| pu_f nand, mid, last, N / P | 18/30, 50/66, 130/260 | 20.7/34.5, 57.5/76, 150/300 | 27/33, 70/73, 143/340 | 27/40, 90/84, 200/340 |
+| pu legs nand, mid, last, N / P | 1.4/2, 3.5/4.3, 9/22 | 1.6/2.3, 4/5, 10.4/25.3 | 2.1/2.2, 5/4.7, 9.9/30 | 2.1/2.7, 6.5/5.6, 14/30 |
+| pd_f nand, last, N / P | 20/30, 34/140 | 27/40, 45.6/188 | 27/54, 45.6/188 | 48/62, 45.6/260 |
+| pd legs nand, last, N / P | 1.5/2, 4/10 | 2/2.7, 5.4/13.4 | 2/3.6, 5.4/13.4 | 3.6/4.2, 5.4/18.6 |
+
+Attempt 1 scales every group with its load. Attempt 2 adds the tracking change above (wider pull-up nand NMOS and pull-down nand PMOS) and a stronger pull-up off edge. Attempt 3 adds a stronger last pull-up NMOS, so the rising edge at slow has room, and a weak hold_b pull-up, so the pull-down array turns on after the pull-up array is fully off.
+
+| Figure | Budget | Before | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|---|
+| overlap, fast (ps) | <= 20 | 24.4 | 20.1 | 10.8 | 18.6 |
+| overlap, fast_high_rc_cold (ps) | <= 20 | 24.4 | 20.0 | 10.7 | 18.5 |
+| overlap, sf_cold (ps) | <= 20 | 21.0 | 16.2 | 6.7 | 14.7 |
+| overlap, slow (ps) | <= 20 | 4.7 | 6.2 | 0 | 3.1 |
+| rising pad edge, slow (ps) | <= 80 | 79.4 | 78.2 | 81.2 | 74.6 |
+| falling pad edge, slow (ps) | <= 80 | 79.8 | 84.5 | 81.7 | 80.0 (79.98) |
+| rising pad edge, slow_low_rc_hot (ps) | <= 80 | 75.0 | 72.9 | 76.4 | 68.4 |
+| falling pad edge, slow_low_rc_hot (ps) | <= 80 | 69.1 | 72.0 | 70.2 | 68.5 |
+| predriver energy, fast (pJ/bit) | | 2.44 | 2.92 | 3.02 | 3.41 |
+
+The figures before the change come from Crossed corners and this note, and the energy from `.venv/bin/python char/crossed.py run --block predriver --named --crossing fast` on the blocks before the change. Attempt 1 misses the overlap at fast by 0.1 ps and the falling edge at slow by 4.5 ps, where the pull-up array is still on (6.2 ps of overlap at the falling edge). Attempt 2 meets the overlap but opens a 5.6 ps gap at the rising edge at slow, which hands the pad to the termination (81.2 ps). Attempt 3 meets every budget at every corner and crossing that was run:
+
+| Corner | overlap_ps | rising overlap (ps) | falling overlap (ps) | pad_edge_rise_ps | pad_edge_fall_ps | pad_delay_difference_ps |
+|---|---|---|---|---|---|---|
+| typical | 10.6 | 10.6 | -40.0 | 61.0 | 69.4 | -29.9 |
+| slow | 3.1 | 3.1 | -48.2 | 74.6 | 80.0 | -23.1 |
+| fast | 18.6 | 18.6 | -25.6 | 53.6 | 59.7 | -31.8 |
+| slow_cold | 4.1 | 4.1 | -57.9 | 69.6 | 73.7 | -54.4 |
+| fast_hot_low_supply | 6.4 | 6.4 | -38.7 | 57.9 | 66.2 | -17.3 |
+| slow_low_rc_cold | 4.1 | 4.1 | -57.9 | 63.4 | 62.7 | -53.7 |
+| slow_low_rc_hot | 3.0 | 3.0 | -48.2 | 68.4 | 68.5 | -22.8 |
+| fast_high_rc_cold | 18.5 | 18.5 | -25.7 | 61.9 | 71.1 | -31.8 |
+| fast_high_rc_hot | 11.5 | 11.5 | -30.9 | 65.2 | 77.7 | -12.7 |
+| sf_hot | 7.8 | 7.8 | -42.8 | 64.9 | 74.8 | -28.2 |
+| fs_hot | 6.2 | 6.2 | -41.4 | 66.6 | 71.9 | -12.6 |
+| sf_cold | 14.7 | 14.7 | -37.0 | 58.5 | 68.5 | -42.6 |
+| fs_cold | 13.7 | 13.7 | -34.9 | 59.0 | 65.7 | -26.2 |
+
+The pad levels were read in each log: 0.93 V low and 1.71 V high at slow, 0.84 V and 1.89 V at fast. Extra measures in a copy of the bench (schematic, attempt 3) show no overshoot above the supply or below the low level after either edge. The peak VDDQ current at the rising edge, which includes the overlap current, is 36 mA at slow and 67 mA at fast, against 30 mA and 58 mA before the change, and part of the rise is the stronger pull-up array. At the falling edge it stays below 7 mA.
+
+## What attempt 3 costs
+
+The falling edge at slow meets its budget with no margin (79.98 ps). The weak hold_b pull-up that gives it delays the pad's falling edge, so the pad delays no longer match. The rise delay less the fall delay (pad_delay_difference_ps) is -29.9 ps at typical, -23.1 ps at slow, -31.8 ps at fast and -54.4 ps at ss, 1.71 V, -40 C, against -1.1 ps, 5.5 ps, -6.6 ps and -11.3 ps before the change. This is duty-cycle distortion of up to 9% of a bit, and the lane's timing margin must be run again with it.
+
+The predriver's energy at typical rises from 2.25 pJ/bit to 3.15 pJ/bit, which adds 0.90 pJ/bit or about 4.5% to the lane's 19.8 pJ/bit. Most of the rise is the gate charge of the wider switches. The figures before the change at typical and at ss, 1.71 V, -40 C come from `.venv/bin/python char/crossed.py run --tree build/crossed/trees/base --block predriver --named --crossing typical --crossing slow_cold`, where the tree holds the blocks before the change (schematic).
+
+## The lane with attempt 3
+
+The trained lane was run with attempt 3's output stage, replicas and predriver, by `signoff sim
+signoff/cedova.toml lane --corner CORNER` on a merge of the attempt (branch commit 8f829dc) with commit 8f1bed4 (schematic,
+128 PRBS7 bits, codes from the logic on the model).
+
+| Figure | Typical | Slow | Fast | Before (clean-clone run of 4f18994) |
+|---|---|---|---|---|
+| bit errors / bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 at each |
+| eye height (mV) | 229.4 | 204.1 | 241.1 | 227.2, 203.4, 239.7 |
+| eye width (UI) | 0.482 | 0.469 | 0.530 | 0.562, 0.528, 0.576 |
+| model width error (%), at most 20 | 22.9 | 26.3 | 11.2 | 4.3, 11.8, 1.7 |
+| energy (pJ/bit) | 21.59 | 21.22 | 22.59 | 19.80, 19.13, 20.70 |
+
+The pad's fall delay lag narrows the transistor eye by 0.06 to 0.08 UI. The model drives its
+channel with one edge, the mean of the rise and fall times, and no delay difference, so its eye
+stays as wide as before and the model_eye_width row fails at typical and slow. The blocks therefore
+stay as they were before these attempts, and the overlap and the switch share remain open. A fix
+must keep the pad delays matched, or the model must take the rise and fall delays of the driver.
