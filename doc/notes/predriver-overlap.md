@@ -76,7 +76,7 @@ The predriver's energy at typical rises from 2.25 pJ/bit to 3.15 pJ/bit, which a
 ## The lane with attempt 3
 
 The trained lane was run with attempt 3's output stage, replicas and predriver, by `signoff sim
-signoff/cedova.toml lane --corner CORNER` on a merge of the attempt (branch commit 8f829dc) with commit 8f1bed4 (schematic,
+signoff/cedova.toml lane --corner CORNER` with attempt 3's blocks in place of those of commit 8f1bed4 (schematic,
 128 PRBS7 bits, codes from the logic on the model).
 
 | Figure | Typical | Slow | Fast | Before (clean-clone run of 4f18994) |
