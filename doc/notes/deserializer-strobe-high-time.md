@@ -82,8 +82,32 @@ At fast 401 ps both clocks are low for 224 ps before every rising edge. The slav
 
 The capture clock gate did not glitch at any width (one pulse per word at a quarter and at half the supply), and at fast 401 ps count_a falls 74 ps before the clk_c edge while clk_t is low.
 
-## Status
+## Fix
 
-The slicers work at every high time that the line gives. The deserializer does not work at the longest typical high time, and at the shortest fast one it works only through a race between a weak switch and a strong one. Both come from the even chain, the divider and the synchroniser using clk_t as the complement of clk_c. The fix belongs in the deserializer, for example a complement made from clk_c alone as the odd chain's gate makes one from clk_t, after which the capture gate's enable has to be checked again against a late clk_t fall. No block was changed here.
+The flip-flops of the even chain, the divider and the synchroniser now take ckb from an inverter on
+clk_c (2 um NMOS, as the capture gate's inverter), so each flip-flop's two clocks come from one line
+and overlap only by that inverter's delay at every high time. With that change alone, the counter
+moves about 70 ps after clk_c rises, and at typical 865 ps clk_t is then still high, so the capture
+gate gave 4 extra pulses in the run (`extra_capture_pulses`). The counter's two state bits therefore
+pass latches that are open only while clk_t is low, and the capture gate takes the latched bits. The
+state is stable for the 625 ps before the next clk_t rise at every width, and the gate cannot open
+while clk_t is high. The odd chain's clock gate is unchanged, so the capture clock and the odd
+chain's clock still pass through the same gate.
+
+Each figure below comes from `python3 char/high_time.py run --bench deserializer_duty --corner CORNER
+--high H` on commit 8a50053 (schematic).
+
+| Deserializer, corner and high time | typical 577 | typical 865 | slow 562 | slow 643 | fast 401 | fast 673 | budget or check |
+|---|---|---|---|---|---|---|---|
+| `bit_errors` (of 112) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `setup_margin_ps` | 3156 | 3107 | 3160 | 3167 | 3147 | 3150 | at least 100 |
+| `capture_setup_ps` | 399.1 | 405.1 | 315.0 | 317.0 | 451.2 | 455.2 | at least 100 |
+| `extra_capture_pulses` | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `stage_errors` | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `earliest_stage_move_ps` | 70.7 | 70.7 | 101.0 | 99.0 | 64.7 | 52.1 | above 0 |
+| CPU time (s) | 432 | 411 | 486 | not kept | 406 | 427 | |
+
+Every flip-flop now moves after its own clock edge, by at least 52 ps, and the word is right at
+every width. The trained lane at typical, slow and fast with this deserializer is in the README.
 
 Strobe delay line puts the spread of the high time down to the register write, so the widths at the ends of the ranges are expected only in periods in which the code changes, which these runs did not show. Whether such a period can reach the deserializer outside the preamble, while word alignment holds the divider in reset, was not run.
