@@ -216,10 +216,12 @@ def small_swing_duty(text):
     return max(abs(delays[case][0] - delays[case][1]) for case in SMALL_SWING_CASES) * 1e12
 
 
-def judge(block, figures):
-    """Each budget as (figure, value, bound text, met); a missing figure raises."""
+def judge(block, figures, budgets=None):
+    """Each budget as (figure, value, bound text, met); a missing figure raises.
+
+    A "report" figure is printed with no bound and met None."""
     results = []
-    for name, test, bound in BUDGETS[block]:
+    for name, test, bound in (budgets or BUDGETS)[block]:
         if name not in figures and name in OPTIONAL:
             continue
         if name not in figures:
@@ -235,6 +237,8 @@ def judge(block, figures):
             met, text = abs(value) <= bound, f"-{bound} to {bound}"
         elif test == "range":
             met, text = bound[0] <= value <= bound[1], f"{bound[0]} to {bound[1]}"
+        elif test == "report":
+            met, text = None, ""
         else:
             raise ValueError(f"unknown test {test}")
         results.append((name, value, text, met))

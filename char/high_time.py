@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from crossed import CrossedError, named_corners, read_figures  # noqa: E402
+from crossed import judge as crossed_judge  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "high_time"
@@ -99,21 +100,7 @@ def capture_count(figures):
 
 
 def judge(bench, figures):
-    results = []
-    for name, test, bound in BUDGETS[bench]:
-        if name not in figures or len(figures[name]) != 1:
-            raise CrossedError(f"{bench}: figure {name} missing or printed twice")
-        value = figures[name][0]
-        if test == "max":
-            met, text = value <= bound, f"<= {bound}"
-        elif test == "min":
-            met, text = value >= bound, f">= {bound}"
-        elif test == "abs":
-            met, text = abs(value) <= bound, f"-{bound} to {bound}"
-        else:
-            met, text = None, ""
-        results.append((name, value, text, met))
-    return results
+    return crossed_judge(bench, figures, BUDGETS)
 
 
 def simulate(bench, corner, high_ps):
