@@ -39,9 +39,10 @@ and the timing margin.
 ## Results
 
 Every figure comes from the schematic with estimated wire loads, or from the model where the Run
-column says so; nothing is extracted yet. The lane and model figures come from `signoff run` in the
-clean-clone `.ci/run` of commit aaf8953, one run at each corner, and the block figures from the block
-testbenches in `benches/` through `signoff sim`. The lane runs on the codes that the logic trained in
+column says so; nothing is extracted yet. The lane figures come from `signoff sim
+signoff/cedova.toml lane --corner CORNER` on commit 5026bf9, one run at each corner, the model's
+margins from `make corners` on the same commit, and the block figures from the block testbenches in
+`benches/` through `signoff sim`. The lane runs on the codes that the logic trained in
 Icarus on the model at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which
 proves no low error rate. The model's timing margin is an estimate at a BER of 1e-12 with 4 ps rms
 random jitter and the ISI and crosstalk that it computes, with no other noise.
@@ -50,18 +51,18 @@ random jitter and the ISI and crosstalk that it computes, with no other noise.
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | lane | 0 |
 | bits compared | 128 | 128 | 128 | lane | at least 127 |
-| eye height at the strobe instants (mV) | 227.2 | 203.4 | 239.7 | lane | at least 200 |
-| eye width at the reader's Vref (UI) | 0.562 | 0.528 | 0.576 | lane | |
-| energy per data bit (pJ) | 19.80 | 19.13 | 20.70 | lane | at most 40 at typical |
-| model eye height on the lane's burst (mV) | 241.1 | 223.2 | 253.3 | model, in the lane bench | within 20% of the lane (6.1, 9.7 and 5.7%) |
-| model eye width on the lane's burst (UI) | 0.586 | 0.590 | 0.586 | model, in the lane bench | within 20% of the lane (4.3, 11.8 and 1.7%) |
+| eye height at the strobe instants (mV) | 229.1 | 209.9 | 243.2 | lane | at least 200 |
+| eye width at the reader's Vref (UI) | 0.562 | 0.558 | 0.576 | lane | |
+| energy per data bit (pJ) | 19.85 | 19.18 | 20.75 | lane | at most 40 at typical |
+| model eye height on the lane's burst (mV) | 241.8 | 226.4 | 249.0 | model, in the lane bench | within 20% of the lane (5.5, 7.9 and 2.4%) |
+| model eye width on the lane's burst (UI) | 0.586 | 0.590 | 0.586 | model, in the lane bench | within 20% of the lane (4.3, 5.7 and 1.7%) |
 | calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 29 | 10 / 9 | logic on the model, in the lane bench | |
-| Vref code | 35 | 34 | 35 | logic on the model, in the lane bench | |
-| strobe codes dqs_code_t / dqs_code_c | 70 / 71 | 129 / 130 | 35 / 35 | logic on the model, in the lane bench | |
-| bit slip | 0 | 14 | 1 | logic on the model, in the lane bench | |
-| timing margin at an estimated 1e-12, long channel (UI) | 0.452 | 0.441 | 0.458 | model | at least 0.2 |
-| timing margin over eight mismatch samples (UI) | 0.392 to 0.446 | | | model | at least 0.2 |
-| timing margin, short channel (UI) | 0.825 | 0.786 | 0.844 | model | stretch, at least 0.3 |
+| Vref code | 35 | 35 | 35 | logic on the model, in the lane bench | |
+| strobe codes dqs_code_t / dqs_code_c | 71 / 70 | 23 / 23 | 35 / 35 | logic on the model, in the lane bench | |
+| bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
+| timing margin at an estimated 1e-12, long channel (UI) | 0.456 | 0.449 | 0.448 | model | at least 0.2 |
+| timing margin over eight mismatch samples (UI) | 0.392 to 0.446 (commit aaf8953, before the deserializer's clock change) | | | model | at least 0.2 |
+| timing margin, short channel (UI) | 0.828 | 0.773 | 0.819 | model | stretch, at least 0.3 |
 | ZQ convergence (word clocks) | 148 | 140 | 152 | model | stretch, at most 256 |
 | strobe delay range (ps) | 2279.4 | 3001.6 | 1798.8 | `benches/strobe_delay.sp` | at least 700 at fast |
 | largest strobe delay step (ps) | 12.3 | 24.5 | 9.0 | `benches/strobe_delay.sp` | at most 30 at slow, 15 as the design target |
