@@ -39,10 +39,9 @@ and the timing margin.
 ## Results
 
 Every figure comes from the schematic with estimated wire loads, or from the model where the Run
-column says so; nothing is extracted yet. The lane figures come from `signoff sim
-signoff/cedova.toml lane --corner CORNER` on commit 5026bf9, one run at each corner, the model's
-margins from `make corners` on the same commit, and the block figures from the block testbenches in
-`benches/` through `signoff sim`. The lane runs on the codes that the logic trained in
+column says so; nothing is extracted yet. The lane and model figures come from `signoff run` in the
+clean-clone `.ci/run` of commit 7bdd857, one run at each corner, and the block figures from the block
+testbenches in `benches/` through `signoff sim`. The lane runs on the codes that the logic trained in
 Icarus on the model at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which
 proves no low error rate. The model's timing margin is an estimate at a BER of 1e-12 with 4 ps rms
 random jitter and the ISI and crosstalk that it computes, with no other noise.
@@ -61,7 +60,7 @@ random jitter and the ISI and crosstalk that it computes, with no other noise.
 | strobe codes dqs_code_t / dqs_code_c | 71 / 70 | 23 / 23 | 35 / 35 | logic on the model, in the lane bench | |
 | bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
 | timing margin at an estimated 1e-12, long channel (UI) | 0.456 | 0.449 | 0.448 | model | at least 0.2 |
-| timing margin over eight mismatch samples (UI) | 0.392 to 0.446 (commit aaf8953, before the deserializer's clock change) | | | model | at least 0.2 |
+| timing margin over eight mismatch samples (UI) | 0.378 to 0.457 | | | model | at least 0.2 |
 | timing margin, short channel (UI) | 0.828 | 0.773 | 0.819 | model | stretch, at least 0.3 |
 | ZQ convergence (word clocks) | 148 | 140 | 152 | model | stretch, at most 256 |
 | strobe delay range (ps) | 2279.4 | 3001.6 | 1798.8 | `benches/strobe_delay.sp` | at least 700 at fast |
@@ -90,8 +89,9 @@ and the model's training trace in `doc/training_trace.png` (both from the model 
 `make model-plots`), and the channel loss in `doc/channel_s21.png`. The crossed-corner runs of every
 block are in `doc/notes/crossed-corners.md`.
 
-The whole `.ci/run` of commit aaf8953 took 2390 s (40 minutes) on 8 cores with an empty HOME, against the
-30 minutes that the specification aims at.
+The whole `.ci/run` of commit 7bdd857 took 2784 s (46 minutes) on 8 cores with an empty HOME: 33
+minutes for the rows, set by the three lane corners, and 12 minutes for the three planted faults.
+This is above the 45 minutes of the plan's budget and the 30 minutes that the specification aims at.
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -143,8 +143,8 @@ measures every coarse tap's own path and the fine steps, and a small sampling-in
 240 CPU seconds a corner (doc/notes/model-strobe-deck-cost.md). The lane, model and logic benches print
 their own CPU time in their logs (`cpu_s`, `cpu_total_s`, `cpu_seconds`), and the strobe delay decks
 print ngspice's own timing in their run logs. `signoff run` runs the benches side by side on every
-core. In the clean-clone run of commit aaf8953 the lane corners printed 1799, 1792 and 1900 CPU s at
-typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model run 330 to 430 CPU s.
+core. In the clean-clone run of commit 7bdd857 the lane corners printed 1849, 1877 and 1990 CPU s at
+typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model run 300 to 420 CPU s.
 
 ## Layout of the repository
 
