@@ -91,7 +91,9 @@ block are in `doc/notes/crossed-corners.md`.
 
 The whole `.ci/run` of commit 7bdd857 took 2784 s (46 minutes) on 8 cores with an empty HOME: 33
 minutes for the rows, set by the three lane corners, and 12 minutes for the three planted faults.
-This is above the 45 minutes of the plan's budget and the 30 minutes that the specification aims at.
+The run of commit 823e1ad, which changed only this file and `signoff/pending`, took 2629 s (44
+minutes). Both are near or above the 45 minutes of the plan's budget and above the 30 minutes that
+the specification aims at.
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
