@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from crossed import CrossedError, named_corners, read_figures  # noqa: E402
 from crossed import judge as crossed_judge  # noqa: E402
+from crossed import write_whole  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "high_time"
@@ -160,8 +161,8 @@ def main(argv=None):
     (OUT / "benches").mkdir(parents=True, exist_ok=True)
     for bench in BENCHES:
         for high_ps in all_high_times():
-            (OUT / "benches" / f"{bench_name(bench, high_ps)}.sp").write_text(deck_text(bench, high_ps, args.save))
-    CONFIG.write_text(config_text())
+            write_whole(OUT / "benches" / f"{bench_name(bench, high_ps)}.sp", deck_text(bench, high_ps, args.save))
+    write_whole(CONFIG, config_text())
 
     # run each bench at both ends of its corner's range
     failures = 0
@@ -183,7 +184,7 @@ def main(argv=None):
 
     # collect the figures
     text = table(corners, benches)
-    (OUT / "table.md").write_text(text)
+    write_whole(OUT / "table.md", text)
     print(text)
     return 1 if failures else 0
 
