@@ -255,11 +255,11 @@ at the named and crossed corners. V10 to V12 were found when the changed plan wa
      - high
      - Training moves to the logic on the model, the lane's own code searches and training run are gone,
        the reader's predrivers are held at their last stages, and every deck runs with ``skywaterpdk``,
-       device bypass and a 7 ps maximum step, within 2 ps of a tight run at every corner. The model's
+       device bypass and an 8 ps maximum step, within 2 ps of a tight run at every corner. The model's
        strobe tables come from one run with the codes stepped between strobe edges and a small
        sampling-instant deck (Model: strobe deck cost).
      - The lane and model benches print ``cpu_s``. The figures are in the README and in
-       ``doc/notes/lane-cost.md``. The strobe decks take 82 to 110 CPU s a corner instead of about 1000.
+       ``doc/notes/lane-cost.md``. The strobe decks take 200 to 290 CPU s a corner instead of about 1000.
        In the clean-clone run of commit aaf8953 the lane corners printed 1799, 1792 and 1900 CPU s,
        most of it the 114 to 116 ns lane deck, against 20 minutes (``lane_cpu_time``), and the whole CI
        took 2390 s on 8 cores.

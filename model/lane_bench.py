@@ -35,8 +35,8 @@ BURST_START = FLUSH_BITS + STATIC_BITS
 STREAM_WORDS = 20
 SETTLE_MARGIN = 150e-12
 STOP_MARGIN = 500e-12
-# A 10 ps cap leaves the fast strobe edges 3.6 ps late against a tight run, 7 ps keeps them within 1.5 ps.
-MAX_STEP = 7e-12
+# A 10 ps cap leaves the fast strobe edges 3.6 ps late against a tight run, 9 ps 2.6 ps and 8 ps 2.0 ps.
+MAX_STEP = 8e-12
 # the logic's seed, which the model's eye on the lane's pattern uses too
 VICTIM_SEED = plant.PRBS_SEED
 AGGRESSOR_SEEDS = (0x15, 0x6A)

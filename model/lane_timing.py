@@ -21,11 +21,11 @@ ACTIVE = 10e-9
 TOLERANCE = 3e-12
 HSA = ("set ngbehavior=hsa",)
 
-# calibration and strobe codes of the full lane runs, which the timing run does not search again
+# calibration and strobe codes that the logic trained for the lane, which the timing run does not search again
 CODES = {
-    "typical": {"pu": 18, "pd": 18, "dqs_t": 64, "dqs_c": 64},
-    "slow": {"pu": 27, "pd": 28, "dqs_t": 31, "dqs_c": 31},
-    "fast": {"pu": 10, "pd": 9, "dqs_t": 39, "dqs_c": 39},
+    "typical": {"pu": 18, "pd": 18, "dqs_t": 71, "dqs_c": 70},
+    "slow": {"pu": 27, "pd": 29, "dqs_t": 23, "dqs_c": 23},
+    "fast": {"pu": 10, "pd": 9, "dqs_t": 35, "dqs_c": 35},
 }
 
 FIRST = Settings(max_step=50e-12, options=("klu",), spiceinit=HSA, reader_drivers="full")
@@ -45,6 +45,8 @@ SETTINGS = {
     "lane_tight_tol": dataclasses.replace(LANE_SETTINGS, options=("klu", "bypass=1", "reltol=1e-4")),
     "lane_step_10ps_no_bypass": dataclasses.replace(LANE_SETTINGS, max_step=10e-12, options=("klu",)),
     "lane_step_7ps": dataclasses.replace(LANE_SETTINGS, max_step=7e-12),
+    "lane_step_8ps": dataclasses.replace(LANE_SETTINGS, max_step=8e-12),
+    "lane_step_9ps": dataclasses.replace(LANE_SETTINGS, max_step=9e-12),
 }
 SIGNALS = {"clk_t": "v(xlane.xb_rx.clk_t)", "clk_c": "v(xlane.xb_rx.clk_c)", "reader_pad": "v(xlane.b_dq)"}
 # ngspice's own timers read the wall clock, so the CPU split comes from /proc instead

@@ -176,7 +176,7 @@ def test_negative_energy_parts_are_named():
 # deck settings
 def test_transient_line_carries_the_maximum_step():
     line = lane_bench.transient(20e-9)
-    assert line.split()[4] == "7.0e-12"
+    assert line.split()[4] == "8.0e-12"
     assert line.endswith("uic")
     slow = lane_bench.Settings(max_step=50e-12)
     assert lane_bench.transient(20e-9, slow).split()[4] == "5.0e-11"

@@ -139,10 +139,10 @@ trained, and the lane prints the transistor deserializer's capture cycles beside
 ## Simulation cost
 
 Every deck of the lane testbench runs with `ngbehavior=hsa` and `skywaterpdk`, and the lane decks
-with KLU, device bypass and a 7 ps maximum step, which keeps the strobe edges within 2 ps of a tight
+with KLU, device bypass and an 8 ps maximum step, which keeps the strobe edges within 2 ps of a tight
 run at every corner (doc/notes/lane-cost.md). The model's strobe tables come from one strobe run that
-measures every coarse tap's own path and the fine steps, and a small sampling-instant deck, about
-240 CPU seconds a corner (doc/notes/model-strobe-deck-cost.md). The lane, model and logic benches print
+measures every coarse tap's own path and the fine steps, and a small sampling-instant deck, with device
+bypass in the strobe run, 200 to 290 CPU seconds a corner (doc/notes/model-strobe-deck-cost.md). The lane, model and logic benches print
 their own CPU time in their logs (`cpu_s`, `cpu_total_s`, `cpu_seconds`), and the strobe delay decks
 print ngspice's own timing in their run logs. `signoff run` runs the benches side by side on every
 core. In the clean-clone run of commit 7bdd857 the lane corners printed 1849, 1877 and 1990 CPU s at

@@ -14,7 +14,7 @@ Every deck of the lane testbench, block decks included, now runs with these sett
 | `.spiceinit` | `set ngbehavior=hsa`, `set skywaterpdk` | hsa shares the kit's binned models, skywaterpdk skips model checks and cuts the set-up by about 40% with identical edges |
 | solver | `option klu` (lane decks) | five times faster factoring than the default solver (Lane matrix solver) |
 | device bypass | `option bypass=1` (lane decks) | see the table below |
-| maximum step | 7 ps | a 50 ps step leaves the strobe edges 18 ps late, and 10 ps leaves them 3.6 ps late at fast |
+| maximum step | 8 ps | a 50 ps step leaves the strobe edges 18 ps late, 10 ps leaves them 3.6 ps late at fast, and 8 ps keeps them within 2.0 ps at every corner (see "An 8 ps step" below) |
 | reader's predrivers | last stages only, inputs held (`dq_drivers_held` in `spice/lane.sp`) | with tx_en low and odt_en high every earlier stage holds still |
 
 The reader's predrivers keep their last-stage inverters at full size, so each leg sees the same
@@ -153,3 +153,31 @@ back up. On commit 82b18d7 the lane decks ran 115.0, 116.4 and 114.3 ns, and the
 1680, 1700 and 1820 CPU s at typical, slow and fast, with the three lanes and three model runs side
 by side on 8 cores. That is above the 20-minute budget. The remaining cost is the lane deck itself,
 whose transient runs at a 7 ps maximum step.
+
+## An 8 ps step
+
+The lane's 10 ns timing runs were made again on the current lane deck (the deserializer with its own
+clock complement, the logic's read burst), at the codes that the logic trained for the lane (`CODES`
+in `model/lane_timing.py`), with `model/lane_timing.py --corner CORNER SETTING`. They ran with four to
+nine other simulations on the 8 cores, so the CPU seconds move with the load, and the iteration
+counts are the steadier measure of cost.
+
+| Setting | Corner | Set-up (s) | Transient (s/ns) | CPU split | Iterations | Edge error (ps) | Against first (ps) |
+|---|---|---|---|---|---|---|---|
+| lane_step_7ps | fast | 98 | 11.28 | measured | 6506 | 1.1 | no run |
+| lane_step_8ps | fast | 117 | 9.69 | measured | 6009 | 2.0 | no run |
+| lane_step_9ps | fast | 119 | 8.74 | measured | 5633 | 2.6 | no run |
+| tight | fast | 344 | 21.77 | measured | 9087 | reference | no run |
+| lane_step_7ps | slow | 124 | 10.91 | measured | 5842 | 2.0 | no run |
+| lane_step_8ps | slow | 134 | 10.35 | measured | 5352 | 1.7 | no run |
+| tight | slow | 405 | 18.51 | measured | 6952 | reference | no run |
+| lane_step_7ps | typical | 123 | 11.21 | measured | 5936 | 2.0 | no run |
+| lane_step_8ps | typical | 133 | 9.77 | measured | 5421 | 1.1 | no run |
+| lane_step_9ps | typical | 122 | 8.41 | measured | 5178 | 1.7 | no run |
+| tight | typical | 379 | 22.26 | measured | 7749 | reference | no run |
+
+A 9 ps step came within 2.6 ps of the tight run at fast, which leaves too little room under the 3 ps
+that the lane must keep. An 8 ps step stays within 2.0 ps at every corner (1.1 ps at typical, 1.7 ps at slow and 2.0 ps at fast)
+and takes 7.6 to 8.7% fewer iterations than 7 ps, so the lane now runs with 8 ps. Only three or four
+edges of each clock and one reader pad edge fall in the 10 ns window, so the edge error is
+read on few edges.

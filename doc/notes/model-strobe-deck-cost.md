@@ -61,3 +61,28 @@ Figures from the schematic and the model, from `signoff sim signoff/cedova.toml 
 | ZQ convergence (word clocks) | 148 | 140 | 152 |
 
 With the separable table the same corners read 0.4532, 0.4501 and 0.4591 UI on the long channel and 0.8348, 0.8121 and 0.8320 UI on the short one (the runs named in the earlier version of this note). The CPU time of a run moves by about 15% with the machine's load. The strobe run now simulates 55.5 ns against 16.2 ns, because each line needs 40 measured edges of 1.25 ns, so the three decks together take more than the 200 CPU s a corner that were planned for the strobe path. The eight mismatch samples at typical took 229 to 269 CPU s for the three decks (Model: extra clock rises in the mismatch samples).
+
+## Device bypass
+
+The strobe run now uses `option bypass=1` beside KLU, as the lane decks do. Three copies of the typical strobe deck of the clean-clone run of commit 823e1ad were run side by side on an otherwise idle machine, with user CPU read by `time`:
+
+| Deck | User CPU (s) | Largest clock rise difference (ps) |
+|---|---|---|
+| as run in CI (KLU) | 232.4 | reference |
+| KLU and bypass | 208.9 | 0.35 on clk_t, 0.33 on clk_c |
+| KLU, deserializer removed | 196.0 | 13.1 on clk_t, 21.3 on clk_c |
+
+Bypass moves no clock rise by more than 0.35 ps over the 44 rises of each line, so it is kept. The deserializer, which the run holds in reset, still loads both clocks by 13 to 21 ps of delay, so it stays in the run.
+
+With bypass, `signoff sim signoff/cedova.toml model --corner CORNER --samples 0` (schematic and model) read these figures, against the clean-clone run of commit 823e1ad:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| strobe run (CPU s), with bypass | 186.6 | 229.8 | 262.5 |
+| strobe run (CPU s), CI run of 823e1ad | 251.2 | 217.6 | 259.5 |
+| timing margin, long channel (UI), with bypass | 0.4560 | 0.4490 | 0.4482 |
+| timing margin, long channel (UI), CI run | 0.4561 | 0.449 | 0.448 |
+| timing margin, short channel (UI), with bypass | 0.8284 | 0.7724 | 0.8189 |
+| timing margin, short channel (UI), CI run | 0.8276 | 0.773 | 0.819 |
+
+The slow and fast runs ran with eight to ten other simulations on the 8 cores, and CPU time rises with that load, so their times are not comparable with the typical run's.
