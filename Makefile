@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export OPENBLAS_NUM_THREADS := 1
 LANE_RUN := build/signoff/cedova.sim.lane/spec/lane/typical
 
-.PHONY: all venv build test pytest signoff lane eye channel char
+.PHONY: all venv build test pytest signoff lane eye channel char layout layout-png
 
 all: test
 
@@ -28,7 +28,7 @@ build: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(VENV_PATH) signoff run $$config || exit 1; \
@@ -37,6 +37,16 @@ signoff: venv
 	@cat signoff/pending
 
 test: build pytest signoff
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# output stage GDS, into build/ only
+layout:
+	$(MAGIC) layout/output_stage.tcl build/gds
+
+# the committed layout plot, from that GDS
+layout-png: layout
+	klayout -b -r layout/output_stage_png.py -rd gds=build/gds/output_stage.gds -rd png=doc/output_stage_layout.png
 
 lane: venv
 	$(VENV_PATH) signoff sim signoff/cedova.toml lane --corner typical
