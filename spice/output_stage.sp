@@ -10,8 +10,6 @@ xr pad mid vss sky130_fd_pr__res_high_po w=2 l=4.9
 * 86 ohm, 8% of the leg at typical and under 10% at slow, 3414 ohm*um at 88 mV, char/tables/switch_typical.csv
 xm mid gate vddq vddq sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-cwire_mid mid vss 1f
-
 .ends output_stage_pullup_leg
 
 * Pull-up half leg, 2160 ohm
@@ -24,9 +22,6 @@ xr2 tap mid vss sky130_fd_pr__res_high_po w=2 l=4.9
 * half the leg switch, 172 ohm
 xm mid gate vddq vddq sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-cwire_mid mid vss 1f
-cwire_tap tap vss 0.5f
-
 .ends output_stage_pullup_half
 
 * Pull-down leg, 1080 ohm at VDDQ/2
@@ -37,8 +32,6 @@ xr pad mid vss sky130_fd_pr__res_high_po w=2 l=4.9
 
 * 86 ohm, 8% of the leg at typical and 9.5% at slow, 807 ohm*um at 90 mV, char/tables/switch_typical.csv
 xm mid gate vss vss sky130_fd_pr__nfet_01v8 w=9.4 l=0.15 nf=2 ad=1.36 as=2.73 pd=9.98 ps=19.96
-
-cwire_mid mid vss 1f
 
 .ends output_stage_pulldown_leg
 
@@ -51,9 +44,6 @@ xr2 tap mid vss sky130_fd_pr__res_high_po w=2 l=4.9
 
 * half the leg switch, 172 ohm
 xm mid gate vss vss sky130_fd_pr__nfet_01v8 w=4.7 l=0.15 ad=1.36 as=1.36 pd=9.98 ps=9.98
-
-cwire_mid mid vss 1f
-cwire_tap tap vss 0.5f
 
 .ends output_stage_pulldown_half
 
@@ -136,48 +126,5 @@ xpd16 pad gpd16 vss output_stage_pulldown_leg
 
 * pull-down, half leg
 xpd17 pad gpd17 vss output_stage_pulldown_half
-
-* pad strap over both arrays, 150 um of metal4
-cwire_pad pad vss 30f
-
-* gate wires, 60 um along the fixed legs and 15 um to each other leg
-cwire_gpu_f gpu_f vss 10f
-cwire_gpd_f gpd_f vss 10f
-cwire_gpu0 gpu0 vss 3f
-cwire_gpu1 gpu1 vss 3f
-cwire_gpu2 gpu2 vss 3f
-cwire_gpu3 gpu3 vss 3f
-cwire_gpu4 gpu4 vss 3f
-cwire_gpu5 gpu5 vss 3f
-cwire_gpu6 gpu6 vss 3f
-cwire_gpu7 gpu7 vss 3f
-cwire_gpu8 gpu8 vss 3f
-cwire_gpu9 gpu9 vss 3f
-cwire_gpu10 gpu10 vss 3f
-cwire_gpu11 gpu11 vss 3f
-cwire_gpu12 gpu12 vss 3f
-cwire_gpu13 gpu13 vss 3f
-cwire_gpu14 gpu14 vss 3f
-cwire_gpu15 gpu15 vss 3f
-cwire_gpu16 gpu16 vss 3f
-cwire_gpu17 gpu17 vss 3f
-cwire_gpd0 gpd0 vss 3f
-cwire_gpd1 gpd1 vss 3f
-cwire_gpd2 gpd2 vss 3f
-cwire_gpd3 gpd3 vss 3f
-cwire_gpd4 gpd4 vss 3f
-cwire_gpd5 gpd5 vss 3f
-cwire_gpd6 gpd6 vss 3f
-cwire_gpd7 gpd7 vss 3f
-cwire_gpd8 gpd8 vss 3f
-cwire_gpd9 gpd9 vss 3f
-cwire_gpd10 gpd10 vss 3f
-cwire_gpd11 gpd11 vss 3f
-cwire_gpd12 gpd12 vss 3f
-cwire_gpd13 gpd13 vss 3f
-cwire_gpd14 gpd14 vss 3f
-cwire_gpd15 gpd15 vss 3f
-cwire_gpd16 gpd16 vss 3f
-cwire_gpd17 gpd17 vss 3f
 
 .ends output_stage
