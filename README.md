@@ -39,7 +39,8 @@ and the timing margin.
 ## Results
 
 Every figure comes from the schematic with estimated wire loads, or from the model where the Run
-column says so; nothing is extracted yet. The lane and model figures come from `signoff run` in the
+column says so, except the drawn output stage's return loss, which comes from its extracted layout
+(capacitance only). The lane and model figures come from `signoff run` in the
 clean-clone `.ci/run` of commit 7bdd857, one run at each corner, and the block figures from the block
 testbenches in `benches/` through `signoff sim`. The lane runs on the codes that the logic trained in
 Icarus on the model at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which
@@ -70,6 +71,7 @@ random jitter and the ISI and crosstalk that it computes, with no other noise.
 | Vref one-code settling, worst step (ns) | 52.6 | 55.1 | 54.4 | `benches/vref_dac.sp` | at most 100 at slow (design target) |
 | ZQ comparator decision at 1 mV (ns) | 10.2 | 12.5 | 8.1 | `benches/zq_comparator.sp` | at most 20 (design target) |
 | output stage impedance at code 18, pull-up / pull-down (ohm) | 44.97 / 45.01 | 53.47 / 54.58 | 37.82 / 36.82 | `benches/output_stage_impedance.sp` | |
+| drawn output stage, worst return loss from 10 to 800 MHz with 200 fF at the pad (dB) | 18.97 | 19.72 | 18.45 | `benches/output_stage_return_loss.sp`, extracted, codes 18, 27 and 10 | at least 12 |
 | pad edge 20-80%, rise / fall (ps) | 60.7 / 68.6 | 79.4 / 79.8 | 52.3 / 59.3 | `benches/predriver.sp` | at most 80 at slow |
 | long channel loss at 800 MHz (dB) | 8.01 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
 | long channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 45.0 to 47.7 | | | `tests/test_channel.py` (committed parameters) | within 10% of 45 |
@@ -100,7 +102,7 @@ The open items, with their reasons, are listed in `signoff/pending`, which CI pr
 ## Using the project
 
 You need these tools on the machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog,
-Python 3.11 and `signoff`, the project's sign-off command. The Makefile installs the Python packages
+Magic, KLayout, Python 3.11 and `signoff`, the project's sign-off command. The Makefile installs the Python packages
 (numpy, scipy, scikit-rf, matplotlib, cocotb, pytest) into `.venv`.
 
 | Command | What it does |
@@ -117,6 +119,8 @@ Python 3.11 and `signoff`, the project's sign-off command. The Makefile installs
 | `make lane-timing CORNER=typical` | times 10 ns of the lane deck at one corner against a tight reference run |
 | `make crossed` | runs each block testbench at the crossed corners, outside CI |
 | `make char` | reruns the device tables in `char/tables/` |
+| `make layout` | draws the output stage with Magic into `build/gds/output_stage.gds` (`make test` runs it first) |
+| `make layout-png` | plots that GDS with KLayout into `doc/output_stage_layout.png` |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in `signoff/pending`.
@@ -155,6 +159,7 @@ typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model r
 | `spice/` | one leaf block a file, the slice and the lane; `spice/behavioural/` holds the development views the lane first closed on |
 | `char/` | gm/ID, inverter and switch sweeps and their tables, and the crossed-corner runner |
 | `benches/` | block testbenches and the generated channel netlists |
+| `layout/` | the output stage layout script and its plot script |
 | `model/` | the channel generator, the link model and its bench, the plant model of the logic bench, the calibration stepping, the lane testbench and its measurements |
 | `rtl/`, `tb/` | the slice logic in SystemVerilog, its cocotb bench, reset test and training script |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the open items |

@@ -18,7 +18,7 @@ The resistor comes from the res_high_po table (200 ohm of heads plus 162 ohm per
 
 ## Results
 
-Schematic results, with `cwire_*` estimates, from `benches/output_stage_impedance.sp`, `benches/output_stage_pad.sp` and `benches/output_stage_gate_load.sp`, run at each corner with the corner header from `char/corner.py`.
+Schematic results, with the `cwire_*` estimates that the schematic carried until the block was drawn, from `benches/output_stage_impedance.sp`, `benches/output_stage_pad.sp` and `benches/output_stage_gate_load.sp`, run at each corner with the corner header from `char/corner.py`.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
