@@ -118,9 +118,9 @@ proc finger_x {fingers j} {
     return [expr {($j - ($fingers - 1) / 2.0) * 0.48}]
 }
 
-# wire one switch's gate, drain, source and guard ring
-proc wire_switch {column side kind fingers} {
-    global switch_u riser_left riser_right edge_u
+# wire one switch's gate, drain, source and guard ring, with its riser out to riser_end
+proc wire_switch {column side kind fingers riser_end} {
+    global switch_u riser_left riser_right
     if {$kind eq "pfet"} {
         set half_width 2.5
         set gate_gap 0.205
@@ -144,7 +144,7 @@ proc wire_switch {column side kind fingers} {
     set inner_start [expr {$side > 0 ? $even_start : $odd_start}]
     column_rect metal1 $column $side $outer_start [expr {$switch_u + $gate_low}] $riser_right [expr {$switch_u + $gate_high}]
     column_rect metal1 $column $side $inner_start [expr {$switch_u - $gate_high}] $riser_right [expr {$switch_u - $gate_low}]
-    column_rect metal1 $column $side $riser_left [expr {$switch_u - $gate_high}] $riser_right $edge_u
+    column_rect metal1 $column $side $riser_left [expr {$switch_u - $gate_high}] $riser_right $riser_end
 
     # strap odd stripes as drain on the inner half
     set drain_reach [expr {$outer - 0.28}]
@@ -241,7 +241,7 @@ foreach side {1 -1} {
                 column_rect metal2 $column $side 2.6 [expr {$resistor_u - 4.35}] 3.4 [expr {$switch_u - 4.2}]
                 column_rect metal2 $column $side -0.75 [expr {$switch_u - 5.0}] 3.4 [expr {$switch_u - 4.2}]
                 place [dict get $generated ${kind}_half] $centre [expr {$side * $switch_u}]
-                wire_switch $column $side $kind [expr {$kind eq "pfet" ? 4 : 1}]
+                wire_switch $column $side $kind [expr {$kind eq "pfet" ? 4 : 1}] $edge_u
                 column_rect metal2 $column $side -0.75 [expr {$switch_u - 5.0}] 0.75 [expr {$switch_u - 2.0}]
                 set gate ${prefix}17
             }
@@ -249,7 +249,7 @@ foreach side {1 -1} {
                 wire_contact $column $side -1 {via1 via2}
                 wire_contact $column $side 1 via1
                 place [dict get $generated ${kind}_leg] $centre [expr {$side * $switch_u}]
-                wire_switch $column $side $kind [expr {$kind eq "pfet" ? 8 : 2}]
+                wire_switch $column $side $kind [expr {$kind eq "pfet" ? 8 : 2}] [expr {$role eq "f" ? $bus_high : $edge_u}]
 
                 # join the drain to the resistor
                 column_rect metal2 $column $side -0.75 [expr {$resistor_u + 4.4}] 0.75 [expr {$switch_u - 2.0}]

@@ -52,7 +52,7 @@ The return loss comes from `benches/output_stage_return_loss.sp`, on the extract
 | slow | 27 | 45.11 | 19.72 | 24.49 |
 | fast | 10 | 45.48 | 18.45 | 23.84 |
 
-The worst point is at 800 MHz at every corner. Magic extracts 157 fF of wiring from pad to vss and 1339 fF of wiring in all, against the 30 fF pad estimate that the schematic carried.
+The worst point is at 800 MHz at every corner. Magic extracts 157 fF of wiring from pad to vss and 1327 fF of wiring in all, against the 30 fF pad estimate that the schematic carried.
 
 ## What went wrong
 
