@@ -41,8 +41,12 @@ test: build pytest signoff
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # output stage GDS, into build/ only
-layout:
+# Merge the extracted fingers of each leg switch, which the lane otherwise simulates as 325
+# devices a stage instead of 66.
+layout: venv
 	$(MAGIC) layout/output_stage.tcl build/gds
+	signoff extract signoff/output_stage.toml output_stage
+	$(PYTHON) layout/merge_fingers.py build/extracted/output_stage.spice build/extracted/output_stage_fingers.spice
 
 # the committed layout plot, from that GDS
 layout-png: layout

@@ -71,11 +71,28 @@ def say(text):
     print(text, flush=True)
 
 
+# an extracted output stage in place of the schematic's, or None
+OUTPUT_STAGE = None
+
+
+def with_subcircuit(text, name, replacement):
+    """The netlist text with subcircuit name replaced by the one in replacement."""
+    pattern = re.compile(rf"^\.subckt {name} .*?^\.ends {name}\s*$", re.M | re.S)
+    found = pattern.findall(replacement)
+    if len(found) != 1:
+        raise ValueError(f"the replacement holds {len(found)} subcircuits named {name}, expected one")
+    if len(pattern.findall(text)) != 1:
+        raise ValueError(f"the netlist holds no single subcircuit named {name}")
+    return pattern.sub(lambda _: found[0], text)
+
+
 def lane_setup(folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "corner.spice"
     header.write_text(corner.header(name))
     netlist = spice.netlist_from(ROOT / "spice", folder / "cells.spice")
+    if OUTPUT_STAGE is not None:
+        netlist.write_text(with_subcircuit(netlist.read_text(), "output_stage", Path(OUTPUT_STAGE).read_text()))
     return lane_bench.Setup(header, netlist, folder, spice.header_vdd(header), name)
 
 
@@ -245,6 +262,8 @@ def main():
     parser.add_argument("--corner", default="typical", choices=sorted(CODES))
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "lane_timing")
     parser.add_argument("--table", action="store_true", help="print the table of every run so far")
+    parser.add_argument("--output-stage", type=Path,
+                        help="an extracted output stage netlist to simulate in place of the schematic's")
     parser.add_argument("settings", nargs="*", help=f"any of {', '.join(SETTINGS)}")
     args = parser.parse_args()
     if args.table:
@@ -253,6 +272,8 @@ def main():
     unknown = [name for name in args.settings if name not in SETTINGS]
     if unknown or not args.settings:
         parser.error(f"name settings from {', '.join(SETTINGS)}; unknown: {', '.join(unknown) or 'none'}")
+    global OUTPUT_STAGE
+    OUTPUT_STAGE = args.output_stage
     for setting in args.settings:
         run_setting(args.work / args.corner, args.corner, setting)
     spice.print_cpu()

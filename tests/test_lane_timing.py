@@ -65,3 +65,32 @@ def test_scaled_split_known_answer():
     setup, per_ns = lane_timing.scaled_split({"user_s": 150.0}, log)
     assert setup == pytest.approx(75.0)
     assert per_ns == pytest.approx(5.0)
+
+
+# extracted output stage
+NETLIST = """.subckt inverter a y vdd vss
+xm1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends inverter
+.subckt output_stage pad g vddq vss
+xr pad mid vss sky130_fd_pr__res_high_po w=2 l=4.9
+.ends output_stage
+"""
+EXTRACTED = """* output_stage, extracted
+.subckt output_stage pad g vddq vss
+X0 pad g vss vss sky130_fd_pr__nfet_01v8 w=4.7 l=0.15
+C0 pad vss 1e-15
+.ends output_stage
+"""
+
+
+def test_extracted_output_stage_takes_the_schematic_place():
+    swapped = lane_timing.with_subcircuit(NETLIST, "output_stage", EXTRACTED)
+    assert "C0 pad vss 1e-15" in swapped and "res_high_po" not in swapped
+    assert ".subckt inverter a y vdd vss" in swapped and swapped.count(".subckt output_stage") == 1
+
+
+def test_extracted_output_stage_must_be_there():
+    with pytest.raises(ValueError):
+        lane_timing.with_subcircuit(NETLIST, "output_stage", "* empty\n")
+    with pytest.raises(ValueError):
+        lane_timing.with_subcircuit(NETLIST.replace("output_stage", "driver"), "output_stage", EXTRACTED)
