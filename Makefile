@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export OPENBLAS_NUM_THREADS := 1
 LANE_RUN := build/signoff/cedova.sim.lane/spec/lane/typical
 
-.PHONY: all venv build test pytest signoff lane eye channel char layout layout-png
+.PHONY: all venv build test pytest signoff lane eye channel char gds layout layout-png
 
 all: test
 
@@ -41,15 +41,17 @@ test: build pytest signoff
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # output stage GDS, into build/ only
+gds:
+	$(MAGIC) layout/output_stage.tcl build/gds
+
 # Merge the extracted fingers of each leg switch, which the lane otherwise simulates as 325
 # devices a stage instead of 66.
-layout: venv
-	$(MAGIC) layout/output_stage.tcl build/gds
+layout: venv gds
 	signoff extract signoff/output_stage.toml output_stage
 	$(PYTHON) layout/merge_fingers.py build/extracted/output_stage.spice build/extracted/output_stage_fingers.spice
 
 # the committed layout plot, from that GDS
-layout-png: layout
+layout-png: gds
 	klayout -b -r layout/output_stage_png.py -rd gds=build/gds/output_stage.gds -rd png=doc/output_stage_layout.png
 
 lane: venv
