@@ -8,7 +8,7 @@ from scipy.stats import norm
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure  # noqa: E402
+from model import measure, plant  # noqa: E402
 from model.measure import UI  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -276,21 +276,15 @@ def passing_runs(flags):
 
 
 def widest_inside(flags):
-    """Centre of the widest passing run whose both edges lie inside the sweep, or None."""
+    """Centre of the kept passing run among those whose both edges lie inside the sweep, or None."""
     last = len(flags) - 1
-    runs = [run for run in passing_runs(flags) if run[0] > 0 and run[1] < last]
-    if not runs:
-        return None
-    first, final = max(runs, key=lambda run: (run[1] - run[0], -run[0]))
-    return (first + final) // 2
+    run = plant.kept_run([run for run in passing_runs(flags) if run[0] > 0 and run[1] < last])
+    return None if run is None else (run[0] + run[1]) // 2
 
 
 def widest(flags):
-    runs = passing_runs(flags)
-    if not runs:
-        return None
-    first, final = max(runs, key=lambda run: (run[1] - run[0], -run[0]))
-    return (first + final) // 2
+    run = plant.kept_run(passing_runs(flags))
+    return None if run is None else (run[0] + run[1]) // 2
 
 
 @dataclass

@@ -181,14 +181,24 @@ def passing_runs(passes):
     return runs
 
 
-def widest_run_centre(passes, whole_only):
-    """Centre of the widest run, the first of equal widths; whole_only drops runs cut by either end."""
+def kept_run(runs):
+    """The run the logic keeps of runs in code order: the earliest, unless a later one is wider by
+    more than an eighth."""
     best = None
-    for first, last in passing_runs(passes):
-        if whole_only and (first == 0 or last == len(passes) - 1):
-            continue
-        if best is None or last - first > best[1] - best[0]:
-            best = (first, last)
+    for run in runs:
+        width = run[1] - run[0] + 1
+        kept = None if best is None else best[1] - best[0] + 1
+        if kept is None or width > kept + (kept >> 3):
+            best = run
+    return best
+
+
+def widest_run_centre(passes, whole_only):
+    """Centre of the run the logic keeps, the earliest unless a later one is clearly wider;
+    whole_only drops runs cut by either end."""
+    runs = [(first, last) for first, last in passing_runs(passes)
+            if not (whole_only and (first == 0 or last == len(passes) - 1))]
+    best = kept_run(runs)
     if best is None:
         return None
     return (best[0] + best[1]) // 2

@@ -17,16 +17,20 @@ module run_tracker (
   logic [7:0] run_start;
   logic [8:0] best_width;
 
-  // Width and centre of a run that ends at this sample
+  // Width and centre of a run that ends at this sample. A later run must be wider by more than an
+  // eighth to replace the one kept, so that of windows one UI apart, which differ by a code or two,
+  // the shorter delay and its smaller errors are kept.
   logic       run_ends;
   logic [7:0] run_end;
   logic [8:0] run_width;
   logic       run_counts;
+  logic       run_wider;
   always_comb begin
     run_ends   = in_run && (!pass || last);
     run_end    = pass ? code : code - 1'b1;
     run_width  = {1'b0, run_end} - {1'b0, run_start} + 1'b1;
     run_counts = allow_cut || (!run_cut && !pass);
+    run_wider  = run_width > best_width + (best_width >> 3);
   end
 
   // A run that starts at the first code or ends at the last is cut by the sweep.
@@ -60,7 +64,7 @@ module run_tracker (
 
       if (run_ends) begin
         in_run <= 1'b0;
-        if (run_counts && run_width > best_width) begin
+        if (run_counts && run_wider) begin
           best_width <= run_width;
           found      <= 1'b1;
           centre     <= 8'((({1'b0, run_start} + {1'b0, run_end}) >> 1));

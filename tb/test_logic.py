@@ -234,9 +234,9 @@ async def run_windows(dut, count):
     dut._log.info("case strobe_windows_%d: whole runs %s", count, whole)
     bench, codes = await run_strobe_training(dut, params, f"strobe_windows_{count}", expect_fail=count == 0)
     if count:
-        widest = max(whole, key=lambda run: (run[1] - run[0], -run[0]))
-        check(widest[0] - TRIM_CODES <= codes["dqs_code_t"] <= widest[1] + TRIM_CODES,
-              f"trained code near the widest whole run {widest}", dut._log)
+        kept = plant.kept_run(whole)
+        check(kept[0] - TRIM_CODES <= codes["dqs_code_t"] <= kept[1] + TRIM_CODES,
+              f"trained code near the kept whole run {kept}", dut._log)
 
 
 @cocotb.test()
@@ -261,6 +261,45 @@ async def strobe_windows_2(dut):
 async def strobe_windows_3(dut):
     """Three passing strobe windows (R4)"""
     await run_windows(dut, 3)
+
+
+def two_slope_case(later_slope_ps):
+    """Tables at 8 ps a code up to code 128 and later_slope_ps after it, starting in the middle of
+    a window, so that the windows after the knee are wider by 8 / later_slope_ps."""
+    params = corner("typical")
+    left, right = params["window_ps"]
+    ui = params["ui_ps"]
+    offset = params["data_skew_ps"] + (left + right) / 2
+    offset += ui * round((params["strobe_t_ps"][0] - offset) / ui)
+    table = [offset + 8.0 * min(code, 128) + later_slope_ps * max(code - 128, 0) for code in range(256)]
+    changed = copy.deepcopy(params)
+    changed["strobe_t_ps"], changed["strobe_c_ps"] = table, list(table)
+    passes = plant.Plant(changed).joint_passes()
+    whole = [run for run in plant.passing_runs(passes) if run[0] > 0 and run[1] < 255]
+    return changed, whole
+
+
+async def run_two_slopes(dut, later_slope_ps, later_kept):
+    params, whole = two_slope_case(later_slope_ps)
+    kept = plant.kept_run(whole)
+    name = "strobe_windows_later_wider" if later_kept else "strobe_windows_near_equal"
+    dut._log.info("case %s: whole runs %s, the logic's rule keeps %s", name, whole, kept)
+    if len(whole) < 2 or kept != (whole[-1] if later_kept else whole[0]):
+        raise AssertionError(f"case set-up gives whole runs {whole} and keeps {kept}")
+    _, codes = await run_strobe_training(dut, params, name)
+    check(kept[0] <= codes["dqs_code_t"] <= kept[1], f"trained code inside the kept whole run {kept}", dut._log)
+
+
+@cocotb.test()
+async def strobe_windows_near_equal(dut):
+    """Later windows 4% wider keep the earliest, which has the shorter delay"""
+    await run_two_slopes(dut, 7.7, later_kept=False)
+
+
+@cocotb.test()
+async def strobe_windows_later_wider(dut):
+    """A later window a third wider replaces the earlier one"""
+    await run_two_slopes(dut, 6.0, later_kept=True)
 
 
 @cocotb.test()

@@ -190,6 +190,15 @@ def test_widest_inside(flags, centre):
     assert link.widest_inside(flags) == centre
 
 
+def test_training_keeps_the_earlier_of_near_equal_windows():
+    # 29 then 28 passing codes, and 28 then 29: the earlier run is kept either way
+    first = [0] * 10 + [1] * 29 + [0] * 20 + [1] * 28 + [0] * 5
+    second = [0] * 10 + [1] * 28 + [0] * 20 + [1] * 29 + [0] * 5
+    assert link.widest_inside(first) == 24
+    assert link.widest_inside(second) == 23
+    assert link.widest([0] * 3 + [1] * 8 + [0] * 3 + [1] * 10 + [0]) == 18
+
+
 def test_passing_runs_at_both_ends():
     assert link.passing_runs([1, 1, 0, 1]) == [(0, 1), (3, 3)]
     assert link.passing_runs([0, 0]) == []

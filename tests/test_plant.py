@@ -115,6 +115,18 @@ def test_widest_whole_run_in_both_orders():
     assert plant.widest_run_centre(wide_then_narrow, whole_only=True) == 4
 
 
+def test_a_later_run_must_be_wider_by_more_than_an_eighth():
+    # windows of 29 and 28 codes one UI apart, as at the slow corner, in both orders
+    assert plant.kept_run([(10, 37), (62, 90)]) == (10, 37)
+    assert plant.kept_run([(9, 37), (62, 89)]) == (9, 37)
+    # 16 codes kept: 18 does not replace it, 19 does
+    assert plant.kept_run([(0, 15), (20, 37)]) == (0, 15)
+    assert plant.kept_run([(0, 15), (20, 38)]) == (20, 38)
+    # a wider first run is never replaced by a narrower one
+    assert plant.kept_run([(0, 30), (40, 50)]) == (0, 30)
+    assert plant.kept_run([]) is None
+
+
 def test_cut_runs_are_dropped_when_whole_only():
     passes = [True] * 20 + [False] * 3 + [True] * 4 + [False] * 3 + [True] * 20
     assert plant.widest_run_centre(passes, whole_only=True) == 24

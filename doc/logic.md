@@ -8,7 +8,7 @@ The slice logic in `rtl/` calibrates the leg arrays, trains Vref and the two str
 | word_alignment | one read burst: reset and preamble, bit slip, fixed-seed PRBS7 compare |
 | strobe_training | joint sweep of both strobe codes, then a trim of each line |
 | vref_training | Vref sweep at the trained strobe |
-| run_tracker | widest passing run of a sweep and its centre, shared by both trainings |
+| run_tracker | kept passing run of a sweep and its centre, shared by both trainings |
 | prbs | PRBS7 (x^7 + x^6 + 1), 16 bits a word from the seed 0x3F |
 | rx_fifo | 4-entry gray-pointer FIFO from `rx_clk` to `clk200` |
 | gearbox | 16:8 transmit stage, 8:16 receive stage with the bit slip |
@@ -89,9 +89,9 @@ A write burst asserts `tx_en` and turns `odt_en` off for 11 words. It sends 2 wo
 
 A full training runs calibration, strobe training with `vref_code` at 32, Vref training at the trained strobe codes, strobe training again, then a read check that stores the bit slip. Results go to the registers of the selected channel.
 
-Strobe training sweeps `dqs_code_t = dqs_code_c` from 0 to 255 on whole words. It centres the widest passing run whose first and last codes both lie inside the sweep (the first of equal runs). It then trims `dqs_code_t` alone over 32 codes each side of that centre with `dqs_code_c` held, and `dqs_code_c` alone with `dqs_code_t` at its new code, each to the centre of its widest passing run. A sweep with no whole run raises `strobe_fail` and keeps the previous codes.
+Strobe training sweeps `dqs_code_t = dqs_code_c` from 0 to 255 on whole words. It centres the widest passing run whose first and last codes both lie inside the sweep. A later run replaces the one kept only if it is wider by more than an eighth, so of windows one UI apart, which differ by a code or two, the earliest is kept, with the shorter delay and the smaller errors of the line. At slow, where the five whole runs are 28 and 29 codes wide, this keeps the training from moving one UI later on a one-code change of the strobe table. It then trims `dqs_code_t` alone over 32 codes each side of that centre with `dqs_code_c` held, and `dqs_code_c` alone with `dqs_code_t` at its new code, each to the centre of its widest passing run. A sweep with no whole run raises `strobe_fail` and keeps the previous codes.
 
-Vref training waits 10 word clocks after each of the 64 codes, then runs a burst, and centres the widest passing run. With no passing code it raises `vref_fail` and keeps the previous code.
+Vref training waits 10 word clocks after each of the 64 codes, then runs a burst, and centres the widest passing run by the same rule. With no passing code it raises `vref_fail` and keeps the previous code.
 
 A channel switch loads the new channel's codes under `rx_reset` and repeats the slip search in a read burst, so a stored slip that has moved is replaced. Termination stays on through the switch.
 
@@ -103,7 +103,7 @@ A channel switch loads the new channel's codes under `rx_reset` and repeats the 
 
 ## Results
 
-Run: `signoff sim signoff/cedova.toml logic`, 24 cases, on the corner files in `tb/corners/` (model on the schematic block decks, `make corners`) with the behavioural plant. All cases pass, no rule is broken, no output is unknown after reset, and the run takes 38.9 CPU seconds.
+Run: `signoff sim signoff/cedova.toml logic`, 26 cases, on the corner files in `tb/corners/` (model on the schematic block decks, `make corners`) with the behavioural plant. All cases pass, no rule is broken, no output is unknown after reset, and the run takes 38.9 CPU seconds.
 
 | Case | Checks |
 |---|---|
@@ -114,6 +114,8 @@ Run: `signoff sim signoff/cedova.toml logic`, 24 cases, on the corner files in `
 | calibration_spread_high_slow | +35% at slow pins the pull-up at 35, applied with its flag |
 | calibration_spread_low_fast | -35% at fast puts the pull-up above the band at code 0 and pins the pull-down at 0, both applied with their flags |
 | strobe_windows_0 to _3 | zero to three whole runs, the flag and kept codes for zero |
+| strobe_windows_near_equal | whole runs 4% wider after code 128, the earliest run kept |
+| strobe_windows_later_wider | whole runs a third wider after code 128, the later run kept |
 | strobe_reset_codes_outside | code 0 outside the window |
 | strobe_lines_one_ui_apart | lines preloaded one UI apart, tables 40 ps apart, end on consecutive bits |
 | rotations | each of the 16 rotations aligns, the slip follows the rotation |

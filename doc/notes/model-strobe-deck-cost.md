@@ -86,3 +86,5 @@ With bypass, `signoff sim signoff/cedova.toml model --corner CORNER --samples 0`
 | timing margin, short channel (UI), CI run | 0.8276 | 0.773 | 0.819 |
 
 The slow and fast runs ran with eight to ten other simulations on the 8 cores, and CPU time rises with that load, so their times are not comparable with the typical run's.
+
+The slow table's half-picosecond change was still enough to move the logic's choice between two strobe windows one UI apart, which its rule for near-equal windows now settles (Strobe training: a one-code change moved the slow corner one UI later).
