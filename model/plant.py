@@ -76,6 +76,49 @@ def check_parameters(params):
     return params
 
 
+CALIBRATION_NUMBERS = ["vddq", "zq_ohm", "lower_threshold_v", "upper_threshold_v", "comparator_decision_ns"]
+
+
+def check_calibration(params):
+    """Reject a calibration parameter file that lacks what the ZQ loop reads."""
+    if not isinstance(params, dict) or not isinstance(params.get("corner"), str):
+        raise ParameterError("calibration parameters need a corner name")
+    for key in CALIBRATION_NUMBERS:
+        value = params.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ParameterError(f"{key} missing or not a finite number")
+    for key in ("pullup_ohm", "pulldown_ohm"):
+        values = params.get(key)
+        if not isinstance(values, list) or len(values) != CODES:
+            raise ParameterError(f"{key} must hold {CODES} numbers")
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+               or value <= 0 for value in values):
+            raise ParameterError(f"{key} holds a value that is not a positive finite number")
+    if params["zq_ohm"] <= 0:
+        raise ParameterError("zq_ohm must be positive")
+    if not params["lower_threshold_v"] < params["upper_threshold_v"]:
+        raise ParameterError("lower threshold must lie below the upper threshold")
+    if params["comparator_decision_ns"] <= 0:
+        raise ParameterError("comparator_decision_ns must be positive")
+    return params
+
+
+def load_calibration(path):
+    with open(path) as handle:
+        try:
+            params = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise ParameterError(f"{path}: {error}") from error
+    return check_calibration(params)
+
+
+class CalibrationPlant:
+    """Replicas and comparators only, for a ZQ run that never reads a burst."""
+
+    def __init__(self, params):
+        self.params = check_calibration(params)
+
+
 def load_corner(path):
     with open(path) as handle:
         try:

@@ -39,10 +39,13 @@ def now_ps():
 
 class SliceBench:
     def __init__(self, dut, params, log, seed=1, period_scale=1.0, phase_ps=0.0,
-                 phase_step_ps=0.0, rotation_bits=0):
+                 phase_step_ps=0.0, rotation_bits=0, calibration_only=False):
         self.dut = dut
         self.log = log
-        self.plants = [plant.Plant(params, seed=seed, period_scale=period_scale)]
+        if calibration_only:
+            self.plants = [plant.CalibrationPlant(params)]
+        else:
+            self.plants = [plant.Plant(params, seed=seed, period_scale=period_scale)]
         self.rotation = [rotation_bits]
         self.channel = 0
         self.period_scale = period_scale

@@ -1,0 +1,280 @@
+"""Impedance and return-loss benches"""
+import argparse
+import json
+import os
+import re
+import shutil
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+
+from model import blocks, spice, straps  # noqa: E402
+
+ROOT = spice.ROOT
+GDS = ROOT / "build" / "gds" / "output_stage.gds"
+ZQ_OHM = 180.0
+LINE_OHM = 45.0
+PAD_FARAD = 200e-15
+CODE_KEYS = ("pu_code", "pd_code", "zq_cycles")
+FLAG_KEYS = ("pu_fail", "pd_fail", "pu_crossed", "pd_crossed")
+GATES = " ".join(["gpu_f", *(f"gpu{k}" for k in range(18)), "gpd_f", *(f"gpd{k}" for k in range(18))])
+say = blocks.say
+
+
+# calibration by the logic on the measured replicas and comparators
+def calibration_parameters(corner, vdd, pullup, pulldown, trips):
+    return {"corner": corner, "vddq": vdd, "zq_ohm": ZQ_OHM,
+            "lower_threshold_v": trips["lower_trip_v"], "upper_threshold_v": trips["upper_trip_v"],
+            "comparator_decision_ns": max(trips["decision_rise_ns"], trips["decision_fall_ns"]),
+            "pullup_ohm": list(map(float, pullup)), "pulldown_ohm": list(map(float, pulldown))}
+
+
+def read_zq_codes(path):
+    """Codes file of the logic's ZQ run; raise on a missing key, a code out of range or codes not applied."""
+    codes = json.loads(Path(path).read_text())
+    missing = [key for key in (*CODE_KEYS, "applied", "flags", "rule_violations") if key not in codes]
+    if missing:
+        raise ValueError(f"{path}: ZQ codes file lacks {', '.join(missing)}")
+    for key in ("pu_code", "pd_code"):
+        value = codes[key]
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 35:
+            raise ValueError(f"{path}: {key} {value!r} is not a code from 0 to 35")
+    if codes["applied"] != [codes["pu_code"], codes["pd_code"]]:
+        raise ValueError(f"{path}: the logic applies {codes['applied']} but reports "
+                         f"{[codes['pu_code'], codes['pd_code']]}")
+    missing = [key for key in FLAG_KEYS if key not in codes["flags"]]
+    if missing:
+        raise ValueError(f"{path}: ZQ codes file lacks flags {', '.join(missing)}")
+    return codes
+
+
+def logic_calibration(parameters, work):
+    """The RTL's ZQ command in Icarus on a plant built from the measured parameters."""
+    import logic_bench
+
+    source, codes = work / "zq_parameters.json", work / "zq_codes.json"
+    source.write_text(json.dumps(parameters, indent=1))
+    codes.unlink(missing_ok=True)
+    folder = work / "zq_logic"
+    outcome = logic_bench.run_cases(folder, module="zq_run",
+                                    extra_env={"CEDOVA_PARAMS": str(source), "CEDOVA_CODES": str(codes)})
+    shutil.rmtree(folder / "cocotb", ignore_errors=True)
+    if not all(outcome.values()) or not codes.exists():
+        raise spice.SimulationError(f"the logic's ZQ run failed ({outcome}), no codes written")
+    return read_zq_codes(codes)
+
+
+def calibrate(bench, corner):
+    say("replicas: resistance at VDDQ/2 against code")
+    (pullup, pulldown), _ = blocks.replicas(bench)
+    say("comparators: trips and decision time")
+    trips, _ = blocks.comparators(bench)
+    say(f"  lower trip {trips['lower_trip_v']:.5f} V, upper trip {trips['upper_trip_v']:.5f} V")
+    say("logic: ZQ command in Icarus on the measured replicas and comparators")
+    codes = logic_calibration(calibration_parameters(corner, bench.vdd, pullup, pulldown, trips), bench.work)
+    say(f"  pu_code {codes['pu_code']}, pd_code {codes['pd_code']}, {codes['zq_cycles']} word clocks, "
+        f"flags {', '.join(k for k, v in codes['flags'].items() if v) or 'none'}")
+    return codes
+
+
+# output stage at VDDQ/2
+def gate_levels(vdd, pu_code=None, pd_code=None):
+    """Gate voltages with the pull-up at pu_code and the pull-down at pd_code; None turns an array off."""
+    levels = {"gpu_f": vdd if pu_code is None else 0.0, "gpd_f": 0.0 if pd_code is None else vdd}
+    up = spice.thermometer(pu_code) if pu_code is not None else [0] * 18
+    down = spice.thermometer(pd_code) if pd_code is not None else [0] * 18
+    for k in range(18):
+        levels[f"gpu{k}"] = 0.0 if up[k] else vdd
+        levels[f"gpd{k}"] = vdd if down[k] else 0.0
+    return levels
+
+
+def alter_gates(levels):
+    return [f"alter v{gate} dc = {level:g}" for gate, level in levels.items()]
+
+
+def stage_lines(bench, title, pad_source, strap_ohm=None):
+    """Output stage with every gate off; a strap resistance goes between the VDDQ source and the block."""
+    off = gate_levels(bench.vdd)
+    supply = ["vvddq vddq 0 {vdd}"] if strap_ohm is None else [
+        "vvddq vddq_source 0 {vdd}", f"rstrap vddq_source vddq {strap_ohm:.6g}"]
+    return [
+        f"* {title}",
+        bench.includes(),
+        *supply,
+        "vvss vss 0 0",
+        pad_source,
+        *(f"v{gate} {gate} 0 {level:g}" for gate, level in off.items()),
+        f"xdut pad {GATES} vddq vss output_stage",
+    ]
+
+
+def impedance_deck(bench, pu_code, pd_code):
+    lines = stage_lines(bench, "Output stage at VDDQ/2, each array alone", "vpad pad 0 {vdd/2}")
+    lines += straps.sheet_probe_lines()
+    return lines + blocks.control(
+        *alter_gates(gate_levels(bench.vdd, pd_code=pd_code)),
+        "op",
+        "let pulldown = v(pad) / (-i(vpad))",
+        "let pullup_leak = -i(vvddq)",
+        "echo \"pulldown_transistor_ohm = $&pulldown\"",
+        "echo \"pullup_off_current_a = $&pullup_leak\"",
+        *straps.sheet_probe_measures(),
+        *alter_gates(gate_levels(bench.vdd, pu_code=pu_code)),
+        "op",
+        "let pullup = (v(vddq) - v(pad)) / i(vpad)",
+        "let pulldown_leak = i(vvss)",
+        "echo \"pullup_transistor_ohm = $&pullup\"",
+        "echo \"pulldown_off_current_a = $&pulldown_leak\"",
+    )
+
+
+# Vref near 0.75 VDDQ, where training puts it for a terminated pad
+SLICER_VREF = 0.75
+
+
+def return_loss_deck(bench, pu_code, strap_ohm):
+    """AC at the terminated pad, with both slicers on it, once with their clock low and once high.
+
+    The straps' series resistance sits in the VDDQ feed, where it sets the termination's DC value;
+    across the pad's capacitance it would move the return loss by a few hundredths of a dB."""
+    lines = stage_lines(bench, "Return loss at the terminated pad", "vpad pad 0 dc {vdd/2} ac 1", strap_ohm)
+    lines += [
+        f"cpad pad 0 {PAD_FARAD:g}",
+        "vdd vdd 0 {vdd}",
+        f"vvref vref 0 {{{SLICER_VREF}*vdd}}",
+        "vclk clk 0 0",
+        "xeven pad vref clk even even_n vdd vss slicer",
+        "xodd pad vref clk odd odd_n vdd vss slicer",
+    ]
+    steps = alter_gates(gate_levels(bench.vdd, pu_code=pu_code))
+    for name, level in (("low", 0.0), ("high", bench.vdd)):
+        steps += [
+            f"alter vclk dc = {level:g}",
+            "op",
+            "let termination = (v(vddq_source) - v(pad)) / i(vpad)",
+            f"echo \"termination_ohm_clock_{name} = $&termination\"",
+            "ac lin 80 10meg 800meg",
+            "let y = -i(vpad) / v(pad)",
+            f"let s11 = (1 - {LINE_OHM:g} * y) / (1 + {LINE_OHM:g} * y)",
+            "let rl = -db(s11)",
+            "let worst = vecmin(rl)",
+            "let f_worst = 0",
+            "let k = 0",
+            "while k < length(rl)",
+            "  if rl[k] = worst",
+            "    let f_worst = real(frequency[k]) / 1e6",
+            "  end",
+            "  let k = k + 1",
+            "end",
+            f"echo \"worst_db_clock_{name} = $&worst\"",
+            f"echo \"worst_mhz_clock_{name} = $&f_worst\"",
+        ]
+    return lines + blocks.control(*steps)
+
+
+def worst_point(points):
+    """The lowest return loss and its frequency over (name, dB, MHz) points."""
+    if not points:
+        raise ValueError("no return-loss point to judge")
+    name, db, mhz = min(points, key=lambda point: point[1])
+    if not 10 <= mhz <= 800:
+        raise ValueError(f"worst point at {mhz} MHz lies outside 10 to 800 MHz")
+    return name, db, mhz
+
+
+def output_stage_view(netlist):
+    """Whether the netlist's output stage is the schematic, with its leg subcircuits, or a flat extraction."""
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt\s+output_stage\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise ValueError(f"{netlist}: no output_stage subcircuit")
+    return "schematic" if re.search(r"output_stage_pull(up|down)_leg\s*$", found.group(0), re.M) else "extracted"
+
+
+def measure_stage(bench, codes, gds=GDS):
+    """Transistor impedances, sheet resistances and strap terms at the calibrated codes."""
+    text, _ = bench.run("impedance", impedance_deck(bench, codes["pu_code"], codes["pd_code"]))
+    names = ["pulldown_transistor_ohm", "pullup_transistor_ohm", "pullup_off_current_a",
+             "pulldown_off_current_a", *(f"{layer}_sheet_ohm" for layer in straps.SHEET_PROBES)]
+    values = blocks.figures(text, names)
+    sheets = straps.sheets_from(values)
+    arrays = straps.read_layout(gds)
+    metal = {"pullup": straps.array_ohm(arrays["pullup"], codes["pu_code"], sheets),
+             "pulldown": straps.array_ohm(arrays["pulldown"], codes["pd_code"], sheets)}
+    return values, sheets, metal
+
+
+def set_up(mode):
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise ValueError("run under signoff (signoff sim signoff/cedova.toml " + mode + "), which sets SIGNOFF_DIR")
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    corner = os.environ.get("SIGNOFF_CORNER", "typical")
+    # Each sample's header switches mismatch on and sets its seed, and every deck here includes it.
+    seed = os.environ.get("SIGNOFF_SEED")
+    if seed is not None and "MC_MM_SWITCH=1" not in header.read_text():
+        seed = None
+    work.mkdir(parents=True, exist_ok=True)
+    return blocks.Bench(header, netlist, work, spice.header_vdd(header)), corner, seed
+
+
+def report_codes(codes):
+    for key in CODE_KEYS:
+        say(f"{key} = {codes[key]}")
+    for key in FLAG_KEYS:
+        say(f"{key} = {int(codes['flags'][key])}")
+    say(f"zq_rule_violations = {codes['rule_violations']}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Output stage impedance and return loss after calibration")
+    parser.add_argument("mode", choices=["impedance", "return_loss"])
+    args = parser.parse_args()
+    bench, corner, seed = set_up(args.mode)
+    view = output_stage_view(bench.netlist)
+    say(f"{args.mode} at {corner}" + (f", mismatch seed {seed}" if seed else "")
+        + f", {view} output stage, runs in {bench.work}")
+
+    codes = calibrate(bench, corner)
+    report_codes(codes)
+    values, sheets, metal = measure_stage(bench, codes)
+    for layer, value in sheets.items():
+        say(f"{layer}_sheet_mohm = {value * 1e3:.2f}")
+    for side in ("pullup", "pulldown"):
+        pad, supply = metal[side]
+        say(f"{side}_pad_strap_ohm = {pad:.4f}")
+        say(f"{side}_supply_strap_ohm = {supply:.4f}")
+
+    if args.mode == "impedance":
+        for side in ("pulldown", "pullup"):
+            transistor = values[f"{side}_transistor_ohm"]
+            say(f"{side}_transistor_ohm = {transistor:.3f} ({view} output stage, no metal)")
+            say(f"{side}_ohm = {transistor + sum(metal[side]):.3f} ({view} output stage and drawn straps)")
+        for side in ("pullup", "pulldown"):
+            say(f"{side}_off_current_ua = {values[f'{side}_off_current_a'] * 1e6:.4f}")
+    else:
+        strap_ohm = sum(metal["pullup"])
+        text, _ = bench.run("return_loss", return_loss_deck(bench, codes["pu_code"], strap_ohm))
+        names = [f"{kind}_clock_{state}" for state in ("low", "high")
+                 for kind in ("worst_db", "worst_mhz", "termination_ohm")]
+        found = blocks.figures(text, names)
+        for name in names:
+            say(f"{name} = {found[name]:.4f}")
+        state, worst, mhz = worst_point([(state, found[f"worst_db_clock_{state}"], found[f"worst_mhz_clock_{state}"])
+                                         for state in ("low", "high")])
+        say(f"worst_clock = {state}")
+        say(f"worst_mhz = {mhz:.1f}")
+        say(f"worst_db = {worst:.3f} ({view} output stage and drawn straps, slicers, {PAD_FARAD * 1e15:.0f} fF)")
+    spice.print_cpu()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, FileNotFoundError, KeyError) as failure:
+        print(f"{sys.argv[1] if len(sys.argv) > 1 else 'bench'} failed: {failure}", file=sys.stderr)
+        sys.exit(1)
