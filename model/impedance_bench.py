@@ -58,8 +58,13 @@ def logic_calibration(parameters, work):
     source.write_text(json.dumps(parameters, indent=1))
     codes.unlink(missing_ok=True)
     folder = work / "zq_logic"
-    outcome = logic_bench.run_cases(folder, module="zq_run",
-                                    extra_env={"CEDOVA_PARAMS": str(source), "CEDOVA_CODES": str(codes)})
+
+    # The cocotb runner exits the process when a case fails, so that exit is turned into a failed run.
+    try:
+        outcome = logic_bench.run_cases(folder, module="zq_run",
+                                        extra_env={"CEDOVA_PARAMS": str(source), "CEDOVA_CODES": str(codes)})
+    except SystemExit as stop:
+        raise spice.SimulationError(f"the logic's ZQ run failed (exit {stop.code}), see {folder}") from None
     shutil.rmtree(folder / "cocotb", ignore_errors=True)
     if not all(outcome.values()) or not codes.exists():
         raise spice.SimulationError(f"the logic's ZQ run failed ({outcome}), no codes written")
@@ -163,7 +168,8 @@ def return_loss_deck(bench, pu_code, strap_ohm):
             "let worst = vecmin(rl)",
             "let f_worst = 0",
             "let k = 0",
-            "while k < length(rl)",
+            "let n = length(rl)",
+            "while k < n",
             "  if rl[k] = worst",
             "    let f_worst = real(frequency[k]) / 1e6",
             "  end",

@@ -202,6 +202,8 @@ def strap_ohm(strap, taps, sheets):
     return power
 
 
+# Every leg on draws the same current, and the half leg half of it, because the straps drop about 0.1%
+# of a leg's voltage. Metal inside a column is in series with that leg alone and is left out.
 def array_ohm(array, code, sheets):
     """Pad strap and supply strap resistance in series with one array at one code."""
     legs = array.legs_on(code)

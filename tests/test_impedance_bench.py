@@ -32,7 +32,8 @@ def stand_in_stage():
             ".ends\n"
             ".subckt slicer in vref clk outp outn vdd vss\n"
             f"cin in vss {SLICER_FARAD}\n"
-            "rout outp outn 1k\n"
+            "rp outp vss 1k\n"
+            "rn outn vss 1k\n"
             ".ends\n")
 
 
