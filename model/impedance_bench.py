@@ -118,7 +118,6 @@ def stage_lines(bench, title, pad_source, strap_ohm=None):
 
 def impedance_deck(bench, pu_code, pd_code):
     lines = stage_lines(bench, "Output stage at VDDQ/2, each array alone", "vpad pad 0 {vdd/2}")
-    lines += straps.sheet_probe_lines()
     return lines + blocks.control(
         *alter_gates(gate_levels(bench.vdd, pd_code=pd_code)),
         "op",
@@ -126,7 +125,6 @@ def impedance_deck(bench, pu_code, pd_code):
         "let pullup_leak = -i(vvddq)",
         "echo \"pulldown_transistor_ohm = $&pulldown\"",
         "echo \"pullup_off_current_a = $&pullup_leak\"",
-        *straps.sheet_probe_measures(),
         *alter_gates(gate_levels(bench.vdd, pu_code=pu_code)),
         "op",
         "let pullup = (v(vddq) - v(pad)) / i(vpad)",
@@ -204,9 +202,9 @@ def measure_stage(bench, codes, gds=GDS):
     """Transistor impedances, sheet resistances and strap terms at the calibrated codes."""
     text, _ = bench.run("impedance", impedance_deck(bench, codes["pu_code"], codes["pd_code"]))
     names = ["pulldown_transistor_ohm", "pullup_transistor_ohm", "pullup_off_current_a",
-             "pulldown_off_current_a", *(f"{layer}_sheet_ohm" for layer in straps.SHEET_PROBES)]
+             "pulldown_off_current_a"]
     values = blocks.figures(text, names)
-    sheets = straps.sheets_from(values)
+    sheets = straps.kit_sheets(bench.header)
     arrays = straps.read_layout(gds)
     metal = {"pullup": straps.array_ohm(arrays["pullup"], codes["pu_code"], sheets),
              "pulldown": straps.array_ohm(arrays["pulldown"], codes["pd_code"], sheets)}

@@ -212,34 +212,47 @@ def array_ohm(array, code, sheets):
     return pad, supply
 
 
-# Sheet resistance at the corner, read from the kit's own metal models: rsh of
-# sky130_fd_pr__res_generic_m3 and _m4 is sw_sky130_fd_pr__res_generic_m3_rs (0.046 ohm/sq, 0.053 at
-# res high, 0.039 at res low) in combined/continuous/parameters_res_*.spice, with tc1 3.424e-3 and tc2
-# -7.739e-7 about 30 C in combined/continuous/models_resistors.spice. A square 100 um probe of each
-# layer reads that value at the deck's temperature, and its width correction is under 0.1%.
-SHEET_PROBES = {"metal3": "sky130_fd_pr__res_generic_m3", "metal4": "sky130_fd_pr__res_generic_m4"}
+# Sheet resistance at the corner, from the kit files that the corner's header includes. The kit's
+# metal models sky130_fd_pr__res_generic_m3 and _m4 take rsh from sw_sky130_fd_pr__res_generic_m3_rs
+# and _m4_rs in combined/continuous/parameters_res_nom.spice (0.046 ohm/sq), parameters_res_high.spice
+# (0.053) and parameters_res_low.spice (0.039), with tc1 3.424e-3 and tc2 -7.739e-7 about tref 30 C
+# in combined/continuous/models_resistors.spice. They are read here rather than simulated, because
+# ngspice ignores the models' tref.
+SHEET_MODELS = {"metal3": "sky130_fd_pr__res_generic_m3", "metal4": "sky130_fd_pr__res_generic_m4"}
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
-def sheet_probe_lines():
-    lines = []
-    for layer, model in SHEET_PROBES.items():
-        lines += [f"v{layer} {layer}_probe 0 1", f"r{layer} {layer}_probe 0 {model} w=100 l=100"]
-    return lines
+def kit_sheets(header):
+    """Ohm/sq of each strap layer at the header's corner and temperature."""
+    header = Path(header)
+    text = header.read_text()
+    params = {name.lower(): float(value) for name, value in
+              re.findall(rf"^\.param\s+(\w+)\s*=\s*{NUMBER}\s*$", text, re.M | re.I)}
+    temperature = re.search(rf"^\.temp\s+{NUMBER}\s*$", text, re.M | re.I)
+    if temperature is None or "corner_factor" not in params:
+        raise ValueError(f"{header}: no .temp or corner_factor")
+    if params.get("mc_pr_switch", 0) != 0:
+        raise ValueError(f"{header}: process Monte Carlo varies the metal, which the strap term does not follow")
+    kit = "\n".join(Path(path).read_text() for path in
+                    re.findall(r"^\.include\s+\"?([^\"\s]+)\"?", text, re.M | re.I))
 
+    def value(pattern, what):
+        found = re.findall(pattern, kit, re.M | re.I)
+        if len(found) != 1:
+            raise ValueError(f"{header}: {len(found)} definitions of {what} in the files it includes")
+        return found[0]
 
-def sheet_probe_measures():
-    lines = []
-    for layer in SHEET_PROBES:
-        lines += [f"let {layer}_sheet = -1 / i(v{layer})", f"echo \"{layer}_sheet_ohm = $&{layer}_sheet\""]
-    return lines
-
-
-def sheets_from(values):
-    """Sheet resistances from the probe figures; raise on one that no metal has."""
     sheets = {}
-    for layer in SHEET_PROBES:
-        value = values[f"{layer}_sheet_ohm"]
-        if not 0.01 < value < 0.2:
-            raise ValueError(f"{layer} sheet resistance of {value} ohm/sq is no metal's")
-        sheets[layer] = value
+    for layer, model in SHEET_MODELS.items():
+        base, corner = value(rf"^\.param\s+sw_{model}_rs\s*=\s*\{{\s*{NUMBER}\s*\+\s*corner_factor\s*\*\s*"
+                             rf"{NUMBER}\s*\}}", f"the {layer} sheet resistance")
+        tc1 = value(rf"^\.param\s+tc1{model}\s*=\s*{NUMBER}\s*$", f"the {layer} tc1")
+        tc2 = value(rf"^\.param\s+tc2{model}\s*=\s*{NUMBER}\s*$", f"the {layer} tc2")
+        tref = value(rf"^\.model\s+{model}\s+r\s.*\btref\s*=\s*{NUMBER}", f"the {layer} tref")
+        rise = float(temperature.group(1)) - float(tref)
+        sheet = (float(base) + params["corner_factor"] * float(corner)) * (1 + float(tc1) * rise
+                                                                             + float(tc2) * rise ** 2)
+        if not 0.01 < sheet < 0.2:
+            raise ValueError(f"{layer} sheet resistance of {sheet} ohm/sq is no metal's")
+        sheets[layer] = sheet
     return sheets

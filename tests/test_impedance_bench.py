@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model import blocks, impedance_bench, plant, spice  # noqa: E402
-from test_straps import draw  # noqa: E402
+from test_straps import draw, kit_header  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 PORTS = "pad " + impedance_bench.GATES + " vddq vss"
@@ -38,10 +38,7 @@ def stand_in_stage():
 
 
 def stand_in_bench(tmp_path, stage):
-    header = tmp_path / "header.spice"
-    header.write_text("* stand-in corner\n.param vdd=1.8\n"
-                      ".model sky130_fd_pr__res_generic_m3 r rsh=0.047\n"
-                      ".model sky130_fd_pr__res_generic_m4 r rsh=0.047\n")
+    header = kit_header(tmp_path)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(stage)
     work = tmp_path / "work"
@@ -72,7 +69,7 @@ def test_impedance_known_answer(tmp_path):
     print(f"stand-in: {values}, sheets {sheets}, metal {metal}")
     assert values["pullup_transistor_ohm"] == pytest.approx(PULLUP_LEG / 22, rel=1e-4)
     assert values["pulldown_transistor_ohm"] == pytest.approx(PULLDOWN_LEG / 25, rel=1e-4)
-    assert sheets == pytest.approx({"metal3": 0.047, "metal4": 0.047}, rel=1e-6)
+    assert sheets == pytest.approx({"metal3": 0.053, "metal4": 0.053}, rel=1e-9)
     assert 0 < metal["pullup"][0] < 0.5 and 0 < metal["pulldown"][1] < 1.0
 
 

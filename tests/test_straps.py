@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import blocks, spice, straps  # noqa: E402
+from model import straps  # noqa: E402
 
 PITCH = 10.0
 PAD_WIDTH = 7.2
@@ -166,27 +166,65 @@ def test_layout_missing_a_gate_fails(tmp_path):
 
 
 # sheet resistance from the kit's metal models
-def sheet_deck(tmp_path, metal3, metal4):
-    lines = ["* Sheet probes", ".param vdd=1.8",
-             f".model sky130_fd_pr__res_generic_m3 r rsh={metal3}",
-             f".model sky130_fd_pr__res_generic_m4 r rsh={metal4}",
-             *straps.sheet_probe_lines(),
-             ".control", "set num_threads=1", "op", *straps.sheet_probe_measures(), ".endc", ".end"]
-    deck = tmp_path / "sheets.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    text = spice.run(deck, tmp_path / "sheets.log")
-    return straps.sheets_from(blocks.figures(text, [f"{layer}_sheet_ohm" for layer in straps.SHEET_PROBES]))
+def kit_header(folder, temp=30.0, corner_factor=1, metal4_base=0.046, extra=""):
+    """A corner header that includes stand-in kit files in the kit's own form."""
+    folder = Path(folder)
+    parameters = folder / "parameters_res_high.spice"
+    parameters.write_text(
+        ".param sw_sky130_fd_pr__res_generic_m3_rs = {0.046+corner_factor*0.006999999999999999}"
+        " + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.05,1)\n"
+        f".param sw_sky130_fd_pr__res_generic_m4_rs = {{{metal4_base}+corner_factor*0.007}}"
+        " + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.05,1)\n")
+    models = folder / "models_resistors.spice"
+    lines = []
+    for layer in ("m3", "m4"):
+        model = f"sky130_fd_pr__res_generic_{layer}"
+        lines += [f".param   tc1{model}=   3.424e-3", f".param   tc2{model}=  -7.739e-7",
+                  f".model {model} r tc1 = {{tc1{model}}} tc2 = {{tc2{model}}} rsh = {{sw_{model}_rs}} tref = 30"]
+    models.write_text("\n".join(lines) + "\n")
+    header = folder / "header.spice"
+    header.write_text(f"* stand-in corner\n.param MC_PR_SWITCH=0\n.param corner_factor={corner_factor}\n"
+                      f".include {parameters}\n.include {models}\n{extra}.temp {temp}\n.param vdd=1.8\n")
+    return header
 
 
-def test_sheet_probes_read_each_layer(tmp_path):
-    sheets = sheet_deck(tmp_path, 0.047, 0.029)
+def test_sheets_at_the_model_reference_temperature(tmp_path):
+    sheets = straps.kit_sheets(kit_header(tmp_path, metal4_base=0.029))
     print(f"sheets {sheets}")
-    assert sheets["metal3"] == pytest.approx(0.047, rel=1e-6)
-    assert sheets["metal4"] == pytest.approx(0.029, rel=1e-6)
+    assert sheets["metal3"] == pytest.approx(0.053, rel=1e-9)
+    assert sheets["metal4"] == pytest.approx(0.036, rel=1e-9)
 
 
-def test_sheet_in_milliohm_fails():
+def test_sheets_follow_temperature_and_corner(tmp_path):
+    hot = straps.kit_sheets(kit_header(tmp_path, temp=125.0))["metal3"]
+    assert hot == pytest.approx(0.053 * (1 + 3.424e-3 * 95 - 7.739e-7 * 95 ** 2), rel=1e-9)
+    assert hot == pytest.approx(0.06987, rel=1e-4)
+    low = straps.kit_sheets(kit_header(tmp_path, corner_factor=-1))["metal3"]
+    assert low == pytest.approx(0.039, rel=1e-9)
+
+
+def test_sheets_without_the_kit_files_fail(tmp_path):
+    header = kit_header(tmp_path)
+    (tmp_path / "parameters_res_high.spice").unlink()
+    with pytest.raises(FileNotFoundError):
+        straps.kit_sheets(header)
+
+
+@pytest.mark.parametrize("extra", [".param sw_sky130_fd_pr__res_generic_m3_rs = {0.05}\n",
+                                   ".param MC_PR_SWITCH=1\n"])
+def test_sheets_from_a_garbled_or_varied_kit_fail(tmp_path, extra):
+    header = kit_header(tmp_path)
+    if extra.startswith(".param sw"):
+        with open(tmp_path / "parameters_res_high.spice", "a") as handle:
+            handle.write(extra.replace("{0.05}", "{0.05+corner_factor*0.1}"))
+    else:
+        header.write_text(header.read_text().replace(".param MC_PR_SWITCH=0\n", extra))
     with pytest.raises(ValueError):
-        straps.sheets_from({"metal3_sheet_ohm": 47.0, "metal4_sheet_ohm": 0.047})
-    with pytest.raises(KeyError):
-        straps.sheets_from({"metal3_sheet_ohm": 0.047})
+        straps.kit_sheets(header)
+
+
+def test_sheets_of_a_header_without_temperature_fail(tmp_path):
+    header = kit_header(tmp_path)
+    header.write_text(header.read_text().replace(".temp 30.0\n", ""))
+    with pytest.raises(ValueError):
+        straps.kit_sheets(header)
