@@ -270,7 +270,7 @@ def main():
             say(f"{name} = {found[name]:.4f}")
         state, worst, mhz = worst_point([(state, found[f"worst_db_clock_{state}"], found[f"worst_mhz_clock_{state}"])
                                          for state in ("low", "high")])
-        say(f"worst_clock = {state}")
+        say(f"worst point with the slicers' clock {state}")
         say(f"worst_mhz = {mhz:.1f}")
         say(f"worst_db = {worst:.3f} ({view} output stage and drawn straps, slicers, {PAD_FARAD * 1e15:.0f} fF)")
     spice.print_cpu()
