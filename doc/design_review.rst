@@ -26,7 +26,8 @@ Findings of the first review
      - The logic bench (``tb/logic_bench.py``) runs calibration on the plant at each corner's parameters and
        checks that both phases land on the lower threshold from below. The lane bench calibrates with the
        logic in Icarus on the replica curves and trip voltages that the model measures at its corner. The
-       impedance rows are not built yet.
+       impedance bench runs the logic's ZQ command on those measurements at each corner and mismatch sample,
+       and its rows judge the output stage at the codes that the logic applies.
    * - R2
      - The dead band is narrower than one step at the low-resistance end, so the loop dithered, and a
        time-out counting code changes never fires on a pinned code.
@@ -132,17 +133,20 @@ These cases were found by reading the plan and the specification, with nothing s
        of strap would take a 47.2 ohm pull-down above 48.15 ohm while the bench still reads 47.2 ohm, and
        calibration does not see it because the replicas have their own routing.
      - high
-     - The output stage is extracted with resistance and capacitance, straps included, for the impedance
-       and return-loss rows, and the calibration error table gets a metal term.
-     - Not built yet (layout). The rule stands in ``signoff/pending`` under ``review_metal_resistance``.
+     - The impedance and return-loss benches add the pad and supply straps' resistance, computed from the
+       drawn GDS and the kit's metal sheet resistance at the corner, 0.46 ohm at typical and up to 0.71 ohm
+       at slow, which puts the calibration's worst sums at 5.5% and 6.4%.
+     - ``model/impedance_bench.py`` and ``tests/test_straps.py``. An extraction with resistance is still
+       not used, and ``signoff/pending`` keeps that under ``review_metal_resistance``.
    * - S2
      - No row depends on the real ZQ comparators or reference ladder, so a comparator tripping 20 mV low,
        or one with swapped inputs, passes every row.
      - high
      - Calibration runs on the transistor comparators and ladder at each corner.
      - The model measures the zq_comparator trip voltages, the zq_reference taps and the replica curves at
-       each corner and mismatch sample, and the logic calibrates on them in the lane bench. The impedance
-       rows, which would fail on a comparator with swapped inputs, are not built yet.
+       each corner and mismatch sample, and the logic calibrates on them in the lane bench and in the
+       impedance and return-loss benches, whose rows judge the output stage at the landed codes. A
+       comparator with swapped inputs has not been run through them.
    * - S3
      - After a write the receiver's own strobe has clocked the divider, and between directions the
        terminated DQS lines sit at zero differential, so read data arrives with a divider in any phase.

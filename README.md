@@ -40,7 +40,8 @@ and the timing margin.
 
 Every figure comes from the schematic with estimated wire loads, or from the model where the Run
 column says so, except the drawn output stage's return loss, which comes from its extracted layout
-(capacitance only). The lane and model figures come from `signoff run` in the
+(capacitance only). The impedance and return-loss rows add the drawn straps' resistance to the
+schematic output stage (`doc/notes/impedance-bench.md`). The lane and model figures come from `signoff run` in the
 clean-clone `.ci/run` of commit 7bdd857, one run at each corner, and the block figures from the block
 testbenches in `benches/` through `signoff sim`. The lane runs on the codes that the logic trained in
 Icarus on the model at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which
@@ -72,6 +73,9 @@ random jitter and the ISI and crosstalk that it computes, with no other noise.
 | ZQ comparator decision at 1 mV (ns) | 10.2 | 12.5 | 8.1 | `benches/zq_comparator.sp` | at most 20 (design target) |
 | output stage impedance at code 18, pull-up / pull-down (ohm) | 44.97 / 45.01 | 53.47 / 54.58 | 37.82 / 36.82 | `benches/output_stage_impedance.sp` | |
 | drawn output stage, worst return loss from 10 to 800 MHz with 200 fF at the pad (dB) | 18.97 | 19.72 | 18.45 | `benches/output_stage_return_loss.sp`, extracted, codes 18, 27 and 10 | at least 12 |
+| impedance after calibration by the logic, pull-down / pull-up, with the drawn straps (ohm) | 45.45 / 45.52 | 45.07 / 45.79 | 45.82 / 45.79 | impedance, codes 18 / 18, 27 / 29 and 10 / 9 | 41.85 to 48.15 |
+| the same over eight mismatch samples (ohm) | 45.26 to 45.51 / 45.46 to 45.69 | | | impedance | 41.85 to 48.15 |
+| return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 23.12 | 23.46 | 22.90 | return_loss | at least 12 |
 | pad edge 20-80%, rise / fall (ps) | 60.7 / 68.6 | 79.4 / 79.8 | 52.3 / 59.3 | `benches/predriver.sp` | at most 80 at slow |
 | long channel loss at 800 MHz (dB) | 8.01 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
 | long channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 45.0 to 47.7 | | | `tests/test_channel.py` (committed parameters) | within 10% of 45 |
@@ -103,7 +107,7 @@ The open items, with their reasons, are listed in `signoff/pending`, which CI pr
 
 You need these tools on the machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog,
 Magic, KLayout, Python 3.11 and `signoff`, the project's sign-off command. The Makefile installs the Python packages
-(numpy, scipy, scikit-rf, matplotlib, cocotb, pytest) into `.venv`.
+(numpy, scipy, scikit-rf, matplotlib, cocotb, pytest, klayout) into `.venv`.
 
 | Command | What it does |
 |---|---|
