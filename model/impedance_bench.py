@@ -138,8 +138,18 @@ def impedance_deck(bench, pu_code, pd_code):
 SLICER_VREF = 0.75
 
 
+# The received pad swings from VDDQ/2 to VDDQ, so the termination is judged at three levels across it.
+PAD_SHARES = (0.5, 0.75, 1.0)
+
+
+def return_loss_states():
+    """Names, clock levels and pad levels (shares of VDDQ) of the AC runs."""
+    return [(f"clock_{clock}_pad_{round(share * 100)}", high, share)
+            for clock, high in (("low", 0), ("high", 1)) for share in PAD_SHARES]
+
+
 def return_loss_deck(bench, pu_code, strap_ohm):
-    """AC at the terminated pad, with both slicers on it, once with their clock low and once high.
+    """AC at the terminated pad, with both slicers on it, at each clock state and pad level.
 
     The straps' series resistance sits in the VDDQ feed, where it sets the termination's DC value;
     across the pad's capacitance it would move the return loss by a few hundredths of a dB."""
@@ -153,12 +163,14 @@ def return_loss_deck(bench, pu_code, strap_ohm):
         "xodd pad vref clk odd odd_n vdd vss slicer",
     ]
     steps = alter_gates(gate_levels(bench.vdd, pu_code=pu_code))
-    for name, level in (("low", 0.0), ("high", bench.vdd)):
+    for name, high, share in return_loss_states():
+        steps += [f"alter vclk dc = {high * bench.vdd:g}", f"alter vpad dc = {share * bench.vdd:g}"]
+
+        # DC termination, where the pad sits below the supply
+        if share < 1:
+            steps += ["op", "let termination = (v(vddq_source) - v(pad)) / i(vpad)",
+                      f"echo \"termination_ohm_{name} = $&termination\""]
         steps += [
-            f"alter vclk dc = {level:g}",
-            "op",
-            "let termination = (v(vddq_source) - v(pad)) / i(vpad)",
-            f"echo \"termination_ohm_clock_{name} = $&termination\"",
             "ac lin 80 10meg 800meg",
             "let y = -i(vpad) / v(pad)",
             f"let s11 = (1 - {LINE_OHM:g} * y) / (1 + {LINE_OHM:g} * y)",
@@ -173,10 +185,17 @@ def return_loss_deck(bench, pu_code, strap_ohm):
             "  end",
             "  let k = k + 1",
             "end",
-            f"echo \"worst_db_clock_{name} = $&worst\"",
-            f"echo \"worst_mhz_clock_{name} = $&f_worst\"",
+            f"echo \"worst_db_{name} = $&worst\"",
+            f"echo \"worst_mhz_{name} = $&f_worst\"",
         ]
     return lines + blocks.control(*steps)
+
+
+def return_loss_names():
+    names = []
+    for name, _, share in return_loss_states():
+        names += [f"worst_db_{name}", f"worst_mhz_{name}"] + ([f"termination_ohm_{name}"] if share < 1 else [])
+    return names
 
 
 def worst_point(points):
@@ -263,14 +282,13 @@ def main():
     else:
         strap_ohm = sum(metal["pullup"])
         text, _ = bench.run("return_loss", return_loss_deck(bench, codes["pu_code"], strap_ohm))
-        names = [f"{kind}_clock_{state}" for state in ("low", "high")
-                 for kind in ("worst_db", "worst_mhz", "termination_ohm")]
+        names = return_loss_names()
         found = blocks.figures(text, names)
         for name in names:
             say(f"{name} = {found[name]:.4f}")
-        state, worst, mhz = worst_point([(state, found[f"worst_db_clock_{state}"], found[f"worst_mhz_clock_{state}"])
-                                         for state in ("low", "high")])
-        say(f"worst point with the slicers' clock {state}")
+        state, worst, mhz = worst_point([(name, found[f"worst_db_{name}"], found[f"worst_mhz_{name}"])
+                                         for name, _, _ in return_loss_states()])
+        say(f"worst point at {state.replace('_', ' ')} (percent of VDDQ)")
         say(f"worst_mhz = {mhz:.1f}")
         say(f"worst_db = {worst:.3f} ({view} output stage and drawn straps, slicers, {PAD_FARAD * 1e15:.0f} fF)")
     spice.print_cpu()

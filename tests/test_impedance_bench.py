@@ -90,14 +90,23 @@ def expected_worst_db(ohm, farad):
 def test_return_loss_known_answer(tmp_path):
     bench = stand_in_bench(tmp_path, stand_in_stage())
     text, _ = bench.run("return_loss", impedance_bench.return_loss_deck(bench, 14, 0.5))
-    found = blocks.figures(text, ["worst_db_clock_low", "worst_mhz_clock_low", "termination_ohm_clock_low"])
+    found = blocks.figures(text, impedance_bench.return_loss_names())
     ohm = PULLUP_LEG / 22 + 0.5
     expected = expected_worst_db(ohm, 200e-15 + 2 * SLICER_FARAD)
     print(f"stand-in: {found}, expected {expected:.3f} dB")
-    assert found["termination_ohm_clock_low"] == pytest.approx(ohm, rel=1e-4)
-    assert found["worst_db_clock_low"] == pytest.approx(expected, abs=0.02)
-    assert found["worst_mhz_clock_low"] == pytest.approx(800.0)
+    for name, _, share in impedance_bench.return_loss_states():
+        if share < 1:
+            assert found[f"termination_ohm_{name}"] == pytest.approx(ohm, rel=1e-4)
+        assert found[f"worst_db_{name}"] == pytest.approx(expected, abs=0.02)
+        assert found[f"worst_mhz_{name}"] == pytest.approx(800.0)
     assert abs(expected_worst_db(ohm, 200e-15 + SLICER_FARAD) - expected) > 0.5
+
+
+def test_return_loss_states_cover_the_received_swing():
+    states = impedance_bench.return_loss_states()
+    assert len(states) == 6
+    assert {share for _, _, share in states} == {0.5, 0.75, 1.0}
+    assert {high for _, high, _ in states} == {0, 1}
 
 
 def test_return_loss_without_slicers_fails(tmp_path):
