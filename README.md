@@ -75,7 +75,7 @@ random jitter and the ISI and crosstalk that it computes, with no other noise.
 | drawn output stage, worst return loss from 10 to 800 MHz with 200 fF at the pad (dB) | 18.97 | 19.72 | 18.45 | `benches/output_stage_return_loss.sp`, extracted, codes 18, 27 and 10 | at least 12 |
 | impedance after calibration by the logic, pull-down / pull-up, with the drawn straps (ohm) | 45.45 / 45.52 | 45.07 / 45.79 | 45.82 / 45.79 | impedance, codes 18 / 18, 27 / 29 and 10 / 9 | 41.85 to 48.15 |
 | the same over eight mismatch samples (ohm) | 45.26 to 45.51 / 45.46 to 45.69 | | | impedance | 41.85 to 48.15 |
-| return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 23.12 | 23.46 | 22.90 | return_loss | at least 12 |
+| return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 22.93 | 23.46 | 22.46 | return_loss, pad from VDDQ/2 to VDDQ | at least 12 |
 | pad edge 20-80%, rise / fall (ps) | 60.7 / 68.6 | 79.4 / 79.8 | 52.3 / 59.3 | `benches/predriver.sp` | at most 80 at slow |
 | long channel loss at 800 MHz (dB) | 8.01 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
 | long channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 45.0 to 47.7 | | | `tests/test_channel.py` (committed parameters) | within 10% of 45 |

@@ -2,7 +2,7 @@
 
 Both benches are one script, `model/impedance_bench.py`, declared in `signoff/cedova.toml` as the command benches `impedance` and `return_loss`. Each run calibrates on its own, because benches share no results. The replica deck measures both replicas at VDDQ/2 against code and the comparator deck measures the two trip voltages and the decision time, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Those figures become a calibration parameter file, and the logic's own ZQ command (`ZQ_ONLY`) runs on it in Icarus through cocotb (`tb/zq_run.py`). The bench takes the codes that the logic applies on its pins, and fails if they differ from the codes in its register.
 
-The impedance bench then holds the pad at VDDQ/2 and runs two operating points on the output stage from `$SIGNOFF_NETLIST`, the pull-down at pd_code with every pull-up gate off, and the pull-up at pu_code with every pull-down gate off. The return-loss bench turns the pull-up on at pu_code, keeps the pull-down off, and adds 200 fF of pad and ESD and both data slicers on the pad, as the slice connects them. It runs an AC analysis from 10 to 800 MHz against 45 ohm twice, once with the slicers' clock held low and once held high, with Vref at 0.75 VDDQ, and prints the worse of the two.
+The impedance bench then holds the pad at VDDQ/2 and runs two operating points on the output stage from `$SIGNOFF_NETLIST`, the pull-down at pd_code with every pull-up gate off, and the pull-up at pu_code with every pull-down gate off. The return-loss bench turns the pull-up on at pu_code, keeps the pull-down off, and adds 200 fF of pad and ESD and both data slicers on the pad, as the slice connects them. A received pad sits anywhere from VDDQ/2 to VDDQ, and the slicers' input load depends on their clock. The bench therefore runs an AC analysis from 10 to 800 MHz against 45 ohm six times, with the pad at VDDQ/2, 0.75 VDDQ and VDDQ and the slicers' clock held low or high, with Vref at 0.75 VDDQ, and prints the worst point of all six.
 
 Under mismatch samples each sample's header switches mismatch on and carries its seed, and every deck of the bench includes that header, so replicas, comparators, slicers and output stage all vary. Every deck of one sample gets the same seed.
 
@@ -34,13 +34,13 @@ PATH=$PWD/.venv/bin:$PATH signoff sim signoff/cedova.toml impedance --corner typ
 
 | Corner | pu_code / pd_code | Pull-down, transistors / with straps (ohm) | Pull-up, transistors / with straps (ohm) | Return loss (dB) | CPU s, impedance / return loss |
 |---|---|---|---|---|---|
-| typical | 18 / 18 | 44.991 / 45.454 | 45.053 / 45.516 | 23.12 | 13.9 / 13.7 |
-| slow | 27 / 29 | 44.360 / 45.071 | 45.103 / 45.794 | 23.46 | 14.8 / 15.5 |
-| fast | 10 / 9 | 45.507 / 45.819 | 45.481 / 45.787 | 22.90 | 24.0 / 19.7 |
+| typical | 18 / 18 | 44.991 / 45.454 | 45.053 / 45.516 | 22.93 | 13.9 / 13.7 |
+| slow | 27 / 29 | 44.360 / 45.071 | 45.103 / 45.794 | 23.46 | 14.8 / 14.2 |
+| fast | 10 / 9 | 45.507 / 45.819 | 45.481 / 45.787 | 22.46 | 24.0 / 25.8 |
 
-No calibration flag was raised, the logic broke no rule of the bench, and ZQ took 148, 140 and 152 word clocks. The worst return loss is at 800 MHz at every corner, with the slicers' clock high. Over eight mismatch samples at typical the codes stayed at 18 and 18, and the pull-down read 45.258 to 45.513 ohm and the pull-up 45.463 to 45.688 ohm, at 10.2 to 11.4 CPU s a sample.
+No calibration flag was raised, the logic broke no rule of the bench, and ZQ took 148, 140 and 152 word clocks. The worst return loss is at 800 MHz at every corner, with the slicers' clock high, and with the pad at VDDQ at typical and fast and at VDDQ/2 at slow. The six points of one corner lie within 0.9 dB of each other. Over eight mismatch samples at typical the codes stayed at 18 and 18, and the pull-down read 45.258 to 45.513 ohm and the pull-up 45.463 to 45.688 ohm, at 10.2 to 11.4 CPU s a sample.
 
-A scratch copy of the configuration with the output stage's layout key (`parasitics = "c"`) ran the same benches on the extracted output stage. The impedances agree within 0.01 ohm, as a capacitance-only extraction should, and the return loss reads 18.46, 19.15 and 17.96 dB at typical, slow and fast. That copy is not committed.
+A scratch copy of the configuration with the output stage's layout key (`parasitics = "c"`) ran the same benches on the extracted output stage. The impedances agree within 0.01 ohm, as a capacitance-only extraction should, and the return loss reads 18.36, 19.15 and 17.73 dB at typical, slow and fast, at 18.0, 18.7 and 28.6 CPU s. That copy is not committed.
 
 ## What went wrong
 
