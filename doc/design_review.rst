@@ -145,8 +145,9 @@ These cases were found by reading the plan and the specification, with nothing s
      - Calibration runs on the transistor comparators and ladder at each corner.
      - The model measures the zq_comparator trip voltages, the zq_reference taps and the replica curves at
        each corner and mismatch sample, and the logic calibrates on them in the lane bench and in the
-       impedance and return-loss benches, whose rows judge the output stage at the landed codes. A
-       comparator with swapped inputs has not been run through them.
+       impedance and return-loss benches, whose rows judge the output stage at the landed codes. In a
+       scratch copy with the comparator's input pair exchanged, the comparator deck found no trip, so
+       both impedance rows read no value and fail.
    * - S3
      - After a write the receiver's own strobe has clocked the divider, and between directions the
        terminated DQS lines sit at zero differential, so read data arrives with a divider in any phase.
