@@ -146,7 +146,7 @@ These cases were found by reading the plan and the specification, with nothing s
      - The model measures the zq_comparator trip voltages, the zq_reference taps and the replica curves at
        each corner and mismatch sample, and the logic calibrates on them in the lane bench and in the
        impedance and return-loss benches, whose rows judge the output stage at the landed codes. In a
-       scratch copy with the comparator's input pair exchanged, the comparator deck found no trip, so
+       scratch copy with the comparator's input pair exchanged, the decision-time measures found no crossing, so
        both impedance rows read no value and fail.
    * - S3
      - After a write the receiver's own strobe has clocked the divider, and between directions the

@@ -42,7 +42,7 @@ No calibration flag was raised, the logic broke no rule of the bench, and ZQ too
 
 A scratch copy of the configuration with the output stage's layout key (`parasitics = "c"`) ran the same benches on the extracted output stage. The impedances agree within 0.01 ohm, as a capacitance-only extraction should, and the return loss reads 18.36, 19.15 and 17.73 dB at typical, slow and fast, at 18.0, 18.7 and 28.6 CPU s. That copy is not committed.
 
-In another scratch copy the comparator's input pair was exchanged (the selected node on the reference side). The comparator deck then found no trip and ngspice reported an error at its measures, so the impedance bench failed at typical and both impedance rows read no value. The bench therefore catches such a comparator through its measurement rather than through a wrong code.
+In another scratch copy the comparator's input pair was exchanged (the selected node on the reference side). The decision-time measures of the comparator deck then found no crossing and ngspice reported an error, so the impedance bench failed at typical and both impedance rows read no value. The bench therefore catches such a comparator through its measurement rather than through a wrong code.
 
 ## What went wrong
 
