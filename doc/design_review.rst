@@ -111,8 +111,12 @@ Findings of the first review
    * - R12
      - The planted layout fault moved the impedance by only 3 to 5%, inside the window.
      - medium
-     - LVS in the output stage's own configuration catches it, and the example fault moves the impedance row.
-     - Not built yet (layout).
+     - The planted layout fault straps the first always-on pull-down leg to the pad on the switch side of
+       its resistor, which would take the pull-down to about 30 ohm.
+     - ``leg_strapped_to_pad`` in ``signoff/output_stage.toml`` is caught by LVS (65 resistors in the
+       layout against 66). signoff simulates no layout that fails to match its schematic, so the same
+       fault cannot reach the slice's impedance row, and ``signoff/pending`` lists that under
+       ``fault_layout_impedance`` (Faults on the drawn output stage).
 
 Findings of the second review
 -----------------------------
@@ -136,8 +140,9 @@ These cases were found by reading the plan and the specification, with nothing s
      - The impedance and return-loss benches add the pad and supply straps' resistance, computed from the
        drawn GDS and the kit's metal sheet resistance at the corner, 0.46 ohm at typical and up to 0.71 ohm
        at slow, which puts the calibration's worst sums at 5.5% and 6.4%.
-     - ``model/impedance_bench.py`` and ``tests/test_straps.py``. An extraction with resistance is still
-       not used, and ``signoff/pending`` keeps that under ``review_metal_resistance``.
+     - ``model/impedance_bench.py`` and ``tests/test_straps.py``, with the metal term in the README's
+       calibration error table. The slice's extraction stays capacitance only, because a trial with
+       resistance gave pieces of up to 3.1 kohm on the pad net (Output stage layout).
    * - S2
      - No row depends on the real ZQ comparators or reference ladder, so a comparator tripping 20 mV low,
        or one with swapped inputs, passes every row.

@@ -1,0 +1,40 @@
+# Faults on the drawn output stage
+
+Once the output stage is drawn, the slice's configuration simulates the netlist extracted from its
+layout, and signoff checks before every run that this netlist matches the schematic. A run whose
+extraction does not match stops with "not an extraction of this cell" and gives no figure.
+
+## Schematic slips of the output stage
+
+The planted fault `pulldown_leg_resistor_length` patches the schematic (the pull-down leg resistor
+14.9 um long instead of 4.9 um). On the schematic it moved the model's timing margin at slow to
+-1.0 UI and was caught. With the layout in place the patched schematic no longer matches the layout,
+so every run of the timing margin row stops before the model:
+
+    error timing_margin: 3 of 3 runs gave no value: at typical, build/extracted/output_stage_fingers.spice
+    is not an extraction of this cell: xpd_f1/xr is res_high_po W=2 L=14.9 in the schematic and W=2 L=4.9
+    in the layout
+
+signoff counts a run that gives no value as no catch, so the entry stays in `signoff/cedova.toml` as a
+listed miss. The same patch is aimed at LVS in `signoff/output_stage.toml`, which catches it, because a
+slip in the schematic of a drawn block now shows as a mismatch with its layout.
+
+## The layout fault and the impedance row
+
+The planted layout fault `leg_strapped_to_pad` joins the switch side of the first always-on pull-down
+leg to the pad strap as well. LVS of the drawn block catches it (65 resistors in the layout against 66,
+and the pad net carries a switch drain). A fault aimed at the slice's driver impedance row cannot be
+judged the same way, because signoff refuses the mismatched extraction before the impedance bench
+runs. It is listed in `signoff/pending` with a reason that starts with 'tool:'.
+
+## A model fault in a block that stays schematic
+
+The Vref DAC is not drawn, so a slip in its schematic still reaches the model. The planted fault
+`vref_ladder_width_length` draws the eight-unit blocks of the Vref ladder 2 um wide and 8 um long
+instead of 8 um by 2 um. Each of their units is then about 1.48 kohm against the 130 ohm of a tap unit,
+and the 104 of them below tap 0 hold every tap above 0.88 of VDDQ, above the eye received over the
+long channel. It is aimed at the model's timing margin row, which is that channel's. On a patched copy
+(`signoff sim signoff/cedova.toml model --corner CORNER --samples 0`, schematic Vref DAC, drawn output
+stage) the model's training found no window on the long channel and the margin read -1.0 UI at
+typical, slow and fast, against 0.456, 0.449 and 0.448 UI clean. The short channel's taller eye still
+reaches the top taps, and its margin read 0.396, 0.381 and 0.384 UI.
