@@ -40,7 +40,7 @@ and the timing margin.
 
 Every figure comes from the schematic with estimated wire loads, or from the model where the Run
 column says so; nothing is extracted yet. The lane and model figures come from `signoff run` in the
-clean-clone `.ci/run` of commit 7bdd857, one run at each corner, and the block figures from the block
+clean-clone `.ci/run` of commit 59bbb7c, one run at each corner, and the block figures from the block
 testbenches in `benches/` through `signoff sim`. The lane runs on the codes that the logic trained in
 Icarus on the model at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which
 proves no low error rate. The model's timing margin is an estimate at a BER of 1e-12 with 4 ps rms
@@ -50,18 +50,18 @@ random jitter and the ISI and crosstalk that it computes, with no other noise.
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | lane | 0 |
 | bits compared | 128 | 128 | 128 | lane | at least 127 |
-| eye height at the strobe instants (mV) | 229.1 | 209.9 | 243.2 | lane | at least 200 |
+| eye height at the strobe instants (mV) | 229.6 | 215.0 | 243.6 | lane | at least 200 |
 | eye width at the reader's Vref (UI) | 0.562 | 0.558 | 0.576 | lane | |
 | energy per data bit (pJ) | 19.85 | 19.18 | 20.75 | lane | at most 40 at typical |
-| model eye height on the lane's burst (mV) | 241.8 | 226.4 | 249.0 | model, in the lane bench | within 20% of the lane (5.5, 7.9 and 2.4%) |
+| model eye height on the lane's burst (mV) | 241.8 | 226.4 | 249.0 | model, in the lane bench | within 20% of the lane (5.3, 5.3 and 2.2%) |
 | model eye width on the lane's burst (UI) | 0.586 | 0.590 | 0.586 | model, in the lane bench | within 20% of the lane (4.3, 5.7 and 1.7%) |
 | calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 29 | 10 / 9 | logic on the model, in the lane bench | |
 | Vref code | 35 | 35 | 35 | logic on the model, in the lane bench | |
-| strobe codes dqs_code_t / dqs_code_c | 71 / 70 | 23 / 23 | 35 / 35 | logic on the model, in the lane bench | |
+| strobe codes dqs_code_t / dqs_code_c | 71 / 70 | 24 / 23 | 35 / 35 | logic on the model, in the lane bench | |
 | bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
 | timing margin at an estimated 1e-12, long channel (UI) | 0.456 | 0.449 | 0.448 | model | at least 0.2 |
-| timing margin over eight mismatch samples (UI) | 0.378 to 0.457 | | | model | at least 0.2 |
-| timing margin, short channel (UI) | 0.828 | 0.773 | 0.819 | model | stretch, at least 0.3 |
+| timing margin over eight mismatch samples (UI) | 0.410 to 0.446 | | | model | at least 0.2 |
+| timing margin, short channel (UI) | 0.814 | 0.773 | 0.819 | model | stretch, at least 0.3 |
 | ZQ convergence (word clocks) | 148 | 140 | 152 | model | stretch, at most 256 |
 | strobe delay range (ps) | 2279.4 | 3001.6 | 1798.8 | `benches/strobe_delay.sp` | at least 700 at fast |
 | largest strobe delay step (ps) | 12.3 | 24.5 | 9.0 | `benches/strobe_delay.sp` | at most 30 at slow, 15 as the design target |
@@ -74,7 +74,7 @@ random jitter and the ISI and crosstalk that it computes, with no other noise.
 | long channel loss at 800 MHz (dB) | 8.01 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
 | long channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 45.0 to 47.7 | | | `tests/test_channel.py` (committed parameters) | within 10% of 45 |
 
-The logic bench (`signoff sim signoff/cedova.toml logic`, no corners) passes 24 of 24 cases with no
+The logic bench (`signoff sim signoff/cedova.toml logic`, no corners) passes 26 of 26 cases with no
 unknown output after reset, around the plant model in `model/plant.py` at the typical, slow and fast
 parameters that the model bench measured on the schematic block decks (`tb/corners/`, written by
 `make corners`). The planted logic fault (the pull-down code stepped the wrong way) is caught by it.
@@ -89,11 +89,11 @@ and the model's training trace in `doc/training_trace.png` (both from the model 
 `make model-plots`), and the channel loss in `doc/channel_s21.png`. The crossed-corner runs of every
 block are in `doc/notes/crossed-corners.md`.
 
-The whole `.ci/run` of commit 7bdd857 took 2784 s (46 minutes) on 8 cores with an empty HOME: 33
-minutes for the rows, set by the three lane corners, and 12 minutes for the three planted faults.
-The run of commit 823e1ad, which changed only this file and `signoff/pending`, took 2629 s (44
-minutes). Both are near or above the 45 minutes of the plan's budget and above the 30 minutes that
-the specification aims at.
+The whole `.ci/run` of commit 59bbb7c took 2502 s (42 minutes) on 8 cores with an empty HOME: 28
+minutes for the rows, set by the three lane corners, and 11 minutes for the three planted faults,
+while three lane runs of other work shared the machine in the last 10 minutes. That is within the 45
+minutes of the plan's budget and above the 30 minutes that the specification aims at. Earlier runs
+took 2784 s (commit 7bdd857), 2629 s (commit 823e1ad) and 2584 s (commit 5400c48).
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -145,8 +145,8 @@ measures every coarse tap's own path and the fine steps, and a small sampling-in
 bypass in the strobe run, 200 to 290 CPU seconds a corner (doc/notes/model-strobe-deck-cost.md). The lane, model and logic benches print
 their own CPU time in their logs (`cpu_s`, `cpu_total_s`, `cpu_seconds`), and the strobe delay decks
 print ngspice's own timing in their run logs. `signoff run` runs the benches side by side on every
-core. In the clean-clone run of commit 7bdd857 the lane corners printed 1849, 1877 and 1990 CPU s at
-typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model run 300 to 420 CPU s.
+core. In the clean-clone run of commit 59bbb7c the lane corners printed 1497, 1520 and 1647 CPU s at
+typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model run 269 to 361 CPU s.
 
 ## Layout of the repository
 

@@ -130,8 +130,8 @@ Every case also fails on a broken rule, which the plant watches on every clock: 
 
 | Corner file | pu / pd | vref_code | dqs_code_t / dqs_code_c | bit_slip | zq_cycles | train.py time |
 |---|---|---|---|---|---|---|
-| typical | 18 / 18 | 35 | 71 / 70 | 0 | 148 | 8.4 s |
-| slow | 27 / 29 | 35 | 23 / 23 | 0 | 140 | 7.8 s |
-| fast | 10 / 9 | 35 | 35 / 35 | 1 | 152 | 7.8 s |
+| typical | 18 / 18 | 35 | 71 / 70 | 0 | 148 | 5.5 s |
+| slow | 27 / 29 | 35 | 24 / 23 | 0 | 140 | 7.1 s |
+| fast | 10 / 9 | 35 | 35 / 35 | 1 | 152 | 6.5 s |
 
 These codes come from `python3 tb/train.py tb/corners/corner_<corner>.json`, the logic on the behavioural plant at the parameters that the model measured on the schematic block decks.
