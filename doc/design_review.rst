@@ -112,11 +112,12 @@ Findings of the first review
      - The planted layout fault moved the impedance by only 3 to 5%, inside the window.
      - medium
      - The planted layout fault straps the first always-on pull-down leg to the pad on the switch side of
-       its resistor, which would take the pull-down to about 30 ohm.
+       its resistor, which takes the pull-down at code 18 at typical from 44.99 to 38.42 ohm.
      - ``leg_strapped_to_pad`` in ``signoff/output_stage.toml`` is caught by LVS (65 resistors in the
        layout against 66). signoff simulates no layout that fails to match its schematic, so the same
-       fault cannot reach the slice's impedance row, and ``signoff/pending`` lists that under
-       ``fault_layout_impedance`` (Faults on the drawn output stage).
+       fault cannot reach the slice's impedance row. ``tests/test_layout_fault.py`` stands in: it draws
+       the patched layout, extracts it with Magic alone and reads the pull-down below the row's window,
+       and ``signoff/pending`` lists the row's part under ``fault_layout_impedance``.
 
 Findings of the second review
 -----------------------------

@@ -38,32 +38,34 @@ and the timing margin.
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads, or from the model where the Run
-column says so, except the drawn output stage's return loss, which comes from its extracted layout
-(capacitance only). The impedance and return-loss rows add the drawn straps' resistance to the
-schematic output stage (`doc/notes/impedance-bench.md`). The lane and model figures come from `signoff run` in the
-clean-clone `.ci/run` of commit 59bbb7c, one run at each corner, and the block figures from the block
-testbenches in `benches/` through `signoff sim`. The lane runs on the codes that the logic trained in
-Icarus on the model at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which
-proves no low error rate. The model's timing margin is an estimate at a BER of 1e-12 with 4 ps rms
-random jitter and the ISI and crosstalk that it computes, with no other noise.
+The output stage is drawn, and every lane, model, impedance and return-loss figure below simulates its
+extracted netlist (capacitance only, the fingers of each switch merged into one device), with every
+other block from its schematic with estimated wire loads. The impedance and return-loss rows add the
+drawn straps' resistance (`doc/notes/impedance-bench.md`). The lane figures come from `signoff sim
+signoff/cedova.toml lane --corner CORNER --samples 0` on commit 7970dfc, and the model, impedance and
+return-loss figures from the same command for their benches on commit 31b0b59, one run at each corner.
+The block figures come from the block testbenches in `benches/` through `signoff sim`, on the schematic
+unless the row says otherwise. The lane runs on the codes that the logic trained in Icarus on the model
+at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which proves no low error
+rate. The model's timing margin is an estimate at a BER of 1e-12 with 4 ps rms random jitter and the
+ISI and crosstalk that it computes, with no other noise.
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | lane | 0 |
 | bits compared | 128 | 128 | 128 | lane | at least 127 |
-| eye height at the strobe instants (mV) | 229.6 | 215.0 | 243.6 | lane | at least 200 |
-| eye width at the reader's Vref (UI) | 0.562 | 0.558 | 0.576 | lane | |
-| energy per data bit (pJ) | 19.85 | 19.18 | 20.75 | lane | at most 40 at typical |
-| model eye height on the lane's burst (mV) | 241.8 | 226.4 | 249.0 | model, in the lane bench | within 20% of the lane (5.3, 5.3 and 2.2%) |
-| model eye width on the lane's burst (UI) | 0.586 | 0.590 | 0.586 | model, in the lane bench | within 20% of the lane (4.3, 5.7 and 1.7%) |
+| eye height at the strobe instants (mV) | 227.9 | 208.1 | 235.7 | lane | at least 200 |
+| eye width at the reader's Vref (UI) | 0.538 | 0.536 | 0.555 | lane | |
+| energy per data bit (pJ) | 20.53 | 19.83 | 21.47 | lane | at most 40 at typical |
+| model eye height on the lane's burst (mV) | 242.2 | 226.1 | 250.0 | model, in the lane bench | within 20% of the lane (6.3, 8.6 and 6.1%) |
+| model eye width on the lane's burst (UI) | 0.586 | 0.590 | 0.586 | model, in the lane bench | within 20% of the lane (8.9, 10.2 and 5.5%) |
 | calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 29 | 10 / 9 | logic on the model, in the lane bench | |
 | Vref code | 35 | 35 | 35 | logic on the model, in the lane bench | |
-| strobe codes dqs_code_t / dqs_code_c | 71 / 70 | 24 / 23 | 35 / 35 | logic on the model, in the lane bench | |
+| strobe codes dqs_code_t / dqs_code_c | 71 / 70 | 23 / 22 | 35 / 34 | logic on the model, in the lane bench | |
 | bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
-| timing margin at an estimated 1e-12, long channel (UI) | 0.456 | 0.449 | 0.448 | model | at least 0.2 |
-| timing margin over eight mismatch samples (UI) | 0.410 to 0.446 | | | model | at least 0.2 |
-| timing margin, short channel (UI) | 0.814 | 0.773 | 0.819 | model | stretch, at least 0.3 |
+| timing margin at an estimated 1e-12, long channel (UI) | 0.455 | 0.457 | 0.452 | model | at least 0.2 |
+| timing margin over eight mismatch samples (UI) | 0.410 to 0.446 | | | model, schematic output stage, clean-clone run of commit 59bbb7c | at least 0.2 |
+| timing margin, short channel (UI) | 0.813 | 0.771 | 0.815 | model | stretch, at least 0.3 |
 | ZQ convergence (word clocks) | 148 | 140 | 152 | model | stretch, at most 256 |
 | strobe delay range (ps) | 2279.4 | 3001.6 | 1798.8 | `benches/strobe_delay.sp` | at least 700 at fast |
 | largest strobe delay step (ps) | 12.3 | 24.5 | 9.0 | `benches/strobe_delay.sp` | at most 30 at slow, 15 as the design target |
@@ -74,8 +76,8 @@ random jitter and the ISI and crosstalk that it computes, with no other noise.
 | output stage impedance at code 18, pull-up / pull-down (ohm) | 44.97 / 45.01 | 53.47 / 54.58 | 37.82 / 36.82 | `benches/output_stage_impedance.sp` | |
 | drawn output stage, worst return loss from 10 to 800 MHz with 200 fF at the pad (dB) | 18.97 | 19.72 | 18.45 | `benches/output_stage_return_loss.sp`, extracted, codes 18, 27 and 10 | at least 12 |
 | impedance after calibration by the logic, pull-down / pull-up, with the drawn straps (ohm) | 45.45 / 45.52 | 45.07 / 45.79 | 45.82 / 45.79 | impedance, codes 18 / 18, 27 / 29 and 10 / 9 | 41.85 to 48.15 |
-| the same over eight mismatch samples (ohm) | 45.26 to 45.51 / 45.46 to 45.69 | | | impedance | 41.85 to 48.15 |
-| return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 22.93 | 23.46 | 22.46 | return_loss, pad from VDDQ/2 to VDDQ | at least 12 |
+| the same over eight mismatch samples (ohm) | 45.32 to 45.56 / 45.46 to 45.70 | | | impedance | 41.85 to 48.15 |
+| return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 18.30 | 19.03 | 17.72 | return_loss, pad from VDDQ/2 to VDDQ | at least 12 |
 | pad edge 20-80%, rise / fall (ps) | 60.7 / 68.6 | 79.4 / 79.8 | 52.3 / 59.3 | `benches/predriver.sp` | at most 80 at slow |
 | long channel loss at 800 MHz (dB) | 8.01 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
 | long channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 45.0 to 47.7 | | | `tests/test_channel.py` (committed parameters) | within 10% of 45 |
@@ -85,9 +87,14 @@ unknown output after reset, around the plant model in `model/plant.py` at the ty
 parameters that the model bench measured on the schematic block decks (`tb/corners/`, written by
 `make corners`). The planted logic fault (the pull-down code stepped the wrong way) is caught by it.
 The planted slicer fault (the input pair at a quarter of its width) is not caught by the model's
-timing margin, and stands in `signoff/pending`. The planted output stage fault (a pull-down leg
-resistor drawn 14.9 um long, which calibration does not see) is caught by the timing margin row at
-slow, where training finds no window (`doc/notes/model-circuit-faults.md`).
+timing margin, and stands in `signoff/pending`. The planted Vref ladder fault (its eight-unit blocks
+drawn 2 um by 8 um instead of 8 um by 2 um, which puts every tap above the long channel's eye) takes the
+model's margin to -1.0 UI at every corner. The planted output stage fault (a pull-down leg resistor
+14.9 um long in the schematic) no longer reaches the slice, which simulates the drawn stage: signoff
+refuses the extraction that the patched schematic no longer matches, and LVS of the drawn block
+catches it. The planted layout fault (a pull-down leg strapped to the pad on its switch side) is
+caught by LVS, and `tests/test_layout_fault.py` shows it taking the pull-down to 38.42 ohm, because
+signoff simulates no layout that fails LVS (`doc/notes/faults-on-the-drawn-output-stage.md`).
 
 The typical eye at the slicer input is in `doc/eye_typical.png` (the trained lane at typical, made by
 `python3 model/plots.py eye` from a `signoff sim` run of the lane), the bathtub in `doc/bathtub.png`
@@ -102,6 +109,25 @@ minutes of the plan's budget and above the 30 minutes that the specification aim
 took 2784 s (commit 7bdd857), 2629 s (commit 823e1ad) and 2584 s (commit 5400c48).
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+
+## Calibration error
+
+The calibrated impedance can move from 45 ohm by the terms below (Cedova architecture, Calibration),
+and by the pad and supply straps, which calibration does not see because the replicas have their own
+wiring. The strap term is the impedance bench's, from the drawn geometry and the kit's metal sheet
+resistance at slow, where it is largest (`doc/notes/impedance-bench.md`).
+
+| Error in the calibrated impedance | Pull-up | Pull-down |
+|---|---|---|
+| landing above the lower threshold, within one step | -1.2% to +2.0% | |
+| landing relative to the pull-up, two landings each within one step | | 3.2% |
+| comparator offset, 3 sigma | 0.7% | cancels |
+| ladder tap error | 0.2% | cancels |
+| second pull-up replica against the first, 3 sigma | | 0.5% |
+| replica to array, systematic plus 3 sigma mismatch | 1.1% | 1.1% |
+| pad and supply straps at slow | +1.5% | +1.6% |
+| worst sum against the 7% limit | 5.5% | 6.4% |
+
 
 ## Using the project
 
@@ -123,7 +149,8 @@ Magic, KLayout, Python 3.11 and `signoff`, the project's sign-off command. The M
 | `make lane-timing CORNER=typical` | times 10 ns of the lane deck at one corner against a tight reference run |
 | `make crossed` | runs each block testbench at the crossed corners, outside CI |
 | `make char` | reruns the device tables in `char/tables/` |
-| `make layout` | draws the output stage with Magic into `build/gds/output_stage.gds` (`make test` runs it first) |
+| `make gds` | draws the output stage with Magic into `build/gds/output_stage.gds` |
+| `make layout` | draws it, extracts it (`signoff extract` on `signoff/output_stage.toml`) and merges the fingers of each switch into `build/extracted/output_stage_fingers.spice`, which the slice simulates (`make test` runs it first) |
 | `make layout-png` | plots that GDS with KLayout into `doc/output_stage_layout.png` |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
@@ -163,7 +190,7 @@ typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model r
 | `spice/` | one leaf block a file, the slice and the lane; `spice/behavioural/` holds the development views the lane first closed on |
 | `char/` | gm/ID, inverter and switch sweeps and their tables, and the crossed-corner runner |
 | `benches/` | block testbenches and the generated channel netlists |
-| `layout/` | the output stage layout script and its plot script |
+| `layout/` | the output stage layout script, its plot script and the finger merge of its extraction |
 | `model/` | the channel generator, the link model and its bench, the plant model of the logic bench, the calibration stepping, the lane testbench and its measurements |
 | `rtl/`, `tb/` | the slice logic in SystemVerilog, its cocotb bench, reset test and training script |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the open items |

@@ -27,6 +27,13 @@ and the pad net carries a switch drain). A fault aimed at the slice's driver imp
 judged the same way, because signoff refuses the mismatched extraction before the impedance bench
 runs. It is listed in `signoff/pending` with a reason that starts with 'tool:'.
 
+`tests/test_layout_fault.py` stands in for that row. It draws the clean and the patched layout, extracts
+each with Magic alone (`extract all`, `ext2spice lvs`), and runs the pull-down array at code 18 with the
+pad at VDDQ/2 at the typical corner. The drawn stage reads 44.99 ohm, as the impedance bench's
+transistor figure does, and the patched one 38.42 ohm, below the row's 41.85 ohm. The strapped switch
+then carries the whole 0.9 V and sits in saturation, so it adds about 210 ohm in parallel rather than
+its 86 ohm.
+
 ## A model fault in a block that stays schematic
 
 The Vref DAC is not drawn, so a slip in its schematic still reaches the model. The planted fault

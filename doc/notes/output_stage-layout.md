@@ -68,4 +68,8 @@ The first return-loss bench failed at its echo with "no such variable", because 
 
 ## Metal resistance
 
-The configuration extracts capacitance only. One trial of the same configuration with parasitics = "rc", in a scratch copy, read 48.44 ohm at code 18 at typical against 45.05 ohm with capacitance only. The bench then chose code 22 (44.84 ohm) and read 19.67 dB. That netlist holds pieces of up to 3.1 kohm on the pad net and up to 2.8e11 ohm on vddq, which no strap can have, so the 3.4 ohm is not taken as the straps' share and the extraction was not used further. The impedance rows and the error table still lack a metal term.
+The configuration extracts capacitance only. One trial of the same configuration with parasitics = "rc", in a scratch copy, read 48.44 ohm at code 18 at typical against 45.05 ohm with capacitance only. The bench then chose code 22 (44.84 ohm) and read 19.67 dB. That netlist holds pieces of up to 3.1 kohm on the pad net and up to 2.8e11 ohm on vddq, which no strap can have, so the 3.4 ohm is not taken as the straps' share and the extraction was not used further. The impedance and return-loss benches add the straps' resistance, computed from the drawn geometry instead (Impedance and return-loss benches), and the README's calibration error table carries it.
+
+## The extracted stage in the slice
+
+Magic extracts every finger of a switch as a device of its own, so one output stage comes out as 325 MOSFETs where the schematic has 66 (eight fingers of each pull-up switch, two of each pull-down switch). The lane holds six output stages, and its deck already has about 3,200 MOSFETs, so the extracted netlist would have added about 1,550 devices to every lane corner. `make layout` therefore runs `signoff extract` on the analog configuration and then `layout/merge_fingers.py`, which merges the fingers that share model, gate, bulk, length, finger width and the pair of source and drain nets into one device with `nf` set, and sums each net's junction areas and perimeters over the fingers that touch it. The capacitors and resistors stay as extracted. The slice's configuration names the merged file under `extracted`, so signoff checks that it matches the schematic before every run, and the analog configuration keeps Magic's own extraction.
