@@ -104,12 +104,7 @@ def check_calibration(params):
 
 
 def load_calibration(path):
-    with open(path) as handle:
-        try:
-            params = json.load(handle)
-        except json.JSONDecodeError as error:
-            raise ParameterError(f"{path}: {error}") from error
-    return check_calibration(params)
+    return read_parameters(path, check_calibration)
 
 
 class CalibrationPlant:
@@ -119,13 +114,17 @@ class CalibrationPlant:
         self.params = check_calibration(params)
 
 
-def load_corner(path):
+def read_parameters(path, check):
     with open(path) as handle:
         try:
             params = json.load(handle)
         except json.JSONDecodeError as error:
             raise ParameterError(f"{path}: {error}") from error
-    return check_parameters(params)
+    return check(params)
+
+
+def load_corner(path):
+    return read_parameters(path, check_parameters)
 
 
 def with_spread(params, spread):
