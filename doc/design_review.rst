@@ -271,9 +271,9 @@ at the named and crossed corners. V10 to V12 were found when the changed plan wa
        sampling-instant deck (Model: strobe deck cost).
      - The lane and model benches print ``cpu_s``. The figures are in the README and in
        ``doc/notes/lane-cost.md``. The strobe decks take 200 to 290 CPU s a corner instead of about 1000.
-       In the clean-clone run of commit 59bbb7c the lane corners printed 1497, 1520 and 1647 CPU s,
+       In the clean-clone run of commit 29637d0 the lane corners printed 1536, 1498 and 1670 CPU s,
        most of it the 114 to 116 ns lane deck, against 20 minutes (``lane_cpu_time``), and the whole CI
-       took 2502 s on 8 cores.
+       took 2408 s on 8 cores.
    * - V10
      - Per-line strobe training failed when the other line sat at its reset code, and one line swept
        alone sees windows only every 2 UI.

@@ -41,9 +41,8 @@ and the timing margin.
 The output stage is drawn, and every lane, model, impedance and return-loss figure below simulates its
 extracted netlist (capacitance only, the fingers of each switch merged into one device), with every
 other block from its schematic with estimated wire loads. The impedance and return-loss rows add the
-drawn straps' resistance (`doc/notes/impedance-bench.md`). The lane figures come from `signoff sim
-signoff/cedova.toml lane --corner CORNER --samples 0` on commit 7970dfc, and the model, impedance and
-return-loss figures from the same command for their benches on commit 31b0b59, one run at each corner.
+drawn straps' resistance (`doc/notes/impedance-bench.md`). The lane, model, impedance and return-loss
+figures come from `signoff run` in the clean-clone `.ci/run` of commit 29637d0, one run at each corner.
 The block figures come from the block testbenches in `benches/` through `signoff sim`, on the schematic
 unless the row says otherwise. The lane runs on the codes that the logic trained in Icarus on the model
 at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which proves no low error
@@ -64,7 +63,7 @@ ISI and crosstalk that it computes, with no other noise.
 | strobe codes dqs_code_t / dqs_code_c | 71 / 70 | 23 / 22 | 35 / 34 | logic on the model, in the lane bench | |
 | bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
 | timing margin at an estimated 1e-12, long channel (UI) | 0.455 | 0.457 | 0.452 | model | at least 0.2 |
-| timing margin over eight mismatch samples (UI) | 0.410 to 0.446 | | | model, schematic output stage, clean-clone run of commit 59bbb7c | at least 0.2 |
+| timing margin over eight mismatch samples (UI) | 0.410 to 0.442 | | | model | at least 0.2 |
 | timing margin, short channel (UI) | 0.813 | 0.771 | 0.815 | model | stretch, at least 0.3 |
 | ZQ convergence (word clocks) | 148 | 140 | 152 | model | stretch, at most 256 |
 | strobe delay range (ps) | 2279.4 | 3001.6 | 1798.8 | `benches/strobe_delay.sp` | at least 700 at fast |
@@ -102,11 +101,12 @@ and the model's training trace in `doc/training_trace.png` (both from the model 
 `make model-plots`), and the channel loss in `doc/channel_s21.png`. The crossed-corner runs of every
 block are in `doc/notes/crossed-corners.md`.
 
-The whole `.ci/run` of commit 59bbb7c took 2502 s (42 minutes) on 8 cores with an empty HOME: 28
-minutes for the rows, set by the three lane corners, and 11 minutes for the three planted faults,
-while three lane runs of other work shared the machine in the last 10 minutes. That is within the 45
-minutes of the plan's budget and above the 30 minutes that the specification aims at. Earlier runs
-took 2784 s (commit 7bdd857), 2629 s (commit 823e1ad) and 2584 s (commit 5400c48).
+The whole `.ci/run` of commit 29637d0 took 2408 s (40 minutes) on 8 cores with an empty HOME: 28
+minutes for the slice's rows, set by the three lane corners, 10 minutes for its four planted faults,
+and under a minute for the drawn output stage's configuration. That is within the 45 minutes of the
+plan's budget and above the 30 minutes that the specification aims at. Earlier runs took 2784 s
+(commit 7bdd857), 2629 s (commit 823e1ad), 2584 s (commit 5400c48) and 2502 s (commit 59bbb7c, before
+the output stage was drawn).
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -180,8 +180,8 @@ measures every coarse tap's own path and the fine steps, and a small sampling-in
 bypass in the strobe run, 200 to 290 CPU seconds a corner (doc/notes/model-strobe-deck-cost.md). The lane, model and logic benches print
 their own CPU time in their logs (`cpu_s`, `cpu_total_s`, `cpu_seconds`), and the strobe delay decks
 print ngspice's own timing in their run logs. `signoff run` runs the benches side by side on every
-core. In the clean-clone run of commit 59bbb7c the lane corners printed 1497, 1520 and 1647 CPU s at
-typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model run 269 to 361 CPU s.
+core. In the clean-clone run of commit 29637d0 the lane corners printed 1536, 1498 and 1670 CPU s at
+typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model run 284 to 358 CPU s.
 
 ## Layout of the repository
 
