@@ -104,9 +104,11 @@ block are in `doc/notes/crossed-corners.md`.
 The whole `.ci/run` of commit 29637d0 took 2408 s (40 minutes) on 8 cores with an empty HOME: 28
 minutes for the slice's rows, set by the three lane corners, 10 minutes for its four planted faults,
 and under a minute for the drawn output stage's configuration. That is within the 45 minutes of the
-plan's budget and above the 30 minutes that the specification aims at. Earlier runs took 2784 s
-(commit 7bdd857), 2629 s (commit 823e1ad), 2584 s (commit 5400c48) and 2502 s (commit 59bbb7c, before
-the output stage was drawn).
+plan's budget and above the 30 minutes that the specification aims at. The run of commit 099a0af,
+which changed one function of `model/plant.py` and documents, took 2642 s (44 minutes), its rows 1917 s
+against 1681 s for the same benches, so the time moves by several minutes from run to run. Earlier runs
+took 2784 s (commit 7bdd857), 2629 s (commit 823e1ad), 2584 s (commit 5400c48) and 2502 s (commit
+59bbb7c, before the output stage was drawn).
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
