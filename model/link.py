@@ -17,7 +17,7 @@ STEP = 1e-12
 SIGMA_RJ = 4e-12
 BER = 1e-12
 TRIM_SPAN = 250e-12
-ZQ_STEP_CLOCKS = 4
+ZQ_STEP_CLOCKS = 6
 AGGRESSORS = ("agg1", "agg2")
 CHANNEL_STOP = 30e-9
 LAUNCH = 100e-12
@@ -354,7 +354,7 @@ def train(eye, slicers, skew, vref_table, shared=False):
 
 # ZQ calibration by the logic's rule
 def zq_calibration(pullup, pulldown, vddq, lower, upper, zq_ohm=180.0):
-    """Codes, flags and word clocks from reset: one code every 4 word clocks, pull-up from 0 up,
+    """Codes, flags and word clocks from reset: one code every 6 word clocks, pull-up from 0 up,
     then pull-down from 35 down, each ending at the first code whose node reaches the lower threshold."""
     pullup, pulldown = np.asarray(pullup, float), np.asarray(pulldown, float)
     if pullup.shape != (36,) or pulldown.shape != (36,):

@@ -252,10 +252,13 @@ def prbs7_bits(count, seed=PRBS_SEED):
     return [int(bit) for bit in measure.prbs7(count, seed)]
 
 
-def burst_bits(rotation_bits=0):
-    """Bits on DQ from the first DQS edge: idle ones, PRBS7 from the fixed seed, idle ones."""
-    return ([1] * (TOGGLE_PREAMBLE_BITS + rotation_bits) + prbs7_bits(PRBS_BITS)
-            + [1] * POSTAMBLE_BITS)
+def burst_bits(rotation_bits=0, flipped=()):
+    """Bits on DQ from the first DQS edge: idle ones, PRBS7 from the fixed seed with the PRBS bits
+    numbered in flipped inverted, idle ones."""
+    pattern = prbs7_bits(PRBS_BITS)
+    for index in flipped:
+        pattern[index] ^= 1
+    return [1] * (TOGGLE_PREAMBLE_BITS + rotation_bits) + pattern + [1] * POSTAMBLE_BITS
 
 
 def burst_strobe_cycles():
@@ -313,13 +316,13 @@ class Plant:
             first += 1
         return first + SYNC_EDGES + 1
 
-    def burst_bytes(self, code_t, code_c, vref_v, release_ps, rotation_bits=0):
+    def burst_bytes(self, code_t, code_c, vref_v, release_ps, rotation_bits=0, flipped=()):
         """Bytes and rx_clk rising instants of one read burst.
 
         release_ps is the rx_reset release after the first DQS_t crossing (negative while DQS is
         held static). Cycles before the first crossing read the ones that DQ held before it.
         """
-        bits = burst_bits(rotation_bits)
+        bits = burst_bits(rotation_bits, flipped)
         cycles = burst_strobe_cycles()
         capture = self.first_capture_cycle(code_c, release_ps)
 

@@ -35,6 +35,7 @@ module dq_logic (
 
   localparam int WRITE_WORDS = 11;
   localparam logic [3:0] VREF_SETTLE_CLOCKS = 4'd10;
+  localparam int ZQ_WATCHDOG_CLOCKS = 640;
 
   typedef enum logic [2:0] {IDLE, ZQ, STROBE_FIRST, VREF, STROBE_SECOND, VERIFY, WRITE} state_t;
   state_t state;
@@ -50,7 +51,9 @@ module dq_logic (
 
   logic [5:0]  zq_pu, zq_pd;
   logic [9:0]  zq_cycles;
-  logic        zq_start, zq_done;
+  logic        zq_start, zq_done, zq_abort, zq_watchdog;
+  logic [9:0]  zq_watch;
+  logic        refused;
   logic        pu_fail, pd_fail, pu_crossed, pd_crossed;
 
   logic        strobe_start, strobe_done, strobe_store;
@@ -74,6 +77,7 @@ module dq_logic (
   registers register_file (
     .clk            (clk),
     .reset_n        (reset_n),
+    .busy           (busy),
     .write          (reg_write),
     .address        (reg_address),
     .write_data     (reg_write_data),
@@ -87,6 +91,7 @@ module dq_logic (
     .write_burst    (write_burst),
     .vref_only      (vref_only),
     .status         (status),
+    .refused        (refused),
     .pu_code        (zq_pu),
     .pd_code        (zq_pd),
     .zq_cycles      (zq_cycles),
@@ -106,7 +111,7 @@ module dq_logic (
     .bit_slip       (stored_slip)
   );
 
-  assign status = {5'd0, slip_moved, verify_fail, vref_fail, trim_fail_c, trim_fail_t,
+  assign status = {3'd0, refused, zq_watchdog, slip_moved, verify_fail, vref_fail, trim_fail_c, trim_fail_t,
                    strobe_fail, pd_crossed, pu_crossed, pd_fail, pu_fail, busy};
 
   // Calibration
@@ -114,6 +119,7 @@ module dq_logic (
     .clk        (clk),
     .reset_n    (reset_n),
     .start      (zq_start),
+    .abort      (zq_abort),
     .zq_high    (zq_high),
     .zq_low     (zq_low),
     .zq_en      (zq_en),
@@ -128,6 +134,21 @@ module dq_logic (
     .pd_crossed (pd_crossed),
     .cycles     (zq_cycles)
   );
+
+  // Calibration watchdog
+  // A phase register upset in flight leaves the sequencer idle without done. The watchdog ends such
+  // a calibration after both phases' time-outs (2 x 288 word clocks) with the sweeps' end codes.
+  assign zq_abort = state == ZQ && !zq_done && zq_watch == 10'(ZQ_WATCHDOG_CLOCKS - 1);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)            zq_watch <= '0;
+    else if (state != ZQ)    zq_watch <= '0;
+    else if (!zq_abort)      zq_watch <= zq_watch + 1'b1;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)      zq_watchdog <= 1'b0;
+    else if (zq_start) zq_watchdog <= 1'b0;
+    else if (zq_abort) zq_watchdog <= 1'b1;
 
   // Decode codes to 17 thermometer legs and the half leg
   function automatic logic [17:0] legs(input logic [5:0] code);
@@ -342,7 +363,7 @@ module dq_logic (
 
         // Calibration, then strobe at the middle Vref
         ZQ:
-          if (zq_done) begin
+          if (zq_done || zq_abort) begin
             if (full_training) begin
               state        <= STROBE_FIRST;
               strobe_start <= 1'b1;

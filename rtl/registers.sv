@@ -3,6 +3,7 @@
 module registers (
   input  logic        clk,
   input  logic        reset_n,
+  input  logic        busy,
 
   // bus
   input  logic        write,
@@ -22,6 +23,7 @@ module registers (
 
   // results
   input  logic [15:0] status,
+  output logic        refused,
   input  logic [5:0]  pu_code,
   input  logic [5:0]  pd_code,
   input  logic [9:0]  zq_cycles,
@@ -50,6 +52,8 @@ module registers (
   localparam logic [3:0] ERRORS        = 4'hC;
   localparam logic [3:0] FAILED_CHECKS = 4'hD;
 
+  localparam int REFUSED_BIT = 12;
+
   localparam logic [5:0] VREF_RESET = 6'd32;
   localparam logic [7:0] DQS_RESET  = 8'd0;
 
@@ -67,6 +71,15 @@ module registers (
   assign channel_write = write && (address[3:2] == 2'b01 || address[3:2] == 2'b10);
   assign channel_index = address[3];
   assign field         = address[1:0];
+
+  // Hold the select and the active channel from a command's own write until the command ends
+  // busy rises a clock after the command bits, so a pending command locks the registers too.
+  logic locked, control_write, active_write, accepted;
+  assign locked        = busy || channel_switch || train || zq_only || strobe_only || read_check
+                         || write_burst || vref_only;
+  assign control_write = write && address == CONTROL;
+  assign active_write  = channel_write && channel_index == channel_select;
+  assign accepted      = !locked || !(control_write || active_write);
 
   assign vref_code  = vref[channel_select];
   assign dqs_code_t = dqs_t[channel_select];
@@ -91,6 +104,7 @@ module registers (
       end
       last_errors   <= '0;
       failed_checks <= '0;
+      refused       <= 1'b0;
     end else begin
       channel_switch <= 1'b0;
       train          <= 1'b0;
@@ -100,8 +114,12 @@ module registers (
       write_burst    <= 1'b0;
       vref_only      <= 1'b0;
 
+      // Flag a refused write until the user clears it
+      if (!accepted)                                                refused <= 1'b1;
+      else if (write && address == STATUS && write_data[REFUSED_BIT]) refused <= 1'b0;
+
       // Control writes, command bits clear themselves
-      if (write && address == CONTROL) begin
+      if (control_write && accepted) begin
         channel_select <= write_data[0];
         channel_switch <= write_data[0] != channel_select;
         train          <= write_data[1];
@@ -112,7 +130,7 @@ module registers (
         vref_only      <= write_data[6];
       end
 
-      if (channel_write)
+      if (channel_write && accepted)
         case (field)
           2'd0: vref[channel_index]  <= write_data[5:0];
           2'd1: dqs_t[channel_index] <= write_data[7:0];

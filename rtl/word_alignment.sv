@@ -36,7 +36,7 @@ module word_alignment #(
   localparam logic [1:0] LINES_BOTH = 2'd0;
   localparam logic [1:0] LINES_T    = 2'd1;
 
-  typedef enum logic [2:0] {IDLE, LOAD, COMMAND, MARKER, COMPARE, FINISH} state_t;
+  typedef enum logic [2:0] {IDLE, LOAD, COMMAND, MARKER, COMPARE, DRAIN, FINISH} state_t;
   state_t state;
 
   logic [5:0] timer;
@@ -88,8 +88,18 @@ module word_alignment #(
       default:    mask = ~t_mask;
     endcase
 
-  logic [4:0] word_errors;
-  assign word_errors = ones_count((aligned_word ^ reference_word) & mask);
+  // Compare in two cycles: mismatch bits of the word, then their count into the sum
+  logic [15:0] mismatch;
+  logic        mismatch_valid;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      mismatch       <= '0;
+      mismatch_valid <= 1'b0;
+    end else begin
+      mismatch       <= (aligned_word ^ reference_word) & mask;
+      mismatch_valid <= state == COMPARE && raw_valid && timer != 6'(BURST_TIMEOUT);
+    end
 
   // Keep a FIFO overflow seen during the burst
   logic overflow_meta, overflow_sync, overflow_seen;
@@ -127,8 +137,10 @@ module word_alignment #(
       timer        <= timer + 1'b1;
       if (state == MARKER || state == COMPARE) overflow_seen <= overflow_seen | overflow_sync;
 
-      // Stop the divider before the far end releases DQS. The FIFO read side drains after it.
-      if ((state == MARKER || state == COMPARE) && timer == 6'(WINDOW_CLOCKS)) rx_reset <= 1'b1;
+      // Stop the divider a clock before the far end releases DQS. The FIFO read side drains after it.
+      if ((state == MARKER || state == COMPARE) && timer == 6'(WINDOW_CLOCKS - 1)) rx_reset <= 1'b1;
+
+      if (mismatch_valid) errors <= errors + 8'(ones_count(mismatch));
 
       case (state)
         IDLE:
@@ -184,14 +196,16 @@ module word_alignment #(
             rx_reset   <= 1'b1;
             fifo_reset <= 1'b1;
           end else if (raw_valid) begin
-            errors   <= errors + 8'(word_errors);
             compared <= compared + 1'b1;
             if (compared == 4'(COMPARE_WORDS - 1)) begin
-              state      <= FINISH;
+              state      <= DRAIN;
               rx_reset   <= 1'b1;
               fifo_reset <= 1'b1;
             end
           end
+
+        // Add the last word's count before judging
+        DRAIN: state <= FINISH;
 
         FINISH: begin
           state       <= IDLE;

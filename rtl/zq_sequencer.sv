@@ -4,6 +4,7 @@ module zq_sequencer (
   input  logic       clk,
   input  logic       reset_n,
   input  logic       start,
+  input  logic       abort,
   input  logic       zq_high,
   input  logic       zq_low,
   output logic       zq_en,
@@ -20,23 +21,32 @@ module zq_sequencer (
 );
 
   localparam logic [5:0] CODE_MAX = 6'd35;
-  localparam int STEP_CLOCKS = 4;
-  localparam int READ_CLOCK  = 3;
+  localparam int STEP_CLOCKS = 6;
+  localparam int READ_CLOCK  = STEP_CLOCKS - 1;
   localparam int TIMEOUT_CLOCKS = 48 * STEP_CLOCKS;
 
   typedef enum logic [1:0] {IDLE, PULLUP, PULLDOWN} phase_t;
   phase_t phase;
 
-  logic [1:0] step_timer;
-  logic [7:0] phase_timer;
+  logic [2:0] step_timer;
+  logic [8:0] phase_timer;
   logic       first_read;
+
+  // Comparator synchronisers
+  // The comparators are unclocked and decide slowly near their threshold, so each output passes two
+  // flip-flops. With the read on the step edge, the first one samples 30 ns after the pins move.
+  logic high_meta, high_sync, low_meta, low_sync;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) {high_meta, high_sync, low_meta, low_sync} <= '0;
+    else          {high_meta, high_sync, low_meta, low_sync} <= {zq_high, high_meta, zq_low, low_meta};
 
   // Outcome of the read in this cycle
   logic read_now, node_reached, at_end, timed_out;
-  assign read_now     = phase != IDLE && step_timer == READ_CLOCK[1:0];
-  assign node_reached = zq_low;
+  assign read_now     = phase != IDLE && step_timer == READ_CLOCK[2:0];
+  assign node_reached = low_sync;
   assign at_end       = phase == PULLUP ? pu_code == CODE_MAX : pd_code == 6'd0;
-  assign timed_out    = phase_timer == TIMEOUT_CLOCKS[7:0] - 1'b1;
+  assign timed_out    = phase_timer == TIMEOUT_CLOCKS[8:0] - 1'b1;
 
   // A node above the band at the start code has no code to land on.
   logic finish, failed, crossed;
@@ -49,8 +59,8 @@ module zq_sequencer (
       failed = 1'b1;
     end else if (node_reached) begin
       finish  = 1'b1;
-      crossed = zq_high;
-      failed  = zq_high && first_read;
+      crossed = high_sync;
+      failed  = high_sync && first_read;
     end else if (at_end) begin
       finish = 1'b1;
       failed = 1'b1;
@@ -75,6 +85,16 @@ module zq_sequencer (
       pu_crossed  <= 1'b0;
       pd_crossed  <= 1'b0;
       cycles      <= '0;
+    end else if (abort) begin
+      // Stop on the watchdog with the end codes of both sweeps
+      phase   <= IDLE;
+      zq_en   <= 1'b0;
+      pu_code <= CODE_MAX;
+      pd_code <= 6'd0;
+    end else if (phase != IDLE && phase != PULLUP && phase != PULLDOWN) begin
+      // Leave the unused phase without a result, which the watchdog then ends
+      phase <= IDLE;
+      zq_en <= 1'b0;
     end else begin
       done <= 1'b0;
 
@@ -95,12 +115,12 @@ module zq_sequencer (
       end
 
       if (phase != IDLE) begin
-        step_timer  <= step_timer + 1'b1;
+        step_timer  <= read_now ? '0 : step_timer + 1'b1;
         phase_timer <= phase_timer + 1'b1;
         if (cycles != '1) cycles <= cycles + 1'b1;
       end
 
-      // Judge the node three clocks after each step
+      // Judge the node on each step edge, five clocks after the code reached the pins
       if (phase != IDLE && (read_now || timed_out)) begin
         first_read <= 1'b0;
 

@@ -5,7 +5,8 @@ import os
 import sys
 
 import cocotb
-from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+from cocotb.triggers import Edge, FallingEdge, First, RisingEdge, Timer
+from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -18,7 +19,9 @@ ERRORS, FAILED_CHECKS = 0xC, 0xD
 TRAIN, ZQ_ONLY, STROBE_ONLY, READ_CHECK, WRITE_BURST, VREF_ONLY = 2, 4, 8, 16, 32, 64
 
 STATUS_BITS = ["busy", "pu_fail", "pd_fail", "pu_crossed", "pd_crossed", "strobe_fail",
-               "trim_fail_t", "trim_fail_c", "vref_fail", "verify_fail", "slip_moved"]
+               "trim_fail_t", "trim_fail_c", "vref_fail", "verify_fail", "slip_moved", "zq_watchdog",
+               "refused"]
+REFUSED = 1 << STATUS_BITS.index("refused")
 
 # Far-end burst timing after the clock edge that asserts read_command, in ps
 STATIC_PREAMBLE_PS = 25_000
@@ -39,7 +42,8 @@ def now_ps():
 
 class SliceBench:
     def __init__(self, dut, params, log, seed=1, period_scale=1.0, phase_ps=0.0,
-                 phase_step_ps=0.0, rotation_bits=0, calibration_only=False):
+                 phase_step_ps=0.0, rotation_bits=0, calibration_only=False, unknown_ps=0,
+                 flipped=()):
         self.dut = dut
         self.log = log
         if calibration_only:
@@ -59,6 +63,10 @@ class SliceBench:
         self.previous_vref = 32
         self.driven_until = -math.inf
         self.driven_from = math.inf
+        self.released = False
+        self.unknown_ps = unknown_ps
+        self.flipped = tuple(flipped)
+        self.tasks = []
 
     def add_channel(self, params, rotation_bits=0, seed=2):
         self.plants.append(plant.Plant(params, seed=seed, period_scale=self.period_scale))
@@ -81,19 +89,32 @@ class SliceBench:
             await RisingEdge(self.dut.clk)
         self.dut.reset_n.value = 1
         await RisingEdge(self.dut.clk)
-        cocotb.start_soon(self.comparators())
-        cocotb.start_soon(self.far_end())
-        cocotb.start_soon(self.monitors())
-        cocotb.start_soon(self.write_checker())
+        for routine in (self.comparators(), self.far_end(), self.monitors(), self.rx_reset_rule(),
+                        self.write_checker()):
+            self.tasks.append(cocotb.start_soon(routine))
+
+    def stop(self):
+        """End the plant's routines, so that another bench can reset and drive the same logic."""
+        for task in self.tasks:
+            task.cancel()
+        self.tasks = []
 
     # Register access
     async def write_register(self, address, value):
+        await self.write_registers([(address, value)])
+
+    async def write_registers(self, writes):
+        """Writes on consecutive word clocks."""
         await FallingEdge(self.dut.clk)
-        self.dut.reg_address.value = address
-        self.dut.reg_write_data.value = value
-        self.dut.reg_write.value = 1
-        await FallingEdge(self.dut.clk)
+        for address, value in writes:
+            self.dut.reg_address.value = address
+            self.dut.reg_write_data.value = value
+            self.dut.reg_write.value = 1
+            await FallingEdge(self.dut.clk)
         self.dut.reg_write.value = 0
+
+    async def clear_refused(self):
+        await self.write_register(STATUS, REFUSED)
 
     async def read_register(self, address):
         await FallingEdge(self.dut.clk)
@@ -108,13 +129,17 @@ class SliceBench:
     async def command(self, bits, limit_clocks=200_000):
         """Issue a command and wait for busy to fall, bounded in word clocks."""
         await self.write_register(CONTROL, self.channel | bits)
+        return await self.wait_idle(limit_clocks)
+
+    async def wait_idle(self, limit_clocks=200_000):
+        """Word clocks until busy falls, starting three clocks on."""
         for _ in range(3):
             await RisingEdge(self.dut.clk)
         for clock in range(limit_clocks):
             await RisingEdge(self.dut.clk)
             if not self.dut.busy.value:
                 return clock
-        raise TimeoutError(f"command {bits} still busy after {limit_clocks} word clocks")
+        raise TimeoutError(f"still busy after {limit_clocks} word clocks")
 
     async def select_channel(self, channel):
         self.channel = channel
@@ -166,12 +191,23 @@ class SliceBench:
             self.zq.input_changed(changed_at / 1000, node, enabled=bool(inputs[3]))
             # Round the wake-up up to whole picoseconds, because a wake-up rounded down lands
             # before the decision and the comparator output would never move.
-            cocotb.start_soon(self.decide(changed_at + math.ceil(params["comparator_decision_ns"] * 1000)))
+            self.tasks.append(cocotb.start_soon(
+                self.decide(changed_at + math.ceil(params["comparator_decision_ns"] * 1000))))
 
     async def decide(self, decided_at):
         if decided_at > now_ps():
             await Timer(decided_at - now_ps(), "ps")
         high, low = self.zq.outputs(now_ps() / 1000)
+
+        # Hold an output that changes unknown for unknown_ps first, as a comparator still resolving
+        if self.unknown_ps:
+            changed = False
+            for signal, value in ((self.dut.zq_high, high), (self.dut.zq_low, low)):
+                if str(signal.value) != str(int(value)):
+                    signal.value = Logic("X")
+                    changed = True
+            if changed:
+                await Timer(self.unknown_ps, "ps")
         self.dut.zq_high.value = int(high)
         self.dut.zq_low.value = int(low)
 
@@ -201,7 +237,7 @@ class SliceBench:
             vref_code = int(self.dut.vref_code.value) if settled else self.previous_vref
             words = self.plant.burst_bytes(int(self.dut.dqs_code_t.value), int(self.dut.dqs_code_c.value),
                                            self.plant.vref_v(vref_code), release,
-                                           self.rotation[self.channel])
+                                           self.rotation[self.channel], self.flipped)
             await self.drive_bytes(first_edge, words)
 
     async def drive_bytes(self, first_edge, words):
@@ -236,10 +272,31 @@ class SliceBench:
                 self.previous_vref = vref
                 self.last_vref_change = time - WORD_CLOCK_PS // 2
                 vref = new_vref
-            if not self.dut.rx_reset.value and not self.driven_from <= time <= self.driven_until:
-                self.violation("divider out of reset while the far end does not drive DQS")
             if not self.dut.odt_en.value and not self.dut.tx_en.value:
                 self.violation("termination off while not writing")
+
+    # The divider runs only while the far end drives DQS, checked on every edge of rx_reset and at
+    # the end of each drive
+    async def rx_reset_rule(self):
+        while True:
+            await Edge(self.dut.rx_reset)
+            time = now_ps()
+            if not self.dut.rx_reset.value:
+                self.released = True
+                self.tasks.append(cocotb.start_soon(self.drive_end_check(self.driven_until)))
+                if not self.driven_from <= time <= self.driven_until:
+                    self.violation(f"rx_reset released at {time} ps, outside the far end's drive")
+            elif self.released:
+                self.released = False
+                if time >= self.driven_until:
+                    self.violation(f"rx_reset asserted at {time} ps, after the far end's drive ended "
+                                   f"at {self.driven_until} ps")
+
+    async def drive_end_check(self, driven_until):
+        if round(driven_until) > now_ps():
+            await Timer(round(driven_until) - now_ps(), "ps")
+        if not self.dut.rx_reset.value:
+            self.violation(f"rx_reset low at {now_ps()} ps, when the far end's drive ends")
 
     # Each write burst must carry the fixed-seed PRBS7
     async def write_checker(self):

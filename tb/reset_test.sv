@@ -6,7 +6,8 @@ module reset_test;
 
   logic        clk = 1'b0;
   logic        clk200 = 1'b0;
-  logic        reset_n = 1'b0;
+  logic        reset_n = 1'b1;
+  logic        clock_on = 1'b0;
   logic        reg_write = 1'b0;
   logic [3:0]  reg_address = '0;
   logic [15:0] reg_write_data = '0;
@@ -24,7 +25,9 @@ module reset_test;
   logic        rx_clk = 1'b0;
   logic        read_command;
 
+  // Clocks start only once reset has been asserted
   always begin
+    wait (clock_on);
     #2500 clk200 = 1'b1;
     clk = ~clk;
     #2500 clk200 = 1'b0;
@@ -53,9 +56,12 @@ module reset_test;
     $display("reset test: %0d unknown output bits %s", count, when);
   endtask
 
-  // Check during reset and after its release, reading every register
+  // Assert reset with no clock, then check before the first edge, in reset and after its release
   initial begin
-    int during, after, registers;
+    int unclocked, during, after, registers;
+    #1000 reset_n = 1'b0;
+    #1000 check_outputs("in reset before the first clock edge", unclocked);
+    clock_on = 1'b1;
     repeat (3) @(posedge clk);
     check_outputs("after three clocks in reset", during);
     reset_n = 1'b1;
@@ -67,7 +73,7 @@ module reset_test;
       #1 registers += unknown_bits({2'b0, reg_read_data});
     end
     $display("reset test: %0d unknown register bits", registers);
-    $display("unknown_outputs_after_reset = %0d", during + after + registers);
+    $display("unknown_outputs_after_reset = %0d", unclocked + during + after + registers);
     $finish;
   end
 

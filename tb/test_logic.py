@@ -6,12 +6,23 @@ import os
 
 import cocotb
 
-from harness import (ERRORS, READ_CHECK, STROBE_ONLY, TRAIN, VREF_ONLY, WRITE_BURST, ZQ_CYCLES,
-                     ZQ_ONLY, SliceBench, channel_register, plant)
+from cocotb.triggers import FallingEdge, RisingEdge
+
+from harness import (CONTROL, ERRORS, READ_CHECK, STROBE_ONLY, TRAIN, VREF_ONLY, WRITE_BURST, ZQ_CODES,
+                     ZQ_CYCLES, ZQ_ONLY, SliceBench, channel_register, plant)
 
 # Corner parameter files that model/corner_files.py (make corners) writes from the model bench
 CORNERS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "corners")
 TRIM_CODES = 32
+
+# The step, time-out and watchdog of the calibration, in word clocks
+ZQ_STEP_CLOCKS = 6
+ZQ_TIMEOUT_CLOCKS = 48 * ZQ_STEP_CLOCKS
+ZQ_WATCHDOG_CLOCKS = 640
+
+# The top level's states and the calibration phase register's values
+STATE = {"IDLE": 0, "ZQ": 1, "STROBE_FIRST": 2, "VREF": 3, "STROBE_SECOND": 4, "VERIFY": 5}
+PHASE_IDLE, PHASE_UNUSED = 0, 3
 
 
 def corner(name):
@@ -70,8 +81,8 @@ def check_strobe_result(bench, codes, log):
 
 # Calibration
 
-async def run_calibration(dut, params, name):
-    bench = SliceBench(dut, params, dut._log)
+async def run_calibration(dut, params, name, unknown_ps=0):
+    bench = SliceBench(dut, params, dut._log, unknown_ps=unknown_ps)
     await bench.start()
     clocks = await bench.command(ZQ_ONLY)
     status = await bench.status()
@@ -87,7 +98,7 @@ async def run_calibration(dut, params, name):
           f"fail flags {status['pu_fail']}/{status['pd_fail']} as expected", dut._log)
     check(status["pu_crossed"] == pullup["crossed"] and status["pd_crossed"] == pulldown["crossed"],
           "band-crossing flags as expected", dut._log)
-    check(clocks < 2 * 48 * 4 + 20, "calibration ends inside both time-outs", dut._log)
+    check(clocks < 2 * ZQ_TIMEOUT_CLOCKS + 20, "calibration ends inside both time-outs", dut._log)
     check_clean(bench, dut._log)
     return bench, pullup, pulldown, pu_code, pd_code
 
@@ -130,10 +141,108 @@ async def calibration_fast(dut):
 
 @cocotb.test()
 async def calibration_comparator_28ns(dut):
-    """Comparators deciding in 28 ns, read 3 word clocks after each step"""
+    """Comparators deciding in 28 ns, sampled 30 ns after each step reaches the pins"""
     params = dict(corner("slow"), comparator_decision_ns=28.0)
     _, _, _, pu_code, pd_code = await run_calibration(dut, params, "calibration_comparator_28ns")
     check_landing_side(params, pu_code, pd_code, dut._log)
+
+
+def pulldown_landing(params, pu_code):
+    """First pull-down code from 35 down whose node reaches the lower threshold."""
+    return plant.calibration_phase(lambda code: plant.pulldown_node_v(params, pu_code, code),
+                                   list(range(plant.CODES - 1, -1, -1)), params)["code"]
+
+
+async def check_calibration_ends(dut, params, name, unknown_ps, on_time):
+    """A calibration at these comparator timings ends with calibrated codes, no flag and nothing
+    unknown, exactly on the landing codes or, where on_time is false, at most one code late."""
+    bench = SliceBench(dut, params, dut._log, unknown_ps=unknown_ps)
+    await bench.start()
+    clocks = await bench.command(ZQ_ONLY)
+    status = await bench.status()
+    pu_code, pd_code = await bench.calibration_codes()
+    pullup, _ = plant.expected_calibration(params)
+    pd_expected = pulldown_landing(params, pu_code)
+    late = {pullup["code"], pullup["code"] + 1}
+    dut._log.info("case %s: decision %.3f ns, unknown for %d ps: pu %d (landing %d), pd %d (landing %d at "
+                  "that pull-up), %d word clocks", name, params["comparator_decision_ns"], unknown_ps, pu_code,
+                  pullup["code"], pd_code, pd_expected, clocks)
+    if on_time:
+        check(pu_code == pullup["code"] and pd_code == pd_expected, "both phases land on their codes", dut._log)
+    else:
+        check(pu_code in late and pd_code in (pd_expected, pd_expected - 1),
+              "both phases land on their codes or one code late", dut._log)
+    check(plant.zq_node_v(params, pu_code) >= params["lower_threshold_v"]
+          and plant.pulldown_node_v(params, pu_code, pd_code) >= params["lower_threshold_v"],
+          "both nodes at or above the lower threshold", dut._log)
+    check(not any(status[key] for key in ("pu_fail", "pd_fail", "zq_watchdog")), "no fail flag", dut._log)
+    check(bench.applied_codes() == [pu_code, pd_code], "the codes reached the pins", dut._log)
+    check_clean(bench, dut._log)
+    bench.stop()
+
+
+@cocotb.test()
+async def calibration_decision_phases(dut):
+    """Comparator outputs changing at each phase around the synchroniser's sampling edge (V13, V28)"""
+    base = corner("typical")
+
+    # The first synchroniser flip-flop samples 30 ns after the pins move, the read 20 ns later.
+    for decision_ns in (2.0, 9.999, 10.001, 19.3, 25.0, 29.999, 30.0, 30.001, 35.0):
+        params = dict(base, comparator_decision_ns=decision_ns)
+        await check_calibration_ends(dut, params, "calibration_decision_phases", 0, on_time=decision_ns < 30.0)
+
+
+@cocotb.test()
+async def calibration_unknown_for_a_clock(dut):
+    """Comparator outputs unknown for one word clock at every change (V13)"""
+    for name, decision_ns in (("typical", None), ("slow", None), ("fast", None), ("typical", 12.0),
+                              ("typical", 22.0), ("typical", 25.0), ("typical", 29.0)):
+        params = corner(name)
+        if decision_ns is not None:
+            params = dict(params, comparator_decision_ns=decision_ns)
+
+        # Unknown past the sampling edge 30 ns after the pins move, the read takes the old value.
+        on_time = params["comparator_decision_ns"] + 10.0 < 30.0
+        await check_calibration_ends(dut, params, "calibration_unknown_for_a_clock", 10_000, on_time)
+
+
+async def upset_phase(dut, bench, value, at_pu_code):
+    """Deposit value in the phase register once the pull-up code reaches at_pu_code."""
+    while int(dut.dut.calibration.pu_code.value) != at_pu_code:
+        await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.dut.calibration.phase.value = value
+    dut._log.info("  phase register set to %d at pull-up code %d", value, at_pu_code)
+
+
+@cocotb.test()
+async def calibration_watchdog(dut):
+    """Phase register upset to idle at the landing and to its unused value, ended by the watchdog (V13)"""
+    params = corner("typical")
+    landing = plant.expected_calibration(params)[0]["code"]
+    for value, at_pu_code in ((PHASE_IDLE, landing), (PHASE_UNUSED, 5)):
+        bench = SliceBench(dut, params, dut._log)
+        await bench.start()
+        cocotb.start_soon(upset_phase(dut, bench, value, at_pu_code))
+        clocks = await bench.command(ZQ_ONLY, limit_clocks=2 * ZQ_WATCHDOG_CLOCKS)
+        status = await bench.status()
+        codes = await bench.calibration_codes()
+        dut._log.info("case calibration_watchdog: phase %d, ended after %d word clocks, codes %s", value,
+                      clocks, codes)
+        check(ZQ_WATCHDOG_CLOCKS - 10 <= clocks <= ZQ_WATCHDOG_CLOCKS + 10,
+              "the watchdog ends the calibration after both time-outs", dut._log)
+        check(status["zq_watchdog"], "zq_watchdog raised", dut._log)
+        check(codes == (35, 0) and bench.applied_codes() == [35, 0],
+              "the sweeps' end codes 35 and 0 applied", dut._log)
+
+        # Calibrate again without the upset
+        await bench.command(ZQ_ONLY)
+        status = await bench.status()
+        pullup, pulldown = plant.expected_calibration(params)
+        check(not status["zq_watchdog"] and await bench.calibration_codes() == (pullup["code"], pulldown["code"]),
+              "the next calibration clears the flag and lands", dut._log)
+        check_clean(bench, dut._log)
+        bench.stop()
 
 
 @cocotb.test()
@@ -515,3 +624,148 @@ async def training_slow(dut):
 async def training_fast(dut):
     """ZQ, strobe, Vref and strobe at fast"""
     await run_training(dut, "fast")
+
+
+# Commands and writes while busy
+
+PINS = ("vref_code", "dqs_code_t", "dqs_code_c", "pu_code", "pd_code", "rx_reset", "read_command", "odt_en",
+        "tx_en", "zq_en", "zq_select", "busy")
+
+
+async def record_pins(dut, trace):
+    """Slice pins on every rising word clock edge."""
+    while True:
+        await RisingEdge(dut.clk)
+        trace.append(tuple(int(getattr(dut, name).value) for name in PINS))
+
+
+async def channel_registers(bench, channel):
+    return [await bench.read_register(channel_register(channel, field)) for field in ("vref", "dqs_t", "dqs_c", "slip")]
+
+
+async def two_channel_bench(dut, channel_one):
+    """Typical plant on both channels, channel 1's registers preloaded with channel_one."""
+    params = corner("typical")
+    bench = SliceBench(dut, params, dut._log)
+    bench.add_channel(dict(linear_strobe(params, 470.0, 8.0), data_skew_ps=180.0), rotation_bits=5)
+    await bench.start()
+    for field, value in zip(("vref", "dqs_t", "dqs_c", "slip"), channel_one):
+        await bench.write_register(channel_register(1, field), value)
+    return bench
+
+
+async def refuse_in_every_phase(dut, bench, refusals):
+    """On entering each phase of a full training, a switch to channel 1 and, in both strobe phases,
+    a Vref write to channel 0, each checked for the refused flag and then cleared."""
+    seen = set()
+    while len(seen) < len(STATE) - 1:
+        await FallingEdge(dut.clk)
+        state = int(dut.dut.state.value)
+        name = next(key for key, value in STATE.items() if value == state)
+        if name == "IDLE" or name in seen:
+            continue
+        seen.add(name)
+        writes = [(CONTROL, 1)]
+        if name.startswith("STROBE"):
+            writes.append((channel_register(0, "vref"), 20))
+        for address, value in writes:
+            await bench.write_register(address, value)
+            flagged = (await bench.status())["refused"]
+            await bench.clear_refused()
+            cleared = not (await bench.status())["refused"]
+            refusals.append((name, address, flagged, cleared))
+
+
+@cocotb.test()
+async def writes_refused_during_training(dut):
+    """A channel switch in each training phase and a Vref write in both strobe phases (V15)"""
+    channel_one = [20, 40, 41, 3]
+    runs = []
+    for disturbed in (False, True):
+        bench = await two_channel_bench(dut, channel_one)
+        _, vref = good_codes(bench.plant.params)
+        await bench.write_register(channel_register(0, "vref"), vref)
+        trace, refusals = [], []
+        recorder = cocotb.start_soon(record_pins(dut, trace))
+        if disturbed:
+            cocotb.start_soon(refuse_in_every_phase(dut, bench, refusals))
+        clocks = await bench.command(TRAIN, limit_clocks=400_000)
+        recorder.cancel()
+        runs.append({"trace": trace, "codes": await bench.codes(), "refusals": refusals,
+                     "select": await bench.read_register(CONTROL), "channel_one": await channel_registers(bench, 1),
+                     "status": await bench.status()})
+        dut._log.info("case writes_refused_during_training: %s run, %d word clocks, channel 0 codes %s",
+                      "disturbed" if disturbed else "reference", clocks, runs[-1]["codes"])
+        check_clean(bench, dut._log)
+        bench.stop()
+    reference, disturbed = runs
+
+    for name, address, flagged, cleared in disturbed["refusals"]:
+        dut._log.info("  %s: write to 0x%x refused %s, cleared %s", name, address, flagged, cleared)
+    check(len(disturbed["refusals"]) == 7, "a refused write in each of the five phases and two Vref writes", dut._log)
+    check(all(flagged and cleared for _, _, flagged, cleared in disturbed["refusals"]),
+          "every refused write raised the flag, and a write to STATUS cleared it", dut._log)
+    check(disturbed["trace"] == reference["trace"],
+          f"the pins match the undisturbed training on all {len(reference['trace'])} word clocks", dut._log)
+    check(disturbed["codes"] == reference["codes"] and disturbed["select"] == 0,
+          "results stored under channel 0, which stays selected", dut._log)
+    check(disturbed["channel_one"] == channel_one, "channel 1 registers unchanged", dut._log)
+
+
+async def vref_pins(dut, values):
+    while True:
+        await RisingEdge(dut.clk)
+        values.add(int(dut.vref_code.value))
+
+
+@cocotb.test()
+async def back_to_back_writes(dut):
+    """A read check followed on the next clock by a channel switch or by a second command (V30)"""
+    channel_one = [20, 40, 41, 3]
+    for second, name in ((1, "channel switch"), (STROBE_ONLY, "strobe training")):
+        bench = await two_channel_bench(dut, channel_one)
+        centre, vref = good_codes(bench.plant.params)
+        await load_codes(bench, centre, centre, vref)
+        for _ in range(2):
+            await RisingEdge(dut.clk)
+        values = set()
+        watcher = cocotb.start_soon(vref_pins(dut, values))
+        await bench.write_registers([(CONTROL, READ_CHECK), (CONTROL, second)])
+        await bench.wait_idle()
+        watcher.cancel()
+        status = await bench.status()
+        dut._log.info("case back_to_back_writes: read check, then %s: %d bursts, vref_code pins %s, "
+                      "strobe pins %d/%d", name, bench.bursts, sorted(values), int(dut.dqs_code_t.value),
+                      int(dut.dqs_code_c.value))
+        check(status["refused"], f"the {name} is refused and flagged", dut._log)
+        check(await bench.read_register(CONTROL) == 0 and values == {vref}, "channel 0 stays selected", dut._log)
+        check((int(dut.dqs_code_t.value), int(dut.dqs_code_c.value)) == (centre, centre),
+              "the strobe pins keep channel 0's codes", dut._log)
+        check(bench.bursts == 1 and not status["verify_fail"], "one read burst ran and passed", dut._log)
+        check(await channel_registers(bench, 1) == channel_one, "channel 1 registers unchanged", dut._log)
+        check_clean(bench, dut._log)
+        bench.stop()
+
+
+# Word compare
+
+@cocotb.test()
+async def single_error_bursts(dut):
+    """One bit error in the first and in the last compared word fails the burst (V31)"""
+    params = corner("typical")
+    centre, vref = good_codes(params)
+    bench = SliceBench(dut, params, dut._log)
+    await bench.start()
+    await load_codes(bench, centre, centre, vref)
+
+    # PRBS bit 10 lies in the first compared word, bit 106 in the seventh and last
+    for flipped, passes in (((), True), ((10,), False), ((106,), False), ((10, 106), False)):
+        bench.flipped = flipped
+        await bench.command(READ_CHECK)
+        status = await bench.status()
+        errors = await bench.read_register(ERRORS)
+        dut._log.info("case single_error_bursts: PRBS bits %s inverted, %d bit errors, verify_fail %s",
+                      flipped, errors, status["verify_fail"])
+        check(errors == len(flipped) and status["verify_fail"] != passes,
+              f"{len(flipped)} errors counted and the burst {'passes' if passes else 'fails'}", dut._log)
+    check_clean(bench, dut._log)

@@ -246,7 +246,8 @@ def test_zq_calibration_lands_and_counts_word_clocks():
     assert pu == 18
     # pull-down node p/(p18 + p) first reaches 0.833 V at 179.5 ohm, code 24
     assert pd == 24
-    assert cycles == 4 * ((18 + 1) + (35 - 24 + 1))
+    # 19 pull-up reads and 12 pull-down reads, 6 word clocks each
+    assert cycles == 186
     assert not any(flags.values())
 
 
