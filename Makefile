@@ -50,6 +50,12 @@ layout: venv gds
 	signoff extract signoff/output_stage.toml output_stage
 	$(PYTHON) layout/merge_fingers.py build/extracted/output_stage.spice build/extracted/output_stage_fingers.spice
 
+# pull-down of that GDS at code 18 at typical, from the project's own extraction, judged against
+# the driver impedance window
+.PHONY: stage-impedance
+stage-impedance: venv gds
+	$(PYTHON) layout/stage_impedance.py
+
 # the committed layout plot, from that GDS
 layout-png: gds
 	klayout -b -r layout/output_stage_png.py -rd gds=build/gds/output_stage.gds -rd png=doc/output_stage_layout.png

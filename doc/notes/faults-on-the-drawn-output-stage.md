@@ -23,16 +23,32 @@ slip in the schematic of a drawn block now shows as a mismatch with its layout.
 
 The planted layout fault `leg_strapped_to_pad` joins the switch side of the first always-on pull-down
 leg to the pad strap as well. LVS of the drawn block catches it (65 resistors in the layout against 66,
-and the pad net carries a switch drain). A fault aimed at the slice's driver impedance row cannot be
-judged the same way, because signoff refuses the mismatched extraction before the impedance bench
-runs. It is listed in `signoff/pending` with a reason that starts with 'tool:'.
+and the pad net carries a switch drain). signoff simulates no extraction that fails LVS, so the fault
+cannot reach the slice's driver impedance row, and its effect on the impedance is judged by the
+project's own check instead.
 
-`tests/test_layout_fault.py` stands in for that row. It draws the clean and the patched layout, extracts
-each with Magic alone (`extract all`, `ext2spice lvs`), and runs the pull-down array at code 18 with the
-pad at VDDQ/2 at the typical corner. The drawn stage reads 44.99 ohm, as the impedance bench's
-transistor figure does, and the patched one 38.42 ohm, below the row's 41.85 ohm. The strapped switch
-then carries the whole 0.9 V and sits in saturation, so it adds about 210 ohm in parallel rather than
-its 86 ohm.
+`make stage-impedance` draws the GDS and runs `layout/stage_impedance.py` on it. The script extracts
+build/gds/output_stage.gds with Magic (`extract all`, `ext2spice lvs`, capacitance only), lifts the
+devices of the top cell to the top level, and runs the pull-down array at code 18, the code that
+calibration lands on at typical, with the pad at VDDQ/2 at the typical corner and the same
+`.spiceinit` as the other benches. It prints `pulldown_ohm` and judges it against the window of the
+driver impedance row (41.85 to 48.15 ohm), which it reads from the slice's limits.
+
+| Result | Last line printed | Exit code |
+|---|---|---|
+| pull-down inside the window | `pull-down inside its window` | 0 |
+| pull-down outside the window | `pull-down out of its window` | 1 |
+| missing GDS, failed Magic or ngspice run, unread result | `stage impedance failed: ...` (stderr) | 2 |
+
+The entry `leg_strapped_to_pad_impedance` in `signoff/output_stage.toml` plants the same patch, remakes
+the GDS with `make gds` and runs the script, which must print the second line. signoff also runs the
+script on a clean copy, where it must pass. That copy is not rebuilt and reads the GDS already in
+build/gds, so run `make gds` (or `make layout`) before `signoff run`.
+
+A run of `signoff run signoff/output_stage.toml` ended in SIGNOFF PASS after 40 s, with its three
+faults caught in 29 s. The clean copy read 44.991 ohm, as the impedance bench's transistor figure does,
+and the patched one 38.425 ohm, below the row's 41.85 ohm. The strapped switch then carries the whole
+0.9 V and sits in saturation, so it adds about 210 ohm in parallel rather than its 86 ohm.
 
 ## A model fault in a block that stays schematic
 
