@@ -114,10 +114,10 @@ Findings of the first review
      - The planted layout fault straps the first always-on pull-down leg to the pad on the switch side of
        its resistor, which takes the pull-down at code 18 at typical from 44.99 to 38.42 ohm.
      - ``leg_strapped_to_pad`` in ``signoff/output_stage.toml`` is caught by LVS (65 resistors in the
-       layout against 66). signoff simulates no layout that fails to match its schematic, so the same
-       fault cannot reach the slice's impedance row. ``tests/test_layout_fault.py`` stands in: it draws
-       the patched layout, extracts it with Magic alone and reads the pull-down below the row's window,
-       and ``signoff/pending`` lists the row's part under ``fault_layout_impedance``.
+       layout against 66). signoff simulates no extraction that fails LVS, so the same patch is the fault
+       ``leg_strapped_to_pad_impedance``, whose command is the project's own Magic extraction and
+       impedance check (``layout/stage_impedance.py``). It reads the patched pull-down at code 18 at
+       typical at 38.43 ohm, out of its window, and the drawn one at 44.99 ohm.
 
 Findings of the second review
 -----------------------------
@@ -300,3 +300,92 @@ Smaller budget misses found in the same review: the reference ladder's tap error
 offset (6.6 mV rms over eight seeds against 4 mV) and the switch share (12.5% of the pull-down leg at
 ss, 1.71 V, 125 C with low resistors against 10%) stay open, with their reasons in their design notes
 and rows in ``signoff/pending``.
+
+Findings of the review of the trained lane and the drawn output stage
+---------------------------------------------------------------------
+
+The slice was reviewed again once the logic, the model, the three corners and the drawn output stage
+had landed. The rows below are the findings that concern the logic, the pending list and the faults.
+The other findings of that review (V18 to V22, V25 to V27, V29, V32 and the crossed-corner part of V24)
+concern parts that are not built yet, and their items stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V13
+     - The unclocked comparators fed 31 flip-flops directly. A phase register that caught half of a phase
+       change read idle, done never pulsed and the top level waited in ZQ for ever.
+     - high
+     - A two-flop synchroniser on each comparator output, read after it, and a watchdog in the top level
+       that ends a calibration after both phases' time-outs with the sweeps' end codes and a status bit.
+     - Logic bench cases ``calibration_decision_phases``, ``calibration_unknown_for_a_clock`` and
+       ``calibration_watchdog`` (note Logic: comparator outputs read without a synchroniser).
+   * - V14
+     - The word compare was one 100 MHz cycle, 12.1 ns against 9.69 ns at ss_100C_1v60 with a 5% late
+       derate.
+     - high
+     - The mismatch bits are registered and counted into the sum a cycle later.
+     - The flow rows ``flow_setup_slow`` and ``flow_setup_fast`` (note Logic: word compare longer than a
+       word clock).
+   * - V15
+     - A register write while busy reached the pins: a channel switch during strobe training moved
+       ``vref_code`` mid-sweep and stored the results under the other channel.
+     - high
+     - The channel is latched with the command, the select and the active channel's registers hold until
+       the command ends, and a refused write sets ``refused``.
+     - Logic bench case ``writes_refused_during_training`` (note Logic: register writes reached the pins
+       during a command).
+   * - V16
+     - ``rx_reset`` rose 5 ns after the far end stopped DQS, and the bench's monitor, sampling on falling
+       clock edges, missed it.
+     - medium
+     - ``rx_reset`` rises one word clock earlier.
+     - The bench's monitor on every edge of ``rx_reset`` and at the end of each drive, in every case
+       (note Logic: divider running after the far end stops DQS).
+   * - V17
+     - The reset test started with ``reset_n`` low and the clock running, so a flip-flop with a
+       synchronous or missing reset still passed.
+     - medium
+     - The test starts with ``reset_n`` high, drops it with no clock, and counts unknown outputs before
+       the first clock edge as well as after.
+     - ``logic_reset`` (``tb/reset_test.sv``). The pull-up code register made synchronous in a copy gave
+       36 unknown bits before the first edge.
+   * - V23
+     - The pending row ``cedova:faults`` excused all four faults, the two caught ones included.
+     - high
+     - One pending row for each missed fault item.
+     - The faults result that CI prints, against ``cedova:faults:slicer_input_quarter_width`` and
+       ``cedova:faults:pulldown_leg_resistor_length``.
+   * - V24
+     - The layout fault's impedance effect was blamed on sign-off and judged by a pytest case outside it.
+     - medium
+     - A ``[[fault]]`` entry with ``build = "make gds"``, the project's extraction and impedance check as
+       its command, and the text that it prints out of the window.
+     - ``leg_strapped_to_pad_impedance`` in ``signoff/output_stage.toml`` (see R12). The crossed-corner
+       part of this finding is not built yet (``crossed_rows`` in ``signoff/pending``).
+   * - V28
+     - Two synchroniser flip-flops in front of a read 3 clocks after a 4-clock step would sample 10 ns
+       after the pins moved, so every phase would land one code late, 7.2% and 8.0% in the error sums.
+     - high
+     - A step every 6 word clocks, read on the next step edge, 30 ns after the pins move, a 9-bit phase
+       timer for the 288-clock time-out, and the watchdog at 640 word clocks.
+     - ``calibration_typical``, ``_slow`` and ``_fast`` at each corner's measured decision time, and
+       ``calibration_decision_phases``. The stretch row ``zq_convergence`` prints 222, 210 and 228 word
+       clocks.
+   * - V30
+     - A command, then a CONTROL write on the next clock: the select changed with nothing refused, because
+       ``busy`` rises a clock after the command.
+     - medium
+     - The hold and the refusal start at the command's own write.
+     - Logic bench case ``back_to_back_writes``.
+   * - V31
+     - In a two-cycle compare, a burst whose only error is in its last compared word would pass.
+     - medium
+     - One drain clock before the judgement.
+     - Logic bench case ``single_error_bursts``, which failed with the drain state taken out of a copy.

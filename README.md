@@ -81,7 +81,7 @@ ISI and crosstalk that it computes, with no other noise.
 | long channel loss at 800 MHz (dB) | 8.01 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
 | long channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 45.0 to 47.7 | | | `tests/test_channel.py` (committed parameters) | within 10% of 45 |
 
-The logic bench (`signoff sim signoff/cedova.toml logic`, no corners) passes 26 of 26 cases with no
+The logic bench (`signoff sim signoff/cedova.toml logic`, no corners) passes 32 of 32 cases with no
 unknown output after reset, around the plant model in `model/plant.py` at the typical, slow and fast
 parameters that the model bench measured on the schematic block decks (`tb/corners/`, written by
 `make corners`). The planted logic fault (the pull-down code stepped the wrong way) is caught by it.
@@ -92,8 +92,10 @@ model's margin to -1.0 UI at every corner. The planted output stage fault (a pul
 14.9 um long in the schematic) no longer reaches the slice, which simulates the drawn stage: signoff
 refuses the extraction that the patched schematic no longer matches, and LVS of the drawn block
 catches it. The planted layout fault (a pull-down leg strapped to the pad on its switch side) is
-caught by LVS, and `tests/test_layout_fault.py` shows it taking the pull-down to 38.42 ohm, because
-signoff simulates no layout that fails LVS (`doc/notes/faults-on-the-drawn-output-stage.md`).
+caught by LVS of the drawn block, and, because signoff simulates no layout that fails LVS, by a second
+fault entry whose command is the project's own extraction and impedance check
+(`layout/stage_impedance.py`): it reads the pull-down at code 18 at typical at 38.43 ohm against 44.99
+ohm drawn (`doc/notes/faults-on-the-drawn-output-stage.md`).
 
 The typical eye at the slicer input is in `doc/eye_typical.png` (the trained lane at typical, made by
 `python3 model/plots.py eye` from a `signoff sim` run of the lane), the bathtub in `doc/bathtub.png`

@@ -4,7 +4,7 @@ The slice logic in `rtl/` calibrates the leg arrays, trains Vref and the two str
 
 | Module | Function |
 |---|---|
-| zq_sequencer | pull-up and pull-down calibration phases, time-outs and flags |
+| zq_sequencer | comparator synchronisers, pull-up and pull-down calibration phases, time-outs and flags |
 | word_alignment | one read burst: reset and preamble, bit slip, fixed-seed PRBS7 compare |
 | strobe_training | joint sweep of both strobe codes, then a trim of each line |
 | vref_training | Vref sweep at the trained strobe |
@@ -13,7 +13,7 @@ The slice logic in `rtl/` calibrates the leg arrays, trains Vref and the two str
 | rx_fifo | 4-entry gray-pointer FIFO from `rx_clk` to `clk200` |
 | gearbox | 16:8 transmit stage, 8:16 receive stage with the bit slip |
 | registers | register file and its bus |
-| dq_logic | top, sequence of the phases and the pins of the slice |
+| dq_logic | top, sequence of the phases, calibration watchdog and the pins of the slice |
 
 The logic contains no self-synchronising PRBS checker. A checker that loads its state from the data passes at every UI and at every rotation, which hides both faults that the alignment must find.
 
@@ -30,7 +30,7 @@ The logic contains no self-synchronising PRBS checker. A checker that loads its 
 | vref_code[5:0], dqs_code_t[7:0], dqs_code_c[7:0] | out | Vref tap and strobe delays of the selected channel |
 | rx_reset | out | holds the divide-by-4 and the FIFO write side |
 | zq_en, zq_select | out | reference ladder on, comparator input (0 for the ZQ node, 1 for the pull-down node) |
-| zq_high, zq_low | in | node at or above the upper and the lower threshold |
+| zq_high, zq_low | in | node at or above the upper and the lower threshold, asynchronous |
 | rx_data[7:0], rx_clk | in | deserialised byte and its strobe-domain clock |
 | read_command | out | one-clock request to the far end for a read burst |
 
@@ -41,7 +41,7 @@ Command bits in CONTROL clear themselves. A write that changes bit 0 switches th
 | Address | Name | Access | Contents | Reset |
 |---|---|---|---|---|
 | 0x0 | CONTROL | rw | bit 0 channel select; commands: bit 1 full training, bit 2 calibration only, bit 3 strobe training only, bit 4 read check, bit 5 write burst, bit 6 Vref training only | 0 |
-| 0x1 | STATUS | r | flags, below | 0 |
+| 0x1 | STATUS | r, bit 12 write 1 to clear | flags, below | 0 |
 | 0x2 | ZQ_CODES | r | pull-up code [5:0], pull-down code [13:8] | 0, 35 |
 | 0x3 | ZQ_CYCLES | r | word clocks of the last calibration | 0 |
 | 0x4, 0x8 | VREF | rw | vref_code of channel 0, 1 | 32 |
@@ -61,10 +61,20 @@ Command bits in CONTROL clear themselves. A write that changes bit 0 switches th
 | 8 | vref_fail | no Vref code passed |
 | 9 | verify_fail | the read burst that ended the last command failed |
 | 10 | slip_moved | a channel switch found a slip other than the stored one |
+| 11 | zq_watchdog | the watchdog ended the last calibration, cleared when the next one starts |
+| 12 | refused | a CONTROL write or a write to the selected channel's registers was refused while a command ran, held until 1 is written to bit 12 of STATUS |
+
+## Commands while busy
+
+A command runs on the channel that CONTROL selects when the command is written. From the clock edge that takes the command write until `busy` falls, CONTROL and the selected channel's VREF, DQS_T, DQS_C and SLIP registers hold. `busy` rises one clock after the write, so the hold starts with the command bits themselves. Any write to those registers in that time is refused, leaves the registers and the pins as they were, and sets `refused`. Training results are stored under the channel that was selected when the command was written. The other channel's registers stay writable, and STATUS can be read and cleared at any time.
+
+Commands therefore do not queue. Write a command only after `busy` has fallen, and read `refused` to find out whether a write was lost.
 
 ## Calibration
 
-Calibration starts the pull-up at code 0 and the pull-down at 35. Each phase steps its code by one half leg every 4 word clocks and reads `zq_low` 3 word clocks after the code reaches the pins. A phase ends at the first code whose node reaches or crosses the lower threshold. A phase that pins at its end code with its node still below the band applies that code and raises its fail flag, and so does a phase whose node is above the band at its start code (an open ZQ pin). The time-out ends a phase 192 word clocks (48 steps) after its start. With 36 codes it fires only if a step is stretched, because a whole phase takes at most 144 word clocks.
+Calibration starts the pull-up at code 0 and the pull-down at 35. The comparators are unclocked, so `zq_high` and `zq_low` each pass a two-flop synchroniser before any other flip-flop uses them. Each phase steps its code by one half leg every 6 word clocks. The code reaches the pins one clock after the step, and the next step edge reads the synchronised outputs, so the first synchroniser flip-flop samples the comparators 30 ns after the pins move. The comparators decide 1 mV in 14.8 to 19.3 ns at the corners. A phase ends at the first code whose node reaches or crosses the lower threshold. A phase that pins at its end code with its node still below the band applies that code and raises its fail flag, and so does a phase whose node is above the band at its start code (an open ZQ pin). The time-out ends a phase 288 word clocks (48 steps) after its start. With 36 codes it fires only if a step is stretched, because a whole phase takes at most 216 word clocks. Both phases together take 210 to 228 word clocks at the corners' codes.
+
+A watchdog in the top level ends a calibration that has not reported done 640 word clocks after it started, later than both phases' time-outs together (576). It stops the sequencer, applies the sweeps' end codes (pull-up 35, pull-down 0), sets `zq_watchdog`, and the command continues as after a normal calibration. The phase register's unused value returns it to idle without a result, which the watchdog then ends.
 
 ## Read bursts
 
@@ -77,9 +87,9 @@ Every training step, read check and channel switch is one read burst, run by `wo
 | next 64 strobe cycles | toggling | 128 bits of PRBS7 from the seed, first bit 0 |
 | next 24 strobe cycles | toggling | ones |
 
-The logic loads new strobe codes under `rx_reset`, waits until `vref_code` has been steady for 10 word clocks, asserts `read_command`, and releases `rx_reset` 50 ns later, while DQS is static. The divider therefore starts with the toggling, and its phase does not depend on where the release falls against a running strobe. `rx_reset` is asserted again 13 word clocks after its release, before the far end stops DQS. The FIFO read side and the 8:16 stage keep running until the check ends.
+The logic loads new strobe codes under `rx_reset`, waits until `vref_code` has been steady for 10 word clocks, asserts `read_command`, and releases `rx_reset` 50 ns later, while DQS is static. The divider therefore starts with the toggling, and its phase does not depend on where the release falls against a running strobe. `rx_reset` is asserted again 12 word clocks after its release, one word clock before the far end stops DQS and after the last compared byte's `rx_clk`. The FIFO read side and the 8:16 stage keep running until the check ends.
 
-The first raw word that is not all ones holds the first PRBS bit, and its count of leading ones is the bit slip. The next 7 aligned words (112 bits) are compared with the fixed-seed PRBS7. A burst passes with zero bit errors, all 7 words received within 40 word clocks of the release, and no FIFO overrun. In a trim the slip and the word of the first PRBS bit are held from the check at the joint centre, and only the bits of the trimmed line are compared.
+The first raw word that is not all ones holds the first PRBS bit, and its count of leading ones is the bit slip. The next 7 aligned words (112 bits) are compared with the fixed-seed PRBS7. The compare takes two clocks a word: the aligned word's mismatch bits against the reference are registered, and their count is added to the burst's sum on the next clock, so a burst is judged one clock after its last word's count has been added. A burst passes with zero bit errors, all 7 words received within 40 word clocks of the release, and no FIFO overrun. In a trim the slip and the word of the first PRBS bit are held from the check at the joint centre, and only the bits of the trimmed line are compared.
 
 ## Write bursts
 
@@ -103,12 +113,17 @@ A channel switch loads the new channel's codes under `rx_reset` and repeats the 
 
 ## Results
 
-Run: `signoff sim signoff/cedova.toml logic`, 26 cases, on the corner files in `tb/corners/` (model on the schematic block decks, `make corners`) with the behavioural plant. All cases pass, no rule is broken, no output is unknown after reset, and the run takes 38.9 CPU seconds.
+Run: `python3 tb/logic_bench.py` at commit 529af44, 32 cases, on the corner files in `tb/corners/` (model on the schematic block decks, `make corners`) with the behavioural plant. All cases pass, no rule is broken, no output is unknown after reset, and the run takes 63.2 CPU seconds.
+
+The reset test starts with `reset_n` high and no clock running, asserts `reset_n`, and counts unknown output bits before the first clock edge, after three clocks in reset, four clocks after the release, and on every register. A flip-flop with a synchronous or missing reset leaves its outputs unknown before the first edge (the pull-up code register made synchronous gave 36 unknown bits).
 
 | Case | Checks |
 |---|---|
 | calibration_typical, _slow, _fast | codes 18/18, 27/29, 10/9, both landings on the lower threshold from below |
-| calibration_comparator_28ns | landings unchanged with comparators deciding in 28 ns (32 ns lands one code late) |
+| calibration_comparator_28ns | landings unchanged at slow with comparators deciding in 28 ns |
+| calibration_decision_phases | comparators deciding 2 to 35 ns after the pins move, around each synchroniser sampling edge: on the landing codes below 30 ns, at most one code late from 30 ns, never a flag or a hang |
+| calibration_unknown_for_a_clock | each comparator change held unknown for one word clock, at each corner's decision time and at 12 to 29 ns: the same outcome, and nothing unknown reaches a register |
+| calibration_watchdog | the phase register set to idle at the pull-up landing, and to its unused value: the watchdog ends the calibration after 638 word clocks with codes 35 and 0 and `zq_watchdog`, and the next calibration lands |
 | calibration_no_resistor | pull-up applies code 0 and flags |
 | calibration_resistor_far_low | 18 ohm on ZQ, pull-up pins at 35 and flags |
 | calibration_spread_high_slow | +35% at slow pins the pull-up at 35, applied with its flag |
@@ -124,14 +139,17 @@ Run: `signoff sim signoff/cedova.toml logic`, 26 cases, on the corner files in `
 | channel_switch | two channels trained, switched back and forth with their own codes and slips |
 | code_change_under_reset | strobe codes reach the pins only under `rx_reset` |
 | vref_wait, vref_no_pass | at least 100 ns from each Vref code to its burst, centring, no-pass flag |
-| training_typical, _slow, _fast | full training, about 21,000 word clocks and 839 bursts each |
+| training_typical, _slow, _fast | full training, about 22,000 word clocks and 839 bursts each |
+| writes_refused_during_training | a switch to channel 1 on entering each training phase and a Vref write in both strobe phases: each refused and flagged, the pins equal to an undisturbed training on every word clock, results under channel 0, channel 1 untouched |
+| back_to_back_writes | a read check, then a channel switch or a strobe training on the next clock: the second write refused and flagged, one burst on channel 0's codes |
+| single_error_bursts | one inverted PRBS bit in the first and in the last compared word, and both: 1, 1 and 2 errors counted, each burst failed |
 
-Every case also fails on a broken rule, which the plant watches on every clock: a strobe code change outside `rx_reset`, `rx_reset` low while the far end does not drive DQS, termination off while not writing, a read command during a burst, or a calibration code that is not a thermometer.
+Every case also fails on a broken rule, which the plant watches: a strobe code change outside `rx_reset`, termination off while not writing, a read command during a burst, or a calibration code that is not a thermometer (on every clock), and `rx_reset` released outside the far end's drive, asserted after the drive has ended, or low when the drive ends (on every edge of `rx_reset` and at the end of each drive).
 
 | Corner file | pu / pd | vref_code | dqs_code_t / dqs_code_c | bit_slip | zq_cycles | train.py time |
 |---|---|---|---|---|---|---|
-| typical | 18 / 18 | 35 | 71 / 70 | 0 | 148 | 5.5 s |
-| slow | 27 / 29 | 35 | 24 / 23 | 0 | 140 | 7.1 s |
-| fast | 10 / 9 | 35 | 35 / 35 | 1 | 152 | 6.5 s |
+| typical | 18 / 18 | 35 | 71 / 70 | 0 | 222 | 6.3 s |
+| slow | 27 / 29 | 35 | 24 / 23 | 0 | 210 | 7.4 s |
+| fast | 10 / 9 | 35 | 35 / 35 | 1 | 228 | 6.1 s |
 
 These codes come from `python3 tb/train.py tb/corners/corner_<corner>.json`, the logic on the behavioural plant at the parameters that the model measured on the schematic block decks.
