@@ -50,6 +50,16 @@ async def load_codes(bench, dqs_t, dqs_c, vref):
     await bench.write_register(channel_register(bench.channel, "vref"), vref)
 
 
+async def centred_bench(dut, **options):
+    """Typical plant, both strobe codes at the centre of the joint window and Vref in the eye."""
+    params = corner("typical")
+    centre, vref = good_codes(params)
+    bench = SliceBench(dut, params, dut._log, **options)
+    await bench.start()
+    await load_codes(bench, centre, centre, vref)
+    return bench, centre, vref
+
+
 def check(condition, text, log):
     if not condition:
         raise AssertionError(text)
@@ -438,11 +448,7 @@ async def strobe_lines_one_ui_apart(dut):
 @cocotb.test()
 async def rotations(dut):
     """Each of the 16 rotations (R6)"""
-    params = corner("typical")
-    centre, vref = good_codes(params)
-    bench = SliceBench(dut, params, dut._log)
-    await bench.start()
-    await load_codes(bench, centre, centre, vref)
+    bench, centre, vref = await centred_bench(dut)
     slips = []
     for rotation in range(16):
         bench.rotation[0] = rotation
@@ -460,11 +466,7 @@ async def rotations(dut):
 @cocotb.test()
 async def strobe_clock_unrelated(dut):
     """Strobe domain on its own clock, 150 ppm off, phase moving (R3)"""
-    params = corner("typical")
-    centre, vref = good_codes(params)
-    bench = SliceBench(dut, params, dut._log, period_scale=1.000150, phase_ps=1377.0, phase_step_ps=733.0)
-    await bench.start()
-    await load_codes(bench, centre, centre, vref)
+    bench, centre, vref = await centred_bench(dut, period_scale=1.000150, phase_ps=1377.0, phase_step_ps=733.0)
     for burst in range(12):
         await bench.command(READ_CHECK)
         status = await bench.status()
@@ -477,11 +479,7 @@ async def strobe_clock_unrelated(dut):
 @cocotb.test()
 async def read_write_read(dut):
     """Read, write, read (S3)"""
-    params = corner("typical")
-    centre, vref = good_codes(params)
-    bench = SliceBench(dut, params, dut._log)
-    await bench.start()
-    await load_codes(bench, centre, centre, vref)
+    bench, centre, vref = await centred_bench(dut)
     for step, bits in enumerate((READ_CHECK, WRITE_BURST, READ_CHECK)):
         await bench.command(bits)
         status = await bench.status()
@@ -530,11 +528,7 @@ async def channel_switch(dut):
 @cocotb.test()
 async def code_change_under_reset(dut):
     """Strobe code change only under the divider reset (R7)"""
-    params = corner("typical")
-    centre, vref = good_codes(params)
-    bench = SliceBench(dut, params, dut._log)
-    await bench.start()
-    await load_codes(bench, centre, centre, vref)
+    bench, centre, vref = await centred_bench(dut)
     await bench.command(READ_CHECK)
     await load_codes(bench, centre + 3, centre + 2, vref)
     for _ in range(20):
@@ -752,11 +746,7 @@ async def back_to_back_writes(dut):
 @cocotb.test()
 async def single_error_bursts(dut):
     """One bit error in the first and in the last compared word fails the burst (V31)"""
-    params = corner("typical")
-    centre, vref = good_codes(params)
-    bench = SliceBench(dut, params, dut._log)
-    await bench.start()
-    await load_codes(bench, centre, centre, vref)
+    bench, centre, vref = await centred_bench(dut)
 
     # PRBS bit 10 lies in the first compared word, bit 106 in the seventh and last
     for flipped, passes in (((), True), ((10,), False), ((106,), False), ((10, 106), False)):
