@@ -5,7 +5,7 @@ import os
 import sys
 
 import cocotb
-from cocotb.triggers import Edge, FallingEdge, First, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
@@ -279,7 +279,7 @@ class SliceBench:
     # the end of each drive
     async def rx_reset_rule(self):
         while True:
-            await Edge(self.dut.rx_reset)
+            await self.dut.rx_reset.value_change
             time = now_ps()
             if not self.dut.rx_reset.value:
                 self.released = True
