@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export OPENBLAS_NUM_THREADS := 1
 LANE_RUN := build/signoff/cedova.sim.lane/spec/lane/typical
 
-.PHONY: all venv build test pytest signoff lane eye channel char gds layout layout-png
+.PHONY: all venv build test pytest signoff lane eye channel char gds layout layout-png flow flow-png
 
 all: test
 
@@ -59,6 +59,14 @@ stage-impedance: venv gds
 # the committed layout plot, from that GDS
 layout-png: gds
 	klayout -b -r layout/output_stage_png.py -rd gds=build/gds/output_stage.gds -rd png=doc/output_stage_layout.png
+
+# the slice logic through the OpenROAD flow, into build/flow (about 16 CPU minutes on 2 cores)
+flow:
+	python3 flow/flow.py
+
+# the committed plot of the routed logic, from the flow's GDS
+flow-png:
+	klayout -b -r flow/layout_png.py -rd gds=build/flow/results/sky130hd/dq_logic/base/6_final.gds -rd png=doc/logic_layout.png
 
 lane: venv
 	$(VENV_PATH) signoff sim signoff/cedova.toml lane --corner typical

@@ -153,3 +153,88 @@ Every case also fails on a broken rule, which the plant watches: a strobe code c
 | fast | 10 / 9 | 35 | 35 / 35 | 1 | 228 | 6.1 s |
 
 These codes come from `python3 tb/train.py tb/corners/corner_<corner>.json`, the logic on the behavioural plant at the parameters that the model measured on the schematic block decks.
+
+## Physical flow
+
+`make flow` (`python3 flow/flow.py`) runs the RTL in `rtl/` through the stock OpenROAD flow scripts in `$FLOW_HOME` on the sky130hd platform. The design's settings are in `flow/config.mk` and its constraints in `flow/dq_logic.sdc`. Every result, log and report goes to `build/flow/`, which each run empties first, and nothing under `$FLOW_HOME` is written. The flow synthesises with Yosys through its built-in slang front end, places at 40% core utilisation, builds the three clock trees, repairs setup and hold, routes, fills, extracts the parasitics with OpenRCX and streams the GDS through KLayout. It uses two cores (`NUM_CORES=2`).
+
+The script then times the routed design (`6_final.odb` with `6_final.spef`) in one OpenROAD session for each Liberty corner, with that corner's library alone. Each session reads the SDC again with the tree built, so every clock is propagated, and prints the worst setup and hold slack, the derate it applied and the nets with antenna violations. The worst paths of each group go to `build/flow/paths_slow.rpt` and `paths_fast.rpt`. The script ends with the figures below and fails without them on a failed step, a missing report or a line it can't read.
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_slow_ns, hold_slack_slow_ns | worst setup and hold slack at the slow library, recovery, removal and the crossing bounds included |
+| setup_slack_fast_ns, hold_slack_fast_ns | the same at the fast library |
+| derate_pct | smallest early or late derate that the timing sessions applied, in percent |
+| route_violations | violations left after the last detailed-route iteration plus nets with antenna violations |
+| cpu_seconds | user and system 1001.8 s time of the script and every process that it started |
+
+`make flow-png` draws the routed block from the flow's GDS into `doc/logic_layout.png` (`flow/layout_png.py`, routing layers only).
+
+![Routed slice logic, li1 to met5](logic_layout.png)
+
+### Liberty corners
+
+The flow repairs and times two corners at once (`CORNERS = slow fast`), with a hold margin of 0.1 ns and a setup margin of 0.05 ns. They are the kit's libraries nearest to the specification's corners. The kit has no sky130_fd_sc_hd library at 125 C or at 1.71 V and 1.89 V.
+
+| Corner | Library | Specification |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | ss, 1.71 V, 125 C |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | ff, 1.89 V, -40 C |
+
+The slow library is 25 C cooler than the specification's corner and 0.11 V lower. The fast library is 0.06 V higher, and nearer than ff_n40C_1v76, which is 0.13 V lower. The platform sets its typical library for synthesis whatever the design asks, so Yosys and ABC map at tt, 1.8 V, 25 C, and only the repairs after it see both corners. All parasitics come from the platform's single OpenRCX rule set, so the corners differ in their cells only.
+
+Adders are mapped to gates rather than to the kit's full and half adder cells (`ADDER_MAP_FILE` empty), because ABC can't restructure those cells and their ripple chains missed setup at slow (Flow: full adder cells on the critical paths).
+
+### Constraints
+
+The platform applies no derate, so the SDC sets 5% early and late on cell and net delays (`set_timing_derate`). The figure `derate_pct` is measured, not copied from the SDC. Each timing session sums the early and the late clock latency at every register with the derate in place and again without it, and reports the two ratios.
+
+| Clock | Port | Period | Relation |
+|---|---|---|---|
+| clk | clk | 10 ns | word clock |
+| clk200 | clk200 | 5 ns | same source as clk, rising edges together, timed against clk as a related clock |
+| rx_clk | rx_clk | 5 ns | divided strobe, asynchronous to both |
+
+Port delays other than those of `rx_data` count from the mean clock arrival at the registers (`at_mean_arrival` of the sign-off's `sdc.tcl`). Because that arrival exists only once the tree is built, the flow skips the repair inside clock tree synthesis and, after the tree, reads the SDC again and repairs (`flow/post_cts.tcl`). Inputs are driven by a sky130_fd_sc_hd__buf_2 and outputs load 10 fF.
+
+| Ports | Clock | Input or output delay, max / min |
+|---|---|---|
+| reg_write, reg_address, reg_write_data, reset_n | clk | 2.0 / 0.0 ns |
+| reg_read_data, busy | clk | 2.0 / 0.0 ns |
+| tx_en, odt_en, pu_code, pd_code, vref_code, dqs_code_t, dqs_code_c, rx_reset, zq_en, zq_select, read_command | clk | 2.0 / 0.0 ns |
+| tx_data | clk200 | 1.0 / 0.0 ns |
+| rx_data | rx_clk, from the port | 1.0 / 0.0 ns |
+| zq_high, zq_low | clk | 0.0 / 0.0 ns, bounded below |
+
+The controller must release `reset_n` on its `clk`, since the logic has no reset synchroniser, so `reset_n` is timed like the bus. The deserializer launches `rx_data` on the edge that it sends out as `rx_clk`, so that delay counts from the `rx_clk` port and the tree's insertion delay is skew that the flow must repair.
+
+The asynchronous crossings are bounded with `set_max_delay -ignore_clock_latency`, counted from register to register without the tree, and their hold checks are removed with `set_false_path -hold`. Clock groups or false paths are not used, because they would drop the bounds. Every bound is 5 ns, one period of the 200 MHz clocks, the fastest in the block.
+
+| Crossing | From | To | Bound |
+|---|---|---|---|
+| FIFO Gray write pointer and entries | rx_clk registers | clk200 registers | 5 ns, no hold check |
+| FIFO reset of the write side | clk registers | rx_clk registers | 5 ns, no hold check |
+| divider reset | clk registers | rx_reset port | 5 ns, with its output delay |
+| comparator outputs | zq_high, zq_low ports | their first synchroniser stage | 5 ns, hold check kept |
+
+The Gray pointer's bound covers the path from `write_gray` into `write_gray_meta`. The FIFO entries that the read side takes have passed both pointer stages by then, so the same bound is far from binding on them.
+
+### Results
+
+Run: `signoff sim signoff/cedova.toml flow` on the tree of commit 33afa70 (RTL of commit 529af44), with the flow as described here. Every flow row is met.
+
+| Figure | Value | Row |
+|---|---|---|
+| setup_slack_slow_ns | 0.5925 ns | at least 0 |
+| hold_slack_slow_ns | 0.1513 ns | at least 0 |
+| setup_slack_fast_ns | 2.4105 ns | at least 0 |
+| hold_slack_fast_ns | 0.1314 ns | at least 0 |
+| derate_pct | 5.000% | at least 5 |
+| route_violations | 0 | at most 0 |
+| cpu_seconds | 1001.8 s | |
+
+The worst setup path at slow runs from `write_count` on `clk` to `words.tx_data` on `clk200`, within the 5 ns between their edges. The routed block is 286.6 um square and holds 3,575 cells besides fill and taps (587 of them registers), 37,451 um2 at 47% of the core. The ORFS log of the run is `build/flow/flow.log`.
+
+The RTL before the two-cycle word compare (commit 3cb958a) missed setup at slow by 0.90 ns with the same flow, on `alignment.bit_slip[3]` through the bit-slip shifter and the error count into `alignment.errors[5]`. No other path missed. Its other figures were 0.1571 ns hold at slow, 2.4442 and 0.1052 ns setup and hold at fast, 5.000% derate, no route violations and 1330.9 1001.8 s seconds.
+
+The flow's own LVS target (`make lvs` in ORFS) fails as installed. KLayout stops while it reads the netlist that joins the design's CDL to the platform's, on a pin count mismatch (6 pins expected, 7 given). The flow therefore runs no LVS of the logic.
