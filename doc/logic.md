@@ -166,7 +166,7 @@ The script then times the routed design (`6_final.odb` with `6_final.spef`) in o
 | setup_slack_fast_ns, hold_slack_fast_ns | the same at the fast library |
 | derate_pct | smallest early or late derate that the timing sessions applied, in percent |
 | route_violations | violations left after the last detailed-route iteration plus nets with antenna violations |
-| cpu_seconds | user and system 1001.8 s time of the script and every process that it started |
+| cpu_seconds | user and system time of the script and of every process that it started |
 
 `make flow-png` draws the routed block from the flow's GDS into `doc/logic_layout.png` (`flow/layout_png.py`, routing layers only).
 
@@ -221,7 +221,7 @@ The Gray pointer's bound covers the path from `write_gray` into `write_gray_meta
 
 ### Results
 
-Run: `signoff sim signoff/cedova.toml flow` on the tree of commit 33afa70 (RTL of commit 529af44), with the flow as described here. Every flow row is met.
+Run: `signoff sim signoff/cedova.toml flow` on the RTL and flow files of commit 9b65a2b. Every flow row is met.
 
 | Figure | Value | Row |
 |---|---|---|
@@ -235,6 +235,6 @@ Run: `signoff sim signoff/cedova.toml flow` on the tree of commit 33afa70 (RTL o
 
 The worst setup path at slow runs from `write_count` on `clk` to `words.tx_data` on `clk200`, within the 5 ns between their edges. The routed block is 286.6 um square and holds 3,575 cells besides fill and taps (587 of them registers), 37,451 um2 at 47% of the core. The ORFS log of the run is `build/flow/flow.log`.
 
-The RTL before the two-cycle word compare (commit 3cb958a) missed setup at slow by 0.90 ns with the same flow, on `alignment.bit_slip[3]` through the bit-slip shifter and the error count into `alignment.errors[5]`. No other path missed. Its other figures were 0.1571 ns hold at slow, 2.4442 and 0.1052 ns setup and hold at fast, 5.000% derate, no route violations and 1330.9 1001.8 s seconds.
+The RTL before the two-cycle word compare (commit 3cb958a) missed setup at slow by 0.90 ns with the same flow, on `alignment.bit_slip[3]` through the bit-slip shifter and the error count into `alignment.errors[5]`. No other path missed. Its other figures were 0.1571 ns hold at slow, 2.4442 and 0.1052 ns setup and hold at fast, 5.000% derate, no route violations and 1330.9 CPU seconds.
 
 The flow's own LVS target (`make lvs` in ORFS) fails as installed. KLayout stops while it reads the netlist that joins the design's CDL to the platform's, on a pin count mismatch (6 pins expected, 7 given). The flow therefore runs no LVS of the logic.
