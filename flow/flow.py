@@ -14,7 +14,7 @@ FLOW = os.path.join(ROOT, "flow")
 WORK = os.path.join(ROOT, "build", "flow")
 RESULTS = os.path.join(WORK, "results", "sky130hd", "dq_logic", "base")
 LOGS = os.path.join(WORK, "logs", "sky130hd", "dq_logic", "base")
-LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
+LIBRARY = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
 CORNERS = {
     "slow": os.path.join(LIBRARY, "sky130_fd_sc_hd__ss_100C_1v60.lib"),
     "fast": os.path.join(LIBRARY, "sky130_fd_sc_hd__ff_n40C_1v95.lib"),

@@ -65,7 +65,7 @@ ISI and crosstalk that it computes, with no other noise.
 | timing margin at an estimated 1e-12, long channel (UI) | 0.455 | 0.457 | 0.452 | model | at least 0.2 |
 | timing margin over eight mismatch samples (UI) | 0.410 to 0.442 | | | model | at least 0.2 |
 | timing margin, short channel (UI) | 0.813 | 0.771 | 0.815 | model | stretch, at least 0.3 |
-| ZQ convergence (word clocks) | 148 | 140 | 152 | model | stretch, at most 256 |
+| ZQ convergence (word clocks) | 222 | 210 | 228 | model | stretch, at most 256 |
 | strobe delay range (ps) | 2279.4 | 3001.6 | 1798.8 | `benches/strobe_delay.sp` | at least 700 at fast |
 | largest strobe delay step (ps) | 12.3 | 24.5 | 9.0 | `benches/strobe_delay.sp` | at most 30 at slow, 15 as the design target |
 | monotonic codes | yes | no | yes | `benches/strobe_delay.sp` | |
@@ -80,6 +80,11 @@ ISI and crosstalk that it computes, with no other noise.
 | pad edge 20-80%, rise / fall (ps) | 60.7 / 68.6 | 79.4 / 79.8 | 52.3 / 59.3 | `benches/predriver.sp` | at most 80 at slow |
 | long channel loss at 800 MHz (dB) | 8.01 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
 | long channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 45.0 to 47.7 | | | `tests/test_channel.py` (committed parameters) | within 10% of 45 |
+
+The routed logic (`signoff sim signoff/cedova.toml flow`, the stock OpenROAD flow on sky130hd, commit
+9b65a2b) has 0.59 ns of setup and 0.15 ns of hold slack at the slow Liberty (ss_100C_1v60) and 2.41 ns and
+0.13 ns at the fast one (ff_n40C_1v95), with a 5% early and late derate and no route or antenna violation.
+Those libraries are the kit's nearest to the specification's corners (`doc/logic.md`, Physical flow).
 
 The logic bench (`signoff sim signoff/cedova.toml logic`, no corners) passes 32 of 32 cases with no
 unknown output after reset, around the plant model in `model/plant.py` at the typical, slow and fast
@@ -136,7 +141,8 @@ resistance at slow, where it is largest (`doc/notes/impedance-bench.md`).
 ## Using the project
 
 You need these tools on the machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog,
-Magic, KLayout, Python 3.11 and `signoff`, the project's sign-off command. The Makefile installs the Python packages
+Magic, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 and
+`signoff`, the project's sign-off command. The Makefile installs the Python packages
 (numpy, scipy, scikit-rf, matplotlib, cocotb, pytest, klayout) into `.venv`.
 
 | Command | What it does |
@@ -150,6 +156,9 @@ Magic, KLayout, Python 3.11 and `signoff`, the project's sign-off command. The M
 | `python3 tb/train.py PARAMS.json CODES.json` | trains the logic on one corner parameter file and writes its codes |
 | `make eye` | plots the eye of the last `make lane` run into `doc/eye_typical.png` |
 | `make channel` | regenerates the channel netlists and their S21 plot from `model/channel.py` |
+| `make flow` | runs the logic through the stock OpenROAD flow into `build/flow/` and prints its slacks (about 9 minutes on two cores) |
+| `make flow-png` | draws the routed logic from that run into `doc/logic_layout.png` |
+| `make stage-impedance` | extracts the drawn output stage with Magic and judges its pull-down at code 18 at typical |
 | `make lane-timing CORNER=typical` | times 10 ns of the lane deck at one corner against a tight reference run |
 | `make crossed` | runs each block testbench at the crossed corners, outside CI |
 | `make char` | reruns the device tables in `char/tables/` |
