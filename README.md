@@ -42,7 +42,8 @@ The output stage is drawn, and every lane, model, impedance and return-loss figu
 extracted netlist (capacitance only, the fingers of each switch merged into one device), with every
 other block from its schematic with estimated wire loads. The impedance and return-loss rows add the
 drawn straps' resistance (`doc/notes/impedance-bench.md`). The lane, model, impedance and return-loss
-figures come from `signoff run` in the clean-clone `.ci/run` of commit 29637d0, one run at each corner.
+figures come from `signoff run` in the clean-clone `.ci/run` of commit f8fac62, one run at each corner,
+which gave the same figures as that of commit 29637d0 before the logic's repairs.
 The block figures come from the block testbenches in `benches/` through `signoff sim`, on the schematic
 unless the row says otherwise. The lane runs on the codes that the logic trained in Icarus on the model
 at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which proves no low error
@@ -108,14 +109,15 @@ and the model's training trace in `doc/training_trace.png` (both from the model 
 `make model-plots`), and the channel loss in `doc/channel_s21.png`. The crossed-corner runs of every
 block are in `doc/notes/crossed-corners.md`.
 
-The whole `.ci/run` of commit 29637d0 took 2408 s (40 minutes) on 8 cores with an empty HOME: 28
-minutes for the slice's rows, set by the three lane corners, 10 minutes for its four planted faults,
-and under a minute for the drawn output stage's configuration. That is within the 45 minutes of the
-plan's budget and above the 30 minutes that the specification aims at. The run of commit 099a0af,
-which changed one function of `model/plant.py` and documents, took 2642 s (44 minutes), its rows 1917 s
-against 1681 s for the same benches, so the time moves by several minutes from run to run. Earlier runs
-took 2784 s (commit 7bdd857), 2629 s (commit 823e1ad), 2584 s (commit 5400c48) and 2502 s (commit
-59bbb7c, before the output stage was drawn).
+The whole `.ci/run` of commit f8fac62 took 2973 s (50 minutes) on 8 cores with an empty HOME: 35
+minutes for the slice's rows, set by the three lane corners with the logic's OpenROAD flow running
+beside them on two cores, 12 minutes for its four planted faults, and under a minute for the drawn
+output stage's configuration and its three faults. That is within the 60 minutes that CI may take, above
+the 45 minutes of the plan's budget and above the 30 minutes that the specification aims at. The lane
+corners printed 1838, 1805 and 2023 CPU s, against 1536, 1498 and 1670 CPU s in the run of commit 29637d0
+(2408 s in all, before the flow), because the flow shares the cores with them. Earlier runs took 2642 s
+(commit 099a0af), 2784 s (commit 7bdd857), 2629 s (commit 823e1ad), 2584 s (commit 5400c48) and 2502 s
+(commit 59bbb7c, before the output stage was drawn).
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 

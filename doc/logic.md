@@ -113,7 +113,7 @@ A channel switch loads the new channel's codes under `rx_reset` and repeats the 
 
 ## Results
 
-Run: `python3 tb/logic_bench.py` at commit 529af44, 32 cases, on the corner files in `tb/corners/` (model on the schematic block decks, `make corners`) with the behavioural plant. All cases pass, no rule is broken, no output is unknown after reset, and the run takes 63.2 CPU seconds.
+Run: `signoff run signoff/cedova.toml` in the clean-clone `.ci/run` of commit f8fac62, 32 cases, on the corner files in `tb/corners/` (model on the schematic block decks, `make corners`) with the behavioural plant. All cases pass, no rule is broken, no output is unknown after reset, and the run takes 67.4 CPU seconds. The corner files were not written again, because no block that the model measures changed.
 
 The reset test starts with `reset_n` high and no clock running, asserts `reset_n`, and counts unknown output bits before the first clock edge, after three clocks in reset, four clocks after the release, and on every register. A flip-flop with a synchronous or missing reset leaves its outputs unknown before the first edge (the pull-up code register made synchronous gave 36 unknown bits).
 
@@ -221,7 +221,7 @@ The Gray pointer's bound covers the path from `write_gray` into `write_gray_meta
 
 ### Results
 
-Run: `signoff sim signoff/cedova.toml flow` on the RTL and flow files of commit 9b65a2b. Every flow row is met.
+Run: `signoff sim signoff/cedova.toml flow` on the RTL and flow files of commit 9b65a2b. Every flow row is met. The clean-clone `.ci/run` of commit f8fac62 gave the same slacks, derate and violations in 1125.9 CPU seconds.
 
 | Figure | Value | Row |
 |---|---|---|
