@@ -58,7 +58,9 @@ stage-impedance: venv gds
 
 # the committed layout plot, from that GDS
 layout-png: gds
-	klayout -b -r layout/output_stage_png.py -rd gds=build/gds/output_stage.gds -rd png=doc/output_stage_layout.png
+	klayout -b -r layout/gds_png.py -rd gds=build/gds/output_stage.gds -rd png=doc/output_stage_layout.png \
+	  -rd layers="64/20 65/20 66/20 66/44 67/20 67/44 68/20 68/44 69/20 69/44 70/20 70/44 71/20 86/20" \
+	  -rd width=1600 -rd height=420 -rd grid=true
 
 # the slice logic through the OpenROAD flow, into build/flow (about 16 CPU minutes on 2 cores)
 flow:
@@ -66,7 +68,8 @@ flow:
 
 # the committed plot of the routed logic, from the flow's GDS
 flow-png:
-	klayout -b -r flow/layout_png.py -rd gds=build/flow/results/sky130hd/dq_logic/base/6_final.gds -rd png=doc/logic_layout.png
+	klayout -b -r layout/gds_png.py -rd gds=build/flow/results/sky130hd/dq_logic/base/6_final.gds -rd png=doc/logic_layout.png \
+	  -rd layers="67/20 68/20 69/20 70/20 71/20 72/20" -rd width=800 -rd height=800 -rd grid=false
 
 lane: venv
 	$(VENV_PATH) signoff sim signoff/cedova.toml lane --corner typical

@@ -1,4 +1,4 @@
-# Slice logic layout plot
+# Layout plot
 
 import os
 
@@ -10,9 +10,9 @@ view.load_layout(gds, 0)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 
-# Show the routing layers only
-# At this scale the cells' own layers are noise, and the plot must stay small enough to commit.
-shown = {(67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)}
+# Show only the layers named as layer/datatype
+# Markers, implants and fill outlines hide the devices at a committed plot's scale.
+shown = {tuple(int(number) for number in pair.split("/")) for pair in layers.split()}
 layer = view.begin_layers()
 while not layer.at_end():
     props = layer.current()
@@ -22,7 +22,7 @@ while not layer.at_end():
 
 # Write the plot
 view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
+view.set_config("grid-visible", grid)
 view.zoom_fit()
 print(f"writing {png}")
-view.save_image(png, 800, 800)
+view.save_image(png, int(width), int(height))

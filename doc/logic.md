@@ -168,7 +168,7 @@ The script then times the routed design (`6_final.odb` with `6_final.spef`) in o
 | route_violations | violations left after the last detailed-route iteration plus nets with antenna violations |
 | cpu_seconds | user and system time of the script and of every process that it started |
 
-`make flow-png` draws the routed block from the flow's GDS into `doc/logic_layout.png` (`flow/layout_png.py`, routing layers only).
+`make flow-png` draws the routed block from the flow's GDS into `doc/logic_layout.png` (`layout/gds_png.py`, routing layers only).
 
 ![Routed slice logic, li1 to met5](logic_layout.png)
 
