@@ -105,10 +105,12 @@ model-plots: venv
 	$(PYTHON) model/model_plots.py bathtub $(MODEL_RUN) doc/bathtub.png
 	$(PYTHON) model/model_plots.py training $(MODEL_RUN) doc/training_trace.png
 
-# block benches at the crossed corners, outside CI (about 140 CPU minutes)
+# Block testbenches at the crossed corners, outside CI. The configuration has no locked limits, so
+# only its rows are run and the verdict is PARTIAL at best. About 4 CPU hours: the same 98 runs took
+# 238 CPU minutes on commit 4f18994, most of them in the strobe delay and deserializer testbenches.
 .PHONY: crossed
 crossed: venv
-	$(VENV_PATH) $(PYTHON) char/crossed.py run
+	$(VENV_PATH) signoff run crossed/crossed.toml --only spec
 
 # the logic bench's corner parameter files, from the model bench at typical, slow and fast run at
 # once (6 to 7.5 CPU minutes a corner); commit tb/corners/ with model/corner_files.py

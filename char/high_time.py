@@ -1,21 +1,19 @@
 """Receive benches at the strobe high times"""
 import argparse
+import math
 import os
 import re
 import resource
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from crossed import CrossedError, named_corners, read_figures  # noqa: E402
-from crossed import judge as crossed_judge  # noqa: E402
-from crossed import write_whole  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "high_time"
 CONFIG = OUT / "high_time.toml"
+LIMITS = ROOT / "signoff" / "cedova.limits.toml"
 
 # high time ends of clk_t over the every-code sweep of benches/strobe_delay.sp, in ps
 HIGH_TIMES = {"typical": (577, 865), "slow": (562, 643), "fast": (401, 673)}
@@ -37,6 +35,56 @@ BUDGETS = {
                           ("clk_c_high_ps", "report", None), ("earliest_stage_move_ps", "report", None)],
 }
 
+# log patterns
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+ERROR = re.compile(r"^\s*(error|fatal)\b.*$", re.I | re.M)
+
+
+class HighTimeError(RuntimeError):
+    pass
+
+
+def named_corners():
+    """The locked corners, read from the limits file."""
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return {corner["name"]: dict(process=corner["process"], vdd=corner["vdd"], temp=corner["temp"],
+                                 rc=corner.get("res")) for corner in corners}
+
+
+def write_whole(path, text):
+    """Write a file by a rename, so that a signoff sim of a parallel invocation never reads it cut."""
+    spare = path.with_name(f".{path.name}.{os.getpid()}")
+    spare.write_text(text)
+    os.replace(spare, path)
+
+
+def read_figures(text):
+    """Every value printed as 'name = number', as a list for each name.
+
+    Measures inside a bench's loops print the same name many times, so repeats are kept here
+    and only a budget figure printed twice is rejected, by judge().
+    """
+    errors = [match.group(0).strip() for match in ERROR.finditer(text)]
+    if errors:
+        raise HighTimeError("; ".join(errors[:3]))
+    figures = {}
+    for line in text.splitlines():
+        found = FIGURE.match(line)
+        if not found:
+            continue
+        name, value = found.groups()
+        if not NUMBER.match(value):
+            raise HighTimeError(f"figure {name} is not a number: {value}")
+        number = float(value)
+        if not math.isfinite(number) or abs(number) >= 1e30:
+            raise HighTimeError(f"figure {name} is not finite: {value}")
+        figures.setdefault(name, []).append(number)
+    if not figures:
+        raise HighTimeError("no figures printed")
+    return figures
+
 
 def all_high_times():
     return sorted({REFERENCE_PS} | {value for pair in HIGH_TIMES.values() for value in pair})
@@ -50,13 +98,13 @@ def deck_text(bench, high_ps, save=False):
     """The committed deck with its high time set and its includes pointed back at spice/."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     if len(PARAMETER.findall(text)) != 1:
-        raise CrossedError(f"{bench}: one .param high_time line expected")
+        raise HighTimeError(f"{bench}: one .param high_time line expected")
     text = PARAMETER.sub(f".param high_time={high_ps}p", text)
 
     # keep the deserializer's clocks and chain nodes for reading by eye
     if save and bench == "deserializer_duty":
         if len(TRANSIENT.findall(text)) != 1:
-            raise CrossedError(f"{bench}: one transient line expected")
+            raise HighTimeError(f"{bench}: one transient line expected")
         vectors = " ".join(f"v({node})" for node in SAVED)
         text = TRANSIENT.sub(f"tran 2p 82n\nwrdata waveforms.txt {vectors}", text)
     spice = os.path.relpath(ROOT / "spice", OUT / "benches")
@@ -96,12 +144,33 @@ def capture_count(figures):
     """Capture pulses at a quarter of the supply less the words read, one pulse expected for each."""
     for name in ("capture_pulses_quarter", "words"):
         if name not in figures or len(figures[name]) != 1:
-            raise CrossedError(f"figure {name} missing or printed twice")
+            raise HighTimeError(f"figure {name} missing or printed twice")
     return figures["capture_pulses_quarter"][0] - figures["words"][0]
 
 
 def judge(bench, figures):
-    return crossed_judge(bench, figures, BUDGETS)
+    """Each budget as (figure, value, bound text, met); a missing figure raises.
+
+    A "report" figure is printed with no bound and met None."""
+    results = []
+    for name, test, bound in BUDGETS[bench]:
+        if name not in figures:
+            raise HighTimeError(f"{bench}: figure {name} missing")
+        if len(figures[name]) != 1:
+            raise HighTimeError(f"{bench}: figure {name} printed twice")
+        value = figures[name][0]
+        if test == "max":
+            met, text = value <= bound, f"<= {bound}"
+        elif test == "min":
+            met, text = value >= bound, f">= {bound}"
+        elif test == "abs":
+            met, text = abs(value) <= bound, f"-{bound} to {bound}"
+        elif test == "report":
+            met, text = None, ""
+        else:
+            raise ValueError(f"unknown test {test}")
+        results.append((name, value, text, met))
+    return results
 
 
 def simulate(bench, corner, high_ps):
@@ -117,7 +186,7 @@ def simulate(bench, corner, high_ps):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     (OUT / corner / f"{name}.signoff.log").write_text(result.stdout + result.stderr + f"\ncpu_s = {cpu:.1f}\n")
     if result.returncode != 0:
-        raise CrossedError(f"signoff sim exited {result.returncode}")
+        raise HighTimeError(f"signoff sim exited {result.returncode}")
     return cpu
 
 
@@ -140,7 +209,7 @@ def table(corners, benches):
                         verdict = "" if met is None else ("yes" if met else "NO")
                         lines.append(f"| {bench} | {corner} | {high_ps} | {name} | {value:.4g} | {bound} | "
                                      f"{verdict} |")
-                except CrossedError as error:
+                except HighTimeError as error:
                     lines.append(f"| {bench} | {corner} | {high_ps} | run | | | failed: {error} |")
     return "\n".join(lines) + "\n"
 
@@ -178,7 +247,7 @@ def main(argv=None):
                         cpu = simulate(bench, corner, high_ps)
                         print(f"{bench} at {corner}, high {high_ps} ps: done, {cpu:.0f} CPU s, "
                               f"{time.time() - start:.0f} s", flush=True)
-                    except CrossedError as error:
+                    except HighTimeError as error:
                         failures += 1
                         print(f"{bench} at {corner}, high {high_ps} ps: {error}", flush=True)
 

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "char"))
 
 import high_time  # noqa: E402
-from crossed import CrossedError  # noqa: E402
+from high_time import HighTimeError  # noqa: E402
 
 GOOD = {"bit_errors": [0], "setup_margin_ps": [3100.0], "capture_setup_ps": [340.0], "stage_errors": [0],
         "extra_capture_pulses": [0], "clk_t_high_ps": [865.0], "clk_c_high_ps": [865.0],
@@ -40,7 +40,7 @@ def test_deck_without_parameter_fails(tmp_path, monkeypatch):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "slicer_duty.sp").write_text("* Slicer\n.end\n")
     monkeypatch.setattr(high_time, "ROOT", tmp_path)
-    with pytest.raises(CrossedError):
+    with pytest.raises(HighTimeError):
         high_time.deck_text("slicer_duty", 401)
 
 
@@ -71,7 +71,7 @@ def test_missing_figure_fails():
     print("a figure missing from the log is an error")
     figures = dict(GOOD)
     del figures["stage_errors"]
-    with pytest.raises(CrossedError):
+    with pytest.raises(HighTimeError):
         high_time.judge("deserializer_duty", figures)
 
 
@@ -80,5 +80,34 @@ def test_capture_count_against_words():
     assert high_time.capture_count({"capture_pulses_quarter": [14], "words": [14]}) == 0
     assert high_time.capture_count({"capture_pulses_quarter": [15], "words": [14]}) == 1
     assert verdicts("deserializer_duty", dict(GOOD, extra_capture_pulses=[-1]))["extra_capture_pulses"] is False
-    with pytest.raises(CrossedError):
+    with pytest.raises(HighTimeError):
         high_time.capture_count({"capture_pulses_quarter": [14]})
+
+
+def test_reads_printed_figures():
+    print("figures as printed, loop measures kept in order")
+    figures = high_time.read_figures("Circuit: * slicer\nresolve_ps_5mv = 231.0\naperture_ps = 27.5\n"
+                                     "offset_mv = -1.25\nrise = 1e-9\nrise = 2e-9\n")
+    assert figures == {"resolve_ps_5mv": [231.0], "aperture_ps": [27.5], "offset_mv": [-1.25],
+                       "rise": [1e-9, 2e-9]}
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("aperture_ps = 27.5\nError: measure tfall failed\n", "measure tfall failed"),
+    ("aperture_ps = 2x7.5\n", "aperture_ps is not a number"),
+    ("decision_ns = 1E+32\n", "not finite"),
+    ("decision_ns = nan\n", "not a number"),
+    ("", "no figures"),
+])
+def test_bad_logs_fail(text, reason):
+    print(f"bad log: {reason}")
+    with pytest.raises(HighTimeError, match=reason):
+        high_time.read_figures(text)
+
+
+def test_repeated_budget_figure_fails():
+    print("a budget figure printed twice is refused")
+    with pytest.raises(HighTimeError, match="offset_mv printed twice"):
+        high_time.judge("slicer_duty", {"resolve_ps_5mv": [231.0], "aperture_ps": [27.5], "offset_mv": [1.0, 2.0],
+                                        "held_decisions": [2], "precharge_shortfall_mv": [3.0],
+                                        "precharge_imbalance_mv": [0.4]})

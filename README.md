@@ -162,7 +162,7 @@ Magic, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME
 | `make flow-png` | draws the routed logic from that run into `doc/logic_layout.png` |
 | `make stage-impedance` | extracts the drawn output stage with Magic and judges its pull-down at code 18 at typical |
 | `make lane-timing CORNER=typical` | times 10 ns of the lane deck at one corner against a tight reference run |
-| `make crossed` | runs each block testbench at the crossed corners, outside CI |
+| `make crossed` | runs each block testbench at the crossed corners with `signoff run crossed/crossed.toml --only spec`, outside CI; its verdict is PARTIAL, because that configuration has no locked limits |
 | `make char` | reruns the device tables in `char/tables/` |
 | `make gds` | draws the output stage with Magic into `build/gds/output_stage.gds` |
 | `make layout` | draws it, extracts it (`signoff extract` on `signoff/output_stage.toml`) and merges the fingers of each switch into `build/extracted/output_stage_fingers.spice`, which the slice simulates (`make test` runs it first) |
@@ -203,7 +203,8 @@ typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model r
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf block a file, the slice and the lane; `spice/behavioural/` holds the development views the lane first closed on |
-| `char/` | gm/ID, inverter and switch sweeps and their tables, and the crossed-corner runner |
+| `char/` | gm/ID, inverter and switch sweeps and their tables |
+| `crossed/` | the configuration of the block testbenches at the crossed corners, which CI does not run |
 | `benches/` | block testbenches and the generated channel netlists |
 | `layout/` | the output stage layout script, its plot script and the finger merge of its extraction |
 | `model/` | the channel generator, the link model and its bench, the plant model of the logic bench, the calibration stepping, the lane testbench and its measurements |

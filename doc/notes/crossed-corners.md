@@ -26,48 +26,73 @@ crossings.
 
 ## Running the crossings
 
-`make crossed` runs every block at its crossings, one bench at a time on one core. You can run a
-part of it, or read the logs again, with the script itself:
+The crossings are the corners of a sign-off configuration of their own, `crossed/crossed.toml`, of
+kind models. It holds the ten crossings, the shortest testbench of each block, and a `[[spec]]` row
+for each budget figure that the testbench prints. The testbenches are the committed decks in
+`benches/`, and every cell comes from its schematic in `spice/`. The rows of the replicas, the
+reference ladder and the Vref DAC name the first six crossings only. You run the whole set with
+`make crossed`, which is
 
-| Command | What it does |
-|---|---|
-| `.venv/bin/python char/crossed.py run` | every block at its crossings |
-| `.venv/bin/python char/crossed.py run --block slicer --crossing slow_cold` | one block at one crossing |
-| `.venv/bin/python char/crossed.py run --keep` | skips the runs that already have a log |
-| `.venv/bin/python char/crossed.py run --named` | adds the typical, slow and fast corners, read from the limits file |
-| `.venv/bin/python char/crossed.py table` | reads the logs again and writes `build/crossed/table.md` and `build/crossed/matrix.md` |
-| `.venv/bin/python char/crossed.py run --tree build/crossed/trees/NAME` | runs the `spice/` and `benches/` of that folder, into `build/crossed/tree/NAME` |
+```
+signoff run crossed/crossed.toml --only spec
+```
 
-To run the blocks of another commit, you unpack them first with
-`git archive COMMIT spice benches | tar -x -C build/crossed/trees/NAME`.
+The configuration includes no locked limits file, so its lock check would fail on every run. Only its
+spec check is run, and the verdict is therefore SIGNOFF PARTIAL at best, because `--only` leaves the
+other checks out and such a run is no sign-off. A missed row that `signoff/pending` lists under
+`crossed:spec:ROW` prints as open, and any other miss gives SIGNOFF FAIL. Note that sign-off refuses a
+pending row under which nothing fails, so a row that a reworked block meets must leave the pending
+list in the same change. The configuration lies outside `signoff/`, so CI does not run it.
 
-Invocations for different blocks or crossings can run at once, each on one core. Every invocation
-rewrites `build/crossed/crossed.toml` and the two tables, and it writes each of them to a spare file
-first and renames it into place, so a `signoff sim` that starts meanwhile never reads a cut
-configuration. Run `char/crossed.py table` once at the end, because each invocation's tables hold
-only what had finished when it ended.
+Sign-off writes the table of rows, with the worst crossing of each, to
+`build/signoff/crossed/spec/table.md`, and every figure at every crossing to
+`build/signoff/crossed/spec/values.csv`. While you work on one block, you run its testbench at one
+crossing, which prints its figures and judges its rows there:
 
-The script writes its own configuration of kind models to `build/crossed/crossed.toml`, with one
-corner for each crossing and a bench for each block. It includes no locked file. Each run is a
-`signoff sim` of that configuration at one crossing, in its own folder `build/crossed/CROSSING/BENCH`,
-and every bench deck sets `num_threads=1`. The log that is read is `spec/BENCH/CROSSING/run.log`
-inside that folder.
+```
+signoff sim crossed/crossed.toml BENCH --corner CROSSING -j 1
+```
 
-A run gives figures only when its log holds no error line, and every budget figure is printed once as
-a finite number. Note that a failed `meas` in ngspice prints an error line, so a bench with one failed
-measure gives no figures at all. For the strobe delay, the script also reads the rising delay printed
-for each code, so a sweep that stops still shows how far it got. For the strobe receiver, it takes
-the two 100 mV cases on their own besides the bench's worst over all four cases. The script exits
-non-zero when a run fails, and a missed budget is only marked in the table.
+A whole run should be 98 testbench runs, each testbench at its rows' crossings, though no whole run
+has yet shown how sign-off counts them. The same 98 runs took 238 CPU minutes on commit 4f18994,
+most of it in the strobe delay (9 minutes a crossing), the deserializer (7.5 minutes) and the Vref
+DAC (5.6 minutes). `signoff run` runs them side by side on every core unless you give `-j N`.
 
-The 98 runs of the whole set took 238 CPU minutes on a shared machine, most of it in the strobe delay
-(9 minutes a crossing), the deserializer (7.5 minutes) and the Vref DAC (5.6 minutes).
+The output stage is simulated from its schematic here, not from its extraction as in the slice's own
+configuration. The impedance testbench reads the inner node of a leg (`xdut.xpu_f1_mid`), which the
+extraction does not name, so with the layout it stops with an ngspice error. The schematic has had no
+wire estimates since the stage was drawn, so the predriver's pad edges and overlap at the crossings
+leave out the drawn stage's capacitance.
+
+One receiver's rise against fall delay (`strobe_receiver.duty_error_ps`) is a stretch row, printed and
+not judged. It was a budget of the earlier single-receiver strobe path, and no sampling edge depends
+on a receiver's falling edge any more (see Strobe receiver below).
+
+## Status
+
+The configuration's full run on the current blocks is still to be recorded. The strobe delay's
+register and the predriver are being reworked, and the whole set is to be run once they are in. Until
+then the results below are those of commit 4f18994, made by the earlier script, and each miss stands
+in `signoff/pending` with the figures of that run.
+
+The route was checked on the current blocks (schematic, no mismatch) with these runs:
+
+| Command | Figures | Rows |
+|---|---|---|
+| `signoff sim crossed/crossed.toml zq_reference --corner slow_cold -j 1` | tap_error_mv 0.594 | met |
+| `signoff sim crossed/crossed.toml slicer --corner slow_cold -j 1` | resolve_ps_5mv 386.2, aperture_ps 25.6, offset_mv 0.00046 | met |
+| `signoff sim crossed/crossed.toml output_stage_impedance --corner slow_low_rc_hot -j 1` | pullup_ohm 41.43, pulldown_ohm 42.45, best errors 0.43% and 0.61%, switch shares 10.34% and 12.49% | switch shares missed, the others met |
+
+Each figure equals that of commit 4f18994 at the same crossing. A `signoff run --only spec` of a
+copy of the configuration cut to the output stage rows at slow_low_rc_hot printed both switch share
+misses as open under their pending rows. It ended in SIGNOFF FAIL, because the pending rows of the rows
+that the copy left out had nothing failing under them. The whole configuration holds those rows.
 
 ## Budgets
 
 Each block is held to its budget in the block table of the Cedova architecture (section Blocks). The
-script's runs carry no mismatch, so an offset in the Results table is the systematic part only. The
-slicer's and comparator's offsets with mismatch are given in their own section.
+runs carry no mismatch, so an offset in the Results table is the systematic part only. The slicer's
+and comparator's offsets with mismatch are given in their own section.
 
 | Block | Bench | Budget figures |
 |---|---|---|
@@ -77,7 +102,7 @@ slicer's and comparator's offsets with mismatch are given in their own section.
 | zq_pullup_replica, zq_pulldown_replica | `benches/zq_replica_tracking.sp` | tracking within 0.5% |
 | zq_reference | `benches/zq_reference.sp` | tap error at most 1 mV |
 | zq_comparator | `benches/zq_comparator.sp` | systematic offset at most 1 mV, decision on a 1 mV step within 2 word clocks (20 ns) |
-| strobe_receiver | `benches/strobe_receiver.sp` | switches at 100 mV; the script also holds one receiver's rise and fall delays within 8 ps, a budget of the earlier single-receiver strobe path (see Strobe receiver below) |
+| strobe_receiver | `benches/strobe_receiver.sp` | switches at 100 mV; one receiver's rise and fall delays within 8 ps is the stretch row above |
 | strobe_delay | `benches/strobe_delay.sp` | range at least 1.1 ns, every rising-edge step at most 15 ps, monotonic, the two strobe receivers' rising edges within 8 ps of half a period |
 | vref_dac | `benches/vref_dac.sp` | step at most 10.5 mV, kickback at most 5 mV, a one-code step within half a step in 100 ns |
 | slicer | `benches/slicer.sp` | resolves 5 mV within 500 ps, aperture at most 30 ps, systematic offset at most 4 mV |
@@ -86,10 +111,13 @@ slicer's and comparator's offsets with mismatch are given in their own section.
 ## Results
 
 The figures below come from the schematic with its `cwire_*` estimates and no mismatch. They were
-made on the `spice/` and `benches/` of commit 4f18994, one `signoff sim` for each block and crossing,
-by `.venv/bin/python char/crossed.py run --block BLOCK --crossing CROSSING` with three invocations at
-once and then `.venv/bin/python char/crossed.py table`. An asterisk marks a missed budget, and a blank
-cell a crossing that the block is not meant for.
+made on the `spice/` and `benches/` of commit 4f18994, one `signoff sim` for each block and crossing
+of a configuration that the script `char/crossed.py` generated, with three invocations at once. That
+script read the figures from sign-off's logs and judged them itself, and it has since been removed.
+An asterisk marks a missed budget, and a blank cell a crossing that the block is not meant for. The
+rows "falling steps of printed delays" and "duty_error_ps at 100 mV" were read by the script from
+the per-code and per-case lines of the logs. The testbenches do not print them as figures, so sign-off's
+table does not give them.
 
 | Block | Figure | Budget | slow_cold | fast_hot_low_supply | slow_low_rc_cold | slow_low_rc_hot | fast_high_rc_cold | fast_high_rc_hot | sf_hot | fs_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -281,13 +309,13 @@ These figures meet their budgets with little margin:
 ## Comparator decision and offsets with mismatch
 
 The ZQ comparator decides a 1 mV step within 20 ns at every corner and crossing. Its slowest decision
-is 14.7 ns at slow_cold (table above), and `char/crossed.py run --block zq_comparator --named` on the
-same commit gives 10.6 ns at typical, 12.6 ns at slow and 8.6 ns at fast. The falling decision is
+is 14.7 ns at slow_cold (table above), and the earlier script's run of the comparator at the locked corners
+on the same commit gave 10.6 ns at typical, 12.6 ns at slow and 8.6 ns at fast. The falling decision is
 the slower one at every corner.
 
 The slicer and comparator benches were also run with the kit's mismatch models, eight fixed seeds
 (samples 1 to 8) at two crossings, by `signoff sim build/crossed/crossed.toml BENCH --corner CROSSING
---samples 8 -j 1`. Each sample's offset is measured from its own trip point.
+--samples 8 -j 1` on the configuration that the earlier script generated there. Each sample's offset is measured from its own trip point.
 
 | Bench | Crossing | Offset mean (mV) | Offset sigma (mV) | Largest offset (mV) | Budget (sigma) |
 |---|---|---|---|---|---|
@@ -337,6 +365,8 @@ limits can add, so they stay with `make crossed`.
 
 ## What was not run
 
+- The configuration `crossed/crossed.toml` has not been run as a whole on the current blocks. Only
+  the three testbench runs of Status were made on them.
 - The lane was run only at slow_cold and fast_hot_low_supply. The other figures come from single
   blocks' benches.
 - Mismatch was run only for the slicer's and comparator's offsets, with eight samples at slow_cold and

@@ -11,7 +11,7 @@ Widening only the array is not enough, for two reasons:
 
 Attempt 3 makes the pull-down switch 12.6 um in two 6.3 um fingers (half leg 6.3 um), and the pull-up switch 44 um in eight 5.5 um fingers (half leg 22 um). The replicas keep the array's finger width, so each pull-down replica leg has two 6.3 um devices in series (four in the half leg) and each pull-up replica leg 11 um in two fingers (5.5 um in the half leg). The leg resistor stays at l = 4.9 um. The legs are then 1059 ohm (pull-down) and 1073 ohm (pull-up) at typical, and code 18 gives 44.1 ohm and 44.7 ohm, so calibration settles one code lower for the pull-down array than before.
 
-Three attempts were run, each in its own copy of `spice/` and `benches/` under `build/crossed/trees/attemptN` with `.venv/bin/python char/crossed.py run --tree build/crossed/trees/attemptN --block output_stage --named` and `--block zq_replicas --named` (schematic, code 18). Their predriver sizes and pad figures are in Predriver: break before make and matched pad delays.
+Three attempts were run, each in its own copy of `spice/` and `benches/` under `build/crossed/trees/attemptN` with `.venv/bin/python char/crossed.py run --tree build/crossed/trees/attemptN --block output_stage --named` and `--block zq_replicas --named` (schematic, code 18). Their predriver sizes and pad figures are in Predriver: break before make and matched pad delays. The script `char/crossed.py` has since been removed, so you run a block at the crossed corners through sign-off as described in Crossed corners.
 
 | Attempt | Pull-down switch (um) | Pull-up switch (um) | Resistor l (um) |
 |---|---|---|---|

@@ -19,7 +19,7 @@ The attempts widened the switches at the same time (Output stage: switch share a
 
 ## Attempts
 
-Each attempt was run as its own copy of `spice/` and `benches/` under `build/crossed/trees/attemptN`, with `.venv/bin/python char/crossed.py run --tree build/crossed/trees/attemptN --block predriver --named --crossing C` (schematic, code 18, no mismatch). The output stage, replicas and predriver groups of each attempt are listed below, with the widths of the leg groups 0 to 16. Group 17 (the half leg, off at code 18) kept its old sizes in the runs.
+Each attempt was run as its own copy of `spice/` and `benches/` under `build/crossed/trees/attemptN`, with `.venv/bin/python char/crossed.py run --tree build/crossed/trees/attemptN --block predriver --named --crossing C` (schematic, code 18, no mismatch). The output stage, replicas and predriver groups of each attempt are listed below, with the widths of the leg groups 0 to 16. Group 17 (the half leg, off at code 18) kept its old sizes in the runs. The script `char/crossed.py` has since been removed, so you run a block at the crossed corners through sign-off as described in Crossed corners.
 
 | Size | Before | Attempt 1 | Attempt 2 | Attempt 3 |
 |---|---|---|---|---|
