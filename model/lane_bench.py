@@ -3,7 +3,7 @@ import argparse
 import json
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -66,7 +66,11 @@ class Setup:
     work: Path
     vdd: float
     corner: str
-    channel: Path = field(default_factory=lambda: ROOT / "benches" / "channel_long.sp")
+    channel_mode: str = "long"
+
+    @property
+    def channel(self):
+        return ROOT / "benches" / f"channel_{self.channel_mode}.sp"
 
     def includes(self, *extra):
         files = [self.header, self.netlist, *extra]
@@ -314,18 +318,30 @@ LANE_VECTORS = (["v(xlane.b_dq)", "v(xlane.xb_rx.vref)", "v(xlane.xb_rx.clk_t)",
 TIMING_VECTORS = ["v(xlane.b_dq)", "v(xlane.xb_rx.clk_t)", "v(xlane.xb_rx.clk_c)"]
 
 
+LONG_CHANNEL_LINE = "agg1_far agg2_far vss channel_long\n"
+
+
 def lane_netlist(setup, settings):
-    """The lane subcircuit, with the reader's whole drivers swapped back in when asked."""
+    """The lane subcircuit over the setup's channel, with the reader's whole drivers swapped back in
+    when asked."""
     lane = ROOT / "spice" / "lane.sp"
-    if settings.reader_drivers == "held":
-        return lane
-    if settings.reader_drivers != "full":
+    if settings.reader_drivers not in ("held", "full"):
         raise ValueError(f"reader drivers must be held or full, got {settings.reader_drivers!r}")
+    if setup.channel_mode not in ("long", "short"):
+        raise ValueError(f"channel must be long or short, got {setup.channel_mode!r}")
+    if settings.reader_drivers == "held" and setup.channel_mode == "long":
+        return lane
     text = lane.read_text()
-    if text.count("b_vddq_dq b_vddq_dqs b_vdd_tx b_vdd_stx vss dq_drivers_held") != 1:
-        raise ValueError(f"{lane}: no single reader instance of dq_drivers_held")
-    copy = setup.work / "lane_full_reader.sp"
-    copy.write_text(text.replace("b_vdd_tx b_vdd_stx vss dq_drivers_held", "b_vdd_tx b_vdd_stx vss dq_drivers"))
+    if settings.reader_drivers == "full":
+        if text.count("b_vddq_dq b_vddq_dqs b_vdd_tx b_vdd_stx vss dq_drivers_held") != 1:
+            raise ValueError(f"{lane}: no single reader instance of dq_drivers_held")
+        text = text.replace("b_vdd_tx b_vdd_stx vss dq_drivers_held", "b_vdd_tx b_vdd_stx vss dq_drivers")
+    if setup.channel_mode == "short":
+        if text.count(LONG_CHANNEL_LINE) != 1:
+            raise ValueError(f"{lane}: no single instance of channel_long")
+        text = text.replace(LONG_CHANNEL_LINE, LONG_CHANNEL_LINE.replace("channel_long", "channel_short"))
+    copy = setup.work / f"lane_{settings.reader_drivers}_reader_{setup.channel_mode}.sp"
+    copy.write_text(text)
     return copy
 
 
@@ -631,6 +647,7 @@ def main():
     parser = argparse.ArgumentParser(description="Cedova lane at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--blocks", default="spice", help="folder of leaf blocks outside signoff")
+    parser.add_argument("--channel", choices=("long", "short"), default="long")
     args = parser.parse_args()
 
     # set-up, from signoff or from the project
@@ -640,20 +657,20 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     else:
         from char import corner
-        work = ROOT / "runs" / "lane" / args.corner
+        work = ROOT / "runs" / f"lane_{args.channel}" / args.corner
         work.mkdir(parents=True, exist_ok=True)
         header = work / "corner.spice"
         header.write_text(corner.header(args.corner))
         netlist = spice.netlist_from(ROOT / args.blocks, work / "cells.spice")
-    setup = Setup(header, netlist, work, spice.header_vdd(header), args.corner)
-    say(f"lane at {setup.corner}, vdd {setup.vdd} V, runs in {work}")
+    setup = Setup(header, netlist, work, spice.header_vdd(header), args.corner, args.channel)
+    say(f"lane over the {args.channel} channel at {setup.corner}, vdd {setup.vdd} V, runs in {work}")
     say(f"every deck runs with .spiceinit: {'; '.join(LANE_SETTINGS.spiceinit)}")
 
     # codes and transmit timing from the logic's training on the model at this corner
     from model import lane_training
-    codes, timing, model, trained = lane_training.trained_codes(setup, transmit_timing)
+    codes, timing, model, trained = lane_training.trained_codes(setup, transmit_timing, args.channel)
     parts, height, width = run_lane(setup, codes, timing)
-    height_error, width_error = lane_training.model_errors(model, height, width)
+    height_error, width_error = lane_training.model_errors(model, height, width, args.channel)
     say(f"height_error_pct = {height_error:.2f}")
     say(f"width_error_pct = {width_error:.2f}")
     spice.print_cpu()

@@ -44,12 +44,12 @@ def read_codes(path):
     return codes
 
 
-def train(parameters, codes_path):
+def train(parameters, codes_path, channel="long"):
     """Run the logic's training in Icarus on a corner parameter file and read its codes."""
     codes_path = Path(codes_path)
     codes_path.unlink(missing_ok=True)
-    say(f"logic: training on {parameters}")
-    result = subprocess.run([sys.executable, str(TRAIN), str(parameters), str(codes_path)],
+    say(f"logic: training on {parameters}, {channel} channel")
+    result = subprocess.run([sys.executable, str(TRAIN), str(parameters), str(codes_path), channel],
                             cwd=ROOT, capture_output=True, text=True)
     for line in (result.stdout + result.stderr).splitlines():
         say(f"  {line}")
@@ -70,9 +70,9 @@ def raised_flags(codes):
     return sorted(name for name, value in codes["flags"].items() if value)
 
 
-def strobe_timing(result, lane):
+def strobe_timing(result, lane, channel="long"):
     """Strobe flight to the reader's pad and the reader's clk_c delay at the lane's code, in s."""
-    flight = float(result.pulses["long"].strobe_crossing)
+    flight = float(result.pulses[channel].strobe_crossing)
     delay = float(result.parameters["strobe_c_ps"][lane["dqs_c"]]) * 1e-12
     for name, value in (("strobe flight", flight), ("clk_c delay", delay)):
         if not math.isfinite(value) or value <= 0:
@@ -80,12 +80,12 @@ def strobe_timing(result, lane):
     return flight, delay
 
 
-def trained_codes(setup, transmit_timing):
-    """Model, training and transmit timing at the lane's corner.
+def trained_codes(setup, transmit_timing, channel="long"):
+    """Model, training on the channel and transmit timing at the lane's corner.
 
     Returns the lane's codes, its timing dict, the model result and the logic's codes file."""
     result, parameters = model_corner(setup)
-    codes = train(parameters, setup.work / "codes.json")
+    codes = train(parameters, setup.work / "codes.json", channel)
     flags = raised_flags(codes)
     if flags:
         raise ValueError(f"the logic's training raised {', '.join(flags)}")
@@ -101,7 +101,7 @@ def trained_codes(setup, transmit_timing):
     vref = float(result.parameters["vref_v"][lane["vref"]])
     say(f"vref_v = {vref:.4f}")
     # strobe flight and clk_c delay place the reset release inside the static strobe
-    flight, strobe_c_delay = strobe_timing(result, lane)
+    flight, strobe_c_delay = strobe_timing(result, lane, channel)
     say(f"strobe_flight_ps = {flight * 1e12:.1f}")
     say(f"strobe_c_delay_ps = {strobe_c_delay * 1e12:.1f}")
     timing = {"tx_offset": tx_offset, "edge": edge, "vref_v": vref, "strobe_flight": flight,
@@ -109,9 +109,9 @@ def trained_codes(setup, transmit_timing):
     return lane, timing, result, codes
 
 
-def model_errors(result, height, width):
+def model_errors(result, height, width, channel="long"):
     """The model's eye on the lane's PRBS7 against the lane's own, in percent."""
-    model_height, model_width = model_bench.prbs_figures(result)
+    model_height, model_width = model_bench.prbs_figures(result, channel)
     say(f"model_eye_height_mv = {model_height * 1e3:.1f}")
     say(f"model_eye_width_ui = {model_width:.3f}")
     return link.error_pct(model_height, height), link.error_pct(model_width, width)

@@ -127,6 +127,25 @@ def load_corner(path):
     return read_parameters(path, check_parameters)
 
 
+CHANNEL_KEYS = ("eye_low_v", "eye_high_v", "window_ps", "data_skew_ps")
+
+
+def channel_parameters(params, channel):
+    """Corner parameters as seen over one channel: the long channel's are the file's own, the short
+    channel's replace the eye, window and data skew with those of its section."""
+    if channel == "long":
+        return params
+    if channel != "short":
+        raise ParameterError(f"channel must be long or short, got {channel!r}")
+    section = params.get("short")
+    if not isinstance(section, dict):
+        raise ParameterError("corner parameters lack the short channel's section")
+    missing = [key for key in CHANNEL_KEYS if key not in section]
+    if missing:
+        raise ParameterError(f"short channel section lacks {', '.join(missing)}")
+    return check_parameters({**params, **{key: section[key] for key in CHANNEL_KEYS}})
+
+
 def with_spread(params, spread):
     """Scale every leg resistance by 1 + spread (0.35 for +35%)."""
     scaled = dict(params)

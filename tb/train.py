@@ -18,14 +18,18 @@ KEYS = ["pu_code", "pd_code", "vref_code", "dqs_code_t", "dqs_code_c", "bit_slip
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: train.py PARAMS.json CODES.json")
-    params_path, codes_path = (os.path.abspath(path) for path in sys.argv[1:])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: train.py PARAMS.json CODES.json [long|short]")
+    params_path, codes_path = (os.path.abspath(path) for path in sys.argv[1:3])
+    channel = sys.argv[3] if len(sys.argv) == 4 else "long"
+    if channel not in ("long", "short"):
+        sys.exit(f"train: channel must be long or short, got {channel!r}")
     started = time.time()
 
     # Check the corner file before building anything
     params = plant.load_corner(params_path)
-    print(f"train: corner {params['corner']} from {params_path}", flush=True)
+    plant.channel_parameters(params, channel)
+    print(f"train: corner {params['corner']} from {params_path}, {channel} channel", flush=True)
     if os.path.exists(codes_path):
         os.remove(codes_path)
     os.makedirs(os.path.dirname(codes_path), exist_ok=True)
@@ -33,7 +37,8 @@ def main():
     # Run the logic in Icarus on the plant
     folder = tempfile.mkdtemp(prefix="train_", dir=os.path.dirname(codes_path))
     outcome = logic_bench.run_cases(folder, module="training_run",
-                                    extra_env={"CEDOVA_PARAMS": params_path, "CEDOVA_CODES": codes_path})
+                                    extra_env={"CEDOVA_PARAMS": params_path, "CEDOVA_CODES": codes_path,
+                                               "CEDOVA_CHANNEL": channel})
     shutil.rmtree(folder)
     if not all(outcome.values()) or not os.path.exists(codes_path):
         sys.exit("train: the training run failed, no codes written")

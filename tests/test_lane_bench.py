@@ -194,6 +194,22 @@ def test_lane_netlist_swaps_the_reader_drivers(tmp_path):
         lane_bench.lane_netlist(setup, lane_bench.Settings(reader_drivers="none"))
 
 
+def test_lane_netlist_swaps_the_channel(tmp_path):
+    setup = lane_bench.Setup(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, "typical", "short")
+    assert setup.channel.name == "channel_short.sp"
+    text = lane_bench.lane_netlist(setup, lane_bench.Settings()).read_text()
+    assert "agg1_far agg2_far vss channel_short\n" in text
+    assert "channel_long" not in text
+    assert "vss dq_drivers_held\n" in text
+    both = lane_bench.lane_netlist(setup, lane_bench.Settings(reader_drivers="full")).read_text()
+    assert "vss channel_short\n" in both and "vss dq_drivers_held\n" not in both
+    long = lane_bench.Setup(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, "typical")
+    assert lane_bench.lane_netlist(long, lane_bench.Settings()) == lane_bench.ROOT / "spice" / "lane.sp"
+    with pytest.raises(ValueError):
+        lane_bench.lane_netlist(lane_bench.Setup(tmp_path, tmp_path, tmp_path, 1.8, "typical", "nokit"),
+                                lane_bench.Settings())
+
+
 def training_wave(late_t, late_c, flight=930e-12, tx_offset=7.4e-9, words=3):
     """Receiver pad data, NRZ smoothed by a 120 ps Gaussian so the eye peaks at the bit centres,
     and strobe outputs a known time off those centres."""

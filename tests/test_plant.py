@@ -268,3 +268,36 @@ def test_garbled_parameters_fail(tmp_path, change):
         del params["window_ps"]
     with pytest.raises(plant.ParameterError):
         plant.load_corner(write(tmp_path, params))
+
+
+def short_section(params):
+    return {"eye_low_v": params["eye_low_v"] - 0.2, "eye_high_v": params["eye_high_v"] + 0.1,
+            "window_ps": [12.0, 590.0], "data_skew_ps": 17.5, "vref_code": 33, "dqs_code_t": 65,
+            "dqs_code_c": 64}
+
+
+def test_channel_parameters_take_the_short_section():
+    params = typical()
+    params["short"] = short_section(params)
+    long = plant.channel_parameters(params, "long")
+    short = plant.channel_parameters(params, "short")
+    assert long is params
+    assert short["window_ps"] == [12.0, 590.0] and short["data_skew_ps"] == 17.5
+    assert short["eye_low_v"] == pytest.approx(params["eye_low_v"] - 0.2)
+    assert short["eye_high_v"] == pytest.approx(params["eye_high_v"] + 0.1)
+    assert short["strobe_t_ps"] == params["strobe_t_ps"] and short["vref_v"] == params["vref_v"]
+    assert params["window_ps"] != [12.0, 590.0]
+
+
+def test_channel_parameters_refuse_a_missing_or_unknown_channel():
+    params = typical()
+    with pytest.raises(plant.ParameterError):
+        plant.channel_parameters(params, "short")
+    params["short"] = {key: value for key, value in short_section(params).items() if key != "window_ps"}
+    with pytest.raises(plant.ParameterError, match="window_ps"):
+        plant.channel_parameters(params, "short")
+    params["short"] = dict(short_section(params), window_ps=[590.0, 12.0])
+    with pytest.raises(plant.ParameterError):
+        plant.channel_parameters(params, "short")
+    with pytest.raises(plant.ParameterError):
+        plant.channel_parameters(params, "nokit")

@@ -155,7 +155,7 @@ Magic, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME
 | `make corners` | runs the model bench at typical, slow and fast (6 to 7.5 CPU minutes a corner) and writes the logic bench's corner files `tb/corners/corner_<corner>.json`; commit them with any change to a block that the model measures |
 | `make model-plots` | plots `doc/bathtub.png` and `doc/training_trace.png` from the last `make model` run |
 | `python3 tb/logic_bench.py` | runs the Icarus reset test and the cocotb cases of the logic around the plant model, and prints failures, cases and unknown_outputs |
-| `python3 tb/train.py PARAMS.json CODES.json` | trains the logic on one corner parameter file and writes its codes |
+| `python3 tb/train.py PARAMS.json CODES.json [short]` | trains the logic on one corner parameter file and writes its codes, for channel 1 over the short channel with `short` |
 | `make eye` | plots the eye of the last `make lane` run into `doc/eye_typical.png` |
 | `make channel` | regenerates the channel netlists and their S21 plot from `model/channel.py` |
 | `make flow` | runs the logic through the stock OpenROAD flow into `build/flow/` and prints its slacks (about 9 minutes on two cores) |

@@ -109,7 +109,7 @@ A channel switch loads the new channel's codes under `rx_reset` and repeats the 
 
 `python3 tb/logic_bench.py` runs the Icarus reset test and every cocotb case in `tb/test_logic.py`, and ends with the figures `failures`, `cases` and `unknown_outputs`. Give a case name as its argument to run that case alone. The cases close the loops around `model/plant.py` at the corner parameter files in `tb/corners/`. Each file is the `plant.json` that the model bench writes at its corner, measured on the schematic block decks, with a note that names the command. `make corners` rewrites all three (`model/corner_files.py`). It runs the model bench at typical, slow and fast at once, 6 to 7.5 CPU minutes a corner, and fails without writing any file if a run fails or leaves a missing or garbled `plant.json`. Run it after a change to a block that the model measures, and commit the three files with the change. The cases that replace the strobe tables place them on each file's own window and data skew, so they keep their number of whole runs when the files change.
 
-`python3 tb/train.py PARAMS.json CODES.json` runs a full training on one corner parameter file and writes the codes file. It prints its progress and its run time.
+`python3 tb/train.py PARAMS.json CODES.json` runs a full training on one corner parameter file and writes the codes file. It prints its progress and its run time. With `short` as a third argument it trains channel 0 on the long channel's plant, switches to channel 1, trains it on the plant of the file's short-channel section, and ends with a read check that loads channel 1's codes under `rx_reset`. The codes file then holds channel 1's registers, the codes on the pins after that burst, and the flag `pins_differ` if the two disagree. The lane's `lane_short` bench runs over the short channel on these codes.
 
 ## Results
 
