@@ -112,6 +112,11 @@ model-plots: venv
 crossed: venv
 	$(VENV_PATH) signoff run crossed/crossed.toml --only spec
 
+# receive testbenches at the strobe high times, outside CI, PARTIAL at best (about 2.7 CPU hours)
+.PHONY: high-time
+high-time: venv
+	$(VENV_PATH) signoff run char/high_time.toml --only spec
+
 # the logic bench's corner parameter files, from the model bench at typical, slow and fast run at
 # once (6 to 7.5 CPU minutes a corner); commit tb/corners/ with model/corner_files.py
 .PHONY: corners

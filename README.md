@@ -107,7 +107,8 @@ The typical eye at the slicer input is in `doc/eye_typical.png` (the trained lan
 `python3 model/plots.py eye` from a `signoff sim` run of the lane), the bathtub in `doc/bathtub.png`
 and the model's training trace in `doc/training_trace.png` (both from the model at typical,
 `make model-plots`), and the channel loss in `doc/channel_s21.png`. The crossed-corner runs of every
-block are in `doc/notes/crossed-corners.md`.
+block are in `doc/notes/crossed-corners.md`, and the receive testbenches at the strobe high times
+in `doc/notes/deserializer-strobe-high-time.md`.
 
 The whole `.ci/run` of commit f8fac62 took 2973 s (50 minutes) on 8 cores with an empty HOME: 35
 minutes for the slice's rows, set by the three lane corners with the logic's OpenROAD flow running
@@ -163,6 +164,7 @@ Magic, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME
 | `make stage-impedance` | extracts the drawn output stage with Magic and judges its pull-down at code 18 at typical |
 | `make lane-timing CORNER=typical` | times 10 ns of the lane deck at one corner against a tight reference run |
 | `make crossed` | runs each block testbench at the crossed corners with `signoff run crossed/crossed.toml --only spec`, outside CI; its verdict is PARTIAL, because that configuration has no locked limits |
+| `make high-time` | runs the slicer and deserializer testbenches at the strobe high times of the delay line with `signoff run char/high_time.toml --only spec`, outside CI; its verdict is PARTIAL, because that configuration has no locked limits |
 | `make char` | reruns the device tables in `char/tables/` |
 | `make gds` | draws the output stage with Magic into `build/gds/output_stage.gds` |
 | `make layout` | draws it, extracts it (`signoff extract` on `signoff/output_stage.toml`) and merges the fingers of each switch into `build/extracted/output_stage_fingers.spice`, which the slice simulates (`make test` runs it first) |
@@ -203,7 +205,7 @@ typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model r
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf block a file, the slice and the lane; `spice/behavioural/` holds the development views the lane first closed on |
-| `char/` | gm/ID, inverter and switch sweeps and their tables |
+| `char/` | gm/ID, inverter and switch sweeps and their tables, and the configuration of the receive testbenches at the strobe high times, which CI does not run |
 | `crossed/` | the configuration of the block testbenches at the crossed corners, which CI does not run |
 | `benches/` | block testbenches and the generated channel netlists |
 | `layout/` | the output stage layout script, its plot script and the finger merge of its extraction |

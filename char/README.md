@@ -42,3 +42,7 @@ Note that the model's `cgg` leaves out the overlap capacitances, so `cgso`, `cgd
 `switch_<corner>.csv` gives the on-resistance times width of nfet_01v8 and pfet_01v8 at L = 0.15 um with the gate at the full rail. The first figure is at Vds = 50 mV. The second is at the operating point of an output-stage leg, where the switch sits in series with 1 kohm with half the supply across the pair, and its width (leg_w_um) is set to take 108 ohm, a tenth of a 1080 ohm leg. The gate capacitance per um is that of the on switch.
 
 `res_high_po_<corner>.csv` gives the total resistance of sky130_fd_pr__res_high_po at w = 2 um, heads included, for l = 2 to 10 um. The last two columns are a straight-line fit over all lengths, the resistance per um of l and the resistance of both heads together. A length for a target resistance R is (R - fit_heads_ohm) / fit_ohm_per_um.
+
+## Receive testbenches at the strobe high times
+
+`char/high_time.toml` is a sign-off configuration of kind models, not a device sweep. It runs `benches/slicer_duty.sp` and `benches/deserializer_duty.sp` at the locked corners and at each strobe high time of the delay line, and sign-off judges their rows. You run it with `make high-time`, outside CI. Its high times, its verdict and its results are in Deserializer: strobe high times from the delay line.

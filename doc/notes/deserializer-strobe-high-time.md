@@ -35,14 +35,47 @@ Only rising edges sample. The slicers each use their own line, but the deseriali
 | `held_decisions` | slicer | of the two resolve runs, those whose outp still holds the decision 35 ps before the next edge |
 | `clk_t_high_ps`, `clk_c_high_ps` | deserializer | high times read at the deserializer's pins |
 | `capture_pulses_half`, `capture_pulses_quarter` | deserializer | capture clock pulses counted at half and at a quarter of the supply, one expected for each word |
+| `extra_capture_pulses` | deserializer | `capture_pulses_quarter` less the words read |
 | `stage_errors` | deserializer | even chain stages and divider bits that, 600 ps after a clk_c edge, do not hold what their input held at that edge (`even_chain_errors` and `divider_errors` split it) |
 | `earliest_stage_move_ps` | deserializer | earliest change of e1 to e4, count_a or count_b against the nearest clk_c edge, negative when a flip-flop moved before its clock |
 
-`python3 char/high_time.py run` writes one copy of each testbench for each high time into `build/high_time/`, runs it through `signoff sim` at its corner and prints the table. `--bench`, `--corner` and `--high` pick single runs, `--reference` adds 625 ps, and `--save` writes the deserializer's clock and chain waveforms. Every figure below comes from the schematic with estimated wire loads.
+Every figure in this note comes from the schematic with estimated wire loads.
 
-## Results
+## Running the high times
 
-Each figure comes from `python3 char/high_time.py run --bench BENCH --corner CORNER --high H`, which is `signoff sim build/high_time/high_time.toml BENCH_H --corner CORNER`, on the schematic. The CPU time is that of the whole `signoff sim` run.
+The runs are made and judged by a sign-off configuration of their own, `char/high_time.toml`, of kind models. It holds the three locked corners (typical, slow and fast, copied from the locked limits, because including that file would bring its locked rows and their benches), the two testbenches above, and a `[[spec]]` row for each budget or check that they print:
+
+| Row | Figure | Limit |
+|---|---|---|
+| `slicer_duty_resolve` | `slicer_duty.resolve_ps_5mv` | at most 500 ps |
+| `slicer_duty_aperture` | `slicer_duty.aperture_ps` | at most 30 ps |
+| `slicer_duty_offset` | `slicer_duty.offset_mv` | -4 to 4 mV |
+| `slicer_duty_held_decisions` | `slicer_duty.held_decisions` | at least 2 |
+| `deserializer_duty_bit_errors` | `deserializer_duty.bit_errors` | 0 |
+| `deserializer_duty_setup_margin` | `deserializer_duty.setup_margin_ps` | at least 100 ps |
+| `deserializer_duty_capture_setup` | `deserializer_duty.capture_setup_ps` | at least 100 ps |
+| `deserializer_duty_stage_errors` | `deserializer_duty.stage_errors` | 0 |
+| `deserializer_duty_extra_capture_pulses` | `deserializer_duty.extra_capture_pulses` | 0 |
+
+The precharge figures, the clock high times and `earliest_stage_move_ps` are printed by the testbenches and judged by no row. Each row carries `at = {high_time = [...]}` with 401, 562, 577, 625, 643, 673 and 865 ps, which are the ends of the three ranges above rounded to the ps, pooled, and the 625 ps of the block testbenches. Sign-off runs every row at each of these at every corner, so each testbench runs 21 times, and each value replaces the deck's `.param high_time`. Note that a corner therefore also runs at high times that its own sweep did not reach (slow at 401 and 865 ps, for example). You run the whole set with `make high-time`, which is
+
+```
+signoff run char/high_time.toml --only spec
+```
+
+The configuration includes no locked limits file, so its lock check would fail on every run. Only its spec check is run, and the verdict is therefore SIGNOFF PARTIAL at best, because `--only` leaves the other checks out and such a run is no sign-off. A missed row that `signoff/pending` lists under `high_time:spec:ROW` prints as open, and any other miss gives SIGNOFF FAIL. The configuration lies outside `signoff/`, so CI does not run it. Sign-off writes the table of rows to `build/signoff/high_time/spec/table.md` and each row's value at each corner and high time to `values.csv` beside it.
+
+While you work on one block, you run one testbench at one corner and one or more high times, which prints every figure and judges the rows there:
+
+```
+signoff sim char/high_time.toml deserializer_duty --corner typical --at high_time=577p,865p -j 1
+```
+
+A whole run should take about 2.7 CPU hours, almost all of it in the 21 deserializer runs (6.5 to 8.5 CPU minutes each, against about 20 CPU seconds for a slicer run). `signoff run` runs them side by side on every core unless you give `-j N`. Sign-off keeps each run's deck (`run.sp`) and log in its own folder under `spec/BENCH/CORNER_high_time_H/`.
+
+## Results of the earlier script
+
+The figures in this section and in Fix were made before the configuration above, by an earlier script (`char/high_time.py`, since removed). It wrote a copy of each testbench with its high time, ran it with `signoff sim` on a configuration that it generated, at the two ends of its own corner's range only (and 625 ps on request), and judged the figures against the budgets itself, so sign-off judged none of them. Each figure comes from `python3 char/high_time.py run --bench BENCH --corner CORNER --high H`, on the schematic. The CPU time is that of the whole `signoff sim` run.
 
 | Slicer, corner and high time | typical 577 | typical 865 | slow 562 | slow 643 | fast 401 | fast 673 | budget or check |
 |---|---|---|---|---|---|---|---|
@@ -54,7 +87,7 @@ Each figure comes from `python3 char/high_time.py run --bench BENCH --corner COR
 | `precharge_imbalance_mv` | 0.43 | 1.24 | 0.54 | 0.67 | 0.23 | 0.39 | |
 | CPU time (s) | 20 | 18 | 22 | 18 | 17 | 15 | |
 
-At 625 ps (`--reference`) the slicer reads 296.8, 388.4 and 232.8 ps resolve time, 23.4, 29.3 and 19.5 ps aperture, and 4.0, 7.2 and 3.0 mV precharge shortfall at typical, slow and fast (about 17 CPU s each). The offset is that of a mismatch-free schematic, within the bisection's 0.9 uV step.
+At 625 ps (the script's `--reference`) the slicer reads 296.8, 388.4 and 232.8 ps resolve time, 23.4, 29.3 and 19.5 ps aperture, and 4.0, 7.2 and 3.0 mV precharge shortfall at typical, slow and fast (about 17 CPU s each). The offset is that of a mismatch-free schematic, within the bisection's 0.9 uV step.
 
 | Deserializer, corner and high time | typical 577 | typical 865 | slow 562 | slow 643 | fast 401 | fast 673 | budget or check |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +99,7 @@ At 625 ps (`--reference`) the slicer reads 296.8, 388.4 and 232.8 ps resolve tim
 | `earliest_stage_move_ps` | 59.5 | -439.5 | 81.6 | 97.6 | -134.6 | 54.8 | above 0 |
 | CPU time (s) | 472 | 518 | 479 | 510 | 450 | 454 | |
 
-The typical 865 ps and fast 401 ps figures come from second runs with `--save` (the first runs, 485 and 507 CPU s, printed the same bit errors and margins). The fast 673 ps run read its stages from 9 ns on, and its one divider error is most likely the counter still held at 00 by the synchronised reset at the first clk_c edge after 9 ns, where the check expected it to move. The later runs start at the first word clock, and the first typical 865 ps run, which also started at 9 ns, read 8 stage errors against 7 in the second.
+The typical 865 ps and fast 401 ps figures come from second runs with the script's `--save`, which added a `wrdata` of the clocks and chain nodes to the deck (the first runs, 485 and 507 CPU s, printed the same bit errors and margins). The fast 673 ps run read its stages from 9 ns on, and its one divider error is most likely the counter still held at 00 by the synchronised reset at the first clk_c edge after 9 ns, where the check expected it to move. The later runs start at the first word clock, and the first typical 865 ps run, which also started at 9 ns, read 8 stage errors against 7 in the second.
 
 The slicers pass at every width. Their reset gets 385 ps at typical 865 ps and leaves xn, xp, dp and dn 12 mV below the supply, but only 1.2 mV apart, and the resolve time, aperture and offset move by less than 2 ps and 1 uV from their values at 625 ps. At fast 401 ps the 5 mV decision is latched 233 ps after the edge and held after the clock falls.
 
@@ -95,7 +128,7 @@ while clk_t is high. The odd chain's clock gate is unchanged, so the capture clo
 chain's clock still pass through the same gate.
 
 Each figure below comes from `python3 char/high_time.py run --bench deserializer_duty --corner CORNER
---high H` on commit 8a50053 (schematic).
+--high H`, the earlier script described in Results of the earlier script, on commit 8a50053 (schematic).
 
 | Deserializer, corner and high time | typical 577 | typical 865 | slow 562 | slow 643 | fast 401 | fast 673 | budget or check |
 |---|---|---|---|---|---|---|---|
@@ -110,4 +143,50 @@ Each figure below comes from `python3 char/high_time.py run --bench deserializer
 Every flip-flop now moves after its own clock edge, by at least 52 ps, and the word is right at
 every width. The trained lane at typical, slow and fast with this deserializer is in the README.
 
-Strobe delay line puts the spread of the high time down to the register write, so the widths at the ends of the ranges are expected only in periods in which the code changes, which these runs did not show. Whether such a period can reach the deserializer outside the preamble, while word alignment holds the divider in reset, was not run.
+## Sign-off runs on the current blocks
+
+The configuration has not been run as a whole on the current blocks. The runs below were made on commit 05e1256 (schematic), whose slicer and deserializer give the earlier figures again wherever both were run. The slicer ran at every corner and high time, with sign-off judging its four rows, by
+
+```
+signoff sim char/high_time.toml slicer_duty --corner typical,slow,fast --at high_time=401p,562p,577p,625p,643p,673p,865p -j 2
+```
+
+which took 428 CPU s for its 21 runs. The deserializer ran only at the two widths that failed before the fix, by `signoff sim char/high_time.toml deserializer_duty --corner typical --at high_time=865p -j 1` and the same at fast with 401p (400 and 414 CPU s).
+
+| Slicer at typical, high time (ps) | 401 | 562 | 577 | 625 | 643 | 673 | 865 |
+|---|---|---|---|---|---|---|---|
+| `resolve_ps_5mv` | 297.1 | 296.9 | 296.8 | 296.8 | 296.7 | 296.6 | 296.0 |
+| `aperture_ps` | 23.1 | 23.3 | 23.3 | 23.4 | 23.4 | 23.6 | 25.0 |
+| `precharge_shortfall_mv` | 2.4 | 3.4 | 3.5 | 4.0 | 4.2 | 4.7 | 12.3 |
+
+| Slicer at slow, high time (ps) | 401 | 562 | 577 | 625 | 643 | 673 | 865 |
+|---|---|---|---|---|---|---|---|
+| `resolve_ps_5mv` | 389.0 | 388.6 | 388.6 | 388.4 | 388.3 | 388.2 | 388.1 |
+| `aperture_ps` | 28.7 | 29.1 | 29.2 | 29.3 | 29.3 | 29.5 | 37.1 |
+| `precharge_shortfall_mv` | 4.3 | 6.1 | 6.3 | 7.2 | 7.6 | 8.4 | 29.3 |
+
+| Slicer at fast, high time (ps) | 401 | 562 | 577 | 625 | 643 | 673 | 865 |
+|---|---|---|---|---|---|---|---|
+| `resolve_ps_5mv` | 233.1 | 233.0 | 233.0 | 232.9 | 232.9 | 232.8 | 232.4 |
+| `aperture_ps` | 19.3 | 19.5 | 19.5 | 19.5 | 19.5 | 19.5 | 20.1 |
+| `precharge_shortfall_mv` | 1.6 | 2.3 | 2.3 | 2.7 | 2.8 | 3.0 | 6.9 |
+
+`held_decisions` is 2 and `offset_mv` within 0.0005 mV of zero in all 21 runs. Sign-off finds one row missed: `slicer_duty_aperture` reads 37.1 ps at slow and 865 ps, against 30 ps. With 385 ps of reset at ss, 1.71 V and 125 C, dp and dn reach only 1.681 V of the 1.71 V supply (xn and xp 1.710 V), and the 10% instant of the sampling window (`aperture_start_ps`) moves from 7.1 ps after the clock edge at 643 ps to 2.4 ps before it, while its 90% instant moves only from 36.4 to 34.7 ps. The slow line's own sweep gave no high time above 643 ps, so this width comes from pooling the corners' ranges, not from a period that the slow line was seen to make. A stronger precharge in the slicer would remove the miss, but it was not tried here. Until then, or until the row is listed in `signoff/pending` as `high_time:spec:slicer_duty_aperture` with its reason, a whole run ends in SIGNOFF FAIL, not PARTIAL.
+
+| Deserializer, corner and high time | typical 865 | fast 401 | Limit |
+|---|---|---|---|
+| `bit_errors` (of 112) | 0 | 0 | 0 |
+| `setup_margin_ps` | 3106.9 | 3146.9 | at least 100 |
+| `capture_setup_ps` | 405.1 | 451.2 | at least 100 |
+| `stage_errors` | 0 | 0 | 0 |
+| `extra_capture_pulses` | 0 | 0 | 0 |
+| `earliest_stage_move_ps` | 70.7 | 64.7 | |
+| `clk_t_high_ps` / `clk_c_high_ps` | 865.1 / 865.1 | 401.1 / 401.1 | |
+
+Both deserializer runs meet all five rows.
+
+## What was not run
+
+- The whole configuration (42 testbench runs) has not been run on the current blocks, so no verdict of a whole run is recorded. The slicer's aperture miss above already makes it SIGNOFF FAIL. The deserializer was run by sign-off only at typical 865 ps and fast 401 ps, and its other 19 combinations of corner and high time were not run.
+- The high times come from the every-code sweep of the delay line with its flip-flop code register (commit 4f18994). A reworked register gives other widths, and the `at` list must then be taken again from a new sweep.
+- Strobe delay line puts the spread of the high time down to the register write, so the widths at the ends of the ranges are expected only in periods in which the code changes, which these runs did not show. Whether such a period can reach the deserializer outside the preamble, while word alignment holds the divider in reset, was not run.
