@@ -367,8 +367,11 @@ concern parts that are not built yet, and their items stand in ``signoff/pending
      - medium
      - A ``[[fault]]`` entry with ``build = "make gds"``, the project's extraction and impedance check as
        its command, and the text that it prints out of the window.
-     - ``leg_strapped_to_pad_impedance`` in ``signoff/output_stage.toml`` (see R12). The crossed-corner
-       part of this finding is not built yet (``crossed_rows`` in ``signoff/pending``).
+     - ``leg_strapped_to_pad_impedance`` in ``signoff/output_stage.toml`` (see R12). The crossed corners
+       are the configuration ``crossed/crossed.toml``, whose rows hold the blocks' budgets and which
+       ``make crossed`` runs through ``signoff run --only spec``. ``char/crossed.py`` and its judging are
+       gone, and so is ``char/high_time.py``, whose runs are the configuration ``char/high_time.toml``
+       (``make high-time``). Note Crossed corners.
    * - V28
      - Two synchroniser flip-flops in front of a read 3 clocks after a 4-clock step would sample 10 ns
        after the pins moved, so every phase would land one code late, 7.2% and 8.0% in the error sums.
@@ -389,3 +392,12 @@ concern parts that are not built yet, and their items stand in ``signoff/pending
      - medium
      - One drain clock before the judgement.
      - Logic bench case ``single_error_bursts``, which failed with the drain state taken out of a copy.
+   * - V32
+     - A configuration of its own for the crossed corners has no locked limits file, so its lock check
+       fails on every run, and a variant of the slice's configuration would inherit every locked row and
+       the lane at every crossing.
+     - low
+     - The crossed configuration holds only the crossings and the blocks' budget rows, and is run with
+       ``--only spec``. Its verdict is PARTIAL at best, and each crossed miss is a row of
+       ``signoff/pending`` under ``crossed:spec:ROW``.
+     - ``make crossed`` (note Crossed corners).

@@ -177,11 +177,14 @@ def eye_height_at(time, signal, instants, bits, launch, delay, ui=UI):
 
 
 def eye_width(time, signal, bits, launch, delay, vref, ui=UI, step=1e-12):
-    """Width in UI of the open phases around the bit centre at threshold vref."""
+    """Width in UI of the run of open phases at threshold vref that holds the bit centre.
+
+    The run is followed up to a whole UI either side, because the centre that the lane passes is its
+    best-height instant, which on a short channel sits near one edge of the eye."""
     bits = np.asarray(bits, dtype=int)
     time, signal = check_values(time, "time"), check_values(signal)
     vref = float(check_values(vref, "vref"))
-    phases = np.arange(-ui / 2, ui / 2 + step / 2, step)
+    phases = np.arange(-ui, ui + step / 2, step)
 
     def is_open(phase):
         values = bit_levels(time, signal, bits, launch + delay + phase, ui)

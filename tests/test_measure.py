@@ -145,6 +145,23 @@ def test_eye_height_and_width_of_known_wave():
     assert width == pytest.approx((UI - 50e-12) / UI, abs=0.01)
 
 
+def test_eye_width_follows_the_open_run_past_half_a_ui():
+    bits = measure.prbs7(127)
+    launch = 1e-9
+    time, wave = nrz_wave(bits, launch, edge=200e-12)
+
+    # a quarter swing high, each edge crosses 50 ps into its bit
+    centred = measure.eye_width(time, wave, bits, launch, 0.0, vref=1.575)
+    assert centred == pytest.approx((UI - 100e-12) / UI, abs=0.005)
+
+    # a centre 0.35 UI early or late still gives the whole eye
+    for shift in (-0.35 * UI, 0.35 * UI):
+        assert measure.eye_width(time, wave, bits, launch, shift, vref=1.575) == pytest.approx(centred, abs=0.005)
+
+    # a centre on the crossing finds no open run
+    assert measure.eye_width(time, wave, bits, launch, 0.5 * UI, vref=1.575) == 0.0
+
+
 def test_eye_height_at_instants_sees_late_sampling():
     bits = measure.prbs7(127)
     launch = 1e-9
