@@ -608,7 +608,8 @@ def run_lane(setup, codes, timing):
     deck = setup.work / "lane.sp"
     deck.write_text(text)
     say(f"lane: {stop * 1e9:.1f} ns of transient, reset released at {release * 1e9:.2f} ns")
-    spice.run(deck, setup.work / "lane.log")
+    with spice.lane_slot(say):
+        spice.run(deck, setup.work / "lane.log")
     wave = measure.read_wrdata(setup.work / "lane.txt")
 
     # rotation of the transistor deserializer against the plant's, edge by edge

@@ -1,8 +1,12 @@
 """ngspice runs and deck pieces"""
+import contextlib
+import fcntl
 import math
+import os
 import re
 import resource
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,6 +81,44 @@ def run(deck, log, spiceinit=SPICEINIT):
     if missing:
         raise SimulationError(f"ngspice wrote no {', '.join(missing)} for {deck}; see {log}")
     return text
+
+
+# Lane decks at once on the machine
+# A lane deck holds about 4.1 GB while it runs, almost all of it the kit's model cards copied into
+# every MOSFET, so six at once overrun the 24 GB of the machine and the kernel kills one.
+LANE_SLOTS = 4
+SLOT_FOLDER = Path(os.environ.get("TMPDIR", "/tmp")) / "cedova_lane_slots"
+
+
+def try_slot(folder=SLOT_FOLDER, slots=LANE_SLOTS):
+    """An open, locked slot file, or None while every slot is held."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for number in range(slots):
+        handle = open(folder / f"slot{number}", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+@contextlib.contextmanager
+def lane_slot(report, folder=SLOT_FOLDER, slots=LANE_SLOTS, poll=10.0):
+    """Hold one of the machine's lane slots, waiting for one to free."""
+    handle = try_slot(folder, slots)
+    if handle is None:
+        report(f"lane: all {slots} lane slots in {folder} are held, waiting for one")
+        while handle is None:
+            time.sleep(poll)
+            handle = try_slot(folder, slots)
+    report(f"lane: holding {Path(handle.name).name} of {slots}")
+    try:
+        yield
+    finally:
+        handle.close()
 
 
 def finite(value, name="value"):

@@ -107,3 +107,34 @@ def test_print_cpu(capsys):
     line = capsys.readouterr().out.strip()
     assert line.startswith("cpu_s = ")
     assert float(line.split("=")[1]) >= 0
+
+
+# lane slots
+def test_lane_slots_hold_by_count(tmp_path):
+    first = spice.try_slot(tmp_path, 2)
+    second = spice.try_slot(tmp_path, 2)
+    assert first is not None and second is not None and first.name != second.name
+    assert spice.try_slot(tmp_path, 2) is None
+    second.close()
+    third = spice.try_slot(tmp_path, 2)
+    assert third is not None and third.name == second.name
+    first.close()
+    third.close()
+
+
+def test_lane_slot_waits_and_releases(tmp_path):
+    held = spice.try_slot(tmp_path, 1)
+    said = []
+
+    # free the slot on the first report of a wait
+    def report(text):
+        said.append(text)
+        if "waiting" in text:
+            held.close()
+
+    with spice.lane_slot(report, tmp_path, 1, poll=0.01):
+        assert spice.try_slot(tmp_path, 1) is None
+    assert any("waiting" in text for text in said) and any("holding slot0" in text for text in said)
+    again = spice.try_slot(tmp_path, 1)
+    assert again is not None
+    again.close()

@@ -1,0 +1,11 @@
+# Lane: memory of six lane decks at once
+
+A lane deck holds about 4.1 GB while it runs (3.89 GB peak resident in `/usr/bin/time` around `signoff sim signoff/cedova.toml lane_short` at each corner, 4.12 GB read from `ps` during the transient of the long lane). Almost all of it is the kit's model cards, which ngspice copies into every MOSFET instance, so it grows with the lane's 4284 MOSFETs and not with the length of the run. The machine has 24 GB and no swap.
+
+With the short-channel lane, `signoff run` has six lane decks to run, and it starts benches in the order of the configuration on as many cores as it has, with no regard to memory. Six lane decks at once need about 25 GB. A run of seven lanes from several worktrees at once lost one slow lane to the kernel's out-of-memory killer.
+
+## Fix
+
+A lane deck first takes one of four slot files in `$TMPDIR/cedova_lane_slots` with an exclusive `flock`, and waits while all four are held (`spice.lane_slot`). Four decks take about 16.5 GB, which leaves room for the block benches beside them (0.7 to 0.9 GB each). The slots are machine-wide, so lanes started from several clones share them too. The `lane_short` bench is listed last, so that the block benches take the cores while the long lanes hold three of the slots.
+
+The cost is time. Six lane transients of 23 to 28 minutes on four slots run in two waves, so the lane rows need about 55 minutes of wall time on their own, which is recorded under `ci_time` in `signoff/pending`.
