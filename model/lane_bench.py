@@ -57,6 +57,10 @@ ENERGY_PARTS = {
     "receiver": [("b", "vdd_rx")],
     "strobe_path": [("a", "vddq_dqs"), ("a", "vdd_stx"), ("b", "vddq_dqs"), ("b", "vdd_srx")],
 }
+# one strobe pair serves eight DQ lines
+STROBE_SHARE = 8
+ENERGY_FIRST_WORD = 4
+ENERGY_WORDS = 12
 
 
 @dataclass
@@ -165,8 +169,11 @@ def strobe_stream(count):
 
 
 # transmit timing at the pad
+TRANSMIT_BITS = np.array([0] * 8 + [0, 1, 0, 1, 1, 0, 0, 1] + [1, 1, 1, 0, 0, 1, 1, 0] + [0] * 8)
+
+
 def transmit_timing(setup, pu_code, pd_code):
-    bits = np.array([0] * 8 + [0, 1, 0, 1, 1, 0, 0, 1] + [1, 1, 1, 0, 0, 1, 1, 0] + [0] * 8)
+    bits = TRANSMIT_BITS
     stop = (len(bits) // WORD + 1) * PERIOD200
     gates = [f"g{k}" for k in range(38)]
     deck = [
@@ -197,12 +204,20 @@ def transmit_timing(setup, pu_code, pd_code):
     path.write_text("\n".join(deck) + "\n")
     spice.run(path, setup.work / "transmit.log")
     wave = measure.read_wrdata(setup.work / "transmit.txt")
-    time, pad = wave["time"], wave["v(pad)"]
-    low, high = setup.vdd / 2, setup.vdd
+    return transmit_edges(wave["time"], wave["v(pad)"], bits, setup.vdd)
+
+
+def transmit_edges(time, pad, bits, vdd):
+    """Mean and spread of the pad's mid-swing crossings against the bits' boundaries, and the
+    median 20-80% rise time, for a pad pulled to vdd through the line."""
+    bits = np.asarray(bits, dtype=int)
+    low, high = vdd / 2, vdd
     middle = (low + high) / 2
     edges = np.nonzero(np.diff(bits))[0] + 1
     rising = [m for m in edges if bits[m] == 1]
     falling = [m for m in edges if bits[m] == 0]
+    if not rising or not falling:
+        raise ValueError("the transmitted bits need both rising and falling edges")
     up = measure.crossings(time, pad, middle, "rise")
     down = measure.crossings(time, pad, middle, "fall")
 
@@ -214,9 +229,18 @@ def transmit_timing(setup, pu_code, pd_code):
             f"transmit pad shows {len(up)} rising and {len(down)} falling edges, "
             f"sent {len(rising)} and {len(falling)}")
     offsets = np.concatenate([up - np.array(rising) * UI, down - np.array(falling) * UI])
+
+    # pair each 80% crossing with the 20% crossing before it, on the pattern's rising edges only
     twenty = measure.crossings(time, pad, low + 0.2 * (high - low), "rise")
     eighty = measure.crossings(time, pad, low + 0.8 * (high - low), "rise")
-    edge = float(np.median(eighty - twenty))
+    eighty = eighty[-len(rising):]
+    if len(eighty) != len(rising):
+        raise spice.SimulationError(f"transmit pad reaches 80% on {len(eighty)} rising edges, "
+                                    f"sent {len(rising)}")
+    starts = [twenty[twenty < instant].max(initial=-np.inf) for instant in eighty]
+    edge = float(np.median(eighty - np.array(starts)))
+    if not 0 < edge < UI:
+        raise spice.SimulationError(f"transmit pad 20-80% rise time {edge:.3e} s is not inside one UI")
     return float(np.mean(offsets)), float(np.ptp(offsets)), edge
 
 
@@ -283,6 +307,78 @@ def pick_vref(table, target):
     return int(np.argmin(np.abs(np.asarray(table) - target)))
 
 
+# Vref DAC start
+DAC_PORTS = [f"tap{k}" for k in range(64)] + [f"g{k}" for k in range(8)] + [
+    f"tap_b{k}" for k in range(8)] + [f"group_b{k}" for k in range(8)] + [f"code{k}b" for k in range(6)]
+READER_DAC = "xlane.xb_rx.xvref"
+READER_VREF = "xlane.xb_rx.vref"
+VREF_CODE_NET = "vref_code_hi"
+DAC_START_TOLERANCE = 1e-3
+
+
+def dac_operating_point(text):
+    """Voltages of the DAC's nodes from `print all` after an op, named inside the DAC, with vref.
+
+    Nodes internal to a MOSFET model (names with #) are left out. Raise on a missing ladder tap,
+    mux output or select line, and on a repeated or non-finite value."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name = parts[0].strip()
+        if "#" in name or not (name == "vref" or name.startswith("xdac.")):
+            continue
+        inside = "vref" if name == "vref" else name[len("xdac."):]
+        if inside in found:
+            raise spice.SimulationError(f"DAC node {name} printed twice")
+        fields = parts[1].split()
+        try:
+            found[inside] = spice.finite(fields[0] if fields else "", name)
+        except ValueError as failure:
+            raise spice.SimulationError(f"DAC node {name}: {failure}") from failure
+    missing = [name for name in ["vref", *DAC_PORTS] if name not in found]
+    if missing:
+        raise spice.SimulationError(f"DAC nodes missing from the operating point: {', '.join(missing[:5])}")
+    return found
+
+
+def dac_start(setup, code, level):
+    """Operating point of the Vref DAC alone at the corner and code; raise when its Vref is more
+    than 1 mV from the level that the caller expects of the code."""
+    deck = [
+        "* Vref DAC operating point",
+        setup.includes(),
+        f"vsupply vdd 0 {setup.vdd}",
+        *[f"vc{k} c{k} 0 {setup.vdd * bit}" for k, bit in enumerate(spice.binary(code, 6))],
+        "xdac " + " ".join(f"c{k}" for k in range(6)) + " vref vdd 0 vref_dac",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ]
+    path = setup.work / "vref_start.sp"
+    path.write_text("\n".join(deck) + "\n")
+    start = dac_operating_point(spice.run(path, setup.work / "vref_start.log"))
+    if abs(start["vref"] - level) > DAC_START_TOLERANCE:
+        raise spice.SimulationError(f"DAC at code {code} sits at {start['vref']:.4f} V, "
+                                    f"expected {level:.4f} V")
+    return start
+
+
+def dac_initial_conditions(start, vdd):
+    """Initial conditions that start the reader's DAC at its operating point, with its supply and
+    code inputs already at their levels."""
+    if "vref" not in start:
+        raise ValueError("the DAC start holds no vref")
+    lines = [f".ic v({READER_DAC}.{name})={value:.6f}" for name, value in start.items() if name != "vref"]
+    lines += [f".ic v({READER_VREF})={start['vref']:.6f}", f".ic v(b_vdd_rx)={vdd}",
+              f".ic v({VREF_CODE_NET})={vdd}"]
+    return lines
+
+
 def figures(text, names):
     """Values of `name = value` lines; raise on a missing, repeated, garbled or non-finite one."""
     values = {}
@@ -329,7 +425,7 @@ def lane_netlist(setup, settings):
     return copy
 
 
-def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORDS, name="lane",
+def lane_deck(setup, codes, tx_offset, edge, release, dac, prbs_words=PRBS_WORDS, name="lane",
               after=12e-9, settings=LANE_SETTINGS, stop=None, checkpoint=None):
     bits, first, last = stream(prbs_words)
     strobe = strobe_stream(len(bits))
@@ -342,14 +438,14 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORD
     for k, bit in enumerate(spice.thermometer(codes["pd"])):
         nodes[f"pd{k}"] = level(bit)
     for k, bit in enumerate(spice.binary(codes["vref"], 6)):
-        nodes[f"vref{k}"] = level(bit)
+        nodes[f"vref{k}"] = VREF_CODE_NET if bit else "0"
     for line in ("t", "c"):
         for k, bit in enumerate(spice.binary(codes[f"dqs_{line}"], 8)):
             nodes[f"dqs_code_{line}{k}"] = level(bit)
     lines = [
         f"* Lane, {setup.corner}",
         setup.includes(ROOT / "spice" / "dq_slice.sp", lane_netlist(setup, settings), setup.channel),
-        *[supply(f"v_{net}", net, setup.vdd) for net in SUPPLIES],
+        *[supply(f"v_{net}", net, setup.vdd) for net in SUPPLIES if net != "b_vdd_rx"],
         *clock_sources(setup.vdd, stop, CLOCK_START),
         *word_sources(bits, setup.vdd, clock_start=CLOCK_START),
         *word_sources(strobe, setup.vdd, "strobe_t", CLOCK_START),
@@ -367,14 +463,13 @@ def lane_deck(setup, codes, tx_offset, edge, release, vref, prbs_words=PRBS_WORD
     lines.append("xlane " + " ".join(nodes[name] for name in LANE_PORTS)
                  + " " + " ".join(SUPPLIES) + " 0 lane")
 
-    # Hold Vref at the DAC level until the reset release, because in operation the DAC has
-    # settled long before a write. The ladder recharges its decoupling capacitor with a time
-    # constant near 100 ns, and during the supply ramp every select conducts.
-    lines += [f".ic v(xlane.xb_rx.vref)={vref:.4f}",
-              f"vvref_hold vref_hold 0 {vref:.4f}",
-              f"vvref_release vref_release 0 pwl(0 1 {release:.4e} 1 {release + CLOCK_EDGE:.4e} 0)",
-              "svref_hold vref_hold xlane.xb_rx.vref vref_release 0 vref_hold_switch",
-              ".model vref_hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
+    # Start the reader's Vref DAC at its operating point, with its supply and code inputs at their
+    # levels from t = 0. A ramped supply leaves the select decoder's outputs low, so every select
+    # conducts and the decoupling capacitor's charge spreads into the ladder for 40 to 100 ns.
+    lines += [f"v_b_vdd_rx b_vdd_rx 0 {setup.vdd}",
+              f"vvref_code vref_code_source 0 {setup.vdd}",
+              f"rvref_code vref_code_source {VREF_CODE_NET} {SOURCE_OHM}",
+              *dac_initial_conditions(dac, setup.vdd)]
     vectors = TIMING_VECTORS if settings.vectors == "timing" else LANE_VECTORS
 
     # Save only what is measured, because every node of two slices costs a third of the run.
@@ -509,19 +604,28 @@ def lane_figures(wave, setup, tx_offset, release, dac_vref, slip):
     vref, vref_error = reader_vref(wave, launch + delay, launch + delay + len(compared) * UI, dac_vref)
     width = measure.eye_width(time, pad, compared, launch, delay, vref)
 
-    # energy over whole words in the middle of the pattern
-    start = launch + delay + 4 * WORD * UI
-    stop = start + 12 * WORD * UI
-    counted = (stop - start) / UI
-    parts = {}
-    for part, sources in ENERGY_PARTS.items():
-        total = sum(measure.energy(time, wave[f"i(v_{side}_{name})"], setup.vdd, start, stop)
-                    for side, name in sources)
-        parts[part] = total / counted
-    parts["strobe_path"] /= 8
+    # energy over whole words in the middle of the pattern, each side over the bits it handles
+    writer_start = launch + ENERGY_FIRST_WORD * WORD * UI
+    parts = energy_parts(wave, setup.vdd, writer_start, writer_start + delay, ENERGY_WORDS * WORD)
     extremes = pad_extremes(wave, tx_offset + first * UI, launch + delay, len(compared))
     extremes.update(reader_vref_mean_v=vref, reader_vref_error_v=vref_error)
     return alignment, height, best_height, delay, width, parts, extremes
+
+
+def energy_parts(wave, vdd, writer_start, reader_start, count):
+    """Energy per bit of each part over count bits: the writer's supplies from writer_start, as
+    the bits leave its pad, the reader's from reader_start, as they arrive."""
+    if count <= 0:
+        raise ValueError(f"energy needs a positive bit count, got {count}")
+    starts = {"a": writer_start, "b": reader_start}
+    time = wave["time"]
+    parts = {}
+    for part, sources in ENERGY_PARTS.items():
+        total = sum(measure.energy(time, wave[f"i(v_{side}_{name})"], vdd, starts[side], starts[side] + count * UI)
+                    for side, name in sources)
+        parts[part] = total / count
+    parts["strobe_path"] /= STROBE_SHARE
+    return parts
 
 
 def pad_extremes(wave, writer_start, reader_start, count):
@@ -588,7 +692,8 @@ def run_lane(setup, codes, timing):
     flight, strobe_c_delay = timing["strobe_flight"], timing["strobe_c_delay"]
     release = release_time(tx_offset, flight, strobe_c_delay)
     stop = stop_time(tx_offset, flight, strobe_c_delay)
-    text, stop = lane_deck(setup, codes, tx_offset, edge, release, vref, stop=stop)
+    dac = dac_start(setup, codes["vref"], vref)
+    text, stop = lane_deck(setup, codes, tx_offset, edge, release, dac, stop=stop)
     deck = setup.work / "lane.sp"
     deck.write_text(text)
     say(f"lane: {stop * 1e9:.1f} ns of transient, reset released at {release * 1e9:.2f} ns")

@@ -152,8 +152,9 @@ def run_setting(base, name, setting):
 
     # The first words leave the writer at tx_offset, so the run is timed and compared from there.
     checkpoint = found["tx_offset"]
+    dac = lane_bench.dac_start(setup, codes["vref"], found["vref"])
     text, stop = lane_bench.lane_deck(setup, codes, found["tx_offset"], found["edge"], release,
-                                      found["vref"], name="timing", settings=settings,
+                                      dac, name="timing", settings=settings,
                                       stop=checkpoint + ACTIVE, checkpoint=checkpoint)
     text = with_cpu_ticks(text)
     (folder / "cpu_ticks.sh").write_text(CPU_TICKS_SCRIPT)

@@ -233,14 +233,15 @@ def prbs_figures(result, channel="long"):
     over the compared bits of the lane's burst at the receiver pad."""
     bits, first, last, aggressors = lane_pattern()
     pulses = result.pulses[channel]
-    wave = link.burst_wave(pulses, bits, aggressors)
+    wave = measure.check_values(link.burst_wave(pulses, bits, aggressors), "model burst wave")
     samples = int(round(UI / link.STEP))
     compared = wave[first * samples:]
     if len(compared) < (last - first + 16) * samples:
         raise ValueError("the model's burst wave ends before the compared bits reach the pad")
     view = result.instants[channel]
     vref = result.parameters["vref_v"][result.training[channel].vref_code]
-    instants = tuple(np.mod(view[line]["instant"], UI) for line in blocks.LINES)
+    instants = tuple(np.mod(measure.check_values(view[line]["instant"], f"{line} instant"), UI)
+                     for line in blocks.LINES)
     return link.prbs_eye(compared, bits[first:last], pulses.bit_start, instants, vref)
 
 

@@ -56,7 +56,8 @@ def test_stream_is_the_logic_read_burst():
     bits, first, last = lane_bench.stream()
     burst = lane_bench.BURST_START
     assert first == burst + plant.TOGGLE_PREAMBLE_BITS
-    assert last - first == plant.PRBS_BITS >= 128
+    assert last - first == 128
+    assert bits[first:last].sum() == 64
     assert list(bits[burst:burst + len(plant.burst_bits())]) == plant.burst_bits()[:len(bits) - burst]
     assert bits[:first].all() and bits[last:].all()
     assert list(bits[first:first + 8]) == [0, 1, 1, 1, 1, 1, 1, 1]
@@ -329,3 +330,314 @@ def test_plant_rotation_for_a_static_and_a_late_release():
     first_clk_c = plant.Plant(parameters).sampling_instant_ps("c", 0, 54)
     late = lane_bench.plant_rotation(parameters, {"dqs_c": 54}, first_clk_c + 1.0)
     assert late == {"capture": 4, "rx_clk": 6}
+
+
+# transmit timing at the pad
+def transmit_pad(offset, fall_late=0.0, edge=100e-12, vdd=1.8, power_up=True):
+    """Pad pulled to vdd through the line, low at vdd/2, with linear edges whose middle sits
+    offset after each bit boundary, falling edges fall_late later still."""
+    bits = lane_bench.TRANSMIT_BITS
+    time = np.arange(0.0, offset + (len(bits) + 4) * UI, 1e-12)
+    share = np.full_like(time, float(bits[0]))
+    for boundary in np.nonzero(np.diff(bits))[0] + 1:
+        direction = 1 if bits[boundary] else -1
+        middle = offset + boundary * UI + (0.0 if direction > 0 else fall_late)
+        share += direction * np.clip((time - middle) / edge + 0.5, 0.0, 1.0)
+
+    # what the serializer's latches send before the first capture: a full pulse and a runt
+    if power_up:
+        share[(time > 1.0e-9) & (time < 2.0e-9)] = 1.0
+        share[(time > 3.0e-9) & (time < 3.2e-9)] = 0.6
+    return time, vdd / 2 + vdd / 2 * share
+
+
+def test_transmit_edges_known_offset_spread_and_rise_time():
+    print("transmit edges of a synthetic pad")
+    time, pad = transmit_pad(6.3e-9, fall_late=20e-12)
+    offset, spread, edge = lane_bench.transmit_edges(time, pad, lane_bench.TRANSMIT_BITS, 1.8)
+    assert offset == pytest.approx(6.31e-9, abs=0.5e-12)
+    assert spread == pytest.approx(20e-12, abs=0.5e-12)
+    assert edge == pytest.approx(60e-12, abs=0.5e-12)
+
+    # falling edges early instead of late
+    time, pad = transmit_pad(6.3e-9, fall_late=-30e-12, edge=200e-12)
+    offset, spread, edge = lane_bench.transmit_edges(time, pad, lane_bench.TRANSMIT_BITS, 1.8)
+    assert offset == pytest.approx(6.285e-9, abs=0.5e-12)
+    assert spread == pytest.approx(30e-12, abs=0.5e-12)
+    assert edge == pytest.approx(120e-12, abs=0.5e-12)
+
+
+def test_transmit_edges_reject_inverted_missing_and_garbled_pads():
+    time, pad = transmit_pad(6.3e-9)
+    bits = lane_bench.TRANSMIT_BITS
+    clean_time, clean_pad = transmit_pad(6.3e-9, power_up=False)
+    offset, spread, _ = lane_bench.transmit_edges(clean_time, clean_pad, bits, 1.8)
+    assert spread == pytest.approx(0.0, abs=0.5e-12)
+
+    # Inverted bits pair each edge with the wrong boundary.
+    _, spread, _ = lane_bench.transmit_edges(clean_time, clean_pad, 1 - bits, 1.8)
+    assert spread > UI
+    with pytest.raises(spice.SimulationError):
+        lane_bench.transmit_edges(time[time < 10e-9], pad[time < 10e-9], bits, 1.8)
+    with pytest.raises(ValueError):
+        lane_bench.transmit_edges(time, np.where(time > 12e-9, np.nan, pad), bits, 1.8)
+    with pytest.raises(ValueError):
+        lane_bench.transmit_edges(time, pad, np.zeros(32, dtype=int), 1.8)
+
+
+# received words
+def received_wave(release=10e-9, words=(0xFF, 0x01, 0x80, 0xA5, 0x3C), vdd=1.8):
+    """rx_clk rising every 5 ns from 7 ns, each byte held from 2.5 ns before its rise."""
+    time = np.arange(0.0, 7e-9 + 5e-9 * len(words), 2e-12)
+    rises = [7e-9 + 5e-9 * n for n in range(len(words))]
+    wave = {"time": time, "v(rx_clk)": square(time, rises, 2.5e-9, vdd)}
+    for k in range(lane_bench.WORD):
+        changes = [rise - 2.5e-9 for rise, word in zip(rises, words) if word >> k & 1]
+        wave[f"v(rx{k})"] = square(time, changes, 5e-9, vdd)
+    return wave
+
+
+def test_received_words_known_bytes_in_port_order_after_the_release():
+    print("received words of a synthetic deserializer")
+    received = lane_bench.received_words(received_wave(), 10e-9, 1.8)
+    assert list(received) == ([1, 0, 0, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 0, 0, 1]
+                              + [1, 0, 1, 0, 0, 1, 0, 1] + [0, 0, 1, 1, 1, 1, 0, 0])
+    earlier = lane_bench.received_words(received_wave(), 5e-9, 1.8)
+    assert list(earlier[:8]) == [1] * 8 and earlier.size == 40
+
+
+def test_received_words_reject_a_silent_clock_and_missing_or_garbled_bits():
+    wave = received_wave()
+    with pytest.raises(spice.SimulationError):
+        lane_bench.received_words(wave, 30e-9, 1.8)
+    del wave["v(rx7)"]
+    with pytest.raises(KeyError):
+        lane_bench.received_words(wave, 10e-9, 1.8)
+    wave = received_wave()
+    wave["v(rx3)"] = np.where(wave["time"] > 20e-9, np.nan, wave["v(rx3)"])
+    with pytest.raises(ValueError):
+        lane_bench.received_words(wave, 10e-9, 1.8)
+
+
+# energy windows
+CURRENTS = {"a_vddq_dq": 10e-3, "a_vddq_dqs": 1.0e-3, "a_vdd_tx": 3e-3, "a_vdd_stx": 0.5e-3,
+            "b_vddq_dq": 7e-3, "b_vddq_dqs": 0.8e-3, "b_vdd_tx": 50e-3, "b_vdd_stx": 50e-3,
+            "b_vdd_rx": 2e-3, "b_vdd_srx": 0.4e-3}
+
+
+def supply_currents(time, writer_start, reader_start, count):
+    """Each supply draws its own current over its own side's bits and five times as much outside,
+    so that a window in the wrong place or of the wrong length reads far off."""
+    wave = {}
+    for net, amps in CURRENTS.items():
+        start = writer_start if net.startswith("a_") else reader_start
+        inside = (time >= start) & (time <= start + count * UI)
+        wave[f"i(v_{net})"] = -np.where(inside, amps, 5 * amps)
+    return wave
+
+
+def expected_parts(vdd=1.8):
+    per_bit = {net: vdd * amps * UI for net, amps in CURRENTS.items()}
+    return {"driver": per_bit["a_vddq_dq"], "termination": per_bit["b_vddq_dq"],
+            "serializer_predriver": per_bit["a_vdd_tx"], "receiver": per_bit["b_vdd_rx"],
+            "strobe_path": (per_bit["a_vddq_dqs"] + per_bit["a_vdd_stx"] + per_bit["b_vddq_dqs"]
+                            + per_bit["b_vdd_srx"]) / 8}
+
+
+def test_energy_parts_each_side_over_its_own_bits():
+    print("energy per bit of synthetic supply currents")
+    time = np.arange(0.0, 120e-9, 5e-12)
+    writer, reader = 30e-9, 34.7e-9
+    wave = {"time": time, **supply_currents(time, writer, reader, 96)}
+    parts = lane_bench.energy_parts(wave, 1.8, writer, reader, 96)
+    for part, value in expected_parts().items():
+        assert parts[part] == pytest.approx(value, rel=2e-3), part
+    assert parts["driver"] == pytest.approx(11.25e-12, rel=2e-3)
+
+    # one window for both sides reads the writer's bits late
+    shared = lane_bench.energy_parts(wave, 1.8, reader, reader, 96)
+    assert shared["driver"] > 1.2 * expected_parts()["driver"]
+    assert shared["termination"] == pytest.approx(expected_parts()["termination"], rel=2e-3)
+
+
+def test_energy_parts_reject_a_window_outside_the_wave_and_a_missing_supply():
+    time = np.arange(0.0, 120e-9, 5e-12)
+    wave = {"time": time, **supply_currents(time, 30e-9, 34.7e-9, 96)}
+    with pytest.raises(ValueError):
+        lane_bench.energy_parts(wave, 1.8, 30e-9, 70e-9, 96)
+    with pytest.raises(ValueError):
+        lane_bench.energy_parts(wave, 1.8, 30e-9, 34.7e-9, 0)
+    del wave["i(v_b_vdd_srx)"]
+    with pytest.raises(KeyError):
+        lane_bench.energy_parts(wave, 1.8, 30e-9, 34.7e-9, 96)
+
+
+# lane figures on a synthetic lane
+LANE_OFFSET = 3.65e-9
+LANE_FLIGHT = 4.7e-9
+LANE_SIGMA = 120e-12
+LANE_VREF = 1.2
+
+
+def kernel_mass(low, high):
+    """Mass of the 120 ps Gaussian, cut at 480 ps and renormalised, between low and high."""
+    offsets = np.arange(-480e-12, 480e-12 + 0.5e-12, 1e-12)
+    weights = np.exp(-0.5 * (offsets / LANE_SIGMA) ** 2)
+    return weights[(offsets > low) & (offsets < high)].sum() / weights.sum()
+
+
+def lane_wave(late_t=0.0, late_c=0.0, slip=5, flip=None):
+    """Every vector that lane_figures reads: the writer's NRZ pad, the reader's pad smoothed by a
+    Gaussian, sampling clocks a known time off the bit centres, a flat Vref with one dip, the
+    received words at the bit slip, and supply currents over each side's bits."""
+    bits, first, last = lane_bench.stream()
+    launch = LANE_OFFSET + first * UI
+    time = np.arange(0.0, launch + LANE_FLIGHT + len(bits) * UI - 15e-9, 1e-12)
+    wave = {"time": time}
+
+    def nrz(start):
+        index = np.clip(np.floor((time - start) / UI).astype(int), 0, len(bits) - 1)
+        return bits[index].astype(float)
+
+    wave["v(xlane.a_dq)"] = 0.9 + 0.9 * nrz(LANE_OFFSET)
+    offsets = np.arange(-480e-12, 480e-12 + 0.5e-12, 1e-12)
+    kernel = np.exp(-0.5 * (offsets / LANE_SIGMA) ** 2)
+    wave["v(xlane.b_dq)"] = np.convolve(1.8 * nrz(LANE_OFFSET + LANE_FLIGHT), kernel / kernel.sum(), mode="same")
+
+    # clk_t centred on even bits, clk_c on odd ones
+    start = launch + LANE_FLIGHT
+    period = 2 * UI
+    wave["v(xlane.xb_rx.clk_t)"] = np.where(
+        np.mod(time - start - 0.5 * UI - late_t, period) < period / 2, 1.8, 0.0)
+    wave["v(xlane.xb_rx.clk_c)"] = np.where(
+        np.mod(time - start - 1.5 * UI - late_c, period) < period / 2, 1.8, 0.0)
+
+    vref = np.full_like(time, LANE_VREF)
+    vref[time < 10e-9] = 0.5
+    vref[(time > start + 40e-9) & (time < start + 41e-9)] -= 6e-3
+    wave["v(xlane.xb_rx.vref)"] = vref
+
+    # one word of ones, the slip, the PRBS, then ones, a byte every 5 ns after a 10 ns release
+    received = np.ones(160, dtype=int)
+    received[16 + slip:16 + slip + last - first] = bits[first:last]
+    if flip is not None:
+        received[16 + slip + flip] ^= 1
+    bytes_ = received.reshape(-1, 8)
+    rises = [12e-9 + 5e-9 * n for n in range(len(bytes_))]
+    wave["v(rx_clk)"] = square(time, rises, 2.5e-9)
+    for k in range(8):
+        wave[f"v(rx{k})"] = square(time, [rise - 2.5e-9 for rise, byte in zip(rises, bytes_) if byte[k]], 5e-9)
+
+    writer = launch + 4 * 8 * UI
+    wave.update(supply_currents(time, writer, writer + LANE_FLIGHT, 96))
+    return wave
+
+
+def run_lane_figures(wave, dac_vref=1.2035, slip=5):
+    setup = lane_bench.Setup(Path("h"), Path("n"), Path("."), 1.8, "typical")
+    return lane_bench.lane_figures(wave, setup, LANE_OFFSET, 10e-9, dac_vref, slip)
+
+
+def test_lane_figures_known_answer():
+    print("lane figures of a synthetic lane")
+    alignment, height, best_height, delay, width, parts, extremes = run_lane_figures(lane_wave(late_c=150e-12))
+    assert (alignment.errors, alignment.bits, alignment.marker_word, alignment.leading_ones) == (0, 128, 1, 5)
+    assert delay == pytest.approx(LANE_FLIGHT, abs=5e-12)
+    assert best_height == pytest.approx(1.8 * (2 * kernel_mass(-312.5e-12, 312.5e-12) - 1), abs=2e-3)
+
+    # the odd bits sampled 150 ps late set the height
+    late = 1.8 * (2 * kernel_mass(-462.5e-12, 162.5e-12) - 1)
+    assert late < best_height - 0.2
+    assert height == pytest.approx(late, abs=5e-3)
+
+    # open while a lone one stays above 1.2 V: 260.8 ps either side of the centre
+    assert width == pytest.approx(2 * 260.8e-12 / UI, abs=0.01)
+    for part, value in expected_parts().items():
+        assert parts[part] == pytest.approx(value, rel=2e-3), part
+    assert extremes["reader_vref_mean_v"] == pytest.approx(LANE_VREF - 6e-3 / 80, abs=2e-5)
+    assert extremes["reader_vref_error_v"] == pytest.approx(9.5e-3, abs=1e-5)
+    assert extremes["writer_pad_min_v"] == pytest.approx(0.9) and extremes["writer_pad_max_v"] == pytest.approx(1.8)
+    assert extremes["reader_pad_max_v"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_lane_figures_in_both_orders_and_with_an_error():
+    early = run_lane_figures(lane_wave(late_t=150e-12))
+    late = run_lane_figures(lane_wave(late_c=150e-12))
+    assert early[1] == pytest.approx(late[1], abs=2e-3)
+    assert early[1] < early[2] - 0.2
+    assert run_lane_figures(lane_wave(flip=77))[0].errors == 1
+    assert run_lane_figures(lane_wave(slip=6), slip=5)[0].errors > 30
+
+
+def test_lane_figures_reject_missing_and_garbled_vectors():
+    wave = lane_wave()
+    del wave["i(v_a_vdd_tx)"]
+    with pytest.raises(KeyError):
+        run_lane_figures(wave)
+    wave = lane_wave()
+    wave["v(xlane.xb_rx.vref)"][60000] = np.nan
+    with pytest.raises(ValueError):
+        run_lane_figures(wave)
+
+
+# reader's Vref DAC start
+def dac_print(vref=1.3839, skip=None, extra=""):
+    """What `print all` shows after the DAC's op: ports, kit-internal body nodes and the DAC's own."""
+    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", "c0 = 1.800000e+00",
+             "m.xdac.xselect.xs0.msky130_fd_pr__pfet_01v8#body = 1.800000e+00",
+             f"vref = {vref:.6e}", "vdd = 1.800000e+00", "vsupply#branch = -7.3e-05"]
+    for name in lane_bench.DAC_PORTS:
+        if name != skip:
+            lines.append(f"xdac.{name} = {1.0 + 0.001 * len(lines):.6e}")
+    lines += ["xdac.xbottom0.n1 = 1.080000e-02", "xdac.xtap_line0.mid1 = 3.1e-07"]
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_dac_operating_point_keeps_the_dac_nodes_only():
+    start = lane_bench.dac_operating_point(dac_print())
+    assert start["vref"] == pytest.approx(1.3839)
+    assert start["xbottom0.n1"] == pytest.approx(0.0108)
+    assert len(start) == 1 + len(lane_bench.DAC_PORTS) + 2
+    assert not any("#" in name or name in ("c0", "vdd") for name in start)
+
+
+@pytest.mark.parametrize("text", [
+    dac_print(skip="tap35"), dac_print(skip="group_b7"), dac_print(skip="g3"),
+    dac_print(extra="xdac.tap3 = 1.1\n"), dac_print(extra="xdac.mid = nan\n"),
+    dac_print(extra="xdac.mid = 1E+32\n"), dac_print().replace("vref = ", "vref_other = "),
+])
+def test_dac_operating_point_rejects_missing_repeated_and_garbled_nodes(text):
+    with pytest.raises(spice.SimulationError):
+        lane_bench.dac_operating_point(text)
+
+
+def test_lane_deck_starts_the_dac_without_an_ideal_element_on_the_ip(tmp_path):
+    print("lane deck: Vref DAC from initial conditions")
+    setup = lane_bench.Setup(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, "typical")
+    codes = {"pu": 18, "pd": 18, "vref": 35, "dqs_t": 50, "dqs_c": 54}
+    start = lane_bench.dac_operating_point(dac_print())
+    text, _ = lane_bench.lane_deck(setup, codes, 3.65e-9, 90e-12, 20e-9, start)
+    lines = text.splitlines()
+    conditions = {line.split("=")[0][len(".ic v("):-1]: float(line.split("=")[1])
+                  for line in lines if line.startswith(".ic")}
+    assert conditions["xlane.xb_rx.vref"] == pytest.approx(1.3839)
+    assert conditions["xlane.xb_rx.xvref.xbottom0.n1"] == pytest.approx(0.0108)
+    assert all(f"xlane.xb_rx.xvref.{name}" in conditions for name in lane_bench.DAC_PORTS)
+    assert conditions["b_vdd_rx"] == conditions["vref_code_hi"] == 1.8
+
+    # code 35 drives codes 0, 1 and 5 high from t = 0, and the DAC's supply is not ramped
+    ports = next(line for line in lines if line.startswith("xlane ")).split()[1:]
+    vref_ports = [ports[lane_bench.LANE_PORTS.index(f"vref{k}")] for k in range(6)]
+    assert vref_ports == ["vref_code_hi", "vref_code_hi", "0", "0", "0", "vref_code_hi"]
+    assert "v_b_vdd_rx b_vdd_rx 0 1.8" in lines
+    assert "vvref_code vref_code_source 0 1.8" in lines
+    assert not any(line.startswith("v_b_vdd_rx") and "pwl" in line for line in lines)
+
+    # no switch anywhere, and no source or element of the deck on a node inside the lane
+    netlist = lines[:lines.index(".control")]
+    elements = [line for line in netlist if line[:1].isalpha() and not line.startswith("xlane ")]
+    assert not any(line[0] in "sw" for line in elements)
+    assert not any("xlane." in line for line in elements)
+    assert ".model vref_hold_switch" not in text
+    with pytest.raises(ValueError):
+        lane_bench.dac_initial_conditions({"tap0": 1.0}, 1.8)

@@ -137,7 +137,16 @@ def test_eye_height_and_width_of_known_wave():
     time, wave = nrz_wave(bits, launch)
     delay, height = measure.best_delay(time, wave, bits, launch, np.arange(-100e-12, 100e-12, 5e-12))
     assert height == pytest.approx(0.9, abs=1e-6)
-    assert abs(delay) <= 270e-12
+
+    # Edges a full UI long open the eye only at the bit centre, here 40 ps after the launch's.
+    time, late = nrz_wave(bits, launch + 40e-12, edge=UI)
+    delay, height = measure.best_delay(time, late, bits, launch, np.arange(-200e-12, 200e-12, 5e-12))
+    assert delay == pytest.approx(40e-12, abs=1e-13)
+    assert height == pytest.approx(0.9, abs=3e-3)
+    time, early = nrz_wave(bits, launch - 65e-12, edge=UI)
+    delay, _ = measure.best_delay(time, early, bits, launch, np.arange(-200e-12, 200e-12, 5e-12))
+    assert delay == pytest.approx(-65e-12, abs=1e-13)
+    time, wave = nrz_wave(bits, launch)
     assert measure.eye_width(time, wave, bits, launch, 0.0, vref=1.35) == pytest.approx(1.0, abs=0.01)
 
     # a threshold a quarter swing high loses a quarter of each edge on both sides

@@ -19,3 +19,5 @@ The lane deck holds the reader's Vref node at the DAC level of the trained code 
 | PRBS7 errors / bits | 0 / 128 | 0 / 128 | 0 / 127 |
 
 Figures from `signoff sim signoff/cedova.toml lane --corner CORNER` on commit 3b58b6b, schematic with estimated wire loads, one run at each corner.
+
+The switch was an ideal element on the IP's Vref node. It has since been replaced by initial conditions on every node of the DAC, with the DAC's supply and code inputs at their levels from t = 0 (Lane: Vref DAC started from its operating point).
