@@ -59,9 +59,15 @@ vpd17 pd17 0 0
 xpredriver data tx_en odt_en pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 pu9 pu10 pu11 pu12 pu13 pu14 pu15 pu16 pu17 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16 pd17 gpu_f gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpu7 gpu8 gpu9 gpu10 gpu11 gpu12 gpu13 gpu14 gpu15 gpu16 gpu17 gpd_f gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 gpd7 gpd8 gpd9 gpd10 gpd11 gpd12 gpd13 gpd14 gpd15 gpd16 gpd17 vdd 0 predriver
 xoutput pad gpu_f gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpu7 gpu8 gpu9 gpu10 gpu11 gpu12 gpu13 gpu14 gpu15 gpu16 gpu17 gpd_f gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 gpd7 gpd8 gpd9 gpd10 gpd11 gpd12 gpd13 gpd14 gpd15 gpd16 gpd17 vddq 0 output_stage
 
-* far-end termination and pad load
-rterm pad term 45
-cpad pad 0 1.3p
+* pad and ESD capacitance, then the line to the reader's termination and pad
+* The line has the long channel's delay, so the far end's reflection of the first
+* rise returns after the levels and edges below are read. Keep the delay off the
+* source's 25 ps grid, because at exactly 4 ns a breakpoint that the line carries
+* over meets a source breakpoint and the transient stops (time step too small).
+cpad pad 0 200f
+tline pad 0 far 0 z0=45 td=3.9979n rel=10
+rterm far term 45
+cfar far 0 200f
 
 .control
 set num_threads=1

@@ -14,16 +14,6 @@ xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={pwidth*0.29} as={p
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={pwidth*0.29} as={pwidth*0.29} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
 .ends predriver_nand
 
-* 3-input nand, input a next to the output
-.subckt predriver_nand3 a b c y vdd vss nwidth=0.42 pwidth=0.42
-xna y a mid1 vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={nwidth*0.29} as={nwidth*0.29} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
-xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={nwidth*0.29} as={nwidth*0.29} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
-xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={nwidth*0.29} as={nwidth*0.29} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={pwidth*0.29} as={pwidth*0.29} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={pwidth*0.29} as={pwidth*0.29} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={pwidth*0.29} as={pwidth*0.29} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
-.ends predriver_nand3
-
 * 2-input nor, input a next to the output
 .subckt predriver_nor a b y vdd vss nwidth=0.42 pwidth=0.84
 xna y a vss vss sky130_fd_pr__nfet_01v8 w={nwidth} l=0.15 ad={nwidth*0.29} as={nwidth*0.29} pd={2*(nwidth+0.29)} ps={2*(nwidth+0.29)}
@@ -32,12 +22,20 @@ xpa y a mid vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={pwidth*0.29} as={p
 xpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w={pwidth} l=0.15 ad={pwidth*0.29} as={pwidth*0.29} pd={2*(pwidth+0.29)} ps={2*(pwidth+0.29)}
 .ends predriver_nor
 
-* Pull-up group, gate low while send, code and enable are high
-* Every stage is skewed towards the off edge of the leg (nand pull-up, mid
+* Pull-up group, gate low while send and the group's select are high
+* Code and enable are decoded ahead into select, which is static, so data passes
+* a two-high nand as in the pull-down groups and both arrays track across corners.
+* Every data stage is skewed towards the off edge of the leg (nand pull-up, mid
 * pull-down, last pull-up), so the pull-up array breaks before the pull-down
 * array makes, and makes after it breaks.
-.subckt predriver_pullup send code enable gate vdd vss nandn=1 nandp=1 midn=1 midp=1 lastn=4 lastp=10
-xnand send code enable gate_b2 vdd vss predriver_nand3 nwidth={nandn} pwidth={nandp}
+.subckt predriver_pullup send code enable gate vdd vss nandn=1 nandp=1 midn=1 midp=1 lastn=4 lastp=10 selectn=0.42 selectp=0.84
+
+* select decode, static, minimum size
+xcode code enable select_b vdd vss predriver_nand
+xselect select_b select vdd vss predriver_inv nwidth={selectn} pwidth={selectp}
+
+* data stages, select on the input next to ground
+xnand send select gate_b2 vdd vss predriver_nand nwidth={nandn} pwidth={nandp}
 xmid gate_b2 gate_b vdd vss predriver_inv nwidth={midn} pwidth={midp}
 xlast gate_b gate vdd vss predriver_inv nwidth={lastn} pwidth={lastp}
 .ends predriver_pullup
@@ -73,25 +71,31 @@ xhold send hold_b vdd vss predriver_inv nwidth=11 pwidth=18
 * Last stages drive 668 fF, 47 fF and 25 fF at slow with an on edge near 25 ps
 * (9.6 ps um/fF, char/tables/inverter_slow.csv). The PMOS, which turns the
 * leg off, is 2 to 2.5 times the NMOS width. Earlier stages taper by 3 to 4.
-xpu_f send vdd enable gpu_f vdd vss predriver_pullup nandn=18 nandp=30 midn=50 midp=66 lastn=130 lastp=260
-xpu0 send pu0 enable gpu0 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu1 send pu1 enable gpu1 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu2 send pu2 enable gpu2 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu3 send pu3 enable gpu3 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu4 send pu4 enable gpu4 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu5 send pu5 enable gpu5 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu6 send pu6 enable gpu6 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu7 send pu7 enable gpu7 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu8 send pu8 enable gpu8 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu9 send pu9 enable gpu9 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu10 send pu10 enable gpu10 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu11 send pu11 enable gpu11 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu12 send pu12 enable gpu12 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu13 send pu13 enable gpu13 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu14 send pu14 enable gpu14 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu15 send pu15 enable gpu15 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu16 send pu16 enable gpu16 vdd vss predriver_pullup nandn=1.4 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
-xpu17 send pu17 enable gpu17 vdd vss predriver_pullup nandn=0.84 nandp=0.84 midn=1.8 midp=2 lastn=2.5 lastp=9
+* The nand NMOS sets the pull-up array's on edge against the pull-down array's
+* off edge. At 0.9 um in a leg group the overlap at the rising pad edge is 5 ps
+* at typical, 17.5 ps at fast and a 3 ps gap at slow. At 0.95 um it reaches 20 ps
+* at fast, and at 0.8 um the gap at slow grows to 17 ps.
+* Group f's select inverter is 2 / 4 um to hold select against the nand's
+* 11.4 / 30 um gate while send switches.
+xpu_f send vdd enable gpu_f vdd vss predriver_pullup nandn=11.4 nandp=30 midn=50 midp=66 lastn=130 lastp=260 selectn=2 selectp=4
+xpu0 send pu0 enable gpu0 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu1 send pu1 enable gpu1 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu2 send pu2 enable gpu2 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu3 send pu3 enable gpu3 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu4 send pu4 enable gpu4 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu5 send pu5 enable gpu5 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu6 send pu6 enable gpu6 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu7 send pu7 enable gpu7 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu8 send pu8 enable gpu8 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu9 send pu9 enable gpu9 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu10 send pu10 enable gpu10 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu11 send pu11 enable gpu11 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu12 send pu12 enable gpu12 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu13 send pu13 enable gpu13 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu14 send pu14 enable gpu14 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu15 send pu15 enable gpu15 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu16 send pu16 enable gpu16 vdd vss predriver_pullup nandn=0.9 nandp=2 midn=3.5 midp=4.3 lastn=9 lastp=22
+xpu17 send pu17 enable gpu17 vdd vss predriver_pullup nandn=0.5 nandp=0.84 midn=1.8 midp=2 lastn=2.5 lastp=9
 
 * pull-down groups
 * Last stages drive 209 fF, 16 fF and 10 fF at slow with an on edge near 25 ps

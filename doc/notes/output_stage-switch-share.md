@@ -34,3 +34,5 @@ Switch share of a leg in percent, pull-up / pull-down, against 10%:
 The figures before the change come from Crossed corners and Output stage (Results). The table of each attempt is written by the same script to `build/crossed/tree/attemptN/table.md`. Every attempt meets the 10% budget and the 0.5% tracking budget at every corner and crossing that was run. Attempt 3 has the least margin, 9.92% for the pull-up leg at ss, 1.71 V, -40 C with low resistors, because it keeps the 4.9 um resistor. A 5.0 um resistor slowed the falling pad edge at slow by 0.8 ps in a trial run of `benches/predriver.sp` (schematic), and that edge has no margin left. In attempt 3 the impedance at code 18 lies between 36.3 ohm (fast) and 53.2 ohm (slow, and ff, 1.89 V, 125 C with high resistors), inside the reach of the code range, and the nearest code is within 1.03% of 45 ohm at every corner and crossing. Tracking is worst for the pull-down replica at ff, 1.89 V, 125 C with high resistors (0.33%).
 
 Every attempt meets the switch share, but attempt 3, the only one that also meets the predriver's budgets, narrows the lane's eye by its pad delay difference and fails the model_eye_width row (Predriver: break before make and matched pad delays, The lane with attempt 3). The blocks stay as they were, and the switch share stays open at 12.5%.
+
+On the pad load of the lane (200 fF and a 45 ohm line, in place of the predriver bench's earlier 1.3 pF), the predrivers of all three attempts meet the predriver's own budgets at typical, slow and fast, with an overlap of at most 18.2 ps and pad edges of at most 59.0 ps at slow (Predriver: break before make and matched pad delays, On the lane's load). Attempts 2 and 3 still make the fall delay lag the rise delay by 17 to 30 ps. Attempt 1 keeps the delays within 11 ps but has not been run on the lane, so the switch share stays open. Attempt 4 of the predriver leaves the switches as they are.

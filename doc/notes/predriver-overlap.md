@@ -92,3 +92,75 @@ channel with one edge, the mean of the rise and fall times, and no delay differe
 stays as wide as before and the model_eye_width row fails at typical and slow. The blocks therefore
 stay as they were before these attempts, and the overlap and the switch share remain open. A fix
 must keep the pad delays matched, or the model must take the rise and fall delays of the driver.
+
+## On the lane's load
+
+The figures above were measured with the pad loaded by 1.3 pF and 45 ohm to VDDQ, 6.5 times the specification's 200 fF of pad and ESD capacitance. The predriver bench now loads the pad as the lane does, with 200 fF at the pad and a 45 ohm line of the long channel's delay to 45 ohm at VDDQ and 200 fF at the far end. On that load the present blocks and the three attempts above give the following, each attempt rebuilt from the size table above outside the project. Every figure comes from the schematic at code 18, run by `signoff sim CONFIG predriver --corner CORNER` with a configuration of kind `models` that lists `benches/predriver.sp` and takes every cell from its schematic, as the crossed-corner configuration does.
+
+| Blocks | Corner | overlap_ps | rising overlap (ps) | falling overlap (ps) | pad_edge_rise_ps | pad_edge_fall_ps | pad_delay_difference_ps | predriver energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|
+| present | typical | 7.2 | 7.2 | 3.9 | 36.6 | 37.2 | 2.1 | 2.22 |
+| present | slow | 3.8 | -2.7 | 3.8 | 57.6 | 46.9 | 4.3 | 2.08 |
+| present | fast | 21.8 | 21.8 | 13.4 | 24.5 | 31.2 | -5.0 | 2.40 |
+| attempt 1 | typical | 5.8 | 5.8 | 5.3 | 34.0 | 42.1 | 4.7 | 2.66 |
+| attempt 1 | slow | 5.3 | -4.5 | 5.3 | 56.1 | 52.3 | 11.0 | 2.49 |
+| attempt 1 | fast | 18.1 | 18.1 | 11.4 | 25.8 | 35.0 | -4.4 | 2.88 |
+| attempt 2 | typical | 2.0 | 2.0 | -11.4 | 41.1 | 39.4 | -16.9 | 2.75 |
+| attempt 2 | slow | 0 | -6.2 | -15.9 | 59.0 | 49.0 | -18.1 | 2.58 |
+| attempt 2 | fast | 10.4 | 10.4 | -1.4 | 28.7 | 33.0 | -20.5 | 2.98 |
+| attempt 3 | typical | 10.1 | 10.1 | -40.8 | 31.8 | 37.0 | -25.9 | 3.11 |
+| attempt 3 | slow | 2.5 | 2.5 | -49.0 | 50.8 | 45.4 | -21.0 | 2.92 |
+| attempt 3 | fast | 18.2 | 18.2 | -26.3 | 26.1 | 31.1 | -29.9 | 3.37 |
+
+The pad edges now lie between 24 ps and 60 ps, so the 80 ps budget at slow no longer binds. The present blocks still miss the overlap at fast (21.8 ps against 20 ps). All three attempts meet every predriver budget on this load, and attempt 1 also keeps the pad delays matched (within 11 ps). Attempts 2 and 3 keep the fall delay's lag of 17 to 30 ps that failed the lane's model_eye_width row with attempt 3 (The lane with attempt 3). Attempts 1 to 3 widen the output stage's switches, so they stand or fall with Output stage: switch share at ss, 125 C, low resistors, and neither attempt 1 nor attempt 2 has been run on the lane.
+
+## Attempt 4: a decoded select and two-high nands in both arrays
+
+The pull-up groups gated data through a three-high nand of send, code bit and enable, and the pull-down groups through a two-high nand of hold_b and code bit. The three-high stack slows far more from fast to slow than the rest of either path, so the overlap at the rising pad edge spread over 24.6 ps between slow and fast. Attempt 4 decodes the code bit and enable ahead, in a minimum-size nand and inverter for each group, into one static select bit. Data then passes a two-high nand in both arrays, with the static bit on the input next to ground. Both paths from send to the gates now have the same device sequence (two-high NMOS, PMOS, NMOS to the on edge of the pull-up array and NMOS, PMOS, NMOS to the off edge of the pull-down array, and the mirror at the other edge).
+
+| Size | Present | Attempt 4 |
+|---|---|---|
+| leg group nand, N / P (um) | 1.4 / 2, three-high | 0.9 / 2, two-high |
+| group f nand, N / P (um) | 18 / 30, three-high | 11.4 / 30, two-high |
+| group 17 nand, N / P (um) | 0.84 / 0.84, three-high | 0.5 / 0.84, two-high |
+| select decode, each group (um) | none | nand 0.42 / 0.42 and inverter 0.42 / 0.84 (group f 2 / 4) |
+
+Every other device, the output stage and the last stages keep their sizes, so the lane's held predriver of the reading slice is unchanged. The block grows from 324 to 400 MOSFETs. In receive (tx_en low, odt_en high, code 18, data toggling) gpu_f and gpu0 to gpu8 stay within 1 uV of 0 V, gpu9 to gpu17 at VDD and every gpd at 0 V, so the termination stays on. With tx_en and odt_en both low every gpu sits at VDD and every gpd at 0 V (typical, schematic, the predriver bench with its enables changed).
+
+The nand NMOS of the leg groups sets the overlap. It was run at 0.95 um (rising overlap 8.8 ps at typical, 2.3 ps at slow and 20.0 ps at fast), at 0.8 um (-5.4 ps, -17.2 ps with the rising edge at 69.9 ps at slow, and 10.8 ps) and at 0.7 um at fast (4.8 ps, but a rising edge of 35.9 ps there, the pad handed to the termination), with group f and group 17 scaled alike. 0.9 um was kept. Figures on the lane's load, schematic, code 18, by `signoff sim` as above:
+
+| Corner | overlap_ps | rising overlap (ps) | falling overlap (ps) | pad_edge_rise_ps | pad_edge_fall_ps | pad_delay_difference_ps | pad_delay_spread_ps | predriver energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 5.1 | 5.1 | -2.8 | 39.3 | 36.7 | 5.1 | 0.38 | 2.19 |
+| slow | 0 | -2.8 | -4.8 | 59.1 | 46.2 | 6.7 | 1.28 | 2.05 |
+| fast | 17.5 | 17.5 | 8.0 | 24.7 | 30.8 | -1.8 | 0.11 | 2.37 |
+
+Attempt 4 meets the 20 ps overlap at every corner with 2.5 ps of margin, and the pad edges at slow with 21 ps. The rise and fall delays stay within 7 ps of each other, as before the change, and the energy is unchanged. The spread of the rising overlap from slow to fast drops from 24.6 ps to 20.4 ps. It does not change the switches, so the switch share stays as it was.
+
+At the crossed corners (Crossed corners), run the same way on the lane's load, attempt 4 stays inside every predriver budget:
+
+| Crossing | overlap_ps | rising overlap (ps) | falling overlap (ps) | pad_edge_rise_ps | pad_edge_fall_ps | pad_delay_difference_ps |
+|---|---|---|---|---|---|---|
+| slow_cold | 8.5 | 8.5 | -8.2 | 51.2 | 39.3 | -8.3 |
+| fast_hot_low_supply | 0 | -1.2 | -5.0 | 38.5 | 36.1 | 12.5 |
+| slow_low_rc_cold | 8.5 | 8.5 | -8.1 | 50.2 | 33.2 | -9.4 |
+| slow_low_rc_hot | 0 | -2.9 | -4.7 | 57.8 | 39.3 | 4.9 |
+| fast_high_rc_cold | 17.5 | 17.5 | 8.0 | 27.3 | 37.6 | -0.9 |
+| fast_high_rc_hot | 4.8 | 4.8 | -0.9 | 31.1 | 43.3 | 14.6 |
+| sf_hot | 1.3 | 1.3 | -3.3 | 45.4 | 42.3 | 6.3 |
+| fs_hot | 0 | -2.7 | -4.7 | 50.7 | 39.9 | 12.9 |
+| sf_cold | 15.3 | 15.3 | 2.1 | 29.0 | 36.2 | -2.6 |
+| fs_cold | 8.0 | 8.0 | -0.8 | 31.3 | 33.2 | 6.1 |
+
+The trained lane with attempt 4 in place was run by `signoff sim signoff/cedova.toml lane --corner CORNER` (schematic blocks with the drawn output stage, 128 PRBS7 bits, codes from the logic on the model), and every lane row passes at every corner:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| bit errors / bits | 0 / 128 | 0 / 128 | 0 / 128 |
+| eye height (mV), at least 200 | 220.5 | 208.1 | 241.1 |
+| eye width (UI) | 0.542 | 0.542 | 0.560 |
+| model height error (%), at most 20 | 7.04 | 8.69 | 3.48 |
+| model width error (%), at most 20 | 12.98 | 8.85 | 4.57 |
+| energy (pJ/bit) | 20.47 | 19.77 | 21.40 |
+
+Attempt 4 is therefore the predriver's design (Predriver).
