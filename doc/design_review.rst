@@ -237,10 +237,11 @@ at the named and crossed corners. V10 to V12 were found when the changed plan wa
        The logic waits 10 word clocks after each Vref code.
      - ``benches/vref_dac.sp`` prints ``settle_ns``: 55.1, 52.6 and 54.4 ns at slow, typical and fast. The
        logic bench's Vref wait case gives a shortest wait of 120 ns. At ss, 1.71 V, -40 C the step is
-       still 7.2 mV short at 100 ns (``crossed_vref_settling``). The lane holds the reader's Vref at the
-       DAC level until the reset release, because the supply ramp had pulled it 10 to 120 mV low, and
-       prints its largest departure over the compared bits: 4.0, 3.5 and 5.1 mV at typical, slow and
-       fast on commit 3b58b6b (Lane: Vref droop at the start of the run).
+       still 7.2 mV short at 100 ns (``crossed:spec:vref_dac_settle``). The lane starts the reader's DAC
+       from its own operating point at the trained code, with its supply and code inputs at their levels
+       from the start, because the supply ramp had pulled Vref 10 to 120 mV low. It prints the largest
+       departure over the compared bits: 3.3, 1.4 and 4.7 mV at typical, slow and fast (Lane: Vref DAC
+       started from its operating point, see V26).
    * - V6
      - The ZQ comparator decided 2 mV in 11.0 ns at the worst crossing and was read 10 ns after a step.
      - medium
