@@ -297,18 +297,19 @@ at the named and crossed corners. V10 to V12 were found when the changed plan wa
      - ``benches/strobe_delay_step.sp`` at every coarse boundary and corner (see V3).
 
 Smaller budget misses found in the same review: the reference ladder's tap error is mended (3 sigma
-0.72 mV over 30 samples at typical). The predriver overlap (24.4 ps at fast against 20 ps), the slicer
-offset (6.6 mV rms over eight seeds against 4 mV) and the switch share (12.5% of the pull-down leg at
-ss, 1.71 V, 125 C with low resistors against 10%) stay open, with their reasons in their design notes
-and rows in ``signoff/pending``.
+0.72 mV over 30 samples at typical). The predriver overlap (24.4 ps at fast against 20 ps, on the
+1.3 pF load of that time) is met by the fourth attempt of V21. The slicer offset (6.6 mV rms over eight
+seeds against 4 mV) and the switch share (12.5% of the pull-down leg at ss, 1.71 V, 125 C with low
+resistors against 10%) stay open, with their reasons in their design notes and rows in
+``signoff/pending``.
 
 Findings of the review of the trained lane and the drawn output stage
 ---------------------------------------------------------------------
 
 The slice was reviewed again once the logic, the model, the three corners and the drawn output stage
-had landed. The rows below are the findings that concern the logic, the pending list and the faults.
-The other findings of that review (V18 to V22, V25 to V27, V29, V32 and the crossed-corner part of V24)
-concern parts that are not built yet, and their items stand in ``signoff/pending``.
+had landed. The findings V18, V19, V27 and V29 concern the model's comparison with the lane, its
+transmit timing and the channel code, which are not built yet, and their items stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -357,6 +358,20 @@ concern parts that are not built yet, and their items stand in ``signoff/pending
        the first clock edge as well as after.
      - ``logic_reset`` (``tb/reset_test.sv``). The pull-up code register made synchronous in a copy gave
        36 unknown bits before the first edge.
+   * - V21
+     - The predriver bench loaded the pad with 1.3 pF, 6.5 times the specification's 200 fF, and its 80 ps
+       edge budget rejected two of three overlap attempts on that load. The pull-up groups gated through
+       three-high nands and the pull-down groups through two-high ones, which spread the overlap over
+       corners.
+     - medium
+     - The bench drives the 45 ohm line with 200 fF at the pad. The present blocks and the three earlier
+       attempts were judged again on it, and a fourth attempt decodes code and enable into one static bit
+       a group, so both arrays gate through two-high nands. Its overlap is 5.1, 0 and 17.5 ps at typical,
+       slow and fast, its pad edges at slow 59.1 and 46.2 ps, and 17.5 ps of overlap at the worst
+       crossing. The switch share is unchanged and stays open (``output_stage_switch_share``).
+     - ``benches/predriver.sp`` at every corner and crossing, then the lane at every corner: no error in
+       128 bits, eye height 220.5, 208.1 and 241.1 mV, width error 12.98, 8.85 and 4.57% (note Predriver:
+       break before make and matched pad delays).
    * - V23
      - The pending row ``cedova:faults`` excused all four faults, the two caught ones included.
      - high
@@ -373,6 +388,26 @@ concern parts that are not built yet, and their items stand in ``signoff/pending
        ``make crossed`` runs through ``signoff run --only spec``. ``char/crossed.py`` and its judging are
        gone, and so is ``char/high_time.py``, whose runs are the configuration ``char/high_time.toml``
        (``make high-time``). Note Crossed corners.
+   * - V25
+     - Energy per bit read every supply over one window at the reader's arrival, so the writer's supplies
+       were read up to 7.5 bits past the burst, and four of the lane's measurements had no known-answer
+       test.
+     - medium
+     - The writer's supplies are read over the counted bits as they leave the writer and the reader's
+       over the same bits as they arrive. Typical energy is 20.54 pJ per bit against 20.53 pJ before.
+     - ``tests/test_lane_bench.py`` and ``tests/test_model_bench.py``: synthetic currents with one known
+       window on each side, ``received_words``, the transmit edges and ``prbs_figures`` with unequal even
+       and odd instants in both orders. The two assertions that could not fail now check an exact delay
+       and the PRBS length (notes Lane: energy per bit over each side's own bits).
+   * - V26
+     - The lane held the reader's Vref node through an ideal switch from an ideal source until the reset
+       release.
+     - low
+     - The reader's DAC starts from its own operating point at the corner and code, written as initial
+       conditions on every DAC node, with its supply and code inputs at their levels from the start. No
+       testbench element touches the DAC.
+     - The lane's ``reader_vref_error_v``: 3.3, 1.4 and 4.7 mV at typical, slow and fast (note Lane: Vref
+       DAC started from its operating point).
    * - V28
      - Two synchroniser flip-flops in front of a read 3 clocks after a 4-clock step would sample 10 ns
        after the pins moved, so every phase would land one code late, 7.2% and 8.0% in the error sums.
