@@ -1,10 +1,10 @@
-* Strobe delay, every code
+* Strobe delay, every code settled
 
 .include ../spice/strobe_receiver.sp
 .include ../spice/strobe_delay.sp
 
 .param period=1.25n edge=80p swing=0.2 cm=1.4
-.param release=6.1n
+.param hold={4*period} code_edge=40p reset_edge=40p
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -30,54 +30,40 @@ xdly strobe_t code0 code1 code2 code3 code4 code5 code6 code7 reset out vdd vss 
 cslicer out vss 25f
 cdeser out vss 20f
 
-* reset, released once the line runs
-vreset reset vss pwl(0 {vdd} {release} {vdd} {release+40p} 0)
-
-* code counter, one step after every falling edge of out from the release on
-* The register loads on the rising edge, so the counter steps half a period away from it and
-* every code is loaded exactly once whatever the delay.
-vone one vss {vdd}
-aclock [out reset one] [rising hold high] to_digital
-.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-aflip rising clock flip
-.model flip d_inverter(rise_delay=1p fall_delay=1p)
-abit0 high clock null hold count0 countb0 toggle
-abit1 high countb0 null hold count1 countb1 toggle
-abit2 high countb1 null hold count2 countb2 toggle
-abit3 high countb2 null hold count3 countb3 toggle
-abit4 high countb3 null hold count4 countb4 toggle
-abit5 high countb4 null hold count5 countb5 toggle
-abit6 high countb5 null hold count6 countb6 toggle
-abit7 high countb6 null hold count7 countb7 toggle
-.model toggle d_tff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-acode [count0 count1 count2 count3 count4 count5 count6 count7]
-+ [code0 code1 code2 code3 code4 code5 code6 code7] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
+* code counter, one code every four strobe periods
+* Code n is applied at n times hold, and each bit is a square wave of the counter.
+vcode0 code0 vss pulse(0 {vdd} {hold} {code_edge} {code_edge} {hold-code_edge} {2*hold})
+vcode1 code1 vss pulse(0 {vdd} {2*hold} {code_edge} {code_edge} {2*hold-code_edge} {4*hold})
+vcode2 code2 vss pulse(0 {vdd} {4*hold} {code_edge} {code_edge} {4*hold-code_edge} {8*hold})
+vcode3 code3 vss pulse(0 {vdd} {8*hold} {code_edge} {code_edge} {8*hold-code_edge} {16*hold})
+vcode4 code4 vss pulse(0 {vdd} {16*hold} {code_edge} {code_edge} {16*hold-code_edge} {32*hold})
+vcode5 code5 vss pulse(0 {vdd} {32*hold} {code_edge} {code_edge} {32*hold-code_edge} {64*hold})
+vcode6 code6 vss pulse(0 {vdd} {64*hold} {code_edge} {code_edge} {64*hold-code_edge} {128*hold})
+vcode7 code7 vss pulse(0 {vdd} {128*hold} {code_edge} {code_edge} {128*hold-code_edge} {256*hold})
 bvalue value vss v=u(v(code0)-vdd/2) + 2*u(v(code1)-vdd/2) + 4*u(v(code2)-vdd/2) + 8*u(v(code3)-vdd/2)
 + + 16*u(v(code4)-vdd/2) + 32*u(v(code5)-vdd/2) + 64*u(v(code6)-vdd/2) + 128*u(v(code7)-vdd/2)
+
+* reset, as the logic loads a code
+* High from a quarter period before each code change to one period after it, so every code is
+* loaded under reset and measured with the register holding.
+vreset reset vss pulse({vdd} 0 {period} {reset_edge} {reset_edge} {hold-1.25*period-reset_edge} {hold})
 
 .control
 set num_threads=1
 option noinit
 option klu
+* trtol 1 keeps a fine step within 1 ps, where the default of 7 moved one by 6 ps at typical.
+option trtol=1
 let codes = 256
 let period = 1.25e-9
-let release = 6.1e-9
-let stop = release + (codes + 5) * period
+let hold = 4 * period
+let stop = codes * hold + period
 tran 20p $&stop
 
-let half = vdd/2
+* vdd is the supply node here, so its first point gives the level
+let half = vdd[0] / 2
 let vdiff = v(inp) - v(inn)
 let failures = 0
-
-* find the input crossings, periodic after the first cycles
-let in_rise = -1
-let in_fall = -1
-meas tran in_rise when vdiff=0 rise=3
-meas tran in_fall when vdiff=0 fall=3
-if in_rise < 0 or in_fall < 0
-  let failures = failures + 1
-end
 
 * measure the receiver pair over four cycles
 let pair_skew = 0
@@ -108,63 +94,75 @@ if first_in < 0 or first_out < 0
 end
 let previous = first_out - first_in
 
-* walk every rising edge of out from the release on
-* The code read 150 ps before one rising edge is loaded by that edge and sets the next one.
+* read each code on the rising edges of its last two periods
+* The edge read is the first one three periods after the code was applied, and the one before
+* it, with the register already holding, shows that the code had settled. Each search starts a
+* quarter period clear of any edge, because meas misses a crossing within one time step of td.
+* Intervals are measured with trig and targ, because a meas result keeps seven digits, which is
+* only 1 ps of an absolute time past 1 us. The falling edge and the high time are those of the
+* pulse before the edge read, because the falling edge after it can meet the next load.
 let delay_rise = vector(codes)
 let delay_fall = vector(codes)
-let seen = 0 * vector(codes)
 let high_width = vector(codes)
 let low_width = vector(codes)
-* start from the last rising edge before the first step, which loads code 0
-let last_fall = -1
-meas tran last_fall when v(out)=half fall=1 td=$&release
-let before = last_fall - period
-let rise = -1
-meas tran rise when v(out)=half rise=1 td=$&before
-if rise < 0 or last_fall < 0 or last_fall < rise
-  let failures = failures + 1
-end
-let code = -1
-let count = 0
-while count < codes
-  let probe = rise - 150e-12
-  let code_now = -1
-  meas tran code_now find v(value) at=$&probe
-  let next_rise = -1
-  let next_fall = -1
-  meas tran next_rise when v(out)=half rise=1 td=$&last_fall
-  meas tran next_fall when v(out)=half fall=1 td=$&next_rise
-  if code_now < 0 or next_rise < 0 or next_fall < 0
+let missing_codes = 0
+let settle = 0
+let code = 0
+while code < codes
+  let applied = code * hold
+  let window = applied + 3 * period
+  let rise = -1
+  let search = window - period / 4
+  meas tran rise when v(out)=half rise=1 td=$&search
+  if rise > 0 and rise < window
+    let search = rise + period / 4
+    let rise = -1
+    meas tran rise when v(out)=half rise=1 td=$&search
+  end
+  if rise < 0
     let failures = failures + 1
     break
   end
-  let code = code_now
-  let seen[code] = seen[code] + 1
-  let low_width[count] = next_rise - last_fall
-  let high_width[count] = next_fall - next_rise
+  let at_rise = rise - period / 4
+  let at_early = rise - 1.25 * period
+  let at_low = rise - 0.75 * period
+  let rise_delay = -1
+  let fall_delay = -1
+  let early_period = -1
+  let high = -1
+  let low = -1
+  meas tran rise_delay trig vdiff val=0 rise=1 td=$&at_early targ v(out) val=$&half rise=1 td=$&at_rise
+  meas tran fall_delay trig vdiff val=0 fall=1 td=$&at_early targ v(out) val=$&half fall=1 td=$&at_low
+  meas tran early_period trig v(out) val=$&half rise=1 td=$&at_early targ v(out) val=$&half rise=1 td=$&at_rise
+  meas tran high trig v(out) val=$&half rise=1 td=$&at_early targ v(out) val=$&half fall=1 td=$&at_low
+  meas tran low trig v(out) val=$&half fall=1 td=$&at_low targ v(out) val=$&half rise=1 td=$&at_rise
+  if early_period < 0 or high < 0 or low < 0 or rise_delay < -0.5 or fall_delay < -0.5
+    let failures = failures + 1
+    break
+  end
+  let code_now = -1
+  meas tran code_now find v(value) at=$&rise
+  if rise >= applied + hold or abs(code_now - code) > 0.5
+    let missing_codes = missing_codes + 1
+  end
+  let high_width[code] = high
+  let low_width[code] = low
+  let settle_change = abs(early_period - period)
+  if settle_change > settle
+    let settle = settle_change
+  end
 
   * unwrap the rising delay against the code before, and the falling delay against the rising one
-  let raw_rise = next_rise - in_rise - period * floor((next_rise - in_rise) / period)
+  let raw_rise = rise_delay - period * floor(rise_delay / period)
   let raw_rise = raw_rise + period * floor((previous - raw_rise) / period + 0.5)
-  let raw_fall = next_fall - in_fall - period * floor((next_fall - in_fall) / period)
+  let raw_fall = fall_delay - period * floor(fall_delay / period)
   let raw_fall = raw_fall + period * floor((raw_rise - raw_fall) / period + 0.5)
   let delay_rise[code] = raw_rise
   let delay_fall[code] = raw_fall
   let previous = raw_rise
-  let rise = next_rise
-  let last_fall = next_fall
-  let count = count + 1
-end
-
-* count codes not loaded exactly once
-let missing_codes = 0
-let code = 0
-while code < codes
-  if seen[code] ne 1
-    let missing_codes = missing_codes + 1
-  end
   let code = code + 1
 end
+let missing_codes = missing_codes + codes - code
 
 * steps of the rising delay
 let max_step = 0
@@ -196,15 +194,15 @@ end
 
 * count runts, pulses under a quarter period
 let runts = 0
-let count = 0
-while count < codes
-  if high_width[count] < period / 4
+let code = 0
+while code < codes
+  if high_width[code] < period / 4
     let runts = runts + 1
   end
-  if low_width[count] < period / 4
+  if low_width[code] < period / 4
     let runts = runts + 1
   end
-  let count = count + 1
+  let code = code + 1
 end
 let min_pulse = vecmin(high_width)
 if vecmin(low_width) < min_pulse
@@ -219,6 +217,7 @@ let min_pulse_ps = min_pulse * 1e12
 let high_min_ps = vecmin(high_width) * 1e12
 let high_max_ps = vecmax(high_width) * 1e12
 let receiver_pair_skew_ps = pair_skew * 1e12
+let settle_change_ps = settle * 1e12
 echo "measure_failures = $&failures"
 echo "missing_codes = $&missing_codes"
 echo "range_ps = $&range_ps"
@@ -231,6 +230,7 @@ echo "min_pulse_ps = $&min_pulse_ps"
 echo "high_min_ps = $&high_min_ps"
 echo "high_max_ps = $&high_max_ps"
 echo "receiver_pair_skew_ps = $&receiver_pair_skew_ps"
+echo "settle_change_ps = $&settle_change_ps"
 rusage everything
 .endc
 

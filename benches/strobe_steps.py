@@ -1,17 +1,30 @@
 #!/usr/bin/env python3
-"""Strobe code steps
-
-Prints the code sources of benches/strobe_delay_step.sp: at every coarse
-boundary a step up and a step back down, then one coarse step to the next
-boundary, each change a fixed interval after the last.
-"""
+"""Strobe code loads"""
+import math
+import os
 import sys
+from pathlib import Path
+
+import numpy as np
 
 BITS = 8
 FINE = 8
+PERIOD = 1.25e-9
 EDGE = 40e-12
-START = 8e-9
-INTERVAL = 2.3e-9
+START = 12e-9
+# Each load is released three periods after it, as the code has then settled in the whole line,
+# and the line runs for three and a quarter periods before the next load.
+RELEASE_PERIODS = 3
+INTERVAL = 6.5 * PERIOD
+# The settled edge is the first one this many periods after the release.
+SETTLED_PERIODS = 2
+WAVE_FILE = "strobe_steps.txt"
+USAGE = """usage: python3 benches/strobe_steps.py            print the code sources of benches/strobe_delay_step.sp
+       python3 benches/strobe_steps.py measure    print the figures of the run in $SIGNOFF_DIR"""
+
+
+class MeasureError(Exception):
+    pass
 
 
 def gray(code):
@@ -19,7 +32,7 @@ def gray(code):
 
 
 def schedule():
-    """Codes in order, from the first boundary's lower code on."""
+    """Codes in order of loading, from the first boundary's lower code on."""
     codes = [FINE - 1]
     for boundary in range(1, 2 ** BITS // FINE):
         upper = boundary * FINE
@@ -60,9 +73,181 @@ def deck_lines(vdd_name="vdd"):
     return codes, lines
 
 
+def read_wave(path):
+    """Time, out, reset and the differential input from a wrdata file of three vectors."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as failure:
+        raise MeasureError(f"{path} is not a wrdata table: {failure}") from failure
+    if data.shape[1] != 6 or data.shape[0] < 100:
+        raise MeasureError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, expected "
+                           "at least 100 rows of time and value for out, reset and the input")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds values that are not finite")
+    time = data[:, 0]
+    if not (np.array_equal(time, data[:, 2]) and np.array_equal(time, data[:, 4])):
+        raise MeasureError(f"{path}: the three vectors do not share one time axis")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return time, data[:, 1], data[:, 3], data[:, 5]
+
+
+def crossings(time, values, level, edge):
+    """Times at which values cross level, rising or falling, by linear interpolation."""
+    above = values > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"edge must be rise or fall, not {edge}")
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def windows(reset_rises, reset_falls, stop):
+    """(release, next load) pairs: each falling reset edge and the rising one after it."""
+    pairs = []
+    for release in reset_falls:
+        later = reset_rises[reset_rises > release]
+        pairs.append((float(release), float(later[0]) if later.size else float(stop)))
+    return pairs
+
+
+def load_figures(rises, falls, release, end, period=PERIOD):
+    """Pulse counts of one load from its release to the next load.
+
+    The settled edge is the first rising edge SETTLED_PERIODS after the release, and the first
+    edge seen is checked against the earliest edge of its train. Edges that cross up to an eighth
+    of a period before the release were in flight at the release, so both count from there on."""
+    found = {"runts": 0, "lost": 0, "extra": 0, "first_error": None, "settled": None,
+             "min_high": math.inf, "min_low": math.inf}
+    falls = falls[(falls >= release - period / 8) & (falls < end)]
+
+    # Count a load with no settled edge as losing the pulses that its window lacks.
+    settled = rises[(rises >= release + SETTLED_PERIODS * period) & (rises < end)]
+    if settled.size == 0:
+        seen = np.count_nonzero((rises >= release) & (rises < end))
+        found["lost"] = max(1, math.floor((end - release) / period) - seen)
+        return found
+    settled = found["settled"] = float(settled[0])
+    start = release - period / 8
+    expected = settled - period * math.floor((settled - start) / period)
+    rises = rises[(rises >= start) & (rises < end)]
+
+    # first edge against the settled train
+    offset = float(rises[0]) - expected
+    if offset > period / 2:
+        found["lost"] += round(offset / period)
+    elif offset < -period / 2:
+        found["extra"] += 1
+    else:
+        found["first_error"] = offset
+
+    # intervals between rising edges
+    for interval in np.diff(rises):
+        if interval > 1.5 * period:
+            found["lost"] += round(interval / period) - 1
+        elif interval < period / 2:
+            found["extra"] += 1
+
+    # high and low pulses that start after the release
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            high = float(after[0] - rise)
+            found["min_high"] = min(found["min_high"], high)
+            found["runts"] += high < period / 4
+    for fall in falls:
+        after = rises[rises > fall]
+        if after.size:
+            low = float(after[0] - fall)
+            found["min_low"] = min(found["min_low"], low)
+            found["runts"] += low < period / 4
+    return found
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise MeasureError("no value to judge")
+    return max(values, key=abs)
+
+
+def figures(time, out, reset, difference, vdd, period=PERIOD):
+    """Figures of the whole run: every load from its release to the next load."""
+    half = vdd / 2
+    pairs = windows(crossings(time, reset, half, "rise"), crossings(time, reset, half, "fall"), time[-1])
+    if not pairs:
+        raise MeasureError("reset is never released")
+    rises, falls = crossings(time, out, half, "rise"), crossings(time, out, half, "fall")
+    inputs = crossings(time, difference, 0.0, "rise")
+    if inputs.size < 3:
+        raise MeasureError("the strobe input does not toggle")
+    phase = float(inputs[2])
+
+    totals = {"runts": 0, "lost": 0, "extra": 0}
+    errors, highs, lows, delays = [], [], [], []
+    for release, end in pairs:
+        found = load_figures(rises, falls, release, end, period)
+        for key in totals:
+            totals[key] += found[key]
+        if found["first_error"] is not None:
+            errors.append(found["first_error"])
+        highs.append(found["min_high"])
+        lows.append(found["min_low"])
+        if found["settled"] is None:
+            continue
+
+        # settled delay against the input, unwrapped against the load before
+        delay = (found["settled"] - phase) % period
+        if delays:
+            delay += period * math.floor((delays[-1] - delay) / period + 0.5)
+        delays.append(delay)
+    result = {"loads": len(pairs), "runt_pulses": totals["runts"], "lost_pulses": totals["lost"],
+              "extra_pulses": totals["extra"], "judged_first_edges": len(errors)}
+    for name, widths in (("min_high_ps", highs), ("min_low_ps", lows)):
+        if min(widths) < math.inf:
+            result[name] = min(widths) * 1e12
+    if errors:
+        result["first_edge_error_ps"] = worst_signed(errors) * 1e12
+    if len(delays) > 1:
+        result["delay_change_ps"] = (delays[-1] - delays[0]) * 1e12
+    return result
+
+
+def measure(folder, vdd):
+    time, out, reset, difference = read_wave(Path(folder) / WAVE_FILE)
+    loads = len(schedule())
+    last = START + (loads - 2) * INTERVAL + (RELEASE_PERIODS + SETTLED_PERIODS + 1) * PERIOD
+    if time[-1] < last:
+        raise MeasureError(f"the run stops at {time[-1] * 1e9:.3f} ns, before the last load's settled edge")
+    found = figures(time, out, reset, difference, vdd)
+    if found["loads"] != loads:
+        raise MeasureError(f"{found['loads']} releases in the run, the schedule loads {loads} codes")
+    return found
+
+
 if __name__ == "__main__":
-    codes, lines = deck_lines()
-    print(f"writing {len(codes) - 1} code changes", file=sys.stderr)
-    print("\n".join(lines))
-    end = START + (len(codes) - 1) * INTERVAL
-    print(f"* last change at {end * 1e9:.1f} ns", file=sys.stderr)
+    if sys.argv[1:] == ["measure"]:
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        print(f"reading {Path(folder) / WAVE_FILE}", file=sys.stderr)
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            for name, value in measure(folder, vdd).items():
+                print(f"{name} = {value:.6g}")
+        except (MeasureError, KeyError, ValueError) as failure:
+            print(f"strobe steps: {failure}", file=sys.stderr)
+            sys.exit(1)
+    elif not sys.argv[1:]:
+        codes, lines = deck_lines()
+        print(f"writing {len(codes) - 1} code loads", file=sys.stderr)
+        print("\n".join(lines))
+        end = START + (len(codes) - 2) * INTERVAL
+        print(f"last load at {end * 1e9:.3f} ns", file=sys.stderr)
+    else:
+        print(USAGE, file=sys.stderr)
+        sys.exit(2)

@@ -6,15 +6,6 @@ xm1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xm2 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends strobe_delay_inverter
 
-* two-input nand
-.subckt strobe_delay_nand a b y vdd vss
-* series NMOS at twice the minimum to match a 0.42/1 inverter
-xm1 y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm3 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends strobe_delay_nand
-
 * coarse tap
 * Two equal 0.84/2 inverters, P/N 2.4 for equal rise and fall. Twice the minimum makes the fixed
 * leaf and dummy load a smaller share of each node, which brings a tap to about 95 ps at slow
@@ -63,23 +54,18 @@ xm4 y sb b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 cwire_y y vss 1f
 .ends strobe_delay_mux
 
-* latch, transparent while p is high
-* Input gate 0.84/2 against a keeper of L = 2 um, so a write completes within one gate delay
-* at slow (char/tables/switch_slow.csv). st is the stored node and qb its complement.
+* code latch, transparent while p is high
+* Minimum pass gates and inverter, because the logic loads a code at least 60 ns before the
+* release, so the write time does not matter. The keeper's L = 2 um lets the pass gate overcome it
+* even behind the Gray gates. st is the stored node and qb its complement.
 .subckt strobe_delay_latch d p pb st qb vdd vss
-xm1 st p d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2 st pb d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3 qb st vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm4 qb st vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1 st p d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2 st pb d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3 qb st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm4 qb st vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5 st qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm6 st qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends strobe_delay_latch
-
-* code flip-flop, q follows d while both enables are high
-.subckt strobe_delay_flop d m mb s sb q qs vdd vss
-xmaster d m mb mst mq vdd vss strobe_delay_latch
-xslave mq s sb qs q vdd vss strobe_delay_latch
-.ends strobe_delay_flop
 
 * exclusive or of pass gates, y = a xor b
 .subckt strobe_delay_xor a ab b bb y vdd vss
@@ -286,16 +272,10 @@ xo1 fine2 o1 vdd vss strobe_delay_inverter
 xo2 o1 o2 vdd vss strobe_delay_inverter wn=1 wp=2.4
 xo3 o2 out vdd vss strobe_delay_inverter wn=3 wp=7
 
-* register enables
-* The register takes the selected rising edge as it leaves the fine stage (fine2 falling).
-* m is one gate later than s on the falling clock, so the master never opens before the
-* slave has closed, and under reset both stay open and the register follows the code.
-xresetb reset resetb vdd vss strobe_delay_inverter
-xs fine2 resetb s vdd vss strobe_delay_nand
-xsb s sb vdd vss strobe_delay_inverter wn=1.26 wp=3
-xfine2b fine2 fine2b vdd vss strobe_delay_inverter
-xm fine2b resetb m vdd vss strobe_delay_nand
-xmb m mb vdd vss strobe_delay_inverter wn=0.84 wp=2
+* register enables, open while reset is high
+* 0.84/2, each enable drives eight minimum pass gates
+xresetb reset resetb vdd vss strobe_delay_inverter wn=0.84 wp=2
+xopen resetb open vdd vss strobe_delay_inverter wn=0.84 wp=2
 
 * code inputs
 xi0 code0 code0b vdd vss strobe_delay_inverter
@@ -309,36 +289,38 @@ xi6 code6 code6b vdd vss strobe_delay_inverter wn=0.84 wp=2
 xi7 code7 code7b vdd vss strobe_delay_inverter wn=0.84 wp=2
 
 * convert the coarse code to Gray
+* The leaves sit in Gray order, so the conversion stays ahead of the register. Its gates move
+* only while a code is loaded.
 xx0 code4 code4b code3 code3b gray0 vdd vss strobe_delay_xor
 xx1 code5 code5b code4 code4b gray1 vdd vss strobe_delay_xor
 xx2 code6 code6b code5 code5b gray2 vdd vss strobe_delay_xor
 xx3 code7 code7b code6 code6b gray3 vdd vss strobe_delay_xor
 
 * code register
-xr0 gray0 m mb s sb q0 qs0 vdd vss strobe_delay_flop
-xr1 gray1 m mb s sb q1 qs1 vdd vss strobe_delay_flop
-xr2 gray2 m mb s sb q2 qs2 vdd vss strobe_delay_flop
-xr3 gray3 m mb s sb q3 qs3 vdd vss strobe_delay_flop
-xr4 code7 m mb s sb q4 qs4 vdd vss strobe_delay_flop
-xr5 code0b m mb s sb fine0b fines0 vdd vss strobe_delay_flop
-xr6 code1b m mb s sb fine1b fines1 vdd vss strobe_delay_flop
-xr7 code2b m mb s sb fine2b_reg fines2 vdd vss strobe_delay_flop
+xr0 gray0 open resetb st0 qb0 vdd vss strobe_delay_latch
+xr1 gray1 open resetb st1 qb1 vdd vss strobe_delay_latch
+xr2 gray2 open resetb st2 qb2 vdd vss strobe_delay_latch
+xr3 gray3 open resetb st3 qb3 vdd vss strobe_delay_latch
+xr4 code7 open resetb st4 qb4 vdd vss strobe_delay_latch
+xr5 code0b open resetb st5 qb5 vdd vss strobe_delay_latch
+xr6 code1b open resetb st6 qb6 vdd vss strobe_delay_latch
+xr7 code2b open resetb st7 qb7 vdd vss strobe_delay_latch
 
 * select drivers
 * 1.26/3 for the 16 first-level selects (about 30 fF a line), 0.84/2 for the others
-xd0 qs0 g0 vdd vss strobe_delay_inverter wn=1.26 wp=3
-xd0b q0 g0b vdd vss strobe_delay_inverter wn=1.26 wp=3
-xd1 qs1 g1 vdd vss strobe_delay_inverter wn=0.84 wp=2
-xd1b q1 g1b vdd vss strobe_delay_inverter wn=0.84 wp=2
-xd2 qs2 g2 vdd vss strobe_delay_inverter wn=0.84 wp=2
-xd2b q2 g2b vdd vss strobe_delay_inverter wn=0.84 wp=2
-xd3 qs3 g3 vdd vss strobe_delay_inverter wn=0.84 wp=2
-xd3b q3 g3b vdd vss strobe_delay_inverter wn=0.84 wp=2
-xd4 qs4 g4 vdd vss strobe_delay_inverter wn=0.84 wp=2
-xd4b q4 g4b vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd0 qb0 g0 vdd vss strobe_delay_inverter wn=1.26 wp=3
+xd0b st0 g0b vdd vss strobe_delay_inverter wn=1.26 wp=3
+xd1 qb1 g1 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd1b st1 g1b vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd2 qb2 g2 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd2b st2 g2b vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd3 qb3 g3 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd3b st3 g3b vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd4 qb4 g4 vdd vss strobe_delay_inverter wn=0.84 wp=2
+xd4b st4 g4b vdd vss strobe_delay_inverter wn=0.84 wp=2
 
 * thermometer loads
-xdecode fine0b fine1b fine2b_reg t0 t1 t2 t3 t4 t5 t6 vdd vss strobe_delay_decoder
+xdecode st5 st6 st7 t0 t1 t2 t3 t4 t5 t6 vdd vss strobe_delay_decoder
 
 * wire estimates
 cwire_selected selected vss 1f
@@ -347,9 +329,7 @@ cwire_fine2 fine2 vss 2f
 cwire_out out vss 5f
 cwire_g0 g0 vss 5f
 cwire_g0b g0b vss 5f
-cwire_s s vss 3f
-cwire_sb sb vss 3f
-cwire_m m vss 3f
-cwire_mb mb vss 3f
+cwire_open open vss 3f
+cwire_resetb resetb vss 3f
 
 .ends strobe_delay

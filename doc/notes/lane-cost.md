@@ -181,3 +181,32 @@ that the lane must keep. An 8 ps step stays within 2.0 ps at every corner (1.1 p
 and takes 7.6 to 8.7% fewer iterations than 7 ps, so the lane now runs with 8 ps. Only three or four
 edges of each clock and one reader pad edge fall in the 10 ns window, so the edge error is
 read on few edges.
+
+## The latch register in the strobe lines
+
+The strobe delay lines' code register was changed from flip-flops clocked by every selected edge to
+latches that are open under rx_reset, which takes 60 MOSFETs out of each line (688 to 628) and
+leaves none of the register switching between loads. The 10 ns timing run was made at each corner
+before and after the change with `model/lane_timing.py --corner CORNER lane` (what `make
+lane-timing` runs, without its tight reference), on the schematic, the "before" runs in a copy of
+the tree with the flip-flop register. The tight reference costs about 2.5 times the lane setting
+and is not needed to compare two lines, so it was not run.
+
+| Corner | Register | CPU (s) | Set-up (s) | Transient (s/ns) | Iterations |
+|---|---|---|---|---|---|
+| typical | flip-flops | 204.9 | 93.2 | 8.26 | 5424 |
+| typical | latches | 235.8 | 109.4 | 9.18 | 5415 |
+| slow | flip-flops | 239.8 | 102.5 | 10.17 | 5272 |
+| slow | latches | 296.6 | 167.4 | 9.55 | 5261 |
+| fast | flip-flops | 268.2 | 118.8 | 10.95 | 6070 |
+| fast | latches | 271.2 | 113.5 | 11.87 | 6038 |
+
+The machine's load average was about 1 to 10 during the "before" runs and 11 to 18 during the
+"after" runs, so the CPU seconds above differ mostly by the load. The iteration counts fell by
+0.2 to 0.5%, and 120 MOSFETs are about 3% of the lane's 4284, so the change saves a few percent at
+most, which these runs cannot resolve.
+
+A shorter delay line was not tried. The register change showed no clear gain, and a shorter line
+would save about as little: eight taps fewer take out about 110 MOSFETs a line (the taps, their
+leaves and a select level's gates), about 5% of the lane, and need a select tree of 24 leaves,
+while the range at fast would fall from about 1.8 ns to about 1.35 ns against the 1.1 ns needed.

@@ -27,41 +27,70 @@ Two 0.84/2 inverters after the select carry seven switched loads each, on nodes 
 
 ## Code register
 
-Every code bit has a master-slave flip-flop, written by the line's own selected rising edge just after it leaves the fine stage (fine2 falling). The coarse bits are converted to Gray code ahead of the register, so a one-code step changes exactly one select level. For a clean step up, the changed level must switch while its two inputs agree, after the edge has passed the new tap and before the next edge leaves the old one. The fine loads must change while no edge is in the fine stage. At typical and fast the testbenches show clean steps, and at slow the write comes too late (see Results).
+Every code bit has a latch that is transparent while `reset` is high and holds while it is low. The logic loads dqs_code only under rx_reset and lets each code settle for at least 60 ns before the release, which falls in the static preamble, so no edge is in the line when the register closes. The register therefore needs no timing against the strobe, and nothing in it moves between loads.
 
-The master opens one gate after the slave closes on the falling clock, so a code that changes in the low half of the period never passes on the falling edge. While `reset` is high both latches are open and the register follows the code inputs, so you can load any code even while the line's output is stopped. Outside reset you must move a code by one step a period at most, and make larger jumps under rx_reset, which also holds the divide-by-4.
+| Part | Devices | Sizes |
+|---|---|---|
+| latch, one a bit | transmission gate, inverter, keeper | 0.42/1 gate and inverter, keeper 0.42/2 of L = 2 um |
+| enables `open` and `resetb` | two inverters in series from `reset` | 0.84/2, each drives eight pass gates |
+| coarse bits | Gray conversion ahead of the latches | 0.84/2 pass-gate exclusive ors, as before |
+| select drivers | one from each latch output | 1.26/3 on the first level, 0.84/2 on the others |
+
+The coarse bits are still converted to Gray code ahead of the register, because the leaves of the select tree are placed in Gray order. The fine latches store the inverted fine bits, which feed the thermometer decoder directly.
+
+While `reset` is high the register follows the code inputs, and the output moves to the new delay within a few periods. Edges in flight while a code changes can come out early or late by up to a tap, or be lost, so a code must be loaded only under rx_reset, which also holds the divide-by-4. A code changed outside reset is not seen until the next reset.
+
+The latch register replaced a master-slave flip-flop on every bit that was written by the line's own selected rising edge. The flip-flop and its enable gates took 112 MOSFETs a line, 46 of them switching on every edge. The latches and their enables take 52, and none of them switch between loads, so the line is 628 MOSFETs against 688 before.
+
+## Testbenches
+
+Each testbench drives the strobe pair through the pads' 45 ohm and 200 fF and one strobe receiver, and loads `out` with the slicer clock and the deserializer, as in the slice. Codes are loaded as the logic loads them, under reset.
+
+| Testbench | What it does | Figures |
+|---|---|---|
+| `benches/strobe_delay.sp` | Loads every code in turn, each four strobe periods, under a reset pulse from a quarter period before the load to one period after it. Each code is read on the first rising edge three periods after its load, with the register holding. | range, largest and smallest step, monotonic, rise and fall difference, high times, receiver pair skew, settle change |
+| `benches/strobe_delay_step.sp` | Loads 93 codes under rx_reset while the strobe runs: one code up and back down at each of the 31 coarse boundaries, then one coarse step to the next. Each load is released three periods later, and the output is watched for three periods after the release. `benches/strobe_steps.py` writes the code sources and reads the waveform. | runt, lost and extra pulses after each release, first rising edge against the settled edge of the same load (`first_edge_error_ps`, signed, largest in magnitude), delay moved from code 7 to 255 |
+| `benches/strobe_delay_fine.sp` | The every-code testbench over codes 0 to 24, the first three taps and three coarse boundaries. | fine-step departure from each tap's mean fine step (`fine_dnl`), fine share of a tap, largest step, monotonic |
+
+The settle change is the largest difference between the rising edges two and three periods after a load, less one period, so it shows how far a code is from settled when it is read. In the load testbench the settled edge is the first rising edge two periods after the release, and a first edge counts as lost when it comes more than half a period after the settled train, and as extra when it comes more than half a period ahead of it.
 
 ## Results
 
-Figures from the schematic with estimated wire loads, nothing extracted. Every-code figures come from `benches/strobe_delay.sp` and step figures from `benches/strobe_delay_step.sp`, each run as `signoff sim signoff/cedova.toml BENCH --corner CORNER` at the corner named.
+Figures from the schematic with estimated wire loads, nothing extracted, each from `signoff sim signoff/cedova.toml BENCH --corner CORNER` at the corner named. The every-code figures are those of `benches/strobe_delay.sp`, the load figures those of `benches/strobe_delay_step.sp` and the fine figures those of `benches/strobe_delay_fine.sp`.
 
 | Figure | Typical | Slow | Fast | Design target |
 |---|---|---|---|---|
-| range (ps) | 2279.4 | 3001.6 | 1798.8 | at least 1100 at fast |
-| largest step (ps) | 12.3 | 24.5 | 9.0 | at most 15 at slow |
-| smallest step (ps) | 5.3 | -1.2 | 3.4 | above 0 |
-| monotonic | yes | no | yes | every corner |
-| fine stage share of a tap, over the 31 taps | 0.855 to 0.923 | see below | 0.872 to 0.937 | 0.85 to 0.95 |
-| runts over the every-code sweep | 0 | 0 | 0 | none |
-| high time over the every-code sweep (ps) | 577.2 to 865.2 | 561.8 to 643.1 | 401.5 to 672.8 | |
-| receiver pair, rising edges from half a period (ps) | 0.33 | 0.6 | 0.08 | at most 8 |
-| step testbench, runt / lost / extra pulses | 0 / 0 / 0 | 0 / 1 / 0 | 0 / 0 / 0 | none |
-| step testbench, narrowest high / low pulse (ps) | 577.7 / 451.5 | 516.5 / 532.8 | 597.5 / 467.9 | |
-| step testbench, delay moved from code 7 to 255 (ps) | 2239.5 | 4175.3 | 1783.5 | |
+| range (ps) | 2279.7 | 3006.0 | 1799.7 | at least 1100 at fast |
+| largest step (ps) | 11.8 | 14.7 | 9.4 | at most 15 at every corner |
+| smallest step (ps) | 5.2 | 2.8 | 4.1 | above 0 |
+| monotonic | yes | yes | yes | every corner |
+| boundary steps (ps) | 5.2 to 9.4 | 2.8 to 8.6 | 4.1 to 6.5 | |
+| fine steps (ps) | 6.8 to 11.8 | 10.2 to 14.7 | 5.5 to 9.4 | |
+| fine share of a tap, over the 31 taps | 0.873 to 0.926 | 0.910 to 0.969 | 0.886 to 0.926 | 0.85 to 0.95 |
+| high time over the sweep (ps) | 639.2 to 652.0 | 620.0 to 632.9 | 644.0 to 653.1 | |
+| rise and fall delay difference (ps) | 25.4 | 6.5 | 28.1 | |
+| settle change (ps) | 2.1 | 4.5 | 1.5 | |
+| receiver pair, rising edges from half a period (ps) | 0.36 | 0.35 | 0.15 | at most 8 |
+| fine-step departure over the first three taps (`fine_dnl`) | 0.145 | 0.106 | 0.113 | at most 0.25 |
+| load testbench, runt / lost / extra pulses | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | none |
+| load testbench, first edge against the settled edge (ps) | -2.3 | -4.2 | -27.3 | |
+| load testbench, narrowest high / low pulse (ps) | 640.4 / 599.3 | 619.0 / 617.2 | 643.8 / 593.2 | |
+| load testbench, delay moved from code 7 to 255 (ps) | 2239.3 | 2925.0 | 1784.1 | |
 
-At slow the first code after each coarse boundary whose Gray step moves the first or second select level comes out early, so the boundary step reads 1 to 4 ps (or down to -1.2 ps) and the next step 18 to 25 ps. The step testbench lost one pulse there, and its delay change reads one period high for that reason. The fine share of a tap cannot be read from the slow sweep, and probe runs at fixed codes with the register held open gave about 0.9 at every corner. The cause and what is still needed are in Strobe delay: register writes a period late at slow.
+The fine stage covers 0.87 to 0.97 of a tap, so each boundary step is the rest of its tap and smaller than the fine steps, and the largest step is a fine step. At slow the fine share reaches 0.969 on the taps with the smallest boundary steps, above the 0.95 aimed at, and the line stays monotonic. The step target is met at slow by a small margin (14.7 ps against 15 ps). The settle change shows a scatter of a few picoseconds between consecutive edges at the same code, which grows with the delay (at slow it is below 1 ps over the first three taps and reaches 4.5 ps at the longest delays), so single steps carry an error of that size.
 
-The high time moves with the code at typical and fast because the register also writes while a falling edge is in the select tree. Only rising edges sample, and no pulse comes near a runt (a quarter period), but the deserializer takes clk_t and clk_c as a complementary pair, so its timing has to be checked at the longest high time.
+The first edge after a release at fast is discussed in Strobe delay: first edge after the release at fast. The load testbench's first version released one period after each load, which is too soon at slow (Strobe delay: edges in flight when a code is loaded).
 
-The every-code bench counts on the line's own output. An 8-bit counter in the testbench steps on every falling edge of out, half a period from the register's clock, so every code is loaded exactly once. The step bench changes the code at fixed times 2.3 ns apart, so the changes land at many phases of the strobe and of the register clock. At each of the 31 coarse boundaries it steps up by one code and back down, then moves one coarse step to the next boundary.
+The fine-step row is guarded by a planted fault (`tests/faults/fine_loads_wrong_bits.patch`), which ties two loads of the second fine node to the thermometer bits below their own. On a patched copy `fine_dnl` reads 0.409, 0.462 and 0.356 at typical, slow and fast, against 0.145, 0.106 and 0.113 clean.
 
 ## Simulation cost
 
-The line is about 690 MOSFETs, and each testbench adds one or two receivers. CPU time of each run, taken from `/usr/bin/time` around `signoff sim` on a shared machine:
+The line is 628 MOSFETs, and each testbench adds one or two receivers. CPU time of each run, taken from `/usr/bin/time` around `signoff sim` on a shared machine with a load average of 3 to 18:
 
 | Testbench | Typical | Slow | Fast | `minutes` |
 |---|---|---|---|---|
-| `benches/strobe_delay.sp` | 509 s | 399 s | 621 s | 45 |
-| `benches/strobe_delay_step.sp` | 212 s | 215 s | 269 s | 45 |
+| `benches/strobe_delay.sp` | 824 s | 798 s | 1158 s | 90 |
+| `benches/strobe_delay_step.sp` | 550 s | 788 s | 1526 s | 60 |
+| `benches/strobe_delay_fine.sp` | 143 s | 80 s | 125 s | 20 |
 
-`signoff` counts its time-out in wall-clock minutes, so both benches allow 45 (Strobe delay: simulation cost of the sweep).
+The every-code testbench simulates 1281 ns, four periods a code, against 326 ns with the flip-flop register, and runs with `trtol=1` (Strobe delay bench: time step and search window of the settled sweep). The load testbench simulates 768 ns and runs at ngspice's default trtol, because it judges whole pulses and a first-edge error of tens of picoseconds. `signoff` counts its time-out in wall-clock minutes, so `minutes` leaves room for a loaded machine.

@@ -21,4 +21,4 @@ The first-level select therefore switches one strobe period after the edge that 
 
 ## Status
 
-Open. The write must reach the select within about T/2 minus one tap (530 ps at slow) of the edge leaving the tap, where it now takes 1250 ps. Either the select tree and the register must become about twice as fast, or each select level must take its update from the edge as it passes that level. The specification's rows hold at slow (largest step 24.5 ps against 30 ps), and the 15 ps step target and monotonicity do not.
+Closed by a change of register rather than of timing. The logic loads codes only under rx_reset, so the flip-flops written by the line's own edge were replaced by latches that are open under reset, and the testbenches now read each code after it has settled (Strobe delay line, Code register). On the settled sweep at slow the boundary steps read 2.8 to 8.6 ps, the fine steps 10.2 to 14.7 ps, and the line is monotonic. The flip-flop register's figures above are kept for the record.
