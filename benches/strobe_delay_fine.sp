@@ -59,6 +59,8 @@ let taps = 3
 let period = 1.25e-9
 let hold = 4 * period
 let stop = codes * hold + period
+* keep only the measured nodes, because every node of a microsecond run takes gigabytes
+save vdd inp inn out value
 tran 20p $&stop
 
 * vdd is the supply node here, so its first point gives the level
