@@ -112,7 +112,7 @@ model-plots: venv
 crossed: venv
 	$(VENV_PATH) signoff run crossed/crossed.toml --only spec
 
-# receive testbenches at the strobe high times, outside CI, PARTIAL at best (about 2.7 CPU hours)
+# receive testbenches at the strobe high times, outside CI, PARTIAL at best (about 70 CPU minutes)
 .PHONY: high-time
 high-time: venv
 	$(VENV_PATH) signoff run char/high_time.toml --only spec

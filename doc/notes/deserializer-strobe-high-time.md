@@ -1,14 +1,14 @@
 # Deserializer: strobe high times from the delay line
 
-The strobe delay line's high time moves with the code, because its register also writes while a falling edge is in the select tree. The every-code sweep of `benches/strobe_delay.sp` (figures `high_min_ps` and `high_max_ps`, in the clean-clone run of commit 4f18994) gives these ranges for clk_t.
+With the latch register of the strobe delay line, which holds while the strobe runs, the line's high time stays close to half a period. The every-code sweep of `benches/strobe_delay.sp` (figures `high_min_ps` and `high_max_ps`, `signoff sim signoff/cedova.toml strobe_delay` at each corner on the schematic) gives these ranges for clk_t.
 
 | Corner | Shortest high time (ps) | Longest high time (ps) |
 |---|---|---|
-| typical | 577.2 | 865.2 |
-| slow | 561.8 | 643.1 |
-| fast | 401.5 | 672.8 |
+| typical | 639.2 | 652.0 |
+| slow | 620.0 | 632.9 |
+| fast | 644.0 | 653.1 |
 
-The sweep changes the code on every period, so these are the widths of the periods in which a code is written. Between code changes the line stays near half a period. The runs below hold each width on every period, which bounds the case.
+The earlier line wrote its flip-flop register while a falling edge was in the select tree, which moved the high time with the code. The same sweep, in the clean-clone run of commit 4f18994, gave 577.2 to 865.2 ps at typical, 561.8 to 643.1 ps at slow and 401.5 to 672.8 ps at fast, and the runs and fix below were made for those widths. The sweep changes the code every four periods, so these are the widths of the periods around a code load. The runs below hold each width on every period, which bounds the case.
 
 Only rising edges sample. The slicers each use their own line, but the deserializer's even chain, its divide-by-4 and its reset synchroniser clock their flip-flops from clk_c and take clk_t as the complement. With rising edges 625 ps apart and a high time H on both lines, the two clocks are both high for H - 625 ps after each rising edge when H is longer than 625 ps, and both low for 625 - H ps before each rising edge when it is shorter. The odd chain and the word register take their complement from their own clock gates, so they do not see this.
 
@@ -57,7 +57,7 @@ The runs are made and judged by a sign-off configuration of their own, `char/hig
 | `deserializer_duty_stage_errors` | `deserializer_duty.stage_errors` | 0 |
 | `deserializer_duty_extra_capture_pulses` | `deserializer_duty.extra_capture_pulses` | 0 |
 
-The precharge figures, the clock high times and `earliest_stage_move_ps` are printed by the testbenches and judged by no row. Each row carries `at = {high_time = [...]}` with 401, 562, 577, 625, 643, 673 and 865 ps, which are the ends of the three ranges above rounded to the ps, pooled, and the 625 ps of the block testbenches. Sign-off runs every row at each of these at every corner, so each testbench runs 21 times, and each value replaces the deck's `.param high_time`. Note that a corner therefore also runs at high times that its own sweep did not reach (slow at 401 and 865 ps, for example). You run the whole set with `make high-time`, which is
+The precharge figures, the clock high times and `earliest_stage_move_ps` are printed by the testbenches and judged by no row. Each row carries `at = {high_time = [...]}` with 620, 625 and 653 ps, which are the ends of the latch line's ranges above, rounded outwards to the ps and pooled, and the 625 ps of the block testbenches. Sign-off runs every row at each of these at every corner, so each testbench runs 9 times, and each value replaces the deck's `.param high_time`. Before the latch register the rows carried 401, 562, 577, 625, 643, 673 and 865 ps. You run the whole set with `make high-time`, which is
 
 ```
 signoff run char/high_time.toml --only spec
@@ -71,7 +71,7 @@ While you work on one block, you run one testbench at one corner and one or more
 signoff sim char/high_time.toml deserializer_duty --corner typical --at high_time=577p,865p -j 1
 ```
 
-A whole run should take about 2.7 CPU hours, almost all of it in the 21 deserializer runs (6.5 to 8.5 CPU minutes each, against about 20 CPU seconds for a slicer run). `signoff run` runs them side by side on every core unless you give `-j N`. Sign-off keeps each run's deck (`run.sp`) and log in its own folder under `spec/BENCH/CORNER_high_time_H/`.
+A whole run should take about 70 CPU minutes, almost all of it in the 9 deserializer runs (6.5 to 8.5 CPU minutes each, against about 20 CPU seconds for a slicer run). `signoff run` runs them side by side on every core unless you give `-j N`. Sign-off keeps each run's deck (`run.sp`) and log in its own folder under `spec/BENCH/CORNER_high_time_H/`.
 
 ## Results of the earlier script
 
