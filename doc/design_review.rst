@@ -358,6 +358,22 @@ transmit timing and the channel code, which are not built yet, and their items s
        the first clock edge as well as after.
      - ``logic_reset`` (``tb/reset_test.sv``). The pull-up code register made synchronous in a copy gave
        36 unknown bits before the first edge.
+   * - V20
+     - The strobe delay benches read each code on the first rising edge after a register write on a
+       running strobe, a mode that the product never enters, because the logic loads codes only under
+       rx_reset.
+     - high
+     - The code register is eight latches, open while rx_reset is high and holding while it is low
+       (628 MOSFETs a line against 688). The every-code bench loads each code under a reset pulse and
+       reads it three periods later. The step bench loads codes across every coarse boundary under
+       rx_reset while DQS toggles and releases three periods later. Largest step 11.81, 14.68 and
+       9.39 ps at typical, slow and fast, monotonic at every corner, no runt, lost or extra pulse, and
+       the first edge after a release within 2.3, 4.2 and 27.3 ps of the settled edge.
+     - ``strobe_delay`` and ``strobe_delay_step`` at every corner, rows ``strobe_delay_step_target``,
+       ``strobe_delay_monotonic`` and ``strobe_code_change_*`` (notes Strobe delay line and Strobe delay
+       bench: time step and search window of the settled sweep). The fault ``fine_loads_wrong_bits``
+       on the short bench ``strobe_delay_fine`` guards the fine stage (``fine_dnl`` 0.409, 0.462 and
+       0.356 patched against 0.145, 0.106 and 0.113 clean).
    * - V21
      - The predriver bench loaded the pad with 1.3 pF, 6.5 times the specification's 200 fF, and its 80 ps
        edge budget rejected two of three overlap attempts on that load. The pull-up groups gated through
@@ -372,6 +388,16 @@ transmit timing and the channel code, which are not built yet, and their items s
      - ``benches/predriver.sp`` at every corner and crossing, then the lane at every corner: no error in
        128 bits, eye height 220.5, 208.1 and 241.1 mV, width error 12.98, 8.85 and 4.57% (note Predriver:
        break before make and matched pad delays).
+   * - V22
+     - A lane corner cost 1500 to 1670 CPU s with the machine to itself, most of it the two strobe lines.
+     - medium
+     - The latch register of V20 first. A 10 ns lane timed at each corner before and after it shows
+       iterations 0.2 to 0.5% lower, below what the runs resolve, so a shorter line, which would save
+       about 5% and leave 1.35 ns of range at fast, was not tried. A lane deck also holds 4.1 GB, so
+       with the short-channel lane no more than four run at once (Lane: memory of six lane decks at
+       once).
+     - The lane's printed CPU time and the pending rows ``lane_cpu_time`` and ``ci_time`` (note Lane
+       simulation cost).
    * - V23
      - The pending row ``cedova:faults`` excused all four faults, the two caught ones included.
      - high
