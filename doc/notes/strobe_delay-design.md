@@ -93,4 +93,6 @@ The line is 628 MOSFETs, and each testbench adds one or two receivers. CPU time 
 | `benches/strobe_delay_step.sp` | 550 s | 788 s | 1526 s | 60 |
 | `benches/strobe_delay_fine.sp` | 143 s | 80 s | 125 s | 20 |
 
+Each testbench saves only the nodes that it measures. Saving every node, the every-code testbench held 2.9 GB at fast by the end of its run, and CI runs it beside four lanes of 4.1 GB each. With the saved nodes cut, the fine testbench took 85 CPU s and 0.59 GB at typical, with the same `fine_dnl`.
+
 The every-code testbench simulates 1281 ns, four periods a code, against 326 ns with the flip-flop register, and runs with `trtol=1` (Strobe delay bench: time step and search window of the settled sweep). The load testbench simulates 768 ns and runs at ngspice's default trtol, because it judges whole pulses and a first-edge error of tens of picoseconds. `signoff` counts its time-out in wall-clock minutes, so `minutes` leaves room for a loaded machine.
