@@ -86,7 +86,7 @@ def run(deck, log, spiceinit=SPICEINIT):
 # Lane decks at once on the machine
 # A lane deck holds about 4.1 GB while it runs, almost all of it the kit's model cards copied into
 # every MOSFET, so six at once overrun the 24 GB of the machine and the kernel kills one.
-LANE_SLOTS = 4
+LANE_SLOTS = 3
 SLOT_FOLDER = Path(os.environ.get("TMPDIR", "/tmp")) / "cedova_lane_slots"
 
 
