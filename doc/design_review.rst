@@ -394,7 +394,7 @@ transmit timing and the channel code, which are not built yet, and their items s
      - The latch register of V20 first. A 10 ns lane timed at each corner before and after it shows
        iterations 0.2 to 0.5% lower, below what the runs resolve, so a shorter line, which would save
        about 5% and leave 1.35 ns of range at fast, was not tried. A lane deck also holds 4.1 GB, so
-       with the short-channel lane no more than four run at once (Lane: memory of six lane decks at
+       with the short-channel lane no more than three run at once (Lane: memory of six lane decks at
        once).
      - The lane's printed CPU time and the pending rows ``lane_cpu_time`` and ``ci_time`` (note Lane
        simulation cost).
