@@ -388,7 +388,7 @@ SELECT_LEVELS = [f"g{k}" for k in range(5)]
 # schedule of the strobe run
 STROBE_START = 1.2e-9
 SETTLED_EDGE = 2
-CODE_DELAY = -450e-12
+CODE_DELAY = -360e-12
 CODE_EDGE = 50e-12
 CHECK_SPAN = 2.6e-9
 # Device bypass moved no clock rise of the strobe run by more than 0.4 ps and cut its CPU time by a tenth.

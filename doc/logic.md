@@ -148,11 +148,11 @@ Every case also fails on a broken rule, which the plant watches: a strobe code c
 
 | Corner file | pu / pd | vref_code | dqs_code_t / dqs_code_c | bit_slip | zq_cycles | train.py time |
 |---|---|---|---|---|---|---|
-| typical | 18 / 18 | 35 | 71 / 70 | 0 | 222 | 6.3 s |
-| slow | 27 / 29 | 35 | 24 / 23 | 0 | 210 | 7.4 s |
-| fast | 10 / 9 | 35 | 35 / 35 | 1 | 228 | 6.1 s |
+| typical | 18 / 18 | 35 | 72 / 71 | 0 | 222 | 5.0 s |
+| slow | 27 / 29 | 34 | 24 / 24 | 0 | 210 | 4.7 s |
+| fast | 10 / 9 | 35 | 37 / 36 | 1 | 228 | 4.8 s |
 
-These codes come from `python3 tb/train.py tb/corners/corner_<corner>.json`, the logic on the behavioural plant at the parameters that the model measured on the schematic block decks.
+These codes come from `python3 tb/train.py tb/corners/corner_<corner>.json`, the logic on the behavioural plant at the parameters that the model measured on the schematic block decks with the latch register in the strobe lines (`make corners`).
 
 ## Physical flow
 
