@@ -67,10 +67,12 @@ ISI and crosstalk that it computes, with no other noise.
 | timing margin over eight mismatch samples (UI) | 0.410 to 0.442 | | | model | at least 0.2 |
 | timing margin, short channel (UI) | 0.813 | 0.771 | 0.815 | model | stretch, at least 0.3 |
 | ZQ convergence (word clocks) | 222 | 210 | 228 | model | stretch, at most 256 |
-| strobe delay range (ps) | 2279.4 | 3001.6 | 1798.8 | `benches/strobe_delay.sp` | at least 700 at fast |
-| largest strobe delay step (ps) | 12.3 | 24.5 | 9.0 | `benches/strobe_delay.sp` | at most 30 at slow, 15 as the design target |
-| monotonic codes | yes | no | yes | `benches/strobe_delay.sp` | |
-| lost / runt pulses over the code steps | 0 / 0 | 1 / 0 | 0 / 0 | `benches/strobe_delay_step.sp` | |
+| strobe delay range (ps) | 2279.7 | 3006.0 | 1799.7 | `benches/strobe_delay.sp`, codes loaded under reset, commit 8930d7c | at least 700 at fast |
+| largest strobe delay step (ps) | 11.81 | 14.68 | 9.39 | `benches/strobe_delay.sp`, commit 8930d7c | at most 30 at slow, 15 as the design target |
+| monotonic codes | yes | yes | yes | `benches/strobe_delay.sp`, commit 8930d7c | |
+| lost / runt / extra pulses over the loads under rx_reset | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | `benches/strobe_delay_step.sp`, commit 8930d7c | none |
+| first edge after the release against the settled edge (ps) | -2.3 | -4.2 | -27.3 | `benches/strobe_delay_step.sp`, commit 8930d7c | |
+| fine-step departure over the first three taps (`fine_dnl`) | 0.145 | 0.106 | 0.113 | `benches/strobe_delay_fine.sp`, commit 8930d7c | at most 0.25 |
 | Vref one-code settling, worst step (ns) | 52.6 | 55.1 | 54.4 | `benches/vref_dac.sp` | at most 100 at slow (design target) |
 | ZQ comparator decision at 1 mV (ns) | 10.2 | 12.5 | 8.1 | `benches/zq_comparator.sp` | at most 20 (design target) |
 | output stage impedance at code 18, pull-up / pull-down (ohm) | 44.97 / 45.01 | 53.47 / 54.58 | 37.82 / 36.82 | `benches/output_stage_impedance.sp` | |
@@ -78,7 +80,8 @@ ISI and crosstalk that it computes, with no other noise.
 | impedance after calibration by the logic, pull-down / pull-up, with the drawn straps (ohm) | 45.45 / 45.52 | 45.07 / 45.79 | 45.82 / 45.79 | impedance, codes 18 / 18, 27 / 29 and 10 / 9 | 41.85 to 48.15 |
 | the same over eight mismatch samples (ohm) | 45.32 to 45.56 / 45.46 to 45.70 | | | impedance | 41.85 to 48.15 |
 | return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 18.30 | 19.03 | 17.72 | return_loss, pad from VDDQ/2 to VDDQ | at least 12 |
-| pad edge 20-80%, rise / fall (ps) | 60.7 / 68.6 | 79.4 / 79.8 | 52.3 / 59.3 | `benches/predriver.sp` | at most 80 at slow |
+| pad edge 20-80% on the 45 ohm line with 200 fF, rise / fall (ps) | 39.3 / 36.7 | 59.1 / 46.2 | 24.7 / 30.8 | `benches/predriver.sp`, commit 6800608 | at most 80 at slow |
+| pull-up and pull-down overlap (ps) | 5.1 | 0 | 17.5 | `benches/predriver.sp`, commit 6800608 | at most 20 |
 | long channel loss at 800 MHz (dB) | 8.01 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
 | long channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 45.0 to 47.7 | | | `tests/test_channel.py` (committed parameters) | within 10% of 45 |
 

@@ -70,12 +70,28 @@ on a receiver's falling edge any more (see Strobe receiver below).
 
 ## Status
 
-The configuration's full run on the current blocks is still to be recorded. The strobe delay's
-register and the predriver are being reworked, and the whole set is to be run once they are in. Until
-then the results below are those of commit 4f18994, made by the earlier script, and each miss stands
-in `signoff/pending` with the figures of that run.
+`signoff run crossed/crossed.toml --only spec -j 4` ran the whole configuration on commit d87ea46, with the predriver's fourth attempt and the strobe lines' flip-flop register, in 37 minutes on four cores (8076 CPU s). It met 27 of its 33 rows and ended in SIGNOFF FAIL, because the predriver's pending row had nothing failing under it any more (that row is removed). The misses, each a row of `signoff/pending`:
 
-The route was checked on the current blocks (schematic, no mismatch) with these runs:
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| `output_stage_pullup_switch_share` | 10.93% | slow_low_rc_cold | at most 10% |
+| `output_stage_pulldown_switch_share` | 12.49% | slow_low_rc_hot | at most 10% |
+| `strobe_delay_max_step` (flip-flop line) | 55.2 ps | slow_low_rc_cold | at most 15 ps |
+| `strobe_delay_monotonic` (flip-flop line) | not monotonic | slow_cold and four others | every code |
+| `vref_dac_settle` | 120 ns | slow_cold | at most 100 ns |
+| `strobe_receiver_duty_error` (stretch, printed only) | 34.7 ps | fast_high_rc_hot | -8 to 8 ps |
+
+The predriver met every row at every crossing: overlap at most 17.5 ps (fast_high_rc_cold) and pad edges at most 57.8 ps. The latch register of the strobe lines came after that run. `signoff sim crossed/crossed.toml strobe_delay --corner slow_cold,fast_hot_low_supply,fast_high_rc_hot -j 3` on commit 129fab8 ran its every-code bench at the three crossings where the flip-flop line had failed:
+
+| Crossing | range (ps) | largest step (ps) | smallest step (ps) | monotonic |
+|---|---|---|---|---|
+| slow_cold | 2841.8 | 19.3 | 7.9 | yes |
+| fast_hot_low_supply | 2255.6 | 11.5 | 0.8 | yes |
+| fast_high_rc_hot | 1997.8 | 11.1 | -3.1 | no |
+
+At fast_high_rc_hot the fine stage covers more than a tap, as it did with the flip-flop line, so the step across a coarse boundary goes back. At slow_cold the largest step is a fine step of 19.3 ps. The latch line was not run at the other seven crossings, and the step bench (`benches/strobe_delay_step.sp`) is not a row of the configuration.
+
+Before these runs the route was checked on the blocks of that time (schematic, no mismatch) with these runs:
 
 | Command | Figures | Rows |
 |---|---|---|
@@ -365,8 +381,8 @@ limits can add, so they stay with `make crossed`.
 
 ## What was not run
 
-- The configuration `crossed/crossed.toml` has not been run as a whole on the current blocks. Only
-  the three testbench runs of Status were made on them.
+- The configuration `crossed/crossed.toml` was run as a whole on commit d87ea46, before the latch
+  register of the strobe lines. The latch line was run only at three crossings (Status).
 - The lane was run only at slow_cold and fast_hot_low_supply. The other figures come from single
   blocks' benches.
 - Mismatch was run only for the slicer's and comparator's offsets, with eight samples at slow_cold and
