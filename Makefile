@@ -74,6 +74,11 @@ flow-png:
 lane: venv
 	$(VENV_PATH) signoff sim signoff/cedova.toml lane --corner typical
 
+# the same over the short channel, on the codes that the logic trains for channel 1
+.PHONY: lane-short
+lane-short: venv
+	$(VENV_PATH) signoff sim signoff/cedova.toml lane_short --corner typical
+
 eye: venv
 	$(PYTHON) model/plots.py eye $(LANE_RUN) doc/eye_typical.png
 

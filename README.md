@@ -26,7 +26,9 @@ each DQS crossing, and each sampling clock is the rising edge of its own line. T
 (`spice/lane.sp`) connects two slices through the long channel. One writes, and the other receives
 with its termination on. The writing slice sends the far end's read burst: DQS static at the reset
 release, eight toggling cycles with DQ high, then 128 bits of PRBS7 from the seed 0x3F, and the
-reader's words are compared at the bit slip that the logic trained. The lane holds only the parts that move during the write: the writer's
+reader's words are compared at the bit slip that the logic trained. The `lane_short` bench runs the same
+lane over the short channel, on the codes that the logic stores for channel 1 after it has trained
+channel 0 over the long channel, switched, and trained channel 1. The lane holds only the parts that move during the write: the writer's
 serializers and drivers, and the reader's drivers and receive path, with the reader's predrivers cut
 to their held last stages. The writer's gated receive path, both calibration parts and the reader's
 idle serializers are left out of the transient, and the calibration part runs in its own decks first.
@@ -154,6 +156,7 @@ Magic, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME
 | Command | What it does |
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner and prints its figures |
+| `make lane-short` | runs the lane over the short channel at the typical corner, on the codes that the logic trains for channel 1 |
 | `make test` | runs what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make model` | runs the link model at the typical corner |
 | `make corners` | runs the model bench at typical, slow and fast (6 to 7.5 CPU minutes a corner) and writes the logic bench's corner files `tb/corners/corner_<corner>.json`; commit them with any change to a block that the model measures |
