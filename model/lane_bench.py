@@ -607,15 +607,22 @@ def reader_vref(wave, start, stop, dac_level):
     return float(np.mean(levels)), float(np.max(np.abs(levels - dac_level)))
 
 
-def lane_figures(wave, setup, tx_offset, release, dac_vref, slip):
+def lane_figures(wave, setup, tx_offset, release, dac_vref, slip, sampling=None):
+    """Figures of a lane run. sampling holds each slicer's sampling instant after the mid-rail rise
+    of its clock (t and c, in s), which the height is read at; none reads it at the rise itself."""
     bits, first, last = stream()
     time = wave["time"]
     received = received_words(wave, release, setup.vdd)
     alignment = measure.compare_at_slip(received, bits[first:last], slip)
     launch, compared, delay, best_height = eye_centre(wave, tx_offset, PRBS_WORDS)
     pad = wave["v(xlane.b_dq)"]
-    strobes = np.concatenate([strobe_edges(wave, output, setup.vdd, launch, delay, len(compared))
-                              for output in ("clk_t", "clk_c")])
+    sampling = sampling or {"t": 0.0, "c": 0.0}
+    for line in ("t", "c"):
+        value = sampling[line]
+        if not np.isfinite(value) or abs(value) > UI / 4:
+            raise ValueError(f"a sampling instant of {value!r} s after clk_{line} is not a slicer's")
+    strobes = np.concatenate([strobe_edges(wave, f"clk_{line}", setup.vdd, launch, delay, len(compared))
+                              + sampling[line] for line in ("t", "c")])
     height = measure.eye_height_at(time, pad, strobes, compared, launch, delay)
     vref, vref_error = reader_vref(wave, launch + delay, launch + delay + len(compared) * UI, dac_vref)
     width = measure.eye_width(time, pad, compared, launch, delay, vref)
@@ -725,8 +732,11 @@ def run_lane(setup, codes, timing):
     for name in ("capture", "rx_clk"):
         say(f"{name}_cycle = {rotation[name]}")
         say(f"plant_{name}_cycle = {expected[name]}")
+    sampling = timing["sampling"]
+    for line in ("t", "c"):
+        say(f"slicer_sampling_{line}_ps = {sampling[line] * 1e12:.1f}")
     alignment, height, best_height, delay, width, parts, extremes = lane_figures(
-        wave, setup, tx_offset, release, vref, codes["bit_slip"])
+        wave, setup, tx_offset, release, vref, codes["bit_slip"], sampling)
     summary = {"corner": setup.corner, "vdd": setup.vdd, "tx_offset_s": tx_offset,
                "channel_delay_s": delay, "release_s": release, "codes": codes,
                "vref_v": vref, "rotation": rotation, "plant_rotation": expected,

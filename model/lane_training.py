@@ -104,8 +104,10 @@ def trained_codes(setup, transmit_timing, channel="long"):
     flight, strobe_c_delay = strobe_timing(result, lane, channel)
     say(f"strobe_flight_ps = {flight * 1e12:.1f}")
     say(f"strobe_c_delay_ps = {strobe_c_delay * 1e12:.1f}")
+    # each slicer's sampling instant after its clock's mid-rail rise, from the model's slicer decks
+    sampling = {line: float(result.extra["strobe"]["offsets"][line]) for line in ("t", "c")}
     timing = {"tx_offset": tx_offset, "edge": edge, "vref_v": vref, "strobe_flight": flight,
-              "strobe_c_delay": strobe_c_delay, "parameters": result.parameters}
+              "strobe_c_delay": strobe_c_delay, "parameters": result.parameters, "sampling": sampling}
     return lane, timing, result, codes
 
 

@@ -549,9 +549,28 @@ def lane_wave(late_t=0.0, late_c=0.0, slip=5, flip=None):
     return wave
 
 
-def run_lane_figures(wave, dac_vref=1.2035, slip=5):
+def run_lane_figures(wave, dac_vref=1.2035, slip=5, sampling=None):
     setup = lane_bench.Setup(Path("h"), Path("n"), Path("."), 1.8, "typical")
-    return lane_bench.lane_figures(wave, setup, LANE_OFFSET, 10e-9, dac_vref, slip)
+    return lane_bench.lane_figures(wave, setup, LANE_OFFSET, 10e-9, dac_vref, slip, sampling)
+
+
+def test_lane_height_at_the_slicers_sampling_instants():
+    # odd clock 150 ps late, its slicer taken to sample 150 ps before its clock: centred again
+    best = run_lane_figures(lane_wave(late_c=150e-12))[2]
+    centred = run_lane_figures(lane_wave(late_c=150e-12), sampling={"t": 0.0, "c": -150e-12})[1]
+    assert centred == pytest.approx(best, abs=5e-3)
+
+    # the same shift on the other line moves its instant off the centre instead
+    late = run_lane_figures(lane_wave(late_c=150e-12))[1]
+    both = run_lane_figures(lane_wave(late_c=150e-12), sampling={"t": -150e-12, "c": -150e-12})[1]
+    assert both == pytest.approx(late, abs=5e-3)
+    assert both < best - 0.2
+
+    # a delay of half a UI or a missing line is no slicer's
+    with pytest.raises(ValueError):
+        run_lane_figures(lane_wave(), sampling={"t": 0.0, "c": UI / 2})
+    with pytest.raises(KeyError):
+        run_lane_figures(lane_wave(), sampling={"t": 0.0})
 
 
 def test_lane_figures_known_answer():
