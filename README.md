@@ -44,8 +44,7 @@ The output stage is drawn, and every lane, model, impedance and return-loss figu
 extracted netlist (capacitance only, the fingers of each switch merged into one device), with every
 other block from its schematic with estimated wire loads. The impedance and return-loss rows add the
 drawn straps' resistance (`doc/notes/impedance-bench.md`). The lane, model, impedance and return-loss
-figures come from `signoff run` in the clean-clone `.ci/run` of commit f8fac62, one run at each corner,
-which gave the same figures as that of commit 29637d0 before the logic's repairs.
+figures come from `signoff run` in the clean-clone `.ci/run` of commit 91e6347, one run at each corner.
 The block figures come from the block testbenches in `benches/` through `signoff sim`, on the schematic
 unless the row says otherwise. The lane runs on the codes that the logic trained in Icarus on the model
 at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which proves no low error
@@ -56,18 +55,23 @@ ISI and crosstalk that it computes, with no other noise.
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | lane | 0 |
 | bits compared | 128 | 128 | 128 | lane | at least 127 |
-| eye height at the strobe instants (mV) | 227.9 | 208.1 | 235.7 | lane | at least 200 |
-| eye width at the reader's Vref (UI) | 0.538 | 0.536 | 0.555 | lane | |
-| energy per data bit (pJ) | 20.53 | 19.83 | 21.47 | lane | at most 40 at typical |
-| model eye height on the lane's burst (mV) | 242.2 | 226.1 | 250.0 | model, in the lane bench | within 20% of the lane (6.3, 8.6 and 6.1%) |
-| model eye width on the lane's burst (UI) | 0.586 | 0.590 | 0.586 | model, in the lane bench | within 20% of the lane (8.9, 10.2 and 5.5%) |
+| eye height at the slicers' sampling instants (mV) | 237.6 | 221.3 | 247.5 | lane | at least 200 |
+| eye width at the reader's Vref (UI) | 0.544 | 0.512 | 0.560 | lane | |
+| energy per data bit (pJ) | 20.45 | 19.75 | 21.39 | lane | at most 40 at typical |
+| model eye height on the lane's burst (mV) | 239.4 | 211.4 | 253.0 | model, in the lane bench | within 20% of the lane (0.75, 4.47 and 2.19%) |
+| model eye width on the lane's burst (UI) | 0.586 | 0.590 | 0.586 | model, in the lane bench | within 20% of the lane (7.65, 15.31 and 4.57%) |
 | calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 29 | 10 / 9 | logic on the model, in the lane bench | |
-| Vref code | 35 | 35 | 35 | logic on the model, in the lane bench | |
-| strobe codes dqs_code_t / dqs_code_c | 71 / 70 | 23 / 22 | 35 / 34 | logic on the model, in the lane bench | |
+| Vref code | 35 | 34 | 35 | logic on the model, in the lane bench | |
+| strobe codes dqs_code_t / dqs_code_c | 72 / 71 | 24 / 24 | 37 / 36 | logic on the model, in the lane bench | |
 | bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
-| timing margin at an estimated 1e-12, long channel (UI) | 0.455 | 0.457 | 0.452 | model | at least 0.2 |
-| timing margin over eight mismatch samples (UI) | 0.410 to 0.442 | | | model | at least 0.2 |
-| timing margin, short channel (UI) | 0.813 | 0.771 | 0.815 | model | stretch, at least 0.3 |
+| PRBS7 errors / bits compared, short channel | 0 / 128 | 0 / 128 | 0 / 128 | lane_short | 0 in at least 127 |
+| eye height at the slicers' sampling instants, short channel (mV) | 574.7 | 553.0 | 601.0 | lane_short | at least 200 |
+| eye width at the reader's Vref, short channel (UI) | 0.878 | 0.877 | 0.891 | lane_short | |
+| model against the lane, short channel, height / width (%) | 2.51 / 6.92 | 3.72 / 7.30 | 2.83 / 5.39 | model, in the lane_short bench | within 20% |
+| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 67 / 67, 0 | 33, 75 / 74, 15 | 33, 119 / 119, 0 | logic on the model, in the lane_short bench | |
+| timing margin at an estimated 1e-12, long channel (UI) | 0.460 | 0.387 | 0.463 | model | at least 0.2 |
+| timing margin over eight mismatch samples (UI) | 0.381 to 0.439 | | | model | at least 0.2 |
+| timing margin, short channel (UI) | 0.826 | 0.743 | 0.833 | model | stretch, at least 0.3 |
 | ZQ convergence (word clocks) | 222 | 210 | 228 | model | stretch, at most 256 |
 | strobe delay range (ps) | 2279.7 | 3006.0 | 1799.7 | `benches/strobe_delay.sp`, codes loaded under reset, commit 8930d7c | at least 700 at fast |
 | largest strobe delay step (ps) | 11.81 | 14.68 | 9.39 | `benches/strobe_delay.sp`, commit 8930d7c | at most 30 at slow, 15 as the design target |
