@@ -103,7 +103,9 @@ parameters that the model bench measured on the schematic block decks (`tb/corne
 The planted slicer fault (the input pair at a quarter of its width) is not caught by the model's
 timing margin, and stands in `signoff/pending`. The planted Vref ladder fault (its eight-unit blocks
 drawn 2 um by 8 um instead of 8 um by 2 um, which puts every tap above the long channel's eye) takes the
-model's margin to -1.0 UI at every corner. The planted output stage fault (a pull-down leg resistor
+model's margin to -1.0 UI at every corner. The planted strobe delay fault (two loads of the second
+fine node on the thermometer bits below their own) is caught by the fine-stage bench's `fine_dnl` row,
+0.409, 0.462 and 0.356 against at most 0.25 (0.145, 0.106 and 0.113 clean). The planted output stage fault (a pull-down leg resistor
 14.9 um long in the schematic) no longer reaches the slice, which simulates the drawn stage: signoff
 refuses the extraction that the patched schematic no longer matches, and LVS of the drawn block
 catches it. The planted layout fault (a pull-down leg strapped to the pad on its switch side) is
@@ -119,15 +121,14 @@ and the model's training trace in `doc/training_trace.png` (both from the model 
 block are in `doc/notes/crossed-corners.md`, and the receive testbenches at the strobe high times
 in `doc/notes/deserializer-strobe-high-time.md`.
 
-The whole `.ci/run` of commit f8fac62 took 2973 s (50 minutes) on 8 cores with an empty HOME: 35
-minutes for the slice's rows, set by the three lane corners with the logic's OpenROAD flow running
-beside them on two cores, 12 minutes for its four planted faults, and under a minute for the drawn
-output stage's configuration and its three faults. That is within the 60 minutes that CI may take, above
-the 45 minutes of the plan's budget and above the 30 minutes that the specification aims at. The lane
-corners printed 1838, 1805 and 2023 CPU s, against 1536, 1498 and 1670 CPU s in the run of commit 29637d0
-(2408 s in all, before the flow), because the flow shares the cores with them. Earlier runs took 2642 s
-(commit 099a0af), 2784 s (commit 7bdd857), 2629 s (commit 823e1ad), 2584 s (commit 5400c48) and 2502 s
-(commit 59bbb7c, before the output stage was drawn).
+The whole `.ci/run` of commit 91e6347 took 3619 s (60 minutes 19 seconds) on 8 cores with an empty HOME,
+19 s over the 60 minutes that CI may take: 48 minutes for the slice's rows, 10 minutes for its five
+planted faults, and under a minute for the drawn output stage's configuration and its three faults.
+A lane deck holds 4.1 GB, so no more than three of the six run at once on the 24 GB machine, and the
+long and short lanes run in two waves of 23 to 28 minutes (`doc/notes/lane-memory.md`). The lane
+corners printed 1398, 1389 and 1510 CPU s over the long channel and 1367, 1331 and 1450 CPU s over
+the short one. Earlier runs took 2973 s (commit f8fac62, with the logic's flow) and 2408 s (commit
+29637d0, before the flow).
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
