@@ -1,6 +1,6 @@
 # Lane: eye height read at the slicers' sampling instants
 
-The clean-clone CI run of commit a317b1e, with the latch register in the strobe lines, gave an eye height of 196.2 mV at slow against the 200 mV of the specification, with no error in 128 bits (220.9 and 237.1 mV at typical and fast).
+The clean-clone CI run of commit a317b1e, with the latch register in the strobe lines (stopped after its lane rows), gave an eye height of 196.2 mV at slow against the 200 mV of the specification, with no error in 128 bits (220.9 and 237.1 mV at typical and fast).
 
 ## Cause
 
