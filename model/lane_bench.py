@@ -621,18 +621,25 @@ def lane_figures(wave, setup, tx_offset, release, dac_vref, slip, sampling=None)
         value = sampling[line]
         if not np.isfinite(value) or abs(value) > UI / 4:
             raise ValueError(f"a sampling instant of {value!r} s after clk_{line} is not a slicer's")
-    strobes = np.concatenate([strobe_edges(wave, f"clk_{line}", setup.vdd, launch, delay, len(compared))
-                              + sampling[line] for line in ("t", "c")])
-    height = measure.eye_height_at(time, pad, strobes, compared, launch, delay)
+    instants = {line: strobe_edges(wave, f"clk_{line}", setup.vdd, launch, delay, len(compared)) + sampling[line]
+                for line in ("t", "c")}
+    height = measure.eye_height_at(time, pad, np.concatenate(list(instants.values())), compared, launch, delay)
     vref, vref_error = reader_vref(wave, launch + delay, launch + delay + len(compared) * UI, dac_vref)
-    width = measure.eye_width(time, pad, compared, launch, delay, vref)
+    run = measure.eye_run(time, pad, compared, launch, delay, vref)
+    width = 0.0 if run is None else (run[1] - run[0]) / UI
+
+    # each slicer's instant against the middle of the open run, both from the bit window's centre
+    offsets = {}
+    for line, found in instants.items():
+        phases = found - (launch + delay + UI / 2)
+        offsets[line] = float("nan") if run is None else measure.offset_from_centre(phases, sum(run) / 2)
 
     # energy over whole words in the middle of the pattern, each side over the bits it handles
     writer_start = launch + ENERGY_FIRST_WORD * WORD * UI
     parts = energy_parts(wave, setup.vdd, writer_start, writer_start + delay, ENERGY_WORDS * WORD)
     extremes = pad_extremes(wave, tx_offset + first * UI, launch + delay, len(compared))
     extremes.update(reader_vref_mean_v=vref, reader_vref_error_v=vref_error)
-    return alignment, height, best_height, delay, width, parts, extremes
+    return alignment, height, best_height, delay, width, parts, extremes, offsets
 
 
 def energy_parts(wave, vdd, writer_start, reader_start, count):
@@ -735,7 +742,7 @@ def run_lane(setup, codes, timing):
     sampling = timing["sampling"]
     for line in ("t", "c"):
         say(f"slicer_sampling_{line}_ps = {sampling[line] * 1e12:.1f}")
-    alignment, height, best_height, delay, width, parts, extremes = lane_figures(
+    alignment, height, best_height, delay, width, parts, extremes, offsets = lane_figures(
         wave, setup, tx_offset, release, vref, codes["bit_slip"], sampling)
     summary = {"corner": setup.corner, "vdd": setup.vdd, "tx_offset_s": tx_offset,
                "channel_delay_s": delay, "release_s": release, "codes": codes,
@@ -756,7 +763,7 @@ def run_lane(setup, codes, timing):
     say(f"eye_height_mv = {height * 1e3:.1f}")
     say(f"eye_width_ui = {width:.3f}")
     say(f"energy_pj_per_bit = {sum(parts.values()) * 1e12:.3f}")
-    return parts, height, width
+    return parts, height, width, offsets
 
 
 def main():
@@ -785,10 +792,10 @@ def main():
     # codes and transmit timing from the logic's training on the model at this corner
     from model import lane_training
     codes, timing, model, trained = lane_training.trained_codes(setup, transmit_timing, args.channel)
-    parts, height, width = run_lane(setup, codes, timing)
-    height_error, width_error = lane_training.model_errors(model, height, width, args.channel)
-    say(f"height_error_pct = {height_error:.2f}")
-    say(f"width_error_pct = {width_error:.2f}")
+    parts, height, width, offsets = run_lane(setup, codes, timing)
+    say(f"model at the logic's codes: dqs_code_t {codes['dqs_t']}, dqs_code_c {codes['dqs_c']}, "
+        f"vref_code {codes['vref']}, the lane's pattern compared from bit slip {codes['bit_slip']}")
+    lane_training.model_comparison(model, codes, height, width, offsets, args.channel)
     spice.print_cpu()
     negative = negative_parts(parts)
     if negative:

@@ -111,9 +111,35 @@ def trained_codes(setup, transmit_timing, channel="long"):
     return lane, timing, result, codes
 
 
-def model_errors(result, height, width, channel="long"):
-    """The model's eye on the lane's PRBS7 against the lane's own, in percent."""
-    model_height, model_width = model_bench.prbs_figures(result, channel)
-    say(f"model_eye_height_mv = {model_height * 1e3:.1f}")
-    say(f"model_eye_width_ui = {model_width:.3f}")
-    return link.error_pct(model_height, height), link.error_pct(model_width, width)
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError(f"cannot pick the worst of {values}")
+    return max(values, key=abs)
+
+
+def model_comparison(result, lane, height, width, offsets, channel="long"):
+    """The model's eye on the lane's PRBS7 at the logic's codes and Vref against the lane's own:
+    height and width errors in percent, and each slicer's instant against the middle of its eye at
+    Vref on both sides, in s. Print them and return them."""
+    model = model_bench.prbs_figures(result, channel, lane)
+    say(f"model_eye_height_mv = {model['height'] * 1e3:.1f}")
+    say(f"model_eye_width_ui = {model['width']:.3f}")
+    found = {"height_error_signed_pct": link.signed_error_pct(model["height"], height),
+             "width_error_signed_pct": link.signed_error_pct(model["width"], width)}
+    found["height_error_pct"] = abs(found["height_error_signed_pct"])
+    found["width_error_pct"] = abs(found["width_error_signed_pct"])
+    for name in ("height_error_pct", "width_error_pct", "height_error_signed_pct", "width_error_signed_pct"):
+        say(f"{name} = {found[name]:.2f}")
+
+    # lane minus model, per slicer; the row takes the larger
+    differences = {}
+    for line in ("t", "c"):
+        say(f"lane_sampling_offset_{line}_ps = {offsets[line] * 1e12:.1f}")
+        say(f"model_sampling_offset_{line}_ps = {model['offsets'][line] * 1e12:.1f}")
+        differences[line] = offsets[line] - model["offsets"][line]
+        say(f"sampling_offset_{line}_ps = {differences[line] * 1e12:.1f}")
+    found["sampling_offset"] = worst_signed(differences.values())
+    say(f"sampling_offset_ps = {found['sampling_offset'] * 1e12:.1f}")
+    return found

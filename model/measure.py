@@ -176,8 +176,9 @@ def eye_height_at(time, signal, instants, bits, launch, delay, ui=UI):
     return vertical_opening(values, np.asarray(bits)[index[keep]])
 
 
-def eye_width(time, signal, bits, launch, delay, vref, ui=UI, step=1e-12):
-    """Width in UI of the run of open phases at threshold vref that holds the bit centre.
+def eye_run(time, signal, bits, launch, delay, vref, ui=UI, step=1e-12):
+    """Edges of the run of open phases at threshold vref that holds the bit centre, in s from the
+    centre of the bit window that starts at launch + delay, or None when the centre is closed.
 
     The run is followed up to a whole UI either side, because the centre that the lane passes is its
     best-height instant, which on a short channel sits near one edge of the eye."""
@@ -194,14 +195,31 @@ def eye_width(time, signal, bits, launch, delay, vref, ui=UI, step=1e-12):
     flags = np.array([is_open(phase) for phase in phases])
     centre = len(phases) // 2
     if not flags[centre]:
-        return 0.0
+        return None
     left = centre
     while left > 0 and flags[left - 1]:
         left -= 1
     right = centre
     while right < len(flags) - 1 and flags[right + 1]:
         right += 1
-    return (phases[right] - phases[left] + step) / ui
+    return float(phases[left]), float(phases[right] + step)
+
+
+def eye_width(time, signal, bits, launch, delay, vref, ui=UI, step=1e-12):
+    """Width in UI of the run of open phases at threshold vref that holds the bit centre."""
+    run = eye_run(time, signal, bits, launch, delay, vref, ui, step)
+    return 0.0 if run is None else (run[1] - run[0]) / ui
+
+
+def offset_from_centre(phases, centre, ui=UI):
+    """Mean signed distance of sampling phases from an eye's centre, each taken within half a UI
+    of it; positive when the phases lie late. Phases and centre share one frame, in s."""
+    phases = check_values(np.atleast_1d(np.asarray(phases, dtype=float)), "sampling phases")
+    centre = float(check_values(centre, "eye centre"))
+    if phases.size == 0:
+        raise ValueError("no sampling phase to place in the eye")
+    offsets = np.mod(phases - centre + ui / 2, ui) - ui / 2
+    return float(np.mean(offsets))
 
 
 def energy(time, current, volts, start, stop):

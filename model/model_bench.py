@@ -85,9 +85,9 @@ def trained_view(eye, slicers, skew, training, vref_table):
     for line, slicer in slicers.items():
         instant = link.instant(slicer, codes[line], skew)
         threshold = vref + slicer.offset
-        zero, one = eye.bounds(instant)
+        zero, one = link.line_eye(eye, line).bounds(instant)
         try:
-            left, right = eye.edges(instant, threshold)
+            left, right = link.line_eye(eye, line).edges(instant, threshold)
             margin = link.margin_ui(instant, left, right)
         except ValueError:
             left = right = instant
@@ -97,10 +97,10 @@ def trained_view(eye, slicers, skew, training, vref_table):
     return view
 
 
-def eye_keys(view, slicers):
-    """Vref range and sampling window that read right on both slicers."""
-    low = max(view[line]["zero"] - slicers[line].offset for line in view)
-    high = min(view[line]["one"] - slicers[line].offset for line in view)
+def eye_keys(view, slicers, mask=0.0):
+    """Vref range and sampling window that read right on both slicers, each clearing the mask."""
+    low = max(view[line]["zero"] - slicers[line].offset for line in view) + mask
+    high = min(view[line]["one"] - slicers[line].offset for line in view) - mask
     left = max(view[line]["left"] - UI * np.floor(view[line]["instant"] / UI) for line in view)
     right = min(view[line]["right"] - UI * np.floor(view[line]["instant"] / UI) for line in view)
     return {"eye_low_v": low, "eye_high_v": high, "window_ps": [left * 1e12, right * 1e12]}
@@ -130,8 +130,13 @@ def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LIN
     pulldown_ohm = BENCH_LOAD_OHM * driver["driver_low_v"] / (vdd - driver["driver_low_v"])
     source_ohm = (pulldown_ohm + pullup[pu_code] / 4) / 2
     termination_ohm = pullup[pu_code] / 4
-    edge = (driver["driver_rise_ps"] + driver["driver_fall_ps"]) / 2 * 1e-12 / 0.6
-    say(f"  source {source_ohm:.2f} ohm, termination {termination_ohm:.2f} ohm, edge {edge * 1e12:.1f} ps")
+    transmit = link.Transmit.from_driver(driver)
+    say(f"  source {source_ohm:.2f} ohm, termination {termination_ohm:.2f} ohm, edges {transmit.rise_edge * 1e12:.1f} "
+        f"ps rising and {transmit.fall_edge * 1e12:.1f} ps falling")
+    say(f"  launch after DQ's mean, even / odd bit: rising {transmit.dq_rise[0] * 1e12:+.1f} / "
+        f"{transmit.dq_rise[1] * 1e12:+.1f} ps, falling {transmit.dq_fall[0] * 1e12:+.1f} / "
+        f"{transmit.dq_fall[1] * 1e12:+.1f} ps, DQS rising {transmit.dqs_rise * 1e12:+.1f} ps, "
+        f"falling {transmit.dqs_fall * 1e12:+.1f} ps")
 
     # slicers and Vref
     say("slicers: offsets and aperture")
@@ -144,7 +149,7 @@ def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LIN
     for name, subcircuit in CHANNELS.items():
         say(f"channel {name}: step responses of the victim, both aggressors and the strobe pair")
         pulses[name], seconds[f"channel_{name}"] = link.channel_pulses(
-            bench.run, subcircuit, vdd, source_ohm, termination_ohm, edge, work)
+            bench.run, subcircuit, vdd, source_ohm, termination_ohm, transmit, work)
 
     # strobe lines, driven like the long channel's strobe at the pad
     swing, common, rise = clock_pattern(pulses["long"])
@@ -153,16 +158,19 @@ def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LIN
         f"{stimulus.edge_ps:.0f} ps edges")
     strobe = blocks.strobe_tables(bench, stimulus, path)
     seconds["strobe"] = strobe["seconds"]
-    slicers = {"t": link.Slicer(strobe["tables"]["t"], slicer["even_offset_v"]),
-               "c": link.Slicer(strobe["tables"]["c"], slicer["odd_offset_v"])}
+    # The strobe decks drive DQS at exactly 50% duty, so clk_c's instants move by the channel's own
+    # departure from it at the reader's pad.
+    slicers = {name: {"t": link.Slicer(strobe["tables"]["t"], slicer["even_offset_v"]),
+                      "c": link.Slicer(strobe["tables"]["c"] + pulses[name].duty_shift, slicer["odd_offset_v"])}
+               for name in CHANNELS}
 
     # eyes, training and margins on each channel
     eyes, training, margins, views = {}, {}, {}, {}
     for name in CHANNELS:
-        eyes[name] = link.channel_eye(pulses[name], slicer["aperture_ps"] * 1e-12)
+        eyes[name] = link.channel_eye(pulses[name], slicer["aperture_ps"] * 1e-12, slicer["sensitivity_v"])
         skew = pulses[name].data_skew
-        training[name] = link.train(eyes[name], slicers, skew, vref_table, path.shared_code)
-        views[name] = trained_view(eyes[name], slicers, skew, training[name], vref_table)
+        training[name] = link.train(eyes[name], slicers[name], skew, vref_table, path.shared_code)
+        views[name] = trained_view(eyes[name], slicers[name], skew, training[name], vref_table)
         margins[name] = min(views[name][line]["margin"] for line in blocks.LINES)
 
     long = training["long"]
@@ -172,17 +180,20 @@ def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LIN
         "lower_threshold_v": trips["lower_trip_v"], "upper_threshold_v": trips["upper_trip_v"],
         "comparator_decision_ns": max(trips["decision_rise_ns"], trips["decision_fall_ns"]),
         "vref_v": vref_table,
-        **eye_keys(views["long"], slicers),
-        "strobe_t_ps": list(map(float, strobe["tables"]["t"] * 1e12)),
-        "strobe_c_ps": list(map(float, strobe["tables"]["c"] * 1e12)),
+        **eye_keys(views["long"], slicers["long"], slicer["sensitivity_v"]),
+        "strobe_t_ps": list(map(float, slicers["long"]["t"].table * 1e12)),
+        "strobe_c_ps": list(map(float, slicers["long"]["c"].table * 1e12)),
         "data_skew_ps": pulses["long"].data_skew * 1e12,
         "slicer_offset_v": [slicer["even_offset_v"], slicer["odd_offset_v"]],
         "slicer_aperture_ps": slicer["aperture_ps"],
+        "slicer_sensitivity_v": slicer["sensitivity_v"],
+        "dqs_duty_shift_ps": {name: pulses[name].duty_shift * 1e12 for name in CHANNELS},
         "driver": driver,
         "model_codes": {"pu_code": pu_code, "pd_code": pd_code, "vref_code": long.vref_code,
                         "dqs_code_t": long.dqs_code_t, "dqs_code_c": long.dqs_code_c,
                         "zq_cycles": zq_cycles, "flags": {**zq_flags, **long.flags}},
-        "short": {**eye_keys(views["short"], slicers), "data_skew_ps": pulses["short"].data_skew * 1e12,
+        "short": {**eye_keys(views["short"], slicers["short"], slicer["sensitivity_v"]),
+                  "data_skew_ps": pulses["short"].data_skew * 1e12,
                   "vref_code": training["short"].vref_code, "dqs_code_t": training["short"].dqs_code_t,
                   "dqs_code_c": training["short"].dqs_code_c},
     }
@@ -195,25 +206,27 @@ def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LIN
 
 def training_trace(result, channel="long"):
     """Passing codes at the trained settings, for the training trace plot."""
-    eye = result.eyes[channel]
+    eyes = result.eyes[channel]
     training = result.training[channel]
     skew = result.pulses[channel].data_skew
-    slicers = result.extra["slicers"]
+    slicers = result.extra["slicers"][channel]
     vref_table = result.parameters["vref_v"]
     vref = vref_table[training.vref_code]
     codes = {"t": training.dqs_code_t, "c": training.dqs_code_c}
-    strobe = {line: [bool(eye.is_open(link.instant(slicer, code, skew), vref + slicer.offset))
+    strobe = {line: [bool(link.line_eye(eyes, line).is_open(link.instant(slicer, code, skew), vref + slicer.offset))
                      for code in range(len(slicer.table))] for line, slicer in slicers.items()}
-    levels = [bool(all(eye.is_open(link.instant(slicer, codes[line], skew), level + slicer.offset)
+    levels = [bool(all(link.line_eye(eyes, line).is_open(link.instant(slicer, codes[line], skew), level + slicer.offset)
                        for line, slicer in slicers.items())) for level in vref_table]
     return {"channel": channel, "strobe_pass": strobe, "vref_pass": levels, "vref_code": training.vref_code,
             "dqs_code_t": training.dqs_code_t, "dqs_code_c": training.dqs_code_c}
 
 
 def write_traces(result, work):
-    """Eye, bathtub inputs and training trace of the long channel, for doc plots."""
-    eye = result.eyes["long"]
-    np.savez(Path(work) / "eye_long.npz", phase=eye.phase, worst_one=eye.worst_one, worst_zero=eye.worst_zero)
+    """Eyes of both slicers, bathtub inputs and training trace of the long channel, for doc plots."""
+    eyes = result.eyes["long"]
+    np.savez(Path(work) / "eye_long.npz", phase=eyes["t"].phase, mask=eyes["t"].mask,
+             **{f"worst_{rail}_{line}": getattr(eyes[line], f"worst_{rail}") for line in blocks.LINES
+                for rail in ("one", "zero")})
     views = {line: {key: float(value) for key, value in view.items()}
              for line, view in result.instants["long"].items()}
     trace = training_trace(result)
@@ -228,9 +241,24 @@ def lane_pattern():
     return bits, first, last, aggressors
 
 
-def prbs_figures(result, channel="long"):
-    """Model eye height (V) at the trained sampling instants and width (UI) at the trained Vref,
-    over the compared bits of the lane's burst at the receiver pad."""
+def line_instants(result, channel, codes=None):
+    """Each slicer's sampling instant as a phase from the bit start: at the model's own trained
+    codes, or at codes (dqs_t, dqs_c) that the logic trained."""
+    if codes is None:
+        return {line: float(np.mod(measure.check_values(result.instants[channel][line]["instant"],
+                                                        f"{line} instant"), UI))
+                for line in blocks.LINES}
+    skew = result.pulses[channel].data_skew
+    slicers = result.extra["slicers"][channel]
+    return {line: float(np.mod(link.instant(slicers[line], codes[f"dqs_{line}"], skew), UI))
+            for line in blocks.LINES}
+
+
+def prbs_figures(result, channel="long", codes=None):
+    """Model eye on the compared bits of the lane's burst at the receiver pad: height (V) at the
+    sampling instants, width (UI) at Vref, and each slicer's instant and distance from the middle
+    of the open run (s). codes holds the logic's dqs_t, dqs_c and vref; without it the model's own
+    training is used."""
     bits, first, last, aggressors = lane_pattern()
     pulses = result.pulses[channel]
     wave = measure.check_values(link.burst_wave(pulses, bits, aggressors), "model burst wave")
@@ -238,11 +266,17 @@ def prbs_figures(result, channel="long"):
     compared = wave[first * samples:]
     if len(compared) < (last - first + 16) * samples:
         raise ValueError("the model's burst wave ends before the compared bits reach the pad")
-    view = result.instants[channel]
-    vref = result.parameters["vref_v"][result.training[channel].vref_code]
-    instants = tuple(np.mod(measure.check_values(view[line]["instant"], f"{line} instant"), UI)
-                     for line in blocks.LINES)
-    return link.prbs_eye(compared, bits[first:last], pulses.bit_start, instants, vref)
+    code = result.training[channel].vref_code if codes is None else codes["vref"]
+    if not 0 <= code < len(result.parameters["vref_v"]):
+        raise IndexError(f"vref code {code} lies outside the table")
+    vref = result.parameters["vref_v"][code]
+    instants = line_instants(result, channel, codes)
+    height, width, middle = link.prbs_eye(compared, bits[first:last], pulses.bit_start,
+                                          tuple(instants[line] for line in blocks.LINES), vref)
+    offsets = {line: (measure.offset_from_centre(instants[line], middle) if np.isfinite(middle) else float("nan"))
+               for line in blocks.LINES}
+    return {"height": height, "width": width, "vref": vref, "middle": middle, "instants": instants,
+            "offsets": offsets}
 
 
 def report(result):
@@ -276,6 +310,9 @@ def report(result):
     say(f"slicer_offset_even_mv = {parameters['slicer_offset_v'][0] * 1e3:.2f}")
     say(f"slicer_offset_odd_mv = {parameters['slicer_offset_v'][1] * 1e3:.2f}")
     say(f"slicer_aperture_ps = {parameters['slicer_aperture_ps']:.1f}")
+    say(f"slicer_sensitivity_mv = {parameters['slicer_sensitivity_v'] * 1e3:.2f} (mask half-height about Vref)")
+    for name, shift in parameters["dqs_duty_shift_ps"].items():
+        say(f"dqs_duty_shift_{name}_ps = {shift:.1f} (falling crossing at the reader's pad after one UI)")
     for key, value in parameters["driver"].items():
         say(f"{key} = {value:.4g}")
     say(f"pu_code = {codes['pu_code']}")
@@ -325,9 +362,9 @@ def main():
     (work / "plant.json").write_text(json.dumps(check_plant(result.parameters), indent=1))
     write_traces(result, work)
     report(result)
-    height, width = prbs_figures(result)
-    say(f"prbs_eye_height_mv = {height * 1e3:.1f} (model, lane pattern, long channel)")
-    say(f"prbs_eye_width_ui = {width:.3f} (model, lane pattern, long channel)")
+    prbs = prbs_figures(result)
+    say(f"prbs_eye_height_mv = {prbs['height'] * 1e3:.1f} (model, lane pattern, long channel)")
+    say(f"prbs_eye_width_ui = {prbs['width']:.3f} (model, lane pattern, long channel)")
 
     # A table that a direct run contradicts would train on delays the line does not have.
     checks = result.extra["strobe"]["checks"]
@@ -345,8 +382,12 @@ def main():
     if worst > CHECK_TOLERANCE:
         raise ValueError(f"the strobe table is {worst * 1e12:.0f} ps off a direct run at code "
                          f"{blocks.CHECK_CODE}, so the line does not delay as its coarse taps and fine settings add up")
-    say(f"margin_long_ui = {result.margins['long']:.4f}")
-    say(f"margin_short_ui = {result.margins['short']:.4f}")
+    # The margin is a centred eye width: twice the nearer 1e-12 point's distance from the instant.
+    for name in CHANNELS:
+        say(f"{name} channel margin: twice the smaller distance from the trained instant to the 1e-12 "
+            f"points, worse slicer, a centred eye width; one-sided {result.margins[name] / 2:.4f} UI "
+            f"or {result.margins[name] / 2 * UI * 1e12:.1f} ps")
+        say(f"margin_{name}_ui = {result.margins[name]:.4f}")
     say(f"zq_cycles = {result.extra['zq_cycles']}")
 
 

@@ -22,14 +22,15 @@ def bathtub(run, out):
     """Estimated BER against the sampling instant for both slicers at their trained thresholds."""
     run = Path(run)
     data = np.load(run / "eye_long.npz")
-    eye = link.Eye(data["phase"], data["worst_one"], data["worst_zero"])
+    eyes = {line: link.Eye(data["phase"], data[f"worst_one_{line}"], data[f"worst_zero_{line}"], float(data["mask"]))
+            for line in LABELS}
     trace = json.loads((run / "training_long.json").read_text())
     plant = json.loads((run / "plant.json").read_text())
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for line, view in trace["views"].items():
         phase = view["instant"] - UI * np.floor(view["instant"] / UI)
-        left, right = eye.edges(phase, view["threshold"])
+        left, right = eyes[line].edges(phase, view["threshold"])
         instants = np.linspace(left - 20e-12, right + 20e-12, 400)
         ber = np.clip(link.bathtub(instants, left, right), 1e-18, 1)
         axes.semilogy(instants * 1e12, ber, label=LABELS[line])

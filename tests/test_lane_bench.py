@@ -575,7 +575,8 @@ def test_lane_height_at_the_slicers_sampling_instants():
 
 def test_lane_figures_known_answer():
     print("lane figures of a synthetic lane")
-    alignment, height, best_height, delay, width, parts, extremes = run_lane_figures(lane_wave(late_c=150e-12))
+    alignment, height, best_height, delay, width, parts, extremes, offsets = run_lane_figures(
+        lane_wave(late_c=150e-12))
     assert (alignment.errors, alignment.bits, alignment.marker_word, alignment.leading_ones) == (0, 128, 1, 5)
     assert delay == pytest.approx(LANE_FLIGHT, abs=5e-12)
     assert best_height == pytest.approx(1.8 * (2 * kernel_mass(-312.5e-12, 312.5e-12) - 1), abs=2e-3)
@@ -593,6 +594,21 @@ def test_lane_figures_known_answer():
     assert extremes["reader_vref_error_v"] == pytest.approx(9.5e-3, abs=1e-5)
     assert extremes["writer_pad_min_v"] == pytest.approx(0.9) and extremes["writer_pad_max_v"] == pytest.approx(1.8)
     assert extremes["reader_pad_max_v"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_lane_sampling_offsets_in_both_orders():
+    print("each slicer's instant against the middle of the lane's open run at Vref")
+    offsets = run_lane_figures(lane_wave(late_c=150e-12))[7]
+    assert offsets["t"] == pytest.approx(0.0, abs=2e-12)
+    assert offsets["c"] == pytest.approx(150e-12, abs=2e-12)
+    offsets = run_lane_figures(lane_wave(late_t=-90e-12, late_c=40e-12))[7]
+    assert offsets["t"] == pytest.approx(-90e-12, abs=2e-12)
+    assert offsets["c"] == pytest.approx(40e-12, abs=2e-12)
+
+    # the slicer's own sampling delay counts, in its own direction
+    offsets = run_lane_figures(lane_wave(), sampling={"t": 20e-12, "c": -35e-12})[7]
+    assert offsets["t"] == pytest.approx(20e-12, abs=2e-12)
+    assert offsets["c"] == pytest.approx(-35e-12, abs=2e-12)
 
 
 def test_lane_figures_in_both_orders_and_with_an_error():

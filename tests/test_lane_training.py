@@ -92,3 +92,12 @@ def test_strobe_timing_rejects_a_garbled_time(flight, delay):
 def test_strobe_timing_needs_the_code_in_the_table():
     with pytest.raises(IndexError):
         lane_training.strobe_timing(model_result(4.5e-9, [900.0] * 10, [900.0] * 10), {"dqs_t": 1, "dqs_c": 70})
+
+
+def test_worst_signed_keeps_the_sign_in_both_orders():
+    assert lane_training.worst_signed([12e-12, -30e-12]) == pytest.approx(-30e-12)
+    assert lane_training.worst_signed([-30e-12, 12e-12]) == pytest.approx(-30e-12)
+    assert lane_training.worst_signed([41e-12, -3e-12]) == pytest.approx(41e-12)
+    for values in ([], [1e-12, float("nan")]):
+        with pytest.raises(ValueError):
+            lane_training.worst_signed(values)

@@ -279,10 +279,10 @@ def test_prbs_eye_height_and_width():
     pulses = ideal_pulses()
     bits = np.array([1, 0, 0, 1, 1, 0, 1, 0] * 4)
     wave = link.prbs_wave(pulses, bits, [np.zeros(len(bits))] * 2)
-    height, width = link.prbs_eye(wave, bits, pulses.bit_start, (300e-12, 300e-12), 1.35)
+    height, width, middle = link.prbs_eye(wave, bits, pulses.bit_start, (300e-12, 300e-12), 1.35)
     assert height == pytest.approx(0.9)
     assert width == pytest.approx(1.0)
-    _, width = link.prbs_eye(wave, bits, pulses.bit_start, (300e-12, 300e-12), 1.9)
+    _, width, middle = link.prbs_eye(wave, bits, pulses.bit_start, (300e-12, 300e-12), 1.9)
     assert width == 0.0
 
 
@@ -342,3 +342,112 @@ def test_line_pulse_against_s21(name, tmp_path):
     expected_height, expected_centre = channel.main_cursor(grid, expected[:count])
     assert height == pytest.approx(expected_height, rel=0.03)
     assert centre == pytest.approx(expected_centre, abs=12e-12)
+
+
+def test_signed_error_keeps_its_sign():
+    assert link.signed_error_pct(220.0, 200.0) == pytest.approx(10.0)
+    assert link.signed_error_pct(180.0, 200.0) == pytest.approx(-10.0)
+    with pytest.raises(ValueError):
+        link.signed_error_pct(200.0, float("nan"))
+
+
+# edges launched as the transmit timing has them
+def ideal_edges(delay=2 * UI, length=40 * SAMPLES, swing=0.9):
+    """Rising and falling responses of a lossless line: a step delay after the launch."""
+    up = np.zeros(length)
+    up[int(round(delay / STEP)):] = swing
+    return up, -up
+
+
+def edge_pulses(transmit, delay=2 * UI):
+    up, down = ideal_edges(delay)
+    quiet = np.zeros(40 * SAMPLES)
+    return link.Pulses(0.9, link.shifted(up, 0.0) + link.shifted(down, UI), [quiet, quiet.copy()],
+                       delay + transmit.launch("rise", 0), 0.0, 0.0, 0.9, rising=up, falling=down,
+                       transmit=transmit)
+
+
+def test_edge_wave_launches_each_kind_and_parity_on_its_own():
+    print("pad crossings of a lossless line, four edge kinds at unequal launches")
+    transmit = link.Transmit(0.0, 0.0, dq_rise=(10e-12, -20e-12), dq_fall=(30e-12, 0.0))
+    pulses = edge_pulses(transmit)
+    bits = np.array([0, 1, 0, 0, 1, 1, 0, 1, 0])
+    wave = link.edge_wave(pulses, bits, 14 * SAMPLES)
+    crossings = np.flatnonzero(np.diff(wave > 1.35)) + 1
+    # rise at bit 1 (odd), fall at 2 (even), rise at 4 (even), fall at 6 (even), rise at 7 (odd), fall at 8 (even)
+    expected = np.array([1 * UI - 20e-12, 2 * UI + 30e-12, 4 * UI + 10e-12, 6 * UI + 30e-12,
+                         7 * UI - 20e-12, 8 * UI + 30e-12]) + 2 * UI
+    assert crossings * STEP == pytest.approx(expected, abs=1.5e-12)
+
+
+def test_edge_eye_of_each_parity_follows_its_own_edges():
+    print("even and odd eyes of a lossless line with a falling edge 30 ps late on even bits")
+    transmit = link.Transmit(0.0, 0.0, dq_rise=(0.0, 0.0), dq_fall=(30e-12, 0.0))
+    pulses = edge_pulses(transmit)
+    even = link.edge_eye(pulses, 0)
+    odd = link.edge_eye(pulses, 1)
+    flags = {name: (eye.worst_one > 1.35) & (eye.worst_zero < 1.35) for name, eye in (("even", even), ("odd", odd))}
+    # An even bit opens once its late falling edge has passed; an odd bit is whole.
+    assert flags["even"].sum() * STEP == pytest.approx(UI - 30e-12, abs=2e-12)
+    assert flags["odd"].sum() * STEP == pytest.approx(UI, abs=2e-12)
+    assert not flags["even"][:29].any() and flags["even"][31:].all()
+
+    # the same lag on odd bits, the other order
+    swapped = edge_pulses(link.Transmit(0.0, 0.0, dq_rise=(0.0, 0.0), dq_fall=(0.0, 30e-12)))
+    assert ((link.edge_eye(swapped, 1).worst_one > 1.35) & (link.edge_eye(swapped, 1).worst_zero < 1.35)).sum() \
+        * STEP == pytest.approx(UI - 30e-12, abs=2e-12)
+    assert ((link.edge_eye(swapped, 0).worst_one > 1.35) & (link.edge_eye(swapped, 0).worst_zero < 1.35)).sum() \
+        * STEP == pytest.approx(UI, abs=2e-12)
+
+
+def test_edge_eye_matches_peak_distortion_for_symmetric_edges():
+    print("edge search against peak distortion on a lossy line's symmetric edges")
+    time = np.arange(40 * SAMPLES) * STEP
+    up = 0.9 * (1 - np.exp(-np.clip(time - 2 * UI, 0, None) / 300e-12))
+    up[time < 2 * UI] = 0.0
+    up[-2000:] = up[-2001]
+    pulse = link.to_pulse(up)
+    quiet = np.zeros(len(up))
+    symmetric = link.Pulses(0.9, pulse, [quiet, quiet], 2 * UI + 200e-12, 0.0, 0.0, 0.9, rising=up, falling=-up)
+    old = link.peak_distortion(0.9, pulse, [quiet, quiet], 2 * UI + 200e-12)
+    new = link.edge_eye(symmetric, 0)
+    assert new.worst_one == pytest.approx(old.worst_one, abs=2e-3)
+    assert new.worst_zero == pytest.approx(old.worst_zero, abs=2e-3)
+
+
+def test_eye_mask_narrows_the_open_run():
+    eye = flat_eye(100e-12, 400e-12)
+    assert eye.is_open(250e-12, 1.2)
+    masked = link.Eye(eye.phase, eye.worst_one, eye.worst_zero, mask=0.31)
+    assert not masked.is_open(250e-12, 1.2)
+    masked = link.Eye(eye.phase, eye.worst_one, eye.worst_zero, mask=0.29)
+    assert masked.is_open(250e-12, 1.2) and not masked.is_open(250e-12, 1.25)
+
+
+def test_running_strobe_crossings_and_duty():
+    print("running strobe of a lossless line, falling launch 18 ps late")
+    up, down = ideal_edges(3 * UI, swing=1.8)
+    rising, falling = up - 0.9, down + 0.9
+    rise, fall = link.running_strobe(rising, falling, 5e-12, 23e-12)
+    assert rise == pytest.approx(3 * UI + 5e-12, abs=1.5e-12)
+    assert fall == pytest.approx(4 * UI + 23e-12, abs=1.5e-12)
+    rise, fall = link.running_strobe(rising, falling, 23e-12, 5e-12)
+    assert fall - rise - UI == pytest.approx(-18e-12, abs=1.5e-12)
+    with pytest.raises(ValueError):
+        link.running_strobe(rising, rising, 0.0, 0.0)
+
+
+def test_transmit_from_driver_refers_to_dq_mean():
+    driver = {"driver_rise_ps": 45.0, "driver_fall_ps": 60.0, "dq_rise_even_ps": 310.0, "dq_rise_odd_ps": 300.0,
+              "dq_fall_even_ps": 340.0, "dq_fall_odd_ps": 330.0, "dqs_rise_ps": 320.0, "dqs_fall_ps": 328.0}
+    transmit = link.Transmit.from_driver(driver)
+    assert transmit.rise_edge == pytest.approx(75e-12) and transmit.fall_edge == pytest.approx(100e-12)
+    assert transmit.dq_rise == pytest.approx((-10e-12, -20e-12))
+    assert transmit.dq_fall == pytest.approx((20e-12, 10e-12))
+    assert (transmit.dqs_rise, transmit.dqs_fall) == pytest.approx((0.0, 8e-12))
+    assert transmit.launch("fall", 3) == pytest.approx(10e-12)
+    for key, value in (("dqs_fall_ps", float("nan")), ("driver_rise_ps", 500.0)):
+        with pytest.raises(ValueError):
+            link.Transmit.from_driver({**driver, key: value})
+    with pytest.raises(KeyError):
+        link.Transmit.from_driver({key: value for key, value in driver.items() if key != "dq_rise_odd_ps"})

@@ -265,3 +265,24 @@ def test_energy_window_must_lie_inside_the_wave():
 
 def test_check_values_passes_large_finite_values():
     assert measure.check_values([1e31, -2.5])[0] == pytest.approx(1e31)
+
+
+def test_offset_from_centre_signed_and_wrapped():
+    print("sampling phases against an eye's middle, both sides and across the UI's end")
+    assert measure.offset_from_centre([110e-12, 130e-12], 100e-12) == pytest.approx(20e-12)
+    assert measure.offset_from_centre([70e-12, 90e-12], 100e-12) == pytest.approx(-20e-12)
+    assert measure.offset_from_centre([10e-12], UI - 30e-12) == pytest.approx(40e-12)
+    assert measure.offset_from_centre([UI - 10e-12], 30e-12) == pytest.approx(-40e-12)
+    for phases, centre in (([], 0.0), ([np.nan], 0.0), ([1e-12], np.nan)):
+        with pytest.raises(ValueError):
+            measure.offset_from_centre(phases, centre)
+
+
+def test_eye_run_edges_around_the_centre():
+    bits = measure.prbs7(127)
+    time, wave = nrz_wave(bits, 1e-9 + 40e-12, edge=200e-12)
+    left, right = measure.eye_run(time, wave, bits, 1e-9, 0.0, vref=1.575)
+    # a quarter swing high, each edge crosses 50 ps into its bit, 40 ps late
+    assert left == pytest.approx(-UI / 2 + 90e-12, abs=2e-12)
+    assert right == pytest.approx(UI / 2 - 10e-12, abs=2e-12)
+    assert measure.eye_run(time, wave, 1 - bits, 1e-9, 0.0, vref=1.575) is None

@@ -63,21 +63,21 @@ def test_prbs_figures_height_follows_each_line_to_its_own_bits():
     even_late = expected_height(0)
     assert odd_late == pytest.approx(0.31)
     assert even_late == pytest.approx(0.35)
-    height, _ = model_bench.prbs_figures(model_result(CLEAN, LATE))
+    height = model_bench.prbs_figures(model_result(CLEAN, LATE))["height"]
     assert height == pytest.approx(odd_late, abs=1e-9)
-    height, _ = model_bench.prbs_figures(model_result(LATE, CLEAN))
+    height = model_bench.prbs_figures(model_result(LATE, CLEAN))["height"]
     assert height == pytest.approx(even_late, abs=1e-9)
 
 
 def test_prbs_figures_instants_taken_modulo_one_ui():
-    height, _ = model_bench.prbs_figures(model_result(CLEAN + 3 * UI, LATE - 2 * UI))
+    height = model_bench.prbs_figures(model_result(CLEAN + 3 * UI, LATE - 2 * UI))["height"]
     assert height == pytest.approx(expected_height(1), abs=1e-9)
 
 
 def test_prbs_figures_height_at_equal_instants():
-    height, _ = model_bench.prbs_figures(model_result(CLEAN, CLEAN))
+    height = model_bench.prbs_figures(model_result(CLEAN, CLEAN))["height"]
     assert height == pytest.approx(SWING, abs=1e-9)
-    height, _ = model_bench.prbs_figures(model_result(LATE, LATE))
+    height = model_bench.prbs_figures(model_result(LATE, LATE))["height"]
     assert height == pytest.approx(SWING - 0.1 - 0.21, abs=1e-9)
 
 
@@ -85,18 +85,43 @@ def test_prbs_figures_width_at_the_trained_vref():
     print("model eye width at a Vref inside and above the late half's opening")
     # Vref near mid-swing passes both halves of the bit.
     code = vref_code_at(BASE + SWING / 2)
-    _, width = model_bench.prbs_figures(model_result(CLEAN, LATE, vref_code=code))
+    width = model_bench.prbs_figures(model_result(CLEAN, LATE, vref_code=code))["width"]
     assert width == pytest.approx(1.0)
 
     # Above the late half's worst one, only the clean half stays open.
     code = vref_code_at(BASE + SWING - 0.05)
     assert BASE + SWING - 0.1 < np.linspace(0.2, 1.2, 64)[code] < BASE + SWING
-    _, width = model_bench.prbs_figures(model_result(CLEAN, LATE, vref_code=code))
+    width = model_bench.prbs_figures(model_result(CLEAN, LATE, vref_code=code))["width"]
     assert width == pytest.approx((SAMPLES + 1) // 2 / SAMPLES, abs=1e-9)
 
     # above every one
-    _, width = model_bench.prbs_figures(model_result(CLEAN, LATE, vref_code=63))
+    width = model_bench.prbs_figures(model_result(CLEAN, LATE, vref_code=63))["width"]
     assert width == 0.0
+
+
+def test_prbs_figures_at_the_logic_codes_and_their_offsets():
+    print("model eye at codes the logic trained, and each instant against the open run's middle")
+    pulses = model_pulses()
+    pulses.strobe_crossing = BIT_START
+    result = model_result(CLEAN, LATE, pulses=pulses)
+    result.training["long"].vref_code = vref_code_at(BASE + SWING - 0.05)
+    table = np.arange(256) * 10e-12
+    result.extra = {"slicers": {"long": {"t": link.Slicer(table, 0.0), "c": link.Slicer(table + UI, 0.0)}}}
+
+    # Only the clean first half is open at this Vref, so its middle lies a quarter UI in.
+    codes = {"dqs_t": 5, "dqs_c": 20, "vref": result.training["long"].vref_code}
+    found = model_bench.prbs_figures(result, codes=codes)
+    middle = ((SAMPLES + 1) // 2 - 1) / 2 * link.STEP
+    assert found["middle"] == pytest.approx(middle, abs=1e-12)
+    assert found["instants"]["t"] == pytest.approx(50e-12)
+    assert found["offsets"]["t"] == pytest.approx(50e-12 - middle, abs=1e-12)
+    assert found["offsets"]["c"] == pytest.approx(200e-12 - middle, abs=1e-12)
+
+    # the model's own instants when no codes are given, and the codes in the other order
+    assert model_bench.prbs_figures(result)["instants"]["t"] == pytest.approx(CLEAN)
+    swapped = model_bench.prbs_figures(result, codes={"dqs_t": 20, "dqs_c": 5, "vref": codes["vref"]})
+    assert swapped["offsets"]["t"] == pytest.approx(found["offsets"]["c"], abs=1e-12)
+    assert swapped["offsets"]["c"] == pytest.approx(found["offsets"]["t"], abs=1e-12)
 
 
 def test_prbs_figures_rejects_missing_and_garbled_inputs():
