@@ -110,6 +110,20 @@ model-plots: venv
 	$(PYTHON) model/model_plots.py bathtub $(MODEL_RUN) doc/bathtub.png
 	$(PYTHON) model/model_plots.py training $(MODEL_RUN) doc/training_trace.png
 
+# The datasheet's plots from one sign-off run of the slice. RUNS is a spec folder that holds the
+# lane, lane_short and model runs of every corner, such as a CI clone's build/signoff/cedova/spec.
+RUNS ?= build/signoff/cedova/spec
+LANE_RUNS ?= $(RUNS)
+MODEL_RUNS ?= $(RUNS)/model
+MODEL_CORNER ?= typical
+
+.PHONY: datasheet-plots
+datasheet-plots: venv
+	$(PYTHON) model/plots.py eyes $(LANE_RUNS)/lane doc/eye_long.png
+	$(PYTHON) model/plots.py eyes $(LANE_RUNS)/lane_short doc/eye_short.png
+	$(PYTHON) model/model_plots.py bathtub $(MODEL_RUNS)/$(MODEL_CORNER) doc/bathtub.png
+	$(PYTHON) model/model_plots.py training $(MODEL_RUNS)/$(MODEL_CORNER) doc/training_trace.png
+
 # Block testbenches at the crossed corners, outside CI. The configuration has no locked limits, so
 # only its rows are run and the verdict is PARTIAL at best. About 4 CPU hours: the same 98 runs took
 # 238 CPU minutes on commit 4f18994, most of them in the strobe delay and deserializer testbenches.
