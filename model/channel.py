@@ -8,7 +8,11 @@ from functools import cache
 from pathlib import Path
 
 import numpy as np
+import skrf
 from scipy.optimize import brentq, nnls
+from skrf.circuit import Circuit
+from skrf.media import DefinedGammaZ0, DistributedCircuit
+from skrf.network import cascade_list
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -53,6 +57,7 @@ SIGNAL_WEIGHT = 3.0
 
 F_NYQUIST = 800e6
 UI = 625e-12
+IMPEDANCE_BAND = (100e6, 1.6e9)
 
 DQ_LINES = ("agg1", "dq", "agg2")
 STROBE_LINES = ("dqs_t", "dqs_c")
@@ -131,30 +136,52 @@ def rlgc(f, channel, r_skin=None):
     return z, y
 
 
-def characteristic_impedance(f, channel):
-    z, y = rlgc(f, channel)
-    return np.sqrt(z / y)
+# lines through scikit-rf
+
+def band(f):
+    """scikit-rf frequency grid, with DC moved to 1 Hz."""
+    return skrf.Frequency.from_f(np.maximum(np.atleast_1d(np.asarray(f, dtype=float)), 1.0), unit="Hz")
 
 
-def _s21_from_abcd(a, b, c, d, z_port=Z_PORT):
-    return 2 / (a + b / z_port + c * z_port + d)
+def rlgc_media(grid, resistance, inductance, conductance, capacitance):
+    """Line of per-metre R, L, G and C, scalars or arrays over the grid, between 45 ohm ports."""
+    return DistributedCircuit(grid, z0_port=Z_PORT, R=resistance, L=inductance, G=conductance, C=capacitance)
+
+
+def fitted_media(f, channel, r_skin=None):
+    """The line of the causal skin and dielectric branches, which the loss network follows."""
+    grid = band(f)
+    z, y = rlgc(grid.f, channel, r_skin)
+    return rlgc_media(grid, z.real, z.imag / grid.w, y.real, y.imag / grid.w)
+
+
+def constants_media(f, channel):
+    """The constants read as a textbook line.
+
+    Skin resistance grows with the square root of frequency on top of the DC resistance and brings
+    an equal internal reactance, and G follows the loss tangent. The causal branch fits depart
+    from these closed forms, so this line is lossier than the fitted one."""
+    grid = band(f)
+    skin = channel.r_skin * np.sqrt(grid.f / 1e9)
+    return rlgc_media(grid, R_DC + skin, L0 + skin / grid.w, grid.w * C0 * TAN_DELTA, C0)
+
+
+def _entry(network, f, row, column):
+    return network.s[:, row, column].reshape(np.shape(f))
 
 
 def s21(f, channel, r_skin=None):
-    """S21 of the line alone between 45 ohm ports (telegrapher's equations)."""
-    z, y = rlgc(f, channel, r_skin)
-    gl = np.sqrt(z * y) * channel.length
-    zc = np.sqrt(z / y)
-    return _s21_from_abcd(np.cosh(gl), zc * np.sinh(gl), np.sinh(gl) / zc, np.cosh(gl))
+    """S21 of the fitted line alone between 45 ohm ports."""
+    return _entry(fitted_media(f, channel, r_skin).line(channel.length, "m"), f, 1, 0)
 
 
 def s11(f, channel):
-    """S11 of the line alone between 45 ohm ports."""
-    z, y = rlgc(f, channel)
-    gl = np.sqrt(z * y) * channel.length
-    zc = np.sqrt(z / y)
-    a, b, c = np.cosh(gl), zc * np.sinh(gl), np.sinh(gl) / zc
-    return (b / Z_PORT - c * Z_PORT) / (2 * a + b / Z_PORT + c * Z_PORT)
+    """S11 of the fitted line alone between 45 ohm ports."""
+    return _entry(fitted_media(f, channel).line(channel.length, "m"), f, 0, 0)
+
+
+def characteristic_impedance(f, channel):
+    return fitted_media(f, channel).z0_characteristic.reshape(np.shape(f))
 
 
 def fit_skin(channel):
@@ -216,46 +243,45 @@ def network_s21(f, channel, coefficients=None):
     return (Z_PORT / (Z_PORT + _loss_basis(f) @ coefficients)) ** channel.loss_sections
 
 
-def _cascade(*matrices):
-    total = matrices[0]
-    for matrix in matrices[1:]:
-        total = np.einsum("ijf,jkf->ikf", total, matrix)
-    return total
+# netlist through scikit-rf
+
+def loss_section_network(grid, channel):
+    """One loss section from the elements that the writer places."""
+    s = 2j * np.pi * grid.f
+    inductance, branch_r, branch_l, _ = loss_network(channel)
+    square = Z_PORT**2
+    bridge = s * inductance + sum(r * s * l / (r + s * l) for r, l in zip(branch_r, branch_l))
+    shunt = 1 / (s * inductance / square + sum(1 / (square / r + square / (s * l)) for r, l in zip(branch_r, branch_l)))
+
+    # connect the arms
+    first = Circuit.SeriesImpedance(grid, Z_PORT, "first", z0=Z_PORT)
+    second = Circuit.SeriesImpedance(grid, Z_PORT, "second", z0=Z_PORT)
+    bridging = Circuit.SeriesImpedance(grid, bridge, "bridging", z0=Z_PORT)
+    dual = Circuit.SeriesImpedance(grid, shunt, "dual", z0=Z_PORT)
+    ground = Circuit.Ground(grid, "ground", z0=Z_PORT)
+    start = Circuit.Port(grid, "start", z0=Z_PORT)
+    end = Circuit.Port(grid, "end", z0=Z_PORT)
+    connections = [
+        [(start, 0), (first, 0), (bridging, 0)],
+        [(first, 1), (second, 0), (dual, 0)],
+        [(dual, 1), (ground, 0)],
+        [(second, 1), (bridging, 1), (end, 0)],
+    ]
+    return Circuit(connections).network
 
 
-def _abcd_series(f, impedance):
-    one, zero = np.ones(len(f), dtype=complex), np.zeros(len(f), dtype=complex)
-    return np.array([[one, one * impedance], [zero, one]])
-
-
-def _abcd_ladder(f, channel):
-    s = 2j * np.pi * f
+def netlist_network(f, channel):
+    """The generated line as a scikit-rf cascade: DC resistance, T line, loss sections,
+    coupled section and DC resistance, between 45 ohm ports."""
+    grid = band(f)
+    ports = DefinedGammaZ0(grid, z0=Z_PORT)
+    half = ports.resistor(R_DC * channel.length / 2)
+    delay = DefinedGammaZ0(grid, z0=Z0, z0_port=Z_PORT, gamma=1j * grid.w / V)
     step = channel.coupled_length / channel.sections
-    zs, ys = s * L0 * step, s * C0 * step / 2
-    one = np.ones_like(zs)
-    section = np.array([[one + zs * ys, zs], [ys * (2 + zs * ys), one + zs * ys]])
-    return _cascade(*[section] * channel.sections)
-
-
-def _abcd_loss_section(f, channel):
-    bridge = _loss_basis(f) @ loss_network(channel)[3]
-    shunt = Z_PORT**2 / bridge
-    y1, g, y2 = 1 / bridge, 1 / Z_PORT, 1 / shunt
-    y11 = y1 + g - g**2 / (2 * g + y2)
-    y21 = -y1 - g**2 / (2 * g + y2)
-    return np.array([[-y11 / y21, -1 / y21], [-(y11**2 - y21**2) / y21, -y11 / y21]])
-
-
-def s21_netlist(f, channel):
-    """S21 of the generated line: DC resistance, T line, loss sections and coupled section."""
-    shape = np.shape(f)
-    f = np.maximum(np.atleast_1d(np.asarray(f, dtype=float)), 1.0)
-    theta = 2 * np.pi * f * (channel.delay - channel.coupled_length / V)
-    line = np.array([[np.cos(theta), 1j * Z0 * np.sin(theta)], [1j * np.sin(theta) / Z0, np.cos(theta)]])
-    half = _abcd_series(f, R_DC * channel.length / 2)
-    total = _cascade(half, line, *[_abcd_loss_section(f, channel)] * channel.loss_sections,
-                     _abcd_ladder(f, channel), half)
-    return _s21_from_abcd(total[0, 0], total[0, 1], total[1, 0], total[1, 1]).reshape(shape)
+    cell = ports.shunt_capacitor(C0 * step / 2) ** ports.inductor(L0 * step) ** ports.shunt_capacitor(C0 * step / 2)
+    parts = ([half, delay.line(channel.length - channel.coupled_length, "m")]
+             + [loss_section_network(grid, channel)] * channel.loss_sections + [cell] * channel.sections + [half])
+    return cascade_list(parts)
 
 
 # SPICE writer
@@ -368,28 +394,29 @@ def write():
 
 # pulse response from S21
 
-def trapezoid(t, start, width, edge):
-    """Pulse of unit height, `width` between its 50% points, linear edges."""
-    rise = np.clip((t - start) / edge, 0, 1)
-    fall = np.clip((t - start - width) / edge, 0, 1)
-    return rise - fall
-
-
 def pulse_response(transfer, start=100e-12, width=UI, edge=50e-12, step=1e-12, span=20e-9):
-    """Time response of a trapezoidal pulse through the transfer function `transfer(f)`.
+    """Response to a pulse of unit height with linear edges through `transfer(f)`, from
+    scikit-rf's impulse response of the transfer times the pulse's spectrum.
 
-    The transfer is the far-end voltage over the source EMF, so a matched
-    lossless line gives half the pulse height."""
-    if width <= 0 or edge <= 0 or step <= 0:
-        raise ValueError("pulse width, edge and step must be positive")
+    `width` is taken between the 50% points. The transfer is the far-end voltage over the source
+    EMF, so a matched lossless line gives half the pulse height."""
+    if width <= 0 or edge <= 0 or step <= 0 or span <= 0:
+        raise ValueError("pulse width, edge, step and span must be positive")
     count = int(round(span / step))
-    t = np.arange(count) * step
-    x = trapezoid(t, start, width, edge)
-    f = np.fft.rfftfreq(count, step)
-    h = np.asarray(transfer(f), dtype=complex)
-    if h.shape != f.shape or not np.all(np.isfinite(h)):
+
+    # Take an odd record of twice the span, because scikit-rf spaces an even record's time axis
+    # slightly wider than the step. The record is centred on zero, so its second half is the span.
+    points = 2 * count + 1
+    grid = skrf.Frequency.from_f(np.arange(count + 1) / (points * step), unit="Hz")
+    h = np.asarray(transfer(grid.f), dtype=complex)
+    if h.shape != grid.f.shape or not np.all(np.isfinite(h)):
         raise ValueError("transfer function gave no finite value at every frequency")
-    return t, np.fft.irfft(np.fft.rfft(x) * h, count)
+
+    # trapezoid as a rectangle smeared by its edge
+    centre = start + edge / 2 + width / 2
+    spectrum = width * np.sinc(grid.f * width) * np.sinc(grid.f * edge) * np.exp(-2j * np.pi * grid.f * centre)
+    t, v = skrf.Network(frequency=grid, s=h * spectrum, z0=Z_PORT).impulse_response(window=None)
+    return t[count : points - 1], np.real(v[count : points - 1]) / step
 
 
 def model_pulse(channel, **options):
@@ -479,23 +506,31 @@ def _include(channel, netlist=None):
     return f".include {netlist or BENCHES / (channel.name + '.sp')}"
 
 
-def ac_deck(channel, start=50e6, stop=10e9, points=200):
-    return f"""* {channel.name} line S21
+def ac_deck(channel, start=50e6, stop=10e9, points=1991):
+    return f"""* {channel.name} line S-parameters, driven from each end
 {_include(channel)}
 vs src 0 dc 0 ac 1
 rs src a {Z_PORT}
 xline a b 0 {channel.name}_line
 rl b 0 {Z_PORT}
+vr src_r 0 dc 0 ac 1
+rs_r src_r b_r {Z_PORT}
+xback a_r b_r 0 {channel.name}_line
+rl_r a_r 0 {Z_PORT}
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 ac lin {points} {start:.6g} {stop:.6g}
-let s21_re = real(2*v(b))
-let s21_im = imag(2*v(b))
 let s11_re = real(2*v(a)-1)
 let s11_im = imag(2*v(a)-1)
-wrdata sparameters.txt s21_re s21_im s11_re s11_im
+let s21_re = real(2*v(b))
+let s21_im = imag(2*v(b))
+let s12_re = real(2*v(a_r))
+let s12_im = imag(2*v(a_r))
+let s22_re = real(2*v(b_r)-1)
+let s22_im = imag(2*v(b_r)-1)
+wrdata sparameters.txt s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
 .endc
 .end
 """
@@ -508,19 +543,71 @@ def _fresh(path):
 
 
 def ngspice_sparameters(channel, folder):
-    """Frequencies, S11 and S21 of the line between 45 ohm ports from an ngspice AC run."""
+    """Two-port S-parameters of the committed line between 45 ohm ports from an ngspice AC run."""
     folder = Path(folder)
     output = _fresh(folder / "sparameters.txt")
     run_ngspice(ac_deck(channel), folder, "ac")
-    data = read_wrdata(output, ["frequency", "s21_re", "s21_im", "s11_re", "s11_im"])
-    return (data["frequency"], data["s11_re"] + 1j * data["s11_im"],
-            data["s21_re"] + 1j * data["s21_im"])
+    entries = ("s11", "s21", "s12", "s22")
+    data = read_wrdata(output, ["frequency"] + [f"{name}_{part}" for name in entries for part in ("re", "im")])
+    s = np.empty((len(data["frequency"]), 2, 2), dtype=complex)
+    for name in entries:
+        s[:, int(name[1]) - 1, int(name[2]) - 1] = data[f"{name}_re"] + 1j * data[f"{name}_im"]
+    grid = skrf.Frequency.from_f(data["frequency"], unit="Hz")
+    return skrf.Network(frequency=grid, s=s, z0=Z_PORT, name=channel.name)
 
 
-def ngspice_s21(channel, folder):
-    """Frequencies and S21 of the line between 45 ohm ports from an ngspice AC run."""
-    frequency, _, transfer = ngspice_sparameters(channel, folder)
-    return frequency, transfer
+# named figures
+
+def _index(network, f):
+    index = int(np.argmin(np.abs(network.f - f)))
+    if abs(network.f[index] - f) > 1e3:
+        raise ValueError(f"no point at {f / 1e6:g} MHz")
+    return index
+
+
+def netlist_figures(network, channel):
+    """Loss and impedance of the netlist as simulated, from its two-port S-parameters.
+
+    The impedance is the image impedance at both ends, the square root of the product of the
+    open- and short-circuit input impedances, of the T line, loss sections and coupled section.
+    The two DC resistors are de-embedded first, because they are the route's resistance lumped in
+    series. The input impedance with the far end matched includes them."""
+    inside = (network.f >= IMPEDANCE_BAND[0]) & (network.f <= IMPEDANCE_BAND[1])
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("no points from 100 MHz to 1.6 GHz")
+    loss = -db(network.s[_index(network, F_NYQUIST), 1, 0])
+
+    # de-embed the DC resistors
+    half = DefinedGammaZ0(network.frequency, z0=Z_PORT).resistor(R_DC * channel.length / 2)
+    inner = half.inv ** network ** half.inv
+    image = np.abs(np.sqrt([inner.z[inside, k, k] / inner.y[inside, k, k] for k in (0, 1)]))
+    matched = np.abs(network.s11.z[inside, 0, 0])
+    return {
+        "netlist_loss_800mhz_db": loss,
+        "netlist_zc_ohm_min": image.min(),
+        "netlist_zc_ohm_max": image.max(),
+        "netlist_zin_ohm_min": matched.min(),
+        "netlist_zin_ohm_max": matched.max(),
+    }
+
+
+def line_figures(media, channel, name):
+    """Loss at 800 MHz and |Zc| from 100 MHz to 1.6 GHz of a line from `media(f, channel)`."""
+    loss = -db(media(F_NYQUIST, channel).line(channel.length, "m").s[0, 1, 0])
+    impedance = np.abs(media(np.geomspace(*IMPEDANCE_BAND, 200), channel).z0_characteristic)
+    return {
+        f"{name}_loss_800mhz_db": loss,
+        f"{name}_zc_ohm_min": impedance.min(),
+        f"{name}_zc_ohm_max": impedance.max(),
+    }
+
+
+def constants_figures(channel):
+    return line_figures(constants_media, channel, "constants")
+
+
+def fitted_figures(channel):
+    return line_figures(fitted_media, channel, "fitted")
 
 
 def pulse_deck(channel, start=100e-12, width=UI, edge=50e-12, stop=10e-9):
@@ -669,9 +756,10 @@ def plot(path=ROOT / "doc" / "channel_s21.png"):
     f = np.linspace(10e6, 10e9, 500)
     for (label, channel), colour in zip(CHANNELS.items(), ("tab:red", "tab:blue")):
         print(f"AC run of {channel.name}_line")
-        points, simulated = ngspice_s21(channel, RUNS / f"ac_{label}")
-        axes.plot(f / 1e9, db(s21(f, channel)), color=colour, label=f"{label}, RLGC line")
-        axes.plot(points[::4] / 1e9, db(simulated[::4]), "o", color=colour, markersize=3,
+        simulated = ngspice_sparameters(channel, RUNS / f"ac_{label}")
+        textbook = constants_media(f, channel).line(channel.length, "m")
+        axes.plot(f / 1e9, db(textbook.s[:, 1, 0]), color=colour, label=f"{label}, constants as a textbook line")
+        axes.plot(simulated.f[::40] / 1e9, db(simulated.s[::40, 1, 0]), "o", color=colour, markersize=3,
                   fillstyle="none", label=f"{label}, netlist in ngspice")
     axes.axvline(F_NYQUIST / 1e9, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlabel("frequency (GHz)")
@@ -701,25 +789,26 @@ def cost(folder=None):
 
 def report():
     for label, channel in CHANNELS.items():
-        frequency = np.geomspace(100e6, 1.6e9, 200)
-        impedance = np.abs(characteristic_impedance(frequency, channel))
-        r_skin, inductance = skin_branches(channel.r_skin)
         print(f"{label}: {channel.length * 1e3:.0f} mm, {channel.delay * 1e12:.0f} ps, "
               f"skin {channel.r_skin:.2f} ohm/m at 1 GHz (fit {fit_skin(channel):.2f})")
-        print(f"  |Zc| {impedance.min():.1f} to {impedance.max():.1f} ohm from 100 MHz to 1.6 GHz")
         for f in (100e6, 800e6, 1.6e9):
             z, _ = rlgc(f, channel)
             print(f"  internal inductance at {f / 1e6:.0f} MHz: {100 * (z.imag / (2 * np.pi * f) - L0) / L0:.1f}% of L0")
-        print(f"  model {db(s21(F_NYQUIST, channel)):.3f} dB, netlist {db(s21_netlist(F_NYQUIST, channel)):.3f} dB "
-              f"at 800 MHz")
-        points, reflection, simulated = ngspice_sparameters(channel, RUNS / f"ac_{label}")
-        index = int(np.argmin(np.abs(points - F_NYQUIST)))
-        print(f"  ngspice AC {db(simulated[index]):.3f} dB at {points[index] / 1e6:.0f} MHz, "
-              f"S11 at most {db(reflection[points <= 1.6e9]).max():.1f} dB up to 1.6 GHz")
+
+        # named loss and impedance figures
+        simulated = ngspice_sparameters(channel, RUNS / f"ac_{label}")
+        figures = {**netlist_figures(simulated, channel), **constants_figures(channel), **fitted_figures(channel)}
+        for name, value in figures.items():
+            print(f"{label}.{name} = {value:.{3 if 'loss' in name else 2}f}")
+        model = netlist_network(F_NYQUIST, channel).s[0, 1, 0]
+        inside = simulated.f <= IMPEDANCE_BAND[1]
+        print(f"  netlist cascade in scikit-rf {-db(model):.3f} dB at 800 MHz, "
+              f"S11 in ngspice at most {db(simulated.s[inside, 0, 0]).max():.1f} dB up to 1.6 GHz")
+
         height, centre = main_cursor(*ngspice_pulse(channel, RUNS / f"pulse_{label}"))
         model_height, model_centre = main_cursor(*model_pulse(channel))
-        print(f"  pulse peak {height:.4f} V (FFT of S21 {model_height:.4f}), cursor {centre * 1e12:.1f} ps "
-              f"(FFT of S21 {model_centre * 1e12:.1f})")
+        print(f"  pulse peak {height:.4f} V (S21 in scikit-rf {model_height:.4f}), cursor {centre * 1e12:.1f} ps "
+              f"(S21 in scikit-rf {model_centre * 1e12:.1f})")
         for aggressor in ("agg1", "agg2"):
             ratio = ngspice_crosstalk(channel, RUNS / f"crosstalk_{label}_{aggressor}", aggressor)
             print(f"  far-end crosstalk from {aggressor} {100 * ratio:.2f}%")

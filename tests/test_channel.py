@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
+from skrf.media import DefinedGammaZ0
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import channel  # noqa: E402
@@ -17,6 +19,20 @@ CROSSTALK_TARGET = 0.02
 CROSSTALK_TOLERANCE = 0.003
 IMPEDANCE_TOLERANCE = 0.10
 IMPEDANCE_BAND = (100e6, 1.6e9)
+NEPER_DB = 20 / np.log(10)
+
+# The constants read as a textbook line lose 8.40 dB on the long route, so that case is held as a
+# strict expected failure. The causal skin fit carries about 10 ohm/m less than its closed form at
+# 800 MHz and the dielectric fit adds about 6% of capacitance, and the committed netlist follows the
+# fitted line.
+CONSTANTS_LOSS_MISS = pytest.mark.xfail(strict=True, reason="constants as a textbook line lose 8.40 dB")
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    """Two-port S-parameters of each committed line, from an ngspice AC run each."""
+    folder = tmp_path_factory.mktemp("ac")
+    return {label: channel.ngspice_sparameters(model, folder / label) for label, model in channel.CHANNELS.items()}
 
 
 # generated decks
@@ -45,15 +61,145 @@ def test_route_length_adds_no_sections(label):
     assert delay + model.coupled_length / channel.V == pytest.approx(model.delay, rel=1e-5)
 
 
-# characteristic impedance from the committed parameters
+# named loss and impedance figures
 
 @pytest.mark.parametrize("label", ["long", "short"])
-def test_characteristic_impedance_near_45_ohm(label):
+def test_netlist_loss_at_800mhz(label, simulated):
     model = channel.CHANNELS[label]
-    frequency = np.geomspace(*IMPEDANCE_BAND, 100)
-    magnitude = np.abs(channel.characteristic_impedance(frequency, model))
-    print(f"{label}: |Zc| {magnitude.min():.1f} to {magnitude.max():.1f} ohm")
-    assert np.all(np.abs(magnitude / channel.Z0 - 1) < IMPEDANCE_TOLERANCE)
+    figures = channel.netlist_figures(simulated[label], model)
+    print(f"{label}: netlist_loss_800mhz_db = {figures['netlist_loss_800mhz_db']:.3f} (ngspice AC)")
+    assert abs(figures["netlist_loss_800mhz_db"] + model.target_db) < LOSS_TOLERANCE_DB
+
+
+@pytest.mark.parametrize("label", ["long", "short"])
+def test_netlist_impedance_near_45_ohm(label, simulated):
+    figures = channel.netlist_figures(simulated[label], channel.CHANNELS[label])
+    print(f"{label}: netlist_zc_ohm {figures['netlist_zc_ohm_min']:.2f} to {figures['netlist_zc_ohm_max']:.2f}, "
+          f"input impedance with the far end matched {figures['netlist_zin_ohm_min']:.2f} to "
+          f"{figures['netlist_zin_ohm_max']:.2f} (ngspice AC)")
+    for end in ("min", "max"):
+        assert abs(figures[f"netlist_zc_ohm_{end}"] / channel.Z0 - 1) < IMPEDANCE_TOLERANCE
+
+
+@pytest.mark.parametrize("label", [pytest.param("long", marks=CONSTANTS_LOSS_MISS), "short"])
+def test_constants_loss_at_800mhz(label):
+    model = channel.CHANNELS[label]
+    loss = channel.constants_figures(model)["constants_loss_800mhz_db"]
+    print(f"{label}: constants_loss_800mhz_db = {loss:.3f} (textbook line in scikit-rf)")
+    assert abs(loss + model.target_db) < LOSS_TOLERANCE_DB
+
+
+@pytest.mark.parametrize("label", ["long", "short"])
+def test_constants_impedance_near_45_ohm(label):
+    figures = channel.constants_figures(channel.CHANNELS[label])
+    print(f"{label}: constants_zc_ohm {figures['constants_zc_ohm_min']:.2f} to "
+          f"{figures['constants_zc_ohm_max']:.2f} (textbook line in scikit-rf)")
+    for end in ("min", "max"):
+        assert abs(figures[f"constants_zc_ohm_{end}"] / channel.Z0 - 1) < IMPEDANCE_TOLERANCE
+
+
+@pytest.mark.parametrize("label", ["long", "short"])
+def test_fitted_line_meets_loss_and_impedance(label):
+    model = channel.CHANNELS[label]
+    figures = channel.fitted_figures(model)
+    print(f"{label}: fitted line {figures['fitted_loss_800mhz_db']:.3f} dB, |Zc| "
+          f"{figures['fitted_zc_ohm_min']:.2f} to {figures['fitted_zc_ohm_max']:.2f} ohm")
+    assert abs(figures["fitted_loss_800mhz_db"] + model.target_db) < 0.05
+    for end in ("min", "max"):
+        assert abs(figures[f"fitted_zc_ohm_{end}"] / channel.Z0 - 1) < IMPEDANCE_TOLERANCE
+
+
+@pytest.mark.parametrize("label", ["long", "short"])
+def test_netlist_reflects_less_than_fitted_line(label, simulated):
+    network = simulated[label]
+    band = network.f <= IMPEDANCE_BAND[1]
+    worst = channel.db(network.s[band, 0, 0]).max()
+    line_worst = channel.db(channel.s11(network.f[band], channel.CHANNELS[label])).max()
+    print(f"{label}: S11 at most {worst:.1f} dB in ngspice, {line_worst:.1f} dB on the fitted line")
+    assert worst < line_worst
+
+
+# known answers of the figures
+
+def _resistive_network(series, shunt, flipped=False):
+    """DC resistors around a series and a shunt resistor on the ngspice AC grid."""
+    grid = skrf.Frequency(50e6, 10e9, 1991, unit="Hz")
+    ports = DefinedGammaZ0(grid, z0=channel.Z_PORT)
+    half = ports.resistor(channel.R_DC * channel.LONG.length / 2)
+    inner = [ports.resistor(series), ports.shunt_resistor(shunt)]
+    return half ** (inner[1] ** inner[0] if flipped else inner[0] ** inner[1]) ** half
+
+
+def test_netlist_figures_of_known_network():
+    half = channel.R_DC * channel.LONG.length / 2
+    load = half + channel.Z_PORT
+    node = 80 * load / (80 + load)
+    expected = -20 * np.log10(2 * node / (channel.Z_PORT + half + 20 + node) * channel.Z_PORT / load)
+    low, high = 80 * np.sqrt(20 / 100), np.sqrt(20 * 100)
+    for flipped in (False, True):
+        figures = channel.netlist_figures(_resistive_network(20, 80, flipped), channel.LONG)
+        assert figures["netlist_zc_ohm_min"] == pytest.approx(low, rel=1e-9)
+        assert figures["netlist_zc_ohm_max"] == pytest.approx(high, rel=1e-9)
+    figures = channel.netlist_figures(_resistive_network(20, 80), channel.LONG)
+    assert figures["netlist_loss_800mhz_db"] == pytest.approx(expected, rel=1e-9)
+    assert figures["netlist_zin_ohm_min"] == pytest.approx(half + 20 + 80 * load / (80 + load), rel=1e-9)
+
+
+def test_netlist_figures_reject_grid_without_800mhz():
+    network = _resistive_network(20, 80)
+    with pytest.raises(ValueError):
+        channel.netlist_figures(network[network.f < 700e6], channel.LONG)
+    with pytest.raises(ValueError):
+        channel.netlist_figures(network[network.f > 2e9], channel.LONG)
+
+
+def test_line_figures_pick_extremes_in_both_orders():
+    def rising(f, model):
+        f = np.atleast_1d(f)
+        return channel.rlgc_media(channel.band(f), 0.0, channel.L0 * f / 1e8, 0.0, channel.C0)
+
+    def falling(f, model):
+        f = np.atleast_1d(f)
+        return channel.rlgc_media(channel.band(f), 0.0, channel.L0 * 1.6e9 / f, 0.0, channel.C0)
+
+    for media in (rising, falling):
+        figures = channel.line_figures(media, channel.LONG, "test")
+        assert figures["test_zc_ohm_min"] == pytest.approx(channel.Z0, rel=1e-9)
+        assert figures["test_zc_ohm_max"] == pytest.approx(4 * channel.Z0, rel=1e-9)
+
+
+# lines through scikit-rf
+
+def test_lossless_matched_line():
+    frequency = np.linspace(10e6, 10e9, 400)
+    line = channel.rlgc_media(channel.band(frequency), 0.0, channel.L0, 0.0, channel.C0).line(0.7, "m")
+    delay = -np.unwrap(np.angle(line.s[:, 1, 0])) / (2 * np.pi * frequency)
+    assert np.allclose(np.abs(line.s[:, 1, 0]), 1, atol=1e-12)
+    assert np.allclose(np.abs(line.s[:, 0, 0]), 0, atol=1e-12)
+    assert np.allclose(delay, 0.7 / channel.V, rtol=1e-9, atol=0)
+    assert not np.allclose(delay, 1.4 / channel.V, rtol=0.1, atol=0)
+
+
+def test_distortionless_line_loss():
+    # R/L = G/C gives a real 45 ohm Zc and attenuation sqrt(RG) at every frequency
+    resistance = 20.0
+    conductance = resistance * channel.C0 / channel.L0
+    frequency = np.geomspace(10e6, 10e9, 50)
+    media = channel.rlgc_media(channel.band(frequency), resistance, channel.L0, conductance, channel.C0)
+    expected = NEPER_DB * np.sqrt(resistance * conductance) * 0.7
+    assert expected == pytest.approx(2.702, abs=1e-3)
+    assert np.allclose(media.z0_characteristic, channel.Z0, rtol=1e-9)
+    assert np.allclose(-channel.db(media.line(0.7, "m").s[:, 1, 0]), expected, rtol=1e-9)
+    assert np.allclose(-channel.db(media.line(1.4, "m").s[:, 1, 0]), 2 * expected, rtol=1e-9)
+
+
+def test_constants_media_follows_closed_forms():
+    model = channel.LONG
+    media = channel.constants_media([1e9, 4e9], model)
+    skin = model.r_skin * np.array([1, 2])
+    omega = 2 * np.pi * np.array([1e9, 4e9])
+    assert np.allclose(media.Z, channel.R_DC + skin + 1j * (omega * channel.L0 + skin), rtol=1e-12)
+    assert np.allclose(media.Y, omega * channel.C0 * (channel.TAN_DELTA + 1j), rtol=1e-12)
 
 
 def test_characteristic_impedance_known_values():
@@ -79,23 +225,42 @@ def test_internal_inductance_is_a_few_percent(label):
     assert 0 < share < 0.1
 
 
+# netlist through scikit-rf
+
+@pytest.mark.parametrize("label", ["long", "short"])
+def test_netlist_follows_line(label):
+    model = channel.CHANNELS[label]
+    frequency = np.geomspace(10e6, 4e9, 300)
+    netlist = channel.netlist_network(frequency, model).s[:, 1, 0]
+    error = np.abs(netlist - channel.s21(frequency, model))
+    print(f"{label}: largest S21 error of the netlist below 4 GHz {error.max():.4f}")
+    assert error.max() < 0.02
+    late = netlist * np.exp(-2j * np.pi * frequency * 100e-12)
+    assert np.abs(late - channel.s21(frequency, model)).max() > 0.1
+
+
+def test_loss_section_is_constant_resistance():
+    frequency = np.geomspace(10e6, 10e9, 50)
+    section = channel.loss_section_network(channel.band(frequency), channel.LONG)
+    inductance, branch_r, branch_l, _ = channel.loss_network(channel.LONG)
+    s = 2j * np.pi * frequency
+    bridge = s * inductance + sum(r * s * l / (r + s * l) for r, l in zip(branch_r, branch_l))
+    assert np.abs(section.s[:, 0, 0]).max() < 1e-9
+    assert np.allclose(section.s[:, 1, 0], channel.Z_PORT / (channel.Z_PORT + bridge), rtol=1e-9)
+    assert not np.allclose(section.s[:, 1, 0], channel.Z_PORT / (channel.Z_PORT + 2 * bridge), rtol=1e-2)
+
+
 # against ngspice
 
 @pytest.mark.parametrize("label", ["long", "short"])
-def test_loss_at_800mhz(label, tmp_path):
-    model = channel.CHANNELS[label]
-    frequency, reflection, s21 = channel.ngspice_sparameters(model, tmp_path)
-    index = int(np.argmin(np.abs(frequency - channel.F_NYQUIST)))
-    assert abs(frequency[index] - channel.F_NYQUIST) < 1e3
-    loss = channel.db(s21[index])
-    band = frequency <= IMPEDANCE_BAND[1]
-    worst = channel.db(reflection[band]).max()
-    line_worst = channel.db(channel.s11(frequency[band], model)).max()
-    print(f"{label}: ngspice {loss:.3f} dB, model {channel.db(channel.s21(channel.F_NYQUIST, model)):.3f} dB, "
-          f"S11 at most {worst:.1f} dB (RLGC line {line_worst:.1f} dB)")
-    assert abs(loss - model.target_db) < LOSS_TOLERANCE_DB
-    assert abs(channel.db(channel.s21(channel.F_NYQUIST, model)) - model.target_db) < 0.05
-    assert worst < line_worst
+def test_netlist_cascade_matches_ngspice(label, simulated):
+    network = simulated[label]
+    model = channel.netlist_network(network.f, channel.CHANNELS[label])
+    error = np.abs(model.s - network.s).max()
+    print(f"{label}: largest S-parameter difference of the scikit-rf cascade from ngspice {error:.2e}")
+    assert error < 1e-3
+    late = model.s[:, 1, 0] * np.exp(-2j * np.pi * network.f * 20e-12)
+    assert np.abs(late - network.s[:, 1, 0]).max() > 0.05
 
 
 @pytest.mark.parametrize("label", ["long", "short"])
@@ -144,6 +309,23 @@ def test_pulse_response_of_a_delay():
     height, centre = channel.main_cursor(t, v)
     assert height == pytest.approx(0.5, rel=1e-3)
     assert centre == pytest.approx(start + edge / 2 + width / 2 + delay, abs=1e-12)
+
+
+def test_pulse_through_lossless_line():
+    start, width, edge = 100e-12, channel.UI, 50e-12
+
+    def line(length):
+        def transfer(f):
+            media = channel.rlgc_media(channel.band(f), 0.0, channel.L0, 0.0, channel.C0)
+            return media.line(length, "m").s[:, 1, 0] / 2
+        return transfer
+
+    t, v = channel.pulse_response(line(0.3), start, width, edge)
+    height, centre = channel.main_cursor(t, v)
+    assert height == pytest.approx(0.5, rel=1e-3)
+    assert centre == pytest.approx(start + edge / 2 + width / 2 + 0.3 / channel.V, abs=1e-12)
+    _, doubled = channel.main_cursor(*channel.pulse_response(line(0.6), start, width, edge))
+    assert doubled - centre == pytest.approx(0.3 / channel.V, abs=1e-12)
 
 
 def test_pulse_response_catches_sign_and_direction():
@@ -207,15 +389,35 @@ def test_ngspice_failure_is_reported(tmp_path):
         channel.run_ngspice("* broken\nr1 a\n.control\nset num_threads=1\nop\n.endc\n.end\n", tmp_path)
 
 
-@pytest.mark.parametrize("label", ["long", "short"])
-def test_netlist_follows_line(label):
-    model = channel.CHANNELS[label]
-    frequency = np.geomspace(10e6, 4e9, 300)
-    error = np.abs(channel.s21_netlist(frequency, model) - channel.s21(frequency, model))
-    print(f"{label}: largest S21 error of the netlist below 4 GHz {error.max():.4f}")
-    assert error.max() < 0.02
-    late = channel.s21_netlist(frequency, model) * np.exp(-2j * np.pi * frequency * 100e-12)
-    assert np.abs(late - channel.s21(frequency, model)).max() > 0.1
+def test_garbled_or_missing_sparameters_fail(tmp_path, monkeypatch):
+    good = channel.ngspice_sparameters(channel.SHORT, tmp_path / "good")
+    text = (tmp_path / "good" / "sparameters.txt").read_text().splitlines()
+
+    def fake(output):
+        def run(deck, folder, name="deck"):
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            if output is not None:
+                (Path(folder) / "sparameters.txt").write_text("\n".join(output) + "\n")
+            return 0.0
+        return run
+
+    assert len(good.f) == len(text) - 1
+    header, first, second = text[:3]
+    garbled = [
+        [header.replace("s22_im", "s22_xx")] + text[1:],
+        [header, first.replace("e", "#", 1)],
+        [header, first, " ".join(second.split()[:-1])],
+        [header, first, second.replace(second.split()[3], "nan")],
+        [header],
+        [""],
+    ]
+    for output in garbled:
+        monkeypatch.setattr(channel, "run_ngspice", fake(output))
+        with pytest.raises(ValueError):
+            channel.ngspice_sparameters(channel.SHORT, tmp_path / "bad")
+    monkeypatch.setattr(channel, "run_ngspice", fake(None))
+    with pytest.raises(FileNotFoundError):
+        channel.ngspice_sparameters(channel.SHORT, tmp_path / "bad")
 
 
 def test_stale_output_is_not_read(tmp_path, monkeypatch):

@@ -82,8 +82,9 @@ These figures come from the model and from ngspice on the committed netlists, ma
 The short channel's crosstalk is higher than the long one's because less of the aggressor's edge is
 lost on the way. The specification sets the 2% peak on the long channel only.
 
-The plot in `doc/channel_s21.png` is made by `make channel`. It shows S21 of the RLGC line from the
-model and of the netlists from an ngspice AC run.
+The plot in `doc/channel_s21.png` is made by `make channel`. It shows S21 of the constants read as a
+textbook line in scikit-rf and of the netlists from an ngspice AC run (see the note "Channel figures
+through scikit-rf").
 
 ## Simulation cost
 
