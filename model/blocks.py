@@ -84,41 +84,75 @@ def control(*lines):
     return [".control", "set num_threads=1", *lines, ".endc", ".end"]
 
 
-# driver levels and edges
-DRIVER_BITS = [0] * 8 + [0, 1, 0, 1, 1, 0, 0, 1] + [1, 1, 1, 0, 0, 1, 1, 0] + [0] * 8
+# driver levels and edges, and transmit timing of DQ and DQS
+# Each class of DQ edge (rising or falling, starting an even or an odd bit) occurs three times,
+# and the twelve edges cover all eight word positions. The last word is quiet for the levels.
+DRIVER_BITS = [0, 1, 0, 1, 1, 1, 0, 1] + [0, 0, 1, 0, 1, 0, 1, 0] + [0] * 8
+DRIVER_WORDS = ("tx", "strobe_t", "strobe_c")
+DRIVER_PADS = {"dq": "dq", "st": "dqs_t", "sc": "dqs_c"}
+
+# Bit k ideally starts at TRANSMIT_ORIGIN + k UI on DQ and DQS alike. The origin is the mid-rail
+# rise of clk800_c at its source that selects bit 0 in the serializer's last stage, 1.9 ns after
+# the clk200 edge that captures word 0.
+TRANSMIT_ORIGIN = lane_bench.CLOCK_START + 3 * UI + lane_bench.CLOCK_EDGE / 2
+# The run goes on one UI after the last bit, so that a launch lag up to 1.5 UI ends inside it.
+TRANSMIT_AFTER = UI
+
+
+def strobe_bits(count):
+    """DQS_t bits: high in every even bit, starting at bit 0."""
+    return (np.arange(count) % 2 == 0).astype(int)
 
 
 def driver_deck(bench, pu_code, pd_code):
     bits = np.array(DRIVER_BITS)
-    stop = (len(bits) // 8 + 1) * lane_bench.PERIOD200
-    gates = [f"g{k}" for k in range(38)]
-    return [
-        "* Driver into 45 ohm and 200 fF",
+    strobe = strobe_bits(bits.size)
+    stop = TRANSMIT_ORIGIN + bits.size * UI + TRANSMIT_AFTER
+    codes = " ".join(lane_bench.level(b) for b in spice.thermometer(pu_code) + spice.thermometer(pd_code))
+    lines = [
+        "* DQ and DQS drivers into 45 ohm and 200 fF",
         bench.includes(),
         lane_bench.supply("vsupply", "vdd", bench.vdd),
-        *lane_bench.clock_sources(bench.vdd, stop),
-        *lane_bench.word_sources(bits, bench.vdd),
-        "xser " + " ".join(f"tx{k}" for k in range(8))
-        + " clk200 clk400_t clk400_c clk800_t clk800_c serial vdd 0 serializer",
-        "xpre serial logic_hi 0 " + " ".join(lane_bench.level(b) for b in spice.thermometer(pu_code))
-        + " " + " ".join(lane_bench.level(b) for b in spice.thermometer(pd_code))
-        + " " + " ".join(gates) + " vdd 0 predriver",
-        "xout pad " + " ".join(gates) + " vdd 0 output_stage",
-        "rload pad vdd 45",
-        "cpad pad 0 200f",
-        *control("save v(pad)", lane_bench.transient(stop), "set wr_singlescale", "set wr_vecnames",
-                 "wrdata driver.txt v(pad)"),
+        *lane_bench.clock_sources(bench.vdd, stop, lane_bench.CLOCK_START),
+        *lane_bench.word_sources(bits, bench.vdd, clock_start=lane_bench.CLOCK_START),
+        *lane_bench.word_sources(strobe, bench.vdd, "strobe_t", lane_bench.CLOCK_START),
+        *lane_bench.word_sources(1 - strobe, bench.vdd, "strobe_c", lane_bench.CLOCK_START),
     ]
 
+    # serializer, predriver and output stage of each pad, as in the writer
+    for (name, pad), words in zip(DRIVER_PADS.items(), DRIVER_WORDS):
+        gates = " ".join(f"{name}_g{k}" for k in range(38))
+        lines += [
+            f"xser_{name} " + " ".join(f"{words}{k}" for k in range(8))
+            + f" clk200 clk400_t clk400_c clk800_t clk800_c ser_{name} vdd 0 serializer",
+            f"xpre_{name} ser_{name} logic_hi 0 {codes} {gates} vdd 0 predriver",
+            f"xout_{name} {pad} {gates} vdd 0 output_stage",
+            f"rload_{name} {pad} vdd 45",
+            f"cpad_{name} {pad} 0 200f",
+        ]
+    # KLU and device bypass, as in the lane, moved no crossing by more than 0.03 ps at any corner
+    # and cut the transient by a sixth to a third.
+    vectors = " ".join(f"v({pad})" for pad in DRIVER_PADS.values())
+    options = [f"option {option}" for option in lane_bench.LANE_SETTINGS.options]
+    return lines + control(*options, f"save {vectors}", lane_bench.transient(stop), "set wr_singlescale",
+                           "set wr_vecnames", f"wrdata driver.txt {vectors}")
 
-def driver_edges(time, pad, vdd):
-    """Settled levels and median 20-80% rise and fall times of the pad into 45 ohm to VDDQ."""
-    # Take the low level from the quiet tail and the high level from the middle of the ones.
+
+def pad_levels(time, pad, vdd):
+    """Settled low and high levels of a pad pulled to VDDQ through 45 ohm.
+
+    The low level is taken from the quiet tail and the high level from the middle of the ones."""
     low = float(np.median(pad[time > time[-1] - 3e-9]))
     ones = pad > (low + vdd) / 2
     high = float(np.median(pad[ones])) if ones.any() else low
     if not (0.2 * vdd < low < 0.8 * vdd) or not high > low + 0.2 * vdd:
         raise ValueError(f"driver levels {low:.3f} V and {high:.3f} V are not those of a driven pad")
+    return low, high
+
+
+def driver_edges(time, pad, vdd):
+    """Settled levels and median 20-80% rise and fall times of the pad into 45 ohm to VDDQ."""
+    low, high = pad_levels(time, pad, vdd)
     swing = high - low
     edges = {}
     for name in ("rise", "fall"):
@@ -133,13 +167,123 @@ def driver_edges(time, pad, vdd):
     return low, high, edges["rise"], edges["fall"]
 
 
+def launch_lag(time, strobe, origin, count):
+    """Delay from each bit start to the strobe crossing that the bit launches, from the phase of
+    the strobe's rising crossings against the even bits.
+
+    The delay must be shorter than two UI. Only crossings from 2 UI after the origin are read, so
+    the bits of the serializer's power-up state never count."""
+    rises = measure.crossings(time, strobe, 0.0, "rise")
+    rises = rises[(rises >= origin + STROBE_PERIOD) & (rises < origin + count * UI)]
+    if rises.size < 2:
+        raise ValueError(f"DQS shows {rises.size} rising crossings over bits 2 to {count - 1}")
+    turn = np.exp(2j * np.pi * (rises - origin) / STROBE_PERIOD)
+    lag = float(np.angle(np.mean(turn)) % (2 * np.pi) / (2 * np.pi) * STROBE_PERIOD)
+    spread = np.abs(np.angle(turn * np.exp(-2j * np.pi * lag / STROBE_PERIOD))) / (2 * np.pi) * STROBE_PERIOD
+    if np.max(spread) > UI / 4:
+        raise ValueError(f"DQS rising crossings lie up to {np.max(spread) * 1e12:.0f} ps off a common "
+                         "phase, so they do not all start even bits")
+    return lag
+
+
+def bit_edges(time, signal, level, bits, origin, lag, name):
+    """Crossing offsets of level from the start of each bit that begins with a change, grouped by
+    direction and by the parity of the bit.
+
+    Each bit after the first must hold exactly the crossing its change asks for, within half a UI
+    of its start plus the launch lag, and no other, so a lost, extra or reversed edge fails."""
+    offsets = {(edge, parity): [] for edge in ("rise", "fall") for parity in ("even", "odd")}
+    rises = measure.crossings(time, signal, level, "rise")
+    falls = measure.crossings(time, signal, level, "fall")
+    for k in range(1, bits.size):
+        start = origin + k * UI
+        low, high = start + lag - UI / 2, start + lag + UI / 2
+        up = rises[(rises >= low) & (rises < high)]
+        down = falls[(falls >= low) & (falls < high)]
+        change = int(bits[k] - bits[k - 1])
+        expected = {1: (1, 0), -1: (0, 1), 0: (0, 0)}[change]
+        if (up.size, down.size) != expected:
+            raise ValueError(f"{name}: bit {k} shows {up.size} rising and {down.size} falling crossings "
+                             f"within half a UI of its launch, expected {expected[0]} and {expected[1]}")
+        if change:
+            edge = "rise" if change > 0 else "fall"
+            found = up if change > 0 else down
+            offsets[(edge, "even" if k % 2 == 0 else "odd")].append(float(found[0] - start))
+    return offsets
+
+
+def class_mean(offsets, edge, parity, name):
+    found = offsets[(edge, parity)]
+    if not found:
+        raise ValueError(f"{name} has no {edge} edge starting an {parity} bit")
+    return float(np.mean(found))
+
+
+def transmit_figures(time, dq, dqs_t, dqs_c, bits, origin, vdd):
+    """Launch timing of DQ and DQS against the ideal bit starts origin + k UI, in ps.
+
+    DQ is read at its mid-swing and DQS at the zero crossing of dqs_t - dqs_c, which is high in
+    the even bits."""
+    time = measure.check_values(time, "time")
+    dq, dqs_t, dqs_c = (measure.check_values(wave, name) for wave, name in
+                        ((dq, "DQ"), (dqs_t, "DQS_t"), (dqs_c, "DQS_c")))
+    if not time.shape == dq.shape == dqs_t.shape == dqs_c.shape:
+        raise ValueError("time, DQ, DQS_t and DQS_c differ in length")
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 2 or not np.isin(bits, (0, 1)).all():
+        raise ValueError("transmit bits must be a list of at least two 0 and 1")
+    bits = bits.astype(int)
+    if time[0] > origin or time[-1] < origin + bits.size * UI:
+        raise ValueError(f"the wave ({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns) does not cover "
+                         f"bits 0 to {bits.size - 1} from {origin * 1e9:.3f} ns")
+
+    # edge offsets of each class
+    strobe_wave = dqs_t - dqs_c
+    lag = launch_lag(time, strobe_wave, origin, bits.size)
+    end = origin + (bits.size - 0.5) * UI + lag
+    if time[-1] < end:
+        raise ValueError(f"the wave ends {(end - time[-1]) * 1e12:.0f} ps before the launch of the last "
+                         "bit is over")
+    low, high = pad_levels(time, dq, vdd)
+    data = bit_edges(time, dq, (low + high) / 2, bits, origin, lag, "DQ")
+    strobe = bit_edges(time, strobe_wave, 0.0, strobe_bits(bits.size), origin, lag, "DQS")
+    rise_even, rise_odd, fall_even, fall_odd = (class_mean(data, edge, parity, "DQ") for edge, parity in
+                                                (("rise", "even"), ("rise", "odd"), ("fall", "even"),
+                                                 ("fall", "odd")))
+    strobe_rise = class_mean(strobe, "rise", "even", "DQS")
+    strobe_fall = class_mean(strobe, "fall", "odd", "DQS")
+
+    # widths, duty and skew
+    even = (rise_even + fall_even) / 2
+    odd = (rise_odd + fall_odd) / 2
+    figures = {
+        "dq_rise_even_ps": rise_even, "dq_rise_odd_ps": rise_odd,
+        "dq_fall_even_ps": fall_even, "dq_fall_odd_ps": fall_odd,
+        "dqs_rise_ps": strobe_rise, "dqs_fall_ps": strobe_fall,
+        "driver_rise_delay_ps": (rise_even + rise_odd) / 2,
+        "driver_fall_delay_ps": (fall_even + fall_odd) / 2,
+        "even_width_ps": UI + odd - even,
+        "odd_width_ps": UI + even - odd,
+        "dq_dqs_skew_ps": (even + odd) / 2 - (strobe_rise + strobe_fall) / 2,
+    }
+    figures = {key: value * 1e12 for key, value in figures.items()}
+    figures["dqs_duty"] = (UI + strobe_fall - strobe_rise) / (2 * UI)
+    return figures
+
+
 def driver(bench, pu_code, pd_code):
     lines = driver_deck(bench, pu_code, pd_code)
     _, seconds = bench.run("driver", lines, ["driver.txt"])
     wave = measure.read_wrdata(bench.work / "driver.txt")
-    low, high, rise, fall = driver_edges(wave["time"], wave["v(pad)"], bench.vdd)
+    missing = [f"v({pad})" for pad in DRIVER_PADS.values() if f"v({pad})" not in wave]
+    if missing:
+        raise ValueError(f"the driver run holds no {', '.join(missing)}")
+    time = wave["time"]
+    low, high, rise, fall = driver_edges(time, wave["v(dq)"], bench.vdd)
+    timing = transmit_figures(time, wave["v(dq)"], wave["v(dqs_t)"], wave["v(dqs_c)"], DRIVER_BITS,
+                              TRANSMIT_ORIGIN, bench.vdd)
     return {"driver_low_v": low, "driver_high_v": high, "driver_rise_ps": rise * 1e12,
-            "driver_fall_ps": fall * 1e12}, seconds
+            "driver_fall_ps": fall * 1e12, **timing}, seconds
 
 
 # replicas against code
@@ -245,11 +389,24 @@ def comparators(bench):
     return values, seconds
 
 
-# slicer offsets and aperture
-def slicer_deck(bench, searches=12, aperture_searches=10):
-    """Both slicers on one data input; offsets by bisection on each, aperture on the even one."""
+# slicer offsets, aperture and sensitivity
+# The sensitivity is the smallest overdrive that separates the outputs by half the supply within
+# 500 ps of the clock's mid-rail rise. It is searched geometrically down to 1 uV, the simulator's
+# voltage tolerance.
+SENSITIVITY_DELAY = 500e-12
+SENSITIVITY_RANGE = (1e-6, 50e-3)
+SENSITIVITY_SEARCHES = 6
+SENSITIVITY_OFFSET_STEPS = 4
+SENSITIVITY_CHANGE = 1.3e-9
+SLICER_EDGE = 1.875e-9
+CLOCK_RISE_TOLERANCE = 100e-12
+
+
+def slicer_deck(bench, searches=12, aperture_searches=10, sensitivity_searches=SENSITIVITY_SEARCHES):
+    """Both slicers on one data input; offsets by bisection on each, aperture and sensitivity on
+    the even one."""
     lines = [
-        "* Slicer offsets and aperture",
+        "* Slicer offsets, aperture and sensitivity",
         bench.includes(),
         ".param vcm={0.75*vdd}",
         "vdd vdd 0 {vdd}",
@@ -265,14 +422,16 @@ def slicer_deck(bench, searches=12, aperture_searches=10):
         "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
         ".ends loadinv",
     ]
-    steps = ["let tedge = 1.875e-9"]
+    steps = [f"let tedge = {SLICER_EDGE}"]
 
-    # offset of each slicer, decision read from its latch nodes 325 ps after the second edge
-    for name in ("even", "odd"):
+    # Offset of each slicer, decision read from its latch nodes 325 ps after the second edge. The
+    # even slicer's offset is bisected to 1.2 uV, four steps further, because its sensitivity is
+    # measured from it and lies within a few uV of it at typical.
+    for name, count in (("even", searches + SENSITIVITY_OFFSET_STEPS), ("odd", searches)):
         decision = f"v(x{name}.xp)[length(time)-1] - v(x{name}.xn)[length(time)-1]"
         steps += [
             "let lo = -40m", "let hi = 40m", "let n = 0",
-            f"while n lt {searches}",
+            f"while n lt {count}",
             "  let mid = (lo + hi)/2",
             "  alter vdiff dc = $&mid",
             "  tran 1p 2.2n",
@@ -306,15 +465,72 @@ def slicer_deck(bench, searches=12, aperture_searches=10):
             f"let {label} = ((tlo + thi)/2 - tedge) * 1e12",
             f"echo \"{label}_ps = $&{label}\"",
         ]
+
+    # mid-rail rise of the second clock edge at the slicer
+    half = bench.vdd / 2
+    steps += [
+        "alter @vstep[pulse] = [ 0 0 10n 10p 10p 5n 10n ]",
+        "tran 1p 2.2n",
+        f"meas tran clock_rise when v(clk)={half:.4f} rise=2",
+        "let clock_rise_ps = clock_rise * 1e12",
+        "echo \"clock_rise_ps = $&clock_rise_ps\"",
+        f"let read_at = clock_rise + {SENSITIVITY_DELAY}",
+        "set read_at = \"$&read_at\"",
+        "destroy all",
+    ]
+
+    # Sensitivity of the even slicer on each side of its offset, read on the outputs that the
+    # deserializer takes. The input sits 100 mV on the far side at the first clock edge, because
+    # a set-reset latch that already holds the answer would pass at any overdrive.
+    for label, sign in (("one", 1), ("zero", -1)):
+        steps += [
+            f"let lo = {SENSITIVITY_RANGE[0]}", f"let hi = {SENSITIVITY_RANGE[1]}", "let n = 0",
+            f"while n lt {sensitivity_searches}",
+            "  let mid = sqrt(lo * hi)",
+            f"  let va = even_offset - ({sign * DATA_STEP_V:g})",
+            f"  let vb = even_offset + ({sign}) * mid",
+            f"  alter @vstep[pulse] = [ $&va $&vb {SENSITIVITY_CHANGE} 10p 10p 5n 10n ]",
+            "  tran 1p $read_at",
+            f"  let d = ({sign}) * (v(even_p)[length(time)-1] - v(even_n)[length(time)-1])",
+            "  set value = \"$&d\"",
+            "  destroy all",
+            f"  if $value ge {half:.4f}", "    let hi = mid", "  else", "    let lo = mid", "  end",
+            "  let n = n + 1",
+            "end",
+            f"let sensitivity_{label} = sqrt(lo * hi)",
+            f"echo \"sensitivity_{label}_v = $&sensitivity_{label}\"",
+        ]
     return lines + control(*steps)
+
+
+def slicer_sensitivity(one, zero, searches=SENSITIVITY_SEARCHES, span=SENSITIVITY_RANGE):
+    """The larger of the two overdrives that resolve a one and a zero.
+
+    A search that resolved even the smallest overdrive tried returns that overdrive, which bounds
+    the figure from above. Raise on a figure that is not finite or lies outside the search, and on
+    one that never resolved within the search."""
+    step = (span[1] / span[0]) ** (0.5 ** (searches + 1))
+    for name, value in (("one", one), ("zero", zero)):
+        if not math.isfinite(value) or not span[0] <= value <= span[1]:
+            raise ValueError(f"slicer sensitivity to a {name} is {value}, outside its search "
+                             f"({span[0]:g} to {span[1]:g} V)")
+        if value > span[1] / step ** 1.01:
+            raise ValueError(f"the slicer does not resolve {span[1] * 1e3:.0f} mV to a {name} within "
+                             f"{SENSITIVITY_DELAY * 1e12:.0f} ps")
+    return max(one, zero)
 
 
 def slicers(bench):
     text, seconds = bench.run("slicers", slicer_deck(bench))
-    values = figures(text, ["even_offset_v", "odd_offset_v", "t10_ps", "t90_ps"])
+    values = figures(text, ["even_offset_v", "odd_offset_v", "t10_ps", "t90_ps", "clock_rise_ps",
+                            "sensitivity_one_v", "sensitivity_zero_v"])
     for name in ("even_offset_v", "odd_offset_v"):
         if abs(values[name]) > 0.039:
             raise ValueError(f"{name} {values[name]:.4f} V sits at the end of its search")
+    if abs(values["clock_rise_ps"] * 1e-12 - SLICER_EDGE) > CLOCK_RISE_TOLERANCE:
+        raise ValueError(f"the slicer clock rises at {values['clock_rise_ps']:.1f} ps, not near "
+                         f"{SLICER_EDGE * 1e12:.0f} ps")
+    values["sensitivity_v"] = slicer_sensitivity(values["sensitivity_one_v"], values["sensitivity_zero_v"])
     aperture = values["t90_ps"] - values["t10_ps"]
     if aperture <= 0:
         raise ValueError(f"slicer sampling instants out of order: 10% at {values['t10_ps']:.1f} ps, "

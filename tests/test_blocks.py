@@ -62,6 +62,217 @@ def test_driver_edges_reject_a_dead_pad():
         blocks.driver_edges(time, np.full_like(time, 0.9), 1.8)
 
 
+# transmit timing
+ORIGIN = blocks.TRANSMIT_ORIGIN
+DELAYS = {("rise", "even"): 480e-12, ("rise", "odd"): 450e-12, ("fall", "even"): 520e-12, ("fall", "odd"): 500e-12}
+STROBE = {"rise": 470e-12, "fall": 445e-12}
+
+
+def ramps(time, bits, delays, low=0.9, high=1.8, ramp=60e-12):
+    """Pad at the level of bits[0] whose every change crosses mid-swing at origin + k UI plus the
+    delay of its edge and of the parity of bit k."""
+    wave = np.full_like(time, high if bits[0] else low)
+    for k in range(1, len(bits)):
+        change = int(bits[k]) - int(bits[k - 1])
+        if change:
+            edge = "rise" if change > 0 else "fall"
+            centre = ORIGIN + k * UI + delays[(edge, "even" if k % 2 == 0 else "odd")]
+            wave += change * (high - low) * np.clip((time - centre) / ramp + 0.5, 0, 1)
+    return wave
+
+
+def transmit_wave(delays=DELAYS, strobe=STROBE, bits=blocks.DRIVER_BITS, sent=None, stop=None):
+    """DQ from sent (the bits by default), DQS_t and DQS_c toggling, and a power-up pulse on each
+    before bit 0."""
+    sent = bits if sent is None else sent
+    stop = ORIGIN + len(bits) * UI + blocks.TRANSMIT_AFTER if stop is None else stop
+    time = np.arange(0, stop, 1e-12)
+    toggle = blocks.strobe_bits(len(bits))
+    true = {("rise", "even"): strobe["rise"], ("fall", "odd"): strobe["fall"]}
+    comp = {("fall", "even"): strobe["rise"], ("rise", "odd"): strobe["fall"]}
+    power_up = 0.9 * ((time > 1.4e-9) & (time < 2.1e-9))
+    dq = ramps(time, sent, delays) + power_up
+    return time, dq, ramps(time, toggle, true) + power_up, ramps(time, 1 - toggle, comp)
+
+
+def read_transmit(wave, bits=blocks.DRIVER_BITS):
+    return blocks.transmit_figures(*wave, bits, ORIGIN, 1.8)
+
+
+def test_transmit_figures_known_answer():
+    figures = read_transmit(transmit_wave())
+    assert figures["dq_rise_even_ps"] == pytest.approx(480, abs=0.05)
+    assert figures["dq_rise_odd_ps"] == pytest.approx(450, abs=0.05)
+    assert figures["dq_fall_even_ps"] == pytest.approx(520, abs=0.05)
+    assert figures["dq_fall_odd_ps"] == pytest.approx(500, abs=0.05)
+    assert figures["dqs_rise_ps"] == pytest.approx(470, abs=0.05)
+    assert figures["dqs_fall_ps"] == pytest.approx(445, abs=0.05)
+    assert figures["driver_rise_delay_ps"] == pytest.approx(465, abs=0.05)
+    assert figures["driver_fall_delay_ps"] == pytest.approx(510, abs=0.05)
+    assert figures["even_width_ps"] == pytest.approx(600, abs=0.05)
+    assert figures["odd_width_ps"] == pytest.approx(650, abs=0.05)
+    assert figures["dq_dqs_skew_ps"] == pytest.approx(30, abs=0.05)
+    assert figures["dqs_duty"] == pytest.approx(0.48, abs=1e-4)
+    assert all(isinstance(value, float) for value in figures.values())
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (1, 0, 3, 2), (2, 3, 0, 1)])
+def test_transmit_figures_keep_each_edge_class_apart(order):
+    values = [430e-12, 455e-12, 490e-12, 540e-12]
+    classes = list(DELAYS)
+    delays = {name: values[index] for name, index in zip(classes, order)}
+    figures = read_transmit(transmit_wave(delays))
+    for (edge, parity), value in delays.items():
+        assert figures[f"dq_{edge}_{parity}_ps"] == pytest.approx(value * 1e12, abs=0.05)
+
+
+@pytest.mark.parametrize("rise, fall", [(470e-12, 420e-12), (420e-12, 470e-12)])
+def test_transmit_figures_keep_the_strobe_edges_apart(rise, fall):
+    figures = read_transmit(transmit_wave(strobe={"rise": rise, "fall": fall}))
+    assert figures["dqs_rise_ps"] == pytest.approx(rise * 1e12, abs=0.05)
+    assert figures["dqs_fall_ps"] == pytest.approx(fall * 1e12, abs=0.05)
+    assert figures["dqs_duty"] == pytest.approx(0.5 + (fall - rise) / (2 * UI), abs=1e-4)
+
+
+@pytest.mark.parametrize("shift, stop", [(-420e-12, None), (280e-12, None), (400e-12, None),
+                                         (700e-12, ORIGIN + 26 * UI)])
+def test_transmit_figures_follow_a_long_or_short_launch(shift, stop):
+    delays = {name: value + shift for name, value in DELAYS.items()}
+    strobe = {name: value + shift for name, value in STROBE.items()}
+    figures = read_transmit(transmit_wave(delays, strobe, stop=stop))
+    assert figures["dq_fall_even_ps"] == pytest.approx((520e-12 + shift) * 1e12, abs=0.05)
+    assert figures["dqs_fall_ps"] == pytest.approx((445e-12 + shift) * 1e12, abs=0.05)
+    assert figures["even_width_ps"] == pytest.approx(600, abs=0.05)
+    assert figures["dq_dqs_skew_ps"] == pytest.approx(30, abs=0.05)
+
+
+def test_transmit_figures_read_a_short_strobe_high_time():
+    figures = read_transmit(transmit_wave(strobe={"rise": 480e-12, "fall": 430e-12}))
+    assert figures["dqs_duty"] == pytest.approx(0.46, abs=1e-4)
+
+
+def test_transmit_figures_scale_with_the_even_and_odd_difference():
+    base = {("rise", "even"): 500e-12, ("rise", "odd"): 500e-12, ("fall", "even"): 500e-12,
+            ("fall", "odd"): 500e-12}
+    widths = []
+    for step in (10e-12, 20e-12):
+        delays = {(edge, parity): value + (step if parity == "even" else 0.0)
+                  for (edge, parity), value in base.items()}
+        widths.append(read_transmit(transmit_wave(delays))["even_width_ps"] - UI * 1e12)
+    assert widths == pytest.approx([-10, -20], abs=0.05)
+
+
+def test_transmit_figures_skew_sign():
+    late = read_transmit(transmit_wave(strobe={"rise": 400e-12, "fall": 400e-12}))
+    early = read_transmit(transmit_wave(strobe={"rise": 600e-12, "fall": 600e-12}))
+    assert late["dq_dqs_skew_ps"] == pytest.approx(87.5, abs=0.05)
+    assert early["dq_dqs_skew_ps"] == pytest.approx(-112.5, abs=0.05)
+
+
+def test_transmit_figures_reject_a_lost_or_extra_edge():
+    sent = list(blocks.DRIVER_BITS)
+    sent[4] = 0
+    with pytest.raises(ValueError, match="bit"):
+        read_transmit(transmit_wave(sent=sent))
+    time, dq, true, comp = transmit_wave()
+    glitch = (time > ORIGIN + 20.3 * UI) & (time < ORIGIN + 20.5 * UI)
+    with pytest.raises(ValueError, match="bit 20"):
+        read_transmit((time, dq + 0.9 * glitch, true, comp))
+
+
+def test_transmit_figures_reject_a_swapped_or_dead_strobe():
+    time, dq, true, comp = transmit_wave(stop=ORIGIN + 26 * UI)
+    with pytest.raises(ValueError, match="DQ: bit"):
+        read_transmit((time, dq, comp, true))
+    with pytest.raises(ValueError, match="DQS"):
+        read_transmit((time, dq, true, true))
+    with pytest.raises(ValueError, match="DQS"):
+        read_transmit((time, dq, true, np.where(time > ORIGIN + 9.2 * UI, true, comp)))
+
+
+def test_transmit_figures_reject_a_missing_edge_class():
+    # every rising edge of this pattern starts an odd bit
+    bits = [0] * 8 + [0, 1, 0, 1, 1, 0, 0, 1] + [1, 1, 1, 0, 0, 1, 1, 0] + [0] * 8
+    with pytest.raises(ValueError, match="rise edge starting an even bit"):
+        read_transmit(transmit_wave(bits=bits), bits)
+
+
+def test_transmit_figures_reject_garbled_input():
+    time, dq, true, comp = transmit_wave()
+    with pytest.raises(ValueError, match="cover"):
+        read_transmit(transmit_wave(stop=ORIGIN + 23.5 * UI))
+    with pytest.raises(ValueError, match="last bit"):
+        read_transmit(transmit_wave(stop=ORIGIN + 24 * UI + 100e-12))
+    late = time > 3.2e-9
+    with pytest.raises(ValueError, match="cover"):
+        read_transmit((time[late], dq[late], true[late], comp[late]))
+    broken = dq.copy()
+    broken[9000] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        read_transmit((time, broken, true, comp))
+    with pytest.raises(ValueError, match="length"):
+        read_transmit((time, dq[:-1], true, comp))
+    with pytest.raises(ValueError, match="0 and 1"):
+        read_transmit((time, dq, true, comp), [0, 2] * 12)
+    with pytest.raises(ValueError, match="driven pad"):
+        read_transmit((time, np.full_like(time, 1.8), true, comp))
+
+
+def test_driver_deck_carries_dq_and_both_strobe_paths(tmp_path):
+    bench = blocks.Bench(tmp_path / "corner.spice", tmp_path / "cells.spice", tmp_path, 1.8)
+    deck = "\n".join(blocks.driver_deck(bench, 18, 18))
+    for path in ("dq", "st", "sc"):
+        assert deck.count(f"\nxser_{path} ") == deck.count(f"\nxpre_{path} ") == deck.count(f"\nxout_{path} ") == 1
+    assert "wrdata driver.txt v(dq) v(dqs_t) v(dqs_c)" in deck
+    stop = float(deck.split("\ntran ")[1].split()[1])
+    assert stop >= ORIGIN + len(blocks.DRIVER_BITS) * UI
+
+
+# slicer sensitivity
+def geometric_search(resolves, searches=blocks.SENSITIVITY_SEARCHES, span=blocks.SENSITIVITY_RANGE):
+    """The deck's search on a slicer that resolves every overdrive for which resolves() holds."""
+    low, high = span
+    for _ in range(searches):
+        middle = np.sqrt(low * high)
+        if resolves(middle):
+            high = middle
+        else:
+            low = middle
+    return float(np.sqrt(low * high))
+
+
+def test_slicer_sensitivity_takes_the_larger_side_in_both_orders():
+    one = geometric_search(lambda overdrive: overdrive > 30e-6)
+    zero = geometric_search(lambda overdrive: overdrive > 2e-3)
+    assert one == pytest.approx(30e-6, rel=0.1)
+    assert zero == pytest.approx(2e-3, rel=0.1)
+    assert blocks.slicer_sensitivity(one, zero) == zero
+    assert blocks.slicer_sensitivity(zero, one) == zero
+
+
+def test_slicer_sensitivity_bounds_a_slicer_that_resolves_everything():
+    floor = geometric_search(lambda overdrive: True)
+    assert blocks.slicer_sensitivity(floor, floor) == pytest.approx(1e-6, rel=0.1)
+
+
+def test_slicer_sensitivity_rejects_a_slicer_that_never_resolves():
+    never = geometric_search(lambda overdrive: False)
+    good = geometric_search(lambda overdrive: overdrive > 1e-4)
+    with pytest.raises(ValueError, match="does not resolve"):
+        blocks.slicer_sensitivity(good, never)
+    with pytest.raises(ValueError, match="does not resolve"):
+        blocks.slicer_sensitivity(never, good)
+    assert blocks.slicer_sensitivity(good, geometric_search(lambda overdrive: overdrive > 40e-3)) < 50e-3
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -1e-5, 0.0, 0.2])
+def test_slicer_sensitivity_rejects_garbled_figures(value):
+    with pytest.raises(ValueError):
+        blocks.slicer_sensitivity(value, 1e-4)
+    with pytest.raises(ValueError):
+        blocks.slicer_sensitivity(1e-4, value)
+
+
 # replicas
 def replica_text(pullup, pulldown):
     return "\n".join([f"pullup_ohm_{k} = {v}" for k, v in enumerate(pullup)]
