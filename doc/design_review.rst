@@ -23,101 +23,121 @@ Findings of the first review
      - medium
      - Pull-up starts at code 0 and pull-down at 35, and both stop at the first code that reaches the lower
        threshold, judged by the same comparator.
-     - The logic bench (``tb/logic_bench.py``) runs calibration on the plant at each corner's parameters and
-       checks that both phases land on the lower threshold from below. The lane bench calibrates with the
-       logic in Icarus on the replica curves and trip voltages that the model measures at its corner. The
-       impedance bench runs the logic's ZQ command on those measurements at each corner and mismatch sample,
-       and its rows judge the output stage at the codes that the logic applies.
+     - The logic bench cases ``calibration_typical``, ``calibration_slow`` and ``calibration_fast``
+       (``tb/logic_bench.py``) run calibration on the plant at each corner's parameters and check that both
+       phases land on the lower threshold from below. The lane bench calibrates with the logic in Icarus on
+       the replica curves and trip voltages that the model measures at its corner. The impedance bench runs
+       the logic's ZQ command on those measurements at each corner and mismatch sample, and its rows
+       ``driver_impedance``, ``termination_impedance``, ``driver_impedance_mismatch`` and
+       ``termination_impedance_mismatch`` judge the output stage at the codes that the logic applies.
    * - R2
      - The dead band is narrower than one step at the low-resistance end, so the loop dithered, and a
        time-out counting code changes never fires on a pinned code.
      - medium
      - A phase ends at the first code that reaches or crosses the lower threshold. The time-out counts word
        clocks. A pinned code with its node outside the band flags at once.
-     - Logic bench cases at +35% spread at slow, -35% at fast, no resistor on ZQ and 18 ohm on ZQ check
-       the applied code and the flag. ``tests/test_calibration.py`` tests the stepping rule of the
-       transistor calibration stand-in.
+     - Logic bench cases ``calibration_spread_high_slow`` (+35% at slow), ``calibration_spread_low_fast``
+       (-35% at fast), ``calibration_no_resistor`` and ``calibration_resistor_far_low`` (18 ohm on ZQ) check
+       the applied code and the flag. ``tests/test_calibration.py`` tests the stepping rule of the transistor
+       calibration stand-in.
    * - R3
      - The receive FIFO was written at 200 MHz and read at 100 MHz, so it overflowed.
      - high
      - The FIFO is read at 200 MHz and the 8:16 stage follows it.
-     - The logic reads its 4-entry FIFO at 200 MHz. The logic bench case with the strobe 150 ppm off the
-       logic clock runs 12 bursts with no error or overrun.
+     - The logic reads its 4-entry FIFO at 200 MHz. The logic bench case ``strobe_clock_unrelated``, with the
+       strobe 150 ppm off the logic clock, runs 12 bursts with no error or overrun.
    * - R4
      - The self-synchronising checker passes every UI, so centring from first to last pass put the strobe
        in a failing gap.
      - high
      - Strobe training centres the widest passing run whose both edges lie inside the sweep.
-     - Logic bench cases with zero, one, two and three passing strobe windows. With none, the flag is
-       raised and the previous codes are kept.
+     - Logic bench cases ``strobe_windows_0``, ``strobe_windows_1``, ``strobe_windows_2`` and
+       ``strobe_windows_3``. With none, the flag is raised and the previous codes are kept.
    * - R5
      - A 700 ps range at fast with a 390 ps window left only cut windows, so the centre was 78 ps off.
      - high
      - The delay line covers at least 1.1 ns at fast with 32 coarse taps and 8 fine settings.
-     - ``benches/strobe_delay.sp`` on the schematic gives a range of 1798.8 ps at fast, 2279.4 ps at
-       typical and 3001.6 ps at slow. The training trace plot (``doc/training_trace.png``) is from the
-       model at typical, not at fast.
+     - ``benches/strobe_delay.sp`` gives a range of 1799.7 ps at fast, 2279.7 ps at typical and 3006.0 ps at
+       slow (``signoff sim`` on commit 8930d7c, schematic). The row ``strobe_delay_range`` holds the
+       specification's 700 ps at fast, and the crossed configuration's row of that name holds 1100 ps at the
+       crossings. Not covered yet: a training trace at fast. ``doc/training_trace.png`` is from the model at
+       typical (``make model-plots``).
    * - R6
      - The divide-by-4 had no reset, so word boundary and even and odd assignment changed with every reset.
      - high
      - The logic holds the divider and FIFO write side in reset through the preamble, then finds a 0 to 15
        bit slip against a fixed-seed PRBS.
-     - Logic bench case with each of the 16 rotations, where the slip follows the rotation. The lane
-       compares its words at the slip that the logic trained on the model, with no search of its own, and
-       prints the transistor deserializer's capture and ``rx_clk`` cycles beside the plant's, which agree
-       at every corner. ``benches/deserializer_rotation.py`` runs the deserializer alone after a static
-       release at each corner (Lane: words compared at the logic's bit slip).
+     - Logic bench case ``rotations``, where the slip follows each of the 16 rotations. The lane compares its
+       words at the slip that the logic trained on the model, with no search of its own, and prints the
+       transistor deserializer's capture and ``rx_clk`` cycles beside the plant's, which agreed at every
+       corner in the clean-clone run of commit 91e6347. ``benches/deserializer_rotation.py`` runs the
+       deserializer alone after a static release at each corner (Lane: words compared at the logic's bit
+       slip).
    * - R7
      - A code change on a running strobe can cut a runt pulse out of the tap select.
      - medium
      - The delay line registers its code in the strobe domain.
-     - The logic loads strobe codes only under ``rx_reset``, and every logic bench case fails on a change
-       outside it. ``benches/strobe_delay_step.sp`` steps the code up and down at every coarse boundary on a
-       running strobe and counts runt, lost and extra pulses: none at typical and fast, one lost pulse at
-       slow (``strobe_delay_register_window``).
+     - The logic loads strobe codes only under ``rx_reset``. The bench's monitor fails every logic bench case
+       on a change outside it, and the case ``code_change_under_reset`` checks that a register write alone
+       leaves the applied codes until the next burst. ``benches/strobe_delay_step.sp`` loads codes under
+       ``rx_reset`` across every coarse boundary while DQS toggles and counts runt, lost and extra pulses
+       after each release, none at typical, slow and fast (rows ``strobe_code_change_runts``,
+       ``strobe_code_change_lost`` and ``strobe_code_change_extra``, ``signoff sim`` on commit 8930d7c,
+       schematic). The code register is now a set of latches open under ``rx_reset`` (V20).
    * - R8
      - The model knew the delay steps but not the absolute delay from the DQS pad to the sampling instant.
      - medium
      - One deck measures the code-to-sampling-instant table at each corner.
-     - The model bench measures each line's code-to-sampling-instant table from one strobe run that
-       measures every coarse tap's own path and the fine steps at tap 0, with a small sampling-instant
-       deck, and checks it against a direct run at code 255 (within 1.3 ps at typical, 1.8 ps over eight
-       mismatch samples and 5.8 ps at slow; Model: strobe deck cost). The model now places the strobe
-       with the crossing of a running strobe, which moved its sampling instants 153 ps later at typical
-       (Lane: strobe codes trained on the model sample early), and the lane runs on the codes that the
-       logic trains on the model.
+     - The model bench measures each line's code-to-sampling-instant table from one strobe run that measures
+       every coarse tap's own path and the fine steps at tap 0, with a small sampling-instant deck, and stops
+       when the table lies more than 20 ps off a direct run at code 255. ``strobe_table_check_ps`` read 1.9,
+       15.8 and 0.7 ps at typical, slow and fast in the clean-clone run of commit 91e6347 (model), and within
+       1.8 ps over eight mismatch samples at typical before the latch register
+       (``signoff sim signoff/cedova.toml model --corner typical --samples 8``, Model: extra clock rises in
+       the mismatch samples). The model places the strobe with the crossing of a running strobe, which moved
+       its sampling instants 153 ps later at typical (clean-clone run of commit 00c0e5f, model, Lane: strobe
+       codes trained on the model sample early). The lane runs on the codes that the logic trains on the
+       model, and the rows ``model_eye_height`` and ``model_eye_width`` compare its eye with the model's at
+       every corner, at worst 4.47% and 15.31% at slow in the clean-clone run of commit 91e6347.
    * - R9
      - Crosstalk was counted on one rail and the low supply was left out, so the slow eye came to 160 to
        200 mV.
      - high
      - The aggressors launch with the victim's edges, the pad edge is at most 80 ps at slow, and the eye
        budget counts both rails.
-     - The lane launches both aggressors at the victim's measured pad timing and edge rate
-       (``tx_offset_ps``, ``tx_edge_20_80_ps``) and prints ``eye_height_mv``. The comparison with quiet
-       aggressors and the slow corner are not run yet.
+     - The lane launches both aggressors at the victim's measured pad timing and edge rate (``tx_offset_ps``,
+       ``tx_edge_20_80_ps``), and the row ``eye_height`` judges its ``eye_height_mv`` at every corner. It read
+       237.6, 221.3 and 247.5 mV at typical, slow and fast in the clean-clone run of commit 91e6347 (output
+       stage extracted). Not covered yet: a lane run with quiet aggressors to compare with.
    * - R10
      - The timing budget gave the strobe terms 0.08 UI and left crosstalk out of the width.
      - medium
      - Design targets of 15 ps per delay step, 8 ps receiver duty error, 8 ps rise and fall difference,
        10 ps serializer even and odd difference.
-     - The model bench prints the timing margin at every corner, and in its log the strobe receiver and
-       delay duty figures. The margin rows stand in ``signoff/pending`` while they miss.
+     - The model bench prints the timing margin at every corner, and in its log the strobe receiver and delay
+       duty figures. The rows ``timing_margin`` and ``timing_margin_mismatch`` judge it. They read 0.4601,
+       0.3874 and 0.4625 UI at typical, slow and fast and 0.3809 to 0.4388 UI over eight mismatch samples at
+       typical in the clean-clone run of commit 91e6347 (model).
    * - R11
      - The Vref step was 12.0 mV at fast, exactly its budget.
      - low
      - The ladder spans 0.58 to 0.92 VDDQ, 10.2 mV a step at fast.
-     - ``benches/vref_dac.sp`` prints every level and the largest step (9.20, 9.68 and 10.17 mV at slow,
-       typical and fast), and the model bench prints the 64 levels it uses at its corner.
+     - ``benches/vref_dac.sp`` prints every level and the largest step, 9.20, 9.68 and 10.17 mV at slow,
+       typical and fast (schematic, ``signoff sim`` at each corner, Vref DAC: settling of a one-code step),
+       and the row ``vref_dac_max_step`` of the crossed configuration holds it at the crossings. The model
+       bench prints the 64 levels it uses at its corner, whose largest step (``vref_max_step_mv``) read the
+       same 9.68, 9.20 and 10.17 mV at typical, slow and fast in the clean-clone run of commit 91e6347.
    * - R12
      - The planted layout fault moved the impedance by only 3 to 5%, inside the window.
      - medium
      - The planted layout fault straps the first always-on pull-down leg to the pad on the switch side of
        its resistor, which takes the pull-down at code 18 at typical from 44.99 to 38.42 ohm.
-     - ``leg_strapped_to_pad`` in ``signoff/output_stage.toml`` is caught by LVS (65 resistors in the
-       layout against 66). signoff simulates no extraction that fails LVS, so the same patch is the fault
-       ``leg_strapped_to_pad_impedance``, whose command is the project's own Magic extraction and
-       impedance check (``layout/stage_impedance.py``). It reads the patched pull-down at code 18 at
-       typical at 38.43 ohm, out of its window, and the drawn one at 44.99 ohm.
+     - ``leg_strapped_to_pad`` in ``signoff/output_stage.toml`` is caught by LVS (65 resistors in the layout
+       against 66). signoff simulates no extraction that fails LVS, so the same patch is the fault
+       ``leg_strapped_to_pad_impedance``, whose command is the project's own Magic extraction and impedance
+       check (``layout/stage_impedance.py``). It reads the patched pull-down at code 18 at typical at 38.43
+       ohm, out of its window, and the drawn one at 44.99 ohm (``signoff run signoff/output_stage.toml``,
+       extracted layout, Faults on the drawn output stage).
 
 Findings of the second review
 -----------------------------
@@ -151,28 +171,34 @@ These cases were found by reading the plan and the specification, with nothing s
      - Calibration runs on the transistor comparators and ladder at each corner.
      - The model measures the zq_comparator trip voltages, the zq_reference taps and the replica curves at
        each corner and mismatch sample, and the logic calibrates on them in the lane bench and in the
-       impedance and return-loss benches, whose rows judge the output stage at the landed codes. In a
-       scratch copy with the comparator's input pair exchanged, the decision-time measures found no crossing, so
-       both impedance rows read no value and fail.
+       impedance and return-loss benches, whose rows (``driver_impedance``, ``termination_impedance`` and
+       ``return_loss``) judge the output stage at the landed codes. In a scratch copy with the comparator's
+       input pair exchanged, the decision-time measures found no crossing, so both impedance rows read no
+       value and fail.
    * - S3
      - After a write the receiver's own strobe has clocked the divider, and between directions the
        terminated DQS lines sit at zero differential, so read data arrives with a divider in any phase.
      - high
      - The logic holds the divide-by-4 and FIFO write side in reset whenever the far end is not driving
        DQS, and releases them in each receive preamble.
-     - Logic bench case read, write, read, and a check on every clock of every case that ``rx_reset`` is
-       low only while the far end drives DQS. The strobe receiver's enable (``rx_en``) holds a writing
-       slice's own strobe low.
+     - Logic bench case ``read_write_read``, and the bench's monitor ``rx_reset_rule`` (``tb/harness.py``) in
+       every case, which fails when ``rx_reset`` is low while the far end does not drive DQS (see V16). The
+       strobe receiver's enable (``rx_en``) holds a writing slice's own strobe low, which
+       ``benches/strobe_receiver.sp`` prints as ``disabled_out_low`` (Strobe receiver: enable). Not covered
+       yet: no row judges that flag.
    * - S4
      - A stored bit slip restored after a channel switch can be 2 bits off when the reset release lands
        near a strobe edge.
      - medium
      - ``rx_reset`` is released while the far end holds DQS at a driven static level, or the slip search
        repeats after every channel switch.
-     - The slip search repeats after every channel switch, and the ``slip_moved`` flag reports a change.
-       Logic bench case channel switch and back. The lane releases ``rx_reset`` while DQS is static at
-       every corner, and fails if a strobe edge lies near the release or the divider is not in its reset
-       state there.
+     - The slip search repeats after every channel switch. Logic bench case ``channel_switch`` trains both
+       channels and switches back and forth, and each channel reads with its own slip. The lane releases
+       ``rx_reset`` while DQS is static at every corner, and fails if a strobe edge lies near the release or
+       the divider is not in its reset state there (``test_release_sits_in_the_static_span`` and
+       ``test_deserializer_rotation_fails_out_of_reset_or_on_a_running_strobe`` in
+       ``tests/test_lane_bench.py``). Not covered yet: no case moves the slip across a switch and checks that
+       ``slip_moved`` rises.
 
 Findings of the review of the first lane
 ----------------------------------------
@@ -196,64 +222,84 @@ at the named and crossed corners. V10 to V12 were found when the changed plan wa
      - high
      - Both channels are rebuilt from per-unit-length parameters on 0.7 m and 0.3 m routes, with the loss
        in constant-resistance sections behind a T line.
-     - ``tests/test_channel.py`` computes Zc from the committed parameters (45.0 to 47.7 ohm on the long
-       channel from 100 MHz to 1.6 GHz). The lane prints both pads' extremes and every energy part, and
-       fails on a negative part. A typical lane at strobe codes 82 and 82, run from Python on the
-       schematic, made 0 errors in 136 bits with 19.61 pJ/bit, and the channel's own training-deck run
-       kept the writer's pad within 0.76 to 1.94 V and the reader's within 1.01 to 1.80 V (Channels from
-       physical parameters).
+     - ``test_fitted_line_meets_loss_and_impedance`` in ``tests/test_channel.py`` computes Zc of the line that
+       the committed parameters give, 44.98 to 47.66 ohm on the long channel from 100 MHz to 1.6 GHz
+       (``python model/channel.py report`` on commit ca273fd, Channel figures through scikit-rf), and
+       ``test_characteristic_impedance_catches_heavy_skin_branches`` fails the earlier skin branches. The lane
+       prints both pads' extremes and every energy part, and fails on a negative part
+       (``test_negative_energy_parts_are_named``). In the clean-clone run of commit 91e6347 the typical lane
+       made 0 errors in 128 bits with 20.45 pJ/bit and no negative part, with the writer's pad within 0.82 to
+       1.94 V and the reader's within 1.01 to 1.79 V (output stage extracted).
    * - V2
      - The fine loads covered 0.65 to 0.71 of a tap and the selects shared their lines, so coarse
        boundaries stepped by 20 to 120 ps.
      - high
      - Balanced inverter-pair taps with a dummy on the middle node, a leaf inverter into an equal-depth
        select tree, and a fine stage covering about 0.9 of a tap.
-     - ``benches/strobe_delay.sp`` on the schematic: largest step 12.3, 24.5 and 9.0 ps at typical, slow
-       and fast (the specification's 30 ps is met at slow). The 15 ps design target and monotonic codes
-       are missed at slow (``strobe_delay_register_window``).
+     - ``benches/strobe_delay.sp`` on the schematic: largest step 11.81, 14.68 and 9.39 ps at typical, slow
+       and fast, monotonic at every corner (``signoff sim`` on commit 8930d7c), judged by the rows
+       ``strobe_delay_step`` (the specification's 30 ps at slow), ``strobe_delay_step_target`` (15 ps) and
+       ``strobe_delay_monotonic``. At the crossings the line steps 19.3 ps at slow_cold and steps back 3.1 ps
+       at fast_high_rc_hot (``signoff sim crossed/crossed.toml strobe_delay`` on commit 129fab8, Crossed
+       corners), which stand in ``signoff/pending`` as ``crossed:spec:strobe_delay_max_step`` and
+       ``crossed:spec:strobe_delay_monotonic``.
    * - V3
      - The register opened on the fall of the first fine stage, after the old and new taps stopped
        agreeing, and its latches had no reset.
      - high
      - The register is written from the line's own selected rising edge in Gray order, and is transparent
        under ``rx_reset``.
-     - ``benches/strobe_delay_step.sp``: no runt, lost or extra pulse at typical and fast. At slow the
-       write reaches the first select levels one strobe period late and one pulse is lost (open).
+     - ``benches/strobe_delay_step.sp`` loads codes under ``rx_reset`` across every coarse boundary while DQS
+       toggles, with no runt, lost or extra pulse at typical, slow and fast (rows
+       ``strobe_code_change_runts``, ``strobe_code_change_lost`` and ``strobe_code_change_extra``,
+       ``signoff sim`` on commit 8930d7c, schematic). The register is now a set of latches written only under
+       ``rx_reset`` (V20). Not covered yet: the step bench at the crossed corners (``crossed_rows`` in
+       ``signoff/pending``).
    * - V4
      - At slow the one-line strobe's low pulse collapsed with the code and the delayed strobe's duty grew,
        so the slow lane made an error.
      - high
      - Two matched receiver-and-line paths, one from each DQS crossing, each with its own code, and only
        rising edges used.
-     - The every-code bench gives the two receivers' rising edges within 0.08 to 0.6 ps of half a strobe
-       period. The lane at each corner, on the codes that the logic trained on the model, made 0 errors
-       in 128, 128 and 127 bits at typical, slow and fast, with 237.1, 219.6 and 258.6 mV at the strobe
-       instants (``signoff sim`` of the lane on commit 3b58b6b, schematic; Lane on the codes that the
-       logic trains). The clean-clone run's figures are in the README.
+     - The every-code bench's row ``strobe_receiver_pair_skew`` puts the two receivers' rising edges within
+       0.36, 0.35 and 0.15 ps of half a strobe period at typical, slow and fast. The lane at each corner, on
+       the codes that the logic trained on the model, made 0 errors in 128 bits with 237.6, 221.3 and 247.5 mV
+       at the slicers' sampling instants (rows ``prbs``, ``prbs_bits`` and ``eye_height``). Both come from the
+       clean-clone run of commit 91e6347 (output stage extracted, every other block schematic). The lane's
+       training is described in Lane on the codes that the logic trains.
    * - V5
      - The Vref DAC's output resistance was 80 to 120 kohm, so a one-code step took 0.28 to 0.49 us.
      - medium
      - A one-hot tap select in two levels (two 16 um PMOS in series) and ladder units of about 130 ohm.
        The logic waits 10 word clocks after each Vref code.
-     - ``benches/vref_dac.sp`` prints ``settle_ns``: 55.1, 52.6 and 54.4 ns at slow, typical and fast. The
-       logic bench's Vref wait case gives a shortest wait of 120 ns. At ss, 1.71 V, -40 C the step is
-       still 7.2 mV short at 100 ns (``crossed:spec:vref_dac_settle``). The lane starts the reader's DAC
-       from its own operating point at the trained code, with its supply and code inputs at their levels
-       from the start, because the supply ramp had pulled Vref 10 to 120 mV low. It prints the largest
-       departure over the compared bits: 3.3, 1.4 and 4.7 mV at typical, slow and fast (Lane: Vref DAC
-       started from its operating point, see V26).
+     - ``benches/vref_dac.sp`` prints ``settle_ns``, 55.1, 52.6 and 54.4 ns at slow, typical and fast
+       (schematic, ``signoff sim`` at each corner, Vref DAC: settling of a one-code step). The logic bench
+       case ``vref_wait`` checks that every burst starts 100 ns or more after its code, and its shortest wait
+       is 120 ns (Logic: Vref change just before a burst). At slow_cold (ss, 1.71 V, -40 C) a step from code 0
+       to 1 was still outside half a step when the run ended 120 ns after it in the whole crossed run of
+       commit d87ea46, and 80 to 120 ns after the step it averaged 7.2 mV short in the crossed runs of commit
+       4f18994 (Crossed corners). It stands in ``signoff/pending`` as ``crossed:spec:vref_dac_settle``. The
+       lane starts the reader's DAC from its own operating point at the trained code, with its supply and code
+       inputs at their levels from the start, because the supply ramp had pulled Vref 10 to 120 mV low (Lane:
+       Vref droop at the start of the run). Its largest departure over the compared bits
+       (``reader_vref_error_v``) was 3.2, 1.7 and 4.8 mV at typical, slow and fast in the clean-clone run of
+       commit 91e6347 (see V26).
    * - V6
      - The ZQ comparator decided 2 mV in 11.0 ns at the worst crossing and was read 10 ns after a step.
      - medium
      - The logic reads the comparators 3 word clocks after each step. The comparator is unchanged.
-     - ``benches/zq_comparator.sp`` prints ``decision_ns`` at 1 mV: 14.7 ns worst over the named corners
-       and the crossings run (Crossed corners). A logic bench case with comparators deciding in 28 ns
-       passes.
+     - ``benches/zq_comparator.sp`` prints ``decision_ns`` at 1 mV, 14.7 ns at worst over the named corners
+       and the crossings, at slow_cold (schematic, crossed runs of commit 4f18994, Crossed corners), against
+       the 20 ns of the crossed row ``zq_comparator_decision``. The model's own comparator deck, whose
+       decision time the logic calibrates on in the lane bench, read 17.59, 19.35 and 14.80 ns at typical,
+       slow and fast in the clean-clone run of commit 91e6347. The logic bench case
+       ``calibration_comparator_28ns`` passes with comparators deciding in 28 ns.
    * - V7
      - A pinned phase kept the previous codes, which after reset means none.
      - medium
      - A pinned phase applies its end code and raises its flag.
-     - Logic bench cases at +35% spread at slow and -35% at fast check the applied code and the flag.
+     - Logic bench cases ``calibration_spread_high_slow`` (+35% at slow) and ``calibration_spread_low_fast``
+       (-35% at fast) check the applied code and the flag.
    * - V8
      - The readers passed NaN, inf, 1E+32, repeated figures, windows past the wave and stale output files
        on as figures.
@@ -270,31 +316,36 @@ at the named and crossed corners. V10 to V12 were found when the changed plan wa
        device bypass and an 8 ps maximum step, within 2 ps of a tight run at every corner. The model's
        strobe tables come from one run with the codes stepped between strobe edges and a small
        sampling-instant deck (Model: strobe deck cost).
-     - The lane and model benches print ``cpu_s``. The figures are in the README and in
-       ``doc/notes/lane-cost.md``. The strobe decks take 200 to 290 CPU s a corner instead of about 1000.
-       In the clean-clone run of commit 29637d0 the lane corners printed 1536, 1498 and 1670 CPU s,
-       most of it the 114 to 116 ns lane deck, against 20 minutes (``lane_cpu_time``), and the whole CI
-       took 2408 s on 8 cores.
+     - The lane bench prints ``cpu_s`` and the model bench ``cpu_total_s``. The figures are in the README and
+       in ``doc/notes/lane-cost.md``. The model's three strobe decks took 164, 155 and 163 CPU s at typical,
+       slow and fast in the clean-clone run of commit 91e6347, against about 1000 before (Model: strobe deck
+       cost). In that run the long-channel lane corners printed 1398, 1389 and 1509 CPU s, most of it the lane
+       deck of 114 to 115 ns, against 20 minutes (``lane_cpu_time``), and the whole CI took 3619 s on 8 cores
+       (``ci_time``).
    * - V10
      - Per-line strobe training failed when the other line sat at its reset code, and one line swept
        alone sees windows only every 2 UI.
      - high
      - Both codes are swept together on whole words first, then each line is trimmed alone on its own
        slicer's bits with the slip held.
-     - Logic bench cases with the reset codes outside the window and with the two lines one UI apart.
+     - Logic bench cases ``strobe_reset_codes_outside`` and ``strobe_lines_one_ui_apart``.
    * - V11
      - A module-length route could not be within 10% of 45 ohm at 8 dB.
      - medium
      - The long channel is 0.7 m and the short 0.3 m, each with its own skin resistance, and the coupling is
        refitted to 2% far-end crosstalk at 0.7 m.
-     - ``tests/test_channel.py``: Zc, loss in an ngspice AC run (8.013 and 3.001 dB), crosstalk from each
-       aggressor (2.00%) and the pulse response against an FFT of S21.
+     - ``tests/test_channel.py``: Zc (``test_netlist_impedance_near_45_ohm``), loss in an ngspice AC run
+       (``test_netlist_loss_at_800mhz``, 8.013 and 3.001 dB from ``python model/channel.py report`` on commit
+       ca273fd), crosstalk from each aggressor (``test_far_end_crosstalk_long``, 2.00%, Channels from physical
+       parameters) and the pulse response against S21 (``test_pulse_response_against_model``).
    * - V12
      - A register clocked from the line's input writes at a fixed delay, so some boundary always has a live
        edge at that instant.
      - medium
      - The register is written from the selected rising edge, with Gray-order select changes.
-     - ``benches/strobe_delay_step.sp`` at every coarse boundary and corner (see V3).
+     - ``benches/strobe_delay_step.sp`` at every coarse boundary and corner, rows
+       ``strobe_code_change_runts``, ``strobe_code_change_lost`` and ``strobe_code_change_extra`` (see V3).
+       The register is now written only under ``rx_reset`` (V20).
 
 Smaller budget misses found in the same review: the reference ladder's tap error is mended (3 sigma
 0.72 mV over 30 samples at typical). The predriver overlap (24.4 ps at fast against 20 ps, on the
@@ -348,8 +399,8 @@ transmit timing and the channel code, which are not built yet, and their items s
        clock edges, missed it.
      - medium
      - ``rx_reset`` rises one word clock earlier.
-     - The bench's monitor on every edge of ``rx_reset`` and at the end of each drive, in every case
-       (note Logic: divider running after the far end stops DQS).
+     - The bench's monitor ``rx_reset_rule`` (``tb/harness.py``) on every edge of ``rx_reset`` and at the end
+       of each drive, in every case (note Logic: divider running after the far end stops DQS).
    * - V17
      - The reset test started with ``reset_n`` low and the clock running, so a flip-flop with a
        synchronous or missing reset still passed.
@@ -370,10 +421,11 @@ transmit timing and the channel code, which are not built yet, and their items s
        9.39 ps at typical, slow and fast, monotonic at every corner, no runt, lost or extra pulse, and
        the first edge after a release within 2.3, 4.2 and 27.3 ps of the settled edge.
      - ``strobe_delay`` and ``strobe_delay_step`` at every corner, rows ``strobe_delay_step_target``,
-       ``strobe_delay_monotonic`` and ``strobe_code_change_*`` (notes Strobe delay line and Strobe delay
-       bench: time step and search window of the settled sweep). The fault ``fine_loads_wrong_bits``
-       on the short bench ``strobe_delay_fine`` guards the fine stage (``fine_dnl`` 0.409, 0.462 and
-       0.356 patched against 0.145, 0.106 and 0.113 clean).
+       ``strobe_delay_monotonic``, ``strobe_code_change_runts``, ``strobe_code_change_lost`` and
+       ``strobe_code_change_extra`` (notes Strobe delay line and Strobe delay bench: time step and search
+       window of the settled sweep). The fault ``fine_loads_wrong_bits`` on the short bench
+       ``strobe_delay_fine`` guards the fine stage. ``fine_dnl`` reads 0.409, 0.462 and 0.356 on a patched
+       copy (Strobe delay line) against 0.145, 0.106 and 0.113 clean in the clean-clone run of commit 91e6347.
    * - V21
      - The predriver bench loaded the pad with 1.3 pF, 6.5 times the specification's 200 fF, and its 80 ps
        edge budget rejected two of three overlap attempts on that load. The pull-up groups gated through
@@ -385,9 +437,10 @@ transmit timing and the channel code, which are not built yet, and their items s
        a group, so both arrays gate through two-high nands. Its overlap is 5.1, 0 and 17.5 ps at typical,
        slow and fast, its pad edges at slow 59.1 and 46.2 ps, and 17.5 ps of overlap at the worst
        crossing. The switch share is unchanged and stays open (``output_stage_switch_share``).
-     - ``benches/predriver.sp`` at every corner and crossing, then the lane at every corner: no error in
-       128 bits, eye height 220.5, 208.1 and 241.1 mV, width error 12.98, 8.85 and 4.57% (note Predriver:
-       break before make and matched pad delays).
+     - ``benches/predriver.sp`` at every corner and crossing, then the lane at every corner with attempt 4 in
+       place (``signoff sim signoff/cedova.toml lane``, drawn output stage): no error in 128 bits, eye height
+       220.5, 208.1 and 241.1 mV, width error 12.98, 8.85 and 4.57% (note Predriver: break before make and
+       matched pad delays).
    * - V22
      - A lane corner cost 1500 to 1670 CPU s with the machine to itself, most of it the two strobe lines.
      - medium
@@ -422,9 +475,13 @@ transmit timing and the channel code, which are not built yet, and their items s
      - The writer's supplies are read over the counted bits as they leave the writer and the reader's
        over the same bits as they arrive. Typical energy is 20.54 pJ per bit against 20.53 pJ before.
      - ``tests/test_lane_bench.py`` and ``tests/test_model_bench.py``: synthetic currents with one known
-       window on each side, ``received_words``, the transmit edges and ``prbs_figures`` with unequal even
-       and odd instants in both orders. The two assertions that could not fail now check an exact delay
-       and the PRBS length (notes Lane: energy per bit over each side's own bits).
+       window on each side (``test_energy_parts_each_side_over_its_own_bits``), ``received_words``
+       (``test_received_words_known_bytes_in_port_order_after_the_release``), the transmit edges
+       (``test_transmit_edges_known_offset_spread_and_rise_time``) and ``prbs_figures`` with unequal even and
+       odd instants in both orders (``test_prbs_figures_height_follows_each_line_to_its_own_bits``). The two
+       assertions that could not fail now check an exact delay (``test_lane_figures_known_answer``) and the
+       PRBS length (``test_stream_is_the_logic_read_burst``) (note Lane: energy per bit over each side's own
+       bits).
    * - V26
      - The lane held the reader's Vref node through an ideal switch from an ideal source until the reset
        release.
@@ -432,17 +489,20 @@ transmit timing and the channel code, which are not built yet, and their items s
      - The reader's DAC starts from its own operating point at the corner and code, written as initial
        conditions on every DAC node, with its supply and code inputs at their levels from the start. No
        testbench element touches the DAC.
-     - The lane's ``reader_vref_error_v``: 3.3, 1.4 and 4.7 mV at typical, slow and fast (note Lane: Vref
-       DAC started from its operating point).
+     - The lane's ``reader_vref_error_v``, 3.2, 1.7 and 4.8 mV at typical, slow and fast in the clean-clone
+       run of commit 91e6347 (output stage extracted), and
+       ``test_lane_deck_starts_the_dac_without_an_ideal_element_on_the_ip`` in ``tests/test_lane_bench.py``
+       (note Lane: Vref DAC started from its operating point).
    * - V28
      - Two synchroniser flip-flops in front of a read 3 clocks after a 4-clock step would sample 10 ns
        after the pins moved, so every phase would land one code late, 7.2% and 8.0% in the error sums.
      - high
      - A step every 6 word clocks, read on the next step edge, 30 ns after the pins move, a 9-bit phase
        timer for the 288-clock time-out, and the watchdog at 640 word clocks.
-     - ``calibration_typical``, ``_slow`` and ``_fast`` at each corner's measured decision time, and
-       ``calibration_decision_phases``. The stretch row ``zq_convergence`` prints 222, 210 and 228 word
-       clocks.
+     - Logic bench cases ``calibration_typical``, ``calibration_slow`` and ``calibration_fast`` at each
+       corner's measured decision time, and ``calibration_decision_phases``. The stretch row
+       ``zq_convergence`` read 222, 210 and 228 word clocks at typical, slow and fast in the clean-clone run
+       of commit 91e6347 (model).
    * - V30
      - A command, then a CONTROL write on the next clock: the select changed with nothing refused, because
        ``busy`` rises a clock after the command.
