@@ -97,6 +97,7 @@ DRIVER_PADS = {"dq": "dq", "st": "dqs_t", "sc": "dqs_c"}
 TRANSMIT_ORIGIN = lane_bench.CLOCK_START + 3 * UI + lane_bench.CLOCK_EDGE / 2
 # The run goes on one UI after the last bit, so that a launch lag up to 1.5 UI ends inside it.
 TRANSMIT_AFTER = UI
+TRANSMIT_GRID = 0.5e-12
 
 
 def strobe_bits(count):
@@ -104,38 +105,34 @@ def strobe_bits(count):
     return (np.arange(count) % 2 == 0).astype(int)
 
 
-def driver_deck(bench, pu_code, pd_code):
+def driver_deck(bench, pu_code, pd_code, name):
+    """One pad's serializer, predriver and output stage, as in the writer, into 45 ohm and 200 fF."""
     bits = np.array(DRIVER_BITS)
     strobe = strobe_bits(bits.size)
+    words = dict(zip(DRIVER_PADS, DRIVER_WORDS))[name]
+    pad = DRIVER_PADS[name]
+    sent = {"tx": bits, "strobe_t": strobe, "strobe_c": 1 - strobe}[words]
     stop = TRANSMIT_ORIGIN + bits.size * UI + TRANSMIT_AFTER
     codes = " ".join(lane_bench.level(b) for b in spice.thermometer(pu_code) + spice.thermometer(pd_code))
+    gates = " ".join(f"{name}_g{k}" for k in range(38))
     lines = [
-        "* DQ and DQS drivers into 45 ohm and 200 fF",
+        f"* {pad} driver into 45 ohm and 200 fF",
         bench.includes(),
         lane_bench.supply("vsupply", "vdd", bench.vdd),
         *lane_bench.clock_sources(bench.vdd, stop, lane_bench.CLOCK_START),
-        *lane_bench.word_sources(bits, bench.vdd, clock_start=lane_bench.CLOCK_START),
-        *lane_bench.word_sources(strobe, bench.vdd, "strobe_t", lane_bench.CLOCK_START),
-        *lane_bench.word_sources(1 - strobe, bench.vdd, "strobe_c", lane_bench.CLOCK_START),
+        *lane_bench.word_sources(sent, bench.vdd, words, lane_bench.CLOCK_START),
+        f"xser_{name} " + " ".join(f"{words}{k}" for k in range(8))
+        + f" clk200 clk400_t clk400_c clk800_t clk800_c ser_{name} vdd 0 serializer",
+        f"xpre_{name} ser_{name} logic_hi 0 {codes} {gates} vdd 0 predriver",
+        f"xout_{name} {pad} {gates} vdd 0 output_stage",
+        f"rload_{name} {pad} vdd 45",
+        f"cpad_{name} {pad} 0 200f",
     ]
-
-    # serializer, predriver and output stage of each pad, as in the writer
-    for (name, pad), words in zip(DRIVER_PADS.items(), DRIVER_WORDS):
-        gates = " ".join(f"{name}_g{k}" for k in range(38))
-        lines += [
-            f"xser_{name} " + " ".join(f"{words}{k}" for k in range(8))
-            + f" clk200 clk400_t clk400_c clk800_t clk800_c ser_{name} vdd 0 serializer",
-            f"xpre_{name} ser_{name} logic_hi 0 {codes} {gates} vdd 0 predriver",
-            f"xout_{name} {pad} {gates} vdd 0 output_stage",
-            f"rload_{name} {pad} vdd 45",
-            f"cpad_{name} {pad} 0 200f",
-        ]
     # KLU and device bypass, as in the lane, moved no crossing by more than 0.03 ps at any corner
     # and cut the transient by a sixth to a third.
-    vectors = " ".join(f"v({pad})" for pad in DRIVER_PADS.values())
     options = [f"option {option}" for option in lane_bench.LANE_SETTINGS.options]
-    return lines + control(*options, f"save {vectors}", lane_bench.transient(stop), "set wr_singlescale",
-                           "set wr_vecnames", f"wrdata driver.txt {vectors}")
+    return lines + control(*options, f"save v({pad})", lane_bench.transient(stop), "set wr_singlescale",
+                           "set wr_vecnames", f"wrdata driver_{pad}.txt v({pad})")
 
 
 def pad_levels(time, pad, vdd):
@@ -272,16 +269,25 @@ def transmit_figures(time, dq, dqs_t, dqs_c, bits, origin, vdd):
 
 
 def driver(bench, pu_code, pd_code):
-    lines = driver_deck(bench, pu_code, pd_code)
-    _, seconds = bench.run("driver", lines, ["driver.txt"])
-    wave = measure.read_wrdata(bench.work / "driver.txt")
-    missing = [f"v({pad})" for pad in DRIVER_PADS.values() if f"v({pad})" not in wave]
-    if missing:
-        raise ValueError(f"the driver run holds no {', '.join(missing)}")
-    time = wave["time"]
-    low, high, rise, fall = driver_edges(time, wave["v(dq)"], bench.vdd)
-    timing = transmit_figures(time, wave["v(dq)"], wave["v(dqs_t)"], wave["v(dqs_c)"], DRIVER_BITS,
-                              TRANSMIT_ORIGIN, bench.vdd)
+    """Levels, edges and transmit timing of the three pads. Each pad runs in a deck of its own from
+    the same clocks, because one deck of all three holds about 2 GB."""
+    seconds, waves = 0.0, {}
+    for name, pad in DRIVER_PADS.items():
+        _, spent = bench.run(f"driver_{pad}", driver_deck(bench, pu_code, pd_code, name), [f"driver_{pad}.txt"])
+        seconds += spent
+        wave = measure.read_wrdata(bench.work / f"driver_{pad}.txt")
+        if f"v({pad})" not in wave:
+            raise ValueError(f"the {pad} driver run holds no v({pad})")
+        waves[pad] = (wave["time"], wave[f"v({pad})"])
+
+    # every pad on one fine grid, each from its own run's points
+    start = max(time[0] for time, _ in waves.values())
+    stop = min(time[-1] for time, _ in waves.values())
+    time = np.arange(start, stop, TRANSMIT_GRID)
+    pads = {pad: np.interp(time, *waves[pad]) for pad in waves}
+    low, high, rise, fall = driver_edges(*waves["dq"], bench.vdd)
+    timing = transmit_figures(time, pads["dq"], pads["dqs_t"], pads["dqs_c"], DRIVER_BITS, TRANSMIT_ORIGIN,
+                              bench.vdd)
     return {"driver_low_v": low, "driver_high_v": high, "driver_rise_ps": rise * 1e12,
             "driver_fall_ps": fall * 1e12, **timing}, seconds
 

@@ -218,14 +218,17 @@ def test_transmit_figures_reject_garbled_input():
         read_transmit((time, np.full_like(time, 1.8), true, comp))
 
 
-def test_driver_deck_carries_dq_and_both_strobe_paths(tmp_path):
+def test_driver_decks_carry_each_pad_alone(tmp_path):
     bench = blocks.Bench(tmp_path / "corner.spice", tmp_path / "cells.spice", tmp_path, 1.8)
-    deck = "\n".join(blocks.driver_deck(bench, 18, 18))
-    for path in ("dq", "st", "sc"):
-        assert deck.count(f"\nxser_{path} ") == deck.count(f"\nxpre_{path} ") == deck.count(f"\nxout_{path} ") == 1
-    assert "wrdata driver.txt v(dq) v(dqs_t) v(dqs_c)" in deck
-    stop = float(deck.split("\ntran ")[1].split()[1])
-    assert stop >= ORIGIN + len(blocks.DRIVER_BITS) * UI
+    for name, pad in blocks.DRIVER_PADS.items():
+        deck = "\n".join(blocks.driver_deck(bench, 18, 18, name))
+        for other in blocks.DRIVER_PADS:
+            count = 1 if other == name else 0
+            assert deck.count(f"\nxser_{other} ") == deck.count(f"\nxpre_{other} ") == count
+            assert deck.count(f"\nxout_{other} ") == count
+        assert f"wrdata driver_{pad}.txt v({pad})" in deck
+        stop = float(deck.split("\ntran ")[1].split()[1])
+        assert stop >= ORIGIN + len(blocks.DRIVER_BITS) * UI
 
 
 # slicer sensitivity
