@@ -358,9 +358,7 @@ Findings of the review of the trained lane and the drawn output stage
 ---------------------------------------------------------------------
 
 The slice was reviewed again once the logic, the model, the three corners and the drawn output stage
-had landed. The findings V18, V19, V27 and V29 concern the model's comparison with the lane, its
-transmit timing and the channel code, which are not built yet, and their items stand in
-``signoff/pending``.
+had landed.
 
 .. list-table::
    :header-rows: 1
@@ -409,6 +407,37 @@ transmit timing and the channel code, which are not built yet, and their items s
        the first clock edge as well as after.
      - ``logic_reset`` (``tb/reset_test.sv``). The pull-up code register made synchronous in a copy gave
        36 unknown bits before the first edge.
+   * - V18
+     - The model-against-transistor rows compared unlike things: the model's own training (Vref code 34)
+       against the lane at the logic's (35), with the lane sampling at its clocks' rise and the model at
+       its table instants, and width found around the best phase on both sides, so the strobe path never
+       entered it.
+     - high
+     - The lane bench evaluates the model at the logic's codes and Vref on the lane's burst, both sides take
+       the slicer's sampling instant as its clock's rise plus the slicer deck's delay, and each side places
+       its instants in its own eye at Vref. ``sampling_offset_ps`` is the lane's offset minus the model's.
+     - The lane rows ``lane_sampling_offset`` and ``lane_short_sampling_offset`` (within 50 ps, which a
+       100 ps table error breaks) at every corner: 1.3, 13.5 and LFO ps over the long channel and -8.2,
+       -19.1 and -10.2 ps over the short one (``signoff sim`` of ``lane`` and ``lane_short`` on commit
+       12fc83d). ``test_lane_sampling_offsets_in_both_orders``,
+       ``test_prbs_figures_at_the_logic_codes_and_their_offsets`` and
+       ``test_offset_from_centre_signed_and_wrapped`` (note Model: compared with the lane on like terms).
+   * - V19
+     - The margin left out transmit and strobe timing: one mean edge, DQ and DQS launched from one ideal
+       ramp, every bit exactly 1 UI, DQS at exactly 50% duty, and no vertical mask.
+     - medium
+     - The transmit timing deck gives each edge kind's delay at each parity, the bit widths, the DQS duty
+       and the DQ to DQS skew. The model builds the victim from separate rising and falling responses,
+       finds each parity's eye by a two-state search, moves clk_c by the strobe's duty at the reader's pad,
+       and holds the eye to the slicer's sensitivity mask. Every margin is stated as twice the smaller
+       one-sided distance.
+     - The model rows ``timing_margin``, ``timing_margin_mismatch`` and ``timing_margin_short`` at every
+       corner, and ``test_edge_eye_of_each_parity_follows_its_own_edges``,
+       ``test_edge_wave_launches_each_kind_and_parity_on_its_own``,
+       ``test_running_strobe_crossings_and_duty`` and the ``transmit_figures`` tests of
+       ``tests/test_blocks.py``. The long margin moved from 0.460, 0.387 and 0.463 UI to 0.458, 0.410 and
+       0.466 UI, and the lane's width minus the model's at the logic's Vref from -0.069, -0.078 and -0.053
+       UI to -0.048, -0.046 and LFW UI (note Model: transmit and strobe timing in the margin).
    * - V20
      - The strobe delay benches read each code on the first rising edge after a register write on a
        running strobe, a mode that the product never enters, because the logic loads codes only under
@@ -493,6 +522,16 @@ transmit timing and the channel code, which are not built yet, and their items s
        run of commit 91e6347 (output stage extracted), and
        ``test_lane_deck_starts_the_dac_without_an_ideal_element_on_the_ip`` in ``tests/test_lane_bench.py``
        (note Lane: Vref DAC started from its operating point).
+   * - V27
+     - The channel's constants as a textbook line give 8.40 dB and 46.0 to 49.4 ohm, the netlist 8.01 dB,
+       and the README's 45.0 to 47.7 ohm described neither. scikit-rf was never imported.
+     - low
+     - S-parameters, cascades and the pulse check come from scikit-rf, and each loss and impedance figure
+       is named for what it describes: the netlist in ngspice AC, the constants as a textbook line, and
+       the fitted line.
+     - ``tests/test_channel.py``: the netlist loses 8.01 dB at 800 MHz with an image impedance of 44.97 to
+       45.15 ohm; the constants' 8.40 dB stays a strict expected failure with its row
+       ``channel_constants_loss`` in ``signoff/pending`` (note Channel figures through scikit-rf).
    * - V28
      - Two synchroniser flip-flops in front of a read 3 clocks after a 4-clock step would sample 10 ns
        after the pins moved, so every phase would land one code late, 7.2% and 8.0% in the error sums.
@@ -503,6 +542,16 @@ transmit timing and the channel code, which are not built yet, and their items s
        corner's measured decision time, and ``calibration_decision_phases``. The stretch row
        ``zq_convergence`` read 222, 210 and 228 word clocks at typical, slow and fast in the clean-clone run
        of commit 91e6347 (model).
+   * - V29
+     - The locked rows ``model_eye_height`` and ``model_eye_width`` have only a maximum and judge a
+       magnitude, so signed errors under those names would fail whenever the model read low.
+     - high
+     - The magnitudes stay under the locked names, and the signed errors print as
+       ``height_error_signed_pct`` and ``width_error_signed_pct`` with project rows from -20 to 20%.
+     - The rows ``lane_model_eye_height_signed``, ``lane_model_eye_width_signed`` and their ``lane_short``
+       twins: height 0.95, -3.73 and LFH% and width 8.82, 8.53 and LFWE% over the long channel, height
+       2.54, 2.84 and 2.92% and width 4.01, 4.01 and 3.05% over the short one (commit 12fc83d), and
+       ``test_signed_error_keeps_its_sign``.
    * - V30
      - A command, then a CONTROL write on the next clock: the select changed with nothing refused, because
        ``busy`` rises a clock after the command.
