@@ -417,7 +417,7 @@ had landed.
        the slicer's sampling instant as its clock's rise plus the slicer deck's delay, and each side places
        its instants in its own eye at Vref. ``sampling_offset_ps`` is the lane's offset minus the model's.
      - The lane rows ``lane_sampling_offset`` and ``lane_short_sampling_offset`` (within 50 ps, which a
-       100 ps table error breaks) at every corner: 1.3, 13.5 and LFO ps over the long channel and -8.2,
+       100 ps table error breaks) at every corner: 1.3, 13.5 and 1.8 ps over the long channel and -8.2,
        -19.1 and -10.2 ps over the short one (``signoff sim`` of ``lane`` and ``lane_short`` on commit
        12fc83d). ``test_lane_sampling_offsets_in_both_orders``,
        ``test_prbs_figures_at_the_logic_codes_and_their_offsets`` and
@@ -437,7 +437,7 @@ had landed.
        ``test_running_strobe_crossings_and_duty`` and the ``transmit_figures`` tests of
        ``tests/test_blocks.py``. The long margin moved from 0.460, 0.387 and 0.463 UI to 0.458, 0.410 and
        0.466 UI, and the lane's width minus the model's at the logic's Vref from -0.069, -0.078 and -0.053
-       UI to -0.048, -0.046 and LFW UI (note Model: transmit and strobe timing in the margin).
+       UI to -0.048, -0.046 and -0.033 UI (note Model: transmit and strobe timing in the margin).
    * - V20
      - The strobe delay benches read each code on the first rising edge after a register write on a
        running strobe, a mode that the product never enters, because the logic loads codes only under
@@ -549,7 +549,7 @@ had landed.
      - The magnitudes stay under the locked names, and the signed errors print as
        ``height_error_signed_pct`` and ``width_error_signed_pct`` with project rows from -20 to 20%.
      - The rows ``lane_model_eye_height_signed``, ``lane_model_eye_width_signed`` and their ``lane_short``
-       twins: height 0.95, -3.73 and LFH% and width 8.82, 8.53 and LFWE% over the long channel, height
+       twins: height 0.95, -3.73 and 1.91% and width 8.82, 8.53 and 5.98% over the long channel, height
        2.54, 2.84 and 2.92% and width 4.01, 4.01 and 3.05% over the short one (commit 12fc83d), and
        ``test_signed_error_keeps_its_sign``.
    * - V30

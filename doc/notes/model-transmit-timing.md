@@ -34,8 +34,8 @@ The lane's width minus the model's at the logic's Vref, before (the waveforms of
 | Channel | Typical | Slow | Fast |
 |---|---|---|---|
 | long, before (UI) | -0.069 | -0.078 | -0.053 |
-| long, after (UI) | -0.048 | -0.046 | LONG_FAST |
+| long, after (UI) | -0.048 | -0.046 | -0.033 |
 | short, before (UI) | -0.061 | -0.064 | -0.048 |
 | short, after (UI) | -0.036 | -0.035 | -0.027 |
 
-The model's eye stays wider than the lane's by about 0.03 to 0.05 UI, and the width error, signed, is 8.8% and 8.5% at typical and slow on the long channel and 4.0, 4.0 and 3.1% on the short one. The model still leaves out that the output stage's impedance changes during an edge (its edges are ramps through one source resistance), and its aggressors switch at the mean edge. Which of these holds the rest of the difference was not traced.
+The model's eye stays wider than the lane's by about 0.03 to 0.05 UI, and the width error, signed, is 8.8, 8.5 and 6.0% on the long channel and 4.0, 4.0 and 3.1% on the short one. The model still leaves out that the output stage's impedance changes during an edge (its edges are ramps through one source resistance), and its aggressors switch at the mean edge. Which of these holds the rest of the difference was not traced.
