@@ -80,7 +80,7 @@ lane-short: venv
 	$(VENV_PATH) signoff sim signoff/cedova.toml lane_short --corner typical
 
 eye: venv
-	$(PYTHON) model/plots.py eye $(LANE_RUN) doc/eye_typical.png
+	$(PYTHON) model/plots.py eye $(LANE_RUN) build/eye_typical.png
 
 channel: venv
 	$(PYTHON) model/channel.py write

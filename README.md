@@ -40,39 +40,57 @@ and the timing margin.
 
 ## Results
 
+The user's guide to the slice, with its ports, registers, operating conditions, training sequence and
+results at every corner, is the datasheet (`doc/datasheet.md`), and the table below is its summary.
+`make datasheet-plots RUNS=build/signoff/cedova/spec` redraws its plots from a CI run.
+
 The output stage is drawn, and every lane, model, impedance and return-loss figure below simulates its
 extracted netlist (capacitance only, the fingers of each switch merged into one device), with every
 other block from its schematic with estimated wire loads. The impedance and return-loss rows add the
 drawn straps' resistance (`doc/notes/impedance-bench.md`). The lane, model, impedance and return-loss
-figures come from `signoff run` in the clean-clone `.ci/run` of commit 91e6347, one run at each corner.
+figures come from `signoff run` in the clean-clone `.ci/run` of commit 8e02734, one run at each corner.
 The block figures come from the block testbenches in `benches/` through `signoff sim`, on the schematic
 unless the row says otherwise. The lane runs on the codes that the logic trained in Icarus on the model
 at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which proves no low error
-rate. The model's timing margin is an estimate at a BER of 1e-12 with 4 ps rms random jitter and the
-ISI and crosstalk that it computes, with no other noise.
+rate. The model is evaluated at the same codes and Vref on the lane's own burst. The timing margin is
+twice the smaller distance from the trained sampling instant to the two points where the estimated
+BER reaches 1e-12, for the worse slicer at the trained Vref, so it reads as a centred eye width; the
+one-sided figure is half of it. It is the model's estimate with 4 ps rms random jitter and the ISI
+and crosstalk that the model computes, with no other noise.
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | lane | 0 |
 | bits compared | 128 | 128 | 128 | lane | at least 127 |
-| eye height at the slicers' sampling instants (mV) | 237.6 | 221.3 | 247.5 | lane | at least 200 |
-| eye width at the reader's Vref (UI) | 0.544 | 0.512 | 0.560 | lane | |
+| eye height at the slicers' sampling instants (mV) | 237.6 | 221.4 | 242.9 | lane | at least 200 |
+| eye width at the reader's Vref (UI) | 0.544 | 0.544 | 0.562 | lane |  |
 | energy per data bit (pJ) | 20.45 | 19.75 | 21.39 | lane | at most 40 at typical |
-| model eye height on the lane's burst (mV) | 239.4 | 211.4 | 253.0 | model, in the lane bench | within 20% of the lane (0.75, 4.47 and 2.19%) |
-| model eye width on the lane's burst (UI) | 0.586 | 0.590 | 0.586 | model, in the lane bench | within 20% of the lane (7.65, 15.31 and 4.57%) |
+| model eye height on the lane's burst at the logic's codes and Vref (mV) | 239.8 | 213.2 | 247.5 | model, in the lane bench |  |
+| model eye width on the lane's burst at the logic's Vref (UI) | 0.592 | 0.590 | 0.595 | model, in the lane bench |  |
+| model against the lane, height / width, signed (%) | 0.95 / 8.82 | -3.73 / 8.53 | 1.91 / 5.98 | lane | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model (ps) | 1.3 | 13.5 | 1.8 | lane | -50 to 50 |
 | calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 29 | 10 / 9 | logic on the model, in the lane bench | |
-| Vref code | 35 | 34 | 35 | logic on the model, in the lane bench | |
-| strobe codes dqs_code_t / dqs_code_c | 72 / 71 | 24 / 24 | 37 / 36 | logic on the model, in the lane bench | |
+| Vref code | 35 | 35 | 35 | logic on the model, in the lane bench | |
+| strobe codes dqs_code_t / dqs_code_c | 72 / 71 | 24 / 23 | 36 / 35 | logic on the model, in the lane bench | |
 | bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
 | PRBS7 errors / bits compared, short channel | 0 / 128 | 0 / 128 | 0 / 128 | lane_short | 0 in at least 127 |
-| eye height at the slicers' sampling instants, short channel (mV) | 574.7 | 553.0 | 601.0 | lane_short | at least 200 |
-| eye width at the reader's Vref, short channel (UI) | 0.878 | 0.877 | 0.891 | lane_short | |
-| model against the lane, short channel, height / width (%) | 2.51 / 6.92 | 3.72 / 7.30 | 2.83 / 5.39 | model, in the lane_short bench | within 20% |
-| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 67 / 67, 0 | 33, 75 / 74, 15 | 33, 119 / 119, 0 | logic on the model, in the lane_short bench | |
-| timing margin at an estimated 1e-12, long channel (UI) | 0.460 | 0.387 | 0.463 | model | at least 0.2 |
-| timing margin over eight mismatch samples (UI) | 0.381 to 0.439 | | | model | at least 0.2 |
-| timing margin, short channel (UI) | 0.826 | 0.743 | 0.833 | model | stretch, at least 0.3 |
+| eye height at the slicers' sampling instants, short channel (mV) | 574.7 | 553.1 | 601.0 | lane_short | at least 200 |
+| eye width at the reader's Vref, short channel (UI) | 0.878 | 0.877 | 0.891 | lane_short |  |
+| model against the lane, short channel, height / width, signed (%) | 2.54 / 4.01 | 2.84 / 4.01 | 2.92 / 3.05 | lane_short | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -8.2 | -19.1 | -10.2 | lane_short | -50 to 50 |
+| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 67 / 66, 0 | 33, 75 / 74, 15 | 33, 119 / 119, 0 | logic on the model, in the lane_short bench | |
+| timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.458 | 0.410 | 0.466 | model | at least 0.2 |
+| the same, one-sided (UI / ps) | 0.229 / 143.2 | 0.205 / 128.0 | 0.233 / 145.6 | model | |
+| timing margin over eight mismatch samples, centred eye width (UI) | 0.383 to 0.446 | | | model | at least 0.2 |
+| timing margin, short channel, centred eye width (UI) | 0.799 | 0.707 | 0.812 | model | stretch, at least 0.3 |
+| the same, one-sided (UI / ps) | 0.400 / 249.8 | 0.353 / 220.9 | 0.406 / 253.7 | model | |
 | ZQ convergence (word clocks) | 222 | 210 | 228 | model | stretch, at most 256 |
+| pad delay from the bit start, rising / falling, into 45 ohm and 200 fF (ps) | 505.4 / 520.0 | 644.3 / 662.2 | 387.8 / 399.7 | model, transmit timing decks |  |
+| even / odd bit width at the pad (ps) | 625.2 / 624.8 | 625.3 / 624.7 | 625.1 / 624.9 | model, transmit timing decks |  |
+| DQS duty | 0.5004 | 0.5006 | 0.5002 | model, transmit timing decks |  |
+| DQ to DQS launch skew (ps) | -0.2 | -2.0 | 0.4 | model, transmit timing decks |  |
+| slicer aperture (ps) | 24.9 | 30.8 | 20.5 | model, slicer deck | at most 30 (block budget) |
+| slicer sensitivity, mask half-height about Vref (mV) | below 0.01 | 0.06 | below 0.01 | model, slicer deck | resolves 5 mV within 500 ps at slow (block budget) |
 | strobe delay range (ps) | 2279.7 | 3006.0 | 1799.7 | `benches/strobe_delay.sp`, codes loaded under reset, commit 8930d7c | at least 700 at fast |
 | largest strobe delay step (ps) | 11.81 | 14.68 | 9.39 | `benches/strobe_delay.sp`, commit 8930d7c | at most 30 at slow, 15 as the design target |
 | monotonic codes | yes | yes | yes | `benches/strobe_delay.sp`, commit 8930d7c | |
@@ -88,8 +106,8 @@ ISI and crosstalk that it computes, with no other noise.
 | return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 18.30 | 19.03 | 17.72 | return_loss, pad from VDDQ/2 to VDDQ | at least 12 |
 | pad edge 20-80% on the 45 ohm line with 200 fF, rise / fall (ps) | 39.3 / 36.7 | 59.1 / 46.2 | 24.7 / 30.8 | `benches/predriver.sp`, commit 6800608 | at most 80 at slow |
 | pull-up and pull-down overlap (ps) | 5.1 | 0 | 17.5 | `benches/predriver.sp`, commit 6800608 | at most 20 |
-| long channel loss at 800 MHz (dB) | 8.01 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
-| long channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 45.0 to 47.7 | | | `tests/test_channel.py` (committed parameters) | within 10% of 45 |
+| long channel loss at 800 MHz, the netlist as simulated in ngspice AC / the constants as a textbook line (dB) | 8.01 / 8.40 | | | `python3 model/channel.py report` (netlist_loss_800mhz_db, constants_loss_800mhz_db), commit ca273fd | 8.0 within 0.3 (the constants' 8.40 does not meet it, `signoff/pending`) |
+| long channel impedance, 100 MHz to 1.6 GHz, the netlist's image impedance in ngspice AC / the constants' Zc as a textbook line (ohm) | 44.97 to 45.15 / 46.02 to 49.37 | | | `python3 model/channel.py report` (netlist_zc_ohm, constants_zc_ohm), commit ca273fd | within 10% of 45 |
 
 The routed logic (`signoff sim signoff/cedova.toml flow`, the stock OpenROAD flow on sky130hd, commit
 9b65a2b) has 0.59 ns of setup and 0.15 ns of hold slack at the slow Liberty (ss_100C_1v60) and 2.41 ns and
@@ -114,12 +132,11 @@ fault entry whose command is the project's own extraction and impedance check
 (`layout/stage_impedance.py`): it reads the pull-down at code 18 at typical at 38.43 ohm against 44.99
 ohm drawn (`doc/notes/faults-on-the-drawn-output-stage.md`).
 
-The typical eye at the slicer input is in `doc/eye_typical.png` (the trained lane at typical, made by
-`python3 model/plots.py eye` from a `signoff sim` run of the lane), the bathtub in `doc/bathtub.png`
-and the model's training trace in `doc/training_trace.png` (both from the model at typical,
-`make model-plots`), and the channel loss in `doc/channel_s21.png`. The crossed-corner runs of every
-block are in `doc/notes/crossed-corners.md`, and the receive testbenches at the strobe high times
-in `doc/notes/deserializer-strobe-high-time.md`.
+The eyes at the three corners for both channels are in `doc/eye_long.png` and `doc/eye_short.png`,
+the bathtub in `doc/bathtub.png` and the model's training trace in `doc/training_trace.png` (all from
+the CI run of commit 8e02734, `make datasheet-plots`), and the channel loss in `doc/channel_s21.png`.
+The crossed-corner runs of every block are in `doc/notes/crossed-corners.md`, and the receive
+testbenches at the strobe high times in `doc/notes/deserializer-strobe-high-time.md`.
 
 The whole `.ci/run` of commit 91e6347 took 3619 s (60 minutes 19 seconds) on 8 cores with an empty HOME,
 19 s over the 60 minutes that CI may take: 48 minutes for the slice's rows, 10 minutes for its five
@@ -166,9 +183,10 @@ Magic, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME
 | `make model` | runs the link model at the typical corner |
 | `make corners` | runs the model bench at typical, slow and fast (6 to 7.5 CPU minutes a corner) and writes the logic bench's corner files `tb/corners/corner_<corner>.json`; commit them with any change to a block that the model measures |
 | `make model-plots` | plots `doc/bathtub.png` and `doc/training_trace.png` from the last `make model` run |
+| `make datasheet-plots RUNS=...` | draws the datasheet's eyes at three corners for both channels, bathtub and training trace from a CI run's `build/signoff/cedova/spec` folder |
 | `python3 tb/logic_bench.py` | runs the Icarus reset test and the cocotb cases of the logic around the plant model, and prints failures, cases and unknown_outputs |
 | `python3 tb/train.py PARAMS.json CODES.json [short]` | trains the logic on one corner parameter file and writes its codes, for channel 1 over the short channel with `short` |
-| `make eye` | plots the eye of the last `make lane` run into `doc/eye_typical.png` |
+| `make eye` | plots the eye of the last `make lane` run into `build/eye_typical.png` |
 | `make channel` | regenerates the channel netlists and their S21 plot from `model/channel.py` |
 | `make flow` | runs the logic through the stock OpenROAD flow into `build/flow/` and prints its slacks (about 9 minutes on two cores) |
 | `make flow-png` | draws the routed logic from that run into `doc/logic_layout.png` |
@@ -191,13 +209,14 @@ decks, writes the corner parameter file, and runs the logic in Icarus on the pla
 file (`tb/train.py`). The logic calibrates the pull-up and pull-down codes against the replica curves
 and comparator trip voltages that the block decks measured, sweeps both strobe codes together on whole
 words, trims each line on its own slicer's bits, and trains Vref. The transistor lane then runs on the
-codes that the logic wrote, and the lane prints the model's eye on the same PRBS7 pattern beside its
-own. The model places the strobe with the crossing of a running strobe, not of a step from rest
-(doc/notes/lane-model-strobe-placement.md). The reader's Vref is held at the DAC level of its code until
-the reset release, because in operation the DAC has settled long before a write
-(doc/notes/lane-vref-droop.md). The received words are compared at the bit slip that the logic
-trained, and the lane prints the transistor deserializer's capture cycles beside the plant's
-(doc/notes/lane-bit-slip.md).
+codes that the logic wrote, and the lane prints the model's eye on the same PRBS7 pattern at the same
+codes and Vref beside its own, with each slicer's sampling instant placed in each side's eye
+(doc/notes/model-lane-like-terms.md). The model places the strobe with the crossing of a running
+strobe built from its rising and falling responses, and launches every DQ edge at the instant that the
+transmit timing decks give its kind and parity (doc/notes/model-transmit-timing.md). The reader's Vref
+DAC starts from its own operating point at the corner and code (doc/notes/lane-vref-initial-conditions.md).
+The received words are compared at the bit slip that the logic trained, and the lane prints the
+transistor deserializer's capture cycles beside the plant's (doc/notes/lane-bit-slip.md).
 
 ## Simulation cost
 
@@ -223,5 +242,5 @@ typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model r
 | `model/` | the channel generator, the link model and its bench, the plant model of the logic bench, the calibration stepping, the lane testbench and its measurements |
 | `rtl/`, `tb/` | the slice logic in SystemVerilog, its cocotb bench, reset test and training script |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the open items |
-| `doc/` | logic guide, design review table, design notes and plots |
+| `doc/` | datasheet, logic guide, design review table, design notes and plots |
 | `tests/` | pytest for the measurement code, with `cases/` and the planted faults in `faults/` |

@@ -224,7 +224,7 @@ A write burst raises tx_en and turns odt_en off for 11 words. It sends 2 words o
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 91e6347 (`.ci/run`, which runs `signoff run signoff/cedova.toml`), one run at each corner, unless the Run column names another. In that run the lane, model, impedance and return-loss benches simulate the extracted output stage (capacitance only, the fingers of each switch merged into one device) with every other block from its schematic. Note that sign-off's own table of that run labels every row as met on the schematic, the extracted output stage included. The block figures come from the block testbenches through `signoff sim`, on the schematic unless the row says otherwise.
+The figures below come from the clean-clone CI run of commit 8e02734 (`.ci/run`, which runs `signoff run signoff/cedova.toml`), one run at each corner, unless the Run column names another. In that run the lane, model, impedance and return-loss benches simulate the extracted output stage (capacitance only, the fingers of each switch merged into one device) with every other block from its schematic. Note that sign-off's own table of that run labels every row as met on the schematic, the extracted output stage included. The block figures come from the block testbenches through `signoff sim`, on the schematic unless the row says otherwise.
 
 The lane runs the read burst of the logic through two slices and the channel on transistors. It runs at the codes and bit slip that the logic trained in Icarus on the model at the same corner, and compares 128 PRBS7 bits at the logic's bit slip. A lane run of 128 bits proves no low error rate, and ngspice's devices add no noise in a transient.
 
@@ -234,15 +234,15 @@ The lane runs the read burst of the logic through two slices and the channel on 
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | lane | 0 |
 | bits compared | 128 | 128 | 128 | lane | at least 127 |
-| eye height at the slicers' sampling instants (mV) | 237.6 | 221.3 | 247.5 | lane | at least 200 |
-| eye width at the reader's Vref (UI) | 0.544 | 0.512 | 0.560 | lane | |
+| eye height at the slicers' sampling instants (mV) | 237.6 | 221.4 | 242.9 | lane | at least 200 |
+| eye width at the reader's Vref (UI) | 0.544 | 0.544 | 0.562 | lane |  |
 | energy per data bit (pJ) | 20.45 | 19.75 | 21.39 | lane | at most 40 at typical |
 
 The eye height is the vertical opening at the instants where the slicers sample, each clock's mid-rail rise plus its slicer's sampling delay from the model's slicer deck at the same corner. The eye width is the horizontal opening at the reader's Vref.
 
 ![Lane eye, long channel](eye_long.png)
 
-*Figure 3. The reader's slicer input over the 128 compared bits of the long-channel lane at typical, slow and fast, with each slicer's mean sampling instant and the trained Vref. Transistor lane, output stage extracted and every other block from its schematic, from the lane runs of the clean-clone CI run of commit 91e6347. Drawn by `make datasheet-plots` (`model/plots.py eyes`) with RUNS set to that run's `build/signoff/cedova/spec` folder.*
+*Figure 3. The reader's slicer input over the 128 compared bits of the long-channel lane at typical, slow and fast, with each slicer's mean sampling instant and the trained Vref. Transistor lane, output stage extracted and every other block from its schematic, from the lane runs of the clean-clone CI run of commit 8e02734. Drawn by `make datasheet-plots` (`model/plots.py eyes`) with RUNS set to that run's `build/signoff/cedova/spec` folder.*
 
 The energy per data bit is split by supply as below, over 96 bits of the same lane runs. The strobe path is counted at one eighth, because one strobe pair serves eight DQ lines.
 
@@ -261,58 +261,60 @@ The `lane_short` bench runs the same lane over the short channel at the codes th
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared, short channel | 0 / 128 | 0 / 128 | 0 / 128 | lane_short | 0 in at least 127 |
-| eye height at the slicers' sampling instants, short channel (mV) | 574.7 | 553.0 | 601.0 | lane_short | at least 200 |
-| eye width at the reader's Vref, short channel (UI) | 0.878 | 0.877 | 0.891 | lane_short | |
+| eye height at the slicers' sampling instants, short channel (mV) | 574.7 | 553.1 | 601.0 | lane_short | at least 200 |
+| eye width at the reader's Vref, short channel (UI) | 0.878 | 0.877 | 0.891 | lane_short |  |
 
 ![Lane eye, short channel](eye_short.png)
 
-*Figure 4. The reader's slicer input over the 128 compared bits of the short-channel lane at typical, slow and fast, at channel 1's trained codes. Transistor lane, output stage extracted and every other block from its schematic, from the lane_short runs of the clean-clone CI run of commit 91e6347. Drawn by `make datasheet-plots` (`model/plots.py eyes`) with RUNS set to that run's `build/signoff/cedova/spec` folder.*
+*Figure 4. The reader's slicer input over the 128 compared bits of the short-channel lane at typical, slow and fast, at channel 1's trained codes. Transistor lane, output stage extracted and every other block from its schematic, from the lane_short runs of the clean-clone CI run of commit 8e02734. Drawn by `make datasheet-plots` (`model/plots.py eyes`) with RUNS set to that run's `build/signoff/cedova/spec` folder.*
 
 ### Trained codes
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
 | calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 29 | 10 / 9 | logic on the model, in the lane bench | |
-| Vref code | 35 | 34 | 35 | logic on the model, in the lane bench | |
-| strobe codes dqs_code_t / dqs_code_c | 72 / 71 | 24 / 24 | 37 / 36 | logic on the model, in the lane bench | |
+| Vref code | 35 | 35 | 35 | logic on the model, in the lane bench | |
+| strobe codes dqs_code_t / dqs_code_c | 72 / 71 | 24 / 23 | 36 / 35 | logic on the model, in the lane bench | |
 | bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
-| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 67 / 67, 0 | 33, 75 / 74, 15 | 33, 119 / 119, 0 | logic on the model, in the lane_short bench | |
+| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 67 / 66, 0 | 33, 75 / 74, 15 | 33, 119 / 119, 0 | logic on the model, in the lane_short bench | |
 | full training of channel 0 (word clocks / read bursts) | 22436 / 840 | 21661 / 808 | 22456 / 840 | logic on the model, in the lane bench | |
 
 No calibration or training flag was raised at any corner on either channel.
 
 ### Timing margin
 
-The timing margin is twice the smaller distance from the trained sampling instant to the two points where the estimated BER reaches 1e-12, for the worse of the two slicers, at the trained Vref. It therefore reads as a centred eye width. The one-sided margin, half of it, is the distance from the sampling instant to the nearer of those two points. The margin is an estimate from the model at a BER of 1e-12, with 4 ps rms random jitter and the ISI and crosstalk that the model computes, and with no other noise. It is taken at the codes of the model's own training at each corner, which chose Vref code 34 on the long channel at every corner.
+The timing margin is twice the smaller distance from the trained sampling instant to the two points where the estimated BER reaches 1e-12, for the worse of the two slicers, at the trained Vref. It therefore reads as a centred eye width. The one-sided margin, half of it, is the distance from the sampling instant to the nearer of those two points. The margin is an estimate from the model at a BER of 1e-12, with 4 ps rms random jitter and the ISI and crosstalk that the model computes, and with no other noise. It is taken at the codes of the model's own training at each corner, which chose Vref code 35 on the long channel at every corner, the code that the logic on the model chose. The pulses carry the transmit timing of the driver decks (each edge kind's delay at each parity, the bit widths, the DQS duty and the DQ to DQS skew), and the eye must clear the slicer's sensitivity on both rails (Model: transmit and strobe timing in the margin).
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
-| timing margin at an estimated 1e-12, long channel (UI) | 0.460 | 0.387 | 0.463 | model | at least 0.2 |
-| one-sided timing margin, long channel (UI / ps) | 0.230 / 143.8 | 0.194 / 121.1 | 0.231 / 144.5 | model | |
-| timing margin over eight mismatch samples (UI) | 0.381 to 0.439 | | | model | at least 0.2 |
-| one-sided timing margin over eight mismatch samples (UI / ps) | 0.190 to 0.219 / 119.0 to 137.1 | | | model | |
-| timing margin, short channel (UI) | 0.826 | 0.743 | 0.833 | model | stretch, at least 0.3 |
-| one-sided timing margin, short channel (UI / ps) | 0.413 / 258.2 | 0.371 / 232.1 | 0.416 / 260.2 | model | |
+| timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.458 | 0.410 | 0.466 | model | at least 0.2 |
+| the same, one-sided (UI / ps) | 0.229 / 143.2 | 0.205 / 128.0 | 0.233 / 145.6 | model | |
+| timing margin over eight mismatch samples, centred eye width (UI) | 0.383 to 0.446 | | | model | at least 0.2 |
+| timing margin, short channel, centred eye width (UI) | 0.799 | 0.707 | 0.812 | model | stretch, at least 0.3 |
+| the same, one-sided (UI / ps) | 0.400 / 249.8 | 0.353 / 220.9 | 0.406 / 253.7 | model | |
 
 The mismatch rows take each sample's slicer offset after Vref training from the fixed-seed mismatch bench.
 
 ![Bathtub](bathtub.png)
 
-*Figure 5. Estimated BER against the sampling instant for both slicers on the long channel at typical, at the trained Vref, with 4 ps rms random jitter. The dotted lines are the trained sampling instants. Model, from the typical model run of the clean-clone CI run of commit 91e6347. Drawn by `make datasheet-plots` (`model/model_plots.py bathtub`) with RUNS set to that run's `build/signoff/cedova/spec` folder.*
+*Figure 5. Estimated BER against the sampling instant for both slicers on the long channel at typical, at the trained Vref, with 4 ps rms random jitter. The dotted lines are the trained sampling instants. Model, from the typical model run of the clean-clone CI run of commit 8e02734. Drawn by `make datasheet-plots` (`model/model_plots.py bathtub`) with RUNS set to that run's `build/signoff/cedova/spec` folder.*
 
 ![Training trace](training_trace.png)
 
-*Figure 6. Passing strobe codes of both lines at the trained Vref, and passing Vref codes at the trained strobe codes, with the chosen codes, on the long channel at typical. This is the model's own training, which chose Vref code 34 where the logic on the model chose 35. Model, from the typical model run of the clean-clone CI run of commit 91e6347. Drawn by `make datasheet-plots` (`model/model_plots.py training`) with RUNS set to that run's `build/signoff/cedova/spec` folder.*
+*Figure 6. Passing strobe codes of both lines at the trained Vref, and passing Vref codes at the trained strobe codes, with the chosen codes, on the long channel at typical. This is the model's own training, which chose Vref code 35, as the logic on the model did. Model, from the typical model run of the clean-clone CI run of commit 8e02734. Drawn by `make datasheet-plots` (`model/model_plots.py training`) with RUNS set to that run's `build/signoff/cedova/spec` folder.*
 
 ### Model against the lane
 
-The model is compared with the transistor lane on the lane's own burst, at the logic's codes and Vref.
+The model is compared with the transistor lane on the lane's own burst, at the logic's codes and Vref, over the same compared bits at the reader's pad. The locked rows judge the magnitudes of the height and width errors, and project rows hold the signed errors (positive where the model reads high) within 20%. Each side places each slicer's sampling instant, its clock's rise plus the slicer's sampling delay, against the middle of its own eye at Vref, and the sampling offset is the lane's distance minus the model's for the slicer where they differ most. A model strobe table 100 ps off moves it by 100 ps, so the 50 ps bound catches such an error (Model: compared with the lane on like terms).
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
-| model eye height on the lane's burst (mV) | 239.4 | 211.4 | 253.0 | model, in the lane bench | within 20% of the lane (0.75, 4.47 and 2.19%) |
-| model eye width on the lane's burst (UI) | 0.586 | 0.590 | 0.586 | model, in the lane bench | within 20% of the lane (7.65, 15.31 and 4.57%) |
-| model against the lane, short channel, height / width (%) | 2.51 / 6.92 | 3.72 / 7.30 | 2.83 / 5.39 | model, in the lane_short bench | within 20% |
+| model eye height on the lane's burst at the logic's codes and Vref (mV) | 239.8 | 213.2 | 247.5 | model, in the lane bench |  |
+| model eye width on the lane's burst at the logic's Vref (UI) | 0.592 | 0.590 | 0.595 | model, in the lane bench |  |
+| model against the lane, height / width, signed (%) | 0.95 / 8.82 | -3.73 / 8.53 | 1.91 / 5.98 | lane | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model (ps) | 1.3 | 13.5 | 1.8 | lane | -50 to 50 |
+| model against the lane, short channel, height / width, signed (%) | 2.54 / 4.01 | 2.84 / 4.01 | 2.92 / 3.05 | lane_short | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -8.2 | -19.1 | -10.2 | lane_short | -50 to 50 |
 
 ### Calibration and impedance
 
@@ -330,16 +332,20 @@ The impedance and return-loss benches add the drawn straps' resistance to the ex
 
 ### Transmit
 
-The predriver rows come from `signoff sim` of its testbench at each corner on commit 6800608, on the schematic, with the pad driving the 45 ohm line and 200 fF.
+The predriver rows come from `signoff sim` of its testbench at each corner on commit 6800608, on the schematic, with the pad driving the 45 ohm line and 200 fF. The transmit timing rows come from the model's driver decks in the same CI run as the lane, one serializer, predriver and extracted output stage a pad into 45 ohm and 200 fF, measured at each pad's mid-swing after the ideal start of the bit. The falling edge lags the rising one by 12 to 18 ps, and the bit widths and the duty stay within 0.35 ps and 0.06% because the serializer's clocks have exact duty.
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
 | pad edge 20-80% on the 45 ohm line with 200 fF, rise / fall (ps) | 39.3 / 36.7 | 59.1 / 46.2 | 24.7 / 30.8 | `benches/predriver.sp`, commit 6800608 | at most 80 at slow |
 | pull-up and pull-down overlap (ps) | 5.1 | 0 | 17.5 | `benches/predriver.sp`, commit 6800608 | at most 20 |
+| pad delay from the bit start, rising / falling, into 45 ohm and 200 fF (ps) | 505.4 / 520.0 | 644.3 / 662.2 | 387.8 / 399.7 | model, transmit timing decks |  |
+| even / odd bit width at the pad (ps) | 625.2 / 624.8 | 625.3 / 624.7 | 625.1 / 624.9 | model, transmit timing decks |  |
+| DQS duty | 0.5004 | 0.5006 | 0.5002 | model, transmit timing decks |  |
+| DQ to DQS launch skew (ps) | -0.2 | -2.0 | 0.4 | model, transmit timing decks |  |
 
 ### Strobe path and Vref
 
-The strobe delay rows come from `signoff sim` of the named testbench at each corner on commit 8930d7c, on the schematic. The Vref DAC figures were recorded in commit 1a67cc5, and the DAC and its testbench are unchanged since.
+The strobe delay rows come from `signoff sim` of the named testbench at each corner on commit 8930d7c, on the schematic. The Vref DAC figures were recorded in commit 1a67cc5, and the DAC and its testbench are unchanged since. The slicer rows come from the model's slicer deck in the CI run. The sensitivity is the smallest overdrive that the even slicer resolves to half the supply within 500 ps of its clock's rise; a noiseless slicer regenerates fast, so it reads below 0.01 mV where the search reaches its floor, and the slicer's input-referred noise, which no deck here simulates, is not in it.
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
@@ -350,22 +356,24 @@ The strobe delay rows come from `signoff sim` of the named testbench at each cor
 | first edge after the release against the settled edge (ps) | -2.3 | -4.2 | -27.3 | `benches/strobe_delay_step.sp`, commit 8930d7c | |
 | fine-step departure over the first three taps (`fine_dnl`) | 0.145 | 0.106 | 0.113 | `benches/strobe_delay_fine.sp`, commit 8930d7c | at most 0.25 |
 | Vref one-code settling, worst step (ns) | 52.6 | 55.1 | 54.4 | `benches/vref_dac.sp` | at most 100 at slow (design target) |
+| slicer aperture (ps) | 24.9 | 30.8 | 20.5 | model, slicer deck | at most 30 (block budget) |
+| slicer sensitivity, mask half-height about Vref (mV) | below 0.01 | 0.06 | below 0.01 | model, slicer deck | resolves 5 mV within 500 ps at slow (block budget) |
 
 ### Channel
 
-The channel rows come from the committed channel parameters and netlists, which are unchanged between commit 91e6347 and commit ccd56db. The short-channel rows and the crosstalk come from `python3 model/channel.py report` on commit ccd56db, whose channel files are those of 91e6347.
+The channel rows come from `python3 model/channel.py report` on commit ca273fd, and the netlists are unchanged since. Each figure names what it describes: the committed netlist as simulated in an ngspice AC run, or the per-unit-length constants read as a textbook line through scikit-rf. The netlist's impedance is its image impedance, the square root of the open- and short-circuit input impedances, with the route's resistance lumped at its ends taken out. The constants lose more than the netlist because the causal skin fit that the netlist follows carries less resistance at 800 MHz than the closed form (Channel figures through scikit-rf).
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
-| long channel loss at 800 MHz (dB) | 8.01 | | | `tests/test_channel.py` (ngspice AC) | 8.0 within 0.3 |
-| long channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 45.0 to 47.7 | | | `tests/test_channel.py` (committed parameters) | within 10% of 45 |
-| short channel loss at 800 MHz (dB) | 3.00 | | | `model/channel.py report` (ngspice AC) | |
-| short channel characteristic impedance, 100 MHz to 1.6 GHz (ohm) | 44.8 to 46.8 | | | `model/channel.py report` (committed parameters) | |
+| long channel loss at 800 MHz, the netlist as simulated in ngspice AC / the constants as a textbook line (dB) | 8.01 / 8.40 | | | `python3 model/channel.py report` (netlist_loss_800mhz_db, constants_loss_800mhz_db), commit ca273fd | 8.0 within 0.3 (the constants' 8.40 does not meet it, `signoff/pending`) |
+| long channel impedance, 100 MHz to 1.6 GHz, the netlist's image impedance in ngspice AC / the constants' Zc as a textbook line (ohm) | 44.97 to 45.15 / 46.02 to 49.37 | | | `python3 model/channel.py report` (netlist_zc_ohm, constants_zc_ohm), commit ca273fd | within 10% of 45 |
+| short channel loss at 800 MHz, the netlist in ngspice AC / the constants as a textbook line (dB) | 3.00 / 3.13 | | | `python3 model/channel.py report`, commit ca273fd | |
+| short channel impedance, 100 MHz to 1.6 GHz, the netlist's image impedance in ngspice AC / the constants' Zc as a textbook line (ohm) | 44.92 to 45.41 / 45.82 to 48.53 | | | `python3 model/channel.py report`, commit ca273fd | |
 | far-end crosstalk from each aggressor, long / short channel (%) | 2.00 / 2.49 | | | `model/channel.py report` (ngspice) | |
 
 ![Channel loss](channel_s21.png)
 
-*Figure 7. Insertion loss of both channels between 45 ohm ports, from the RLGC parameters and from the generated netlists in an ngspice AC run. The dotted line is 800 MHz. Channel model, drawn by `make channel` (`model/channel.py plot`), which gives the committed plot unchanged on commit ccd56db.*
+*Figure 7. Insertion loss of both channels between 45 ohm ports, the constants as a textbook line and the generated netlists in an ngspice AC run, each labelled. The dotted line is 800 MHz. Channel model, drawn by `make channel` (`model/channel.py plot`) on commit ca273fd.*
 
 ### Logic
 
@@ -417,3 +425,7 @@ These items are open, and the project's list of open items gives their reasons a
 - The output stage switch takes 12.5% of the pull-down leg and 10.3% of the pull-up leg at ss, 1.71 V, 125 C with low resistors, against 10%. The nearest code is still within 1.0% of 45 ohm there.
 - The receive testbenches have not been run as a whole at the strobe high times of the latch line.
 - The model's timing margin does not catch the planted slicer fault (input pair at a quarter of its width), because Vref and strobe training absorb the weaker pair.
+- The slicer's aperture is 30.8 ps at slow, against the 30 ps budget of its block (the model's slicer deck).
+- In the driver decks every pad rises 125 to 160 mV above VDDQ for 40 to 60 ps just before each falling edge, at every corner. No limit of the specification covers it, and its cause has not been analysed.
+- The long channel's per-unit-length constants read as a textbook line lose 8.40 dB at 800 MHz, outside the 8.0 dB within 0.3 dB that the committed netlist meets (8.01 dB as simulated).
+- The model's eye stays 0.03 to 0.05 UI wider than the lane's at the same Vref, a signed width error of 3 to 9%.
