@@ -63,12 +63,12 @@ and crosstalk that the model computes, with no other noise.
 | PRBS7 errors, long channel | 0 | 0 | 0 | lane | 0 |
 | bits compared | 128 | 128 | 128 | lane | at least 127 |
 | eye height at the slicers' sampling instants (mV) | 237.6 | 221.4 | 242.9 | lane | at least 200 |
-| eye width at the reader's Vref (UI) | 0.544 | 0.544 | 0.562 | lane |  |
+| eye width at the reader's Vref (UI) | 0.544 | 0.544 | 0.560 | lane |  |
 | energy per data bit (pJ) | 20.45 | 19.75 | 21.39 | lane | at most 40 at typical |
 | model eye height on the lane's burst at the logic's codes and Vref (mV) | 239.8 | 213.2 | 247.5 | model, in the lane bench |  |
 | model eye width on the lane's burst at the logic's Vref (UI) | 0.592 | 0.590 | 0.595 | model, in the lane bench |  |
-| model against the lane, height / width, signed (%) | 0.95 / 8.82 | -3.73 / 8.53 | 1.91 / 5.98 | lane | magnitude at most 20, signed -20 to 20 |
-| sampling instant from the eye's middle at Vref, lane minus model (ps) | 1.3 | 13.5 | 1.8 | lane | -50 to 50 |
+| model against the lane, height / width, signed (%) | 0.95 / 8.82 | -3.74 / 8.53 | 1.92 / 6.29 | lane | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model (ps) | 1.2 | 13.5 | 2.1 | lane | -50 to 50 |
 | calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 29 | 10 / 9 | logic on the model, in the lane bench | |
 | Vref code | 35 | 35 | 35 | logic on the model, in the lane bench | |
 | strobe codes dqs_code_t / dqs_code_c | 72 / 71 | 24 / 23 | 36 / 35 | logic on the model, in the lane bench | |
@@ -76,19 +76,19 @@ and crosstalk that the model computes, with no other noise.
 | PRBS7 errors / bits compared, short channel | 0 / 128 | 0 / 128 | 0 / 128 | lane_short | 0 in at least 127 |
 | eye height at the slicers' sampling instants, short channel (mV) | 574.7 | 553.1 | 601.0 | lane_short | at least 200 |
 | eye width at the reader's Vref, short channel (UI) | 0.878 | 0.877 | 0.891 | lane_short |  |
-| model against the lane, short channel, height / width, signed (%) | 2.54 / 4.01 | 2.84 / 4.01 | 2.92 / 3.05 | lane_short | magnitude at most 20, signed -20 to 20 |
-| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -8.2 | -19.1 | -10.2 | lane_short | -50 to 50 |
+| model against the lane, short channel, height / width, signed (%) | 2.54 / 4.01 | 2.93 / 4.01 | 2.92 / 3.05 | lane_short | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -8.3 | -19.1 | -10.4 | lane_short | -50 to 50 |
 | codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 67 / 66, 0 | 33, 75 / 74, 15 | 33, 119 / 119, 0 | logic on the model, in the lane_short bench | |
-| timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.458 | 0.410 | 0.466 | model | at least 0.2 |
-| the same, one-sided (UI / ps) | 0.229 / 143.2 | 0.205 / 128.0 | 0.233 / 145.6 | model | |
+| timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.458 | 0.410 | 0.467 | model | at least 0.2 |
+| the same, one-sided (UI / ps) | 0.229 / 143.2 | 0.205 / 128.1 | 0.233 / 145.8 | model | |
 | timing margin over eight mismatch samples, centred eye width (UI) | 0.383 to 0.446 | | | model | at least 0.2 |
-| timing margin, short channel, centred eye width (UI) | 0.799 | 0.707 | 0.812 | model | stretch, at least 0.3 |
-| the same, one-sided (UI / ps) | 0.400 / 249.8 | 0.353 / 220.9 | 0.406 / 253.7 | model | |
+| timing margin, short channel, centred eye width (UI) | 0.799 | 0.707 | 0.811 | model | stretch, at least 0.3 |
+| the same, one-sided (UI / ps) | 0.400 / 249.7 | 0.353 / 220.9 | 0.406 / 253.6 | model | |
 | ZQ convergence (word clocks) | 222 | 210 | 228 | model | stretch, at most 256 |
-| pad delay from the bit start, rising / falling, into 45 ohm and 200 fF (ps) | 505.4 / 520.0 | 644.3 / 662.2 | 387.8 / 399.7 | model, transmit timing decks |  |
+| pad delay from the bit start, rising / falling, into 45 ohm and 200 fF (ps) | 504.9 / 519.5 | 643.9 / 661.7 | 387.3 / 399.3 | model, transmit timing decks |  |
 | even / odd bit width at the pad (ps) | 625.2 / 624.8 | 625.3 / 624.7 | 625.1 / 624.9 | model, transmit timing decks |  |
 | DQS duty | 0.5004 | 0.5006 | 0.5002 | model, transmit timing decks |  |
-| DQ to DQS launch skew (ps) | -0.2 | -2.0 | 0.4 | model, transmit timing decks |  |
+| DQ to DQS launch skew (ps) | -0.3 | -2.0 | 0.3 | model, transmit timing decks |  |
 | slicer aperture (ps) | 24.9 | 30.8 | 20.5 | model, slicer deck | at most 30 (block budget) |
 | slicer sensitivity, mask half-height about Vref (mV) | below 0.01 | 0.06 | below 0.01 | model, slicer deck | resolves 5 mV within 500 ps at slow (block budget) |
 | strobe delay range (ps) | 2279.7 | 3006.0 | 1799.7 | `benches/strobe_delay.sp`, codes loaded under reset, commit 8930d7c | at least 700 at fast |
@@ -138,14 +138,15 @@ the CI run of commit 8e02734, `make datasheet-plots`), and the channel loss in `
 The crossed-corner runs of every block are in `doc/notes/crossed-corners.md`, and the receive
 testbenches at the strobe high times in `doc/notes/deserializer-strobe-high-time.md`.
 
-The whole `.ci/run` of commit 91e6347 took 3619 s (60 minutes 19 seconds) on 8 cores with an empty HOME,
-19 s over the 60 minutes that CI may take: 48 minutes for the slice's rows, 10 minutes for its five
-planted faults, and under a minute for the drawn output stage's configuration and its three faults.
-A lane deck holds 4.1 GB, so no more than three of the six run at once on the 24 GB machine, and the
-long and short lanes run in two waves of 23 to 28 minutes (`doc/notes/lane-memory.md`). The lane
-corners printed 1398, 1389 and 1510 CPU s over the long channel and 1367, 1331 and 1450 CPU s over
-the short one. Earlier runs took 2973 s (commit f8fac62, with the logic's flow) and 2408 s (commit
-29637d0, before the flow).
+The whole `.ci/run` of commit 8e02734 took 3212 s (53 minutes 32 seconds) on 8 cores with an empty
+HOME, within the 60 minutes that CI may take but above the plan's 45 and the specification's 30: 40
+minutes for the slice's 44 rows, 11 minutes for its five planted faults, and under a minute for the
+drawn output stage's configuration and its three faults. A lane deck holds 4.1 GB, so no more than
+three of the six run at once on the 24 GB machine, and the long and short lanes run in two waves
+(`doc/notes/lane-memory.md`). The lane corners printed 1152, 1146 and 1261 CPU s over the long
+channel and 1119, 1136 and 1221 CPU s over the short one, and each model run 212 to 230 CPU s.
+Earlier runs took 3619 s (commit 91e6347), 2973 s (commit f8fac62, with the logic's flow) and 2408 s
+(commit 29637d0, before the flow).
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -227,8 +228,7 @@ measures every coarse tap's own path and the fine steps, and a small sampling-in
 bypass in the strobe run, 200 to 290 CPU seconds a corner (doc/notes/model-strobe-deck-cost.md). The lane, model and logic benches print
 their own CPU time in their logs (`cpu_s`, `cpu_total_s`, `cpu_seconds`), and the strobe delay decks
 print ngspice's own timing in their run logs. `signoff run` runs the benches side by side on every
-core. In the clean-clone run of commit 29637d0 the lane corners printed 1536, 1498 and 1670 CPU s at
-typical, slow and fast, most of it the 114 to 116 ns lane deck, and each model run 284 to 358 CPU s.
+core, and the CPU time of the last CI run is given with its results above.
 
 ## Layout of the repository
 

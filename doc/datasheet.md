@@ -182,7 +182,7 @@ After reset the logic holds termination on, selects channel 0 and drives the res
 4. Strobe training again at the trained Vref.
 5. A read check at the trained codes, which stores the bit slip.
 
-Training results go to the registers of the channel that was selected when the command was written. A full training took 21,661 to 22,456 word clocks (217 to 225 us) and 808 to 840 read bursts in the lane runs.
+Training results go to the registers of the channel that was selected when the command was written. A full training took 21,654 to 22,451 word clocks (217 to 225 us) and 808 to 840 read bursts in the lane runs.
 
 ### Impedance calibration
 
@@ -235,7 +235,7 @@ The lane runs the read burst of the logic through two slices and the channel on 
 | PRBS7 errors, long channel | 0 | 0 | 0 | lane | 0 |
 | bits compared | 128 | 128 | 128 | lane | at least 127 |
 | eye height at the slicers' sampling instants (mV) | 237.6 | 221.4 | 242.9 | lane | at least 200 |
-| eye width at the reader's Vref (UI) | 0.544 | 0.544 | 0.562 | lane |  |
+| eye width at the reader's Vref (UI) | 0.544 | 0.544 | 0.560 | lane |  |
 | energy per data bit (pJ) | 20.45 | 19.75 | 21.39 | lane | at most 40 at typical |
 
 The eye height is the vertical opening at the instants where the slicers sample, each clock's mid-rail rise plus its slicer's sampling delay from the model's slicer deck at the same corner. The eye width is the horizontal opening at the reader's Vref.
@@ -251,8 +251,8 @@ The energy per data bit is split by supply as below, over 96 bits of the same la
 | driver (writer's vddq_dq) | 0.820 | 0.763 | 0.918 | lane | |
 | termination (reader's vddq_dq) | 9.367 | 8.440 | 10.333 | lane | |
 | serializer and predriver (writer's vdd_tx) | 4.385 | 4.843 | 4.001 | lane | |
-| Vref DAC, slicers and deserializer (reader's vdd_rx) | 0.621 | 0.576 | 0.671 | lane | |
-| strobe path, one eighth of both ends | 5.259 | 5.126 | 5.464 | lane | |
+| Vref DAC, slicers and deserializer (reader's vdd_rx) | 0.621 | 0.577 | 0.671 | lane | |
+| strobe path, one eighth of both ends | 5.259 | 5.130 | 5.463 | lane | |
 
 ### Short channel
 
@@ -277,7 +277,7 @@ The `lane_short` bench runs the same lane over the short channel at the codes th
 | strobe codes dqs_code_t / dqs_code_c | 72 / 71 | 24 / 23 | 36 / 35 | logic on the model, in the lane bench | |
 | bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
 | codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 67 / 66, 0 | 33, 75 / 74, 15 | 33, 119 / 119, 0 | logic on the model, in the lane_short bench | |
-| full training of channel 0 (word clocks / read bursts) | 22436 / 840 | 21661 / 808 | 22456 / 840 | logic on the model, in the lane bench | |
+| full training of channel 0 (word clocks / read bursts) | 22440 / 840 | 21654 / 808 | 22451 / 840 | logic on the model, in the lane bench | |
 
 No calibration or training flag was raised at any corner on either channel.
 
@@ -287,11 +287,11 @@ The timing margin is twice the smaller distance from the trained sampling instan
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
-| timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.458 | 0.410 | 0.466 | model | at least 0.2 |
-| the same, one-sided (UI / ps) | 0.229 / 143.2 | 0.205 / 128.0 | 0.233 / 145.6 | model | |
+| timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.458 | 0.410 | 0.467 | model | at least 0.2 |
+| the same, one-sided (UI / ps) | 0.400 / 249.7 | 0.353 / 220.9 | 0.406 / 253.6 | model | |
 | timing margin over eight mismatch samples, centred eye width (UI) | 0.383 to 0.446 | | | model | at least 0.2 |
-| timing margin, short channel, centred eye width (UI) | 0.799 | 0.707 | 0.812 | model | stretch, at least 0.3 |
-| the same, one-sided (UI / ps) | 0.400 / 249.8 | 0.353 / 220.9 | 0.406 / 253.7 | model | |
+| timing margin, short channel, centred eye width (UI) | 0.799 | 0.707 | 0.811 | model | stretch, at least 0.3 |
+| the same, one-sided (UI / ps) | 0.400 / 249.7 | 0.353 / 220.9 | 0.406 / 253.6 | model | |
 
 The mismatch rows take each sample's slicer offset after Vref training from the fixed-seed mismatch bench.
 
@@ -311,10 +311,10 @@ The model is compared with the transistor lane on the lane's own burst, at the l
 |---|---|---|---|---|---|
 | model eye height on the lane's burst at the logic's codes and Vref (mV) | 239.8 | 213.2 | 247.5 | model, in the lane bench |  |
 | model eye width on the lane's burst at the logic's Vref (UI) | 0.592 | 0.590 | 0.595 | model, in the lane bench |  |
-| model against the lane, height / width, signed (%) | 0.95 / 8.82 | -3.73 / 8.53 | 1.91 / 5.98 | lane | magnitude at most 20, signed -20 to 20 |
-| sampling instant from the eye's middle at Vref, lane minus model (ps) | 1.3 | 13.5 | 1.8 | lane | -50 to 50 |
-| model against the lane, short channel, height / width, signed (%) | 2.54 / 4.01 | 2.84 / 4.01 | 2.92 / 3.05 | lane_short | magnitude at most 20, signed -20 to 20 |
-| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -8.2 | -19.1 | -10.2 | lane_short | -50 to 50 |
+| model against the lane, height / width, signed (%) | 0.95 / 8.82 | -3.74 / 8.53 | 1.92 / 6.29 | lane | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model (ps) | 1.2 | 13.5 | 2.1 | lane | -50 to 50 |
+| model against the lane, short channel, height / width, signed (%) | 2.54 / 4.01 | 2.93 / 4.01 | 2.92 / 3.05 | lane_short | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -8.3 | -19.1 | -10.4 | lane_short | -50 to 50 |
 
 ### Calibration and impedance
 
@@ -338,10 +338,10 @@ The predriver rows come from `signoff sim` of its testbench at each corner on co
 |---|---|---|---|---|---|
 | pad edge 20-80% on the 45 ohm line with 200 fF, rise / fall (ps) | 39.3 / 36.7 | 59.1 / 46.2 | 24.7 / 30.8 | `benches/predriver.sp`, commit 6800608 | at most 80 at slow |
 | pull-up and pull-down overlap (ps) | 5.1 | 0 | 17.5 | `benches/predriver.sp`, commit 6800608 | at most 20 |
-| pad delay from the bit start, rising / falling, into 45 ohm and 200 fF (ps) | 505.4 / 520.0 | 644.3 / 662.2 | 387.8 / 399.7 | model, transmit timing decks |  |
+| pad delay from the bit start, rising / falling, into 45 ohm and 200 fF (ps) | 504.9 / 519.5 | 643.9 / 661.7 | 387.3 / 399.3 | model, transmit timing decks |  |
 | even / odd bit width at the pad (ps) | 625.2 / 624.8 | 625.3 / 624.7 | 625.1 / 624.9 | model, transmit timing decks |  |
 | DQS duty | 0.5004 | 0.5006 | 0.5002 | model, transmit timing decks |  |
-| DQ to DQS launch skew (ps) | -0.2 | -2.0 | 0.4 | model, transmit timing decks |  |
+| DQ to DQS launch skew (ps) | -0.3 | -2.0 | 0.3 | model, transmit timing decks |  |
 
 ### Strobe path and Vref
 
