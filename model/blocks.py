@@ -400,6 +400,10 @@ def comparators(bench):
 # 500 ps of the clock's mid-rail rise. It is searched geometrically down to 1 uV, the simulator's
 # voltage tolerance.
 SENSITIVITY_DELAY = 500e-12
+# Each run stops at a fixed instant on the 1 ps grid, past the read instant, while the clock is
+# still high, and reads the outputs there by interpolation. Runs that stopped on the read instant
+# itself failed with a vanishing last step at ss and -40 C.
+SENSITIVITY_STOP = 2.45e-9
 SENSITIVITY_RANGE = (1e-6, 50e-3)
 SENSITIVITY_SEARCHES = 6
 SENSITIVITY_OFFSET_STEPS = 4
@@ -496,8 +500,10 @@ def slicer_deck(bench, searches=12, aperture_searches=10, sensitivity_searches=S
             f"  let va = even_offset - ({sign * DATA_STEP_V:g})",
             f"  let vb = even_offset + ({sign}) * mid",
             f"  alter @vstep[pulse] = [ $&va $&vb {SENSITIVITY_CHANGE} 10p 10p 5n 10n ]",
-            "  tran 1p $read_at",
-            f"  let d = ({sign}) * (v(even_p)[length(time)-1] - v(even_n)[length(time)-1])",
+            f"  tran 1p {SENSITIVITY_STOP:g}",
+            "  meas tran high find v(even_p) at=$read_at",
+            "  meas tran low find v(even_n) at=$read_at",
+            f"  let d = ({sign}) * (high - low)",
             "  set value = \"$&d\"",
             "  destroy all",
             f"  if $value ge {half:.4f}", "    let hi = mid", "  else", "    let lo = mid", "  end",
@@ -536,6 +542,9 @@ def slicers(bench):
     if abs(values["clock_rise_ps"] * 1e-12 - SLICER_EDGE) > CLOCK_RISE_TOLERANCE:
         raise ValueError(f"the slicer clock rises at {values['clock_rise_ps']:.1f} ps, not near "
                          f"{SLICER_EDGE * 1e12:.0f} ps")
+    if values["clock_rise_ps"] * 1e-12 + SENSITIVITY_DELAY >= SENSITIVITY_STOP:
+        raise ValueError(f"the sensitivity is read at {values['clock_rise_ps'] + SENSITIVITY_DELAY * 1e12:.1f} ps, "
+                         f"after its runs stop at {SENSITIVITY_STOP * 1e12:.0f} ps")
     values["sensitivity_v"] = slicer_sensitivity(values["sensitivity_one_v"], values["sensitivity_zero_v"])
     aperture = values["t90_ps"] - values["t10_ps"]
     if aperture <= 0:

@@ -679,3 +679,30 @@ def test_check_plant_rejects_missing_or_garbled_keys(key, value):
     del parameters[key]
     with pytest.raises(ValueError):
         model_bench.check_plant(parameters)
+
+
+def slicer_text(clock_rise_ps):
+    return "\n".join(["even_offset_v = 1e-06", "odd_offset_v = -1e-05", "t10_ps = 7.0", "t90_ps = 32.0",
+                      f"clock_rise_ps = {clock_rise_ps}", "sensitivity_one_v = 2e-06", "sensitivity_zero_v = 3e-06"])
+
+
+class TextBench:
+    vdd = 1.8
+
+    def __init__(self, text):
+        self.text = text
+
+    def includes(self, *extra):
+        return ""
+
+    def run(self, name, lines, outputs=()):
+        return self.text, 1.0
+
+
+def test_slicers_read_sensitivity_before_the_runs_stop():
+    values, _ = blocks.slicers(TextBench(slicer_text(1884.2)))
+    assert values["sensitivity_v"] == pytest.approx(3e-6)
+    assert values["aperture_ps"] == pytest.approx(25.0)
+    # a clock that rises 70 ps late puts the read instant past the runs' stop
+    with pytest.raises(ValueError, match="after its runs stop"):
+        blocks.slicers(TextBench(slicer_text(1955.0)))
