@@ -289,7 +289,7 @@ The timing margin is twice the smaller distance from the trained sampling instan
 |---|---|---|---|---|---|
 | timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.458 | 0.410 | 0.467 | model | at least 0.2 |
 | the same, one-sided (UI / ps) | 0.400 / 249.7 | 0.353 / 220.9 | 0.406 / 253.6 | model | |
-| timing margin over eight mismatch samples, centred eye width (UI) | 0.383 to 0.446 | | | model | at least 0.2 |
+| timing margin over eight mismatch samples, centred eye width (UI) | 0.383 to 0.446, one-sided 0.192 to 0.223 (119.8 to 139.5 ps) | | | model | at least 0.2 |
 | timing margin, short channel, centred eye width (UI) | 0.799 | 0.707 | 0.811 | model | stretch, at least 0.3 |
 | the same, one-sided (UI / ps) | 0.400 / 249.7 | 0.353 / 220.9 | 0.406 / 253.6 | model | |
 
