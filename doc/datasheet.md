@@ -389,9 +389,23 @@ The logic rows come from the same CI run. The logic has no process corner of its
 
 ## Results at the crossed corners
 
-The crossed corners are run outside CI. Only the long channel has been run through the lane at a crossing. The short channel, the model's timing margin and the impedance after calibration have not been run at any crossing.
+The crossed corners are run outside CI. The present design has been run through the lane over both channels, and through the model, at fast_hot_low_supply (ff, 1.71 V, 125 C). At slow_cold (ss, 1.71 V, -40 C) the model's strobe run fails its own schedule check (code 8's select level moves while the edge passes, Model: strobe run schedule at ss and -40 C), so neither the model nor the lane runs there on the present design, and only an earlier lane run stands. The impedance after calibration has not been run at any crossing.
 
-The lane was run at the two crossings that differ from a locked corner only in supply and temperature, with `signoff sim signoff/cedova.toml lane --corner slow --at temp=-40` and `signoff sim signoff/cedova.toml lane --corner fast --at vdd=1.71 --at temp=125` on commit e7d3c8e. That commit predates the drawn output stage, the latch register of the strobe lines, the present predriver and the eye height at the slicers' sampling instants. Every block, the output stage included, is simulated from its schematic with estimated wire loads, and the eye height is read at each clock's mid-rail rise.
+The present design was run with `signoff sim signoff/cedova.toml lane --corner fast --at vdd=1.71 --at temp=125` and the same for `lane_short` on commit 0490124, and the model alone with `signoff sim signoff/cedova.toml model --corner fast --at vdd=1.71 --at temp=125 --samples 0` on commit 48c95af (output stage extracted, every other block schematic).
+
+| Figure | fast_hot_low_supply, long | fast_hot_low_supply, short | Run | Limit |
+|---|---|---|---|---|
+| codes pu / pd, vref, dqs t / c, bit slip | 13 / 15, 35, 79 / 78, 0 | 13 / 15, 33, 74 / 74, 0 | logic on the model, in the lane and lane_short benches | |
+| PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | lane, lane_short | 0 in at least 127 |
+| eye height at the slicers' sampling instants (mV) | 229.8 | 545.7 | lane, lane_short | at least 200 |
+| eye width at the reader's Vref (UI) | 0.573 | 0.901 | lane, lane_short | |
+| energy per data bit (pJ) | 18.55 | 18.82 | lane, lane_short | |
+| model against the lane, height / width, signed (%) | 0.31 / 6.70 | 2.74 / 3.37 | lane, lane_short | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model (ps) | 1.4 | -13.5 | lane, lane_short | -50 to 50 |
+| timing margin at an estimated 1e-12, centred eye width (UI) | 0.443 | 0.815 | model | at least 0.2 (long), 0.3 (short, stretch) |
+| the same, one-sided (UI / ps) | 0.222 / 138.5 | 0.408 / 254.7 | model | |
+
+The earlier lane run covers the long channel at both crossings on commit e7d3c8e, with `signoff sim signoff/cedova.toml lane --corner slow --at temp=-40` and the fast command above. That commit predates the drawn output stage, the latch register of the strobe lines, the present predriver, the transmit timing in the model and the eye height at the slicers' sampling instants. Every block, the output stage included, is simulated from its schematic with estimated wire loads, and the eye height is read at each clock's mid-rail rise.
 
 | Figure | slow_cold | fast_hot_low_supply | Run | Limit |
 |---|---|---|---|---|
@@ -402,7 +416,7 @@ The lane was run at the two crossings that differ from a locked corner only in s
 | energy per data bit (pJ) | 17.80 | 18.00 | lane | |
 | model against the lane, height / width (%) | 15.1 / 19.4 | 6.4 / 0.3 | model, in the lane bench | within 20% |
 
-At slow_cold the eye height is 2.7 mV above the limit and the model's width error 0.6 points below it, so this crossing sets the lane's margins.
+In that run, at slow_cold the eye height was 2.7 mV above the limit and the model's width error 0.6 points below it.
 
 The block testbenches were run at every crossing with `signoff run crossed/crossed.toml --only spec` (`make crossed`) on commit d87ea46, from the schematic with no mismatch. The configuration met 27 of its 33 rows. The predriver met every row at every crossing, with at most 17.5 ps of overlap and 57.8 ps pad edges. The latch register of the strobe lines came later, and its every-code testbench was run at three crossings with `signoff sim crossed/crossed.toml strobe_delay --corner slow_cold,fast_hot_low_supply,fast_high_rc_hot -j 3` on commit 129fab8. These rows are missed.
 
