@@ -371,6 +371,17 @@ Both lanes read every bit right and meet every row that the lane bench judges. A
 height is only 2.7 mV above its limit and the model's width error 0.6 points below its limit, so
 this crossing sets the lane's margins.
 
+### The present design at fast_hot_low_supply
+
+The lane over both channels was run again at fast_hot_low_supply on commit 0490124, with the drawn
+output stage, the latch register and the model's transmit timing, and the model alone on commit
+48c95af. Over the long channel it reads 0 errors in 128 bits, an eye height of 229.8 mV, a width of
+0.573 UI and signed model errors of 0.31% and 6.70%, and over the short one 0 errors, 545.7 mV,
+0.901 UI, 2.74% and 3.37%. The model's margin is 0.443 UI over the long channel and 0.815 UI over
+the short one (centred eye widths). At slow_cold the model's strobe run fails its schedule check, so
+neither the model nor the lane runs there on the present design (Model: strobe run schedule at ss
+and -40 C).
+
 ## Keeping the crossings covered
 
 A row with `at` in the project's configuration can reach a crossing that differs from a locked corner
