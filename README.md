@@ -145,8 +145,10 @@ drawn output stage's configuration and its three faults. A lane deck holds 4.1 G
 three of the six run at once on the 24 GB machine, and the long and short lanes run in two waves
 (`doc/notes/lane-memory.md`). The lane corners printed 1152, 1146 and 1261 CPU s over the long
 channel and 1119, 1136 and 1221 CPU s over the short one, and each model run 212 to 230 CPU s.
-Earlier runs took 3619 s (commit 91e6347), 2973 s (commit f8fac62, with the logic's flow) and 2408 s
-(commit 29637d0, before the flow).
+The run of commit f9f5ad5, whose only change to a bench is the slicer deck's stop instant, gave every
+figure of the table unchanged and took 3292 s (rows 2537 s, faults 623 s), with two lanes at a crossed
+corner holding two of the three lane slots in its first 11 minutes. Earlier runs took 3619 s (commit
+91e6347), 2973 s (commit f8fac62, with the logic's flow) and 2408 s (commit 29637d0, before the flow).
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
