@@ -182,31 +182,6 @@ def fold(response, period):
     return folded
 
 
-def toggle_crossing(difference, ui=UI):
-    """Rising crossing of a strobe that toggles every UI, from its differential step response.
-
-    A running strobe crosses earlier than a step from rest, because the lossy line has not
-    settled to either rail between its edges. The crossing nearest the step's own is returned,
-    in the step response's time frame."""
-    if difference[-1] < difference[0]:
-        difference = -difference
-    base, final = difference[0], difference[-1]
-    if final - base <= SETTLED_V:
-        raise ValueError("strobe step response does not move")
-    period = 2 * int(round(ui / STEP))
-    wave = base + fold(to_pulse(difference - base, ui), period)
-    middle = (base + final) / 2
-    rising = np.flatnonzero((wave < middle) & (np.roll(wave, -1) >= middle))
-    if rising.size != 1:
-        raise ValueError(f"running strobe crosses its middle rising {rising.size} times a period")
-    k = int(rising[0])
-    following = wave[(k + 1) % period]
-    phase = (k + (middle - wave[k]) / (following - wave[k])) * STEP
-    step = crossing(difference, middle)
-    cycles = np.round((step - phase) / (period * STEP))
-    return phase + cycles * period * STEP
-
-
 def running_strobe(rising, falling, rise_launch, fall_launch, ui=UI):
     """Rising and falling crossings of a strobe that rises at every even bit start and falls at
     every odd one, from its differential responses to each edge (each launched at time 0, rising
@@ -230,20 +205,6 @@ def running_strobe(rising, falling, rise_launch, fall_launch, ui=UI):
         own = crossing(response, (response[0] + response[-1]) / 2) + launch
         found.append(phase + np.round((own - phase) / (period * STEP)) * period * STEP)
     return found[0], found[1]
-
-
-def pulses_from_steps(victim, aggressors, strobe_t, strobe_c):
-    """Pulses, bit start and running strobe crossing from step responses on the model grid."""
-    base, final = victim[0], victim[-1]
-    swing = final - base
-    if swing <= 0:
-        raise ValueError("victim step response does not rise")
-    bit_start = crossing(victim, base + swing / 2)
-    strobe = toggle_crossing(strobe_t - strobe_c)
-    twenty = crossing(victim, base + 0.2 * swing)
-    eighty = crossing(victim, base + 0.8 * swing)
-    return Pulses(base, to_pulse(victim), [to_pulse(a - a[0]) for a in aggressors], bit_start - LAUNCH,
-                  strobe - LAUNCH, eighty - twenty, swing)
 
 
 def pulses_from_edges(rise, fall, aggressors, strobe_rise, strobe_fall, transmit):

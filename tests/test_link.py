@@ -46,23 +46,36 @@ def test_crossing_either_way_and_missing():
         link.crossing(rising, 2.0)
 
 
-def test_pulses_from_steps_skew_and_sign():
-    time = np.arange(6000) * STEP
-    victim = 0.9 + 0.9 * np.clip((time - 1.1e-9) / 100e-12, 0, 1)
-    ramp = np.clip((time - 1.1e-9 - 20e-12) / 100e-12, 0, 1)
-    strobe_t, strobe_c = 0.9 + 0.9 * ramp, 1.8 - 0.9 * ramp
-    pulses = link.pulses_from_steps(victim, [np.zeros(6000)] * 2, strobe_t, strobe_c)
+def ramp_at(centre, low, high, edge=100e-12, samples=6000):
+    time = np.arange(samples) * STEP
+    return low + (high - low) * np.clip((time - centre) / edge + 0.5, 0, 1)
+
+
+def test_pulses_from_edges_skew_duty_and_sign():
+    centre = link.LAUNCH + 1e-9
+    rise, fall = ramp_at(centre, 0.9, 1.8), ramp_at(centre, 1.8, 0.9)
+    strobe_rise, strobe_fall = ramp_at(centre + 20e-12, -0.9, 0.9), ramp_at(centre + 20e-12, 0.9, -0.9)
+    quiet = [np.zeros(6000)] * 2
+    pulses = link.pulses_from_edges(rise, fall, quiet, strobe_rise, strobe_fall, link.Transmit(100e-12, 100e-12))
     assert pulses.base == pytest.approx(0.9)
     assert pulses.swing == pytest.approx(0.9)
-    assert pulses.bit_start == pytest.approx(1.15e-9 - link.LAUNCH, abs=1e-12)
+    assert pulses.bit_start == pytest.approx(1e-9, abs=1e-12)
     assert pulses.data_skew == pytest.approx(-20e-12, abs=1e-12)
     assert pulses.edge_20_80 == pytest.approx(60e-12, abs=1e-12)
+    assert pulses.duty_shift == pytest.approx(0.0, abs=1e-12)
 
-    # swapped strobe pair crosses the other way
-    pulses = link.pulses_from_steps(victim, [np.zeros(6000)] * 2, strobe_c, strobe_t)
-    assert pulses.data_skew == pytest.approx(-20e-12, abs=1e-12)
+    # a strobe that falls 10 ps late and a DQ rising edge launched 5 ps early
+    late = link.Transmit(100e-12, 100e-12, dq_rise=(-5e-12, 0.0), dqs_fall=10e-12)
+    pulses = link.pulses_from_edges(rise, fall, quiet, strobe_rise, strobe_fall, late)
+    assert pulses.duty_shift == pytest.approx(10e-12, abs=1e-12)
+    assert pulses.data_skew == pytest.approx(-25e-12, abs=1e-12)
+
+    # swapped edges, and edges of unequal swing
     with pytest.raises(ValueError):
-        link.pulses_from_steps(victim[::-1], [np.zeros(6000)] * 2, strobe_t, strobe_c)
+        link.pulses_from_edges(fall, rise, quiet, strobe_rise, strobe_fall, link.Transmit(100e-12, 100e-12))
+    with pytest.raises(ValueError):
+        link.pulses_from_edges(rise, ramp_at(centre, 1.8, 1.0), quiet, strobe_rise, strobe_fall,
+                               link.Transmit(100e-12, 100e-12))
 
 
 def rc_step(tau, launch=1.1e-9, samples=20000):
@@ -74,22 +87,15 @@ def test_running_strobe_crosses_before_a_step_through_rc():
     # A square wave through one pole crosses its middle at tau ln(2 / (1 + exp(-UI / tau)))
     # after each edge, against tau ln 2 for a step from rest.
     tau = 300e-12
-    rise = rc_step(tau)
+    rising = 2 * rc_step(tau) - 1
     running = tau * np.log(2 / (1 + np.exp(-UI / tau)))
-    assert link.toggle_crossing(2 * rise - 1) == pytest.approx(1.1e-9 + running, abs=1e-12)
-    assert link.crossing(2 * rise - 1, 0.0) == pytest.approx(1.1e-9 + tau * np.log(2), abs=1e-12)
+    rise, fall = link.running_strobe(rising, -rising, 0.0, 0.0)
+    assert rise == pytest.approx(1.1e-9 + running, abs=0.5e-12)
+    assert fall == pytest.approx(UI + 1.1e-9 + running, abs=0.5e-12)
+    assert link.crossing(rising, 0.0) == pytest.approx(1.1e-9 + tau * np.log(2), abs=1e-12)
     assert running == pytest.approx(172.8e-12, abs=0.1e-12)
-
-
-def test_running_strobe_skew_sign_and_falling_step():
-    time = np.arange(20000) * STEP
-    victim = 0.9 + 0.9 * np.clip((time - 1.1e-9) / 100e-12, 0, 1)
-    slow = rc_step(300e-12)
-    pulses = link.pulses_from_steps(victim, [np.zeros(20000)] * 2, 0.9 + 0.9 * slow, 1.8 - 0.9 * slow)
-    assert pulses.data_skew == pytest.approx(50e-12 - 172.8e-12, abs=0.5e-12)
-    assert link.toggle_crossing(1 - 2 * slow) == pytest.approx(1.1e-9 + 172.8e-12, abs=0.5e-12)
     with pytest.raises(ValueError):
-        link.toggle_crossing(np.full(20000, 0.4))
+        link.running_strobe(np.full(20000, 0.4), -rising, 0.0, 0.0)
 
 
 def test_settled_rejects_a_moving_tail():

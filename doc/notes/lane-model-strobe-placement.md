@@ -10,6 +10,6 @@ From the channel step responses of the clean-clone run of commit 00c0e5f (model,
 
 ## Fix
 
-`link.toggle_crossing` folds the strobe's differential pulse response into one strobe period and takes the rising middle crossing of that steady waveform. `pulses_from_steps` uses it for the strobe, and pytest cases check it against a square wave through one pole (172.8 ps for a 300 ps time constant, against 207.9 ps for the step).
+`link.running_strobe` folds the strobe's differential responses to its rising and falling edges into one strobe period and takes the middle crossings of that steady waveform, and `pulses_from_edges` uses it for the strobe. A pytest case checks it against a square wave through one pole (172.8 ps for a 300 ps time constant, against 207.9 ps for the step). An earlier `toggle_crossing` did the same from one step response and is gone.
 
 Retrained on the same corner parameter files with the running crossing, the model picks dqs codes 70/70 at typical, 76/76 at slow and 35/35 at fast (53/53, 63/63 and 101/102 before), with timing margins of 0.453, 0.440 and 0.459 UI on the long channel.
