@@ -71,12 +71,12 @@ flow-png:
 	klayout -b -r layout/gds_png.py -rd gds=build/flow/results/sky130hd/dq_logic/base/6_final.gds -rd png=doc/logic_layout.png \
 	  -rd layers="67/20 68/20 69/20 70/20 71/20 72/20" -rd width=800 -rd height=800 -rd grid=false
 
-lane: venv
+lane: venv layout
 	$(VENV_PATH) signoff sim signoff/cedova.toml lane --corner typical
 
 # the same over the short channel, on the codes that the logic trains for channel 1
 .PHONY: lane-short
-lane-short: venv
+lane-short: venv layout
 	$(VENV_PATH) signoff sim signoff/cedova.toml lane_short --corner typical
 
 eye: venv
@@ -103,7 +103,7 @@ MODEL_RUN := build/signoff/cedova.sim.model/spec/model/typical
 
 .PHONY: model model-plots
 
-model: venv
+model: venv layout
 	$(VENV_PATH) signoff sim signoff/cedova.toml model --corner typical --samples 0
 
 model-plots: venv
@@ -139,5 +139,5 @@ high-time: venv
 # the logic bench's corner parameter files, from the model bench at typical, slow and fast run at
 # once (6 to 7.5 CPU minutes a corner); commit tb/corners/ with model/corner_files.py
 .PHONY: corners
-corners: venv
+corners: venv layout
 	$(PYTHON) model/corner_files.py run
