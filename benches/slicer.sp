@@ -1,4 +1,4 @@
-* Slicer resolve time, aperture and offset
+* Slicer offset trim, resolve time and aperture
 
 .include ../spice/slicer.sp
 
@@ -24,8 +24,17 @@ cvref vref 0 200f
 vclk clk_src 0 pulse(0 {vdd} 0.6n 50p 50p 575p 1.25n)
 rclk clk_src clk 200
 
+* select and trim code, pad selected at the middle code
+vsel sel 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 {vdd}
+
 * device under test, loaded by a deserializer input on outp
-xdut in vref clk outp outn vdd 0 slicer
+xdut in vref clk sel trim0 trim1 trim2 trim3 trim4 trim5 outp outn vdd 0 slicer
 xload1 outp 0 vdd loadinv
 xload2 outn 0 vdd loadinv
 
@@ -44,44 +53,147 @@ let ok = 1
 * run's plot through a variable, so that the plot can be destroyed.
 let tedge = 1.875e-9
 
-* offset, bisection on the static difference in - vref
-alter @vstep[pulse] = [ 0 0 10n 10p 10p 5n 10n ]
-let lo = -30m
-let hi = 30m
-alter vdiff dc = $&lo
-tran 1p 2.2n
-let d = v(xdut.xp)[length(time)-1] - v(xdut.xn)[length(time)-1]
-set value = "$&d"
-destroy all
-if $value ge 0
-  echo "error: decision high at the low end of the offset search"
-  let ok = 0
+* trim code as levels on the trim sources
+define trimbit(c, k) floor(c/2^k) - 2*floor(c/2^(k+1))
+
+* threshold at each trim code through the pad, bisection on the static difference in - vref
+* Each code's search starts from a window about the last code's threshold, and falls back to
+* the whole span when the window does not hold the threshold.
+let vdd_level = @vtrim5[dc]
+let threshold = vector(64)
+let code = 0
+while code lt 64
+  let k = 0
+  while k lt 6
+    let level = trimbit(code, k)*vdd_level
+    alter vtrim$&k dc = $&level
+    let k = k + 1
+  end
+  let lo = -60m
+  let hi = 60m
+  let count = 18
+  if code gt 0
+    let lo = threshold[code-1] - 0.5m
+    let hi = threshold[code-1] + 2.5m
+    let count = 9
+    alter vdiff dc = $&lo
+    tran 1p 2.2n
+    let d = v(xdut.xp)[length(time)-1] - v(xdut.xn)[length(time)-1]
+    set value = "$&d"
+    destroy all
+    let held = 1
+    if $value gt 0
+      let held = 0
+    end
+    alter vdiff dc = $&hi
+    tran 1p 2.2n
+    let d = v(xdut.xp)[length(time)-1] - v(xdut.xn)[length(time)-1]
+    set value = "$&d"
+    destroy all
+    if $value le 0
+      let held = 0
+    end
+    if held = 0
+      let lo = -60m
+      let hi = 60m
+      let count = 18
+    end
+  end
+  let n = 0
+  while n lt count
+    let mid = (lo + hi)/2
+    alter vdiff dc = $&mid
+    tran 1p 2.2n
+    let d = v(xdut.xp)[length(time)-1] - v(xdut.xn)[length(time)-1]
+    set value = "$&d"
+    destroy all
+    if $value gt 0
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let n = n + 1
+  end
+  if hi ge 59m
+    echo "error: no threshold below 60 mV at trim code $&code"
+    let ok = 0
+  end
+  if lo le -59m
+    echo "error: no threshold above -60 mV at trim code $&code"
+    let ok = 0
+  end
+  let threshold[code] = (lo + hi)/2
+  let code = code + 1
 end
-alter vdiff dc = $&hi
-tran 1p 2.2n
-let d = v(xdut.xp)[length(time)-1] - v(xdut.xn)[length(time)-1]
-set value = "$&d"
-destroy all
-if $value le 0
-  echo "error: decision low at the high end of the offset search"
-  let ok = 0
+let step_max = threshold[1] - threshold[0]
+let step_min = step_max
+let code = 1
+while code lt 63
+  let step = threshold[code+1] - threshold[code]
+  if step gt step_max
+    let step_max = step
+  end
+  if step lt step_min
+    let step_min = step
+  end
+  let code = code + 1
 end
+
+* landing of the logic's search, both inputs at Vref through the select
+* From the middle code the search steps toward balance while the decision stays, and lands on
+* the first code that flips it.
+alter vdiff dc = 0
+alter vsel dc = $&vdd_level
+let code = 32
+let first = -1
+let landed = -1
 let n = 0
-while n lt 16
-  let mid = (lo + hi)/2
-  alter vdiff dc = $&mid
+while n lt 33
+  let k = 0
+  while k lt 6
+    let level = trimbit(code, k)*vdd_level
+    alter vtrim$&k dc = $&level
+    let k = k + 1
+  end
   tran 1p 2.2n
   let d = v(xdut.xp)[length(time)-1] - v(xdut.xn)[length(time)-1]
   set value = "$&d"
   destroy all
+  let decision = 0
   if $value gt 0
-    let hi = mid
+    let decision = 1
+  end
+  if first lt 0
+    let first = decision
+  end
+  if decision ne first
+    let landed = code
+    let n = 33
   else
-    let lo = mid
+    let code = code + 2*first - 1
+    if code lt 0
+      let n = 33
+    end
+    if code gt 63
+      let n = 33
+    end
   end
   let n = n + 1
 end
-let offset = (lo + hi)/2
+alter vsel dc = 0
+if landed lt 0
+  echo "error: the select search ran out of trim codes"
+  let ok = 0
+  let landed = 32
+end
+let k = 0
+while k lt 6
+  let level = trimbit(landed, k)*vdd_level
+  alter vtrim$&k dc = $&level
+  let k = k + 1
+end
+let offset = threshold[landed]
+let residual = abs(offset)
 alter vdiff dc = $&offset
 
 * resolve time, 5 mV below the threshold at the first edge and 5 mV above at
@@ -174,9 +286,22 @@ echo "aperture_end_ps = $&t90"
 * figures, printed only when every search and measure held
 if ok = 1
   let offset_mv = offset*1e3
+  let residual_mv = residual*1e3
+  let low_mv = threshold[0]*1e3
+  let middle_mv = threshold[32]*1e3
+  let high_mv = threshold[63]*1e3
+  let step_max_mv = step_max*1e3
+  let step_min_mv = step_min*1e3
   echo "resolve_ps_5mv = $&resolve"
   echo "aperture_ps = $&aperture"
   echo "offset_mv = $&offset_mv"
+  echo "trim_low_mv = $&low_mv"
+  echo "trim_middle_mv = $&middle_mv"
+  echo "trim_high_mv = $&high_mv"
+  echo "trim_step_max_mv = $&step_max_mv"
+  echo "trim_step_min_mv = $&step_min_mv"
+  echo "trim_code = $&landed"
+  echo "trim_residual_mv = $&residual_mv"
 else
   echo "error: slicer bench failed, no figures printed"
 end

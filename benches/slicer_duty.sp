@@ -27,7 +27,7 @@ vclk clk_src 0 pulse(0 {vdd} 0.6n 50p 50p {high_time-50p} 1.25n)
 rclk clk_src clk 200
 
 * device under test, loaded by a deserializer input on outp
-xdut in vref clk outp outn vdd 0 slicer
+xdut in vref clk 0 0 0 0 0 0 vdd outp outn vdd 0 slicer
 xload1 outp 0 vdd loadinv
 xload2 outn 0 vdd loadinv
 

@@ -34,8 +34,8 @@ rclkt ckts clk_t 200
 rclkc ckcs clk_c 200
 
 * both slicers on vref, each output loaded by a flip-flop input
-xeven dq vref clk_t even even_n vdd 0 slicer
-xodd dq vref clk_c odd odd_n vdd 0 slicer
+xeven dq vref clk_t 0 0 0 0 0 0 vdd even even_n vdd 0 slicer
+xodd dq vref clk_c 0 0 0 0 0 0 vdd odd odd_n vdd 0 slicer
 xload1 even 0 vdd loadinv
 xload2 odd 0 vdd loadinv
 

@@ -424,8 +424,8 @@ def slicer_deck(bench, searches=12, aperture_searches=10, sensitivity_searches=S
         f"rsrc src in {SLICER_SOURCE_OHM}", "cpad in 0 200f",
         "vvref vref_src 0 {vcm}", f"rvref vref_src vref {SLICER_SOURCE_OHM}", "cvref vref 0 200f",
         "vclk clk_src 0 pulse(0 {vdd} 0.6n 50p 50p 575p 1.25n)", "rclk clk_src clk 200",
-        "xeven in vref clk even_p even_n vdd 0 slicer",
-        "xodd in vref clk odd_p odd_n vdd 0 slicer",
+        "xeven in vref clk 0 0 0 0 0 0 vdd even_p even_n vdd 0 slicer",
+        "xodd in vref clk 0 0 0 0 0 0 vdd odd_p odd_n vdd 0 slicer",
         *[f"xload_{node} {node} vdd loadinv" for node in ("even_p", "even_n", "odd_p", "odd_n")],
         ".subckt loadinv a vdd",
         "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
@@ -800,7 +800,7 @@ def strobe_deck(bench, stimulus, plan, path=TWO_LINES):
     for line in LINES:
         lines += [f"vdata_{line} low_{line} 0 {vcm - DATA_STEP_V:.4f}",
                   f"rdata_{line} low_{line} data_{line} {SLICER_SOURCE_OHM}", f"cdata_{line} data_{line} 0 200f",
-                  f"x{SLICERS[line]} data_{line} vref {CLOCKS[line]} {SLICERS[line]}_p {SLICERS[line]}_n vdd 0 slicer"]
+                  f"x{SLICERS[line]} data_{line} vref {CLOCKS[line]} 0 0 0 0 0 0 vdd {SLICERS[line]}_p {SLICERS[line]}_n vdd 0 slicer"]
     lines.append("xdes even_p odd_p clk_t clk_c logic_hi " + " ".join(f"rx{k}" for k in range(8))
                  + " rx_clk vdd 0 deserializer")
 
@@ -1007,7 +1007,7 @@ def replay_deck(bench, wave, window, clocks, path=TWO_LINES, searches=SAMPLE_SEA
         lines += [f"vcm_{line} cm_{line} 0 {vcm:.4f}",
                   f"vstep_{line} step_{line} cm_{line} pulse({-DATA_STEP_V} {DATA_STEP_V} {stop + 1e-9:.4e} 40p 40p 5n 40n)",
                   f"rdata_{line} step_{line} data_{line} {SLICER_SOURCE_OHM}", f"cdata_{line} data_{line} 0 200f",
-                  f"x{SLICERS[line]} data_{line} vref {CLOCKS[line]} {SLICERS[line]}_p {SLICERS[line]}_n vdd 0 slicer"]
+                  f"x{SLICERS[line]} data_{line} vref {CLOCKS[line]} 0 0 0 0 0 0 vdd {SLICERS[line]}_p {SLICERS[line]}_n vdd 0 slicer"]
     lines.append("xdes even_p odd_p clk_t clk_c logic_hi " + " ".join(f"rx{k}" for k in range(8))
                  + " rx_clk vdd 0 deserializer")
 

@@ -159,8 +159,8 @@ def return_loss_deck(bench, pu_code, strap_ohm):
         "vdd vdd 0 {vdd}",
         f"vvref vref 0 {{{SLICER_VREF}*vdd}}",
         "vclk clk 0 0",
-        "xeven pad vref clk even even_n vdd vss slicer",
-        "xodd pad vref clk odd odd_n vdd vss slicer",
+        "xeven pad vref clk vss vss vss vss vss vss vdd even even_n vdd vss slicer",
+        "xodd pad vref clk vss vss vss vss vss vss vdd odd odd_n vdd vss slicer",
     ]
     steps = alter_gates(gate_levels(bench.vdd, pu_code=pu_code))
     for name, high, share in return_loss_states():

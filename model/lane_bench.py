@@ -40,12 +40,14 @@ MAX_STEP = 8e-12
 # the logic's seed, which the model's eye on the lane's pattern uses too
 VICTIM_SEED = plant.PRBS_SEED
 AGGRESSOR_SEEDS = (0x15, 0x6A)
+TRIM_MIDDLE = 32
 LANE_PORTS = (
     [f"tx{k}" for k in range(8)] + [f"strobe_t{k}" for k in range(8)] + [f"strobe_c{k}" for k in range(8)]
     + ["clk800_t", "clk800_c", "clk400_t", "clk400_c", "clk200"]
     + [f"pu{k}" for k in range(18)] + [f"pd{k}" for k in range(18)]
     + [f"vref{k}" for k in range(6)] + [f"dqs_code_t{k}" for k in range(8)]
-    + [f"dqs_code_c{k}" for k in range(8)] + ["rx_reset"]
+    + [f"dqs_code_c{k}" for k in range(8)] + [f"trim_t{k}" for k in range(6)]
+    + [f"trim_c{k}" for k in range(6)] + ["rx_reset"]
     + [f"rx{k}" for k in range(8)] + ["rx_clk", "agg1", "agg2", "agg1_far", "agg2_far"]
 )
 SUPPLIES = (["a_vddq_dq", "a_vddq_dqs", "a_vdd_tx", "a_vdd_stx"]
@@ -458,6 +460,8 @@ def lane_deck(setup, codes, tx_offset, edge, release, dac, prbs_words=PRBS_WORDS
     for line in ("t", "c"):
         for k, bit in enumerate(spice.binary(codes[f"dqs_{line}"], 8)):
             nodes[f"dqs_code_{line}{k}"] = level(bit)
+        for k, bit in enumerate(spice.binary(codes.get(f"trim_{line}", TRIM_MIDDLE), 6)):
+            nodes[f"trim_{line}{k}"] = level(bit)
     lines = [
         f"* Lane, {setup.corner}",
         setup.includes(ROOT / "spice" / "dq_slice.sp", lane_netlist(setup, settings), setup.channel),

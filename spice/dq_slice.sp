@@ -56,14 +56,15 @@ xout_sc dqs_c sc_gpu_f sc_gpu0 sc_gpu1 sc_gpu2 sc_gpu3 sc_gpu4 sc_gpu5 sc_gpu6 s
 .subckt dq_receive dq dqs_t dqs_c vref0 vref1 vref2 vref3 vref4 vref5
 + dqs_code_t0 dqs_code_t1 dqs_code_t2 dqs_code_t3 dqs_code_t4 dqs_code_t5 dqs_code_t6 dqs_code_t7
 + dqs_code_c0 dqs_code_c1 dqs_code_c2 dqs_code_c3 dqs_code_c4 dqs_code_c5 dqs_code_c6 dqs_code_c7
-+ rx_en rx_reset rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx_clk vdd_rx vdd_srx vss
++ rx_en rx_reset rx_select trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5
++ trim_c0 trim_c1 trim_c2 trim_c3 trim_c4 trim_c5 rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx_clk vdd_rx vdd_srx vss
 xrcv_t dqs_t dqs_c rx_en strobe_t vdd_srx vss strobe_receiver
 xrcv_c dqs_c dqs_t rx_en strobe_c vdd_srx vss strobe_receiver
 xdly_t strobe_t dqs_code_t0 dqs_code_t1 dqs_code_t2 dqs_code_t3 dqs_code_t4 dqs_code_t5 dqs_code_t6 dqs_code_t7 rx_reset clk_t vdd_srx vss strobe_delay
 xdly_c strobe_c dqs_code_c0 dqs_code_c1 dqs_code_c2 dqs_code_c3 dqs_code_c4 dqs_code_c5 dqs_code_c6 dqs_code_c7 rx_reset clk_c vdd_srx vss strobe_delay
 xvref vref0 vref1 vref2 vref3 vref4 vref5 vref vdd_rx vss vref_dac
-xeven dq vref clk_t even even_n vdd_rx vss slicer
-xodd dq vref clk_c odd odd_n vdd_rx vss slicer
+xeven dq vref clk_t rx_select trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5 even even_n vdd_rx vss slicer
+xodd dq vref clk_c rx_select trim_c0 trim_c1 trim_c2 trim_c3 trim_c4 trim_c5 odd odd_n vdd_rx vss slicer
 xdes even odd clk_t clk_c rx_reset rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx_clk vdd_rx vss deserializer
 .ends dq_receive
 
@@ -90,7 +91,8 @@ xzq_low zq pd_node zq_select ref_lo zq_en zq_low_n zq_low vdd_zq vss zq_comparat
 + vref1 vref2 vref3 vref4 vref5
 + dqs_code_t0 dqs_code_t1 dqs_code_t2 dqs_code_t3 dqs_code_t4 dqs_code_t5 dqs_code_t6 dqs_code_t7
 + dqs_code_c0 dqs_code_c1 dqs_code_c2 dqs_code_c3 dqs_code_c4 dqs_code_c5 dqs_code_c6 dqs_code_c7
-+ rx_en rx_reset zq_en
++ rx_en rx_reset rx_select trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5
++ trim_c0 trim_c1 trim_c2 trim_c3 trim_c4 trim_c5 zq_en
 + zq_select zq_high zq_low rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx_clk vddq_dq vddq_dqs vdd_tx vdd_stx
 + vdd_rx vdd_srx vdd_zq vss
 xser tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7
@@ -104,7 +106,8 @@ xrx dq dqs_t dqs_c vref0 vref1 vref2 vref3 vref4 vref5
 + dqs_code_t0 dqs_code_t1 dqs_code_t2 dqs_code_t3 dqs_code_t4 dqs_code_t5 dqs_code_t6 dqs_code_t7
 + dqs_code_c0 dqs_code_c1 dqs_code_c2 dqs_code_c3 dqs_code_c4 dqs_code_c5 dqs_code_c6 dqs_code_c7
 + rx_en
-+ rx_reset rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx_clk vdd_rx vdd_srx vss dq_receive
++ rx_reset rx_select trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5
++ trim_c0 trim_c1 trim_c2 trim_c3 trim_c4 trim_c5 rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx_clk vdd_rx vdd_srx vss dq_receive
 xcal zq pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 pu9 pu10 pu11 pu12 pu13 pu14 pu15 pu16 pu17 pd0 pd1 pd2
 + pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16 pd17 zq_en zq_select zq_high zq_low
 + vdd_zq vss dq_calibration

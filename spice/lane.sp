@@ -98,6 +98,8 @@ xout_sc dqs_c sc_gpu_f sc_gpu0 sc_gpu1 sc_gpu2 sc_gpu3 sc_gpu4 sc_gpu5 sc_gpu6 s
 + vref0 vref1 vref2 vref3 vref4 vref5
 + dqs_code_t0 dqs_code_t1 dqs_code_t2 dqs_code_t3 dqs_code_t4 dqs_code_t5 dqs_code_t6 dqs_code_t7
 + dqs_code_c0 dqs_code_c1 dqs_code_c2 dqs_code_c3 dqs_code_c4 dqs_code_c5 dqs_code_c6 dqs_code_c7
++ trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5
++ trim_c0 trim_c1 trim_c2 trim_c3 trim_c4 trim_c5
 + rx_reset
 + rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx_clk
 + agg1 agg2 agg1_far agg2_far
@@ -122,7 +124,8 @@ xb_drv b_dq b_dqs_t b_dqs_c vss vss vss vss b_vdd_tx
 xb_rx b_dq b_dqs_t b_dqs_c vref0 vref1 vref2 vref3 vref4 vref5
 + dqs_code_t0 dqs_code_t1 dqs_code_t2 dqs_code_t3 dqs_code_t4 dqs_code_t5 dqs_code_t6 dqs_code_t7
 + dqs_code_c0 dqs_code_c1 dqs_code_c2 dqs_code_c3 dqs_code_c4 dqs_code_c5 dqs_code_c6 dqs_code_c7
-+ b_vdd_srx rx_reset
++ b_vdd_srx rx_reset vss trim_t0 trim_t1 trim_t2 trim_t3 trim_t4 trim_t5
++ trim_c0 trim_c1 trim_c2 trim_c3 trim_c4 trim_c5
 + rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx_clk b_vdd_rx b_vdd_srx vss dq_receive
 
 xchannel a_dq a_dqs_t a_dqs_c agg1 agg2 b_dq b_dqs_t b_dqs_c agg1_far agg2_far vss channel_long

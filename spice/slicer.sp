@@ -1,17 +1,41 @@
 * Slicer
 
-.subckt slicer in vref clk outp outn vdd vss
+.subckt slicer pad vref clk sel trim0 trim1 trim2 trim3 trim4 trim5 outp outn vdd vss
+
+* input select
+* sel high puts Vref on the data input for the offset trim. Both inputs pass through the same
+* transmission gates, one on and one off, so that the clock's kickback and the junctions match.
+* The PMOS carries the signal near Vref, where the NMOS has under 0.5 V of overdrive.
+xsel_inv sel selb vdd vss slicer_inv
+xm30 in selb pad vss sky130_fd_pr__nfet_01v8 w={wsn} l=0.15 ad={wsn*0.29} as={wsn*0.29} pd={2*wsn+0.58} ps={2*wsn+0.58}
+xm31 in sel pad vdd sky130_fd_pr__pfet_01v8 w={wsp} l=0.15 ad={wsp*0.29} as={wsp*0.29} pd={2*wsp+0.58} ps={2*wsp+0.58}
+xm32 in sel vref vss sky130_fd_pr__nfet_01v8 w={wsn} l=0.15 ad={wsn*0.29} as={wsn*0.29} pd={2*wsn+0.58} ps={2*wsn+0.58}
+xm33 in selb vref vdd sky130_fd_pr__pfet_01v8 w={wsp} l=0.15 ad={wsp*0.29} as={wsp*0.29} pd={2*wsp+0.58} ps={2*wsp+0.58}
+xm34 ref vdd vref vss sky130_fd_pr__nfet_01v8 w={wsn} l=0.15 ad={wsn*0.29} as={wsn*0.29} pd={2*wsn+0.58} ps={2*wsn+0.58}
+xm35 ref vss vref vdd sky130_fd_pr__pfet_01v8 w={wsp} l=0.15 ad={wsp*0.29} as={wsp*0.29} pd={2*wsp+0.58} ps={2*wsp+0.58}
+xm36 ref vss pad vss sky130_fd_pr__nfet_01v8 w={wsn} l=0.15 ad={wsn*0.29} as={wsn*0.29} pd={2*wsn+0.58} ps={2*wsn+0.58}
+xm37 ref vdd pad vdd sky130_fd_pr__pfet_01v8 w={wsp} l=0.15 ad={wsp*0.29} as={wsp*0.29} pd={2*wsp+0.58} ps={2*wsp+0.58}
 
 * input pair
-* W*L = 3 um2 each side gives 3.9 mV sigma of the pair's threshold difference (3.36 mV um a device, times 1.42 at L 0.15).
-* Minimum length, because L 0.5 (ft 5 GHz at gm/ID 10, char/tables/gmid_nfet_01v8_typical.csv)
-* stretched the aperture to 63 ps against 26 ps here.
-xm1 dp in tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2 dn vref tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1 dp in tail vss sky130_fd_pr__nfet_01v8 w={wpair} l=0.15 ad={wpair*0.29} as={wpair*0.29} pd={2*wpair+0.58} ps={2*wpair+0.58}
+xm2 dn ref tail vss sky130_fd_pr__nfet_01v8 w={wpair} l=0.15 ad={wpair*0.29} as={wpair*0.29} pd={2*wpair+0.58} ps={2*wpair+0.58}
+
+* offset trim
+* Each element puts its wide capacitor on dp and its narrow one on dn when on, and the reverse
+* when off, so the load common to both sides stays the same. Every capacitor lies in the kit's
+* 1 to 3 um width bin, where its capacitance is linear in width: a binary 6-bit set crossed four
+* bins and stepped back at the middle code. Bit 5 therefore drives two elements of 16 steps.
+xtrim0 dp dn trim0 vdd vss slicer_trim_element wide={wcap+1*dcap}
+xtrim1 dp dn trim1 vdd vss slicer_trim_element wide={wcap+2*dcap}
+xtrim2 dp dn trim2 vdd vss slicer_trim_element wide={wcap+4*dcap}
+xtrim3 dp dn trim3 vdd vss slicer_trim_element wide={wcap+m3*dcap}
+xtrim4 dp dn trim4 vdd vss slicer_trim_element wide={wcap+m4*dcap}
+xtrim5a dp dn trim5 vdd vss slicer_trim_element wide={wcap+m4*dcap}
+xtrim5b dp dn trim5 vdd vss slicer_trim_element wide={wcap+m4*dcap}
 
 * clocked tail
 * 12 um holds the aperture under 30 ps at slow, about 19 fF of the clock load
-xm3 tail clk vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm3 tail clk vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={wtail*0.29} as={wtail*0.29} pd={2*wtail+0.58} ps={2*wtail+0.58}
 
 * cross-coupled pairs
 * Minimum length, as L 0.3 cost 100 ps of regeneration at 5 mV
@@ -60,3 +84,22 @@ cwire_outp outp vss 2f
 cwire_outn outn vss 2f
 
 .ends slicer
+
+.subckt slicer_trim_element dp dn on vdd vss wide=1
+xinv1 on onb vdd vss slicer_driver
+xinv2 onb ond vdd vss slicer_driver
+xm1 onb dp onb vss sky130_fd_pr__nfet_01v8 w={wide} l=0.15 ad={wide*0.29} as={wide*0.29} pd={2*wide+0.58} ps={2*wide+0.58}
+xm2 ond dp ond vss sky130_fd_pr__nfet_01v8 w={wcap} l=0.15 ad={wcap*0.29} as={wcap*0.29} pd={2*wcap+0.58} ps={2*wcap+0.58}
+xm3 onb dn onb vss sky130_fd_pr__nfet_01v8 w={wcap} l=0.15 ad={wcap*0.29} as={wcap*0.29} pd={2*wcap+0.58} ps={2*wcap+0.58}
+xm4 ond dn ond vss sky130_fd_pr__nfet_01v8 w={wide} l=0.15 ad={wide*0.29} as={wide*0.29} pd={2*wide+0.58} ps={2*wide+0.58}
+.ends slicer_trim_element
+
+.subckt slicer_driver a y vdd vss
+xm1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wdrv*2} l=0.15 ad={wdrv*2*0.29} as={wdrv*2*0.29} pd={2*wdrv*2+0.58} ps={2*wdrv*2+0.58}
+xm2 y a vss vss sky130_fd_pr__nfet_01v8 w={wdrv} l=0.15 ad={wdrv*0.29} as={wdrv*0.29} pd={2*wdrv+0.58} ps={2*wdrv+0.58}
+.ends slicer_driver
+
+.subckt slicer_inv a y vdd vss
+xm1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={1} l=0.15 ad={1*0.29} as={1*0.29} pd={2*1+0.58} ps={2*1+0.58}
+xm2 y a vss vss sky130_fd_pr__nfet_01v8 w={0.5} l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*0.5+0.58} ps={2*0.5+0.58}
+.ends slicer_inv

@@ -30,7 +30,7 @@ def stand_in_stage():
             f"bpu vddq pad i = (v(vddq) - v(pad)) * ({up}) / {PULLUP_LEG}\n"
             f"bpd pad vss i = (v(pad) - v(vss)) * ({down}) / {PULLDOWN_LEG}\n"
             ".ends\n"
-            ".subckt slicer in vref clk outp outn vdd vss\n"
+            ".subckt slicer in vref clk sel trim0 trim1 trim2 trim3 trim4 trim5 outp outn vdd vss\n"
             f"cin in vss {SLICER_FARAD}\n"
             "rp outp vss 1k\n"
             "rn outn vss 1k\n"

@@ -1,6 +1,6 @@
 * Slicer, behavioural development view
 
-.subckt slicer in vref clk outp outn vdd vss
+.subckt slicer in vref clk sel trim0 trim1 trim2 trim3 trim4 trim5 outp outn vdd vss
 .model slicer_sw sw vt=0.9 vh=0.05 ron=50 roff=1e9
 
 * track the comparison while clk is low, pass it on while high
