@@ -33,30 +33,81 @@ def check_values(values, name="signal"):
     return values
 
 
-# ngspice wrdata with wr_singlescale and wr_vecnames
-def read_wrdata(path):
+def read_wrdata(path, names=None, header=True):
+    """Vectors of an ngspice wrdata file by name, the scale under its own name first.
+
+    With header, the file was written with wr_vecnames and wr_singlescale, and names, when given,
+    must all be among its vectors. Without header, it holds a scale and value pair for each of the
+    given names, as ngspice writes by default, and the scale comes back as time. Every value must
+    parse and be finite, and the scale must never go back."""
     with open(path) as handle:
-        header = [name.lower() for name in handle.readline().split()]
-        if len(header) < 2:
-            raise ValueError(f"{path}: no vector names on the first line")
-        repeated = sorted({name for name in header if header.count(name) > 1})
-        if repeated:
-            raise ValueError(f"{path}: vector {', '.join(repeated)} written twice")
-        rows = []
-        for number, line in enumerate(handle, start=2):
+        # name the columns
+        if header:
+            columns = [name.lower() for name in handle.readline().split()]
+            if len(columns) < 2 or any(_is_number(name) for name in columns):
+                raise ValueError(f"{path}:1: no vector names on the first line")
+            repeated = sorted({name for name in columns if columns.count(name) > 1})
+            if repeated:
+                raise ValueError(f"{path}:1: vector {', '.join(repeated)} written twice")
+            missing = [name for name in names or () if name.lower() not in columns]
+            if missing:
+                raise ValueError(f"{path}:1: no vector {', '.join(missing)} among {' '.join(columns)}")
+            first = 2
+        else:
+            if not names:
+                raise ValueError(f"{path}: a file without vector names needs the names of its vectors")
+            repeated = sorted({name for name in names if list(names).count(name) > 1})
+            if repeated:
+                raise ValueError(f"{path}: vector {', '.join(repeated)} asked for twice")
+            columns = [part for name in names for part in ("time", name)]
+            first = 1
+
+        # parse every row
+        rows, numbers = [], []
+        for number, line in enumerate(handle, start=first):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != len(header):
-                raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
-            rows.append([float(field) for field in fields])
+            if len(fields) != len(columns):
+                raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {len(columns)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: unreadable value in '{line.strip()}'") from None
+            numbers.append(number)
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than two time points")
-    table = check_values(rows, str(path))
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise ValueError(f"{path}: time is not monotonic")
-    return {name: table[:, column] for column, name in enumerate(header)}
+    table = np.array(rows)
+
+    # reject NaN, inf and 1E+32
+    bad = ~np.isfinite(table) | (np.abs(np.nan_to_num(table)) >= OVERFLOW)
+    if bad.any():
+        row, column = np.argwhere(bad)[0]
+        raise ValueError(f"{path}:{numbers[row]}: {columns[column]} is {rows[row][column]!r}, "
+                         "NaN, inf or ngspice's 1E+32 of a division by zero")
+
+    # one scale that never goes back
+    scale = table[:, 0]
+    if not header:
+        skewed = np.flatnonzero(np.any(table[:, 2::2] != scale[:, None], axis=1))
+        if skewed.size:
+            raise ValueError(f"{path}:{numbers[skewed[0]]}: the vectors do not share one time axis")
+    back = np.flatnonzero(np.diff(scale) < 0)
+    if back.size:
+        row = back[0] + 1
+        raise ValueError(f"{path}:{numbers[row]}: {columns[0]} goes back from {scale[row - 1]:.6e} "
+                         f"to {scale[row]:.6e}")
+    if header:
+        return {name: table[:, column] for column, name in enumerate(columns)}
+    return {"time": scale, **{name: table[:, 2 * index + 1] for index, name in enumerate(names)}}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
 
 
 def crossings(time, signal, level, edge):
@@ -167,7 +218,8 @@ def best_delay(time, signal, bits, launch, delays, ui=UI):
 
 def eye_height_at(time, signal, instants, bits, launch, delay, ui=UI):
     """Opening at given sampling instants, each judged against the bit it falls in."""
-    instants = np.asarray(instants)
+    instants = check_values(instants, "sampling instants")
+    launch, delay = check_values([launch, delay], "launch and delay")
     index = np.floor((instants - launch - delay) / ui).astype(int)
     keep = (index >= 0) & (index < len(bits))
     if keep.sum() == 0:
@@ -224,6 +276,8 @@ def offset_from_centre(phases, centre, ui=UI):
 
 def energy(time, current, volts, start, stop):
     """Energy a supply delivers between start and stop; current as ngspice reports it."""
+    start, stop = check_values([start, stop], "energy window")
+    volts = float(check_values(volts, "supply voltage"))
     if stop <= start:
         raise ValueError("energy window is empty")
     time, current = check_values(time, "time"), check_values(current, "current")

@@ -238,6 +238,83 @@ def test_read_wrdata_rejects_bad_values_and_repeated_vectors(case):
         measure.read_wrdata(CASES / case)
 
 
+# each rejection names the file and the line
+@pytest.mark.parametrize("case, line", [("wrdata_nan.txt", 3), ("wrdata_inf.txt", 3),
+                                        ("wrdata_overflow.txt", 2), ("wrdata_repeated.txt", 1)])
+def test_read_wrdata_names_the_file_and_line(case, line):
+    print(f"checking that {case} is rejected at line {line}")
+    with pytest.raises(ValueError, match=f"{case}:{line}: "):
+        measure.read_wrdata(CASES / case)
+
+
+@pytest.mark.parametrize("text, line", [
+    (" time v(a)\n 0 1\n 1e-9 1E+32\n", 3),
+    (" time v(a)\n 0 1\n 1e-9 -1e32\n", 3),
+    (" time v(a)\n 0 1\n 2e-9 1\n 1e-9 1\n", 4),
+    (" time v(a)\n 0 1\n\n 1e-9 NaN\n", 4),
+    (" time v(a)\n 0 1\n 1e-9 1,5\n", 3),
+    (" time v(a) V(A)\n 0 1 1\n 1e-9 1 1\n", 1),
+    (" 0 1\n 1e-9 1\n 2e-9 1\n", 1),
+])
+def test_read_wrdata_rejects_overflow_time_going_back_and_duplicates(tmp_path, text, line):
+    print(f"checking a wave file rejected at line {line}")
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=f"wave.txt:{line}: "):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_keeps_an_equal_time_step(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-9 1\n 1e-9 2\n")
+    assert measure.read_wrdata(path)["v(a)"] == pytest.approx([1, 1, 2])
+
+
+def test_read_wrdata_asks_for_named_vectors(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" frequency s21_re s21_im\n 1e6 1 0\n 2e6 0.5 -0.25\n")
+    wave = measure.read_wrdata(path, ["frequency", "s21_re"])
+    assert wave["s21_im"] == pytest.approx([0, -0.25])
+    with pytest.raises(ValueError, match="wave.txt:1: no vector s11_re"):
+        measure.read_wrdata(path, ["frequency", "s11_re"])
+    path.write_text(" frequency s21_re\n 2e6 1\n 1e6 0.5\n")
+    with pytest.raises(ValueError, match="wave.txt:3: frequency goes back"):
+        measure.read_wrdata(path)
+
+
+# wrdata without wr_vecnames and wr_singlescale
+def test_read_wrdata_pairs(tmp_path):
+    path = tmp_path / "pairs.txt"
+    path.write_text(" 0 0.1 0 1.8\n 1e-9 0.2 1e-9 1.7\n 2e-9 0.3 2e-9 1.6\n")
+    wave = measure.read_wrdata(path, ["v(out)", "v(reset)"], header=False)
+    assert wave["time"] == pytest.approx([0, 1e-9, 2e-9])
+    assert wave["v(out)"] == pytest.approx([0.1, 0.2, 0.3])
+    assert wave["v(reset)"] == pytest.approx([1.8, 1.7, 1.6])
+
+
+@pytest.mark.parametrize("text, match", [
+    (" 0 0.1 0 1.8\n 1e-9 0.2 1.1e-9 1.7\n", "pairs.txt:2: the vectors do not share one time axis"),
+    (" 0 0.1 0 1.8\n 1e-9 1E+32 1e-9 1.7\n", "pairs.txt:2: v\\(out\\) is 1e\\+32"),
+    (" 0 0.1 0 1.8\n 1e-9 0.2 1e-9 nan\n", "pairs.txt:2: v\\(reset\\) is nan"),
+    (" 1e-9 0.1 1e-9 1.8\n 0 0.2 0 1.7\n", "pairs.txt:2: time goes back"),
+    (" 0 0.1 0 1.8\n 1e-9 0.2 1e-9\n", "pairs.txt:2: 3 columns, expected 4"),
+])
+def test_read_wrdata_pairs_rejects_bad_rows(tmp_path, text, match):
+    path = tmp_path / "pairs.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=match):
+        measure.read_wrdata(path, ["v(out)", "v(reset)"], header=False)
+
+
+def test_read_wrdata_pairs_needs_distinct_names(tmp_path):
+    path = tmp_path / "pairs.txt"
+    path.write_text(" 0 0.1 0 1.8\n 1e-9 0.2 1e-9 1.7\n")
+    with pytest.raises(ValueError, match="twice"):
+        measure.read_wrdata(path, ["v(out)", "v(out)"], header=False)
+    with pytest.raises(ValueError, match="names"):
+        measure.read_wrdata(path, header=False)
+
+
 @pytest.mark.parametrize("bad", [np.nan, np.inf, -1e32])
 def test_measurements_reject_bad_samples(bad):
     bits = measure.prbs7(127)
@@ -251,6 +328,35 @@ def test_measurements_reject_bad_samples(bad):
         measure.energy(time, wave, 1.8, 2e-9, 7e-9)
     with pytest.raises(ValueError):
         measure.vertical_opening(np.array([1.7, bad, 1.0]), [1, 1, 0])
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -np.inf, 1e32])
+def test_eye_height_at_rejects_a_bad_instant(bad):
+    print(f"checking that a sampling instant of {bad} is rejected")
+    bits = measure.prbs7(127)
+    launch = 1e-9
+    time, wave = nrz_wave(bits, launch)
+    instants = launch + (np.arange(10, 100) + 0.5) * UI
+    instants[5] = bad
+    with pytest.raises(ValueError, match="sampling instants"):
+        measure.eye_height_at(time, wave, instants, bits, launch, 0.0)
+    with pytest.raises(ValueError, match="launch"):
+        measure.eye_height_at(time, wave, instants[:5], bits, bad, 0.0)
+    with pytest.raises(ValueError, match="launch"):
+        measure.eye_height_at(time, wave, instants[:5], bits, launch, bad)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, 1e32])
+def test_energy_rejects_a_bad_window_or_supply(bad):
+    print(f"checking that an energy window or supply of {bad} is rejected")
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full_like(time, -2e-3)
+    with pytest.raises(ValueError, match="energy window"):
+        measure.energy(time, current, 1.8, bad, 7e-9)
+    with pytest.raises(ValueError, match="energy window"):
+        measure.energy(time, current, 1.8, 2e-9, bad)
+    with pytest.raises(ValueError, match="supply voltage"):
+        measure.energy(time, current, bad, 2e-9, 7e-9)
 
 
 def test_energy_window_must_lie_inside_the_wave():
