@@ -31,16 +31,45 @@ def model_corner(setup):
     return result, parameters
 
 
+def _line_of(text, key):
+    """Line of the key's first appearance in a JSON text, for messages."""
+    for number, line in enumerate(text.splitlines(), start=1):
+        if f'"{key}"' in line:
+            return number
+    return 1
+
+
 def read_codes(path):
-    """Codes file of the logic's training; raise on a missing key or a code out of range."""
-    codes = json.loads(Path(path).read_text())
+    """Codes file of the logic's training; raise on a missing key, a code out of range, a cycle
+    count that is no whole number and a flag that is neither true, false nor a count."""
+    text = Path(path).read_text()
+    try:
+        codes = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}:{error.lineno}: unreadable codes file ({error.msg})") from None
+    if not isinstance(codes, dict):
+        raise ValueError(f"{path}:1: codes file holds no object")
     missing = [key for key in CODE_KEYS if key not in codes]
     if missing:
         raise ValueError(f"{path}: codes file lacks {', '.join(missing)}")
-    for key, count in CODE_RANGES.items():
+
+    # codes and the calibration's cycle count
+    limits = {**CODE_RANGES, "zq_cycles": None}
+    for key, count in limits.items():
         value = codes[key]
-        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < count:
-            raise ValueError(f"{path}: {key} {value!r} is not a code from 0 to {count - 1}")
+        whole = not isinstance(value, bool) and isinstance(value, int) and value >= 0
+        if not whole or (count is not None and value >= count):
+            bound = f"from 0 to {count - 1}" if count is not None else "of zero or more"
+            raise ValueError(f"{path}:{_line_of(text, key)}: {key} {value!r} is not a whole number {bound}")
+
+    # flags, true or false or a count such as rule_violations
+    flags = codes["flags"]
+    if not isinstance(flags, dict):
+        raise ValueError(f"{path}:{_line_of(text, 'flags')}: flags {flags!r} are not named values")
+    for name, value in flags.items():
+        if not isinstance(value, int) or value < 0:
+            raise ValueError(f"{path}:{_line_of(text, name)}: flag {name} {value!r} is neither true, "
+                             "false nor a count")
     return codes
 
 

@@ -47,10 +47,41 @@ def test_code_out_of_range_fails(tmp_path, key, value):
         lane_training.read_codes(write(tmp_path, dict(CODES, **{key: value})))
 
 
+@pytest.mark.parametrize("key, value", [("zq_cycles", float("nan")), ("zq_cycles", "N/A"),
+                                        ("zq_cycles", float("inf")), ("zq_cycles", -1), ("zq_cycles", 148.5),
+                                        ("zq_cycles", None), ("pu_code", float("nan")), ("vref_code", "N/A"),
+                                        ("dqs_code_t", float("inf")), ("bit_slip", float("-inf"))])
+def test_bad_cycles_or_code_fails_at_its_line(tmp_path, key, value):
+    print(f"checking that {key} {value!r} is rejected")
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps(dict(CODES, **{key: value}), indent=1))
+    line = next(number for number, text in enumerate(path.read_text().splitlines(), start=1) if f'"{key}"' in text)
+    with pytest.raises(ValueError, match=f"codes.json:{line}: {key} "):
+        lane_training.read_codes(path)
+
+
+@pytest.mark.parametrize("flags", [{"vref_fail": float("nan")}, {"vref_fail": "N/A"}, {"vref_fail": None},
+                                   {"rule_violations": -1}, {"rule_violations": 0.5}, ["vref_fail"]])
+def test_bad_flags_fail(tmp_path, flags):
+    print(f"checking that flags {flags!r} are rejected")
+    with pytest.raises(ValueError, match="codes.json:.*flag"):
+        lane_training.read_codes(write(tmp_path, dict(CODES, flags=flags)))
+
+
+def test_flag_counts_and_zero_cycles_pass(tmp_path):
+    codes = dict(CODES, zq_cycles=0, flags={"vref_fail": False, "rule_violations": 0, "pins_differ": False})
+    assert lane_training.read_codes(write(tmp_path, codes))["zq_cycles"] == 0
+    counted = dict(CODES, flags={"vref_fail": False, "rule_violations": 2})
+    assert lane_training.raised_flags(lane_training.read_codes(write(tmp_path, counted))) == ["rule_violations"]
+
+
 def test_garbled_codes_file_fails(tmp_path):
     path = tmp_path / "codes.json"
     path.write_text('{"pu_code": 18, "pd_code"')
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="codes.json:1: "):
+        lane_training.read_codes(path)
+    path.write_text("[18, 17]")
+    with pytest.raises(ValueError, match="codes.json:1: "):
         lane_training.read_codes(path)
 
 
