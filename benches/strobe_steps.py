@@ -7,6 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.measure import read_wrdata  # noqa: E402
+
 BITS = 8
 FINE = 8
 PERIOD = 1.25e-9
@@ -19,6 +23,7 @@ INTERVAL = 6.5 * PERIOD
 # The settled edge is the first one this many periods after the release.
 SETTLED_PERIODS = 2
 WAVE_FILE = "strobe_steps.txt"
+VECTORS = ("v(out)", "v(reset)", "difference")
 USAGE = """usage: python3 benches/strobe_steps.py            print the code sources of benches/strobe_delay_step.sp
        python3 benches/strobe_steps.py measure    print the figures of the run in $SIGNOFF_DIR"""
 
@@ -79,20 +84,16 @@ def read_wave(path):
     if not path.exists():
         raise MeasureError(f"{path} is missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        wave = read_wrdata(path, VECTORS, header=False)
     except ValueError as failure:
-        raise MeasureError(f"{path} is not a wrdata table: {failure}") from failure
-    if data.shape[1] != 6 or data.shape[0] < 100:
-        raise MeasureError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, expected "
-                           "at least 100 rows of time and value for out, reset and the input")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds values that are not finite")
-    time = data[:, 0]
-    if not (np.array_equal(time, data[:, 2]) and np.array_equal(time, data[:, 4])):
-        raise MeasureError(f"{path}: the three vectors do not share one time axis")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    return time, data[:, 1], data[:, 3], data[:, 5]
+        raise MeasureError(str(failure)) from None
+    time = wave["time"]
+    if time.size < 100:
+        raise MeasureError(f"{path} holds {time.size} rows, expected at least 100")
+    steps = np.flatnonzero(np.diff(time) <= 0)
+    if steps.size:
+        raise MeasureError(f"{path}: time does not rise after {time[steps[0]]:.6e} s")
+    return time, *(wave[name] for name in VECTORS)
 
 
 def crossings(time, values, level, edge):

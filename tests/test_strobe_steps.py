@@ -268,6 +268,51 @@ def test_missing_and_garbled_files_fail(tmp_path):
         strobe_steps.read_wave(skewed)
 
 
+@pytest.mark.parametrize("bad", ["1.00000000e+32", "-1.00000000e+32", "nan", "-nan", "inf"])
+@pytest.mark.parametrize("column", [1, 3, 5])
+def test_overflow_or_nan_sample_fails_at_its_line(tmp_path, bad, column):
+    print(f"checking a wave file with {bad} in column {column + 1}")
+    time, out, reset, difference = synthetic_run([0.3e-9, 0.3e-9], [0, 0])
+    path = tmp_path / strobe_steps.WAVE_FILE
+    write_table(path, [time, out, time, reset, time, difference])
+    lines = path.read_text().splitlines()
+    row = len(lines) // 2
+    fields = lines[row].split()
+    fields[column] = bad
+    lines[row] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(strobe_steps.MeasureError, match=f"{strobe_steps.WAVE_FILE}:{row + 1}: "):
+        strobe_steps.read_wave(path)
+    with pytest.raises(strobe_steps.MeasureError):
+        strobe_steps.measure(tmp_path, VDD)
+
+
+def test_time_going_back_or_standing_fails(tmp_path):
+    print("checking a wave file whose time goes back, then one whose time stands")
+    time = np.linspace(0, 1e-9, 500)
+    back = time.copy()
+    back[200] = back[198]
+    path = tmp_path / "back.txt"
+    write_table(path, [back, time, back, time, back, time])
+    with pytest.raises(strobe_steps.MeasureError, match="back.txt:201: time goes back"):
+        strobe_steps.read_wave(path)
+    standing = time.copy()
+    standing[200] = standing[199]
+    write_table(path, [standing, time, standing, time, standing, time])
+    with pytest.raises(strobe_steps.MeasureError, match="time does not rise"):
+        strobe_steps.read_wave(path)
+
+
+def test_reader_returns_the_three_vectors_in_order(tmp_path):
+    time = np.linspace(0, 1e-9, 200)
+    path = tmp_path / "wave.txt"
+    write_table(path, [time, time * 1e9, time, 2 - time * 1e9, time, -time * 1e9])
+    read_time, out, reset, difference = strobe_steps.read_wave(path)
+    assert read_time[-1] == pytest.approx(1e-9)
+    assert (out[-1], reset[-1], difference[-1]) == pytest.approx((1, 1, -1))
+    assert (out[0], reset[0], difference[0]) == pytest.approx((0, 2, 0))
+
+
 def test_run_that_stops_early_fails(tmp_path):
     print("checking a wave file that ends before the last load")
     time, out, reset, difference = synthetic_run([0.3e-9, 0.3e-9], [0, 0])
