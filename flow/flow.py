@@ -58,15 +58,37 @@ def antenna_count(corners):
 
 
 def route_drc_count(path):
-    """Violations left by the last detailed-route iteration."""
+    """Violations left by the last iteration of the last detailed route in the log.
+
+    Every iteration must end in a count that parses, so that a garbled or missing last count
+    fails rather than leaving an earlier iteration's count in place."""
     with open(path) as log:
-        text = log.read()
-    found = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$", text, re.MULTILINE)
-    if not found:
-        raise ValueError("the route log has no violation count")
-    if "[INFO DRT-0198] Complete detail routing." not in text:
-        raise ValueError("the route log has no end of detailed routing")
-    return int(found[-1])
+        lines = log.read().splitlines()
+    count, counting, finished = None, False, False
+    for number, line in enumerate(lines, start=1):
+        line = line.rstrip()
+        if "DRT-0194" in line:
+            count, counting, finished = None, False, False
+        elif "DRT-0195" in line:
+            if counting:
+                raise ValueError(f"{path}:{number}: an iteration starts before the last one gave its count")
+            counting, finished = True, False
+        elif "DRT-0199" in line or "number of violations" in line.lower():
+            found = re.fullmatch(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", line)
+            if not found:
+                raise ValueError(f"{path}:{number}: unread violation count '{line.strip()}'")
+            if not counting:
+                raise ValueError(f"{path}:{number}: a violation count outside an iteration")
+            count, counting = int(found.group(1)), False
+        elif "DRT-0198" in line:
+            if counting:
+                raise ValueError(f"{path}:{number}: detailed routing ends before its last iteration's count")
+            finished = True
+    if count is None:
+        raise ValueError(f"{path}: the route log has no violation count")
+    if not finished:
+        raise ValueError(f"{path}: the route log has no end of detailed routing")
+    return count
 
 
 def run_logged(command, log_path, env=None, show=None):

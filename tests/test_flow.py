@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "flow"))
 import flow  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+FIXTURES = os.path.join(os.path.dirname(__file__), "fixtures")
 
 
 def case(name):
@@ -81,6 +82,76 @@ def test_route_log_without_count_fails(tmp_path):
     path = tmp_path / "route.log"
     path.write_text("[INFO DRT-0198] Complete detail routing.\n")
     with pytest.raises(ValueError):
+        flow.route_drc_count(str(path))
+
+
+# The route logs in tests/cases are excerpts written here in the form of OpenROAD's detailed-route
+# log; flow_route_rerun.log holds a second route after an antenna repair.
+def test_route_count_is_the_last_route_after_a_rerun():
+    assert flow.route_drc_count(case("flow_route_rerun.log")) == 2
+
+
+ROUTE_PROBES = {
+    "count without its period": ("Number of violations = 3.", "Number of violations = 3"),
+    "count as a fraction": ("Number of violations = 3.", "Number of violations = 3.5."),
+    "count not a number": ("Number of violations = 3.", "Number of violations = nan."),
+    "negative count": ("Number of violations = 3.", "Number of violations = -3."),
+    "count of another tag": ("[INFO DRT-0199]   Number of violations = 3.", "[WARNING DRT-0199] Number of violations = 3."),
+    "last count missing": ("[INFO DRT-0199]   Number of violations = 3.\n", ""),
+    "count before any iteration": ("[INFO DRT-0194] Start detail routing.\n",
+                                   "[INFO DRT-0194] Start detail routing.\n[INFO DRT-0199]   Number of violations = 0.\n"),
+}
+
+
+@pytest.mark.parametrize("probe", ROUTE_PROBES)
+def test_route_log_with_a_bad_last_count_fails(tmp_path, probe):
+    print(f"checking a route log with {probe}")
+    old, new = ROUTE_PROBES[probe]
+    with open(case("flow_route.log")) as log:
+        text = log.read()
+    assert old in text
+    path = tmp_path / "route.log"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ValueError, match="route.log"):
+        flow.route_drc_count(str(path))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("[INFO DRT-0199]   Number of violations = 2.\n", ""),
+    ("Number of violations = 2.", "Number of violations = two."),
+    ("[INFO DRT-0198] Complete detail routing.\n[INFO ANT-0002] Found 0", "[INFO ANT-0002] Found 0"),
+])
+def test_rerun_with_a_bad_second_route_fails(tmp_path, old, new):
+    print(f"checking a second route with '{old.strip()}' made '{new.strip()}'")
+    with open(case("flow_route_rerun.log")) as log:
+        text = log.read()
+    assert old in text
+    path = tmp_path / "route.log"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ValueError, match="route.log"):
+        flow.route_drc_count(str(path))
+
+
+# flow_route_detailed.log in tests/fixtures is the detailed-route part of build/flow's 5_2_route.log
+# from a run of python3 flow/flow.py on this branch (OpenROAD 26Q2, ORFS on sky130hd), five
+# iterations ending at 0 violations after 43.
+def test_real_route_log_gives_its_last_count():
+    assert flow.route_drc_count(os.path.join(FIXTURES, "flow_route_detailed.log")) == 0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("[INFO DRT-0199]   Number of violations = 0.\n", ""),
+    ("[INFO DRT-0199]   Number of violations = 0.", "[INFO DRT-0199]   Number of violations = 0"),
+    ("[INFO DRT-0198] Complete detail routing.\n", ""),
+])
+def test_real_route_log_with_its_last_count_spoilt_fails(tmp_path, old, new):
+    print(f"checking the real route log with '{old.strip()}' made '{new.strip()}'")
+    with open(os.path.join(FIXTURES, "flow_route_detailed.log")) as log:
+        text = log.read()
+    assert text.count(old) == 1
+    path = tmp_path / "route.log"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ValueError, match="route.log"):
         flow.route_drc_count(str(path))
 
 
