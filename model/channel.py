@@ -1,7 +1,6 @@
 """Channel models"""
 import math
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from functools import cache
@@ -16,7 +15,7 @@ from skrf.network import cascade_list
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure  # noqa: E402
+from model import measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -464,41 +463,20 @@ def main_cursor(t, v):
 
 # ngspice
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    lines = Path(path).read_text().split("\n")
-    header = lines[0].split() if lines else []
-    if not header or any(name not in header for name in names):
-        raise ValueError(f"{path}: header {header} lacks {names}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable row ({error})") from None
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise ValueError(f"{path}: {table.shape} does not match header {header}")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: non-finite value")
-    return {name: table[:, header.index(name)] for name in names}
-
-
-def run_ngspice(deck, folder, name="deck"):
-    """Run one deck in batch mode and return the CPU seconds it took."""
+def run_deck(deck, folder, name="deck"):
+    """Write one deck, run it through the project's ngspice runner and return its CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    text = spice.run(path, folder / f"{name}.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    # ngspice exits 0 after a netlist line it ignored or a failed wrdata, so read its log
-    complaints = [line for line in (result.stdout + result.stderr).lower().splitlines()
-                  if "error" in line or "warning" in line]
-    if result.returncode != 0 or complaints:
-        raise RuntimeError(f"ngspice failed on {path}: {complaints[:3]}")
+
+    # Fail on any warning as well, because a passive deck has no reason to print one.
+    complaints = [line for line in text.lower().splitlines() if "error" in line or "warning" in line]
+    if complaints:
+        raise spice.SimulationError(f"ngspice complained on {path}: {complaints[:3]}")
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
@@ -536,19 +514,13 @@ wrdata sparameters.txt s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
 """
 
 
-def _fresh(path):
-    """Remove an output left by an earlier run, so that a failed write cannot pass."""
-    Path(path).unlink(missing_ok=True)
-    return path
-
-
 def ngspice_sparameters(channel, folder):
     """Two-port S-parameters of the committed line between 45 ohm ports from an ngspice AC run."""
     folder = Path(folder)
-    output = _fresh(folder / "sparameters.txt")
-    run_ngspice(ac_deck(channel), folder, "ac")
+    run_deck(ac_deck(channel), folder, "ac")
     entries = ("s11", "s21", "s12", "s22")
-    data = read_wrdata(output, ["frequency"] + [f"{name}_{part}" for name in entries for part in ("re", "im")])
+    names = ["frequency"] + [f"{name}_{part}" for name in entries for part in ("re", "im")]
+    data = measure.read_wrdata(folder / "sparameters.txt", names)
     s = np.empty((len(data["frequency"]), 2, 2), dtype=complex)
     for name in entries:
         s[:, int(name[1]) - 1, int(name[2]) - 1] = data[f"{name}_re"] + 1j * data[f"{name}_im"]
@@ -630,9 +602,8 @@ wrdata pulse.txt v(b)
 
 def ngspice_pulse(channel, folder, **options):
     folder = Path(folder)
-    output = _fresh(folder / "pulse.txt")
-    run_ngspice(pulse_deck(channel, **options), folder, "pulse")
-    data = read_wrdata(output, ["time", "v(b)"])
+    run_deck(pulse_deck(channel, **options), folder, "pulse")
+    data = measure.read_wrdata(folder / "pulse.txt", ["time", "v(b)"])
     return data["time"], data["v(b)"]
 
 
@@ -669,9 +640,8 @@ wrdata crosstalk.txt v(b_dq) v(b_{aggressor})
 def ngspice_crosstalk(channel, folder, aggressor="agg1", **options):
     """Far-end crosstalk peak on dq over the settled swing at the aggressor's own far end."""
     folder = Path(folder)
-    output = _fresh(folder / "crosstalk.txt")
-    run_ngspice(crosstalk_deck(channel, aggressor, **options), folder, "crosstalk")
-    data = read_wrdata(output, ["time", "v(b_dq)", f"v(b_{aggressor})"])
+    run_deck(crosstalk_deck(channel, aggressor, **options), folder, "crosstalk")
+    data = measure.read_wrdata(folder / "crosstalk.txt", ["time", "v(b_dq)", f"v(b_{aggressor})"])
     return crosstalk_ratio(data["time"], data["v(b_dq)"], data[f"v(b_{aggressor})"])
 
 
@@ -779,7 +749,7 @@ def cost(folder=None):
         netlist = Path(folder).resolve() / f"{channel.name}.sp" if folder else BENCHES / f"{channel.name}.sp"
         lines = len(netlist.read_text().splitlines())
         work = RUNS / f"cost_{label}"
-        runs = [run_ngspice(cost_deck(channel, netlist=netlist), work, "cost") for _ in range(5)]
+        runs = [run_deck(cost_deck(channel, netlist=netlist), work, "cost") for _ in range(5)]
         points = [line for line in (work / "cost.log").read_text().splitlines() if line.startswith("time_points")]
         if len(points) != 1:
             raise RuntimeError(f"{work / 'cost.log'} gives no single time point count")

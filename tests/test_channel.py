@@ -283,23 +283,23 @@ def test_far_end_crosstalk_long(aggressor, tmp_path):
 
 # measurement helpers
 
-def test_read_wrdata_known_file():
-    data = channel.read_wrdata(CASES / "channel_wrdata.txt", ["time", "v(b)"])
+def test_wave_reader_known_file():
+    data = channel.measure.read_wrdata(CASES / "channel_wrdata.txt", ["time", "v(b)"])
     assert np.allclose(data["time"], [0, 1e-12, 2e-12, 3e-12])
     assert np.allclose(data["v(b)"], [0, 0.25, 0.5, -0.125])
 
 
-def test_read_wrdata_rejects_bad_input(tmp_path):
-    with pytest.raises(ValueError):
-        channel.read_wrdata(CASES / "channel_wrdata_garbled.txt", ["time", "v(b)"])
-    with pytest.raises(ValueError):
-        channel.read_wrdata(CASES / "channel_wrdata.txt", ["time", "v(b_dq)"])
+def test_wave_reader_rejects_bad_input(tmp_path):
+    with pytest.raises(ValueError, match="channel_wrdata_garbled.txt:3: "):
+        channel.measure.read_wrdata(CASES / "channel_wrdata_garbled.txt", ["time", "v(b)"])
+    with pytest.raises(ValueError, match="channel_wrdata.txt:1: no vector v\\(b_dq\\)"):
+        channel.measure.read_wrdata(CASES / "channel_wrdata.txt", ["time", "v(b_dq)"])
     with pytest.raises(FileNotFoundError):
-        channel.read_wrdata(tmp_path / "absent.txt", ["time"])
+        channel.measure.read_wrdata(tmp_path / "absent.txt", ["time"])
     empty = tmp_path / "empty.txt"
     empty.write_text(" time v(b)\n")
     with pytest.raises(ValueError):
-        channel.read_wrdata(empty, ["time", "v(b)"])
+        channel.measure.read_wrdata(empty, ["time", "v(b)"])
 
 
 def test_pulse_response_of_a_delay():
@@ -386,7 +386,21 @@ def test_prbs7_period():
 
 def test_ngspice_failure_is_reported(tmp_path):
     with pytest.raises(RuntimeError):
-        channel.run_ngspice("* broken\nr1 a\n.control\nset num_threads=1\nop\n.endc\n.end\n", tmp_path)
+        channel.run_deck("* broken\nr1 a\n.control\nset num_threads=1\nop\n.endc\n.end\n", tmp_path)
+
+
+@pytest.mark.parametrize("control", ["frobnicate", "wrdata /absent/folder/out.txt v(a)", "let x = v(nowhere)"])
+def test_runner_fails_on_what_batch_mode_lets_through(tmp_path, control):
+    print(f"checking that '{control}' fails the channel's run")
+    deck = f"* silent failure\nr1 a 0 1k\ni1 0 a 1m\n.control\nset num_threads=1\nop\n{control}\n.endc\n.end\n"
+    with pytest.raises(RuntimeError):
+        channel.run_deck(deck, tmp_path / "run")
+
+
+def test_runner_passes_a_clean_deck(tmp_path):
+    deck = "* clean\nr1 a 0 1k\ni1 0 a 1m\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n"
+    assert channel.run_deck(deck, tmp_path / "run") >= 0
+    assert "v(a) = 1.000000e+00" in (tmp_path / "run" / "deck.log").read_text()
 
 
 def test_garbled_or_missing_sparameters_fail(tmp_path, monkeypatch):
@@ -394,28 +408,32 @@ def test_garbled_or_missing_sparameters_fail(tmp_path, monkeypatch):
     text = (tmp_path / "good" / "sparameters.txt").read_text().splitlines()
 
     def fake(output):
-        def run(deck, folder, name="deck"):
-            Path(folder).mkdir(parents=True, exist_ok=True)
+        def run(deck, log, spiceinit=None):
+            written = Path(deck).parent / "sparameters.txt"
+            written.unlink(missing_ok=True)
             if output is not None:
-                (Path(folder) / "sparameters.txt").write_text("\n".join(output) + "\n")
-            return 0.0
+                written.write_text("\n".join(output) + "\n")
+            return ""
         return run
 
     assert len(good.f) == len(text) - 1
-    header, first, second = text[:3]
+    header, first, second, third = text[:4]
     garbled = [
         [header.replace("s22_im", "s22_xx")] + text[1:],
         [header, first.replace("e", "#", 1)],
         [header, first, " ".join(second.split()[:-1])],
         [header, first, second.replace(second.split()[3], "nan")],
+        [header, first, second.replace(second.split()[3], "1.00000000e+32")],
+        [header, first, third, second],
+        [header.replace("s22_im", "s21_re")] + text[1:],
         [header],
         [""],
     ]
     for output in garbled:
-        monkeypatch.setattr(channel, "run_ngspice", fake(output))
+        monkeypatch.setattr(channel.spice, "run", fake(output))
         with pytest.raises(ValueError):
             channel.ngspice_sparameters(channel.SHORT, tmp_path / "bad")
-    monkeypatch.setattr(channel, "run_ngspice", fake(None))
+    monkeypatch.setattr(channel.spice, "run", fake(None))
     with pytest.raises(FileNotFoundError):
         channel.ngspice_sparameters(channel.SHORT, tmp_path / "bad")
 
