@@ -39,17 +39,52 @@ class MeasureError(RuntimeError):
     pass
 
 
-def window(text, row=ROW):
+def row_line(text, row, key):
+    """Line of one key of the named row in a limits text; the row's name line without the key."""
+    lines = text.splitlines()
+    named = [number for number, line in enumerate(lines)
+             if re.fullmatch(rf'\s*name\s*=\s*"{re.escape(row)}"\s*', line)]
+    if not named:
+        return "?"
+    first = named[0]
+    while first > 0 and not lines[first].lstrip().startswith("["):
+        first -= 1
+    for number in range(first + 1, len(lines)):
+        if lines[number].lstrip().startswith("["):
+            break
+        if re.match(rf"\s*{key}\s*=", lines[number]):
+            return number + 1
+    return named[0] + 1
+
+
+def window(text, row=ROW, source=LIMITS):
     """Bounds of one row of the limits file, in ohm."""
-    rows = [spec for spec in tomllib.loads(text).get("spec", []) if spec.get("name") == row]
-    if len(rows) != 1:
-        raise MeasureError(f"the limits hold {len(rows)} rows named {row}")
     try:
-        low, high = float(rows[0]["min"]), float(rows[0]["max"])
-    except (KeyError, TypeError, ValueError):
-        raise MeasureError(f"row {row} has no numeric min and max") from None
+        specs = tomllib.loads(text).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{source}: {error}") from None
+    rows = [spec for spec in specs if spec.get("name") == row]
+    if len(rows) != 1:
+        raise MeasureError(f"{source}: the limits hold {len(rows)} rows named {row}")
+
+    # each bound a finite, positive number
+    bounds = []
+    for key in ("min", "max"):
+        where = f"{source}:{row_line(text, row, key)}"
+        value = rows[0].get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MeasureError(f"{where}: row {row} has no numeric {key}")
+        try:
+            bound = spice.finite(value, f"row {row} {key}")
+        except ValueError as error:
+            raise MeasureError(f"{where}: {error}") from None
+        if bound <= 0:
+            raise MeasureError(f"{where}: row {row} {key} of {bound} ohm is not positive")
+        bounds.append(bound)
+    low, high = bounds
     if not low < high:
-        raise MeasureError(f"row {row} bounds {low} and {high} are out of order")
+        raise MeasureError(f"{source}:{row_line(text, row, 'min')}: row {row} bounds {low} and {high} "
+                           "are out of order")
     return low, high
 
 
@@ -165,7 +200,7 @@ def measure(gds=GDS, work=WORK, limits=LIMITS, corner_name=CORNER, code=CODE):
     # read the row's window
     if not limits.is_file():
         raise MeasureError(f"{limits} is missing")
-    bounds = window(limits.read_text())
+    bounds = window(limits.read_text(), source=limits)
     work.mkdir(parents=True, exist_ok=True)
 
     print(f"extracting {gds} with Magic (capacitance only)", flush=True)

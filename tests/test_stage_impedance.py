@@ -57,6 +57,45 @@ def test_window_without_the_row_fails():
         stage_impedance.window('[[spec]]\nname = "driver_impedance"\nmin = 48.15\nmax = 41.85\n')
 
 
+ROW = '[[spec]]\nname = "driver_impedance"\nfigure = "impedance.pulldown_ohm"\nmin = 41.85\nmax = 48.15\n'
+
+
+@pytest.mark.parametrize("key, value", [("max", "inf"), ("max", "+inf"), ("min", "-inf"), ("max", "nan"),
+                                        ("min", "nan"), ("max", "1e32"), ("min", "-1E+32"), ("max", '"48.15"'),
+                                        ("max", "true"), ("min", "0"), ("min", "-41.85")])
+def test_window_with_a_bad_bound_fails_at_its_line(key, value):
+    say(f"checking a driver impedance row with {key} = {value}")
+    text = "# limits\n\n" + ROW.replace(f"{key} = {BOUNDS[key == 'max']}", f"{key} = {value}")
+    assert f"{key} = {value}" in text
+    line = 6 if key == "min" else 7
+    with pytest.raises(stage_impedance.MeasureError, match=f"limits.toml:{line}: "):
+        stage_impedance.window(text, source="limits.toml")
+
+
+def test_window_names_the_file_of_a_garbled_or_missing_row():
+    with pytest.raises(stage_impedance.MeasureError, match="limits.toml: "):
+        stage_impedance.window(ROW + "max = [\n", source="limits.toml")
+    with pytest.raises(stage_impedance.MeasureError, match="limits.toml: the limits hold 2 rows"):
+        stage_impedance.window(ROW + "\n" + ROW, source="limits.toml")
+    with pytest.raises(stage_impedance.MeasureError, match="limits.toml:2: .*no numeric max"):
+        stage_impedance.window(ROW.replace("max = 48.15\n", ""), source="limits.toml")
+
+
+def test_window_is_read_from_the_row_and_not_its_neighbour():
+    mismatch = ROW.replace('"driver_impedance"', '"driver_impedance_mismatch"').replace("48.15", "inf")
+    assert stage_impedance.window(mismatch + "\n" + ROW, source="limits.toml") == BOUNDS
+    assert stage_impedance.window(ROW + "\n" + mismatch, source="limits.toml") == BOUNDS
+
+
+def test_measure_stops_at_an_infinite_window(tmp_path):
+    say("checking that an infinite window stops the run before Magic")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(ROW.replace("max = 48.15", "max = inf"))
+    with pytest.raises(stage_impedance.MeasureError, match=f"{limits}:5: row driver_impedance max is inf"):
+        stage_impedance.measure(tmp_path / "absent.gds", tmp_path / "work", limits)
+    assert not (tmp_path / "work").exists()
+
+
 @pytest.mark.parametrize("ohm, expected", [(41.86, True), (41.84, False), (48.14, True), (48.16, False),
                                            (44.99, True), (38.42, False), (90.0, False)])
 def test_judging_at_the_edges(ohm, expected):
