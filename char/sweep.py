@@ -1,7 +1,5 @@
 """Characterisation helpers"""
-import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +12,9 @@ CORNERS = ("typical", "slow", "fast")
 NUMBER = re.compile(r"^\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
 
 sys.path.insert(0, str(ROOT / "char"))
+sys.path.insert(0, str(ROOT))
 import corner  # noqa: E402
+from model import measure, spice  # noqa: E402
 
 
 class SimulationError(RuntimeError):
@@ -48,15 +48,16 @@ def run(deck, name, corner_name):
     (folder / "corner.spice").write_text(corner.header(corner_name))
     path = folder / f"{name}.sp"
     path.write_text(deck.replace("CORNER_HEADER", ".include corner.spice"))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+
+    # Run with an empty init, because the committed tables were made without the project's.
+    try:
+        log = spice.run(path, folder / f"{name}.log", spiceinit=())
+    except spice.SimulationError as error:
+        raise SimulationError(str(error)) from None
     failed = [line for line in log.splitlines()
               if re.search(r"\berror\b|\bfailed\b|singular|timestep too small", line, re.I)]
-    if result.returncode != 0 or failed:
-        detail = "; ".join(failed[:3]) or f"exit code {result.returncode}"
-        raise SimulationError(f"ngspice {path}: {detail}")
+    if failed:
+        raise SimulationError(f"ngspice {path}: {'; '.join(failed[:3])}")
     return folder
 
 
@@ -68,24 +69,13 @@ def read_columns(path, names):
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise SimulationError(f"{path}: no data")
-    header = lines[0].split()
-    if len(header) != len(names):
-        raise SimulationError(f"{path}: {len(header)} columns, expected {len(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise SimulationError(f"{path}:{number}: not numeric") from None
-        if len(row) != len(names) or not all(math.isfinite(value) for value in row):
-            raise SimulationError(f"{path}:{number}: garbled row")
-        rows.append(row)
-    data = np.array(rows)
-    return {name: data[:, index] for index, name in enumerate(names)}
+    try:
+        wave = measure.read_wrdata(path)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
+    if len(wave) != len(names):
+        raise SimulationError(f"{path}:1: {len(wave)} columns, expected {len(names)}")
+    return dict(zip(names, wave.values()))
 
 
 def read_values(text, names):

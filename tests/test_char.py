@@ -1,5 +1,4 @@
 """Characterisation extraction"""
-import shutil
 import sys
 from pathlib import Path
 
@@ -109,6 +108,30 @@ def test_bad_waveform_file(case):
         sweep.read_columns(CASES / case, ["vg", "id0"])
 
 
+@pytest.mark.parametrize("text, line", [
+    (" v-sweep i(vd0)\n 0 1e-12\n 2e-3 1.00000000e+32\n", 3),
+    (" v-sweep i(vd0)\n 0 1e-12\n 2e-3 -inf\n", 3),
+    (" v-sweep i(vd0)\n 2e-3 1e-12\n 0 2e-12\n", 3),
+    (" v-sweep i(vd0) i(vd0)\n 0 1e-12 1e-12\n 2e-3 2e-12 2e-12\n", 1),
+    (" v-sweep i(vd0) i(vd1)\n 0 1e-12 1e-12\n 2e-3 2e-12 2e-12\n", 1),
+])
+def test_bad_waveform_fails_at_its_line(tmp_path, text, line):
+    print(f"waveform file rejected at line {line}")
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(sweep.SimulationError, match=f"sweep.txt:{line}: "):
+        sweep.read_columns(path, ["vg", "id0"])
+
+
+def test_waveform_columns_take_the_given_names_in_order(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep i(vd0) i(vd1)\n 0 1e-12 3e-12\n 2e-3 2e-12 4e-12\n")
+    data = sweep.read_columns(path, ["vg", "id0", "id1"])
+    assert list(data) == ["vg", "id0", "id1"]
+    assert data["id1"] == pytest.approx([3e-12, 4e-12])
+    assert data["vg"] == pytest.approx([0, 2e-3])
+
+
 def test_bad_printed_values():
     print("garbled and missing printed values")
     text = (CASES / "char_output.txt").read_text()
@@ -119,7 +142,6 @@ def test_bad_printed_values():
         sweep.read_values("", ["n_ron_50mv"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_broken_deck_fails(tmp_path, monkeypatch):
     print("deck with an unknown model")
     monkeypatch.setattr(sweep, "RUNS", tmp_path)
@@ -127,3 +149,25 @@ def test_broken_deck_fails(tmp_path, monkeypatch):
             ".control\nset num_threads=1\nop\n.endc\n.end\n")
     with pytest.raises(sweep.SimulationError):
         sweep.run(deck, "broken", "typical")
+
+
+@pytest.mark.parametrize("control", ["frobnicate", "wrdata /absent/folder/out.txt v(d)"])
+def test_deck_that_batch_mode_lets_through_fails(tmp_path, monkeypatch, control):
+    print(f"deck with '{control}'")
+    monkeypatch.setattr(sweep, "RUNS", tmp_path)
+    deck = f"* silent failure\nCORNER_HEADER\nvd d 0 1\nrd d 0 1k\n.control\nset num_threads=1\nop\n{control}\n.endc\n.end\n"
+    with pytest.raises(sweep.SimulationError):
+        sweep.run(deck, "silent", "typical")
+
+
+def test_stale_waveform_is_removed_before_the_run(tmp_path, monkeypatch):
+    print("deck that fails after an earlier run left its waveform")
+    monkeypatch.setattr(sweep, "RUNS", tmp_path)
+    stale = tmp_path / "typical" / "out.txt"
+    stale.parent.mkdir()
+    stale.write_text(" time v(d)\n 0 1\n 1e-9 1\n")
+    deck = ("* stale\nCORNER_HEADER\nvd d 0 1\nxm1 d d 0 0 nokit_nfet w=1 l=1\n"
+            ".control\nset num_threads=1\nop\nwrdata out.txt v(d)\n.endc\n.end\n")
+    with pytest.raises(sweep.SimulationError):
+        sweep.run(deck, "stale", "typical")
+    assert not stale.exists() or "1e-9" not in stale.read_text()
