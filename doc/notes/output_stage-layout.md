@@ -72,4 +72,4 @@ The configuration extracts capacitance only. One trial of the same configuration
 
 ## The extracted stage in the slice
 
-Magic extracts every finger of a switch as a device of its own, so one output stage comes out as 325 MOSFETs where the schematic has 66 (eight fingers of each pull-up switch, two of each pull-down switch). The lane holds six output stages, and its deck already has about 3,200 MOSFETs, so the extracted netlist would have added about 1,550 devices to every lane corner. `make layout` therefore runs `signoff extract` on the analog configuration and then `layout/merge_fingers.py`, which merges the fingers that share model, gate, bulk, length, finger width and the pair of source and drain nets into one device with `nf` set, and sums each net's junction areas and perimeters over the fingers that touch it. The capacitors and resistors stay as extracted. The slice's configuration names the merged file under `extracted`, so signoff checks that it matches the schematic before every run, and the analog configuration keeps Magic's own extraction.
+Magic extracts every finger of a switch as a device of its own, so one output stage comes out as 325 MOSFETs where the schematic has 66 (eight fingers of each pull-up switch, two of each pull-down switch). The lane holds six output stages, and its deck already has about 3,200 MOSFETs, so the extracted netlist would have added about 1,550 devices to every lane corner. `make layout` therefore runs `signoff extract` on the analog configuration and then `layout/merge_fingers.py`, which merges the fingers that share model, gate, bulk, length, finger width and the pair of source and drain nets into one device with `nf` set, and sums each net's junction areas and perimeters over the fingers that touch it. A finger line with `m` counts as that many fingers, and the merge stops at the first line with a repeated or unknown parameter or a size that is not finite and positive. The capacitors and resistors stay as extracted. The slice's configuration names the merged file under `extracted`, so signoff checks that it matches the schematic before every run, and the analog configuration keeps Magic's own extraction.
