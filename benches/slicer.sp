@@ -53,9 +53,6 @@ let ok = 1
 * run's plot through a variable, so that the plot can be destroyed.
 let tedge = 1.875e-9
 
-* trim code as levels on the trim sources
-define trimbit(c, k) floor(c/2^k) - 2*floor(c/2^(k+1))
-
 * threshold at each trim code through the pad, bisection on the static difference in - vref
 * Each code's search starts from a window about the last code's threshold, and falls back to
 * the whole span when the window does not hold the threshold.
@@ -63,10 +60,12 @@ let vdd_level = @vtrim5[dc]
 let threshold = vector(64)
 let code = 0
 while code lt 64
+  let rest = code
   let k = 0
   while k lt 6
-    let level = trimbit(code, k)*vdd_level
+    let level = (rest - 2*floor(rest/2))*vdd_level
     alter vtrim$&k dc = $&level
+    let rest = floor(rest/2)
     let k = k + 1
   end
   let lo = -60m
@@ -149,10 +148,12 @@ let first = -1
 let landed = -1
 let n = 0
 while n lt 33
+  let rest = code
   let k = 0
   while k lt 6
-    let level = trimbit(code, k)*vdd_level
+    let level = (rest - 2*floor(rest/2))*vdd_level
     alter vtrim$&k dc = $&level
+    let rest = floor(rest/2)
     let k = k + 1
   end
   tran 1p 2.2n
@@ -186,10 +187,12 @@ if landed lt 0
   let ok = 0
   let landed = 32
 end
+let rest = landed
 let k = 0
 while k lt 6
-  let level = trimbit(landed, k)*vdd_level
+  let level = (rest - 2*floor(rest/2))*vdd_level
   alter vtrim$&k dc = $&level
+  let rest = floor(rest/2)
   let k = k + 1
 end
 let offset = threshold[landed]

@@ -554,6 +554,134 @@ def slicers(bench):
     return values, seconds
 
 
+# offset trim of both slicers at a Vref level
+TRIM_CODES = 64
+TRIM_MIDDLE = 32
+TRIM_SPAN_V = 50e-3
+TRIM_SEARCHES = 13
+
+
+def trim_bits(code):
+    if not 0 <= code < TRIM_CODES:
+        raise ValueError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
+    return [(code >> k) & 1 for k in range(6)]
+
+
+def trim_deck(bench, level, full=True, searches=TRIM_SEARCHES):
+    """Both slicers on one data input at a common level. Each lands as the logic's search does,
+    both inputs at Vref through the select, and its threshold through the pad is bisected at the
+    landed code, and with full at the middle and both end codes too."""
+    lines = [
+        "* Slicer offset trim",
+        bench.includes(),
+        f".param level={level:.6f}",
+        "vdd vdd 0 {vdd}",
+        "vcm cm 0 {level}", "vdiff cmd cm dc 0",
+        f"rsrc cmd in {SLICER_SOURCE_OHM}", "cpad in 0 200f",
+        "vvref vref_src 0 {level}", f"rvref vref_src vref {SLICER_SOURCE_OHM}", "cvref vref 0 200f",
+        "vclk clk_src 0 pulse(0 {vdd} 0.6n 50p 50p 575p 1.25n)", "rclk clk_src clk 200",
+        "vsel sel 0 0",
+    ]
+    for name in ("even", "odd"):
+        lines += [f"v{name}{k} {name}{k} 0 {'{vdd}' if k == 5 else 0}" for k in range(6)]
+        lines.append(f"x{name} in vref clk sel " + " ".join(f"{name}{k}" for k in range(6))
+                     + f" {name}_p {name}_n vdd 0 slicer")
+    lines += [*[f"xload_{node} {node} vdd loadinv" for node in ("even_p", "even_n", "odd_p", "odd_n")],
+              ".subckt loadinv a vdd",
+              "xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
+              "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94",
+              ".ends loadinv"]
+    vdd = bench.vdd
+
+    def set_code(name, code):
+        return [f"alter v{name}{k} dc = {vdd if bit else 0}" for k, bit in enumerate(trim_bits(code))]
+
+    def set_code_vector(name):
+        # the code held in the vector code, bit by bit
+        out = []
+        for k in range(6):
+            out += [f"let bit = floor(code/{2 ** k}) - 2*floor(code/{2 ** (k + 1)})",
+                    f"let level_bit = bit*{vdd}", f"alter v{name}{k} dc = $&level_bit"]
+        return out
+
+    def bisect(name, label):
+        decision = f"v(x{name}.xp)[length(time)-1] - v(x{name}.xn)[length(time)-1]"
+        return ["alter vsel dc = 0",
+                f"let lo = {-TRIM_SPAN_V}", f"let hi = {TRIM_SPAN_V}", "let n = 0",
+                f"while n lt {searches}",
+                "  let mid = (lo + hi)/2", "  alter vdiff dc = $&mid", "  tran 1p 2.2n",
+                f"  let d = {decision}", "  set value = \"$&d\"", "  destroy all",
+                "  if $value gt 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
+                "  let n = n + 1", "end",
+                f"let {name}_{label} = (lo + hi)/2",
+                f"echo \"{name}_{label}_v = $&{name}_{label}\""]
+
+    steps = []
+    for name in ("even", "odd"):
+        other = "odd" if name == "even" else "even"
+        decision = f"v(x{name}.xp)[length(time)-1] - v(x{name}.xn)[length(time)-1]"
+        steps += set_code(other, TRIM_MIDDLE)
+        if full:
+            for label, code in (("low", 0), ("high", TRIM_CODES - 1), ("middle", TRIM_MIDDLE)):
+                steps += set_code(name, code) + bisect(name, label)
+
+        # From the middle code the search steps toward balance while the decision stays, and
+        # lands on the first code that flips it.
+        steps += ["alter vdiff dc = 0", f"alter vsel dc = {vdd}",
+                  f"let code = {TRIM_MIDDLE}", "let first = -1", "let landed = -1", "let n = 0",
+                  f"while n lt {TRIM_MIDDLE + 1}",
+                  *["  " + line for line in set_code_vector(name)],
+                  "  tran 1p 2.2n", f"  let d = {decision}", "  set value = \"$&d\"", "  destroy all",
+                  "  let decision = 0", "  if $value gt 0", "    let decision = 1", "  end",
+                  "  if first lt 0", "    let first = decision", "  end",
+                  "  if decision ne first", "    let landed = code", f"    let n = {TRIM_MIDDLE + 1}",
+                  "  else", "    let code = code + 2*first - 1",
+                  f"    if code lt 0", f"      let n = {TRIM_MIDDLE + 1}", "    end",
+                  f"    if code gt {TRIM_CODES - 1}", f"      let n = {TRIM_MIDDLE + 1}", "    end",
+                  "  end", "  let n = n + 1", "end",
+                  f"echo \"{name}_code = $&landed\"",
+                  "let code = landed", "if code lt 0", f"  let code = {TRIM_MIDDLE}", "end",
+                  *set_code_vector(name), *bisect(name, "landed")]
+    return lines + control(*steps)
+
+
+def trim_figures(values, name, full, span=TRIM_SPAN_V):
+    """One slicer's trim from the deck's figures: the landed code, its residual threshold and, with
+    full, the threshold at the middle code and the volts a code on each side of it."""
+    code = values[f"{name}_code"]
+    if not math.isfinite(code) or code != int(code) or not 0 <= code < TRIM_CODES:
+        raise ValueError(f"the {name} slicer's trim search landed on no code ({code:g}): its decision "
+                         f"never flipped between the middle and an end code")
+    labels = ("landed", "low", "high", "middle") if full else ("landed",)
+    for label in labels:
+        value = values[f"{name}_{label}_v"]
+        if not abs(value) < span * 0.98:
+            raise ValueError(f"the {name} slicer's threshold at its {label} code, {value:g} V, sits at the "
+                             f"end of its search")
+    out = {"code": int(code), "residual_v": values[f"{name}_landed_v"]}
+    if full:
+        low = (values[f"{name}_middle_v"] - values[f"{name}_low_v"]) / TRIM_MIDDLE
+        high = (values[f"{name}_high_v"] - values[f"{name}_middle_v"]) / (TRIM_CODES - 1 - TRIM_MIDDLE)
+        if not (low > 0 and high > 0):
+            raise ValueError(f"the {name} slicer's threshold does not rise with its trim code: "
+                             f"{low * 1e3:.3f} and {high * 1e3:.3f} mV a code below and above the middle")
+        out.update({"offset_v": values[f"{name}_middle_v"], "step_low_v": low, "step_high_v": high})
+    return out
+
+
+def slicer_trim(bench, level, full=True, name="trim"):
+    """Trim of clk_t's slicer (even bits) and clk_c's (odd bits) at a Vref level."""
+    text, seconds = bench.run(name, trim_deck(bench, level, full))
+    labels = ("landed", "low", "high", "middle") if full else ("landed",)
+    names = [f"{slicer}_{key}" for slicer in ("even", "odd") for key in
+             ["code"] + [f"{label}_v" for label in labels]]
+    values = figures(text, names)
+    return {line: trim_figures(values, SLICERS_BY_LINE[line], full) for line in ("t", "c")}, seconds
+
+
+SLICERS_BY_LINE = {"t": "even", "c": "odd"}
+
+
 # Vref levels
 def vref_levels(bench):
     setup = lane_bench.Setup(bench.header, bench.netlist, bench.work, bench.vdd, "model")

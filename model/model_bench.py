@@ -173,6 +173,23 @@ def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LIN
         views[name] = trained_view(eyes[name], slicers[name], skew, training[name], vref_table)
         margins[name] = min(views[name][line]["margin"] for line in blocks.LINES)
 
+    # Trim each channel's slicers at its trained Vref and train again on the residual offsets, as
+    # the logic does. Only the nominal run measures the trim's weight, which the plant needs.
+    trims, trimmed = {}, {}
+    for name in CHANNELS:
+        code = training[name].vref_code
+        if code not in trimmed:
+            say(f"slicers: offset trim at Vref code {code} ({vref_table[code]:.4f} V)")
+            trimmed[code], seconds[f"trim_{name}"] = blocks.slicer_trim(
+                bench, vref_table[code], full=seed is None, name=f"trim_{name}")
+        trims[name] = trimmed[code]
+        for line in blocks.LINES:
+            slicers[name][line] = link.Slicer(slicers[name][line].table, trims[name][line]["residual_v"])
+        skew = pulses[name].data_skew
+        training[name] = link.train(eyes[name], slicers[name], skew, vref_table, path.shared_code)
+        views[name] = trained_view(eyes[name], slicers[name], skew, training[name], vref_table)
+        margins[name] = min(views[name][line]["margin"] for line in blocks.LINES)
+
     long = training["long"]
     parameters = {
         "corner": corner, "vddq": vdd, "ui_ps": UI * 1e12, "zq_ohm": ZQ_OHM,
@@ -185,6 +202,11 @@ def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LIN
         "strobe_c_ps": list(map(float, slicers["long"]["c"].table * 1e12)),
         "data_skew_ps": pulses["long"].data_skew * 1e12,
         "slicer_offset_v": [slicer["even_offset_v"], slicer["odd_offset_v"]],
+        "slicer_trim": {name: {line: {key: trims[name][line][key] for key in ("offset_v", "step_low_v", "step_high_v")}
+                               for line in blocks.LINES} for name in CHANNELS} if seed is None else {},
+        "trim_codes": {name: {line: trims[name][line]["code"] for line in blocks.LINES} for name in CHANNELS},
+        "trim_residual_v": {name: {line: trims[name][line]["residual_v"] for line in blocks.LINES}
+                            for name in CHANNELS},
         "slicer_aperture_ps": slicer["aperture_ps"],
         "slicer_sensitivity_v": slicer["sensitivity_v"],
         "dqs_duty_shift_ps": {name: pulses[name].duty_shift * 1e12 for name in CHANNELS},
@@ -310,6 +332,13 @@ def report(result):
     say(f"slicer_offset_even_mv = {parameters['slicer_offset_v'][0] * 1e3:.2f}")
     say(f"slicer_offset_odd_mv = {parameters['slicer_offset_v'][1] * 1e3:.2f}")
     say(f"slicer_aperture_ps = {parameters['slicer_aperture_ps']:.1f}")
+    for name in CHANNELS:
+        for line in blocks.LINES:
+            residual = parameters["trim_residual_v"][name][line] * 1e3
+            say(f"trim_code_{name}_{line} = {parameters['trim_codes'][name][line]}")
+            say(f"trim_residual_{name}_{line}_mv = {residual:.3f}")
+    residuals = [abs(value) for channel in parameters["trim_residual_v"].values() for value in channel.values()]
+    say(f"trim_residual_mv = {max(residuals) * 1e3:.3f} (largest of both slicers on both channels)")
     say(f"slicer_sensitivity_mv = {parameters['slicer_sensitivity_v'] * 1e3:.2f} (mask half-height about Vref)")
     for name, shift in parameters["dqs_duty_shift_ps"].items():
         say(f"dqs_duty_shift_{name}_ps = {shift:.1f} (falling crossing at the reader's pad after one UI)")

@@ -5,37 +5,50 @@
 * input select
 * sel high puts Vref on the data input for the offset trim. Both inputs pass through the same
 * transmission gates, one on and one off, so that the clock's kickback and the junctions match.
-* The PMOS carries the signal near Vref, where the NMOS has under 0.5 V of overdrive.
-xsel_inv sel selb vdd vss slicer_inv
-xm30 in selb pad vss sky130_fd_pr__nfet_01v8 w={wsn} l=0.15 ad={wsn*0.29} as={wsn*0.29} pd={2*wsn+0.58} ps={2*wsn+0.58}
-xm31 in sel pad vdd sky130_fd_pr__pfet_01v8 w={wsp} l=0.15 ad={wsp*0.29} as={wsp*0.29} pd={2*wsp+0.58} ps={2*wsp+0.58}
-xm32 in sel vref vss sky130_fd_pr__nfet_01v8 w={wsn} l=0.15 ad={wsn*0.29} as={wsn*0.29} pd={2*wsn+0.58} ps={2*wsn+0.58}
-xm33 in selb vref vdd sky130_fd_pr__pfet_01v8 w={wsp} l=0.15 ad={wsp*0.29} as={wsp*0.29} pd={2*wsp+0.58} ps={2*wsp+0.58}
-xm34 ref vdd vref vss sky130_fd_pr__nfet_01v8 w={wsn} l=0.15 ad={wsn*0.29} as={wsn*0.29} pd={2*wsn+0.58} ps={2*wsn+0.58}
-xm35 ref vss vref vdd sky130_fd_pr__pfet_01v8 w={wsp} l=0.15 ad={wsp*0.29} as={wsp*0.29} pd={2*wsp+0.58} ps={2*wsp+0.58}
-xm36 ref vss pad vss sky130_fd_pr__nfet_01v8 w={wsn} l=0.15 ad={wsn*0.29} as={wsn*0.29} pd={2*wsn+0.58} ps={2*wsn+0.58}
-xm37 ref vdd pad vdd sky130_fd_pr__pfet_01v8 w={wsp} l=0.15 ad={wsp*0.29} as={wsp*0.29} pd={2*wsp+0.58} ps={2*wsp+0.58}
+* Every gate of them is driven by an equal inverter, because a 16 um gate on a weak select line
+* bounced with the kickback and moved the threshold by over 30 mV with the select on.
+* The 16 um PMOS carries the signal near Vref, where the NMOS has under 0.5 V of overdrive, and
+* sets the aperture with the pair's gate: a wider one adds as much junction as it takes off its
+* resistance. The 0.42 um NMOS only helps below about 1 V.
+xsel_b sel selb vdd vss slicer_driver
+xsel_d selb seld vdd vss slicer_driver
+xon_n vss on_n vdd vss slicer_driver
+xon_p vdd on_p vdd vss slicer_driver
+xoff_n vdd off_n vdd vss slicer_driver
+xoff_p vss off_p vdd vss slicer_driver
+xm30 in selb pad vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm31 in seld pad vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm32 in seld vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm33 in selb vref vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm34 ref on_n vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm35 ref on_p vref vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm36 ref off_n pad vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm37 ref off_p pad vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input pair
-xm1 dp in tail vss sky130_fd_pr__nfet_01v8 w={wpair} l=0.15 ad={wpair*0.29} as={wpair*0.29} pd={2*wpair+0.58} ps={2*wpair+0.58}
-xm2 dn ref tail vss sky130_fd_pr__nfet_01v8 w={wpair} l=0.15 ad={wpair*0.29} as={wpair*0.29} pd={2*wpair+0.58} ps={2*wpair+0.58}
+* 10 um by 0.15 um, 5.5 mV sigma of the pair's threshold difference, which the trim takes out.
+* A 6 um pair left the aperture where it was and doubled the trim's weight a code.
+xm1 dp in tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2 dn ref tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * offset trim
 * Each element puts its wide capacitor on dp and its narrow one on dn when on, and the reverse
 * when off, so the load common to both sides stays the same. Every capacitor lies in the kit's
 * 1 to 3 um width bin, where its capacitance is linear in width: a binary 6-bit set crossed four
 * bins and stepped back at the middle code. Bit 5 therefore drives two elements of 16 steps.
-xtrim0 dp dn trim0 vdd vss slicer_trim_element wide={wcap+1*dcap}
-xtrim1 dp dn trim1 vdd vss slicer_trim_element wide={wcap+2*dcap}
-xtrim2 dp dn trim2 vdd vss slicer_trim_element wide={wcap+4*dcap}
-xtrim3 dp dn trim3 vdd vss slicer_trim_element wide={wcap+m3*dcap}
-xtrim4 dp dn trim4 vdd vss slicer_trim_element wide={wcap+m4*dcap}
-xtrim5a dp dn trim5 vdd vss slicer_trim_element wide={wcap+m4*dcap}
-xtrim5b dp dn trim5 vdd vss slicer_trim_element wide={wcap+m4*dcap}
+* One step is 0.084 um of width difference, 0.8 to 1 mV at slow to fast. Bit 3 and the 16-step
+* elements are 2% wider than binary, which the sweep of all codes showed short.
+xtrim0 dp dn trim0 vdd vss slicer_trim_element wide=1.085
+xtrim1 dp dn trim1 vdd vss slicer_trim_element wide=1.17
+xtrim2 dp dn trim2 vdd vss slicer_trim_element wide=1.335
+xtrim3 dp dn trim3 vdd vss slicer_trim_element wide=1.685
+xtrim4 dp dn trim4 vdd vss slicer_trim_element wide=2.415
+xtrim5a dp dn trim5 vdd vss slicer_trim_element wide=2.415
+xtrim5b dp dn trim5 vdd vss slicer_trim_element wide=2.415
 
 * clocked tail
-* 12 um holds the aperture under 30 ps at slow, about 19 fF of the clock load
-xm3 tail clk vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={wtail*0.29} as={wtail*0.29} pd={2*wtail+0.58} ps={2*wtail+0.58}
+* 20 um, 2.5 ps of aperture less than 12 um for about 13 fF more clock load
+xm3 tail clk vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cross-coupled pairs
 * Minimum length, as L 0.3 cost 100 ps of regeneration at 5 mV
@@ -85,21 +98,18 @@ cwire_outn outn vss 2f
 
 .ends slicer
 
+* Each element drives its own capacitors through two equal inverters. Elements driven through
+* gates of unequal strength differed by up to 2 mV, as dp's fall couples into their lines.
 .subckt slicer_trim_element dp dn on vdd vss wide=1
 xinv1 on onb vdd vss slicer_driver
 xinv2 onb ond vdd vss slicer_driver
 xm1 onb dp onb vss sky130_fd_pr__nfet_01v8 w={wide} l=0.15 ad={wide*0.29} as={wide*0.29} pd={2*wide+0.58} ps={2*wide+0.58}
-xm2 ond dp ond vss sky130_fd_pr__nfet_01v8 w={wcap} l=0.15 ad={wcap*0.29} as={wcap*0.29} pd={2*wcap+0.58} ps={2*wcap+0.58}
-xm3 onb dn onb vss sky130_fd_pr__nfet_01v8 w={wcap} l=0.15 ad={wcap*0.29} as={wcap*0.29} pd={2*wcap+0.58} ps={2*wcap+0.58}
+xm2 ond dp ond vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3 onb dn onb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4 ond dn ond vss sky130_fd_pr__nfet_01v8 w={wide} l=0.15 ad={wide*0.29} as={wide*0.29} pd={2*wide+0.58} ps={2*wide+0.58}
 .ends slicer_trim_element
 
 .subckt slicer_driver a y vdd vss
-xm1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wdrv*2} l=0.15 ad={wdrv*2*0.29} as={wdrv*2*0.29} pd={2*wdrv*2+0.58} ps={2*wdrv*2+0.58}
-xm2 y a vss vss sky130_fd_pr__nfet_01v8 w={wdrv} l=0.15 ad={wdrv*0.29} as={wdrv*0.29} pd={2*wdrv+0.58} ps={2*wdrv+0.58}
+xm1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends slicer_driver
-
-.subckt slicer_inv a y vdd vss
-xm1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={1} l=0.15 ad={1*0.29} as={1*0.29} pd={2*1+0.58} ps={2*1+0.58}
-xm2 y a vss vss sky130_fd_pr__nfet_01v8 w={0.5} l=0.15 ad={0.5*0.29} as={0.5*0.29} pd={2*0.5+0.58} ps={2*0.5+0.58}
-.ends slicer_inv

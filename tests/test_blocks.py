@@ -706,3 +706,51 @@ def test_slicers_read_sensitivity_before_the_runs_stop():
     # a clock that rises 70 ps late puts the read instant past the runs' stop
     with pytest.raises(ValueError, match="after its runs stop"):
         blocks.slicers(TextBench(slicer_text(1955.0)))
+
+
+# offset trim figures
+def trim_values(**changes):
+    values = {"even_code": 33.0, "even_landed_v": 0.3e-3, "even_low_v": -25e-3, "even_high_v": 26e-3,
+              "even_middle_v": 0.5e-3}
+    values.update(changes)
+    return values
+
+
+def test_trim_figures_known_answer():
+    trim = blocks.trim_figures(trim_values(), "even", full=True)
+    assert trim["code"] == 33
+    assert trim["residual_v"] == pytest.approx(0.3e-3)
+    assert trim["offset_v"] == pytest.approx(0.5e-3)
+    assert trim["step_low_v"] == pytest.approx(25.5e-3 / 32)
+    assert trim["step_high_v"] == pytest.approx(25.5e-3 / 31)
+
+
+def test_trim_figures_landed_only():
+    trim = blocks.trim_figures({"odd_code": 30.0, "odd_landed_v": -0.4e-3}, "odd", full=False)
+    assert trim == {"code": 30, "residual_v": pytest.approx(-0.4e-3)}
+
+
+def test_trim_figures_reject_a_falling_threshold():
+    with pytest.raises(ValueError, match="does not rise"):
+        blocks.trim_figures(trim_values(even_low_v=26e-3, even_high_v=-25e-3), "even", full=True)
+
+
+@pytest.mark.parametrize("code", [-1.0, 64.0, 32.5, float("nan")])
+def test_trim_figures_reject_no_landing(code):
+    with pytest.raises(ValueError, match="landed on no code"):
+        blocks.trim_figures(trim_values(even_code=code), "even", full=True)
+
+
+@pytest.mark.parametrize("key", ["even_landed_v", "even_low_v", "even_high_v", "even_middle_v"])
+@pytest.mark.parametrize("value", [float("nan"), 49.9e-3, -49.9e-3, 1e32])
+def test_trim_figures_reject_a_threshold_at_the_search_end(key, value):
+    with pytest.raises(ValueError, match="end of its search"):
+        blocks.trim_figures(trim_values(**{key: value}), "even", full=True)
+
+
+def test_trim_bits():
+    assert blocks.trim_bits(32) == [0, 0, 0, 0, 0, 1]
+    assert blocks.trim_bits(5) == [1, 0, 1, 0, 0, 0]
+    for code in (-1, 64):
+        with pytest.raises(ValueError):
+            blocks.trim_bits(code)
