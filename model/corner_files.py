@@ -52,6 +52,7 @@ def read_plant(path, corner):
         raise CornerFileError(f"{path}: not a JSON object")
     try:
         plant.check_parameters(parameters)
+        plant.check_slicer_trim(parameters)
         check_plant(parameters)
     except ValueError as error:
         raise CornerFileError(f"{path}: {error}") from error

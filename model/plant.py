@@ -120,11 +120,19 @@ def read_parameters(path, check):
             params = json.load(handle)
         except json.JSONDecodeError as error:
             raise ParameterError(f"{path}: {error}") from error
-    return check(params)
+    try:
+        return check(params)
+    except ParameterError as error:
+        raise ParameterError(f"{path}: {error}") from error
+
+
+def check_corner(params):
+    return check_slicer_trim(check_parameters(params))
 
 
 def load_corner(path):
-    return read_parameters(path, check_parameters)
+    """A corner file of the logic bench: the read path's parameters and both channels' slicer trim."""
+    return read_parameters(path, check_corner)
 
 
 CHANNEL_KEYS = ("eye_low_v", "eye_high_v", "window_ps", "data_skew_ps")
@@ -322,14 +330,14 @@ class Plant:
             value = 0
         return value
 
-    def first_capture_cycle(self, code_c, release_ps):
+    def first_capture_cycle(self, code_c, release_ps, cycles=None):
         """Strobe cycle whose clk_t edge captures the first byte after an rx_reset release.
 
         The release is retimed by SYNC_EDGES clk_c edges, from the first one at or after it, and
         the divide-by-4 leaves reset on the next clk_c edge. The capture follows at the next clk_t
         edge and holds the four strobe cycles before it.
         """
-        cycles = burst_strobe_cycles()
+        cycles = burst_strobe_cycles() if cycles is None else cycles
         first = 0
         while first < cycles and self.sampling_instant_ps("c", first, code_c) < release_ps:
             first += 1
@@ -358,6 +366,18 @@ class Plant:
             capture += 4
         return words
 
+    def loopback_bytes(self, code_c, release_ps, bit_t, bit_c, cycles):
+        """Bytes and rx_clk rising instants of a loopback whose strobe has toggled since its first
+        crossing and runs for cycles strobe cycles, each slicer deciding the same bit every cycle."""
+        value = loopback_byte(bit_t, bit_c)
+        capture = self.first_capture_cycle(code_c, release_ps, cycles)
+        words = []
+        while capture + RX_CLK_CYCLES < cycles:
+            words.append((value, self.sampling_instant_ps("c", capture + RX_CLK_CYCLES, code_c)
+                          + DESERIALIZER_LATENCY_PS))
+            capture += 4
+        return words
+
     def vref_v(self, code):
         return self.params["vref_v"][code]
 
@@ -375,3 +395,100 @@ class Plant:
         bit_c = math.floor((instant_c - self.params["data_skew_ps"]) / self.ui_ps)
         return (self.reads_right_in_time(instant_t) and self.reads_right_in_time(instant_c)
                 and bit_c == bit_t + 1)
+
+
+# Slicer offset trim
+
+TRIM_CODES = 64
+TRIM_MIDDLE = 32
+TRIM_DECISIONS = 64
+TRIM_SLICERS = ("t", "c")
+TRIM_CHANNELS = ("long", "short")
+TRIM_KEYS = ("offset_v", "step_low_v", "step_high_v")
+
+
+def check_slicer_trim(params):
+    """Reject a corner file whose slicer_trim section is missing, incomplete or not physical."""
+    section = params.get("slicer_trim") if isinstance(params, dict) else None
+    if not isinstance(section, dict):
+        raise ParameterError("slicer_trim section missing")
+    for channel in TRIM_CHANNELS:
+        slicers = section.get(channel)
+        if not isinstance(slicers, dict):
+            raise ParameterError(f"slicer_trim lacks the {channel} channel")
+        for slicer in TRIM_SLICERS:
+            figures = slicers.get(slicer)
+            if not isinstance(figures, dict):
+                raise ParameterError(f"slicer_trim.{channel} lacks slicer {slicer}")
+            for key in TRIM_KEYS:
+                value = figures.get(key)
+                where = f"slicer_trim.{channel}.{slicer}.{key}"
+                if isinstance(value, bool) or not isinstance(value, (int, float)):
+                    raise ParameterError(f"{where} missing or not a number")
+                if not math.isfinite(value):
+                    raise ParameterError(f"{where} is not finite")
+                if key != "offset_v" and value <= 0:
+                    raise ParameterError(f"{where} must be positive, got {value}")
+    return params
+
+
+def slicer_trim(params, channel):
+    """Offset and trim weights of both slicers over one channel, {"t": {...}, "c": {...}}."""
+    if channel not in TRIM_CHANNELS:
+        raise ParameterError(f"channel must be long or short, got {channel!r}")
+    return check_slicer_trim(params)["slicer_trim"][channel]
+
+
+def slicer_threshold_v(trim, code):
+    """Input-referred threshold (data minus Vref at which the slicer flips) at a trim code."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < TRIM_CODES:
+        raise ValueError(f"trim code must be an integer from 0 to {TRIM_CODES - 1}, got {code!r}")
+    step = trim["step_high_v"] if code >= TRIM_MIDDLE else trim["step_low_v"]
+    return trim["offset_v"] + (code - TRIM_MIDDLE) * step
+
+
+def slicer_decision(trim, code, input_v):
+    """1 when data minus Vref lies above the threshold."""
+    return int(input_v > slicer_threshold_v(trim, code))
+
+
+def loopback_ones(trim, code, decisions=TRIM_DECISIONS):
+    """Ones among a count's decisions with both inputs on Vref, for a slicer without noise."""
+    return decisions * slicer_decision(trim, code, 0.0)
+
+
+def trim_search(ones_at, decisions=TRIM_DECISIONS):
+    """The logic's search from the middle code: step toward balance until the share of ones
+    crosses one half, and keep whichever of the last two codes counted nearer to half, the later
+    on a tie. ones_at(code) is the count at a code. Returns the landing code, whether the range
+    ran out, and the codes counted in order."""
+    half = decisions // 2
+    code = TRIM_MIDDLE
+    counted = [code]
+    ones = ones_at(code)
+    if ones == half:
+        return {"code": code, "range": False, "counted": counted}
+    step = 1 if ones > half else -1
+    while True:
+        if code + step < 0 or code + step >= TRIM_CODES:
+            return {"code": code, "range": True, "counted": counted}
+        last = ones
+        code += step
+        counted.append(code)
+        ones = ones_at(code)
+        if (ones <= half) if step > 0 else (ones >= half):
+            if abs(last - half) < abs(ones - half):
+                code -= step
+            return {"code": code, "range": False, "counted": counted}
+
+
+def expected_trim(trim):
+    """Landing code, range flag and residual threshold of one noiseless slicer."""
+    result = trim_search(lambda code: loopback_ones(trim, code))
+    result["residual_v"] = slicer_threshold_v(trim, result["code"])
+    return result
+
+
+def loopback_byte(bit_t, bit_c):
+    """A byte of four strobe cycles, each slicer deciding the same bit every cycle, clk_t's first."""
+    return ((bit_t << 1) | bit_c) * 0x55

@@ -16,6 +16,12 @@ module dq_logic (
   output logic [7:0]  tx_data,
   output logic        tx_en,
   output logic        odt_en,
+  output logic [7:0]  strobe_t,
+  output logic [7:0]  strobe_c,
+  output logic        rx_en,
+  output logic        rx_select,
+  output logic [5:0]  trim_t,
+  output logic [5:0]  trim_c,
   output logic [17:0] pu_code,
   output logic [17:0] pd_code,
   output logic [5:0]  vref_code,
@@ -30,19 +36,26 @@ module dq_logic (
   input  logic        rx_clk,
 
   // far end
-  output logic        read_command
+  output logic        read_command,
+
+  // controller's strobe words and receiver enable, passed on outside the offset trim
+  input  logic [7:0]  ctrl_strobe_t,
+  input  logic [7:0]  ctrl_strobe_c,
+  input  logic        ctrl_rx_en
 );
 
   localparam int WRITE_WORDS = 11;
   localparam logic [3:0] VREF_SETTLE_CLOCKS = 4'd10;
   localparam int ZQ_WATCHDOG_CLOCKS = 640;
 
-  typedef enum logic [2:0] {IDLE, ZQ, STROBE_FIRST, VREF, STROBE_SECOND, VERIFY, WRITE} state_t;
+  typedef enum logic [3:0] {
+    IDLE, ZQ, STROBE_FIRST, VREF, STROBE_SECOND, VERIFY, WRITE, TRIM, VREF_SECOND
+  } state_t;
   state_t state;
 
   // Registers
   logic        channel_switch;
-  logic        train, zq_only, strobe_only, vref_only, read_check, write_burst;
+  logic        train, zq_only, strobe_only, vref_only, read_check, write_burst, trim_only;
   logic [15:0] status;
   logic [5:0]  stored_vref;
   logic [7:0]  stored_dqs_t, stored_dqs_c;
@@ -58,7 +71,7 @@ module dq_logic (
 
   logic        strobe_start, strobe_done, strobe_store;
   logic        strobe_fail, trim_fail_t, trim_fail_c;
-  logic [7:0]  strobe_t, strobe_c;
+  logic [7:0]  trained_t, trained_c;
   logic        strobe_check_start, strobe_check_held;
   logic [1:0]  strobe_check_lines;
 
@@ -67,12 +80,18 @@ module dq_logic (
   logic        vref_check_start;
 
   logic        fifo_reset;
+  logic        write_tx_en, write_odt_en;
   logic [3:0]  vref_quiet;
   logic [5:0]  vref_previous;
   logic        check_start, check_done, check_pass, code_load;
   logic [7:0]  check_errors;
   logic [3:0]  check_slip;
   logic        verify_start;
+
+  logic        trim_start, trim_done, trim_store, trim_loopback;
+  logic        trim_range_t, trim_range_c, trim_silent, offset_fail;
+  logic [5:0]  trim_trial_t, trim_trial_c, stored_trim_t, stored_trim_c;
+  logic        trim_rx_reset, trim_fifo_reset, burst_rx_reset, burst_fifo_reset;
 
   registers register_file (
     .clk            (clk),
@@ -90,6 +109,7 @@ module dq_logic (
     .read_check     (read_check),
     .write_burst    (write_burst),
     .vref_only      (vref_only),
+    .trim_only      (trim_only),
     .status         (status),
     .refused        (refused),
     .pu_code        (zq_pu),
@@ -98,20 +118,26 @@ module dq_logic (
     .store_vref     (vref_store),
     .new_vref       (vref_trial),
     .store_strobe   (strobe_store),
-    .new_dqs_t      (strobe_t),
-    .new_dqs_c      (strobe_c),
+    .new_dqs_t      (trained_t),
+    .new_dqs_c      (trained_c),
     .store_slip     (state == VERIFY && check_done && check_pass),
     .new_slip       (check_slip),
     .check_done     (check_done),
     .check_pass     (check_pass),
     .check_errors   (check_errors),
+    .store_trim     (trim_store),
+    .new_trim_t     (trim_trial_t),
+    .new_trim_c     (trim_trial_c),
+    .new_trim_flags ({trim_silent, trim_range_c, trim_range_t}),
     .vref_code      (stored_vref),
     .dqs_code_t     (stored_dqs_t),
     .dqs_code_c     (stored_dqs_c),
-    .bit_slip       (stored_slip)
+    .bit_slip       (stored_slip),
+    .trim_t         (stored_trim_t),
+    .trim_c         (stored_trim_c)
   );
 
-  assign status = {3'd0, refused, zq_watchdog, slip_moved, verify_fail, vref_fail, trim_fail_c, trim_fail_t,
+  assign status = {2'd0, offset_fail, refused, zq_watchdog, slip_moved, verify_fail, vref_fail, trim_fail_c, trim_fail_t,
                    strobe_fail, pd_crossed, pu_crossed, pd_fail, pu_fail, busy};
 
   // Calibration
@@ -180,8 +206,8 @@ module dq_logic (
     .fail         (strobe_fail),
     .trim_fail_t  (trim_fail_t),
     .trim_fail_c  (trim_fail_c),
-    .code_t       (strobe_t),
-    .code_c       (strobe_c),
+    .code_t       (trained_t),
+    .code_c       (trained_c),
     .check_start  (strobe_check_start),
     .check_held   (strobe_check_held),
     .check_lines  (strobe_check_lines),
@@ -227,8 +253,8 @@ module dq_logic (
     .pass         (check_pass),
     .error_count  (check_errors),
     .bit_slip     (check_slip),
-    .rx_reset     (rx_reset),
-    .fifo_reset   (fifo_reset),
+    .rx_reset     (burst_rx_reset),
+    .fifo_reset   (burst_fifo_reset),
     .read_command (read_command),
     .code_load    (code_load),
     .raw_word     (raw_word),
@@ -262,14 +288,66 @@ module dq_logic (
     .aligned_word  (aligned_word)
   );
 
+  // Offset trim
+  offset_trim trim (
+    .clk          (clk),
+    .reset_n      (reset_n),
+    .start        (trim_start),
+    .vref_settled (vref_quiet == VREF_SETTLE_CLOCKS),
+    .busy         (),
+    .done         (trim_done),
+    .store        (trim_store),
+    .loopback     (trim_loopback),
+    .code_t       (trim_trial_t),
+    .code_c       (trim_trial_c),
+    .range_t      (trim_range_t),
+    .range_c      (trim_range_c),
+    .silent       (trim_silent),
+    .rx_reset     (trim_rx_reset),
+    .fifo_reset   (trim_fifo_reset),
+    .raw_word     (raw_word),
+    .raw_valid    (raw_valid)
+  );
+
+  // Either owner releases the divider and FIFO, the other holds its reset high. An AND, unlike a
+  // mux, can't glitch low while the owner changes.
+  assign rx_reset   = burst_rx_reset & trim_rx_reset;
+  assign fifo_reset = burst_fifo_reset & trim_fifo_reset;
+
+  // Loopback: the slice's own write strobe into its receive path, both slicer inputs on Vref
+  assign rx_select = trim_loopback;
+  assign rx_en     = trim_loopback | ctrl_rx_en;
+  assign strobe_t  = trim_loopback ? 8'hAA : ctrl_strobe_t;
+  assign strobe_c  = trim_loopback ? 8'h55 : ctrl_strobe_c;
+  assign tx_en     = write_tx_en | trim_loopback;
+  assign odt_en    = write_odt_en & !trim_loopback;
+
+  // Trim codes of the selected channel, or the trial codes while the trim runs
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      trim_t <= 6'd32;
+      trim_c <= 6'd32;
+    end else if (state == TRIM) begin
+      trim_t <= trim_trial_t;
+      trim_c <= trim_trial_c;
+    end else begin
+      trim_t <= stored_trim_t;
+      trim_c <= stored_trim_c;
+    end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)        offset_fail <= 1'b0;
+    else if (trim_start) offset_fail <= 1'b0;
+    else if (trim_done)  offset_fail <= trim_range_t | trim_range_c | trim_silent;
+
   // Apply strobe codes only under the divider and FIFO reset
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       dqs_code_t <= '0;
       dqs_code_c <= '0;
     end else if (code_load && rx_reset) begin
-      dqs_code_t <= strobe_phase ? strobe_t : stored_dqs_t;
-      dqs_code_c <= strobe_phase ? strobe_c : stored_dqs_c;
+      dqs_code_t <= strobe_phase ? trained_t : stored_dqs_t;
+      dqs_code_c <= strobe_phase ? trained_c : stored_dqs_c;
     end
 
   // Count quiet clocks since the last Vref change
@@ -286,7 +364,7 @@ module dq_logic (
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)                  vref_code <= 6'd32;
     else if (state == STROBE_FIRST) vref_code <= 6'd32;
-    else if (state == VREF)         vref_code <= vref_trial;
+    else if (state == VREF || state == VREF_SECOND) vref_code <= vref_trial;
     else                            vref_code <= stored_vref;
 
   // Write bursts: idle ones, eight PRBS words, idle ones
@@ -325,13 +403,15 @@ module dq_logic (
       slip_moved    <= 1'b0;
       last_slip     <= '0;
       write_count   <= '0;
-      tx_en         <= 1'b0;
-      odt_en        <= 1'b1;
+      write_tx_en   <= 1'b0;
+      write_odt_en  <= 1'b1;
+      trim_start    <= 1'b0;
     end else begin
       zq_start     <= 1'b0;
       strobe_start <= 1'b0;
       vref_start   <= 1'b0;
       verify_start <= 1'b0;
+      trim_start   <= 1'b0;
 
       case (state)
         IDLE:
@@ -359,6 +439,11 @@ module dq_logic (
             state       <= WRITE;
             write_count <= '0;
             busy        <= 1'b1;
+          end else if (trim_only) begin
+            state         <= TRIM;
+            full_training <= 1'b0;
+            trim_start    <= 1'b1;
+            busy          <= 1'b1;
           end
 
         // Calibration, then strobe at the middle Vref
@@ -379,14 +464,30 @@ module dq_logic (
             vref_start <= 1'b1;
           end
 
+        // Trim each slicer at the trained Vref, then train Vref again on the trimmed slicers
         VREF:
           if (vref_done && full_training) begin
-            state        <= STROBE_SECOND;
-            strobe_start <= 1'b1;
+            state      <= TRIM;
+            trim_start <= 1'b1;
           end else if (vref_done) begin
             state        <= VERIFY;
             verify_start <= 1'b1;
             last_slip    <= stored_slip;
+          end
+
+        TRIM:
+          if (trim_done && full_training) begin
+            state      <= VREF_SECOND;
+            vref_start <= 1'b1;
+          end else if (trim_done) begin
+            state <= IDLE;
+            busy  <= 1'b0;
+          end
+
+        VREF_SECOND:
+          if (vref_done) begin
+            state        <= STROBE_SECOND;
+            strobe_start <= 1'b1;
           end
 
         // Load the stored codes and find the slip again
@@ -408,9 +509,9 @@ module dq_logic (
 
         // Drive the pad, termination off while writing
         WRITE: begin
-          write_count <= write_count + 1'b1;
-          tx_en       <= write_count < 4'(WRITE_WORDS);
-          odt_en      <= write_count >= 4'(WRITE_WORDS);
+          write_count  <= write_count + 1'b1;
+          write_tx_en  <= write_count < 4'(WRITE_WORDS);
+          write_odt_en <= write_count >= 4'(WRITE_WORDS);
           if (write_count == 4'(WRITE_WORDS)) begin
             state <= IDLE;
             busy  <= 1'b0;

@@ -20,6 +20,7 @@ module registers (
   output logic        read_check,
   output logic        write_burst,
   output logic        vref_only,
+  output logic        trim_only,
 
   // results
   input  logic [15:0] status,
@@ -37,12 +38,18 @@ module registers (
   input  logic        check_done,
   input  logic        check_pass,
   input  logic [7:0]  check_errors,
+  input  logic        store_trim,
+  input  logic [5:0]  new_trim_t,
+  input  logic [5:0]  new_trim_c,
+  input  logic [2:0]  new_trim_flags,
 
   // selected channel
   output logic [5:0]  vref_code,
   output logic [7:0]  dqs_code_t,
   output logic [7:0]  dqs_code_c,
-  output logic [3:0]  bit_slip
+  output logic [3:0]  bit_slip,
+  output logic [5:0]  trim_t,
+  output logic [5:0]  trim_c
 );
 
   localparam logic [3:0] CONTROL       = 4'h0;
@@ -51,16 +58,24 @@ module registers (
   localparam logic [3:0] ZQ_CYCLES     = 4'h3;
   localparam logic [3:0] ERRORS        = 4'hC;
   localparam logic [3:0] FAILED_CHECKS = 4'hD;
+  localparam logic [3:0] TRIM_0        = 4'hE;
+  localparam logic [3:0] TRIM_1        = 4'hF;
 
   localparam int REFUSED_BIT = 12;
 
   localparam logic [5:0] VREF_RESET = 6'd32;
   localparam logic [7:0] DQS_RESET  = 8'd0;
+  localparam logic [5:0] TRIM_RESET = 6'd32;
 
   logic [5:0]  vref   [2];
   logic [7:0]  dqs_t  [2];
   logic [7:0]  dqs_c  [2];
   logic [3:0]  slip   [2];
+  logic [5:0]  offset_t [2];
+  logic [5:0]  offset_c [2];
+  logic        range_t [2];
+  logic        range_c [2];
+  logic        silent  [2];
   logic [7:0]  last_errors;
   logic [15:0] failed_checks;
 
@@ -76,7 +91,7 @@ module registers (
   // busy rises a clock after the command bits, so a pending command locks the registers too.
   logic locked, control_write, active_write, accepted;
   assign locked        = busy || channel_switch || train || zq_only || strobe_only || read_check
-                         || write_burst || vref_only;
+                         || write_burst || vref_only || trim_only;
   assign control_write = write && address == CONTROL;
   assign active_write  = channel_write && channel_index == channel_select;
   assign accepted      = !locked || !(control_write || active_write);
@@ -85,6 +100,8 @@ module registers (
   assign dqs_code_t = dqs_t[channel_select];
   assign dqs_code_c = dqs_c[channel_select];
   assign bit_slip   = slip[channel_select];
+  assign trim_t     = offset_t[channel_select];
+  assign trim_c     = offset_c[channel_select];
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -96,11 +113,17 @@ module registers (
       read_check     <= 1'b0;
       write_burst    <= 1'b0;
       vref_only      <= 1'b0;
+      trim_only      <= 1'b0;
       for (int i = 0; i < 2; i++) begin
-        vref[i]  <= VREF_RESET;
-        dqs_t[i] <= DQS_RESET;
-        dqs_c[i] <= DQS_RESET;
-        slip[i]  <= '0;
+        vref[i]         <= VREF_RESET;
+        dqs_t[i]        <= DQS_RESET;
+        dqs_c[i]        <= DQS_RESET;
+        slip[i]         <= '0;
+        offset_t[i]     <= TRIM_RESET;
+        offset_c[i]     <= TRIM_RESET;
+        range_t[i]      <= 1'b0;
+        range_c[i]      <= 1'b0;
+        silent[i]       <= 1'b0;
       end
       last_errors   <= '0;
       failed_checks <= '0;
@@ -113,6 +136,7 @@ module registers (
       read_check     <= 1'b0;
       write_burst    <= 1'b0;
       vref_only      <= 1'b0;
+      trim_only      <= 1'b0;
 
       // Flag a refused write until the user clears it
       if (!accepted)                                                refused <= 1'b1;
@@ -128,6 +152,7 @@ module registers (
         read_check     <= write_data[4];
         write_burst    <= write_data[5];
         vref_only      <= write_data[6];
+        trim_only      <= write_data[7];
       end
 
       if (channel_write && accepted)
@@ -145,6 +170,13 @@ module registers (
         dqs_c[channel_select] <= new_dqs_c;
       end
       if (store_slip) slip[channel_select] <= new_slip;
+      if (store_trim) begin
+        offset_t[channel_select] <= new_trim_t;
+        offset_c[channel_select] <= new_trim_c;
+        range_t[channel_select]  <= new_trim_flags[0];
+        range_c[channel_select]  <= new_trim_flags[1];
+        silent[channel_select]   <= new_trim_flags[2];
+      end
 
       if (check_done) begin
         last_errors <= check_errors;
@@ -164,6 +196,8 @@ module registers (
       4'h5, 4'h9:    read_data = {8'd0, dqs_t[channel_index]};
       4'h6, 4'hA:    read_data = {8'd0, dqs_c[channel_index]};
       4'h7, 4'hB:    read_data = {12'd0, slip[channel_index]};
+      TRIM_0:        read_data = {silent[0], range_c[0], offset_c[0], 1'b0, range_t[0], offset_t[0]};
+      TRIM_1:        read_data = {silent[1], range_c[1], offset_c[1], 1'b0, range_t[1], offset_t[1]};
       default:       read_data = '0;
     endcase
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -71,9 +72,20 @@ def unknown_count(text):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Logic bench: reset test and cocotb cases on Icarus")
+    parser.add_argument("case", nargs="?", help="run this case alone")
+    parser.add_argument("--corners", help="folder of corner parameter files in place of tb/corners")
+    args = parser.parse_args()
     started = time.process_time()
     folder = build_dir()
-    testcase = sys.argv[1] if len(sys.argv) > 1 else None
+    testcase = args.case
+    extra_env = {}
+    if args.corners:
+        corners = os.path.abspath(args.corners)
+        if not os.path.isdir(corners):
+            sys.exit(f"logic bench: no corner folder {corners}")
+        extra_env["CEDOVA_CORNERS"] = corners
+        print(f"logic bench: corner files from {corners}", flush=True)
 
     print("logic bench: reset test", flush=True)
     unknown = reset_test(folder)
@@ -81,7 +93,7 @@ def main():
     # A case that did not run counts as failed
     expected = [testcase] if testcase else defined_cases()
     print(f"logic bench: {len(expected)} cocotb cases on Icarus", flush=True)
-    outcome = run_cases(folder, testcase)
+    outcome = run_cases(folder, testcase, extra_env=extra_env)
     for name in expected:
         outcome.setdefault(name, False)
     failed = [name for name, passed in outcome.items() if not passed]

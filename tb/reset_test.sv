@@ -15,6 +15,12 @@ module reset_test;
   logic        busy;
   logic [7:0]  tx_data;
   logic        tx_en, odt_en;
+  logic [7:0]  strobe_t, strobe_c;
+  logic        rx_en, rx_select;
+  logic [5:0]  trim_t, trim_c;
+  logic [7:0]  ctrl_strobe_t = 8'h00;
+  logic [7:0]  ctrl_strobe_c = 8'h00;
+  logic        ctrl_rx_en = 1'b0;
   logic [17:0] pu_code, pd_code;
   logic [5:0]  vref_code;
   logic [7:0]  dqs_code_t, dqs_code_c;
@@ -53,6 +59,8 @@ module reset_test;
     count += unknown_bits({12'b0, vref_code});
     count += unknown_bits({2'b0, dqs_code_t, dqs_code_c});
     count += unknown_bits({14'b0, rx_reset, zq_en, zq_select, read_command});
+    count += unknown_bits({2'b0, strobe_t, strobe_c});
+    count += unknown_bits({4'b0, rx_en, rx_select, trim_t, trim_c});
     $display("reset test: %0d unknown output bits %s", count, when);
   endtask
 

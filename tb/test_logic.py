@@ -6,13 +6,14 @@ import os
 
 import cocotb
 
-from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from harness import (CONTROL, ERRORS, READ_CHECK, STROBE_ONLY, TRAIN, VREF_ONLY, WRITE_BURST, ZQ_CODES,
-                     ZQ_CYCLES, ZQ_ONLY, SliceBench, channel_register, plant)
+from harness import (CONTROL, ERRORS, READ_CHECK, STROBE_ONLY, TRAIN, TRIM_ONLY, TRIM_REGISTERS, VREF_ONLY,
+                     WORD_CLOCK_PS, WRITE_BURST, ZQ_CODES, ZQ_CYCLES, ZQ_ONLY, SliceBench, channel_register, plant)
 
-# Corner parameter files that model/corner_files.py (make corners) writes from the model bench
-CORNERS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "corners")
+# Corner parameter files that model/corner_files.py (make corners) writes from the model bench, or
+# the folder that logic_bench.py --corners names
+CORNERS = os.environ.get("CEDOVA_CORNERS") or os.path.join(os.path.dirname(os.path.abspath(__file__)), "corners")
 TRIM_CODES = 32
 
 # The step, time-out and watchdog of the calibration, in word clocks
@@ -21,7 +22,8 @@ ZQ_TIMEOUT_CLOCKS = 48 * ZQ_STEP_CLOCKS
 ZQ_WATCHDOG_CLOCKS = 640
 
 # The top level's states and the calibration phase register's values
-STATE = {"IDLE": 0, "ZQ": 1, "STROBE_FIRST": 2, "VREF": 3, "STROBE_SECOND": 4, "VERIFY": 5}
+STATE = {"IDLE": 0, "ZQ": 1, "STROBE_FIRST": 2, "VREF": 3, "STROBE_SECOND": 4, "VERIFY": 5, "TRIM": 7,
+         "VREF_SECOND": 8}
 PHASE_IDLE, PHASE_UNUSED = 0, 3
 
 
@@ -597,8 +599,10 @@ async def run_training(dut, name):
                   bench.bursts, pu_code, pd_code, codes["vref_code"])
     check((pu_code, pd_code) == (pullup["code"], pulldown["code"]), "calibration codes match the plant", dut._log)
     check(bench.plant.vref_passes(params["vref_v"][codes["vref_code"]]), "trained Vref inside the eye", dut._log)
-    check(not any(status[key] for key in ("strobe_fail", "vref_fail", "verify_fail")), "no training flag", dut._log)
+    check(not any(status[key] for key in ("strobe_fail", "vref_fail", "verify_fail", "offset_fail")),
+          "no training flag", dut._log)
     check_strobe_result(bench, codes, dut._log)
+    await check_trim_result(dut, bench, 0)
     check_clean(bench, dut._log)
 
 
@@ -649,8 +653,8 @@ async def two_channel_bench(dut, channel_one):
 
 
 async def refuse_in_every_phase(dut, bench, refusals):
-    """On entering each phase of a full training, a switch to channel 1 and, in both strobe phases,
-    a Vref write to channel 0, each checked for the refused flag and then cleared."""
+    """On entering each phase of a full training, a switch to channel 1 and, in both strobe phases
+    and the trim, a Vref write to channel 0, each checked for the refused flag and then cleared."""
     seen = set()
     while len(seen) < len(STATE) - 1:
         await FallingEdge(dut.clk)
@@ -660,7 +664,7 @@ async def refuse_in_every_phase(dut, bench, refusals):
             continue
         seen.add(name)
         writes = [(CONTROL, 1)]
-        if name.startswith("STROBE"):
+        if name.startswith("STROBE") or name == "TRIM":
             writes.append((channel_register(0, "vref"), 20))
         for address, value in writes:
             await bench.write_register(address, value)
@@ -672,7 +676,7 @@ async def refuse_in_every_phase(dut, bench, refusals):
 
 @cocotb.test()
 async def writes_refused_during_training(dut):
-    """A channel switch in each training phase and a Vref write in both strobe phases (V15)"""
+    """A channel switch in each training phase and a Vref write in both strobe phases and the trim (V15)"""
     channel_one = [20, 40, 41, 3]
     runs = []
     for disturbed in (False, True):
@@ -696,7 +700,8 @@ async def writes_refused_during_training(dut):
 
     for name, address, flagged, cleared in disturbed["refusals"]:
         dut._log.info("  %s: write to 0x%x refused %s, cleared %s", name, address, flagged, cleared)
-    check(len(disturbed["refusals"]) == 7, "a refused write in each of the five phases and two Vref writes", dut._log)
+    check(len(disturbed["refusals"]) == 10, "a refused write in each of the seven phases and three Vref writes",
+          dut._log)
     check(all(flagged and cleared for _, _, flagged, cleared in disturbed["refusals"]),
           "every refused write raised the flag, and a write to STATUS cleared it", dut._log)
     check(disturbed["trace"] == reference["trace"],
@@ -758,4 +763,275 @@ async def single_error_bursts(dut):
                       flipped, errors, status["verify_fail"])
         check(errors == len(flipped) and status["verify_fail"] != passes,
               f"{len(flipped)} errors counted and the burst {'passes' if passes else 'fails'}", dut._log)
+    check_clean(bench, dut._log)
+
+
+# Offset trim
+
+TRIM_START_CLOCKS = 10
+TRIM_CODE_CLOCKS = 16
+TRIM_STOP_CLOCKS = 2
+TRIM_MIDDLE = 32
+
+
+async def check_trim_result(dut, bench, channel):
+    """Each slicer on the plant's landing code with its range flag, and nothing else raised."""
+    register = await bench.trim_codes(channel)
+    trim = bench.trims[channel]
+    for slicer in plant.TRIM_SLICERS:
+        expected = plant.expected_trim(trim[slicer])
+        dut._log.info("  channel %d slicer %s: code %d, plant %d, residual %.2f mV at that code, offset %.2f mV at 32",
+                      channel, slicer, register[f"trim_{slicer}"], expected["code"], 1e3 * expected["residual_v"],
+                      1e3 * trim[slicer]["offset_v"])
+        check(register[f"trim_{slicer}"] == expected["code"] and register[f"range_{slicer}"] == expected["range"],
+              f"channel {channel} slicer {slicer} lands on code {expected['code']}", dut._log)
+    check(not register["silent"], "decisions arrived", dut._log)
+    return register
+
+
+def trim_counts_in_budget(bench, clocks, log):
+    """Codes counted, each within its budget of word clocks."""
+    releases = bench.loopback_releases
+    gaps = [later - earlier for earlier, later in zip(releases, releases[1:])]
+    longest = max(gaps, default=0) / WORD_CLOCK_PS
+    log.info("  %d codes counted, longest code %.1f word clocks, trim %d word clocks", len(releases), longest, clocks)
+    check(len(releases) <= 64 and longest <= TRIM_CODE_CLOCKS, "at most 64 codes of at most 16 word clocks", log)
+    check(clocks <= TRIM_START_CLOCKS + TRIM_CODE_CLOCKS * len(releases) + TRIM_STOP_CLOCKS + 4,
+          "the trim ends within its start, its codes and its stop", log)
+
+
+def counted_codes(trim):
+    """Codes (t, c) that the logic counts: both slicers step together until the later one lands."""
+    searches = [plant.expected_trim(trim[slicer]) for slicer in plant.TRIM_SLICERS]
+    length = max(len(search["counted"]) for search in searches)
+    columns = [search["counted"] + [search["code"]] * (length - len(search["counted"])) for search in searches]
+    return list(zip(*columns))
+
+
+async def run_trim(dut, bench, channel):
+    if bench.channel != channel:
+        await bench.select_channel(channel)
+    _, vref = good_codes(bench.plant.params)
+    await bench.write_register(channel_register(channel, "vref"), vref)
+    bench.loopback_counts.clear()
+    bench.loopback_releases.clear()
+    clocks = await bench.command(TRIM_ONLY)
+    status = await bench.status()
+    dut._log.info("case trim: channel %d, %d codes counted %s", channel, len(bench.loopback_counts),
+                  bench.loopback_counts)
+    return clocks, status
+
+
+async def trim_both_channels(dut, name):
+    params = corner(name)
+    bench = SliceBench(dut, params, dut._log)
+    bench.add_channel(plant.channel_parameters(params, "short"))
+    await bench.start()
+    results = []
+    for channel in (0, 1):
+        clocks, status = await run_trim(dut, bench, channel)
+        check(not status["offset_fail"], f"channel {channel} trims without a flag", dut._log)
+        check(bench.loopback_counts == counted_codes(bench.trims[channel]),
+              f"channel {channel} counts the codes of the plant's search", dut._log)
+        trim_counts_in_budget(bench, clocks, dut._log)
+        results.append(await check_trim_result(dut, bench, channel))
+        check((int(dut.trim_t.value), int(dut.trim_c.value)) == (results[-1]["trim_t"], results[-1]["trim_c"]),
+              f"channel {channel} trim codes on the pins", dut._log)
+    check_clean(bench, dut._log)
+
+
+@cocotb.test()
+async def trim_typical(dut):
+    """Offset trim of both slicers on both channels at typical (V33, V34)"""
+    await trim_both_channels(dut, "typical")
+
+
+@cocotb.test()
+async def trim_slow(dut):
+    """Offset trim of both slicers on both channels at slow (V33, V34)"""
+    await trim_both_channels(dut, "slow")
+
+
+@cocotb.test()
+async def trim_fast(dut):
+    """Offset trim of both slicers on both channels at fast (V33, V34)"""
+    await trim_both_channels(dut, "fast")
+
+
+@cocotb.test()
+async def trim_without_strobe(dut):
+    """No strobe reaches the receivers in the loopback: middle codes and the flag (V33)"""
+    bench = SliceBench(dut, corner("typical"), dut._log)
+    await bench.start()
+    await run_trim(dut, bench, 0)
+    before = await bench.trim_codes()
+    check((before["trim_t"], before["trim_c"]) != (TRIM_MIDDLE, TRIM_MIDDLE), "a first trim leaves the middle",
+          dut._log)
+
+    bench.loopback_strobe = False
+    clocks, status = await run_trim(dut, bench, 0)
+    register = await bench.trim_codes()
+    dut._log.info("case trim_without_strobe: %d word clocks, register %s", clocks, register)
+    check(register["silent"] and status["offset_fail"], "no decisions raise the flag", dut._log)
+    check((register["trim_t"], register["trim_c"]) == (TRIM_MIDDLE, TRIM_MIDDLE)
+          and (int(dut.trim_t.value), int(dut.trim_c.value)) == (TRIM_MIDDLE, TRIM_MIDDLE),
+          "both slicers keep the middle code", dut._log)
+    check(len(bench.loopback_counts) == 1 and clocks <= TRIM_START_CLOCKS + TRIM_CODE_CLOCKS + TRIM_STOP_CLOCKS + 4,
+          "the trim gives up after the first code's budget", dut._log)
+    check_clean(bench, dut._log)
+
+
+@cocotb.test()
+async def trim_offset_beyond_range(dut):
+    """Offsets of 40 mV either way, beyond the trim's reach: end codes and the flag"""
+    params = copy.deepcopy(corner("typical"))
+    long = params["slicer_trim"]["long"]
+    long["t"]["offset_v"], long["c"]["offset_v"] = 0.040, -0.040
+    bench = SliceBench(dut, params, dut._log)
+    await bench.start()
+    clocks, status = await run_trim(dut, bench, 0)
+    register = await bench.trim_codes()
+    dut._log.info("case trim_offset_beyond_range: %d word clocks, register %s", clocks, register)
+    check((register["trim_t"], register["trim_c"]) == (0, 63) and register["range_t"] and register["range_c"],
+          "slicer t at code 0 and slicer c at code 63, both flagged", dut._log)
+    check(status["offset_fail"] and not register["silent"], "the range flag, not the silent one", dut._log)
+    trim_counts_in_budget(bench, clocks, dut._log)
+    await check_trim_result(dut, bench, 0)
+    check_clean(bench, dut._log)
+
+
+async def reset_pulse(dut, clocks):
+    await FallingEdge(dut.clk)
+    dut.reset_n.value = 0
+    for _ in range(clocks):
+        await FallingEdge(dut.clk)
+    resting = {name: int(getattr(dut, name).value) for name in
+               ("rx_select", "tx_en", "odt_en", "rx_en", "strobe_t", "strobe_c", "rx_reset", "trim_t", "trim_c",
+                "busy")}
+    dut.reset_n.value = 1
+    return resting
+
+
+@cocotb.test()
+async def trim_reset(dut):
+    """Reset in the middle of a count of the trim, then a trim that lands (V33)"""
+    params = copy.deepcopy(corner("typical"))
+    params["slicer_trim"]["long"]["t"]["offset_v"] = 0.012
+    bench = SliceBench(dut, params, dut._log)
+    await bench.start()
+    _, vref = good_codes(params)
+    await bench.write_register(channel_register(0, "vref"), vref)
+    await bench.write_register(CONTROL, TRIM_ONLY)
+
+    # Reset six codes in, while the divider is released
+    while len(bench.loopback_counts) < 6 or dut.rx_reset.value:
+        await RisingEdge(dut.clk)
+    resting = await reset_pulse(dut, 3)
+    dut._log.info("case trim_reset: pins in reset %s", resting)
+    check(resting == {"rx_select": 0, "tx_en": 0, "odt_en": 1, "rx_en": 1, "strobe_t": 0x00, "strobe_c": 0xFF,
+                      "rx_reset": 1, "trim_t": TRIM_MIDDLE, "trim_c": TRIM_MIDDLE, "busy": 0},
+          "reset ends the loopback and hands rx_en and the strobe words back", dut._log)
+    register = await bench.trim_codes()
+    check((register["trim_t"], register["trim_c"]) == (TRIM_MIDDLE, TRIM_MIDDLE) and not register["silent"],
+          "the trim registers return to the middle code", dut._log)
+
+    await run_trim(dut, bench, 0)
+    await check_trim_result(dut, bench, 0)
+    check_clean(bench, dut._log)
+
+
+def with_trim(params, channel, offset_t_v, offset_c_v):
+    changed = copy.deepcopy(params)
+    section = changed["slicer_trim"][channel]
+    section["t"]["offset_v"], section["c"]["offset_v"] = offset_t_v, offset_c_v
+    return changed
+
+
+@cocotb.test()
+async def trim_channel_switch(dut):
+    """A channel switch loads the other channel's trim codes (V34)"""
+    params = with_trim(corner("typical"), "short", -0.006, 0.009)
+    bench = SliceBench(dut, params, dut._log)
+    bench.add_channel(params)
+    await bench.start()
+    trims = []
+    for channel in (0, 1):
+        await run_trim(dut, bench, channel)
+        register = await check_trim_result(dut, bench, channel)
+        trims.append((register["trim_t"], register["trim_c"]))
+    check(trims[0] != trims[1], f"the channels hold different trim codes {trims}", dut._log)
+
+    for channel in (0, 1, 0, 1):
+        await bench.select_channel(channel)
+        applied = (int(dut.trim_t.value), int(dut.trim_c.value))
+        dut._log.info("case trim_channel_switch: channel %d, trim pins %s", channel, applied)
+        check(applied == trims[channel], f"channel {channel} trim codes applied after the switch", dut._log)
+        for other in (0, 1):
+            register = await bench.trim_codes(other)
+            check((register["trim_t"], register["trim_c"]) == trims[other],
+                  f"channel {other} trim register reads its own codes", dut._log)
+    check_clean(bench, dut._log)
+
+
+@cocotb.test()
+async def trim_writes_refused(dut):
+    """A channel switch, a Vref write and a TRIM register write during the trim (V15, V34)"""
+    runs = []
+    for disturbed in (False, True):
+        bench = await two_channel_bench(dut, [20, 40, 41, 3])
+        _, vref = good_codes(bench.plant.params)
+        await bench.write_register(channel_register(0, "vref"), vref)
+        trace, refused = [], []
+        recorder = cocotb.start_soon(record_pins(dut, trace))
+        await bench.write_register(CONTROL, TRIM_ONLY)
+        if disturbed:
+            while len(bench.loopback_counts) < 3:
+                await RisingEdge(dut.clk)
+            for address, value in ((CONTROL, 1), (channel_register(0, "vref"), 20), (TRIM_REGISTERS[0], 0x0505)):
+                await bench.write_register(address, value)
+                refused.append((address, (await bench.status())["refused"]))
+                await bench.clear_refused()
+        clocks = await bench.wait_idle()
+        recorder.cancel()
+        runs.append({"trace": trace, "trim": await bench.trim_codes(0), "select": await bench.read_register(CONTROL),
+                     "vref": await bench.read_register(channel_register(0, "vref")), "refused": refused})
+        dut._log.info("case trim_writes_refused: %s run, %d word clocks, trim %s", "disturbed" if disturbed
+                      else "reference", clocks, runs[-1]["trim"])
+        check_clean(bench, dut._log)
+        bench.stop()
+    reference, disturbed = runs
+    check([flag for _, flag in disturbed["refused"]] == [True, True, False],
+          "the switch and the Vref write refused and flagged, the read-only TRIM write ignored", dut._log)
+    check(disturbed["trace"] == reference["trace"] and disturbed["trim"] == reference["trim"],
+          f"the pins match the undisturbed trim on all {len(reference['trace'])} word clocks", dut._log)
+    check(disturbed["select"] == 0 and disturbed["vref"] == reference["vref"], "channel 0 and its Vref kept",
+          dut._log)
+
+
+@cocotb.test()
+async def controller_pins_pass_through(dut):
+    """rx_en and the strobe words follow the controller outside the trim, the loopback's during it"""
+    bench = SliceBench(dut, corner("typical"), dut._log)
+    await bench.start()
+    seen = []
+    for rx_en, strobe_t, strobe_c in ((0, 0xAA, 0x55), (1, 0x00, 0xFF), (0, 0x5A, 0xC3), (1, 0xFF, 0x00)):
+        await FallingEdge(dut.clk)
+        dut.ctrl_rx_en.value, dut.ctrl_strobe_t.value, dut.ctrl_strobe_c.value = rx_en, strobe_t, strobe_c
+        await Timer(1, "ns")
+        seen.append((int(dut.rx_en.value), int(dut.strobe_t.value), int(dut.strobe_c.value)) == (rx_en, strobe_t, strobe_c))
+    check(all(seen), "each controller value reaches the pins at once", dut._log)
+
+    # Controller pins that differ from the loopback's during a trim
+    dut.ctrl_rx_en.value, dut.ctrl_strobe_t.value, dut.ctrl_strobe_c.value = 0, 0x0F, 0xF0
+    await bench.write_register(CONTROL, TRIM_ONLY)
+    while not dut.rx_select.value:
+        await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    during = (int(dut.rx_en.value), int(dut.strobe_t.value), int(dut.strobe_c.value), int(dut.tx_en.value))
+    await bench.wait_idle()
+    await FallingEdge(dut.clk)
+    after = (int(dut.rx_en.value), int(dut.strobe_t.value), int(dut.strobe_c.value), int(dut.tx_en.value))
+    dut._log.info("case controller_pins_pass_through: during the trim %s, after it %s", during, after)
+    check(during == (1, 0xAA, 0x55, 1), "the trim owns rx_en, the strobe words and tx_en", dut._log)
+    check(after == (0, 0x0F, 0xF0, 0), "the controller's pins return after the trim", dut._log)
     check_clean(bench, dut._log)

@@ -11,14 +11,14 @@ CHANNELS = ("long", "short")
 
 
 async def pins(dut):
-    """Vref and strobe codes on the slice pins."""
-    return {"vref_code": int(dut.vref_code.value), "dqs_code_t": int(dut.dqs_code_t.value),
-            "dqs_code_c": int(dut.dqs_code_c.value)}
+    """Vref, strobe and trim codes on the slice pins."""
+    return {name: int(getattr(dut, name).value)
+            for name in ("vref_code", "dqs_code_t", "dqs_code_c", "trim_t", "trim_c")}
 
 
 @cocotb.test()
 async def training(dut):
-    """ZQ, strobe, Vref and strobe on one corner parameter file, for one channel"""
+    """ZQ, strobe, Vref, trim, Vref and strobe on one corner parameter file, for one channel"""
     params = plant.load_corner(os.environ["CEDOVA_PARAMS"])
     channel = os.environ.get("CEDOVA_CHANNEL", "long")
     if channel not in CHANNELS:
@@ -39,6 +39,8 @@ async def training(dut):
     await bench.command(READ_CHECK)
     status = await bench.status()
     codes = await bench.codes()
+    trim = await bench.trim_codes()
+    codes.update({"trim_t": trim["trim_t"], "trim_c": trim["trim_c"]})
     applied = await pins(dut)
     pu_code, pd_code = await bench.calibration_codes()
     codes.update({
@@ -49,6 +51,8 @@ async def training(dut):
         "applied": applied,
         "flags": {name: status[name] for name in status if name != "busy"},
     })
+    codes["flags"].update({"trim_range_t": trim["range_t"], "trim_range_c": trim["range_c"],
+                           "trim_silent": trim["silent"]})
     codes["flags"]["rule_violations"] = len(bench.violations)
     codes["flags"]["pins_differ"] = any(applied[key] != codes[key] for key in applied)
     dut._log.info("training done in %d word clocks over %d read bursts: %s", clocks, bench.bursts, codes)

@@ -25,6 +25,7 @@ def measured(corner):
     parameters = json.loads((CASES / f"corner_{corner}.json").read_text())
     parameters.pop("note")
     parameters["driver"] = {"driver_low_v": 0.55}
+    parameters["slicer_trim"] = json.loads((CASES / "slicer_trim.json").read_text())["slicer_trim"]
     return parameters
 
 
@@ -65,6 +66,9 @@ def test_truncated_plant_fails(tmp_path):
     (lambda p: p.update(lower_threshold_v=p["upper_threshold_v"]), "threshold"),
     (lambda p: p.update(corner="fast"), "not at 'typical'"),
     (lambda p: p.pop("corner"), "corner"),
+    (lambda p: p.pop("slicer_trim"), "slicer_trim section missing"),
+    (lambda p: p["slicer_trim"]["short"]["c"].update(step_low_v=0.0), "slicer_trim.short.c.step_low_v"),
+    (lambda p: p["slicer_trim"]["long"]["t"].update(offset_v=math.nan), "slicer_trim.long.t.offset_v"),
 ])
 def test_garbled_plant_fails(tmp_path, change, message):
     parameters = measured("typical")
@@ -92,10 +96,18 @@ def test_each_run_is_the_model_bench_at_its_corner():
 def test_committed_corner_files_are_generated():
     for corner in corner_files.CORNERS:
         path = ROOT / "tb" / "corners" / f"corner_{corner}.json"
-        params = plant.load_corner(path)
+        params = plant.read_parameters(path, plant.check_parameters)
         assert params["corner"] == corner
         assert params["note"] == corner_files.note(corner)
         assert "model_codes" in params
+
+
+@pytest.mark.xfail(strict=True, raises=plant.ParameterError,
+                   reason="the model bench does not yet measure the slicers' offset and trim weight, so the "
+                          "committed corner files carry no slicer_trim section and the logic bench refuses them")
+def test_committed_corner_files_carry_the_slicer_trim():
+    for corner in corner_files.CORNERS:
+        plant.load_corner(ROOT / "tb" / "corners" / f"corner_{corner}.json")
 
 
 def test_logic_bench_reads_no_stand_in():

@@ -1,6 +1,7 @@
 """Logic bench result readers"""
 
 import os
+import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 
@@ -54,3 +55,18 @@ def test_unknown_count_known_answer():
 def test_unknown_count_garbled_fails(text):
     with pytest.raises(RuntimeError):
         logic_bench.unknown_count(text)
+
+
+def test_trim_cases_are_listed():
+    cases = logic_bench.defined_cases()
+    for name in ("trim_typical", "trim_slow", "trim_fast", "trim_without_strobe", "trim_offset_beyond_range",
+                 "trim_reset", "trim_channel_switch", "trim_writes_refused"):
+        assert name in cases
+
+
+def test_missing_corner_folder_fails(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(os.path.dirname(__file__), "..", "tb", "logic_bench.py"),
+                             "--corners", str(tmp_path / "nokit")], capture_output=True, text=True, timeout=60,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / "build")))
+    assert result.returncode != 0
+    assert "nokit" in result.stderr and "cases" not in result.stdout

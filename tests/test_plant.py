@@ -11,8 +11,17 @@ from model import plant
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
+def stand_in(name):
+    """A stand-in corner file of tests/cases with the hand-written slicer_trim section."""
+    with open(os.path.join(CASES, f"corner_{name}.json")) as handle:
+        params = json.load(handle)
+    with open(os.path.join(CASES, "slicer_trim.json")) as handle:
+        params["slicer_trim"] = json.load(handle)["slicer_trim"]
+    return plant.check_corner(params)
+
+
 def typical():
-    return plant.load_corner(os.path.join(CASES, "corner_typical.json"))
+    return stand_in("typical")
 
 
 # Calibration nodes
@@ -63,7 +72,7 @@ def test_comparators_hold_until_decided():
 def test_stand_in_corners_land_on_the_lane_codes():
     expected = {"typical": (18, 18), "slow": (27, 28), "fast": (10, 9)}
     for name, codes in expected.items():
-        params = plant.load_corner(os.path.join(CASES, f"corner_{name}.json"))
+        params = stand_in(name)
         pullup, pulldown = plant.expected_calibration(params)
         assert (pullup["code"], pulldown["code"]) == codes
         assert not pullup["fail"] and not pulldown["fail"]
@@ -80,7 +89,7 @@ def test_landing_is_first_code_at_or_above_the_lower_threshold():
 
 
 def test_pinned_and_open_pin_flag():
-    high = plant.with_spread(plant.load_corner(os.path.join(CASES, "corner_slow.json")), 0.35)
+    high = plant.with_spread(stand_in("slow"), 0.35)
     pullup, _ = plant.expected_calibration(high)
     assert pullup == {"code": 35, "fail": True, "crossed": False}
     pullup, _ = plant.expected_calibration(dict(typical(), zq_ohm=math.inf))
@@ -301,3 +310,129 @@ def test_channel_parameters_refuse_a_missing_or_unknown_channel():
         plant.channel_parameters(params, "short")
     with pytest.raises(plant.ParameterError):
         plant.channel_parameters(params, "nokit")
+
+
+# Slicer offset trim
+
+def slicer(offset_mv, step_low_mv=1.0, step_high_mv=0.5):
+    return {"offset_v": offset_mv * 1e-3, "step_low_v": step_low_mv * 1e-3, "step_high_v": step_high_mv * 1e-3}
+
+
+def test_threshold_known_answer_on_each_side_of_the_middle():
+    trim = slicer(3.0)
+    assert plant.slicer_threshold_v(trim, 32) == pytest.approx(3.0e-3)
+    assert plant.slicer_threshold_v(trim, 40) == pytest.approx(7.0e-3)
+    assert plant.slicer_threshold_v(trim, 24) == pytest.approx(-5.0e-3)
+    assert plant.slicer_threshold_v(trim, 63) == pytest.approx(18.5e-3)
+    assert plant.slicer_threshold_v(trim, 0) == pytest.approx(-29.0e-3)
+
+
+@pytest.mark.parametrize("code", [-1, 64, 32.0, True, None])
+def test_threshold_refuses_a_code_out_of_range(code):
+    with pytest.raises(ValueError):
+        plant.slicer_threshold_v(slicer(0.0), code)
+
+
+def test_decision_is_one_above_the_threshold_only():
+    trim = slicer(2.0)
+    assert plant.slicer_decision(trim, 32, 2.1e-3) == 1
+    assert plant.slicer_decision(trim, 32, 1.9e-3) == 0
+    assert plant.slicer_decision(trim, 32, 2.0e-3) == 0
+    # a higher code raises the threshold, so with both inputs on Vref a 0 becomes likelier
+    assert plant.loopback_ones(slicer(-1.2), 33) == 64
+    assert plant.loopback_ones(slicer(-1.2), 35) == 0
+    assert plant.loopback_ones(slicer(1.2), 31) == 0
+    assert plant.loopback_ones(slicer(1.2), 30) == 64
+
+
+def test_trim_lands_within_a_step_for_either_sign():
+    # 4.3 mV above: down at 0.78 mV a code, 0.40 mV left at 27 and -0.38 mV at 26
+    above = plant.expected_trim(slicer(4.3, 0.78, 0.74))
+    assert above["code"] == 26 and not above["range"]
+    assert above["counted"] == [32, 31, 30, 29, 28, 27, 26]
+    assert above["residual_v"] == pytest.approx(-0.38e-3)
+    # 2.9 mV below: up at 0.74 mV a code, 0.06 mV left at 36
+    below = plant.expected_trim(slicer(-2.9, 0.78, 0.74))
+    assert below["code"] == 36 and not below["range"]
+    assert below["counted"] == [32, 33, 34, 35, 36]
+    assert below["residual_v"] == pytest.approx(0.06e-3)
+
+
+def test_trim_keeps_the_code_nearer_to_half():
+    def counts(table):
+        return lambda code: table[code]
+    # rising codes: the crossing code or the one before it, whichever counted nearer to 32
+    assert plant.trim_search(counts({32: 60, 33: 45, 34: 36, 35: 20}))["code"] == 34
+    assert plant.trim_search(counts({32: 60, 33: 45, 34: 40, 35: 31}))["code"] == 35
+    # falling codes, the same in the other direction
+    assert plant.trim_search(counts({32: 5, 31: 20, 30: 29, 29: 40}))["code"] == 30
+    assert plant.trim_search(counts({32: 5, 31: 20, 30: 25, 29: 33}))["code"] == 29
+    # a tie keeps the later code, exactly half keeps the middle
+    assert plant.trim_search(counts({32: 64, 33: 0}))["code"] == 33
+    assert plant.trim_search(counts({32: 0, 31: 64}))["code"] == 31
+    assert plant.trim_search(counts({32: 32})) == {"code": 32, "range": False, "counted": [32]}
+
+
+def test_trim_range_runs_out_at_either_end():
+    high = plant.expected_trim(slicer(40.0, 0.78, 0.74))
+    assert high["code"] == 0 and high["range"] and len(high["counted"]) == 33
+    low = plant.expected_trim(slicer(-40.0, 0.78, 0.74))
+    assert low["code"] == 63 and low["range"] and len(low["counted"]) == 32
+    assert low["residual_v"] == pytest.approx(-40.0e-3 + 31 * 0.74e-3)
+
+
+def test_loopback_byte_puts_clk_t_first():
+    assert plant.loopback_byte(1, 0) == 0xAA
+    assert plant.loopback_byte(0, 1) == 0x55
+    assert plant.loopback_byte(1, 1) == 0xFF
+    assert plant.loopback_byte(0, 0) == 0x00
+
+
+def test_loopback_bytes_follow_the_read_burst_capture():
+    instance = plant.Plant(typical())
+    words = instance.loopback_bytes(54, -20_000.0, 1, 0, cycles=64)
+    assert instance.first_capture_cycle(54, -20_000.0, 64) == 3
+    assert words[0][1] == instance.sampling_instant_ps("c", 5, 54) + plant.DESERIALIZER_LATENCY_PS
+    assert [value for value, _ in words] == [0xAA] * len(words)
+    assert all(later[1] - earlier[1] == 8 * plant.UI_PS for earlier, later in zip(words, words[1:]))
+    assert len(words) == (64 - 3 - plant.RX_CLK_CYCLES - 1) // 4 + 1
+
+
+def test_slicer_trim_of_each_channel():
+    params = typical()
+    assert plant.slicer_trim(params, "long")["t"]["offset_v"] == pytest.approx(4.3e-3)
+    assert plant.slicer_trim(params, "short")["c"]["offset_v"] == pytest.approx(-3.2e-3)
+    with pytest.raises(plant.ParameterError):
+        plant.slicer_trim(params, "nokit")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda trim: trim.clear(), "lacks the long channel"),
+    (lambda trim: trim.pop("short"), "lacks the short channel"),
+    (lambda trim: trim["long"].pop("c"), "lacks slicer c"),
+    (lambda trim: trim["long"]["t"].pop("step_low_v"), "slicer_trim.long.t.step_low_v missing"),
+    (lambda trim: trim["short"]["c"].update(offset_v=float("nan")), "offset_v is not finite"),
+    (lambda trim: trim["short"]["t"].update(step_high_v=float("inf")), "step_high_v is not finite"),
+    (lambda trim: trim["long"]["c"].update(step_high_v=0.0), "step_high_v must be positive"),
+    (lambda trim: trim["long"]["t"].update(step_low_v=-0.0008), "step_low_v must be positive"),
+    (lambda trim: trim["long"]["t"].update(offset_v="4 mV"), "offset_v missing or not a number"),
+    (lambda trim: trim["long"]["t"].update(offset_v=True), "offset_v missing or not a number"),
+])
+def test_garbled_slicer_trim_fails_naming_the_file(tmp_path, change, message):
+    params = typical()
+    change(params["slicer_trim"])
+    path = write(tmp_path, params)
+    with pytest.raises(plant.ParameterError, match=message) as error:
+        plant.load_corner(path)
+    assert path in str(error.value)
+
+
+def test_corner_file_without_slicer_trim_fails_naming_the_file(tmp_path):
+    params = typical()
+    del params["slicer_trim"]
+    path = write(tmp_path, params)
+    with pytest.raises(plant.ParameterError, match="slicer_trim section missing") as error:
+        plant.load_corner(path)
+    assert path in str(error.value)
+    # the read path alone still accepts it, as the lane's rotation check reads it
+    assert plant.check_parameters(params) is params
