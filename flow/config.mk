@@ -36,6 +36,12 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.55
 
+# Keep the pins 3 um from the core
+# A pin reaches about 1.2 um in from the die edge. With the platform's 1 um margin a met4 strap that
+# fell at the core's right edge put its via stacks within spacing of 16 met3 pins, which detailed
+# routing could not clear.
+export CORE_MARGIN = 3
+
 # Port budgets follow the tree
 # Timing is repaired after the tree, once the SDC has been read again with the clock latencies known.
 export SKIP_CTS_REPAIR_TIMING = 1

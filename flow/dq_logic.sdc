@@ -23,7 +23,8 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
 
 # Drivers and loads
-set data_inputs [get_ports {reset_n reg_write reg_address[*] reg_write_data[*] zq_high zq_low rx_data[*]}]
+set data_inputs [get_ports {reset_n reg_write reg_address[*] reg_write_data[*] zq_high zq_low rx_data[*]
+                             ctrl_rx_en ctrl_strobe_t[*] ctrl_strobe_c[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk clk200 rx_clk}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 set_load 0.010 [all_outputs]
@@ -40,14 +41,25 @@ set_output_delay {*}$word_clock -min 0.0 $bus_outputs
 
 # Slice pins on the word clock
 set slice_outputs [get_ports {tx_en odt_en pu_code[*] pd_code[*] vref_code[*] dqs_code_t[*]
-                              dqs_code_c[*] rx_reset zq_en zq_select read_command}]
+                              dqs_code_c[*] rx_reset zq_en zq_select read_command rx_en rx_select
+                              trim_t[*] trim_c[*]}]
 set_output_delay {*}$word_clock -max 2.0 $slice_outputs
 set_output_delay {*}$word_clock -min 0.0 $slice_outputs
+
+# Controller's receiver enable, passed through to rx_en outside the trim
+set_input_delay {*}$word_clock -max 2.0 [get_ports ctrl_rx_en]
+set_input_delay {*}$word_clock -min 0.0 [get_ports ctrl_rx_en]
 
 # Serializer byte on the 200 MHz clock
 set fast_clock [at_mean_arrival clk200]
 set_output_delay {*}$fast_clock -max 1.0 [get_ports {tx_data[*]}]
 set_output_delay {*}$fast_clock -min 0.0 [get_ports {tx_data[*]}]
+
+# Strobe words on the 200 MHz clock, the controller's passed through outside the trim
+set_input_delay {*}$fast_clock -max 1.0 [get_ports {ctrl_strobe_t[*] ctrl_strobe_c[*]}]
+set_input_delay {*}$fast_clock -min 0.0 [get_ports {ctrl_strobe_t[*] ctrl_strobe_c[*]}]
+set_output_delay {*}$fast_clock -max 1.0 [get_ports {strobe_t[*] strobe_c[*]}]
+set_output_delay {*}$fast_clock -min 0.0 [get_ports {strobe_t[*] strobe_c[*]}]
 
 # Deserialised byte
 # The deserializer launches rx_data on the edge that it sends out as rx_clk, so the delay counts

@@ -323,11 +323,12 @@ module dq_logic (
   assign odt_en    = write_odt_en & !trim_loopback;
 
   // Trim codes of the selected channel, or the trial codes while the trim runs
+  // The trial codes still hold the last trim's landing on the start clock, so they wait a clock.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       trim_t <= 6'd32;
       trim_c <= 6'd32;
-    end else if (state == TRIM) begin
+    end else if (state == TRIM && !trim_start) begin
       trim_t <= trim_trial_t;
       trim_c <= trim_trial_c;
     end else begin

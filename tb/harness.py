@@ -62,7 +62,7 @@ def trim_register(value):
 class SliceBench:
     def __init__(self, dut, params, log, seed=1, period_scale=1.0, phase_ps=0.0,
                  phase_step_ps=0.0, rotation_bits=0, calibration_only=False, unknown_ps=0,
-                 flipped=(), trim_channel="long", loopback_strobe=True):
+                 flipped=(), trim_channel="long", loopback_strobe=True, loopback_edge_ps=LOOPBACK_FIRST_EDGE_PS):
         self.dut = dut
         self.log = log
         if calibration_only:
@@ -91,6 +91,7 @@ class SliceBench:
 
         # loopback state
         self.loopback_strobe = loopback_strobe
+        self.loopback_edge_ps = loopback_edge_ps
         self.loopback_since = None
         self.loopback_counts = []
         self.loopback_releases = []
@@ -422,7 +423,7 @@ class SliceBench:
         wrong = self.loopback_pins_wrong()
         if wrong:
             self.violation(f"rx_reset released in the loopback with {', '.join(wrong)}")
-        if self.loopback_since is None or time < self.loopback_since + LOOPBACK_FIRST_EDGE_PS:
+        if self.loopback_since is None or time < self.loopback_since + self.loopback_edge_ps:
             self.violation(f"rx_reset released at {time} ps, before the loopback strobe arrived")
             return
         if time - self.last_vref_change < VREF_SETTLE_PS:
@@ -435,7 +436,7 @@ class SliceBench:
 
         # Strobe edges run on from the loopback's first crossing; start a few cycles before the release
         period = STROBE_PERIOD_PS * self.period_scale
-        first_edge = self.loopback_since + LOOPBACK_FIRST_EDGE_PS
+        first_edge = self.loopback_since + self.loopback_edge_ps
         first_edge += period * max(0, math.floor((time - first_edge) / period) - 2)
         bits = [plant.slicer_decision(self.trim[slicer], code, 0.0) for slicer, code in zip("tc", codes)]
         words = self.plant.loopback_bytes(int(self.dut.dqs_code_c.value), time - first_edge, *bits,

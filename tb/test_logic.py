@@ -859,6 +859,28 @@ async def trim_fast(dut):
 
 
 @cocotb.test()
+async def trim_strobe_phases(dut):
+    """Loopback strobe at eight phases across a strobe period against the word clock"""
+    params = corner("typical")
+    longest = []
+    for step in range(8):
+        edge_ps = 8_000 + step * 2 * plant.UI_PS / 8
+        bench = SliceBench(dut, params, dut._log, loopback_edge_ps=edge_ps)
+        await bench.start()
+        clocks, status = await run_trim(dut, bench, 0)
+        releases = bench.loopback_releases
+        longest.append(max(later - earlier for earlier, later in zip(releases, releases[1:])) / WORD_CLOCK_PS)
+        dut._log.info("case trim_strobe_phases: first edge %.0f ps after the loopback starts, longest code %.1f "
+                      "word clocks", edge_ps, longest[-1])
+        check(not status["offset_fail"], "no flag", dut._log)
+        await check_trim_result(dut, bench, 0)
+        trim_counts_in_budget(bench, clocks, dut._log)
+        check_clean(bench, dut._log)
+        bench.stop()
+    dut._log.info("case trim_strobe_phases: longest code %.1f word clocks over the phases", max(longest))
+
+
+@cocotb.test()
 async def trim_without_strobe(dut):
     """No strobe reaches the receivers in the loopback: middle codes and the flag (V33)"""
     bench = SliceBench(dut, corner("typical"), dut._log)

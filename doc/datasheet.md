@@ -71,14 +71,14 @@ The ports of `dq_slice` that `dq_logic` drives or reads are listed below with th
 | zq_en, zq_select | zq_en, zq_select | in | reference ladder on, comparator input (0 for the ZQ node, 1 for the pull-down node) |
 | zq_high, zq_low | zq_high, zq_low | out | ZQ comparators, unclocked |
 | rx0 to rx7, rx_clk | rx_data[7:0], rx_clk | out | deserialised byte and its clock (strobe divided by 4) |
+| strobe_t0 to 7, strobe_c0 to 7 | strobe_t[7:0], strobe_c[7:0] | in | strobe words of the two strobe serializers (1010 while writing), the controller's ctrl_strobe_t and ctrl_strobe_c except during the offset trim |
+| rx_en | rx_en | in | strobe receivers on, the controller's ctrl_rx_en except during the offset trim |
+| rx_select | rx_select | in | both inputs of each slicer on Vref, high only during the offset trim |
+| trim_t0 to 5, trim_c0 to 5 | trim_t[5:0], trim_c[5:0] | in | offset trim of clk_t's and clk_c's slicer, offset binary with 32 in the middle. A higher code raises the slicer's threshold |
 
-These slice inputs are not driven by the logic. You must supply them from the controller.
+Each byte crosses in the order listed: the slice's bit 0 (tx0, rx0, strobe_t0) is the first bit in time and is bit 7 of the logic's byte. Of a received byte, the first bit and every second one after it (rx_data[7], [5], [3], [1]) are decisions of clk_t's slicer.
 
-| Slice port | Direction | Description |
-|---|---|---|
-| clk800_t, clk800_c, clk400_t, clk400_c, clk200 | in | serializer clock phases |
-| strobe_t0 to 7, strobe_c0 to 7 | in | strobe words of the two strobe serializers (1010 while writing) |
-| rx_en | in | strobe receivers on. Hold it low while the slice writes, so its own strobe does not clock its receive path |
+The serializer clock phases (clk800_t, clk800_c, clk400_t, clk400_c, clk200) are not driven by the logic. You must supply them from the controller. The controller's strobe words and receiver enable pass through the logic, which owns them during the offset trim. Hold ctrl_rx_en low while the slice writes, so that its own strobe does not clock its receive path.
 
 ### Logic ports to the controller
 
@@ -93,10 +93,12 @@ The logic has no port for data words. It drives tx_data only with its own write 
 | reg_read_data[15:0] | out | register at reg_address, combinational |
 | busy | out | a command is running |
 | read_command | out | one-clock request to the far end for a read burst |
+| ctrl_strobe_t[7:0], ctrl_strobe_c[7:0] | in | strobe words for the strobe serializers at 200 MHz, passed to strobe_t and strobe_c without a register |
+| ctrl_rx_en | in | strobe receivers on, passed to rx_en without a register |
 
 ## Registers
 
-The registers sit on a 4-bit address bus. A write to a read-only register, or to 0xE or 0xF, is ignored, and an unused bit reads 0. The command bits of CONTROL read 0. The calibration codes are shared by both channels, and the channel registers are held once for each channel at 4 + 4 x channel.
+The registers sit on a 4-bit address bus. A write to a read-only register is ignored, and an unused bit reads 0. The command bits of CONTROL read 0. The calibration codes are shared by both channels, and the channel registers are held once for each channel at 4 + 4 x channel. The trim codes are held once for each channel too, in read-only registers at 0xE and 0xF, and a channel switch applies the new channel's codes.
 
 | Address | Register | Field | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|---|
@@ -107,7 +109,8 @@ The registers sit on a 4-bit address bus. A write to a read-only register, or to
 | 0x0 | CONTROL | read_check | 4 | 0 | w, clears itself | one read burst at the stored codes, which stores the bit slip if it passes |
 | 0x0 | CONTROL | write_burst | 5 | 0 | w, clears itself | one write burst |
 | 0x0 | CONTROL | vref_only | 6 | 0 | w, clears itself | Vref training at the stored strobe codes, then a read check |
-| 0x1 | STATUS | flags | 11:0 | 0 | r | busy and the flags in the table below |
+| 0x0 | CONTROL | trim_only | 7 | 0 | w, clears itself | offset trim of both slicers at the stored Vref, no read burst |
+| 0x1 | STATUS | flags | 11:0, 13 | 0 | r | busy and the flags in the table below |
 | 0x1 | STATUS | refused | 12 | 0 | r, write 1 to clear | a write was refused while a command ran |
 | 0x2 | ZQ_CODES | pull-up code | 5:0 | 0 | r | calibration code of the pull-up array, 0 to 35 |
 | 0x2 | ZQ_CODES | pull-down code | 13:8 | 35 | r | calibration code of the pull-down array, 0 to 35 |
@@ -118,6 +121,11 @@ The registers sit on a 4-bit address bus. A write to a read-only register, or to
 | 0x7, 0xB | SLIP | bit_slip | 3:0 | 0 | rw | receive word rotation of channel 0, 1 |
 | 0xC | ERRORS | errors | 7:0 | 0 | r | bit errors of the last read burst |
 | 0xD | FAILED_CHECKS | count | 15:0 | 0 | r | read bursts that failed, saturating at 65535 |
+| 0xE, 0xF | TRIM | trim_t | 5:0 | 32 | r | offset trim code of clk_t's slicer on channel 0, 1 |
+| 0xE, 0xF | TRIM | range_t | 6 | 0 | r | clk_t's slicer reached its end code without balance in the last trim of that channel |
+| 0xE, 0xF | TRIM | trim_c | 13:8 | 32 | r | offset trim code of clk_c's slicer on channel 0, 1 |
+| 0xE, 0xF | TRIM | range_c | 14 | 0 | r | clk_c's slicer reached its end code without balance |
+| 0xE, 0xF | TRIM | silent | 15 | 0 | r | no decisions arrived, so both slicers kept code 32 |
 
 | STATUS bit | Flag | Set when |
 |---|---|---|
@@ -131,6 +139,7 @@ The registers sit on a 4-bit address bus. A write to a read-only register, or to
 | 10 | slip_moved | a channel switch found a bit slip other than the stored one |
 | 11 | zq_watchdog | the watchdog ended the last calibration, cleared when the next one starts |
 | 12 | refused | a CONTROL write or a write to the selected channel's registers came while a command ran |
+| 13 | offset_fail | the last offset trim raised range_t, range_c or silent, cleared when the next trim starts |
 
 ## Operating conditions
 
@@ -174,15 +183,17 @@ Two channels are modelled, each a 45 ohm RLGC line with skin and dielectric loss
 
 ## Calibration and training
 
-After reset the logic holds termination on, selects channel 0 and drives the reset codes of the registers. A full training of the selected channel runs five steps in this order:
+After reset the logic holds termination on, selects channel 0 and drives the reset codes of the registers. A full training of the selected channel runs seven steps in this order:
 
 1. ZQ calibration of both arrays.
 2. Strobe training with vref_code at 32, the middle of the DAC.
 3. Vref training at the strobe codes of step 2.
-4. Strobe training again at the trained Vref.
-5. A read check at the trained codes, which stores the bit slip.
+4. Offset trim of both slicers at the trained Vref, by loopback of the slice's own strobe.
+5. Vref training again on the trimmed slicers.
+6. Strobe training again at the trained Vref.
+7. A read check at the trained codes, which stores the bit slip.
 
-Training results go to the registers of the channel that was selected when the command was written. A full training took 21,654 to 22,451 word clocks (217 to 225 us) and 808 to 840 read bursts in the lane runs.
+Training results go to the registers of the channel that was selected when the command was written. A full training took 21,654 to 22,451 word clocks (217 to 225 us) and 808 to 840 read bursts in the lane runs, which trained without steps 4 and 5. Step 5 adds a Vref sweep of 64 read bursts, and step 4 at most 33 codes of at most 16 word clocks. The offset trim is described in Slice logic, Offset trim.
 
 ### Impedance calibration
 

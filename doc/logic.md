@@ -1,6 +1,6 @@
 # Slice logic
 
-The slice logic in `rtl/` calibrates the leg arrays, trains Vref and the two strobe delays, aligns receive words and moves words between the controller and the slice. It is synthesisable SystemVerilog, one module a file, with `dq_logic` as its top. It runs on a 100 MHz word clock (`clk`) and a 200 MHz clock (`clk200`) whose rising edges coincide with those of `clk`. The only logic in the strobe domain is the write side of the receive FIFO, clocked by `rx_clk`.
+The slice logic in `rtl/` calibrates the leg arrays, trains Vref and the two strobe delays, trims the offset of each slicer, aligns receive words and moves words between the controller and the slice. It is synthesisable SystemVerilog, one module a file, with `dq_logic` as its top. It runs on a 100 MHz word clock (`clk`) and a 200 MHz clock (`clk200`) whose rising edges coincide with those of `clk`. The only logic in the strobe domain is the write side of the receive FIFO, clocked by `rx_clk`.
 
 | Module | Function |
 |---|---|
@@ -8,6 +8,7 @@ The slice logic in `rtl/` calibrates the leg arrays, trains Vref and the two str
 | word_alignment | one read burst: reset and preamble, bit slip, fixed-seed PRBS7 compare |
 | strobe_training | joint sweep of both strobe codes, then a trim of each line |
 | vref_training | Vref sweep at the trained strobe |
+| offset_trim | offset trim of both slicers by loopback, one code a count of 64 decisions |
 | run_tracker | kept passing run of a sweep and its centre, shared by both trainings |
 | prbs | PRBS7 (x^7 + x^6 + 1), 16 bits a word from the seed 0x3F |
 | rx_fifo | 4-entry gray-pointer FIFO from `rx_clk` to `clk200` |
@@ -26,6 +27,11 @@ The logic contains no self-synchronising PRBS checker. A checker that loads its 
 | reg_read_data[15:0] | out | register at `reg_address`, combinational |
 | busy | out | a command is running |
 | tx_data[7:0], tx_en, odt_en | out | serializer byte at 200 MHz, driver on, termination on |
+| strobe_t[7:0], strobe_c[7:0] | out | strobe words of the two strobe serializers at 200 MHz, `ctrl_strobe_t` and `ctrl_strobe_c` outside the trim, 0xAA and 0x55 during it |
+| rx_en | out | strobe receivers on, `ctrl_rx_en` outside the trim, high during it |
+| rx_select | out | both slicer inputs on Vref, high only during the trim |
+| trim_t[5:0], trim_c[5:0] | out | offset trim of clk_t's and clk_c's slicer, offset binary, 32 in the middle |
+| ctrl_strobe_t[7:0], ctrl_strobe_c[7:0], ctrl_rx_en | in | the controller's strobe words and receiver enable, passed to the pins without a register |
 | pu_code[17:0], pd_code[17:0] | out | 17 thermometer legs (bit 0 first) and the half leg (bit 17) |
 | vref_code[5:0], dqs_code_t[7:0], dqs_code_c[7:0] | out | Vref tap and strobe delays of the selected channel |
 | rx_reset | out | holds the divide-by-4 and the FIFO write side |
@@ -36,11 +42,11 @@ The logic contains no self-synchronising PRBS checker. A checker that loads its 
 
 ## Registers
 
-Command bits in CONTROL clear themselves. A write that changes bit 0 switches the channel. Channel registers sit at 4 + 4 x channel.
+Command bits in CONTROL clear themselves. A write that changes bit 0 switches the channel. Channel registers sit at 4 + 4 x channel. The trim registers at 0xE and 0xF are read-only, and a write to them is ignored.
 
 | Address | Name | Access | Contents | Reset |
 |---|---|---|---|---|
-| 0x0 | CONTROL | rw | bit 0 channel select; commands: bit 1 full training, bit 2 calibration only, bit 3 strobe training only, bit 4 read check, bit 5 write burst, bit 6 Vref training only | 0 |
+| 0x0 | CONTROL | rw | bit 0 channel select; commands: bit 1 full training, bit 2 calibration only, bit 3 strobe training only, bit 4 read check, bit 5 write burst, bit 6 Vref training only, bit 7 offset trim only | 0 |
 | 0x1 | STATUS | r, bit 12 write 1 to clear | flags, below | 0 |
 | 0x2 | ZQ_CODES | r | pull-up code [5:0], pull-down code [13:8] | 0, 35 |
 | 0x3 | ZQ_CYCLES | r | word clocks of the last calibration | 0 |
@@ -50,6 +56,7 @@ Command bits in CONTROL clear themselves. A write that changes bit 0 switches th
 | 0x7, 0xB | SLIP | rw | bit slip of channel 0, 1 | 0 |
 | 0xC | ERRORS | r | bit errors of the last read burst | 0 |
 | 0xD | FAILED_CHECKS | r | read bursts that failed, saturating | 0 |
+| 0xE, 0xF | TRIM | r | trim of channel 0, 1: trim_t [5:0], range_t [6], trim_c [13:8], range_c [14], silent [15] | 32, 32, flags 0 |
 
 | STATUS bit | Flag | Set when |
 |---|---|---|
@@ -63,6 +70,7 @@ Command bits in CONTROL clear themselves. A write that changes bit 0 switches th
 | 10 | slip_moved | a channel switch found a slip other than the stored one |
 | 11 | zq_watchdog | the watchdog ended the last calibration, cleared when the next one starts |
 | 12 | refused | a CONTROL write or a write to the selected channel's registers was refused while a command ran, held until 1 is written to bit 12 of STATUS |
+| 13 | offset_fail | the last offset trim ran out of range on a slicer or received no decisions, cleared when the next trim starts |
 
 ## Commands while busy
 
@@ -97,23 +105,48 @@ A write burst asserts `tx_en` and turns `odt_en` off for 11 words. It sends 2 wo
 
 ## Training
 
-A full training runs calibration, strobe training with `vref_code` at 32, Vref training at the trained strobe codes, strobe training again, then a read check that stores the bit slip. Results go to the registers of the selected channel.
+A full training runs calibration, strobe training with `vref_code` at 32, Vref training at the trained strobe codes, the offset trim at the trained Vref, Vref training again on the trimmed slicers, strobe training again, then a read check that stores the bit slip. Results go to the registers of the selected channel, the trim codes among them.
 
 Strobe training sweeps `dqs_code_t = dqs_code_c` from 0 to 255 on whole words. It centres the widest passing run whose first and last codes both lie inside the sweep. A later run replaces the one kept only if it is wider by more than an eighth, so of windows one UI apart, which differ by a code or two, the earliest is kept, with the shorter delay and the smaller errors of the line. At slow, where the five whole runs are 28 and 29 codes wide, this keeps the training from moving one UI later on a one-code change of the strobe table. It then trims `dqs_code_t` alone over 32 codes each side of that centre with `dqs_code_c` held, and `dqs_code_c` alone with `dqs_code_t` at its new code, each to the centre of its widest passing run. A sweep with no whole run raises `strobe_fail` and keeps the previous codes.
 
 Vref training waits 10 word clocks after each of the 64 codes, then runs a burst, and centres the widest passing run by the same rule. With no passing code it raises `vref_fail` and keeps the previous code.
 
-A channel switch loads the new channel's codes under `rx_reset` and repeats the slip search in a read burst, so a stored slip that has moved is replaced. Termination stays on through the switch.
+A channel switch loads the new channel's codes under `rx_reset` and repeats the slip search in a read burst, so a stored slip that has moved is replaced. The new channel's trim codes reach `trim_t` and `trim_c` one clock after the switch is written, while `rx_reset` is high. Termination stays on through the switch.
+
+## Offset trim
+
+Vref training removes only the mean offset of the two slicers, so each slicer has its own trim, set by `offset_trim` on each channel at that channel's trained Vref. The trim needs no far end. It runs as part of a full training, or alone from bit 7 of CONTROL at the stored Vref of the selected channel, without a read burst.
+
+For as long as the trim runs, the logic owns the pins below and sends the slice's own strobe into its receive path, as in a write burst with DQ held high.
+
+| Pin | During the trim | Otherwise |
+|---|---|---|
+| rx_select | high, both slicer inputs on Vref | low |
+| tx_en, odt_en | high, low, as in a write | the write burst's or idle levels |
+| tx_data | all ones | write bursts only |
+| strobe_t, strobe_c | 0xAA, 0x55 | `ctrl_strobe_t`, `ctrl_strobe_c` |
+| rx_en | high | `ctrl_rx_en` |
+| rx_reset | released for each count, high in between | the read bursts' |
+
+Termination is held off as in a write, because the driver's pull-up already holds DQ at VDDQ and the predriver ignores `odt_en` while `tx_en` is high. The far end must stay idle.
+
+The trim waits 10 word clocks, and until Vref has been steady for 10, so that the loopback strobe and Vref have settled. Each code then takes at most 16 word clocks. The codes are applied under `rx_reset`, which is released two clocks later together with the FIFO. The logic counts the ones among the decisions of 8 raw words, 64 from each slicer, and raises `rx_reset` again on the clock that brings the eighth word. Of each raw word, the odd-numbered bits (0xAAAA) are clk_t's decisions and the even-numbered bits (0x5555) clk_c's, whatever the divider's phase, because every byte that the deserializer captures starts with a decision of clk_t's slicer, and its first bit arrives on `rx_data[7]`. The loopback counts take about 14 word clocks a code.
+
+Both slicers start at code 32 and step together, each toward balance: up while more than half of its decisions are ones, since a higher code raises the slicer's threshold, and down while fewer are. A slicer lands once its share of ones reaches or crosses one half, on whichever of its last two codes counted nearer to half, the later code on a tie. With exactly half at code 32 it stays there. The other slicer keeps stepping, and its landed code stays on its pin. A slicer that reaches code 63 or 0 without crossing keeps that end code and raises its range flag. A search takes at most 33 codes.
+
+If a count has not received its 8 words 16 word clocks after its codes were applied (no strobe, no clock, no decisions), the trim gives up at once, both slicers keep code 32, and `silent` is raised. The loopback stays on for 2 more word clocks after the last count, so that the divider's retimed reset takes hold while the strobe still runs. The codes and flags are then stored under the selected channel in its TRIM register, and `offset_fail` is raised if any flag was. Trim codes are stored even when a flag is raised. A reset during the trim ends the loopback at once and returns every trim register to 32.
 
 ## Running the bench
 
-`python3 tb/logic_bench.py` runs the Icarus reset test and every cocotb case in `tb/test_logic.py`, and ends with the figures `failures`, `cases` and `unknown_outputs`. Give a case name as its argument to run that case alone. The cases close the loops around `model/plant.py` at the corner parameter files in `tb/corners/`. Each file is the `plant.json` that the model bench writes at its corner, measured on the schematic block decks, with a note that names the command. `make corners` rewrites all three (`model/corner_files.py`). It runs the model bench at typical, slow and fast at once, 6 to 7.5 CPU minutes a corner, and fails without writing any file if a run fails or leaves a missing or garbled `plant.json`. Run it after a change to a block that the model measures, and commit the three files with the change. The cases that replace the strobe tables place them on each file's own window and data skew, so they keep their number of whole runs when the files change.
+`python3 tb/logic_bench.py` runs the Icarus reset test and every cocotb case in `tb/test_logic.py`, and ends with the figures `failures`, `cases` and `unknown_outputs`. Give a case name as its argument to run that case alone, and `--corners DIR` to read the corner files from another folder. The cases close the loops around `model/plant.py` at the corner parameter files in `tb/corners/`. Each file is the `plant.json` that the model bench writes at its corner, measured on the schematic block decks, with a note that names the command. `make corners` rewrites all three (`model/corner_files.py`). It runs the model bench at typical, slow and fast at once, 6 to 7.5 CPU minutes a corner, and fails without writing any file if a run fails or leaves a missing or garbled `plant.json`. Run it after a change to a block that the model measures, and commit the three files with the change. The cases that replace the strobe tables place them on each file's own window and data skew, so they keep their number of whole runs when the files change.
 
-`python3 tb/train.py PARAMS.json CODES.json` runs a full training on one corner parameter file and writes the codes file. It prints its progress and its run time. With `short` as a third argument it trains channel 0 on the long channel's plant, switches to channel 1, trains it on the plant of the file's short-channel section, and ends with a read check that loads channel 1's codes under `rx_reset`. The codes file then holds channel 1's registers, the codes on the pins after that burst, and the flag `pins_differ` if the two disagree. The lane's `lane_short` bench runs over the short channel on these codes.
+Each corner file must carry a `slicer_trim` section, which gives for each channel (`long`, `short`) and each slicer (`t`, `c`) the input-referred threshold at code 32 (`offset_v`) and the volts a code below and above 32 (`step_low_v`, `step_high_v`). The plant refuses a file without it, or with a step that is not a positive finite number, and names the file.
+
+`python3 tb/train.py PARAMS.json CODES.json` runs a full training on one corner parameter file and writes the codes file, the trim codes `trim_t` and `trim_c` of the trained channel among them. It prints its progress and its run time. It refuses a codes file with a missing code or one that is not an integer in its range (NaN among them), exits non-zero with a message that names the file and the code, and removes the file. With `short` as a third argument it trains channel 0 on the long channel's plant, switches to channel 1, trains it on the plant of the file's short-channel section, and ends with a read check that loads channel 1's codes under `rx_reset`. The codes file then holds channel 1's registers, the codes on the pins after that burst, and the flag `pins_differ` if the two disagree. The lane's `lane_short` bench runs over the short channel on these codes.
 
 ## Results
 
-Run: `signoff run signoff/cedova.toml` in the clean-clone `.ci/run` of commit f8fac62, 32 cases, on the corner files in `tb/corners/` (model on the schematic block decks, `make corners`) with the behavioural plant. All cases pass, no rule is broken, no output is unknown after reset, and the run takes 67.4 CPU seconds. The corner files were not written again, because no block that the model measures changed.
+RESULTS_RUN_PLACEHOLDER
 
 The reset test starts with `reset_n` high and no clock running, asserts `reset_n`, and counts unknown output bits before the first clock edge, after three clocks in reset, four clocks after the release, and on every register. A flip-flop with a synchronous or missing reset leaves its outputs unknown before the first edge (the pull-up code register made synchronous gave 36 unknown bits).
 
@@ -139,20 +172,27 @@ The reset test starts with `reset_n` high and no clock running, asserts `reset_n
 | channel_switch | two channels trained, switched back and forth with their own codes and slips |
 | code_change_under_reset | strobe codes reach the pins only under `rx_reset` |
 | vref_wait, vref_no_pass | at least 100 ns from each Vref code to its burst, centring, no-pass flag |
-| training_typical, _slow, _fast | full training, about 22,000 word clocks and 839 bursts each |
-| writes_refused_during_training | a switch to channel 1 on entering each training phase and a Vref write in both strobe phases: each refused and flagged, the pins equal to an undisturbed training on every word clock, results under channel 0, channel 1 untouched |
+| training_typical, _slow, _fast | full training with the trim, about 24,000 to 25,000 word clocks and 867 to 903 bursts each, trim codes on the plant's landing codes |
+| writes_refused_during_training | a switch to channel 1 on entering each of the seven training phases and a Vref write in both strobe phases and the trim: each refused and flagged, the pins equal to an undisturbed training on every word clock, results under channel 0, channel 1 untouched |
 | back_to_back_writes | a read check, then a channel switch or a strobe training on the next clock: the second write refused and flagged, one burst on channel 0's codes |
 | single_error_bursts | one inverted PRBS bit in the first and in the last compared word, and both: 1, 1 and 2 errors counted, each burst failed |
+| trim_typical, _slow, _fast | offset trim on each channel (long, short section of the file): each slicer on the plant's landing code, the codes counted in the plant's order, at most 16 word clocks a code, the codes on the pins |
+| trim_without_strobe | no loopback strobe after a good trim: both slicers back at 32, `silent` and `offset_fail`, one code counted |
+| trim_offset_beyond_range | offsets of +40 and -40 mV: codes 0 and 63, both range flags and `offset_fail` |
+| trim_reset | reset while the sixth code is counted: loopback off, `rx_en` and the strobe words back with the controller, trim pins and registers at 32, then a trim that lands |
+| trim_channel_switch | each channel trimmed on its own offsets, then switched four times: each channel's trim codes on the pins, both TRIM registers reading their own codes |
+| trim_writes_refused | a switch and a Vref write refused and flagged, a write to TRIM ignored, pins equal to an undisturbed trim on every word clock |
+| controller_pins_pass_through | `rx_en` and the strobe words follow the controller at once, the trim takes them and `tx_en`, and gives them back |
 
-Every case also fails on a broken rule, which the plant watches: a strobe code change outside `rx_reset`, termination off while not writing, a read command during a burst, or a calibration code that is not a thermometer (on every clock), and `rx_reset` released outside the far end's drive, asserted after the drive has ended, or low when the drive ends (on every edge of `rx_reset` and at the end of each drive).
+Every case also fails on a broken rule, which the plant watches: a strobe or trim code change outside `rx_reset`, termination off while not writing, a read command during a burst or while the slice drives its pads, or a calibration code that is not a thermometer (on every clock), `rx_reset` released outside the far end's drive, asserted after the drive has ended, or low when the drive ends (on every edge of `rx_reset` and at the end of each drive), and `rx_reset` released within 5 ns of a trim code change. In the loopback the plant also requires on every clock `tx_en` and `rx_en` high, the strobe words 0xAA and 0x55 and `tx_data` all ones, outside it `rx_en` and the strobe words equal to the controller's, and at each release a strobe that has reached the receivers (8 ns after the loopback starts) and Vref steady for 100 ns. The loopback must end with `rx_reset` high for at least 5 ns, and DQ must stay high throughout.
 
-| Corner file | pu / pd | vref_code | dqs_code_t / dqs_code_c | bit_slip | zq_cycles | train.py time |
-|---|---|---|---|---|---|---|
-| typical | 18 / 18 | 35 | 72 / 71 | 0 | 222 | 5.0 s |
-| slow | 27 / 29 | 34 | 24 / 24 | 0 | 210 | 4.7 s |
-| fast | 10 / 9 | 35 | 37 / 36 | 1 | 228 | 4.8 s |
+### Trained codes
 
-These codes come from `python3 tb/train.py tb/corners/corner_<corner>.json`, the logic on the behavioural plant at the parameters that the model measured on the schematic block decks with the latch register in the strobe lines (`make corners`).
+<!-- trained codes: generated by tb/trained_table.py, do not edit by hand -->
+
+The table of trained codes at each corner is written by `python3 tb/trained_table.py`, which runs `tb/train.py` on each corner file in `tb/corners/` over both channels and rewrites this block. It has not been run yet, because the committed corner files carry no `slicer_trim` section, so `tb/train.py` refuses them. The table that stood here was written from an earlier run before the offset trim and disagreed with what the corner files then committed trained, so it was removed. Run `make corners` once the model bench measures the slicers' trim, then `python3 tb/trained_table.py`.
+
+<!-- end of trained codes -->
 
 ## Physical flow
 
@@ -201,8 +241,10 @@ Port delays other than those of `rx_data` count from the mean clock arrival at t
 |---|---|---|
 | reg_write, reg_address, reg_write_data, reset_n | clk | 2.0 / 0.0 ns |
 | reg_read_data, busy | clk | 2.0 / 0.0 ns |
-| tx_en, odt_en, pu_code, pd_code, vref_code, dqs_code_t, dqs_code_c, rx_reset, zq_en, zq_select, read_command | clk | 2.0 / 0.0 ns |
-| tx_data | clk200 | 1.0 / 0.0 ns |
+| tx_en, odt_en, pu_code, pd_code, vref_code, dqs_code_t, dqs_code_c, rx_reset, zq_en, zq_select, read_command, rx_en, rx_select, trim_t, trim_c | clk | 2.0 / 0.0 ns |
+| ctrl_rx_en | clk | 2.0 / 0.0 ns |
+| tx_data, strobe_t, strobe_c | clk200 | 1.0 / 0.0 ns |
+| ctrl_strobe_t, ctrl_strobe_c | clk200 | 1.0 / 0.0 ns |
 | rx_data | rx_clk, from the port | 1.0 / 0.0 ns |
 | zq_high, zq_low | clk | 0.0 / 0.0 ns, bounded below |
 
