@@ -137,8 +137,8 @@ module dq_logic (
     .trim_c         (stored_trim_c)
   );
 
-  assign status = {2'd0, offset_fail, refused, zq_watchdog, slip_moved, verify_fail, vref_fail, trim_fail_c, trim_fail_t,
-                   strobe_fail, pd_crossed, pu_crossed, pd_fail, pu_fail, busy};
+  assign status = {2'd0, offset_fail, refused, zq_watchdog, slip_moved, verify_fail, vref_fail, trim_fail_c,
+                   trim_fail_t, strobe_fail, pd_crossed, pu_crossed, pd_fail, pu_fail, busy};
 
   // Calibration
   zq_sequencer calibration (

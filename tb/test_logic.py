@@ -1040,7 +1040,8 @@ async def controller_pins_pass_through(dut):
         await FallingEdge(dut.clk)
         dut.ctrl_rx_en.value, dut.ctrl_strobe_t.value, dut.ctrl_strobe_c.value = rx_en, strobe_t, strobe_c
         await Timer(1, "ns")
-        seen.append((int(dut.rx_en.value), int(dut.strobe_t.value), int(dut.strobe_c.value)) == (rx_en, strobe_t, strobe_c))
+        pins = (int(dut.rx_en.value), int(dut.strobe_t.value), int(dut.strobe_c.value))
+        seen.append(pins == (rx_en, strobe_t, strobe_c))
     check(all(seen), "each controller value reaches the pins at once", dut._log)
 
     # Controller pins that differ from the loopback's during a trim

@@ -65,7 +65,7 @@ def test_short_channel_trains_on_its_own_window(tmp_path):
     print(f"long {long}\nshort {short}")
     assert long["channel"] == "long" and short["channel"] == "short"
     assert not [name for name, value in short["flags"].items() if value]
-    assert short["applied"] == {key: short[key] for key in ("vref_code", "dqs_code_t", "dqs_code_c", "trim_t", "trim_c")}
+    assert short["applied"] == {key: short[key] for key in train_script.APPLIED}
 
     # each channel centred in its own kept run, 20 codes apart on this table
     for codes, channel in ((long, params), (short, plant.channel_parameters(params, "short"))):

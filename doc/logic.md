@@ -146,7 +146,7 @@ Each corner file must carry a `slicer_trim` section, which gives for each channe
 
 ## Results
 
-RESULTS_RUN_PLACEHOLDER
+Run: `python3 tb/logic_bench.py --corners DIR` on the RTL and bench of commit 63805ca, 42 cases, with the behavioural plant. DIR held copies of the three corner files in `tb/corners/` (model on the schematic block decks, `make corners`) to which a `slicer_trim` section was added by hand, with offsets of -9.4 to +12.3 mV and steps of 0.66 to 0.92 mV a code, because the committed files carry none yet. All cases pass, no rule is broken, no output is unknown after reset, and the run takes 60.5 CPU seconds. The bench was not run on the committed corner files: the plant refuses them for their missing `slicer_trim` section, so every case but the calibration cases would fail at its first step.
 
 The reset test starts with `reset_n` high and no clock running, asserts `reset_n`, and counts unknown output bits before the first clock edge, after three clocks in reset, four clocks after the release, and on every register. A flip-flop with a synchronous or missing reset leaves its outputs unknown before the first edge (the pull-up code register made synchronous gave 36 unknown bits).
 
@@ -177,6 +177,7 @@ The reset test starts with `reset_n` high and no clock running, asserts `reset_n
 | back_to_back_writes | a read check, then a channel switch or a strobe training on the next clock: the second write refused and flagged, one burst on channel 0's codes |
 | single_error_bursts | one inverted PRBS bit in the first and in the last compared word, and both: 1, 1 and 2 errors counted, each burst failed |
 | trim_typical, _slow, _fast | offset trim on each channel (long, short section of the file): each slicer on the plant's landing code, the codes counted in the plant's order, at most 16 word clocks a code, the codes on the pins |
+| trim_strobe_phases | the loopback strobe at eight phases across one strobe period: the same landing codes, the longest code 14 word clocks at every phase |
 | trim_without_strobe | no loopback strobe after a good trim: both slicers back at 32, `silent` and `offset_fail`, one code counted |
 | trim_offset_beyond_range | offsets of +40 and -40 mV: codes 0 and 63, both range flags and `offset_fail` |
 | trim_reset | reset while the sixth code is counted: loopback off, `rx_en` and the strobe words back with the controller, trim pins and registers at 32, then a trim that lands |
@@ -263,19 +264,21 @@ The Gray pointer's bound covers the path from `write_gray` into `write_gray_meta
 
 ### Results
 
-Run: `signoff sim signoff/cedova.toml flow` on the RTL and flow files of commit 9b65a2b. Every flow row is met. The clean-clone `.ci/run` of commit f8fac62 gave the same slacks, derate and violations in 1125.9 CPU seconds.
+Run: `python3 flow/flow.py` (`make flow`) on the RTL and flow files of commit 63805ca, with the offset trim. Every flow row is met. It was not run through `signoff sim` or a clean-clone CI.
 
 | Figure | Value | Row |
 |---|---|---|
-| setup_slack_slow_ns | 0.5925 ns | at least 0 |
-| hold_slack_slow_ns | 0.1513 ns | at least 0 |
-| setup_slack_fast_ns | 2.4105 ns | at least 0 |
-| hold_slack_fast_ns | 0.1314 ns | at least 0 |
+| setup_slack_slow_ns | 0.3119 ns | at least 0 |
+| hold_slack_slow_ns | 0.1902 ns | at least 0 |
+| setup_slack_fast_ns | 2.2030 ns | at least 0 |
+| hold_slack_fast_ns | 0.1516 ns | at least 0 |
 | derate_pct | 5.000% | at least 5 |
 | route_violations | 0 | at most 0 |
-| cpu_seconds | 1001.8 s | |
+| cpu_seconds | 991.2 s | |
 
-The worst setup path at slow runs from `write_count` on `clk` to `words.tx_data` on `clk200`, within the 5 ns between their edges. The routed block is 286.6 um square and holds 3,575 cells besides fill and taps (587 of them registers), 37,451 um2 at 47% of the core. The ORFS log of the run is `build/flow/flow.log`.
+The worst setup check at slow is the recovery of `strobe.state[0]` against `reset_n`, which the controller releases on `clk`. The routed block is 318.8 um square and holds 4,439 cells besides fill and taps (699 of them registers), 45,949 um2 at 47% of the core. The ORFS log of the run is `build/flow/flow.log`.
+
+Before the offset trim, on the RTL of commit 9b65a2b, `signoff sim signoff/cedova.toml flow` gave 0.5925 and 0.1513 ns setup and hold at slow, 2.4105 and 0.1314 ns at fast, 5.000% derate and no route violations in 1001.8 CPU seconds, on a block 286.6 um square with 3,575 cells besides fill and taps (587 registers). Its worst setup path at slow ran from `write_count` on `clk` to `words.tx_data` on `clk200`. The clean-clone `.ci/run` of commit f8fac62 gave the same slacks, derate and violations in 1125.9 CPU seconds. With the trim added, the block's 47 new ports and its larger die first left 16 route violations at the platform's 1 um core margin, and the flow now keeps the pins 3 um from the core (Flow: pins within spacing of a power strap's vias).
 
 The RTL before the two-cycle word compare (commit 3cb958a) missed setup at slow by 0.90 ns with the same flow, on `alignment.bit_slip[3]` through the bit-slip shifter and the error count into `alignment.errors[5]`. No other path missed. Its other figures were 0.1571 ns hold at slow, 2.4442 and 0.1052 ns setup and hold at fast, 5.000% derate, no route violations and 1330.9 CPU seconds.
 
