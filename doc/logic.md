@@ -146,7 +146,7 @@ Each corner file must carry a `slicer_trim` section, which gives for each channe
 
 ## Results
 
-Run: `python3 tb/logic_bench.py --corners DIR` on the RTL and bench of commit 63805ca, 42 cases, with the behavioural plant. DIR held copies of the three corner files in `tb/corners/` (model on the schematic block decks, `make corners`) to which a `slicer_trim` section was added by hand, with offsets of -9.4 to +12.3 mV and steps of 0.66 to 0.92 mV a code, because the committed files carry none yet. All cases pass, no rule is broken, no output is unknown after reset, and the run takes 60.5 CPU seconds. The bench was not run on the committed corner files: the plant refuses them for their missing `slicer_trim` section, so every case but the calibration cases would fail at its first step.
+Run: `python3 tb/logic_bench.py --corners DIR` on the RTL and bench of commit 63805ca, 42 cases, with the behavioural plant. DIR held copies of the three corner files in `tb/corners/` (model on the schematic block decks, `make corners`) to which a `slicer_trim` section was added by hand, with offsets of -9.4 to +12.3 mV and steps of 0.66 to 0.92 mV a code, because the committed files carry none yet. All cases pass, no rule is broken, no output is unknown after reset, and the run takes 60.5 CPU seconds. On the committed corner files the same bench (commit bb4aafe) fails all 42 cases at their first step, each with the plant's message that the file it names has no `slicer_trim` section, while the reset test still counts no unknown output.
 
 The reset test starts with `reset_n` high and no clock running, asserts `reset_n`, and counts unknown output bits before the first clock edge, after three clocks in reset, four clocks after the release, and on every register. A flip-flop with a synchronous or missing reset leaves its outputs unknown before the first edge (the pull-up code register made synchronous gave 36 unknown bits).
 
