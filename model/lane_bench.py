@@ -40,7 +40,6 @@ MAX_STEP = 8e-12
 # the logic's seed, which the model's eye on the lane's pattern uses too
 VICTIM_SEED = plant.PRBS_SEED
 AGGRESSOR_SEEDS = (0x15, 0x6A)
-TRIM_MIDDLE = 32
 LANE_PORTS = (
     [f"tx{k}" for k in range(8)] + [f"strobe_t{k}" for k in range(8)] + [f"strobe_c{k}" for k in range(8)]
     + ["clk800_t", "clk800_c", "clk400_t", "clk400_c", "clk200"]
@@ -460,7 +459,7 @@ def lane_deck(setup, codes, tx_offset, edge, release, dac, prbs_words=PRBS_WORDS
     for line in ("t", "c"):
         for k, bit in enumerate(spice.binary(codes[f"dqs_{line}"], 8)):
             nodes[f"dqs_code_{line}{k}"] = level(bit)
-        for k, bit in enumerate(spice.binary(codes.get(f"trim_{line}", TRIM_MIDDLE), 6)):
+        for k, bit in enumerate(spice.binary(codes[f"trim_{line}"], 6)):
             nodes[f"trim_{line}{k}"] = level(bit)
     lines = [
         f"* Lane, {setup.corner}",
@@ -798,7 +797,8 @@ def main():
     codes, timing, model, trained = lane_training.trained_codes(setup, transmit_timing, args.channel)
     parts, height, width, offsets = run_lane(setup, codes, timing)
     say(f"model at the logic's codes: dqs_code_t {codes['dqs_t']}, dqs_code_c {codes['dqs_c']}, "
-        f"vref_code {codes['vref']}, the lane's pattern compared from bit slip {codes['bit_slip']}")
+        f"vref_code {codes['vref']}, trim_t {codes['trim_t']}, trim_c {codes['trim_c']}, "
+        f"the lane's pattern compared from bit slip {codes['bit_slip']}")
     lane_training.model_comparison(model, codes, height, width, offsets, args.channel)
     spice.print_cpu()
     negative = negative_parts(parts)

@@ -21,11 +21,12 @@ ACTIVE = 10e-9
 TOLERANCE = 3e-12
 HSA = ("set ngbehavior=hsa",)
 
-# calibration and strobe codes that the logic trained for the lane, which the timing run does not search again
+# calibration and strobe codes that the logic trained for the lane, which the timing run does not
+# search again, with both slicers at the middle trim code
 CODES = {
-    "typical": {"pu": 18, "pd": 18, "dqs_t": 71, "dqs_c": 70},
-    "slow": {"pu": 27, "pd": 29, "dqs_t": 23, "dqs_c": 23},
-    "fast": {"pu": 10, "pd": 9, "dqs_t": 35, "dqs_c": 35},
+    "typical": {"pu": 18, "pd": 18, "dqs_t": 71, "dqs_c": 70, "trim_t": 32, "trim_c": 32},
+    "slow": {"pu": 27, "pd": 29, "dqs_t": 23, "dqs_c": 23, "trim_t": 32, "trim_c": 32},
+    "fast": {"pu": 10, "pd": 9, "dqs_t": 35, "dqs_c": 35, "trim_t": 32, "trim_c": 32},
 }
 
 FIRST = Settings(max_step=50e-12, options=("klu",), spiceinit=HSA, reader_drivers="full")

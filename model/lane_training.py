@@ -11,9 +11,10 @@ from model import link, model_bench, spice  # noqa: E402
 
 ROOT = spice.ROOT
 TRAIN = ROOT / "tb" / "train.py"
-CODE_KEYS = ("pu_code", "pd_code", "vref_code", "dqs_code_t", "dqs_code_c", "bit_slip", "zq_cycles", "flags")
+CODE_KEYS = ("pu_code", "pd_code", "vref_code", "dqs_code_t", "dqs_code_c", "trim_t", "trim_c", "bit_slip", "zq_cycles",
+             "flags")
 CODE_RANGES = {"pu_code": 36, "pd_code": 36, "vref_code": 64, "dqs_code_t": 256, "dqs_code_c": 256,
-               "bit_slip": 16}
+               "trim_t": 64, "trim_c": 64, "bit_slip": 16}
 
 
 def say(text):
@@ -92,7 +93,8 @@ def train(parameters, codes_path, channel="long"):
 def lane_codes(codes):
     """Codes dict of the lane deck from the logic's codes file."""
     return {"pu": codes["pu_code"], "pd": codes["pd_code"], "vref": codes["vref_code"],
-            "dqs_t": codes["dqs_code_t"], "dqs_c": codes["dqs_code_c"], "bit_slip": codes["bit_slip"]}
+            "dqs_t": codes["dqs_code_t"], "dqs_c": codes["dqs_code_c"], "trim_t": codes["trim_t"],
+            "trim_c": codes["trim_c"], "bit_slip": codes["bit_slip"]}
 
 
 def raised_flags(codes):

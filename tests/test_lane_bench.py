@@ -665,7 +665,7 @@ def test_dac_operating_point_rejects_missing_repeated_and_garbled_nodes(text):
 def test_lane_deck_starts_the_dac_without_an_ideal_element_on_the_ip(tmp_path):
     print("lane deck: Vref DAC from initial conditions")
     setup = lane_bench.Setup(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, "typical")
-    codes = {"pu": 18, "pd": 18, "vref": 35, "dqs_t": 50, "dqs_c": 54}
+    codes = {"pu": 18, "pd": 18, "vref": 35, "dqs_t": 50, "dqs_c": 54, "trim_t": 33, "trim_c": 28}
     start = lane_bench.dac_operating_point(dac_print())
     text, _ = lane_bench.lane_deck(setup, codes, 3.65e-9, 90e-12, 20e-9, start)
     lines = text.splitlines()
@@ -680,6 +680,10 @@ def test_lane_deck_starts_the_dac_without_an_ideal_element_on_the_ip(tmp_path):
     ports = next(line for line in lines if line.startswith("xlane ")).split()[1:]
     vref_ports = [ports[lane_bench.LANE_PORTS.index(f"vref{k}")] for k in range(6)]
     assert vref_ports == ["vref_code_hi", "vref_code_hi", "0", "0", "0", "vref_code_hi"]
+    trim_t = [ports[lane_bench.LANE_PORTS.index(f"trim_t{k}")] for k in range(6)]
+    trim_c = [ports[lane_bench.LANE_PORTS.index(f"trim_c{k}")] for k in range(6)]
+    assert trim_t == ["logic_hi", "0", "0", "0", "0", "logic_hi"]
+    assert trim_c == ["0", "0", "logic_hi", "logic_hi", "logic_hi", "0"]
     assert "v_b_vdd_rx b_vdd_rx 0 1.8" in lines
     assert "vvref_code vref_code_source 0 1.8" in lines
     assert not any(line.startswith("v_b_vdd_rx") and "pwl" in line for line in lines)

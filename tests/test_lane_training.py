@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import lane_training  # noqa: E402
 
 CODES = {"pu_code": 18, "pd_code": 17, "vref_code": 31, "dqs_code_t": 55, "dqs_code_c": 54,
-         "bit_slip": 11, "zq_cycles": 148, "flags": {"strobe_fail": False, "vref_fail": False}}
+         "trim_t": 29, "trim_c": 35, "bit_slip": 11, "zq_cycles": 148, "flags": {"strobe_fail": False, "vref_fail": False}}
 
 
 def write(tmp_path, codes):
@@ -23,16 +23,25 @@ def write(tmp_path, codes):
 def test_codes_map_onto_the_lane_pins(tmp_path):
     codes = lane_training.read_codes(write(tmp_path, CODES))
     assert lane_training.lane_codes(codes) == {"pu": 18, "pd": 17, "vref": 31, "dqs_t": 55, "dqs_c": 54,
-                                               "bit_slip": 11}
+                                               "trim_t": 29, "trim_c": 35, "bit_slip": 11}
 
 
 def test_lines_keep_their_own_codes(tmp_path):
     swapped = dict(CODES, dqs_code_t=54, dqs_code_c=55)
     lane = lane_training.lane_codes(lane_training.read_codes(write(tmp_path, swapped)))
     assert (lane["dqs_t"], lane["dqs_c"]) == (54, 55)
+    swapped = dict(CODES, trim_t=35, trim_c=29)
+    lane = lane_training.lane_codes(lane_training.read_codes(write(tmp_path, swapped)))
+    assert (lane["trim_t"], lane["trim_c"]) == (35, 29)
 
 
-@pytest.mark.parametrize("key", ["pu_code", "dqs_code_c", "bit_slip", "flags"])
+@pytest.mark.parametrize("value", [64, -1, 31.5, float("nan"), "32"])
+def test_trim_code_out_of_range_fails(tmp_path, value):
+    with pytest.raises(ValueError, match="trim_c"):
+        lane_training.read_codes(write(tmp_path, dict(CODES, trim_c=value)))
+
+
+@pytest.mark.parametrize("key", ["pu_code", "dqs_code_c", "trim_t", "bit_slip", "flags"])
 def test_missing_code_fails(tmp_path, key):
     codes = {name: value for name, value in CODES.items() if name != key}
     with pytest.raises(ValueError, match=key):
