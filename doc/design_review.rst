@@ -572,3 +572,62 @@ had landed.
        ``--only spec``. Its verdict is PARTIAL at best, and each crossed miss is a row of
        ``signoff/pending`` under ``crossed:spec:ROW``.
      - ``make crossed`` (note Crossed corners).
+
+Findings of the review of the completed specification
+-----------------------------------------------------
+
+V36, V37 and V40 concern the drawn receive path, which is not built yet (``slicer_layout`` and
+``strobe_delay_layout`` in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V33
+     - The offset trim's loopback could not run: rx_en and the strobe words came from the controller,
+       the logic's only write burst had termination off for 11 words, and rx_reset followed the read
+       schedule, so no slicer would decide and the search would write the end code into a good slicer.
+     - high
+     - The logic owns rx_en, the strobe words, tx_data and rx_select while the trim runs, sends its own
+       strobe with DQ high, and releases and raises rx_reset around each count. A trim whose counts
+       never complete keeps the middle codes and raises ``silent``. The plant of the logic bench checks
+       the loopback's rules on every clock.
+     - Logic bench cases ``trim_typical``, ``trim_slow``, ``trim_fast``, ``trim_strobe_phases``,
+       ``trim_without_strobe``, ``trim_offset_beyond_range``, ``trim_reset`` and
+       ``controller_pins_pass_through``; the lane on the trimmed codes.
+   * - V34
+     - A trim run once at the reset Vref and shared by both channels leaves 1 to 2 mV of a 20 mV offset
+       at the channels' own Vref codes.
+     - medium
+     - Each channel trims at its own trained Vref (ZQ, strobe, Vref, trim, Vref, strobe). The codes are
+       held per channel in TRIM (0xE, 0xF) and loaded by a channel switch.
+     - Logic bench case ``trim_channel_switch``; the model bench trims each channel's slicers at its
+       trained Vref and prints the landed codes and residuals (``trim_code_*``, ``trim_residual_*``).
+   * - V35
+     - A signed 5-bit trim cannot give +-20 mV at the lowest-gain corner and 1.5 mV a step at the
+       highest, and the trim and select widen the aperture.
+     - high
+     - A signed 6-bit trim on dp and dn with every capacitor in one width bin, a select with equal
+       drivers on every gate, a 10 um input pair and a 20 um tail. The residual budget is one step.
+     - Rows ``slicer_trim_low``, ``slicer_trim_high``, ``slicer_trim_step``, ``slicer_trim_monotonic``,
+       ``slicer_trim_residual``, ``slicer_aperture`` and ``slicer_resolve`` of the slicer bench at every
+       corner. SLICERFIG
+   * - V38
+     - 37 of 247 bad-input probes were not rejected by the readers.
+     - medium
+     - One ngspice runner and one wave reader serve the whole project, and every reader fails with the
+       file and line of the value it rejects.
+     - The pytest cases of ``tests/test_measure.py``, ``test_channel.py``, ``test_char.py``,
+       ``test_flow.py``, ``test_merge_fingers.py``, ``test_stage_impedance.py``,
+       ``test_strobe_steps.py``, ``test_lane_training.py`` and ``test_train.py`` (note Readers that
+       passed bad input).
+   * - V39
+     - The logic guide's table of trained codes disagreed with what the corner files train.
+     - low
+     - The table is generated from the corner files by ``tb/trained_table.py``.
+     - The generated table in the logic guide, from the committed corner files.

@@ -627,19 +627,23 @@ def trim_deck(bench, level, full=True, searches=TRIM_SEARCHES):
 
         # From the middle code the search steps toward balance while the decision stays, and
         # lands on the first code that flips it.
+        # Where the range runs out, the end code is applied and flagged, as the logic does.
         steps += ["alter vdiff dc = 0", f"alter vsel dc = {vdd}",
-                  f"let code = {TRIM_MIDDLE}", "let first = -1", "let landed = -1", "let n = 0",
+                  f"let code = {TRIM_MIDDLE}", "let first = -1", "let landed = -1", "let range = 0", "let n = 0",
                   f"while n lt {TRIM_MIDDLE + 1}",
                   *["  " + line for line in set_code_vector(name)],
                   "  tran 1p 2.2n", f"  let d = {decision}", "  set value = \"$&d\"", "  destroy all",
                   "  let decision = 0", "  if $value gt 0", "    let decision = 1", "  end",
                   "  if first lt 0", "    let first = decision", "  end",
                   "  if decision ne first", "    let landed = code", f"    let n = {TRIM_MIDDLE + 1}",
-                  "  else", "    let code = code + 2*first - 1",
-                  f"    if code lt 0", f"      let n = {TRIM_MIDDLE + 1}", "    end",
-                  f"    if code gt {TRIM_CODES - 1}", f"      let n = {TRIM_MIDDLE + 1}", "    end",
+                  "  else", "    let next = code + 2*first - 1",
+                  f"    if next lt 0", "      let landed = code", "      let range = 1",
+                  f"      let n = {TRIM_MIDDLE + 1}", "    end",
+                  f"    if next gt {TRIM_CODES - 1}", "      let landed = code", "      let range = 1",
+                  f"      let n = {TRIM_MIDDLE + 1}", "    end",
+                  "    let code = next",
                   "  end", "  let n = n + 1", "end",
-                  f"echo \"{name}_code = $&landed\"",
+                  f"echo \"{name}_code = $&landed\"", f"echo \"{name}_range = $&range\"",
                   "let code = landed", "if code lt 0", f"  let code = {TRIM_MIDDLE}", "end",
                   *set_code_vector(name), *bisect(name, "landed")]
     return lines + control(*steps)
@@ -650,15 +654,17 @@ def trim_figures(values, name, full, span=TRIM_SPAN_V):
     full, the threshold at the middle code and the volts a code on each side of it."""
     code = values[f"{name}_code"]
     if not math.isfinite(code) or code != int(code) or not 0 <= code < TRIM_CODES:
-        raise ValueError(f"the {name} slicer's trim search landed on no code ({code:g}): its decision "
-                         f"never flipped between the middle and an end code")
+        raise ValueError(f"the {name} slicer's trim search landed on no code ({code:g})")
     labels = ("landed", "low", "high", "middle") if full else ("landed",)
     for label in labels:
         value = values[f"{name}_{label}_v"]
         if not abs(value) < span * 0.98:
             raise ValueError(f"the {name} slicer's threshold at its {label} code, {value:g} V, sits at the "
                              f"end of its search")
-    out = {"code": int(code), "residual_v": values[f"{name}_landed_v"]}
+    flag = values[f"{name}_range"]
+    if flag not in (0, 1):
+        raise ValueError(f"the {name} slicer's range flag reads {flag:g}, neither 0 nor 1")
+    out = {"code": int(code), "residual_v": values[f"{name}_landed_v"], "range": bool(flag)}
     if full:
         low = (values[f"{name}_middle_v"] - values[f"{name}_low_v"]) / TRIM_MIDDLE
         high = (values[f"{name}_high_v"] - values[f"{name}_middle_v"]) / (TRIM_CODES - 1 - TRIM_MIDDLE)
@@ -674,7 +680,7 @@ def slicer_trim(bench, level, full=True, name="trim"):
     text, seconds = bench.run(name, trim_deck(bench, level, full))
     labels = ("landed", "low", "high", "middle") if full else ("landed",)
     names = [f"{slicer}_{key}" for slicer in ("even", "odd") for key in
-             ["code"] + [f"{label}_v" for label in labels]]
+             ["code", "range"] + [f"{label}_v" for label in labels]]
     values = figures(text, names)
     return {line: trim_figures(values, SLICERS_BY_LINE[line], full) for line in ("t", "c")}, seconds
 

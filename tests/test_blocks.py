@@ -710,7 +710,7 @@ def test_slicers_read_sensitivity_before_the_runs_stop():
 
 # offset trim figures
 def trim_values(**changes):
-    values = {"even_code": 33.0, "even_landed_v": 0.3e-3, "even_low_v": -25e-3, "even_high_v": 26e-3,
+    values = {"even_code": 33.0, "even_range": 0.0, "even_landed_v": 0.3e-3, "even_low_v": -25e-3, "even_high_v": 26e-3,
               "even_middle_v": 0.5e-3}
     values.update(changes)
     return values
@@ -726,8 +726,14 @@ def test_trim_figures_known_answer():
 
 
 def test_trim_figures_landed_only():
-    trim = blocks.trim_figures({"odd_code": 30.0, "odd_landed_v": -0.4e-3}, "odd", full=False)
-    assert trim == {"code": 30, "residual_v": pytest.approx(-0.4e-3)}
+    trim = blocks.trim_figures({"odd_code": 63.0, "odd_range": 1.0, "odd_landed_v": -21e-3}, "odd", full=False)
+    assert trim == {"code": 63, "residual_v": pytest.approx(-21e-3), "range": True}
+
+
+@pytest.mark.parametrize("flag", [0.5, 2.0, -1.0])
+def test_trim_figures_reject_a_garbled_range_flag(flag):
+    with pytest.raises(ValueError, match="range flag"):
+        blocks.trim_figures(trim_values(even_range=flag), "even", full=True)
 
 
 def test_trim_figures_reject_a_falling_threshold():
