@@ -36,18 +36,16 @@ xm2 dn ref tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 * when off, so the load common to both sides stays the same. Every capacitor lies in the kit's
 * 1 to 3 um width bin, where its capacitance is linear in width: a binary 6-bit set crossed four
 * bins and stepped back at the middle code. Bit 5 therefore drives two elements of 16 steps.
-* One step is 0.075 um of width difference, 0.75 to 1 mV at slow to fast. Bit 3 and the 16-step
-* elements are 2% wider than binary, which the sweep of all codes showed short. Offset binary puts
-* code 32 half a step above the middle, and the weight a code rises with the threshold, so a half
-* step held low keeps both ends of the range beyond 20 mV at slow.
+* One step is about 0.074 um of width difference, 0.6 to 1 mV at slow to fast, so that no step
+* passes 1 mV at fast. Bit 3 and the 16-step elements are 2% wider than binary, which the sweep of
+* all codes showed short.
 xtrim0 dp dn trim0 vdd vss slicer_trim_element wide=1.075
 xtrim1 dp dn trim1 vdd vss slicer_trim_element wide=1.15
-xtrim2 dp dn trim2 vdd vss slicer_trim_element wide=1.3
-xtrim3 dp dn trim3 vdd vss slicer_trim_element wide=1.615
-xtrim4 dp dn trim4 vdd vss slicer_trim_element wide=2.265
-xtrim5a dp dn trim5 vdd vss slicer_trim_element wide=2.265
-xtrim5b dp dn trim5 vdd vss slicer_trim_element wide=2.265
-xtrim_half dp dn vss vdd vss slicer_trim_element wide=1.04
+xtrim2 dp dn trim2 vdd vss slicer_trim_element wide=1.295
+xtrim3 dp dn trim3 vdd vss slicer_trim_element wide=1.6
+xtrim4 dp dn trim4 vdd vss slicer_trim_element wide=2.24
+xtrim5a dp dn trim5 vdd vss slicer_trim_element wide=2.24
+xtrim5b dp dn trim5 vdd vss slicer_trim_element wide=2.24
 
 * clocked tail
 * 20 um, 2.5 ps of aperture less than 12 um for about 13 fF more clock load

@@ -16,7 +16,7 @@ impedance calibration against a 180 ohm resistor on the ZQ pin.
                                                                                        | |
  DQS_t, DQS_c -> strobe_receiver -> strobe_delay (dqs_code_t) -> clk_t                 | |
  DQS_c, DQS_t -> strobe_receiver -> strobe_delay (dqs_code_c) -> clk_c                 | |
- DQ -> slicer (clk_t), slicer (clk_c) against vref_dac (vref_code) -> deserializer -> rx_data[7:0], rx_clk
+ DQ -> slicer (clk_t, trim_t), slicer (clk_c, trim_c) against vref_dac (vref_code) -> deserializer -> rx_data[7:0], rx_clk
  ZQ -> zq_pullup_replica x2, zq_pulldown_replica, zq_reference, zq_comparator x2 -> zq_high, zq_low
 ```
 
@@ -33,8 +33,12 @@ serializers and drivers, and the reader's drivers and receive path, with the rea
 to their held last stages. The writer's gated receive path, both calibration parts and the reader's
 idle serializers are left out of the transient, and the calibration part runs in its own decks first.
 
-The logic (`rtl/`, user guide in `doc/logic.md`) runs calibration, strobe and Vref training, word
-alignment and the channel-select registers. The link model (`model/link.py`, `model/model_bench.py`)
+Each slicer has an input select that puts Vref on its data input, and a signed 6-bit offset trim of
+capacitors on its first-stage nodes. The logic trims both slicers by loopback of the slice's own
+strobe, at each channel's trained Vref, and stores the codes per channel.
+
+The logic (`rtl/`, user guide in `doc/logic.md`) runs calibration, strobe and Vref training, the
+slicers' offset trim, word alignment and the channel-select registers. The link model (`model/link.py`, `model/model_bench.py`)
 takes its parameters from block decks at each corner and gives the peak-distortion eye, the bathtub
 and the timing margin.
 
@@ -189,6 +193,8 @@ Magic, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME
 | `make datasheet-plots RUNS=...` | draws the datasheet's eyes at three corners for both channels, bathtub and training trace from a CI run's `build/signoff/cedova/spec` folder |
 | `python3 tb/logic_bench.py` | runs the Icarus reset test and the cocotb cases of the logic around the plant model, and prints failures, cases and unknown_outputs |
 | `python3 tb/train.py PARAMS.json CODES.json [short]` | trains the logic on one corner parameter file and writes its codes, for channel 1 over the short channel with `short` |
+| `signoff sim signoff/cedova.toml slicer --corner typical` | runs the slicer bench: the trim's threshold at all 64 codes, the code that the logic's search lands on with both inputs at Vref and its residual, then the aperture and resolve time there |
+| `python3 tb/trained_table.py` | trains the logic on each corner file over both channels and rewrites the logic guide's table of trained codes |
 | `make eye` | plots the eye of the last `make lane` run into `build/eye_typical.png` |
 | `make channel` | regenerates the channel netlists and their S21 plot from `model/channel.py` |
 | `make flow` | runs the logic through the stock OpenROAD flow into `build/flow/` and prints its slacks (about 9 minutes on two cores) |

@@ -22,6 +22,18 @@ With the select's PMOS gates driven by a small inverter on one input and by the 
 
 The slicer bench first set the trim code through an ngspice function written with `^`. The function returned 10 for code 32, because `^` does not bind as a power of two there, so the first sweep measured the codes in a scrambled order. The bench now peels the bits off one by one with `floor`, and the model's trim deck writes each bit's level from Python.
 
+## Range against step over the corners
+
+The trim's weight a code is about 1.35 times larger at fast than at slow, and within a corner it rises by about 10% from code 0 to code 63, because the weight grows with the threshold. A step of at most 1 mV at fast and a range of at least 20 mV each side at slow then need a spread of at most 1.6 between the largest step at fast and the mean step of the weaker half at slow, and the slicer has about 1.7. Three sizings were run through the slicer bench (schematic):
+
+| Sizing | Largest step at fast (mV) | Range at slow (mV) |
+|---|---|---|
+| 0.084 um a step | 1.114 | -22.01 / +22.96 |
+| 0.075 um a step, half a step held low | 1.015 | -19.16 / +19.52 |
+| 0.074 um a step | 1.012 | -19.81 / +20.58 |
+
+The last misses both by about 1%: its largest step at fast lies at the high codes, where the weight a code is largest, and removing the half step held low raised those codes' thresholds. Both misses are listed in `signoff/pending`. A trim whose weight varies less over the corners, for example capacitors whose on-state capacitance follows the pair's overdrive, is not built.
+
 ## Aperture with the select
 
 The select's PMOS sits in series with the pair's gate, and its own junctions grow with its width as fast as its resistance falls. Without the select and with the trim at its smallest, the slicer read 23 to 26 ps at typical; the select added about 19 ps whatever its width from 10 to 32 um, and the trim's 1 um capacitors about 12 ps more. Input pairs of 4 to 10 um and tails of 12 to 30 um moved the sum by 2 to 4 ps. A low-threshold PMOS is not available at 0.15 um in the kit. The aperture therefore stays above its 30 ps budget and is listed in `signoff/pending`.
