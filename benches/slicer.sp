@@ -69,9 +69,9 @@ while code lt 64
     let rest = floor(rest/2)
     let k = k + 1
   end
-  let lo = -60m
-  let hi = 60m
-  let count = 18
+  let lo = -100m
+  let hi = 100m
+  let count = 19
   if code gt 0
     let lo = threshold[code-1] - 0.5m
     let hi = threshold[code-1] + 2.5m
@@ -94,9 +94,9 @@ while code lt 64
       let held = 0
     end
     if held = 0
-      let lo = -60m
-      let hi = 60m
-      let count = 18
+      let lo = -100m
+      let hi = 100m
+      let count = 19
     end
   end
   let n = 0
@@ -114,12 +114,12 @@ while code lt 64
     end
     let n = n + 1
   end
-  if hi ge 59m
-    echo "error: no threshold below 60 mV at trim code $&code"
+  if hi ge 99m
+    echo "error: no threshold below 100 mV at trim code $&code"
     let ok = 0
   end
-  if lo le -59m
-    echo "error: no threshold above -60 mV at trim code $&code"
+  if lo le -99m
+    echo "error: no threshold above -100 mV at trim code $&code"
     let ok = 0
   end
   let threshold[code] = (lo + hi)/2

@@ -616,7 +616,11 @@ V36, V37 and V40 concern the drawn receive path, which is not built yet (``slice
        drivers on every gate, a 10 um input pair and a 20 um tail. The residual budget is one step.
      - Rows ``slicer_trim_low``, ``slicer_trim_high``, ``slicer_trim_step``, ``slicer_trim_monotonic``,
        ``slicer_trim_residual``, ``slicer_aperture`` and ``slicer_resolve`` of the slicer bench at every
-       corner. SLICERFIG
+       corner (commit a057041, schematic): residual 0.33, 0.17 and 0.35 mV at typical, slow and fast,
+       largest step 0.848, 0.684 and 1.012 mV, code 0 at -22.60, -19.81 and -26.35 mV, aperture 56.2,
+       70.4 and 43.1 ps. The step at fast, the range at slow and the aperture are not met and are listed
+       in ``signoff/pending`` with three attempts each; ``slicer_trim_residual_mismatch`` judges the
+       residual over eight mismatch seeds in the model.
    * - V38
      - 37 of 247 bad-input probes were not rejected by the readers.
      - medium

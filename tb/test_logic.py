@@ -1007,8 +1007,10 @@ async def trim_writes_refused(dut):
         recorder = cocotb.start_soon(record_pins(dut, trace))
         await bench.write_register(CONTROL, TRIM_ONLY)
         if disturbed:
-            while len(bench.loopback_counts) < 3:
+            # Write within the first count: a trim that lands one code from the middle ends after two.
+            for _ in range(4):
                 await RisingEdge(dut.clk)
+            check(not bench.loopback_counts, "the writes fall within the trim's first count", dut._log)
             for address, value in ((CONTROL, 1), (channel_register(0, "vref"), 20), (TRIM_REGISTERS[0], 0x0505)):
                 await bench.write_register(address, value)
                 refused.append((address, (await bench.status())["refused"]))

@@ -129,9 +129,10 @@ def test_undecided_level_raises():
 
 # transistor blocks at typical
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or "PDK_ROOT" not in os.environ,
-                    reason="needs ngspice and the SKY130 PDK")
 def test_typical_calibration_on_transistors(tmp_path):
+    # A machine without ngspice or the kit fails here rather than skipping.
+    assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
     print("calibrating at typical on the transistor blocks")
     header = calibration.corner_header("typical", tmp_path / "corner.spice")
     netlist = calibration.blocks_netlist(tmp_path / "zq_blocks.sp")

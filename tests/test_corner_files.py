@@ -102,9 +102,6 @@ def test_committed_corner_files_are_generated():
         assert "model_codes" in params
 
 
-@pytest.mark.xfail(strict=True, raises=plant.ParameterError,
-                   reason="the model bench does not yet measure the slicers' offset and trim weight, so the "
-                          "committed corner files carry no slicer_trim section and the logic bench refuses them")
 def test_committed_corner_files_carry_the_slicer_trim():
     for corner in corner_files.CORNERS:
         plant.load_corner(ROOT / "tb" / "corners" / f"corner_{corner}.json")

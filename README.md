@@ -93,8 +93,12 @@ and crosstalk that the model computes, with no other noise.
 | even / odd bit width at the pad (ps) | 625.2 / 624.8 | 625.3 / 624.7 | 625.1 / 624.9 | model, transmit timing decks |  |
 | DQS duty | 0.5004 | 0.5006 | 0.5002 | model, transmit timing decks |  |
 | DQ to DQS launch skew (ps) | -0.3 | -2.0 | 0.3 | model, transmit timing decks |  |
-| slicer aperture (ps) | 24.9 | 30.8 | 20.5 | model, slicer deck | at most 30 (block budget) |
-| slicer sensitivity, mask half-height about Vref (mV) | below 0.01 | 0.06 | below 0.01 | model, slicer deck | resolves 5 mV within 500 ps at slow (block budget) |
+| slicer aperture at the landed trim code, select in place (ps) | 56.2 | 70.4 | 43.1 | `benches/slicer.sp`, commit a057041 | at most 30 (block budget, not met, `signoff/pending`) |
+| slicer resolve time at 5 mV (ps) | 305.6 | 400.7 | 240.1 | `benches/slicer.sp`, commit a057041 | at most 500 at slow (block budget) |
+| slicer offset trim, threshold at code 0 / 63 (mV) | -22.60 / +23.54 | -19.81 / +20.58 | -26.35 / +27.59 | `benches/slicer.sp`, commit a057041 | beyond -20 / +20 (not met at slow, `signoff/pending`) |
+| slicer offset trim, largest / smallest step (mV) | 0.848 / 0.660 | 0.684 / 0.543 | 1.012 / 0.754 | `benches/slicer.sp`, all 64 codes, commit a057041 | at most 1 (not met at fast, `signoff/pending`) |
+| slicer offset trim, landed code and residual (mV) | 31, 0.33 | 31, 0.17 | 31, 0.35 | `benches/slicer.sp`, both inputs at Vref, commit a057041 | residual at most 1 |
+| slicer sensitivity, mask half-height about Vref (mV) | below 0.01 | 0.06 | below 0.01 | model, slicer deck, commit 8e02734 (before the offset trim) | resolves 5 mV within 500 ps at slow (block budget) |
 | strobe delay range (ps) | 2279.7 | 3006.0 | 1799.7 | `benches/strobe_delay.sp`, codes loaded under reset, commit 8930d7c | at least 700 at fast |
 | largest strobe delay step (ps) | 11.81 | 14.68 | 9.39 | `benches/strobe_delay.sp`, commit 8930d7c | at most 30 at slow, 15 as the design target |
 | monotonic codes | yes | yes | yes | `benches/strobe_delay.sp`, commit 8930d7c | |

@@ -14,7 +14,7 @@ The slice logic calibrates the leg arrays, trains Vref and the two strobe delays
 
  DQS_t, DQS_c -> strobe_receiver -> strobe_delay (dqs_code_t) -> clk_t -> slicer (even bits) -+
  DQS_c, DQS_t -> strobe_receiver -> strobe_delay (dqs_code_c) -> clk_c -> slicer (odd bits) --+-> deserializer -> rx_data[7:0], rx_clk -> dq_logic
- DQ ----------------------------------------------------------------------> both slicers, against vref_dac (vref_code)
+ DQ ----------------------------------------------------------------------> both slicers through their input select (rx_select), against vref_dac (vref_code), each trimmed (trim_t, trim_c)
 
  ZQ -> zq_pullup_replica x2, zq_pulldown_replica, zq_reference, zq_comparator x2 -> zq_high, zq_low -> dq_logic
 ```
@@ -356,7 +356,7 @@ The predriver rows come from `signoff sim` of its testbench at each corner on co
 
 ### Strobe path and Vref
 
-The strobe delay rows come from `signoff sim` of the named testbench at each corner on commit 8930d7c, on the schematic. The Vref DAC figures were recorded in commit 1a67cc5, and the DAC and its testbench are unchanged since. The slicer rows come from the model's slicer deck in the CI run. The sensitivity is the smallest overdrive that the even slicer resolves to half the supply within 500 ps of its clock's rise; a noiseless slicer regenerates fast, so it reads below 0.01 mV where the search reaches its floor, and the slicer's input-referred noise, which no deck here simulates, is not in it.
+The strobe delay rows come from `signoff sim` of the named testbench at each corner on commit 8930d7c, on the schematic. The Vref DAC figures were recorded in commit 1a67cc5, and the DAC and its testbench are unchanged since. The slicer rows come from `signoff sim` of the slicer testbench at each corner on commit a057041, on the schematic, at a common level of 0.75 VDD. Its trim rows bisect the threshold through the pad at every code, then find the code where the logic's search lands with both inputs on Vref through the select, and give the threshold there as the residual. The sensitivity comes from the model's slicer deck in the CI run of commit 8e02734, before the offset trim. The sensitivity is the smallest overdrive that the even slicer resolves to half the supply within 500 ps of its clock's rise; a noiseless slicer regenerates fast, so it reads below 0.01 mV where the search reaches its floor, and the slicer's input-referred noise, which no deck here simulates, is not in it.
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
@@ -367,8 +367,12 @@ The strobe delay rows come from `signoff sim` of the named testbench at each cor
 | first edge after the release against the settled edge (ps) | -2.3 | -4.2 | -27.3 | `benches/strobe_delay_step.sp`, commit 8930d7c | |
 | fine-step departure over the first three taps (`fine_dnl`) | 0.145 | 0.106 | 0.113 | `benches/strobe_delay_fine.sp`, commit 8930d7c | at most 0.25 |
 | Vref one-code settling, worst step (ns) | 52.6 | 55.1 | 54.4 | `benches/vref_dac.sp` | at most 100 at slow (design target) |
-| slicer aperture (ps) | 24.9 | 30.8 | 20.5 | model, slicer deck | at most 30 (block budget) |
-| slicer sensitivity, mask half-height about Vref (mV) | below 0.01 | 0.06 | below 0.01 | model, slicer deck | resolves 5 mV within 500 ps at slow (block budget) |
+| slicer aperture at the landed trim code, select in place (ps) | 56.2 | 70.4 | 43.1 | `benches/slicer.sp`, commit a057041 | at most 30 (block budget, not met, `signoff/pending`) |
+| slicer resolve time at 5 mV (ps) | 305.6 | 400.7 | 240.1 | `benches/slicer.sp`, commit a057041 | at most 500 at slow (block budget) |
+| slicer offset trim, threshold at code 0 / 63 (mV) | -22.60 / +23.54 | -19.81 / +20.58 | -26.35 / +27.59 | `benches/slicer.sp`, commit a057041 | beyond -20 / +20 (not met at slow, `signoff/pending`) |
+| slicer offset trim, largest / smallest step (mV) | 0.848 / 0.660 | 0.684 / 0.543 | 1.012 / 0.754 | `benches/slicer.sp`, all 64 codes, commit a057041 | at most 1 (not met at fast, `signoff/pending`) |
+| slicer offset trim, landed code and residual (mV) | 31, 0.33 | 31, 0.17 | 31, 0.35 | `benches/slicer.sp`, both inputs at Vref, commit a057041 | residual at most 1 |
+| slicer sensitivity, mask half-height about Vref (mV) | below 0.01 | 0.06 | below 0.01 | model, slicer deck, commit 8e02734 (before the offset trim) | resolves 5 mV within 500 ps at slow (block budget) |
 
 ### Channel
 
