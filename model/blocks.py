@@ -558,7 +558,7 @@ def slicers(bench):
 TRIM_CODES = 64
 TRIM_MIDDLE = 32
 TRIM_SPAN_V = 50e-3
-TRIM_SEARCHES = 13
+TRIM_SEARCHES = 11
 
 
 def trim_bits(code):
@@ -570,7 +570,8 @@ def trim_bits(code):
 def trim_deck(bench, level, full=True, searches=TRIM_SEARCHES):
     """Both slicers on one data input at a common level. Each lands as the logic's search does,
     both inputs at Vref through the select, and its threshold through the pad is bisected at the
-    landed code, and with full at the middle and both end codes too."""
+    landed code, and with full at the middle and both end codes too. A 2 ps step halves the deck's
+    cost and moves a threshold by about 0.01 mV, as in the slicer bench."""
     lines = [
         "* Slicer offset trim",
         bench.includes(),
@@ -609,7 +610,7 @@ def trim_deck(bench, level, full=True, searches=TRIM_SEARCHES):
         return ["alter vsel dc = 0",
                 f"let lo = {-TRIM_SPAN_V}", f"let hi = {TRIM_SPAN_V}", "let n = 0",
                 f"while n lt {searches}",
-                "  let mid = (lo + hi)/2", "  alter vdiff dc = $&mid", "  tran 1p 2.2n",
+                "  let mid = (lo + hi)/2", "  alter vdiff dc = $&mid", "  tran 2p 2.2n",
                 f"  let d = {decision}", "  set value = \"$&d\"", "  destroy all",
                 "  if $value gt 0", "    let hi = mid", "  else", "    let lo = mid", "  end",
                 "  let n = n + 1", "end",
@@ -632,7 +633,7 @@ def trim_deck(bench, level, full=True, searches=TRIM_SEARCHES):
                   f"let code = {TRIM_MIDDLE}", "let first = -1", "let landed = -1", "let range = 0", "let n = 0",
                   f"while n lt {TRIM_MIDDLE + 1}",
                   *["  " + line for line in set_code_vector(name)],
-                  "  tran 1p 2.2n", f"  let d = {decision}", "  set value = \"$&d\"", "  destroy all",
+                  "  tran 2p 2.2n", f"  let d = {decision}", "  set value = \"$&d\"", "  destroy all",
                   "  let decision = 0", "  if $value gt 0", "    let decision = 1", "  end",
                   "  if first lt 0", "    let first = decision", "  end",
                   "  if decision ne first", "    let landed = code", f"    let n = {TRIM_MIDDLE + 1}",
