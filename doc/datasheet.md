@@ -193,7 +193,7 @@ After reset the logic holds termination on, selects channel 0 and drives the res
 6. Strobe training again at the trained Vref.
 7. A read check at the trained codes, which stores the bit slip.
 
-Training results go to the registers of the channel that was selected when the command was written. A full training took 21,654 to 22,451 word clocks (217 to 225 us) and 808 to 840 read bursts in the lane runs, which trained without steps 4 and 5. Step 5 adds a Vref sweep of 64 read bursts, and step 4 at most 33 codes of at most 16 word clocks. The offset trim is described in Slice logic, Offset trim.
+Training results go to the registers of the channel that was selected when the command was written. A full training with the offset trim took 24,709 word clocks (247 us) and 904 read bursts on the long channel at typical, in the logic's training on the model of a typical lane run (`signoff sim signoff/cedova.toml lane --corner typical`, commit 9ff4c52). Before the trim, the lane runs trained in 21,654 to 22,451 word clocks and 808 to 840 read bursts. Step 5 adds a Vref sweep of 64 read bursts, and step 4 at most 33 codes of at most 16 word clocks. The offset trim is described in Slice logic, Offset trim.
 
 ### Impedance calibration
 
