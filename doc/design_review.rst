@@ -619,8 +619,10 @@ V36, V37 and V40 concern the drawn receive path, which is not built yet (``slice
        corner (commit a057041, schematic): residual 0.33, 0.17 and 0.35 mV at typical, slow and fast,
        largest step 0.848, 0.684 and 1.012 mV, code 0 at -22.60, -19.81 and -26.35 mV, aperture 56.2,
        70.4 and 43.1 ps. The step at fast, the range at slow and the aperture are not met and are listed
-       in ``signoff/pending`` with three attempts each; ``slicer_trim_residual_mismatch`` judges the
-       residual over eight mismatch seeds in the model.
+       in ``signoff/pending`` with three attempts each. ``slicer_trim_residual_mismatch`` judges the
+       residual over eight mismatch seeds in the model: 0.415 to 1.050 mV, 0.74 mV rms of each seed's
+       largest, within the 4 mV offset budget but 1.050 mV at one seed against one step (CI run of
+       commit df946c1, note Slicer: residual after trim through the pad, listed in ``signoff/pending``).
    * - V38
      - 37 of 247 bad-input probes were not rejected by the readers.
      - medium

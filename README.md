@@ -52,7 +52,10 @@ The output stage is drawn, and every lane, model, impedance and return-loss figu
 extracted netlist (capacitance only, the fingers of each switch merged into one device), with every
 other block from its schematic with estimated wire loads. The impedance and return-loss rows add the
 drawn straps' resistance (`doc/notes/impedance-bench.md`). The lane, model, impedance and return-loss
-figures come from `signoff run` in the clean-clone `.ci/run` of commit 8e02734, one run at each corner.
+figures come from `signoff run` in the clean-clone `.ci/run` of commit df946c1, one run at each corner, on the slicers with their
+offset trim. That run ended in SIGNOFF FAIL on two items that `signoff/pending` now lists or drops (a residual after trim of 1.050 mV
+at one mismatch seed, and three `out_of_reach` entries written as text where signoff reads file names); the plots are still
+those of commit 8e02734, before the trim.
 The block figures come from the block testbenches in `benches/` through `signoff sim`, on the schematic
 unless the row says otherwise. The lane runs on the codes that the logic trained in Icarus on the model
 at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which proves no low error
@@ -66,28 +69,29 @@ and crosstalk that the model computes, with no other noise.
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | lane | 0 |
 | bits compared | 128 | 128 | 128 | lane | at least 127 |
-| eye height at the slicers' sampling instants (mV) | 237.6 | 221.4 | 242.9 | lane | at least 200 |
-| eye width at the reader's Vref (UI) | 0.544 | 0.544 | 0.560 | lane |  |
-| energy per data bit (pJ) | 20.45 | 19.75 | 21.39 | lane | at most 40 at typical |
-| model eye height on the lane's burst at the logic's codes and Vref (mV) | 239.8 | 213.2 | 247.5 | model, in the lane bench |  |
+| eye height at the slicers' sampling instants (mV) | 234.1 | 217.0 | 244.1 | lane | at least 200 |
+| eye width at the reader's Vref (UI) | 0.539 | 0.534 | 0.557 | lane |  |
+| energy per data bit (pJ) | 20.49 | 19.78 | 21.44 | lane | at most 40 at typical |
+| model eye height on the lane's burst at the logic's codes and Vref (mV) | 236.5 | 209.0 | 247.5 | model, in the lane bench |  |
 | model eye width on the lane's burst at the logic's Vref (UI) | 0.592 | 0.590 | 0.595 | model, in the lane bench |  |
-| model against the lane, height / width, signed (%) | 0.95 / 8.82 | -3.74 / 8.53 | 1.92 / 6.29 | lane | magnitude at most 20, signed -20 to 20 |
-| sampling instant from the eye's middle at Vref, lane minus model (ps) | 1.2 | 13.5 | 2.1 | lane | -50 to 50 |
+| model against the lane, height / width, signed (%) | 0.99 / 9.79 | -3.70 / 10.48 | 1.40 / 6.90 | lane | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model (ps) | -3.4 | 10.4 | -1.5 | lane | -50 to 50 |
 | calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 29 | 10 / 9 | logic on the model, in the lane bench | |
 | Vref code | 35 | 35 | 35 | logic on the model, in the lane bench | |
-| strobe codes dqs_code_t / dqs_code_c | 72 / 71 | 24 / 23 | 36 / 35 | logic on the model, in the lane bench | |
+| strobe codes dqs_code_t / dqs_code_c | 72 / 72 | 24 / 24 | 37 / 36 |
+| slicer trim codes trim_t / trim_c | 31 / 31 | 31 / 31 | 31 / 31 | logic on the model, in the lane bench | | logic on the model, in the lane bench | |
 | bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
 | PRBS7 errors / bits compared, short channel | 0 / 128 | 0 / 128 | 0 / 128 | lane_short | 0 in at least 127 |
-| eye height at the slicers' sampling instants, short channel (mV) | 574.7 | 553.1 | 601.0 | lane_short | at least 200 |
-| eye width at the reader's Vref, short channel (UI) | 0.878 | 0.877 | 0.891 | lane_short |  |
-| model against the lane, short channel, height / width, signed (%) | 2.54 / 4.01 | 2.93 / 4.01 | 2.92 / 3.05 | lane_short | magnitude at most 20, signed -20 to 20 |
-| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -8.3 | -19.1 | -10.4 | lane_short | -50 to 50 |
-| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 67 / 66, 0 | 33, 75 / 74, 15 | 33, 119 / 119, 0 | logic on the model, in the lane_short bench | |
-| timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.458 | 0.410 | 0.467 | model | at least 0.2 |
-| the same, one-sided (UI / ps) | 0.229 / 143.2 | 0.205 / 128.1 | 0.233 / 145.8 | model | |
-| timing margin over eight mismatch samples, centred eye width (UI) | 0.383 to 0.446, one-sided 0.192 to 0.223 (119.8 to 139.5 ps) | | | model | at least 0.2 |
-| timing margin, short channel, centred eye width (UI) | 0.799 | 0.707 | 0.811 | model | stretch, at least 0.3 |
-| the same, one-sided (UI / ps) | 0.400 / 249.7 | 0.353 / 220.9 | 0.406 / 253.6 | model | |
+| eye height at the slicers' sampling instants, short channel (mV) | 578.3 | 557.5 | 603.4 | lane_short | at least 200 |
+| eye width at the reader's Vref, short channel (UI) | 0.877 | 0.874 | 0.890 | lane_short |  |
+| model against the lane, short channel, height / width, signed (%) | 2.09 / 4.20 | 2.54 / 4.40 | 2.23 / 3.24 | lane_short | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -10.6 | -20.3 | -11.8 | lane_short | -50 to 50 |
+| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 68 / 67, 0 | 33, 76 / 75, 15 | 33, 120 / 120, 0 | logic on the model, in the lane_short bench | |
+| timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.460 | 0.383 | 0.464 | model | at least 0.2 |
+| the same, one-sided (UI / ps) | 0.230 / 143.6 | 0.191 / 119.6 | 0.232 / 144.9 | model | |
+| timing margin over eight mismatch samples, on the offsets left after trim, centred eye width (UI) | 0.387 to 0.443, one-sided 0.193 to 0.222 (120.8 to 138.6 ps) | | | model | at least 0.2 |
+| timing margin, short channel, centred eye width (UI) | 0.799 | 0.733 | 0.796 | model | stretch, at least 0.3 |
+| the same, one-sided (UI / ps) | 0.400 / 249.8 | 0.366 / 228.9 | 0.398 / 248.9 | model | |
 | ZQ convergence (word clocks) | 222 | 210 | 228 | model | stretch, at most 256 |
 | pad delay from the bit start, rising / falling, into 45 ohm and 200 fF (ps) | 504.9 / 519.5 | 643.9 / 661.7 | 387.3 / 399.3 | model, transmit timing decks |  |
 | even / odd bit width at the pad (ps) | 625.2 / 624.8 | 625.3 / 624.7 | 625.1 / 624.9 | model, transmit timing decks |  |
@@ -98,7 +102,7 @@ and crosstalk that the model computes, with no other noise.
 | slicer offset trim, threshold at code 0 / 63 (mV) | -22.60 / +23.54 | -19.81 / +20.58 | -26.35 / +27.59 | `benches/slicer.sp`, commit a057041 | beyond -20 / +20 (not met at slow, `signoff/pending`) |
 | slicer offset trim, largest / smallest step (mV) | 0.848 / 0.660 | 0.684 / 0.543 | 1.012 / 0.754 | `benches/slicer.sp`, all 64 codes, commit a057041 | at most 1 (not met at fast, `signoff/pending`) |
 | slicer offset trim, landed code and residual (mV) | 31, 0.33 | 31, 0.17 | 31, 0.35 | `benches/slicer.sp`, both inputs at Vref, commit a057041 | residual at most 1 |
-| slicer sensitivity, mask half-height about Vref (mV) | below 0.01 | 0.06 | below 0.01 | model, slicer deck, commit 8e02734 (before the offset trim) | resolves 5 mV within 500 ps at slow (block budget) |
+| slicer sensitivity, mask half-height about Vref (mV) | below 0.01 | 0.09 | below 0.01 | model, slicer deck at the middle trim code | resolves 5 mV within 500 ps at slow (block budget) |
 | strobe delay range (ps) | 2279.7 | 3006.0 | 1799.7 | `benches/strobe_delay.sp`, codes loaded under reset, commit 8930d7c | at least 700 at fast |
 | largest strobe delay step (ps) | 11.81 | 14.68 | 9.39 | `benches/strobe_delay.sp`, commit 8930d7c | at most 30 at slow, 15 as the design target |
 | monotonic codes | yes | yes | yes | `benches/strobe_delay.sp`, commit 8930d7c | |
@@ -111,23 +115,25 @@ and crosstalk that the model computes, with no other noise.
 | drawn output stage, worst return loss from 10 to 800 MHz with 200 fF at the pad (dB) | 18.97 | 19.72 | 18.45 | `benches/output_stage_return_loss.sp`, extracted, codes 18, 27 and 10 | at least 12 |
 | impedance after calibration by the logic, pull-down / pull-up, with the drawn straps (ohm) | 45.45 / 45.52 | 45.07 / 45.79 | 45.82 / 45.79 | impedance, codes 18 / 18, 27 / 29 and 10 / 9 | 41.85 to 48.15 |
 | the same over eight mismatch samples (ohm) | 45.32 to 45.56 / 45.46 to 45.70 | | | impedance | 41.85 to 48.15 |
-| return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 18.30 | 19.03 | 17.72 | return_loss, pad from VDDQ/2 to VDDQ | at least 12 |
+| return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 17.55 | 18.12 | 17.08 | return_loss, pad from VDDQ/2 to VDDQ | at least 12 |
 | pad edge 20-80% on the 45 ohm line with 200 fF, rise / fall (ps) | 39.3 / 36.7 | 59.1 / 46.2 | 24.7 / 30.8 | `benches/predriver.sp`, commit 6800608 | at most 80 at slow |
 | pull-up and pull-down overlap (ps) | 5.1 | 0 | 17.5 | `benches/predriver.sp`, commit 6800608 | at most 20 |
 | long channel loss at 800 MHz, the netlist as simulated in ngspice AC / the constants as a textbook line (dB) | 8.01 / 8.40 | | | `python3 model/channel.py report` (netlist_loss_800mhz_db, constants_loss_800mhz_db), commit ca273fd | 8.0 within 0.3 (the constants' 8.40 does not meet it, `signoff/pending`) |
 | long channel impedance, 100 MHz to 1.6 GHz, the netlist's image impedance in ngspice AC / the constants' Zc as a textbook line (ohm) | 44.97 to 45.15 / 46.02 to 49.37 | | | `python3 model/channel.py report` (netlist_zc_ohm, constants_zc_ohm), commit ca273fd | within 10% of 45 |
 
-The routed logic (`signoff sim signoff/cedova.toml flow`, the stock OpenROAD flow on sky130hd, commit
-9b65a2b) has 0.59 ns of setup and 0.15 ns of hold slack at the slow Liberty (ss_100C_1v60) and 2.41 ns and
-0.13 ns at the fast one (ff_n40C_1v95), with a 5% early and late derate and no route or antenna violation.
+The routed logic with the offset trim (`signoff sim signoff/cedova.toml flow`, the stock OpenROAD flow
+on sky130hd, in the CI run of commit df946c1) has 0.31 ns of setup and 0.19 ns of hold slack at the slow
+Liberty (ss_100C_1v60) and 2.20 ns and 0.15 ns at the fast one (ff_n40C_1v95), with a 5% early and late
+derate and no route or antenna violation.
 Those libraries are the kit's nearest to the specification's corners (`doc/logic.md`, Physical flow).
 
-The logic bench (`signoff sim signoff/cedova.toml logic`, no corners) passes 32 of 32 cases with no
+The logic bench (`signoff sim signoff/cedova.toml logic`, no corners) passes 42 of 42 cases with no
 unknown output after reset, around the plant model in `model/plant.py` at the typical, slow and fast
 parameters that the model bench measured on the schematic block decks (`tb/corners/`, written by
 `make corners`). The planted logic fault (the pull-down code stepped the wrong way) is caught by it.
-The planted slicer fault (the input pair at a quarter of its width) is not caught by the model's
-timing margin, and stands in `signoff/pending`. The planted Vref ladder fault (its eight-unit blocks
+The planted slicer fault (the input pair at a quarter of its width) is caught by the slicer bench's
+largest trim step, because the pair's smaller drains leave the trim capacitors more weight: 2.58 mV at
+fast on the patched copy against at most 1 (`signoff sim` on a patched copy of commit 9ff4c52). The planted Vref ladder fault (its eight-unit blocks
 drawn 2 um by 8 um instead of 8 um by 2 um, which puts every tap above the long channel's eye) takes the
 model's margin to -1.0 UI at every corner. The planted strobe delay fault (two loads of the second
 fine node on the thermometer bits below their own) is caught by the fine-stage bench's `fine_dnl` row,

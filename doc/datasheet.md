@@ -235,7 +235,7 @@ A write burst raises tx_en and turns odt_en off for 11 words. It sends 2 words o
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 8e02734 (`.ci/run`, which runs `signoff run signoff/cedova.toml`), one run at each corner, unless the Run column names another. In that run the lane, model, impedance and return-loss benches simulate the extracted output stage (capacitance only, the fingers of each switch merged into one device) with every other block from its schematic. Note that sign-off's own table of that run labels every row as met on the schematic, the extracted output stage included. The block figures come from the block testbenches through `signoff sim`, on the schematic unless the row says otherwise.
+The figures below come from the clean-clone CI run of commit 8e02734 (`.ci/run`, which runs `signoff run signoff/cedova.toml`), one run at each corner, unless the Run column names another, with these exceptions: the eye heights and widths, the energy per data bit, the model's eye and its comparison with the lane, the sampling offsets, the trained codes, the timing margins and the return loss come from the clean-clone CI run of commit df946c1, on the slicers with their offset trim. The other lane rows and the plots (Figures 3 to 6) are from the run of commit 8e02734, before the trim. In that run the lane, model, impedance and return-loss benches simulate the extracted output stage (capacitance only, the fingers of each switch merged into one device) with every other block from its schematic. Note that sign-off's own table of that run labels every row as met on the schematic, the extracted output stage included. The block figures come from the block testbenches through `signoff sim`, on the schematic unless the row says otherwise.
 
 The lane runs the read burst of the logic through two slices and the channel on transistors. It runs at the codes and bit slip that the logic trained in Icarus on the model at the same corner, and compares 128 PRBS7 bits at the logic's bit slip. A lane run of 128 bits proves no low error rate, and ngspice's devices add no noise in a transient.
 
@@ -245,9 +245,9 @@ The lane runs the read burst of the logic through two slices and the channel on 
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | lane | 0 |
 | bits compared | 128 | 128 | 128 | lane | at least 127 |
-| eye height at the slicers' sampling instants (mV) | 237.6 | 221.4 | 242.9 | lane | at least 200 |
-| eye width at the reader's Vref (UI) | 0.544 | 0.544 | 0.560 | lane |  |
-| energy per data bit (pJ) | 20.45 | 19.75 | 21.39 | lane | at most 40 at typical |
+| eye height at the slicers' sampling instants (mV) | 234.1 | 217.0 | 244.1 | lane | at least 200 |
+| eye width at the reader's Vref (UI) | 0.539 | 0.534 | 0.557 | lane |  |
+| energy per data bit (pJ) | 20.49 | 19.78 | 21.44 | lane | at most 40 at typical |
 
 The eye height is the vertical opening at the instants where the slicers sample, each clock's mid-rail rise plus its slicer's sampling delay from the model's slicer deck at the same corner. The eye width is the horizontal opening at the reader's Vref.
 
@@ -272,8 +272,8 @@ The `lane_short` bench runs the same lane over the short channel at the codes th
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared, short channel | 0 / 128 | 0 / 128 | 0 / 128 | lane_short | 0 in at least 127 |
-| eye height at the slicers' sampling instants, short channel (mV) | 574.7 | 553.1 | 601.0 | lane_short | at least 200 |
-| eye width at the reader's Vref, short channel (UI) | 0.878 | 0.877 | 0.891 | lane_short |  |
+| eye height at the slicers' sampling instants, short channel (mV) | 578.3 | 557.5 | 603.4 | lane_short | at least 200 |
+| eye width at the reader's Vref, short channel (UI) | 0.877 | 0.874 | 0.890 | lane_short |  |
 
 ![Lane eye, short channel](eye_short.png)
 
@@ -285,9 +285,10 @@ The `lane_short` bench runs the same lane over the short channel at the codes th
 |---|---|---|---|---|---|
 | calibration codes (pull-up / pull-down) | 18 / 18 | 27 / 29 | 10 / 9 | logic on the model, in the lane bench | |
 | Vref code | 35 | 35 | 35 | logic on the model, in the lane bench | |
-| strobe codes dqs_code_t / dqs_code_c | 72 / 71 | 24 / 23 | 36 / 35 | logic on the model, in the lane bench | |
+| strobe codes dqs_code_t / dqs_code_c | 72 / 72 | 24 / 24 | 37 / 36 |
+| slicer trim codes trim_t / trim_c | 31 / 31 | 31 / 31 | 31 / 31 | logic on the model, in the lane bench | | logic on the model, in the lane bench | |
 | bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
-| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 67 / 66, 0 | 33, 75 / 74, 15 | 33, 119 / 119, 0 | logic on the model, in the lane_short bench | |
+| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 68 / 67, 0 | 33, 76 / 75, 15 | 33, 120 / 120, 0 | logic on the model, in the lane_short bench | |
 | full training of channel 0 (word clocks / read bursts) | 22440 / 840 | 21654 / 808 | 22451 / 840 | logic on the model, in the lane bench | |
 
 No calibration or training flag was raised at any corner on either channel.
@@ -298,11 +299,11 @@ The timing margin is twice the smaller distance from the trained sampling instan
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
-| timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.458 | 0.410 | 0.467 | model | at least 0.2 |
-| the same, one-sided (UI / ps) | 0.400 / 249.7 | 0.353 / 220.9 | 0.406 / 253.6 | model | |
-| timing margin over eight mismatch samples, centred eye width (UI) | 0.383 to 0.446, one-sided 0.192 to 0.223 (119.8 to 139.5 ps) | | | model | at least 0.2 |
-| timing margin, short channel, centred eye width (UI) | 0.799 | 0.707 | 0.811 | model | stretch, at least 0.3 |
-| the same, one-sided (UI / ps) | 0.400 / 249.7 | 0.353 / 220.9 | 0.406 / 253.6 | model | |
+| timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.460 | 0.383 | 0.464 | model | at least 0.2 |
+| the same, one-sided (UI / ps) | 0.400 / 249.8 | 0.366 / 228.9 | 0.398 / 248.9 | model | |
+| timing margin over eight mismatch samples, on the offsets left after trim, centred eye width (UI) | 0.387 to 0.443, one-sided 0.193 to 0.222 (120.8 to 138.6 ps) | | | model | at least 0.2 |
+| timing margin, short channel, centred eye width (UI) | 0.799 | 0.733 | 0.796 | model | stretch, at least 0.3 |
+| the same, one-sided (UI / ps) | 0.400 / 249.8 | 0.366 / 228.9 | 0.398 / 248.9 | model | |
 
 The mismatch rows take each sample's slicer offset after Vref training from the fixed-seed mismatch bench.
 
@@ -320,12 +321,12 @@ The model is compared with the transistor lane on the lane's own burst, at the l
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
-| model eye height on the lane's burst at the logic's codes and Vref (mV) | 239.8 | 213.2 | 247.5 | model, in the lane bench |  |
+| model eye height on the lane's burst at the logic's codes and Vref (mV) | 236.5 | 209.0 | 247.5 | model, in the lane bench |  |
 | model eye width on the lane's burst at the logic's Vref (UI) | 0.592 | 0.590 | 0.595 | model, in the lane bench |  |
-| model against the lane, height / width, signed (%) | 0.95 / 8.82 | -3.74 / 8.53 | 1.92 / 6.29 | lane | magnitude at most 20, signed -20 to 20 |
-| sampling instant from the eye's middle at Vref, lane minus model (ps) | 1.2 | 13.5 | 2.1 | lane | -50 to 50 |
-| model against the lane, short channel, height / width, signed (%) | 2.54 / 4.01 | 2.93 / 4.01 | 2.92 / 3.05 | lane_short | magnitude at most 20, signed -20 to 20 |
-| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -8.3 | -19.1 | -10.4 | lane_short | -50 to 50 |
+| model against the lane, height / width, signed (%) | 0.99 / 9.79 | -3.70 / 10.48 | 1.40 / 6.90 | lane | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model (ps) | -3.4 | 10.4 | -1.5 | lane | -50 to 50 |
+| model against the lane, short channel, height / width, signed (%) | 2.09 / 4.20 | 2.54 / 4.40 | 2.23 / 3.24 | lane_short | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -10.6 | -20.3 | -11.8 | lane_short | -50 to 50 |
 
 ### Calibration and impedance
 
@@ -339,7 +340,7 @@ The impedance and return-loss benches add the drawn straps' resistance to the ex
 | impedance after calibration by the logic, pull-down / pull-up, with the drawn straps (ohm) | 45.45 / 45.52 | 45.07 / 45.79 | 45.82 / 45.79 | impedance, codes 18 / 18, 27 / 29 and 10 / 9 | 41.85 to 48.15 |
 | the same over eight mismatch samples (ohm) | 45.32 to 45.56 / 45.46 to 45.70 | | | impedance | 41.85 to 48.15 |
 | drawn output stage, worst return loss from 10 to 800 MHz with 200 fF at the pad (dB) | 18.97 | 19.72 | 18.45 | `benches/output_stage_return_loss.sp`, extracted, codes 18, 27 and 10 | at least 12 |
-| return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 18.30 | 19.03 | 17.72 | return_loss, pad from VDDQ/2 to VDDQ | at least 12 |
+| return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 17.55 | 18.12 | 17.08 | return_loss, pad from VDDQ/2 to VDDQ | at least 12 |
 
 ### Transmit
 
@@ -356,7 +357,7 @@ The predriver rows come from `signoff sim` of its testbench at each corner on co
 
 ### Strobe path and Vref
 
-The strobe delay rows come from `signoff sim` of the named testbench at each corner on commit 8930d7c, on the schematic. The Vref DAC figures were recorded in commit 1a67cc5, and the DAC and its testbench are unchanged since. The slicer rows come from `signoff sim` of the slicer testbench at each corner on commit a057041, on the schematic, at a common level of 0.75 VDD. Its trim rows bisect the threshold through the pad at every code, then find the code where the logic's search lands with both inputs on Vref through the select, and give the threshold there as the residual. The sensitivity comes from the model's slicer deck in the CI run of commit 8e02734, before the offset trim. The sensitivity is the smallest overdrive that the even slicer resolves to half the supply within 500 ps of its clock's rise; a noiseless slicer regenerates fast, so it reads below 0.01 mV where the search reaches its floor, and the slicer's input-referred noise, which no deck here simulates, is not in it.
+The strobe delay rows come from `signoff sim` of the named testbench at each corner on commit 8930d7c, on the schematic. The Vref DAC figures were recorded in commit 1a67cc5, and the DAC and its testbench are unchanged since. The slicer rows come from `signoff sim` of the slicer testbench at each corner on commit a057041, on the schematic, at a common level of 0.75 VDD. Its trim rows bisect the threshold through the pad at every code, then find the code where the logic's search lands with both inputs on Vref through the select, and give the threshold there as the residual. The sensitivity comes from the model's slicer deck in the CI run of commit df946c1. The sensitivity is the smallest overdrive that the even slicer resolves to half the supply within 500 ps of its clock's rise; a noiseless slicer regenerates fast, so it reads below 0.01 mV where the search reaches its floor, and the slicer's input-referred noise, which no deck here simulates, is not in it.
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
@@ -372,7 +373,7 @@ The strobe delay rows come from `signoff sim` of the named testbench at each cor
 | slicer offset trim, threshold at code 0 / 63 (mV) | -22.60 / +23.54 | -19.81 / +20.58 | -26.35 / +27.59 | `benches/slicer.sp`, commit a057041 | beyond -20 / +20 (not met at slow, `signoff/pending`) |
 | slicer offset trim, largest / smallest step (mV) | 0.848 / 0.660 | 0.684 / 0.543 | 1.012 / 0.754 | `benches/slicer.sp`, all 64 codes, commit a057041 | at most 1 (not met at fast, `signoff/pending`) |
 | slicer offset trim, landed code and residual (mV) | 31, 0.33 | 31, 0.17 | 31, 0.35 | `benches/slicer.sp`, both inputs at Vref, commit a057041 | residual at most 1 |
-| slicer sensitivity, mask half-height about Vref (mV) | below 0.01 | 0.06 | below 0.01 | model, slicer deck, commit 8e02734 (before the offset trim) | resolves 5 mV within 500 ps at slow (block budget) |
+| slicer sensitivity, mask half-height about Vref (mV) | below 0.01 | 0.09 | below 0.01 | model, slicer deck at the middle trim code | resolves 5 mV within 500 ps at slow (block budget) |
 
 ### Channel
 
@@ -396,10 +397,10 @@ The logic rows come from the same CI run. The logic has no process corner of its
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
-| worst setup slack of the routed logic with a 5% derate (ns) | | 0.59 | 2.41 | flow | at least 0 |
-| worst hold slack of the routed logic with a 5% derate (ns) | | 0.15 | 0.13 | flow | at least 0 |
+| worst setup slack of the routed logic with a 5% derate (ns) | | 0.31 | 2.20 | flow | at least 0 |
+| worst hold slack of the routed logic with a 5% derate (ns) | | 0.19 | 0.15 | flow | at least 0 |
 | route and antenna violations | 0 | | | flow | 0 |
-| logic bench cases passed around the model | 32 of 32 | | | logic | every case |
+| logic bench cases passed around the model | 42 of 42 | | | logic | every case |
 | outputs unknown after reset in Icarus | 0 | | | logic | 0 |
 
 ## Results at the crossed corners
@@ -450,11 +451,11 @@ The causes of each miss are in Crossed corners. The strobe delay step testbench,
 
 These items are open, and the project's list of open items gives their reasons and the attempts made.
 
-- The slicer's offset is 6.6 mV rms over eight seeds at typical, against its 4 mV budget (schematic). The model's timing margin includes it through the mismatch rows.
+- The slicer's offset trim leaves at most 0.90 mV through the pad in seven of eight mismatch seeds and 1.050 mV in the eighth, against one step of 1 mV (model, CI run of commit df946c1).
+- The trim's largest step is 1.012 mV at fast against 1 mV, and code 0 reaches -19.81 mV at slow against -20 mV (slicer bench, commit a057041).
 - The output stage switch takes 12.5% of the pull-down leg and 10.3% of the pull-up leg at ss, 1.71 V, 125 C with low resistors, against 10%. The nearest code is still within 1.0% of 45 ohm there.
 - The receive testbenches have not been run as a whole at the strobe high times of the latch line.
-- The model's timing margin does not catch the planted slicer fault (input pair at a quarter of its width), because Vref and strobe training absorb the weaker pair.
-- The slicer's aperture is 30.8 ps at slow, against the 30 ps budget of its block (the model's slicer deck).
+- The slicer's aperture with its input select and trim is 56.2, 70.4 and 43.1 ps at typical, slow and fast, against the 30 ps budget of its block (slicer bench, commit a057041).
 - In the driver decks every pad rises 125 to 160 mV above VDDQ for 40 to 60 ps just before each falling edge, at every corner. No limit of the specification covers it, and its cause has not been analysed.
 - The long channel's per-unit-length constants read as a textbook line lose 8.40 dB at 800 MHz, outside the 8.0 dB within 0.3 dB that the committed netlist meets (8.01 dB as simulated).
 - The model's eye stays 0.03 to 0.05 UI wider than the lane's at the same Vref, a signed width error of 3 to 9%.
