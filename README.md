@@ -131,9 +131,11 @@ The logic bench (`signoff sim signoff/cedova.toml logic`, no corners) passes 42 
 unknown output after reset, around the plant model in `model/plant.py` at the typical, slow and fast
 parameters that the model bench measured on the schematic block decks (`tb/corners/`, written by
 `make corners`). The planted logic fault (the pull-down code stepped the wrong way) is caught by it.
-The planted slicer fault (the input pair at a quarter of its width) is caught by the slicer bench's
-largest trim step, because the pair's smaller drains leave the trim capacitors more weight: 2.58 mV at
-fast on the patched copy against at most 1 (`signoff sim` on a patched copy of commit 9ff4c52). The planted Vref ladder fault (its eight-unit blocks
+The planted slicer fault (the input pair at a quarter of its width) is aimed at the slicer bench's
+residual at the landed trim code, because the pair's smaller drains leave the trim capacitors more
+weight: on a patched copy of commit 9ff4c52 at fast (`signoff sim`), the residual read 1.35 mV against
+at most 1 (0.35 mV clean) and the largest step 2.58 mV. The fault's run through sign-off at every
+corner has not been made on this aim. The planted Vref ladder fault (its eight-unit blocks
 drawn 2 um by 8 um instead of 8 um by 2 um, which puts every tap above the long channel's eye) takes the
 model's margin to -1.0 UI at every corner. The planted strobe delay fault (two loads of the second
 fine node on the thermometer bits below their own) is caught by the fine-stage bench's `fine_dnl` row,
