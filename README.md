@@ -154,6 +154,10 @@ the CI run of commit 8e02734, `make datasheet-plots`), and the channel loss in `
 The crossed-corner runs of every block are in `doc/notes/crossed-corners.md`, and the receive
 testbenches at the strobe high times in `doc/notes/deserializer-strobe-high-time.md`.
 
+The clean-clone `.ci/run` of commit df946c1, the first on the trimmed slicers, spent 4224 s on the slice's 52 rows
+alone, against the 60 minutes that CI may take, and its faults ran for more than another 30 minutes. The lane corners
+printed 1809 to 1991 CPU s, against 1119 to 1261 CPU s before the trim, because the model inside each lane
+run trims both channels' slicers and the logic's training adds the trim and a second Vref and strobe pass.
 The whole `.ci/run` of commit 8e02734 took 3212 s (53 minutes 32 seconds) on 8 cores with an empty
 HOME, within the 60 minutes that CI may take but above the plan's 45 and the specification's 30: 40
 minutes for the slice's 44 rows, 11 minutes for its five planted faults, and under a minute for the
