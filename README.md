@@ -53,9 +53,8 @@ extracted netlist (capacitance only, the fingers of each switch merged into one 
 other block from its schematic with estimated wire loads. The impedance and return-loss rows add the
 drawn straps' resistance (`doc/notes/impedance-bench.md`). The lane, model, impedance and return-loss
 figures come from `signoff run` in the clean-clone `.ci/run` of commit df946c1, one run at each corner, on the slicers with their
-offset trim. That run ended in SIGNOFF FAIL on two items that `signoff/pending` now lists or drops (a residual after trim of 1.050 mV
-at one mismatch seed, and three `out_of_reach` entries written as text where signoff reads file names); the plots are still
-those of commit 8e02734, before the trim.
+offset trim. That run ended in SIGNOFF FAIL (see the CI time below); the plots are still those of commit 8e02734, before the
+trim.
 The block figures come from the block testbenches in `benches/` through `signoff sim`, on the schematic
 unless the row says otherwise. The lane runs on the codes that the logic trained in Icarus on the model
 at the same corner, and compares 128 PRBS7 bits at the logic's bit slip, which proves no low error
@@ -154,8 +153,11 @@ the CI run of commit 8e02734, `make datasheet-plots`), and the channel loss in `
 The crossed-corner runs of every block are in `doc/notes/crossed-corners.md`, and the receive
 testbenches at the strobe high times in `doc/notes/deserializer-strobe-high-time.md`.
 
-The clean-clone `.ci/run` of commit df946c1, the first on the trimmed slicers, spent 4224 s on the slice's 52 rows
-alone, against the 60 minutes that CI may take, and its faults ran for more than another 30 minutes. The lane corners
+The clean-clone `.ci/run` of commit df946c1, the first on the trimmed slicers, took 6374 s (106 minutes) with an
+empty HOME, against the 60 minutes that CI may take: 4224 s for the slice's 52 rows and 2024 s for its five faults. It
+ended in SIGNOFF FAIL on the residual after trim at one mismatch seed, three `out_of_reach` entries that signoff reads
+as file names, and the slicer fault aimed at a row that the clean slicer already missed; the commits after it list
+the first, drop the second and aim the fault at the residual row, and have not been through a clean-clone run. The lane corners
 printed 1809 to 1991 CPU s, against 1119 to 1261 CPU s before the trim, because the model inside each lane
 run trims both channels' slicers and the logic's training adds the trim and a second Vref and strobe pass.
 The whole `.ci/run` of commit 8e02734 took 3212 s (53 minutes 32 seconds) on 8 cores with an empty
