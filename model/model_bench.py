@@ -164,14 +164,11 @@ def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LIN
                       "c": link.Slicer(strobe["tables"]["c"] + pulses[name].duty_shift, slicer["odd_offset_v"])}
                for name in CHANNELS}
 
-    # eyes, training and margins on each channel
+    # eyes, and training on the untrimmed slicers for the Vref that each channel trims at
     eyes, training, margins, views = {}, {}, {}, {}
     for name in CHANNELS:
         eyes[name] = link.channel_eye(pulses[name], slicer["aperture_ps"] * 1e-12, slicer["sensitivity_v"])
-        skew = pulses[name].data_skew
-        training[name] = link.train(eyes[name], slicers[name], skew, vref_table, path.shared_code)
-        views[name] = trained_view(eyes[name], slicers[name], skew, training[name], vref_table)
-        margins[name] = min(views[name][line]["margin"] for line in blocks.LINES)
+        training[name] = link.train(eyes[name], slicers[name], pulses[name].data_skew, vref_table, path.shared_code)
 
     # Trim each channel's slicers at its trained Vref and train again on the residual offsets, as
     # the logic does. Only the nominal run measures the trim's weight, which the plant needs.

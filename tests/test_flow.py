@@ -91,6 +91,16 @@ def test_route_count_is_the_last_route_after_a_rerun():
     assert flow.route_drc_count(case("flow_route_rerun.log")) == 2
 
 
+def assert_edited_log_fails(tmp_path, name, old, new):
+    with open(case(name)) as log:
+        text = log.read()
+    assert old in text
+    path = tmp_path / "route.log"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ValueError, match="route.log"):
+        flow.route_drc_count(str(path))
+
+
 ROUTE_PROBES = {
     "count without its period": ("Number of violations = 3.", "Number of violations = 3"),
     "count as a fraction": ("Number of violations = 3.", "Number of violations = 3.5."),
@@ -107,13 +117,7 @@ ROUTE_PROBES = {
 def test_route_log_with_a_bad_last_count_fails(tmp_path, probe):
     print(f"checking a route log with {probe}")
     old, new = ROUTE_PROBES[probe]
-    with open(case("flow_route.log")) as log:
-        text = log.read()
-    assert old in text
-    path = tmp_path / "route.log"
-    path.write_text(text.replace(old, new))
-    with pytest.raises(ValueError, match="route.log"):
-        flow.route_drc_count(str(path))
+    assert_edited_log_fails(tmp_path, "flow_route.log", old, new)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -123,13 +127,7 @@ def test_route_log_with_a_bad_last_count_fails(tmp_path, probe):
 ])
 def test_rerun_with_a_bad_second_route_fails(tmp_path, old, new):
     print(f"checking a second route with '{old.strip()}' made '{new.strip()}'")
-    with open(case("flow_route_rerun.log")) as log:
-        text = log.read()
-    assert old in text
-    path = tmp_path / "route.log"
-    path.write_text(text.replace(old, new))
-    with pytest.raises(ValueError, match="route.log"):
-        flow.route_drc_count(str(path))
+    assert_edited_log_fails(tmp_path, "flow_route_rerun.log", old, new)
 
 
 # flow_route_detailed.log in tests/fixtures is the detailed-route part of build/flow's 5_2_route.log
