@@ -561,12 +561,6 @@ TRIM_SPAN_V = 50e-3
 TRIM_SEARCHES = 11
 
 
-def trim_bits(code):
-    if not 0 <= code < TRIM_CODES:
-        raise ValueError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
-    return [(code >> k) & 1 for k in range(6)]
-
-
 def trim_deck(bench, level, full=True, searches=TRIM_SEARCHES):
     """Both slicers on one data input at a common level. Each lands as the logic's search does,
     both inputs at Vref through the select, and its threshold through the pad is bisected at the
@@ -595,7 +589,7 @@ def trim_deck(bench, level, full=True, searches=TRIM_SEARCHES):
     vdd = bench.vdd
 
     def set_code(name, code):
-        return [f"alter v{name}{k} dc = {vdd if bit else 0}" for k, bit in enumerate(trim_bits(code))]
+        return [f"alter v{name}{k} dc = {vdd if bit else 0}" for k, bit in enumerate(spice.binary(code, 6))]
 
     def set_code_vector(name):
         # the code held in the vector code, bit by bit

@@ -752,11 +752,3 @@ def test_trim_figures_reject_no_landing(code):
 def test_trim_figures_reject_a_threshold_at_the_search_end(key, value):
     with pytest.raises(ValueError, match="end of its search"):
         blocks.trim_figures(trim_values(**{key: value}), "even", full=True)
-
-
-def test_trim_bits():
-    assert blocks.trim_bits(32) == [0, 0, 0, 0, 0, 1]
-    assert blocks.trim_bits(5) == [1, 0, 1, 0, 0, 0]
-    for code in (-1, 64):
-        with pytest.raises(ValueError):
-            blocks.trim_bits(code)
