@@ -10,7 +10,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
-from model import blocks, spice, straps  # noqa: E402
+import numpy as np  # noqa: E402
+
+from model import blocks, calibration, measure, spice, straps  # noqa: E402
 
 ROOT = spice.ROOT
 GDS = ROOT / "build" / "gds" / "output_stage.gds"
@@ -50,14 +52,14 @@ def read_zq_codes(path):
     return codes
 
 
-def logic_calibration(parameters, work):
+def logic_calibration(parameters, work, name="zq"):
     """The RTL's ZQ command in Icarus on a plant built from the measured parameters."""
     import logic_bench
 
-    source, codes = work / "zq_parameters.json", work / "zq_codes.json"
+    source, codes = work / f"{name}_parameters.json", work / f"{name}_codes.json"
     source.write_text(json.dumps(parameters, indent=1))
     codes.unlink(missing_ok=True)
-    folder = work / "zq_logic"
+    folder = work / f"{name}_logic"
 
     # The cocotb runner exits the process when a case fails, so that exit is turned into a failed run.
     try:
@@ -72,14 +74,155 @@ def logic_calibration(parameters, work):
 
 
 def calibrate(bench, corner):
-    say("replicas: resistance at VDDQ/2 against code")
-    (pullup, pulldown), _ = blocks.replicas(bench)
-    say("comparators: trips and decision time")
-    trips, _ = blocks.comparators(bench)
+    pullup, pulldown, trips = measured_blocks(bench)
     say(f"  lower trip {trips['lower_trip_v']:.5f} V, upper trip {trips['upper_trip_v']:.5f} V")
     say("logic: ZQ command in Icarus on the measured replicas and comparators")
     codes = logic_calibration(calibration_parameters(corner, bench.vdd, pullup, pulldown, trips), bench.work)
     say(f"  pu_code {codes['pu_code']}, pd_code {codes['pd_code']}, {codes['zq_cycles']} word clocks, "
+        f"flags {', '.join(k for k, v in codes['flags'].items() if v) or 'none'}")
+    return codes
+
+
+# calibration through the slice's own calibration part
+SLICE = ROOT / "spice" / "dq_slice.sp"
+CODES = 36
+SHORT_OHM = 0.01
+
+
+def slice_calibration_instance(path=SLICE):
+    """The calibration part's instance in the slice, continuation lines and all."""
+    lines = Path(path).read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"xcal\s", line, re.I)]
+    if len(starts) != 1:
+        raise ValueError(f"{path}: {len(starts)} instances named xcal, expected one")
+    end = starts[0] + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    instance = lines[starts[0]:end]
+    if instance[-1].split()[-1] != "dq_calibration":
+        raise ValueError(f"{path}: xcal is not a dq_calibration")
+    return instance
+
+
+def code_bits(prefix, vdd):
+    """Code pins decoded from the level of a code source: 17 thermometer bits and the half bit."""
+    code = f"v({prefix}_code)"
+    lines = [f"b{prefix}{bit} {prefix}{bit} 0 v = {code} > {2 * bit + 1.5} ? {vdd:g} : 0" for bit in range(17)]
+    lines.append(f"b{prefix}17 {prefix}17 0 v = ({code} + 0.25) - 2 * floor(({code} + 0.25) / 2) > 0.75 ? {vdd:g} : 0")
+    return lines
+
+
+PORT_VECTORS = "v(zq_high) v(zq_low)"
+
+
+def port_deck(bench, zq_ohm=ZQ_OHM, slice_path=SLICE):
+    """Both ports of the calibration part at every state the logic drives: disabled, the pull-up
+    phase swept over the pull-up code with the pull-down at its start code, and the pull-down phase
+    swept over the pull-down code at each pull-up code."""
+    bits = " ".join(f"v(pu{bit})" for bit in range(18))
+    lines = ["* Calibration part as the slice instances it, its ports at every code",
+             bench.includes(slice_path),
+             "vvdd_zq vdd_zq 0 {vdd}", "vvss vss 0 0",
+             f"rzq zq vss {zq_ohm:g}",
+             "ven zq_en 0 0", "vselect zq_select 0 0",
+             "vpu_code pu_code 0 0", f"vpd_code pd_code 0 {CODES - 1}",
+             *code_bits("pu", bench.vdd), *code_bits("pd", bench.vdd),
+             *slice_calibration_instance(slice_path)]
+    steps = ["set wr_singlescale", "set wr_vecnames",
+             "op", "let high = v(zq_high)", "let low = v(zq_low)",
+             "echo \"disabled_high_v = $&high\"", "echo \"disabled_low_v = $&low\"",
+             f"alter ven dc = {bench.vdd:g}",
+             "op", "let ref_lo = v(xcal.ref_lo)", "let ref_hi = v(xcal.ref_hi)",
+             "echo \"ref_lo_v = $&ref_lo\"", "echo \"ref_hi_v = $&ref_hi\"",
+             f"dc vpu_code 0 {CODES - 1} 1",
+             f"wrdata pullup.txt v(pu_code) v(pd_code) v(zq) {PORT_VECTORS} {bits}",
+             "destroy all",
+             f"alter vselect dc = {bench.vdd:g}"]
+    for pu_code in range(CODES):
+        steps += [f"alter vpu_code dc = {pu_code}", f"dc vpd_code 0 {CODES - 1} 1",
+                  f"wrdata pulldown_{pu_code}.txt v(pd_code) v(pu_code) v(xcal.pd_node) {PORT_VECTORS}",
+                  "destroy all"]
+    return lines + blocks.control(*steps)
+
+
+def port_files():
+    return ["pullup.txt"] + [f"pulldown_{code}.txt" for code in range(CODES)]
+
+
+def read_sweep(path, swept, held, held_code, vdd, node):
+    """Port pairs and node levels of one sweep over every code; raise on a wrong code or an undecided level."""
+    wave = measure.read_wrdata(path, [f"v({swept}_code)", f"v({held}_code)", node, "v(zq_high)", "v(zq_low)"])
+    codes = wave[f"v({swept}_code)"]
+    if not np.allclose(codes, np.arange(CODES), atol=1e-6):
+        raise ValueError(f"{path}: the sweep does not cover codes 0 to {CODES - 1} once each")
+    if not np.allclose(wave[f"v({held}_code)"], held_code, atol=1e-6):
+        raise ValueError(f"{path}: the {held} code is not held at {held_code}")
+    pairs = [[calibration.decide(wave["v(zq_high)"][code], vdd, f"zq_high at code {code} in {path.name}"),
+              calibration.decide(wave["v(zq_low)"][code], vdd, f"zq_low at code {code} in {path.name}")]
+             for code in range(CODES)]
+    return pairs, [float(level) for level in wave[node]], wave
+
+
+def check_code_pins(wave, vdd, path):
+    """Every code pin of the pull-up sweep at the level that the thermometer code gives."""
+    for code in range(CODES):
+        levels = [wave[f"v(pu{bit})"][code] for bit in range(18)]
+        if not np.allclose(levels, [vdd * bit for bit in spice.thermometer(code)], atol=1e-6):
+            raise ValueError(f"{path}: pull-up pins at code {code} read {levels}")
+
+
+def slice_ports(bench, zq_ohm=ZQ_OHM, name="ports", slice_path=SLICE):
+    """Port table of the calibration part, with each phase's node levels and the thresholds."""
+    work = bench.work / name
+    work.mkdir(exist_ok=True)
+    sweep = blocks.Bench(bench.header, bench.netlist, work, bench.vdd)
+    text, _ = sweep.run(name, port_deck(sweep, zq_ohm, slice_path), outputs=port_files())
+    values = blocks.figures(text, ["disabled_high_v", "disabled_low_v", "ref_lo_v", "ref_hi_v"])
+    disabled = [calibration.decide(values["disabled_high_v"], bench.vdd, "zq_high while disabled"),
+                calibration.decide(values["disabled_low_v"], bench.vdd, "zq_low while disabled")]
+    pullup, zq_levels, wave = read_sweep(work / "pullup.txt", "pu", "pd", CODES - 1, bench.vdd, "v(zq)")
+    check_code_pins(wave, bench.vdd, work / "pullup.txt")
+    pulldown, pd_levels = [], []
+    for pu_code in range(CODES):
+        pairs, levels, _ = read_sweep(work / f"pulldown_{pu_code}.txt", "pd", "pu", pu_code, bench.vdd,
+                                      "v(xcal.pd_node)")
+        pulldown.append(pairs)
+        pd_levels.append(levels)
+    ports = {"disabled": disabled, "pullup": pullup, "pulldown": pulldown}
+    return ports, {"thresholds": (values["ref_lo_v"], values["ref_hi_v"]), "zq": zq_levels, "pd_node": pd_levels}
+
+
+def show_phase(label, levels, pairs, order):
+    say(f"  {label}: code, node (V), zq_high, zq_low")
+    for code in order:
+        say(f"    {code:2d}  {levels[code]:.4f}  {int(pairs[code][0])}  {int(pairs[code][1])}")
+
+
+def measured_blocks(bench):
+    """Replica tables and comparator trips and decision times, which the logic's plant file carries."""
+    say("replicas: resistance at VDDQ/2 against code")
+    (pullup, pulldown), _ = blocks.replicas(bench)
+    say("comparators: trips and decision time")
+    trips, _ = blocks.comparators(bench)
+    return pullup, pulldown, trips
+
+
+def slice_calibrate(bench, corner, measured, zq_ohm=ZQ_OHM, name="ports"):
+    """The logic's ZQ command on the port levels of the calibration part as the slice instances it."""
+    say(f"calibration part of the slice: ports at every code, ZQ on {zq_ohm:g} ohm")
+    ports, levels = slice_ports(bench, zq_ohm, name)
+    say(f"  thresholds {levels['thresholds'][0]:.4f} / {levels['thresholds'][1]:.4f} V, "
+        f"disabled zq_high {int(ports['disabled'][0])} zq_low {int(ports['disabled'][1])}")
+    show_phase("pull-up phase", levels["zq"], ports["pullup"], range(CODES))
+    parameters = calibration_parameters(corner, bench.vdd, *measured)
+    parameters["zq_ohm"] = zq_ohm
+    parameters["ports"] = ports
+    say("logic: ZQ command in Icarus on the slice's port levels")
+    codes = logic_calibration(parameters, bench.work, name)
+    pu_code = codes["pu_code"]
+    show_phase(f"pull-down phase at pull-up code {pu_code}", levels["pd_node"][pu_code],
+               ports["pulldown"][pu_code], range(CODES - 1, -1, -1))
+    say(f"  pu_code {pu_code}, pd_code {codes['pd_code']}, {codes['zq_cycles']} word clocks, "
         f"flags {', '.join(k for k, v in codes['flags'].items() if v) or 'none'}")
     return codes
 
@@ -253,16 +396,47 @@ def report_codes(codes):
     say(f"zq_rule_violations = {codes['rule_violations']}")
 
 
+def impedance_figures(values, metal, view):
+    for side in ("pulldown", "pullup"):
+        transistor = values[f"{side}_transistor_ohm"]
+        say(f"{side}_transistor_ohm = {transistor:.3f} ({view} output stage, no metal)")
+        say(f"{side}_ohm = {transistor + sum(metal[side]):.3f} ({view} output stage and drawn straps)")
+    for side in ("pullup", "pulldown"):
+        say(f"{side}_off_current_ua = {values[f'{side}_off_current_a'] * 1e6:.4f}")
+
+
+def return_loss_figures(bench, codes, metal, view):
+    text, _ = bench.run("return_loss", return_loss_deck(bench, codes["pu_code"], sum(metal["pullup"])))
+    names = return_loss_names()
+    found = blocks.figures(text, names)
+    for name in names:
+        say(f"{name} = {found[name]:.4f}")
+    state, worst, mhz = worst_point([(name, found[f"worst_db_{name}"], found[f"worst_mhz_{name}"])
+                                     for name, _, _ in return_loss_states()])
+    say(f"worst point at {state.replace('_', ' ')} (percent of VDDQ)")
+    say(f"worst_mhz = {mhz:.1f}")
+    say(f"worst_db = {worst:.3f} ({view} output stage and drawn straps, slicers, {PAD_FARAD * 1e15:.0f} fF)")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Output stage impedance and return loss after calibration")
-    parser.add_argument("mode", choices=["impedance", "return_loss"])
+    parser.add_argument("mode", choices=["impedance", "return_loss", "slice_calibration"])
     args = parser.parse_args()
     bench, corner, seed = set_up(args.mode)
     view = output_stage_view(bench.netlist)
     say(f"{args.mode} at {corner}" + (f", mismatch seed {seed}" if seed else "")
         + f", {view} output stage, runs in {bench.work}")
 
-    codes = calibrate(bench, corner)
+    # The slice's own calibration part lands the codes, and a ZQ pin shorted to VSS must end the
+    # pull-up phase at its end code with its flag.
+    if args.mode == "slice_calibration":
+        measured = measured_blocks(bench)
+        codes = slice_calibrate(bench, corner, measured)
+        short = slice_calibrate(bench, corner, measured, SHORT_OHM, "ports_zq_short")
+        say(f"zq_short_pu_code = {short['pu_code']}")
+        say(f"zq_short_pu_fail = {int(short['flags']['pu_fail'])}")
+    else:
+        codes = calibrate(bench, corner)
     report_codes(codes)
     values, sheets, metal = measure_stage(bench, codes)
     for layer, value in sheets.items():
@@ -272,25 +446,10 @@ def main():
         say(f"{side}_pad_strap_ohm = {pad:.4f}")
         say(f"{side}_supply_strap_ohm = {supply:.4f}")
 
-    if args.mode == "impedance":
-        for side in ("pulldown", "pullup"):
-            transistor = values[f"{side}_transistor_ohm"]
-            say(f"{side}_transistor_ohm = {transistor:.3f} ({view} output stage, no metal)")
-            say(f"{side}_ohm = {transistor + sum(metal[side]):.3f} ({view} output stage and drawn straps)")
-        for side in ("pullup", "pulldown"):
-            say(f"{side}_off_current_ua = {values[f'{side}_off_current_a'] * 1e6:.4f}")
-    else:
-        strap_ohm = sum(metal["pullup"])
-        text, _ = bench.run("return_loss", return_loss_deck(bench, codes["pu_code"], strap_ohm))
-        names = return_loss_names()
-        found = blocks.figures(text, names)
-        for name in names:
-            say(f"{name} = {found[name]:.4f}")
-        state, worst, mhz = worst_point([(name, found[f"worst_db_{name}"], found[f"worst_mhz_{name}"])
-                                         for name, _, _ in return_loss_states()])
-        say(f"worst point at {state.replace('_', ' ')} (percent of VDDQ)")
-        say(f"worst_mhz = {mhz:.1f}")
-        say(f"worst_db = {worst:.3f} ({view} output stage and drawn straps, slicers, {PAD_FARAD * 1e15:.0f} fF)")
+    if args.mode in ("impedance", "slice_calibration"):
+        impedance_figures(values, metal, view)
+    if args.mode in ("return_loss", "slice_calibration"):
+        return_loss_figures(bench, codes, metal, view)
     spice.print_cpu()
 
 

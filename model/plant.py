@@ -100,7 +100,33 @@ def check_calibration(params):
         raise ParameterError("lower threshold must lie below the upper threshold")
     if params["comparator_decision_ns"] <= 0:
         raise ParameterError("comparator_decision_ns must be positive")
+    if "ports" in params:
+        check_ports(params["ports"])
     return params
+
+
+def check_ports(ports):
+    """Reject a port table that does not give both decisions for every state the logic can drive."""
+    def pair(value, where):
+        if (not isinstance(value, list) or len(value) != 2
+                or any(not isinstance(level, bool) for level in value)):
+            raise ParameterError(f"ports: {where} is not a pair of booleans (zq_high, zq_low)")
+
+    if not isinstance(ports, dict) or set(ports) != {"disabled", "pullup", "pulldown"}:
+        raise ParameterError("ports must hold exactly disabled, pullup and pulldown")
+    pair(ports["disabled"], "disabled")
+    if not isinstance(ports["pullup"], list) or len(ports["pullup"]) != CODES:
+        raise ParameterError(f"ports: pullup must hold {CODES} pairs")
+    for code, value in enumerate(ports["pullup"]):
+        pair(value, f"pullup code {code}")
+    if not isinstance(ports["pulldown"], list) or len(ports["pulldown"]) != CODES:
+        raise ParameterError(f"ports: pulldown must hold {CODES} rows, one a pull-up code")
+    for pu_code, row in enumerate(ports["pulldown"]):
+        if not isinstance(row, list) or len(row) != CODES:
+            raise ParameterError(f"ports: pulldown row of pull-up code {pu_code} must hold {CODES} pairs")
+        for pd_code, value in enumerate(row):
+            pair(value, f"pulldown codes {pu_code}/{pd_code}")
+    return ports
 
 
 def load_calibration(path):
@@ -183,6 +209,20 @@ def comparators(params, node_v):
     return node_v >= params["upper_threshold_v"], node_v >= params["lower_threshold_v"]
 
 
+def comparator_outputs(params, select, pu_code, pd_code, enabled=True):
+    """(zq_high, zq_low) for the pins' state: the slice's measured port levels where the parameters
+    carry a port table, or else the selected node against each threshold."""
+    ports = params.get("ports")
+    if ports is not None:
+        if not enabled:
+            return tuple(ports["disabled"])
+        return tuple(ports["pulldown"][pu_code][pd_code] if select else ports["pullup"][pu_code])
+    if not enabled:
+        return False, False
+    node = pulldown_node_v(params, pu_code, pd_code) if select else zq_node_v(params, pu_code)
+    return comparators(params, node)
+
+
 class Comparators:
     """Both ZQ comparators, holding their last decision until a new one has settled."""
 
@@ -192,8 +232,10 @@ class Comparators:
         self.pending = None
 
     def input_changed(self, time_ns, node_v, enabled=True):
-        new = comparators(self.params, node_v) if enabled else (False, False)
-        self.pending = (time_ns + self.params["comparator_decision_ns"], new)
+        self.decision_changed(time_ns, comparators(self.params, node_v) if enabled else (False, False))
+
+    def decision_changed(self, time_ns, decision):
+        self.pending = (time_ns + self.params["comparator_decision_ns"], tuple(decision))
 
     def outputs(self, time_ns):
         """(zq_high, zq_low) at time_ns."""

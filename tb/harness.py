@@ -221,14 +221,11 @@ class SliceBench:
             if pu_code is None or pd_code is None:
                 self.violation(f"calibration code not a thermometer: {inputs[0]:05x} {inputs[1]:05x}")
                 continue
-            if inputs[2]:
-                node = plant.pulldown_node_v(params, pu_code, pd_code)
-            else:
-                node = plant.zq_node_v(params, pu_code)
+            decision = plant.comparator_outputs(params, bool(inputs[2]), pu_code, pd_code, bool(inputs[3]))
 
             # Inputs move on the rising edge half a clock back
             changed_at = now_ps() - WORD_CLOCK_PS // 2
-            self.zq.input_changed(changed_at / 1000, node, enabled=bool(inputs[3]))
+            self.zq.decision_changed(changed_at / 1000, decision)
             # Round the wake-up up to whole picoseconds, because a wake-up rounded down lands
             # before the decision and the comparator output would never move.
             self.tasks.append(cocotb.start_soon(

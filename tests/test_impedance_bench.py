@@ -198,3 +198,182 @@ def test_calibration_file_checks():
     for key, value in (("lower_threshold_v", 2.0), ("pullup_ohm", [180.0] * 35), ("zq_ohm", float("nan"))):
         with pytest.raises(plant.ParameterError):
             plant.check_calibration({**params, key: value})
+
+
+# calibration through the slice's own calibration part
+PINS = " ".join([*(f"pu{k}" for k in range(18)), *(f"pd{k}" for k in range(18))])
+LOWER_V, UPPER_V = 0.891, 0.909
+LEG_OHM = 4320.0
+
+
+def legs(prefix):
+    return " + ".join(["15"] + [f"(v({prefix}{k}) > 0.9 ? 1 : 0)" for k in range(17)]
+                      + [f"0.5 * (v({prefix}17) > 0.9 ? 1 : 0)"])
+
+
+def stand_in_slice(folder):
+    """A slice whose calibration part is behavioural: legs of 4320 ohm, fixed thresholds and both
+    ports high at or above their threshold, on two continuation lines as in the slice."""
+    path = Path(folder) / "stand_in_slice.sp"
+    path.write_text(
+        f".subckt dq_calibration zq {PINS} zq_en zq_select zq_high zq_low vdd_zq vss\n"
+        f"bzq vdd_zq zq i = (v(vdd_zq) - v(zq)) * ({legs('pu')}) / {LEG_OHM:g}\n"
+        f"bup vdd_zq pd_node i = (v(vdd_zq) - v(pd_node)) * ({legs('pu')}) / {LEG_OHM:g}\n"
+        f"bdown pd_node vss i = (v(pd_node) - v(vss)) * ({legs('pd')}) / {LEG_OHM:g}\n"
+        f"vlo ref_lo vss {LOWER_V}\nvhi ref_hi vss {UPPER_V}\n"
+        "bsel sel vss v = v(zq_select) > 0.9 ? v(pd_node) : v(zq)\n"
+        "bhigh zq_high vss v = v(zq_en) > 0.9 && v(sel) >= v(ref_hi) ? v(vdd_zq) : 0\n"
+        "blow zq_low vss v = v(zq_en) > 0.9 && v(sel) >= v(ref_lo) ? v(vdd_zq) : 0\n"
+        ".ends\n"
+        f".subckt dq_slice zq {PINS} zq_en zq_select zq_high zq_low vdd_zq vss\n"
+        f"xcal zq {' '.join(f'pu{k}' for k in range(18))}\n"
+        f"+ {' '.join(f'pd{k}' for k in range(18))} zq_en\n"
+        "+ zq_select zq_high zq_low vdd_zq vss dq_calibration\n"
+        ".ends\n")
+    return path
+
+
+def stand_in_ohm(code):
+    return LEG_OHM / (15 + code / 2)
+
+
+def test_slice_ports_known_answer(tmp_path):
+    bench = stand_in_bench(tmp_path, "")
+    ports, levels = impedance_bench.slice_ports(bench, slice_path=stand_in_slice(tmp_path))
+    assert ports["disabled"] == [False, False]
+    assert levels["thresholds"] == pytest.approx((LOWER_V, UPPER_V))
+    for code in range(36):
+        node = 1.8 * 180 / (stand_in_ohm(code) + 180)
+        assert levels["zq"][code] == pytest.approx(node, abs=1e-6)
+        assert ports["pullup"][code] == [node >= UPPER_V, node >= LOWER_V]
+    for pu_code, pd_code in ((18, 17), (3, 30), (30, 3)):
+        node = 1.8 * stand_in_ohm(pd_code) / (stand_in_ohm(pu_code) + stand_in_ohm(pd_code))
+        assert levels["pd_node"][pu_code][pd_code] == pytest.approx(node, abs=1e-6)
+        assert ports["pulldown"][pu_code][pd_code] == [node >= UPPER_V, node >= LOWER_V]
+    print("pull-up phase lands at", next(code for code in range(36) if ports["pullup"][code][1]))
+    assert not ports["pullup"][17][1] and ports["pullup"][18][1] and not ports["pullup"][18][0]
+    assert ports["pulldown"][18][19] == [False, False] and ports["pulldown"][18][18] == [False, True]
+    assert plant.check_ports(ports) is ports
+
+
+def test_slice_ports_without_the_calibration_part_fail(tmp_path):
+    bench = stand_in_bench(tmp_path, "")
+    slice_path = stand_in_slice(tmp_path)
+    text = slice_path.read_text()
+    slice_path.write_text(text[text.index(".subckt dq_slice"):])
+    with pytest.raises(spice.SimulationError):
+        impedance_bench.slice_ports(bench, slice_path=slice_path)
+
+
+def test_slice_calibration_instance_of_the_slice():
+    instance = impedance_bench.slice_calibration_instance()
+    fields = " ".join(line.lstrip("+") for line in instance).split()
+    assert fields[0] == "xcal" and fields[-1] == "dq_calibration"
+    assert fields[-5:-3] == ["zq_high", "zq_low"] and len(fields) == 45
+
+
+@pytest.mark.parametrize("text", ["* no instance\n", "xcal a b dq_calibration\nxcal c d dq_calibration\n",
+                                  "xcal a b\n+ c dq_receive\n"])
+def test_slice_calibration_instance_rejects(tmp_path, text):
+    path = tmp_path / "slice.sp"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        impedance_bench.slice_calibration_instance(path)
+
+
+def sweep_file(path, rows, names=("v(pu_code)", "v(pd_code)", "v(zq)", "v(zq_high)", "v(zq_low)")):
+    path.write_text("v-sweep " + " ".join(names) + "\n"
+                    + "".join(" ".join(f"{value:g}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def sweep_rows(low_at=18, high_at=20, held=35):
+    return [[code, code, held, 0.7 + 0.01 * code, 1.8 * (code >= high_at), 1.8 * (code >= low_at)]
+            for code in range(36)]
+
+
+def test_read_sweep_known_answer(tmp_path):
+    path = sweep_file(tmp_path / "pullup.txt", sweep_rows())
+    pairs, levels, _ = impedance_bench.read_sweep(path, "pu", "pd", 35, 1.8, "v(zq)")
+    assert pairs[17] == [False, False] and pairs[18] == [False, True] and pairs[20] == [True, True]
+    assert levels[10] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("change", ["undecided", "held", "short", "garbled"])
+def test_read_sweep_rejects(tmp_path, change):
+    rows = sweep_rows()
+    if change == "undecided":
+        rows[18][5] = 0.9
+    elif change == "held":
+        rows[5][2] = 34
+    elif change == "short":
+        rows = rows[:35]
+    path = sweep_file(tmp_path / "pullup.txt", rows)
+    if change == "garbled":
+        path.write_text(path.read_text()[:200] + "nan x\n")
+    with pytest.raises(ValueError):
+        impedance_bench.read_sweep(path, "pu", "pd", 35, 1.8, "v(zq)")
+
+
+def test_code_pins_checked_against_the_thermometer(tmp_path):
+    wave = {f"v(pu{bit})": np.array([1.8 * spice.thermometer(code)[bit] for code in range(36)])
+            for bit in range(18)}
+    impedance_bench.check_code_pins(wave, 1.8, tmp_path)
+    wave["v(pu0)"], wave["v(pu17)"] = wave["v(pu17)"], wave["v(pu0)"]
+    with pytest.raises(ValueError):
+        impedance_bench.check_code_pins(wave, 1.8, tmp_path)
+
+
+def threshold_ports(params, low_sense=True):
+    """A port table from the plant's thresholds; low_sense False inverts zq_low."""
+    def pair(node):
+        high, low = plant.comparators(params, node)
+        return [high, low if low_sense else not low]
+    return {"disabled": [False, False if low_sense else True],
+            "pullup": [pair(plant.zq_node_v(params, code)) for code in range(36)],
+            "pulldown": [[pair(plant.pulldown_node_v(params, pu, pd)) for pd in range(36)] for pu in range(36)]}
+
+
+def test_logic_calibration_on_ports_lands_where_the_plant_says(tmp_path):
+    params = calibration_case()
+    params["ports"] = threshold_ports(params)
+    codes = impedance_bench.logic_calibration(params, tmp_path)
+    pullup, pulldown = plant.expected_calibration(params)
+    print(f"logic on ports: {codes}; plant: {pullup}, {pulldown}")
+    assert (codes["pu_code"], codes["pd_code"]) == (pullup["code"], pulldown["code"])
+    assert (codes["pu_code"], codes["pd_code"]) != (0, 35)
+
+
+def test_logic_calibration_on_an_inverted_low_port_ends_at_the_start_codes(tmp_path):
+    params = calibration_case()
+    params["ports"] = threshold_ports(params, low_sense=False)
+    codes = impedance_bench.logic_calibration(params, tmp_path)
+    print(f"logic on an inverted zq_low: {codes}")
+    assert (codes["pu_code"], codes["pd_code"]) == (0, 35)
+    assert not any(codes["flags"].values())
+
+
+def test_port_table_checks():
+    params = calibration_case()
+    ports = threshold_ports(params)
+    assert plant.check_calibration({**params, "ports": ports})["ports"] is ports
+    for change in ({"disabled": [False]}, {"pullup": ports["pullup"][:35]},
+                   {"pulldown": [row[:35] for row in ports["pulldown"]]}, {"disabled": [0, 1]}, {"extra": []}):
+        with pytest.raises(plant.ParameterError):
+            plant.check_calibration({**params, "ports": {**ports, **change}})
+
+
+def test_comparator_outputs_read_the_port_table():
+    params = calibration_case()
+    ports = threshold_ports(params)
+    ports["pullup"][7] = [True, False]
+    ports["pulldown"][7][20] = [False, True]
+    ports["pulldown"][20][7] = [True, True]
+    ports["disabled"] = [True, False]
+    params["ports"] = ports
+    assert plant.comparator_outputs(params, False, 7, 20) == (True, False)
+    assert plant.comparator_outputs(params, True, 7, 20) == (False, True)
+    assert plant.comparator_outputs(params, True, 20, 7) == (True, True)
+    assert plant.comparator_outputs(params, True, 20, 7, enabled=False) == (True, False)
+    del params["ports"]
+    assert plant.comparator_outputs(params, True, 20, 7, enabled=False) == (False, False)
