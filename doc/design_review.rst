@@ -637,3 +637,29 @@ V36, V37 and V40 concern the drawn receive path, which is not built yet (``slice
      - low
      - The table is generated from the corner files by ``tb/trained_table.py``.
      - The generated table in the logic guide, from the committed corner files.
+
+Faults found on the built slice
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The slice wired the lower comparator's ``outn`` to ``zq_low``, so calibration ended at codes 0
+       and 35 (72.1 and 33.2 ohm at typical) with no flag.
+     - high
+     - ``zq_low`` is the comparator's ``outp``.
+     - Bench ``slice_calibration`` at every corner (note Calibration: the lower comparator's port
+       wired inverted).
+   * - F2
+     - The datasheet's long-channel one-sided margin repeated the short channel's figures, and it did
+       not say that calibration codes are not tracked over temperature and supply.
+     - low
+     - The long channel's figures, and a sentence on running the calibration again.
+     - The datasheet's Timing margin and Impedance calibration sections.

@@ -115,10 +115,10 @@ def code_bits(prefix, vdd):
 PORT_VECTORS = "v(zq_high) v(zq_low)"
 
 
-def port_deck(bench, zq_ohm=ZQ_OHM, slice_path=SLICE):
-    """Both ports of the calibration part at every state the logic drives: disabled, the pull-up
-    phase swept over the pull-up code with the pull-down at its start code, and the pull-down phase
-    swept over the pull-down code at each pull-up code."""
+def port_deck(bench, zq_ohm=ZQ_OHM, slice_path=SLICE, pu_codes=()):
+    """Both ports of the calibration part: disabled, the pull-up phase swept over the pull-up code
+    with the pull-down at its start code, and the pull-down phase swept over the pull-down code at
+    each of pu_codes."""
     bits = " ".join(f"v(pu{bit})" for bit in range(18))
     lines = ["* Calibration part as the slice instances it, its ports at every code",
              bench.includes(slice_path),
@@ -128,7 +128,9 @@ def port_deck(bench, zq_ohm=ZQ_OHM, slice_path=SLICE):
              "vpu_code pu_code 0 0", f"vpd_code pd_code 0 {CODES - 1}",
              *code_bits("pu", bench.vdd), *code_bits("pd", bench.vdd),
              *slice_calibration_instance(slice_path)]
-    steps = ["set wr_singlescale", "set wr_vecnames",
+    # At fast and -40 C every point failed Newton, gmin and source stepping before the transient
+    # operating point found it, which took minutes a sweep, so the transient operating point is taken at once.
+    steps = ["optran 0 0 0 100n 10u 0", "set wr_singlescale", "set wr_vecnames",
              "op", "let high = v(zq_high)", "let low = v(zq_low)",
              "echo \"disabled_high_v = $&high\"", "echo \"disabled_low_v = $&low\"",
              f"alter ven dc = {bench.vdd:g}",
@@ -138,15 +140,15 @@ def port_deck(bench, zq_ohm=ZQ_OHM, slice_path=SLICE):
              f"wrdata pullup.txt v(pu_code) v(pd_code) v(zq) {PORT_VECTORS} {bits}",
              "destroy all",
              f"alter vselect dc = {bench.vdd:g}"]
-    for pu_code in range(CODES):
+    for pu_code in pu_codes:
         steps += [f"alter vpu_code dc = {pu_code}", f"dc vpd_code 0 {CODES - 1} 1",
                   f"wrdata pulldown_{pu_code}.txt v(pd_code) v(pu_code) v(xcal.pd_node) {PORT_VECTORS}",
                   "destroy all"]
     return lines + blocks.control(*steps)
 
 
-def port_files():
-    return ["pullup.txt"] + [f"pulldown_{code}.txt" for code in range(CODES)]
+def port_files(pu_codes=()):
+    return ["pullup.txt"] + [f"pulldown_{code}.txt" for code in pu_codes]
 
 
 def read_sweep(path, swept, held, held_code, vdd, node):
@@ -171,23 +173,24 @@ def check_code_pins(wave, vdd, path):
             raise ValueError(f"{path}: pull-up pins at code {code} read {levels}")
 
 
-def slice_ports(bench, zq_ohm=ZQ_OHM, name="ports", slice_path=SLICE):
-    """Port table of the calibration part, with each phase's node levels and the thresholds."""
+def slice_ports(bench, zq_ohm=ZQ_OHM, name="ports", slice_path=SLICE, pu_codes=()):
+    """Port table of the calibration part, its pull-down phase at pu_codes, with each phase's node
+    levels and the thresholds."""
     work = bench.work / name
     work.mkdir(exist_ok=True)
     sweep = blocks.Bench(bench.header, bench.netlist, work, bench.vdd)
-    text, _ = sweep.run(name, port_deck(sweep, zq_ohm, slice_path), outputs=port_files())
+    text, _ = sweep.run(name, port_deck(sweep, zq_ohm, slice_path, pu_codes), outputs=port_files(pu_codes))
     values = blocks.figures(text, ["disabled_high_v", "disabled_low_v", "ref_lo_v", "ref_hi_v"])
     disabled = [calibration.decide(values["disabled_high_v"], bench.vdd, "zq_high while disabled"),
                 calibration.decide(values["disabled_low_v"], bench.vdd, "zq_low while disabled")]
     pullup, zq_levels, wave = read_sweep(work / "pullup.txt", "pu", "pd", CODES - 1, bench.vdd, "v(zq)")
     check_code_pins(wave, bench.vdd, work / "pullup.txt")
-    pulldown, pd_levels = [], []
-    for pu_code in range(CODES):
+    pulldown, pd_levels = {}, {}
+    for pu_code in pu_codes:
         pairs, levels, _ = read_sweep(work / f"pulldown_{pu_code}.txt", "pd", "pu", pu_code, bench.vdd,
                                       "v(xcal.pd_node)")
-        pulldown.append(pairs)
-        pd_levels.append(levels)
+        pulldown[str(pu_code)] = pairs
+        pd_levels[pu_code] = levels
     ports = {"disabled": disabled, "pullup": pullup, "pulldown": pulldown}
     return ports, {"thresholds": (values["ref_lo_v"], values["ref_hi_v"]), "zq": zq_levels, "pd_node": pd_levels}
 
@@ -208,8 +211,12 @@ def measured_blocks(bench):
 
 
 def slice_calibrate(bench, corner, measured, zq_ohm=ZQ_OHM, name="ports"):
-    """The logic's ZQ command on the port levels of the calibration part as the slice instances it."""
-    say(f"calibration part of the slice: ports at every code, ZQ on {zq_ohm:g} ohm")
+    """The logic's ZQ command on the port levels of the calibration part as the slice instances it.
+
+    The pull-down phase is swept only at the pull-up code that the logic lands on, because a sweep
+    near the comparators' trips takes minutes at fast. A first run of the logic on the pull-up
+    phase finds that code, and a second on both phases must land on it again with no rule broken."""
+    say(f"calibration part of the slice: pull-up phase, ZQ on {zq_ohm:g} ohm")
     ports, levels = slice_ports(bench, zq_ohm, name)
     say(f"  thresholds {levels['thresholds'][0]:.4f} / {levels['thresholds'][1]:.4f} V, "
         f"disabled zq_high {int(ports['disabled'][0])} zq_low {int(ports['disabled'][1])}")
@@ -217,11 +224,19 @@ def slice_calibrate(bench, corner, measured, zq_ohm=ZQ_OHM, name="ports"):
     parameters = calibration_parameters(corner, bench.vdd, *measured)
     parameters["zq_ohm"] = zq_ohm
     parameters["ports"] = ports
-    say("logic: ZQ command in Icarus on the slice's port levels")
-    codes = logic_calibration(parameters, bench.work, name)
-    pu_code = codes["pu_code"]
+    say("logic: ZQ command in Icarus on the slice's pull-up phase")
+    pu_code = logic_calibration(parameters, bench.work, f"{name}_pullup")["pu_code"]
+
+    say(f"calibration part of the slice: pull-down phase at pull-up code {pu_code}")
+    ports, levels = slice_ports(bench, zq_ohm, name, pu_codes=[pu_code])
+    parameters["ports"] = ports
     show_phase(f"pull-down phase at pull-up code {pu_code}", levels["pd_node"][pu_code],
-               ports["pulldown"][pu_code], range(CODES - 1, -1, -1))
+               ports["pulldown"][str(pu_code)], range(CODES - 1, -1, -1))
+    say("logic: ZQ command in Icarus on both phases")
+    codes = logic_calibration(parameters, bench.work, name)
+    if codes["pu_code"] != pu_code or codes["rule_violations"]:
+        raise spice.SimulationError(f"the logic landed pull-up code {codes['pu_code']} with "
+                                    f"{codes['rule_violations']} rule violations after landing {pu_code}")
     say(f"  pu_code {pu_code}, pd_code {codes['pd_code']}, {codes['zq_cycles']} word clocks, "
         f"flags {', '.join(k for k, v in codes['flags'].items() if v) or 'none'}")
     return codes

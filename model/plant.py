@@ -119,13 +119,15 @@ def check_ports(ports):
         raise ParameterError(f"ports: pullup must hold {CODES} pairs")
     for code, value in enumerate(ports["pullup"]):
         pair(value, f"pullup code {code}")
-    if not isinstance(ports["pulldown"], list) or len(ports["pulldown"]) != CODES:
-        raise ParameterError(f"ports: pulldown must hold {CODES} rows, one a pull-up code")
-    for pu_code, row in enumerate(ports["pulldown"]):
+    if not isinstance(ports["pulldown"], dict):
+        raise ParameterError("ports: pulldown must map pull-up codes to rows")
+    for key, row in ports["pulldown"].items():
+        if key not in {str(code) for code in range(CODES)}:
+            raise ParameterError(f"ports: pulldown row under {key!r}, not a pull-up code")
         if not isinstance(row, list) or len(row) != CODES:
-            raise ParameterError(f"ports: pulldown row of pull-up code {pu_code} must hold {CODES} pairs")
+            raise ParameterError(f"ports: pulldown row of pull-up code {key} must hold {CODES} pairs")
         for pd_code, value in enumerate(row):
-            pair(value, f"pulldown codes {pu_code}/{pd_code}")
+            pair(value, f"pulldown codes {key}/{pd_code}")
     return ports
 
 
@@ -211,12 +213,17 @@ def comparators(params, node_v):
 
 def comparator_outputs(params, select, pu_code, pd_code, enabled=True):
     """(zq_high, zq_low) for the pins' state: the slice's measured port levels where the parameters
-    carry a port table, or else the selected node against each threshold."""
+    carry a port table, whose pull-down phase holds rows only at the pull-up codes measured, or else
+    the selected node against each threshold."""
     ports = params.get("ports")
     if ports is not None:
         if not enabled:
             return tuple(ports["disabled"])
-        return tuple(ports["pulldown"][pu_code][pd_code] if select else ports["pullup"][pu_code])
+        if not select:
+            return tuple(ports["pullup"][pu_code])
+        if str(pu_code) not in ports["pulldown"]:
+            raise KeyError(f"no port levels measured for the pull-down phase at pull-up code {pu_code}")
+        return tuple(ports["pulldown"][str(pu_code)][pd_code])
     if not enabled:
         return False, False
     node = pulldown_node_v(params, pu_code, pd_code) if select else zq_node_v(params, pu_code)

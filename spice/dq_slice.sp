@@ -79,8 +79,9 @@ xzq_up2 pd_node pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 pu9 pu10 pu11 pu12 pu13 pu14
 xzq_down pd_node pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16 pd17
 + zq_en vdd_zq vss zq_pulldown_replica
 xzq_ref zq_en ref_hi ref_lo vdd_zq vss zq_reference
+* comparators, each port high at or above its threshold
 xzq_high zq pd_node zq_select ref_hi zq_en zq_high zq_high_n vdd_zq vss zq_comparator
-xzq_low zq pd_node zq_select ref_lo zq_en zq_low_n zq_low vdd_zq vss zq_comparator
+xzq_low zq pd_node zq_select ref_lo zq_en zq_low zq_low_n vdd_zq vss zq_comparator
 .ends dq_calibration
 
 .subckt dq_slice dq dqs_t dqs_c zq tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7

@@ -221,7 +221,11 @@ class SliceBench:
             if pu_code is None or pd_code is None:
                 self.violation(f"calibration code not a thermometer: {inputs[0]:05x} {inputs[1]:05x}")
                 continue
-            decision = plant.comparator_outputs(params, bool(inputs[2]), pu_code, pd_code, bool(inputs[3]))
+            try:
+                decision = plant.comparator_outputs(params, bool(inputs[2]), pu_code, pd_code, bool(inputs[3]))
+            except KeyError as missing:
+                self.violation(str(missing))
+                decision = (False, False)
 
             # Inputs move on the rising edge half a clock back
             changed_at = now_ps() - WORD_CLOCK_PS // 2

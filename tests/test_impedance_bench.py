@@ -239,7 +239,7 @@ def stand_in_ohm(code):
 
 def test_slice_ports_known_answer(tmp_path):
     bench = stand_in_bench(tmp_path, "")
-    ports, levels = impedance_bench.slice_ports(bench, slice_path=stand_in_slice(tmp_path))
+    ports, levels = impedance_bench.slice_ports(bench, slice_path=stand_in_slice(tmp_path), pu_codes=[18, 3, 30])
     assert ports["disabled"] == [False, False]
     assert levels["thresholds"] == pytest.approx((LOWER_V, UPPER_V))
     for code in range(36):
@@ -249,10 +249,11 @@ def test_slice_ports_known_answer(tmp_path):
     for pu_code, pd_code in ((18, 17), (3, 30), (30, 3)):
         node = 1.8 * stand_in_ohm(pd_code) / (stand_in_ohm(pu_code) + stand_in_ohm(pd_code))
         assert levels["pd_node"][pu_code][pd_code] == pytest.approx(node, abs=1e-6)
-        assert ports["pulldown"][pu_code][pd_code] == [node >= UPPER_V, node >= LOWER_V]
+        assert ports["pulldown"][str(pu_code)][pd_code] == [node >= UPPER_V, node >= LOWER_V]
     print("pull-up phase lands at", next(code for code in range(36) if ports["pullup"][code][1]))
     assert not ports["pullup"][17][1] and ports["pullup"][18][1] and not ports["pullup"][18][0]
-    assert ports["pulldown"][18][19] == [False, False] and ports["pulldown"][18][18] == [False, True]
+    assert ports["pulldown"]["18"][19] == [False, False] and ports["pulldown"]["18"][18] == [False, True]
+    assert set(ports["pulldown"]) == {"18", "3", "30"}
     assert plant.check_ports(ports) is ports
 
 
@@ -331,7 +332,7 @@ def threshold_ports(params, low_sense=True):
         return [high, low if low_sense else not low]
     return {"disabled": [False, False if low_sense else True],
             "pullup": [pair(plant.zq_node_v(params, code)) for code in range(36)],
-            "pulldown": [[pair(plant.pulldown_node_v(params, pu, pd)) for pd in range(36)] for pu in range(36)]}
+            "pulldown": {str(pu): [pair(plant.pulldown_node_v(params, pu, pd)) for pd in range(36)] for pu in range(36)}}
 
 
 def test_logic_calibration_on_ports_lands_where_the_plant_says(tmp_path):
@@ -357,8 +358,10 @@ def test_port_table_checks():
     params = calibration_case()
     ports = threshold_ports(params)
     assert plant.check_calibration({**params, "ports": ports})["ports"] is ports
-    for change in ({"disabled": [False]}, {"pullup": ports["pullup"][:35]},
-                   {"pulldown": [row[:35] for row in ports["pulldown"]]}, {"disabled": [0, 1]}, {"extra": []}):
+    assert plant.check_calibration({**params, "ports": {**ports, "pulldown": {}}})
+    for change in ({"disabled": [False]}, {"pullup": ports["pullup"][:35]}, {"pulldown": {"18": ports["pulldown"]["18"][:35]}},
+                   {"pulldown": {"36": ports["pulldown"]["18"]}}, {"pulldown": [ports["pulldown"]["18"]]},
+                   {"disabled": [0, 1]}, {"extra": []}):
         with pytest.raises(plant.ParameterError):
             plant.check_calibration({**params, "ports": {**ports, **change}})
 
@@ -367,13 +370,27 @@ def test_comparator_outputs_read_the_port_table():
     params = calibration_case()
     ports = threshold_ports(params)
     ports["pullup"][7] = [True, False]
-    ports["pulldown"][7][20] = [False, True]
-    ports["pulldown"][20][7] = [True, True]
+    ports["pulldown"]["7"][20] = [False, True]
+    ports["pulldown"]["20"][7] = [True, True]
     ports["disabled"] = [True, False]
     params["ports"] = ports
     assert plant.comparator_outputs(params, False, 7, 20) == (True, False)
     assert plant.comparator_outputs(params, True, 7, 20) == (False, True)
     assert plant.comparator_outputs(params, True, 20, 7) == (True, True)
     assert plant.comparator_outputs(params, True, 20, 7, enabled=False) == (True, False)
+    del ports["pulldown"]["20"]
+    with pytest.raises(KeyError):
+        plant.comparator_outputs(params, True, 20, 7)
+    assert plant.comparator_outputs(params, False, 20, 7) == tuple(ports["pullup"][20])
     del params["ports"]
     assert plant.comparator_outputs(params, True, 20, 7, enabled=False) == (False, False)
+
+
+def test_logic_calibration_without_the_pulldown_row_breaks_a_rule(tmp_path):
+    params = calibration_case()
+    params["ports"] = threshold_ports(params)
+    pullup, _ = plant.expected_calibration(params)
+    params["ports"]["pulldown"] = {}
+    codes = impedance_bench.logic_calibration(params, tmp_path)
+    print(f"logic with no pull-down row: {codes}")
+    assert codes["pu_code"] == pullup["code"] and codes["rule_violations"] > 0

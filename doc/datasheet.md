@@ -69,7 +69,7 @@ The ports of `dq_slice` that `dq_logic` drives or reads are listed below with th
 | dqs_code_t0 to 7, dqs_code_c0 to 7 | dqs_code_t[7:0], dqs_code_c[7:0] | in | strobe delays of clk_t and clk_c, 5 coarse and 3 fine bits each |
 | rx_reset | rx_reset | in | holds the divide-by-4 and the FIFO write side, and opens the strobe delay code latches |
 | zq_en, zq_select | zq_en, zq_select | in | reference ladder on, comparator input (0 for the ZQ node, 1 for the pull-down node) |
-| zq_high, zq_low | zq_high, zq_low | out | ZQ comparators, unclocked |
+| zq_high, zq_low | zq_high, zq_low | out | ZQ comparators, unclocked, each high while the selected node is at or above its threshold (upper, lower) |
 | rx0 to rx7, rx_clk | rx_data[7:0], rx_clk | out | deserialised byte and its clock (strobe divided by 4) |
 | strobe_t0 to 7, strobe_c0 to 7 | strobe_t[7:0], strobe_c[7:0] | in | strobe words of the two strobe serializers (1010 while writing), the controller's ctrl_strobe_t and ctrl_strobe_c except during the offset trim |
 | rx_en | rx_en | in | strobe receivers on, the controller's ctrl_rx_en except during the offset trim |
@@ -199,7 +199,7 @@ Training results go to the registers of the channel that was selected when the c
 
 The first pull-up replica and the ZQ resistor divide VDDQ at the ZQ pin. The second pull-up replica, at the same code, sits above the pull-down replica. Two comparators judge the selected node against VDDQ/2 plus and minus 9 mV from a resistor ladder, a dead band of 4%.
 
-The pull-up starts at code 0 and the pull-down at code 35, so both nodes start below the band. Each phase steps its code by one half leg every 6 word clocks. The comparators are unclocked, so each passes a two-flop synchroniser, whose first flip-flop samples it 30 ns after the pins move. A phase ends at the first code whose node reaches the lower threshold. The pull-up is calibrated first, and the pull-down is then calibrated against it. Because both landings are judged by the same comparator at the same threshold, the comparator's offset and the ladder's error cancel in the pull-down. The codes drive the DQ and both strobe pads on both channels.
+The pull-up starts at code 0 and the pull-down at code 35, so both nodes start below the band. Each phase steps its code by one half leg every 6 word clocks. The comparators are unclocked, so each passes a two-flop synchroniser, whose first flip-flop samples it 30 ns after the pins move. A phase ends at the first code whose node reaches the lower threshold. The pull-up is calibrated first, and the pull-down is then calibrated against it. Because both landings are judged by the same comparator at the same threshold, the comparator's offset and the ladder's error cancel in the pull-down. The codes drive the DQ and both strobe pads on both channels. The codes are not tracked after calibration, and codes found at another temperature can leave the 7% band, so run the calibration again (CONTROL zq_only) after the temperature or the supply has moved.
 
 A phase that pins at its end code with its node still below the band, or that starts above it (an open ZQ pin), applies that end code and raises pu_fail or pd_fail. A phase times out after 288 word clocks, and a watchdog ends a calibration that has not finished after 640 word clocks with the end codes (pull-up 35, pull-down 0) and raises zq_watchdog. Both phases take 210 to 228 word clocks at the corners' codes.
 
@@ -300,7 +300,7 @@ The timing margin is twice the smaller distance from the trained sampling instan
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
 | timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.460 | 0.383 | 0.464 | model | at least 0.2 |
-| the same, one-sided (UI / ps) | 0.400 / 249.8 | 0.366 / 228.9 | 0.398 / 248.9 | model | |
+| the same, one-sided (UI / ps) | 0.230 / 143.6 | 0.191 / 119.6 | 0.232 / 144.9 | model | |
 | timing margin over eight mismatch samples, on the offsets left after trim, centred eye width (UI) | 0.387 to 0.443, one-sided 0.193 to 0.222 (120.8 to 138.6 ps) | | | model | at least 0.2 |
 | timing margin, short channel, centred eye width (UI) | 0.799 | 0.733 | 0.796 | model | stretch, at least 0.3 |
 | the same, one-sided (UI / ps) | 0.400 / 249.8 | 0.366 / 228.9 | 0.398 / 248.9 | model | |
