@@ -115,7 +115,10 @@ and crosstalk that the model computes, with no other noise.
 | impedance after calibration by the logic, pull-down / pull-up, with the drawn straps (ohm) | 45.45 / 45.52 | 45.07 / 45.79 | 45.82 / 45.79 | impedance, codes 18 / 18, 27 / 29 and 10 / 9 | 41.85 to 48.15 |
 | the same over eight mismatch samples (ohm) | 45.32 to 45.56 / 45.46 to 45.70 | | | impedance | 41.85 to 48.15 |
 | return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 17.55 | 18.12 | 17.08 | return_loss, pad from VDDQ/2 to VDDQ | at least 12 |
-| calibration through the slice's own calibration part, landed codes judged for impedance and return loss, and a ZQ pin shorted to VSS | | | | slice_calibration | the impedance and return-loss limits; code 35 with pu_fail when shorted |
+| codes that the logic lands on through the slice's calibration part, pull-up / pull-down | 18 / 18 | 27 / 29 | 10 / 9 | slice_calibration | |
+| impedance at those codes, pull-down / pull-up, with the drawn straps (ohm) | 45.45 / 45.52 | 45.07 / 45.79 | 45.82 / 45.79 | slice_calibration | 41.85 to 48.15 |
+| return loss at the terminated pad at that pull-up code, with the slicers and 200 fF (dB) | 17.55 | 18.12 | 17.08 | slice_calibration | at least 12 |
+| ZQ pin shorted to VSS through the slice's calibration part, pull-up code and pu_fail | 35, raised | 35, raised | 35, raised | slice_calibration | 35, raised |
 | pad edge 20-80% on the 45 ohm line with 200 fF, rise / fall (ps) | 39.3 / 36.7 | 59.1 / 46.2 | 24.7 / 30.8 | `benches/predriver.sp`, commit 6800608 | at most 80 at slow |
 | pull-up and pull-down overlap (ps) | 5.1 | 0 | 17.5 | `benches/predriver.sp`, commit 6800608 | at most 20 |
 | long channel loss at 800 MHz, the netlist as simulated in ngspice AC / the constants as a textbook line (dB) | 8.01 / 8.40 | | | `python3 model/channel.py report` (netlist_loss_800mhz_db, constants_loss_800mhz_db), commit ca273fd | 8.0 within 0.3 (the constants' 8.40 does not meet it, `signoff/pending`) |

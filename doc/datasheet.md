@@ -342,6 +342,15 @@ The impedance and return-loss benches add the drawn straps' resistance to the ex
 | drawn output stage, worst return loss from 10 to 800 MHz with 200 fF at the pad (dB) | 18.97 | 19.72 | 18.45 | `benches/output_stage_return_loss.sp`, extracted, codes 18, 27 and 10 | at least 12 |
 | return loss at the terminated pad after calibration, with the slicers and 200 fF (dB) | 17.55 | 18.12 | 17.08 | return_loss, pad from VDDQ/2 to VDDQ | at least 12 |
 
+The `slice_calibration` bench calibrates through `dq_calibration` on the slice's own instance line, so it reads `zq_high` and `zq_low` as the slice wires them. It sweeps both ports over every pull-up code and over the pull-down phase at the pull-up code that the logic lands on, runs the logic's ZQ command in Icarus on those port levels, and measures the output stage at the landed codes. It repeats the calibration with the ZQ pin shorted to VSS. Its figures come from `signoff sim` of that bench, at typical and fast on commit 1337a16, and at slow on the same netlist before the bench's sweeps took the transient operating point at once. The other blocks are schematics and the output stage is extracted.
+
+| Figure | Typical | Slow | Fast | Run | Limit |
+|---|---|---|---|---|---|
+| codes that the logic lands on through the slice's calibration part, pull-up / pull-down | 18 / 18 | 27 / 29 | 10 / 9 | slice_calibration | |
+| impedance at those codes, pull-down / pull-up, with the drawn straps (ohm) | 45.45 / 45.52 | 45.07 / 45.79 | 45.82 / 45.79 | slice_calibration | 41.85 to 48.15 |
+| return loss at the terminated pad at that pull-up code, with the slicers and 200 fF (dB) | 17.55 | 18.12 | 17.08 | slice_calibration | at least 12 |
+| ZQ pin shorted to VSS through the slice's calibration part, pull-up code and pu_fail | 35, raised | 35, raised | 35, raised | slice_calibration | 35, raised |
+
 ### Transmit
 
 The predriver rows come from `signoff sim` of its testbench at each corner on commit 6800608, on the schematic, with the pad driving the 45 ohm line and 200 fF. The transmit timing rows come from the model's driver decks in the same CI run as the lane, one serializer, predriver and extracted output stage a pad into 45 ohm and 200 fF, measured at each pad's mid-swing after the ideal start of the bit. The falling edge lags the rising one by 12 to 18 ps, and the bit widths and the duty stay within 0.35 ps and 0.06% because the serializer's clocks have exact duty.
