@@ -106,7 +106,8 @@ def check_calibration(params):
 
 
 def check_ports(ports):
-    """Reject a port table that does not give both decisions for every state the logic can drive."""
+    """Reject a port table that lacks a decision pair for the disabled part or any pull-up code, or
+    whose pull-down rows, one a measured pull-up code, are incomplete."""
     def pair(value, where):
         if (not isinstance(value, list) or len(value) != 2
                 or any(not isinstance(level, bool) for level in value)):
