@@ -1,7 +1,6 @@
 """Block decks for the link model"""
 import math
 import re
-import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -69,10 +68,8 @@ class Bench:
             (self.work / output).unlink(missing_ok=True)
         deck = self.work / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         text = spice.run(deck, self.work / f"{name}.log")
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        seconds = spice.last_cpu()
         for output in outputs:
             if not (self.work / output).exists():
                 raise spice.SimulationError(f"{name} wrote no {output}")
@@ -686,10 +683,8 @@ SLICERS_BY_LINE = {"t": "even", "c": "odd"}
 # Vref levels
 def vref_levels(bench):
     setup = lane_bench.Setup(bench.header, bench.netlist, bench.work, bench.vdd, "model")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     table = lane_bench.vref_table(setup)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    seconds = spice.last_cpu()
     say(f"  deck vref: {seconds:.1f} CPU s")
     check_vref(table)
     return [float(value) for value in table], seconds

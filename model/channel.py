@@ -1,6 +1,5 @@
 """Channel models"""
 import math
-import resource
 import sys
 from dataclasses import dataclass
 from functools import cache
@@ -469,15 +468,13 @@ def run_deck(deck, folder, name="deck"):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = spice.run(path, folder / f"{name}.log")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # Fail on any warning as well, because a passive deck has no reason to print one.
     complaints = [line for line in text.lower().splitlines() if "error" in line or "warning" in line]
     if complaints:
         raise spice.SimulationError(f"ngspice complained on {path}: {complaints[:3]}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return spice.last_cpu()
 
 
 def _include(channel, netlist=None):

@@ -115,10 +115,10 @@ def code_bits(prefix, vdd):
 PORT_VECTORS = "v(zq_high) v(zq_low)"
 
 
-def port_deck(bench, zq_ohm=ZQ_OHM, slice_path=SLICE, pu_codes=()):
-    """Both ports of the calibration part: disabled, the pull-up phase swept over the pull-up code
-    with the pull-down at its start code, and the pull-down phase swept over the pull-down code at
-    each of pu_codes."""
+def port_deck(bench, zq_ohm=ZQ_OHM, slice_path=SLICE, pu_codes=(), pullup=True):
+    """Both ports of the calibration part: disabled, with pullup the pull-up phase swept over the
+    pull-up code with the pull-down at its start code, and the pull-down phase swept over the
+    pull-down code at each of pu_codes."""
     bits = " ".join(f"v(pu{bit})" for bit in range(18))
     lines = ["* Calibration part as the slice instances it, its ports at every code",
              bench.includes(slice_path),
@@ -136,9 +136,9 @@ def port_deck(bench, zq_ohm=ZQ_OHM, slice_path=SLICE, pu_codes=()):
              f"alter ven dc = {bench.vdd:g}",
              "op", "let ref_lo = v(xcal.ref_lo)", "let ref_hi = v(xcal.ref_hi)",
              "echo \"ref_lo_v = $&ref_lo\"", "echo \"ref_hi_v = $&ref_hi\"",
-             f"dc vpu_code 0 {CODES - 1} 1",
-             f"wrdata pullup.txt v(pu_code) v(pd_code) v(zq) {PORT_VECTORS} {bits}",
-             "destroy all",
+             *([f"dc vpu_code 0 {CODES - 1} 1",
+                f"wrdata pullup.txt v(pu_code) v(pd_code) v(zq) {PORT_VECTORS} {bits}",
+                "destroy all"] if pullup else []),
              f"alter vselect dc = {bench.vdd:g}"]
     for pu_code in pu_codes:
         steps += [f"alter vpu_code dc = {pu_code}", f"dc vpd_code 0 {CODES - 1} 1",
@@ -147,8 +147,8 @@ def port_deck(bench, zq_ohm=ZQ_OHM, slice_path=SLICE, pu_codes=()):
     return lines + blocks.control(*steps)
 
 
-def port_files(pu_codes=()):
-    return ["pullup.txt"] + [f"pulldown_{code}.txt" for code in pu_codes]
+def port_files(pu_codes=(), pullup=True):
+    return ["pullup.txt"] * pullup + [f"pulldown_{code}.txt" for code in pu_codes]
 
 
 def read_sweep(path, swept, held, held_code, vdd, node):
@@ -173,25 +173,30 @@ def check_code_pins(wave, vdd, path):
             raise ValueError(f"{path}: pull-up pins at code {code} read {levels}")
 
 
-def slice_ports(bench, zq_ohm=ZQ_OHM, name="ports", slice_path=SLICE, pu_codes=()):
+def slice_ports(bench, zq_ohm=ZQ_OHM, name="ports", slice_path=SLICE, pu_codes=(), pullup=None):
     """Port table of the calibration part, its pull-down phase at pu_codes, with each phase's node
-    levels and the thresholds."""
+    levels and the thresholds. A pull-up phase given as (pairs, levels) from an earlier sweep of
+    the same part is taken as it is and not swept again."""
     work = bench.work / name
     work.mkdir(exist_ok=True)
     sweep = blocks.Bench(bench.header, bench.netlist, work, bench.vdd)
-    text, _ = sweep.run(name, port_deck(sweep, zq_ohm, slice_path, pu_codes), outputs=port_files(pu_codes))
+    deck = port_deck(sweep, zq_ohm, slice_path, pu_codes, pullup is None)
+    text, _ = sweep.run(name, deck, outputs=port_files(pu_codes, pullup is None))
     values = blocks.figures(text, ["disabled_high_v", "disabled_low_v", "ref_lo_v", "ref_hi_v"])
     disabled = [calibration.decide(values["disabled_high_v"], bench.vdd, "zq_high while disabled"),
                 calibration.decide(values["disabled_low_v"], bench.vdd, "zq_low while disabled")]
-    pullup, zq_levels, wave = read_sweep(work / "pullup.txt", "pu", "pd", CODES - 1, bench.vdd, "v(zq)")
-    check_code_pins(wave, bench.vdd, work / "pullup.txt")
+    if pullup is None:
+        up_pairs, zq_levels, wave = read_sweep(work / "pullup.txt", "pu", "pd", CODES - 1, bench.vdd, "v(zq)")
+        check_code_pins(wave, bench.vdd, work / "pullup.txt")
+    else:
+        up_pairs, zq_levels = pullup
     pulldown, pd_levels = {}, {}
     for pu_code in pu_codes:
         pairs, levels, _ = read_sweep(work / f"pulldown_{pu_code}.txt", "pd", "pu", pu_code, bench.vdd,
                                       "v(xcal.pd_node)")
         pulldown[str(pu_code)] = pairs
         pd_levels[pu_code] = levels
-    ports = {"disabled": disabled, "pullup": pullup, "pulldown": pulldown}
+    ports = {"disabled": disabled, "pullup": up_pairs, "pulldown": pulldown}
     return ports, {"thresholds": (values["ref_lo_v"], values["ref_hi_v"]), "zq": zq_levels, "pd_node": pd_levels}
 
 
@@ -228,7 +233,7 @@ def slice_calibrate(bench, corner, measured, zq_ohm=ZQ_OHM, name="ports"):
     pu_code = logic_calibration(parameters, bench.work, f"{name}_pullup")["pu_code"]
 
     say(f"calibration part of the slice: pull-down phase at pull-up code {pu_code}")
-    ports, levels = slice_ports(bench, zq_ohm, name, pu_codes=[pu_code])
+    ports, levels = slice_ports(bench, zq_ohm, name, pu_codes=[pu_code], pullup=(ports["pullup"], levels["zq"]))
     parameters["ports"] = ports
     show_phase(f"pull-down phase at pull-up code {pu_code}", levels["pd_node"][pu_code],
                ports["pulldown"][str(pu_code)], range(CODES - 1, -1, -1))

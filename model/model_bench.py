@@ -4,6 +4,7 @@ import json
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -106,13 +107,10 @@ def eye_keys(view, slicers, mask=0.0):
     return {"eye_low_v": low, "eye_high_v": high, "window_ps": [left * 1e12, right * 1e12]}
 
 
-def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LINES):
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    spiceinit(work, seed)
-    bench = blocks.Bench(Path(header), Path(netlist), work, spice.header_vdd(header))
+def _replicas_to_strobe(bench, path, seconds):
+    """Replicas, comparators and calibration, the driver at the calibrated codes, Vref levels, the
+    channels and the strobe lines, in this order, each needing what came before."""
     vdd = bench.vdd
-    seconds = {}
 
     # replicas, reference and comparators
     say("replicas: resistance at VDDQ/2 against code")
@@ -138,9 +136,7 @@ def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LIN
         f"{transmit.dq_fall[1] * 1e12:+.1f} ps, DQS rising {transmit.dqs_rise * 1e12:+.1f} ps, "
         f"falling {transmit.dqs_fall * 1e12:+.1f} ps")
 
-    # slicers and Vref
-    say("slicers: offsets and aperture")
-    slicer, seconds["slicers"] = blocks.slicers(bench)
+    # Vref
     say("vref_dac: levels of 64 codes")
     vref_table, seconds["vref"] = blocks.vref_levels(bench)
 
@@ -149,7 +145,7 @@ def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LIN
     for name, subcircuit in CHANNELS.items():
         say(f"channel {name}: step responses of the victim, both aggressors and the strobe pair")
         pulses[name], seconds[f"channel_{name}"] = link.channel_pulses(
-            bench.run, subcircuit, vdd, source_ohm, termination_ohm, transmit, work)
+            bench.run, subcircuit, vdd, source_ohm, termination_ohm, transmit, bench.work)
 
     # strobe lines, driven like the long channel's strobe at the pad
     swing, common, rise = clock_pattern(pulses["long"])
@@ -157,6 +153,29 @@ def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LIN
     say(f"strobe: DQS at the pad {swing * 1e3:.0f} mV single-ended about {common:.3f} V, "
         f"{stimulus.edge_ps:.0f} ps edges")
     strobe = blocks.strobe_tables(bench, stimulus, path)
+    return {"pullup": pullup, "pulldown": pulldown, "trips": trips, "pu_code": pu_code, "pd_code": pd_code,
+            "zq_cycles": zq_cycles, "zq_flags": zq_flags, "driver": driver, "vref_table": vref_table,
+            "pulses": pulses, "strobe": strobe}
+
+
+def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LINES):
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    spiceinit(work, seed)
+    bench = blocks.Bench(Path(header), Path(netlist), work, spice.header_vdd(header))
+    vdd = bench.vdd
+    seconds = {}
+
+    # The slicer deck needs no other result, so it runs beside the chain from the replicas to the
+    # strobe lines. Each deck is the one that a serial run makes, and only the wall time changes.
+    with ThreadPoolExecutor(2) as pool:
+        say("slicers: offsets and aperture, beside the decks that follow")
+        slicer_run = pool.submit(blocks.slicers, bench)
+        chain = _replicas_to_strobe(bench, path, seconds)
+        slicer, seconds["slicers"] = slicer_run.result()
+    pullup, pulldown, trips, driver = chain["pullup"], chain["pulldown"], chain["trips"], chain["driver"]
+    pu_code, pd_code, zq_cycles, zq_flags = (chain[key] for key in ("pu_code", "pd_code", "zq_cycles", "zq_flags"))
+    vref_table, pulses, strobe = chain["vref_table"], chain["pulses"], chain["strobe"]
     seconds["strobe"] = strobe["seconds"]
     # The strobe decks drive DQS at exactly 50% duty, so clk_c's instants move by the channel's own
     # departure from it at the reader's pad.
@@ -170,16 +189,24 @@ def measure_corner(header, netlist, work, corner, seed=None, path=blocks.TWO_LIN
         eyes[name] = link.channel_eye(pulses[name], slicer["aperture_ps"] * 1e-12, slicer["sensitivity_v"])
         training[name] = link.train(eyes[name], slicers[name], pulses[name].data_skew, vref_table, path.shared_code)
 
-    # Trim each channel's slicers at its trained Vref and train again on the residual offsets, as
-    # the logic does. Only the nominal run measures the trim's weight, which the plant needs.
-    trims, trimmed = {}, {}
+    # Trim each channel's slicers at its trained Vref, side by side where the codes differ. Only
+    # the nominal run measures the trim's weight, which the plant needs.
+    runs = {}
+    with ThreadPoolExecutor(len(CHANNELS)) as pool:
+        for name in CHANNELS:
+            code = training[name].vref_code
+            if code not in runs:
+                say(f"slicers: offset trim at Vref code {code} ({vref_table[code]:.4f} V)")
+                runs[code] = (name, pool.submit(blocks.slicer_trim, bench, vref_table[code], full=seed is None,
+                                                name=f"trim_{name}"))
+    trimmed = {}
+    for code, (name, run) in runs.items():
+        trimmed[code], seconds[f"trim_{name}"] = run.result()
+
+    # train again on the residual offsets, as the logic does
+    trims = {}
     for name in CHANNELS:
-        code = training[name].vref_code
-        if code not in trimmed:
-            say(f"slicers: offset trim at Vref code {code} ({vref_table[code]:.4f} V)")
-            trimmed[code], seconds[f"trim_{name}"] = blocks.slicer_trim(
-                bench, vref_table[code], full=seed is None, name=f"trim_{name}")
-        trims[name] = trimmed[code]
+        trims[name] = trimmed[training[name].vref_code]
         for line in blocks.LINES:
             slicers[name][line] = link.Slicer(slicers[name][line].table, trims[name][line]["residual_v"])
         skew = pulses[name].data_skew

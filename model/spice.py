@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -45,8 +46,17 @@ def outputs(deck):
     return [deck.parent / name for _, name in OUTPUT_COMMAND.findall(deck.read_text())]
 
 
+# Decks of one folder may run side by side, so the init file is rewritten only when it changes.
+_INIT_LOCK = threading.Lock()
+_LAST_RUN = threading.local()
+
+
 def write_spiceinit(folder, lines=SPICEINIT):
-    Path(folder, ".spiceinit").write_text("".join(f"{line}\n" for line in lines))
+    path = Path(folder, ".spiceinit")
+    text = "".join(f"{line}\n" for line in lines)
+    with _INIT_LOCK:
+        if not path.exists() or path.read_text() != text:
+            path.write_text(text)
 
 
 def check_log(text, where="ngspice"):
@@ -69,13 +79,18 @@ def run(deck, log, spiceinit=SPICEINIT):
         path.unlink(missing_ok=True)
     if spiceinit is not None:
         write_spiceinit(deck.parent, spiceinit)
+    _LAST_RUN.cpu = math.nan
 
+    # wait4 gives this run's own CPU time, which other threads' runs do not disturb
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    _LAST_RUN.cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} on {deck}; see {log}")
     check_log(text, f"ngspice on {deck.name}")
     missing = [path.name for path in files if not path.exists()]
     if missing:
@@ -119,6 +134,11 @@ def lane_slot(report, folder=SLOT_FOLDER, slots=LANE_SLOTS, poll=10.0):
         yield
     finally:
         handle.close()
+
+
+def last_cpu():
+    """CPU seconds of the last ngspice run that this thread started, NaN before any."""
+    return getattr(_LAST_RUN, "cpu", math.nan)
 
 
 def finite(value, name="value"):

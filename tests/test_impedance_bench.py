@@ -257,6 +257,19 @@ def test_slice_ports_known_answer(tmp_path):
     assert plant.check_ports(ports) is ports
 
 
+def test_slice_ports_take_an_earlier_pullup_phase(tmp_path):
+    bench = stand_in_bench(tmp_path, "")
+    slice_path = stand_in_slice(tmp_path)
+    first, levels = impedance_bench.slice_ports(bench, slice_path=slice_path)
+    (bench.work / "ports" / "pullup.txt").unlink()
+    earlier = ([pair[::-1] for pair in first["pullup"]], levels["zq"][::-1])
+    ports, again = impedance_bench.slice_ports(bench, slice_path=slice_path, pu_codes=[18], pullup=earlier)
+    assert ports["pullup"] == earlier[0] and again["zq"] == earlier[1]
+    assert not (bench.work / "ports" / "pullup.txt").exists()
+    assert "dc vpu_code" not in (bench.work / "ports" / "ports.sp").read_text()
+    assert ports["pulldown"]["18"][18] == [False, True]
+
+
 def test_slice_ports_without_the_calibration_part_fail(tmp_path):
     bench = stand_in_bench(tmp_path, "")
     slice_path = stand_in_slice(tmp_path)

@@ -102,6 +102,31 @@ def test_cpu_seconds_counts_children(tmp_path):
     assert not math.isnan(after)
 
 
+def test_last_cpu_is_each_thread_own_run(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    # a long and a short deck in one folder, side by side
+    def run(name, stop):
+        path = tmp_path / f"{name}.sp"
+        path.write_text("* probe\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a 0 1k\n.control\nset num_threads=1\n"
+                        f"tran 1p {stop}\n.endc\n.end\n")
+        spice.run(path, tmp_path / f"{name}.log")
+        return spice.last_cpu()
+
+    with ThreadPoolExecutor(2) as pool:
+        long, short = pool.submit(run, "long", "4u"), pool.submit(run, "short", "20n")
+    assert long.result() > 4 * short.result()
+    assert short.result() >= 0
+    assert (tmp_path / ".spiceinit").read_text() == "".join(f"{line}\n" for line in spice.SPICEINIT)
+
+
+def test_last_cpu_before_any_run_is_nan():
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(1) as pool:
+        assert math.isnan(pool.submit(spice.last_cpu).result())
+
+
 def test_print_cpu(capsys):
     spice.print_cpu()
     line = capsys.readouterr().out.strip()

@@ -255,10 +255,10 @@ Every deck of the lane testbench runs with `ngbehavior=hsa` and `skywaterpdk`, a
 with KLU, device bypass and an 8 ps maximum step, which keeps the strobe edges within 2 ps of a tight
 run at every corner (doc/notes/lane-cost.md). The model's strobe tables come from one strobe run that
 measures every coarse tap's own path and the fine steps, and a small sampling-instant deck, with device
-bypass in the strobe run, 200 to 290 CPU seconds a corner (doc/notes/model-strobe-deck-cost.md). The lane, model and logic benches print
+bypass in the strobe run, 200 to 290 CPU seconds a corner (doc/notes/model-strobe-deck-cost.md). The model bench runs the slicer deck beside the chain of decks from the replicas to the strobe lines, and the two channels' trims side by side, so each deck is unchanged and the bench's wall time is about half its CPU time (doc/notes/ci-time-limit.md). The lane, model and logic benches print
 their own CPU time in their logs (`cpu_s`, `cpu_total_s`, `cpu_seconds`), and the strobe delay decks
 print ngspice's own timing in their run logs. `signoff run` runs the benches side by side on every
-core, and the CPU time of the last CI run is given with its results above.
+core, in the order of their rows, and the short channel's lane rows come first among the project's rows so that its lanes start early. The CPU time of the last CI run is given with its results above.
 
 ## Layout of the repository
 
