@@ -74,11 +74,6 @@ flow-png:
 lane: venv layout
 	$(VENV_PATH) signoff sim signoff/cedova.toml lane --corner typical
 
-# the same over the short channel, on the codes that the logic trains for channel 1
-.PHONY: lane-short
-lane-short: venv layout
-	$(VENV_PATH) signoff sim signoff/cedova.toml lane_short --corner typical
-
 eye: venv
 	$(PYTHON) model/plots.py eye $(LANE_RUN) build/eye_typical.png
 
@@ -111,7 +106,7 @@ model-plots: venv
 	$(PYTHON) model/model_plots.py training $(MODEL_RUN) doc/training_trace.png
 
 # The datasheet's plots from one sign-off run of the slice. RUNS is a spec folder that holds the
-# lane, lane_short and model runs of every corner, such as a CI clone's build/signoff/cedova/spec.
+# lane and model runs of every corner, such as a CI clone's build/signoff/cedova/spec.
 RUNS ?= build/signoff/cedova/spec
 LANE_RUNS ?= $(RUNS)
 MODEL_RUNS ?= $(RUNS)/model
@@ -120,7 +115,7 @@ MODEL_CORNER ?= typical
 .PHONY: datasheet-plots
 datasheet-plots: venv
 	$(PYTHON) model/plots.py eyes $(LANE_RUNS)/lane doc/eye_long.png
-	$(PYTHON) model/plots.py eyes $(LANE_RUNS)/lane_short doc/eye_short.png
+	$(PYTHON) model/plots.py eyes $(LANE_RUNS)/lane doc/eye_short.png short
 	$(PYTHON) model/model_plots.py bathtub $(MODEL_RUNS)/$(MODEL_CORNER) doc/bathtub.png
 	$(PYTHON) model/model_plots.py training $(MODEL_RUNS)/$(MODEL_CORNER) doc/training_trace.png
 

@@ -83,7 +83,7 @@ class Setup:
 
 
 def say(text):
-    print(text, flush=True)
+    spice.say(text)
 
 
 def supply(name, node, vdd):
@@ -769,11 +769,29 @@ def run_lane(setup, codes, timing):
     return parts, height, width, offsets
 
 
+def lane_pass(setup, channel, model=None):
+    """Training on the model and the lane deck over one channel; the model result, measured here
+    when none is given."""
+    from model import lane_training
+    codes, timing, model, trained = lane_training.trained_codes(setup, transmit_timing, channel, model)
+    parts, height, width, offsets = run_lane(setup, codes, timing)
+    say(f"model at the logic's codes: dqs_code_t {codes['dqs_t']}, dqs_code_c {codes['dqs_c']}, "
+        f"vref_code {codes['vref']}, trim_t {codes['trim_t']}, trim_c {codes['trim_c']}, "
+        f"the lane's pattern compared from bit slip {codes['bit_slip']}")
+    lane_training.model_comparison(model[0], codes, height, width, offsets, channel)
+    negative = negative_parts(parts)
+    if negative:
+        raise spice.SimulationError(f"energy part {', '.join(negative)} is negative")
+    return model
+
+
 def main():
     parser = argparse.ArgumentParser(description="Cedova lane at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--blocks", default="spice", help="folder of leaf blocks outside signoff")
-    parser.add_argument("--channel", choices=("long", "short"), default="long")
+    parser.add_argument("--channel", choices=("long", "short", "both"), default="long",
+                        help="both runs the long channel, then the short one on the same model, whose "
+                             "figures print with the prefix short_ and whose files go in short/")
     args = parser.parse_args()
 
     # set-up, from signoff or from the project
@@ -788,22 +806,25 @@ def main():
         header = work / "corner.spice"
         header.write_text(corner.header(args.corner))
         netlist = spice.netlist_from(ROOT / args.blocks, work / "cells.spice")
-    setup = Setup(header, netlist, work, spice.header_vdd(header), args.corner, args.channel)
-    say(f"lane over the {args.channel} channel at {setup.corner}, vdd {setup.vdd} V, runs in {work}")
+    first = "long" if args.channel == "both" else args.channel
+    setup = Setup(header, netlist, work, spice.header_vdd(header), args.corner, first)
+    say(f"lane over the {args.channel} channel{'s' * (args.channel == 'both')} at {setup.corner}, "
+        f"vdd {setup.vdd} V, runs in {work}")
     say(f"every deck runs with .spiceinit: {'; '.join(LANE_SETTINGS.spiceinit)}")
 
     # codes and transmit timing from the logic's training on the model at this corner
-    from model import lane_training
-    codes, timing, model, trained = lane_training.trained_codes(setup, transmit_timing, args.channel)
-    parts, height, width, offsets = run_lane(setup, codes, timing)
-    say(f"model at the logic's codes: dqs_code_t {codes['dqs_t']}, dqs_code_c {codes['dqs_c']}, "
-        f"vref_code {codes['vref']}, trim_t {codes['trim_t']}, trim_c {codes['trim_c']}, "
-        f"the lane's pattern compared from bit slip {codes['bit_slip']}")
-    lane_training.model_comparison(model, codes, height, width, offsets, args.channel)
+    model = lane_pass(setup, first)
+    if args.channel == "both":
+        short = Setup(header, netlist, work / "short", setup.vdd, args.corner, "short")
+        short.work.mkdir(exist_ok=True)
+        (short.work / "command.log").unlink(missing_ok=True)
+        say(f"lane over the short channel on the same model, runs in {short.work}")
+        spice.Output.prefix, spice.Output.copy = "short_", short.work / "command.log"
+        try:
+            lane_pass(short, "short", model)
+        finally:
+            spice.Output.prefix, spice.Output.copy = "", None
     spice.print_cpu()
-    negative = negative_parts(parts)
-    if negative:
-        raise spice.SimulationError(f"energy part {', '.join(negative)} is negative")
 
 
 if __name__ == "__main__":

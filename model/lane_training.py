@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import link, model_bench, spice  # noqa: E402
+from model import lane_bench, link, model_bench, spice  # noqa: E402
 
 ROOT = spice.ROOT
 TRAIN = ROOT / "tb" / "train.py"
@@ -18,7 +18,7 @@ CODE_RANGES = {"pu_code": 36, "pd_code": 36, "vref_code": 64, "dqs_code_t": 256,
 
 
 def say(text):
-    print(text, flush=True)
+    lane_bench.say(text)
 
 
 def model_corner(setup):
@@ -111,11 +111,13 @@ def strobe_timing(result, lane, channel="long"):
     return flight, delay
 
 
-def trained_codes(setup, transmit_timing, channel="long"):
-    """Model, training on the channel and transmit timing at the lane's corner.
+def trained_codes(setup, transmit_timing, channel="long", model=None):
+    """Model, training on the channel and transmit timing at the lane's corner. A model given as
+    (result, parameter file) from another channel's pass at the same corner is used as it is.
 
-    Returns the lane's codes, its timing dict, the model result and the logic's codes file."""
-    result, parameters = model_corner(setup)
+    Returns the lane's codes, its timing dict, the model as (result, parameter file) and the
+    logic's codes file."""
+    result, parameters = model if model is not None else model_corner(setup)
     codes = train(parameters, setup.work / "codes.json", channel)
     flags = raised_flags(codes)
     if flags:
@@ -139,7 +141,7 @@ def trained_codes(setup, transmit_timing, channel="long"):
     sampling = {line: float(result.extra["strobe"]["offsets"][line]) for line in ("t", "c")}
     timing = {"tx_offset": tx_offset, "edge": edge, "vref_v": vref, "strobe_flight": flight,
               "strobe_c_delay": strobe_c_delay, "parameters": result.parameters, "sampling": sampling}
-    return lane, timing, result, codes
+    return lane, timing, (result, parameters), codes
 
 
 def worst_signed(values):

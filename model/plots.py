@@ -20,7 +20,7 @@ from model.measure import UI  # noqa: E402
 CORNERS = ("typical", "slow", "fast")
 LINES = ("t", "c")
 PRINTED = ("errors", "bits", "eye_height_mv", "eye_width_ui", "slicer_sampling_t_ps", "slicer_sampling_c_ps")
-CHANNELS = {"lane": "long channel (0.7 m)", "lane_short": "short channel (0.3 m)"}
+CHANNELS = {"": "long channel (0.7 m)", "short": "short channel (0.3 m)"}
 GRID_POINTS = 501
 PALETTE_COLOURS = 48
 
@@ -110,26 +110,26 @@ def eye(run, out):
     save_small(figure, out)
 
 
-def eyes(bench, out):
-    """The typical, slow and fast runs of one lane bench side by side, from bench/CORNER."""
+def eyes(bench, out, channel=""):
+    """The typical, slow and fast runs of one lane bench side by side, from bench/CORNER, or
+    bench/CORNER/short for the short channel."""
     bench = Path(bench)
     lanes = []
     for corner in CORNERS:
-        print(f"reading {bench / corner}")
-        lanes.append(lane_eye(bench / corner))
+        print(f"reading {bench / corner / channel}")
+        lanes.append(lane_eye(bench / corner / channel))
     figure, axes = plt.subplots(1, len(lanes), figsize=(8.4, 3.3), dpi=90, sharey=True)
     for place, lane in zip(axes, lanes):
         panel(place, lane)
     axes[0].set_ylabel("slicer input (V)", fontsize=8)
     figure.legend(*axes[0].get_legend_handles_labels(), loc="lower center", ncol=3, fontsize=7, frameon=False)
-    channel = CHANNELS.get(bench.name, bench.name)
-    figure.suptitle(f"Lane eye at the reader's slicer input, {channel}", fontsize=9)
+    figure.suptitle(f"Lane eye at the reader's slicer input, {CHANNELS[channel]}", fontsize=9)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     save_small(figure, out)
 
 
 if __name__ == "__main__":
     commands = {"eye": eye, "eyes": eyes}
-    if len(sys.argv) != 4 or sys.argv[1] not in commands:
-        sys.exit("usage: plots.py eye RUN_FOLDER OUT.png | plots.py eyes BENCH_FOLDER OUT.png")
-    commands[sys.argv[1]](sys.argv[2], sys.argv[3])
+    if not 4 <= len(sys.argv) <= 5 or sys.argv[1] not in commands or (len(sys.argv) == 5 and sys.argv[4] != "short"):
+        sys.exit("usage: plots.py eye RUN_FOLDER OUT.png | plots.py eyes BENCH_FOLDER OUT.png [short]")
+    commands[sys.argv[1]](*sys.argv[2:])

@@ -136,6 +136,25 @@ def lane_slot(report, folder=SLOT_FOLDER, slots=LANE_SLOTS, poll=10.0):
         handle.close()
 
 
+# Progress and figures of the lane bench. Its state lives here, because the bench runs as a
+# script while the modules that it calls import it under its package name.
+FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = ")
+
+
+class Output:
+    """Where say prints. A second channel's pass names its figures with a prefix, and copies its
+    lines as they are into its own run folder's log."""
+    prefix = ""
+    copy = None
+
+
+def say(text):
+    print(Output.prefix + text if Output.prefix and FIGURE_LINE.match(text) else text, flush=True)
+    if Output.copy is not None:
+        with open(Output.copy, "a") as handle:
+            handle.write(text + "\n")
+
+
 def last_cpu():
     """CPU seconds of the last ngspice run that this thread started, NaN before any."""
     return getattr(_LAST_RUN, "cpu", math.nan)

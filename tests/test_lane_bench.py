@@ -696,3 +696,31 @@ def test_lane_deck_starts_the_dac_without_an_ideal_element_on_the_ip(tmp_path):
     assert ".model vref_hold_switch" not in text
     with pytest.raises(ValueError):
         lane_bench.dac_initial_conditions({"tap0": 1.0}, 1.8)
+
+
+def test_say_prefixes_only_figures_of_a_second_pass(tmp_path, capsys):
+    copy = tmp_path / "command.log"
+    lane_bench.say("errors = 0")
+    spice.Output.prefix, spice.Output.copy = "short_", copy
+    try:
+        lane_bench.say("errors = 1")
+        lane_bench.say("lane: 112.3 ns of transient")
+        lane_bench.say("  pu_code 18 = start")
+    finally:
+        spice.Output.prefix, spice.Output.copy = "", None
+    lane_bench.say("bits = 128")
+    assert capsys.readouterr().out.splitlines() == [
+        "errors = 0", "short_errors = 1", "lane: 112.3 ns of transient", "  pu_code 18 = start", "bits = 128"]
+    assert copy.read_text().splitlines() == ["errors = 1", "lane: 112.3 ns of transient", "  pu_code 18 = start"]
+
+
+def test_training_lines_take_the_same_prefix(capsys):
+    from model import lane_training
+
+    spice.Output.prefix = "short_"
+    try:
+        lane_training.say("vref_code = 33")
+        lane_bench.say("errors = 0")
+    finally:
+        spice.Output.prefix = ""
+    assert capsys.readouterr().out.splitlines() == ["short_vref_code = 33", "short_errors = 0"]

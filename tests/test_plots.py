@@ -126,3 +126,13 @@ def test_eyes_fails_without_a_corner(tmp_path):
     with pytest.raises(FileNotFoundError):
         plots.eyes(tmp_path / "lane", out)
     assert not out.exists()
+
+
+def test_eyes_reads_the_short_channel_from_its_subfolder(tmp_path):
+    for corner in plots.CORNERS:
+        lane_run(tmp_path / "lane" / corner / "short", corner)
+    out = tmp_path / "eye_short.png"
+    plots.eyes(tmp_path / "lane", out, "short")
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(FileNotFoundError):
+        plots.eyes(tmp_path / "lane", tmp_path / "eye_long.png")

@@ -26,8 +26,8 @@ each DQS crossing, and each sampling clock is the rising edge of its own line. T
 (`spice/lane.sp`) connects two slices through the long channel. One writes, and the other receives
 with its termination on. The writing slice sends the far end's read burst: DQS static at the reset
 release, eight toggling cycles with DQ high, then 128 bits of PRBS7 from the seed 0x3F, and the
-reader's words are compared at the bit slip that the logic trained. The `lane_short` bench runs the same
-lane over the short channel, on the codes that the logic stores for channel 1 after it has trained
+reader's words are compared at the bit slip that the logic trained. The `lane` bench then runs the same
+lane over the short channel, on the same run of the model's block decks and the codes that the logic stores for channel 1 after it has trained
 channel 0 over the long channel, switched, and trained channel 1. The lane holds only the parts that move during the write: the writer's
 serializers and drivers, and the reader's drivers and receive path, with the reader's predrivers cut
 to their held last stages. The writer's gated receive path, both calibration parts and the reader's
@@ -80,12 +80,12 @@ and crosstalk that the model computes, with no other noise.
 | strobe codes dqs_code_t / dqs_code_c | 72 / 72 | 24 / 24 | 37 / 36 |
 | slicer trim codes trim_t / trim_c | 31 / 31 | 31 / 31 | 31 / 31 | logic on the model, in the lane bench | | logic on the model, in the lane bench | |
 | bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
-| PRBS7 errors / bits compared, short channel | 0 / 128 | 0 / 128 | 0 / 128 | lane_short | 0 in at least 127 |
-| eye height at the slicers' sampling instants, short channel (mV) | 578.3 | 557.5 | 603.4 | lane_short | at least 200 |
-| eye width at the reader's Vref, short channel (UI) | 0.877 | 0.874 | 0.890 | lane_short |  |
-| model against the lane, short channel, height / width, signed (%) | 2.09 / 4.20 | 2.54 / 4.40 | 2.23 / 3.24 | lane_short | magnitude at most 20, signed -20 to 20 |
-| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -10.6 | -20.3 | -11.8 | lane_short | -50 to 50 |
-| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 68 / 67, 0 | 33, 76 / 75, 15 | 33, 120 / 120, 0 | logic on the model, in the lane_short bench | |
+| PRBS7 errors / bits compared, short channel | 0 / 128 | 0 / 128 | 0 / 128 | lane, short channel | 0 in at least 127 |
+| eye height at the slicers' sampling instants, short channel (mV) | 578.3 | 557.5 | 603.4 | lane, short channel | at least 200 |
+| eye width at the reader's Vref, short channel (UI) | 0.877 | 0.874 | 0.890 | lane, short channel |  |
+| model against the lane, short channel, height / width, signed (%) | 2.09 / 4.20 | 2.54 / 4.40 | 2.23 / 3.24 | lane, short channel | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -10.6 | -20.3 | -11.8 | lane, short channel | -50 to 50 |
+| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 68 / 67, 0 | 33, 76 / 75, 15 | 33, 120 / 120, 0 | logic on the model, in the lane bench, short channel | |
 | timing margin at an estimated 1e-12, long channel, centred eye width (UI) | 0.460 | 0.383 | 0.464 | model | at least 0.2 |
 | the same, one-sided (UI / ps) | 0.230 / 143.6 | 0.191 / 119.6 | 0.232 / 144.9 | model | |
 | timing margin over eight mismatch samples, on the offsets left after trim, centred eye width (UI) | 0.387 to 0.443, one-sided 0.193 to 0.222 (120.8 to 138.6 ps) | | | model | at least 0.2 |
@@ -206,8 +206,7 @@ Magic, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the transistor lane at the typical corner and prints its figures |
-| `make lane-short` | runs the lane over the short channel at the typical corner, on the codes that the logic trains for channel 1 |
+| `make lane` | runs the transistor lane over the long and then the short channel at the typical corner and prints their figures, the short channel's as `short_NAME` |
 | `make test` | runs what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make model` | runs the link model at the typical corner |
 | `make corners` | runs the model bench at typical, slow and fast (6 to 7.5 CPU minutes a corner) and writes the logic bench's corner files `tb/corners/corner_<corner>.json`; commit them with any change to a block that the model measures |
@@ -258,7 +257,7 @@ measures every coarse tap's own path and the fine steps, and a small sampling-in
 bypass in the strobe run, 200 to 290 CPU seconds a corner (doc/notes/model-strobe-deck-cost.md). The model bench runs the slicer deck beside the chain of decks from the replicas to the strobe lines, and the two channels' trims side by side, so each deck is unchanged and the bench's wall time is about half its CPU time (doc/notes/ci-time-limit.md). The lane, model and logic benches print
 their own CPU time in their logs (`cpu_s`, `cpu_total_s`, `cpu_seconds`), and the strobe delay decks
 print ngspice's own timing in their run logs. `signoff run` runs the benches side by side on every
-core, in the order of their rows, and the short channel's lane rows come first among the project's rows so that its lanes start early. The CPU time of the last CI run is given with its results above.
+core, and the lane bench runs the short channel after the long one on the same model, so that the three corners' lanes hold the three lane slots from the start. The CPU time of the last CI run is given with its results above.
 
 ## Layout of the repository
 

@@ -267,13 +267,13 @@ The energy per data bit is split by supply as below, over 96 bits of the same la
 
 ### Short channel
 
-The `lane_short` bench runs the same lane over the short channel at the codes that the logic stores for channel 1. The logic first trains channel 0 over the long channel, switches to channel 1 and trains it over the short one.
+After the long channel, the `lane` bench runs the same lane over the short channel, on the same run of the model's block decks, at the codes that the logic stores for channel 1. Its figures print as `short_NAME`. The logic first trains channel 0 over the long channel, switches to channel 1 and trains it over the short one.
 
 | Figure | Typical | Slow | Fast | Run | Limit |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared, short channel | 0 / 128 | 0 / 128 | 0 / 128 | lane_short | 0 in at least 127 |
-| eye height at the slicers' sampling instants, short channel (mV) | 578.3 | 557.5 | 603.4 | lane_short | at least 200 |
-| eye width at the reader's Vref, short channel (UI) | 0.877 | 0.874 | 0.890 | lane_short |  |
+| PRBS7 errors / bits compared, short channel | 0 / 128 | 0 / 128 | 0 / 128 | lane, short channel | 0 in at least 127 |
+| eye height at the slicers' sampling instants, short channel (mV) | 578.3 | 557.5 | 603.4 | lane, short channel | at least 200 |
+| eye width at the reader's Vref, short channel (UI) | 0.877 | 0.874 | 0.890 | lane, short channel |  |
 
 ![Lane eye, short channel](eye_short.png)
 
@@ -288,7 +288,7 @@ The `lane_short` bench runs the same lane over the short channel at the codes th
 | strobe codes dqs_code_t / dqs_code_c | 72 / 72 | 24 / 24 | 37 / 36 |
 | slicer trim codes trim_t / trim_c | 31 / 31 | 31 / 31 | 31 / 31 | logic on the model, in the lane bench | | logic on the model, in the lane bench | |
 | bit slip | 0 | 0 | 1 | logic on the model, in the lane bench | |
-| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 68 / 67, 0 | 33, 76 / 75, 15 | 33, 120 / 120, 0 | logic on the model, in the lane_short bench | |
+| codes of channel 1: Vref, dqs_code_t / dqs_code_c, bit slip | 33, 68 / 67, 0 | 33, 76 / 75, 15 | 33, 120 / 120, 0 | logic on the model, in the lane bench, short channel | |
 | full training of channel 0 (word clocks / read bursts) | 22440 / 840 | 21654 / 808 | 22451 / 840 | logic on the model, in the lane bench | |
 
 No calibration or training flag was raised at any corner on either channel.
@@ -325,8 +325,8 @@ The model is compared with the transistor lane on the lane's own burst, at the l
 | model eye width on the lane's burst at the logic's Vref (UI) | 0.592 | 0.590 | 0.595 | model, in the lane bench |  |
 | model against the lane, height / width, signed (%) | 0.99 / 9.79 | -3.70 / 10.48 | 1.40 / 6.90 | lane | magnitude at most 20, signed -20 to 20 |
 | sampling instant from the eye's middle at Vref, lane minus model (ps) | -3.4 | 10.4 | -1.5 | lane | -50 to 50 |
-| model against the lane, short channel, height / width, signed (%) | 2.09 / 4.20 | 2.54 / 4.40 | 2.23 / 3.24 | lane_short | magnitude at most 20, signed -20 to 20 |
-| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -10.6 | -20.3 | -11.8 | lane_short | -50 to 50 |
+| model against the lane, short channel, height / width, signed (%) | 2.09 / 4.20 | 2.54 / 4.40 | 2.23 / 3.24 | lane, short channel | magnitude at most 20, signed -20 to 20 |
+| sampling instant from the eye's middle at Vref, lane minus model, short channel (ps) | -10.6 | -20.3 | -11.8 | lane, short channel | -50 to 50 |
 
 ### Calibration and impedance
 

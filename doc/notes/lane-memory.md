@@ -6,6 +6,6 @@ With the short-channel lane, `signoff run` has six lane decks to run, and it sta
 
 ## Fix
 
-A lane deck first takes one of three slot files in `$TMPDIR/cedova_lane_slots` with an exclusive `flock`, and waits while all three are held (`spice.lane_slot`). Three decks take about 12.6 GB, which leaves room for five block benches beside them, the largest of which (the model's strobe deck, two lines with their slicers and deserializer) holds 1.7 GB. The slots are machine-wide, so lanes started from several clones share them too. The short channel's lane rows were first listed last, so that the block benches took the cores while the long lanes held the slots. That left the short lanes alone at the end of the run, and their rows now come first among the project's rows (doc/notes/ci-time-limit.md).
+A lane deck first takes one of three slot files in `$TMPDIR/cedova_lane_slots` with an exclusive `flock`, and waits while all three are held (`spice.lane_slot`). Three decks take about 12.6 GB, which leaves room for five block benches beside them, the largest of which (the model's strobe deck, two lines with their slicers and deserializer) holds 1.7 GB. The slots are machine-wide, so lanes started from several clones share them too. The lane bench now runs the short channel after the long one, on the same run of the model's block decks, so each corner holds one slot at a time and the three corners never wait for one (doc/notes/ci-time-limit.md).
 
 The cost is time. Six lane transients of 23 to 28 minutes run in two waves, whether on three slots or on four, so the lane rows need about an hour of wall time on their own, which is recorded under `ci_time` in `signoff/pending`.
