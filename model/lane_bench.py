@@ -808,7 +808,8 @@ def main():
         netlist = spice.netlist_from(ROOT / args.blocks, work / "cells.spice")
     first = "long" if args.channel == "both" else args.channel
     setup = Setup(header, netlist, work, spice.header_vdd(header), args.corner, first)
-    say(f"lane over the {args.channel} channel{'s' * (args.channel == 'both')} at {setup.corner}, "
+    where = "both channels" if args.channel == "both" else f"the {args.channel} channel"
+    say(f"lane over {where} at {setup.corner}, "
         f"vdd {setup.vdd} V, runs in {work}")
     say(f"every deck runs with .spiceinit: {'; '.join(LANE_SETTINGS.spiceinit)}")
 

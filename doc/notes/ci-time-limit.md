@@ -17,3 +17,5 @@ Two parts of the run waited on one core while others stood idle.
 - The slice's calibration bench takes the pull-up phase of its first port sweep into the second, which sweeps only the pull-down phase. The slice_calibration bench at typical still lands codes 18/18 and reads 45.454 and 45.516 ohm and 17.552 dB.
 
 A first clean-clone CI with the model decks side by side and the `lane_short` rows moved to the front of the project's rows (commit 77bfd22) still started the short lanes after about 1900 s, because the rows of the specification's lock come first, and its last short lane ended after about 4300 s.
+
+The clean-clone CI of commit 99dd6ed, with both changes, took 5382 s: 3698 s on the rows and 1496 s on the faults. Its rows met and missed as before (53 of 57, the four misses pending), and the short channel's eye heights at typical, slow and fast (578.3, 557.5 and 603.4 mV) are those of the separate bench.
