@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import lane_bench, link, model_bench, spice  # noqa: E402
+from model import link, model_bench, spice  # noqa: E402
 
 ROOT = spice.ROOT
 TRAIN = ROOT / "tb" / "train.py"
@@ -18,7 +18,7 @@ CODE_RANGES = {"pu_code": 36, "pd_code": 36, "vref_code": 64, "dqs_code_t": 256,
 
 
 def say(text):
-    lane_bench.say(text)
+    spice.say(text)
 
 
 def model_corner(setup):
